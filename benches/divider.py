@@ -1,0 +1,327 @@
+# ---------------------------------------------------------------------------
+# divider.py    divide-by-2 window after trim, counter margin
+# ---------------------------------------------------------------------------
+
+import argparse
+import itertools
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from watchlock import kit, measure, rawfile, sim
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/divider"
+
+TEMP_ENDS       = (-40.0, 125.0)
+WINDOW_CENTRE   = 6.35      # GHz, geometric mean of 5.3 and 7.6
+CENTRE_OVER_FREE = 1.40     # window centre over free-running rate, measured at tt
+LEG_CODES       = 16
+
+SETTLE_CYCLES   = 12        # input cycles dropped after power-up
+CHECK_CYCLES    = 20        # input cycles checked
+COUNTER_SETTLE  = 24        # the Johnson chain needs a few of its own periods to self-correct
+COUNTER_PERIODS = 5
+COUNTER_CAP     = 2.0       # search stops here, so the margin reads as a floor
+STEPS_A_CYCLE   = 50
+MAX_STEP        = 2e-12
+
+COARSE_STEP     = 1.22      # frequency ratio between coarse window points
+BISECTIONS      = 4
+SWEEP_LIMIT     = (1.5, 30.0)   # GHz
+DCLK_LOAD       = "3f"      # pfd.div and bbpd.div inputs with their wiring
+
+KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Deck text
+# ---------------------------------------------------------------------------
+
+def supplies(vdd, code, hold, m7=0, m9=0):
+    """Rails and static controls. The codes are static, so they are tied to the rails."""
+    level = lambda bit: f"{vdd}" if bit else "0"
+    lines = [f"Vdd    vdd   0 {vdd}",
+             f"Vhold  hold  0 {level(hold)}",
+             f"Vm7    m7    0 {level(m7)}",
+             f"Vm9    m9    0 {level(m9)}"]
+    lines += [f"Vleg{k}  leg{k}  0 {level((code >> k) & 1)}" for k in range(4)]
+    return lines
+
+
+def clock_source(node, vdd, frequency):
+    """Pulse source with edges of 15 % of the period, behind two kit inverters."""
+    period = 1.0 / frequency
+    edge = 0.15 * period
+    return [f"Vsrc   src   0 pulse(0 {vdd} {period / 4:.4e} {edge:.4e} {edge:.4e} "
+            f"{period / 2 - edge:.4e} {period:.4e})",
+            "Xdrv1  0 vdd src  src1 INVx2_ASAP7_75t_R",
+            f"Xdrv2  0 vdd src1 {node} INVx3_ASAP7_75t_R"]
+
+
+def deck_text(files, vdd, body, stop, step, probes, raw):
+    lines = ["* divider bench"]
+    lines += [f".include {path}" for path in files]
+    lines += [""] + body + ["",
+              ".options method=trap",
+              f".tran {step:.4e} {stop:.4e} uic",
+              ".control",
+              "run",
+              f"write {raw} {' '.join(f'v({p})' for p in probes)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Waveform checks
+# ---------------------------------------------------------------------------
+
+def rising_edges(plot, node, vdd):
+    return measure.crossings(plot.axis, plot[f"v({node})"], vdd / 2, "rise", hysteresis=0.2 * vdd)
+
+
+def division_ratios(input_edges, output_edges, start):
+    """Input rising edges inside each whole output period that begins after start."""
+    output_edges = output_edges[output_edges > start]
+    if len(output_edges) < 2:
+        return np.empty(0, dtype=int)
+    counts = np.searchsorted(input_edges, output_edges[1:]) - np.searchsorted(input_edges, output_edges[:-1])
+    return counts.astype(int)
+
+
+def divides_by(counts, ratio, least_periods):
+    return len(counts) >= least_periods and bool(np.all(counts == ratio))
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, ctx, netlist, kit_path):
+        self.ctx = ctx
+        self.netlist = netlist
+        self.kit_path = kit_path
+        self.vdd = ctx.corner.vdd
+        self.numbers = itertools.count(1)
+        self.count = 0
+
+    def simulate(self, header, body, stop, step, probes, tag):
+        number = next(self.numbers)
+        self.count = max(self.count, number)
+        name = f"{tag}_{number:03d}"
+        deck = self.ctx.workdir / f"{name}.sp"
+        raw = f"{name}.raw"
+        deck.write_text(deck_text([header, self.netlist, self.kit_path], self.vdd, body, stop, step,
+                                  probes, raw))
+        sim.run(deck)
+        return rawfile.read_plot(self.ctx.workdir / raw, "transient")
+
+    # free-running core, hold high and the ring stopped
+    def free_rate(self, header, code, guess=2.0e9):
+        stop = 8.0 / guess
+        body = supplies(self.vdd, code, hold=1) + [
+            "Vclk   clk   0 0",
+            "Xdiv2   vdd 0 clk hold leg0 leg1 leg2 leg3 dout div2",
+            "Xdiv789 vdd 0 dout m7 m9 dclk div789",
+            f"Cdclk  dclk  0 {DCLK_LOAD}"]
+        plot = self.simulate(header, body, stop, MAX_STEP, ["dout"], "free")
+        edges = rising_edges(plot, "dout", self.vdd)
+        edges = edges[edges > 0.25 * stop]
+        if len(edges) < 4:
+            raise BenchError(f"free-running core at code {code} gave {len(edges)} edges")
+        return (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # div2 driven as in the loop, loaded by div789
+    def divide_check(self, header, code, frequency):
+        period = 1.0 / frequency
+        stop = (SETTLE_CYCLES + CHECK_CYCLES + 3) * period
+        body = supplies(self.vdd, code, hold=0) + clock_source("clk", self.vdd, frequency) + [
+            "* an INVx2 stands in for the outbuf input that shares clk",
+            "Xobuf  0 vdd clk obuf INVx2_ASAP7_75t_R",
+            "Xdiv2   vdd 0 clk hold leg0 leg1 leg2 leg3 dout div2",
+            "Xdiv789 vdd 0 dout m7 m9 dclk div789",
+            f"Cdclk  dclk  0 {DCLK_LOAD}"]
+        step = min(period / STEPS_A_CYCLE, MAX_STEP)
+        plot = self.simulate(header, body, stop, step, ["clk", "dout"], "window")
+        clk = rising_edges(plot, "clk", self.vdd)
+        counts = division_ratios(clk, rising_edges(plot, "dout", self.vdd), SETTLE_CYCLES * period)
+        return divides_by(counts, 2, CHECK_CYCLES // 2), counts
+
+    # div789 alone at /8, driven by kit inverters
+    def counter_check(self, header, frequency):
+        period = 1.0 / frequency
+        stop = (COUNTER_SETTLE + 8 * (COUNTER_PERIODS + 1)) * period
+        body = supplies(self.vdd, 0, hold=0) + clock_source("din", self.vdd, frequency) + [
+            "Xdiv789 vdd 0 din m7 m9 dclk div789",
+            f"Cdclk  dclk  0 {DCLK_LOAD}"]
+        step = min(period / STEPS_A_CYCLE, MAX_STEP)
+        plot = self.simulate(header, body, stop, step, ["din", "dclk"], "counter")
+        counts = division_ratios(rising_edges(plot, "din", self.vdd), rising_edges(plot, "dclk", self.vdd),
+                                 COUNTER_SETTLE * period)
+        return divides_by(counts, 8, COUNTER_PERIODS), counts
+
+
+# ---------------------------------------------------------------------------
+# Trim, window and margin
+# ---------------------------------------------------------------------------
+
+def trim(bench, header, target):
+    """Step up from code 0 and keep the nearer of the first code at target and the one below."""
+    rates = []
+    for code in range(LEG_CODES):
+        guess = 0.8 * rates[-1] if rates else 2.0e9
+        rates.append(bench.free_rate(header, code, guess))
+        if rates[-1] >= target:
+            break
+    code = len(rates) - 1
+    if code > 0 and rates[-1] >= target and target - rates[-2] < rates[-1] - target:
+        code -= 1
+    if rates[0] >= target or rates[-1] < target:
+        print(f"calibration would flag CAL_FAIL: {len(rates)} codes tried")
+    return code, rates
+
+
+def ratio_text(counts):
+    if len(counts) == 0:
+        return "no output"
+    values = sorted(set(int(c) for c in counts))
+    return "/" + ",".join(str(v) for v in values)
+
+
+def geometric(low, high):
+    return math.sqrt(low * high)
+
+
+def window(bench, header, code):
+    """Contiguous window around the centre, walked out coarsely and bisected at both edges."""
+    check = lambda f: bench.divide_check(header, code, f)
+    centre = WINDOW_CENTRE * 1e9
+    passed, counts = check(centre)
+    print(f"window point {centre / 1e9:.3f} GHz: {ratio_text(counts)}")
+    if not passed:
+        raise BenchError(f"no correct division at {WINDOW_CENTRE} GHz with leg code {code}")
+
+    # coarse walk, both sides at once
+    def walk(direction):
+        good = centre
+        while True:
+            trial = good * COARSE_STEP ** direction
+            if not SWEEP_LIMIT[0] * 1e9 < trial < SWEEP_LIMIT[1] * 1e9:
+                raise BenchError(f"window edge beyond {trial / 1e9:.2f} GHz")
+            ok, counts = check(trial)
+            print(f"window point {trial / 1e9:.3f} GHz: {ratio_text(counts)}")
+            if not ok:
+                return good, trial
+            good = trial
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        brackets = list(pool.map(walk, (-1, 1)))
+
+    # bisection of each edge
+    def refine(bracket):
+        good, bad = bracket
+        for _ in range(BISECTIONS):
+            trial = geometric(good, bad)
+            ok, counts = check(trial)
+            print(f"window point {trial / 1e9:.3f} GHz: {ratio_text(counts)}")
+            good, bad = (trial, bad) if ok else (good, trial)
+        return good
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(refine, brackets)
+    return low, high
+
+
+def counter_limit(bench, header, free):
+    """Highest input rate at which the counter divides by 8, searched up to the cap."""
+    good = None
+    trial = free
+    while True:
+        ok, counts = bench.counter_check(header, trial)
+        print(f"counter point {trial / 1e9:.3f} GHz: {ratio_text(counts)}")
+        if not ok:
+            break
+        good = trial
+        if trial >= COUNTER_CAP * free:
+            print(f"counter divides by 8 at the cap of {COUNTER_CAP} times the free-running rate")
+            return good
+        trial = min(trial * COARSE_STEP ** 2, COUNTER_CAP * free)
+    if good is None:
+        raise BenchError(f"counter fails at the free-running rate, {free / 1e9:.2f} GHz")
+    bad = trial
+    for _ in range(BISECTIONS):
+        trial = geometric(good, bad)
+        ok, counts = bench.counter_check(header, trial)
+        print(f"counter point {trial / 1e9:.3f} GHz: {ratio_text(counts)}")
+        good, bad = (trial, bad) if ok else (good, trial)
+    return good
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def other_end(temp):
+    return TEMP_ENDS[1] if temp <= sum(TEMP_ENDS) / 2 else TEMP_ENDS[0]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="bench temperature when run outside sign-off")
+    parser.add_argument("--code", type=int, help="skip the trim and use this leg code")
+    args = parser.parse_args()
+
+    workdir = RUNS / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}")
+    ctx = sim.context(args.corner, workdir=workdir, temp=args.temp)
+    if ctx.under_signoff:
+        netlist = ctx.netlist
+    else:
+        netlist = ctx.workdir / "blocks.spice"
+        netlist.write_text(sim.netlist_text(["div2", "div789"]))
+    kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
+    bench = Bench(ctx, netlist, kit_path)
+
+    temp = ctx.corner.temp
+    trim_temp = other_end(temp)
+    trim_header, _ = sim.corner_header(ctx, temp=trim_temp, name="header_trim")
+    target = WINDOW_CENTRE * 1e9 / CENTRE_OVER_FREE
+
+    # trim at the other end
+    if args.code is None:
+        code, rates = trim(bench, trim_header, target)
+        steps = " ".join(f"{r / 1e9:.2f}" for r in rates)
+        print(f"trim at {trim_temp:g} C toward {target / 1e9:.3f} GHz: {steps} GHz")
+    else:
+        code = args.code
+
+    # window at the bench temperature
+    free = bench.free_rate(ctx.header, code)
+    low, high = window(bench, ctx.header, code)
+    counter = counter_limit(bench, ctx.header, free)
+
+    print(f"leg_code = {code}")
+    print(f"free_ghz = {free / 1e9:.3f}")
+    print(f"low_ghz = {low / 1e9:.3f}")
+    print(f"high_ghz = {high / 1e9:.3f}")
+    print(f"counter_margin = {counter / free:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s in {bench.count} runs")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, rawfile.RawfileError, BenchError, ValueError) as exc:
+        print(f"divider bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

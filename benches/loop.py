@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# loop.py    transistor loop locked from a preset code
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import build_logic
+from watchlock import kit, measure, rawfile, sim
+
+# ---------------------------------------------------------------------------
+# Run settings
+# ---------------------------------------------------------------------------
+
+N              = 18
+F_REF          = 400e6
+T_REF          = 1 / F_REF
+F_OUT          = N * F_REF
+LEG_CODE       = 8            # fixed divider trim of the first loop
+STEP_MAX       = 1e-12
+EDGE           = 15e-12       # reference source edge
+SETTLE         = 8e-9         # open-loop settling before a frequency is read
+OPEN_STOP      = 16e-9
+RUN_STOP       = 250e-9       # closed-loop time after tracking starts
+START_ERROR    = -100e-12     # divided clock 100 ps early: the reference is late
+JUDGED_CYCLES  = 40
+FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
+FRAC_BITS      = 10
+LOAD           = "20f"
+
+CODES = ([f"band{i}" for i in range(5)] + [f"fine{i}" for i in range(9)]
+         + [f"leg{i}" for i in range(4)] + ["m7", "m9", "osc_en", "hold", "prop_en"])
+SAVED = ["ref", "div_clk", "clk_out", "early", "xtop.ctl", "l_prop_en"]
+
+
+def bits(name, value, width):
+    return {f"{name}{i}": (value >> i) & 1 for i in range(width)}
+
+
+def static_codes(band, fine):
+    levels = {**bits("band", band, 5), **bits("fine", fine, 9), **bits("leg", LEG_CODE, 4),
+              "m7": 0, "m9": 1, "osc_en": 1, "hold": 0, "prop_en": 0}
+    return [("vdd" if levels[code] else "0") for code in CODES]
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def deck(ctx, name, stop, ref_delay, codes=None, card=None, release=None):
+    """The loop deck: static codes tie the code nets to rails, else the logic drives them."""
+    folder = ctx.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    kit_cells = kit.write(["BUFx2_ASAP7_75t_R"], folder / "kit.spice")
+    lines = [f"* watchlock loop {name}",
+             f".include {ctx.header}",
+             f".include {ctx.netlist}",
+             f".include {sim.CIRCUITS / 'watchlock.sp'}",
+             f".include {kit_cells}"]
+    if codes is None:
+        lines += [f".include {sim.ROOT / 'model/logic.sp'}", f".include {card}"]
+        code_nets = [f"l_{code}" for code in CODES]
+    else:
+        code_nets = codes
+
+    lines += ["",
+              "* supplies: the IP on vdd, the reference driver on its own rail",
+              "Vdd      vdd    0 {vdd}",
+              "Vbench   vbench 0 {vdd}",
+              "",
+              "* reference through a kit buffer",
+              f"Vref     ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+              f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+              "Xrefbuf  0 vbench ref_source ref BUFx2_ASAP7_75t_R",
+              "",
+              "Xtop vdd 0 ref div_clk early clk_out " + " ".join(code_nets) + " watchlock",
+              f"Cload    clk_out 0 {LOAD}"]
+    if codes is None:
+        release_at = 1e-3 if release is None else release
+        lines += ["",
+                  "* logic, reset released where tracking must start",
+                  f"Vrst     rst_n 0 pwl(0 0 {release_at:.6e} 0 {release_at + 10e-12:.6e} {{vdd}})",
+                  "Xlogic   vdd 0 ref rst_n div_clk early " + " ".join(code_nets) + " logic_cosim"]
+    saved = " ".join(f"v({net})" for net in SAVED if codes is None or not net.startswith("l_"))
+    lines += ["",
+              ".options method=trap",
+              f".tran {STEP_MAX:.1e} {stop:.6e} 0 {STEP_MAX:.1e}",
+              f".save {saved} i(vdd)",
+              ".control",
+              "set filetype=binary",
+              "run",
+              f"write {name}.raw",
+              ".endc",
+              ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(path):
+    sim.run(path, timeout=3600)
+    return rawfile.read_plot(path.with_suffix(".raw"), "transient")
+
+
+# ---------------------------------------------------------------------------
+# Preset from open-loop runs
+# ---------------------------------------------------------------------------
+
+def open_frequency(ctx, band, fine):
+    plot = simulate(deck(ctx, f"open_b{band}_f{fine}", OPEN_STOP, 1e-9, static_codes(band, fine)))
+    t, v = plot.axis, plot["clk_out"]
+    keep = t >= SETTLE
+    return measure.frequency(t[keep], v[keep], ctx.corner.vdd / 2)
+
+
+def preset(ctx, band):
+    """Band, fine code and fraction for F_OUT, from two open-loop runs on one band."""
+    tried = set()
+    while True:
+        if band in tried or not 0 <= band <= 31:
+            raise sim.SimError(f"no band reaches {F_OUT / 1e9:.2f} GHz between the fine codes "
+                               f"{FINE_CODES} (bands tried {sorted(tried)})")
+        tried.add(band)
+        low, high = (open_frequency(ctx, band, code) for code in FINE_CODES)
+        slope = (high - low) / (FINE_CODES[1] - FINE_CODES[0])
+        code = FINE_CODES[0] + (F_OUT - low) / slope
+        print(f"# band {band}: {low / 1e9:.4f} GHz at {FINE_CODES[0]}, {high / 1e9:.4f} GHz at "
+              f"{FINE_CODES[1]}, {F_OUT / 1e9:.2f} GHz at code {code:.2f}")
+        if 64 <= code <= 447:
+            break
+        band += 1 if code > 447 else -1
+
+    fine = int(math.floor(code))
+    frac = int(round((code - fine) * 2 ** FRAC_BITS))
+    if frac == 2 ** FRAC_BITS:
+        fine, frac = fine + 1, 0
+
+    # The check run at the integer code shows how far the DAC bends between
+    # the two interpolation points.
+    checked = open_frequency(ctx, band, fine)
+    residual = (checked + slope * (code - fine) - F_OUT) / slope
+    return band, fine, frac, slope, residual
+
+
+# ---------------------------------------------------------------------------
+# Closed loop
+# ---------------------------------------------------------------------------
+
+def closed_loop(ctx, band, fine, frac):
+    card = build_logic.build(f"loop_{ctx.corner.name}", build_logic.preset_ctrl(N), band, fine,
+                             frac, LEG_CODE, folder=ctx.workdir / "logic")
+
+    # Alignment: the same deck held in reset, to find where the divided clock
+    # lands, so that the reference can be placed 100 ps after it.
+    first_ref = 1e-9
+    plot = simulate(deck(ctx, "align", SETTLE + 2 * T_REF, first_ref, card=card))
+    t, level = plot.axis, ctx.corner.vdd / 2
+    div_edges = measure.crossings(t, plot["div_clk"], level, "rise")
+    ref_edges = measure.crossings(t, plot["ref"], level, "rise")
+    div_edge = div_edges[div_edges >= SETTLE][0]
+    ref_edge = ref_edges[np.argmin(np.abs(ref_edges - div_edge))]
+    shift = (div_edge - START_ERROR) - ref_edge
+    ref_delay = first_ref + shift % T_REF
+    start = div_edge - START_ERROR
+
+    # Reset is released half a cycle before the reference edge that starts
+    # tracking; the logic asserts prop_en on that edge.
+    release = start - T_REF / 2
+    plot = simulate(deck(ctx, "closed", start + RUN_STOP, ref_delay, card=card, release=release))
+    return plot, start
+
+
+def judge(ctx, plot, start):
+    t = plot.axis
+    level = ctx.corner.vdd / 2
+    ref_edges, error = measure.phase_error(t, plot["ref"], plot["div_clk"], level)
+    tracking = ref_edges >= start - T_REF / 4
+    ref_edges, error = ref_edges[tracking], error[tracking]
+    if len(error) < JUDGED_CYCLES + 10:
+        raise sim.SimError(f"only {len(error)} reference cycles were tracked")
+
+    held = np.max(np.abs(error[-JUDGED_CYCLES:]))
+    settled = t >= ref_edges[-JUDGED_CYCLES]
+    power = -np.mean(plot["i(vdd)"][settled]) * ctx.corner.vdd
+    spur = measure.spur_dbc(t[settled], plot["clk_out"][settled], F_OUT, F_REF)
+    frequency = measure.frequency(t[settled], plot["clk_out"][settled], level)
+    return {"held_error_ps": held * 1e12, "start_error_ps": error[0] * 1e12,
+            "power_mw": power * 1e3, "spur_dbc": spur, "locked_ghz": frequency / 1e9,
+            "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
+
+
+def cpu_seconds():
+    """CPU time of this script and of the simulators it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def plot_lock(result, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(result["cycles"], result["error_ps"], marker=".", linewidth=0.8)
+    axes.axvspan(result["cycles"][-JUDGED_CYCLES], result["cycles"][-1], color="0.9")
+    axes.axhline(0, color="0.5", linewidth=0.5)
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title(f"Lock transient, transistor loop (schematic), {corner}, N = {N}", fontsize=9)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Transistor loop run from a preset code.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--band", type=int, default=16, help="first band tried")
+    parser.add_argument("--plot", help="PNG of the lock transient")
+    args = parser.parse_args()
+
+    ctx = sim.context(args.corner, workdir=sim.ROOT / "build/loop" / args.corner)
+    began = cpu_seconds()
+    try:
+        band, fine, frac, slope, residual = preset(ctx, args.band)
+        print(f"# preset band {band}, fine {fine} + {frac}/{2 ** FRAC_BITS}, "
+              f"{slope / 1e6:.3f} MHz an LSB")
+        opened = cpu_seconds()
+        plot, start = closed_loop(ctx, band, fine, frac)
+        result = judge(ctx, plot, start)
+    except (sim.SimError, rawfile.RawfileError, ValueError) as exc:
+        print(f"loop: {exc}", file=sys.stderr)
+        return 1
+    finished = cpu_seconds()
+
+    if args.plot:
+        plot_lock(result, ctx.corner.name, args.plot)
+    for name in ("held_error_ps", "start_error_ps", "power_mw", "spur_dbc", "locked_ghz"):
+        print(f"{name} = {result[name]:.4g}")
+    print(f"preset_residual_lsb = {residual:.3f}")
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine + frac / 2 ** FRAC_BITS:.4f}")
+    print(f"cpu_open_s = {opened - began:.1f}")
+    print(f"cpu_closed_s = {finished - opened:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

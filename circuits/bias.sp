@@ -1,0 +1,122 @@
+* ---------------------------------------------------------------------------
+* bias.sp    temperature-flat unit current and mirror gates
+* ---------------------------------------------------------------------------
+
+.subckt bias vdd vss nbias pbias
+
+* ---------------------------------------------------------------------------
+* Beta multiplier
+* ---------------------------------------------------------------------------
+
+* core pmos, 0.45 uA/fin at gm/id 23 (2L)
+Ncore_a1     core_a_mid  ptat_pgate  vdd          vdd  pmos_lvt  l=20n nfin=2
+Ncore_a2     ptat_ngate  ptat_pgate  core_a_mid   vdd  pmos_lvt  l=20n nfin=2
+Ncore_b1     core_b_mid  ptat_pgate  vdd          vdd  pmos_lvt  l=20n nfin=2
+Ncore_b2     ptat_pgate  ptat_pgate  core_b_mid   vdd  pmos_lvt  l=20n nfin=2
+
+* weak-inversion pair, K = 8, gm/id 32 and 37 (2L)
+Npair_a1     ptat_ngate  ptat_ngate  pair_a_mid   vss  nmos_lvt  l=20n nfin=4
+Npair_a2     pair_a_mid  ptat_ngate  vss          vss  nmos_lvt  l=20n nfin=4
+Npair_b1     ptat_pgate  ptat_ngate  pair_b_mid   vss  nmos_lvt  l=20n nfin=32
+Npair_b2     pair_b_mid  ptat_ngate  ptat_source  vss  nmos_lvt  l=20n nfin=32
+
+* 64 mV across it at 25 C, 0.91 uA
+Rptat        ptat_source vss         {70k*rscale}
+
+* start-up
+* Nsense runs at the pair's own density and sinks about ten times the
+* resistor's 0.35 uA, so startup_sense sits near vss and Nkick is off once
+* the core conducts.
+Rstart       vdd         startup_sense {2meg*rscale}
+Nsense       startup_sense ptat_ngate vss         vss  nmos_lvt  l=20n nfin=8
+Nkick        ptat_pgate  startup_sense ptat_ngate vss  nmos_lvt  l=20n nfin=1
+
+* ---------------------------------------------------------------------------
+* V_GS/R loop
+* ---------------------------------------------------------------------------
+
+* sense bias, one copy of the core current
+Nload1       load_mid    ptat_pgate  vdd          vdd  pmos_lvt  l=20n nfin=2
+Nload2       ctat_drain  ptat_pgate  load_mid     vdd  pmos_lvt  l=20n nfin=2
+
+* sense device, V_GS 0.23 V at gm/id 32
+Nctat_sense  ctat_drain  ctat_gate   vss          vss  nmos_lvt  l=20n nfin=2
+
+* slvt follower, V_GS 0.17 V, keeps 95 mV across it at ss 0.665 V -40 C
+Nfollower    ctat_pgate  ctat_drain  ctat_gate    vss  nmos_slvt l=20n nfin=4
+
+* 2.0 uA at 25 C
+Rctat        ctat_gate   vss         {114k*rscale}
+
+* ctat diode, 4L for the summing mirror's output resistance
+Nctat_p1     ctat_mid1   ctat_pgate  vdd          vdd  pmos_slvt l=20n nfin=4
+Nctat_p2     ctat_mid2   ctat_pgate  ctat_mid1    vdd  pmos_slvt l=20n nfin=4
+Nctat_p3     ctat_mid3   ctat_pgate  ctat_mid2    vdd  pmos_slvt l=20n nfin=4
+Nctat_p4     ctat_pgate  ctat_pgate  ctat_mid3    vdd  pmos_slvt l=20n nfin=4
+
+* ---------------------------------------------------------------------------
+* Summing and unit replicas
+* ---------------------------------------------------------------------------
+
+* ptat share, 1:1
+Nsum_ptat1   sum_ptat_mid ptat_pgate vdd          vdd  pmos_lvt  l=20n nfin=2
+Nsum_ptat2   nbias_diode ptat_pgate  sum_ptat_mid vdd  pmos_lvt  l=20n nfin=2
+
+* ctat share, 1:2
+Nsum_ctat1   sum_ctat_mid1 ctat_pgate vdd           vdd pmos_slvt l=20n nfin=8
+Nsum_ctat2   sum_ctat_mid2 ctat_pgate sum_ctat_mid1 vdd pmos_slvt l=20n nfin=8
+Nsum_ctat3   sum_ctat_mid3 ctat_pgate sum_ctat_mid2 vdd pmos_slvt l=20n nfin=8
+Nsum_ctat4   nbias_diode   ctat_pgate sum_ctat_mid3 vdd pmos_slvt l=20n nfin=8
+
+* unit sink replica, 5 uA at gm/id 15 (2L)
+Nnbias1      nbias_diode nbias_diode nbias_mid    vss  nmos_lvt  l=20n nfin=2
+Nnbias2      nbias_mid   nbias_diode vss          vss  nmos_lvt  l=20n nfin=2
+
+* copy into the source replica
+Ncopy1       pbias_diode nbias_diode copy_mid     vss  nmos_lvt  l=20n nfin=2
+Ncopy2       copy_mid    nbias_diode vss          vss  nmos_lvt  l=20n nfin=2
+
+* unit source replica, 5 uA at gm/id 11 (2L)
+Npbias1      pbias_mid   pbias_diode vdd          vdd  pmos_lvt  l=20n nfin=2
+Npbias2      pbias_diode pbias_diode pbias_mid    vdd  pmos_lvt  l=20n nfin=2
+
+* ---------------------------------------------------------------------------
+* Gate filters
+* ---------------------------------------------------------------------------
+
+* 400 kHz at tt, 620 kHz with both scales at 0.8
+Rfilter_n    nbias_diode nbias       {400k*rscale}
+Cfilter_n    nbias       vss         {1p*cscale}
+Rfilter_p    pbias_diode pbias       {400k*rscale}
+Cfilter_p    pbias       vdd         {1p*cscale}
+
+* ---------------------------------------------------------------------------
+* Wire load
+* ---------------------------------------------------------------------------
+
+Cwptat_pgate    ptat_pgate    vss {0.15f*wscale}
+Cwptat_ngate    ptat_ngate    vss {0.15f*wscale}
+Cwptat_source   ptat_source   vss {0.15f*wscale}
+Cwcore_a_mid    core_a_mid    vss {0.15f*wscale}
+Cwcore_b_mid    core_b_mid    vss {0.15f*wscale}
+Cwpair_a_mid    pair_a_mid    vss {0.15f*wscale}
+Cwpair_b_mid    pair_b_mid    vss {0.15f*wscale}
+Cwstartup_sense startup_sense vss {0.15f*wscale}
+Cwload_mid      load_mid      vss {0.15f*wscale}
+Cwctat_drain    ctat_drain    vss {0.15f*wscale}
+Cwctat_gate     ctat_gate     vss {0.15f*wscale}
+Cwctat_pgate    ctat_pgate    vss {0.15f*wscale}
+Cwctat_mid1     ctat_mid1     vss {0.15f*wscale}
+Cwctat_mid2     ctat_mid2     vss {0.15f*wscale}
+Cwctat_mid3     ctat_mid3     vss {0.15f*wscale}
+Cwsum_ptat_mid  sum_ptat_mid  vss {0.15f*wscale}
+Cwsum_ctat_mid1 sum_ctat_mid1 vss {0.15f*wscale}
+Cwsum_ctat_mid2 sum_ctat_mid2 vss {0.15f*wscale}
+Cwsum_ctat_mid3 sum_ctat_mid3 vss {0.15f*wscale}
+Cwnbias_diode   nbias_diode   vss {0.15f*wscale}
+Cwnbias_mid     nbias_mid     vss {0.15f*wscale}
+Cwcopy_mid      copy_mid      vss {0.15f*wscale}
+Cwpbias_diode   pbias_diode   vss {0.15f*wscale}
+Cwpbias_mid     pbias_mid     vss {0.15f*wscale}
+
+.ends bias

@@ -1,0 +1,118 @@
+* ---------------------------------------------------------------------------
+* pfd.sp    tri-state TSPC phase-frequency detector
+* ---------------------------------------------------------------------------
+
+.subckt pfd vdd vss ref div up upb dn dnb
+
+* ---------------------------------------------------------------------------
+* Reference half
+* ---------------------------------------------------------------------------
+
+* precharge node
+Nup1    up_stack  reset     vdd       vdd  pmos_lvt l=20n nfin=2   $ opens during reset, no fight with Nup3
+Nup2    up_charge ref       up_stack  vdd  pmos_lvt l=20n nfin=2
+Nup3    up_charge reset     vss       vss  nmos_lvt l=20n nfin=2
+
+* evaluate node, low while up is asserted
+Nup4    up_low    up_charge vdd       vdd  pmos_lvt l=20n nfin=3
+Nup5    up_low    up_charge up_foot   vss  nmos_lvt l=20n nfin=2
+Nup6    up_foot   ref       vss       vss  nmos_lvt l=20n nfin=2
+
+* internal up
+Nup7    up_int    up_low    vdd       vdd  pmos_lvt l=20n nfin=3
+Nup8    up_int    up_low    vss       vss  nmos_lvt l=20n nfin=3
+
+* Keep up_low static with a weak stacked feedback inverter, because a floating
+* up_low stops the operating point from converging and leaks at 125 C.
+Nup9    up_keep_p up_int    vdd       vdd  pmos_lvt l=20n nfin=1
+Nup10   up_low    up_int    up_keep_p vdd  pmos_lvt l=20n nfin=1
+Nup11   up_low    up_int    up_keep_n vss  nmos_lvt l=20n nfin=1
+Nup12   up_keep_n up_int    vss       vss  nmos_lvt l=20n nfin=1
+
+* ---------------------------------------------------------------------------
+* Divider half
+* ---------------------------------------------------------------------------
+
+Ndn1    dn_stack  reset     vdd       vdd  pmos_lvt l=20n nfin=2
+Ndn2    dn_charge div       dn_stack  vdd  pmos_lvt l=20n nfin=2
+Ndn3    dn_charge reset     vss       vss  nmos_lvt l=20n nfin=2
+
+Ndn4    dn_low    dn_charge vdd       vdd  pmos_lvt l=20n nfin=3
+Ndn5    dn_low    dn_charge dn_foot   vss  nmos_lvt l=20n nfin=2
+Ndn6    dn_foot   div       vss       vss  nmos_lvt l=20n nfin=2
+
+Ndn7    dn_int    dn_low    vdd       vdd  pmos_lvt l=20n nfin=3
+Ndn8    dn_int    dn_low    vss       vss  nmos_lvt l=20n nfin=3
+
+Ndn9    dn_keep_p dn_int    vdd       vdd  pmos_lvt l=20n nfin=1
+Ndn10   dn_low    dn_int    dn_keep_p vdd  pmos_lvt l=20n nfin=1
+Ndn11   dn_low    dn_int    dn_keep_n vss  nmos_lvt l=20n nfin=1
+Ndn12   dn_keep_n dn_int    vss       vss  nmos_lvt l=20n nfin=1
+
+* ---------------------------------------------------------------------------
+* Reset, AND of the two halves
+* ---------------------------------------------------------------------------
+
+* The NOR of the active-low nodes is the AND of up and dn; the inverter pair
+* after it sets the reset overlap.
+Nrs1    reset_mid up_low    vdd       vdd  pmos_lvt l=20n nfin=2
+Nrs2    reset_nor dn_low    reset_mid vdd  pmos_lvt l=20n nfin=2
+Nrs3    reset_nor up_low    vss       vss  nmos_lvt l=20n nfin=1
+Nrs4    reset_nor dn_low    vss       vss  nmos_lvt l=20n nfin=1
+Nrs5    reset_n   reset_nor vdd       vdd  pmos_lvt l=20n nfin=1
+Nrs6    reset_n   reset_nor vss       vss  nmos_lvt l=20n nfin=1
+Nrs7    reset     reset_n   vdd       vdd  pmos_lvt l=20n nfin=3
+Nrs8    reset     reset_n   vss       vss  nmos_lvt l=20n nfin=3
+
+* ---------------------------------------------------------------------------
+* Output drivers
+* ---------------------------------------------------------------------------
+
+* The true output takes two inverters and the complement a pass gate and one
+* inverter, so both switch together at the steering gates.
+Nuo1    up_mid    up_int    vdd       vdd  pmos_lvt l=20n nfin=2
+Nuo2    up_mid    up_int    vss       vss  nmos_lvt l=20n nfin=2
+Nuo3    up        up_mid    vdd       vdd  pmos_lvt l=20n nfin=4   $ drives two 4-fin switch gates
+Nuo4    up        up_mid    vss       vss  nmos_lvt l=20n nfin=4
+Nuo5    up_pass   vdd       up_int    vss  nmos_lvt l=20n nfin=2
+Nuo6    up_pass   vss       up_int    vdd  pmos_lvt l=20n nfin=2
+Nuo7    upb       up_pass   vdd       vdd  pmos_lvt l=20n nfin=4
+Nuo8    upb       up_pass   vss       vss  nmos_lvt l=20n nfin=4
+
+Ndo1    dn_mid    dn_int    vdd       vdd  pmos_lvt l=20n nfin=2
+Ndo2    dn_mid    dn_int    vss       vss  nmos_lvt l=20n nfin=2
+Ndo3    dn        dn_mid    vdd       vdd  pmos_lvt l=20n nfin=4
+Ndo4    dn        dn_mid    vss       vss  nmos_lvt l=20n nfin=4
+Ndo5    dn_pass   vdd       dn_int    vss  nmos_lvt l=20n nfin=2
+Ndo6    dn_pass   vss       dn_int    vdd  pmos_lvt l=20n nfin=2
+Ndo7    dnb       dn_pass   vdd       vdd  pmos_lvt l=20n nfin=4
+Ndo8    dnb       dn_pass   vss       vss  nmos_lvt l=20n nfin=4
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+
+Cwup_stack  up_stack  vss {0.15f*wscale}
+Cwup_charge up_charge vss {0.15f*wscale}
+Cwup_low    up_low    vss {0.15f*wscale}
+Cwup_foot   up_foot   vss {0.15f*wscale}
+Cwup_int    up_int    vss {0.15f*wscale}
+Cwup_keep_p up_keep_p vss {0.15f*wscale}
+Cwup_keep_n up_keep_n vss {0.15f*wscale}
+Cwup_mid    up_mid    vss {0.15f*wscale}
+Cwup_pass   up_pass   vss {0.15f*wscale}
+Cwdn_stack  dn_stack  vss {0.15f*wscale}
+Cwdn_charge dn_charge vss {0.15f*wscale}
+Cwdn_low    dn_low    vss {0.15f*wscale}
+Cwdn_foot   dn_foot   vss {0.15f*wscale}
+Cwdn_int    dn_int    vss {0.15f*wscale}
+Cwdn_keep_p dn_keep_p vss {0.15f*wscale}
+Cwdn_keep_n dn_keep_n vss {0.15f*wscale}
+Cwdn_mid    dn_mid    vss {0.15f*wscale}
+Cwdn_pass   dn_pass   vss {0.15f*wscale}
+Cwreset_mid reset_mid vss {0.15f*wscale}
+Cwreset_nor reset_nor vss {0.15f*wscale}
+Cwreset_n   reset_n   vss {0.15f*wscale}
+Cwreset     reset     vss {0.15f*wscale}
+
+.ends pfd

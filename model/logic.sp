@@ -1,0 +1,57 @@
+* ---------------------------------------------------------------------------
+* logic.sp    watchlock logic through d_cosim and Icarus
+* ---------------------------------------------------------------------------
+* The model card logic_vvp is written by model/build_logic.py beside the
+* compiled logic and must be included by the deck.
+
+.subckt logic_cosim vdd vss ref_clk rst_n div_clk early
++ band0 band1 band2 band3 band4
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++ leg0 leg1 leg2 leg3 m7 m9 osc_en hold prop_en
+
+* ---------------------------------------------------------------------------
+* Inputs
+* ---------------------------------------------------------------------------
+Ain [ref_clk rst_n div_clk early por] [d_ref_clk d_rst_ext d_div_clk d_early d_por] logic_in
+
+* power-on reset
+* Icarus misses edges at time zero, so rst_n is raised at 3 ps and pulsed low
+* from 5.5 to 8.5 ps. The reset values reach the outputs about 35 ps in.
+Vpor por vss pwl(0 0 2p 0 3p {vdd} 5p {vdd} 6p 0 8p 0 9p {vdd})
+Areset [d_rst_ext d_por] d_rst_n logic_and
+
+* register port idle
+Aidle [vss vss vss vss vss vss vss vss vss vss vss vss]
++ [d_addr2 d_addr1 d_addr0 d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3
++  d_wdata2 d_wdata1 d_wdata0 d_we] logic_in
+
+* ---------------------------------------------------------------------------
+* Logic
+* ---------------------------------------------------------------------------
+* Vectors go MSB first, inputs and then outputs in the module's port order.
+Alogic [d_ref_clk d_rst_n d_div_clk d_early
++       d_addr2 d_addr1 d_addr0
++       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we]
++      [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
++       d_band4 d_band3 d_band2 d_band1 d_band0
++       d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++       d_leg3 d_leg2 d_leg1 d_leg0
++       d_m7 d_m9 d_osc_en d_hold d_prop_en d_lock d_lost d_cal_fail] logic_vvp
+
+* ---------------------------------------------------------------------------
+* Outputs
+* ---------------------------------------------------------------------------
+Aout [d_band0 d_band1 d_band2 d_band3 d_band4
++     d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8
++     d_leg0 d_leg1 d_leg2 d_leg3 d_m7 d_m9 d_osc_en d_hold d_prop_en]
++    [band0 band1 band2 band3 band4
++     fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++     leg0 leg1 leg2 leg3 m7 m9 osc_en hold prop_en] logic_out
+
+* Bridge delays default to 1 ns, so both are set here.
+.model logic_and d_and rise_delay=1p fall_delay=1p
+.model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++                           input_load=1f t_rise=15p t_fall=15p
+
+.ends logic_cosim

@@ -1,0 +1,263 @@
+// ---------------------------------------------------------------------------
+// tb_integral.sv    integral path, preset and register testbench
+// ---------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module tb_integral;
+
+    localparam int PERIOD = 2500;
+
+    localparam logic [2:0] ADDR_CTRL     = 3'd0;
+    localparam logic [2:0] ADDR_STATUS   = 3'd1;
+    localparam logic [2:0] ADDR_LEG      = 3'd2;
+    localparam logic [2:0] ADDR_BAND     = 3'd3;
+    localparam logic [2:0] ADDR_FINE_LO  = 3'd4;
+    localparam logic [2:0] ADDR_FINE_HI  = 3'd5;
+    localparam logic [2:0] ADDR_LOCK_CFG = 3'd7;
+
+    localparam logic [7:0] ENABLE  = 8'h01;
+    localparam logic [7:0] RESTART = 8'h02;
+    localparam logic [7:0] PRESET  = 8'h04;
+    localparam logic [7:0] N14     = 8'h08;
+    localparam logic [7:0] N18     = 8'h10;
+
+    localparam int ACC_MAX = (1 << 19) - 1;
+
+    logic       ref_clk = 1'b0;
+    logic       rst_n   = 1'b1;
+    logic       div_clk = 1'b0;
+    logic       early   = 1'b0;
+    logic [2:0] reg_addr  = '0;
+    logic [7:0] reg_wdata = '0;
+    logic       reg_we    = 1'b0;
+    logic [7:0] reg_rdata;
+    logic [4:0] band;
+    logic [8:0] fine;
+    logic [3:0] leg;
+    logic       m7, m9, osc_en, hold, prop_en, lock, lost, cal_fail;
+
+    int passed = 0;
+    int failed = 0;
+
+    watchlock_logic dut (.*);
+
+    always #(PERIOD / 2) ref_clk = ~ref_clk;
+    always #(PERIOD * 9 / 4) div_clk = ~div_clk;
+
+    // ------------------------------------------------------------------
+    // Helpers
+    // ------------------------------------------------------------------
+
+    function automatic int accumulator();
+        return int'(dut.integral.accumulator);
+    endfunction
+
+    task automatic check(input string name, input logic ok);
+        if (ok === 1'b1) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL  %s", name);
+        end
+    endtask
+
+    // Inputs change on the falling edge, away from the sampling edge.
+    task automatic cycles(input int count);
+        repeat (count) @(negedge ref_clk);
+    endtask
+
+    task automatic write(input logic [2:0] addr, input logic [7:0] data);
+        reg_addr  = addr;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        cycles(1);
+        reg_we    = 1'b0;
+    endtask
+
+    task automatic read(input logic [2:0] addr, output logic [7:0] data);
+        reg_addr = addr;
+        #1 data  = reg_rdata;
+    endtask
+
+    task automatic preset(input int code, input int frac);
+        write(ADDR_CTRL,     8'h00);
+        write(ADDR_FINE_LO,  code[7:0]);
+        write(ADDR_FINE_HI,  {frac[1:0], 5'b00000, code[8]});
+        write(ADDR_LOCK_CFG, frac[9:2]);
+        write(ADDR_CTRL,     ENABLE | PRESET | N18);
+        cycles(1);
+    endtask
+
+    // Runs count decisions of one sign and returns the accumulator change.
+    task automatic decide(input logic value, input int count, output int change);
+        int start;
+        start = accumulator();
+        early = value;
+        cycles(count);
+        change = accumulator() - start;
+    endtask
+
+    // ------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------
+
+    logic [7:0] data;
+    int         change;
+    int         sum_fine;
+    int         previous;
+    logic       monotonic;
+
+    initial begin
+        #1 rst_n = 1'b0;
+        cycles(2);
+        rst_n = 1'b1;
+        cycles(1);
+
+        // idle after reset
+        check("idle osc_en low",  osc_en  === 1'b0);
+        check("idle prop_en low", prop_en === 1'b0);
+        check("idle hold low",    hold    === 1'b0);
+        check("status clear",     {lock, lost, cal_fail} === 3'b000);
+
+        // register access
+        write(ADDR_LEG,      8'd9);
+        write(ADDR_BAND,     8'd17);
+        write(ADDR_FINE_LO,  8'd44);
+        write(ADDR_FINE_HI,  8'b1000_0001);
+        write(ADDR_LOCK_CFG, 8'd133);
+        read(ADDR_LEG, data);      check("LEG read back",      data === 8'd9);
+        read(ADDR_BAND, data);     check("BAND read back",     data === 8'd17);
+        read(ADDR_FINE_LO, data);  check("FINE_LO read back",  data === 8'd44);
+        read(ADDR_FINE_HI, data);  check("FINE_HI read back",  data === 8'b1000_0001);
+        read(ADDR_LOCK_CFG, data); check("LOCK_CFG read back", data === 8'd133);
+        cycles(1);
+        check("idle band follows BAND", band === 5'd17);
+        check("idle leg follows LEG",   leg  === 4'd9);
+        check("idle fine follows FINE", fine === 9'd300);
+
+        // enable without preset stays idle
+        write(ADDR_CTRL, ENABLE);
+        cycles(2);
+        check("enable alone keeps osc_en low",  osc_en  === 1'b0);
+        check("enable alone keeps prop_en low", prop_en === 1'b0);
+
+        // preset load and tracking
+        write(ADDR_CTRL, ENABLE | PRESET | N18);
+        cycles(1);
+        check("preset loads accumulator", accumulator() === (300 << 10) + 534);
+        check("tracking osc_en high",  osc_en  === 1'b1);
+        check("prop_en waits one edge", prop_en === 1'b0);
+        cycles(1);
+        check("tracking prop_en high", prop_en === 1'b1);
+        check("tracking hold low",     hold    === 1'b0);
+        check("N = 18 sets m9 alone",  {m7, m9} === 2'b01);
+        read(ADDR_STATUS, data);
+        check("STATUS shows tracking", data[3] === 1'b1);
+        check("preset band and leg",   band === 5'd17 && leg === 4'd9);
+
+        // known decision patterns
+        decide(1'b0, 10, change);
+        check("ten late decisions add 10 Ki", change == 10);
+        decide(1'b1, 11, change);
+        check("eleven early decisions remove 11 Ki", change == -11);
+        decide(1'b0, 12, change);
+        check("a run of 12 stays at Ki", change == 12);
+        read(ADDR_STATUS, data);
+        check("no boost after 12", data[4] === 1'b0);
+        decide(1'b0, 3, change);
+        check("decisions after a run of 12 step 8 Ki", change == 24);
+        read(ADDR_STATUS, data);
+        check("boost shown in STATUS", data[4] === 1'b1);
+        decide(1'b1, 20, change);
+        check("early run of 20 removes 12 + 8 x 8 Ki", change == -76);
+        decide(1'b0, 1, change);
+        check("a change of sign ends the boost", change == 1);
+
+        previous = accumulator();
+        for (int i = 0; i < 100; i++) begin
+            early = i[0];
+            cycles(1);
+        end
+        check("alternating decisions cancel", accumulator() == previous);
+        read(ADDR_STATUS, data);
+        check("no boost while alternating", data[4] === 1'b0);
+
+        // modulator average
+        preset(100, 333);
+        sum_fine = 0;
+        for (int i = 0; i < 1024; i++) begin
+            early = i[0];
+            cycles(1);
+            sum_fine += fine;
+        end
+        check("modulator average equals accumulator", sum_fine >= 102731 && sum_fine <= 102735);
+
+        preset(7, 0);
+        sum_fine = 0;
+        for (int i = 0; i < 64; i++) begin
+            early = ~i[0];
+            cycles(1);
+            sum_fine += fine;
+        end
+        check("integer code gives no dither", sum_fine == 64 * 7 || sum_fine == 64 * 7 - 1);
+
+        // saturation at the top
+        preset(511, 1020);
+        monotonic = 1'b1;
+        early = 1'b0;
+        for (int i = 0; i < 40; i++) begin
+            previous = accumulator();
+            cycles(1);
+            if (accumulator() < previous) monotonic = 1'b0;
+        end
+        check("top end never wraps", monotonic);
+        check("accumulator holds at the top", accumulator() == ACC_MAX);
+        check("fine holds at 511", fine === 9'd511);
+
+        // saturation at the bottom
+        preset(0, 3);
+        monotonic = 1'b1;
+        early = 1'b1;
+        for (int i = 0; i < 40; i++) begin
+            previous = accumulator();
+            cycles(1);
+            if (accumulator() > previous) monotonic = 1'b0;
+        end
+        check("bottom end never wraps", monotonic);
+        check("accumulator holds at zero", accumulator() == 0);
+        check("fine holds at 0", fine === 9'd0);
+
+        // prop_en per state
+        preset(200, 0);
+        early = 1'b0;
+        cycles(5);
+        reg_addr  = ADDR_CTRL;
+        reg_wdata = ENABLE | PRESET | RESTART | N18;
+        reg_we    = 1'b1;
+        cycles(1);
+        reg_we    = 1'b0;
+        cycles(1);
+        check("restart drops osc_en", osc_en === 1'b0);
+        cycles(1);
+        check("restart reloads the preset", accumulator() == 200 << 10);
+        check("restart drops prop_en", prop_en === 1'b0);
+        cycles(1);
+        check("restart returns to tracking", prop_en === 1'b1 && osc_en === 1'b1);
+        write(ADDR_CTRL, PRESET | N14);
+        cycles(1);
+        check("disable drops osc_en", osc_en === 1'b0);
+        cycles(1);
+        check("disable drops prop_en", prop_en === 1'b0);
+        check("N = 14 sets m7 alone",  {m7, m9} === 2'b10);
+        write(ADDR_CTRL, 8'h00);
+        check("N = 16 sets neither",   {m7, m9} === 2'b00);
+        check("status outputs stay low", {lock, lost, cal_fail} === 3'b000);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "integral bench failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,139 @@
+# ---------------------------------------------------------------------------
+# sim.py    corners, deck headers and ngspice runs
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+MODELS = {p: PDK_ROOT / f"asap7/models/ngspice/7nm_{p.upper()}.pm" for p in ("tt", "ss", "ff")}
+LIMITS = ROOT / "signoff/watchlock.limits.toml"
+CIRCUITS = ROOT / "circuits"
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+
+    def at(self, temp=None, vdd=None, **params):
+        merged = dict(self.params)
+        merged.update(params)
+        return Corner(self.name, self.process,
+                      self.vdd if vdd is None else vdd,
+                      self.temp if temp is None else temp, merged)
+
+
+def corners():
+    data = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: Corner(c["name"], c["process"], c["vdd"], c["temp"], dict(c.get("params", {})))
+            for c in data["corner"]}
+
+
+# ---------------------------------------------------------------------------
+# Deck header
+# ---------------------------------------------------------------------------
+
+def header_text(corner: Corner, seed=1):
+    lines = [f"* {corner.name}",
+             f".include {MODELS[corner.process]}",
+             f".option seed={seed}",
+             f".temp {corner.temp}",
+             f".param vdd={corner.vdd}"]
+    lines += [f".param {key}={value}" for key, value in corner.params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text(blocks=None):
+    files = sorted(CIRCUITS.glob("*.sp")) if blocks is None else [CIRCUITS / f"{b}.sp" for b in blocks]
+    return "".join(f'.include "{f}"\n' for f in files)
+
+
+@dataclass
+class Context:
+    corner: Corner
+    workdir: Path
+    header: Path
+    netlist: Path
+    under_signoff: bool
+
+
+def context(corner_name="tt", workdir=None, temp=None, vdd=None, **params):
+    """Header and netlist from signoff when it runs the bench, else written here."""
+    if "SIGNOFF_HEADER" in os.environ:
+        env = os.environ
+        extra = {k[len("SIGNOFF_"):].lower(): float(v) for k, v in env.items()
+                 if k in ("SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_WSCALE")}
+        corner = Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                        float(env["SIGNOFF_TEMP"]), extra)
+        return Context(corner, Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                       Path(env["SIGNOFF_NETLIST"]), True)
+    corner = corners()[corner_name].at(temp=temp, vdd=vdd, **params)
+    workdir = Path(workdir or ROOT / "build/runs" / corner.name)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(header_text(corner))
+    netlist = workdir / "cells.spice"
+    netlist.write_text(netlist_text())
+    return Context(corner, workdir, header, netlist, False)
+
+
+def corner_header(ctx: Context, temp=None, vdd=None, name="header", **params):
+    """A header for the same corner at another temperature, supply or parameter."""
+    corner = ctx.corner.at(temp=temp, vdd=vdd, **params)
+    path = ctx.workdir / f"{name}.spice"
+    path.write_text(header_text(corner))
+    return path, corner
+
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+
+SPICEINIT = f"set num_threads=1\nosdi {OSDI}\n"
+FATAL = re.compile(r"(^\s*Error|error:|aborted|Timestep too small|"
+                   r"simulation\(s\) aborted|no such vector|doAnalyses:|"
+                   r"could not find a valid modelname|unknown subckt)", re.IGNORECASE | re.MULTILINE)
+
+
+def run(deck: Path, timeout=1800, allowed=()):
+    """Run one deck in its folder; any error in the log raises."""
+    deck = Path(deck)
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    log = deck.with_suffix(".log")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    hits = [m.group(0) for m in FATAL.finditer(text)
+            if not any(a in text[max(0, m.start() - 200):m.end() + 200] for a in allowed)]
+    if proc.returncode != 0 or hits:
+        raise SimError(f"{deck.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
+    return text
+
+
+def measures(text):
+    """Values of .meas and print lines, name = number."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return found
