@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -91,12 +92,23 @@ def temperature_sweep(folder, header, netlist, supply, name="sweep"):
     sim.run(deck, allowed=RECOVERED)
     if not table.exists():
         raise sim.SimError(f"{deck.name}: no sweep table written")
-    data = np.loadtxt(table)
+    return sweep_table(np.loadtxt(table), deck.name)
+
+
+def sweep_table(data, name):
+    """Columns of the sweep table, written by wrdata as (temp, value) pairs."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 14:
+        raise sim.SimError(f"{name}: sweep table of shape {data.shape}, need 14 columns")
+    if not np.all(np.isfinite(data)):
+        raise sim.SimError(f"{name}: sweep table holds NaN or inf")
     temps = data[:, 0]
-    if data.shape[0] < 30 or temps[0] > -39 or temps[-1] < 124:
-        raise sim.SimError(f"{deck.name}: sweep incomplete")
+    if not np.array_equal(data[:, 0::2], np.repeat(temps[:, None], 7, axis=1)):
+        raise sim.SimError(f"{name}: sweep table columns disagree on temperature")
+    if data.shape[0] < 30 or temps[0] > -39 or temps[-1] < 124 or np.any(np.diff(temps) <= 0):
+        raise sim.SimError(f"{name}: sweep incomplete")
     if not np.all((data[:, 1] > LIVE_UA[0] * 1e-6) & (data[:, 1] < LIVE_UA[1] * 1e-6)):
-        raise sim.SimError(f"{deck.name}: unit current outside {LIVE_UA} uA, bias not in its live state")
+        raise sim.SimError(f"{name}: unit current outside {LIVE_UA} uA, bias not in its live state")
     margins = data[:, 7:14:2]
     return {"temp": temps, "source": data[:, 1], "sink": data[:, 3], "supply": data[:, 5],
             "headroom": margins.min(axis=1)}
@@ -120,10 +132,26 @@ def startup(folder, header, netlist, supply, final_ua):
     if not table.exists():
         raise sim.SimError(f"{deck.name}: no start-up table written")
     data = np.loadtxt(table)
-    time, current = data[:, 0], data[:, 1] * 1e6
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise sim.SimError(f"{deck.name}: start-up table of shape {data.shape}")
+    time = data[:, 0]
     if time[-1] < 0.99 * STOP:
         raise sim.SimError(f"{deck.name}: transient stopped at {time[-1]:.3g} s")
-    outside = np.abs(current - final_ua) > SETTLE_BAND * final_ua
+    return settle_time(time, data[:, 1] * 1e6, final_ua)
+
+
+def settle_time(time, current_ua, final_ua):
+    """Nanoseconds until the current stays within the settling band, None if it never does."""
+    time, current_ua = np.asarray(time, dtype=float), np.asarray(current_ua, dtype=float)
+    if time.ndim != 1 or time.shape != current_ua.shape or len(time) < 2:
+        raise sim.SimError(f"start-up record of shapes {time.shape} and {current_ua.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current_ua))):
+        raise sim.SimError("start-up record holds NaN or inf")
+    if np.any(np.diff(time) <= 0):
+        raise sim.SimError("start-up record is not in time order")
+    if not (math.isfinite(final_ua) and final_ua > 0):
+        raise sim.SimError(f"final unit current of {final_ua} uA")
+    outside = np.abs(current_ua - final_ua) > SETTLE_BAND * final_ua
     if outside[-1]:
         return None
     last = np.nonzero(outside)[0]
@@ -133,6 +161,27 @@ def startup(folder, header, netlist, supply, final_ua):
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
+
+def at_temp(sweep, key, temp):
+    """Column value at temp, interpolated; temp must lie within 1 C of the sweep."""
+    temps = sweep["temp"]
+    if not temps[0] - 1 <= temp <= temps[-1] + 1:
+        raise sim.SimError(f"{temp} C lies outside the sweep, {temps[0]:g} to {temps[-1]:g} C")
+    return float(np.interp(temp, temps, sweep[key]))
+
+
+def corner_figures(sweep, ends, temp):
+    """Figures at the corner temperature from the sweep and the two supply-end sweeps."""
+    unit_ua = 1e6 * at_temp(sweep, "source", temp)
+    low, high = (1e6 * at_temp(end, "source", temp) for end in ends)
+    source = sweep["source"]
+    return {"unit_ua":     unit_ua,
+            "sink_ua":     1e6 * at_temp(sweep, "sink", temp),
+            "unit_tc_pct": 100.0 * (source.max() - source.min()) / at_temp(sweep, "source", 25.0),
+            "supply_ua":   1e6 * at_temp(sweep, "supply", temp),
+            "headroom_mv": 1e3 * sweep["headroom"].min(),
+            "line_pct":    100.0 * (high - low) / unit_ua}
+
 
 def netlist_for(ctx):
     """Signoff's netlist when it runs the bench, else the bias alone."""
@@ -150,27 +199,18 @@ def corner_bench(corner_name):
     supply = ctx.corner.vdd
 
     sweep = temperature_sweep(ctx.workdir, ctx.header, netlist, supply)
-    source = sweep["source"] * 1e6
-    at_corner = float(np.interp(ctx.corner.temp, sweep["temp"], source))
-    at_room = float(np.interp(25.0, sweep["temp"], source))
-    sink = float(np.interp(ctx.corner.temp, sweep["temp"], sweep["sink"] * 1e6))
-    supply_ua = float(np.interp(ctx.corner.temp, sweep["temp"], sweep["supply"] * 1e6))
-    tc_pct = 100.0 * (source.max() - source.min()) / at_room
+    ends = [temperature_sweep(ctx.workdir, ctx.header, netlist, level, name=f"sweep_{level:g}")
+            for level in SUPPLY_RANGE]
+    figures = corner_figures(sweep, ends, ctx.corner.temp)
 
-    ends = []
-    for level in SUPPLY_RANGE:
-        other = temperature_sweep(ctx.workdir, ctx.header, netlist, level, name=f"sweep_{level:g}")
-        ends.append(float(np.interp(ctx.corner.temp, other["temp"], other["source"] * 1e6)))
-    line_pct = 100.0 * (ends[1] - ends[0]) / at_corner
+    settle_ns = startup(ctx.workdir, ctx.header, netlist, supply, figures["unit_ua"])
 
-    settle_ns = startup(ctx.workdir, ctx.header, netlist, supply, at_corner)
-
-    print(f"unit_ua = {at_corner:.4f}")
-    print(f"sink_ua = {sink:.4f}")
-    print(f"unit_tc_pct = {tc_pct:.3f}")
-    print(f"supply_ua = {supply_ua:.3f}")
-    print(f"headroom_mv = {1e3 * sweep['headroom'].min():.1f}")
-    print(f"line_pct = {line_pct:.3f}")
+    print(f"unit_ua = {figures['unit_ua']:.4f}")
+    print(f"sink_ua = {figures['sink_ua']:.4f}")
+    print(f"unit_tc_pct = {figures['unit_tc_pct']:.3f}")
+    print(f"supply_ua = {figures['supply_ua']:.3f}")
+    print(f"headroom_mv = {figures['headroom_mv']:.1f}")
+    print(f"line_pct = {figures['line_pct']:.3f}")
     if settle_ns is None:
         print("bias did not start: unit current outside its band at the end of the run")
         return 1

@@ -10,16 +10,30 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from watchlock import sim
+from watchlock import measure, sim
 
-BAND_BITS = 5
-FINE_BITS = 9
-FINE_CODES = 1 << FINE_BITS
+BAND_BITS     = 5
+FINE_BITS     = 9
+BAND_CODES    = 1 << BAND_BITS
+FINE_CODES    = 1 << FINE_BITS
+UNIT_LSB      = 32
+DAC_CELLS     = ("band_dac", "fine_dac")
+FINE_LEGS     = [f"b{k}" for k in range(5)] + [f"u{j}" for j in range(1, 16)]
+BAND_LEGS     = ["fix"] + [f"b{k}" for k in range(BAND_BITS)]
+
 SIGMA_ONE_FIN = 0.020
 MISMATCH_SEED = 20260
-MISMATCH_BAND = 0
-CTL_HIGH = 0.45
-DAC_CELLS = ("band_dac", "fine_dac")
+LOW_BAND      = 0
+TOP_BAND      = BAND_CODES - 1
+CTL_HIGH      = 0.45
+
+EDGE_TRIES    = (200e-12, 80e-12, 350e-12)
+CHUNK_CODES   = 128
+STEP_MAX      = 2e-9
+SAMPLE_LEAD   = 1e-12
+BAND_HOLD     = 40e-9
+FINE_HOLD     = 5e-9
+FINE_HOLD_LOW = 20e-9
 
 
 # ---------------------------------------------------------------------------
@@ -65,29 +79,58 @@ def with_mismatch(lines, rng):
 
 
 # ---------------------------------------------------------------------------
-# Deck
+# Decks
 # ---------------------------------------------------------------------------
 
-def bit_sources(prefix, bits, vdd):
-    """Code bits decoded from one swept voltage, so a DC sweep walks the codes."""
-    lines = [f"V{prefix}code {prefix}code 0 0"]
+def schedule(segments):
+    """Code steps as (band, fine, start, end) from (bands, fines, hold) runs."""
+    steps, time = [], 0.0
+    for bands, fines, hold in segments:
+        for band in bands:
+            for fine in fines:
+                length = hold(band, fine)
+                steps.append((band, fine, time, time + length))
+                time += length
+    return steps
+
+
+def pwl_sources(prefix, bits, codes, starts, vdd, edge):
+    lines = []
     for k in range(bits):
-        lines.append(f"B{prefix}{k} {prefix}{k} 0 V = {vdd}*(floor((v({prefix}code)+0.5)/{1 << k})"
-                     f" - 2*floor((v({prefix}code)+0.5)/{2 << k}))")
+        level = codes[0] >> k & 1
+        points = [f"0 {level * vdd}"]
+        for code, start in zip(codes[1:], starts[1:]):
+            bit = code >> k & 1
+            if bit != level:
+                points.append(f"{start:.6e} {level * vdd}")
+                points.append(f"{start + edge:.6e} {bit * vdd}")
+                level = bit
+        lines.append(f"V{prefix}{k} {prefix}{k} 0 PWL(" + " ".join(points) + ")")
     return lines
 
 
-def deck_text(ctx, netlist, lines, vdd, steps, ctl_force=None):
+def deck_text(ctx, netlist, lines, walk=None, ops=(), pbias=None, ctl_force=None, tight=False,
+              edge=EDGE_TRIES[0]):
+    vdd = ctx.corner.vdd
     text = ["* dac transfer", f".include {ctx.header}", f".include {netlist}", ""]
 
     text += ["* supply and codes", "Vdd vdd 0 {vdd}"]
-    text += bit_sources("band", BAND_BITS, vdd)
-    text += bit_sources("fine", FINE_BITS, vdd)
+    if walk:
+        starts = [step[2] for step in walk]
+        text += pwl_sources("band", BAND_BITS, [step[0] for step in walk], starts, vdd, edge)
+        text += pwl_sources("fine", FINE_BITS, [step[1] for step in walk], starts, vdd, edge)
+    else:
+        text += [f"Vband{k} band{k} 0 0" for k in range(BAND_BITS)]
+        text += [f"Vfine{k} fine{k} 0 0" for k in range(FINE_BITS)]
     text.append("")
 
-    # Stand-ins are used until the bias and ring cells exist in the netlist.
+    # The code walks hold pbias at the voltage that the bias cell gives in its
+    # own operating point, because the bias core loses convergence in a long
+    # transient. The node is filtered and draws only gate leakage.
     text.append("* unit bias")
-    if has_subckt(lines, "bias"):
+    if pbias is not None:
+        text.append(f"Vpbias pbias 0 {pbias:.6f}")
+    elif has_subckt(lines, "bias"):
         text.append("Xbias vdd 0 nbias pbias bias")
     else:
         text += ["Ibias pbias 0 5u",
@@ -98,8 +141,12 @@ def deck_text(ctx, netlist, lines, vdd, steps, ctl_force=None):
     text += ["* DACs",
              f"Xband vdd 0 pbias {' '.join(f'band{k}' for k in range(BAND_BITS))} ctlband bandref band_dac",
              f"Xfine vdd 0 bandref {' '.join(f'fine{k}' for k in range(FINE_BITS))} ctlfine fine_dac",
-             "Vmband ctlband ctl 0", "Vmfine ctlfine ctl 0", ""]
+             "Vmband ctlband ctl 0",
+             "Vmfine ctlfine ctl 0",
+             ""]
 
+    # A stand-in diode of 24 fins keeps ctl in its 0.3 to 0.45 V range until
+    # the ring cell exists.
     text.append("* ctl load")
     if ctl_force is not None:
         text.append(f"Vforce ctl 0 {ctl_force}")
@@ -109,49 +156,78 @@ def deck_text(ctx, netlist, lines, vdd, steps, ctl_force=None):
         text.append("Nctl ctl ctl 0 0 nmos_lvt l=20n nfin=24")
     text.append("")
 
-    text += [".control", "set noaskquit", "set wr_singlescale"]
-    for step in steps:
-        kind = step[0]
-        if kind == "sweep":
-            _, tag, swept, fixed, fixed_code, last = step
-            text.append(f"alter v{fixed}code dc={fixed_code}")
-            text.append(f"dc v{swept}code 0 {last} 1")
-            text.append(f"wrdata {tag}.txt i(vmband) i(vmfine) v(ctl)")
-        else:
-            _, band, fine, probes = step
-            text.append(f"alter vbandcode dc={band}")
-            text.append(f"alter vfinecode dc={fine}")
-            text.append("op")
-            for name, expr in probes:
-                text.append(f"let {name} = {expr}")
-                text.append(f"echo probe {name} $&{name}")
+    # chgtol is lowered because the default stalls the time step at some code
+    # edges of the decoder. rshunt gives every node a 10 GOhm path to ground,
+    # without which the operating point at ff does not converge; its leakage
+    # is under 0.1 % of an LSB. A swept DC analysis falls back to gmin stepping
+    # at nearly every code, so the codes are walked in a transient instead.
+    options = ".options method=trap chgtol=1e-18 rshunt=1e10"
+    if tight:
+        options += " reltol=2e-4"
+    text += [options, ".control", "set noaskquit", "set wr_singlescale"]
+    if walk:
+        text.append(f"tran {STEP_MAX / 20:.3e} {walk[-1][3]:.6e} 0 {STEP_MAX:.3e}")
+        text.append("wrdata codes.txt i(vmband) i(vmfine) v(ctl)")
+    for index, (band, fine, probes) in enumerate(ops):
+        text += [f"alter vband{k} dc={vdd if band >> k & 1 else 0}" for k in range(BAND_BITS)]
+        text += [f"alter vfine{k} dc={vdd if fine >> k & 1 else 0}" for k in range(FINE_BITS)]
+        text.append("op")
+        for name, expr in [("iband", "i(vmband)"), ("ifine", "i(vmfine)"), ("ctl", "v(ctl)")] + list(probes):
+            text.append(f"let {name} = {expr}")
+            text.append(f"echo probe {index} {name} $&{name}")
     text += [".endc", ".end", ""]
     return "\n".join(text)
 
 
-def run_deck(path, text, tags):
+def run_deck(path, text, walk=None, ops=()):
     path.write_text(text)
-    for tag in tags:
-        (path.parent / f"{tag}.txt").unlink(missing_ok=True)
+    table = path.parent / "codes.txt"
+    table.unlink(missing_ok=True)
     log = sim.run(path, timeout=1200)
-    rows = {}
-    for tag in tags:
-        table = path.parent / f"{tag}.txt"
-        if not table.exists():
-            raise sim.SimError(f"{path.name}: no {table.name}")
-        data = []
-        for line in table.read_text().split("\n"):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                data.append([float(x) for x in fields])
-            except ValueError:
-                continue
-        rows[tag] = data
-    probes = {m.group(1): float(m.group(2))
-              for m in re.finditer(r"^probe (\S+) (\S+)", log, re.MULTILINE)}
-    return rows, probes
+
+    found = [{} for _ in ops]
+    for match in re.finditer(r"^probe (\d+) (\S+) (\S+)", log, re.MULTILINE):
+        found[int(match.group(1))][match.group(2)] = float(match.group(3))
+    for index, (_, _, probes) in enumerate(ops):
+        missing = {"iband", "ifine", "ctl", *(name for name, _ in probes)} - set(found[index])
+        if missing:
+            raise sim.SimError(f"{path.name}: op {index} lacks {sorted(missing)}")
+    if not walk:
+        return [], found
+
+    if not table.exists():
+        raise sim.SimError(f"{path.name}: no {table.name}")
+    data = []
+    for line in table.read_text().split("\n"):
+        fields = line.split()
+        if len(fields) == 4:
+            data.append([float(x) for x in fields])
+    if not data or data[-1][0] < walk[-1][3] * (1 - 1e-6):
+        raise sim.SimError(f"{path.name}: transient ended early")
+    return sample(data, walk), found
+
+
+def sample(data, walk):
+    """Band current, fine current and ctl just before each code change."""
+    if not data or not walk:
+        raise sim.SimError("no transient data or no code steps to sample")
+    times = [row[0] for row in data]
+    if not all(math.isfinite(value) for row in data for value in row):
+        raise sim.SimError("transient data holds NaN or inf")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise sim.SimError("transient data is not in time order")
+    if walk[0][3] - SAMPLE_LEAD < times[0] or walk[-1][3] - SAMPLE_LEAD > times[-1]:
+        raise sim.SimError(f"code steps reach outside the transient, {times[0]:.3g} to {times[-1]:.3g} s")
+    rows, index = [], 0
+    for band, fine, _, end in walk:
+        when = end - SAMPLE_LEAD
+        while index + 1 < len(times) and times[index + 1] < when:
+            index += 1
+        left, right = data[index], data[min(index + 1, len(data) - 1)]
+        span = right[0] - left[0]
+        weight = 0.0 if span <= 0 else min(max((when - left[0]) / span, 0.0), 1.0)
+        rows.append((band, fine, *[a + weight * (b - a) for a, b in zip(left[1:], right[1:])]))
+    return rows
 
 
 # ---------------------------------------------------------------------------
@@ -159,24 +235,48 @@ def run_deck(path, text, tags):
 # ---------------------------------------------------------------------------
 
 def linearity(currents):
-    """Worst DNL and INL in LSB, end-point fit."""
+    """Worst DNL and largest INL magnitude in LSB, end-point fit."""
+    checked_currents(currents, "fine DAC")
     lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
-    if lsb <= 0:
+    if not lsb > 0:
         raise sim.SimError("fine DAC span is not positive")
     dnl = [(b - a) / lsb - 1 for a, b in zip(currents, currents[1:])]
     inl = [(value - currents[0]) / lsb - k for k, value in enumerate(currents)]
-    return min(dnl), max(abs(x) for x in inl), lsb
+    return min(dnl), max(abs(x) for x in inl)
+
+
+def checked_currents(currents, name):
+    if len(currents) < 2:
+        raise sim.SimError(f"{name} transfer has {len(currents)} points")
+    if not all(math.isfinite(value) for value in currents):
+        raise sim.SimError(f"{name} transfer holds NaN or inf")
 
 
 def band_steps(currents):
+    checked_currents(currents, "band DAC")
+    if min(currents) <= 0:
+        raise sim.SimError("band DAC current is not positive at every code")
     return [100 * (b - a) / a for a, b in zip(currents, currents[1:])]
 
 
-def headroom_probes(lines):
-    """Source-drain margin over vdssat of the output devices at ctl."""
+def leg_probes():
+    return [(f"leg_{tag}", f"@n.xfine.nl{tag}[ids]") for tag in FINE_LEGS]
+
+
+def summed_transfer(found):
+    """Fine transfer rebuilt from the leg currents of one all-on point."""
+    legs = {tag: abs(found[f"leg_{tag}"]) for tag in FINE_LEGS}
+    currents = []
+    for code in range(FINE_CODES):
+        total = sum(legs[f"b{k}"] for k in range(5) if code >> k & 1)
+        total += sum(legs[f"u{j}"] for j in range(1, code // UNIT_LSB + 1))
+        currents.append(total)
+    return currents
+
+
+def headroom_probes():
     probes = []
-    legs = ["fix"] + [f"b{k}" for k in range(BAND_BITS)]
-    for tag in legs:
+    for tag in BAND_LEGS:
         probes.append((f"vsd_{tag}", f"v(xband.up{tag})-v(xband.lo{tag})"))
         probes.append((f"sat_{tag}", f"@n.xband.nlo{tag}[vdssat]"))
     probes.append(("vsd_fine", "v(vdd)-v(ctl)"))
@@ -184,85 +284,147 @@ def headroom_probes(lines):
     return probes
 
 
-def margin_mv(probes):
-    tags = ["fix"] + [f"b{k}" for k in range(BAND_BITS)] + ["fine"]
-    return min(1e3 * (probes[f"vsd_{t}"] - abs(probes[f"sat_{t}"])) for t in tags)
+def margin_mv(found):
+    """Smallest source-drain voltage over vdssat of the devices facing ctl."""
+    margins = [1e3 * (found[f"vsd_{tag}"] - abs(found[f"sat_{tag}"])) for tag in BAND_LEGS + ["fine"]]
+    if not all(math.isfinite(value) for value in margins):
+        raise sim.SimError("headroom probe holds NaN or inf")
+    return min(margins)
 
 
 # ---------------------------------------------------------------------------
 # Modes
 # ---------------------------------------------------------------------------
 
-def columns(rows, tag, count):
-    data = rows[tag]
-    if len(data) != count or any(len(row) != 4 for row in data):
-        raise sim.SimError(f"{tag} sweep has {len(data)} rows, expected {count}")
-    codes = [round(row[0]) for row in data]
-    if codes != list(range(count)):
-        raise sim.SimError(f"{tag} sweep codes out of order")
-    return [row[1] for row in data], [row[2] for row in data], [row[3] for row in data]
+def bias_point(ctx, workdir, lines):
+    """pbias from the bias cell at mid codes, or None when the cell is absent."""
+    if not has_subckt(lines, "bias"):
+        return None
+    ops = [(16, FINE_CODES // 2, [("pbias_v", "v(pbias)")])]
+    _, found = run_deck(workdir / "dac_bias.sp", deck_text(ctx, ctx.netlist, lines, ops=ops), ops=ops)
+    return found[0]["pbias_v"]
+
+
+def fine_hold(band, fine):
+    # The output mirror is starved at the lowest codes and settles slowly there.
+    return FINE_HOLD_LOW if fine < UNIT_LSB else FINE_HOLD
+
+
+def walk_in_chunks(ctx, folder, lines, walk, pbias, tight=False):
+    """Rows of a code walk, run as chunks that each start from their own op."""
+    folder.mkdir(exist_ok=True)
+    rows = []
+    for first in range(0, len(walk), CHUNK_CODES):
+        chunk = walk[first:first + CHUNK_CODES]
+        offset = chunk[0][2]
+        chunk = [(band, fine, start - offset, end - offset) for band, fine, start, end in chunk]
+        deck = folder / f"walk{first:03d}.sp"
+
+        # ngspice stalls the time step at some code edges with these models. A
+        # chunk that stalls is rerun with the next edge time, and the walk reads
+        # settled currents only, so the edge time does not enter the result.
+        failures = []
+        for edge in EDGE_TRIES:
+            try:
+                part, _ = run_deck(deck, deck_text(ctx, ctx.netlist, lines, walk=chunk, pbias=pbias,
+                                                   tight=tight, edge=edge), walk=chunk)
+                break
+            except sim.SimError as exc:
+                failures.append(str(exc))
+                print(f"{folder.name}/{deck.name}: stalled with {edge * 1e12:.0f} ps edges", file=sys.stderr)
+        else:
+            raise sim.SimError(f"{deck.name} failed at every edge time: {failures[-1]}")
+        rows.extend(part)
+    return rows
+
+
+def fine_walk(ctx, workdir, lines, pbias):
+    walk = schedule([([LOW_BAND], range(FINE_CODES), fine_hold)])
+    return walk_in_chunks(ctx, workdir / "fine_walk", lines, walk, pbias, tight=True)
+
+
+def band_and_points(ctx, workdir, lines, pbias):
+    walk = schedule([(range(BAND_CODES), [FINE_CODES // 2], lambda band, fine: BAND_HOLD)])
+    rows = walk_in_chunks(ctx, workdir / "band_walk", lines, walk, pbias)
+
+    ops = [(TOP_BAND, 0, []),
+           (TOP_BAND, FINE_CODES - 1, headroom_probes()),
+           (LOW_BAND, FINE_CODES - 1, leg_probes())]
+    _, points = run_deck(workdir / "dac_points.sp",
+                         deck_text(ctx, ctx.netlist, lines, ops=ops, pbias=pbias), ops=ops)
+
+    forced_ops = [(TOP_BAND, FINE_CODES - 1, headroom_probes())]
+    _, forced = run_deck(workdir / "dac_forced.sp",
+                         deck_text(ctx, ctx.netlist, lines, ops=forced_ops, pbias=pbias,
+                                   ctl_force=CTL_HIGH), ops=forced_ops)
+    return rows, points, forced[0]
 
 
 def nominal(ctx, workdir, lines):
-    vdd = ctx.corner.vdd
-    top_band, top_fine = (1 << BAND_BITS) - 1, FINE_CODES - 1
-    steps = [("sweep", "band", "band", "fine", FINE_CODES // 2, top_band),
-             ("sweep", "fine", "fine", "band", MISMATCH_BAND, top_fine),
-             ("sweep", "fine_top", "fine", "band", top_band, top_fine),
-             ("op", top_band, top_fine, headroom_probes(lines))]
-    deck = workdir / "dac_nominal.sp"
-    rows, probes = run_deck(deck, deck_text(ctx, ctx.netlist, lines, vdd, steps),
-                            ["band", "fine", "fine_top"])
+    pbias = bias_point(ctx, workdir, lines)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fine_job = pool.submit(fine_walk, ctx, workdir, lines, pbias)
+        band_job = pool.submit(band_and_points, ctx, workdir, lines, pbias)
+        fine_rows = fine_job.result()
+        band_rows, points, forced = band_job.result()
 
-    forced = workdir / "dac_headroom.sp"
-    _, forced_probes = run_deck(forced, deck_text(ctx, ctx.netlist, lines, vdd, steps[-1:],
-                                                  ctl_force=CTL_HIGH), [])
+    return nominal_figures(band_rows, fine_rows, points, forced)
 
-    band_currents, _, _ = columns(rows, "band", 1 << BAND_BITS)
-    steps_pct = band_steps(band_currents)
-    band0, fine_currents, _ = columns(rows, "fine", FINE_CODES)
-    dnl, inl, _ = linearity(fine_currents)
-    band31, fine_top, ctl_top = columns(rows, "fine_top", FINE_CODES)
-    dnl_top, inl_top, _ = linearity(fine_top)
+
+def nominal_figures(band_rows, fine_rows, points, forced):
+    """Figures from the band walk, the fine walk and the operating points."""
+    band_currents = [row[2] for row in band_rows]
+    steps = band_steps(band_currents)
+    fine_currents = [row[3] for row in fine_rows]
+    dnl, inl = linearity(fine_currents)
+    summed_dnl, _ = linearity(summed_transfer(points[2]))
+    top_low, top_high = points[0], points[1]
 
     return {
-        "band_min_ua": 1e6 * band_currents[0],
-        "band_max_ua": 1e6 * band_currents[-1],
-        "band_step_min_pct": min(steps_pct),
-        "band_step_max_pct": max(steps_pct),
-        "fine_span_pct": 100 * (fine_currents[-1] - fine_currents[0]) / band0[0],
-        "fine_span_top_pct": 100 * (fine_top[-1] - fine_top[0]) / band31[0],
-        "fine_dnl_lsb": min(dnl, dnl_top),
-        "fine_inl_lsb": max(inl, inl_top),
-        "ctl_max_v": ctl_top[-1],
-        "headroom_mv": margin_mv(probes),
-        "headroom_forced_mv": margin_mv(forced_probes),
+        "band_min_ua":        1e6 * band_currents[0],
+        "band_max_ua":        1e6 * band_currents[-1],
+        "band_step_min_pct":  min(steps),
+        "band_step_max_pct":  max(steps),
+        "fine_span_pct":      100 * (fine_currents[-1] - fine_currents[0]) / fine_rows[0][2],
+        "fine_span_top_pct":  100 * (top_high["ifine"] - top_low["ifine"]) / top_low["iband"],
+        "fine_dnl_lsb":       dnl,
+        "fine_dnl_summed_lsb": summed_dnl,
+        "fine_inl_lsb":       inl,
+        "ctl_max_v":          top_high["ctl"],
+        "headroom_mv":        margin_mv(top_high),
+        "headroom_forced_mv": margin_mv(forced),
     }
 
 
-def one_seed(ctx, workdir, lines, seed):
+def one_seed(ctx, workdir, lines, pbias, seed):
     rng = random.Random(MISMATCH_SEED + seed)
     folder = workdir / f"seed{seed:03d}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells_mismatch.spice"
     netlist.write_text("\n".join(with_mismatch(lines, rng)) + "\n")
-    steps = [("sweep", "fine", "fine", "band", MISMATCH_BAND, FINE_CODES - 1)]
-    rows, _ = run_deck(folder / "dac_seed.sp",
-                       deck_text(ctx, netlist, lines, ctx.corner.vdd, steps), ["fine"])
-    _, currents, _ = columns(rows, "fine", FINE_CODES)
-    dnl, inl, _ = linearity(currents)
+    ops = [(LOW_BAND, FINE_CODES - 1, leg_probes())]
+    _, found = run_deck(folder / "dac_seed.sp",
+                        deck_text(ctx, netlist, lines, ops=ops, pbias=pbias), ops=ops)
+    dnl, inl = linearity(summed_transfer(found[0]))
     return seed, dnl, inl
 
 
 def mismatch(ctx, workdir, lines, count):
+    pbias = bias_point(ctx, workdir, lines)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda s: one_seed(ctx, workdir, lines, s), range(count)))
+        results = list(pool.map(lambda seed: one_seed(ctx, workdir, lines, pbias, seed), range(count)))
     for seed, dnl, inl in results:
         print(f"seed {seed:3d}: dnl {dnl:+.3f} LSB, inl {inl:.3f} LSB", file=sys.stderr)
-    worst = min(results, key=lambda r: r[1])
-    return {"fine_dnl_lsb": worst[1],
-            "fine_inl_lsb": max(r[2] for r in results),
-            "worst_seed": worst[0]}
+    return mismatch_figures(results)
+
+
+def mismatch_figures(results):
+    """Most negative DNL with its seed, and largest INL, over (seed, dnl, inl)."""
+    seed, dnl = measure.worst({seed: dnl for seed, dnl, _ in results}, sense="min")
+    _, inl = measure.worst({seed: inl for seed, _, inl in results}, sense="max")
+    return {"fine_dnl_lsb": dnl,
+            "fine_inl_lsb": inl,
+            "worst_seed":   seed}
 
 
 # ---------------------------------------------------------------------------
@@ -275,21 +437,20 @@ def main():
     parser.add_argument("--mismatch", type=int, default=0, metavar="N")
     args = parser.parse_args()
 
-    ctx = sim.context(args.corner, workdir=sim.ROOT / "build/dac" / args.corner)
-    workdir = ctx.workdir
+    blocks = [cell for cell in ("bias",) + DAC_CELLS + ("ring",) if (sim.CIRCUITS / f"{cell}.sp").exists()]
+    ctx = sim.context(args.corner, workdir=sim.ROOT / "build/dac" / args.corner, blocks=blocks)
     lines = expanded_netlist(ctx.netlist)
     for cell in DAC_CELLS:
         if not has_subckt(lines, cell):
             raise sim.SimError(f"netlist has no {cell}")
-    loads = [("bias", "unit bias"), ("ring", "ctl load")]
-    for cell, role in loads:
+    for cell, role in (("bias", "unit bias"), ("ring", "ctl load")):
         if not has_subckt(lines, cell):
             print(f"{role}: stand-in, no {cell} cell in the netlist", file=sys.stderr)
 
     if args.mismatch:
-        figures = mismatch(ctx, workdir, lines, args.mismatch)
+        figures = mismatch(ctx, ctx.workdir, lines, args.mismatch)
     else:
-        figures = nominal(ctx, workdir, lines)
+        figures = nominal(ctx, ctx.workdir, lines)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -17,23 +17,25 @@ from watchlock import kit, measure, rawfile, sim
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/divider"
 
-TEMP_ENDS       = (-40.0, 125.0)
-WINDOW_CENTRE   = 6.35      # GHz, geometric mean of 5.3 and 7.6
-CENTRE_OVER_FREE = 1.40     # window centre over free-running rate, measured at tt
-LEG_CODES       = 16
+TEMP_ENDS        = (-40.0, 125.0)
+WINDOW_CENTRE    = 6.35      # GHz, geometric mean of 5.3 and 7.6
+CENTRE_OVER_FREE = 1.50      # window centre over free-running rate at tt
+LEG_CODES        = 16
 
-SETTLE_CYCLES   = 12        # input cycles dropped after power-up
-CHECK_CYCLES    = 20        # input cycles checked
-COUNTER_SETTLE  = 24        # the Johnson chain needs a few of its own periods to self-correct
-COUNTER_PERIODS = 5
-COUNTER_CAP     = 2.0       # search stops here, so the margin reads as a floor
-STEPS_A_CYCLE   = 50
-MAX_STEP        = 2e-12
+SETTLE_CYCLES    = 12        # input cycles dropped after power-up
+CHECK_CYCLES     = 20
+COUNTER_SETTLE   = 24        # the chain may need ten input cycles to self-correct
+COUNTER_PERIODS  = 5
+COUNTER_CAP      = 2.0       # search stops here, so the margin reads as a floor
+STEPS_A_CYCLE    = 50
+MAX_STEP         = 2e-12
 
-COARSE_STEP     = 1.22      # frequency ratio between coarse window points
-BISECTIONS      = 4
-SWEEP_LIMIT     = (1.5, 30.0)   # GHz
-DCLK_LOAD       = "3f"      # pfd.div and bbpd.div inputs with their wiring
+COARSE_STEP      = 1.12      # frequency ratio of the coarse walk
+BISECTIONS       = 3
+LOW_OVER_FREE    = 0.90      # first guesses for the window edges
+HIGH_OVER_FREE   = 2.35
+SWEEP_LIMIT      = (1.5e9, 30e9)
+DCLK_LOAD        = "3f"      # pfd.div and bbpd.div inputs with their wiring
 
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
 
@@ -58,16 +60,17 @@ def supplies(vdd, code, hold, m7=0, m9=0):
 
 
 def clock_source(node, vdd, frequency):
-    """Pulse source with edges of 15 % of the period, behind two kit inverters."""
-    period = 1.0 / frequency
-    edge = 0.15 * period
-    return [f"Vsrc   src   0 pulse(0 {vdd} {period / 4:.4e} {edge:.4e} {edge:.4e} "
-            f"{period / 2 - edge:.4e} {period:.4e})",
+    """Full-swing sine squared up by two kit inverters.
+
+    A pulse source is avoided because its breakpoints stopped some long runs
+    with a time step too small.
+    """
+    return [f"Vsrc   src   0 sin({vdd / 2} {vdd / 2} {frequency:.6e})",
             "Xdrv1  0 vdd src  src1 INVx2_ASAP7_75t_R",
             f"Xdrv2  0 vdd src1 {node} INVx3_ASAP7_75t_R"]
 
 
-def deck_text(files, vdd, body, stop, step, probes, raw):
+def deck_text(files, body, stop, step, probes, raw):
     lines = ["* divider bench"]
     lines += [f".include {path}" for path in files]
     lines += [""] + body + ["",
@@ -89,8 +92,19 @@ def rising_edges(plot, node, vdd):
     return measure.crossings(plot.axis, plot[f"v({node})"], vdd / 2, "rise", hysteresis=0.2 * vdd)
 
 
+def checked_edges(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{what} edges are not a list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{what} edges are not in increasing order")
+    return edges
+
+
 def division_ratios(input_edges, output_edges, start):
     """Input rising edges inside each whole output period that begins after start."""
+    input_edges = checked_edges(input_edges, "input")
+    output_edges = checked_edges(output_edges, "output")
     output_edges = output_edges[output_edges > start]
     if len(output_edges) < 2:
         return np.empty(0, dtype=int)
@@ -99,7 +113,18 @@ def division_ratios(input_edges, output_edges, start):
 
 
 def divides_by(counts, ratio, least_periods):
+    if least_periods < 1:
+        raise ValueError("at least one output period must be checked")
     return len(counts) >= least_periods and bool(np.all(counts == ratio))
+
+
+def edge_rate(edges, start, least=4):
+    """Mean rate of the edges after start, from the first to the last of them."""
+    edges = checked_edges(edges, "rate")
+    edges = edges[edges > start]
+    if len(edges) < least:
+        raise BenchError(f"{len(edges)} edges after {start:.3g} s, need {least}")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 # ---------------------------------------------------------------------------
@@ -121,8 +146,7 @@ class Bench:
         name = f"{tag}_{number:03d}"
         deck = self.ctx.workdir / f"{name}.sp"
         raw = f"{name}.raw"
-        deck.write_text(deck_text([header, self.netlist, self.kit_path], self.vdd, body, stop, step,
-                                  probes, raw))
+        deck.write_text(deck_text([header, self.netlist, self.kit_path], body, stop, step, probes, raw))
         sim.run(deck)
         return rawfile.read_plot(self.ctx.workdir / raw, "transient")
 
@@ -135,11 +159,10 @@ class Bench:
             "Xdiv789 vdd 0 dout m7 m9 dclk div789",
             f"Cdclk  dclk  0 {DCLK_LOAD}"]
         plot = self.simulate(header, body, stop, MAX_STEP, ["dout"], "free")
-        edges = rising_edges(plot, "dout", self.vdd)
-        edges = edges[edges > 0.25 * stop]
-        if len(edges) < 4:
-            raise BenchError(f"free-running core at code {code} gave {len(edges)} edges")
-        return (len(edges) - 1) / (edges[-1] - edges[0])
+        try:
+            return edge_rate(rising_edges(plot, "dout", self.vdd), 0.25 * stop)
+        except BenchError as error:
+            raise BenchError(f"free-running core at code {code}: {error}") from error
 
     # div2 driven as in the loop, loaded by div789
     def divide_check(self, header, code, frequency):
@@ -199,72 +222,71 @@ def ratio_text(counts):
 
 
 def geometric(low, high):
+    if not (low > 0 and high > 0):
+        raise ValueError(f"geometric mean of {low} and {high} needs two positive rates")
     return math.sqrt(low * high)
 
 
-def window(bench, header, code):
-    """Contiguous window around the centre, walked out coarsely and bisected at both edges."""
+def edge_search(check, inside, guess, label):
+    """Last passing rate on the way from inside (passing) past guess, by walk and bisection."""
+    direction = 1 if guess > inside else -1
+
+    def test(frequency):
+        ok, counts = check(frequency)
+        print(f"{label} point {frequency / 1e9:.3f} GHz: {ratio_text(counts)}")
+        return ok
+
+    # coarse walk from the guess
+    if test(guess):
+        good, bad = guess, guess * COARSE_STEP ** direction
+        while True:
+            if not SWEEP_LIMIT[0] < bad < SWEEP_LIMIT[1]:
+                raise BenchError(f"{label} edge beyond {bad / 1e9:.2f} GHz")
+            if not test(bad):
+                break
+            good, bad = bad, bad * COARSE_STEP ** direction
+    else:
+        good, bad = guess / COARSE_STEP ** direction, guess
+        while (good - inside) * direction > 0 and not test(good):
+            good, bad = good / COARSE_STEP ** direction, good
+        if (good - inside) * direction <= 0:
+            good = inside
+
+    # bisection
+    for _ in range(BISECTIONS):
+        trial = geometric(good, bad)
+        good, bad = (trial, bad) if test(trial) else (good, trial)
+    return good
+
+
+def window(bench, header, code, free):
+    """Contiguous window of division by 2 that holds the centre rate."""
     check = lambda f: bench.divide_check(header, code, f)
     centre = WINDOW_CENTRE * 1e9
     passed, counts = check(centre)
     print(f"window point {centre / 1e9:.3f} GHz: {ratio_text(counts)}")
     if not passed:
         raise BenchError(f"no correct division at {WINDOW_CENTRE} GHz with leg code {code}")
-
-    # coarse walk, both sides at once
-    def walk(direction):
-        good = centre
-        while True:
-            trial = good * COARSE_STEP ** direction
-            if not SWEEP_LIMIT[0] * 1e9 < trial < SWEEP_LIMIT[1] * 1e9:
-                raise BenchError(f"window edge beyond {trial / 1e9:.2f} GHz")
-            ok, counts = check(trial)
-            print(f"window point {trial / 1e9:.3f} GHz: {ratio_text(counts)}")
-            if not ok:
-                return good, trial
-            good = trial
-
+    guesses = [min(LOW_OVER_FREE * free, centre), max(HIGH_OVER_FREE * free, centre)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        brackets = list(pool.map(walk, (-1, 1)))
-
-    # bisection of each edge
-    def refine(bracket):
-        good, bad = bracket
-        for _ in range(BISECTIONS):
-            trial = geometric(good, bad)
-            ok, counts = check(trial)
-            print(f"window point {trial / 1e9:.3f} GHz: {ratio_text(counts)}")
-            good, bad = (trial, bad) if ok else (good, trial)
-        return good
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low, high = pool.map(refine, brackets)
+        low, high = pool.map(lambda guess: edge_search(check, centre, guess, "window"), guesses)
     return low, high
 
 
 def counter_limit(bench, header, free):
     """Highest input rate at which the counter divides by 8, searched up to the cap."""
-    good = None
-    trial = free
-    while True:
-        ok, counts = bench.counter_check(header, trial)
-        print(f"counter point {trial / 1e9:.3f} GHz: {ratio_text(counts)}")
-        if not ok:
-            break
-        good = trial
-        if trial >= COUNTER_CAP * free:
-            print(f"counter divides by 8 at the cap of {COUNTER_CAP} times the free-running rate")
-            return good
-        trial = min(trial * COARSE_STEP ** 2, COUNTER_CAP * free)
-    if good is None:
+    check = lambda f: bench.counter_check(header, f)
+    cap = COUNTER_CAP * free
+    ok, counts = check(cap)
+    print(f"counter point {cap / 1e9:.3f} GHz: {ratio_text(counts)}")
+    if ok:
+        print(f"counter divides by 8 at the cap of {COUNTER_CAP} times the free-running rate")
+        return cap
+    ok, counts = check(free)
+    print(f"counter point {free / 1e9:.3f} GHz: {ratio_text(counts)}")
+    if not ok:
         raise BenchError(f"counter fails at the free-running rate, {free / 1e9:.2f} GHz")
-    bad = trial
-    for _ in range(BISECTIONS):
-        trial = geometric(good, bad)
-        ok, counts = bench.counter_check(header, trial)
-        print(f"counter point {trial / 1e9:.3f} GHz: {ratio_text(counts)}")
-        good, bad = (trial, bad) if ok else (good, trial)
-    return good
+    return edge_search(check, free, cap / COARSE_STEP, "counter")
 
 
 # ---------------------------------------------------------------------------
@@ -276,7 +298,7 @@ def other_end(temp):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, help="bench temperature when run outside sign-off")
     parser.add_argument("--code", type=int, help="skip the trim and use this leg code")
@@ -302,12 +324,13 @@ def main():
         code, rates = trim(bench, trim_header, target)
         steps = " ".join(f"{r / 1e9:.2f}" for r in rates)
         print(f"trim at {trim_temp:g} C toward {target / 1e9:.3f} GHz: {steps} GHz")
+        guess = 0.7 * rates[code]
     else:
-        code = args.code
+        code, guess = args.code, 2.0e9
 
     # window at the bench temperature
-    free = bench.free_rate(ctx.header, code)
-    low, high = window(bench, ctx.header, code)
+    free = bench.free_rate(ctx.header, code, guess)
+    low, high = window(bench, ctx.header, code, free)
     counter = counter_limit(bench, ctx.header, free)
 
     print(f"leg_code = {code}")

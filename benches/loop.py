@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -24,11 +25,10 @@ N              = 18
 F_REF          = 400e6
 T_REF          = 1 / F_REF
 F_OUT          = N * F_REF
-LEG_CODE       = 8            # fixed divider trim of the first loop
+LEG_CODE       = 3            # divider trim found at tt, 25 C
 STEP_MAX       = 1e-12
-EDGE           = 15e-12       # reference source edge
-SETTLE         = 8e-9         # open-loop settling before a frequency is read
-OPEN_STOP      = 16e-9
+SETTLE         = 2e-9         # open-loop settling before a frequency is read
+OPEN_STOP      = 6e-9
 RUN_STOP       = 250e-9       # closed-loop time after tracking starts
 START_ERROR    = -100e-12     # divided clock 100 ps early: the reference is late
 JUDGED_CYCLES  = 40
@@ -38,7 +38,7 @@ LOAD           = "20f"
 
 CODES = ([f"band{i}" for i in range(5)] + [f"fine{i}" for i in range(9)]
          + [f"leg{i}" for i in range(4)] + ["m7", "m9", "osc_en", "hold", "prop_en"])
-SAVED = ["ref", "div_clk", "clk_out", "early", "xtop.ctl", "l_prop_en"]
+SAVED = ["ref", "div_clk", "clk_out", "early", "xtop.ctl", "xtop.prop_en"]
 
 
 def bits(name, value, width):
@@ -46,68 +46,159 @@ def bits(name, value, width):
 
 
 def static_codes(band, fine):
+    """Active-low rails for the codes; osc_en falls after the operating point to start the ring."""
     levels = {**bits("band", band, 5), **bits("fine", fine, 9), **bits("leg", LEG_CODE, 4),
-              "m7": 0, "m9": 1, "osc_en": 1, "hold": 0, "prop_en": 0}
-    return [("vdd" if levels[code] else "0") for code in CODES]
+              "m7": 0, "m9": 1, "hold": 0, "prop_en": 0}
+    return [("osc_en_n" if code == "osc_en" else "0" if levels[code] else "vdd") for code in CODES]
+
+
+# ---------------------------------------------------------------------------
+# Initial state
+# ---------------------------------------------------------------------------
+
+# The whole deck has no operating point that ngspice finds on its own: the
+# dividers hold their state on floating nodes, and Newton steps diverge.
+# Every node is therefore given its value by .ic, taken from two runs that
+# converge: the operating point of the loop without its dividers (the ring
+# stopped, as osc_en is low at time zero), and a short run of the dividers
+# with the clock held high, as the stopped ring holds it. The operating
+# point of the whole deck is then solved with these nodes held, and the
+# transient starts from it with nothing out of balance.
+
+def rails(value, width):
+    return " ".join("vdd" if (value >> i) & 1 else "0" for i in range(width))
+
+
+def node_values(plot, prefix=""):
+    values = {}
+    for name, trace in plot.vectors.items():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and "#" not in match.group(1):
+            values[prefix + match.group(1)] = float(trace[-1])
+    return values
+
+
+# Dynamic blocks: instance in the top level, and the nets they drive, as
+# named in the deck (ports of the top level) or inside it
+DYNAMIC = {"Xdiv2":   "Xdiv2   vdd 0 vdd 0 {legs} half div2",
+           "Xdiv789": "Xdiv789 vdd 0 half 0 vdd div_clk div789",
+           "Xpfd":    "Xpfd    vdd 0 0 div_clk up upb dn dnb pfd",
+           "Xbbpd":   "Xbbpd   vdd 0 0 div_clk early bbpd"}
+DRIVEN = {"half": "xtop.half", "div_clk": "div_clk", "up": "xtop.up", "upb": "xtop.upb",
+          "dn": "xtop.dn", "dnb": "xtop.dnb", "early": "early"}
+
+
+def initial_state(ctx, band, fine):
+    folder = ctx.workdir / f"state_b{band}_f{fine}"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    dynamic = folder / "dynamic.sp"
+    dynamic.write_text("\n".join(
+        ["* dynamic blocks with the ring stopped and the reference low",
+         f".include {ctx.header}",
+         *(f".include {sim.CIRCUITS / block}.sp" for block in ("div2", "div789", "pfd", "bbpd")),
+         "Vdd vdd 0 {vdd}",
+         *(line.format(legs=rails(LEG_CODE, 4)) for line in DYNAMIC.values()),
+         *(f"Cload_{net} {net} 0 1f" for net in ("up", "upb", "dn", "dnb", "early")),
+         ".options method=trap",
+         ".tran 1p 1n uic",
+         ".control", "set filetype=binary", "run", "write dynamic.raw", ".endc", ".end"]) + "\n")
+    settled = node_values(simulate(dynamic))
+    values = {f"xtop.{node}": value for node, value in settled.items() if "." in node}
+    held = {net: settled[net] for net in DRIVEN}
+
+    # The top level without its dynamic blocks, their outputs held
+    top = (sim.CIRCUITS / "watchlock.sp").read_text()
+    for instance in DYNAMIC:
+        top = re.sub(rf"^{instance}\b.*$", f"* {instance} left out", top, flags=re.MULTILINE)
+    holds = "\n".join(f"Vheld_{net} {net} vss {level:.6f}" for net, level in held.items())
+    top = top.replace(".ends watchlock", holds + "\n.ends watchlock")
+    (folder / "watchlock_core.sp").write_text(top)
+    core = deck(ctx, "core", None, 0, "", static_codes(band, fine), folder=folder,
+                top=folder / "watchlock_core.sp")
+    values.update(node_values(simulate(core, "operating point")))
+    values.update({DRIVEN[net]: level for net, level in held.items()})
+    for supply in ("vdd", "vbench"):
+        values.pop(supply, None)
+    return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(values.items()))
 
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
-def deck(ctx, name, stop, ref_delay, codes=None, card=None, release=None):
-    """The loop deck: static codes tie the code nets to rails, else the logic drives them."""
-    folder = ctx.workdir / name
+def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None, folder=None,
+         top=None):
+    """The loop deck: static codes tie the code nets to rails, else the logic drives them.
+
+    With stop None it is an operating point, for the top level without its
+    dividers.
+    """
+    folder = folder or ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    kit_cells = kit.write(["BUFx2_ASAP7_75t_R"], folder / "kit.spice")
+    kit_cells = kit.write(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"], folder / "kit.spice")
     lines = [f"* watchlock loop {name}",
              f".include {ctx.header}",
              f".include {ctx.netlist}",
-             f".include {sim.CIRCUITS / 'watchlock.sp'}",
+             f".include {top or sim.CIRCUITS / 'watchlock.sp'}",
              f".include {kit_cells}"]
     if codes is None:
         lines += [f".include {sim.ROOT / 'model/logic.sp'}", f".include {card}"]
-        code_nets = [f"l_{code}" for code in CODES]
+        code_nets = [f"{code}_n" for code in CODES]
     else:
         code_nets = codes
 
+    # The sine starts at its minimum and is held there until ref_delay, so
+    # the reference is low at the operating point and has no breakpoint.
     lines += ["",
               "* supplies: the IP on vdd, the reference driver on its own rail",
               "Vdd      vdd    0 {vdd}",
               "Vbench   vbench 0 {vdd}",
               "",
-              "* reference through a kit buffer",
-              f"Vref     ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-              f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
-              "Xrefbuf  0 vbench ref_source ref BUFx2_ASAP7_75t_R",
+              "* reference: a sine squared up by two kit inverters, since pulse",
+              "* breakpoints can stop a long run with a time step too small",
+              f"Vref     ref_sine 0 sin({{vdd/2}} {{vdd/2}} {F_REF:.6e} {ref_delay:.6e} 0 -90)",
+              "Xrefinv1 0 vbench ref_sine ref_bar INVx2_ASAP7_75t_R",
+              "Xrefinv2 0 vbench ref_bar ref INVx2_ASAP7_75t_R",
               "",
               "Xtop vdd 0 ref div_clk early clk_out " + " ".join(code_nets) + " watchlock",
-              f"Cload    clk_out 0 {LOAD}"]
+              f"Cload    clk_out 0 {LOAD}",
+              "",
+              state]
+    if codes is not None:
+        lines += ["Vosc_en  osc_en_n 0 pwl(0 {vdd} 20p {vdd} 35p 0)"]
     if codes is None:
         release_at = 1e-3 if release is None else release
         lines += ["",
-                  "* logic, reset released where tracking must start",
-                  f"Vrst     rst_n 0 pwl(0 0 {release_at:.6e} 0 {release_at + 10e-12:.6e} {{vdd}})",
-                  "Xlogic   vdd 0 ref rst_n div_clk early " + " ".join(code_nets) + " logic_cosim"]
-    saved = " ".join(f"v({net})" for net in SAVED if codes is None or not net.startswith("l_"))
-    lines += ["",
-              ".options method=trap",
-              f".tran {STEP_MAX:.1e} {stop:.6e} 0 {STEP_MAX:.1e}",
-              f".save {saved} i(vdd)",
-              ".control",
-              "set filetype=binary",
-              "run",
-              f"write {name}.raw",
-              ".endc",
-              ".end"]
+                  "* logic: rst_n starts high so that the power-on pulse loads the straps,",
+                  "* then holds the logic in reset until tracking must start",
+                  f"Vrst     rst_n 0 pwl(0 {{vdd}} 40p {{vdd}} 50p 0 {release_at:.6e} 0 "
+                  f"{release_at + 10e-12:.6e} {{vdd}})",
+                  "Xlogic   vdd 0 ref rst_n div_clk early " + " ".join(code_nets)
+                  + " logic_cosim high=0 low={vdd}"]
+
+    if stop is None:
+        lines += ["", ".control", "set filetype=binary", "op", f"write {name}.raw", ".endc", ".end"]
+    else:
+        saved = " ".join(f"v({net})" for net in SAVED)
+        lines += ["",
+                  ".options method=trap",
+                  f".tran {STEP_MAX:.1e} {stop:.6e} 0 {STEP_MAX:.1e}",
+                  f".save {saved} i(vdd)",
+                  ".control",
+                  "set filetype=binary",
+                  "run",
+                  f"write {name}.raw",
+                  ".endc",
+                  ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def simulate(path):
+def simulate(path, kind="transient"):
     sim.run(path, timeout=3600)
-    return rawfile.read_plot(path.with_suffix(".raw"), "transient")
+    return rawfile.read_plot(path.with_suffix(".raw"), kind)
 
 
 # ---------------------------------------------------------------------------
@@ -115,8 +206,10 @@ def simulate(path):
 # ---------------------------------------------------------------------------
 
 def open_frequency(ctx, band, fine):
-    plot = simulate(deck(ctx, f"open_b{band}_f{fine}", OPEN_STOP, 1e-9, static_codes(band, fine)))
-    t, v = plot.axis, plot["clk_out"]
+    state = initial_state(ctx, band, fine)
+    plot = simulate(deck(ctx, f"open_b{band}_f{fine}", OPEN_STOP, 1e-9, state,
+                         static_codes(band, fine)))
+    t, v = plot.axis, plot["v(clk_out)"]
     keep = t >= SETTLE
     return measure.frequency(t[keep], v[keep], ctx.corner.vdd / 2)
 
@@ -136,7 +229,14 @@ def preset(ctx, band):
               f"{FINE_CODES[1]}, {F_OUT / 1e9:.2f} GHz at code {code:.2f}")
         if 64 <= code <= 447:
             break
-        band += 1 if code > 447 else -1
+
+        # Next band from the current law f ~ I^gamma seen between the two codes,
+        # with I_band = I_unit (16 + band) and I_fine = 0.3 I_band code / 512
+        share = [1 + 0.3 * fine_code / 512 for fine_code in FINE_CODES]
+        gamma = math.log(high / low) / math.log(share[1] / share[0])
+        needed = (16 + band) * share[0] * (F_OUT / low) ** (1 / gamma) / (1 + 0.3 * 256 / 512) - 16
+        step = int(round(needed)) - band
+        band += step if step else (1 if code > 447 else -1)
 
     fine = int(math.floor(code))
     frac = int(round((code - fine) * 2 ** FRAC_BITS))
@@ -154,17 +254,18 @@ def preset(ctx, band):
 # Closed loop
 # ---------------------------------------------------------------------------
 
-def closed_loop(ctx, band, fine, frac):
+def closed_loop(ctx, band, fine, frac, run_stop=RUN_STOP):
+    state = initial_state(ctx, band, fine)
     card = build_logic.build(f"loop_{ctx.corner.name}", build_logic.preset_ctrl(N), band, fine,
                              frac, LEG_CODE, folder=ctx.workdir / "logic")
 
     # Alignment: the same deck held in reset, to find where the divided clock
     # lands, so that the reference can be placed 100 ps after it.
     first_ref = 1e-9
-    plot = simulate(deck(ctx, "align", SETTLE + 2 * T_REF, first_ref, card=card))
+    plot = simulate(deck(ctx, "align", SETTLE + 2 * T_REF, first_ref, state, card=card))
     t, level = plot.axis, ctx.corner.vdd / 2
-    div_edges = measure.crossings(t, plot["div_clk"], level, "rise")
-    ref_edges = measure.crossings(t, plot["ref"], level, "rise")
+    div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
+    ref_edges = measure.crossings(t, plot["v(ref)"], level, "rise")
     div_edge = div_edges[div_edges >= SETTLE][0]
     ref_edge = ref_edges[np.argmin(np.abs(ref_edges - div_edge))]
     shift = (div_edge - START_ERROR) - ref_edge
@@ -174,14 +275,15 @@ def closed_loop(ctx, band, fine, frac):
     # Reset is released half a cycle before the reference edge that starts
     # tracking; the logic asserts prop_en on that edge.
     release = start - T_REF / 2
-    plot = simulate(deck(ctx, "closed", start + RUN_STOP, ref_delay, card=card, release=release))
+    plot = simulate(deck(ctx, "closed", start + run_stop, ref_delay, state, card=card,
+                         release=release))
     return plot, start
 
 
 def judge(ctx, plot, start):
     t = plot.axis
     level = ctx.corner.vdd / 2
-    ref_edges, error = measure.phase_error(t, plot["ref"], plot["div_clk"], level)
+    ref_edges, error = measure.phase_error(t, plot["v(ref)"], plot["v(div_clk)"], level)
     tracking = ref_edges >= start - T_REF / 4
     ref_edges, error = ref_edges[tracking], error[tracking]
     if len(error) < JUDGED_CYCLES + 10:
@@ -190,8 +292,8 @@ def judge(ctx, plot, start):
     held = np.max(np.abs(error[-JUDGED_CYCLES:]))
     settled = t >= ref_edges[-JUDGED_CYCLES]
     power = -np.mean(plot["i(vdd)"][settled]) * ctx.corner.vdd
-    spur = measure.spur_dbc(t[settled], plot["clk_out"][settled], F_OUT, F_REF)
-    frequency = measure.frequency(t[settled], plot["clk_out"][settled], level)
+    spur = measure.spur_dbc(t[settled], plot["v(clk_out)"][settled], F_OUT, F_REF)
+    frequency = measure.frequency(t[settled], plot["v(clk_out)"][settled], level)
     return {"held_error_ps": held * 1e12, "start_error_ps": error[0] * 1e12,
             "power_mw": power * 1e3, "spur_dbc": spur, "locked_ghz": frequency / 1e9,
             "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
@@ -228,8 +330,10 @@ def plot_lock(result, corner, path):
 def main():
     parser = argparse.ArgumentParser(description="Transistor loop run from a preset code.")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, default=16, help="first band tried")
+    parser.add_argument("--band", type=int, default=22, help="first band tried")
     parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--stop-ns", type=float, default=RUN_STOP * 1e9,
+                        help="closed-loop time after tracking starts")
     args = parser.parse_args()
 
     ctx = sim.context(args.corner, workdir=sim.ROOT / "build/loop" / args.corner)
@@ -239,7 +343,7 @@ def main():
         print(f"# preset band {band}, fine {fine} + {frac}/{2 ** FRAC_BITS}, "
               f"{slope / 1e6:.3f} MHz an LSB")
         opened = cpu_seconds()
-        plot, start = closed_loop(ctx, band, fine, frac)
+        plot, start = closed_loop(ctx, band, fine, frac, args.stop_ns * 1e-9)
         result = judge(ctx, plot, start)
     except (sim.SimError, rawfile.RawfileError, ValueError) as exc:
         print(f"loop: {exc}", file=sys.stderr)

@@ -79,7 +79,8 @@ Nrswb4   bandref  gate4    rlob4    vdd  pmos_lvt  l=20n nfin=16
 
 * The diode runs at the current density of the fine DAC legs, which copy it
 * with the same resistor-times-fins product, so I_fine tracks I_band.
-Nref     bandref  bandref  refsrc   vss  nmos_lvt  l=20n nfin=40960     $ 853.33 fine LSB legs
+Nref     bandref  bandref  refmid   vss  nmos_lvt  l=20n nfin=40960     $ 853.33 fine LSB legs
+Nrefk    refmid   bandref  refsrc   vss  nmos_lvt  l=20n nfin=40960
 Rref     refsrc   vss      {1.8k*rscale}                             $ about 0.2 V at band 31
 
 * ---------------------------------------------------------------------------
@@ -115,6 +116,7 @@ Cwrupb3      rupb3    vss {0.15f*wscale}
 Cwrlob3      rlob3    vss {0.15f*wscale}
 Cwrupb4      rupb4    vss {0.15f*wscale}
 Cwrlob4      rlob4    vss {0.15f*wscale}
+Cwrefmid     refmid   vss {0.15f*wscale}
 Cwrefsrc     refsrc   vss {0.15f*wscale}
 
 .ends band_dac

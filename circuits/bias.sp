@@ -8,13 +8,13 @@
 * Beta multiplier
 * ---------------------------------------------------------------------------
 
-* core pmos, 0.45 uA/fin at gm/id 23 (2L)
+* core pmos, 0.45 uA/fin at gm/id 22 (2L)
 Ncore_a1     core_a_mid  ptat_pgate  vdd          vdd  pmos_lvt  l=20n nfin=2
 Ncore_a2     ptat_ngate  ptat_pgate  core_a_mid   vdd  pmos_lvt  l=20n nfin=2
 Ncore_b1     core_b_mid  ptat_pgate  vdd          vdd  pmos_lvt  l=20n nfin=2
 Ncore_b2     ptat_pgate  ptat_pgate  core_b_mid   vdd  pmos_lvt  l=20n nfin=2
 
-* weak-inversion pair, K = 8, gm/id 32 and 37 (2L)
+* weak-inversion pair, K = 8, gm/id 31 and 37 (2L)
 Npair_a1     ptat_ngate  ptat_ngate  pair_a_mid   vss  nmos_lvt  l=20n nfin=4
 Npair_a2     pair_a_mid  ptat_ngate  vss          vss  nmos_lvt  l=20n nfin=4
 Npair_b1     ptat_pgate  ptat_ngate  pair_b_mid   vss  nmos_lvt  l=20n nfin=32
@@ -24,9 +24,8 @@ Npair_b2     pair_b_mid  ptat_ngate  ptat_source  vss  nmos_lvt  l=20n nfin=32
 Rptat        ptat_source vss         {70k*rscale}
 
 * start-up
-* Nsense runs at the pair's own density and sinks about ten times the
-* resistor's 0.35 uA, so startup_sense sits near vss and Nkick is off once
-* the core conducts.
+* Nsense runs at the pair's own current density and holds startup_sense at
+* a few mV against the 0.35 uA of Rstart, so Nkick is off once the core runs.
 Rstart       vdd         startup_sense {2meg*rscale}
 Nsense       startup_sense ptat_ngate vss         vss  nmos_lvt  l=20n nfin=8
 Nkick        ptat_pgate  startup_sense ptat_ngate vss  nmos_lvt  l=20n nfin=1
@@ -39,13 +38,15 @@ Nkick        ptat_pgate  startup_sense ptat_ngate vss  nmos_lvt  l=20n nfin=1
 Nload1       load_mid    ptat_pgate  vdd          vdd  pmos_lvt  l=20n nfin=2
 Nload2       ctat_drain  ptat_pgate  load_mid     vdd  pmos_lvt  l=20n nfin=2
 
-* sense device, V_GS 0.23 V at gm/id 32
+* sense device, V_GS 0.23 V at gm/id 31
 Nctat_sense  ctat_drain  ctat_gate   vss          vss  nmos_lvt  l=20n nfin=2
 
 * slvt follower, V_GS 0.17 V, keeps 95 mV across it at ss 0.665 V -40 C
 Nfollower    ctat_pgate  ctat_drain  ctat_gate    vss  nmos_slvt l=20n nfin=4
 
 * 2.0 uA at 25 C
+* Rptat and Rctat set the zero slope over temperature together, so scale
+* them as a pair when the unit current is moved.
 Rctat        ctat_gate   vss         {114k*rscale}
 
 * ctat diode, 4L for the summing mirror's output resistance

@@ -201,7 +201,6 @@ No2p      out     o1      vdd     vdd  pmos_lvt  l=20n nfin=4
 * ----------------------------------------------------------------------
 * Local wiring
 * ----------------------------------------------------------------------
-
 Cwca      ca      vss {0.15f*wscale}
 Cwcb      cb      vss {0.15f*wscale}
 Cwholdb   holdb   vss {0.15f*wscale}

@@ -194,108 +194,136 @@ Nt15in   t15      t15n     vss      vss  nmos_lvt  l=20n nfin=1
 * Current legs
 * ---------------------------------------------------------------------------
 
-* Each leg is a degenerated sink whose gate is bandref, steered to the
-* output mirror (x) or dumped to vdd. The resistor sets the current and
-* holds the threshold mismatch down, which keeps the segment carries monotonic.
+* Each leg is a degenerated two-device sink on bandref, steered to the output
+* mirror (x) or dumped to vdd. The resistor sets the current and holds the
+* threshold mismatch down, which keeps the segment carries monotonic. The
+* second device keeps drain-induced lowering from pulling the ratio to bandref.
+
+* Keep-alive leg, always on. It holds the output mirror out of cutoff at
+* code 0 and adds a fixed 1 LSB to I_fine.
+Nlk      dk       bandref  ck       vss  nmos_lvt  l=20n nfin=48
+Nkk      ck       bandref  sk       vss  nmos_lvt  l=20n nfin=48
+Rlk      sk       vss      {1536k*rscale}
+Nonk     x        vdd      dk       vss  nmos_lvt  l=20n nfin=1
 
 * binary segment
-Nlb0     db0      bandref  sb0      vss  nmos_lvt  l=20n nfin=48        $ 1 LSB, 48 fins for matching
+Nlb0     db0      bandref  cb0      vss  nmos_lvt  l=20n nfin=48        $ 1 LSB, 48 fins for matching
+Nkb0     cb0      bandref  sb0      vss  nmos_lvt  l=20n nfin=48
 Rlb0     sb0      vss      {1536k*rscale}
 Nonb0    x        onb0     db0      vss  nmos_lvt  l=20n nfin=1
 Nofb0    vdd      offb0    db0      vss  nmos_lvt  l=20n nfin=1
 
-Nlb1     db1      bandref  sb1      vss  nmos_lvt  l=20n nfin=96        $ 2 LSB
+Nlb1     db1      bandref  cb1      vss  nmos_lvt  l=20n nfin=96        $ 2 LSB
+Nkb1     cb1      bandref  sb1      vss  nmos_lvt  l=20n nfin=96
 Rlb1     sb1      vss      {768k*rscale}
 Nonb1    x        onb1     db1      vss  nmos_lvt  l=20n nfin=1
 Nofb1    vdd      offb1    db1      vss  nmos_lvt  l=20n nfin=1
 
-Nlb2     db2      bandref  sb2      vss  nmos_lvt  l=20n nfin=192       $ 4 LSB
+Nlb2     db2      bandref  cb2      vss  nmos_lvt  l=20n nfin=192       $ 4 LSB
+Nkb2     cb2      bandref  sb2      vss  nmos_lvt  l=20n nfin=192
 Rlb2     sb2      vss      {384k*rscale}
 Nonb2    x        onb2     db2      vss  nmos_lvt  l=20n nfin=1
 Nofb2    vdd      offb2    db2      vss  nmos_lvt  l=20n nfin=1
 
-Nlb3     db3      bandref  sb3      vss  nmos_lvt  l=20n nfin=384       $ 8 LSB
+Nlb3     db3      bandref  cb3      vss  nmos_lvt  l=20n nfin=384       $ 8 LSB
+Nkb3     cb3      bandref  sb3      vss  nmos_lvt  l=20n nfin=384
 Rlb3     sb3      vss      {192k*rscale}
 Nonb3    x        onb3     db3      vss  nmos_lvt  l=20n nfin=1
 Nofb3    vdd      offb3    db3      vss  nmos_lvt  l=20n nfin=1
 
-Nlb4     db4      bandref  sb4      vss  nmos_lvt  l=20n nfin=768       $ 16 LSB
+Nlb4     db4      bandref  cb4      vss  nmos_lvt  l=20n nfin=768       $ 16 LSB
+Nkb4     cb4      bandref  sb4      vss  nmos_lvt  l=20n nfin=768
 Rlb4     sb4      vss      {96k*rscale}
 Nonb4    x        onb4     db4      vss  nmos_lvt  l=20n nfin=2
 Nofb4    vdd      offb4    db4      vss  nmos_lvt  l=20n nfin=2
 
 * unit segment
-Nlu1     du1      bandref  su1      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu1     du1      bandref  cu1      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku1     cu1      bandref  su1      vss  nmos_lvt  l=20n nfin=1536
 Rlu1     su1      vss      {48k*rscale}
 Nonu1    x        t1       du1      vss  nmos_lvt  l=20n nfin=2
 Nofu1    vdd      t1n      du1      vss  nmos_lvt  l=20n nfin=2
 
-Nlu2     du2      bandref  su2      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu2     du2      bandref  cu2      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku2     cu2      bandref  su2      vss  nmos_lvt  l=20n nfin=1536
 Rlu2     su2      vss      {48k*rscale}
 Nonu2    x        t2       du2      vss  nmos_lvt  l=20n nfin=2
 Nofu2    vdd      t2n      du2      vss  nmos_lvt  l=20n nfin=2
 
-Nlu3     du3      bandref  su3      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu3     du3      bandref  cu3      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku3     cu3      bandref  su3      vss  nmos_lvt  l=20n nfin=1536
 Rlu3     su3      vss      {48k*rscale}
 Nonu3    x        t3       du3      vss  nmos_lvt  l=20n nfin=2
 Nofu3    vdd      t3n      du3      vss  nmos_lvt  l=20n nfin=2
 
-Nlu4     du4      bandref  su4      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu4     du4      bandref  cu4      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku4     cu4      bandref  su4      vss  nmos_lvt  l=20n nfin=1536
 Rlu4     su4      vss      {48k*rscale}
 Nonu4    x        t4       du4      vss  nmos_lvt  l=20n nfin=2
 Nofu4    vdd      t4n      du4      vss  nmos_lvt  l=20n nfin=2
 
-Nlu5     du5      bandref  su5      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu5     du5      bandref  cu5      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku5     cu5      bandref  su5      vss  nmos_lvt  l=20n nfin=1536
 Rlu5     su5      vss      {48k*rscale}
 Nonu5    x        t5       du5      vss  nmos_lvt  l=20n nfin=2
 Nofu5    vdd      t5n      du5      vss  nmos_lvt  l=20n nfin=2
 
-Nlu6     du6      bandref  su6      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu6     du6      bandref  cu6      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku6     cu6      bandref  su6      vss  nmos_lvt  l=20n nfin=1536
 Rlu6     su6      vss      {48k*rscale}
 Nonu6    x        t6       du6      vss  nmos_lvt  l=20n nfin=2
 Nofu6    vdd      t6n      du6      vss  nmos_lvt  l=20n nfin=2
 
-Nlu7     du7      bandref  su7      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu7     du7      bandref  cu7      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku7     cu7      bandref  su7      vss  nmos_lvt  l=20n nfin=1536
 Rlu7     su7      vss      {48k*rscale}
 Nonu7    x        t7       du7      vss  nmos_lvt  l=20n nfin=2
 Nofu7    vdd      t7n      du7      vss  nmos_lvt  l=20n nfin=2
 
-Nlu8     du8      bandref  su8      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu8     du8      bandref  cu8      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku8     cu8      bandref  su8      vss  nmos_lvt  l=20n nfin=1536
 Rlu8     su8      vss      {48k*rscale}
 Nonu8    x        b3       du8      vss  nmos_lvt  l=20n nfin=2
 Nofu8    vdd      b3n      du8      vss  nmos_lvt  l=20n nfin=2
 
-Nlu9     du9      bandref  su9      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu9     du9      bandref  cu9      vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku9     cu9      bandref  su9      vss  nmos_lvt  l=20n nfin=1536
 Rlu9     su9      vss      {48k*rscale}
 Nonu9    x        t9       du9      vss  nmos_lvt  l=20n nfin=2
 Nofu9    vdd      t9n      du9      vss  nmos_lvt  l=20n nfin=2
 
-Nlu10    du10     bandref  su10     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu10    du10     bandref  cu10     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku10    cu10     bandref  su10     vss  nmos_lvt  l=20n nfin=1536
 Rlu10    su10     vss      {48k*rscale}
 Nonu10   x        t10      du10     vss  nmos_lvt  l=20n nfin=2
 Nofu10   vdd      t10n     du10     vss  nmos_lvt  l=20n nfin=2
 
-Nlu11    du11     bandref  su11     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu11    du11     bandref  cu11     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku11    cu11     bandref  su11     vss  nmos_lvt  l=20n nfin=1536
 Rlu11    su11     vss      {48k*rscale}
 Nonu11   x        t11      du11     vss  nmos_lvt  l=20n nfin=2
 Nofu11   vdd      t11n     du11     vss  nmos_lvt  l=20n nfin=2
 
-Nlu12    du12     bandref  su12     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu12    du12     bandref  cu12     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku12    cu12     bandref  su12     vss  nmos_lvt  l=20n nfin=1536
 Rlu12    su12     vss      {48k*rscale}
 Nonu12   x        t12      du12     vss  nmos_lvt  l=20n nfin=2
 Nofu12   vdd      t12n     du12     vss  nmos_lvt  l=20n nfin=2
 
-Nlu13    du13     bandref  su13     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu13    du13     bandref  cu13     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku13    cu13     bandref  su13     vss  nmos_lvt  l=20n nfin=1536
 Rlu13    su13     vss      {48k*rscale}
 Nonu13   x        t13      du13     vss  nmos_lvt  l=20n nfin=2
 Nofu13   vdd      t13n     du13     vss  nmos_lvt  l=20n nfin=2
 
-Nlu14    du14     bandref  su14     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu14    du14     bandref  cu14     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku14    cu14     bandref  su14     vss  nmos_lvt  l=20n nfin=1536
 Rlu14    su14     vss      {48k*rscale}
 Nonu14   x        t14      du14     vss  nmos_lvt  l=20n nfin=2
 Nofu14   vdd      t14n     du14     vss  nmos_lvt  l=20n nfin=2
 
-Nlu15    du15     bandref  su15     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nlu15    du15     bandref  cu15     vss  nmos_lvt  l=20n nfin=1536      $ 32 LSB
+Nku15    cu15     bandref  su15     vss  nmos_lvt  l=20n nfin=1536
 Rlu15    su15     vss      {48k*rscale}
 Nonu15   x        t15      du15     vss  nmos_lvt  l=20n nfin=2
 Nofu15   vdd      t15n     du15     vss  nmos_lvt  l=20n nfin=2
@@ -395,45 +423,68 @@ Cwt14        t14      vss {0.15f*wscale}
 Cwt15m       t15m     vss {0.15f*wscale}
 Cwt15n       t15n     vss {0.15f*wscale}
 Cwt15        t15      vss {0.15f*wscale}
+Cwdk         dk       vss {0.15f*wscale}
+Cwck         ck       vss {0.15f*wscale}
+Cwsk         sk       vss {0.15f*wscale}
 Cwdb0        db0      vss {0.15f*wscale}
+Cwcb0        cb0      vss {0.15f*wscale}
 Cwsb0        sb0      vss {0.15f*wscale}
 Cwdb1        db1      vss {0.15f*wscale}
+Cwcb1        cb1      vss {0.15f*wscale}
 Cwsb1        sb1      vss {0.15f*wscale}
 Cwdb2        db2      vss {0.15f*wscale}
+Cwcb2        cb2      vss {0.15f*wscale}
 Cwsb2        sb2      vss {0.15f*wscale}
 Cwdb3        db3      vss {0.15f*wscale}
+Cwcb3        cb3      vss {0.15f*wscale}
 Cwsb3        sb3      vss {0.15f*wscale}
 Cwdb4        db4      vss {0.15f*wscale}
+Cwcb4        cb4      vss {0.15f*wscale}
 Cwsb4        sb4      vss {0.15f*wscale}
 Cwdu1        du1      vss {0.15f*wscale}
+Cwcu1        cu1      vss {0.15f*wscale}
 Cwsu1        su1      vss {0.15f*wscale}
 Cwdu2        du2      vss {0.15f*wscale}
+Cwcu2        cu2      vss {0.15f*wscale}
 Cwsu2        su2      vss {0.15f*wscale}
 Cwdu3        du3      vss {0.15f*wscale}
+Cwcu3        cu3      vss {0.15f*wscale}
 Cwsu3        su3      vss {0.15f*wscale}
 Cwdu4        du4      vss {0.15f*wscale}
+Cwcu4        cu4      vss {0.15f*wscale}
 Cwsu4        su4      vss {0.15f*wscale}
 Cwdu5        du5      vss {0.15f*wscale}
+Cwcu5        cu5      vss {0.15f*wscale}
 Cwsu5        su5      vss {0.15f*wscale}
 Cwdu6        du6      vss {0.15f*wscale}
+Cwcu6        cu6      vss {0.15f*wscale}
 Cwsu6        su6      vss {0.15f*wscale}
 Cwdu7        du7      vss {0.15f*wscale}
+Cwcu7        cu7      vss {0.15f*wscale}
 Cwsu7        su7      vss {0.15f*wscale}
 Cwdu8        du8      vss {0.15f*wscale}
+Cwcu8        cu8      vss {0.15f*wscale}
 Cwsu8        su8      vss {0.15f*wscale}
 Cwdu9        du9      vss {0.15f*wscale}
+Cwcu9        cu9      vss {0.15f*wscale}
 Cwsu9        su9      vss {0.15f*wscale}
 Cwdu10       du10     vss {0.15f*wscale}
+Cwcu10       cu10     vss {0.15f*wscale}
 Cwsu10       su10     vss {0.15f*wscale}
 Cwdu11       du11     vss {0.15f*wscale}
+Cwcu11       cu11     vss {0.15f*wscale}
 Cwsu11       su11     vss {0.15f*wscale}
 Cwdu12       du12     vss {0.15f*wscale}
+Cwcu12       cu12     vss {0.15f*wscale}
 Cwsu12       su12     vss {0.15f*wscale}
 Cwdu13       du13     vss {0.15f*wscale}
+Cwcu13       cu13     vss {0.15f*wscale}
 Cwsu13       su13     vss {0.15f*wscale}
 Cwdu14       du14     vss {0.15f*wscale}
+Cwcu14       cu14     vss {0.15f*wscale}
 Cwsu14       su14     vss {0.15f*wscale}
 Cwdu15       du15     vss {0.15f*wscale}
+Cwcu15       cu15     vss {0.15f*wscale}
 Cwsu15       su15     vss {0.15f*wscale}
 Cwx          x        vss {0.15f*wscale}
 

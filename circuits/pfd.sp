@@ -8,36 +8,36 @@
 * Reference half
 * ---------------------------------------------------------------------------
 
-* precharge node
-Nup1    up_stack  reset     vdd       vdd  pmos_lvt l=20n nfin=2   $ opens during reset, no fight with Nup3
+* precharge node, held low after reset until ref falls
+Nup1    up_stack  reset     vdd       vdd  pmos_lvt l=20n nfin=2   $ off in reset, so Nup3 does not fight
 Nup2    up_charge ref       up_stack  vdd  pmos_lvt l=20n nfin=2
-Nup3    up_charge reset     vss       vss  nmos_lvt l=20n nfin=2
+Nup3    up_charge reset     vss       vss  nmos_lvt l=20n nfin=3   $ reset edge sets the overlap
 
 * evaluate node, low while up is asserted
-Nup4    up_low    up_charge vdd       vdd  pmos_lvt l=20n nfin=3
+Nup4    up_low    up_charge vdd       vdd  pmos_lvt l=20n nfin=4   $ overrides the keeper in reset
 Nup5    up_low    up_charge up_foot   vss  nmos_lvt l=20n nfin=2
 Nup6    up_foot   ref       vss       vss  nmos_lvt l=20n nfin=2
 
 * internal up
-Nup7    up_int    up_low    vdd       vdd  pmos_lvt l=20n nfin=3
+Nup7    up_int    up_low    vdd       vdd  pmos_lvt l=20n nfin=3   $ drives keeper, driver and pass gate
 Nup8    up_int    up_low    vss       vss  nmos_lvt l=20n nfin=3
 
-* Keep up_low static with a weak stacked feedback inverter, because a floating
-* up_low stops the operating point from converging and leaks at 125 C.
-Nup9    up_keep_p up_int    vdd       vdd  pmos_lvt l=20n nfin=1
+* Keep up_low static with a weak stacked feedback inverter. A floating up_low
+* stops the operating point from converging and leaks at 125 C.
+Nup9    up_keep_p up_int    vdd       vdd  pmos_lvt l=20n nfin=1   $ weak, two in series
 Nup10   up_low    up_int    up_keep_p vdd  pmos_lvt l=20n nfin=1
 Nup11   up_low    up_int    up_keep_n vss  nmos_lvt l=20n nfin=1
 Nup12   up_keep_n up_int    vss       vss  nmos_lvt l=20n nfin=1
 
 * ---------------------------------------------------------------------------
-* Divider half
+* Divider half, a copy of the reference half
 * ---------------------------------------------------------------------------
 
 Ndn1    dn_stack  reset     vdd       vdd  pmos_lvt l=20n nfin=2
 Ndn2    dn_charge div       dn_stack  vdd  pmos_lvt l=20n nfin=2
-Ndn3    dn_charge reset     vss       vss  nmos_lvt l=20n nfin=2
+Ndn3    dn_charge reset     vss       vss  nmos_lvt l=20n nfin=3
 
-Ndn4    dn_low    dn_charge vdd       vdd  pmos_lvt l=20n nfin=3
+Ndn4    dn_low    dn_charge vdd       vdd  pmos_lvt l=20n nfin=4
 Ndn5    dn_low    dn_charge dn_foot   vss  nmos_lvt l=20n nfin=2
 Ndn6    dn_foot   div       vss       vss  nmos_lvt l=20n nfin=2
 
@@ -50,32 +50,32 @@ Ndn11   dn_low    dn_int    dn_keep_n vss  nmos_lvt l=20n nfin=1
 Ndn12   dn_keep_n dn_int    vss       vss  nmos_lvt l=20n nfin=1
 
 * ---------------------------------------------------------------------------
-* Reset, AND of the two halves
+* Reset
 * ---------------------------------------------------------------------------
 
-* The NOR of the active-low nodes is the AND of up and dn; the inverter pair
-* after it sets the reset overlap.
-Nrs1    reset_mid up_low    vdd       vdd  pmos_lvt l=20n nfin=2
+* The NOR of the two active-low nodes is up AND dn. The inverter pair after
+* it sets the reset overlap near 20 ps at tt.
+Nrs1    reset_mid up_low    vdd       vdd  pmos_lvt l=20n nfin=2   $ stacked, only the rising edge counts
 Nrs2    reset_nor dn_low    reset_mid vdd  pmos_lvt l=20n nfin=2
 Nrs3    reset_nor up_low    vss       vss  nmos_lvt l=20n nfin=1
 Nrs4    reset_nor dn_low    vss       vss  nmos_lvt l=20n nfin=1
-Nrs5    reset_n   reset_nor vdd       vdd  pmos_lvt l=20n nfin=1
-Nrs6    reset_n   reset_nor vss       vss  nmos_lvt l=20n nfin=1
-Nrs7    reset     reset_n   vdd       vdd  pmos_lvt l=20n nfin=3
-Nrs8    reset     reset_n   vss       vss  nmos_lvt l=20n nfin=3
+Nrs5    reset_n   reset_nor vdd       vdd  pmos_lvt l=20n nfin=2
+Nrs6    reset_n   reset_nor vss       vss  nmos_lvt l=20n nfin=2
+Nrs7    reset     reset_n   vdd       vdd  pmos_lvt l=20n nfin=4   $ ten gate fins in both halves
+Nrs8    reset     reset_n   vss       vss  nmos_lvt l=20n nfin=4
 
 * ---------------------------------------------------------------------------
 * Output drivers
 * ---------------------------------------------------------------------------
 
-* The true output takes two inverters and the complement a pass gate and one
-* inverter, so both switch together at the steering gates.
+* The true output goes through two inverters and the complement through a
+* pass gate and one inverter, so the pair crosses within 1 ps.
 Nuo1    up_mid    up_int    vdd       vdd  pmos_lvt l=20n nfin=2
 Nuo2    up_mid    up_int    vss       vss  nmos_lvt l=20n nfin=2
-Nuo3    up        up_mid    vdd       vdd  pmos_lvt l=20n nfin=4   $ drives two 4-fin switch gates
+Nuo3    up        up_mid    vdd       vdd  pmos_lvt l=20n nfin=4   $ two 4-fin switch gates and 0.5 fF
 Nuo4    up        up_mid    vss       vss  nmos_lvt l=20n nfin=4
-Nuo5    up_pass   vdd       up_int    vss  nmos_lvt l=20n nfin=2
-Nuo6    up_pass   vss       up_int    vdd  pmos_lvt l=20n nfin=2
+Nuo5    up_pass   vdd       up_int    vss  nmos_lvt l=20n nfin=1   $ one fin matches one inverter delay
+Nuo6    up_pass   vss       up_int    vdd  pmos_lvt l=20n nfin=1
 Nuo7    upb       up_pass   vdd       vdd  pmos_lvt l=20n nfin=4
 Nuo8    upb       up_pass   vss       vss  nmos_lvt l=20n nfin=4
 
@@ -83,8 +83,8 @@ Ndo1    dn_mid    dn_int    vdd       vdd  pmos_lvt l=20n nfin=2
 Ndo2    dn_mid    dn_int    vss       vss  nmos_lvt l=20n nfin=2
 Ndo3    dn        dn_mid    vdd       vdd  pmos_lvt l=20n nfin=4
 Ndo4    dn        dn_mid    vss       vss  nmos_lvt l=20n nfin=4
-Ndo5    dn_pass   vdd       dn_int    vss  nmos_lvt l=20n nfin=2
-Ndo6    dn_pass   vss       dn_int    vdd  pmos_lvt l=20n nfin=2
+Ndo5    dn_pass   vdd       dn_int    vss  nmos_lvt l=20n nfin=1
+Ndo6    dn_pass   vss       dn_int    vdd  pmos_lvt l=20n nfin=1
 Ndo7    dnb       dn_pass   vdd       vdd  pmos_lvt l=20n nfin=4
 Ndo8    dnb       dn_pass   vss       vss  nmos_lvt l=20n nfin=4
 

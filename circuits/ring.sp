@@ -31,12 +31,18 @@ Nnsnk1a   ntail1  ctl     vss      vss  nmos_lvt   l=20n  nfin=180
 Nnsnk1b   foot1   ctl     ntail1   vss  nmos_lvt   l=20n  nfin=180
 
 * switches sized for the load that sets the frequency
-Npsw1     osc1    osc3    top1     vdd  pmos_slvt  l=20n  nfin=560
-Nnsw1     osc1    osc3    gate1    vss  nmos_slvt  l=20n  nfin=560
+Npsw1     osc1    osc3    top1     vdd  pmos_slvt  l=20n  nfin=536
+Nnsw1     osc1    osc3    gate1    vss  nmos_slvt  l=20n  nfin=536
 
 * en low cuts the pull-down and holds osc1 high, so the ring stops
-Nnen1     gate1   en      foot1    vss  nmos_slvt  l=20n  nfin=1120
-Npen1     osc1    en      vdd      vdd  pmos_slvt  l=20n  nfin=2
+Nnen1     gate1   enable  foot1    vss  nmos_slvt  l=20n  nfin=1120
+Npen1     osc1    enable  vdd      vdd  pmos_slvt  l=20n  nfin=2
+
+* local drive for the wide enable device keeps its gate off the en net
+Npenb     enb     en      vdd      vdd  pmos_slvt  l=20n  nfin=2
+Nnenb     enb     en      vss      vss  nmos_slvt  l=20n  nfin=2
+Npenable  enable  enb     vdd      vdd  pmos_slvt  l=20n  nfin=16
+Nnenable  enable  enb     vss      vss  nmos_slvt  l=20n  nfin=16
 
 * ---------------------------------------------------------------------------
 * Stage 2
@@ -46,8 +52,8 @@ Npsrc2a   ptail2  ctlp    vdd      vdd  pmos_lvt   l=20n  nfin=480
 Npsrc2b   top2    ctlp    ptail2   vdd  pmos_lvt   l=20n  nfin=480
 Nnsnk2a   ntail2  ctl     vss      vss  nmos_lvt   l=20n  nfin=180
 Nnsnk2b   foot2   ctl     ntail2   vss  nmos_lvt   l=20n  nfin=180
-Npsw2     osc2    osc1    top2     vdd  pmos_slvt  l=20n  nfin=560
-Nnsw2     osc2    osc1    foot2    vss  nmos_slvt  l=20n  nfin=560
+Npsw2     osc2    osc1    top2     vdd  pmos_slvt  l=20n  nfin=536
+Nnsw2     osc2    osc1    foot2    vss  nmos_slvt  l=20n  nfin=536
 
 * ---------------------------------------------------------------------------
 * Stage 3
@@ -57,8 +63,8 @@ Npsrc3a   ptail3  ctlp    vdd      vdd  pmos_lvt   l=20n  nfin=480
 Npsrc3b   top3    ctlp    ptail3   vdd  pmos_lvt   l=20n  nfin=480
 Nnsnk3a   ntail3  ctl     vss      vss  nmos_lvt   l=20n  nfin=180
 Nnsnk3b   foot3   ctl     ntail3   vss  nmos_lvt   l=20n  nfin=180
-Npsw3     osc3    osc2    top3     vdd  pmos_slvt  l=20n  nfin=560
-Nnsw3     osc3    osc2    foot3    vss  nmos_slvt  l=20n  nfin=560
+Npsw3     osc3    osc2    top3     vdd  pmos_slvt  l=20n  nfin=536
+Nnsw3     osc3    osc2    foot3    vss  nmos_slvt  l=20n  nfin=536
 
 * ---------------------------------------------------------------------------
 * Output buffer
@@ -88,6 +94,8 @@ Cwtop1    top1    vss {0.15f*wscale}
 Cwntail1  ntail1  vss {0.15f*wscale}
 Cwfoot1   foot1   vss {0.15f*wscale}
 Cwgate1   gate1   vss {0.15f*wscale}
+Cwenb     enb     vss {0.15f*wscale}
+Cwenable  enable  vss {0.15f*wscale}
 Cwosc1    osc1    vss {0.15f*wscale}
 Cwptail2  ptail2  vss {0.15f*wscale}
 Cwtop2    top2    vss {0.15f*wscale}

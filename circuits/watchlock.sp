@@ -2,40 +2,41 @@
 * watchlock.sp    top level connecting the loop's blocks
 * ---------------------------------------------------------------------------
 
-* Logic outputs arrive on the *_l nets and reach each block through a kit
-* buffer, so block inputs see real edges. Decks include the kit cells.
+* Logic outputs arrive active-low on the *_n nets and reach each block
+* through a kit inverter, so block inputs see real edges. Decks include the
+* kit cells.
 
-.subckt watchlock vdd vss ref div_clk early clk_out band0_l band1_l band2_l band3_l
-+ band4_l fine0_l fine1_l fine2_l fine3_l fine4_l fine5_l fine6_l fine7_l fine8_l leg0_l
-+ leg1_l leg2_l leg3_l m7_l m9_l osc_en_l hold_l prop_en_l
+.subckt watchlock vdd vss ref div_clk early clk_out band0_n band1_n band2_n band3_n
++ band4_n fine0_n fine1_n fine2_n fine3_n fine4_n fine5_n fine6_n fine7_n fine8_n leg0_n
++ leg1_n leg2_n leg3_n m7_n m9_n osc_en_n hold_n prop_en_n
 
 * ---------------------------------------------------------------------------
-* Code buffers
+* Code inverters
 * ---------------------------------------------------------------------------
 
-Xbuf_band0    vss vdd band0_l    band0    BUFx2_ASAP7_75t_R
-Xbuf_band1    vss vdd band1_l    band1    BUFx2_ASAP7_75t_R
-Xbuf_band2    vss vdd band2_l    band2    BUFx2_ASAP7_75t_R
-Xbuf_band3    vss vdd band3_l    band3    BUFx2_ASAP7_75t_R
-Xbuf_band4    vss vdd band4_l    band4    BUFx2_ASAP7_75t_R
-Xbuf_fine0    vss vdd fine0_l    fine0    BUFx2_ASAP7_75t_R
-Xbuf_fine1    vss vdd fine1_l    fine1    BUFx2_ASAP7_75t_R
-Xbuf_fine2    vss vdd fine2_l    fine2    BUFx2_ASAP7_75t_R
-Xbuf_fine3    vss vdd fine3_l    fine3    BUFx2_ASAP7_75t_R
-Xbuf_fine4    vss vdd fine4_l    fine4    BUFx2_ASAP7_75t_R
-Xbuf_fine5    vss vdd fine5_l    fine5    BUFx2_ASAP7_75t_R
-Xbuf_fine6    vss vdd fine6_l    fine6    BUFx2_ASAP7_75t_R
-Xbuf_fine7    vss vdd fine7_l    fine7    BUFx2_ASAP7_75t_R
-Xbuf_fine8    vss vdd fine8_l    fine8    BUFx2_ASAP7_75t_R
-Xbuf_leg0     vss vdd leg0_l     leg0     BUFx2_ASAP7_75t_R
-Xbuf_leg1     vss vdd leg1_l     leg1     BUFx2_ASAP7_75t_R
-Xbuf_leg2     vss vdd leg2_l     leg2     BUFx2_ASAP7_75t_R
-Xbuf_leg3     vss vdd leg3_l     leg3     BUFx2_ASAP7_75t_R
-Xbuf_m7       vss vdd m7_l       m7       BUFx2_ASAP7_75t_R
-Xbuf_m9       vss vdd m9_l       m9       BUFx2_ASAP7_75t_R
-Xbuf_osc_en   vss vdd osc_en_l   osc_en   BUFx2_ASAP7_75t_R
-Xbuf_hold     vss vdd hold_l     hold     BUFx2_ASAP7_75t_R
-Xbuf_prop_en  vss vdd prop_en_l  prop_en  BUFx2_ASAP7_75t_R
+Xinv_band0    vss vdd band0_n    band0    INVx1_ASAP7_75t_R
+Xinv_band1    vss vdd band1_n    band1    INVx1_ASAP7_75t_R
+Xinv_band2    vss vdd band2_n    band2    INVx1_ASAP7_75t_R
+Xinv_band3    vss vdd band3_n    band3    INVx1_ASAP7_75t_R
+Xinv_band4    vss vdd band4_n    band4    INVx1_ASAP7_75t_R
+Xinv_fine0    vss vdd fine0_n    fine0    INVx1_ASAP7_75t_R
+Xinv_fine1    vss vdd fine1_n    fine1    INVx1_ASAP7_75t_R
+Xinv_fine2    vss vdd fine2_n    fine2    INVx1_ASAP7_75t_R
+Xinv_fine3    vss vdd fine3_n    fine3    INVx1_ASAP7_75t_R
+Xinv_fine4    vss vdd fine4_n    fine4    INVx1_ASAP7_75t_R
+Xinv_fine5    vss vdd fine5_n    fine5    INVx1_ASAP7_75t_R
+Xinv_fine6    vss vdd fine6_n    fine6    INVx1_ASAP7_75t_R
+Xinv_fine7    vss vdd fine7_n    fine7    INVx1_ASAP7_75t_R
+Xinv_fine8    vss vdd fine8_n    fine8    INVx1_ASAP7_75t_R
+Xinv_leg0     vss vdd leg0_n     leg0     INVx1_ASAP7_75t_R
+Xinv_leg1     vss vdd leg1_n     leg1     INVx1_ASAP7_75t_R
+Xinv_leg2     vss vdd leg2_n     leg2     INVx1_ASAP7_75t_R
+Xinv_leg3     vss vdd leg3_n     leg3     INVx1_ASAP7_75t_R
+Xinv_m7       vss vdd m7_n       m7       INVx1_ASAP7_75t_R
+Xinv_m9       vss vdd m9_n       m9       INVx1_ASAP7_75t_R
+Xinv_osc_en   vss vdd osc_en_n   osc_en   INVx1_ASAP7_75t_R
+Xinv_hold     vss vdd hold_n     hold     INVx1_ASAP7_75t_R
+Xinv_prop_en  vss vdd prop_en_n  prop_en  INVx1_ASAP7_75t_R
 
 * ---------------------------------------------------------------------------
 * Oscillator and its tuning

@@ -2,12 +2,14 @@
 * logic.sp    watchlock logic through d_cosim and Icarus
 * ---------------------------------------------------------------------------
 * The model card logic_vvp is written by model/build_logic.py beside the
-* compiled logic and must be included by the deck.
+* compiled logic and must be included by the deck. With high=0 low={vdd}
+* the outputs are active-low, for a kit inverter at each analog input.
 
 .subckt logic_cosim vdd vss ref_clk rst_n div_clk early
 + band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
 + leg0 leg1 leg2 leg3 m7 m9 osc_en hold prop_en
++ params: high={vdd} low=0
 
 * ---------------------------------------------------------------------------
 * Inputs
@@ -51,7 +53,7 @@ Aout [d_band0 d_band1 d_band2 d_band3 d_band4
 * Bridge delays default to 1 ns, so both are set here.
 .model logic_and d_and rise_delay=1p fall_delay=1p
 .model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+.model logic_out dac_bridge out_low={low} out_high={high} out_undef={vdd/2}
 +                           input_load=1f t_rise=15p t_fall=15p
 
 .ends logic_cosim

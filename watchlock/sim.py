@@ -57,9 +57,14 @@ def header_text(corner: Corner, seed=1):
     return "\n".join(lines) + "\n"
 
 
+def cells():
+    """The leaf blocks that the sign-off configuration lists."""
+    data = tomllib.loads((ROOT / "signoff/watchlock.toml").read_text())
+    return data["library"]["cells"]
+
+
 def netlist_text(blocks=None):
-    files = sorted(CIRCUITS.glob("*.sp")) if blocks is None else [CIRCUITS / f"{b}.sp" for b in blocks]
-    return "".join(f'.include "{f}"\n' for f in files)
+    return "".join(f'.include "{CIRCUITS / block}.sp"\n' for block in (blocks or cells()))
 
 
 @dataclass
@@ -71,7 +76,7 @@ class Context:
     under_signoff: bool
 
 
-def context(corner_name="tt", workdir=None, temp=None, vdd=None, **params):
+def context(corner_name="tt", workdir=None, temp=None, vdd=None, blocks=None, **params):
     """Header and netlist from signoff when it runs the bench, else written here."""
     if "SIGNOFF_HEADER" in os.environ:
         env = os.environ
@@ -87,7 +92,7 @@ def context(corner_name="tt", workdir=None, temp=None, vdd=None, **params):
     header = workdir / "header.spice"
     header.write_text(header_text(corner))
     netlist = workdir / "cells.spice"
-    netlist.write_text(netlist_text())
+    netlist.write_text(netlist_text(blocks))
     return Context(corner, workdir, header, netlist, False)
 
 
@@ -112,7 +117,13 @@ FATAL = re.compile(r"(^\s*Error|error:|aborted|Timestep too small|"
 def run(deck: Path, timeout=1800, allowed=()):
     """Run one deck in its folder; any error in the log raises."""
     deck = Path(deck)
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+
+    # Parallel runs may share a folder, so .spiceinit is replaced whole.
+    init = deck.parent / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        staged = init.with_name(f".spiceinit.{os.getpid()}")
+        staged.write_text(SPICEINIT)
+        staged.replace(init)
     log = deck.with_suffix(".log")
     try:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,

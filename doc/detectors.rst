@@ -1,0 +1,152 @@
+===========================================
+watchlock phase detectors and output buffer
+===========================================
+
+1 Design
+========
+
+The proportional path is driven by ``pfd``, a tri-state phase-frequency
+detector built from two dynamic TSPC halves. In the reference half a precharge
+node is pulled high while ``ref`` is low, and the rising edge of ``ref``
+discharges an evaluate node, which asserts ``up``. The divider half does the
+same for ``dn`` on the rising edge of ``div``. The NOR of the two evaluate nodes
+is the AND of ``up`` and ``dn``. Delayed by an inverter pair, it resets both
+precharge nodes, and they stay low until their clock falls, so a clock that is
+still high after the reset cannot assert its output again. Both outputs are
+therefore high together for a short reset overlap on every cycle, which removes
+the dead zone. A weak stacked feedback inverter keeps each evaluate node
+static. Without it the node floats while its clock is low, the operating point
+does not converge at some corners, and the node leaks at 125 °C.
+
+Each output pair is complementary and matched. The true output goes through two
+inverters and the complement through a one-fin pass gate and one inverter, so
+``up`` and ``upb`` (and ``dn`` and ``dnb``) cross within 1.3 ps of each other at
+every corner. The pairs drive the switch gates of ``steer``.
+
+The integral path takes its decision from ``bbpd``, a StrongARM latch clocked
+by ``ref`` through two inverters. It compares ``div`` with its own complement,
+not with a fixed threshold, so no reference voltage is needed. A weak always-on
+device bridges the drains of the input pair. It keeps both sides of the latch
+able to regenerate when the full-swing ``div`` switches one input device off,
+and without it the regeneration time constant was about 40 ps. A NAND SR latch
+holds the decision through the precharge phase. ``early`` is 1 when ``div`` was
+already high at the rising edge of ``ref``, that is when the divided clock is
+early and the ring is fast. The logic samples ``early`` at the next rising edge
+of ``ref``. The ``div`` path is two inverters longer than the clock path, which
+cancels the aperture delay of the latch and puts the decision within 2 ps of the
+PFD zero at every corner.
+
+``outbuf`` is a four-stage lvt inverter chain with a taper of three (2, 6, 18
+and 54 fins), so its output is in phase with the ring clock. The device tables
+give an lvt FO4 delay of 8.2 ps at tt, and the chain takes 23 ps. Its two-fin
+input adds about 0.25 fF to the ring's clock.
+
+All devices are lvt at the kit's single gate length.
+
+2 Ports
+=======
+
+The ports of the three blocks are listed in the following table.
+
+=======  =========  ====  ====================================================
+Block    Port       Dir   Use
+=======  =========  ====  ====================================================
+pfd      vdd, vss   in    supply and ground
+pfd      ref        in    reference clock, rising edge active
+pfd      div        in    divided clock, rising edge active
+pfd      up, upb    out   asserted high (``upb`` low) from a ``ref`` edge
+pfd      dn, dnb    out   asserted high (``dnb`` low) from a ``div`` edge
+bbpd     vdd, vss   in    supply and ground
+bbpd     ref        in    reference clock, samples on its rising edge
+bbpd     div        in    divided clock, sampled as a level
+bbpd     early      out   1 when ``div`` was high at the ``ref`` edge
+outbuf   vdd, vss   in    supply and ground
+outbuf   in         in    buffered ring clock
+outbuf   out        out   output clock into 20 fF
+=======  =========  ====  ====================================================
+
+3 Testbench
+===========
+
+The detectors bench drives ``ref`` and ``div`` from sources with 20 ps edges
+behind kit inverters (INVx2), and loads them with ``pfd`` and ``bbpd`` together
+as in the loop. The PFD outputs drive ``steer`` with its enable high, its
+control nodes held at 0.40 V (``ctl``) and vdd - 0.40 V (``ctlp``) behind
+1 kΩ and 50 fF, and 0.5 fF of routing on each output. ``early`` drives a kit
+inverter (INVx1) and 0.5 fF. Each point is a short transient with one set-up
+cycle and one measured cycle at 400 MHz, with trap integration and a 1 ps step
+ceiling.
+
+The phase error e is the time of the ``div`` rising edge less that of ``ref``,
+taken at vdd/2 on the detector inputs, so a positive error means that ``div``
+is late. Pulse widths are taken at vdd/2. The figures are defined as follows:
+
+- the net pulse is the ``up`` width less the ``dn`` width, swept over e from
+  -200 to +200 ps;
+- the reset overlap is the time both outputs are high at zero skew;
+- the PFD offset is the error at which the net pulse is zero;
+- the BBPD offset is the error at which the decision flips, bisected to 0.04 ps
+  with ``early`` low before the measured edge and again with it high. The two
+  results are averaged, and their difference is given as the hysteresis;
+- the PD offset is the BBPD offset less the PFD offset;
+- the resolution time runs from the ``ref`` edge to the change of ``early``,
+  1 ps from the flip, and the regeneration time constant comes from the
+  resolution times at 1 ps and 0.1 ps from the flip;
+- the buffer power is the mean supply power of ``outbuf`` at 7.2 GHz into 20 fF,
+  driven by a kit inverter (INVx2).
+
+4 Results
+=========
+
+The results are listed in the following table (schematic, detectors bench, at
+the specification's corners tt, ss and ff).
+
+=======================  =======================================  =======  =======  =======
+Figure                   Meaning                                  tt       ss       ff
+=======================  =======================================  =======  =======  =======
+pfd_overlap_ps           reset overlap                            21.5     28.8     16.7
+pfd_offset_ps            PFD static offset                        0.17     0.20     0.15
+pfd_gain                 net pulse over error, ±200 ps fit        1.010    1.014    1.009
+pfd_gain_zero            net pulse over error, ±5 ps fit          1.149    1.152    1.153
+pfd_nonlinearity_ps      largest deviation from the ±200 ps fit   1.15     1.46     1.00
+pfd_deadzone_ps          span near zero with gain under half      0        0        0
+pfd_delay_ps             ``ref`` to ``up``                        29.1     38.0     23.1
+pfd_complement_skew_ps   largest crossing skew of a pair          0.92     1.30     0.90
+bbpd_offset_ps           BBPD decision point                      -0.86    -1.71    -0.39
+bbpd_hysteresis_ps       shift with the previous decision         0.74     0.86     0.74
+pd_offset_ps             BBPD decision less PFD zero              -1.03    -1.91    -0.54
+bbpd_resolve_ps          ``ref`` to ``early``, 1 ps from the flip 49.5     67.7     37.4
+bbpd_tau_ps              regeneration time constant               3.00     3.83     2.08
+outbuf_rise_ps           20 to 80 %                               6.69     10.03    4.71
+outbuf_fall_ps           80 to 20 %                               5.76     8.14     4.27
+outbuf_delay_ps          ``in`` to ``out``                        23.2     30.6     18.3
+outbuf_mw                supply power at 7.2 GHz into 20 fF       0.119    0.105    0.139
+=======================  =======================================  =======  =======  =======
+
+The net pulse follows the error with a gain of 1.01 from -200 to +200 ps. Near
+zero the gain rises to 1.15, because the output that starts later also ends a
+little earlier, and no dead zone is seen. The reset overlap is inside the 15 to
+25 ps window at tt. The largest PD offset, 1.9 ps at ss, is under the 5 ps design
+target of the spur budget (watchlock architecture, section 5), where it gives
+about -54 dBc at β = 0.145.
+
+The mismatch of the input pair of ``bbpd`` (10 mV sigma for each four-fin
+device) and of the two PFD halves is not in these figures. It is left to the
+seeded mismatch run of the loop.
+
+5 Simulation cost
+=================
+
+The node counts are listed in the following table. Every BSIM-CMG instance adds
+two internal nodes (drain and thermal) to the matrix.
+
+=======  =======  =============  ==================
+Block    Devices  Internal nets  Matrix nodes added
+=======  =======  =============  ==================
+pfd      48       22             118
+bbpd     38       17             93
+outbuf   8        3              19
+=======  =======  =============  ==================
+
+The detectors bench runs 48 decks at a corner and takes about 2 minutes of CPU
+on one core, with two decks at a time.
