@@ -27,8 +27,8 @@ LOW_BAND      = 0
 TOP_BAND      = BAND_CODES - 1
 CTL_HIGH      = 0.45
 
-EDGE_TRIES    = (200e-12, 80e-12, 350e-12)
-CHUNK_CODES   = 128
+EDGE_TRIES    = (80e-12, 200e-12)
+CHUNK_CODES   = 256
 STEP_MAX      = 2e-9
 SAMPLE_LEAD   = 1e-12
 BAND_HOLD     = 40e-9
@@ -157,11 +157,11 @@ def deck_text(ctx, netlist, lines, walk=None, ops=(), pbias=None, ctl_force=None
     text.append("")
 
     # chgtol is lowered because the default stalls the time step at some code
-    # edges of the decoder. rshunt gives every node a 10 GOhm path to ground,
-    # without which the operating point at ff does not converge; its leakage
-    # is under 0.1 % of an LSB. A swept DC analysis falls back to gmin stepping
-    # at nearly every code, so the codes are walked in a transient instead.
-    options = ".options method=trap chgtol=1e-18 rshunt=1e10"
+    # edges. rshunt gives every node a 3 GOhm path to ground, without which
+    # the operating point at ff does not converge. Its leakage moves a carry by
+    # under 0.02 LSB. A swept DC analysis falls back to gmin stepping at nearly
+    # every code, so the codes are walked in a transient instead.
+    options = ".options noopiter method=trap chgtol=1e-18 rshunt=3e9"
     if tight:
         options += " reltol=2e-4"
     text += [options, ".control", "set noaskquit", "set wr_singlescale"]
@@ -310,42 +310,40 @@ def fine_hold(band, fine):
     return FINE_HOLD_LOW if fine < UNIT_LSB else FINE_HOLD
 
 
-def walk_in_chunks(ctx, folder, lines, walk, pbias, tight=False):
-    """Rows of a code walk, run as chunks that each start from their own op."""
+def chunks(walk):
+    return [walk[first:first + CHUNK_CODES] for first in range(0, len(walk), CHUNK_CODES)]
+
+
+def walk_chunk(ctx, folder, lines, chunk, pbias, tight=False):
+    """Rows of one piece of a code walk, started from its own operating point."""
     folder.mkdir(exist_ok=True)
-    rows = []
-    for first in range(0, len(walk), CHUNK_CODES):
-        chunk = walk[first:first + CHUNK_CODES]
-        offset = chunk[0][2]
-        chunk = [(band, fine, start - offset, end - offset) for band, fine, start, end in chunk]
-        deck = folder / f"walk{first:03d}.sp"
+    offset = chunk[0][2]
+    chunk = [(band, fine, start - offset, end - offset) for band, fine, start, end in chunk]
+    deck = folder / f"walk{chunk[0][0]:02d}_{chunk[0][1]:03d}.sp"
 
-        # ngspice stalls the time step at some code edges with these models. A
-        # chunk that stalls is rerun with the next edge time, and the walk reads
-        # settled currents only, so the edge time does not enter the result.
-        failures = []
-        for edge in EDGE_TRIES:
-            try:
-                part, _ = run_deck(deck, deck_text(ctx, ctx.netlist, lines, walk=chunk, pbias=pbias,
-                                                   tight=tight, edge=edge), walk=chunk)
-                break
-            except sim.SimError as exc:
-                failures.append(str(exc))
-                print(f"{folder.name}/{deck.name}: stalled with {edge * 1e12:.0f} ps edges", file=sys.stderr)
-        else:
-            raise sim.SimError(f"{deck.name} failed at every edge time: {failures[-1]}")
-        rows.extend(part)
-    return rows
-
-
-def fine_walk(ctx, workdir, lines, pbias):
-    walk = schedule([([LOW_BAND], range(FINE_CODES), fine_hold)])
-    return walk_in_chunks(ctx, workdir / "fine_walk", lines, walk, pbias, tight=True)
+    # ngspice stalls the time step at some code edges with these models. A
+    # chunk that stalls is rerun with the next edge time and, failing that,
+    # as one operating point per code. The walk reads settled currents only,
+    # so neither choice enters the result.
+    for edge in EDGE_TRIES:
+        try:
+            rows, _ = run_deck(deck, deck_text(ctx, ctx.netlist, lines, walk=chunk, pbias=pbias,
+                                               tight=tight, edge=edge), walk=chunk)
+            return rows
+        except sim.SimError:
+            print(f"{folder.name}/{deck.name}: stalled with {edge * 1e12:.0f} ps edges", file=sys.stderr)
+    ops = [(band, fine, []) for band, fine, _, _ in chunk]
+    _, found = run_deck(deck.with_name("points_" + deck.name),
+                        deck_text(ctx, ctx.netlist, lines, ops=ops, pbias=pbias, tight=tight), ops=ops)
+    return [(band, fine, point["iband"], point["ifine"], point["ctl"])
+            for (band, fine, _), point in zip(ops, found)]
 
 
 def band_and_points(ctx, workdir, lines, pbias):
     walk = schedule([(range(BAND_CODES), [FINE_CODES // 2], lambda band, fine: BAND_HOLD)])
-    rows = walk_in_chunks(ctx, workdir / "band_walk", lines, walk, pbias)
+    rows = []
+    for chunk in chunks(walk):
+        rows += walk_chunk(ctx, workdir / "band_walk", lines, chunk, pbias)
 
     ops = [(TOP_BAND, 0, []),
            (TOP_BAND, FINE_CODES - 1, headroom_probes()),
@@ -362,10 +360,12 @@ def band_and_points(ctx, workdir, lines, pbias):
 
 def nominal(ctx, workdir, lines):
     pbias = bias_point(ctx, workdir, lines)
+    fine = schedule([([LOW_BAND], range(FINE_CODES), fine_hold)])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fine_job = pool.submit(fine_walk, ctx, workdir, lines, pbias)
+        fine_jobs = [pool.submit(walk_chunk, ctx, workdir / "fine_walk", lines, chunk, pbias, True)
+                     for chunk in chunks(fine)]
         band_job = pool.submit(band_and_points, ctx, workdir, lines, pbias)
-        fine_rows = fine_job.result()
+        fine_rows = [row for job in fine_jobs for row in job.result()]
         band_rows, points, forced = band_job.result()
 
     return nominal_figures(band_rows, fine_rows, points, forced)

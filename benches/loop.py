@@ -238,15 +238,23 @@ def preset(ctx, band):
         step = int(round(needed)) - band
         band += step if step else (1 if code > 447 else -1)
 
-    fine = int(math.floor(code))
-    frac = int(round((code - fine) * 2 ** FRAC_BITS))
+    # The wide pair finds the code; the two codes around it then give the
+    # fraction, so the DAC's bend between the wide codes drops out.
+    refined = code
+    for _ in range(3):
+        fine = int(math.floor(refined))
+        below, above = (open_frequency(ctx, band, fine_code) for fine_code in (fine, fine + 1))
+        slope = above - below
+        refined = fine + (F_OUT - below) / slope
+        if fine <= refined <= fine + 1:
+            break
+    else:
+        raise sim.SimError(f"no pair of adjacent fine codes brackets {F_OUT / 1e9:.2f} GHz")
+    residual = refined - code
+    fine = int(math.floor(refined))
+    frac = int(round((refined - fine) * 2 ** FRAC_BITS))
     if frac == 2 ** FRAC_BITS:
         fine, frac = fine + 1, 0
-
-    # The check run at the integer code shows how far the DAC bends between
-    # the two interpolation points.
-    checked = open_frequency(ctx, band, fine)
-    residual = (checked + slope * (code - fine) - F_OUT) / slope
     return band, fine, frac, slope, residual
 
 
@@ -350,11 +358,13 @@ def main():
         return 1
     finished = cpu_seconds()
 
+    plot_lock(result, ctx.corner.name, ctx.workdir / "lock_transient.png")
     if args.plot:
         plot_lock(result, ctx.corner.name, args.plot)
     for name in ("held_error_ps", "start_error_ps", "power_mw", "spur_dbc", "locked_ghz"):
         print(f"{name} = {result[name]:.4g}")
     print(f"preset_residual_lsb = {residual:.3f}")
+    print(f"lsb_mhz = {slope / 1e6:.4g}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine + frac / 2 ** FRAC_BITS:.4f}")
     print(f"cpu_open_s = {opened - began:.1f}")

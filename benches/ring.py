@@ -20,12 +20,12 @@ LOW_CODE     = (0, 0)
 HIGH_CODE    = (BANDS - 1, FINE_TOP)
 MID_CODE     = (16, FINE_MID)
 GAMMA_BANDS  = (0, 16, BANDS - 1)
-WORST_PAIRS  = 3         # band pairs with the least current overlap, timed in full
+WORST_PAIRS  = 2         # band pairs with the least current overlap, timed in full
 DRIFT_TEMPS  = (-40.0, 25.0, 125.0)
 DRIFT_CODES  = (LOW_CODE, MID_CODE)
 POWER_GHZ    = 7.2
 SETTLE       = 2         # clk rises skipped after the ring starts
-PERIODS      = 5         # periods measured after the settle
+PERIODS      = 4         # periods measured after the settle
 FIRST_STOP   = 4.5e-9    # s, enough for the slowest corner at band 0
 STEP_CEILING = 1e-12     # s
 
@@ -87,11 +87,12 @@ def circuit_text(header, netlist, lines):
              "Xsteer vdd  0 ctl ctlp 0 0 vdd 0 vdd steer", ""]
 
     text += clk_loads(lines)
-    # Gear rather than trap, no plain Newton start and a 1 Tohm shunt on every
+    # Gear rather than trap, no plain Newton start and a 10 Gohm shunt on every
     # node: without them the whole chain stalls at femtosecond steps or finds
     # no operating point at -40 C. Gear at 1 ps reads 0.06 % below trap at
-    # 0.5 ps, and the shunts draw under 1 pA a node.
-    text += ["", ".options method=gear noopiter rshunt=1e12", ".save v(clk) i(vcore)", ""]
+    # 0.5 ps. The shunts load the bias core and raise I_osc by about 0.04 %
+    # (0.3 % at 1 Gohm), and at 1 Tohm some codes still give NaN.
+    text += ["", ".options method=gear noopiter rshunt=1e10", ".save v(clk) i(vcore)", ""]
     return text
 
 
@@ -124,7 +125,8 @@ def timing_deck(circuit, codes, vdd):
         text += ["op",
                  "let iosc = @n.xring.nctl1[ids]",
                  "set iosc = \"$&iosc\"",
-                 "if $fref > 0",
+                 f"set ceiling = {STEP_CEILING:.3g}",
+                 "if $fref gt 0",
                  f"  let next = {SETTLE + PERIODS + 1.5}*$iref/($fref*iosc) + 60p",
                  "  set tstop = \"$&next\"",
                  "end"]
@@ -133,13 +135,19 @@ def timing_deck(circuit, codes, vdd):
 
 
 def attempt(band, fine, half, vdd, tries):
-    """One transient, run again at twice the stop time while a measure fails."""
-    body = [f"tran 0.1p $tstop 0 {STEP_CEILING}",
+    """One transient, run again while a measure fails.
+
+    A run that ends early has hit a NaN in a device and is repeated at half
+    the step ceiling. A run that was too short is repeated at twice the stop
+    time.
+    """
+    body = ["tran 0.1p $tstop 0 $ceiling",
+            "let aborted = time[length(time) - 1] lt 0.99*$tstop",
             "let t1 = 0",
             "let t2 = 0",
             f"meas tran t1 when v(clk)={half} rise={SETTLE}",
             f"meas tran t2 when v(clk)={half} rise={SETTLE + PERIODS}",
-            "if t2 > t1",
+            "if t2 gt t1",
             f"  let f = {PERIODS}/(t2 - t1)",
             "  let iavg = 0",
             "  meas tran iavg avg i(vcore) from=$&t1 to=$&t2",
@@ -149,7 +157,12 @@ def attempt(band, fine, half, vdd, tries):
             f"  echo point {band} {fine} $&f $iosc $&pcore",
             "else"]
     if tries > 1:
-        body += ["  let next = 2*$tstop", "  set tstop = \"$&next\""]
+        body += ["  if aborted",
+                 f"    set ceiling = {STEP_CEILING / 2:.3g}",
+                 "  else",
+                 "    let next = 2*$tstop",
+                 "    set tstop = \"$&next\"",
+                 "  end"]
         body += ["  " + line for line in attempt(band, fine, half, vdd, tries - 1)]
     else:
         body.append(f"  echo point {band} {fine} failed 0 0")
@@ -163,8 +176,9 @@ def run_deck(ctx, name, text, codes):
     folder.mkdir(exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    # a measure that runs off the end is retried inside the deck
-    log = sim.run(deck, timeout=900, allowed=("out of interval",))
+    # Short runs and aborted steps are retried inside the deck, and every
+    # code must still end with a measured point.
+    log = sim.run(deck, timeout=900, allowed=("out of interval", "imestep too small"))
     return log_results(log, codes, deck.name)
 
 

@@ -35,13 +35,13 @@ def pulse_source(name, vdd):
 
 
 def pwl(vdd, width):
-    """Points of a low-going input, so the buffered signal is high for width.
+    """Points of an input pulse of the given width, zero for none.
 
     Every case keeps five points, since alter replaces the list in place.
     """
-    low = vdd if width == 0 else 0
+    high = 0 if width == 0 else vdd
     start, stop = PULSE_START, PULSE_START + max(width, 10e-12)
-    points = [(0, vdd), (start, vdd), (start + 5e-12, low), (stop, low), (stop + 5e-12, vdd)]
+    points = [(0, 0), (start, 0), (start + 5e-12, high), (stop, high), (stop + 5e-12, 0)]
     return " ".join(f"{t:.4g} {v:.4g}" for t, v in points)
 
 
@@ -69,7 +69,7 @@ def deck_text(ctx, lines, vdd):
         text += [f"alter @vup_l[pwl] = [ {pwl(vdd, up)} ]",
                  f"alter @vdn_l[pwl] = [ {pwl(vdd, dn)} ]",
                  f"alter vprop dc={prop}",
-                 f"tran 0.1p 8n 0 {ring.STEP_CEILING}",
+                 f"tran 0.1p 7n 0 {ring.STEP_CEILING}",
                  "let tedge = 0",
                  f"meas tran tedge when v(clk)={vdd / 2} rise={EDGE}",
                  f"echo edge {name} $&tedge",

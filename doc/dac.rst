@@ -40,7 +40,7 @@ decoder that turns on up to 15 unit legs of 32 LSB. Each leg is a copy of the
 ``bandref`` diode scaled by its weight, so the LSB leg is two ``nmos_lvt`` of 48
 fins in series over 1.536 MΩ and a unit leg is the same at 1536 fins over 48 kΩ.
 The legs sink current that is steered either into the output mirror node ``x``
-or into ``vdd``. A 1:1 mirror of two ``pmos_lvt`` of 48 fins turns the sum at
+or into ``vdd``. A 1:1 mirror of two 48-fin ``pmos_lvt`` turns the sum at
 ``x`` into a current sourced into ``ctl``.
 
 The segmentation was chosen by estimate. With 20 mV / √nfin of threshold
@@ -56,8 +56,7 @@ and in the ``bandref`` diode reduces the error that drain-induced barrier
 lowering adds to the ratio.
 
 An always-on leg of 1 LSB feeds ``x``. It keeps the output mirror out of cutoff
-at code 0, which the operating point at ff needs, and it adds a fixed 1 LSB to
-I_fine.
+at code 0 and adds a fixed 1 LSB to I_fine.
 
 The fine code changes once per reference cycle. Its switches are single or
 double fins driven from the ``vdd`` rail, and the leg currents never stop, so
@@ -116,36 +115,39 @@ fine output mirror     pmos_lvt, 48 each side     none        I_fine + 1 LSB
 All figures are schematic results of ``benches/dac.py``. The bias cell sets
 ``pbias`` in its own operating point, after which the code walks hold
 ``pbias`` at that voltage. ``ctl`` is loaded by the ring cell with ``en`` low.
-Codes are walked in one transient each, sampled at the end of a 40 ns hold per
-band code and a 5 ns hold per fine code (20 ns below code 32). The band walk
-holds the fine code at 256, and the fine walk is on band 0.
+Codes are walked in transients of up to 256 codes, each started from its own
+operating point and sampled at the end of a 40 ns hold per band code and a 5 ns
+hold per fine code (20 ns below code 32). The band walk holds the fine code at
+256, and the fine walk is on band 0.
 
-The nominal runs (``--corner tt``, ``ss`` and ``ff``) give the following
-figures.
+The nominal runs (``--corner tt`` and ``--corner ss``) give the following
+figures. The run at ff does not complete (section 6).
 
-=======================  ======  ======  ======  ======================================
-Figure                   tt      ss      ff      Meaning
-=======================  ======  ======  ======  ======================================
-band_min_ua              TT1     SS1     FF1     I_band at band 0 (µA)
-band_max_ua              TT2     SS2     FF2     I_band at band 31 (µA)
-band_step_min_pct        TT3     SS3     FF3     smallest band step over I_band (%)
-band_step_max_pct        TT4     SS4     FF4     largest band step over I_band (%)
-fine_span_pct            TT5     SS5     FF5     fine span over I_band, band 0 (%)
-fine_span_top_pct        TT6     SS6     FF6     fine span over I_band, band 31 (%)
-fine_dnl_lsb             TT7     SS7     FF7     worst DNL of the fine walk (LSB)
-fine_dnl_summed_lsb      TT8     SS8     FF8     worst DNL from summed leg currents
-fine_inl_lsb             TT9     SS9     FF9     largest INL, end-point fit (LSB)
-ctl_max_v                TT10    SS10    FF10    ``ctl`` at band 31, fine 511 (V)
-headroom_mv              TT11    SS11    FF11    V_SD over V_DSAT at that point (mV)
-headroom_forced_mv       TT12    SS12    FF12    the same with ``ctl`` forced to 0.45 V
-=======================  ======  ======  ======  ======================================
+=======================  ======  ======  ==========================================
+Figure                   tt      ss      Meaning
+=======================  ======  ======  ==========================================
+band_min_ua              78.8    64.9    I_band at band 0 (µA)
+band_max_ua              222     172     I_band at band 31 (µA)
+band_step_min_pct        2.01    1.74    smallest band step over I_band (%)
+band_step_max_pct        6.12    5.97    largest band step over I_band (%)
+fine_span_pct            34.3    41.5    fine span over I_band at band 0 (%)
+fine_span_top_pct        29.9    32.5    fine span over I_band at band 31 (%)
+fine_dnl_lsb             -0.27   -0.21   worst DNL of the fine walk (LSB)
+fine_dnl_summed_lsb      -0.06   -0.08   worst DNL from the summed leg currents (LSB)
+fine_inl_lsb             11.5    9.5     largest INL, end-point fit (LSB)
+ctl_max_v                0.475   0.476   ``ctl`` at band 31 and fine 511 (V)
+headroom_mv              14      -79     V_SD over V_DSAT at that point (mV)
+headroom_forced_mv       36      -57     the same with ``ctl`` forced to 0.45 V (mV)
+=======================  ======  ======  ==========================================
+
+The run at tt takes about 80 s of wall time with two ngspice processes.
 
 The headroom figure is the smallest margin of source-drain voltage over the
 model's saturation voltage, over the lower device of each band leg stack and
 the fine output device. A negative value means the device is in triode.
 
-The worst DNL of the fine walk falls on the step just after a unit carry
-(480 to 481 at tt), and the DNL from the summed leg currents does not show it.
+The worst DNL of the fine walk falls on the steps just after unit carries, and
+the DNL from the summed leg currents does not show it.
 It is attributed to the leg drain nodes that have not fully settled within the
 5 ns hold. The INL is a bow of the output mirror and of the ``ctl`` voltage,
 which rises by about 20 mV over the fine range.
@@ -166,21 +168,29 @@ The results over 20 seeds are given in the following table.
 =================  ======  ==============================================
 Figure             Value   Meaning
 =================  ======  ==============================================
-fine_dnl_lsb       MM1     worst DNL over the seeds (LSB)
-fine_inl_lsb       MM2     largest INL over the seeds (LSB)
-worst_seed         MM3     seed of the worst DNL
+fine_dnl_lsb       -0.41   worst DNL over the seeds (LSB)
+fine_inl_lsb       0.75    largest summed INL over the seeds (LSB)
+worst_seed         1       seed of the worst DNL
 =================  ======  ==============================================
+
+The run takes about 8 s. The specification's limit is a DNL above -1 LSB.
 
 6 Known limits
 ==============
 
 The band unit stack does not stay in saturation at ss with the ring's ``ctl``.
 It needs about 0.26 V from source to drain at 0.665 V and 125 °C, while the ring
-control device holds ``ctl`` at SS10 V at band 31 and fine 511. The band
+control device holds ``ctl`` at 0.476 V at band 31 and fine 511. The band
 current is then compressed by about 10 % at the top band. The margin is set by
 the unit source of the bias block and the size of the ring control device, not
 by the DAC.
 
 The fine span follows I_band within a few percent at band 31, but it is larger
-at band 0 (TT5 % at tt, SS5 % at ss), because the ``bandref`` replica and the
-output mirror work at different drain voltages from the legs they set.
+at band 0 (34 % at tt, 42 % at ss). About 7 % of this comes from the ``bandref``
+replica and 8 % from the output mirror (tt, band 0), which work at other drain
+voltages than the legs they set.
+
+The nominal run at ff does not complete. The operating points at -40 °C need
+``rshunt`` to converge, some code edges stall the time step at every edge time
+tried, and about one in thirteen of the fallback operating points fails, so the
+bench exits with an error there.

@@ -78,3 +78,63 @@ The findings of the first review are listed in the following table.
      - Repeating the 8-minute fit before a 10 to 20-minute transistor run passes the 30-minute run limit, and CI's critical path passes its aim.
      - The loop bench repeats only the fit that it needs and sets its own minutes. It falls back to the two-run substitute above 25 minutes a corner.
      - Loop bench figures cpu_open_s and cpu_closed_s, recorded in the datasheet.
+
+2 Second review of the plan
+===========================
+
+A second set of cases was found by reading the plan and the specification. Each was checked against the blocks as built, with the shortest run that shows it where the part exists. The cases and their status are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 40
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix, or the rule carried to the part not built yet
+   * - R1
+     - At N = 14 a DN steering pulse slows the ring by γ Ip/I_osc for most of a cycle. If that takes the ring below the divider's window, the divider divides by 1, div_clk reads fast and the loop keeps asserting DN.
+     - still open, listed
+     - The divider bench puts the lowest window edge at 4.41 GHz (tt, trimmed hot, read cold) and at most 4.80 GHz over the corners. A DN pulse at 5.6 GHz gives about 4.9 GHz at the nominal share and 4.79 GHz at the largest β, which leaves no margin at tt, -40 °C. The sequencer must trim the fine code by counting before steering is enabled, and the model must run the ring at its actual frequency during each pulse. Both are listed with the sequencer and the model.
+   * - R2
+     - Band search from band 31 can stop where the dynamic divider divides by more than 2 and lock at a multiple of the wanted frequency.
+     - still open, listed
+     - The divider bench shows that above its window the divider reads slow (it divides by 3 at 12 GHz and by 4 from 13 to 16 GHz at tt), which the plan did not expect. The ring reaches 9.7 GHz at band 31 (tt), above the hot window top of 8.5 GHz at ss, so band search from band 31 could stop at once. Band search must count the ring through a static divider, or the top band must stay below the hot window top. The model's divider must divide by the ratios that the divider bench measures. Listed with the sequencer and the model.
+   * - R3
+     - The range rows count the fine-code extremes, which band search never uses, so a corner can meet range_low while no band reads slow at mid-scale.
+     - already handled for range, search flag not built yet
+     - The ring covers 2.5 to 9.7 GHz over all codes at tt, so every band search crossing lies well inside the range. The flag for a band search that finds no crossing is part of the sequencer, listed.
+   * - R4
+     - The BBPD samples the level of div_clk, so a phase error larger than the high time of div_clk (4 of 9 input cycles at N = 18, 3 of 7 at N = 14) reads with the wrong sign and the accumulator runs away.
+     - not built yet
+     - The preset loop run starts within 100 ps, where the sign holds. The sequencer must trim the fine code by counting before tracking, so that the static error after band search stays below the high time. The model's BBPD must sample div_clk with its fitted duty cycle. Listed with the sequencer and the model.
+   * - R5
+     - LOCK can be asserted while the proportional path alone holds a static error of about 600 ps.
+     - not built yet
+     - Lock detection must also require a change of sign of the BBPD decisions at least once in every 32 cycles through the four windows, and flag LOST when they stop changing. Listed with the sequencer.
+   * - R6
+     - The exact-count lock test samples a counter whose clock is aligned with the sampling clock in lock, so the count can read 127, 128 or 129 for good.
+     - not built yet
+     - The div_clk counter must be Gray-coded and sampled first on the falling edge of ref_clk, and the logic bench must add jittered div_clk edges. Listed with the sequencer.
+
+3 Findings from the first block runs
+====================================
+
+The first runs of the blocks showed the faults in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - ID
+     - Failing case
+     - Fix, or the rule carried forward
+   * - B1
+     - The bias gate filter is below 1 MHz, so the bias settles 2 to 4 µs after the supply ramp. The plan's sequencer waits only 64 reference cycles (160 ns).
+     - The sequencer must wait at least 1600 reference cycles, or hold reset that long. Listed with the sequencer.
+   * - B2
+     - The ring drifts 10 % at mid band and 18 % at band 0 from -40 to 125 °C with the flat bias (ring bench, tt), against the target of 4 %. The ring's own delay rises with temperature at a fixed current.
+     - The bias's two resistors can be moved as a pair to give the unit current a slope that cancels the ring's. Not done yet, so DR1 is open and the rows fine_span and ramp_slips carry the risk.
+   * - B3
+     - The whole loop deck has no operating point that ngspice finds, because the dividers and detectors hold state on floating or regenerative nodes.
+     - The loop bench sets every node by .ic from an operating point of the loop without its dividers and detectors and from a short run of those with the ring stopped (doc/failures.rst, F1).

@@ -405,10 +405,12 @@ def test_timed_codes_picks_least_overlap():
     backward = dict(reversed(list(forward.items())))
     for levels in (forward, backward):
         codes, ranked = ring.timed_codes(levels)
-        assert ranked == [20, 5, 9]
+        order = [20, 5, 9, 12]
+        assert ranked == order[:ring.WORST_PAIRS]
         for band in ranked:
             assert (band, FINE_TOP) in codes and (band + 1, 0) in codes
-        assert (12, FINE_TOP) not in codes
+        for band in order[ring.WORST_PAIRS:]:
+            assert (band, FINE_TOP) not in codes
         for code in (ring.LOW_CODE, ring.HIGH_CODE, ring.MID_CODE):
             assert code in codes
         currents = [levels[code]["iosc"] for code in codes]

@@ -1,0 +1,94 @@
+===================
+watchlock datasheet
+===================
+
+1 Design
+========
+
+watchlock is an integer-N hybrid PLL that multiplies a 400 MHz reference by N = 14, 16 or 18 to give 5.6, 6.4 or 7.2 GHz for the PHY of a wide stacked-memory interface. It is a pre-layout design on the ASAP7 predictive FinFET models, at 0.7 V ±5 % and -40 to 125 °C.
+
+A three-stage current-starved ring sets its speed from one control current at ``ctl``. The band DAC (5 bits) and the fine DAC (9 bits) source that current, and a steering source adds or removes Ip = 0.12 I_osc for exactly the length of each PFD pulse. Ip is mirrored from the ring's own control devices, so the proportional gain holds over bands, codes and corners. The integral path is digital. A StrongARM bang-bang detector gives one decision per reference cycle to an accumulator with 9 integer and 10 fractional bits, and a first-order error-feedback modulator rounds it to the fine code.
+
+The feedback divider starts with the process-compensated dynamic divide-by-2 of A Power-Efficient 5.6-GHz Process-Compensated CMOS Frequency Divider, followed by a TSPC counter that divides by 7, 8 or 9. The block sections describe each block: bias (doc/bias.rst), DACs (doc/dac.rst), ring and steering source (doc/oscillator.rst), detectors and output buffer (doc/detectors.rst), divider (doc/divider.rst) and logic (doc/logic.rst).
+
+2 Changes from the reference divider
+====================================
+
+Two changes were made to the reference divider, as the specification requires.
+
+First, the control-voltage DAC of the reference becomes four binary-weighted starving legs in each delay element, the alternative that the reference itself names (Section III). A digital code then sets the delay directly, with no DAC to settle and no analog bias inside the divider.
+
+Second, the one-time factory calibration becomes a start-up step whose code must hold across the whole temperature range, because the base die heats while the link runs. The divider bench therefore trims at one temperature end and judges the division window at the other.
+
+3 Operating conditions
+======================
+
+The corners of the specification are listed in the following table. Resistors and capacitors are ideal and spread by rscale and cscale, and every local net carries 0.15 fF times wscale.
+
+======  =======  ==========  ========  ======  ======  ======
+Corner  Process  Supply (V)  Temp (C)  rscale  cscale  wscale
+======  =======  ==========  ========  ======  ======  ======
+tt      tt       0.700       25        1.0     1.0     1.0
+ss      ss       0.665       125       1.2     1.2     1.0
+ff      ff       0.735       -40       0.8     0.8     1.0
+======  =======  ==========  ========  ======  ======  ======
+
+4 Results
+=========
+
+Every figure in this section is from the schematic, that is the hand-written transistor netlists simulated in ngspice, unless it says model. Nothing is extracted. Each table names the run that made it.
+
+4.1 Transistor loop
+-------------------
+
+The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) runs the whole loop with every analog block as transistors and the logic in Icarus through d_cosim. It first takes the preset band, fine code and fraction from open-loop runs of the same deck at fine codes 160 and 352, with a check run at the integer code, then runs N = 18 for 250 ns from the preset with the reference 100 ps late, with trap integration and a 1 ps step ceiling. Its figures at tt are listed in the following table.
+
+LOOP_TABLE
+
+The lock transient is shown in doc/plots/lock_transient.png (schematic, loop bench at tt).
+
+4.2 Block figures
+-----------------
+
+The figures of the block benches at tt are listed in the following table.
+
+============================  ==========  ====================================  ======================
+Figure                        Value (tt)  Run                                   Limit or target
+============================  ==========  ====================================  ======================
+Unit current                  5.00 µA     ``benches/bias.py --corner tt``       5 µA
+Unit current, -40 to 125 °C   0.72 %      ``benches/bias.py --corner tt``       about ±2 %
+Unit-current spread           1.54:1      ``benches/bias.py --spread``          under 2.5:1
+I_band, band 0 to 31          79 to 222   ``benches/dac.py --corner tt``        80 to 235 µA
+Fine span, band 0             34.3 %      ``benches/dac.py --corner tt``        30 % of I_band
+Fine DNL, worst of 20 seeds   -0.41 LSB   ``benches/dac.py --mismatch 20``      above -1 LSB
+PFD reset overlap             21.5 ps     ``benches/detectors.py --corner tt``  15 to 25 ps
+PFD to BBPD offset            -1.03 ps    ``benches/detectors.py --corner tt``  under 5 ps
+Output buffer power           0.119 mW    ``benches/detectors.py --corner tt``
+============================  ==========  ====================================  ======================
+
+The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider``, ``signoff sim signoff/watchlock.toml divider``).
+
+======  ========  ========  ============  ===========  ============  ==============
+Corner  Read at   Leg code  Free (GHz)    Low (GHz)    High (GHz)    Counter margin
+======  ========  ========  ============  ===========  ============  ==============
+tt      -40 °C    4         5.188         4.803        13.462        ≥ 2.0
+tt      125 °C    2         3.393         3.232        8.681         ≥ 2.0
+ss      -40 °C    6         4.818         4.589        12.681        ≥ 2.0
+ss      125 °C    4         3.385         3.224        8.539         ≥ 2.0
+ff      -40 °C    2         5.140         4.626        12.965        ≥ 2.0
+ff      125 °C    1         3.572         3.307        8.758         ≥ 2.0
+======  ========  ========  ============  ===========  ============  ==============
+
+The limits are a window from at most 5.3 GHz to at least 7.6 GHz, and a counter margin of at least 1.2. The counter search stops at twice the free-running rate, so 2.0 is a floor.
+
+5 Numbers for the next steps
+============================
+
+Four numbers were measured first, because the next steps are sized from them. They are listed in the following table.
+
+NEXT_TABLE
+
+6 Open items
+============
+
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. The parts not built yet are the start-up sequencer with leg calibration, band search and lock detection, the phase-domain model with its Verilog-A oscillator, the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted faults. The design review (doc/design_review.rst) carries the rules that these parts must follow.
