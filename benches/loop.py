@@ -116,7 +116,18 @@ def initial_state(ctx, band, fine):
     (folder / "watchlock_core.sp").write_text(top)
     core = deck(ctx, "core", None, 0, "", static_codes(band, fine), folder=folder,
                 top=folder / "watchlock_core.sp")
-    values.update(node_values(simulate(core, "operating point")))
+
+    # At -40 C the bias and DACs together may need a 10 Gohm shunt on every
+    # node to converge. It moves I_osc by about 0.04 %, which the bias filter
+    # then carries into the run, so it is used only where the plain point fails.
+    try:
+        solved = simulate(core, "operating point")
+    except sim.SimError:
+        text = core.read_text().replace(".control\n", ".options rshunt=1e10 noopiter\n.control\n", 1)
+        core.write_text(text)
+        solved = simulate(core, "operating point")
+        print(f"# band {band}, fine {fine}: operating point solved with a 10 Gohm shunt")
+    values.update(node_values(solved))
     values.update({DRIVEN[net]: level for net, level in held.items()})
     for supply in ("vdd", "vbench"):
         values.pop(supply, None)

@@ -81,12 +81,46 @@ ff      125 °C    1         3.572         3.307        8.758         ≥ 2.0
 
 The limits are a window from at most 5.3 GHz to at least 7.6 GHz, and a counter margin of at least 1.2. The counter search stops at twice the free-running rate, so 2.0 is a floor.
 
+4.3 Ring
+--------
+
+The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring``, ``benches/ring.py``). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. Power is that of the ring, the bias and both DACs at 7.2 GHz. The figures are listed in the following table.
+
+======  ========  =========  ==========  ===========  ============  ==========
+Corner  Temp      Low (GHz)  High (GHz)  Overlap (%)  γ             Power (mW)
+======  ========  =========  ==========  ===========  ============  ==========
+tt      -40 °C    2.84       10.69       26.2         0.97 to 1.07  1.45
+tt      25 °C     2.67       10.20       24.7         0.97 to 1.09  1.54
+tt      125 °C    2.37       9.58        26.8         0.99 to 1.18  1.85
+ss      -40 °C    2.90       10.27       24.2         0.91 to 1.05  1.08
+ss      125 °C    2.39       8.81        23.1         0.94 to 1.15  1.40
+ff      -40 °C    2.88       11.13       25.8         1.00 to 1.07  1.96
+ff      125 °C    2.45       10.38       29.1         1.02 to 1.19  2.45
+======  ========  =========  ==========  ===========  ============  ==========
+
+The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 7.2 GHz and an overlap of at least 0.1 %. The steering bench (``benches/steer.py``, tt, band 16, fine 256) measured β of 0.099 to 0.108 for 50 and 100 ps pulses, with Ip/I_osc = 0.1.
+
 5 Numbers for the next steps
 ============================
 
 Four numbers were measured first, because the next steps are sized from them. They are listed in the following table.
 
-NEXT_TABLE
+==================================================  ===============================  ==========================================
+Number                                              Value                            Run
+==================================================  ===============================  ==========================================
+Ring drift D at band 16, fine 256, -40 to 125 °C    10.0 % tt, 13.2 % ss, 6.8 % ff   ``benches/ring.py`` at each corner
+Ring drift D at band 0, fine 256                    17.9 % tt, 19.1 % ss, 15.8 % ff  ``benches/ring.py`` at each corner
+γ over the fine span of bands 0, 16 and 31          0.97 to 1.09 (tt, 25 °C)         ``benches/ring.py --corner tt``
+Unit-current spread, six corner and end pairs       1.54:1                           ``benches/bias.py --spread``
+Loop bench CPU, tt                                  LOOP_CPU                         sign-off bench ``loop`` at tt
+Transistor loop CPU per 100 ns, tt                  LOOP_PER_100                     sign-off bench ``loop`` at tt
+==================================================  ===============================  ==========================================
+
+D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes. It is far over the target of 4 % at every process. The bias is flat to 0.7 % over temperature, so the drift is the ring's own: fed from an ideal current, the ring runs 13.4 % faster at -40 °C than at 125 °C at 184 µA (tt). The fine span of about 27 % of f on band 0 cannot cover twice that drift plus a band step, so the rows fine_span and ramp_slips are at risk until the unit current is given a slope that cancels the ring's, or the ring stage is changed.
+
+The unit-current spread of 1.54:1 is within the 2.5:1 that the plan allows, and the ring covers 5.6 to 7.2 GHz with wide margin at every corner (section 4.3).
+
+LOOP_TIME_SENTENCE
 
 6 Open items
 ============

@@ -92,14 +92,14 @@ enable or preset returns it to idle, and a restart passes through idle for one
 cycle, which reloads the preset. Enable without preset keeps the logic idle,
 because the start-up sequence is not built.
 
-The outputs in each state are given in the following table.
+The outputs in each state are given in the following table. prop_en is a register that follows the tracking state one reference edge later and is cleared by reset, so a loop preset through the reset straps starts steering on the first reference edge after reset is released.
 
-========  ======  =======  ====  ==================
-State     osc_en  prop_en  hold  accumulator
-========  ======  =======  ====  ==================
-idle      0       0        0     loaded from preset
-tracking  1       1        0     running
-========  ======  =======  ====  ==================
+========  ======  ==========================  ====  ==================
+State     osc_en  prop_en                     hold  accumulator
+========  ======  ==========================  ====  ==================
+idle      0       0                           0     loaded from preset
+tracking  1       1, from the second edge     0     running
+========  ======  ==========================  ====  ==================
 
 5 Integral path
 ===============

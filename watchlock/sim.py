@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -121,7 +122,7 @@ def run(deck: Path, timeout=1800, allowed=()):
     # Parallel runs may share a folder, so .spiceinit is replaced whole.
     init = deck.parent / ".spiceinit"
     if not init.exists() or init.read_text() != SPICEINIT:
-        staged = init.with_name(f".spiceinit.{os.getpid()}")
+        staged = init.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
         staged.write_text(SPICEINIT)
         staged.replace(init)
     log = deck.with_suffix(".log")
