@@ -261,12 +261,12 @@ def preset(ctx, band):
             break
     else:
         raise sim.SimError(f"no pair of adjacent fine codes brackets {F_OUT / 1e9:.2f} GHz")
-    residual = refined - code
+    miss = refined - code
     fine = int(math.floor(refined))
     frac = int(round((refined - fine) * 2 ** FRAC_BITS))
     if frac == 2 ** FRAC_BITS:
         fine, frac = fine + 1, 0
-    return band, fine, frac, slope, residual
+    return band, fine, frac, slope, miss
 
 
 # ---------------------------------------------------------------------------
@@ -358,7 +358,7 @@ def main():
     ctx = sim.context(args.corner, workdir=sim.ROOT / "build/loop" / args.corner)
     began = cpu_seconds()
     try:
-        band, fine, frac, slope, residual = preset(ctx, args.band)
+        band, fine, frac, slope, miss = preset(ctx, args.band)
         print(f"# preset band {band}, fine {fine} + {frac}/{2 ** FRAC_BITS}, "
               f"{slope / 1e6:.3f} MHz an LSB")
         opened = cpu_seconds()
@@ -374,7 +374,9 @@ def main():
         plot_lock(result, ctx.corner.name, args.plot)
     for name in ("held_error_ps", "start_error_ps", "power_mw", "spur_dbc", "locked_ghz"):
         print(f"{name} = {result[name]:.4g}")
-    print(f"preset_residual_lsb = {residual:.3f}")
+    # The preset lies between two adjacent codes measured in this deck, so its
+    # residual is under one LSB; the wide pair alone missed by this much.
+    print(f"wide_pair_miss_lsb = {miss:.3f}")
     print(f"lsb_mhz = {slope / 1e6:.4g}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine + frac / 2 ** FRAC_BITS:.4f}")

@@ -41,9 +41,23 @@ Every figure in this section is from the schematic, that is the hand-written tra
 4.1 Transistor loop
 -------------------
 
-The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) runs the whole loop with every analog block as transistors and the logic in Icarus through d_cosim. It first takes the preset band, fine code and fraction from open-loop runs of the same deck at fine codes 160 and 352, with a check run at the integer code, then runs N = 18 for 250 ns from the preset with the reference 100 ps late, with trap integration and a 1 ps step ceiling. Its figures at tt are listed in the following table.
+The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) runs the whole loop with every analog block as transistors and the logic in Icarus through d_cosim. It first takes the preset band, fine code and fraction from open-loop runs of the same deck, first at fine codes 160 and 352 and then at the two adjacent codes around the target, so the DAC's bend between the wide codes drops out. It then runs N = 18 for 250 ns from the preset with the reference 100 ps late, with trap integration and a 1 ps step ceiling. Its figures at each corner are listed in the following table (``benches/loop.py --corner tt``, ``ss`` and ``ff``, run on the committed netlists).
 
-LOOP_TABLE
+=============================  ==========  ==========  ==========  =======================
+Figure                         tt          ss          ff          Limit
+=============================  ==========  ==========  ==========  =======================
+Held error, last 40 cycles     4.95 ps     8.25 ps     7.29 ps     under 20 ps
+Error at the start             -99.98 ps   -100.0 ps   -99.96 ps   -100 ps (reference late)
+Reference spur                 -68.6 dBc   -66.7 dBc   -49.4 dBc   under -35 dBc
+Supply power at 7.2 GHz        1.77 mW     1.56 mW     2.22 mW     under 20 mW at tt
+Preset band, fine code         22, 160.78  22, 385.99  18, 225.96
+Fine LSB at the preset         3.871 MHz   3.148 MHz   3.800 MHz
+Miss of the wide code pair     -0.02 LSB   1.91 LSB    -1.60 LSB
+CPU, open-loop runs            237 s       341 s       869 s
+CPU, closed-loop run           2121 s      2034 s      2138 s
+=============================  ==========  ==========  ==========  =======================
+
+The preset lies between two adjacent fine codes measured in the same deck, so its residual is under one LSB. The last row but two shows how far the wide pair of codes alone would have missed, because the DAC bends between them. The power is that of every block on vdd, with the code inverters and the output buffer into 20 fF. The spur is read from the output over the last 40 reference cycles.
 
 The lock transient is shown in doc/plots/lock_transient.png (schematic, loop bench at tt).
 
@@ -112,15 +126,15 @@ Ring drift D at band 16, fine 256, -40 to 125 °C    10.0 % tt, 13.2 % ss, 6.8 %
 Ring drift D at band 0, fine 256                    17.9 % tt, 19.1 % ss, 15.8 % ff  ``benches/ring.py`` at each corner
 γ over the fine span of bands 0, 16 and 31          0.97 to 1.09 (tt, 25 °C)         ``benches/ring.py --corner tt``
 Unit-current spread, six corner and end pairs       1.54:1                           ``benches/bias.py --spread``
-Loop bench CPU, tt                                  LOOP_CPU                         sign-off bench ``loop`` at tt
-Transistor loop CPU per 100 ns, tt                  LOOP_PER_100                     sign-off bench ``loop`` at tt
+Loop bench CPU, tt                                  2358 s (39 min)                         ``benches/loop.py --corner tt``
+Transistor loop CPU per 100 ns, tt                  about 840 s                     ``benches/loop.py --corner tt``
 ==================================================  ===============================  ==========================================
 
 D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes. It is far over the target of 4 % at every process. The bias is flat to 0.7 % over temperature, so the drift is the ring's own: fed from an ideal current, the ring runs 13.4 % faster at -40 °C than at 125 °C at 184 µA (tt). The fine span of about 27 % of f on band 0 cannot cover twice that drift plus a band step, so the rows fine_span and ramp_slips are at risk until the unit current is given a slope that cancels the ring's, or the ring stage is changed.
 
-The unit-current spread of 1.54:1 is within the 2.5:1 that the plan allows, and the ring covers 5.6 to 7.2 GHz with wide margin at every corner (section 4.3).
+The unit-current spread of 1.54:1 is within the 2.5:1 that the band and fine ranges can absorb, and the ring covers 5.6 to 7.2 GHz with wide margin at every corner (section 4.3).
 
-LOOP_TIME_SENTENCE
+The loop bench takes 39 minutes of CPU at tt, over the 25 minutes planned for it, so the sign-off bench is given 90 minutes. At ff the band search from band 22 and the shunted operating points take the bench to 50 minutes. Device evaluation is 85 % of the time (doc/failures.rst, F4), so the next step is fewer transistors in the fine DAC decoder and the divider legs, or the two-run substitute that the specification allows above 30 minutes.
 
 6 Open items
 ============

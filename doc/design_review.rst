@@ -72,7 +72,7 @@ The findings of the first review are listed in the following table.
      - high
      - The integral path moves 0.8 LSB in the 100-cycle transistor run, so a preset fine code 0.5 % off the loop deck's own leaves 94 to 134 ps of held error on a loop that works.
      - The preset comes from open-loop runs of the same transistor deck at two fine codes, interpolated below one LSB, and the residual is printed.
-     - Loop bench figure preset_residual_lsb, rows lock_typical and lock.
+     - Loop bench: the preset lies between two adjacent fine codes measured in the same deck, and the figure wide_pair_miss_lsb shows what the wide pair alone would have missed (1.9 LSB at ss). Rows lock_typical and lock.
    * - DR12
      - medium
      - Repeating the 8-minute fit before a 10 to 20-minute transistor run passes the 30-minute run limit, and CI's critical path passes its aim.

@@ -7,7 +7,7 @@ Each design failure met while building the loop is kept here with its cause and 
 F1 Loop deck without an operating point
 =======================================
 
-The first transistor loop deck stopped at the operating point with "timestep too small" after gmin and source stepping failed. Each block alone converged, except the dividers, and the runs that added blocks one by one failed once the dynamic divider, the TSPC counter, or a PFD fed by a kit gate was present. The dividers and detectors hold their state on floating or regenerative nodes, so the Newton steps of the whole deck diverge. The loop bench now sets every node by .ic from two runs that converge: an operating point of the top level with its dividers and detectors replaced by sources, and a 1 ns run of those blocks with the ring stopped and the reference low. The operating point of the whole deck is then solved with these nodes held.
+The first transistor loop deck stopped at the operating point with "timestep too small" after gmin and source stepping failed. Each block alone converged, except the dividers, and the runs that added blocks one by one failed once the dynamic divider, the TSPC counter, or a PFD fed by a kit gate was present. The dividers and detectors hold their state on floating or regenerative nodes, so the Newton steps of the whole deck diverge. The loop bench now sets every node by .ic from two runs that converge: an operating point of the top level with its dividers and detectors replaced by sources, and a 1 ns run of those blocks with the ring stopped and the reference low. The operating point of the whole deck is then solved with these nodes held. At ff, -40 °C, the bias and DACs together still failed at some codes, so the first of the two runs is repeated with a 10 GΩ shunt on every node where the plain point fails. The shunt moves I_osc by about 0.04 %.
 
 F2 Supply step through a filter capacitor
 =========================================
@@ -33,3 +33,8 @@ F6 PFD and BBPD first cuts
 ==========================
 
 The first PFD's dynamic evaluate node left the operating point unsolved at ff, -40 °C and at tt with 0.735 V. A weak stacked keeper now makes the node static. In the first BBPD the full-swing divided clock turned one input device of the StrongARM latch off, and the regeneration time constant was 43 ps instead of 3 ps. A 1-fin always-on device now bridges the drains of the input pair.
+
+F7 Loop run on a ring that no longer matched its preset
+=======================================================
+
+One 250 ns loop run took its preset from open-loop runs of an earlier ring netlist, and the ring was resized before the closed-loop run started. The ring then ran about 4 % away from the preset. Held by the proportional path alone, such an error needs a static phase error of Δf/f × T_ref / β, about 1300 ps, and the integral path moves under one LSB in 100 cycles. The loop settled with the divided clock about 1330 ps early, which the bench reads as 1170 ps late against the nearer reference edge (held error 1176 ps, spur -4 dBc). The bench was not at fault, but the run shows the loop's narrow hold range from a preset. The loop bench takes its preset and its closed-loop run from the same netlists in one run, and the sequencer must trim the fine code by counting before steering (doc/design_review.rst, R1 and R4).
