@@ -59,7 +59,7 @@ CPU, closed-loop run           2121 s      2034 s      2138 s
 
 The preset lies between two adjacent fine codes measured in the same deck, so its residual is under one LSB. The last row but two shows how far the wide pair of codes alone would have missed, because the DAC bends between them. The power is that of every block on vdd, with the code inverters and the output buffer into 20 fF. The spur is read from the output over the last 40 reference cycles.
 
-The lock transient is shown in doc/plots/lock_transient.png (schematic, loop bench at tt).
+The lock transient is shown in doc/plots/lock_transient.png (schematic, loop bench at tt). The loop was first closed on behavioural blocks with the same logic through d_cosim (``python3 model/loop_behavioural.py``), which holds 1.56 ps over the last 40 cycles from the same 100 ps start (model). That deck is the start of the phase-domain model.
 
 4.2 Block figures
 -----------------

@@ -22,12 +22,12 @@ The findings of the first review are listed in the following table.
      - high
      - A plain beta multiplier with ideal resistors gives a current that rises 1.7 to 2.2 times from -40 to 125 °C. The starved ring follows it, so the drift D is 60 to 106 %, the fine span covers about a third of the drift and the ramp needs 167 kHz a cycle.
      - The bias adds a V_GS/R current to the beta multiplier so that the unit current is flat over temperature. D must stay at 4 % or less at every process.
-     - Ring bench figure drift_pct at tt, ss and ff (datasheet section 4). The model rows fine_span, ramp_slips and ramp_error are not built yet.
+     - Ring bench figure drift_pct at tt, ss and ff (datasheet section 5), which shows D of 10 to 13 % against the 4 % target, so this finding is not closed. The model rows fine_span, ramp_slips and ramp_error are not built yet.
    * - DR2
      - high
      - With the unit current spreading 4 to 5:1 between ss at -40 °C and ff at 125 °C with R at ±20 %, the 3.8:1 control range cannot reach both 5.6 and 7.2 GHz.
      - The unit current scales as 1/R and is flat over temperature. Its spread over the six pairs of process corner and temperature end stays under 2.5:1.
-     - Ring rows range_low and range_high at both temperature ends. Bias bench ``--spread`` prints the unit-current spread (datasheet section 4).
+     - Ring rows range_low and range_high at both temperature ends. Bias bench ``--spread`` prints the unit-current spread (datasheet section 5).
    * - DR3
      - high
      - Band search aimed at W N / 2 counts of div_clk, which reads W on the right band, so every band read slow and the search ended on band 31 with the fine code at its end.
@@ -42,7 +42,7 @@ The findings of the first review are listed in the following table.
      - high
      - Below its window the dynamic divider divides by 1 and reads double, so a binary search from band 16 at 5.7 GHz and N = 14 walked to band 0 and locked at 2.8 GHz.
      - Band search walks down from band 31 and stops at the first slow reading. The model's divider divides by 1 below its window.
-     - Logic bench case at N = 14 with band 16 at 5.7 GHz (not built yet). The divider bench reports the ratio outside the window (datasheet section 5).
+     - Logic bench case at N = 14 with band 16 at 5.7 GHz (not built yet). The divider bench reports the ratio outside the window (divider section 7).
    * - DR6
      - medium
      - In leg calibration the counter sees the free-running core at 4.5 to 5.3 GHz, above its normal 3.8 GHz, so dropped edges could drive the code to 15 or to a wrong stop.
