@@ -9,6 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from watchlock import codes as code_map
 from watchlock import measure, sim
 
 BAND_BITS    = 5
@@ -70,15 +71,14 @@ def circuit_text(header, netlist, lines):
     # inverter. The extracted kit cells, with their sub-ohm resistors, stall
     # the operating point or the transient at some temperatures in ngspice 45.
     text.append("* code levels")
-    for name, bits in (("band", BAND_BITS), ("fine", FINE_BITS)):
-        text += [f"V{name}{k} {name}{k} 0 0" for k in range(bits)]
+    text += [f"V{name} {name} 0 0" for name in code_map.band_ports() + code_map.fine_ports()]
     text += ["", "* ring enable",
              "Ven en_l 0 pwl(0 {vdd} 20p {vdd} 30p 0)",
              "Nenn en en_l 0   0   nmos_slvt l=20n nfin=4",
              "Nenp en en_l vdd vdd pmos_slvt l=20n nfin=4", ""]
 
-    bands = " ".join(f"band{k}" for k in range(BAND_BITS))
-    fines = " ".join(f"fine{k}" for k in range(FINE_BITS))
+    bands = " ".join(code_map.band_ports())
+    fines = " ".join(code_map.fine_ports())
     text += ["* oscillator and its tuning",
              "Xbias  core 0 nbias pbias bias",
              f"Xband  core 0 pbias {bands} ctl bandref band_dac",
@@ -97,8 +97,7 @@ def circuit_text(header, netlist, lines):
 
 
 def code_lines(state, band, fine, vdd):
-    levels = {f"band{k}": (band >> k) & 1 for k in range(BAND_BITS)}
-    levels.update({f"fine{k}": (fine >> k) & 1 for k in range(FINE_BITS)})
+    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine)}
     text = [f"alter v{name} dc={vdd if level else 0}"
             for name, level in levels.items() if state.get(name) != level]
     state.clear()

@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ring
+from watchlock import codes as code_map
 from watchlock import sim
 
 PULSE_START = 1.0e-9     # s, after the ring has settled
@@ -63,8 +64,8 @@ def deck_text(ctx, lines, vdd):
 
     band, fine = CODE
     text += [".control", "set noaskquit"]
-    text += [f"alter vband{k} dc={vdd if (band >> k) & 1 else 0}" for k in range(ring.BAND_BITS)]
-    text += [f"alter vfine{k} dc={vdd if (fine >> k) & 1 else 0}" for k in range(ring.FINE_BITS)]
+    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine)}
+    text += [f"alter v{name} dc={vdd if level else 0}" for name, level in levels.items()]
     for name, (up, dn, prop) in cases.items():
         text += [f"alter @vup_l[pwl] = [ {pwl(vdd, up)} ]",
                  f"alter @vdn_l[pwl] = [ {pwl(vdd, dn)} ]",
