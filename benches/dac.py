@@ -183,7 +183,7 @@ def run_deck(path, text, walk=None, ops=()):
     path.write_text(text)
     table = path.parent / "codes.txt"
     table.unlink(missing_ok=True)
-    log = sim.run(path, timeout=1200)
+    log = sim.run(path)
 
     found = [{} for _ in ops]
     for match in re.finditer(r"^probe (\d+) (\S+) (\S+)", log, re.MULTILINE):

@@ -174,7 +174,7 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.sp"
         deck.write_text(text)
-        values = sim.measures(sim.run(deck, timeout=300))
+        values = sim.measures(sim.run(deck))
         missing = [key for key in wanted if key not in values]
         if missing:
             raise BenchError(f"{deck.name}: no value for {', '.join(missing)}")

@@ -22,7 +22,7 @@ def main():
         if compiled.returncode != 0:
             print(compiled.stdout + compiled.stderr, file=sys.stderr)
             return 1
-        ran = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=300)
+        ran = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     text = ran.stdout + ran.stderr
     print(text, file=sys.stderr)
 

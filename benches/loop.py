@@ -6,7 +6,6 @@
 import argparse
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -208,7 +207,7 @@ def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None,
 
 
 def simulate(path, kind="transient"):
-    sim.run(path, timeout=3600)
+    sim.run(path)
     return rawfile.read_plot(path.with_suffix(".raw"), kind)
 
 
@@ -318,13 +317,6 @@ def judge(ctx, plot, start):
             "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
 
 
-def cpu_seconds():
-    """CPU time of this script and of the simulators it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def plot_lock(result, corner, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -356,18 +348,18 @@ def main():
     args = parser.parse_args()
 
     ctx = sim.context(args.corner, workdir=sim.ROOT / "build/loop" / args.corner)
-    began = cpu_seconds()
+    began = sim.cpu_seconds()
     try:
         band, fine, frac, slope, miss = preset(ctx, args.band)
         print(f"# preset band {band}, fine {fine} + {frac}/{2 ** FRAC_BITS}, "
               f"{slope / 1e6:.3f} MHz an LSB")
-        opened = cpu_seconds()
+        opened = sim.cpu_seconds()
         plot, start = closed_loop(ctx, band, fine, frac, args.stop_ns * 1e-9)
         result = judge(ctx, plot, start)
     except (sim.SimError, rawfile.RawfileError, ValueError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
-    finished = cpu_seconds()
+    finished = sim.cpu_seconds()
 
     plot_lock(result, ctx.corner.name, ctx.workdir / "lock_transient.png")
     if args.plot:

@@ -177,7 +177,7 @@ def run_deck(ctx, name, text, codes):
     deck.write_text(text)
     # Short runs and aborted steps are retried inside the deck, and every
     # code must still end with a measured point.
-    log = sim.run(deck, timeout=900, allowed=("out of interval", "imestep too small"))
+    log = sim.run(deck, allowed=("out of interval", "imestep too small"))
     return log_results(log, codes, deck.name)
 
 

@@ -89,7 +89,7 @@ def main():
     text, cases = deck_text(ctx, lines, ctx.corner.vdd)
     deck = ctx.workdir / "steer.sp"
     deck.write_text(text)
-    log = sim.run(deck, timeout=900)
+    log = sim.run(deck)
 
     edges = {match.group(1): float(match.group(2)) for match in RESULT.finditer(log)}
     missing = [name for name in cases if edges.get(name, 0) <= PULSE_START]

@@ -113,8 +113,7 @@ def simulate(folder):
     waves = folder / WAVES
     waves.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True,
-                          timeout=1800)
+    proc = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = proc.stdout + proc.stderr
     (folder / "loop_behavioural.log").write_text(text)

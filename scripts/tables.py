@@ -227,7 +227,7 @@ def execute(job, root):
         stale.unlink()
     deck = folder / f"{job.name}.sp"
     deck.write_text(job.text)
-    log = sim.run(deck, timeout=600)
+    log = sim.run(deck)
     return job.reader(folder, log)
 
 

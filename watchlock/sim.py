@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 import tomllib
@@ -115,8 +116,12 @@ FATAL = re.compile(r"(^\s*Error|error:|aborted|Timestep too small|"
                    r"could not find a valid modelname|unknown subckt)", re.IGNORECASE | re.MULTILINE)
 
 
-def run(deck: Path, timeout=1800, allowed=()):
-    """Run one deck in its folder; any error in the log raises."""
+def run(deck: Path, allowed=()):
+    """Run one deck in its folder; any error in the log raises.
+
+    There is no wall-clock limit here: the sign-off bench's minutes bound
+    the whole bench, and a slower machine must not fail a run that would end.
+    """
     deck = Path(deck)
 
     # Parallel runs may share a folder, so .spiceinit is replaced whole.
@@ -126,11 +131,8 @@ def run(deck: Path, timeout=1800, allowed=()):
         staged.write_text(SPICEINIT)
         staged.replace(init)
     log = deck.with_suffix(".log")
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimError(f"{deck.name}: ngspice timed out after {timeout} s") from exc
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                          text=True)
     text = proc.stdout + proc.stderr
     log.write_text(text)
     hits = [m.group(0) for m in FATAL.finditer(text)
@@ -138,6 +140,13 @@ def run(deck: Path, timeout=1800, allowed=()):
     if proc.returncode != 0 or hits:
         raise SimError(f"{deck.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
     return text
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def measures(text):
