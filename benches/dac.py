@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# dac.py    band and fine DAC transfer, DNL and mismatch
+# dac.py    band and fine DAC transfer, code step and mismatch
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -10,15 +10,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from watchlock import measure, sim
+from watchlock import codes, kit, measure, sim
 
-BAND_BITS     = 5
-FINE_BITS     = 9
+BAND_BITS     = codes.BAND_BITS
 BAND_CODES    = 1 << BAND_BITS
-FINE_CODES    = 1 << FINE_BITS
-UNIT_LSB      = 32
+FINE_CODES    = 1 << codes.FINE_BITS
+UNIT_LSB      = codes.UNIT_LSB
 DAC_CELLS     = ("band_dac", "fine_dac")
-FINE_LEGS     = [f"b{k}" for k in range(5)] + [f"u{j}" for j in range(1, 16)]
+FINE_LEGS     = [f"b{k}" for k in range(codes.BINARY_BITS)] + [f"u{k}" for k in range(codes.UNIT_LEGS)]
 BAND_LEGS     = ["fix"] + [f"b{k}" for k in range(BAND_BITS)]
 
 SIGMA_ONE_FIN = 0.020
@@ -26,6 +25,7 @@ MISMATCH_SEED = 20260
 LOW_BAND      = 0
 TOP_BAND      = BAND_CODES - 1
 CTL_HIGH      = 0.45
+CTL_TOP       = 0.52
 
 EDGE_TRIES    = (80e-12, 200e-12)
 CHUNK_CODES   = 256
@@ -34,6 +34,13 @@ SAMPLE_LEAD   = 1e-12
 BAND_HOLD     = 40e-9
 FINE_HOLD     = 5e-9
 FINE_HOLD_LOW = 20e-9
+
+STEP_CODES    = (255, 256, 255)    # the major carry, up and back
+STEP_LEAD     = 1e-9
+STEP_CYCLE    = 2.5e-9             # one reference cycle
+STEP_EDGE     = 15e-12             # logic bridge edge, ahead of the kit inverters
+STEP_CEILING  = 1e-12
+SETTLED_LSB   = 0.5
 
 
 # ---------------------------------------------------------------------------
@@ -94,34 +101,52 @@ def schedule(segments):
     return steps
 
 
-def pwl_sources(prefix, bits, codes, starts, vdd, edge):
-    lines = []
-    for k in range(bits):
-        level = codes[0] >> k & 1
+def code_lines(band, fine):
+    return {**codes.band_lines(band), **codes.fine_lines(fine)}
+
+
+def pwl_sources(walk, vdd, edge, active_low=False):
+    """One PWL source a DAC line; every line of a code step moves on the same edge.
+
+    With active_low the sources drive the complement on NAME_n, as the logic does.
+    """
+    levels = [code_lines(band, fine) for band, fine, _, _ in walk]
+    if active_low:
+        levels = [{f"{name}_n": 1 - level for name, level in step.items()} for step in levels]
+    sources = []
+    for name in levels[0]:
+        level = levels[0][name]
         points = [f"0 {level * vdd}"]
-        for code, start in zip(codes[1:], starts[1:]):
-            bit = code >> k & 1
-            if bit != level:
+        for step, (_, _, start, _) in zip(levels[1:], walk[1:]):
+            if step[name] != level:
                 points.append(f"{start:.6e} {level * vdd}")
-                points.append(f"{start + edge:.6e} {bit * vdd}")
-                level = bit
-        lines.append(f"V{prefix}{k} {prefix}{k} 0 PWL(" + " ".join(points) + ")")
-    return lines
+                points.append(f"{start + edge:.6e} {step[name] * vdd}")
+                level = step[name]
+        sources.append(f"V{name} {name} 0 PWL(" + " ".join(points) + ")")
+    return sources
+
+
+def kit_drive(cells):
+    """Kit inverters from the NAME_n sources to the DAC lines, as at the top level."""
+    text = [f".include {cells}"]
+    for name in code_lines(0, 0):
+        text.append(f"Xinv_{name} 0 vdd {name}_n {name} INVx1_ASAP7_75t_R")
+        text.append(f"Cw_{name} {name} 0 {{0.15f*wscale}}")
+    return text
 
 
 def deck_text(ctx, netlist, lines, walk=None, ops=(), pbias=None, ctl_force=None, tight=False,
-              edge=EDGE_TRIES[0]):
+              edge=EDGE_TRIES[0], table="codes.txt", drive=None, step_max=STEP_MAX, method="trap"):
     vdd = ctx.corner.vdd
     text = ["* dac transfer", f".include {ctx.header}", f".include {netlist}", ""]
 
-    text += ["* supply and codes", "Vdd vdd 0 {vdd}"]
-    if walk:
-        starts = [step[2] for step in walk]
-        text += pwl_sources("band", BAND_BITS, [step[0] for step in walk], starts, vdd, edge)
-        text += pwl_sources("fine", FINE_BITS, [step[1] for step in walk], starts, vdd, edge)
+    text += ["* supply and code lines", "Vdd vdd 0 {vdd}"]
+    if walk and drive:
+        text += pwl_sources(walk, vdd, edge, active_low=True) + kit_drive(drive)
+    elif walk:
+        text += pwl_sources(walk, vdd, edge)
     else:
-        text += [f"Vband{k} band{k} 0 0" for k in range(BAND_BITS)]
-        text += [f"Vfine{k} fine{k} 0 0" for k in range(FINE_BITS)]
+        text += [f"V{name} {name} 0 0" for name in code_lines(0, 0)]
     text.append("")
 
     # The code walks hold pbias at the voltage that the bias cell gives in its
@@ -139,8 +164,8 @@ def deck_text(ctx, netlist, lines, walk=None, ops=(), pbias=None, ctl_force=None
     text.append("")
 
     text += ["* DACs",
-             f"Xband vdd 0 pbias {' '.join(f'band{k}' for k in range(BAND_BITS))} ctlband bandref band_dac",
-             f"Xfine vdd 0 bandref {' '.join(f'fine{k}' for k in range(FINE_BITS))} ctlfine fine_dac",
+             f"Xband vdd 0 pbias {' '.join(codes.band_ports())} ctlband bandref band_dac",
+             f"Xfine vdd 0 bandref {' '.join(codes.fine_ports())} ctlfine fine_dac",
              "Vmband ctlband ctl 0",
              "Vmfine ctlfine ctl 0",
              ""]
@@ -161,16 +186,15 @@ def deck_text(ctx, netlist, lines, walk=None, ops=(), pbias=None, ctl_force=None
     # the operating point at ff does not converge. Its leakage moves a carry by
     # under 0.02 LSB. A swept DC analysis falls back to gmin stepping at nearly
     # every code, so the codes are walked in a transient instead.
-    options = ".options noopiter method=trap chgtol=1e-18 rshunt=3e9"
+    options = f".options noopiter method={method} chgtol=1e-18 rshunt=3e9"
     if tight:
         options += " reltol=2e-4"
     text += [options, ".control", "set noaskquit", "set wr_singlescale"]
     if walk:
-        text.append(f"tran {STEP_MAX / 20:.3e} {walk[-1][3]:.6e} 0 {STEP_MAX:.3e}")
-        text.append("wrdata codes.txt i(vmband) i(vmfine) v(ctl)")
+        text.append(f"tran {step_max / 20:.3e} {walk[-1][3]:.6e} 0 {step_max:.3e}")
+        text.append(f"wrdata {table} i(vmband) i(vmfine) v(ctl)")
     for index, (band, fine, probes) in enumerate(ops):
-        text += [f"alter vband{k} dc={vdd if band >> k & 1 else 0}" for k in range(BAND_BITS)]
-        text += [f"alter vfine{k} dc={vdd if fine >> k & 1 else 0}" for k in range(FINE_BITS)]
+        text += [f"alter v{name} dc={vdd if level else 0}" for name, level in code_lines(band, fine).items()]
         text.append("op")
         for name, expr in [("iband", "i(vmband)"), ("ifine", "i(vmfine)"), ("ctl", "v(ctl)")] + list(probes):
             text.append(f"let {name} = {expr}")
@@ -180,8 +204,13 @@ def deck_text(ctx, netlist, lines, walk=None, ops=(), pbias=None, ctl_force=None
 
 
 def run_deck(path, text, walk=None, ops=()):
+    """Probes of the operating points and, for a walk, its sampled rows.
+
+    A walk deck writes its table beside itself as DECK.txt, because the
+    chunks of one walk run in the same folder at the same time.
+    """
     path.write_text(text)
-    table = path.parent / "codes.txt"
+    table = path.with_suffix(".txt")
     table.unlink(missing_ok=True)
     log = sim.run(path)
 
@@ -194,17 +223,21 @@ def run_deck(path, text, walk=None, ops=()):
             raise sim.SimError(f"{path.name}: op {index} lacks {sorted(missing)}")
     if not walk:
         return [], found
+    return sample(read_table(table, walk[-1][3]), walk), found
 
+
+def read_table(table, stop):
+    """Rows of time, band current, fine current and ctl from a walk deck."""
     if not table.exists():
-        raise sim.SimError(f"{path.name}: no {table.name}")
+        raise sim.SimError(f"no {table.name}")
     data = []
     for line in table.read_text().split("\n"):
         fields = line.split()
         if len(fields) == 4:
             data.append([float(x) for x in fields])
-    if not data or data[-1][0] < walk[-1][3] * (1 - 1e-6):
-        raise sim.SimError(f"{path.name}: transient ended early")
-    return sample(data, walk), found
+    if not data or data[-1][0] < stop * (1 - 1e-6):
+        raise sim.SimError(f"{table.name}: transient ended early")
+    return data
 
 
 def sample(data, walk):
@@ -259,6 +292,33 @@ def band_steps(currents):
     return [100 * (b - a) / a for a, b in zip(currents, currents[1:])]
 
 
+def code_step_figures(data, edges, lsb):
+    """Worst glitch and settling time of the fine current over code steps.
+
+    data holds rows of time and fine current, edges the start and end of each
+    step's cycle. The glitch is the excursion beyond the settled levels before
+    and after the step, and a step has settled once it stays within
+    SETTLED_LSB of the level at the end of its cycle.
+    """
+    if not lsb > 0:
+        raise sim.SimError("fine LSB is not positive")
+    times = [row[0] for row in data]
+    if not all(math.isfinite(value) for row in data for value in row):
+        raise sim.SimError("step data holds NaN or inf")
+    glitch, settle = 0.0, 0.0
+    for start, end in edges:
+        window = [row for row in data if start <= row[0] <= end - SAMPLE_LEAD]
+        if not window or start <= times[0] or end - SAMPLE_LEAD > times[-1]:
+            raise sim.SimError(f"code step at {start:.3g} s lies outside the transient")
+        before = [row[1] for row in data if row[0] < start][-1]
+        after = window[-1][1]
+        low, high = min(before, after), max(before, after)
+        glitch = max(glitch, max(max(low - value, value - high) for _, value in window) / lsb)
+        outside = [time for time, value in window if abs(value - after) > SETTLED_LSB * lsb]
+        settle = max(settle, (outside[-1] - start) if outside else 0.0)
+    return glitch, settle
+
+
 def leg_probes():
     return [(f"leg_{tag}", f"@n.xfine.nl{tag}[ids]") for tag in FINE_LEGS]
 
@@ -268,8 +328,9 @@ def summed_transfer(found):
     legs = {tag: abs(found[f"leg_{tag}"]) for tag in FINE_LEGS}
     currents = []
     for code in range(FINE_CODES):
-        total = sum(legs[f"b{k}"] for k in range(5) if code >> k & 1)
-        total += sum(legs[f"u{j}"] for j in range(1, code // UNIT_LSB + 1))
+        lines = codes.fine_lines(code)
+        total = sum(legs[f"b{k}"] for k in range(codes.BINARY_BITS) if lines[f"bin{k}"])
+        total += sum(legs[f"u{k}"] for k in range(codes.UNIT_LEGS) if lines[f"unit{k}"])
         currents.append(total)
     return currents
 
@@ -279,17 +340,22 @@ def headroom_probes():
     for tag in BAND_LEGS:
         probes.append((f"vsd_{tag}", f"v(xband.up{tag})-v(xband.lo{tag})"))
         probes.append((f"sat_{tag}", f"@n.xband.nlo{tag}[vdssat]"))
-    probes.append(("vsd_fine", "v(vdd)-v(ctl)"))
-    probes.append(("sat_fine", "@n.xfine.nmo[vdssat]"))
+    probes.append(("vsd_fine", "v(xfine.om)-v(ctl)"))
+    probes.append(("sat_fine", "@n.xfine.nmok[vdssat]"))
     return probes
+
+
+def margins_mv(found):
+    """Source-drain voltage over vdssat of each device facing ctl."""
+    margins = {tag: 1e3 * (found[f"vsd_{tag}"] - abs(found[f"sat_{tag}"])) for tag in BAND_LEGS + ["fine"]}
+    if not all(math.isfinite(value) for value in margins.values()):
+        raise sim.SimError("headroom probe holds NaN or inf")
+    return margins
 
 
 def margin_mv(found):
     """Smallest source-drain voltage over vdssat of the devices facing ctl."""
-    margins = [1e3 * (found[f"vsd_{tag}"] - abs(found[f"sat_{tag}"])) for tag in BAND_LEGS + ["fine"]]
-    if not all(math.isfinite(value) for value in margins):
-        raise sim.SimError("headroom probe holds NaN or inf")
-    return min(margins)
+    return min(margins_mv(found).values())
 
 
 # ---------------------------------------------------------------------------
@@ -310,6 +376,24 @@ def fine_hold(band, fine):
     return FINE_HOLD_LOW if fine < UNIT_LSB else FINE_HOLD
 
 
+def code_steps(ctx, workdir, lines, pbias):
+    """Fine current around the major carry, driven through kit inverters."""
+    starts = [0.0] + [STEP_LEAD + k * STEP_CYCLE for k in range(len(STEP_CODES) - 1)]
+    ends = starts[1:] + [starts[-1] + STEP_CYCLE]
+    walk = [(LOW_BAND, fine, start, end) for fine, start, end in zip(STEP_CODES, starts, ends)]
+    cells = kit.write(["INVx1_ASAP7_75t_R"], workdir / "kit.spice")
+    deck = workdir / "dac_step.sp"
+
+    # Gear, because trap rings in the ammeter current at a 1 ps step by about
+    # half an LSB from one point to the next.
+    run_deck(deck, deck_text(ctx, ctx.netlist, lines, walk=walk, pbias=pbias, edge=STEP_EDGE,
+                             table=deck.with_suffix(".txt").name, drive=cells, step_max=STEP_CEILING,
+                             method="gear"),
+             walk=walk)
+    data = read_table(deck.with_suffix(".txt"), walk[-1][3])
+    return [(row[0], row[2]) for row in data], [(start, end) for _, _, start, end in walk[1:]]
+
+
 def chunks(walk):
     return [walk[first:first + CHUNK_CODES] for first in range(0, len(walk), CHUNK_CODES)]
 
@@ -328,7 +412,8 @@ def walk_chunk(ctx, folder, lines, chunk, pbias, tight=False):
     for edge in EDGE_TRIES:
         try:
             rows, _ = run_deck(deck, deck_text(ctx, ctx.netlist, lines, walk=chunk, pbias=pbias,
-                                               tight=tight, edge=edge), walk=chunk)
+                                               tight=tight, edge=edge, table=deck.with_suffix(".txt").name),
+                               walk=chunk)
             return rows
         except sim.SimError:
             print(f"{folder.name}/{deck.name}: stalled with {edge * 1e12:.0f} ps edges", file=sys.stderr)
@@ -351,11 +436,14 @@ def band_and_points(ctx, workdir, lines, pbias):
     _, points = run_deck(workdir / "dac_points.sp",
                          deck_text(ctx, ctx.netlist, lines, ops=ops, pbias=pbias), ops=ops)
 
-    forced_ops = [(TOP_BAND, FINE_CODES - 1, headroom_probes())]
-    _, forced = run_deck(workdir / "dac_forced.sp",
-                         deck_text(ctx, ctx.netlist, lines, ops=forced_ops, pbias=pbias,
-                                   ctl_force=CTL_HIGH), ops=forced_ops)
-    return rows, points, forced[0]
+    forced = []
+    for level in (CTL_HIGH, CTL_TOP):
+        forced_ops = [(TOP_BAND, FINE_CODES - 1, headroom_probes())]
+        _, found = run_deck(workdir / f"dac_forced_{1e3 * level:.0f}mv.sp",
+                            deck_text(ctx, ctx.netlist, lines, ops=forced_ops, pbias=pbias,
+                                      ctl_force=level), ops=forced_ops)
+        forced.append(found[0])
+    return rows, points, forced
 
 
 def nominal(ctx, workdir, lines):
@@ -365,34 +453,49 @@ def nominal(ctx, workdir, lines):
         fine_jobs = [pool.submit(walk_chunk, ctx, workdir / "fine_walk", lines, chunk, pbias, True)
                      for chunk in chunks(fine)]
         band_job = pool.submit(band_and_points, ctx, workdir, lines, pbias)
+        step_job = pool.submit(code_steps, ctx, workdir, lines, pbias)
         fine_rows = [row for job in fine_jobs for row in job.result()]
         band_rows, points, forced = band_job.result()
+        step_data, step_edges = step_job.result()
 
-    return nominal_figures(band_rows, fine_rows, points, forced)
+    figures = nominal_figures(band_rows, fine_rows, points, forced)
+    lsb = (fine_rows[-1][3] - fine_rows[0][3]) / (FINE_CODES - 1)
+    glitch, settle = code_step_figures(step_data, step_edges, lsb)
+    figures["step_glitch_lsb"] = glitch
+    figures["step_settle_ps"] = 1e12 * settle
+    return figures
 
 
 def nominal_figures(band_rows, fine_rows, points, forced):
-    """Figures from the band walk, the fine walk and the operating points."""
+    """Figures from the band walk, the fine walk and the operating points.
+
+    forced holds the top-code points with ctl forced to CTL_HIGH and CTL_TOP.
+    """
     band_currents = [row[2] for row in band_rows]
     steps = band_steps(band_currents)
     fine_currents = [row[3] for row in fine_rows]
     dnl, inl = linearity(fine_currents)
     summed_dnl, _ = linearity(summed_transfer(points[2]))
     top_low, top_high = points[0], points[1]
+    forced_high, forced_top = forced
 
     return {
-        "band_min_ua":        1e6 * band_currents[0],
-        "band_max_ua":        1e6 * band_currents[-1],
-        "band_step_min_pct":  min(steps),
-        "band_step_max_pct":  max(steps),
-        "fine_span_pct":      100 * (fine_currents[-1] - fine_currents[0]) / fine_rows[0][2],
-        "fine_span_top_pct":  100 * (top_high["ifine"] - top_low["ifine"]) / top_low["iband"],
-        "fine_dnl_lsb":       dnl,
-        "fine_dnl_summed_lsb": summed_dnl,
-        "fine_inl_lsb":       inl,
-        "ctl_max_v":          top_high["ctl"],
-        "headroom_mv":        margin_mv(top_high),
-        "headroom_forced_mv": margin_mv(forced),
+        "band_min_ua":             1e6 * band_currents[0],
+        "band_max_ua":             1e6 * band_currents[-1],
+        "band_step_min_pct":       min(steps),
+        "band_step_max_pct":       max(steps),
+        "fine_span_pct":           100 * (fine_currents[-1] - fine_currents[0]) / fine_rows[0][2],
+        "fine_span_top_pct":       100 * (top_high["ifine"] - top_low["ifine"]) / top_low["iband"],
+        "fine_dnl_lsb":            dnl,
+        "fine_dnl_summed_lsb":     summed_dnl,
+        "fine_inl_lsb":            inl,
+        "ctl_max_v":               top_high["ctl"],
+        "headroom_mv":             margin_mv(top_high),
+        "headroom_forced_mv":      margin_mv(forced_high),
+        "fine_headroom_mv":        margins_mv(top_high)["fine"],
+        "fine_headroom_forced_mv": margins_mv(forced_high)["fine"],
+        "fine_headroom_top_mv":    margins_mv(forced_top)["fine"],
+        "fine_top_loss_pct":       100 * (1 - forced_top["ifine"] / forced_high["ifine"]),
     }
 
 
@@ -435,10 +538,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--mismatch", type=int, default=0, metavar="N")
+    parser.add_argument("--workdir", type=Path, help="run folder, build/dac/CORNER by default")
     args = parser.parse_args()
 
     blocks = [cell for cell in ("bias",) + DAC_CELLS + ("ring",) if (sim.CIRCUITS / f"{cell}.sp").exists()]
-    ctx = sim.context(args.corner, workdir=sim.ROOT / "build/dac" / args.corner, blocks=blocks)
+    workdir = args.workdir or sim.ROOT / "build/dac" / args.corner
+    ctx = sim.context(args.corner, workdir=workdir.resolve(), blocks=blocks)
     lines = expanded_netlist(ctx.netlist)
     for cell in DAC_CELLS:
         if not has_subckt(lines, cell):
@@ -451,6 +556,7 @@ def main():
         figures = mismatch(ctx, ctx.workdir, lines, args.mismatch)
     else:
         figures = nominal(ctx, ctx.workdir, lines)
+    figures["cpu_s"] = sim.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -23,9 +23,9 @@ only through the preset mode.
 The ports are listed in the following table in the module's own order, which is
 also the bit order seen by the co-simulation.
 
-=============  ====  =====  ===================================================
+=============  ====  =====  ==============================================================
 Port           Dir   Width  Use
-=============  ====  =====  ===================================================
+=============  ====  =====  ==============================================================
 ref_clk        in    1      reference clock, 400 MHz
 rst_n          in    1      asynchronous reset, active low
 div_clk        in    1      divided clock (not used yet)
@@ -35,7 +35,8 @@ reg_wdata      in    8      register write data
 reg_we         in    1      register write enable, sampled on ``ref_clk``
 reg_rdata      out   8      register read data, combinational from ``reg_addr``
 band           out   5      band DAC code
-fine           out   9      fine DAC code
+fine_bin       out   5      fine DAC binary lines, fine code bits 4:0
+fine_unit      out   15     fine DAC unit lines, bit k set for a code of 32 (k + 1) or more
 leg            out   4      divider leg code
 m7, m9         out   1      counter ratio select
 osc_en         out   1      ring enable
@@ -44,7 +45,7 @@ prop_en        out   1      steering enable
 lock           out   1      lock status, held at 0
 lost           out   1      loss-of-lock status, held at 0
 cal_fail       out   1      calibration failure status, held at 0
-=============  ====  =====  ===================================================
+=============  ====  =====  ==============================================================
 
 3 Registers
 ===========
@@ -113,9 +114,16 @@ and at 511 + 1023/1024.
 
 ``early`` is sampled on the same ``ref_clk`` edge that clocks the BBPD, so each
 decision is used one reference cycle after it was made. The modulator adds the
-accumulator to its 10-bit residue every cycle and sends the integer part to
-``fine``, so the code follows the accumulator one cycle later and its average
-over 1024 cycles equals the accumulator value within one count in 1024.
+accumulator to its 10-bit residue every cycle and loads the integer part into
+the 9-bit fine code register, so the code follows the accumulator one cycle
+later and its average over 1024 cycles equals the accumulator value within one
+count in 1024.
+
+The fine code reaches the DAC as 5 binary and 15 thermometer lines. The
+thermometer decode is taken from the next code and registered beside the fine
+code register, so ``fine_bin`` and ``fine_unit`` are all flop outputs and change
+on the same reference edge as the code. Nothing reads bits 8:5 of the fine code
+register, so synthesis keeps only the unit flops for them.
 
 6 Reset straps
 ==============
@@ -141,7 +149,9 @@ RESET_LEG    4      0        LEG
 ``model/logic.sp`` contains the subcircuit ``logic_cosim``, which runs the same
 RTL in ngspice through the XSPICE model ``d_cosim`` and Icarus
 (``simulation="ivlng"``). Its ports are ``vdd vss ref_clk rst_n div_clk early
-band0..band4 fine0..fine8 leg0..leg3 m7 m9 osc_en hold prop_en``, all analog.
+band0..band4 bin0..bin4 unit0..unit14 leg0..leg3 m7 m9 osc_en hold prop_en``,
+all analog, where ``bin`` k is ``fine_bin[k]`` and ``unit`` k is
+``fine_unit[k]``.
 The register port is tied idle inside. ``model/build_logic.py`` compiles the RTL
 with the reset straps into ``logic.vvp`` and writes the model card
 ``logic_vvp.sp`` beside it with the absolute path of the ``.vvp``. A deck
@@ -172,14 +182,19 @@ table.
 ===========================  ===============================================  ==============
 Check                        Content                                          Result
 ===========================  ===============================================  ==============
-tb_integral                  decision patterns, boost, modulator average,     46 passed,
-                             saturation, preset load, prop_en per state       0 failed
-tb_reset                     no unknown output in reset or after it, with     421 passed,
-                             default and preset straps                        0 failed
+tb_integral                  decision patterns, boost, modulator average,     50 passed,
+                             saturation, preset load, prop_en per state,      0 failed
+                             fine DAC lines against the code after every
+                             edge
+tb_reset                     no unknown output in reset or after it, and      824 passed,
+                             fine DAC lines against the code, with default    0 failed
+                             and preset straps
 synthesis                    Yosys ``synth``, no latch                        pass
+DAC lines                    Yosys ``synth``, each of the 20 fine DAC lines   pass
+                             driven by a flop
 d_cosim start                codes and enables from the straps at 80 ps       pass
 behavioural loop             N = 18, 7.2 GHz, reference 100 ps late, 250 ns   held error
-                                                                              1.51 ps
+                                                                              1.56 ps
 ===========================  ===============================================  ==============
 
 The behavioural loop (``model/loop_behavioural.sp``) closes the loop through

@@ -7,7 +7,9 @@
 
 .subckt logic_cosim vdd vss ref_clk rst_n div_clk early
 + band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++ bin0 bin1 bin2 bin3 bin4
++ unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7
++ unit8 unit9 unit10 unit11 unit12 unit13 unit14
 + leg0 leg1 leg2 leg3 m7 m9 osc_en hold prop_en
 + params: high={vdd} low=0
 
@@ -36,7 +38,9 @@ Alogic [d_ref_clk d_rst_n d_div_clk d_early
 +       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we]
 +      [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
 +       d_band4 d_band3 d_band2 d_band1 d_band0
-+       d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
++       d_bin4 d_bin3 d_bin2 d_bin1 d_bin0
++       d_unit14 d_unit13 d_unit12 d_unit11 d_unit10 d_unit9 d_unit8
++       d_unit7 d_unit6 d_unit5 d_unit4 d_unit3 d_unit2 d_unit1 d_unit0
 +       d_leg3 d_leg2 d_leg1 d_leg0
 +       d_m7 d_m9 d_osc_en d_hold d_prop_en d_lock d_lost d_cal_fail] logic_vvp
 
@@ -44,10 +48,14 @@ Alogic [d_ref_clk d_rst_n d_div_clk d_early
 * Outputs
 * ---------------------------------------------------------------------------
 Aout [d_band0 d_band1 d_band2 d_band3 d_band4
-+     d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8
++     d_bin0 d_bin1 d_bin2 d_bin3 d_bin4
++     d_unit0 d_unit1 d_unit2 d_unit3 d_unit4 d_unit5 d_unit6 d_unit7
++     d_unit8 d_unit9 d_unit10 d_unit11 d_unit12 d_unit13 d_unit14
 +     d_leg0 d_leg1 d_leg2 d_leg3 d_m7 d_m9 d_osc_en d_hold d_prop_en]
 +    [band0 band1 band2 band3 band4
-+     fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++     bin0 bin1 bin2 bin3 bin4
++     unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7
++     unit8 unit9 unit10 unit11 unit12 unit13 unit14
 +     leg0 leg1 leg2 leg3 m7 m9 osc_en hold prop_en] logic_out
 
 * Bridge delays default to 1 ns, so both are set here.

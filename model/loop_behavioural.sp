@@ -27,10 +27,13 @@ watchlock behavioural loop around the logic
 
 * ring: frequency linear in the codes, steered by beta while up or dn is high
 .subckt ring_behavioural vdd vss band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 osc_en prop_en up dn theta clk
++ bin0 bin1 bin2 bin3 bin4 unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7
++ unit8 unit9 unit10 unit11 unit12 unit13 unit14 osc_en prop_en up dn theta clk
 Bband band vss V = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4)) / vdd
-Bfine fine vss V = (v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4)
-+                 + 32*v(fine5) + 64*v(fine6) + 128*v(fine7) + 256*v(fine8)) / vdd
+Bfine fine vss V = (v(bin0) + 2*v(bin1) + 4*v(bin2) + 8*v(bin3) + 16*v(bin4)
++                 + 32*(v(unit0) + v(unit1) + v(unit2) + v(unit3) + v(unit4)
++                      + v(unit5) + v(unit6) + v(unit7) + v(unit8) + v(unit9)
++                      + v(unit10) + v(unit11) + v(unit12) + v(unit13) + v(unit14))) / vdd
 Bfreq freq vss V = u(v(osc_en) - vdd/2)
 +                * (f_center + band_step*(v(band) - 16) + fine_step*(v(fine) - 256))
 +                * (1 + beta*u(v(prop_en) - vdd/2)*(v(up) - v(dn))/vdd)
@@ -85,11 +88,13 @@ Vref ref_clk 0 pulse(0 {vdd} {ref_delay - 10p} 20p 20p 1230p 2500p)
 
 Xlogic vdd vss ref_clk rst_n div_clk early
 + band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++ bin0 bin1 bin2 bin3 bin4 unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7
++ unit8 unit9 unit10 unit11 unit12 unit13 unit14
 + leg0 leg1 leg2 leg3 m7 m9 osc_en hold prop_en logic_cosim
 
 Xring vdd vss band0 band1 band2 band3 band4
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 osc_en prop_en up dn theta osc
++ bin0 bin1 bin2 bin3 bin4 unit0 unit1 unit2 unit3 unit4 unit5 unit6 unit7
++ unit8 unit9 unit10 unit11 unit12 unit13 unit14 osc_en prop_en up dn theta osc
 + ring_behavioural
 
 Xdiv2 vdd vss theta theta2 clk2 divider_behavioural n=2

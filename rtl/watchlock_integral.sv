@@ -8,14 +8,15 @@ module watchlock_integral #(
     parameter logic [8:0] RESET_FINE = 9'd0,
     parameter logic [9:0] RESET_FRAC = 10'd0
 ) (
-    input  logic       ref_clk,
-    input  logic       rst_n,
-    input  logic       track,
-    input  logic [8:0] preset_fine,
-    input  logic [9:0] preset_frac,
-    input  logic       early,
-    output logic [8:0] fine,
-    output logic       boost
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        track,
+    input  logic [8:0]  preset_fine,
+    input  logic [9:0]  preset_frac,
+    input  logic        early,
+    output logic [4:0]  fine_bin,
+    output logic [14:0] fine_unit,
+    output logic        boost
 );
 
     localparam int          FRAC_BITS  = 10;
@@ -28,6 +29,7 @@ module watchlock_integral #(
 
     logic [ACC_BITS-1:0]  accumulator;
     logic [FRAC_BITS-1:0] residue;
+    logic [8:0]           fine;
     logic [3:0]           run_length;
     logic                 last_early;
 
@@ -68,6 +70,21 @@ module watchlock_integral #(
     assign sum = {1'b0, accumulator} + {{(ACC_BITS + 1 - FRAC_BITS){1'b0}}, residue};
 
     // ------------------------------------------------------------------
+    // Fine code and its DAC lines
+    // ------------------------------------------------------------------
+
+    // Unit k is on for a code of 32 (k + 1) or more.
+    function automatic logic [14:0] thermometer(input logic [8:0] code);
+        for (int k = 0; k < 15; k++)
+            thermometer[k] = (code[8:5] > 4'(k));
+    endfunction
+
+    logic [8:0] next_fine;
+
+    assign next_fine = !track        ? preset_fine :
+                       sum[ACC_BITS] ? 9'h1ff      : sum[ACC_BITS-1:FRAC_BITS];
+
+    // ------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------
 
@@ -75,24 +92,34 @@ module watchlock_integral #(
         if (!rst_n) begin
             accumulator <= {RESET_FINE, RESET_FRAC};
             residue     <= '0;
-            fine        <= RESET_FINE;
             run_length  <= '0;
             last_early  <= 1'b0;
         end else if (!track) begin
             accumulator <= {preset_fine, preset_frac};
             residue     <= '0;
-            fine        <= preset_fine;
             run_length  <= '0;
             last_early  <= 1'b0;
         end else begin
             accumulator <= next_accumulator;
             residue     <= sum[FRAC_BITS-1:0];
-            fine        <= sum[ACC_BITS] ? 9'h1ff : sum[ACC_BITS-1:FRAC_BITS];
             run_length  <= next_run;
             last_early  <= early;
         end
     end
 
-    assign boost = (run_length > BOOST_RUN);
+    // The unit lines are decoded from the next code and registered beside it,
+    // so every switch of the fine DAC moves on the same reference edge.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine      <= RESET_FINE;
+            fine_unit <= thermometer(RESET_FINE);
+        end else begin
+            fine      <= next_fine;
+            fine_unit <= thermometer(next_fine);
+        end
+    end
+
+    assign fine_bin = fine[4:0];
+    assign boost    = (run_length > BOOST_RUN);
 
 endmodule

@@ -12,25 +12,26 @@ module watchlock_logic #(
     parameter logic [9:0] RESET_FRAC = 10'd0,
     parameter logic [3:0] RESET_LEG  = 4'd0
 ) (
-    input  logic       ref_clk,
-    input  logic       rst_n,
-    input  logic       div_clk,
-    input  logic       early,
-    input  logic [2:0] reg_addr,
-    input  logic [7:0] reg_wdata,
-    input  logic       reg_we,
-    output logic [7:0] reg_rdata,
-    output logic [4:0] band,
-    output logic [8:0] fine,
-    output logic [3:0] leg,
-    output logic       m7,
-    output logic       m9,
-    output logic       osc_en,
-    output logic       hold,
-    output logic       prop_en,
-    output logic       lock,
-    output logic       lost,
-    output logic       cal_fail
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        div_clk,
+    input  logic        early,
+    input  logic [2:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    input  logic        reg_we,
+    output logic [7:0]  reg_rdata,
+    output logic [4:0]  band,
+    output logic [4:0]  fine_bin,
+    output logic [14:0] fine_unit,
+    output logic [3:0]  leg,
+    output logic        m7,
+    output logic        m9,
+    output logic        osc_en,
+    output logic        hold,
+    output logic        prop_en,
+    output logic        lock,
+    output logic        lost,
+    output logic        cal_fail
 );
 
     // ------------------------------------------------------------------
@@ -161,7 +162,8 @@ module watchlock_logic #(
         .preset_fine (fine_reg),
         .preset_frac (frac_reg),
         .early       (early),
-        .fine        (fine),
+        .fine_bin    (fine_bin),
+        .fine_unit   (fine_unit),
         .boost       (boost)
     );
 

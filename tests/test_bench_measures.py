@@ -573,9 +573,78 @@ def test_band_steps():
             dac.band_steps(currents)
 
 
+def pwl_points(source):
+    """Time and level values of one PWL source line, in their order."""
+    return [float(x) for x in source.split("PWL(")[1].rstrip(")").split()]
+
+
+def test_pwl_sources_carry_moves_every_line_on_one_edge():
+    walk = [(0, 255, 0.0, 5e-9), (0, 256, 5e-9, 10e-9), (0, 288, 10e-9, 15e-9)]
+    sources = {line.split()[0][1:]: pwl_points(line) for line in dac.pwl_sources(walk, VDD, 80e-12)}
+    assert set(sources) == {f"band{k}" for k in range(5)} | {f"bin{k}" for k in range(5)} \
+        | {f"unit{k}" for k in range(15)}
+    for k in range(5):
+        assert sources[f"bin{k}"] == pytest.approx([0.0, VDD, 5e-9, VDD, 5.08e-9, 0.0])
+    for k in range(7):
+        assert sources[f"unit{k}"] == pytest.approx([0.0, VDD])
+    assert sources["unit7"] == pytest.approx([0.0, 0.0, 5e-9, 0.0, 5.08e-9, VDD])
+    assert sources["unit8"] == pytest.approx([0.0, 0.0, 10e-9, 0.0, 10.08e-9, VDD])
+    assert sources["unit14"] == pytest.approx([0.0, 0.0])
+
+
+def test_code_lines_sum_to_the_code():
+    for fine in range(dac.FINE_CODES):
+        lines = dac.code_lines(0, fine)
+        units = [lines[f"unit{k}"] for k in range(15)]
+        assert sorted(units, reverse=True) == units
+        assert sum(lines[f"bin{k}"] << k for k in range(5)) + dac.UNIT_LSB * sum(units) == fine
+
+
+def step_trace(spike=0.0, tail=0.0):
+    """Fine current of 1 nA an LSB stepping 255, 256, 255 at 1 and 3.5 ns, 1 ps a point."""
+    rows = []
+    for index in range(6001):
+        time = index * 1e-12
+        code = 255 if time < 1e-9 or time >= 3.5e-9 else 256
+        value = code * 1e-9
+        if 1e-9 <= time < 1.01e-9:
+            value += spike * 1e-9
+        if 1e-9 <= time < 3.5e-9:
+            value -= tail * 1e-9 * math.exp(-(time - 1e-9) / 200e-12)
+        rows.append((time, value))
+    return rows, [(1e-9, 3.5e-9), (3.5e-9, 6e-9)]
+
+
+def test_code_step_clean():
+    data, edges = step_trace()
+    glitch, settle = dac.code_step_figures(data, edges, 1e-9)
+    assert glitch == pytest.approx(0.0, abs=1e-9)
+    assert settle == pytest.approx(0.0, abs=1e-12)
+
+
+def test_code_step_spike_and_tail():
+    data, edges = step_trace(spike=30.0, tail=4.0)
+    glitch, settle = dac.code_step_figures(data, edges, 1e-9)
+    # the spike rides on the tail and peaks at its last point, 9 ps in
+    assert glitch == pytest.approx(30.0 - 4.0 * math.exp(-9e-12 / 200e-12), abs=1e-3)
+    # the tail stays outside 0.5 LSB for 200 ps ln(8)
+    assert settle == pytest.approx(200e-12 * math.log(8), abs=2e-12)
+
+
+def test_code_step_bad_data():
+    data, edges = step_trace()
+    with pytest.raises(sim.SimError):
+        dac.code_step_figures(data, edges, 0.0)
+    with pytest.raises(sim.SimError):
+        dac.code_step_figures(data[:4000], edges, 1e-9)
+    data[2000] = (data[2000][0], float("nan"))
+    with pytest.raises(sim.SimError):
+        dac.code_step_figures(data, edges, 1e-9)
+
+
 def leg_currents(sign=1.0, unit=1e-7, changes=None):
     legs = {f"leg_b{k}": sign * unit * 2 ** k for k in range(5)}
-    legs.update({f"leg_u{j}": sign * unit * dac.UNIT_LSB for j in range(1, 16)})
+    legs.update({f"leg_u{k}": sign * unit * dac.UNIT_LSB for k in range(15)})
     legs.update(changes or {})
     return legs
 
@@ -588,7 +657,7 @@ def test_summed_transfer_ideal():
 
 
 def test_summed_transfer_weak_unit():
-    currents = dac.summed_transfer(leg_currents(changes={"leg_u7": 30e-7}))
+    currents = dac.summed_transfer(leg_currents(changes={"leg_u6": 30e-7}))
     assert currents[223] == pytest.approx(223e-7)
     assert currents[224] == pytest.approx(222e-7)
     dnl, _ = dac.linearity(currents)
@@ -597,7 +666,7 @@ def test_summed_transfer_weak_unit():
 
 def test_summed_transfer_missing_leg():
     legs = leg_currents()
-    del legs["leg_u15"]
+    del legs["leg_u14"]
     with pytest.raises(KeyError):
         dac.summed_transfer(legs)
 
@@ -667,7 +736,8 @@ def dac_inputs(band_currents):
     fine_rows[100] = (0, 100, 80e-6, 0.9e-7 * 100, 0.30)
     margins = {name: 50.0 for name in dac.BAND_LEGS + ["fine"]}
     top_high = {"iband": 220e-6, "ifine": 70e-6, "ctl": 0.47, **headroom(margins)}
-    forced = headroom({**margins, "b1": 30.0})
+    forced = [{"ifine": 70e-6, **headroom({**margins, "b1": 30.0})},
+              {"ifine": 66.5e-6, **headroom({**margins, "fine": 20.0})}]
     points = [{"iband": 220e-6, "ifine": 4e-6, "ctl": 0.45}, top_high, leg_currents()]
     return band_rows, fine_rows, points, forced
 
@@ -690,6 +760,10 @@ def test_nominal_figures():
     assert figures["ctl_max_v"] == 0.47
     assert figures["headroom_mv"] == pytest.approx(50.0)
     assert figures["headroom_forced_mv"] == pytest.approx(30.0)
+    assert figures["fine_headroom_mv"] == pytest.approx(50.0)
+    assert figures["fine_headroom_forced_mv"] == pytest.approx(50.0)
+    assert figures["fine_headroom_top_mv"] == pytest.approx(20.0)
+    assert figures["fine_top_loss_pct"] == pytest.approx(5.0)
 
 
 def test_nominal_figures_steps_either_order():

@@ -62,6 +62,16 @@ def test_synthesis_has_no_latch():
     assert proc.returncode == 0, proc.stdout + proc.stderr
 
 
+def test_dac_lines_come_from_flops():
+    # Every fine DAC line must leave a flop directly, so that all switches
+    # move on the same reference edge.
+    lines = "o:fine_unit o:fine_bin %u %ci1"
+    script = "read_slang " + " ".join(RTL) + "; synth -top watchlock_logic; flatten; opt_clean -purge; " \
+             f"select -assert-count 20 {lines} t:$_DFF_* %i; select -assert-none {lines} w:* %d t:$_DFF_* %d"
+    proc = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+
+
 # ---------------------------------------------------------------------------
 # d_cosim hook
 # ---------------------------------------------------------------------------
@@ -75,17 +85,21 @@ Vref  ref   0 pulse(0 {{vdd}} 100p 20p 20p 1.23n 2.5n)
 Vrst  rst   0 {{vdd}}
 Vdiv  div   0 0
 Vlate early 0 0
-X1 vdd 0 ref rst div early b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 l0 l1 l2 l3
+X1 vdd 0 ref rst div early b0 b1 b2 b3 b4 f0 f1 f2 f3 f4
++  u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 l0 l1 l2 l3
 +  m7 m9 osc hold prop logic_cosim
 .options method=trap
 .control
 tran 1p 12n
-let band = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4)) / vdd
-let fine = (v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4) + 32*v(f5) + 64*v(f6)
-+          + 128*v(f7) + 256*v(f8)) / vdd
-let legs = (v(l0) + 2*v(l1) + 4*v(l2) + 8*v(l3)) / vdd
+let band  = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4)) / vdd
+let units = (v(u0) + v(u1) + v(u2) + v(u3) + v(u4) + v(u5) + v(u6) + v(u7) + v(u8) + v(u9)
++           + v(u10) + v(u11) + v(u12) + v(u13) + v(u14)) / vdd
+let fine  = (v(f0) + 2*v(f1) + 4*v(f2) + 8*v(f3) + 16*v(f4)) / vdd + 32*units
+let legs  = (v(l0) + 2*v(l1) + 4*v(l2) + 8*v(l3)) / vdd
 meas tran band_start find band at=80p
 meas tran fine_start find fine at=80p
+meas tran unit8_start find v(u8) at=80p
+meas tran unit9_start find v(u9) at=80p
 meas tran leg_start  find legs at=80p
 meas tran prop_start find v(prop) at=80p
 meas tran m9_start   find v(m9) at=80p
@@ -112,6 +126,9 @@ def test_cosim_starts_from_straps():
     found = {m[0]: float(m[1]) for m in re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)", text, re.MULTILINE)}
     assert found.get("band_start") == pytest.approx(17, abs=0.01), text
     assert found.get("fine_start") == pytest.approx(300, abs=0.01), text
+    # 300 is 12 on the binary lines and the first nine unit lines
+    assert found.get("unit8_start") == pytest.approx(0.7, abs=0.01), text
+    assert found.get("unit9_start") == pytest.approx(0.0, abs=0.01), text
     assert found.get("leg_start") == pytest.approx(9, abs=0.01), text
     # the proportional path opens on the first reference edge
     assert found.get("prop_start") == pytest.approx(0.0, abs=0.01), text

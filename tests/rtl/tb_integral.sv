@@ -32,15 +32,20 @@ module tb_integral;
     logic [7:0] reg_wdata = '0;
     logic       reg_we    = 1'b0;
     logic [7:0] reg_rdata;
-    logic [4:0] band;
-    logic [8:0] fine;
-    logic [3:0] leg;
-    logic       m7, m9, osc_en, hold, prop_en, lock, lost, cal_fail;
+    logic [4:0]  band;
+    logic [4:0]  fine_bin;
+    logic [14:0] fine_unit;
+    logic [8:0]  fine;
+    logic [3:0]  leg;
+    logic        m7, m9, osc_en, hold, prop_en, lock, lost, cal_fail;
 
     int passed = 0;
     int failed = 0;
 
     watchlock_logic dut (.*);
+
+    // fine code as the DAC sums it
+    assign fine = 9'(fine_bin) + 9'(32 * $countones(fine_unit));
 
     always #(PERIOD / 2) ref_clk = ~ref_clk;
     always #(PERIOD * 9 / 4) div_clk = ~div_clk;
@@ -51,6 +56,10 @@ module tb_integral;
 
     function automatic int accumulator();
         return int'(dut.integral.accumulator);
+    endfunction
+
+    function automatic logic [14:0] unit_lines(input logic [8:0] code);
+        return 15'h7fff >> (4'd15 - code[8:5]);
     endfunction
 
     task automatic check(input string name, input logic ok);
@@ -97,6 +106,23 @@ module tb_integral;
         cycles(count);
         change = accumulator() - start;
     endtask
+
+    // ------------------------------------------------------------------
+    // DAC lines after every edge
+    // ------------------------------------------------------------------
+
+    int line_edges  = 0;
+    int line_errors = 0;
+
+    always @(posedge ref_clk) begin
+        #1;
+        line_edges++;
+        if (fine_bin !== dut.integral.fine[4:0] || fine_unit !== unit_lines(dut.integral.fine)) begin
+            line_errors++;
+            if (line_errors <= 4)
+                $display("lines %b %b for code %0d at %0t", fine_unit, fine_bin, dut.integral.fine, $time);
+        end
+    end
 
     // ------------------------------------------------------------------
     // Sequence
@@ -253,6 +279,8 @@ module tb_integral;
         write(ADDR_CTRL, 8'h00);
         check("N = 16 sets neither",   {m7, m9} === 2'b00);
         check("status outputs stay low", {lock, lost, cal_fail} === 3'b000);
+
+        check("DAC lines decode the code after every edge", line_edges > 1000 && line_errors == 0);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -23,15 +23,17 @@ module tb_reset;
     // Default straps and preset straps
     // ------------------------------------------------------------------
 
-    logic [7:0] idle_rdata, strap_rdata;
-    logic [4:0] idle_band,  strap_band;
-    logic [8:0] idle_fine,  strap_fine;
-    logic [3:0] idle_leg,   strap_leg;
-    logic [7:0] idle_flags, strap_flags;
+    logic [7:0]  idle_rdata, strap_rdata;
+    logic [4:0]  idle_band,  strap_band;
+    logic [4:0]  idle_bin,   strap_bin;
+    logic [14:0] idle_unit,  strap_unit;
+    logic [3:0]  idle_leg,   strap_leg;
+    logic [7:0]  idle_flags, strap_flags;
 
     watchlock_logic idle (
         .ref_clk, .rst_n, .div_clk, .early, .reg_addr, .reg_wdata, .reg_we,
-        .reg_rdata (idle_rdata), .band (idle_band), .fine (idle_fine), .leg (idle_leg),
+        .reg_rdata (idle_rdata), .band (idle_band), .fine_bin (idle_bin), .fine_unit (idle_unit),
+        .leg (idle_leg),
         .m7 (idle_flags[0]), .m9 (idle_flags[1]), .osc_en (idle_flags[2]), .hold (idle_flags[3]),
         .prop_en (idle_flags[4]), .lock (idle_flags[5]), .lost (idle_flags[6]),
         .cal_fail (idle_flags[7])
@@ -45,7 +47,8 @@ module tb_reset;
         .RESET_LEG  (4'd9)
     ) strap (
         .ref_clk, .rst_n, .div_clk, .early, .reg_addr, .reg_wdata, .reg_we,
-        .reg_rdata (strap_rdata), .band (strap_band), .fine (strap_fine), .leg (strap_leg),
+        .reg_rdata (strap_rdata), .band (strap_band), .fine_bin (strap_bin), .fine_unit (strap_unit),
+        .leg (strap_leg),
         .m7 (strap_flags[0]), .m9 (strap_flags[1]), .osc_en (strap_flags[2]), .hold (strap_flags[3]),
         .prop_en (strap_flags[4]), .lock (strap_flags[5]), .lost (strap_flags[6]),
         .cal_fail (strap_flags[7])
@@ -66,14 +69,25 @@ module tb_reset;
 
     // Icarus reads $isunknown of a concatenation of nets as unknown, so the
     // outputs are gathered into one vector first.
-    logic [33:0] idle_outputs, strap_outputs;
+    logic [44:0] idle_outputs, strap_outputs;
 
-    assign idle_outputs  = {idle_rdata, idle_band, idle_fine, idle_leg, idle_flags};
-    assign strap_outputs = {strap_rdata, strap_band, strap_fine, strap_leg, strap_flags};
+    assign idle_outputs  = {idle_rdata, idle_band, idle_bin, idle_unit, idle_leg, idle_flags};
+    assign strap_outputs = {strap_rdata, strap_band, strap_bin, strap_unit, strap_leg, strap_flags};
 
     task automatic check_known(input string when);
         check({"idle outputs known ", when},  !$isunknown(idle_outputs));
         check({"strap outputs known ", when}, !$isunknown(strap_outputs));
+    endtask
+
+    function automatic logic [14:0] unit_lines(input logic [8:0] code);
+        return 15'h7fff >> (4'd15 - code[8:5]);
+    endfunction
+
+    task automatic check_lines(input string when);
+        check({"idle DAC lines decode the code ", when},
+              {idle_unit, idle_bin} === {unit_lines(idle.integral.fine), idle.integral.fine[4:0]});
+        check({"strap DAC lines decode the code ", when},
+              {strap_unit, strap_bin} === {unit_lines(strap.integral.fine), strap.integral.fine[4:0]});
     endtask
 
     // ------------------------------------------------------------------
@@ -89,9 +103,12 @@ module tb_reset;
         // in reset, before any clock
         check_known("in reset");
         check("idle straps give idle codes",
-              {idle_band, idle_fine, idle_leg, idle_flags} === '0);
+              {idle_band, idle_bin, idle_unit, idle_leg, idle_flags} === '0);
         check("preset straps give the codes",
-              strap_band === 5'd17 && strap_fine === 9'd300 && strap_leg === 4'd9);
+              strap_band === 5'd17 && strap_leg === 4'd9);
+        check("preset straps give the fine lines of 300",
+              strap_bin === 5'd12 && strap_unit === 15'h01ff);
+        check_lines("in reset");
         // prop_en stays low until the first edge after release
         check("preset straps start tracking",
               strap_flags === 8'b0000_0110);
@@ -110,6 +127,7 @@ module tb_reset;
             seed     = seed + 1;
             reg_addr = $urandom(seed) % 8;
             check_known("after release");
+            check_lines("after release");
         end
 
         $display("%0d passed, %0d failed", passed, failed);
