@@ -7,8 +7,8 @@ PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: all build tables logic loop test pytest signoff pending \
-        ring divider bias dac detectors behavioural crossings clean
+.PHONY: all build tables logic loop loop-step-check test pytest signoff pending \
+        ring divider bias dac detectors steer behavioural crossings clean
 
 all: loop
 
@@ -31,6 +31,17 @@ logic:
 loop: logic
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
 
+# The loop bench's step ceiling against a 1 ps run at one corner, both printed
+loop-step-check: logic
+	$(PYTHON) benches/loop.py --corner $(CORNER) --step-ps 1 --workdir build/loop/$(CORNER)_1ps \
+		> build/loop_$(CORNER)_1ps.txt 2>&1 & one=$$!; \
+	$(PYTHON) benches/loop.py --corner $(CORNER) --workdir build/loop/$(CORNER)_default \
+		> build/loop_$(CORNER)_default.txt 2>&1 & two=$$!; \
+	wait $$one; first=$$?; wait $$two; second=$$?; \
+	for run in 1ps default; do echo "--- $$run"; \
+		grep -E "^(held_error|locked|preset_fine|spur|step_ps|cpu_s)" build/loop_$(CORNER)_$$run.txt; done; \
+	test $$first -eq 0 && test $$second -eq 0
+
 # ---------------------------------------------------------------------------
 # Block benches, one corner
 # ---------------------------------------------------------------------------
@@ -49,6 +60,9 @@ dac:
 
 detectors:
 	$(PYTHON) benches/detectors.py --corner $(CORNER)
+
+steer:
+	$(PYTHON) benches/steer.py --corner $(CORNER)
 
 behavioural: logic
 	$(PYTHON) model/loop_behavioural.py

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import build_logic
+from watchlock import codes as code_map
 from watchlock import kit, measure, rawfile, sim
 
 # ---------------------------------------------------------------------------
@@ -25,17 +26,17 @@ F_REF          = 400e6
 T_REF          = 1 / F_REF
 F_OUT          = N * F_REF
 LEG_CODE       = 3            # divider trim found at tt, 25 C
-STEP_MAX       = 1e-12
+STEP_PS        = 1.0          # time-step ceiling
 SETTLE         = 2e-9         # open-loop settling before a frequency is read
 OPEN_STOP      = 6e-9
-RUN_STOP       = 250e-9       # closed-loop time after tracking starts
+RUN_CYCLES     = 80           # closed-loop reference cycles after tracking starts
 START_ERROR    = -100e-12     # divided clock 100 ps early: the reference is late
 JUDGED_CYCLES  = 40
 FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
 FRAC_BITS      = 10
 LOAD           = "20f"
 
-CODES = ([f"band{i}" for i in range(5)] + [f"fine{i}" for i in range(9)]
+CODES = (code_map.band_ports() + code_map.fine_ports()
          + [f"leg{i}" for i in range(4)] + ["m7", "m9", "osc_en", "hold", "prop_en"])
 SAVED = ["ref", "div_clk", "clk_out", "early", "xtop.ctl", "xtop.prop_en"]
 
@@ -46,7 +47,7 @@ def bits(name, value, width):
 
 def static_codes(band, fine):
     """Active-low rails for the codes; osc_en falls after the operating point to start the ring."""
-    levels = {**bits("band", band, 5), **bits("fine", fine, 9), **bits("leg", LEG_CODE, 4),
+    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine), **bits("leg", LEG_CODE, 4),
               "m7": 0, "m9": 1, "hold": 0, "prop_en": 0}
     return [("osc_en_n" if code == "osc_en" else "0" if levels[code] else "vdd") for code in CODES]
 
@@ -138,7 +139,7 @@ def initial_state(ctx, band, fine):
 # ---------------------------------------------------------------------------
 
 def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None, folder=None,
-         top=None):
+         top=None, step=STEP_PS * 1e-12):
     """The loop deck: static codes tie the code nets to rails, else the logic drives them.
 
     With stop None it is an operating point, for the top level without its
@@ -193,7 +194,7 @@ def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None,
         saved = " ".join(f"v({net})" for net in SAVED)
         lines += ["",
                   ".options method=trap",
-                  f".tran {STEP_MAX:.1e} {stop:.6e} 0 {STEP_MAX:.1e}",
+                  f".tran {step:.1e} {stop:.6e} 0 {step:.1e}",
                   f".save {saved} i(vdd)",
                   ".control",
                   "set filetype=binary",
@@ -215,16 +216,89 @@ def simulate(path, kind="transient"):
 # Preset from open-loop runs
 # ---------------------------------------------------------------------------
 
-def open_frequency(ctx, band, fine):
-    state = initial_state(ctx, band, fine)
-    plot = simulate(deck(ctx, f"open_b{band}_f{fine}", OPEN_STOP, 1e-9, state,
-                         static_codes(band, fine)))
+# The preset runs need only the oscillator and its tuning: bias, DACs, the
+# parked steering source, the ring and its loads. The divide-by-2 loads the
+# ring's clock through its clock driver alone, which is copied from the cell,
+# so the ring runs as it does in the whole deck at a third of the devices.
+CLOCK_DRIVER = re.compile(r"^\*\s*-+\s*\n\*\s*Clock driver.*?\n\*\s*-+\s*\n(.*?)^\*\s*-+\s*$",
+                          re.MULTILINE | re.DOTALL)
+
+
+def clock_load():
+    """The divide-by-2's clock driver as a subcircuit on clk and hold."""
+    match = CLOCK_DRIVER.search((sim.CIRCUITS / "div2.sp").read_text())
+    if match is None:
+        raise sim.SimError("div2.sp has no clock driver section to copy as the ring's load")
+    devices = [line for line in match.group(1).splitlines() if line.startswith("N")]
+    nets = sorted({net for line in devices for net in line.split()[1:4]} - {"vdd", "vss", "clk", "hold"})
+    return "\n".join([".subckt div2_clock vdd vss clk hold", *devices,
+                      *(f"Cw_{net} {net} vss {{0.15f*wscale}}" for net in nets),
+                      ".ends div2_clock"])
+
+
+def tuning_deck(ctx, band, fine, step, state=""):
+    folder = ctx.workdir / f"open_b{band}_f{fine}"
+    folder.mkdir(parents=True, exist_ok=True)
+    kit_cells = kit.write(["INVx1_ASAP7_75t_R"], folder / "kit.spice")
+    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine)}
+    lines = [f"* watchlock oscillator, band {band}, fine {fine}",
+             f".include {ctx.header}",
+             f".include {ctx.netlist}",
+             f".include {kit_cells}",
+             clock_load(),
+             "",
+             "Vdd      vdd    0 {vdd}",
+             *(f"V{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items()),
+             "Vosc_en  osc_en_n 0 pwl(0 {vdd} 20p {vdd} 35p 0)",
+             "Xinv_osc 0 vdd osc_en_n osc_en INVx1_ASAP7_75t_R",
+             "",
+             "Xbias    vdd 0 nbias pbias bias",
+             f"Xband    vdd 0 pbias {' '.join(code_map.band_ports())} ctl bandref band_dac",
+             f"Xfine    vdd 0 bandref {' '.join(code_map.fine_ports())} ctl fine_dac",
+             "Xsteer   vdd 0 ctl ctlp 0 0 vdd 0 vdd steer",
+             "Xring    vdd 0 ctl ctlp osc_en clk ring",
+             "Xoutbuf  vdd 0 clk clk_out outbuf",
+             "Xclock   vdd 0 clk 0 div2_clock",
+             f"Cload    clk_out 0 {LOAD}",
+             *(f"Cw_{net} {net} 0 {{0.15f*wscale}}" for net in ("nbias", "pbias", "bandref", "ctl", "ctlp", "clk")),
+             "",
+             state,
+             ".options method=trap",
+             f".tran {step:.1e} {OPEN_STOP:.6e} 0 {step:.1e}",
+             ".save v(clk_out)",
+             ".control", "set filetype=binary", "run", "write open.raw", ".endc", ".end"]
+    path = folder / "open.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def open_frequency(ctx, band, fine, step):
+    """Ring output frequency at fixed codes, after the start-up settles.
+
+    At -40 C the bias and DACs may find no operating point. The point is then
+    solved with a 10 Gohm shunt on every node and given to the run by .ic, as
+    the closed-loop state is.
+    """
+    path = tuning_deck(ctx, band, fine, step)
+    try:
+        plot = simulate(path)
+    except sim.SimError:
+        text = path.read_text()
+        solve = path.with_name("open_op.sp")
+        solve.write_text(text.replace(".options method=trap", ".options rshunt=1e10 noopiter")
+                         .replace("run\nwrite open.raw", "op\nwrite open_op.raw"))
+        values = node_values(simulate(solve, "operating point"))
+        for supply in ("vdd", "osc_en_n", *code_map.band_ports(), *code_map.fine_ports()):
+            values.pop(supply, None)
+        state = "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(values.items()))
+        print(f"# band {band}, fine {fine}: open-loop point solved with a 10 Gohm shunt")
+        plot = simulate(tuning_deck(ctx, band, fine, step, state))
     t, v = plot.axis, plot["v(clk_out)"]
     keep = t >= SETTLE
     return measure.frequency(t[keep], v[keep], ctx.corner.vdd / 2)
 
 
-def preset(ctx, band):
+def preset(ctx, band, step):
     """Band, fine code and fraction for F_OUT, from two open-loop runs on one band."""
     tried = set()
     while True:
@@ -232,7 +306,7 @@ def preset(ctx, band):
             raise sim.SimError(f"no band reaches {F_OUT / 1e9:.2f} GHz between the fine codes "
                                f"{FINE_CODES} (bands tried {sorted(tried)})")
         tried.add(band)
-        low, high = (open_frequency(ctx, band, code) for code in FINE_CODES)
+        low, high = (open_frequency(ctx, band, code, step) for code in FINE_CODES)
         slope = (high - low) / (FINE_CODES[1] - FINE_CODES[0])
         code = FINE_CODES[0] + (F_OUT - low) / slope
         print(f"# band {band}: {low / 1e9:.4f} GHz at {FINE_CODES[0]}, {high / 1e9:.4f} GHz at "
@@ -253,7 +327,7 @@ def preset(ctx, band):
     refined = code
     for _ in range(3):
         fine = int(math.floor(refined))
-        below, above = (open_frequency(ctx, band, fine_code) for fine_code in (fine, fine + 1))
+        below, above = (open_frequency(ctx, band, fine_code, step) for fine_code in (fine, fine + 1))
         slope = above - below
         refined = fine + (F_OUT - below) / slope
         if fine <= refined <= fine + 1:
@@ -272,7 +346,7 @@ def preset(ctx, band):
 # Closed loop
 # ---------------------------------------------------------------------------
 
-def closed_loop(ctx, band, fine, frac, run_stop=RUN_STOP):
+def closed_loop(ctx, band, fine, frac, step, run_stop=RUN_CYCLES * T_REF):
     state = initial_state(ctx, band, fine)
     card = build_logic.build(f"loop_{ctx.corner.name}", build_logic.preset_ctrl(N), band, fine,
                              frac, LEG_CODE, folder=ctx.workdir / "logic")
@@ -280,7 +354,7 @@ def closed_loop(ctx, band, fine, frac, run_stop=RUN_STOP):
     # Alignment: the same deck held in reset, to find where the divided clock
     # lands, so that the reference can be placed 100 ps after it.
     first_ref = 1e-9
-    plot = simulate(deck(ctx, "align", SETTLE + 2 * T_REF, first_ref, state, card=card))
+    plot = simulate(deck(ctx, "align", SETTLE + 2 * T_REF, first_ref, state, card=card, step=step))
     t, level = plot.axis, ctx.corner.vdd / 2
     div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
     ref_edges = measure.crossings(t, plot["v(ref)"], level, "rise")
@@ -294,7 +368,7 @@ def closed_loop(ctx, band, fine, frac, run_stop=RUN_STOP):
     # tracking; the logic asserts prop_en on that edge.
     release = start - T_REF / 2
     plot = simulate(deck(ctx, "closed", start + run_stop, ref_delay, state, card=card,
-                         release=release))
+                         release=release, step=step))
     return plot, start
 
 
@@ -307,13 +381,21 @@ def judge(ctx, plot, start):
     if len(error) < JUDGED_CYCLES + 10:
         raise sim.SimError(f"only {len(error)} reference cycles were tracked")
 
-    held = np.max(np.abs(error[-JUDGED_CYCLES:]))
-    settled = t >= ref_edges[-JUDGED_CYCLES]
-    power = -np.mean(plot["i(vdd)"][settled]) * ctx.corner.vdd
+    # The judged cycles run from the first judged reference edge to the end.
+    first = ref_edges[-JUDGED_CYCLES]
+    settled = t >= first
+    power = -measure.time_average(t, plot["i(vdd)"], first, t[-1]) * ctx.corner.vdd
     spur = measure.spur_dbc(t[settled], plot["v(clk_out)"][settled], F_OUT, F_REF)
     frequency = measure.frequency(t[settled], plot["v(clk_out)"][settled], level)
-    return {"held_error_ps": held * 1e12, "start_error_ps": error[0] * 1e12,
-            "power_mw": power * 1e3, "spur_dbc": spur, "locked_ghz": frequency / 1e9,
+    offset, locked = measure.lock_offset(frequency, F_OUT)
+
+    # early is captured half a cycle after the detector resolves
+    captures = ref_edges[-JUDGED_CYCLES:] + T_REF / 2
+    bits = measure.decisions(t, plot["v(early)"], captures[captures < t[-1]], level)
+    return {"held_error_ps": measure.held_error(error, JUDGED_CYCLES) * 1e12,
+            "start_error_ps": error[0] * 1e12, "power_mw": power * 1e3, "spur_dbc": spur,
+            "locked_ghz": frequency / 1e9, "locked_offset_pct": offset * 100, "locked": locked,
+            "early_share": float(np.mean(bits)), "early_longest_run": measure.longest_run(bits),
             "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
 
 
@@ -343,18 +425,22 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--band", type=int, default=22, help="first band tried")
     parser.add_argument("--plot", help="PNG of the lock transient")
-    parser.add_argument("--stop-ns", type=float, default=RUN_STOP * 1e9,
-                        help="closed-loop time after tracking starts")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES,
+                        help="closed-loop reference cycles after tracking starts")
+    parser.add_argument("--step-ps", type=float, default=STEP_PS, help="time-step ceiling")
+    parser.add_argument("--workdir", help="run folder, default build/loop/CORNER")
     args = parser.parse_args()
 
-    ctx = sim.context(args.corner, workdir=sim.ROOT / "build/loop" / args.corner)
+    workdir = args.workdir or sim.ROOT / "build/loop" / args.corner
+    ctx = sim.context(args.corner, workdir=workdir)
+    step = args.step_ps * 1e-12
     began = sim.cpu_seconds()
     try:
-        band, fine, frac, slope, miss = preset(ctx, args.band)
+        band, fine, frac, slope, miss = preset(ctx, args.band, step)
         print(f"# preset band {band}, fine {fine} + {frac}/{2 ** FRAC_BITS}, "
               f"{slope / 1e6:.3f} MHz an LSB")
         opened = sim.cpu_seconds()
-        plot, start = closed_loop(ctx, band, fine, frac, args.stop_ns * 1e-9)
+        plot, start = closed_loop(ctx, band, fine, frac, step, args.cycles * T_REF)
         result = judge(ctx, plot, start)
     except (sim.SimError, rawfile.RawfileError, ValueError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
@@ -364,7 +450,8 @@ def main():
     plot_lock(result, ctx.corner.name, ctx.workdir / "lock_transient.png")
     if args.plot:
         plot_lock(result, ctx.corner.name, args.plot)
-    for name in ("held_error_ps", "start_error_ps", "power_mw", "spur_dbc", "locked_ghz"):
+    for name in ("held_error_ps", "start_error_ps", "power_mw", "spur_dbc", "locked_ghz",
+                 "locked_offset_pct", "early_share", "early_longest_run"):
         print(f"{name} = {result[name]:.4g}")
     # The preset lies between two adjacent codes measured in this deck, so its
     # residual is under one LSB; the wide pair alone missed by this much.
@@ -372,8 +459,16 @@ def main():
     print(f"lsb_mhz = {slope / 1e6:.4g}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine + frac / 2 ** FRAC_BITS:.4f}")
+    print(f"step_ps = {args.step_ps:g}")
     print(f"cpu_open_s = {opened - began:.1f}")
     print(f"cpu_closed_s = {finished - opened:.1f}")
+    print(f"cpu_s = {finished - began:.1f}")
+
+    # A held error means nothing unless the loop runs at N f_ref.
+    if not result["locked"]:
+        print(f"loop: output at {result['locked_ghz']:.5f} GHz is not {F_OUT / 1e9:.2f} GHz "
+              f"within {measure.LOCK_TOLERANCE:.2%}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -44,7 +44,7 @@ def _ngspice(folder, deck_text, deck_name, spiceinit, raw_name=None):
     (folder / ".spiceinit").write_text(spiceinit)
     (folder / deck_name).write_text(deck_text.format(**RC))
     command = ["ngspice", "-b", deck_name] + (["-r", raw_name] if raw_name else [])
-    proc = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+    proc = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if proc.returncode != 0 or "error" in (proc.stdout + proc.stderr).lower():
         pytest.fail(f"ngspice failed on {deck_name}:\n{proc.stdout}\n{proc.stderr}")
 

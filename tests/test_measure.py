@@ -309,3 +309,72 @@ def test_bad_edge_name():
     t, v = _good()
     with pytest.raises(ValueError, match="edge"):
         measure.crossings(t, v, LEVEL, "both")
+
+
+# ---------------------------------------------------------------------------
+# Loop figures
+# ---------------------------------------------------------------------------
+
+def test_time_average_ignores_uneven_sampling():
+    # dense samples on a low level, sparse on a high one: the sample mean is wrong
+    t = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1.1e-9, 2e-9, 10)))
+    y = np.where(t <= 1e-9, 1.0, 3.0)
+    assert measure.time_average(t, y, 0, 2e-9) == pytest.approx(2.0, rel=0.05)
+    assert np.mean(y) < 1.1
+
+
+def test_time_average_window_matters():
+    t = np.linspace(0, 4e-9, 401)
+    y = t / 4e-9
+    assert measure.time_average(t, y, 0, 2e-9) == pytest.approx(0.25)
+    assert measure.time_average(t, y, 2e-9, 4e-9) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 1e-9), (1e-9, 5e-9), (2e-9, 1e-9)])
+def test_time_average_refuses_bad_window(window):
+    t = np.linspace(0, 4e-9, 41)
+    with pytest.raises(ValueError):
+        measure.time_average(t, np.ones_like(t), *window)
+
+
+def test_held_error_takes_last_cycles_and_magnitude():
+    errors = np.array([100, 50, -30, 2, -3, 1]) * 1e-12
+    assert measure.held_error(errors, 3) == pytest.approx(3e-12)
+    assert measure.held_error(errors[::-1], 3) == pytest.approx(100e-12)
+    assert measure.held_error(errors, 4) == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("cycles", [0, 7])
+def test_held_error_refuses_bad_count(cycles):
+    with pytest.raises(ValueError):
+        measure.held_error(np.zeros(6), cycles)
+
+
+def test_held_error_refuses_nan():
+    with pytest.raises(ValueError):
+        measure.held_error(np.array([0.0, np.nan, 1e-12]), 2)
+
+
+def test_lock_offset_sign_and_bound():
+    offset, locked = measure.lock_offset(7.2e9 * (1 + 4e-4), 7.2e9)
+    assert offset == pytest.approx(4e-4) and locked
+    offset, locked = measure.lock_offset(7.2e9 * (1 - 6e-4), 7.2e9)
+    assert offset == pytest.approx(-6e-4) and not locked
+    # a divider dividing by 3 in place of 2 reads far off
+    assert not measure.lock_offset(7.2e9 * 2 / 3, 7.2e9)[1]
+    with pytest.raises(ValueError):
+        measure.lock_offset(float("nan"), 7.2e9)
+
+
+def test_decisions_and_runs():
+    t = np.linspace(0, 10e-9, 1001)
+    early = np.where((t // 1e-9) % 2 == 0, VDD, 0.0)
+    bits = measure.decisions(t, early, 0.5e-9 + 1e-9 * np.arange(10), LEVEL)
+    assert list(bits) == [1, 0] * 5
+    assert measure.longest_run(bits) == 1
+    assert measure.longest_run([0, 0, 1, 1, 1, 0]) == 3
+    assert measure.longest_run([1, 1, 1, 0, 0, 1]) == 3
+    with pytest.raises(ValueError):
+        measure.decisions(t, early, [11e-9], LEVEL)
+    with pytest.raises(ValueError):
+        measure.longest_run([])

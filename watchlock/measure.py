@@ -237,3 +237,59 @@ def worst(items, key=None, sense="max"):
     sign = -1.0 if sense == "max" else 1.0
     best = min(range(len(entries)), key=lambda i: (sign * values[i], repr(names[i])))
     return names[best], values[best]
+
+
+# ---------------------------------------------------------------------------
+# Loop figures
+# ---------------------------------------------------------------------------
+
+LOCK_TOLERANCE = 5e-4   # locked frequency against N f_ref
+
+
+def time_average(t, y, start, stop):
+    """Mean of y over start..stop, weighted by time (trapezoids)."""
+    t, y = _waveform(t, y)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"time_average: {start:.6g} to {stop:.6g} is not inside "
+                         f"{t[0]:.6g} to {t[-1]:.6g}")
+    inner = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inner], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inner], [np.interp(stop, t, y)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
+def held_error(errors, cycles):
+    """Peak magnitude of the last cycles phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not 0 < cycles <= len(errors):
+        raise ValueError(f"held_error: {len(errors)} errors, {cycles} cycles asked")
+    if not np.all(np.isfinite(errors[-cycles:])):
+        raise ValueError("held_error: an error is NaN or inf")
+    return float(np.max(np.abs(errors[-cycles:])))
+
+
+def lock_offset(frequency_measured, frequency_target):
+    """Relative frequency offset, and whether it is within LOCK_TOLERANCE."""
+    if not (math.isfinite(frequency_measured) and frequency_target > 0):
+        raise ValueError(f"lock_offset: {frequency_measured} against {frequency_target}")
+    offset = frequency_measured / frequency_target - 1
+    return offset, abs(offset) <= LOCK_TOLERANCE
+
+
+def decisions(t, early, times, level):
+    """Level of early at each of times, as 1 (high) or 0."""
+    t, early = _waveform(t, early)
+    times = np.asarray(times, dtype=float)
+    if len(times) == 0 or times[0] < t[0] or times[-1] > t[-1]:
+        raise ValueError("decisions: sample times outside the record")
+    return (np.interp(times, t, early) > level).astype(int)
+
+
+def longest_run(bits):
+    """Length of the longest run of equal values."""
+    bits = np.asarray(bits)
+    if len(bits) == 0:
+        raise ValueError("longest_run: no values")
+    changes = np.flatnonzero(np.diff(bits) != 0)
+    edges = np.concatenate(([-1], changes, [len(bits) - 1]))
+    return int(np.max(np.diff(edges)))
