@@ -5,17 +5,31 @@ watchlock loop logic
 1 Design
 ========
 
-The logic is synthesisable SystemVerilog in ``rtl/``, clocked by ``ref_clk`` and
-reset asynchronously by ``rst_n`` (active low). It holds the register block, the
-preset mode and the digital integral path of the loop. The integral path takes
-one bang-bang decision (``early``) a reference cycle into a saturating
-accumulator and rounds the accumulator to the 9-bit fine code with a first-order
-error-feedback modulator.
+The logic is synthesisable SystemVerilog in ``rtl/``, clocked by the 400 MHz
+``ref_clk``. It starts the loop from reset, calibrates the divider's starving
+legs, finds the band, trims the fine code by counting and then closes both loop
+paths. While the loop tracks, it runs the digital integral path and judges lock
+and loss of lock. A register block sets the targets and reads back the live
+codes, and a preset mode loads the codes from reset straps or registers and
+tracks at once, which is how the transistor loop run starts.
 
-The start-up sequencer, leg calibration, band search, and lock and loss-of-lock
-detection are not built yet. Until they are, ``lock``, ``lost`` and ``cal_fail``
-stay at their reset value of 0, ``hold`` stays low, and the logic leaves idle
-only through the preset mode.
+The design is split into four modules, listed in the following table.
+
+=======================  ======================================================
+Module                   Content
+=======================  ======================================================
+``watchlock_logic``      top level, reset release, register block, capture of
+                         ``early``
+``watchlock_sequencer``  start-up states, leg, band and trim codes, lock and
+                         loss of lock, the analog enables
+``watchlock_counter``    Gray count of ``div_clk`` and its windows of 128
+                         reference cycles
+``watchlock_integral``   accumulator, boost, modulator and the fine DAC lines
+=======================  ======================================================
+
+Every output that reaches an analog block leaves a flop: the band and leg codes,
+the 5 binary and 15 thermometer fine lines, ``m7``, ``m9``, ``osc_en``,
+``hold`` and ``prop_en``. Yosys ``synth`` gives 218 flops and no latch.
 
 2 Ports
 =======
@@ -27,51 +41,54 @@ also the bit order seen by the co-simulation.
 Port           Dir   Width  Use
 =============  ====  =====  ==============================================================
 ref_clk        in    1      reference clock, 400 MHz
-rst_n          in    1      asynchronous reset, active low
-div_clk        in    1      divided clock (not used yet)
+rst_n          in    1      reset, active low, asserted asynchronously
+div_clk        in    1      divided clock, counted in its own clock domain
 early          in    1      BBPD decision, 1 when the divided clock is early
 reg_addr       in    3      register address
 reg_wdata      in    8      register write data
-reg_we         in    1      register write enable, sampled on ``ref_clk``
+reg_we         in    1      register write enable, sampled on the rising edge
 reg_rdata      out   8      register read data, combinational from ``reg_addr``
 band           out   5      band DAC code
 fine_bin       out   5      fine DAC binary lines, fine code bits 4:0
 fine_unit      out   15     fine DAC unit lines, bit k set for a code of 32 (k + 1) or more
 leg            out   4      divider leg code
-m7, m9         out   1      counter ratio select
+m7, m9         out   1      counter ratio select, never both high
 osc_en         out   1      ring enable
-hold           out   1      divider hold
-prop_en        out   1      steering enable
-lock           out   1      lock status, held at 0
-lost           out   1      loss-of-lock status, held at 0
-cal_fail       out   1      calibration failure status, held at 0
+hold           out   1      divider hold, the core free-runs
+prop_en        out   1      steering enable, changes on the falling edge
+lock           out   1      lock status
+lost           out   1      loss of lock, held until restart or reset
+cal_fail       out   1      leg calibration failed
+search_fail    out   1      band search or count trim failed
 =============  ====  =====  ==============================================================
 
 3 Registers
 ===========
 
-The register block holds eight 8-bit registers, given in the following table.
-Writes take effect on the next rising edge of ``ref_clk``. Unused bits read as
-0, except in CTRL, which reads back as written.
+The register block holds the eight 8-bit registers given in the following
+table. Writes take effect on the next rising edge of ``ref_clk``. LEG, BAND,
+FINE_LO and FINE_HI are written as preset codes but read back the live codes at
+the DAC and divider, and the fraction bits read back the live accumulator.
+Unused bits read as 0.
 
-=======  ==========  =====  ===================================================
+=======  ==========  =====  =================================================================
 Address  Name        Type   Contents
-=======  ==========  =====  ===================================================
-0        CTRL        rw     enable (bit 0), restart (bit 1), preset (bit 2),
-                            ratio (bits 4:3)
-1        STATUS      ro     lock (0), lost (1), cal_fail (2), tracking (3),
-                            boost (4)
-2        LEG         rw     preset leg code (bits 3:0)
-3        BAND        rw     preset band code (bits 4:0)
-4        FINE_LO     rw     preset fine code, bits 7:0
-5        FINE_HI     rw     preset fine code bit 8 (bit 0), fraction bits 1:0
-                            (bits 7:6)
-6        CAL_TARGET  rw     leg calibration target count (not used yet)
-7        LOCK_CFG    rw     fraction bits 9:2 of the preset fine code
-=======  ==========  =====  ===================================================
+=======  ==========  =====  =================================================================
+0        CTRL        rw     enable (0), restart (1), preset (2), ratio (4:3), boost step (6:5)
+1        STATUS      ro     lock (0), lost (1), cal_fail (2), search_fail (3), boost (4),
+                            state (7:5)
+2        LEG         rw     leg code (3:0)
+3        BAND        rw     band code (4:0)
+4        FINE_LO     rw     fine code bits 7:0
+5        FINE_HI     rw     fine code bit 8 (0), fraction bits 9:3 (7:1)
+6        CAL_TARGET  rw     leg calibration target count, 169 after reset
+7        LOCK_CFG    rw     fraction bit 2 (0), boost threshold (2:1), B_START (7:3), 29 after
+                            reset
+=======  ==========  =====  =================================================================
 
-Restart clears itself one cycle after it is written. The ratio field selects the
-feedback ratio as shown in the following table.
+Restart clears itself one cycle after it is written. The two lowest fraction
+bits exist only as the reset strap. The ratio field selects the feedback ratio
+as shown in the following table.
 
 =====  ====  ====  ====
 Ratio  N     m7    m9
@@ -82,68 +99,150 @@ Ratio  N     m7    m9
 3      16    0     0
 =====  ====  ====  ====
 
-4 Modes
-=======
+The boost fields are given in the following table. Both default to 0, which is
+a step of 8 Ki after a run of 12 equal decisions.
 
-Two states exist in this first cut. In idle, the band, leg and fine outputs
-follow BAND, LEG and FINE, and the accumulator is loaded with the preset fine
-code and its fraction. With enable and preset both set, the logic enters
-tracking on the next cycle and the codes already loaded start to move. Clearing
-enable or preset returns it to idle, and a restart passes through idle for one
-cycle, which reloads the preset. Enable without preset keeps the logic idle,
-because the start-up sequence is not built.
+=====  ==========  ===================
+Field  Boost step  Boost threshold (run)
+=====  ==========  ===================
+0      8 Ki        12
+1      4 Ki        16
+2      2 Ki        24
+3      Ki (off)    32
+=====  ==========  ===================
 
-The outputs in each state are given in the following table. prop_en is a register that follows the tracking state one reference edge later and is cleared by reset, so a loop preset through the reset straps starts steering on the first reference edge after reset is released.
+The STATUS state field reads 0 for idle, 1 for the bias wait, 2 for leg
+calibration, 3 for band search, 4 for count trim, 5 for tracking and 6 for halt.
 
-========  ======  ==========================  ====  ==================
-State     osc_en  prop_en                     hold  accumulator
-========  ======  ==========================  ====  ==================
-idle      0       0                           0     loaded from preset
-tracking  1       1, from the second edge     0     running
-========  ======  ==========================  ====  ==================
+4 Start-up sequence
+===================
 
-5 Integral path
+Setting enable without preset starts the sequence. Every step is counted in
+windows of W = 128 reference cycles, and each step changes its code on a window
+boundary. The states, their outputs and their exits are listed in the following
+table.
+
+===========  ======  ====  =======  ================================================
+State        osc_en  hold  prop_en  Exit
+===========  ======  ====  =======  ================================================
+idle         0       0     0        enable: bias wait, or tracking with preset
+bias wait    0       0     0        after 25 windows (3200 cycles): calibration
+calibration  0       1     0        count reaches CAL_TARGET: band search;
+                                    over it at code 0 or under it at code 15: halt
+band search  1       0     0        a crossing: count trim; none: halt
+count trim   1       0     0        four windows sum to 512 ± 1: tracking;
+                                    16 tries: halt
+tracking     1       0     1        none; lock and loss of lock are judged here
+halt         0       0     0        disable or restart
+===========  ======  ====  =======  ================================================
+
+Clearing enable, writing restart or changing preset returns the logic to idle
+from any state. The status flags clear when the next sequence starts.
+
+During calibration the ring is stopped and ``hold`` lets the dynamic divider
+free-run into the counter, which is forced to divide by 8 whatever the ratio
+field holds, so CAL_TARGET does not depend on N. The leg register is a
+saturating up/down register that starts at 0. After each change of code one
+window is discarded and the next is counted. A count under CAL_TARGET steps the
+code up. A count at or over CAL_TARGET keeps the nearer of that code and the one
+below it. CAL_FAIL is set if the count is already over CAL_TARGET at code 0, or
+still under it at code 15, where the register reports the step that it could
+not take.
+
+Band search starts the ring at band B_START with the fine code at 256 and steps
+one band down each window, after one discarded window. Two band steps at band b
+are taken as 2 W / (16 + b) counts. A crossing is accepted only where the band
+reads under W, the band above read W or more and the two readings differ by at
+most two band steps. The nearer of the two bands is kept. A reading that falls
+below W by more than two band steps is not a crossing, since the dynamic divider
+divides by 3 or 4 above its window, and the walk goes on. If the first band
+reads under W by at most two band steps it is kept, because the fine span
+reaches it. SEARCH_FAIL is set when the first band reads slower than that or
+when band 0 reads W or more.
+
+B_START is 29, the highest band whose mid-code frequency stays inside the hot
+division window of every corner with a margin of the divider bench's 1.4 %
+bisection step. At ff, 125 °C band 30 at mid code runs at 8.75 GHz against a
+window top of 8.73 to 8.76 GHz.
+
+Count trim keeps steering off and discards one window. It then sums four
+windows and moves the fine code, which is the accumulator's integer part, by
+3 codes for each count that the sum misses 4 W. When the sum is within one count
+of 512, the logic enters tracking, and steering and the accumulator start
+together on the next falling edge of ``ref_clk``.
+
+LOCK is asserted after four consecutive windows that each read exactly W with
+the fine code at least 8 codes from either end and with a change of the BBPD
+decision within every 32 cycles. Once LOCK is set, only loss of lock clears it:
+a window whose count is not W, or a window through which the fine code held
+0 or 511. LOST is then set and stays set until restart or reset, and LOCK may
+return after four further good windows. Runs of equal decisions never set LOST,
+because the temperature ramp makes long runs.
+
+A preset start loads band, leg, fine and fraction from the registers and enters
+tracking on the next cycle. With enable and preset set in the reset strap, the
+logic leaves reset already in tracking.
+
+5 Divided clock count
+=====================
+
+``div_clk`` clocks a 9-bit Gray counter that wraps. Its reset is released by
+two ``div_clk`` flops of its own, so the counter starts only on its own edges.
+The first stage of the synchroniser into ``ref_clk`` samples on the falling
+edge, half a reference cycle from the counter's steps once the loop is locked,
+and the second on the rising edge. A window count is the difference of two
+snapshots modulo 512. The largest count in a window is about 242 (N = 14,
+dividing by 1 just under the window), so 9 bits do not alias.
+
+6 Integral path
 ===============
 
 The accumulator has 9 integer and 10 fractional bits, so Ki is 1/1024 of a fine
 LSB (about 3.7 kHz at 7.2 GHz). Each reference cycle in tracking it steps down
-by Ki when ``early`` is 1 and up by Ki otherwise. After a run of 12 equal
-decisions, the 13th and every further equal decision steps by 8 Ki, and the
-first opposite decision returns the step to Ki. The accumulator saturates at 0
-and at 511 + 1023/1024.
+by Ki when ``early`` is 1 and up by Ki otherwise, and after a run of equal
+decisions longer than the boost threshold it steps by the boost step instead.
+The first opposite decision returns the step to Ki. The accumulator saturates at
+0 and at 511 + 1023/1024.
 
-``early`` is sampled on the same ``ref_clk`` edge that clocks the BBPD, so each
-decision is used one reference cycle after it was made. The modulator adds the
+``early`` is captured on the falling edge of ``ref_clk``, half a cycle after the
+BBPD resolves, because capturing it on the edge that clocks the detector is a
+hold race against the logic's clock tree. The decision is used on the next
+rising edge, one reference cycle after it was made. The modulator adds the
 accumulator to its 10-bit residue every cycle and loads the integer part into
-the 9-bit fine code register, so the code follows the accumulator one cycle
-later and its average over 1024 cycles equals the accumulator value within one
-count in 1024.
+the fine code register, so the code's average over 1024 cycles equals the
+accumulator within one count in 1024.
 
-The fine code reaches the DAC as 5 binary and 15 thermometer lines. The
-thermometer decode is taken from the next code and registered beside the fine
-code register, so ``fine_bin`` and ``fine_unit`` are all flop outputs and change
-on the same reference edge as the code. Nothing reads bits 8:5 of the fine code
-register, so synthesis keeps only the unit flops for them.
+The thermometer decode is taken from the next code and registered beside the
+fine code register, so ``fine_bin`` and ``fine_unit`` are flop outputs that move
+on the same reference edge.
 
-6 Reset straps
-==============
+7 Reset and straps
+==================
+
+``rst_n`` clears every flop asynchronously. Its release passes through one
+``ref_clk`` flop, so the logic leaves reset on a rising edge. One stage is
+enough because the flop has a whole reference period to settle. It also keeps a
+preset loop released half a cycle before a rising edge tracking from that edge,
+which the transistor loop bench relies on. That loop steers from the following
+falling edge, and its accumulator takes its first decision one cycle later.
 
 The reset values of the registers are module parameters, listed in the
 following table. A deck compiles them in so that the loop starts from its preset
-codes at reset (for example ``-Pwatchlock_logic.RESET_BAND=17``). With enable and
-preset set in RESET_CTRL, the logic leaves reset already in tracking.
+codes (for example ``-Pwatchlock_logic.RESET_BAND=17``).
 
-===========  =====  =======  ============================================
-Parameter    Width  Default  Register
-===========  =====  =======  ============================================
-RESET_CTRL   8      0        CTRL (0x15 is preset tracking at N = 18)
-RESET_BAND   5      0        BAND
-RESET_FINE   9      0        FINE_LO and FINE_HI bit 0
-RESET_FRAC   10     0        LOCK_CFG and FINE_HI bits 7:6
-RESET_LEG    4      0        LEG
-===========  =====  =======  ============================================
+=================  =====  =======  ================================================
+Parameter          Width  Default  Register
+=================  =====  =======  ================================================
+RESET_CTRL         8      0        CTRL (0x15 is preset tracking at N = 18)
+RESET_BAND         5      0        BAND
+RESET_FINE         9      0        FINE_LO and FINE_HI bit 0
+RESET_FRAC         10     0        fraction, all 10 bits
+RESET_LEG          4      0        LEG
+RESET_CAL_TARGET   8      169      CAL_TARGET
+RESET_B_START      5      29       LOCK_CFG bits 7:3
+=================  =====  =======  ================================================
 
-7 Co-simulation
+8 Co-simulation
 ===============
 
 ``model/logic.sp`` contains the subcircuit ``logic_cosim``, which runs the same
@@ -151,11 +250,10 @@ RTL in ngspice through the XSPICE model ``d_cosim`` and Icarus
 (``simulation="ivlng"``). Its ports are ``vdd vss ref_clk rst_n div_clk early
 band0..band4 bin0..bin4 unit0..unit14 leg0..leg3 m7 m9 osc_en hold prop_en``,
 all analog, where ``bin`` k is ``fine_bin[k]`` and ``unit`` k is
-``fine_unit[k]``.
-The register port is tied idle inside. ``model/build_logic.py`` compiles the RTL
-with the reset straps into ``logic.vvp`` and writes the model card
-``logic_vvp.sp`` beside it with the absolute path of the ``.vvp``. A deck
-includes both files.
+``fine_unit[k]``. The register port is tied idle inside, and the status outputs
+are not bridged. ``model/build_logic.py`` compiles the RTL with the reset straps
+into ``logic.vvp`` and writes the model card ``logic_vvp.sp`` beside it with the
+absolute path of the ``.vvp``. A deck includes both files.
 
 The bridge settings are given in the following table.
 
@@ -172,34 +270,136 @@ Icarus does not see an edge at time zero, so the asynchronous reset is applied
 by the internal power-on pulse. The codes therefore read 0 at the operating
 point and take their reset values about 35 ps into the run.
 
-8 Verification
-==============
+9 Logic bench
+=============
+
+The logic bench (``python3 benches/logic.py``, the sign-off bench ``logic``)
+closes the logic's loops in Icarus around a real-valued model of the analog part
+(``tests/rtl/tb_loop.sv`` and ``tests/rtl/analog_model.sv``) and runs the reset
+test. It prints the failed checks of the loop bench as ``failures`` and the
+unknown outputs of the reset test as ``reset_unknowns``, and exits non-zero when
+a simulation did not run or printed no summary.
+
+The model's values were typed in from the schematic runs of the block benches,
+and are listed in the following table.
+
+=====================  ==============================================================
+Part                   Model
+=====================  ==============================================================
+ring                   f = f_low (I / I_0)^γ, with I_band from 79 to 222 µA over the
+                       bands and a fine span of 34.3 % of I_band; f_low and f_high
+                       from the ring table (datasheet, section 4.3) at -40, 25 and
+                       125 °C, γ from their ratio
+steering               f (1 ± β) for the length of each PFD pulse, β = 0.12, or
+                       0.095 where stated
+dynamic divider        free-running rate 1 / (t0 + 1 / (g0 + g1 code)) fitted to the
+                       divider bench's rates at -40 and 125 °C; window edges as shares
+                       of it from the divider table (datasheet, section 4.2);
+                       divides by 1 below the window, by 3 up to 1.1 times its top and
+                       by 4 above
+counter                /7, /8, /9 from ``m7`` and ``m9``, high for 3 of 7, 4 of 8 and
+                       4 of 9 input periods
+BBPD                   level of ``div_clk`` at the reference edge with 1 ps rms of
+                       seeded jitter, output 30 ps after the edge
+codes                  read 20 ps after each reference edge
+=====================  ==============================================================
+
+The bench also checks on every cycle that ``osc_en``, ``hold`` and ``prop_en``
+follow the state, that ``hold`` comes only with the ring stopped and the counter
+at /8, that ``m7`` and ``m9`` are never both high, that ``prop_en`` moves only
+on falling edges, and that ``early`` is taken on the falling edge. The cases
+and their results are listed in the following table (model, ``python3
+benches/logic.py``, 464 checks, 0 failed, 44 to 55 s of CPU).
+
+===================================  =============================================  ====================================
+Case                                 Conditions                                     Result
+===================================  =============================================  ====================================
+cold start, 9 runs                   tt 25 °C, ss 125 °C, ff -40 °C at N = 14, 16,  pass; leg 3 (tt), 6 (ss), 1 (ff);
+                                     18                                             trim within -0.21 to +0.19 %; lock
+                                                                                    7169 to 9089 cycles after enable;
+                                                                                    peak error 0.8 to 1.2 ps in lock
+divider under CAL_TARGET             free-running rate 0.4 times, tt                pass; leg saturates at 15, CAL_FAIL,
+                                                                                    no band search
+divider over CAL_TARGET              free-running rate 1.7 times, tt                pass; leg 0, CAL_FAIL, no band search
+hot ring, divide by 3 above B_START  ff, trimmed at -40 °C, searched at 125 °C,     pass; band 31 divides by 3, lock on
+                                     N = 18                                         band 22
+hot ring from band 31, N = 18        as above, B_START = 31                         pass; band 31 reads 106, SEARCH_FAIL,
+                                                                                    no tracking
+hot ring from band 31, N = 14        as above, B_START = 31, N = 14                 pass; bands 31 and 30 read fast at /3,
+                                                                                    lock on band 14
+no crossing, fast ring               ring 2.4 times, B_START = 8, N = 18            pass; SEARCH_FAIL at band 0
+no crossing, slow ring               ring 0.5 times, N = 18                         pass; SEARCH_FAIL on the first band
+start 4.5 % fast                     ring moved 4.5 % fast as the trim starts,      pass; trim to -0.02 %, lock, no slip
+                                     N = 14, β = 0.095, tt
+same start without the trim          preset at the searched band and fine 256       pass; held error 1108 ps, past the
+                                                                                    1071 ps high time of ``div_clk``
+static 600 ps error                  preset 2.9 % slow, boost off, N = 18, tt       pass; 592 ps held, every window at W,
+                                                                                    LOCK low through 12 windows
+compensated ramp                     ss, -40 °C, N = 18, ring drift 6 % over        pass; no LOST, lock held, peak error
+                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      3.4 ps, runs of up to 53 equal
+                                     back                                           decisions
+forced slip                          divide by 3 for 16 cycles in lock              pass; window reads 124, LOST, lock
+                                                                                    returns with LOST set
+fine end code                        lock at fine 480 to 500, ring then 1 % slow    pass; LOST with fine at 511, every
+                                     at fine 511                                    window still at W
+aligned clocks                       ``div_clk`` on ``ref_clk`` ± 20 ps, seeded,    pass; 64 of 64 windows read 128, lock
+                                     preset N = 16
+reset in every state                 idle, bias wait, calibration, band search,     pass; outputs clear at once, release
+                                     count trim, tracking, lock, halt               on a rising edge, new lock after
+===================================  =============================================  ====================================
+
+The ramp has the specification's slope, -40 to 125 °C in 100 µs, run for 10 µs
+each way because the full ramp is long in Icarus. The ring drift is 1.5 times
+the 4 % target of D, and the divider keeps its own temperature law at the
+trimmed code. In the model the 4.5 % start does not slip without the trim at
+β = 0.095, because the DN pulse slows the ring and stretches the high time of
+``div_clk`` to about 1.13 ns, and the integral path corrects the error first.
+The held error of 1.1 ns leaves no margin for the BBPD's sign, and the trim
+takes the same start to a held error under 2 ps.
+
+The count trim accepts a sum within one count of 512, but each snapshot also
+quantises by one count, so the frequency after the trim can be off by up to
+0.4 %. The largest residual met in the bench was +0.37 % (ss, -40 °C, N = 18),
+which the proportional path holds with about 77 ps at β = 0.12.
+
+With the leg register made to wrap instead of saturating
+(``tests/faults/leg_wrap.patch`` applied to a copy), the bench prints
+``failures = 2``, both in the case of the divider under CAL_TARGET.
+
+10 Verification
+===============
 
 The Icarus testbenches are in ``tests/rtl/`` and run under pytest with
-``tests/test_logic.py``. The results of the first cut are given in the following
-table.
+``tests/test_logic.py``. The results are given in the following table.
 
 ===========================  ===============================================  ==============
 Check                        Content                                          Result
 ===========================  ===============================================  ==============
-tb_integral                  decision patterns, boost, modulator average,     50 passed,
-                             saturation, preset load, prop_en per state,      0 failed
-                             fine DAC lines against the code after every
-                             edge
-tb_reset                     no unknown output in reset or after it, and      824 passed,
-                             fine DAC lines against the code, with default    0 failed
-                             and preset straps
+tb_integral                  registers and live reads, decision patterns,     59 passed,
+                             boost fields, modulator average, saturation,     0 failed
+                             preset load, prop_en through restart, fine DAC
+                             lines after every edge
+tb_reset                     no unknown output in reset or after it, with     826 passed,
+                             default and preset straps, prop_en from the      0 failed
+                             first falling edge after release
+tb_loop                      the logic bench of section 9                     464 passed,
+                                                                              0 failed
 synthesis                    Yosys ``synth``, no latch                        pass
-DAC lines                    Yosys ``synth``, each of the 20 fine DAC lines   pass
-                             driven by a flop
+analog controls              each band, leg, ratio and enable line driven by  pass
+                             a flop
+DAC lines                    each of the 20 fine DAC lines driven by a flop   pass
 d_cosim start                codes and enables from the straps at 80 ps       pass
 behavioural loop             N = 18, 7.2 GHz, reference 100 ps late, 250 ns   held error
-                                                                              1.56 ps
+                                                                              1.82 ps
 ===========================  ===============================================  ==============
 
-The behavioural loop (``model/loop_behavioural.sp``) closes the loop through
-``logic_cosim`` around a ring whose frequency is linear in the band and fine
-codes, dividers that divide the ring phase by 2 and by 9, a tri-state PFD whose
-pulses change the ring frequency by beta = 0.105 of itself, and a flip-flop
-BBPD. The held error is the peak reference phase error over the last 40
-reference cycles. These figures come from the model.
+The behavioural loop (``python3 model/loop_behavioural.py``) closes the loop
+through ``logic_cosim`` around a ring whose frequency is linear in the band and
+fine codes, dividers that divide the ring phase by 2 and by 9, a tri-state PFD
+whose pulses change the ring frequency by beta = 0.105 of itself, and a
+flip-flop BBPD. The held error is the peak reference phase error over the last
+40 reference cycles (model). It read 1.56 ps before steering moved to the
+falling edge and the reset release became synchronous. The two runs agree
+within 1.4 ps in every reference cycle, and the difference is in the limit
+cycle. The
+transistor loop bench was not rerun with this logic.

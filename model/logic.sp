@@ -42,7 +42,7 @@ Alogic [d_ref_clk d_rst_n d_div_clk d_early
 +       d_unit14 d_unit13 d_unit12 d_unit11 d_unit10 d_unit9 d_unit8
 +       d_unit7 d_unit6 d_unit5 d_unit4 d_unit3 d_unit2 d_unit1 d_unit0
 +       d_leg3 d_leg2 d_leg1 d_leg0
-+       d_m7 d_m9 d_osc_en d_hold d_prop_en d_lock d_lost d_cal_fail] logic_vvp
++       d_m7 d_m9 d_osc_en d_hold d_prop_en d_lock d_lost d_cal_fail d_search_fail] logic_vvp
 
 * ---------------------------------------------------------------------------
 * Outputs

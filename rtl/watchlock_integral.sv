@@ -9,43 +9,66 @@ module watchlock_integral #(
     parameter logic [9:0] RESET_FRAC = 10'd0
 ) (
     input  logic        ref_clk,
-    input  logic        rst_n,
+    input  logic        reset_n,
     input  logic        track,
-    input  logic [8:0]  preset_fine,
-    input  logic [9:0]  preset_frac,
+    input  logic [8:0]  load_fine,
+    input  logic [9:0]  load_frac,
     input  logic        early,
+    input  logic [1:0]  boost_step,
+    input  logic [1:0]  boost_run,
     output logic [4:0]  fine_bin,
     output logic [14:0] fine_unit,
+    output logic [8:0]  fine,
+    output logic [9:0]  fraction,
+    output logic [5:0]  run_length,
     output logic        boost
 );
 
-    localparam int          FRAC_BITS  = 10;
-    localparam int          ACC_BITS   = 9 + FRAC_BITS;
-    localparam logic [18:0] ACC_MAX    = 19'h7ffff;
-    localparam logic [18:0] KI         = 19'd1;
-    localparam logic [18:0] KI_BOOST   = 19'd8;
-    localparam logic [3:0]  BOOST_RUN  = 4'd12;
-    localparam logic [3:0]  RUN_MAX    = 4'd15;
+    localparam int          FRAC_BITS = 10;
+    localparam int          ACC_BITS  = 9 + FRAC_BITS;
+    localparam logic [18:0] ACC_MAX   = 19'h7ffff;
+    localparam logic [18:0] KI        = 19'd1;
+    localparam logic [5:0]  RUN_MAX   = 6'd63;
 
     logic [ACC_BITS-1:0]  accumulator;
     logic [FRAC_BITS-1:0] residue;
-    logic [8:0]           fine;
-    logic [3:0]           run_length;
     logic                 last_early;
+
+    // ------------------------------------------------------------------
+    // Boost settings
+    // ------------------------------------------------------------------
+
+    logic [18:0] ki_boost;
+    logic [5:0]  threshold;
+
+    always_comb begin
+        case (boost_step)
+            2'd0:    ki_boost = 19'd8;
+            2'd1:    ki_boost = 19'd4;
+            2'd2:    ki_boost = 19'd2;
+            default: ki_boost = KI;
+        endcase
+        case (boost_run)
+            2'd0:    threshold = 6'd12;
+            2'd1:    threshold = 6'd16;
+            2'd2:    threshold = 6'd24;
+            default: threshold = 6'd32;
+        endcase
+    end
 
     // ------------------------------------------------------------------
     // Run length and step size
     // ------------------------------------------------------------------
 
-    logic [3:0]  next_run;
+    logic [5:0]  next_run;
     logic [18:0] step;
 
     always_comb begin
-        if (run_length != 4'd0 && early == last_early)
-            next_run = (run_length == RUN_MAX) ? RUN_MAX : run_length + 4'd1;
+        if (run_length != 6'd0 && early == last_early)
+            next_run = (run_length == RUN_MAX) ? RUN_MAX : run_length + 6'd1;
         else
-            next_run = 4'd1;
-        step = (next_run > BOOST_RUN) ? KI_BOOST : KI;
+            next_run = 6'd1;
+        step = (next_run > threshold) ? ki_boost : KI;
     end
 
     // ------------------------------------------------------------------
@@ -81,21 +104,21 @@ module watchlock_integral #(
 
     logic [8:0] next_fine;
 
-    assign next_fine = !track        ? preset_fine :
-                       sum[ACC_BITS] ? 9'h1ff      : sum[ACC_BITS-1:FRAC_BITS];
+    assign next_fine = !track        ? load_fine :
+                       sum[ACC_BITS] ? 9'h1ff    : sum[ACC_BITS-1:FRAC_BITS];
 
     // ------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
             accumulator <= {RESET_FINE, RESET_FRAC};
             residue     <= '0;
             run_length  <= '0;
             last_early  <= 1'b0;
         end else if (!track) begin
-            accumulator <= {preset_fine, preset_frac};
+            accumulator <= {load_fine, load_frac};
             residue     <= '0;
             run_length  <= '0;
             last_early  <= 1'b0;
@@ -109,8 +132,8 @@ module watchlock_integral #(
 
     // The unit lines are decoded from the next code and registered beside it,
     // so every switch of the fine DAC moves on the same reference edge.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
             fine      <= RESET_FINE;
             fine_unit <= thermometer(RESET_FINE);
         end else begin
@@ -120,6 +143,7 @@ module watchlock_integral #(
     end
 
     assign fine_bin = fine[4:0];
-    assign boost    = (run_length > BOOST_RUN);
+    assign fraction = accumulator[FRAC_BITS-1:0];
+    assign boost    = (run_length > threshold);
 
 endmodule

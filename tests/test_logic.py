@@ -51,6 +51,17 @@ def test_bench(top):
     assert failed == 0 and passed > 0, text
 
 
+def test_logic_bench_and_reset_test():
+    proc = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr[-4000:]
+    found = {m[0]: float(m[1]) for m in re.findall(r"^(\w+) = ([-+.\deE]+)$", proc.stdout, re.MULTILINE)}
+    misses = re.findall(r"^MISS .*$", proc.stderr, re.MULTILINE)
+    assert found.get("failures") == 0, "\n".join(misses)
+    assert found.get("logic_checks", 0) > 400, proc.stdout
+    assert found.get("reset_unknowns") == 0, proc.stdout
+    assert found.get("reset_failures") == 0, proc.stdout
+
+
 # ---------------------------------------------------------------------------
 # Synthesis
 # ---------------------------------------------------------------------------
@@ -58,6 +69,16 @@ def test_bench(top):
 def test_synthesis_has_no_latch():
     script = "read_slang " + " ".join(RTL) + "; synth -top watchlock_logic; " \
              "select -assert-none t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_*; stat"
+    proc = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+
+
+def test_analog_controls_come_from_flops():
+    # Every code and enable that reaches an analog block leaves a flop.
+    outputs = "o:band o:leg o:m7 o:m9 o:osc_en o:hold o:prop_en %u %u %u %u %u %u"
+    script = "read_slang " + " ".join(RTL) + "; synth -top watchlock_logic; flatten; opt_clean -purge; " \
+             f"select -assert-min 14 {outputs} %ci1 t:$_*DFF* %i; " \
+             f"select -assert-none {outputs} %ci1 w:* %d t:$_*DFF* %d"
     proc = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
 
@@ -130,7 +151,7 @@ def test_cosim_starts_from_straps():
     assert found.get("unit8_start") == pytest.approx(0.7, abs=0.01), text
     assert found.get("unit9_start") == pytest.approx(0.0, abs=0.01), text
     assert found.get("leg_start") == pytest.approx(9, abs=0.01), text
-    # the proportional path opens on the first reference edge
+    # the proportional path opens on the falling edge after release
     assert found.get("prop_start") == pytest.approx(0.0, abs=0.01), text
     assert found.get("prop_late") == pytest.approx(0.7, abs=0.01), text
     assert found.get("m9_start") == pytest.approx(0.7, abs=0.01), text

@@ -8,36 +8,43 @@ module tb_integral;
 
     localparam int PERIOD = 2500;
 
-    localparam logic [2:0] ADDR_CTRL     = 3'd0;
-    localparam logic [2:0] ADDR_STATUS   = 3'd1;
-    localparam logic [2:0] ADDR_LEG      = 3'd2;
-    localparam logic [2:0] ADDR_BAND     = 3'd3;
-    localparam logic [2:0] ADDR_FINE_LO  = 3'd4;
-    localparam logic [2:0] ADDR_FINE_HI  = 3'd5;
-    localparam logic [2:0] ADDR_LOCK_CFG = 3'd7;
+    localparam logic [2:0] ADDR_CTRL       = 3'd0;
+    localparam logic [2:0] ADDR_STATUS     = 3'd1;
+    localparam logic [2:0] ADDR_LEG        = 3'd2;
+    localparam logic [2:0] ADDR_BAND       = 3'd3;
+    localparam logic [2:0] ADDR_FINE_LO    = 3'd4;
+    localparam logic [2:0] ADDR_FINE_HI    = 3'd5;
+    localparam logic [2:0] ADDR_CAL_TARGET = 3'd6;
+    localparam logic [2:0] ADDR_LOCK_CFG   = 3'd7;
 
     localparam logic [7:0] ENABLE  = 8'h01;
     localparam logic [7:0] RESTART = 8'h02;
     localparam logic [7:0] PRESET  = 8'h04;
     localparam logic [7:0] N14     = 8'h08;
     localparam logic [7:0] N18     = 8'h10;
+    localparam logic [7:0] STEP_4  = 8'h20;
+    localparam logic [7:0] STEP_1  = 8'h60;
+
+    localparam logic [2:0] IDLE  = 3'd0;
+    localparam logic [2:0] WAIT  = 3'd1;
+    localparam logic [2:0] TRACK = 3'd5;
 
     localparam int ACC_MAX = (1 << 19) - 1;
 
-    logic       ref_clk = 1'b0;
-    logic       rst_n   = 1'b1;
-    logic       div_clk = 1'b0;
-    logic       early   = 1'b0;
-    logic [2:0] reg_addr  = '0;
-    logic [7:0] reg_wdata = '0;
-    logic       reg_we    = 1'b0;
-    logic [7:0] reg_rdata;
+    logic        ref_clk   = 1'b0;
+    logic        rst_n     = 1'b1;
+    logic        div_clk   = 1'b0;
+    logic        early     = 1'b0;
+    logic [2:0]  reg_addr  = '0;
+    logic [7:0]  reg_wdata = '0;
+    logic        reg_we    = 1'b0;
+    logic [7:0]  reg_rdata;
     logic [4:0]  band;
     logic [4:0]  fine_bin;
     logic [14:0] fine_unit;
     logic [8:0]  fine;
     logic [3:0]  leg;
-    logic        m7, m9, osc_en, hold, prop_en, lock, lost, cal_fail;
+    logic        m7, m9, osc_en, hold, prop_en, lock, lost, cal_fail, search_fail;
 
     int passed = 0;
     int failed = 0;
@@ -71,9 +78,12 @@ module tb_integral;
         end
     endtask
 
-    // Inputs change on the falling edge, away from the sampling edge.
+    // Inputs change 100 ps after the rising edge. A decision set there is
+    // taken on the falling edge and used on the next rising edge, so each
+    // cycle applies the decision set at its start.
     task automatic cycles(input int count);
-        repeat (count) @(negedge ref_clk);
+        repeat (count) @(posedge ref_clk);
+        #100;
     endtask
 
     task automatic write(input logic [2:0] addr, input logic [7:0] data);
@@ -89,21 +99,23 @@ module tb_integral;
         #1 data  = reg_rdata;
     endtask
 
-    task automatic preset(input int code, input int frac);
+    task automatic preset(input int code, input int frac, input logic [7:0] extra = 8'h00);
         write(ADDR_CTRL,     8'h00);
         write(ADDR_FINE_LO,  code[7:0]);
-        write(ADDR_FINE_HI,  {frac[1:0], 5'b00000, code[8]});
-        write(ADDR_LOCK_CFG, frac[9:2]);
-        write(ADDR_CTRL,     ENABLE | PRESET | N18);
-        cycles(1);
+        write(ADDR_FINE_HI,  {frac[9:3], code[8]});
+        write(ADDR_LOCK_CFG, {5'd29, 2'd0, frac[2]});
+        write(ADDR_CTRL,     ENABLE | PRESET | N18 | extra);
+        cycles(2);
     endtask
 
-    // Runs count decisions of one sign and returns the accumulator change.
+    // Applies count decisions of one sign and returns the accumulator change.
     task automatic decide(input logic value, input int count, output int change);
         int start;
         start = accumulator();
-        early = value;
-        cycles(count);
+        for (int k = 0; k < count; k++) begin
+            early = value;
+            cycles(1);
+        end
         change = accumulator() - start;
     endtask
 
@@ -138,48 +150,61 @@ module tb_integral;
         #1 rst_n = 1'b0;
         cycles(2);
         rst_n = 1'b1;
-        cycles(1);
+        cycles(2);
 
         // idle after reset
         check("idle osc_en low",  osc_en  === 1'b0);
         check("idle prop_en low", prop_en === 1'b0);
         check("idle hold low",    hold    === 1'b0);
-        check("status clear",     {lock, lost, cal_fail} === 3'b000);
+        check("status clear",     {lock, lost, cal_fail, search_fail} === 4'b0000);
+        read(ADDR_CAL_TARGET, data);
+        check("CAL_TARGET resets to 169", data === 8'd169);
+        read(ADDR_LOCK_CFG, data);
+        check("B_START resets to 29", data[7:3] === 5'd29 && data[2:1] === 2'd0);
 
-        // register access
+        // register access; reads return the live codes
         write(ADDR_LEG,      8'd9);
         write(ADDR_BAND,     8'd17);
         write(ADDR_FINE_LO,  8'd44);
         write(ADDR_FINE_HI,  8'b1000_0001);
         write(ADDR_LOCK_CFG, 8'd133);
-        read(ADDR_LEG, data);      check("LEG read back",      data === 8'd9);
-        read(ADDR_BAND, data);     check("BAND read back",     data === 8'd17);
-        read(ADDR_FINE_LO, data);  check("FINE_LO read back",  data === 8'd44);
-        read(ADDR_FINE_HI, data);  check("FINE_HI read back",  data === 8'b1000_0001);
-        read(ADDR_LOCK_CFG, data); check("LOCK_CFG read back", data === 8'd133);
         cycles(1);
         check("idle band follows BAND", band === 5'd17);
         check("idle leg follows LEG",   leg  === 4'd9);
         check("idle fine follows FINE", fine === 9'd300);
+        read(ADDR_LEG, data);      check("LEG reads the live code",     data === 8'd9);
+        read(ADDR_BAND, data);     check("BAND reads the live code",    data === 8'd17);
+        read(ADDR_FINE_LO, data);  check("FINE_LO reads the live code", data === 8'd44);
+        read(ADDR_FINE_HI, data);  check("FINE_HI reads the live code", data === 8'b1000_0001);
+        read(ADDR_LOCK_CFG, data); check("LOCK_CFG read back",          data === 8'd133);
+        write(ADDR_LOCK_CFG, 8'd0);
 
-        // enable without preset stays idle
+        // enable alone starts the sequence at the bias wait
         write(ADDR_CTRL, ENABLE);
         cycles(2);
-        check("enable alone keeps osc_en low",  osc_en  === 1'b0);
-        check("enable alone keeps prop_en low", prop_en === 1'b0);
+        read(ADDR_STATUS, data);
+        check("enable alone starts the bias wait", data[7:5] === WAIT);
+        check("bias wait keeps osc_en low",  osc_en  === 1'b0);
+        check("bias wait keeps prop_en low", prop_en === 1'b0);
+        check("bias wait keeps hold low",    hold    === 1'b0);
+        write(ADDR_CTRL, 8'h00);
+        cycles(1);
+        read(ADDR_STATUS, data);
+        check("disable returns to idle", data[7:5] === IDLE);
 
         // preset load and tracking
         write(ADDR_CTRL, ENABLE | PRESET | N18);
+        check("preset loads accumulator", accumulator() === (300 << 10) + 512);
         cycles(1);
-        check("preset loads accumulator", accumulator() === (300 << 10) + 534);
         check("tracking osc_en high",  osc_en  === 1'b1);
-        check("prop_en waits one edge", prop_en === 1'b0);
+        check("prop_en waits for the falling edge", prop_en === 1'b0);
+        @(negedge ref_clk);
+        #1 check("tracking prop_en high on the falling edge", prop_en === 1'b1);
         cycles(1);
-        check("tracking prop_en high", prop_en === 1'b1);
         check("tracking hold low",     hold    === 1'b0);
         check("N = 18 sets m9 alone",  {m7, m9} === 2'b01);
         read(ADDR_STATUS, data);
-        check("STATUS shows tracking", data[3] === 1'b1);
+        check("STATUS shows tracking", data[7:5] === TRACK);
         check("preset band and leg",   band === 5'd17 && leg === 4'd9);
 
         // known decision patterns
@@ -209,6 +234,18 @@ module tb_integral;
         read(ADDR_STATUS, data);
         check("no boost while alternating", data[4] === 1'b0);
 
+        // boost fields
+        preset(200, 0, STEP_4);
+        decide(1'b0, 14, change);
+        check("boost step of 4 Ki", change == 12 + 2 * 4);
+        write(ADDR_LOCK_CFG, {5'd29, 2'd1, 1'b0});
+        decide(1'b1, 1, change);
+        decide(1'b1, 18, change);
+        check("boost after a run of 16", change == -(15 + 3 * 4));
+        preset(200, 0, STEP_1);
+        decide(1'b0, 40, change);
+        check("boost step field 3 holds Ki", change == 40);
+
         // modulator average
         preset(100, 333);
         sum_fine = 0;
@@ -217,7 +254,7 @@ module tb_integral;
             cycles(1);
             sum_fine += fine;
         end
-        check("modulator average equals accumulator", sum_fine >= 102731 && sum_fine <= 102735);
+        check("modulator average equals accumulator", sum_fine >= 102730 && sum_fine <= 102734);
 
         preset(7, 0);
         sum_fine = 0;
@@ -242,7 +279,7 @@ module tb_integral;
         check("fine holds at 511", fine === 9'd511);
 
         // saturation at the bottom
-        preset(0, 3);
+        preset(0, 4);
         monotonic = 1'b1;
         early = 1'b1;
         for (int i = 0; i < 40; i++) begin
@@ -254,31 +291,31 @@ module tb_integral;
         check("accumulator holds at zero", accumulator() == 0);
         check("fine holds at 0", fine === 9'd0);
 
-        // prop_en per state
+        // prop_en through a restart
         preset(200, 0);
         early = 1'b0;
         cycles(5);
-        reg_addr  = ADDR_CTRL;
-        reg_wdata = ENABLE | PRESET | RESTART | N18;
-        reg_we    = 1'b1;
-        cycles(1);
-        reg_we    = 1'b0;
+        write(ADDR_CTRL, ENABLE | PRESET | RESTART | N18);
         cycles(1);
         check("restart drops osc_en", osc_en === 1'b0);
+        @(negedge ref_clk);
+        #1 check("restart drops prop_en on the falling edge", prop_en === 1'b0);
         cycles(1);
         check("restart reloads the preset", accumulator() == 200 << 10);
-        check("restart drops prop_en", prop_en === 1'b0);
+        check("restart returns to tracking", osc_en === 1'b1);
+        @(negedge ref_clk);
+        #1 check("prop_en returns on the falling edge", prop_en === 1'b1);
         cycles(1);
-        check("restart returns to tracking", prop_en === 1'b1 && osc_en === 1'b1);
         write(ADDR_CTRL, PRESET | N14);
         cycles(1);
         check("disable drops osc_en", osc_en === 1'b0);
-        cycles(1);
-        check("disable drops prop_en", prop_en === 1'b0);
         check("N = 14 sets m7 alone",  {m7, m9} === 2'b10);
+        @(negedge ref_clk);
+        #1 check("disable drops prop_en", prop_en === 1'b0);
         write(ADDR_CTRL, 8'h00);
+        cycles(1);
         check("N = 16 sets neither",   {m7, m9} === 2'b00);
-        check("status outputs stay low", {lock, lost, cal_fail} === 3'b000);
+        check("status outputs stay low", {lock, lost, cal_fail, search_fail} === 4'b0000);
 
         check("DAC lines decode the code after every edge", line_edges > 1000 && line_errors == 0);
 

@@ -28,7 +28,7 @@ module tb_reset;
     logic [4:0]  idle_bin,   strap_bin;
     logic [14:0] idle_unit,  strap_unit;
     logic [3:0]  idle_leg,   strap_leg;
-    logic [7:0]  idle_flags, strap_flags;
+    logic [8:0]  idle_flags, strap_flags;
 
     watchlock_logic idle (
         .ref_clk, .rst_n, .div_clk, .early, .reg_addr, .reg_wdata, .reg_we,
@@ -36,7 +36,7 @@ module tb_reset;
         .leg (idle_leg),
         .m7 (idle_flags[0]), .m9 (idle_flags[1]), .osc_en (idle_flags[2]), .hold (idle_flags[3]),
         .prop_en (idle_flags[4]), .lock (idle_flags[5]), .lost (idle_flags[6]),
-        .cal_fail (idle_flags[7])
+        .cal_fail (idle_flags[7]), .search_fail (idle_flags[8])
     );
 
     watchlock_logic #(
@@ -51,7 +51,7 @@ module tb_reset;
         .leg (strap_leg),
         .m7 (strap_flags[0]), .m9 (strap_flags[1]), .osc_en (strap_flags[2]), .hold (strap_flags[3]),
         .prop_en (strap_flags[4]), .lock (strap_flags[5]), .lost (strap_flags[6]),
-        .cal_fail (strap_flags[7])
+        .cal_fail (strap_flags[7]), .search_fail (strap_flags[8])
     );
 
     // ------------------------------------------------------------------
@@ -69,7 +69,7 @@ module tb_reset;
 
     // Icarus reads $isunknown of a concatenation of nets as unknown, so the
     // outputs are gathered into one vector first.
-    logic [44:0] idle_outputs, strap_outputs;
+    logic [45:0] idle_outputs, strap_outputs;
 
     assign idle_outputs  = {idle_rdata, idle_band, idle_bin, idle_unit, idle_leg, idle_flags};
     assign strap_outputs = {strap_rdata, strap_band, strap_bin, strap_unit, strap_leg, strap_flags};
@@ -111,7 +111,7 @@ module tb_reset;
         check_lines("in reset");
         // prop_en stays low until the first edge after release
         check("preset straps start tracking",
-              strap_flags === 8'b0000_0110);
+              strap_flags === 9'b0_0000_0110);
 
         for (int addr = 0; addr < 8; addr++) begin
             reg_addr = addr[2:0];
@@ -119,10 +119,16 @@ module tb_reset;
         end
         reg_addr = '0;
 
-        // running after release
+        // running after release: the strap loop tracks from the first
+        // rising edge and steers from the falling edge after it
         #100 rst_n = 1'b1;
+        @(posedge ref_clk);
+        #1 check("prop_en low after the first rising edge", strap_flags[4] === 1'b0);
+        @(negedge ref_clk);
+        #1 check("prop_en high from the first falling edge", strap_flags[4] === 1'b1);
         repeat (200) begin
             @(negedge ref_clk);
+            #100;
             early    = $urandom(seed) % 2;
             seed     = seed + 1;
             reg_addr = $urandom(seed) % 8;

@@ -1,0 +1,347 @@
+// ---------------------------------------------------------------------------
+// analog_model.sv    real-valued ring, dividers and detectors
+// ---------------------------------------------------------------------------
+
+`timescale 1ps / 1fs
+
+module analog_model (
+    input  logic [4:0]  band,
+    input  logic [4:0]  fine_bin,
+    input  logic [14:0] fine_unit,
+    input  logic [3:0]  leg,
+    input  logic        m7,
+    input  logic        m9,
+    input  logic        osc_en,
+    input  logic        hold,
+    input  logic        prop_en,
+    output logic        ref_clk,
+    output logic        div_clk,
+    output logic        early
+);
+
+    localparam real PERIOD      = 2500.0;
+    localparam real FIRST_EDGE  = 1000.0;
+    localparam real CODE_DELAY  = 20.0;
+    localparam real BBPD_DELAY  = 30.0;
+    localparam real NEVER       = 1.0e30;
+
+    // ------------------------------------------------------------------
+    // Corner data
+    // ------------------------------------------------------------------
+
+    // Typed in from the block benches' schematic runs. Ring: low (band 0,
+    // fine 0) and high (band 31, fine 511) in GHz at -40, 25 and 125 C, from
+    // the ring table of the datasheet, section 4.3; ss and ff have no 25 C
+    // run, so that point is interpolated. Band DAC 79 to 222 uA over bands 0
+    // to 31 and fine span 34.3 % of I_band, from the DAC bench at tt
+    // (datasheet, section 4.2).
+    real ring_low  [3][3] = '{'{2.84, 2.67, 2.37}, '{2.90, 0.0, 2.39}, '{2.88, 0.0, 2.45}};
+    real ring_high [3][3] = '{'{10.69, 10.20, 9.58}, '{10.27, 0.0, 8.81}, '{11.13, 0.0, 10.38}};
+    localparam real BAND_FIRST = 79.0;
+    localparam real BAND_LAST  = 222.0;
+    localparam real FINE_SPAN  = 0.343;
+
+    // Dynamic divider, free-running rate against leg code c, fitted as
+    // 1 / (t0 + 1 / (g0 + g1 c)) with t0 in ns and g in GHz to the rates of
+    // the divider bench at -40 and 125 C (watchlock divider, sections 5
+    // and 6). Window edges as shares of the free-running rate, from the
+    // divider table of the datasheet, section 4.2 (free, low, high in GHz).
+    real free_t0 [3][2] = '{'{0.06162, 0.03392}, '{0.05059, 0.02027}, '{0.06588, 0.00453}};
+    real free_g0 [3][2] = '{'{3.8117, 2.6922}, '{2.7818, 2.0801}, '{4.9804, 3.0206}};
+    real free_g1 [3][2] = '{'{0.9620, 0.5776}, '{0.5965, 0.3965}, '{1.3956, 0.5939}};
+    real window_free [3][2] = '{'{5.188, 3.393}, '{4.818, 3.385}, '{5.140, 3.572}};
+    real window_low  [3][2] = '{'{4.803, 3.232}, '{4.589, 3.224}, '{4.626, 3.307}};
+    real window_high [3][2] = '{'{13.462, 8.681}, '{12.681, 8.539}, '{12.965, 8.758}};
+
+    // Above the window the core divides by 3 up to about 1.1 times the top
+    // edge and by 4 beyond it (watchlock divider, section 7).
+    localparam real DIVIDE_BY_3_SPAN = 1.1;
+
+    // ------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------
+
+    int  corner        = 0;
+    real temperature   = 25.0;
+    real temp_rate     = 0.0;      // C per reference cycle
+    real ring_scale    = 1.0;
+    real free_scale    = 1.0;
+    real beta          = 0.12;
+    int  force_ratio   = 0;
+    int  aligned       = 0;
+    real aligned_jitter = 20.0;    // ps, uniform
+    real bbpd_sigma    = 0.0;      // ps rms at the sampling instant
+    int  seed          = 11;
+
+    // A compensated ring: frozen at ring_temp and drifting by ring_drift
+    // per C of the model temperature, while the divider keeps its own
+    // temperature law.
+    int  ring_compensated = 0;
+    real ring_temp        = 25.0;
+    real ring_drift       = 0.0;
+
+    // ------------------------------------------------------------------
+    // Observations
+    // ------------------------------------------------------------------
+
+    real ring_ghz_now   = 0.0;
+    int  ratio_now      = 0;
+    real phase_error    = 0.0;
+    real error_peak     = 0.0;
+    int  slips          = 0;
+    int  both_ratios    = 0;
+    int  div_rises      = 0;
+
+    // ------------------------------------------------------------------
+    // Laws
+    // ------------------------------------------------------------------
+
+    function automatic real interpolate(input real cold, input real room, input real hot,
+                                        input int points, input real celsius);
+        if (points == 3 && celsius <= 25.0)
+            return cold + (room - cold) * (celsius + 40.0) / 65.0;
+        if (points == 3)
+            return room + (hot - room) * (celsius - 25.0) / 100.0;
+        return cold + (hot - cold) * (celsius + 40.0) / 165.0;
+    endfunction
+
+    function automatic real band_law(input int code, input int fine_code);
+        return (BAND_FIRST + (BAND_LAST - BAND_FIRST) * code / 31.0) / BAND_FIRST
+               * (1.0 + FINE_SPAN * fine_code / 512.0);
+    endfunction
+
+    function automatic real ring_ghz(input int code, input int fine_code, input real celsius);
+        real low, high, gamma;
+        int  points;
+        points = (corner == 0) ? 3 : 2;
+        low    = interpolate(ring_low[corner][0], ring_low[corner][1], ring_low[corner][2],
+                             points, celsius);
+        high   = interpolate(ring_high[corner][0], ring_high[corner][1], ring_high[corner][2],
+                             points, celsius);
+        gamma  = $ln(high / low) / $ln(band_law(31, 511));
+        return low * $pow(band_law(code, fine_code), gamma);
+    endfunction
+
+    function automatic real share(input real a, input real b, input real celsius);
+        return a + (b - a) * (celsius + 40.0) / 165.0;
+    endfunction
+
+    function automatic real free_ghz(input int code, input real celsius);
+        real cold, hot;
+        cold = 1.0 / (free_t0[corner][0] + 1.0 / (free_g0[corner][0] + free_g1[corner][0] * code));
+        hot  = 1.0 / (free_t0[corner][1] + 1.0 / (free_g0[corner][1] + free_g1[corner][1] * code));
+        return free_scale * $exp(share($ln(cold), $ln(hot), celsius));
+    endfunction
+
+    function automatic int divider_ratio(input real ghz, input int code, input real celsius);
+        real free, low, high;
+        free = free_ghz(code, celsius);
+        low  = free * share(window_low[corner][0] / window_free[corner][0],
+                            window_low[corner][1] / window_free[corner][1], celsius);
+        high = free * share(window_high[corner][0] / window_free[corner][0],
+                            window_high[corner][1] / window_free[corner][1], celsius);
+        if (ghz < low)
+            return 1;
+        if (ghz <= high)
+            return 2;
+        if (ghz <= DIVIDE_BY_3_SPAN * high)
+            return 3;
+        return 4;
+    endfunction
+
+    // mid-code ring at the model's settings, for the bench
+    function automatic real ring_at(input int code, input int fine_code);
+        if (ring_compensated)
+            return ring_scale * ring_ghz(code, fine_code, ring_temp)
+                   * (1.0 - ring_drift * (temperature - ring_temp));
+        return ring_scale * ring_ghz(code, fine_code, temperature);
+    endfunction
+
+    function automatic real free_at(input int code);
+        return free_ghz(code, temperature);
+    endfunction
+
+    function automatic int ratio_at(input real ghz);
+        return divider_ratio(ghz, leg, temperature);
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Loop state
+    // ------------------------------------------------------------------
+
+    real t_last      = 0.0;     // time of the last advance
+    real position    = 0.0;     // counter input cycles since the last div_clk rise
+    real f_in        = 0.0;     // counter input rate, cycles per ps
+    real t_ref_next  = FIRST_EDGE;
+    real t_sample    = NEVER;
+    real t_ref_rise  = -PERIOD;
+    real t_div_last  = 0.0;
+    real t_div_rise  = NEVER;
+    real t_div_fall  = NEVER;
+    int  count_ratio = 8;
+    int  high_count  = 4;
+    logic up = 1'b0;
+    logic dn = 1'b0;
+    logic enabled = 1'b0;
+
+    int  noise_seed;
+    int  jitter_seed;
+
+    function automatic int fine_code();
+        return int'(fine_bin) + 32 * $countones(fine_unit);
+    endfunction
+
+    task automatic update_rate();
+        real ghz;
+        int  ratio;
+        count_ratio = m7 ? 7 : (m9 ? 9 : 8);
+        high_count  = m7 ? 3 : 4;
+        if (m7 && m9)
+            both_ratios++;
+        ghz = 0.0;
+        ratio = 0;
+        if (hold) begin
+            ghz = free_ghz(leg, temperature);
+            f_in = ghz * 1.0e-3;
+        end else if (osc_en) begin
+            ghz = ring_at(band, fine_code());
+            if (prop_en)
+                ghz = ghz * (1.0 + beta * (real'(up) - real'(dn)));
+            ratio = (force_ratio != 0) ? force_ratio : divider_ratio(ghz, leg, temperature);
+            if (prop_en && ratio != 2 && ratio_now == 2)
+                slips++;
+            f_in = ghz * 1.0e-3 / ratio;
+        end else begin
+            f_in = 0.0;
+        end
+        ring_ghz_now = ghz;
+        ratio_now    = ratio;
+    endtask
+
+    // div_clk level a short time dt away from now, from the last and the
+    // next counter step
+    function automatic logic level_at(input real now, input real dt);
+        real next_step;
+        next_step = div_clk ? t_last + (high_count - position) / f_in
+                            : t_last + (count_ratio - position) / f_in;
+        if (f_in <= 0.0)
+            next_step = NEVER;
+        if (dt < 0.0 && now - t_div_last < -dt)
+            return !div_clk;
+        if (dt > 0.0 && next_step - now <= dt)
+            return !div_clk;
+        return div_clk;
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Events
+    // ------------------------------------------------------------------
+
+    task automatic ref_rise(input real now);
+        real offset;
+        logic decision;
+        ref_clk    = 1'b1;
+        t_ref_rise = now;
+        temperature = temperature + temp_rate;
+        if (dn)
+            dn = 1'b0;
+        else
+            up = 1'b1;
+        offset = 0.0;
+        if (bbpd_sigma > 0.0)
+            offset = bbpd_sigma * $dist_normal(noise_seed, 0, 1000) / 1000.0;
+        decision = level_at(now, offset);
+        early <= #(BBPD_DELAY) decision;
+    endtask
+
+    task automatic div_rise(input real now);
+        div_clk    = 1'b1;
+        t_div_last = now;
+        div_rises++;
+        if (up)
+            up = 1'b0;
+        else
+            dn = 1'b1;
+        if (aligned) begin
+            t_div_rise = NEVER;
+            t_div_fall = now + PERIOD / 2.0;
+        end
+        phase_error = now - t_ref_rise;
+        if (phase_error > PERIOD / 2.0)
+            phase_error = phase_error - PERIOD;
+        if (prop_en && (phase_error > error_peak || -phase_error > error_peak))
+            error_peak = phase_error < 0.0 ? -phase_error : phase_error;
+    endtask
+
+    initial begin
+        real t_div_next;
+        real t_next;
+        int  kind;
+
+        ref_clk     = 1'b0;
+        div_clk     = 1'b0;
+        early       = 1'b0;
+        noise_seed  = seed;
+        jitter_seed = seed + 1;
+
+        forever begin
+            // next counter step from the present rate
+            if (aligned)
+                t_div_next = div_clk ? t_div_fall : t_div_rise;
+            else if (f_in > 0.0)
+                t_div_next = t_last + ((div_clk ? high_count : count_ratio) - position) / f_in;
+            else
+                t_div_next = NEVER;
+            if (t_div_next < t_last)
+                t_div_next = t_last;
+
+            kind   = 0;
+            t_next = t_ref_next;
+            if (t_sample < t_next) begin
+                kind   = 1;
+                t_next = t_sample;
+            end
+            if (t_div_next < t_next) begin
+                kind   = 2;
+                t_next = t_div_next;
+            end
+
+            #((t_next > $realtime) ? t_next - $realtime : 0.0);
+            position = position + f_in * (t_next - t_last);
+            t_last   = t_next;
+
+            case (kind)
+                0: begin
+                    if (!ref_clk) begin
+                        ref_rise(t_next);
+                    end else begin
+                        ref_clk = 1'b0;
+                        // aligned edges are drawn half a cycle ahead
+                        if (aligned) begin
+                            t_div_rise = t_next + PERIOD / 2.0
+                                         + aligned_jitter * $dist_uniform(jitter_seed, -1000, 1000) / 1000.0;
+                            if (div_clk && t_div_fall > t_next + PERIOD)
+                                t_div_fall = t_next;
+                        end
+                    end
+                    t_ref_next = t_ref_next + PERIOD / 2.0;
+                    t_sample   = t_next + CODE_DELAY;
+                end
+                1: t_sample = NEVER;
+                default: begin
+                    if (div_clk) begin
+                        div_clk  = 1'b0;
+                        position = high_count;
+                    end else begin
+                        div_rise(t_next);
+                        position = 0.0;
+                    end
+                    if (aligned)
+                        position = 0.0;
+                end
+            endcase
+            update_rate();
+        end
+    end
+
+endmodule
