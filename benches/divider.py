@@ -5,7 +5,6 @@
 import argparse
 import itertools
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,27 +12,37 @@ from pathlib import Path
 import numpy as np
 
 from watchlock import kit, measure, rawfile, sim
+from watchlock.divider import WindowError, walk_window
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/divider"
 
 TEMP_ENDS        = (-40.0, 125.0)
-WINDOW_CENTRE    = 6.35      # GHz, geometric mean of 5.3 and 7.6
-CENTRE_OVER_FREE = 1.50      # window centre over free-running rate at tt
+WINDOW_CENTRE    = 6.35      # GHz, geometric mean of 5.3 and 7.6, where the walk starts
 LEG_CODES        = 16
 
+# CAL_TARGET counts the core at /8 over 128 reference cycles. 162 (4.05 GHz)
+# balances the ff margins: the cold low edge after a hot trim and the hot high
+# edge after a cold trim.
+CAL_TARGET       = 162
+CAL_CYCLES       = 128
+REF_CLOCK        = 400e6
+
+FREE_PERIODS     = 6         # of the guessed rate, the first quarter dropped
+FREE_GUESS       = 1.2e9     # under code 0 at ss and 125 C (1.63 GHz)
 SETTLE_CYCLES    = 12        # input cycles dropped after power-up
 CHECK_CYCLES     = 20
 COUNTER_SETTLE   = 24        # the chain may need ten input cycles to self-correct
 COUNTER_PERIODS  = 5
 COUNTER_CAP      = 2.0       # search stops here, so the margin reads as a floor
 STEPS_A_CYCLE    = 50
-MAX_STEP         = 2e-12
+MAX_STEP         = 2e-12     # 3 ps stopped a run with a time step too small
 
-COARSE_STEP      = 1.12      # frequency ratio of the coarse walk
+WINDOW_STEP      = 1.08      # frequency ratio of the window walk
+EDGE_BISECTIONS  = 2
+WALK_LIMITS      = (4.0e9, 10.1e9)   # six steps each way, then the edge reads as a bound
+COARSE_STEP      = 1.12      # frequency ratio of the counter search
 BISECTIONS       = 3
-LOW_OVER_FREE    = 0.90      # first guesses for the window edges
-HIGH_OVER_FREE   = 2.35
 SWEEP_LIMIT      = (1.5e9, 30e9)
 DCLK_LOAD        = "3f"      # pfd.div and bbpd.div inputs with their wiring
 
@@ -151,8 +160,8 @@ class Bench:
         return rawfile.read_plot(self.ctx.workdir / raw, "transient")
 
     # free-running core, hold high and the ring stopped
-    def free_rate(self, header, code, guess=2.0e9):
-        stop = 8.0 / guess
+    def free_rate(self, header, code, guess=FREE_GUESS):
+        stop = FREE_PERIODS / guess
         body = supplies(self.vdd, code, hold=1) + [
             "Vclk   clk   0 0",
             "Xdiv2   vdd 0 clk hold leg0 leg1 leg2 leg3 dout div2",
@@ -198,18 +207,23 @@ class Bench:
 # Trim, window and margin
 # ---------------------------------------------------------------------------
 
+def trim_failed(rates, target):
+    """CAL_FAIL: already above target at code 0, or still below it at the last code tried."""
+    return rates[0] >= target or rates[-1] < target
+
+
 def trim(bench, header, target):
     """Step up from code 0 and keep the nearer of the first code at target and the one below."""
     rates = []
     for code in range(LEG_CODES):
-        guess = 0.8 * rates[-1] if rates else 2.0e9
+        guess = rates[-1] if rates else FREE_GUESS
         rates.append(bench.free_rate(header, code, guess))
         if rates[-1] >= target:
             break
     code = len(rates) - 1
     if code > 0 and rates[-1] >= target and target - rates[-2] < rates[-1] - target:
         code -= 1
-    if rates[0] >= target or rates[-1] < target:
+    if trim_failed(rates, target):
         print(f"calibration would flag CAL_FAIL: {len(rates)} codes tried")
     return code, rates
 
@@ -259,18 +273,24 @@ def edge_search(check, inside, guess, label):
     return good
 
 
-def window(bench, header, code, free):
-    """Contiguous window of division by 2 that holds the centre rate."""
-    check = lambda f: bench.divide_check(header, code, f)
-    centre = WINDOW_CENTRE * 1e9
-    passed, counts = check(centre)
-    print(f"window point {centre / 1e9:.3f} GHz: {ratio_text(counts)}")
-    if not passed:
-        raise BenchError(f"no correct division at {WINDOW_CENTRE} GHz with leg code {code}")
-    guesses = [min(LOW_OVER_FREE * free, centre), max(HIGH_OVER_FREE * free, centre)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low, high = pool.map(lambda guess: edge_search(check, centre, guess, "window"), guesses)
-    return low, high
+def window(bench, header, code):
+    """Contiguous window of division by 2, walked outward from the centre rate."""
+    def check(frequency):
+        ok, counts = bench.divide_check(header, code, frequency)
+        print(f"window point {frequency / 1e9:.3f} GHz: {ratio_text(counts)}")
+        return ok
+
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            found = walk_window(check, WINDOW_CENTRE * 1e9, WINDOW_STEP, WALK_LIMITS, EDGE_BISECTIONS,
+                                mapper=pool.map)
+    except WindowError as error:
+        raise BenchError(f"window with leg code {code}: {error}") from error
+    if found.low_at_limit:
+        print(f"window walk stopped at {found.low / 1e9:.3f} GHz, so low_ghz is an upper bound")
+    if found.high_at_limit:
+        print(f"window walk stopped at {found.high / 1e9:.3f} GHz, so high_ghz is a lower bound")
+    return found.low, found.high
 
 
 def counter_limit(bench, header, free):
@@ -302,9 +322,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, help="bench temperature when run outside sign-off")
     parser.add_argument("--code", type=int, help="skip the trim and use this leg code")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder for the run folders outside sign-off")
     args = parser.parse_args()
 
-    workdir = RUNS / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}")
+    workdir = args.runs.resolve() / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}")
     ctx = sim.context(args.corner, workdir=workdir, temp=args.temp)
     if ctx.under_signoff:
         netlist = ctx.netlist
@@ -317,20 +338,22 @@ def main():
     temp = ctx.corner.temp
     trim_temp = other_end(temp)
     trim_header, _ = sim.corner_header(ctx, temp=trim_temp, name="header_trim")
-    target = WINDOW_CENTRE * 1e9 / CENTRE_OVER_FREE
+    target = CAL_TARGET * 8 * REF_CLOCK / CAL_CYCLES
 
     # trim at the other end
     if args.code is None:
         code, rates = trim(bench, trim_header, target)
         steps = " ".join(f"{r / 1e9:.2f}" for r in rates)
         print(f"trim at {trim_temp:g} C toward {target / 1e9:.3f} GHz: {steps} GHz")
+        if trim_failed(rates, target):
+            raise BenchError(f"trim at {trim_temp:g} C does not reach {target / 1e9:.3f} GHz within the leg codes")
         guess = 0.7 * rates[code]
     else:
-        code, guess = args.code, 2.0e9
+        code, guess = args.code, FREE_GUESS
 
     # window at the bench temperature
     free = bench.free_rate(ctx.header, code, guess)
-    low, high = window(bench, ctx.header, code, free)
+    low, high = window(bench, ctx.header, code)
     counter = counter_limit(bench, ctx.header, free)
 
     print(f"leg_code = {code}")
@@ -338,8 +361,8 @@ def main():
     print(f"low_ghz = {low / 1e9:.3f}")
     print(f"high_ghz = {high / 1e9:.3f}")
     print(f"counter_margin = {counter / free:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu {usage.ru_utime + usage.ru_stime:.0f} s in {bench.count} runs")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+    print(f"{bench.count} ngspice runs")
 
 
 if __name__ == "__main__":

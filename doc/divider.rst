@@ -19,7 +19,8 @@ runs freely as a three-stage ring.
 
 Each delay element is a wide inverter whose sources are starved from both rails.
 The starving current is the sum of an always-on base and four binary-weighted
-legs, and ``leg0`` is the LSB. A leg whose bit is 1 conducts, so a higher code
+legs, and ``leg0`` is the LSB. The base and every leg are a pair of ``sram``
+devices in series on each rail. A leg whose bit is 1 conducts, so a higher code
 makes the core faster. ``div2.out`` is a two-inverter tap on the first element's
 output.
 
@@ -77,96 +78,121 @@ div789     out         out    ``div_clk``, 400 MHz in lock
 The first step of the sizing guidelines in Section II of the reference, minimum
 devices everywhere, gives a ring at 13 to 23 GHz on ASAP7, since the kit's FO4
 delay is 6.5 to 10.6 ps (ff to ss, lvt, four fins). The problem is thus the
-opposite of the reference's. The legs are made weak (four ``rvt`` devices in
-series) and the inverters wide, so that the gate load of the next element sets
-the delay and the legs control it. The base was then chosen so that code 0 is
-below the trim target at ff and -40 °C, and code 15 is well above it at ss and
-125 °C. The device sizes are listed in the following table. Every device has
-L = 20 nm.
+opposite of the reference's. The legs are made weak and the inverters wide, so
+that the gate load of the next element sets the delay and the legs control it.
+
+Every base and leg is at most two devices in series, because the CPU time of
+the transistor loop deck follows its device count. A pair of ``sram`` devices
+is the weakest unit that two devices in series can make, but it still carries
+more current than the stack of four ``rvt`` devices used before. The inverters
+were therefore doubled to 96 fins, which keeps one leg a small step and puts the
+trim target in the middle of the code range. The base sets the range. With 6
+fins, code 0 stays under the trim target at ff and -40 °C, the fastest point,
+and code 15 passes it at ss and 125 °C, the slowest. The device sizes are
+listed in the following table. Every device has L = 20 nm.
 
 =====================  ===========================  ============================
 Group                  Devices                      Fins
 =====================  ===========================  ============================
-delay inverter         nmos_lvt, pmos_lvt           48 each
-base, each rail        4 in series, rvt             5
-legs 0 to 3            4 in series, rvt             1, 2, 4, 8
+delay inverter         nmos_lvt, pmos_lvt           96 each
+base, each rail        2 in series, sram            6
+legs 0 to 3            2 in series, sram            1, 2, 4, 8
+leg decode             inverter, lvt                1
 transmission gate      nmos_lvt, pmos_lvt           2 each
 gate phase drivers     NAND2 and NOR2, lvt          2 (series pair 4)
 clock input            inverter, lvt                2
+output tap             two inverters, lvt           1, then 4
 TSPC flip-flop         11 devices, lvt              2
 counter clock buffer   two inverters, lvt           2, then 6
 counter output         two inverters, lvt           2, then 4
 =====================  ===========================  ============================
 
+``div2`` has 94 devices, 66 of them in the three delay elements. The former
+cell, with four devices in series in every base and leg, had 154.
+
 5 Calibration
 =============
 
-Leg calibration targets a free-running rate of 4.233 GHz. The window centre sits
-at 1.50 times the free-running rate at tt, so this rate centres the window on
-6.35 GHz, the geometric mean of 5.3 and 7.6 GHz. With the counter at /8 and a
-window of 128 reference cycles, the target is a count of 169 (CAL_TARGET). The
+Leg calibration targets a free-running rate of 4.05 GHz. With the counter at /8
+and a window of 128 reference cycles, this is a count of 162 (CAL_TARGET). The
 code steps up from 0 and keeps the nearer of the first code at or above the
 target and the one below.
 
-The free-running rates met on the way to the target at the trim temperature are
-listed in the following table (schematic, divider bench).
+The target is set by the ff corner, where the rate at a fixed code falls most
+from -40 to 125 °C and where the trim step is coarsest. It balances the low
+edge at -40 °C after a trim at 125 °C against the high edge at 125 °C after a
+trim at -40 °C. The free-running rates met on the way to the target at the trim
+temperature are listed in the following table (schematic, divider bench).
 
-=======  ======  ================================================
+=======  ======  ===========================================================
 Corner   Trim    Free-running rate from code 0 up (GHz)
-=======  ======  ================================================
-tt       125 °C  2.46, 2.96, 3.39, 3.89, 4.23, 4.71
-tt       -40 °C  3.09, 3.69, 4.21, 4.78
-ss       125 °C  1.98, 2.37, 2.72, 3.11, 3.39, 3.76, 4.07, 4.44
-ss       -40 °C  2.43, 2.90, 3.30, 3.74, 4.06, 4.47
-ff       125 °C  2.97, 3.57, 4.10, 4.71
-ff       -40 °C  3.75, 4.49
-=======  ======  ================================================
+=======  ======  ===========================================================
+tt       125 °C  2.08, 2.39, 2.69, 2.99, 3.27, 3.55, 3.81, 4.07
+tt       -40 °C  2.65, 3.03, 3.38, 3.72, 4.04, 4.36
+ss       125 °C  1.63, 1.88, 2.12, 2.35, 2.57, 2.79, 3.00, 3.21, 3.40, 3.60,
+                 3.78, 3.97, 4.14
+ss       -40 °C  2.03, 2.32, 2.59, 2.85, 3.10, 3.34, 3.58, 3.80, 4.02, 4.23
+ff       125 °C  2.56, 2.94, 3.31, 3.67, 4.01, 4.35
+ff       -40 °C  3.30, 3.77, 4.20
+=======  ======  ===========================================================
 
-At a fixed code the core is 18 to 26 % faster at -40 °C than at 125 °C. The
-step between adjacent codes is about 20 % at code 0 and 9 % at code 7.
+At a fixed code the core is 17 to 27 % faster at -40 °C than at 125 °C, the
+most at ff. Adjacent codes differ by about 14 % at code 0 and 4 % at code 12.
+At tt and 25 °C the trim selects code 5 (4.00 GHz, free-running deck of the
+divider bench).
 
 6 Results
 =========
 
 Correct division means that every output period holds exactly two input
 periods over at least 20 input cycles after 12 cycles of settling. The window
-is the contiguous range of correct division that holds 6.35 GHz, with its edges
-bisected to 1.4 %. The counter margin is the highest rate at which ``div789``
-divides by 8, over the free-running rate of the trimmed core at the bench
-temperature. Its search stops at 2.0, so 2.000 reads as a floor. The results
-are listed in the following table (schematic, divider bench, trimmed at the
-other temperature end). The limits are the specification's: the low edge at
-most 5.3 GHz, the high edge at least 7.6 GHz, and the counter margin at least
-1.2.
+is the contiguous range of correct division around 6.35 GHz, walked outward
+from there (section 8). The counter margin is the highest rate at which
+``div789`` divides by 8, over the free-running rate of the trimmed core at the
+bench temperature. Its search stops at 2.0, so 2.000 reads as a floor. The
+results are listed in the following table (schematic, sign-off bench
+``divider`` run by ``signoff sim`` at each corner and temperature end, trimmed
+at the other end). A low edge given as at most 4.002 GHz, or a high edge as at
+least 10.077 GHz, is where the walk stopped. The limits are the
+specification's: the low edge at most 5.3 GHz, the high edge at least 7.6 GHz,
+and the counter margin at least 1.2.
 
-=======  ======  ========  ========  ========  ========  ==============
-Corner   Temp    leg_code  free_ghz  low_ghz   high_ghz  counter_margin
-=======  ======  ========  ========  ========  ========  ==============
-tt       -40 °C  4         5.188     4.803     13.462    2.000
-tt       125 °C  2         3.393     3.232     8.681     2.000
-ss       -40 °C  6         4.818     4.589     12.681    2.000
-ss       125 °C  4         3.385     3.224     8.539     2.000
-ff       -40 °C  2         5.140     4.626     13.338    2.000
-ff       125 °C  1         3.571     3.306     8.882     2.000
-=======  ======  ========  ========  ========  ========  ==============
+=======  ======  ========  ========  =========  ==========  ==============  =====
+Corner   Temp    leg_code  free_ghz  low_ghz    high_ghz    counter_margin  cpu_s
+=======  ======  ========  ========  =========  ==========  ==============  =====
+tt       -40 °C  7         4.953     4.758      ≥ 10.077    ≥ 2.000         166
+tt       125 °C  4         3.269     ≤ 4.002    8.639       ≥ 2.000         170
+ss       -40 °C  11        4.636     4.578      ≥ 10.077    ≥ 2.000         249
+ss       125 °C  8         3.400     ≤ 4.002    8.807       ≥ 2.000         176
+ff       -40 °C  4         5.025     4.758      ≥ 10.077    ≥ 2.000         182
+ff       125 °C  2         3.309     ≤ 4.002    8.639       ≥ 2.000         175
+=======  ======  ========  ========  =========  ==========  ==============  =====
 
-The smallest margins are at the cold low edge (4.803 GHz at tt, 9 % below 5.3)
-and at the hot high edge (8.539 GHz at ss, 12 % above 7.6). Each run takes 92 to
-118 s of ngspice CPU time.
+The smallest margins are at the cold low edge (4.758 GHz at tt and ff, 10 %
+below 5.3) and at the hot high edge (8.639 GHz at tt and ff, 14 % above 7.6).
+The former cell's worst edges were 4.803 GHz (tt, -40 °C) and 8.539 GHz (ss,
+125 °C), from the former bench, which jumped from 6.35 GHz to guessed edges.
+
+The budget for the bench is 3 minutes of CPU a run, and ``cpu_s`` reached 166 to
+249 s, so the runs at ss and -40 °C and at ff and -40 °C are over it. These runs
+shared the machine with other simulations (load average about 6.6 on 8 cores).
+On the same machine the former bench with the former cell took 159 to 213 s of
+ngspice time, against 92 to 118 s recorded for it earlier. The bench now makes
+48 to 62 thousand time points a run, against 43 to 57 thousand, because the
+walk tries more points, but each point costs less. The window deck at 6.35 GHz,
+timed alone, took 8.2 s of CPU against 12.5 s with the former cell.
 
 7 Outside the window
 ====================
 
 Below its window the core reads fast. Just below the low edge its output
-periods hold one or two input periods in turn. Further down the core runs
-freely while the gate is open, and at tt and 25 °C with code 3 (free-running at
-4.38 GHz) an input at 1.5 GHz gives three output periods for every two input
-periods.
-
-Above its window the core divides by 3, then by 4 and more, so it reads slow.
-At the same point it divides by 3 at 12 GHz, by 4 from 13 to 16 GHz, by 5 at
-18 GHz and by 6 or 7 at 24 GHz. Note that a ring above the window therefore
-reads slow to the band search, and so does its reading in the model, which must
+periods hold one or two input periods in turn (ss, -40 °C, code 11, at 4.32 and
+4.49 GHz). Above its window the core divides by 3, then by 4, so it reads slow.
+At tt and 125 °C with code 4 it divides by 3 at 8.81 and 8.98 GHz and by 3 or 4
+at 9.33 GHz. A walk without limits at ss and -40 °C with code 11 found division
+by 2 up to 12.94 GHz and by 4 at 13.19 and 13.71 GHz. These points are from the
+divider bench's window decks. Note that a ring above the window therefore reads
+slow to the band search, and so does its reading in the model, which must
 follow these ratios.
 
 8 Testbench
@@ -175,8 +201,34 @@ follow these ratios.
 The bench is ``benches/divider.py``, run as the sign-off command bench
 ``divider`` at each corner with $SIGNOFF_TEMP at -40 and 125 °C. The trim runs
 at the other end with ``hold`` high and ``clk`` low, as while the ring is
-stopped. The input is a full-swing sine squared up by a kit INVx2 and INVx3,
-and ``clk`` also drives a kit INVx2 in place of the ``outbuf`` input.
-``div2`` is loaded by ``div789``, and ``div_clk`` by 3 fF for the PFD and
-bang-bang detector inputs. The counter is checked alone, driven by the same
-source. Runs use trap integration with 50 steps a cycle and a 2 ps ceiling.
+stopped. A trim that would flag CAL_FAIL (already above the target at code 0, or
+still below it at code 15) ends the bench with an error. The input is a
+full-swing sine squared up by a kit INVx2 and INVx3, and ``clk`` also drives a
+kit INVx2 in place of the ``outbuf`` input. ``div2`` is loaded by ``div789``,
+and ``div_clk`` by 3 fF for the PFD and bang-bang detector inputs. The counter
+is checked alone, driven by the same source.
+
+The window is walked outward from 6.35 GHz on both sides in steps of 8 % in
+frequency, and each walk stops at its first failing point, so a hole wider than
+one step ends the window there. The edge is then bisected twice between the last
+passing and the first failing point, and the last passing point is reported.
+Each walk takes at most six steps. The settings of the bench are listed in the
+following table.
+
+==========================  ================================================
+Setting                     Value
+==========================  ================================================
+settling                    12 input cycles
+check                       20 input cycles, every output period /2
+window walk                 from 6.35 GHz, steps of 1.08 in frequency
+walk limits                 4.002 and 10.077 GHz (six steps each way)
+edge bisection              two halvings, so an edge is within 2 %
+free-running run            6 expected periods, first quarter dropped
+time step                   trap, 50 steps a cycle, at most 2 ps
+==========================  ================================================
+
+A 3 ps ceiling stopped a run at 5.04 GHz (tt, -40 °C) with a time step too
+small, so the ceiling stays at 2 ps. The bench prints ``cpu_s``, the CPU time of
+the bench and its ngspice runs. The walk is ``watchlock.divider.walk_window``,
+whose pytest cases cover a window with a hole, a known window, the nearest
+failure on each side in either order and garbled points.

@@ -1,0 +1,131 @@
+# ---------------------------------------------------------------------------
+# divider.py    division window walked outward from its centre
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+
+class WindowError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Window from tried points
+# ---------------------------------------------------------------------------
+
+def _points(tried):
+    if isinstance(tried, dict):
+        tried = tried.items()
+    points = {}
+    for entry in tried:
+        try:
+            frequency, passed = entry
+        except (TypeError, ValueError):
+            raise WindowError(f"a tried point must be (frequency, passed), not {entry!r}") from None
+        if isinstance(frequency, bool) or not isinstance(frequency, (int, float)):
+            raise WindowError(f"frequency {frequency!r} is not a number")
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise WindowError(f"frequency {frequency!r} is not a finite positive rate")
+        if not isinstance(passed, bool):
+            raise WindowError(f"result {passed!r} at {frequency:.6g} Hz is not True or False")
+        if points.get(frequency, passed) != passed:
+            raise WindowError(f"{frequency:.6g} Hz both passed and failed")
+        points[float(frequency)] = passed
+    if not points:
+        raise WindowError("no tried points")
+    return points
+
+
+def window_edges(tried, centre):
+    """Contiguous passing run around centre, as (low, high, below, above).
+
+    tried holds (frequency, passed) pairs in any order, or a mapping of them.
+    low and high are the outermost passing points of the run, and below and
+    above the nearest failing points outside it, None where none was tried.
+    """
+    points = _points(tried)
+    if points.get(centre) is not True:
+        state = "was not tried" if centre not in points else "failed"
+        raise WindowError(f"the centre {centre:.6g} Hz {state}")
+
+    order = sorted(points)
+    index = order.index(centre)
+    low = high = index
+    while low > 0 and points[order[low - 1]]:
+        low -= 1
+    while high < len(order) - 1 and points[order[high + 1]]:
+        high += 1
+    below = order[low - 1] if low > 0 else None
+    above = order[high + 1] if high < len(order) - 1 else None
+    return order[low], order[high], below, above
+
+
+# ---------------------------------------------------------------------------
+# Walk
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Window:
+    low: float
+    high: float
+    low_at_limit: bool
+    high_at_limit: bool
+
+
+def walk_edge(check, centre, direction, step, limits, bisections, tried=None):
+    """One edge of the window, walked from centre in frequency ratios of step.
+
+    check(frequency) returns True where the division is correct. The walk
+    stops at the first failing point, so a hole ends the window there, and the
+    edge is then bisected between the last passing and that failing point.
+    A walk whose next point would leave limits stops there and returns its
+    last point, flagged, as a bound on the edge. tried may carry points already
+    checked, the centre among them. Returns (edge, at_limit).
+    """
+    if direction not in (1, -1):
+        raise WindowError(f"direction must be 1 or -1, not {direction!r}")
+    if not step > 1:
+        raise WindowError(f"step ratio {step!r} must be above 1")
+    if bisections < 0:
+        raise WindowError(f"bisections must not be negative, got {bisections}")
+    floor, ceiling = limits
+    if not floor <= centre <= ceiling:
+        raise WindowError(f"centre {centre:.6g} Hz is outside the limits {floor:.6g} to {ceiling:.6g} Hz")
+
+    tried = dict(tried or {})
+    if centre not in tried:
+        tried[centre] = bool(check(centre))
+    if not tried[centre]:
+        raise WindowError(f"no correct division at the centre, {centre:.6g} Hz")
+
+    # walk out
+    frequency = centre
+    while True:
+        last, frequency = frequency, frequency * step ** direction
+        if not floor <= frequency <= ceiling:
+            return last, True
+        tried[frequency] = bool(check(frequency))
+        if not tried[frequency]:
+            break
+
+    # bisection
+    for _ in range(bisections):
+        low, high, below, above = window_edges(tried, centre)
+        good, bad = (high, above) if direction > 0 else (low, below)
+        trial = math.sqrt(good * bad)
+        tried[trial] = bool(check(trial))
+
+    low, high, _, _ = window_edges(tried, centre)
+    return (high if direction > 0 else low), False
+
+
+def walk_window(check, centre, step, limits, bisections, mapper=map):
+    """Window that holds centre, both edges walked out from it.
+
+    mapper runs the two walks, for example the map of a thread pool.
+    """
+    tried = {centre: bool(check(centre))}
+    walk = lambda direction: walk_edge(check, centre, direction, step, limits, bisections, tried)
+    (low, low_at_limit), (high, high_at_limit) = mapper(walk, (-1, 1))
+    return Window(low, high, low_at_limit, high_at_limit)
