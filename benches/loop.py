@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# loop.py    transistor loop locked from a preset code
+# loop.py    loop locked from a preset code, transistors and settling run
 # ---------------------------------------------------------------------------
 
 import argparse
 import math
 import re
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import divider as divider_bench
 from model import build_logic
 from watchlock import codes as code_map
 from watchlock import kit, measure, rawfile, sim
@@ -25,13 +28,18 @@ N              = 18
 F_REF          = 400e6
 T_REF          = 1 / F_REF
 F_OUT          = N * F_REF
-LEG_CODE       = 3            # divider trim found at tt, 25 C
-STEP_PS        = 1.0          # time-step ceiling
+STEP_PS        = 2.0          # time-step ceiling of the transistor runs
 SETTLE         = 2e-9         # open-loop settling before a frequency is read
 OPEN_STOP      = 6e-9
 RUN_CYCLES     = 80           # closed-loop reference cycles after tracking starts
 START_ERROR    = -100e-12     # divided clock 100 ps early: the reference is late
 JUDGED_CYCLES  = 40
+LOCKED_CYCLES  = 20           # transistor run started in lock
+CORRECTION     = 10           # its first cycles, which must pull OFFSET in
+OFFSET         = -5e-12
+SPUR_CYCLES    = 16
+MODEL_STEP     = 2e-12        # step ceiling of the settling run; 3 ps stalls at kit-cell edges
+EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
 FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
 FRAC_BITS      = 10
 LOAD           = "20f"
@@ -41,13 +49,25 @@ CODES = (code_map.band_ports() + code_map.fine_ports()
 SAVED = ["ref", "div_clk", "clk_out", "early", "xtop.ctl", "xtop.prop_en"]
 
 
+@dataclass
+class Preset:
+    band: int
+    fine: int
+    frac: int
+    lsb_hz: float
+    miss_lsb: float
+    current: float      # control current that gives F_OUT
+    gamma: float        # d ln f / d ln I over the wide code pair
+    leg: int = 0        # divider leg code trimmed at this corner
+
+
 def bits(name, value, width):
     return {f"{name}{i}": (value >> i) & 1 for i in range(width)}
 
 
-def static_codes(band, fine):
+def static_codes(band, fine, leg):
     """Active-low rails for the codes; osc_en falls after the operating point to start the ring."""
-    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine), **bits("leg", LEG_CODE, 4),
+    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine), **bits("leg", leg, 4),
               "m7": 0, "m9": 1, "hold": 0, "prop_en": 0}
     return [("osc_en_n" if code == "osc_en" else "0" if levels[code] else "vdd") for code in CODES]
 
@@ -78,43 +98,52 @@ def node_values(plot, prefix=""):
     return values
 
 
-# Dynamic blocks: instance in the top level, and the nets they drive, as
-# named in the deck (ports of the top level) or inside it
+# Dynamic blocks: instance in the top level, as run alone with the ring
+# stopped, and the nets they drive, as named in the deck or inside it
 DYNAMIC = {"Xdiv2":   "Xdiv2   vdd 0 vdd 0 {legs} half div2",
            "Xdiv789": "Xdiv789 vdd 0 half 0 vdd div_clk div789",
            "Xpfd":    "Xpfd    vdd 0 0 div_clk up upb dn dnb pfd",
            "Xbbpd":   "Xbbpd   vdd 0 0 div_clk early bbpd"}
-DRIVEN = {"half": "xtop.half", "div_clk": "div_clk", "up": "xtop.up", "upb": "xtop.upb",
-          "dn": "xtop.dn", "dnb": "xtop.dnb", "early": "early"}
+DRIVEN = {"Xdiv2": {"half": "xtop.half"}, "Xdiv789": {"div_clk": "div_clk"},
+          "Xpfd": {"up": "xtop.up", "upb": "xtop.upb", "dn": "xtop.dn", "dnb": "xtop.dnb"},
+          "Xbbpd": {"early": "early"}}
 
 
-def initial_state(ctx, band, fine):
-    folder = ctx.workdir / f"state_b{band}_f{fine}"
+def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
+    """.ic lines for every node of the deck on top, whose dynamic blocks are listed."""
+    band, fine = preset.band, preset.fine
+    folder = ctx.workdir / f"state_b{band}_f{fine}_{len(dynamic)}"
     folder.mkdir(parents=True, exist_ok=True)
 
-    dynamic = folder / "dynamic.sp"
-    dynamic.write_text("\n".join(
+    # A divided clock with no counter in the deck starts low.
+    dynamic_lines = [DYNAMIC[instance].format(legs=rails(preset.leg, 4)) for instance in dynamic]
+    if "Xdiv789" not in dynamic:
+        dynamic_lines.append("Vdiv_clk div_clk 0 0")
+    blocks = sorted({line.split()[-1] for line in dynamic_lines if line.startswith("X")})
+    dynamic_deck = folder / "dynamic.sp"
+    dynamic_deck.write_text("\n".join(
         ["* dynamic blocks with the ring stopped and the reference low",
          f".include {ctx.header}",
-         *(f".include {sim.CIRCUITS / block}.sp" for block in ("div2", "div789", "pfd", "bbpd")),
+         *(f".include {sim.CIRCUITS / block}.sp" for block in blocks),
          "Vdd vdd 0 {vdd}",
-         *(line.format(legs=rails(LEG_CODE, 4)) for line in DYNAMIC.values()),
+         *dynamic_lines,
          *(f"Cload_{net} {net} 0 1f" for net in ("up", "upb", "dn", "dnb", "early")),
          ".options method=trap",
          ".tran 1p 1n uic",
          ".control", "set filetype=binary", "run", "write dynamic.raw", ".endc", ".end"]) + "\n")
-    settled = node_values(simulate(dynamic))
+    settled = node_values(simulate(dynamic_deck))
     values = {f"xtop.{node}": value for node, value in settled.items() if "." in node}
-    held = {net: settled[net] for net in DRIVEN}
+    driven = {net: name for instance in dynamic for net, name in DRIVEN[instance].items()}
+    held = {net: settled[net] for net in driven}
 
     # The top level without its dynamic blocks, their outputs held
-    top = (sim.CIRCUITS / "watchlock.sp").read_text()
-    for instance in DYNAMIC:
+    top = Path(top or sim.CIRCUITS / "watchlock.sp").read_text()
+    for instance in dynamic:
         top = re.sub(rf"^{instance}\b.*$", f"* {instance} left out", top, flags=re.MULTILINE)
     holds = "\n".join(f"Vheld_{net} {net} vss {level:.6f}" for net, level in held.items())
     top = top.replace(".ends watchlock", holds + "\n.ends watchlock")
     (folder / "watchlock_core.sp").write_text(top)
-    core = deck(ctx, "core", None, 0, "", static_codes(band, fine), folder=folder,
+    core = deck(ctx, "core", None, 0, "", static_codes(band, fine, preset.leg), folder=folder,
                 top=folder / "watchlock_core.sp")
 
     # At -40 C the bias and DACs together may need a 10 Gohm shunt on every
@@ -128,9 +157,12 @@ def initial_state(ctx, band, fine):
         solved = simulate(core, "operating point")
         print(f"# band {band}, fine {fine}: operating point solved with a 10 Gohm shunt")
     values.update(node_values(solved))
-    values.update({DRIVEN[net]: level for net, level in held.items()})
+    values.update({driven[net]: level for net, level in held.items()})
     for supply in ("vdd", "vbench"):
         values.pop(supply, None)
+
+    # The behavioural oscillator's nodes are left to the operating point.
+    values = {node: value for node, value in values.items() if not node.startswith("xtop.xosc.")}
     return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(values.items()))
 
 
@@ -220,20 +252,29 @@ def simulate(path, kind="transient"):
 # parked steering source, the ring and its loads. The divide-by-2 loads the
 # ring's clock through its clock driver alone, which is copied from the cell,
 # so the ring runs as it does in the whole deck at a third of the devices.
-CLOCK_DRIVER = re.compile(r"^\*\s*-+\s*\n\*\s*Clock driver.*?\n\*\s*-+\s*\n(.*?)^\*\s*-+\s*$",
-                          re.MULTILINE | re.DOTALL)
+def section(cell, title):
+    """Device lines of one ruled section of a block netlist."""
+    text = (sim.CIRCUITS / f"{cell}.sp").read_text()
+    match = re.search(rf"^\*\s*-+\s*\n\*\s*{title}.*?\n\*\s*-+\s*\n(.*?)^\*\s*-+\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise sim.SimError(f"{cell}.sp has no section '{title}'")
+    devices = [line for line in match.group(1).splitlines() if line.startswith("N")]
+    if not devices:
+        raise sim.SimError(f"section '{title}' of {cell}.sp holds no device")
+    return devices
+
+
+def local_loads(devices, ports):
+    nets = sorted({net for line in devices for net in line.split()[1:4]} - set(ports) - {"vdd", "vss"})
+    return [f"Cw_{net} {net} vss {{0.15f*wscale}}" for net in nets]
 
 
 def clock_load():
     """The divide-by-2's clock driver as a subcircuit on clk and hold."""
-    match = CLOCK_DRIVER.search((sim.CIRCUITS / "div2.sp").read_text())
-    if match is None:
-        raise sim.SimError("div2.sp has no clock driver section to copy as the ring's load")
-    devices = [line for line in match.group(1).splitlines() if line.startswith("N")]
-    nets = sorted({net for line in devices for net in line.split()[1:4]} - {"vdd", "vss", "clk", "hold"})
+    devices = section("div2", "Clock driver")
     return "\n".join([".subckt div2_clock vdd vss clk hold", *devices,
-                      *(f"Cw_{net} {net} vss {{0.15f*wscale}}" for net in nets),
-                      ".ends div2_clock"])
+                      *local_loads(devices, ("clk", "hold")), ".ends div2_clock"])
 
 
 def tuning_deck(ctx, band, fine, step, state=""):
@@ -253,8 +294,9 @@ def tuning_deck(ctx, band, fine, step, state=""):
              "Xinv_osc 0 vdd osc_en_n osc_en INVx1_ASAP7_75t_R",
              "",
              "Xbias    vdd 0 nbias pbias bias",
-             f"Xband    vdd 0 pbias {' '.join(code_map.band_ports())} ctl bandref band_dac",
-             f"Xfine    vdd 0 bandref {' '.join(code_map.fine_ports())} ctl fine_dac",
+             f"Xband    vdd 0 pbias {' '.join(code_map.band_ports())} ctl_dac bandref band_dac",
+             f"Xfine    vdd 0 bandref {' '.join(code_map.fine_ports())} ctl_dac fine_dac",
+             "Vsense   ctl_dac ctl 0",
              "Xsteer   vdd 0 ctl ctlp 0 0 vdd 0 vdd steer",
              "Xring    vdd 0 ctl ctlp osc_en clk ring",
              "Xoutbuf  vdd 0 clk clk_out outbuf",
@@ -265,7 +307,7 @@ def tuning_deck(ctx, band, fine, step, state=""):
              state,
              ".options method=trap",
              f".tran {step:.1e} {OPEN_STOP:.6e} 0 {step:.1e}",
-             ".save v(clk_out)",
+             ".save v(clk_out) i(vsense)",
              ".control", "set filetype=binary", "run", "write open.raw", ".endc", ".end"]
     path = folder / "open.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -273,7 +315,7 @@ def tuning_deck(ctx, band, fine, step, state=""):
 
 
 def open_frequency(ctx, band, fine, step):
-    """Ring output frequency at fixed codes, after the start-up settles.
+    """Ring output frequency and control current at fixed codes, after the start-up settles.
 
     At -40 C the bias and DACs may find no operating point. The point is then
     solved with a 10 Gohm shunt on every node and given to the run by .ic, as
@@ -295,18 +337,24 @@ def open_frequency(ctx, band, fine, step):
         plot = simulate(tuning_deck(ctx, band, fine, step, state))
     t, v = plot.axis, plot["v(clk_out)"]
     keep = t >= SETTLE
-    return measure.frequency(t[keep], v[keep], ctx.corner.vdd / 2)
+    current = measure.time_average(t, plot["i(vsense)"], SETTLE, t[-1])
+    return measure.frequency(t[keep], v[keep], ctx.corner.vdd / 2), current
 
 
-def preset(ctx, band, step):
-    """Band, fine code and fraction for F_OUT, from two open-loop runs on one band."""
+def preset_search(ctx, band, step):
+    """Band, fine code and fraction for F_OUT, from open-loop runs on one band.
+
+    Also returns the oscillator's law near the preset for the settling run:
+    the control current that gives F_OUT, and gamma over the wide code pair.
+    """
     tried = set()
     while True:
         if band in tried or not 0 <= band <= 31:
             raise sim.SimError(f"no band reaches {F_OUT / 1e9:.2f} GHz between the fine codes "
                                f"{FINE_CODES} (bands tried {sorted(tried)})")
         tried.add(band)
-        low, high = (open_frequency(ctx, band, code, step) for code in FINE_CODES)
+        (low, low_current), (high, high_current) = (open_frequency(ctx, band, code, step)
+                                                    for code in FINE_CODES)
         slope = (high - low) / (FINE_CODES[1] - FINE_CODES[0])
         code = FINE_CODES[0] + (F_OUT - low) / slope
         print(f"# band {band}: {low / 1e9:.4f} GHz at {FINE_CODES[0]}, {high / 1e9:.4f} GHz at "
@@ -319,15 +367,17 @@ def preset(ctx, band, step):
         share = [1 + 0.3 * fine_code / 512 for fine_code in FINE_CODES]
         gamma = math.log(high / low) / math.log(share[1] / share[0])
         needed = (16 + band) * share[0] * (F_OUT / low) ** (1 / gamma) / (1 + 0.3 * 256 / 512) - 16
-        step = int(round(needed)) - band
-        band += step if step else (1 if code > 447 else -1)
+        jump = int(round(needed)) - band
+        band += jump if jump else (1 if code > 447 else -1)
+    gamma = math.log(high / low) / math.log(high_current / low_current)
 
     # The wide pair finds the code; the two codes around it then give the
     # fraction, so the DAC's bend between the wide codes drops out.
     refined = code
     for _ in range(3):
         fine = int(math.floor(refined))
-        below, above = (open_frequency(ctx, band, fine_code, step) for fine_code in (fine, fine + 1))
+        (below, below_current), (above, above_current) = (open_frequency(ctx, band, fine_code, step)
+                                                          for fine_code in (fine, fine + 1))
         slope = above - below
         refined = fine + (F_OUT - below) / slope
         if fine <= refined <= fine + 1:
@@ -335,82 +385,204 @@ def preset(ctx, band, step):
     else:
         raise sim.SimError(f"no pair of adjacent fine codes brackets {F_OUT / 1e9:.2f} GHz")
     miss = refined - code
+    share = refined - fine
+    current = below_current + share * (above_current - below_current)
     fine = int(math.floor(refined))
     frac = int(round((refined - fine) * 2 ** FRAC_BITS))
     if frac == 2 ** FRAC_BITS:
         fine, frac = fine + 1, 0
-    return band, fine, frac, slope, miss
+    return Preset(band, fine, frac, slope, miss, current, gamma)
+
+
+def leg_trim(ctx):
+    """Leg code of the start-up calibration at this corner, from the divider bench's trim."""
+    trim_ctx = replace(ctx, workdir=ctx.workdir / "trim")
+    trim_ctx.workdir.mkdir(parents=True, exist_ok=True)
+    kit_path = kit.write(divider_bench.KIT_CELLS, trim_ctx.workdir / "kit_cells.spice")
+    bench = divider_bench.Bench(trim_ctx, ctx.netlist, kit_path)
+    target = divider_bench.CAL_TARGET * 8 * divider_bench.REF_CLOCK / divider_bench.CAL_CYCLES
+    code, rates = divider_bench.trim(bench, ctx.header, target)
+    if divider_bench.trim_failed(rates, target):
+        raise sim.SimError(f"leg trim does not reach {target / 1e9:.3f} GHz within the leg codes")
+    return code
+
+
+# ---------------------------------------------------------------------------
+# Settling-run oscillator
+# ---------------------------------------------------------------------------
+
+# The settling run keeps every block as transistors except the ring's three
+# stages and the dividers. The ring's own control devices stay, so the DACs
+# and the steering source see the same ctl and ctlp. Their diode current sets
+# the frequency by the law fitted at this corner, f = F_OUT (I / I0)^gamma,
+# whose phase over N gives the divided clock, squared up by two kit
+# inverters as a counter's output would be. The stages' gate load on ctl is
+# left out, which changes how fast ctl follows a steering pulse but not the
+# phase that the pulse removes.
+#
+# The frequency deviation (GHz) charges 1 pF, so the phase node counts ring
+# cycles. It is held at zero until time zero is passed, because the control
+# current in a Newton step would otherwise swing the phase, and so the
+# divided clock, at the operating point. The 1 Tohm leak holds the node's
+# DC level and has a time constant of 1 s.
+
+def model_top(ctx, preset, folder):
+    devices = section("ring", "Control devices")
+    sensed = []
+    for line in devices:
+        fields = line.split()
+        if fields[1] == "ctl" and fields[2] == "ctl":
+            fields[1] = "ctl_sense"
+        sensed.append(" ".join(fields))
+    if sensed == devices:
+        raise sim.SimError("ring.sp has no diode-connected control device at ctl")
+    oscillator = [
+        ".subckt ring_model vdd vss ctl ctlp clk div",
+        "Vsense  ctl ctl_sense 0",
+        *sensed,
+        f"Bfreq   freq vss V = time > 0 ? {F_OUT / 1e9:.9g} * (pow(max(i(Vsense), 1e-9) / "
+        f"{preset.current:.9e}, {preset.gamma:.6f}) - 1) : 0",
+        "Bphase  vss deviation I = 1m * v(freq)",
+        "Cphase  deviation vss 1p",
+        "Rphase  deviation vss 1T",
+        f"Bdiv    div_raw vss V = {{vdd}}/2 * (1 + tanh({EDGE_SHARPNESS} * sin(2*pi*(({F_OUT:.9e}*time"
+        f" + v(deviation)) / {N} - 0.25))))",
+        "Xdrv1   vss vdd div_raw div_bar INVx2_ASAP7_75t_R",
+        "Xdrv2   vss vdd div_bar div INVx2_ASAP7_75t_R",
+        "Bclk    clk vss V = 0",
+        *local_loads(sensed, ("ctl", "ctlp")),
+        ".ends ring_model"]
+
+    top = (sim.CIRCUITS / "watchlock.sp").read_text()
+    for instance in ("Xring", "Xdiv2", "Xdiv789"):
+        top, count = re.subn(rf"^{instance}\b.*$", f"* {instance} in ring_model", top, flags=re.MULTILINE)
+        if count != 1:
+            raise sim.SimError(f"watchlock.sp has {count} lines for {instance}")
+    top = top.replace(".ends watchlock", "Xosc vdd vss ctl ctlp clk div_clk ring_model\n.ends watchlock")
+    path = folder / "watchlock_model.sp"
+    path.write_text("\n".join(oscillator) + "\n\n" + top)
+    return path
 
 
 # ---------------------------------------------------------------------------
 # Closed loop
 # ---------------------------------------------------------------------------
 
-def closed_loop(ctx, band, fine, frac, step, run_stop=RUN_CYCLES * T_REF):
-    state = initial_state(ctx, band, fine)
-    card = build_logic.build(f"loop_{ctx.corner.name}", build_logic.preset_ctrl(N), band, fine,
-                             frac, LEG_CODE, folder=ctx.workdir / "logic")
+def closed_loop(ctx, preset, name, cycles, start_error, step, top=None):
+    """A run from the preset with the reference start_error after the divided clock."""
+    folder = ctx.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    dynamic = tuple(DYNAMIC) if top is None else ("Xpfd", "Xbbpd")
+    state = initial_state(ctx, preset, top, dynamic)
+    card = build_logic.build(f"loop_{ctx.corner.name}_{name}", build_logic.preset_ctrl(N),
+                             preset.band, preset.fine, preset.frac, preset.leg, folder=folder / "logic")
 
     # Alignment: the same deck held in reset, to find where the divided clock
-    # lands, so that the reference can be placed 100 ps after it.
+    # lands, so that the reference can be placed start_error after it.
     first_ref = 1e-9
-    plot = simulate(deck(ctx, "align", SETTLE + 2 * T_REF, first_ref, state, card=card, step=step))
+    plot = simulate(deck(ctx, f"{name}_align", SETTLE + 1.2 * T_REF, first_ref, state, card=card,
+                         step=step, top=top, folder=folder))
     t, level = plot.axis, ctx.corner.vdd / 2
     div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
     ref_edges = measure.crossings(t, plot["v(ref)"], level, "rise")
     div_edge = div_edges[div_edges >= SETTLE][0]
     ref_edge = ref_edges[np.argmin(np.abs(ref_edges - div_edge))]
-    shift = (div_edge - START_ERROR) - ref_edge
+    shift = (div_edge - start_error) - ref_edge
     ref_delay = first_ref + shift % T_REF
-    start = div_edge - START_ERROR
+    start = div_edge - start_error
 
     # Reset is released half a cycle before the reference edge that starts
-    # tracking; the logic asserts prop_en on that edge.
+    # tracking. prop_en follows on the falling edge after it, so the first
+    # steered pulse is that of the next reference edge.
     release = start - T_REF / 2
-    plot = simulate(deck(ctx, "closed", start + run_stop, ref_delay, state, card=card,
-                         release=release, step=step))
+    plot = simulate(deck(ctx, name, start + cycles * T_REF, ref_delay, state, card=card,
+                         release=release, step=step, top=top, folder=folder))
     return plot, start
 
 
-def judge(ctx, plot, start):
+def tracked_errors(ctx, plot, start, least):
     t = plot.axis
     level = ctx.corner.vdd / 2
     ref_edges, error = measure.phase_error(t, plot["v(ref)"], plot["v(div_clk)"], level)
     tracking = ref_edges >= start - T_REF / 4
     ref_edges, error = ref_edges[tracking], error[tracking]
-    if len(error) < JUDGED_CYCLES + 10:
-        raise sim.SimError(f"only {len(error)} reference cycles were tracked")
+    if len(error) < least:
+        raise sim.SimError(f"only {len(error)} reference cycles were tracked, {least} needed")
+    return ref_edges, error
 
-    # The judged cycles run from the first judged reference edge to the end.
+
+def judge_settling(ctx, plot, start):
+    """Held error, lock and decisions over the judged cycles."""
+    t, level = plot.axis, ctx.corner.vdd / 2
+    ref_edges, error = tracked_errors(ctx, plot, start, JUDGED_CYCLES + 10)
     first = ref_edges[-JUDGED_CYCLES]
-    settled = t >= first
-    power = -measure.time_average(t, plot["i(vdd)"], first, t[-1]) * ctx.corner.vdd
-    spur = measure.spur_dbc(t[settled], plot["v(clk_out)"][settled], F_OUT, F_REF)
-    frequency = measure.frequency(t[settled], plot["v(clk_out)"][settled], level)
+    judged = t >= first
+    frequency = N * measure.frequency(t[judged], plot["v(div_clk)"][judged], level)
     offset, locked = measure.lock_offset(frequency, F_OUT)
 
     # early is captured half a cycle after the detector resolves
     captures = ref_edges[-JUDGED_CYCLES:] + T_REF / 2
     bits = measure.decisions(t, plot["v(early)"], captures[captures < t[-1]], level)
     return {"held_error_ps": measure.held_error(error, JUDGED_CYCLES) * 1e12,
-            "start_error_ps": error[0] * 1e12, "power_mw": power * 1e3, "spur_dbc": spur,
-            "locked_ghz": frequency / 1e9, "locked_offset_pct": offset * 100, "locked": locked,
+            "settled_error_ps": float(np.mean(error[-JUDGED_CYCLES:])) * 1e12,
+            "start_error_ps": error[0] * 1e12, "locked_offset_pct": offset * 100, "locked": locked,
             "early_share": float(np.mean(bits)), "early_longest_run": measure.longest_run(bits),
             "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
 
 
-def plot_lock(result, corner, path):
+def judge_transistors(ctx, plot, start, settled):
+    """Count, correction sign, spur and power of the run started in lock."""
+    t, level = plot.axis, ctx.corner.vdd / 2
+    ref_edges, error = tracked_errors(ctx, plot, start, LOCKED_CYCLES - 1)
+    div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
+    slipped = measure.cycle_slips(ref_edges, div_edges)
+    before, after = error[0] - settled, error[CORRECTION] - settled
+    correction = abs(after) < abs(before) and np.sign(error[CORRECTION] - error[0]) == -np.sign(before)
+
+    first = ref_edges[-SPUR_CYCLES - 1]
+    judged = t >= first
+    power = -measure.time_average(t, plot["i(vdd)"], first, t[-1]) * ctx.corner.vdd
+    spur = measure.spur_dbc(t[judged], plot["v(clk_out)"][judged], F_OUT, F_REF)
+    frequency = measure.frequency(t[judged], plot["v(clk_out)"][judged], level)
+    offset, locked = measure.lock_offset(frequency, F_OUT)
+    return {"slipped_cycles": slipped, "correction_right": int(correction),
+            "offset_before_ps": before * 1e12, "offset_after_ps": after * 1e12,
+            "power_mw": power * 1e3, "spur_dbc": spur, "locked_ghz": frequency / 1e9,
+            "locked_offset_pct": offset * 100, "locked": locked,
+            "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
+
+
+def judge_full(ctx, plot, start):
+    """The whole transistor run judged as the settling run, with its spur and power."""
+    result = judge_settling(ctx, plot, start)
+    t, level = plot.axis, ctx.corner.vdd / 2
+    ref_edges, _ = tracked_errors(ctx, plot, start, JUDGED_CYCLES + 10)
+    first = ref_edges[-JUDGED_CYCLES]
+    judged = t >= first
+    result["power_mw"] = -measure.time_average(t, plot["i(vdd)"], first, t[-1]) * ctx.corner.vdd * 1e3
+    result["spur_dbc"] = measure.spur_dbc(t[judged], plot["v(clk_out)"][judged], F_OUT, F_REF)
+    frequency = measure.frequency(t[judged], plot["v(clk_out)"][judged], level)
+    result["locked_offset_pct"], result["locked"] = measure.lock_offset(frequency, F_OUT)
+    result["locked_offset_pct"] *= 100
+    return result
+
+
+def plot_lock(runs, corner, path):
+    """Phase error of each run against its reference cycles, one panel a run."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(result["cycles"], result["error_ps"], marker=".", linewidth=0.8)
-    axes.axvspan(result["cycles"][-JUDGED_CYCLES], result["cycles"][-1], color="0.9")
-    axes.axhline(0, color="0.5", linewidth=0.5)
-    axes.set_xlabel("reference cycle")
-    axes.set_ylabel("phase error (ps)")
-    axes.set_title(f"Lock transient, transistor loop (schematic), {corner}, N = {N}", fontsize=9)
+    figure, panels = plt.subplots(1, len(runs), figsize=(6 + 2 * (len(runs) - 1), 3.2), dpi=100,
+                                  squeeze=False, gridspec_kw={"width_ratios": [3] + [1] * (len(runs) - 1)})
+    for axes, (title, result, judged) in zip(panels[0], runs):
+        axes.plot(result["cycles"], result["error_ps"], marker=".", linewidth=0.8)
+        axes.axvspan(result["cycles"][-judged], result["cycles"][-1], color="0.9")
+        axes.axhline(0, color="0.5", linewidth=0.5)
+        axes.set_xlabel("reference cycle")
+        axes.set_title(title, fontsize=8)
+    panels[0][0].set_ylabel("phase error (ps)")
+    figure.suptitle(f"Lock transient, {corner}, N = {N}", fontsize=9)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -420,14 +592,23 @@ def plot_lock(result, corner, path):
 # Main
 # ---------------------------------------------------------------------------
 
+def print_figures(result, names, run):
+    print(f"# {run}")
+    for name in names:
+        print(f"{name} = {result[name]:.4g}")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Transistor loop run from a preset code.")
+    parser = argparse.ArgumentParser(description="Loop locked from a preset code.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--band", type=int, default=22, help="first band tried")
     parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--full", action="store_true",
+                        help="one whole transistor run in place of the settling and locked runs")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES,
-                        help="closed-loop reference cycles after tracking starts")
-    parser.add_argument("--step-ps", type=float, default=STEP_PS, help="time-step ceiling")
+                        help="reference cycles of the settling run, or of the whole run")
+    parser.add_argument("--step-ps", type=float, default=STEP_PS,
+                        help="time-step ceiling of the transistor runs")
     parser.add_argument("--workdir", help="run folder, default build/loop/CORNER")
     args = parser.parse_args()
 
@@ -436,40 +617,74 @@ def main():
     step = args.step_ps * 1e-12
     began = sim.cpu_seconds()
     try:
-        band, fine, frac, slope, miss = preset(ctx, args.band, step)
-        print(f"# preset band {band}, fine {fine} + {frac}/{2 ** FRAC_BITS}, "
-              f"{slope / 1e6:.3f} MHz an LSB")
+        preset = replace(preset_search(ctx, args.band, step), leg=leg_trim(ctx))
         opened = sim.cpu_seconds()
-        plot, start = closed_loop(ctx, band, fine, frac, step, args.cycles * T_REF)
-        result = judge(ctx, plot, start)
+        if args.full:
+            plot, start = closed_loop(ctx, preset, "full", args.cycles, START_ERROR, step)
+            result = judge_full(ctx, plot, start)
+            settled = sim.cpu_seconds()
+            runs = [(f"whole transistor run (schematic), {args.step_ps:g} ps steps", result,
+                     JUDGED_CYCLES)]
+        else:
+            folder = ctx.workdir / "settling"
+            folder.mkdir(parents=True, exist_ok=True)
+            top = model_top(ctx, preset, folder)
+            plot, start = closed_loop(ctx, preset, "settling", args.cycles, START_ERROR, MODEL_STEP, top)
+            result = judge_settling(ctx, plot, start)
+            settled = sim.cpu_seconds()
+            plot, start = closed_loop(ctx, preset, "locked", LOCKED_CYCLES,
+                                      result["settled_error_ps"] * 1e-12 + OFFSET, step)
+            locked = judge_transistors(ctx, plot, start, result["settled_error_ps"] * 1e-12)
+            runs = [("settling run (behavioural oscillator and dividers)", result, JUDGED_CYCLES),
+                    ("transistor run from lock", locked, SPUR_CYCLES)]
     except (sim.SimError, rawfile.RawfileError, ValueError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
     finished = sim.cpu_seconds()
 
-    plot_lock(result, ctx.corner.name, ctx.workdir / "lock_transient.png")
+    plot_lock(runs, ctx.corner.name, ctx.workdir / "lock_transient.png")
     if args.plot:
-        plot_lock(result, ctx.corner.name, args.plot)
-    for name in ("held_error_ps", "start_error_ps", "power_mw", "spur_dbc", "locked_ghz",
-                 "locked_offset_pct", "early_share", "early_longest_run"):
-        print(f"{name} = {result[name]:.4g}")
-    # The preset lies between two adjacent codes measured in this deck, so its
-    # residual is under one LSB; the wide pair alone missed by this much.
-    print(f"wide_pair_miss_lsb = {miss:.3f}")
-    print(f"lsb_mhz = {slope / 1e6:.4g}")
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine + frac / 2 ** FRAC_BITS:.4f}")
+        plot_lock(runs, ctx.corner.name, args.plot)
+
+    # The preset lies between two adjacent codes measured in the same deck, so
+    # its residual is under one LSB; the wide pair alone missed by this much.
+    print("# preset, open-loop transistor runs")
+    print(f"preset_band = {preset.band}")
+    print(f"preset_fine = {preset.fine + preset.frac / 2 ** FRAC_BITS:.4f}")
+    print(f"wide_pair_miss_lsb = {preset.miss_lsb:.3f}")
+    print(f"lsb_mhz = {preset.lsb_hz / 1e6:.4g}")
+    print(f"control_ua = {preset.current * 1e6:.4g}")
+    print(f"gamma = {preset.gamma:.4g}")
+    print(f"leg_code = {preset.leg}")
+    failures = []
+    if args.full:
+        print_figures(result, ("held_error_ps", "start_error_ps", "settled_error_ps", "power_mw",
+                               "spur_dbc", "locked_offset_pct", "early_share", "early_longest_run"),
+                      "whole transistor run")
+    else:
+        print_figures(result, ("held_error_ps", "start_error_ps", "settled_error_ps",
+                               "locked_offset_pct", "early_share", "early_longest_run"),
+                      "settling run, behavioural oscillator and dividers")
+        print_figures(locked, ("slipped_cycles", "correction_right", "offset_before_ps",
+                               "offset_after_ps", "power_mw", "spur_dbc", "locked_offset_pct"),
+                      "transistor run started in lock")
+        if locked["slipped_cycles"] or not locked["correction_right"]:
+            failures.append("the transistor run from lock slipped or corrected with the wrong sign")
+        if not locked["locked"]:
+            failures.append("the transistor run from lock is not at N f_ref")
     print(f"step_ps = {args.step_ps:g}")
     print(f"cpu_open_s = {opened - began:.1f}")
-    print(f"cpu_closed_s = {finished - opened:.1f}")
+    print(f"cpu_settling_s = {settled - opened:.1f}")
+    print(f"cpu_locked_s = {finished - settled:.1f}")
     print(f"cpu_s = {finished - began:.1f}")
 
     # A held error means nothing unless the loop runs at N f_ref.
     if not result["locked"]:
-        print(f"loop: output at {result['locked_ghz']:.5f} GHz is not {F_OUT / 1e9:.2f} GHz "
-              f"within {measure.LOCK_TOLERANCE:.2%}", file=sys.stderr)
-        return 1
-    return 0
+        failures.append("the settling run is not at N f_ref within "
+                        f"{measure.LOCK_TOLERANCE:.2%}")
+    for failure in failures:
+        print(f"loop: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

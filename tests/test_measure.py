@@ -378,3 +378,20 @@ def test_decisions_and_runs():
         measure.decisions(t, early, [11e-9], LEVEL)
     with pytest.raises(ValueError):
         measure.longest_run([])
+
+
+def test_cycle_slips_counts_missing_and_extra_edges():
+    ref = 1e-9 + T_REF * np.arange(20)
+    assert measure.cycle_slips(ref, ref + 30e-12) == 0
+    assert measure.cycle_slips(ref, ref - 30e-12) == 0
+    assert measure.cycle_slips(ref, np.delete(ref, 7) + 5e-12) == 1
+    assert measure.cycle_slips(ref, np.sort(np.append(ref, ref[3] + T_REF / 3))) == 1
+    # a divider dividing by 3 for a while drops a third of the edges there
+    assert measure.cycle_slips(ref, ref[::2]) == 10
+
+
+def test_cycle_slips_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.cycle_slips([1e-9], [1e-9])
+    with pytest.raises(ValueError):
+        measure.cycle_slips([1e-9, 2e-9], [np.nan])

@@ -293,3 +293,19 @@ def longest_run(bits):
     changes = np.flatnonzero(np.diff(bits) != 0)
     edges = np.concatenate(([-1], changes, [len(bits) - 1]))
     return int(np.max(np.diff(edges)))
+
+
+def cycle_slips(ref_edges, div_edges):
+    """Divided edges missing or extra within the span of the reference edges.
+
+    Each reference edge owns the window from half a period before it to half
+    a period after it, and a locked loop has one divided edge in each.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    _need(ref_edges, 2, "cycle_slips (ref)")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(div_edges))):
+        raise ValueError("cycle_slips: an edge is NaN or inf")
+    half = np.mean(np.diff(ref_edges)) / 2
+    inside = (div_edges >= ref_edges[0] - half) & (div_edges < ref_edges[-1] + half)
+    return int(abs(np.count_nonzero(inside) - len(ref_edges)))
