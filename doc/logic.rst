@@ -81,7 +81,7 @@ Address  Name        Type   Contents
 3        BAND        rw     band code (4:0)
 4        FINE_LO     rw     fine code bits 7:0
 5        FINE_HI     rw     fine code bit 8 (0), fraction bits 9:3 (7:1)
-6        CAL_TARGET  rw     leg calibration target count, 169 after reset
+6        CAL_TARGET  rw     leg calibration target count, 162 after reset
 7        LOCK_CFG    rw     fraction bit 2 (0), boost threshold (2:1), B_START (7:3), 29 after
                             reset
 =======  ==========  =====  =================================================================
@@ -141,8 +141,9 @@ from any state. The status flags clear when the next sequence starts.
 
 During calibration the ring is stopped and ``hold`` lets the dynamic divider
 free-run into the counter, which is forced to divide by 8 whatever the ratio
-field holds, so CAL_TARGET does not depend on N. The leg register is a
-saturating up/down register that starts at 0. After each change of code one
+field holds, so CAL_TARGET does not depend on N. The reset value of 162 is a
+free-running rate of 4.05 GHz (watchlock divider, section 5). The leg register
+is a saturating up/down register that starts at 0. After each change of code one
 window is discarded and the next is counted. A count under CAL_TARGET steps the
 code up. A count at or over CAL_TARGET keeps the nearer of that code and the one
 below it. CAL_FAIL is set if the count is already over CAL_TARGET at code 0, or
@@ -160,10 +161,14 @@ reads under W by at most two band steps it is kept, because the fine span
 reaches it. SEARCH_FAIL is set when the first band reads slower than that or
 when band 0 reads W or more.
 
-B_START is 29, the highest band whose mid-code frequency stays inside the hot
-division window of every corner with a margin of the divider bench's 1.4 %
-bisection step. At ff, 125 °C band 30 at mid code runs at 8.75 GHz against a
-window top of 8.73 to 8.76 GHz.
+B_START is 29, the highest band whose mid-code frequency at 125 °C stays under
+the top of the division window at every corner when the leg code was trimmed at
+-40 °C. The tightest corner is ff, where band 29 runs at 8.55 GHz at mid code
+against a top of 8.639 GHz, 1.1 % inside, and band 30 at 8.75 GHz divides by 3.
+The top is the last passing point of the divider bench, so the true edge lies
+at or above it, within the bench's 1.9 % bisection step. The band frequencies
+are those of the ring table (datasheet, section 4.3) in the model of section 9,
+so B_START must be checked again whenever that table changes.
 
 Count trim keeps steering off and discards one window. It then sums four
 windows and moves the fine code, which is the accumulator's integer part, by
@@ -238,7 +243,7 @@ RESET_BAND         5      0        BAND
 RESET_FINE         9      0        FINE_LO and FINE_HI bit 0
 RESET_FRAC         10     0        fraction, all 10 bits
 RESET_LEG          4      0        LEG
-RESET_CAL_TARGET   8      169      CAL_TARGET
+RESET_CAL_TARGET   8      162      CAL_TARGET
 RESET_B_START      5      29       LOCK_CFG bits 7:3
 =================  =====  =======  ================================================
 
@@ -293,10 +298,9 @@ ring                   f = f_low (I / I_0)^γ, with I_band from 79 to 222 µA ov
 steering               f (1 ± β) for the length of each PFD pulse, β = 0.12, or
                        0.095 where stated
 dynamic divider        free-running rate 1 / (t0 + 1 / (g0 + g1 code)) fitted to the
-                       divider bench's rates at -40 and 125 °C; window edges as shares
-                       of it from the divider table (datasheet, section 4.2);
-                       divides by 1 below the window, by 3 up to 1.1 times its top and
-                       by 4 above
+                       divider runs at -40 and 125 °C; window edges as shares of it;
+                       divides by 1 below the window, by 3 up to a span times its top
+                       and by 4 above (next table)
 counter                /7, /8, /9 from ``m7`` and ``m9``, high for 3 of 7, 4 of 8 and
                        4 of 9 input periods
 BBPD                   level of ``div_clk`` at the reference edge with 1 ps rms of
@@ -304,23 +308,53 @@ BBPD                   level of ``div_clk`` at the reference edge with 1 ps rms 
 codes                  read 20 ps after each reference edge
 =====================  ==============================================================
 
+The divider values are listed in the following table. They come from the
+sign-off bench ``divider`` (``signoff sim signoff/watchlock.toml divider`` at
+each corner and temperature end, trimmed at the other end, schematic), whose
+trim rates and free-running rate at the trimmed code give the fit within 6 MHz.
+That bench stops its walk at 4.002 and 10.077 GHz, so the cold high edge and
+the hot low edge were taken from the same window deck of ``benches/divider.py``
+walked on from those points at the same leg code (schematic). The /3 span is the
+reach of division by 3 above the top, as a share of the top, and both it and
+the edge shares are interpolated linearly in temperature.
+
+======  ======  ====  ==========  =========  ==========  ========
+Corner  Temp    Leg   Free (GHz)  Low (GHz)  High (GHz)  /3 span
+======  ======  ====  ==========  =========  ==========  ========
+tt      -40 °C  7     4.953       4.758      13.710      1.00
+tt      125 °C  4     3.269       3.177      8.639       1.06
+ss      -40 °C  11    4.636       4.578      12.941      1.00
+ss      125 °C  8     3.400       3.302      8.807       1.06
+ff      -40 °C  4     5.025       4.758      13.976      1.00
+ff      125 °C  2     3.309       3.177      8.639       1.08
+======  ======  ====  ==========  =========  ==========  ========
+
+Cold, the first point past the top already divides by 4, or by 3 and 4 in
+turn. Hot, division by 3 was met up to 1.06 (ss) and 1.08 (ff) times the top,
+the last points tried. At tt it was met up to 1.04, and 1.08 reads /3 and /4 in
+turn, so the span is set between the two. Below the low edge the core
+divides by 1 and 2 in turn at every corner, which the model takes as /1. At tt
+and 25 °C the model trims to code 5 at 4.02 GHz, where the divider bench's
+free-running deck reads 4.00 GHz (watchlock divider, section 5).
+
 The bench also checks on every cycle that ``osc_en``, ``hold`` and ``prop_en``
 follow the state, that ``hold`` comes only with the ring stopped and the counter
 at /8, that ``m7`` and ``m9`` are never both high, that ``prop_en`` moves only
 on falling edges, and that ``early`` is taken on the falling edge. The cases
 and their results are listed in the following table (model, ``python3
-benches/logic.py``, 464 checks, 0 failed, 44 to 55 s of CPU).
+benches/logic.py``, 464 checks, 0 failed, 43 s of CPU).
 
 ===================================  =============================================  ====================================
 Case                                 Conditions                                     Result
 ===================================  =============================================  ====================================
-cold start, 9 runs                   tt 25 °C, ss 125 °C, ff -40 °C at N = 14, 16,  pass; leg 3 (tt), 6 (ss), 1 (ff);
-                                     18                                             trim within -0.21 to +0.19 %; lock
-                                                                                    7169 to 9089 cycles after enable;
+cold start, 9 runs                   tt 25 °C, ss 125 °C, ff -40 °C at N = 14, 16,  pass; leg 5 (tt), 11 (ss), 2 (ff);
+                                     18                                             trim within -0.21 to +0.32 %; lock
+                                                                                    7553 to 10369 cycles after enable;
                                                                                     peak error 0.8 to 1.2 ps in lock
 divider under CAL_TARGET             free-running rate 0.4 times, tt                pass; leg saturates at 15, CAL_FAIL,
                                                                                     no band search
-divider over CAL_TARGET              free-running rate 1.7 times, tt                pass; leg 0, CAL_FAIL, no band search
+divider over CAL_TARGET              free-running rate 1.7 times, tt                pass; code 0 counts 164, leg 0,
+                                                                                    CAL_FAIL, no band search
 hot ring, divide by 3 above B_START  ff, trimmed at -40 °C, searched at 125 °C,     pass; band 31 divides by 3, lock on
                                      N = 18                                         band 22
 hot ring from band 31, N = 18        as above, B_START = 31                         pass; band 31 reads 106, SEARCH_FAIL,
@@ -336,7 +370,7 @@ same start without the trim          preset at the searched band and fine 256   
 static 600 ps error                  preset 2.9 % slow, boost off, N = 18, tt       pass; 592 ps held, every window at W,
                                                                                     LOCK low through 12 windows
 compensated ramp                     ss, -40 °C, N = 18, ring drift 6 % over        pass; no LOST, lock held, peak error
-                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      3.4 ps, runs of up to 53 equal
+                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      3.0 ps, runs of up to 58 equal
                                      back                                           decisions
 forced slip                          divide by 3 for 16 cycles in lock              pass; window reads 124, LOST, lock
                                                                                     returns with LOST set
@@ -359,8 +393,11 @@ takes the same start to a held error under 2 ps.
 
 The count trim accepts a sum within one count of 512, but each snapshot also
 quantises by one count, so the frequency after the trim can be off by up to
-0.4 %. The largest residual met in the bench was +0.37 % (ss, -40 °C, N = 18),
-which the proportional path holds with about 77 ps at β = 0.12.
+0.4 %. The largest residual met in the bench was +0.32 % (ff, -40 °C, N = 16),
+which the proportional path holds with about 67 ps at β = 0.12.
+
+In the cold starts at ss and 125 °C, codes 11 and 12 count 3.4 under and 3.7
+over CAL_TARGET, so the bench accepts either, and the logic keeps 11.
 
 With the leg register made to wrap instead of saturating
 (``tests/faults/leg_wrap.patch`` applied to a copy), the bench prints

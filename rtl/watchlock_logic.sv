@@ -11,7 +11,7 @@ module watchlock_logic #(
     parameter logic [8:0] RESET_FINE       = 9'd0,
     parameter logic [9:0] RESET_FRAC       = 10'd0,
     parameter logic [3:0] RESET_LEG        = 4'd0,
-    parameter logic [7:0] RESET_CAL_TARGET = 8'd169,
+    parameter logic [7:0] RESET_CAL_TARGET = 8'd162,
     parameter logic [4:0] RESET_B_START    = 5'd29
 ) (
     input  logic        ref_clk,

@@ -41,21 +41,26 @@ module analog_model (
     localparam real BAND_LAST  = 222.0;
     localparam real FINE_SPAN  = 0.343;
 
-    // Dynamic divider, free-running rate against leg code c, fitted as
-    // 1 / (t0 + 1 / (g0 + g1 c)) with t0 in ns and g in GHz to the rates of
-    // the divider bench at -40 and 125 C (watchlock divider, sections 5
-    // and 6). Window edges as shares of the free-running rate, from the
-    // divider table of the datasheet, section 4.2 (free, low, high in GHz).
-    real free_t0 [3][2] = '{'{0.06162, 0.03392}, '{0.05059, 0.02027}, '{0.06588, 0.00453}};
-    real free_g0 [3][2] = '{'{3.8117, 2.6922}, '{2.7818, 2.0801}, '{4.9804, 3.0206}};
-    real free_g1 [3][2] = '{'{0.9620, 0.5776}, '{0.5965, 0.3965}, '{1.3956, 0.5939}};
-    real window_free [3][2] = '{'{5.188, 3.393}, '{4.818, 3.385}, '{5.140, 3.572}};
-    real window_low  [3][2] = '{'{4.803, 3.232}, '{4.589, 3.224}, '{4.626, 3.307}};
-    real window_high [3][2] = '{'{13.462, 8.681}, '{12.681, 8.539}, '{12.965, 8.758}};
+    // Dynamic divider, typed in from the sign-off divider run at each corner
+    // and temperature end (watchlock divider, sections 5 and 6). Free-running
+    // rate against leg code c fitted as 1 / (t0 + 1 / (g0 + g1 c)), t0 in ns
+    // and g in GHz, to the trim rates and to the rate at the trimmed code,
+    // within 6 MHz. Window edges (free, low, high in GHz) are used as shares
+    // of the free-running rate. That run stops its walk at 4.002 and
+    // 10.077 GHz, so the cold high and hot low edges come from the same
+    // window deck walked on past those points at the same codes.
+    real free_t0 [3][2] = '{'{0.04985, 0.04765}, '{0.06013, 0.05980}, '{0.04526, 0.03839}};
+    real free_g0 [3][2] = '{'{3.0588, 2.3067}, '{2.3180, 1.8084}, '{3.8823, 2.8387}};
+    real free_g1 [3][2] = '{'{0.5023, 0.3919}, '{0.3732, 0.3081}, '{0.6552, 0.4764}};
+    real window_free [3][2] = '{'{4.953, 3.269}, '{4.636, 3.400}, '{5.025, 3.309}};
+    real window_low  [3][2] = '{'{4.758, 3.177}, '{4.578, 3.302}, '{4.758, 3.177}};
+    real window_high [3][2] = '{'{13.710, 8.639}, '{12.941, 8.807}, '{13.976, 8.639}};
 
-    // Above the window the core divides by 3 up to about 1.1 times the top
-    // edge and by 4 beyond it (watchlock divider, section 7).
-    localparam real DIVIDE_BY_3_SPAN = 1.1;
+    // Above the window the core divides by 3 up to span times the top edge
+    // and by 4 beyond it, the span interpolated in temperature. Cold, the
+    // first point past the top already reads /4 or /3,4. Hot, /3 holds to
+    // about 1.06 times the top (tt, ss) and 1.08 (ff).
+    real divide_by_3_span [3][2] = '{'{1.00, 1.06}, '{1.00, 1.06}, '{1.00, 1.08}};
 
     // ------------------------------------------------------------------
     // Settings
@@ -144,7 +149,7 @@ module analog_model (
             return 1;
         if (ghz <= high)
             return 2;
-        if (ghz <= DIVIDE_BY_3_SPAN * high)
+        if (ghz <= high * share(divide_by_3_span[corner][0], divide_by_3_span[corner][1], celsius))
             return 3;
         return 4;
     endfunction

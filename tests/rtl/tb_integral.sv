@@ -158,7 +158,7 @@ module tb_integral;
         check("idle hold low",    hold    === 1'b0);
         check("status clear",     {lock, lost, cal_fail, search_fail} === 4'b0000);
         read(ADDR_CAL_TARGET, data);
-        check("CAL_TARGET resets to 169", data === 8'd169);
+        check("CAL_TARGET resets to 162", data === 8'd162);
         read(ADDR_LOCK_CFG, data);
         check("B_START resets to 29", data[7:3] === 5'd29 && data[2:1] === 2'd0);
 

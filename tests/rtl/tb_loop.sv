@@ -248,22 +248,23 @@ module tb_loop;
         return model.free_at(code) * 1.0e9 * WINDOW * 2.5e-9 / 8.0;
     endfunction
 
-    // The leg code that calibration should keep, or -1 when two codes are
-    // within a count of each other and either may be kept.
-    function automatic int expected_leg(input int target);
+    // The leg codes that calibration may keep. Where the two codes around
+    // the target lie within a count of the same distance, either is allowed.
+    task automatic expected_legs(input int target, output int lowest, output int highest);
+        lowest  = 15;
+        highest = 15;
         for (int code = 0; code < 16; code++) begin
             if (calibration_count(code) >= target) begin
-                if (code == 0)
-                    return 0;
-                if ((calibration_count(code) - target) - (target - calibration_count(code - 1)) > 1.0)
-                    return code - 1;
-                if ((target - calibration_count(code - 1)) - (calibration_count(code) - target) > 1.0)
-                    return code;
-                return -1;
+                lowest  = (code == 0) ? 0 : code - 1;
+                highest = code;
+                if (code > 0 && (calibration_count(code) - target) - (target - calibration_count(code - 1)) > 1.0)
+                    highest = code - 1;
+                if (code > 0 && (target - calibration_count(code - 1)) - (calibration_count(code) - target) > 1.0)
+                    lowest = code;
+                return;
             end
         end
-        return 15;
-    endfunction
+    endtask
 
     function automatic real target_ghz(input int n);
         return 0.4 * n;
@@ -311,12 +312,12 @@ module tb_loop;
     // Cold start to lock through every step, with the checks of each step.
     task automatic cold_start(input int n, input bit full);
         bit  reached;
-        int  expected;
+        int  lowest, highest;
         int  start;
         real target;
 
         target = target_ghz(n);
-        expected = expected_leg(169);
+        expected_legs(int'(dut.cal_target_reg), lowest, highest);
         write(ADDR_CTRL, ENABLE | ratio_bits(n));
         start = cycle;
         wait_for(CALIBRATE, 3400, reached);
@@ -324,8 +325,9 @@ module tb_loop;
         check("bias wait of 3200 cycles", entered[CALIBRATE] - entered[WAIT] == 3200);
         wait_for(SEARCH, 16 * 2 * WINDOW + 200, reached);
         check("calibration ends in band search", reached);
-        if (expected >= 0)
-            check($sformatf("leg code %0d kept, model says %0d", cal_leg, expected), cal_leg == expected);
+        check($sformatf("leg code %0d kept, model says %0d%s", cal_leg, highest,
+                        lowest < highest ? $sformatf(" or %0d", lowest) : ""),
+              cal_leg >= lowest && cal_leg <= highest);
         wait_for(TRIM, 34 * WINDOW, reached);
         check("band search finds a crossing", reached);
         if (!reached)
@@ -368,8 +370,10 @@ module tb_loop;
 
     function automatic int model_leg();
         int best = 0;
+        real target;
+        target = real'(dut.cal_target_reg);
         for (int code = 0; code < 16; code++)
-            if (magnitude(calibration_count(code) - 169.0) < magnitude(calibration_count(best) - 169.0))
+            if (magnitude(calibration_count(code) - target) < magnitude(calibration_count(best) - target))
                 best = code;
         return best;
     endfunction
