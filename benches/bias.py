@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -15,12 +16,14 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/bias"
 
 LOAD_STACKS = 47
+CTL_UNITS = 36          # I_osc / I_unit at band 16 and the mid fine code
 TEMPS = (-40.0, 125.0)
 SPREAD_PROCESSES = ("tt", "ss", "ff")
 SPREAD_RSCALES = (0.8, 1.2)
 SETTLE_BAND = 0.02
 RAMP = 1e-6
 STOP = 8e-6
+STEPS = (2e-9, 1e-9, 0.5e-9, 0.25e-9)    # s, largest step of each start-up try
 LIVE_UA = (1.0, 20.0)
 SUPPLY_RANGE = (0.665, 0.735)
 
@@ -34,11 +37,19 @@ RECOVERED = ("Starting dynamic gmin stepping",)
 # Deck text
 # ---------------------------------------------------------------------------
 
-def testbench(header, netlist, supply, ramp=False):
-    """Bias, its band DAC gate load and one measured unit stack of each kind."""
+def testbench(header, netlist, supply, ramp=False, into_ctl=True):
+    """Bias, its band DAC gate load and one measured unit leg of each kind.
+
+    The measured unit source is a band DAC leg, two source devices and the
+    always-on switch. Into ctl, its drain is the stopped ring's own ctl,
+    which carries CTL_UNITS times the measured current, so it sits where
+    band 16 at the mid fine code holds it over process and temperature.
+    Otherwise the leg and the gate load drain into vdd/2.
+    """
     def level(value):
         return f"PWL(0 0 {RAMP} {value})" if ramp else f"{value}"
 
+    drain = "ctl" if into_ctl else "mid"
     lines = [f".include {header}",
              f".include {netlist}",
              "",
@@ -49,18 +60,26 @@ def testbench(header, netlist, supply, ramp=False):
              "",
              "Xbias vdd 0 nbias pbias bias",
              "",
-             "* measured unit source and sink",
-             "Vsense_p  source_drain mid 0",
+             f"* measured unit source into {drain}",
              "Nsrc1     source_stack pbias vload        vload pmos_lvt l=20n nfin=2",
-             "Nsrc2     source_drain pbias source_stack vload pmos_lvt l=20n nfin=2",
-             "Vsense_n  mid          sink_drain 0",
-             "Nsnk1     sink_drain   nbias sink_stack   0     nmos_lvt l=20n nfin=2",
-             "Nsnk2     sink_stack   nbias 0            0     nmos_lvt l=20n nfin=2",
-             "",
-             f"* band DAC gate load, {LOAD_STACKS} more stacks"]
+             "Nsrc2     source_lo    pbias source_stack vload pmos_lvt l=20n nfin=2",
+             "Nsrcsw    source_drain 0     source_lo    vload pmos_lvt l=20n nfin=2",
+             f"Vsense_p  source_drain {drain}   0"]
+    if into_ctl:
+        lines += [f"Fctl      vload        ctl   Vsense_p {CTL_UNITS - 1}",
+                  "Xring     vload 0 ctl ctlp 0 clk ring",
+                  "Eload     load_drain   0     ctl 0 1"]
+    lines += ["",
+              "* measured unit sink",
+              "Vsense_n  mid          sink_drain 0",
+              "Nsnk1     sink_drain   nbias sink_stack   0     nmos_lvt l=20n nfin=2",
+              "Nsnk2     sink_stack   nbias 0            0     nmos_lvt l=20n nfin=2",
+              "",
+              f"* band DAC gate load, {LOAD_STACKS} more stacks"]
+    load = "load_drain" if into_ctl else "mid"
     for index in range(LOAD_STACKS):
         lines.append(f"Nload{index}a  load_stack{index} pbias vload             vload pmos_lvt l=20n nfin=2")
-        lines.append(f"Nload{index}b  mid          pbias load_stack{index} vload pmos_lvt l=20n nfin=2")
+        lines.append(f"Nload{index}b  {load:<12} pbias load_stack{index} vload pmos_lvt l=20n nfin=2")
     return "\n".join(lines) + "\n"
 
 
@@ -85,7 +104,9 @@ def temperature_sweep(folder, header, netlist, supply, name="sweep"):
                     + "let follower = v(xbias.ctat_pgate) - v(xbias.ctat_gate)\n"
                     + "let ptat_pair = v(xbias.ptat_pgate) - v(xbias.ptat_source)\n"
                     + "let summing = v(vdd) - v(xbias.nbias_diode)\n"
-                    + f"wrdata {table.name} source sink supply ctat_load follower ptat_pair summing\n"
+                    + "let cascode = v(xbias.pbias_drain) - v(xbias.pbias_diode)\n"
+                    + "let copies = (summing + cascode - abs(summing - cascode))/2\n"
+                    + f"wrdata {table.name} source sink supply ctat_load follower ptat_pair copies\n"
                     + ".endc\n.end\n")
     if table.exists():
         table.unlink()
@@ -114,21 +135,43 @@ def sweep_table(data, name):
             "headroom": margins.min(axis=1)}
 
 
-def startup(folder, header, netlist, supply, final_ua):
-    """Nanoseconds from the start of the supply ramp until the unit source settles."""
+def startup(folder, header, netlist, supply):
+    """Nanoseconds from the start of the supply ramp until the unit source settles.
+
+    The leg drains into vdd/2 here: with the stopped ring on ctl, the ramp
+    stopped with a time step too small near a 0.42 V supply at ff at every
+    step and integration method tried. The settled value is the operating
+    point of the same circuit. A run that stops that way is repeated at the
+    next smaller largest step.
+    """
+    final = folder / "startup_op.spice"
+    final.write_text("* bias start-up, settled value\n"
+                     + testbench(header, netlist, supply, into_ctl=False)
+                     + ".control\nop\nlet settled = i(Vsense_p)\necho settled $&settled\n.endc\n.end\n")
+    match = re.search(r"^settled\s+(\S+)", sim.run(final, allowed=RECOVERED), re.MULTILINE)
+    if not match:
+        raise sim.SimError(f"{final.name}: no settled current")
+    final_ua = 1e6 * float(match.group(1))
+
     deck = folder / "startup.spice"
     table = folder / "startup.txt"
-    deck.write_text("* bias start-up\n"
-                    + testbench(header, netlist, supply, ramp=True)
-                    + ".options method=trap\n"
-                    + ".control\n"
-                    + f"tran 2n {STOP} 0 2n uic\n"
-                    + "let source = i(Vsense_p)\n"
-                    + f"wrdata {table.name} source\n"
-                    + ".endc\n.end\n")
-    if table.exists():
-        table.unlink()
-    sim.run(deck)
+    for step in STEPS:
+        deck.write_text("* bias start-up\n"
+                        + testbench(header, netlist, supply, ramp=True, into_ctl=False)
+                        + ".options method=trap\n"
+                        + ".control\n"
+                        + f"tran {step} {STOP} 0 {step} uic\n"
+                        + "let source = i(Vsense_p)\n"
+                        + f"wrdata {table.name} source\n"
+                        + ".endc\n.end\n")
+        if table.exists():
+            table.unlink()
+        try:
+            sim.run(deck)
+            break
+        except sim.SimError as error:
+            if "imestep too small" not in str(error) or step == STEPS[-1]:
+                raise
     if not table.exists():
         raise sim.SimError(f"{deck.name}: no start-up table written")
     data = np.loadtxt(table)
@@ -170,6 +213,12 @@ def at_temp(sweep, key, temp):
     return float(np.interp(temp, temps, sweep[key]))
 
 
+def slope_pct(sweep):
+    """Rise of the unit current from -40 to 125 C, in percent of its value at 25 C."""
+    cold, hot = (at_temp(sweep, "source", temp) for temp in TEMPS)
+    return 100.0 * (hot - cold) / at_temp(sweep, "source", 25.0)
+
+
 def corner_figures(sweep, ends, temp):
     """Figures at the corner temperature from the sweep and the two supply-end sweeps."""
     unit_ua = 1e6 * at_temp(sweep, "source", temp)
@@ -178,6 +227,7 @@ def corner_figures(sweep, ends, temp):
     return {"unit_ua":     unit_ua,
             "sink_ua":     1e6 * at_temp(sweep, "sink", temp),
             "unit_tc_pct": 100.0 * (source.max() - source.min()) / at_temp(sweep, "source", 25.0),
+            "unit_slope_pct": slope_pct(sweep),
             "supply_ua":   1e6 * at_temp(sweep, "supply", temp),
             "headroom_mv": 1e3 * sweep["headroom"].min(),
             "line_pct":    100.0 * (high - low) / unit_ua}
@@ -188,7 +238,7 @@ def netlist_for(ctx):
     if ctx.under_signoff:
         return ctx.netlist
     path = ctx.workdir / "bias_cells.spice"
-    path.write_text(sim.netlist_text(["bias"]))
+    path.write_text(sim.netlist_text(["bias", "ring"]))
     return path
 
 
@@ -203,11 +253,12 @@ def corner_bench(corner_name):
             for level in SUPPLY_RANGE]
     figures = corner_figures(sweep, ends, ctx.corner.temp)
 
-    settle_ns = startup(ctx.workdir, ctx.header, netlist, supply, figures["unit_ua"])
+    settle_ns = startup(ctx.workdir, ctx.header, netlist, supply)
 
     print(f"unit_ua = {figures['unit_ua']:.4f}")
     print(f"sink_ua = {figures['sink_ua']:.4f}")
     print(f"unit_tc_pct = {figures['unit_tc_pct']:.3f}")
+    print(f"unit_slope_pct = {figures['unit_slope_pct']:.3f}")
     print(f"supply_ua = {figures['supply_ua']:.3f}")
     print(f"headroom_mv = {figures['headroom_mv']:.1f}")
     print(f"line_pct = {figures['line_pct']:.3f}")
@@ -220,7 +271,7 @@ def corner_bench(corner_name):
 
 def nominal_table(corners):
     """Unit current of each process with nominal R at -40, 25 and 125 C."""
-    print(f"{'process':<8}{'vdd':>7}{'-40 C':>9}{'25 C':>9}{'125 C':>9}{'tc %':>8}{'supply uA':>11}")
+    print(f"{'process':<8}{'vdd':>7}{'-40 C':>9}{'25 C':>9}{'125 C':>9}{'slope %':>9}{'supply uA':>11}")
     for process in SPREAD_PROCESSES:
         corner = corners[process].at(rscale=1.0, cscale=1.0)
         folder = RUNS / "spread" / f"{process}_r1"
@@ -228,15 +279,22 @@ def nominal_table(corners):
         header = folder / "header.spice"
         header.write_text(sim.header_text(corner))
         netlist = folder / "bias_cells.spice"
-        netlist.write_text(sim.netlist_text(["bias"]))
+        netlist.write_text(sim.netlist_text(["bias", "ring"]))
         sweep = temperature_sweep(folder, header, netlist, corner.vdd)
         source = sweep["source"] * 1e6
         units = [float(np.interp(temp, sweep["temp"], source)) for temp in (-40.0, 25.0, 125.0)]
-        tc_pct = 100.0 * (source.max() - source.min()) / units[1]
         supply_ua = float(np.interp(25.0, sweep["temp"], sweep["supply"] * 1e6))
         print(f"{process:<8}{corner.vdd:>7.3f}" + "".join(f"{unit:>9.3f}" for unit in units)
-              + f"{tc_pct:>8.2f}{supply_ua:>11.2f}")
+              + f"{slope_pct(sweep):>9.2f}{supply_ua:>11.2f}")
     print()
+
+
+def inverse_r_pct(rows):
+    """Worst departure of the unit current from 1/R between the two R ends, in percent."""
+    unit = {(row[0], row[2], row[3]): row[4] for row in rows}
+    low, high = SPREAD_RSCALES
+    return max(abs(100.0 * (unit[(process, temp, low)] * low / (unit[(process, temp, high)] * high) - 1))
+               for process in SPREAD_PROCESSES for temp in TEMPS)
 
 
 def spread_bench():
@@ -252,30 +310,30 @@ def spread_bench():
             header = folder / "header.spice"
             header.write_text(sim.header_text(corner))
             netlist = folder / "bias_cells.spice"
-            netlist.write_text(sim.netlist_text(["bias"]))
+            netlist.write_text(sim.netlist_text(["bias", "ring"]))
             sweep = temperature_sweep(folder, header, netlist, corner.vdd)
             source = sweep["source"] * 1e6
-            room = float(np.interp(25.0, sweep["temp"], source))
             for temp in TEMPS:
                 unit = float(np.interp(temp, sweep["temp"], source))
                 end = folder / f"t{temp:g}"
                 end.mkdir(exist_ok=True)
                 end_header = end / "header.spice"
                 end_header.write_text(sim.header_text(corner.at(temp=temp)))
-                settle_ns = startup(end, end_header, netlist, corner.vdd, unit)
-                rows.append((process, corner.vdd, temp, rscale, unit,
-                             100.0 * (source.max() - source.min()) / room,
+                settle_ns = startup(end, end_header, netlist, corner.vdd)
+                rows.append((process, corner.vdd, temp, rscale, unit, slope_pct(sweep),
                              1e3 * sweep["headroom"].min(), settle_ns))
 
-    print(f"{'process':<8}{'vdd':>7}{'temp':>7}{'rscale':>8}{'unit uA':>10}{'tc %':>8}"
+    print(f"{'process':<8}{'vdd':>7}{'temp':>7}{'rscale':>8}{'unit uA':>10}{'slope %':>9}"
           f"{'margin mV':>11}{'start ns':>10}")
-    for process, vdd, temp, rscale, unit, tc_pct, margin, settle_ns in rows:
+    for process, vdd, temp, rscale, unit, slope, margin, settle_ns in rows:
         start = "none" if settle_ns is None else f"{settle_ns:.0f}"
-        print(f"{process:<8}{vdd:>7.3f}{temp:>7.0f}{rscale:>8.1f}{unit:>10.3f}{tc_pct:>8.2f}"
+        print(f"{process:<8}{vdd:>7.3f}{temp:>7.0f}{rscale:>8.1f}{unit:>10.3f}{slope:>9.2f}"
               f"{margin:>11.1f}{start:>10}")
     units = [row[4] for row in rows]
     print(f"unit_spread = {max(units) / min(units):.4f}")
-    print(f"worst_tc_pct = {max(row[5] for row in rows):.3f}")
+    print(f"slope_min_pct = {min(row[5] for row in rows):.3f}")
+    print(f"slope_max_pct = {max(row[5] for row in rows):.3f}")
+    print(f"inverse_r_pct = {inverse_r_pct(rows):.3f}")
     print(f"worst_headroom_mv = {min(row[6] for row in rows):.1f}")
     failed = [row for row in rows if row[7] is None]
     if failed:

@@ -38,7 +38,7 @@ LOCKED_CYCLES  = 20           # transistor run started in lock
 CORRECTION     = 10           # its first cycles, which must pull OFFSET in
 OFFSET         = -5e-12
 SPUR_CYCLES    = 16
-MODEL_STEP     = 2e-12        # step ceiling of the settling run; 3 ps stalls at kit-cell edges
+MODEL_STEPS    = (2e-12, 1e-12)  # settling-run step ceilings, the second where the first stalls
 EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
 FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
 FRAC_BITS      = 10
@@ -500,6 +500,22 @@ def closed_loop(ctx, preset, name, cycles, start_error, step, top=None):
     return plot, start
 
 
+def settling_run(ctx, preset, cycles, top):
+    """The settling run, again at a finer step ceiling if ngspice stalls at an edge.
+
+    A ceiling of 3 ps or more stalls at the first divided-clock edge, and
+    2 ps stalled once at ff after 58 ns, with "timestep too small".
+    """
+    for step in MODEL_STEPS:
+        try:
+            return closed_loop(ctx, preset, "settling", cycles, START_ERROR, step, top)
+        except sim.SimError as exc:
+            if step == MODEL_STEPS[-1] or "imestep too small" not in str(exc):
+                raise
+            print(f"# settling run stalled at a {step * 1e12:g} ps ceiling, run again at "
+                  f"{MODEL_STEPS[-1] * 1e12:g} ps")
+
+
 def tracked_errors(ctx, plot, start, least):
     t = plot.axis
     level = ctx.corner.vdd / 2
@@ -629,7 +645,7 @@ def main():
             folder = ctx.workdir / "settling"
             folder.mkdir(parents=True, exist_ok=True)
             top = model_top(ctx, preset, folder)
-            plot, start = closed_loop(ctx, preset, "settling", args.cycles, START_ERROR, MODEL_STEP, top)
+            plot, start = settling_run(ctx, preset, args.cycles, top)
             result = judge_settling(ctx, plot, start)
             settled = sim.cpu_seconds()
             plot, start = closed_loop(ctx, preset, "locked", LOCKED_CYCLES,

@@ -23,19 +23,26 @@ MID_CODE     = (16, FINE_MID)
 GAMMA_BANDS  = (0, 16, BANDS - 1)
 WORST_PAIRS  = 2         # band pairs with the least current overlap, timed in full
 DRIFT_TEMPS  = (-40.0, 25.0, 125.0)
-DRIFT_CODES  = (LOW_CODE, MID_CODE)
+DRIFT_CODES  = (LOW_CODE, MID_CODE)   # drift printed at every corner
+HOT_END      = 125.0     # C, runs here leave the drift to the run at -40 C
+SERVED_GHZ   = (5.6, 7.2)
+SEARCH_SHARE = 0.12      # frequency margin of the bands searched for use
+SEARCH_WIDEN = 3         # bands added at an edge that a served band reaches
+GRID_STEP    = 0.20      # largest current step of the replica grid
+REPLICA_LIMIT = 0.3      # %, replica against the whole chain at the run's temperature
 POWER_GHZ    = 7.2
 SETTLE       = 2         # clk rises skipped after the ring starts
-PERIODS      = 4         # periods measured after the settle
-FIRST_STOP   = 4.5e-9    # s, enough for the slowest corner at band 0
+PERIODS      = 3         # periods measured after the settle
+FIRST_GHZ_MA = 24        # GHz/mA, below f / I_osc of the top codes at every corner
 STEP_CEILING = 1e-12     # s
 
-POINT = re.compile(r"^point\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
-LEVEL = re.compile(r"^level\s+(\d+)\s+(\d+)\s+(\S+)", re.MULTILINE)
+POINT   = re.compile(r"^point\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
+LEVEL   = re.compile(r"^level\s+(\d+)\s+(\d+)\s+(\S+)", re.MULTILINE)
+REPLICA = re.compile(r"^replica\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
 
 
 # ---------------------------------------------------------------------------
-# Deck
+# Decks
 # ---------------------------------------------------------------------------
 
 def has_subckt(lines, name):
@@ -60,7 +67,41 @@ def clk_loads(lines):
     return text
 
 
-def circuit_text(header, netlist, lines):
+def ring_dc(lines):
+    """The ring's devices that carry DC current from ctl, as subcircuit ring_dc.
+
+    The stages, the mirror into ctlp and the steering source draw no DC
+    current from ctl, so the control currents are solved on this path alone,
+    which takes a third of the whole ring's time to converge.
+    """
+    body, inside = [], False
+    for line in lines:
+        if re.match(r"\s*\.subckt\s+ring\s", line, re.IGNORECASE):
+            inside = True
+            rails = line.split()[2:4]
+        elif inside and re.match(r"\s*\.ends", line, re.IGNORECASE):
+            break
+        elif inside and line[:1] in ("N", "n"):
+            body.append(line.split())
+    if not body:
+        raise sim.SimError("no ring subcircuit in the netlist")
+
+    nodes, kept = {"ctl"}, []
+    grown = True
+    while grown:
+        grown = False
+        for device in body:
+            drain, source = device[1], device[3]
+            if device not in kept and (drain in nodes or source in nodes):
+                kept.append(device)
+                nodes |= {drain, source} - set(rails)
+                grown = True
+    return ([f".subckt ring_dc {rails[0]} {rails[1]} ctl"]
+            + ["  ".join(device) for device in kept] + [".ends ring_dc"])
+
+
+def circuit_text(header, netlist, lines, kind="chain"):
+    """The bench circuit: the whole chain, its DC path at ctl, or the ring on an ideal current."""
     text = ["* ring bench", f".include {header}", f".include {netlist}", ""]
 
     text += ["* supplies",
@@ -70,30 +111,41 @@ def circuit_text(header, netlist, lines):
     # Code bits sit on rail levels and the enable edge comes through a plain
     # inverter. The extracted kit cells, with their sub-ohm resistors, stall
     # the operating point or the transient at some temperatures in ngspice 45.
-    text.append("* code levels")
-    text += [f"V{name} {name} 0 0" for name in code_map.band_ports() + code_map.fine_ports()]
-    text += ["", "* ring enable",
-             "Ven en_l 0 pwl(0 {vdd} 20p {vdd} 30p 0)",
-             "Nenn en en_l 0   0   nmos_slvt l=20n nfin=4",
-             "Nenp en en_l vdd vdd pmos_slvt l=20n nfin=4", ""]
+    if kind != "replica":
+        text.append("* code levels")
+        text += [f"V{name} {name} 0 0" for name in code_map.band_ports() + code_map.fine_ports()]
+        text.append("")
+    if kind != "dc":
+        text += ["* ring enable",
+                 "Ven en_l 0 pwl(0 {vdd} 20p {vdd} 30p 0)",
+                 "Nenn en en_l 0   0   nmos_slvt l=20n nfin=4",
+                 "Nenp en en_l vdd vdd pmos_slvt l=20n nfin=4", ""]
 
     bands = " ".join(code_map.band_ports())
     fines = " ".join(code_map.fine_ports())
-    text += ["* oscillator and its tuning",
-             "Xbias  core 0 nbias pbias bias",
-             f"Xband  core 0 pbias {bands} ctl bandref band_dac",
-             f"Xfine  core 0 bandref {fines} ctl fine_dac",
-             "Xring  core 0 ctl ctlp en clk ring",
-             "Xsteer vdd  0 ctl ctlp 0 0 vdd 0 vdd steer", ""]
+    text.append("* oscillator and its tuning")
+    if kind == "replica":
+        text.append("Iosc   core ctl 0")
+    else:
+        text += ["Xbias  core 0 nbias pbias bias",
+                 f"Xband  core 0 pbias {bands} ctl bandref band_dac",
+                 f"Xfine  core 0 bandref {fines} ctl fine_dac"]
+    if kind == "dc":
+        text += ["Xring  core 0 ctl ring_dc", *ring_dc(lines), ""]
+    else:
+        text += ["Xring  core 0 ctl ctlp en clk ring",
+                 "Xsteer vdd  0 ctl ctlp 0 0 vdd 0 vdd steer", ""]
+        text += clk_loads(lines)
 
-    text += clk_loads(lines)
     # Gear rather than trap, no plain Newton start and a 10 Gohm shunt on every
     # node: without them the whole chain stalls at femtosecond steps or finds
     # no operating point at -40 C. Gear at 1 ps reads 0.06 % below trap at
     # 0.5 ps. The shunts load the bias core and raise I_osc by about 0.04 %
     # (0.3 % at 1 Gohm), and at 1 Tohm some codes still give NaN.
-    text += ["", ".options method=gear noopiter rshunt=1e10", ".save v(clk) i(vcore)", ""]
-    return text
+    text += ["", ".options method=gear noopiter rshunt=1e10"]
+    if kind != "dc":
+        text.append(".save v(clk) i(vcore)")
+    return text + [""]
 
 
 def code_lines(state, band, fine, vdd):
@@ -115,70 +167,99 @@ def levels_deck(circuit, codes, vdd):
     return "\n".join(text + [".endc", ".end", ""])
 
 
+def stop_time():
+    """Stop time from the last measured f / I_osc, or from FIRST_GHZ_MA at the first run."""
+    window = SETTLE + PERIODS + 1.0
+    return ["op",
+            "let iosc = @n.xring.nctl1[ids]",
+            "set iosc = \"$&iosc\"",
+            f"set ceiling = {STEP_CEILING:.3g}",
+            "if $fref gt 0",
+            f"  let next = {window}*$iref/($fref*iosc) + 60p",
+            "else",
+            f"  let next = {window}/({FIRST_GHZ_MA}e12*iosc) + 60p",
+            "end",
+            "set tstop = \"$&next\""]
+
+
 def timing_deck(circuit, codes, vdd):
-    """A transient at each code, with the stop time scaled from the last one."""
-    text = circuit + [".control", "set noaskquit", f"set tstop = {FIRST_STOP}", "set fref = 0"]
+    """A transient at each code of the whole chain."""
+    text = circuit + [".control", "set noaskquit", "set fref = 0"]
     state = {}
     for band, fine in codes:
         text += code_lines(state, band, fine, vdd)
-        text += ["op",
-                 "let iosc = @n.xring.nctl1[ids]",
-                 "set iosc = \"$&iosc\"",
-                 f"set ceiling = {STEP_CEILING:.3g}",
-                 "if $fref gt 0",
-                 f"  let next = {SETTLE + PERIODS + 1.5}*$iref/($fref*iosc) + 60p",
-                 "  set tstop = \"$&next\"",
-                 "end"]
-        text += attempt(band, fine, vdd / 2, vdd, tries=3)
+        text += stop_time()
+        text += attempt(f"point {band} {fine}", vdd / 2, vdd, tries=3)
     return "\n".join(text + [".endc", ".end", ""])
 
 
-def attempt(band, fine, half, vdd, tries):
-    """One transient, run again while a measure fails.
+def replica_deck(circuit, currents, vdd):
+    """A transient of the ring at each ideal control current."""
+    text = circuit + [".control", "set noaskquit", "set fref = 0"]
+    for index, current in enumerate(currents):
+        text.append(f"alter iosc dc={current:.7g}")
+        text += stop_time()
+        text += attempt(f"replica {index}", vdd / 2, vdd, tries=3)
+    return "\n".join(text + [".endc", ".end", ""])
 
-    A run that ends early has hit a NaN in a device and is repeated at half
-    the step ceiling. A run that was too short is repeated at twice the stop
-    time.
+
+def attempt(label, half, vdd, tries):
+    """One transient, run again while it fails.
+
+    A transient whose operating point fails is repeated with source stepping
+    in place of gmin stepping, since some codes of the whole chain converge
+    by one path and not the other. A run that ends early has hit a NaN in a
+    device, and its last points can cross the threshold, so it is never
+    measured and is repeated at half the step ceiling. A run that was too
+    short is repeated at twice the stop time.
     """
+    retry = ["  " + line for line in attempt(label, half, vdd, tries - 1)] if tries > 1 else \
+        [f"  echo {label} failed 0 0"]
+    deeper = ["  " + line for line in retry]
     body = ["tran 0.1p $tstop 0 $ceiling",
-            "let aborted = time[length(time) - 1] lt 0.99*$tstop",
-            "let t1 = 0",
-            "let t2 = 0",
-            f"meas tran t1 when v(clk)={half} rise={SETTLE}",
-            f"meas tran t2 when v(clk)={half} rise={SETTLE + PERIODS}",
-            "if t2 gt t1",
-            f"  let f = {PERIODS}/(t2 - t1)",
-            "  let iavg = 0",
-            "  meas tran iavg avg i(vcore) from=$&t1 to=$&t2",
-            f"  let pcore = -iavg*{vdd}",
-            "  set fref = \"$&f\"",
-            "  set iref = \"$iosc\"",
-            f"  echo point {band} {fine} $&f $iosc $&pcore",
-            "else"]
-    if tries > 1:
-        body += ["  if aborted",
-                 f"    set ceiling = {STEP_CEILING / 2:.3g}",
-                 "  else",
-                 "    let next = 2*$tstop",
-                 "    set tstop = \"$&next\"",
-                 "  end"]
-        body += ["  " + line for line in attempt(band, fine, half, vdd, tries - 1)]
-    else:
-        body.append(f"  echo point {band} {fine} failed 0 0")
-    body += ["end", "destroy all"]
+            "if length(time) gt 2",
+            "  if time[length(time) - 1] lt 0.99*$tstop",
+            f"    set ceiling = {STEP_CEILING / 2:.3g}",
+            *deeper,
+            "  else",
+            "    let t1 = 0",
+            "    let t2 = 0",
+            f"    meas tran t1 when v(clk)={half} rise={SETTLE}",
+            f"    meas tran t2 when v(clk)={half} rise={SETTLE + PERIODS}",
+            "    if t2 gt t1",
+            f"      let f = {PERIODS}/(t2 - t1)",
+            "      let iavg = 0",
+            "      meas tran iavg avg i(vcore) from=$&t1 to=$&t2",
+            f"      let pcore = -iavg*{vdd}",
+            "      set fref = \"$&f\"",
+            "      set iref = \"$iosc\"",
+            f"      echo {label} $&f $iosc $&pcore",
+            "    else",
+            "      let next = 2*$tstop",
+            "      set tstop = \"$&next\"",
+            *["  " + line for line in deeper],
+            "    end",
+            "  end",
+            "else",
+            "  option gminsteps=0",
+            *retry,
+            "  option gminsteps=1",
+            "end",
+            "destroy all"]
     return body
 
 
-def run_deck(ctx, name, text, codes):
+def run_deck(ctx, name, text):
     # one folder a deck, since parallel runs in one folder race on .spiceinit
     folder = ctx.workdir / name
     folder.mkdir(exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    # Short runs and aborted steps are retried inside the deck, and every
-    # code must still end with a measured point.
-    log = sim.run(deck, allowed=("out of interval", "imestep too small"))
-    return log_results(log, codes, deck.name)
+    # Failed operating points, short runs and aborted steps are retried
+    # inside the deck, and every code must still end with a measured point.
+    allowed = ("out of interval", "imestep too small", "simulation(s) aborted",
+               "could not be simulated")
+    return sim.run(deck, allowed=allowed), deck.name
 
 
 def log_results(log, codes, name):
@@ -198,11 +279,24 @@ def log_results(log, codes, name):
     return checked_points(found, name)
 
 
+def replica_results(log, count, name):
+    """(I_osc, f) of every replica run, in the order of the deck."""
+    found = {}
+    for match in REPLICA.finditer(log):
+        if match.group(2) == "failed":
+            raise sim.SimError(f"{name}: no oscillation measured at replica current {match.group(1)}")
+        found[int(match.group(1))] = {"f": float(match.group(2)), "iosc": float(match.group(3))}
+    if sorted(found) != list(range(count)):
+        raise sim.SimError(f"{name}: {len(found)} of {count} replica currents measured")
+    checked_points(found, name)
+    return [(found[index]["iosc"], found[index]["f"]) for index in range(count)]
+
+
 def checked_points(found, name):
     for code, values in found.items():
         for key, value in values.items():
             if not math.isfinite(value) or (key != "power" and value <= 0):
-                raise sim.SimError(f"{name}: {key} = {value} at band {code[0]} fine {code[1]}")
+                raise sim.SimError(f"{name}: {key} = {value} at {code}")
     return found
 
 
@@ -251,10 +345,82 @@ def interpolate(pairs, x):
     raise sim.SimError(f"{x} lies outside {pairs[0][0]:.4g} to {pairs[-1][0]:.4g}")
 
 
-def figures(timed, pairs, levels, drift):
+def grid_frequency(grid, current):
+    """f at a control current, from the quadratic in log f and log I through the three nearest points."""
+    points = sorted((math.log(i), math.log(f)) for i, f in grid)
+    x = math.log(current)
+    # echoed currents carry six digits, so the grid ends are met within 1e-4
+    if len(points) < 3 or not points[0][0] - 1e-4 <= x <= points[-1][0] + 1e-4:
+        raise sim.SimError(f"{current:.4g} A lies outside the replica grid")
+    near = sorted(sorted(points, key=lambda point: abs(point[0] - x))[:3])
+    total = 0.0
+    for k, (xk, yk) in enumerate(near):
+        weight = 1.0
+        for j, (xj, _) in enumerate(near):
+            if j != k:
+                weight *= (x - xj) / (xk - xj)
+        total += weight * yk
+    return math.exp(total)
+
+
+def current_grid(currents):
+    """Geometric steps of at most GRID_STEP from the smallest to the largest current."""
+    low, high = min(currents), max(currents)
+    steps = max(2, math.ceil(math.log(high / low) / math.log(1 + GRID_STEP)))
+    return [low * (high / low) ** (k / steps) for k in range(steps + 1)]
+
+
+def search_bands(levels, timed):
+    """Bands whose fine range at the run's temperature lies within SEARCH_SHARE of the served span."""
+    pairs = [(math.log(v["iosc"]), math.log(v["f"])) for v in timed.values()]
+    span = (min(x for x, _ in pairs), max(x for x, _ in pairs))
+
+    def ghz(code):
+        x = min(max(math.log(levels[code]["iosc"]), span[0]), span[1])
+        return math.exp(interpolate(pairs, x)) / 1e9
+
+    low, high = SERVED_GHZ
+    return [band for band in range(BANDS)
+            if ghz((band, FINE_TOP)) >= low / (1 + SEARCH_SHARE)
+            and ghz((band, 0)) <= high * (1 + SEARCH_SHARE)]
+
+
+def served_bands(searched, temps):
+    """Bands whose fine range covers part of the served span at one or more temperatures.
+
+    temps maps each temperature to (levels, grid).
+    """
+    low, high = SERVED_GHZ
+    served = []
+    for band in searched:
+        for levels, grid in temps.values():
+            bottom = grid_frequency(grid, levels[(band, 0)]["iosc"]) / 1e9
+            top = grid_frequency(grid, levels[(band, FINE_TOP)]["iosc"]) / 1e9
+            if top >= low and bottom <= high:
+                served.append(band)
+                break
+    if not served:
+        raise sim.SimError(f"no band serves {low} to {high} GHz")
+    return served
+
+
+def widened(searched, served):
+    """The searched bands, grown by SEARCH_WIDEN at each edge that a served band reaches."""
+    first, last = searched[0], searched[-1]
+    if first in served and first > 0:
+        first = max(0, first - SEARCH_WIDEN)
+    if last in served and last < BANDS - 1:
+        last = min(BANDS - 1, last + SEARCH_WIDEN)
+    return list(range(first, last + 1))
+
+
+def figures(timed, pairs, levels, drift=None, served=None):
+    """Bench figures; drift maps each drift temperature to points by code.
+
+    Every band whose mid code is in the drift gets its own figure, and
+    drift_pct is the worst of the served bands, all of them if served is None.
+    """
     checked_points(timed, "timed codes")
-    for temp in DRIFT_TEMPS:
-        checked_points(drift[temp], f"drift at {temp:g} C")
     f = {code: value["f"] for code, value in timed.items()}
     out = {"low_ghz": f[LOW_CODE] / 1e9, "high_ghz": f[HIGH_CODE] / 1e9}
 
@@ -272,15 +438,27 @@ def figures(timed, pairs, levels, drift):
 
     out["power_mw"] = 1e3 * interpolate([(v["f"] / 1e9, v["power"]) for v in timed.values()], POWER_GHZ)
 
+    if drift is None:
+        return out
+    for temp in DRIFT_TEMPS:
+        checked_points(drift[temp], f"drift at {temp:g} C")
+
     # D = (f(-40 C) - f(125 C)) / f(25 C) at fixed codes
-    for code, name in zip(DRIFT_CODES, ("drift_band0_pct", "drift_pct")):
-        cold, room, hot = (drift[temp][code]["f"] for temp in DRIFT_TEMPS)
-        out[name] = 100 * (cold - hot) / room
+    cold, room, hot = DRIFT_TEMPS
+    shares = {code: 100 * (drift[cold][code]["f"] - drift[hot][code]["f"]) / drift[room][code]["f"]
+              for code in drift[cold]}
+    out["drift_band0_pct"] = shares[LOW_CODE]
+    bands = {band: share for (band, fine), share in sorted(shares.items()) if fine == FINE_MID}
+    counted = {band: bands[band] for band in (bands if served is None else served)}
+    worst_band = measure.worst(counted, key=abs)[0]
+    out["drift_pct"] = counted[worst_band]
+    out["drift_band"] = worst_band
+    out.update({f"drift_b{band}_pct": share for band, share in bands.items()})
     return out
 
 
 # ---------------------------------------------------------------------------
-# Main
+# Runs
 # ---------------------------------------------------------------------------
 
 def expanded(netlist):
@@ -289,6 +467,83 @@ def expanded(netlist):
         match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)
         lines += Path(match.group(1)).read_text().splitlines() if match else [line]
     return lines
+
+
+def levels_at(ctx, name, header, lines, codes):
+    text = levels_deck(circuit_text(header, ctx.netlist, lines, "dc"), codes, ctx.corner.vdd)
+    log, deck = run_deck(ctx, name, text)
+    return log_results(log, codes, deck)
+
+
+def timed_at(ctx, name, lines, codes):
+    text = timing_deck(circuit_text(ctx.header, ctx.netlist, lines), codes, ctx.corner.vdd)
+    log, deck = run_deck(ctx, name, text)
+    return log_results(log, codes, deck)
+
+
+def drift_at(ctx, lines, temp, searched, known):
+    """Control currents of the drift codes and the ring on a current grid, at one temperature.
+
+    The ring sees only its control current, so the control currents come
+    from operating points of the whole chain and the ring is timed alone on
+    an ideal current at grid points spanning them. A code's frequency is read
+    off the grid at its current, which costs a fifth of timing the whole
+    chain at every code. known holds the codes already solved at this
+    temperature. Band 0 lies far below the served bands, so its bottom code
+    is timed on its own current rather than on the grid.
+    """
+    tag = f"{temp:+.0f}"
+    header = ctx.header if temp == ctx.corner.temp else \
+        sim.corner_header(ctx, temp=temp, name=f"header_{tag}")[0]
+    codes = sorted({(band, fine) for band in searched for fine in (0, FINE_MID, FINE_TOP)}
+                   | set(DRIFT_CODES))
+    levels = {code: known[code] for code in codes if code in known}
+    missing = [code for code in codes if code not in known]
+    if missing:
+        name = f"drift_levels_{tag}_{searched[0]}_{searched[-1]}"
+        levels.update(levels_at(ctx, name, header, lines, missing))
+
+    grid = current_grid([levels[code]["iosc"] for code in codes if code != LOW_CODE])
+    currents = grid[::-1] + [levels[LOW_CODE]["iosc"]]
+    text = replica_deck(circuit_text(header, ctx.netlist, lines, "replica"), currents, ctx.corner.vdd)
+    log, deck = run_deck(ctx, f"replica_{tag}_{searched[0]}_{searched[-1]}", text)
+    points = replica_results(log, len(currents), deck)
+    return levels, points[:-1], points[-1]
+
+
+def drift_search(pool, ctx, lines, levels, timed):
+    """Drift runs at the three temperatures, widened until the served bands lie inside the search."""
+    searched = search_bands(levels, timed)
+    known = {temp: dict(levels) if temp == ctx.corner.temp else {} for temp in DRIFT_TEMPS}
+    while True:
+        futures = {temp: pool.submit(drift_at, ctx, lines, temp, searched, known[temp])
+                   for temp in DRIFT_TEMPS}
+        temps = {temp: future.result() for temp, future in futures.items()}
+        served = served_bands(searched, {temp: result[:2] for temp, result in temps.items()})
+        wider = widened(searched, served)
+        if wider == searched:
+            return temps, served
+        for temp, result in temps.items():
+            known[temp].update(result[0])
+        searched = wider
+
+
+def drift_points(levels, grid, low_point):
+    points = {code: {"f": grid_frequency(grid, value["iosc"]), "iosc": value["iosc"]}
+              for code, value in levels.items() if code != LOW_CODE}
+    points[LOW_CODE] = {"f": low_point[1], "iosc": low_point[0]}
+    return points
+
+
+def replica_error(timed, grid, low_point):
+    """Worst difference of the replica from the whole chain, in percent, over the timed codes it covers."""
+    span = (min(i for i, _ in grid), max(i for i, _ in grid))
+    errors = {LOW_CODE: 100 * (low_point[1] / timed[LOW_CODE]["f"] - 1)}
+    for code, value in timed.items():
+        if span[0] <= value["iosc"] <= span[1]:
+            errors[code] = 100 * (grid_frequency(grid, value["iosc"]) / value["f"] - 1)
+    code = measure.worst(errors, key=abs)[0]
+    return errors[code]
 
 
 def main():
@@ -300,40 +555,62 @@ def main():
     folder = args.corner if args.temp is None else f"{args.corner}_{args.temp:+.0f}"
     ctx = sim.context(args.corner, workdir=sim.ROOT / "build/ring" / folder, temp=args.temp)
     lines = expanded(ctx.netlist)
-    vdd = ctx.corner.vdd
-    circuit = circuit_text(ctx.header, ctx.netlist, lines)
 
-    # Control currents at every band end, and the drift codes at the other
-    # temperatures, run side by side.
+    # The two runs of a corner share nothing, so the run at the cold end
+    # solves and times all three drift temperatures itself and the run at
+    # the hot end prints no drift.
+    with_drift = ctx.corner.temp != HOT_END
+
     codes = all_ends() + [MID_CODE]
-    jobs = {"levels": (levels_deck(circuit, codes, vdd), codes)}
-    for temp in DRIFT_TEMPS:
-        if temp != ctx.corner.temp:
-            header, _ = sim.corner_header(ctx, temp=temp, name=f"header_{temp:+.0f}")
-            drift_circuit = circuit_text(header, ctx.netlist, lines)
-            jobs[f"drift_{temp:+.0f}"] = (timing_deck(drift_circuit, DRIFT_CODES, vdd), list(DRIFT_CODES))
-
+    temps = served = drift = None
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run_deck, ctx, name, text, codes) for name, (text, codes) in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-        levels = results["levels"]
+        halves = {"levels_a": codes[0::2], "levels_b": codes[1::2]}
+        futures = [pool.submit(levels_at, ctx, name, ctx.header, lines, part) for name, part in halves.items()]
+        levels = {}
+        for future in futures:
+            levels.update(future.result())
 
+        # each deck starts at its highest current, whose first stop is short
         timed_list, pairs = timed_codes(levels)
-        halves = {"timing_a": timed_list[0::2], "timing_b": timed_list[1::2]}
-        futures = {name: pool.submit(run_deck, ctx, name, timing_deck(circuit, part, vdd), part)
-                   for name, part in halves.items()}
+        halves = {"timing_a": timed_list[-1::-2], "timing_b": timed_list[-2::-2]}
+        futures = [pool.submit(timed_at, ctx, name, lines, part) for name, part in halves.items()]
         timed = {}
-        for future in futures.values():
+        for future in futures:
             timed.update(future.result())
 
-    drift = {temp: results.get(f"drift_{temp:+.0f}", timed) for temp in DRIFT_TEMPS}
-    for name, value in figures(timed, pairs, levels, drift).items():
+        if with_drift:
+            temps, served = drift_search(pool, ctx, lines, levels, timed)
+
+    if with_drift:
+        drift = {temp: drift_points(*result) for temp, result in temps.items()}
+        drift = {temp: {code: point for code, point in points.items()
+                        if code in DRIFT_CODES or (code[1] == FINE_MID and code[0] in served)}
+                 for temp, points in drift.items()}
+
+    results = figures(timed, pairs, levels, drift, served)
+    if with_drift:
+        own = temps.get(ctx.corner.temp)
+        if own is not None:
+            results["replica_error_pct"] = replica_error(timed, own[1], own[2])
+        results["served_low_band"], results["served_high_band"] = served[0], served[-1]
+    results["cpu_s"] = sim.cpu_seconds()
+    for name, value in results.items():
         print(f"{name} = {value:.4g}")
 
     table = ctx.workdir / "ring_points.txt"
     table.write_text("band fine f_ghz iosc_ua power_mw\n" + "".join(
         f"{band} {fine} {v['f'] / 1e9:.4f} {v['iosc'] * 1e6:.2f} {v['power'] * 1e3:.3f}\n"
         for (band, fine), v in sorted(timed.items(), key=lambda item: item[1]["iosc"])))
+    if with_drift:
+        table = ctx.workdir / "drift_points.txt"
+        table.write_text("band fine temp f_ghz iosc_ua\n" + "".join(
+            f"{band} {fine} {temp:g} {point['f'] / 1e9:.4f} {point['iosc'] * 1e6:.2f}\n"
+            for temp, points in drift.items() for (band, fine), point in sorted(points.items())))
+
+    if with_drift and abs(results.get("replica_error_pct", 0.0)) > REPLICA_LIMIT:
+        print(f"replica differs from the whole chain by {results['replica_error_pct']:.3g} %",
+              file=sys.stderr)
+        return 1
     return 0
 
 

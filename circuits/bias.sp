@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* bias.sp    temperature-flat unit current and mirror gates
+* bias.sp    unit current sloped against the ring's drift
 * ---------------------------------------------------------------------------
 
 .subckt bias vdd vss nbias pbias
@@ -45,15 +45,16 @@ Nctat_sense  ctat_drain  ctat_gate   vss          vss  nmos_lvt  l=20n nfin=2
 Nfollower    ctat_pgate  ctat_drain  ctat_gate    vss  nmos_slvt l=20n nfin=4
 
 * 2.0 uA at 25 C
-* Rptat and Rctat set the zero slope over temperature together, so scale
+* Rptat and Rctat together set the slope of the summed current, so scale
 * them as a pair when the unit current is moved.
 Rctat        ctat_gate   vss         {114k*rscale}
 
-* ctat diode, 4L for the summing mirror's output resistance
-Nctat_p1     ctat_mid1   ctat_pgate  vdd          vdd  pmos_slvt l=20n nfin=4
-Nctat_p2     ctat_mid2   ctat_pgate  ctat_mid1    vdd  pmos_slvt l=20n nfin=4
-Nctat_p3     ctat_mid3   ctat_pgate  ctat_mid2    vdd  pmos_slvt l=20n nfin=4
-Nctat_p4     ctat_pgate  ctat_pgate  ctat_mid3    vdd  pmos_slvt l=20n nfin=4
+* ctat diode, 4L for the summing mirror's output resistance, 8 fins so
+* that the summing copy sets the share in whole fins
+Nctat_p1     ctat_mid1   ctat_pgate  vdd          vdd  pmos_slvt l=20n nfin=8
+Nctat_p2     ctat_mid2   ctat_pgate  ctat_mid1    vdd  pmos_slvt l=20n nfin=8
+Nctat_p3     ctat_mid3   ctat_pgate  ctat_mid2    vdd  pmos_slvt l=20n nfin=8
+Nctat_p4     ctat_pgate  ctat_pgate  ctat_mid3    vdd  pmos_slvt l=20n nfin=8
 
 * ---------------------------------------------------------------------------
 * Summing and unit replicas
@@ -63,13 +64,13 @@ Nctat_p4     ctat_pgate  ctat_pgate  ctat_mid3    vdd  pmos_slvt l=20n nfin=4
 Nsum_ptat1   sum_ptat_mid ptat_pgate vdd          vdd  pmos_lvt  l=20n nfin=2
 Nsum_ptat2   nbias_diode ptat_pgate  sum_ptat_mid vdd  pmos_lvt  l=20n nfin=2
 
-* ctat share, 1:2
-Nsum_ctat1   sum_ctat_mid1 ctat_pgate vdd           vdd pmos_slvt l=20n nfin=8
-Nsum_ctat2   sum_ctat_mid2 ctat_pgate sum_ctat_mid1 vdd pmos_slvt l=20n nfin=8
-Nsum_ctat3   sum_ctat_mid3 ctat_pgate sum_ctat_mid2 vdd pmos_slvt l=20n nfin=8
-Nsum_ctat4   nbias_diode   ctat_pgate sum_ctat_mid3 vdd pmos_slvt l=20n nfin=8
+* ctat share, 8:13, which with the replica below gives the slope
+Nsum_ctat1   sum_ctat_mid1 ctat_pgate vdd           vdd pmos_slvt l=20n nfin=13
+Nsum_ctat2   sum_ctat_mid2 ctat_pgate sum_ctat_mid1 vdd pmos_slvt l=20n nfin=13
+Nsum_ctat3   sum_ctat_mid3 ctat_pgate sum_ctat_mid2 vdd pmos_slvt l=20n nfin=13
+Nsum_ctat4   nbias_diode   ctat_pgate sum_ctat_mid3 vdd pmos_slvt l=20n nfin=13
 
-* unit sink replica, 5 uA at gm/id 15 (2L)
+* unit sink replica, 4.2 uA at gm/id 15 (2L)
 Nnbias1      nbias_diode nbias_diode nbias_mid    vss  nmos_lvt  l=20n nfin=2
 Nnbias2      nbias_mid   nbias_diode vss          vss  nmos_lvt  l=20n nfin=2
 
@@ -77,18 +78,27 @@ Nnbias2      nbias_mid   nbias_diode vss          vss  nmos_lvt  l=20n nfin=2
 Ncopy1       pbias_diode nbias_diode copy_mid     vss  nmos_lvt  l=20n nfin=2
 Ncopy2       copy_mid    nbias_diode vss          vss  nmos_lvt  l=20n nfin=2
 
-* unit source replica, 5 uA at gm/id 11 (2L)
+* unit source replica, 4.2 uA at gm/id 11 (2L)
 Npbias1      pbias_mid   pbias_diode vdd          vdd  pmos_lvt  l=20n nfin=2
-Npbias2      pbias_diode pbias_diode pbias_mid    vdd  pmos_lvt  l=20n nfin=2
+Npbias2      pbias_drain pbias_diode pbias_mid    vdd  pmos_lvt  l=20n nfin=2
+
+* The replica's drain is held above ctl, one cascode V_SG plus 50 mV on Rx,
+* so it runs nearer triode than the band DAC legs. The legs share its V_SG
+* and carry more current, and the excess grows when hot and at ss, where the
+* ring drifts most. Rx scales with R, so its drop does not.
+Rx           pbias_drain pbias_rx    {12k*rscale}
+Ncasc1       casc_mid    vss         pbias_rx     vdd  pmos_lvt  l=20n nfin=1
+Ncasc2       pbias_diode vss         casc_mid     vdd  pmos_lvt  l=20n nfin=1
 
 * ---------------------------------------------------------------------------
 * Gate filters
 * ---------------------------------------------------------------------------
 
-* 400 kHz at tt, 620 kHz with both scales at 0.8
-Rfilter_n    nbias_diode nbias       {400k*rscale}
+* 480 kHz at tt, 750 kHz with both scales at 0.8; 330 kOhm rather than
+* 400 keeps the start-up within 4 us with both scales at 1.2
+Rfilter_n    nbias_diode nbias       {330k*rscale}
 Cfilter_n    nbias       vss         {1p*cscale}
-Rfilter_p    pbias_diode pbias       {400k*rscale}
+Rfilter_p    pbias_diode pbias       {330k*rscale}
 Cfilter_p    pbias       vdd         {1p*cscale}
 
 * ---------------------------------------------------------------------------
@@ -119,5 +129,8 @@ Cwnbias_mid     nbias_mid     vss {0.15f*wscale}
 Cwcopy_mid      copy_mid      vss {0.15f*wscale}
 Cwpbias_diode   pbias_diode   vss {0.15f*wscale}
 Cwpbias_mid     pbias_mid     vss {0.15f*wscale}
+Cwpbias_drain   pbias_drain   vss {0.15f*wscale}
+Cwpbias_rx      pbias_rx      vss {0.15f*wscale}
+Cwcasc_mid      casc_mid      vss {0.15f*wscale}
 
 .ends bias

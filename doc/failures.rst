@@ -38,3 +38,53 @@ F7 Loop run on a ring that no longer matched its preset
 =======================================================
 
 One 250 ns loop run took its preset from open-loop runs of an earlier ring netlist, and the ring was resized before the closed-loop run started. The ring then ran about 4 % away from the preset. Held by the proportional path alone, such an error needs a static phase error of Δf/f × T_ref / β, about 1300 ps, and the integral path moves under one LSB in 100 cycles. The loop settled with the divided clock about 1330 ps early, which the bench reads as 1170 ps late against the nearer reference edge (held error 1176 ps, spur -4 dBc). The bench was not at fault, but the run shows the loop's narrow hold range from a preset. The loop bench takes its preset and its closed-loop run from the same netlists in one run, and the sequencer must trim the fine code by counting before steering (doc/design_review.rst, R1 and R4).
+
+F8 Fine DAC carry glitch from its own decoder
+=============================================
+
+The first fine DAC decoded the upper four code bits into its 15 unit selects inside the block, so the unit legs switched four gate delays after the binary legs. At the 255 to 256 carry the output lost up to 31 LSB for 30 to 40 ps, and the code-step deck of the DAC bench (band 0, kit inverters on the lines) read a glitch of 69 LSB at tt and 50 LSB at ss. The decoder and the line buffers held 168 of the block's 253 devices, which the loop deck paid for in CPU time. The logic now registers 5 binary and 15 thermometer lines beside the fine code, and each line drives its leg's switches through one local inverter. The glitch is 28 LSB at tt and 20 LSB at ss, and the block has 127 devices.
+
+F9 DAC bench stopped at ff
+==========================
+
+At ff, -40 °C, the fine walk over codes 256 to 511 found no initial operating point with either edge time, and its fallback of one operating point per code failed at some codes, with ngspice naming node xband.gate0 each time. The bench ended with an error after about 1030 s of CPU. With the decoder moved into the logic (F8), the fine walk runs as a transient at ff and the bench completes in about 170 s. The band walk still stops with a time step too small at its first band edge at -40 °C, at the same node, and falls back to operating points, which now converge at every band code.
+
+F10 Band search start inside the divide-by-3 region
+===================================================
+
+B_START was first taken as band 30, the highest band whose mid-code frequency lies under the hot window top of every corner in the divider table (8.758 GHz at ff). In the logic bench at ff, with the leg code trimmed at -40 °C and the search run at 125 °C, band 30 runs at 8.75 GHz at mid code against a model window top of 8.73 GHz, so the divider divided by 3, the first band read 104 counts and the search ended in SEARCH_FAIL. The window edges are bisected only to 1.4 %, so B_START is now 29, whose mid-code frequency is 2 % inside every hot window, and the same case locks on band 22.
+
+F11 Divider legs of two devices too strong
+==========================================
+
+The first cut of the leaner divider legs replaced every stack of four ``rvt`` devices by a pair of ``sram`` devices with a 3-fin base and kept the 48-fin inverters. A 1-fin pair of ``sram`` devices carries 1.5 to 1.7 times the current of the former stack (operating points of one fin at 0.1 and 0.2 V), so the core ran at 4.0 to 5.0 GHz at code 3 (tt), and one code moved the rate by 11 to 27 % where the trim would land (free-running decks of the divider bench at the six corner and temperature points). The inverters were doubled to 96 fins and the base set to 6 fins, which brings the trim to codes 2 to 11 over the corners with steps of 4 to 14 %.
+
+F12 Divider trim target centred at tt
+=====================================
+
+The trim target was first set so that the free-running rate centres the division window on 6.35 GHz at tt and 25 °C (3.92 GHz, the window then 0.96 to 2.73 times the free-running rate). At ff the rate at a fixed code is 28 % higher at -40 °C than at 125 °C, and the trim at -40 °C rounded 3.8 % low to code 1, so the high edge at 125 °C read 7.697 GHz, 1.3 % above its limit, while the cold low edges kept 10 to 15 % of margin. The target is now 4.05 GHz (CAL_TARGET 162), which balances the two ff margins, and the high edge at ff and 125 °C reads 8.639 GHz.
+
+F13 Band search start against the ring's mid-code points
+========================================================
+
+The logic bench's ring model takes every band from the band ends of the ring table with one γ. A ring bench run at ff with the reworked bias put band 26 at fine 256 at 8.31 GHz at 125 °C, 4.5 % above the model's 7.95 GHz. With the model's ring raised by that ratio in a copy of the hot ring cases, bands 28 and 29 lay above the hot window top of 8.639 GHz (ff, trimmed at -40 °C), band 29 divided by 3, and the search from B_START ended in SEARCH_FAIL, while band 27 stayed 1.5 % inside. B_START stays at 29, which the bench with the datasheet ring table passes, and it must be set again from the ring bench's own mid-code frequencies at 125 °C once the ring table is final.
+
+F14 Bias slope against the ring's drift
+=======================================
+
+With the temperature-flat bias the ring drifted 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and 7.4 to 7.9 % at ff over the served bands at fixed codes (ring bench, schematic), against the 4 % target. Timed alone on an ideal control current the ring slows by 12 to 14 % from -40 to 125 °C, and by more at the lower currents that serve the span at ss. Measured with the leg draining into ``ctl`` (bias bench), the unit current's slope was also 2.9 % lower at ss than at tt, because the band DAC legs lose current to triode when hot at 0.665 V. The attempts and their worst D over the served bands were the following. A larger PTAT share with the diode replica gave slopes of 11.0, 8.1 and 12.4 % at tt, ss and ff, the wrong way round for the ring (bias bench, not timed). A replica cascoded by two 1-fin devices at gate ``vss``, with the PTAT share at 2:3 and the V_GS/R share at 4:7, gave -0.8 to 1.3 % at tt, 0.6 to 5.6 % at ss and -3.0 to -2.2 % at ff, and with the share at 5:8 ss read up to 4.2 % and ff down to -4.3 %. A cascode of three 1-fin devices met the corners (worst 3.0 %), but its slope moved from 14.7 to 7.3 % at tt as R went from 0.8 to 1.2, and its current departed from 1/R by 13.5 %. The design kept adds 12 kΩ, which scales with R, in series with the two-device cascode and sets the V_GS/R share at 8:13. It reads -1.81 % at tt, 3.18 % at ss and -3.09 % at ff, and its slope at tt moves from 13.5 to 9.9 % over R.
+
+F15 Ring bench measured a run that ended early
+==============================================
+
+One point of the ring timed on an ideal current at ff, -40 °C read 5.08 GHz at 144 µA between neighbours at 4.2 and 3.5 GHz. The transient had ended on a NaN near its stop time, and the last points of the broken run crossed the threshold, so both measures succeeded and the retry at half the step ceiling never ran. The same check ordered the retries of the earlier bench. A run that ends early is now never measured.
+
+F16 Whole-chain transient without an operating point at ss
+==========================================================
+
+At ss, -40 °C, the transient at band 16, fine code 511 found no operating point after gmin stepping, source stepping and the pseudo-transient, while the plain operating point just before it converged by source stepping. The retries of the bench changed only the step and the stop time and ended with a failed point. A transient whose operating point fails is now repeated with gmin stepping off, which solves it by source stepping.
+
+F17 Bias start-up run with the leg into ctl
+===========================================
+
+With the measured leg draining into the stopped ring's ``ctl``, the start-up run stopped with a time step too small at node xbias.core_a_mid near a 0.42 V supply at ff, -40 °C, and at some other corners. The waveforms were smooth up to the failure, and largest steps from 2 to 0.25 ns, gear, a smaller xmu and 0.1 to 1 TΩ shunts on every node all stopped at the same point. The same circuit with the leg into vdd/2 runs at a 2 ns step. The start-up run now drains the leg into vdd/2 and settles against that circuit's own operating point, and the DC figures keep the leg into ``ctl``.

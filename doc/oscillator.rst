@@ -54,7 +54,7 @@ Port     Dir   Use
 =======  ====  ==============================================================
 vdd      in    supply
 vss      in    ground
-ctl      in    control current I_osc, 80 to 305 µA, sourced by the DACs
+ctl      in    control current I_osc, 75 to 275 µA at tt, sourced by the DACs
 ctlp     out   gate of the PMOS diode, for the steering source
 en       in    high runs the ring, low stops it with clk high
 clk      out   buffered ring output to outbuf and div2
@@ -105,44 +105,79 @@ and both DACs.
 =====  =====  ==========  ==========  ==========
 Band   Fine   I_osc (µA)  f (GHz)     Power (mW)
 =====  =====  ==========  ==========  ==========
-0      0      79.0        2.665       0.708
-0      511    105.7       3.658       0.894
-16     0      155.4       5.514       1.265
-16     256    179.8       6.418       1.417
-16     511    202.4       7.247       1.552
-30     0      219.8       7.875       1.690
-31     0      224.3       8.036       1.719
-29     511    275.9       9.839       1.995
-30     511    281.3       10.021      2.025
-31     511    286.7       10.201      2.056
+0      0      74.5        2.496       0.672
+1      0      79.1        2.666       0.707
+2      0      83.7        2.836       0.743
+0      511    98.9        3.403       0.844
+1      511    104.8       3.623       0.887
+16     0      146.7       5.189       1.204
+16     256    169.5       6.036       1.347
+16     511    191.3       6.840       1.480
+31     0      212.1       7.598       1.641
+31     511    273.1       9.748       1.978
 =====  =====  ==========  ==========  ==========
 
 3.2 Range, overlap, drift and gain
 ----------------------------------
 
 The ring bench figures at each corner and temperature are given in the
-following table (schematic, ring bench). The overlap is the smallest of
-(f(b, 511) - f(b + 1, 0)) / f(b + 1, 0) over the timed band pairs. The drift D
-is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, at band 16 with the fine
-code at 256 and at band 0 with fine code 0. γ is taken over the fine span of
-bands 0, 16 and 31.
+following table (schematic, ring bench run by ``signoff sim`` at each point).
+The overlap is the smallest of (f(b, 511) - f(b + 1, 0)) / f(b + 1, 0) over
+the timed band pairs. γ is taken over the fine span of bands 0, 16 and 31. The
+power is that of the ring, the bias and both DACs at 7.2 GHz, read between the
+timed codes. The CPU time is that of one run on this machine, against a budget
+of 4 minutes.
 
-=======  =========  =========  ==========  ===========  =======  =======  ==========  =========  ============  =======
-Corner   Temp (°C)  Low (GHz)  High (GHz)  Overlap (%)  γ min    γ max    Power (mW)  D mid (%)  D band 0 (%)  CPU (s)
-=======  =========  =========  ==========  ===========  =======  =======  ==========  =========  ============  =======
-tt       -40        2.84       10.69       26.2         0.97     1.07     1.45        10.0       17.9          193
-tt       25         2.67       10.20       24.7         0.97     1.09     1.54        10.0       17.9          177
-tt       125        2.37       9.58        26.8         0.99     1.18     1.85        10.0       17.9          170
-ss       -40        2.90       10.27       24.2         0.91     1.05     1.08        13.2       19.1          196
-ss       125        2.39       8.81        23.1         0.94     1.15     1.40        13.2       19.1          174
-ff       -40        2.88       11.13       25.8         1.00     1.07     1.96        6.8        15.8          231
-ff       125        2.45       10.38       29.1         1.02     1.19     2.45        6.8        15.8          208
-=======  =========  =========  ==========  ===========  =======  =======  ==========  =========  ============  =======
+=======  =========  =========  ==========  ===========  =======  =======  ==========  =======
+Corner   Temp (°C)  Low (GHz)  High (GHz)  Overlap (%)  γ min    γ max    Power (mW)  CPU (s)
+=======  =========  =========  ==========  ===========  =======  =======  ==========  =======
+tt       -40        2.59       9.97        25.7         0.98     1.07     1.45        187
+tt       125        2.47       9.85        26.2         0.98     1.17     1.83        76
+ss       -40        2.70       9.81        24.4         0.92     1.06     1.08        171
+ss       125        2.64       9.29        21.6         0.91     1.14     1.38        68
+ff       -40        2.62       10.29       26.7         1.01     1.08     1.95        224
+ff       125        2.49       10.50       28.7         1.02     1.19     2.45        57
+=======  =========  =========  ==========  ===========  =======  =======  ==========  =======
 
-Note that D is the same at both temperatures of a corner, since each run times
-the drift codes at -40, 25 and 125 °C. The power is that of the ring, the bias
-and both DACs at 7.2 GHz, read between the timed codes. The CPU time is for one
-run of the bench on this machine, against a budget of 4 minutes.
+The drift D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, at the mid
+fine code (256) of every band that serves 5.6 to 7.2 GHz at that corner and
+at band 0 with fine code 0. A band serves the span if its fine range covers
+part of 5.6 to 7.2 GHz at -40, 25 or 125 °C. The run at -40 °C of each corner
+prints D (``drift_pct`` is the worst band, ``drift_bN_pct`` each band), and the
+run at 125 °C prints none. D at each band is given in the following table
+(same runs). A dash marks a band that does not serve the span at that corner.
+
+======  ========  ========  ========
+Band    tt (%)    ss (%)    ff (%)
+======  ========  ========  ========
+0       4.89      2.18      5.02
+8       --        --        -2.90
+9       -1.81     -1.89     -2.96
+10      -1.79     -1.74     -3.02
+11      -1.77     -1.56     -3.05
+12      -1.74     -1.37     -3.08
+13      -1.69     -1.17     -3.09
+14      -1.64     -0.94     -3.07
+15      -1.58     -0.72     -3.07
+16      -1.51     -0.51     -3.05
+17      -1.42     -0.26     -3.03
+18      -1.33     0.00      -3.01
+19      -1.24     0.30      -3.00
+20      -1.12     0.59      -2.97
+21      -0.99     0.88      -2.92
+22      -0.85     1.19      -2.86
+23      -0.71     1.45      -2.79
+24      -0.56     1.77      -2.71
+25      -0.39     2.11      -2.62
+26      -0.24     2.47      -2.54
+27      -0.06     2.82      -2.43
+28      0.14      3.18      --
+======  ========  ========  ========
+
+The worst D is -1.81 % at tt (band 9), 3.18 % at ss (band 28) and -3.09 % at ff
+(band 13), against the target of 4 %. With the temperature-flat bias that came
+before it, the same bench read 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and
+7.4 to 7.9 % at ff over the bands then in use.
 
 3.3 Steering
 ------------
@@ -175,32 +210,59 @@ steering source parked, and loads ``clk`` with outbuf into 20 fF and a copy of
 the div2 clock driver input. An operating point at both fine ends of every band
 gives I_osc for all 31 band pairs. The ring sees only its control current, so
 its frequency rises with I_osc alone and the pairs with the least current
-overlap are those with the least frequency overlap. The bench times the band
-ends of the two worst pairs, the band ends of bands 0, 16 and 31 and the mid
-code, each over four periods after two settling periods. Two decks at the other
-temperatures time the two drift codes. A run that ends early on a NaN in a
-device is repeated at a 0.5 ps ceiling, and every code must end with a measured
-frequency or the bench fails.
+overlap are those with the least frequency overlap. The bench times the whole
+chain at the band ends of the two worst pairs, the band ends of bands 0, 16 and
+31 and the mid code, each over three periods after two settling periods.
+
+The operating points are solved with the ring replaced by its devices that
+carry DC current from ``ctl`` (the control diode), and without the steering
+source, which draws none. They give the same I_osc as the whole chain and
+converge in under half the time.
+
+The drift is measured in the run at -40 °C. The bands searched are those whose
+fine range, from the timed codes, lies within 12 % of 5.6 to 7.2 GHz. At each
+of -40, 25 and 125 °C, operating points give I_osc at both fine ends and the mid
+code of every searched band, and the ring is timed alone on an ideal control
+current at points spaced by at most 20 % over that span. Each code's frequency
+is read off these points at its own I_osc, by a quadratic in log f and log I
+through the three nearest, and band 0 at fine code 0 is timed on its own
+current. A served band at the edge of the search widens it by three bands. At
+the run's own temperature the points are checked against the whole chain at
+the timed codes they cover, and ``replica_error_pct`` (0.05 to 0.09 % in the
+runs above) must stay within 0.3 %. At tt, band 16, the direct whole-chain
+drift of the earlier bench and this method both read 10.56 % on the
+temperature-flat bias. The run at 125 °C prints no drift, since the two runs of
+a corner share nothing and the cold run already times all three temperatures.
 
 The code bits are tied to rail levels. Gear integration at a 1 ps ceiling is
 used, and a 10 GΩ shunt is placed on every node. Without them the whole chain
 stalls at femtosecond steps or finds no operating point at -40 °C. Gear at 1 ps
 reads 0.06 % below trap at 0.5 ps, and the shunts raise I_osc by about 0.04 %.
+A transient whose operating point fails is repeated with source stepping in
+place of gmin stepping. A run that ends early on a NaN in a device is never
+measured and is repeated at a 0.5 ps ceiling, and a run that is too short is
+repeated at twice its stop time. Every code must end with a measured frequency
+or the bench fails. ``cpu_s`` is the CPU time of the bench and of the ngspice
+runs it has waited for.
 
 5 Limits
 ========
 
-The drift at fixed codes is well above the 4 % target at every corner. The ring
-fed from an ideal current into ``ctl`` (schematic, development deck at tt)
-runs 22.6 % faster at -40 °C than at 125 °C at 80 µA, 13.4 % faster at 184 µA
-and 11.8 % faster at 305 µA. With the real bias the drift is close to these
-figures, so it comes from the ring. It can be met either by a unit current
-that rises with temperature by about the same amount or by a stage whose delay
-depends less on threshold voltage.
+The drift at fixed codes is set by the bias slope (see the bias section). At
+ss, D rises by 5 % from band 9 to band 28, because the band DAC legs lose
+current to triode at high codes, more so when hot, with ``ctl`` near its top
+and the supply at 0.665 V. The bias slope cannot remove this tilt, which
+leaves D within 3.2 % at ss with little room.
+
+D also depends on the fine code. The fine DAC's output rises by about 17 %
+from -40 to 125 °C at band 16 and code 256 while its reference from the band
+DAC replica rises by 2 % (operating points of the whole chain at tt with the
+temperature-flat bias), so its share of I_osc adds about 2.3 % of slope at the
+mid code, none at code 0 and more at code 511. A change of the fine DAC's
+temperature behaviour moves D by the same amount.
 
 The fine span narrows at high codes because the DAC outputs lose headroom as
-``ctl`` rises. At tt the band 31 ends give 224 and 287 µA against the ideal
-235 and 305 µA.
+``ctl`` rises.
 
 The load of div2 is a copy of its clock driver input, because div2 has no DC
 operating point on its own in ngspice 45.
