@@ -22,7 +22,7 @@ The findings of the first review are listed in the following table.
      - high
      - A plain beta multiplier with ideal resistors gives a current that rises 1.7 to 2.2 times from -40 to 125 °C. The starved ring follows it, so the drift D is 60 to 106 %, the fine span covers about a third of the drift and the ramp needs 167 kHz a cycle.
      - The bias adds a V_GS/R current to the beta multiplier so that the unit current is flat over temperature. D must stay at 4 % or less at every process.
-     - Ring bench figure drift_pct at tt, ss and ff (datasheet section 5), which shows D of 10 to 13 % against the 4 % target, so this finding is not closed. The model rows fine_span, ramp_slips and ramp_error are not built yet.
+     - Ring bench figure drift_pct at tt, ss and ff, now -1.81, 3.18 and -3.09 % on every band in use with the sloped bias of DR13 (datasheet, section 4.3). The model rows fine_span, ramp_slips and ramp_error are not built yet.
    * - DR2
      - high
      - With the unit current spreading 4 to 5:1 between ss at -40 °C and ff at 125 °C with R at ±20 %, the 3.8:1 control range cannot reach both 5.6 and 7.2 GHz.
@@ -32,17 +32,17 @@ The findings of the first review are listed in the following table.
      - high
      - Band search aimed at W N / 2 counts of div_clk, which reads W on the right band, so every band read slow and the search ended on band 31 with the fine code at its end.
      - Both searches count div_clk. The band target is W for every N, and the counter divides by 8 during leg calibration so that CAL_TARGET does not depend on N.
-     - Logic bench cold starts at N = 14, 16 and 18 (not built yet).
+     - Logic bench cold starts at N = 14, 16 and 18 with tt, ss and ff values (doc/logic.rst).
    * - DR4
      - high
      - prop_en drove no block, so the PFD steered during band search and phase-locked any band within ±β of the target, making 5 to 13 bands read exactly W.
      - steer has an enable that parks both currents, and the proportional path is open through leg calibration and band search.
-     - steer's en port, driven by prop_en in circuits/watchlock.sp. The loop bench's open-loop runs hold prop_en low. The logic bench check of prop_en in every state is not built yet.
+     - steer's en port, driven by prop_en in circuits/watchlock.sp. The loop bench's open-loop runs hold prop_en low. The logic bench checks on every cycle that prop_en is high exactly in tracking.
    * - DR5
      - high
      - Below its window the dynamic divider divides by 1 and reads double, so a binary search from band 16 at 5.7 GHz and N = 14 walked to band 0 and locked at 2.8 GHz.
      - Band search walks down from band 31 and stops at the first slow reading. The model's divider divides by 1 below its window.
-     - Logic bench case at N = 14 with band 16 at 5.7 GHz (not built yet). The divider bench reports the ratio outside the window (divider section 7).
+     - The search walks down from B_START. The logic bench's model divides by 1 below the window, and its fast ring with no crossing ends in SEARCH_FAIL at band 0. The case at N = 14 with band 16 at 5.7 GHz is not in the bench. The divider bench reports the ratio outside the window (divider section 7).
    * - DR6
      - medium
      - In leg calibration the counter sees the free-running core at 4.5 to 5.3 GHz, above its normal 3.8 GHz, so dropped edges could drive the code to 15 or to a wrong stop.
@@ -52,7 +52,7 @@ The findings of the first review are listed in the following table.
      - medium
      - A 20 % fine span leaves 9.9 % downward from mid-scale. On band 0 a search residual of 2.8 % plus one count plus 8 % of drift needs 11.5 %, so the ramp slips from -40 °C.
      - The span is 30 % of I_band and at least 2 D plus a band step on band 0. The model ramp starts from band 0 with the worst residual on the side of the drift.
-     - Model rows ramp_slips and ramp_error (not built yet).
+     - Model rows ramp_slips and ramp_error (not built yet). The span is 30 % of I_band (DAC bench, 33.0 % on band 0 at tt).
    * - DR8
      - high
      - Taking ω_c = β f_ref ignored the sampled correction, the integral zero and the latency. At β = 0.188 the bandwidth is 15 to 16 MHz, and a continuous model reads 7 to 11 % low.
@@ -67,7 +67,7 @@ The findings of the first review are listed in the following table.
      - medium
      - A run-length lock detector saw runs of 35 to 50 equal decisions during the specified ramp while the phase error stayed under 6 ps, so LOST fired on a locked loop.
      - LOCK follows four windows whose count is exactly W. LOST follows a window count other than W or a fine end code.
-     - Logic bench ramp case and the model ramp (not built yet).
+     - Logic bench ramp case at the specification's slope over 10 µs each way, with no LOST. The model ramp is not built yet.
    * - DR11
      - high
      - The integral path moves 0.8 LSB in the 100-cycle transistor run, so a preset fine code 0.5 % off the loop deck's own leaves 94 to 134 ps of held error on a loop that works.
@@ -94,28 +94,28 @@ A second set of cases was found by reading the plan and the specification. Each 
      - Fix, or the rule carried to the part not built yet
    * - R1
      - At N = 14 a DN steering pulse slows the ring by γ Ip/I_osc for most of a cycle. If that takes the ring below the divider's window, the divider divides by 1, div_clk reads fast and the loop keeps asserting DN.
-     - still open, listed
-     - The divider bench puts the lowest window edge at 4.41 GHz (tt, trimmed hot, read cold) and at most 4.80 GHz over the corners. A DN pulse at 5.6 GHz gives about 4.9 GHz at the nominal share and 4.79 GHz at the largest β, which leaves no margin at tt, -40 °C. The sequencer must trim the fine code by counting before steering is enabled, and the model must run the ring at its actual frequency during each pulse. Both are listed with the sequencer and the model.
+     - sequencer built, margin under 1 %, model not built yet
+     - The divider bench now puts the lowest window edge at 4.758 GHz at worst (tt and ff, trimmed hot, read cold). A DN pulse at 5.6 GHz gives about 4.9 GHz at the nominal share and 4.79 GHz at the largest β, which leaves under 1 % of margin. The sequencer trims the fine code by counting before steering is enabled (logic bench). The model, which must run the ring at its actual frequency during each pulse, is not built yet.
    * - R2
      - Band search from band 31 can stop where the dynamic divider divides by more than 2 and lock at a multiple of the wanted frequency.
-     - still open, listed
-     - The divider bench shows that above its window the divider reads slow (it divides by 3 at 12 GHz and by 4 from 13 to 16 GHz at tt), which the plan did not expect. The ring reaches 9.7 GHz at band 31 (tt), above the hot window top of 8.5 GHz at ss, so band search from band 31 could stop at once. Band search must count the ring through a static divider, or the top band must stay below the hot window top. The model's divider must divide by the ratios that the divider bench measures. Listed with the sequencer and the model.
+     - handled in the logic, B_START check listed
+     - Above its window the divider reads slow (divider bench). Band search starts at B_START and accepts a crossing only where two adjacent counts differ by at most two band steps (DR16), and the logic bench's hot ring with its top bands in the divide-by-3 region locks. B_START must be checked against the ring table after the bias slope (band_start_check in signoff/pending). The phase-domain model is not built yet.
    * - R3
      - The range rows count the fine-code extremes, which band search never uses, so a corner can meet range_low while no band reads slow at mid-scale.
-     - already handled for range, search flag not built yet
-     - The ring covers 2.5 to 9.7 GHz over all codes at tt, so every band search crossing lies well inside the range. The flag for a band search that finds no crossing is part of the sequencer, listed.
+     - handled
+     - The ring covers 2.5 to 9.9 GHz over all codes at tt, so every band search crossing lies well inside the range. SEARCH_FAIL flags a search with no crossing, and the logic bench has a fast and a slow ring with none.
    * - R4
      - The BBPD samples the level of div_clk, so a phase error larger than the high time of div_clk (4 of 9 input cycles at N = 18, 3 of 7 at N = 14) reads with the wrong sign and the accumulator runs away.
-     - not built yet
-     - The preset loop run starts within 100 ps, where the sign holds. The sequencer must trim the fine code by counting before tracking, so that the static error after band search stays below the high time. The model's BBPD must sample div_clk with its fitted duty cycle. Listed with the sequencer and the model.
+     - sequencer built, model not built yet
+     - The preset loop run starts within 100 ps, where the sign holds. The sequencer trims the fine code by counting before tracking, and the logic bench's BBPD samples div_clk's level with its duty cycle. The phase-domain model's BBPD is not built yet.
    * - R5
      - LOCK can be asserted while the proportional path alone holds a static error of about 600 ps.
-     - not built yet
-     - Lock detection must also require a change of sign of the BBPD decisions at least once in every 32 cycles through the four windows, and flag LOST when they stop changing. Listed with the sequencer.
+     - handled
+     - LOCK also requires a change of decision at least once in every 32 cycles. LOST does not follow runs of equal decisions (DR18). The logic bench holds a static 600 ps error on the proportional path and LOCK stays low.
    * - R6
      - The exact-count lock test samples a counter whose clock is aligned with the sampling clock in lock, so the count can read 127, 128 or 129 for good.
-     - not built yet
-     - The div_clk counter must be Gray-coded and sampled first on the falling edge of ref_clk, and the logic bench must add jittered div_clk edges. Listed with the sequencer.
+     - handled
+     - The div_clk counter is a wrapping Gray counter sampled first on the falling edge of ref_clk. In the logic bench, div_clk aligned with ref_clk with ±20 ps of seeded jitter reads exactly 128 in 64 of 64 windows.
 
 3 Findings from the first block runs
 ====================================
@@ -131,10 +131,145 @@ The first runs of the blocks showed the faults in the following table.
      - Fix, or the rule carried forward
    * - B1
      - The bias gate filter is below 1 MHz, so the bias settles 2 to 4 µs after the supply ramp. The plan's sequencer waits only 64 reference cycles (160 ns).
-     - The sequencer must wait at least 1600 reference cycles, or hold reset that long. Listed with the sequencer.
+     - The sequencer waits 3200 reference cycles, checked by the logic bench. The bias starts in 3.40 µs at its worst point (doc/bias.rst).
    * - B2
      - The ring drifts 10 % at mid band and 18 % at band 0 from -40 to 125 °C with the flat bias (ring bench, tt), against the target of 4 %. The ring's own delay rises with temperature at a fixed current.
-     - The bias's two resistors can be moved as a pair to give the unit current a slope that cancels the ring's. Not done yet, so DR1 is open and the rows fine_span and ramp_slips carry the risk.
+     - The bias now gives the unit current a slope of 10.9 to 12.3 % (doc/bias.rst), and the ring bench reads D within 3.2 % on every band in use (DR13).
    * - B3
      - The whole loop deck has no operating point that ngspice finds, because the dividers and detectors hold state on floating or regenerative nodes.
      - The loop bench sets every node by .ic from an operating point of the loop without its dividers and detectors and from a short run of those with the ring stopped (doc/failures.rst, F1).
+
+4 Review after the first build
+==============================
+
+The first transistor build was read as at a design review: the block netlists and the top level, the benches, the logic, the behavioural loop, the datasheet and the pending list, with short block runs and a cycle-by-cycle copy of the digital loop. The changed plan was then read once more by one reviewer, and a clean clone's CI on a slower machine of the same kind gave one more finding. The findings and their covers are listed in the following table. A cover that is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 40 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR13
+     - high
+     - With a flat bias the ring drifts 13.2 % at ss, so the temperature ramp needs 35.6 kHz a cycle against 24.6 kHz from the 8 Ki boost, and the fine code reaches 511 near 75 °C.
+     - The unit current rises about 10 % from -40 to 125 °C, so that the drift at fixed codes is at most 4 % on every band in use.
+     - Ring bench D on every band in use: -1.81 % (tt), 3.18 % (ss), -3.09 % (ff), printed by the run at -40 °C (datasheet, section 4.3). The model's ramp rows are not built yet.
+   * - DR14
+     - high
+     - At ss ctl sits at 0.45 to 0.52 V for 200 to 300 µA, which leaves the band unit sources 79 mV out of saturation, and the DAC bench did not complete at ff.
+     - Lower unit current density, a top of range nearer the need, a stacked fine mirror, and a DAC bench that converges at ff.
+     - DAC bench at tt, ss and ff (doc/dac.rst): it now completes at ff, and the fine mirror is stacked. The band sources still read -79 mV at ss, listed as band_headroom_ss.
+   * - DR15
+     - high
+     - The up steering source is in triode at ss, so its share falls to 0.072 at 250 µA against 0.098 for down.
+     - The up source gets its own headroom, and the two shares agree within 5 % over the control range.
+     - Not built yet, listed as steer_share in signoff/pending.
+   * - DR16
+     - high
+     - Hot, the top bands run above the divider's window, where it divides by 3 and reads slow, so a search from band 31 stops at once.
+     - Search starts at B_START and accepts only a crossing whose counts differ by at most two band steps, with SEARCH_FAIL otherwise.
+     - Logic bench cases of a hot ring in the divide-by-3 region and of a ring with no crossing (doc/logic.rst).
+   * - DR17
+     - high
+     - After band search a 2 % residual is held by the proportional path at about 580 ps, near where the BBPD reads the wrong sign.
+     - Count trim to 0.2 % before steering starts.
+     - Logic bench case started 4.5 % off. The trim accepts a four-window sum within one count, and the bench saw up to 0.37 % left after it (doc/logic.rst).
+   * - DR18
+     - medium
+     - LOST on missing decision sign changes fires during the ramp, which makes runs of 50 to 600 equal decisions.
+     - The sign-change rule gates LOCK only. LOST comes from a window count or an end code.
+     - Logic bench ramp case (no LOST) and forced-slip case (LOST).
+   * - DR19
+     - medium
+     - With σ_t = 0.5 ps the 8 Ki boost starts in up to half the cycles and the peaking reaches 3.2 dB.
+     - Boost step and threshold are register fields with a default set by the model, whose jitter transfer is run at σ_t and σ_t / 2 with the boost on and off.
+     - The register fields are in the logic (doc/logic.rst). The model's jitter transfer is not built yet.
+   * - DR20
+     - medium
+     - ``early`` is captured on the edge that clocks the BBPD, a hold race that d_cosim hides.
+     - Capture on the falling edge of ref_clk, and release reset synchronously.
+     - Logic bench checks on every cycle. The flow's slack rows are not built yet.
+   * - DR21
+     - medium
+     - prop_en rises on the edge that ends the first PFD pulse, so 0 to 20 ps of the 100 ps start is steered by chance.
+     - prop_en changes on a falling edge of ref_clk.
+     - Logic bench checks on every cycle; loop bench, whose first steered pulse is that of the second reference edge.
+   * - DR22
+     - medium
+     - A model built like the behavioural deck takes about 51 minutes for the 100 µs ramp and resolves edges only to its step.
+     - Detectors on the continuous phase, and breakpoints at the reference edges.
+     - The model is not built yet.
+   * - DR23
+     - medium
+     - The loop bench's held error has no test, its power is a mean of unevenly spaced samples, and a divider dividing by 3 would still show a small phase error.
+     - Held error, time-averaged power, a locked-frequency check and a slip count in the tested measurement package.
+     - ``watchlock.measure`` functions held_error, time_average, lock_offset and cycle_slips with their pytest cases; the loop bench fails when a run is not at N f_ref within 0.05 %.
+   * - DR24
+     - medium
+     - The divider bench jumps from 6.35 GHz to guessed edges, so a hole inside the window would pass, and a failed trim only prints a word.
+     - The window is walked outward in steps, a test has a hole, and a failed trim fails the bench.
+     - Divider bench and tests/test_divider_window.py.
+   * - DR25
+     - medium
+     - The PFD overlap is 28.8 ps at ss and 16.7 ps at ff, a spread that no gate chain fits into 15 to 25 ps.
+     - About 19 ps nominal and within 14 to 26 ps over the corners.
+     - Not built yet, listed as pfd_overlap in signoff/pending.
+   * - DR26
+     - medium
+     - The bias bench reads the unit current into vdd/2, the DAC walks hold pbias with a source, and the steering bench is not driven by the PFD.
+     - Each bench loads and drives its block as the chip does.
+     - The bias bench loads the unit current with its drain at ctl (doc/bias.rst). The DAC walks still hold pbias and the steering bench is not driven by the PFD, listed as dac_walk_bias and steer_share in signoff/pending.
+   * - DR27
+     - medium
+     - The fine DAC's unit legs switch four gate delays after its binary legs, so a carry turns off 31 LSB for 30 to 40 ps.
+     - Thermometer decode in the logic, behind flops.
+     - DAC bench code-step figure (doc/dac.rst), 28 LSB at tt against 69 LSB before, and a pytest case that checks with Yosys that all 20 lines come from flops.
+   * - DR28
+     - low
+     - The BBPD hysteresis is 0.8 ps, the bias starts in 3.9 µs against a 4 µs wait, and m7 and m9 both high lock the counter in a three-state loop.
+     - Buffered SR latch, a 3200-cycle wait, and m7 and m9 never both high.
+     - Logic bench checks of the wait and of m7 and m9. The BBPD hysteresis reads 0.74 to 0.86 ps (doc/detectors.rst), over the 0.3 ps of the fix, and the buffered SR latch is not built yet.
+   * - DR29
+     - medium
+     - The loop bench takes 39 to 50 minutes a corner and uses the leg code found at tt at every corner.
+     - Fewer devices, preset runs on the oscillator alone, and the leg code from the divider trim at that corner.
+     - Loop bench figures cpu_s and leg_code (datasheet section 4.1).
+   * - DR30
+     - high
+     - At β = 0.075 the sampled loop gives 5.7 MHz at σ_t = 1 ps and 1.9 dB of peaking at 0.5 ps.
+     - β held within 0.095 to 0.16, with Ip / I_osc about 0.12.
+     - Not built yet, listed as steer_share in signoff/pending. The steering bench reads β of 0.099 to 0.108 at tt with Ip / I_osc = 0.1.
+   * - DR31
+     - high
+     - A saturating Gray counter that is never reset sticks at 511, so every calibration ends in CAL_FAIL, and it is unknown in the reset test.
+     - Wrapping counter, differences modulo 512, reset through its own domain's synchroniser.
+     - Logic bench cold starts and jittered-alignment case; reset test.
+   * - DR32
+     - high
+     - The transistor run ends before the integral path settles, so the spur shows the preset's residual.
+     - The preset carries the settled share of the static offset, and the judged cycles must show alternating decisions.
+     - Not built yet. The loop bench prints the share of early decisions and the longest run of equal ones over the judged cycles, and is listed in signoff/pending.
+   * - DR33
+     - high
+     - Two runs with the same dynamics but one or two LSB apart in frequency settle 11 to 36 ps apart, which an agreement figure would count as 22 to 36 % of the step.
+     - Fit e∞ + A e^(-t/τ) to each run, compare τ and e - e∞, and print the e∞ difference apart.
+     - Not built yet; row model_agreement is in signoff/pending.
+   * - DR34
+     - high
+     - At 840 s per 100 ns the 225 ns run alone costs 31.5 minutes, before its preset runs and the comparison.
+     - Fewer devices and preset runs on the oscillator alone, or else the specification's two runs.
+     - Loop bench: the specification's two runs replace the whole transistor run (datasheet section 4.1), whose cost is recorded in doc/failures.rst.
+   * - DR35
+     - medium
+     - Trimming one window to 0.2 % needs a quarter count, so one window leaves 135 to 260 ps for the proportional path.
+     - Trim on the sum of four windows.
+     - Logic bench case started 4.5 % off.
+   * - DR36
+     - high
+     - The loop deck ran 1.7 times slower on another machine, so the ff run hit the bench's own 3600-second limit and CI ended in SIGNOFF FAIL after 94 minutes and 270 CPU minutes.
+     - No wall-clock limit of the project's own, the loop bench's cost cut first, and CI's total CPU under 160 minutes.
+     - CI wall and CPU time in the datasheet (section 5). The project's runs have no time-out of their own.

@@ -88,3 +88,18 @@ F17 Bias start-up run with the leg into ctl
 ===========================================
 
 With the measured leg draining into the stopped ring's ``ctl``, the start-up run stopped with a time step too small at node xbias.core_a_mid near a 0.42 V supply at ff, -40 °C, and at some other corners. The waveforms were smooth up to the failure, and largest steps from 2 to 0.25 ns, gear, a smaller xmu and 0.1 to 1 TΩ shunts on every node all stopped at the same point. The same circuit with the leg into vdd/2 runs at a 2 ns step. The start-up run now drains the leg into vdd/2 and settles against that circuit's own operating point, and the DC figures keep the leg into ``ctl``.
+
+F18 Whole transistor loop over its CPU bound
+============================================
+
+The loop bench first cut its cost inside the whole transistor run: the preset from the oscillator alone (3 times cheaper than the whole deck, and 2.4 ppm from it in frequency at band 22, fine 160, tt), a 2 ps step ceiling, 80 reference cycles and the fine decoder moved into the logic. The run from the 100 ps step still took 2024 s of CPU at tt on this machine (1952 s of it the closed run), against 30 minutes for the whole bench. The fine DAC's 104 fewer devices cut the closed run by about 2 %, not the quarter that a count of devices gave, and the machine read the 1 ps deck at 15.3 s a ns against 8.4 s in the first build. The bench now makes the specification's two runs in its place, a settling run with a behavioural oscillator and dividers and a short transistor run from lock (datasheet, section 4.1), and the whole run stays a make target.
+
+F19 Settling run stalled at a coarse step
+=========================================
+
+The settling run has no 7.2 GHz waveform, so it was first run at a 10 ps ceiling. It stopped with "timestep too small" at the first divided-clock edge, and at 5 ps and 3 ps at the first divided or reference edge, with trap or Gear, with kit or plain inverters in the clock paths and with the logic's bridge delays at 10 ps. At 2 ps it ran at tt and ss, and at ff it stopped 58 ns into the run. The settling run is now repeated at a 1 ps ceiling where the 2 ps run stalls.
+
+F20 Operating point crash with an integrator in the oscillator
+==============================================================
+
+The first behavioural oscillator integrated its frequency with the XSPICE int model, fed from the control diode's current. The operating point of the deck failed and ngspice stopped during gmin stepping with "corrupted size vs. prev_size". With a capacitor integrator the point also failed, because each Newton step's control current swung the phase, and so the divided clock, by many cycles. The frequency deviation is now held at zero until time zero is passed and charges a 1 pF capacitor with a 1 TΩ leak. The point then converges, with the 10 GΩ shunt of F1 at all three corners.
