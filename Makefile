@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: all build tables logic loop loop-step-check test pytest signoff pending \
+.PHONY: all build tables logic loop loop-full loop-step-check test pytest signoff pending \
         ring divider bias dac detectors steer behavioural crossings clean
 
 all: loop
@@ -31,11 +31,15 @@ logic:
 loop: logic
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
 
-# The loop bench's step ceiling against a 1 ps run at one corner, both printed
+# The whole loop on transistors from the 100 ps step, about 35 minutes a corner
+loop-full: logic
+	$(PYTHON) benches/loop.py --corner $(CORNER) --full --workdir build/loop/$(CORNER)_full
+
+# The whole transistor run's step ceiling against a 1 ps run at one corner
 loop-step-check: logic
-	$(PYTHON) benches/loop.py --corner $(CORNER) --step-ps 1 --workdir build/loop/$(CORNER)_1ps \
+	$(PYTHON) benches/loop.py --corner $(CORNER) --full --step-ps 1 --workdir build/loop/$(CORNER)_1ps \
 		> build/loop_$(CORNER)_1ps.txt 2>&1 & one=$$!; \
-	$(PYTHON) benches/loop.py --corner $(CORNER) --workdir build/loop/$(CORNER)_default \
+	$(PYTHON) benches/loop.py --corner $(CORNER) --full --workdir build/loop/$(CORNER)_default \
 		> build/loop_$(CORNER)_default.txt 2>&1 & two=$$!; \
 	wait $$one; first=$$?; wait $$two; second=$$?; \
 	for run in 1ps default; do echo "--- $$run"; \
