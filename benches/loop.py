@@ -37,6 +37,7 @@ JUDGED_CYCLES  = 40
 LOCKED_CYCLES  = 20           # transistor run started in lock
 CORRECTION     = 10           # its first cycles, which must pull OFFSET in
 OFFSET         = -5e-12
+CORRECTION_SHARE = 0.3        # least share of OFFSET moved back in CORRECTION cycles
 SPUR_CYCLES    = 16
 MODEL_STEPS    = (2e-12, 1e-12)  # settling-run step ceilings, the second where the first stalls
 EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
@@ -552,8 +553,12 @@ def judge_transistors(ctx, plot, start, settled):
     ref_edges, error = tracked_errors(ctx, plot, start, LOCKED_CYCLES - 1)
     div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
     slipped = measure.cycle_slips(ref_edges, div_edges)
+    # The run starts OFFSET from the settling run's error, and the transistor
+    # loop's own settled error lies a few ps from that one, so the correction
+    # is judged by its direction against the step and by its size.
     before, after = error[0] - settled, error[CORRECTION] - settled
-    correction = abs(after) < abs(before) and np.sign(error[CORRECTION] - error[0]) == -np.sign(before)
+    moved = error[CORRECTION] - error[0]
+    correction = np.sign(moved) == -np.sign(OFFSET) and abs(moved) >= CORRECTION_SHARE * abs(OFFSET)
 
     first = ref_edges[-SPUR_CYCLES - 1]
     judged = t >= first
@@ -563,6 +568,7 @@ def judge_transistors(ctx, plot, start, settled):
     offset, locked = measure.lock_offset(frequency, F_OUT)
     return {"slipped_cycles": slipped, "correction_right": int(correction),
             "offset_before_ps": before * 1e12, "offset_after_ps": after * 1e12,
+            "correction_ps": moved * 1e12,
             "power_mw": power * 1e3, "spur_dbc": spur, "locked_ghz": frequency / 1e9,
             "locked_offset_pct": offset * 100, "locked": locked,
             "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
@@ -682,7 +688,8 @@ def main():
                                "locked_offset_pct", "early_share", "early_longest_run"),
                       "settling run, behavioural oscillator and dividers")
         print_figures(locked, ("slipped_cycles", "correction_right", "offset_before_ps",
-                               "offset_after_ps", "power_mw", "spur_dbc", "locked_offset_pct"),
+                               "offset_after_ps", "correction_ps", "power_mw", "spur_dbc",
+                               "locked_offset_pct"),
                       "transistor run started in lock")
         if locked["slipped_cycles"] or not locked["correction_right"]:
             failures.append("the transistor run from lock slipped or corrected with the wrong sign")
