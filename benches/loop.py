@@ -39,7 +39,7 @@ CORRECTION     = 10           # its first cycles, which must pull OFFSET in
 OFFSET         = -5e-12
 CORRECTION_SHARE = 0.3        # least share of OFFSET moved back in CORRECTION cycles
 SPUR_CYCLES    = 16
-MODEL_STEPS    = (2e-12, 1e-12)  # settling-run step ceilings, the second where the first stalls
+MODEL_STEPS    = (2e-12, 1e-12)  # settling-run step ceilings, each where the one before stalls
 EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
 FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
 FRAC_BITS      = 10
@@ -501,20 +501,20 @@ def closed_loop(ctx, preset, name, cycles, start_error, step, top=None):
     return plot, start
 
 
-def settling_run(ctx, preset, cycles, top):
-    """The settling run, again at a finer step ceiling if ngspice stalls at an edge.
+def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None):
+    """A closed-loop run, again at the next finer step ceiling where ngspice stalls.
 
-    A ceiling of 3 ps or more stalls at the first divided-clock edge, and
-    2 ps stalled once at ff after 58 ns, with "timestep too small".
+    The settling run stalls at the first divided-clock edge with a ceiling of
+    3 ps or more, and at ff, -40 C, both runs stalled at 2 ps part-way with
+    "timestep too small" (doc/failures.rst, F19).
     """
-    for step in MODEL_STEPS:
+    for step in steps:
         try:
-            return closed_loop(ctx, preset, "settling", cycles, START_ERROR, step, top)
+            return closed_loop(ctx, preset, name, cycles, start_error, step, top)
         except sim.SimError as exc:
-            if step == MODEL_STEPS[-1] or "imestep too small" not in str(exc):
+            if step == steps[-1] or "imestep too small" not in str(exc):
                 raise
-            print(f"# settling run stalled at a {step * 1e12:g} ps ceiling, run again at "
-                  f"{MODEL_STEPS[-1] * 1e12:g} ps")
+            print(f"# {name} run stalled at a {step * 1e12:g} ps ceiling, run again finer")
 
 
 def tracked_errors(ctx, plot, start, least):
@@ -651,11 +651,12 @@ def main():
             folder = ctx.workdir / "settling"
             folder.mkdir(parents=True, exist_ok=True)
             top = model_top(ctx, preset, folder)
-            plot, start = settling_run(ctx, preset, args.cycles, top)
+            plot, start = stepped_run(ctx, preset, "settling", args.cycles, START_ERROR, MODEL_STEPS, top)
             result = judge_settling(ctx, plot, start)
             settled = sim.cpu_seconds()
-            plot, start = closed_loop(ctx, preset, "locked", LOCKED_CYCLES,
-                                      result["settled_error_ps"] * 1e-12 + OFFSET, step)
+            plot, start = stepped_run(ctx, preset, "locked", LOCKED_CYCLES,
+                                      result["settled_error_ps"] * 1e-12 + OFFSET,
+                                      sorted({step, 1e-12}, reverse=True))
             locked = judge_transistors(ctx, plot, start, result["settled_error_ps"] * 1e-12)
             runs = [("settling run (behavioural oscillator and dividers)", result, JUDGED_CYCLES),
                     ("transistor run from lock", locked, SPUR_CYCLES)]
