@@ -35,9 +35,9 @@ RUN_CYCLES     = 80           # closed-loop reference cycles after tracking star
 START_ERROR    = -100e-12     # divided clock 100 ps early: the reference is late
 JUDGED_CYCLES  = 40
 LOCKED_CYCLES  = 20           # transistor run started in lock
-CORRECTION     = 10           # its first cycles, which must pull OFFSET in
-OFFSET         = -5e-12
-CORRECTION_SHARE = 0.3        # least share of OFFSET moved back in CORRECTION cycles
+CORRECTION     = 10           # its first cycles, printed
+OFFSET         = -5e-12       # its start against the settling run's error
+LEAST_SHARE    = 0.03         # least share of the error removed a cycle
 SPUR_CYCLES    = 16
 MODEL_STEPS    = (2e-12, 1e-12)  # settling-run step ceilings, each where the one before stalls
 EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
@@ -553,12 +553,13 @@ def judge_transistors(ctx, plot, start, settled):
     ref_edges, error = tracked_errors(ctx, plot, start, LOCKED_CYCLES - 1)
     div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
     slipped = measure.cycle_slips(ref_edges, div_edges)
-    # The run starts OFFSET from the settling run's error, and the transistor
-    # loop's own settled error lies a few ps from that one, so the correction
-    # is judged by its direction against the step and by its size.
+    # The transistor loop settles some ps from the settling run's error, on
+    # either side of the start, so the sign of the correction is judged by the
+    # share of the error that each cycle removes toward wherever it settles.
     before, after = error[0] - settled, error[CORRECTION] - settled
     moved = error[CORRECTION] - error[0]
-    correction = np.sign(moved) == -np.sign(OFFSET) and abs(moved) >= CORRECTION_SHARE * abs(OFFSET)
+    share, level = measure.loop_share(error)
+    correction = share >= LEAST_SHARE
 
     first = ref_edges[-SPUR_CYCLES - 1]
     judged = t >= first
@@ -568,7 +569,7 @@ def judge_transistors(ctx, plot, start, settled):
     offset, locked = measure.lock_offset(frequency, F_OUT)
     return {"slipped_cycles": slipped, "correction_right": int(correction),
             "offset_before_ps": before * 1e12, "offset_after_ps": after * 1e12,
-            "correction_ps": moved * 1e12,
+            "correction_ps": moved * 1e12, "loop_share": share, "locked_error_ps": level * 1e12,
             "power_mw": power * 1e3, "spur_dbc": spur, "locked_ghz": frequency / 1e9,
             "locked_offset_pct": offset * 100, "locked": locked,
             "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
@@ -689,8 +690,8 @@ def main():
                                "locked_offset_pct", "early_share", "early_longest_run"),
                       "settling run, behavioural oscillator and dividers")
         print_figures(locked, ("slipped_cycles", "correction_right", "offset_before_ps",
-                               "offset_after_ps", "correction_ps", "power_mw", "spur_dbc",
-                               "locked_offset_pct"),
+                               "offset_after_ps", "correction_ps", "loop_share", "locked_error_ps",
+                               "power_mw", "spur_dbc", "locked_offset_pct"),
                       "transistor run started in lock")
         if locked["slipped_cycles"] or not locked["correction_right"]:
             failures.append("the transistor run from lock slipped or corrected with the wrong sign")

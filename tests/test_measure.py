@@ -395,3 +395,23 @@ def test_cycle_slips_refuses_bad_input():
         measure.cycle_slips([1e-9], [1e-9])
     with pytest.raises(ValueError):
         measure.cycle_slips([1e-9, 2e-9], [np.nan])
+
+
+@pytest.mark.parametrize("beta, settled, start", [(0.12, 3e-12, -5e-12), (0.2, -9e-12, -5e-12)])
+def test_loop_share_finds_beta_on_either_side(beta, settled, start):
+    k = np.arange(20)
+    errors = settled + (start - settled) * (1 - beta) ** k
+    found, level = measure.loop_share(errors)
+    assert found == pytest.approx(beta, rel=1e-6)
+    assert level == pytest.approx(settled, rel=1e-6)
+
+
+def test_loop_share_sign_of_a_diverging_loop():
+    errors = 1e-12 * 1.1 ** np.arange(20)
+    assert measure.loop_share(errors)[0] == pytest.approx(-0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors", [[1e-12, 2e-12, 3e-12], [0, np.nan, 1e-12, 2e-12], [1e-12] * 6])
+def test_loop_share_refuses_bad_input(errors):
+    with pytest.raises(ValueError):
+        measure.loop_share(errors)

@@ -309,3 +309,21 @@ def cycle_slips(ref_edges, div_edges):
     half = np.mean(np.diff(ref_edges)) / 2
     inside = (div_edges >= ref_edges[0] - half) & (div_edges < ref_edges[-1] + half)
     return int(abs(np.count_nonzero(inside) - len(ref_edges)))
+
+
+def loop_share(errors):
+    """Share of the phase error removed a cycle, and the error it settles to.
+
+    Fits e[k+1] - e[k] = -beta (e[k] - e_settled) over the whole record, so a
+    loop that corrects with the right sign gives beta > 0 wherever it settles,
+    and one with the wrong sign gives beta < 0.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 4:
+        raise ValueError(f"loop_share: {errors.shape} errors, need 4 or more")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("loop_share: an error is NaN or inf")
+    if np.ptp(errors[:-1]) == 0:
+        raise ValueError("loop_share: the errors do not move")
+    slope, offset = np.polyfit(errors[:-1], np.diff(errors), 1)
+    return float(-slope), float(-offset / slope)
