@@ -7,9 +7,11 @@ watchlock datasheet
 
 watchlock is an integer-N hybrid PLL that multiplies a 400 MHz reference by N = 14, 16 or 18 to give 5.6, 6.4 or 7.2 GHz for the PHY of a wide stacked-memory interface. It is a pre-layout design on the ASAP7 predictive FinFET models, at 0.7 V ±5 % and -40 to 125 °C.
 
-A three-stage current-starved ring sets its speed from one control current at ``ctl``. The band DAC (5 bits) and the fine DAC (9 bits) source that current, and a steering source adds or removes Ip = 0.12 I_osc for exactly the length of each PFD pulse. Ip is mirrored from the ring's own control devices, so the proportional gain holds over bands, codes and corners. The integral path is digital. A StrongARM bang-bang detector gives one decision per reference cycle to an accumulator with 9 integer and 10 fractional bits, and a first-order error-feedback modulator rounds it to the fine code.
+A three-stage current-starved ring sets its speed from one control current at ``ctl``. The band DAC (5 bits) and the fine DAC (9 bits) source that current, and a steering source adds or removes Ip = 0.1 I_osc for exactly the length of each PFD pulse. Ip is mirrored from the ring's own control devices, so the proportional gain holds over bands, codes and corners. The integral path is digital. A StrongARM bang-bang detector gives one decision per reference cycle to an accumulator with 9 integer and 10 fractional bits, and a first-order error-feedback modulator rounds it to the fine code.
 
 The feedback divider starts with the process-compensated dynamic divide-by-2 of A Power-Efficient 5.6-GHz Process-Compensated CMOS Frequency Divider, followed by a TSPC counter that divides by 7, 8 or 9. The block sections describe each block: bias (doc/bias.rst), DACs (doc/dac.rst), ring and steering source (doc/oscillator.rst), detectors and output buffer (doc/detectors.rst), divider (doc/divider.rst) and logic (doc/logic.rst).
+
+The unit current of the bias rises about 11 % from -40 to 125 °C at fixed codes, which cancels the ring's own slowing when hot, so the ring's frequency at fixed codes moves by at most 3.2 % over the temperature range on every band in use. The logic starts the loop itself: it waits for the bias, trims the divider's legs, searches the band, trims the fine code by counting and then tracks, asserting LOCK after four windows of exact count (doc/logic.rst).
 
 2 Changes from the reference divider
 ====================================
@@ -38,105 +40,122 @@ ff      ff       0.735       -40       0.8     0.8     1.0
 
 Every figure in this section is from the schematic, that is the hand-written transistor netlists simulated in ngspice, unless it says model. Nothing is extracted. Each table names the run that made it.
 
-4.1 Transistor loop
--------------------
+4.1 Loop
+--------
 
-The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) runs the whole loop with every analog block as transistors and the logic in Icarus through d_cosim. It first takes the preset band, fine code and fraction from open-loop runs of the same deck, first at fine codes 160 and 352 and then at the two adjacent codes around the target, so the DAC's bend between the wide codes drops out. It then runs N = 18 for 250 ns from the preset with the reference 100 ps late, with trap integration and a 1 ps step ceiling. Its figures at each corner are listed in the following table (``benches/loop.py --corner tt``, ``ss`` and ``ff``, run on the committed netlists).
+The whole transistor loop takes about 34 minutes of CPU a corner on this machine for the 80 reference cycles that the 100 ps step needs to settle and be judged (F18 in doc/failures.rst), over the specification's 30 minutes. The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) therefore makes the specification's two runs in its place, and each figure names its run.
 
-=============================  ==========  ==========  ==========  =======================
-Figure                         tt          ss          ff          Limit
-=============================  ==========  ==========  ==========  =======================
-Held error, last 40 cycles     4.95 ps     8.25 ps     7.29 ps     under 20 ps
-Error at the start             -99.98 ps   -100.0 ps   -99.96 ps   -100 ps (reference late)
-Reference spur                 -68.6 dBc   -66.7 dBc   -49.4 dBc   under -35 dBc
-Supply power at 7.2 GHz        1.77 mW     1.56 mW     2.22 mW     under 20 mW at tt
-Preset band, fine code         22, 160.78  22, 385.99  18, 225.96
-Fine LSB at the preset         3.871 MHz   3.148 MHz   3.800 MHz
-Miss of the wide code pair     -0.02 LSB   1.91 LSB    -1.60 LSB
-CPU, open-loop runs            237 s       341 s       869 s
-CPU, closed-loop run           2121 s      2034 s      2138 s
-=============================  ==========  ==========  ==========  =======================
+1. Preset. Open-loop runs of the bias, both DACs, the parked steering source and the ring with its loads give the band, fine code and fraction for 7.2 GHz, first at fine codes 160 and 352 and then at the two adjacent codes around the target. The same runs give the control current at the target and γ over the wide pair. The divider's legs are trimmed at the corner by the divider bench's own calibration.
+2. Settling run. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. The reference starts 100 ps late, and the run lasts 80 reference cycles, of which the last 40 are judged. Step ceiling 2 ps, and 1 ps where ngspice stalls at 2 ps.
+3. Transistor run from lock. The whole transistor deck, from the same preset and leg code, with the reference placed at the settling run's mean error over its judged cycles plus a 5 ps step. It lasts 20 reference cycles, with a 2 ps step ceiling, or 1 ps where ngspice stalls at 2 ps. The bench fails unless every reference cycle holds exactly one divided edge and the share of the error removed a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run, is at least 0.03, so that the loop corrects with the right sign wherever it settles. Spur, power and frequency are read over the last 16 cycles.
 
-The preset lies between two adjacent fine codes measured in the same deck, so its residual is under one LSB. The last row but two shows how far the wide pair of codes alone would have missed, because the DAC bends between them. The power is that of every block on vdd, with the code inverters and the output buffer into 20 fF. The spur is read from the output over the last 40 reference cycles.
+The figures at each corner are listed in the following table. Those at tt and ss are from the sign-off bench ``loop`` in a clean-clone CI, and those at ff from that CI's settling run and a run from lock with the final bench on the same preset (section 5).
 
-The lock transient is shown in doc/plots/lock_transient.png (schematic, loop bench at tt). The loop was first closed on behavioural blocks with the same logic through d_cosim (``python3 model/loop_behavioural.py``), which holds 1.56 ps over the last 40 cycles from the same 100 ps start (model). That deck is the start of the phase-domain model.
+=====================================  ==========  ==========  ==========  =================
+Figure                                 tt          ss          ff          Limit
+=====================================  ==========  ==========  ==========  =================
+Held error, last 40 cycles (settling)  5.56 ps     8.35 ps     4.37 ps     under 20 ps
+Settled error, mean (settling)         -1.01 ps    -2.16 ps    -0.00 ps
+Early decisions, share (settling)      0.95        0.9         0.65
+Slipped cycles (transistors)           0           0           0           0
+Share removed a cycle (transistors)    0.157       0.121       0.194       at least 0.03
+Reference spur (transistors)           -55.8 dBc   -52.4 dBc   -41.7 dBc   under -35 dBc
+Supply power at 7.2 GHz (transistors)  1.81 mW     1.62 mW     2.27 mW     under 20 mW at tt
+Frequency offset (transistors)         -0.014 %    -0.018 %    0.005 %     within 0.05 %
+Preset band, fine code                 22, 274.62  22, 242.88  22, 193.17
+Fine LSB at the preset                 3.576 MHz   3.581 MHz   3.456 MHz
+γ over the wide code pair              1.019       0.972       1.033
+Leg code trimmed at the corner         5           11          2
+CPU, preset and trim                   130 s       152 s       150 s
+CPU, settling run                      710 s       686 s       1480 s
+CPU, transistor run from lock          408 s       398 s       919 s
+CPU, whole bench                       20.8 min    20.6 min    42.5 min    30 minutes
+=====================================  ==========  ==========  ==========  =================
+
+The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. By the fit of its share, the transistor run from lock settles toward 2.8 ps (tt), 6.3 ps (ss) and -8.5 ps (ff), while the settling run's mean lies within 2.2 ps of zero, so the two runs settle some ps apart. The settling run makes the divided clock's edge with kit inverters instead of the counter, and the cause of the difference has not been isolated. The -8.5 ps at ff is the static offset that sets its spur of -41.7 dBc. At ff both runs stalled at a 2 ps ceiling and ran again at 1 ps, and the CPU figures there are read from the CI's run times for the preset and the settling run and from the run from lock repeated with the final bench. The settling run's decisions are mostly early over its judged cycles, because the preset does not carry the integral path's settled share (loop_alternation in signoff/pending). The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF.
+
+The lock transients at tt are shown in doc/plots/lock_transient.png (the settling run, and the transistor run from lock).
+
+The whole transistor run is kept as ``make loop-full CORNER=tt``. From the same 100 ps step at tt, with the temperature-flat bias and the new fine DAC, it held 5.97 ps over its last 40 of 80 cycles, with a spur of -55.6 dBc and 1.77 mW, in 2024 s of CPU at a 2 ps ceiling (schematic). The 2 ps ceiling reads the ring 0.054 % slower than 1 ps at band 22, fine 160 (open-loop runs of the preset deck at tt), and the preset carries that offset because it is found at the same ceiling. No 1 ps comparison of the whole run was made with the current netlists.
+
+The behavioural loop (``python3 model/loop_behavioural.py``), with every block behavioural and the same logic through d_cosim, holds 1.82 ps over its last 40 cycles from the same 100 ps start (model).
 
 4.2 Block figures
 -----------------
 
-The figures of the block benches at tt are listed in the following table.
+The figures of the block benches are listed in the following table.
 
-============================  ==========  ====================================  ======================
-Figure                        Value (tt)  Run                                   Limit or target
-============================  ==========  ====================================  ======================
-Unit current                  5.00 µA     ``benches/bias.py --corner tt``       5 µA
-Unit current, -40 to 125 °C   0.72 %      ``benches/bias.py --corner tt``       about ±2 %
-Unit-current spread           1.54:1      ``benches/bias.py --spread``          under 2.5:1
-I_band, band 0 to 31          79 to 222   ``benches/dac.py --corner tt``        80 to 235 µA
-Fine span, band 0             34.3 %      ``benches/dac.py --corner tt``        30 % of I_band
-Fine DNL, worst of 20 seeds   -0.41 LSB   ``benches/dac.py --mismatch 20``      above -1 LSB
-PFD reset overlap             21.5 ps     ``benches/detectors.py --corner tt``  15 to 25 ps
-PFD to BBPD offset            -1.03 ps    ``benches/detectors.py --corner tt``  under 5 ps
-Output buffer power           0.119 mW    ``benches/detectors.py --corner tt``
-============================  ==========  ====================================  ======================
+=====================================  ================  =====================================  ======================
+Figure                                 Value             Run                                    Limit or target
+=====================================  ================  =====================================  ======================
+Unit current, tt                       4.56 µA           ``benches/bias.py --corner tt``
+Unit-current slope, -40 to 125 °C      10.9 to 12.3 %    ``benches/bias.py --corner X``         about +10 %
+Unit-current spread                    1.75:1            ``benches/bias.py --spread``           under 2.5:1
+Bias start-up, worst                   3.40 µs           ``benches/bias.py --spread``           under 4 µs
+Fine span, band 0, tt                  33.0 %            ``benches/dac.py --corner tt``         30 % of I_band
+Fine DNL, worst of 20 seeds            -0.47 LSB         ``benches/dac.py --mismatch 20``       above -1 LSB
+Fine carry glitch, 255 to 256, tt      28 LSB            ``benches/dac.py --corner tt``
+Band source headroom, ss               -79 mV            ``benches/dac.py --corner ss``         at least 0
+PFD reset overlap, tt                  21.5 ps           ``benches/detectors.py --corner tt``   14 to 26 ps
+PFD to BBPD offset, tt                 -1.03 ps          ``benches/detectors.py --corner tt``   under 5 ps
+Steering β, tt, band 16                0.099 to 0.108    ``benches/steer.py --corner tt``       0.095 to 0.16
+Logic bench                            0 of 464 failed   ``benches/logic.py``                   0
+Reset test                             0 unknown         ``benches/logic.py``                   0
+=====================================  ================  =====================================  ======================
 
-The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider``, ``signoff sim signoff/watchlock.toml divider``).
+The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider``, ``signoff sim signoff/watchlock.toml divider``). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window.
 
-======  ========  ========  ============  ===========  ============  ==============
-Corner  Read at   Leg code  Free (GHz)    Low (GHz)    High (GHz)    Counter margin
-======  ========  ========  ============  ===========  ============  ==============
-tt      -40 °C    4         5.188         4.803        13.462        ≥ 2.0
-tt      125 °C    2         3.393         3.232        8.681         ≥ 2.0
-ss      -40 °C    6         4.818         4.589        12.681        ≥ 2.0
-ss      125 °C    4         3.385         3.224        8.539         ≥ 2.0
-ff      -40 °C    2         5.140         4.626        12.965        ≥ 2.0
-ff      125 °C    1         3.572         3.307        8.758         ≥ 2.0
-======  ========  ========  ============  ===========  ============  ==============
+======  ========  ========  ===========  ============  ==============
+Corner  Read at   Leg code  Low (GHz)    High (GHz)    Counter margin
+======  ========  ========  ===========  ============  ==============
+tt      -40 °C    7         4.758        ≥ 10.077      ≥ 2.0
+tt      125 °C    4         ≤ 4.002      8.639         ≥ 2.0
+ss      -40 °C    11        4.578        ≥ 10.077      ≥ 2.0
+ss      125 °C    8         ≤ 4.002      8.807         ≥ 2.0
+ff      -40 °C    4         4.758        ≥ 10.077      ≥ 2.0
+ff      125 °C    2         ≤ 4.002      8.639         ≥ 2.0
+======  ========  ========  ===========  ============  ==============
 
 The limits are a window from at most 5.3 GHz to at least 7.6 GHz, and a counter margin of at least 1.2. The counter search stops at twice the free-running rate, so 2.0 is a floor.
 
 4.3 Ring
 --------
 
-The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring``, ``benches/ring.py``). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. Power is that of the ring, the bias and both DACs at 7.2 GHz. The figures are listed in the following table.
+The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring``, ``signoff sim signoff/watchlock.toml ring``). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, the worst over the bands that serve 5.6 to 7.2 GHz at that corner, and is printed by the run at -40 °C. The figures are listed in the following table.
 
-======  ========  =========  ==========  ===========  ============  ==========
-Corner  Temp      Low (GHz)  High (GHz)  Overlap (%)  γ             Power (mW)
-======  ========  =========  ==========  ===========  ============  ==========
-tt      -40 °C    2.84       10.69       26.2         0.97 to 1.07  1.45
-tt      25 °C     2.67       10.20       24.7         0.97 to 1.09  1.54
-tt      125 °C    2.37       9.58        26.8         0.99 to 1.18  1.85
-ss      -40 °C    2.90       10.27       24.2         0.91 to 1.05  1.08
-ss      125 °C    2.39       8.81        23.1         0.94 to 1.15  1.40
-ff      -40 °C    2.88       11.13       25.8         1.00 to 1.07  1.96
-ff      125 °C    2.45       10.38       29.1         1.02 to 1.19  2.45
-======  ========  =========  ==========  ===========  ============  ==========
+======  ========  =========  ==========  ===========  ============  ========  =======
+Corner  Temp      Low (GHz)  High (GHz)  Overlap (%)  γ             D (%)     CPU (s)
+======  ========  =========  ==========  ===========  ============  ========  =======
+tt      -40 °C    2.59       9.97        25.7         0.98 to 1.07  -1.81     187
+tt      125 °C    2.47       9.85        26.2         0.98 to 1.17            76
+ss      -40 °C    2.70       9.81        24.4         0.92 to 1.06  3.18      171
+ss      125 °C    2.64       9.29        21.6         0.91 to 1.14            68
+ff      -40 °C    2.62       10.29       26.7         1.01 to 1.08  -3.09     224
+ff      125 °C    2.49       10.50       28.7         1.02 to 1.19            57
+======  ========  =========  ==========  ===========  ============  ========  =======
 
-The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 7.2 GHz and an overlap of at least 0.1 %. The steering bench (``benches/steer.py``, tt, band 16, fine 256) measured β of 0.099 to 0.108 for 50 and 100 ps pulses, with Ip/I_osc = 0.1.
+The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 7.2 GHz and an overlap of at least 0.1 %, and the target for D is 4 %. With the temperature-flat bias that came before, the same bench read D of 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and 7.4 to 7.9 % at ff (doc/oscillator.rst, section 3.2).
 
-5 Numbers for the next steps
-============================
+5 Verification cost
+===================
 
-Four numbers were measured first, because the next steps are sized from them. They are listed in the following table.
+The CPU time of each bench run on this machine is listed in the following table, from the runs named in section 4. The machine ran the whole transistor loop deck at 15.3 s of CPU for each ns at a 1 ps ceiling, against 8.4 s in the first build, so its figures are about 1.8 times those of the first build's machine.
 
-==================================================  ===============================  ==========================================
-Number                                              Value                            Run
-==================================================  ===============================  ==========================================
-Ring drift D at band 16, fine 256, -40 to 125 °C    10.0 % tt, 13.2 % ss, 6.8 % ff   ``benches/ring.py`` at each corner
-Ring drift D at band 0, fine 256                    17.9 % tt, 19.1 % ss, 15.8 % ff  ``benches/ring.py`` at each corner
-γ over the fine span of bands 0, 16 and 31          0.97 to 1.09 (tt, 25 °C)         ``benches/ring.py --corner tt``
-Unit-current spread, six corner and end pairs       1.54:1                           ``benches/bias.py --spread``
-Loop bench CPU, tt                                  2358 s (39 min)                         ``benches/loop.py --corner tt``
-Transistor loop CPU per 100 ns, tt                  about 840 s                     ``benches/loop.py --corner tt``
-==================================================  ===============================  ==========================================
+======================  ===========  ===================================
+Bench                   Runs in CI   CPU a run
+======================  ===========  ===================================
+ring                    6            90 to 296 s
+divider                 6            153 to 211 s
+loop                    3            1248 s (tt), 1236 s (ss), about 42 minutes (ff)
+logic                   1            41.5 s
+leg_wrap fault          1            43 s
+======================  ===========  ===================================
 
-D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes. It is far over the target of 4 % at every process. The bias is flat to 0.7 % over temperature, so the drift is the ring's own: fed from an ideal current, the ring runs 13.4 % faster at -40 °C than at 125 °C at 184 µA (tt). The fine span of about 27 % of f on band 0 cannot cover twice that drift plus a band step, so the rows fine_span and ramp_slips are at risk until the unit current is given a slope that cancels the ring's, or the ring stage is changed.
-
-The unit-current spread of 1.54:1 is within the 2.5:1 that the band and fine ranges can absorb, and the ring covers 5.6 to 7.2 GHz with wide margin at every corner (section 4.3).
-
-The loop bench takes 39 minutes of CPU at tt, over the 25 minutes planned for it, so the sign-off bench is given 90 minutes. At ff the band search from band 22 and the shunted operating points take the bench to 50 minutes. Device evaluation is 85 % of the time (doc/failures.rst, F4), so the next step is fewer transistors in the fine DAC decoder and the divider legs, or the two-run substitute that the specification allows above 30 minutes.
+The ring, divider, logic and fault figures and the loop's at tt and ss are from the clean-clone CI of the commit before the last change to the loop bench. That CI took 2394 s of wall time (40 minutes) and 111 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for) on 8 cores, and ended in SIGNOFF FAIL, because the transistor run from lock stalled at a 2 ps ceiling at ff (doc/failures.rst, F19). The last change repeats that run at 1 ps, and the ff figures come from the settling run of that CI and a run from lock with the changed bench (``benches/loop.py`` functions on the same preset). The CI of the final commit was not run to its end before this datasheet was written. With the ff bench at about 42 minutes, CI's CPU comes to about 125 minutes, under the 160 minutes that keep it within 120 minutes on 2 cores.
 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. The parts not built yet are the start-up sequencer with leg calibration, band search and lock detection, the phase-domain model with its Verilog-A oscillator, the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted faults. The design review (doc/design_review.rst) carries the rules that these parts must follow.
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. The parts not built yet are the phase-domain model with its Verilog-A oscillator and its rows, the model comparison, the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and three of the four planted faults.
+
+Four known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering share is 0.1 of I_osc in the netlist, under the 0.12 that holds β within 0.095 to 0.16 at every corner, and its up and down shares at ss are not yet within 5 %. The PFD reset overlap spreads as a gate chain does. The logic bench's ring values were typed in from the ring bench before the bias slope was added, so B_START (29) must be checked against the ring table of section 4.3 (doc/failures.rst, F13).

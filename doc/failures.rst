@@ -97,9 +97,19 @@ The loop bench first cut its cost inside the whole transistor run: the preset fr
 F19 Settling run stalled at a coarse step
 =========================================
 
-The settling run has no 7.2 GHz waveform, so it was first run at a 10 ps ceiling. It stopped with "timestep too small" at the first divided-clock edge, and at 5 ps and 3 ps at the first divided or reference edge, with trap or Gear, with kit or plain inverters in the clock paths and with the logic's bridge delays at 10 ps. At 2 ps it ran at tt and ss, and at ff it stopped 58 ns into the run. The settling run is now repeated at a 1 ps ceiling where the 2 ps run stalls.
+The settling run has no 7.2 GHz waveform, so it was first run at a 10 ps ceiling. It stopped with "timestep too small" at the first divided-clock edge, and at 5 ps and 3 ps at the first divided or reference edge, with trap or Gear, with kit or plain inverters in the clock paths and with the logic's bridge delays at 10 ps. At 2 ps it ran at tt and ss, and at ff it stopped 58 ns into the run. In the first clean-clone CI of the two-run bench the transistor run from lock also stopped at 2 ps at ff, which failed the rows lock and reference_spur there. Each run is now repeated at a 1 ps ceiling where the 2 ps run stalls, which takes the loop bench at ff over 30 minutes of CPU.
 
 F20 Operating point crash with an integrator in the oscillator
 ==============================================================
 
 The first behavioural oscillator integrated its frequency with the XSPICE int model, fed from the control diode's current. The operating point of the deck failed and ngspice stopped during gmin stepping with "corrupted size vs. prev_size". With a capacitor integrator the point also failed, because each Newton step's control current swung the phase, and so the divided clock, by many cycles. The frequency deviation is now held at zero until time zero is passed and charges a 1 pF capacitor with a 1 TΩ leak. The point then converges, with the 10 GΩ shunt of F1 at all three corners.
+
+F21 Jitter peaking with the boost at its reset value
+====================================================
+
+The phase-domain model (model bench, 7.2 GHz, 2 ps peak modulation) reads a peaking of 2.03 to 3.46 dB at σ_t = 1 ps and 3.79 to 5.29 dB at 0.5 ps with the boost at its reset value, a step of 8 Ki after 12 equal decisions, against 0.80 to 1.32 dB with the boost off, at every corner. The gain peaks near 3.3 MHz, where the loop follows the modulation with runs of 12 or more equal decisions, so the boost raises the integral gain of the small-signal response. The boost cannot simply be turned off: with the step at Ki the ramps at tt hold 399 to 906 ps, and with 4 Ki after 12 decisions the peaking is 2.38 dB at 0.5 ps and the ramps hold up to 129 ps (model bench with ``--boost-field 3`` and ``1``, tt). No fix is in the design yet. The remaining setting is a longer run threshold with the 8 Ki step, which the model could not run because the threshold field has no reset strap.
+
+F22 Bandwidth under 6 MHz at ss
+===============================
+
+With the first steering source, at ss and 125 °C, the source added 0.066 and removed 0.073 of I_osc at the code that locks 7.2 GHz (operating points of the stopped ring with the steering source held on, model bench), so β was 0.061 up and 0.073 down against the plan's floor of 0.095, and the model read a bandwidth of 5.92 MHz with the boost off. The up source lost its headroom at the top of the control range when hot, as DR15 found. The steering source now servoes the up source's gate on a replica whose drain sits at ``ctl``, and the same bench reads shares of 0.102 and 0.088 there, β of 0.091 and 0.089, and a bandwidth of 7.23 MHz at ss.
