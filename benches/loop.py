@@ -547,6 +547,18 @@ def judge_settling(ctx, plot, start):
             "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
 
 
+def output_figures(ctx, plot, first):
+    """Power, reference spur and output frequency from the reference edge first on."""
+    t, level = plot.axis, ctx.corner.vdd / 2
+    judged = t >= first
+    power = -measure.time_average(t, plot["i(vdd)"], first, t[-1]) * ctx.corner.vdd
+    spur = measure.spur_dbc(t[judged], plot["v(clk_out)"][judged], F_OUT, F_REF)
+    frequency = measure.frequency(t[judged], plot["v(clk_out)"][judged], level)
+    offset, locked = measure.lock_offset(frequency, F_OUT)
+    return {"power_mw": power * 1e3, "spur_dbc": spur, "locked_ghz": frequency / 1e9,
+            "output_offset_pct": offset * 100, "output_locked": locked}
+
+
 def judge_transistors(ctx, plot, start, settled):
     """Count, correction sign, spur and power of the run started in lock."""
     t, level = plot.axis, ctx.corner.vdd / 2
@@ -558,35 +570,21 @@ def judge_transistors(ctx, plot, start, settled):
     # share of the error that each cycle removes toward wherever it settles.
     before, after = error[0] - settled, error[CORRECTION] - settled
     moved = error[CORRECTION] - error[0]
-    share, level = measure.loop_share(error)
-    correction = share >= LEAST_SHARE
-
-    first = ref_edges[-SPUR_CYCLES - 1]
-    judged = t >= first
-    power = -measure.time_average(t, plot["i(vdd)"], first, t[-1]) * ctx.corner.vdd
-    spur = measure.spur_dbc(t[judged], plot["v(clk_out)"][judged], F_OUT, F_REF)
-    frequency = measure.frequency(t[judged], plot["v(clk_out)"][judged], level)
-    offset, locked = measure.lock_offset(frequency, F_OUT)
-    return {"slipped_cycles": slipped, "correction_right": int(correction),
-            "offset_before_ps": before * 1e12, "offset_after_ps": after * 1e12,
-            "correction_ps": moved * 1e12, "loop_share": share, "locked_error_ps": level * 1e12,
-            "power_mw": power * 1e3, "spur_dbc": spur, "locked_ghz": frequency / 1e9,
-            "locked_offset_pct": offset * 100, "locked": locked,
-            "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
+    share, settles_at = measure.loop_share(error)
+    result = {"slipped_cycles": slipped, "correction_right": int(share >= LEAST_SHARE),
+              "offset_before_ps": before * 1e12, "offset_after_ps": after * 1e12,
+              "correction_ps": moved * 1e12, "loop_share": share,
+              "locked_error_ps": settles_at * 1e12,
+              "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
+    result.update(output_figures(ctx, plot, ref_edges[-SPUR_CYCLES - 1]))
+    return result
 
 
 def judge_full(ctx, plot, start):
     """The whole transistor run judged as the settling run, with its spur and power."""
     result = judge_settling(ctx, plot, start)
-    t, level = plot.axis, ctx.corner.vdd / 2
     ref_edges, _ = tracked_errors(ctx, plot, start, JUDGED_CYCLES + 10)
-    first = ref_edges[-JUDGED_CYCLES]
-    judged = t >= first
-    result["power_mw"] = -measure.time_average(t, plot["i(vdd)"], first, t[-1]) * ctx.corner.vdd * 1e3
-    result["spur_dbc"] = measure.spur_dbc(t[judged], plot["v(clk_out)"][judged], F_OUT, F_REF)
-    frequency = measure.frequency(t[judged], plot["v(clk_out)"][judged], level)
-    result["locked_offset_pct"], result["locked"] = measure.lock_offset(frequency, F_OUT)
-    result["locked_offset_pct"] *= 100
+    result.update(output_figures(ctx, plot, ref_edges[-JUDGED_CYCLES]))
     return result
 
 
@@ -683,7 +681,8 @@ def main():
     failures = []
     if args.full:
         print_figures(result, ("held_error_ps", "start_error_ps", "settled_error_ps", "power_mw",
-                               "spur_dbc", "locked_offset_pct", "early_share", "early_longest_run"),
+                               "spur_dbc", "locked_offset_pct", "output_offset_pct", "early_share",
+                               "early_longest_run"),
                       "whole transistor run")
     else:
         print_figures(result, ("held_error_ps", "start_error_ps", "settled_error_ps",
@@ -691,11 +690,11 @@ def main():
                       "settling run, behavioural oscillator and dividers")
         print_figures(locked, ("slipped_cycles", "correction_right", "offset_before_ps",
                                "offset_after_ps", "correction_ps", "loop_share", "locked_error_ps",
-                               "power_mw", "spur_dbc", "locked_offset_pct"),
+                               "power_mw", "spur_dbc", "output_offset_pct"),
                       "transistor run started in lock")
         if locked["slipped_cycles"] or not locked["correction_right"]:
             failures.append("the transistor run from lock slipped or corrected with the wrong sign")
-        if not locked["locked"]:
+        if not locked["output_locked"]:
             failures.append("the transistor run from lock is not at N f_ref")
     print(f"step_ps = {args.step_ps:g}")
     print(f"cpu_open_s = {opened - began:.1f}")

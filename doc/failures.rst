@@ -113,3 +113,8 @@ F22 Bandwidth under 6 MHz at ss
 ===============================
 
 With the first steering source, at ss and 125 °C, the source added 0.066 and removed 0.073 of I_osc at the code that locks 7.2 GHz (operating points of the stopped ring with the steering source held on, model bench), so β was 0.061 up and 0.073 down against the plan's floor of 0.095, and the model read a bandwidth of 5.92 MHz with the boost off. The up source lost its headroom at the top of the control range when hot, as DR15 found. The steering source now servoes the up source's gate on a replica whose drain sits at ``ctl``, and the same bench reads shares of 0.102 and 0.088 there, β of 0.091 and 0.089, and a bandwidth of 7.23 MHz at ss.
+
+F23 Output frequency read at the settled error
+==============================================
+
+When the run from lock was first judged by the share of the error removed a cycle, the fit's settled error was stored in the name that held the crossing level VDD/2, and the output frequency of that run was then read at a level of a few picovolts. The output's flat low rail crossed that level at random, the frequency read 2 to 3 times 7.2 GHz, the lock check failed and the loop bench exited with 1 at every corner in the clean-clone CI, so lock, lock_typical, reference_spur and power gave no value. The output figures now come from one function that reads the crossing level itself, shared with the whole transistor run, and a pytest case with a synthetic run from lock checks the frequency at two settled errors of either sign.

@@ -897,3 +897,61 @@ def test_corner_figures_falling_current():
 def test_corner_figures_outside_sweep():
     with pytest.raises(sim.SimError):
         bias.corner_figures(sweep_dict(), [sweep_dict(), sweep_dict()], 150.0)
+
+
+# ---------------------------------------------------------------------------
+# Loop bench: figures of the transistor run from lock
+# ---------------------------------------------------------------------------
+
+loop = load("loop")
+
+
+class _Plot:
+    def __init__(self, axis, traces):
+        self.axis, self._traces = axis, traces
+
+    def __getitem__(self, name):
+        return self._traces[name]
+
+
+def _square(t, period, delays):
+    """A 0-to-VDD clock with 20 ps ramps whose k-th rise is centred delays[k] after k periods."""
+    ramp = 20e-12
+    high = np.zeros_like(t)
+    for k, delay in enumerate(delays):
+        rise = k * period + delay - ramp / 2
+        up = np.clip((t - rise) / ramp, 0, 1)
+        down = np.clip((t - rise - period / 2) / ramp, 0, 1)
+        high = np.where((t >= rise) & (t < rise + period / 2 + ramp), up - down, high)
+    return high * VDD
+
+
+def _locked_run(error_ps, share=0.2):
+    """A synthetic run from lock: the error decays by share a cycle towards error_ps."""
+    cycles = loop.LOCKED_CYCLES + 2
+    t = np.arange(0, (cycles + 0.5) * loop.T_REF, 2e-12)
+    errors = error_ps * 1e-12 + (-5e-12) * (1 - share) ** np.arange(cycles)
+    ref = _square(t, loop.T_REF, np.full(cycles, loop.T_REF / 4))
+    div = _square(t, loop.T_REF, loop.T_REF / 4 + errors)
+    out = np.sin(2 * np.pi * loop.F_OUT * t) * VDD / 2 + VDD / 2
+    plot = _Plot(t, {"v(ref)": ref, "v(div_clk)": div, "v(clk_out)": out,
+                     "i(vdd)": np.full_like(t, -2.5e-3)})
+    ctx = type("Ctx", (), {"corner": type("Corner", (), {"vdd": VDD})()})()
+    return loop.judge_transistors(ctx, plot, loop.T_REF / 4, error_ps * 1e-12)
+
+
+@pytest.mark.parametrize("error_ps", [-3.0, 2.0])
+def test_locked_run_frequency_at_mid_supply(error_ps):
+    # The output frequency is read at VDD/2 whatever the settled error is.
+    result = _locked_run(error_ps)
+    assert result["locked_ghz"] == pytest.approx(loop.F_OUT / 1e9, rel=1e-4)
+    assert result["output_locked"]
+    assert result["power_mw"] == pytest.approx(2.5 * VDD, rel=1e-6)
+    assert result["slipped_cycles"] == 0
+
+
+def test_locked_run_share_and_settled_error():
+    result = _locked_run(2.0, share=0.2)
+    assert result["loop_share"] == pytest.approx(0.2, abs=0.01)
+    assert result["locked_error_ps"] == pytest.approx(2.0, abs=0.1)
+    assert result["correction_right"] == 1
