@@ -11,7 +11,7 @@
 * precharge node, held low after reset until ref falls
 Nup1    up_stack  reset     vdd       vdd  pmos_lvt l=20n nfin=2   $ off in reset, so Nup3 does not fight
 Nup2    up_charge ref       up_stack  vdd  pmos_lvt l=20n nfin=2
-Nup3    up_charge reset     vss       vss  nmos_lvt l=20n nfin=3   $ reset edge sets the overlap
+Nup3    up_charge reset     vss       vss  nmos_lvt l=20n nfin=3   $ discharges within the reset ramp
 
 * evaluate node, low while up is asserted
 Nup4    up_low    up_charge vdd       vdd  pmos_lvt l=20n nfin=4   $ overrides the keeper in reset
@@ -53,16 +53,15 @@ Ndn12   dn_keep_n dn_int    vss       vss  nmos_lvt l=20n nfin=1
 * Reset
 * ---------------------------------------------------------------------------
 
-* The NOR of the two active-low nodes is up AND dn. The inverter pair after
-* it sets the reset overlap near 20 ps at tt.
-Nrs1    reset_mid up_low    vdd       vdd  pmos_lvt l=20n nfin=2   $ stacked, only the rising edge counts
-Nrs2    reset_nor dn_low    reset_mid vdd  pmos_lvt l=20n nfin=2
-Nrs3    reset_nor up_low    vss       vss  nmos_lvt l=20n nfin=1
-Nrs4    reset_nor dn_low    vss       vss  nmos_lvt l=20n nfin=1
-Nrs5    reset_n   reset_nor vdd       vdd  pmos_lvt l=20n nfin=2
-Nrs6    reset_n   reset_nor vss       vss  nmos_lvt l=20n nfin=2
-Nrs7    reset     reset_n   vdd       vdd  pmos_lvt l=20n nfin=4   $ ten gate fins in both halves
-Nrs8    reset     reset_n   vss       vss  nmos_lvt l=20n nfin=4
+* The NOR of the two active-low nodes is up AND dn, and it drives the reset
+* gates through Rrs. Most of the overlap is Rrs into those ten gate fins, whose
+* capacitance falls at ss and rises at ff, so the overlap spreads less over the
+* corners than a chain of inverters would.
+Nrs1    reset_mid up_low    vdd       vdd  pmos_lvt l=20n nfin=4   $ stacked, wide enough that Rrs sets the edge
+Nrs2    reset_nor dn_low    reset_mid vdd  pmos_lvt l=20n nfin=4
+Nrs3    reset_nor up_low    vss       vss  nmos_lvt l=20n nfin=2   $ release, also slowed by Rrs
+Nrs4    reset_nor dn_low    vss       vss  nmos_lvt l=20n nfin=2
+Rrs     reset_nor reset     {15k*rscale}                            $ 10 fins of 0.040 fF and the wire, 7 ps at tt
 
 * ---------------------------------------------------------------------------
 * Output drivers
@@ -112,7 +111,6 @@ Cwdn_mid    dn_mid    vss {0.15f*wscale}
 Cwdn_pass   dn_pass   vss {0.15f*wscale}
 Cwreset_mid reset_mid vss {0.15f*wscale}
 Cwreset_nor reset_nor vss {0.15f*wscale}
-Cwreset_n   reset_n   vss {0.15f*wscale}
 Cwreset     reset     vss {0.15f*wscale}
 
 .ends pfd
