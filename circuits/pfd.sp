@@ -61,7 +61,7 @@ Nrs1    reset_mid up_low    vdd       vdd  pmos_lvt l=20n nfin=4   $ stacked, wi
 Nrs2    reset_nor dn_low    reset_mid vdd  pmos_lvt l=20n nfin=4
 Nrs3    reset_nor up_low    vss       vss  nmos_lvt l=20n nfin=2   $ release, also slowed by Rrs
 Nrs4    reset_nor dn_low    vss       vss  nmos_lvt l=20n nfin=2
-Rrs     reset_nor reset     {15k*rscale}                            $ 10 fins of 0.040 fF and the wire, 7 ps at tt
+Rrs     reset_nor reset     {15k*rscale}                            $ 10 fins of 0.040 fF and the wire, RC 8 ps at tt
 
 * ---------------------------------------------------------------------------
 * Output drivers

@@ -10,7 +10,7 @@ detector built from two dynamic TSPC halves. In the reference half a precharge
 node is pulled high while ``ref`` is low, and the rising edge of ``ref``
 discharges an evaluate node, which asserts ``up``. The divider half does the
 same for ``dn`` on the rising edge of ``div``. The NOR of the two evaluate nodes
-is the AND of ``up`` and ``dn``. Delayed by an inverter pair, it resets both
+is the AND of ``up`` and ``dn``. Through a 15 kΩ resistor it resets both
 precharge nodes, and they stay low until their clock falls, so a clock that is
 still high after the reset cannot assert its output again. Both outputs are
 therefore high together for a short reset overlap on every cycle, which removes
@@ -18,9 +18,25 @@ the dead zone. A weak stacked feedback inverter keeps each evaluate node
 static. Without it the node floats while its clock is low, the operating point
 does not converge at some corners, and the node leaks at 125 °C.
 
+Most of the reset overlap is the resistor charging the ten gate fins of the
+reset devices and 0.15 fF of wire, about 0.55 fF, an RC of 8 ps at tt. The
+resistor scales with rscale (±20 %), while the gate capacitance moves the other
+way. The gm/id tables of ``scripts/tables.py`` give a mean gate capacitance of
+about 0.035 fF a fin at ss, 0.040 fF at tt and 0.049 fF at ff, so the RC moves
+by only +9 % at ss and -7 % at ff. The rest of the overlap is the NOR and the
+reset devices, which spread as gate delays do. The inverter-pair reset used
+before gave 28.8 ps at ss against 16.7 ps at ff (schematic, detectors bench of
+the first build), a spread of 1.7:1. The overlap now spreads 1.5:1 and stays
+within 14 to 26 ps at every corner (section 4).
+The NOR's stacked PMOS devices are four fins wide, so the resistor and not the
+NOR sets the reset edge. The resistor also slows the release of the reset,
+which is harmless because the precharge nodes stay low until their clock falls.
+The resistor multiplies the reset node's wire load, so doubled wire loads add
+more to the overlap than they would to an inverter chain.
+
 Each output pair is complementary and matched. The true output goes through two
 inverters and the complement through a one-fin pass gate and one inverter, so
-``up`` and ``upb`` (and ``dn`` and ``dnb``) cross within 1.3 ps of each other at
+``up`` and ``upb`` (and ``dn`` and ``dnb``) cross within 1.8 ps of each other at
 every corner. The pairs drive the switch gates of ``steer``.
 
 The integral path takes its decision from ``bbpd``, a StrongARM latch clocked
@@ -98,23 +114,23 @@ is late. Pulse widths are taken at vdd/2. The figures are defined as follows:
 4 Results
 =========
 
-The results are listed in the following table (schematic, detectors bench, at
-the specification's corners tt, ss and ff).
+The results are listed in the following table (schematic, detectors bench
+``benches/detectors.py --corner tt``, ``ss`` and ``ff``).
 
 =======================  =======================================  =======  =======  =======
 Figure                   Meaning                                  tt       ss       ff
 =======================  =======================================  =======  =======  =======
-pfd_overlap_ps           reset overlap                            21.5     28.8     16.7
-pfd_offset_ps            PFD static offset                        0.17     0.20     0.15
-pfd_gain                 net pulse over error, ±200 ps fit        1.010    1.014    1.009
-pfd_gain_zero            net pulse over error, ±5 ps fit          1.149    1.152    1.153
-pfd_nonlinearity_ps      largest deviation from the ±200 ps fit   1.15     1.46     1.00
+pfd_overlap_ps           reset overlap                            19.2     23.7     15.6
+pfd_offset_ps            PFD static offset                        0.21     0.25     0.20
+pfd_gain                 net pulse over error, ±200 ps fit        1.021    1.032    1.017
+pfd_gain_zero            net pulse over error, ±5 ps fit          1.304    1.344    1.296
+pfd_nonlinearity_ps      largest deviation from the ±200 ps fit   2.33     3.38     1.91
 pfd_deadzone_ps          span near zero with gain under half      0        0        0
-pfd_delay_ps             ``ref`` to ``up``                        29.1     38.0     23.1
-pfd_complement_skew_ps   largest crossing skew of a pair          0.92     1.30     0.90
-bbpd_offset_ps           BBPD decision point                      -0.86    -1.71    -0.39
+pfd_delay_ps             ``ref`` to ``up``                        31.1     40.4     24.8
+pfd_complement_skew_ps   largest crossing skew of a pair          0.89     1.75     0.87
+bbpd_offset_ps           BBPD decision point                      -0.86    -1.70    -0.40
 bbpd_hysteresis_ps       shift with the previous decision         0.74     0.86     0.74
-pd_offset_ps             BBPD decision less PFD zero              -1.03    -1.91    -0.54
+pd_offset_ps             BBPD decision less PFD zero              -1.07    -1.95    -0.59
 bbpd_resolve_ps          ``ref`` to ``early``, 1 ps from the flip 49.5     67.7     37.4
 bbpd_tau_ps              regeneration time constant               3.00     3.83     2.08
 outbuf_rise_ps           20 to 80 %                               6.69     10.03    4.71
@@ -123,12 +139,17 @@ outbuf_delay_ps          ``in`` to ``out``                        23.2     30.6 
 outbuf_mw                supply power at 7.2 GHz into 20 fF       0.119    0.105    0.139
 =======================  =======================================  =======  =======  =======
 
-The net pulse follows the error with a gain of 1.01 from -200 to +200 ps. Near
-zero the gain rises to 1.15, because the output that starts later also ends a
-little earlier, and no dead zone is seen. The reset overlap is inside the 15 to
-25 ps window at tt. The largest PD offset, 1.9 ps at ss, is under the 5 ps design
-target of the spur budget (watchlock architecture, section 5), where it gives
-about -54 dBc at β = 0.145.
+The net pulse follows the error with a gain of 1.02 to 1.03 from -200 to
++200 ps. Near zero the gain rises to 1.30 to 1.34, because the output that
+starts later also ends a little earlier, and no dead zone is seen. The fast NOR
+that lets the resistor set the reset edge makes this rise larger than with the
+inverter-pair reset (1.15), which raises the proportional gain for errors of a
+few ps by about 13 % at the same steering share. The reset overlap is within
+the 14 to 26 ps window at every corner. Pairs cross furthest apart at ss for
+the short ``dn`` pulse of a ``div`` edge 50 ps or more late, where ``dnb`` rises
+1.75 ps before ``dn`` falls. The largest PD offset, 2.0 ps at ss, is under the
+5 ps design target of the spur budget (watchlock architecture, section 5),
+where it gives about -54 dBc at β = 0.145.
 
 The mismatch of the input pair of ``bbpd`` (10 mV sigma for each four-fin
 device) and of the two PFD halves is not in these figures. It is left to the
@@ -143,7 +164,7 @@ two internal nodes (drain and thermal) to the matrix.
 =======  =======  =============  ==================
 Block    Devices  Internal nets  Matrix nodes added
 =======  =======  =============  ==================
-pfd      48       22             118
+pfd      44       21             109
 bbpd     38       17             93
 outbuf   8        3              19
 =======  =======  =============  ==================
