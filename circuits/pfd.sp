@@ -54,9 +54,9 @@ Ndn12   dn_keep_n dn_int    vss       vss  nmos_lvt l=20n nfin=1
 * ---------------------------------------------------------------------------
 
 * The NOR of the two active-low nodes is up AND dn, and it drives the reset
-* gates through Rrs. Most of the overlap is Rrs into those ten gate fins, whose
-* capacitance falls at ss and rises at ff, so the overlap spreads less over the
-* corners than a chain of inverters would.
+* gates through Rrs. A large part of the overlap is Rrs into those ten gate
+* fins, whose capacitance falls at ss and rises at ff, so the overlap spreads
+* less over the corners than a chain of inverters would.
 Nrs1    reset_mid up_low    vdd       vdd  pmos_lvt l=20n nfin=4   $ stacked, wide enough that Rrs sets the edge
 Nrs2    reset_nor dn_low    reset_mid vdd  pmos_lvt l=20n nfin=4
 Nrs3    reset_nor up_low    vss       vss  nmos_lvt l=20n nfin=2   $ release, also slowed by Rrs

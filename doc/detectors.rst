@@ -18,8 +18,8 @@ the dead zone. A weak stacked feedback inverter keeps each evaluate node
 static. Without it the node floats while its clock is low, the operating point
 does not converge at some corners, and the node leaks at 125 °C.
 
-Most of the reset overlap is the resistor charging the ten gate fins of the
-reset devices and 0.15 fF of wire, about 0.55 fF, an RC of 8 ps at tt. The
+A large part of the reset overlap is the resistor charging the ten gate fins of
+the reset devices and 0.15 fF of wire, about 0.55 fF, an RC of 8 ps at tt. The
 resistor scales with rscale (±20 %), while the gate capacitance moves the other
 way. The gm/id tables of ``scripts/tables.py`` give a mean gate capacitance of
 about 0.035 fF a fin at ss, 0.040 fF at tt and 0.049 fF at ff, so the RC moves
@@ -27,12 +27,12 @@ by only +9 % at ss and -7 % at ff. The rest of the overlap is the NOR and the
 reset devices, which spread as gate delays do. The inverter-pair reset used
 before gave 28.8 ps at ss against 16.7 ps at ff (schematic, detectors bench of
 the first build), a spread of 1.7:1. The overlap now spreads 1.5:1 and stays
-within 14 to 26 ps at every corner (section 4).
-The NOR's stacked PMOS devices are four fins wide, so the resistor and not the
-NOR sets the reset edge. The resistor also slows the release of the reset,
-which is harmless because the precharge nodes stay low until their clock falls.
-The resistor multiplies the reset node's wire load, so doubled wire loads add
-more to the overlap than they would to an inverter chain.
+within 14 to 26 ps at every corner (section 4). The NOR's stacked PMOS devices
+are four fins wide, so the resistor and not the NOR sets the reset edge. The
+resistor also slows the release of the reset, which is harmless because the
+precharge nodes stay low until their clock falls. The resistor multiplies the
+reset node's wire load, so doubled wire loads add more to the overlap than they
+would to an inverter chain.
 
 Each output pair is complementary and matched. The true output goes through two
 inverters and the complement through a one-fin pass gate and one inverter, so
