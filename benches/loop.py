@@ -633,7 +633,7 @@ def main():
     parser.add_argument("--workdir", help="run folder, default build/loop/CORNER")
     args = parser.parse_args()
 
-    workdir = args.workdir or sim.ROOT / "build/loop" / args.corner
+    workdir = Path(args.workdir).resolve() if args.workdir else sim.ROOT / "build/loop" / args.corner
     ctx = sim.context(args.corner, workdir=workdir)
     step = args.step_ps * 1e-12
     began = sim.cpu_seconds()
