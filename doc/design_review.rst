@@ -217,7 +217,7 @@ The first transistor build was read as at a design review: the block netlists an
      - medium
      - The PFD overlap is 28.8 ps at ss and 16.7 ps at ff, a spread that no gate chain fits into 15 to 25 ps.
      - About 19 ps nominal and within 14 to 26 ps over the corners.
-     - Not built yet, listed as pfd_overlap in signoff/pending.
+     - The PFD resets through a 15 kΩ resistor into the reset gates. The detectors bench reads an overlap of 19.2 ps (tt), 23.7 ps (ss) and 15.6 ps (ff), schematic. With doubled wire loads ss reads 31.5 ps in a study at the zero-skew point, which stays open.
    * - DR26
      - medium
      - The bias bench reads the unit current into vdd/2, the DAC walks hold pbias with a source, and the steering bench is not driven by the PFD.
