@@ -530,6 +530,46 @@ def test_ring_figures_bad_points():
         ring.figures(timed, [3], ring_levels(), drift)
 
 
+def mid_levels():
+    levels = ring_levels()
+    for band in range(ring.BANDS):
+        levels[(band, ring.FINE_MID)] = {"iosc": 1e-6 * (16 + band) * 1.15}
+    return levels
+
+
+def power_law(levels, codes, gamma):
+    return {code: ring_point(3e9 * (levels[code]["iosc"] / 16e-6) ** gamma, levels[code]["iosc"])
+            for code in codes}
+
+
+SPREAD = [ring.LOW_CODE, (0, FINE_TOP), (9, 0), ring.MID_CODE, (20, FINE_TOP), (31, 0), ring.HIGH_CODE]
+
+
+@pytest.mark.parametrize("gamma", [0.9, 1.1])
+def test_band_mid_frequencies(gamma):
+    levels = mid_levels()
+    for codes in (SPREAD, SPREAD[::-1]):
+        mids = ring.band_mid_frequencies(levels, power_law(levels, codes, gamma))
+        assert sorted(mids) == list(range(ring.BANDS))
+        for band, f in mids.items():
+            assert f == pytest.approx(3e9 * (1.15 * (16 + band) / 16) ** gamma, rel=1e-9)
+
+
+def test_band_mid_frequencies_bad_input():
+    levels = mid_levels()
+    timed = power_law(levels, SPREAD, 1.0)
+    del levels[(7, ring.FINE_MID)]
+    with pytest.raises(KeyError):
+        ring.band_mid_frequencies(levels, timed)
+
+    levels = mid_levels()
+    with pytest.raises(sim.SimError):
+        ring.band_mid_frequencies(levels, power_law(levels, SPREAD[:5], 1.0))
+    timed[(9, 0)]["f"] = float("nan")
+    with pytest.raises(sim.SimError):
+        ring.band_mid_frequencies(levels, timed)
+
+
 # ---------------------------------------------------------------------------
 # DACs
 # ---------------------------------------------------------------------------
