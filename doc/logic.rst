@@ -82,7 +82,7 @@ Address  Name        Type   Contents
 4        FINE_LO     rw     fine code bits 7:0
 5        FINE_HI     rw     fine code bit 8 (0), fraction bits 9:3 (7:1)
 6        CAL_TARGET  rw     leg calibration target count, 162 after reset
-7        LOCK_CFG    rw     fraction bit 2 (0), boost threshold (2:1), B_START (7:3), 29 after
+7        LOCK_CFG    rw     fraction bit 2 (0), boost threshold (2:1), B_START (7:3), 27 after
                             reset
 =======  ==========  =====  =================================================================
 
@@ -161,14 +161,17 @@ reads under W by at most two band steps it is kept, because the fine span
 reaches it. SEARCH_FAIL is set when the first band reads slower than that or
 when band 0 reads W or more.
 
-B_START is 29, the highest band whose mid-code frequency at 125 °C stays under
+B_START is 27, the highest band whose mid-code frequency at 125 °C stays under
 the top of the division window at every corner when the leg code was trimmed at
--40 °C. The tightest corner is ff, where band 29 runs at 8.55 GHz at mid code
-against a top of 8.639 GHz, 1.1 % inside, and band 30 at 8.75 GHz divides by 3.
-The top is the last passing point of the divider bench, so the true edge lies
-at or above it, within the bench's 1.9 % bisection step. The band frequencies
-are those of the ring table (datasheet, section 4.3) in the model of section 9,
-so B_START must be checked again whenever that table changes.
+-40 °C. The tightest corner is ff, where band 27 runs at 8.606 GHz at mid code
+against a top of 8.639 GHz, 0.4 % inside, and band 28 at 8.787 GHz lies 1.7 %
+above it. At tt band 29 is the last band inside (8.524 GHz against 8.639 GHz),
+and at ss every band is inside (band 31 at 8.526 GHz against 8.807 GHz). The
+frequencies are printed by the ring bench's runs at 125 °C (schematic,
+datasheet, section 4.3), and the tops by the divider bench's runs at 125 °C
+(watchlock divider, section 6). The top is the last passing point of the divider
+bench, so the true edge lies at or above it, within the bench's 1.9 % bisection
+step. B_START must be checked again whenever either bench's figures change.
 
 Count trim keeps steering off and discards one window. It then sums four
 windows and moves the fine code, which is the accumulator's integer part, by
@@ -244,7 +247,7 @@ RESET_FINE         9      0        FINE_LO and FINE_HI bit 0
 RESET_FRAC         10     0        fraction, all 10 bits
 RESET_LEG          4      0        LEG
 RESET_CAL_TARGET   8      162      CAL_TARGET
-RESET_B_START      5      29       LOCK_CFG bits 7:3
+RESET_B_START      5      27       LOCK_CFG bits 7:3
 =================  =====  =======  ================================================
 
 8 Co-simulation
@@ -291,10 +294,11 @@ and are listed in the following table.
 =====================  ==============================================================
 Part                   Model
 =====================  ==============================================================
-ring                   f = f_low (I / I_0)^γ, with I_band from 79 to 222 µA over the
-                       bands and a fine span of 34.3 % of I_band; f_low and f_high
-                       from the ring table (datasheet, section 4.3) at -40, 25 and
-                       125 °C, γ from their ratio
+ring                   f = f_mid (I / I_mid)^γ within a band, with I_band from 79 to
+                       222 µA over the bands and a fine span of 34.3 % of I_band;
+                       f_mid of every band, f_low and f_high from the ring bench's
+                       runs at -40 and 125 °C, linear in temperature, γ from the
+                       ratio of f_high to f_low
 steering               f (1 ± β) for the length of each PFD pulse, β = 0.12, or
                        0.095 where stated
 dynamic divider        free-running rate 1 / (t0 + 1 / (g0 + g1 code)) fitted to the

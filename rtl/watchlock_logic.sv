@@ -12,7 +12,7 @@ module watchlock_logic #(
     parameter logic [9:0] RESET_FRAC       = 10'd0,
     parameter logic [3:0] RESET_LEG        = 4'd0,
     parameter logic [7:0] RESET_CAL_TARGET = 8'd162,
-    parameter logic [4:0] RESET_B_START    = 5'd29
+    parameter logic [4:0] RESET_B_START    = 5'd27
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

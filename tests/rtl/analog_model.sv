@@ -29,14 +29,53 @@ module analog_model (
     // Corner data
     // ------------------------------------------------------------------
 
-    // Typed in from the block benches' schematic runs. Ring: low (band 0,
-    // fine 0) and high (band 31, fine 511) in GHz at -40, 25 and 125 C, from
-    // the ring table of the datasheet, section 4.3; ss and ff have no 25 C
-    // run, so that point is interpolated. Band DAC 79 to 222 uA over bands 0
-    // to 31 and fine span 34.3 % of I_band, from the DAC bench at tt
-    // (datasheet, section 4.2).
-    real ring_low  [3][3] = '{'{2.84, 2.67, 2.37}, '{2.90, 0.0, 2.39}, '{2.88, 0.0, 2.45}};
-    real ring_high [3][3] = '{'{10.69, 10.20, 9.58}, '{10.27, 0.0, 8.81}, '{11.13, 0.0, 10.38}};
+    // Ring, typed in from the ring bench (benches/ring.py, schematic) at
+    // tt, ss and ff at -40 and 125 C. Mid code (fine 256) of every band in
+    // GHz, and band 0, fine 0 and band 31, fine 511 for the slope over the
+    // fine codes.
+    real ring_low  [3][2] = '{'{2.589, 2.468}, '{2.695, 2.638}, '{2.620, 2.493}};
+    real ring_high [3][2] = '{'{9.965, 9.851}, '{9.812, 9.292}, '{10.29, 10.50}};
+    real ring_mid  [3][2][32] = '{
+        '{
+            // tt, -40 C
+            '{3.040, 3.238, 3.436, 3.634, 3.831, 4.028, 4.224, 4.420,
+              4.615, 4.810, 5.004, 5.198, 5.391, 5.583, 5.775, 5.966,
+              6.156, 6.346, 6.535, 6.724, 6.911, 7.097, 7.283, 7.467,
+              7.651, 7.834, 8.015, 8.196, 8.375, 8.553, 8.730, 8.906},
+            // tt, 125 C
+            '{3.084, 3.287, 3.491, 3.694, 3.896, 4.098, 4.299, 4.499,
+              4.698, 4.896, 5.093, 5.289, 5.484, 5.677, 5.869, 6.060,
+              6.249, 6.436, 6.622, 6.805, 6.987, 7.167, 7.345, 7.521,
+              7.694, 7.865, 8.033, 8.199, 8.363, 8.524, 8.690, 8.854}
+        },
+        '{
+            // ss, -40 C
+            '{3.141, 3.342, 3.543, 3.743, 3.943, 4.141, 4.339, 4.535,
+              4.731, 4.927, 5.120, 5.313, 5.504, 5.695, 5.884, 6.072,
+              6.258, 6.443, 6.627, 6.809, 6.990, 7.169, 7.346, 7.522,
+              7.697, 7.869, 8.039, 8.208, 8.375, 8.540, 8.703, 8.864},
+            // ss, 125 C
+            '{3.225, 3.431, 3.635, 3.838, 4.039, 4.241, 4.439, 4.634,
+              4.828, 5.019, 5.208, 5.394, 5.579, 5.761, 5.939, 6.115,
+              6.288, 6.459, 6.627, 6.791, 6.952, 7.109, 7.263, 7.413,
+              7.561, 7.705, 7.846, 7.985, 8.116, 8.247, 8.383, 8.526}
+        },
+        '{
+            // ff, -40 C
+            '{3.092, 3.294, 3.496, 3.697, 3.897, 4.098, 4.298, 4.498,
+              4.698, 4.898, 5.097, 5.296, 5.493, 5.690, 5.887, 6.084,
+              6.280, 6.475, 6.670, 6.865, 7.059, 7.254, 7.448, 7.641,
+              7.835, 8.028, 8.218, 8.408, 8.597, 8.786, 8.973, 9.159},
+            // ff, 125 C
+            '{3.155, 3.366, 3.576, 3.787, 3.997, 4.207, 4.416, 4.625,
+              4.834, 5.041, 5.248, 5.455, 5.660, 5.865, 6.068, 6.271,
+              6.473, 6.674, 6.873, 7.072, 7.269, 7.464, 7.658, 7.851,
+              8.042, 8.231, 8.419, 8.606, 8.787, 8.969, 9.153, 9.325}
+        }
+    };
+
+    // Band DAC 79 to 222 uA over bands 0 to 31 and fine span 34.3 % of
+    // I_band, from the DAC bench at tt (datasheet, section 4.2).
     localparam real BAND_FIRST = 79.0;
     localparam real BAND_LAST  = 222.0;
     localparam real FINE_SPAN  = 0.343;
@@ -101,30 +140,18 @@ module analog_model (
     // Laws
     // ------------------------------------------------------------------
 
-    function automatic real interpolate(input real cold, input real room, input real hot,
-                                        input int points, input real celsius);
-        if (points == 3 && celsius <= 25.0)
-            return cold + (room - cold) * (celsius + 40.0) / 65.0;
-        if (points == 3)
-            return room + (hot - room) * (celsius - 25.0) / 100.0;
-        return cold + (hot - cold) * (celsius + 40.0) / 165.0;
-    endfunction
-
     function automatic real band_law(input int code, input int fine_code);
         return (BAND_FIRST + (BAND_LAST - BAND_FIRST) * code / 31.0) / BAND_FIRST
                * (1.0 + FINE_SPAN * fine_code / 512.0);
     endfunction
 
     function automatic real ring_ghz(input int code, input int fine_code, input real celsius);
-        real low, high, gamma;
-        int  points;
-        points = (corner == 0) ? 3 : 2;
-        low    = interpolate(ring_low[corner][0], ring_low[corner][1], ring_low[corner][2],
-                             points, celsius);
-        high   = interpolate(ring_high[corner][0], ring_high[corner][1], ring_high[corner][2],
-                             points, celsius);
-        gamma  = $ln(high / low) / $ln(band_law(31, 511));
-        return low * $pow(band_law(code, fine_code), gamma);
+        real low, high, mid, gamma;
+        low   = share(ring_low[corner][0], ring_low[corner][1], celsius);
+        high  = share(ring_high[corner][0], ring_high[corner][1], celsius);
+        mid   = share(ring_mid[corner][0][code], ring_mid[corner][1][code], celsius);
+        gamma = $ln(high / low) / $ln(band_law(31, 511));
+        return mid * $pow(band_law(code, fine_code) / band_law(code, 256), gamma);
     endfunction
 
     function automatic real share(input real a, input real b, input real celsius);

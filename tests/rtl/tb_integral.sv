@@ -103,7 +103,7 @@ module tb_integral;
         write(ADDR_CTRL,     8'h00);
         write(ADDR_FINE_LO,  code[7:0]);
         write(ADDR_FINE_HI,  {frac[9:3], code[8]});
-        write(ADDR_LOCK_CFG, {5'd29, 2'd0, frac[2]});
+        write(ADDR_LOCK_CFG, {5'd27, 2'd0, frac[2]});
         write(ADDR_CTRL,     ENABLE | PRESET | N18 | extra);
         cycles(2);
     endtask
@@ -160,7 +160,7 @@ module tb_integral;
         read(ADDR_CAL_TARGET, data);
         check("CAL_TARGET resets to 162", data === 8'd162);
         read(ADDR_LOCK_CFG, data);
-        check("B_START resets to 29", data[7:3] === 5'd29 && data[2:1] === 2'd0);
+        check("B_START resets to 27", data[7:3] === 5'd27 && data[2:1] === 2'd0);
 
         // register access; reads return the live codes
         write(ADDR_LEG,      8'd9);
@@ -238,7 +238,7 @@ module tb_integral;
         preset(200, 0, STEP_4);
         decide(1'b0, 14, change);
         check("boost step of 4 Ki", change == 12 + 2 * 4);
-        write(ADDR_LOCK_CFG, {5'd29, 2'd1, 1'b0});
+        write(ADDR_LOCK_CFG, {5'd27, 2'd1, 1'b0});
         decide(1'b1, 1, change);
         decide(1'b1, 18, change);
         check("boost after a run of 16", change == -(15 + 3 * 4));

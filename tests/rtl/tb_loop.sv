@@ -468,7 +468,7 @@ module tb_loop;
         model.ring_scale = 0.5;
         write(ADDR_CTRL, ENABLE | ratio_bits(18));
         wait_for(HALT, 3200 + 40 * WINDOW, reached);
-        check("search_fail on the first band", reached && search_fail && band == 29);
+        check("search_fail on the first band", reached && search_fail && band == 27);
         cycles(4 * WINDOW);
         check("no tracking", entered[TRACK] < 0 && !osc_en && !lock && !prop_en);
         end_case();
