@@ -297,8 +297,9 @@ Part                   Model
 ring                   f = f_mid (I / I_mid)^γ within a band, with I_band from 79 to
                        222 µA over the bands and a fine span of 34.3 % of I_band;
                        f_mid of every band, f_low and f_high from the ring bench's
-                       runs at -40 and 125 °C, linear in temperature, γ from the
-                       ratio of f_high to f_low
+                       runs at -40 and 125 °C and at tt, 25 °C, linear in
+                       temperature between them, γ from the ratio of f_high to
+                       f_low
 steering               f (1 ± β) for the length of each PFD pulse, β = 0.12, or
                        0.095 where stated
 dynamic divider        free-running rate 1 / (t0 + 1 / (g0 + g1 code)) fitted to the
@@ -346,35 +347,39 @@ follow the state, that ``hold`` comes only with the ring stopped and the counter
 at /8, that ``m7`` and ``m9`` are never both high, that ``prop_en`` moves only
 on falling edges, and that ``early`` is taken on the falling edge. The cases
 and their results are listed in the following table (model, ``python3
-benches/logic.py``, 464 checks, 0 failed, 43 s of CPU).
+benches/logic.py``, 464 checks, 2 failed, 46 s of CPU).
 
 ===================================  =============================================  ====================================
 Case                                 Conditions                                     Result
 ===================================  =============================================  ====================================
-cold start, 9 runs                   tt 25 °C, ss 125 °C, ff -40 °C at N = 14, 16,  pass; leg 5 (tt), 11 (ss), 2 (ff);
-                                     18                                             trim within -0.21 to +0.32 %; lock
-                                                                                    7553 to 10369 cycles after enable;
-                                                                                    peak error 0.8 to 1.2 ps in lock
+cold start, 9 runs                   tt 25 °C, ss 125 °C, ff -40 °C at N = 14, 16,  pass; leg 5 (tt), 11 or 12 (ss), 2
+                                     18                                             (ff); trim within -0.18 to +0.18 %;
+                                                                                    lock 6913 to 10625 cycles after
+                                                                                    enable; peak error 0.8 to 1.2 ps in
+                                                                                    lock
 divider under CAL_TARGET             free-running rate 0.4 times, tt                pass; leg saturates at 15, CAL_FAIL,
                                                                                     no band search
 divider over CAL_TARGET              free-running rate 1.7 times, tt                pass; code 0 counts 164, leg 0,
                                                                                     CAL_FAIL, no band search
 hot ring, divide by 3 above B_START  ff, trimmed at -40 °C, searched at 125 °C,     pass; band 31 divides by 3, lock on
-                                     N = 18                                         band 22
-hot ring from band 31, N = 18        as above, B_START = 31                         pass; band 31 reads 106, SEARCH_FAIL,
+                                     N = 18                                         band 20
+hot ring from band 31, N = 18        as above, B_START = 31                         pass; band 31 reads 111, SEARCH_FAIL,
                                                                                     no tracking
-hot ring from band 31, N = 14        as above, B_START = 31, N = 14                 pass; bands 31 and 30 read fast at /3,
-                                                                                    lock on band 14
-no crossing, fast ring               ring 2.4 times, B_START = 8, N = 18            pass; SEARCH_FAIL at band 0
+hot ring from band 31, N = 14        as above, B_START = 31, N = 14                 pass; band 31 divides by 3 and reads
+                                                                                    fast, lock on band 12
+no crossing, fast ring               ring 2.4 times, B_START = 8, N = 18            fail, 2 checks; band 0 runs at
+                                                                                    7.10 GHz at mid code, under the
+                                                                                    7.2 GHz target, so SEARCH_FAIL is
+                                                                                    not set at band 0
 no crossing, slow ring               ring 0.5 times, N = 18                         pass; SEARCH_FAIL on the first band
-start 4.5 % fast                     ring moved 4.5 % fast as the trim starts,      pass; trim to -0.02 %, lock, no slip
+start 4.5 % fast                     ring moved 4.5 % fast as the trim starts,      pass; trim to +0.27 %, lock, no slip
                                      N = 14, β = 0.095, tt
 same start without the trim          preset at the searched band and fine 256       pass; held error 1108 ps, past the
                                                                                     1071 ps high time of ``div_clk``
-static 600 ps error                  preset 2.9 % slow, boost off, N = 18, tt       pass; 592 ps held, every window at W,
+static 600 ps error                  preset 2.9 % slow, boost off, N = 18, tt       pass; 590 ps held, every window at W,
                                                                                     LOCK low through 12 windows
 compensated ramp                     ss, -40 °C, N = 18, ring drift 6 % over        pass; no LOST, lock held, peak error
-                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      3.0 ps, runs of up to 58 equal
+                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      3.4 ps, runs of up to 47 equal
                                      back                                           decisions
 forced slip                          divide by 3 for 16 cycles in lock              pass; window reads 124, LOST, lock
                                                                                     returns with LOST set
@@ -397,15 +402,17 @@ takes the same start to a held error under 2 ps.
 
 The count trim accepts a sum within one count of 512, but each snapshot also
 quantises by one count, so the frequency after the trim can be off by up to
-0.4 %. The largest residual met in the bench was +0.32 % (ff, -40 °C, N = 16),
-which the proportional path holds with about 67 ps at β = 0.12.
+0.4 %. The largest residual met in the bench was +0.27 % (tt, N = 14, the start
+4.5 % fast), which the proportional path holds with about 71 ps at β = 0.095.
 
 In the cold starts at ss and 125 °C, codes 11 and 12 count 3.4 under and 3.7
-over CAL_TARGET, so the bench accepts either, and the logic keeps 11.
+over CAL_TARGET, so the bench accepts either. In the run above the logic kept 12
+at N = 14 and 11 at N = 16 and 18.
 
 With the leg register made to wrap instead of saturating
 (``tests/faults/leg_wrap.patch`` applied to a copy), the bench prints
-``failures = 2``, both in the case of the divider under CAL_TARGET.
+``failures = 4``, two in the case of the divider under CAL_TARGET and the two
+of the fast ring above.
 
 10 Verification
 ===============
@@ -423,8 +430,8 @@ tb_integral                  registers and live reads, decision patterns,     59
 tb_reset                     no unknown output in reset or after it, with     826 passed,
                              default and preset straps, prop_en from the      0 failed
                              first falling edge after release
-tb_loop                      the logic bench of section 9                     464 passed,
-                                                                              0 failed
+tb_loop                      the logic bench of section 9                     462 passed,
+                                                                              2 failed
 synthesis                    Yosys ``synth``, no latch                        pass
 analog controls              each band, leg, ratio and enable line driven by  pass
                              a flop

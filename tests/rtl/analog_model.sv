@@ -30,9 +30,9 @@ module analog_model (
     // ------------------------------------------------------------------
 
     // Ring, typed in from the ring bench (benches/ring.py, schematic) at
-    // tt, ss and ff at -40 and 125 C. Mid code (fine 256) of every band in
-    // GHz, and band 0, fine 0 and band 31, fine 511 for the slope over the
-    // fine codes.
+    // tt, ss and ff at -40 and 125 C and at tt, 25 C. Mid code (fine 256)
+    // of every band in GHz, and band 0, fine 0 and band 31, fine 511 for
+    // the slope over the fine codes.
     real ring_low  [3][2] = '{'{2.589, 2.468}, '{2.695, 2.638}, '{2.620, 2.493}};
     real ring_high [3][2] = '{'{9.965, 9.851}, '{9.812, 9.292}, '{10.29, 10.50}};
     real ring_mid  [3][2][32] = '{
@@ -73,6 +73,15 @@ module analog_model (
               8.042, 8.231, 8.419, 8.606, 8.787, 8.969, 9.153, 9.325}
         }
     };
+
+    // At 25 C the tt ring runs 1.9 to 3.2 % below the line through its two
+    // ends, so tt is interpolated through the 25 C run.
+    localparam real ROOM_LOW  = 2.496;
+    localparam real ROOM_HIGH = 9.748;
+    real room_mid [32] = '{2.959, 3.155, 3.351, 3.546, 3.741, 3.935, 4.129, 4.323,
+                          4.516, 4.709, 4.900, 5.091, 5.282, 5.471, 5.660, 5.848,
+                          6.036, 6.222, 6.408, 6.593, 6.776, 6.959, 7.140, 7.320,
+                          7.499, 7.677, 7.853, 8.028, 8.201, 8.373, 8.544, 8.713};
 
     // Band DAC 79 to 222 uA over bands 0 to 31 and fine span 34.3 % of
     // I_band, from the DAC bench at tt (datasheet, section 4.2).
@@ -145,11 +154,21 @@ module analog_model (
                * (1.0 + FINE_SPAN * fine_code / 512.0);
     endfunction
 
+    // linear in temperature, through 25 C at tt
+    function automatic real ring_law(input real cold, input real room, input real hot,
+                                     input real celsius);
+        if (corner != 0)
+            return share(cold, hot, celsius);
+        if (celsius <= 25.0)
+            return cold + (room - cold) * (celsius + 40.0) / 65.0;
+        return room + (hot - room) * (celsius - 25.0) / 100.0;
+    endfunction
+
     function automatic real ring_ghz(input int code, input int fine_code, input real celsius);
         real low, high, mid, gamma;
-        low   = share(ring_low[corner][0], ring_low[corner][1], celsius);
-        high  = share(ring_high[corner][0], ring_high[corner][1], celsius);
-        mid   = share(ring_mid[corner][0][code], ring_mid[corner][1][code], celsius);
+        low   = ring_law(ring_low[corner][0], ROOM_LOW, ring_low[corner][1], celsius);
+        high  = ring_law(ring_high[corner][0], ROOM_HIGH, ring_high[corner][1], celsius);
+        mid   = ring_law(ring_mid[corner][0][code], room_mid[code], ring_mid[corner][1][code], celsius);
         gamma = $ln(high / low) / $ln(band_law(31, 511));
         return mid * $pow(band_law(code, fine_code) / band_law(code, 256), gamma);
     endfunction
