@@ -535,9 +535,10 @@ def drift_search(pool, ctx, lines, levels, timed):
 def band_mid_frequencies(levels, timed):
     """f at the mid code of every band, read off the timed codes at the mid codes' control currents.
 
-    The timed codes span every band from band 0, fine 0 to band 31, fine 511,
-    and at tt, 125 C they put every mid code within 0.11 % of a replica grid
-    at 20 % current steps, without its seven transients.
+    The timed codes span every band from band 0, fine 0 to band 31, fine 511.
+    They read every mid code within -0.09 to +0.24 % of the ring timed alone
+    on a grid of ideal currents at 20 % steps, without that grid's seven
+    transients.
     """
     checked_points(timed, "timed codes")
     points = [(value["iosc"], value["f"]) for value in timed.values()]

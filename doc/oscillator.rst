@@ -234,6 +234,16 @@ drift of the earlier bench and this method both read 10.56 % on the
 temperature-flat bias. The run at 125 °C prints no drift, since the two runs of
 a corner share nothing and the cold run already times all three temperatures.
 
+Every run also prints the mid-code (fine 256) frequency of each of the 32 bands
+at its own temperature, as one comment line that sign-off does not judge
+(``# band mid-code GHz at ...``), and writes it to ``band_mid_points.txt``. The
+operating points include the mid code of every band, and each frequency is read
+off the timed codes at its I_osc by the same quadratic, with no further
+transient. Against the ring timed alone on an ideal current at 20 % steps over
+the same span, these values read within -0.09 to +0.24 % (tt, ss and ff at
+125 °C and ss at -40 °C, schematic). The table sets B_START (watchlock logic,
+section 4).
+
 The code bits are tied to rail levels. Gear integration at a 1 ps ceiling is
 used, and a 10 GΩ shunt is placed on every node. Without them the whole chain
 stalls at femtosecond steps or finds no operating point at -40 °C. Gear at 1 ps
