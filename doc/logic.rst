@@ -167,8 +167,8 @@ the top of the division window at every corner when the leg code was trimmed at
 against a top of 8.639 GHz, 0.4 % inside, and band 28 at 8.787 GHz lies 1.7 %
 above it. At tt band 29 is the last band inside (8.524 GHz against 8.639 GHz),
 and at ss every band is inside (band 31 at 8.526 GHz against 8.807 GHz). The
-frequencies are printed by the ring bench's runs at 125 °C (schematic,
-datasheet, section 4.3), and the tops by the divider bench's runs at 125 °C
+frequencies are printed by the ring bench's runs at 125 °C (schematic, watchlock
+oscillator, section 4), and the tops by the divider bench's runs at 125 °C
 (watchlock divider, section 6). The top is the last passing point of the divider
 bench, so the true edge lies at or above it, within the bench's 1.9 % bisection
 step. B_START must be checked again whenever either bench's figures change.

@@ -241,7 +241,7 @@ operating points include the mid code of every band, and each frequency is read
 off the timed codes at its I_osc by the same quadratic, with no further
 transient. Against the ring timed alone on an ideal current at 20 % steps over
 the same span, these values read within -0.09 to +0.24 % (tt, ss and ff at
-125 °C and ss at -40 °C, schematic). The table sets B_START (watchlock logic,
+125 °C and ss at -40 °C, schematic). The table sets B_START (watchlock loop logic,
 section 4).
 
 The code bits are tied to rail levels. Gear integration at a 1 ps ceiling is
