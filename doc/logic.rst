@@ -347,7 +347,7 @@ follow the state, that ``hold`` comes only with the ring stopped and the counter
 at /8, that ``m7`` and ``m9`` are never both high, that ``prop_en`` moves only
 on falling edges, and that ``early`` is taken on the falling edge. The cases
 and their results are listed in the following table (model, ``python3
-benches/logic.py``, 464 checks, 2 failed, 46 s of CPU).
+benches/logic.py``, 472 checks, 0 failed, 51 s of CPU).
 
 ===================================  =============================================  ====================================
 Case                                 Conditions                                     Result
@@ -367,10 +367,11 @@ hot ring from band 31, N = 18        as above, B_START = 31                     
                                                                                     no tracking
 hot ring from band 31, N = 14        as above, B_START = 31, N = 14                 pass; band 31 divides by 3 and reads
                                                                                     fast, lock on band 12
-no crossing, fast ring               ring 2.4 times, B_START = 8, N = 18            fail, 2 checks; band 0 runs at
-                                                                                    7.10 GHz at mid code, under the
-                                                                                    7.2 GHz target, so SEARCH_FAIL is
-                                                                                    not set at band 0
+no crossing, fast ring               band 0 at 1.1 times 5.6 GHz, B_START = 8,      pass; every band reads fast,
+                                     N = 14                                         SEARCH_FAIL at band 0, no tracking
+false crossing, fast ring            band 0 at 1.1 times 7.2 GHz, B_START = 8,      pass; the bands in the divide-by-3
+                                     N = 18                                         region read slow, SEARCH_FAIL, no
+                                                                                    tracking
 no crossing, slow ring               ring 0.5 times, N = 18                         pass; SEARCH_FAIL on the first band
 start 4.5 % fast                     ring moved 4.5 % fast as the trim starts,      pass; trim to +0.27 %, lock, no slip
                                      N = 14, β = 0.095, tt
@@ -390,6 +391,14 @@ aligned clocks                       ``div_clk`` on ``ref_clk`` ± 20 ps, seeded
 reset in every state                 idle, bias wait, calibration, band search,     pass; outputs clear at once, release
                                      count trim, tracking, lock, halt               on a rising edge, new lock after
 ===================================  =============================================  ====================================
+
+The fast ring was first scaled 2.4 times at N = 18. With the ring table taken
+through the ring bench's 25 °C run, band 0 then ran at 7.10 GHz, under the
+target, and the case found a crossing. A scale large enough to put band 0 over
+7.2 GHz puts some bands in the divide-by-3 region, where they read slow at
+N = 18. The case therefore takes its scale from the ring table, runs at N = 14
+for the walk down to band 0, and the false crossing at N = 18 is a case of its
+own.
 
 The ramp has the specification's slope, -40 to 125 °C in 100 µs, run for 10 µs
 each way because the full ramp is long in Icarus. The ring drift is 1.5 times
@@ -411,8 +420,7 @@ at N = 14 and 11 at N = 16 and 18.
 
 With the leg register made to wrap instead of saturating
 (``tests/faults/leg_wrap.patch`` applied to a copy), the bench prints
-``failures = 4``, two in the case of the divider under CAL_TARGET and the two
-of the fast ring above.
+``failures = 2``, both in the case of the divider under CAL_TARGET.
 
 10 Verification
 ===============

@@ -454,12 +454,28 @@ module tb_loop;
     task automatic no_crossing();
         bit reached;
 
+        // Band 0 is put 10 % over 5.6 GHz from the ring table itself. The case
+        // runs at N = 14, where the divide-by-3 region above the window also
+        // reads fast, so every band reads fast down to band 0.
         begin_case("ring fast down to band 0", TT, 25.0);
-        model.ring_scale = 2.4;
+        model.ring_scale = 1.1 * 5.6 / model.ring_ghz(0, 256, 25.0);
+        write(ADDR_LOCK_CFG, {5'd8, 3'b000});
+        write(ADDR_CTRL, ENABLE | ratio_bits(14));
+        wait_for(HALT, 3200 + 40 * WINDOW, reached);
+        check("search_fail at band 0", reached && search_fail && band == 0);
+        cycles(4 * WINDOW);
+        check("no tracking", entered[TRACK] < 0 && !osc_en && !lock && !prop_en);
+        end_case();
+
+        // At N = 18 the same fast ring reads slow where a band falls in the
+        // divide-by-3 region, a false crossing that the band-step check
+        // must reject.
+        begin_case("ring fast at N = 18, false crossing", TT, 25.0);
+        model.ring_scale = 1.1 * 7.2 / model.ring_ghz(0, 256, 25.0);
         write(ADDR_LOCK_CFG, {5'd8, 3'b000});
         write(ADDR_CTRL, ENABLE | ratio_bits(18));
         wait_for(HALT, 3200 + 40 * WINDOW, reached);
-        check("search_fail at band 0", reached && search_fail && band == 0);
+        check("search_fail", reached && search_fail);
         cycles(4 * WINDOW);
         check("no tracking", entered[TRACK] < 0 && !osc_en && !lock && !prop_en);
         end_case();
