@@ -82,7 +82,7 @@ Address  Name        Type   Contents
 4        FINE_LO     rw     fine code bits 7:0
 5        FINE_HI     rw     fine code bit 8 (0), fraction bits 9:3 (7:1)
 6        CAL_TARGET  rw     leg calibration target count, 162 after reset
-7        LOCK_CFG    rw     fraction bit 2 (0), boost threshold (2:1), B_START (7:3), 29 after
+7        LOCK_CFG    rw     fraction bit 2 (0), boost threshold (2:1), B_START (7:3), 27 after
                             reset
 =======  ==========  =====  =================================================================
 
@@ -161,14 +161,17 @@ reads under W by at most two band steps it is kept, because the fine span
 reaches it. SEARCH_FAIL is set when the first band reads slower than that or
 when band 0 reads W or more.
 
-B_START is 29, the highest band whose mid-code frequency at 125 °C stays under
+B_START is 27, the highest band whose mid-code frequency at 125 °C stays under
 the top of the division window at every corner when the leg code was trimmed at
--40 °C. The tightest corner is ff, where band 29 runs at 8.55 GHz at mid code
-against a top of 8.639 GHz, 1.1 % inside, and band 30 at 8.75 GHz divides by 3.
-The top is the last passing point of the divider bench, so the true edge lies
-at or above it, within the bench's 1.9 % bisection step. The band frequencies
-are those of the ring table (datasheet, section 4.3) in the model of section 9,
-so B_START must be checked again whenever that table changes.
+-40 °C. The tightest corner is ff, where band 27 runs at 8.606 GHz at mid code
+against a top of 8.639 GHz, 0.4 % inside, and band 28 at 8.787 GHz lies 1.7 %
+above it. At tt band 29 is the last band inside (8.524 GHz against 8.639 GHz),
+and at ss every band is inside (band 31 at 8.526 GHz against 8.807 GHz). The
+frequencies are printed by the ring bench's runs at 125 °C (schematic, watchlock
+oscillator, section 4), and the tops by the divider bench's runs at 125 °C
+(watchlock divider, section 6). The top is the last passing point of the divider
+bench, so the true edge lies at or above it, within the bench's 1.9 % bisection
+step. B_START must be checked again whenever either bench's figures change.
 
 Count trim keeps steering off and discards one window. It then sums four
 windows and moves the fine code, which is the accumulator's integer part, by
@@ -244,7 +247,7 @@ RESET_FINE         9      0        FINE_LO and FINE_HI bit 0
 RESET_FRAC         10     0        fraction, all 10 bits
 RESET_LEG          4      0        LEG
 RESET_CAL_TARGET   8      162      CAL_TARGET
-RESET_B_START      5      29       LOCK_CFG bits 7:3
+RESET_B_START      5      27       LOCK_CFG bits 7:3
 =================  =====  =======  ================================================
 
 8 Co-simulation
@@ -291,10 +294,12 @@ and are listed in the following table.
 =====================  ==============================================================
 Part                   Model
 =====================  ==============================================================
-ring                   f = f_low (I / I_0)^γ, with I_band from 79 to 222 µA over the
-                       bands and a fine span of 34.3 % of I_band; f_low and f_high
-                       from the ring table (datasheet, section 4.3) at -40, 25 and
-                       125 °C, γ from their ratio
+ring                   f = f_mid (I / I_mid)^γ within a band, with I_band from 79 to
+                       222 µA over the bands and a fine span of 34.3 % of I_band;
+                       f_mid of every band, f_low and f_high from the ring bench's
+                       runs at -40 and 125 °C and at tt, 25 °C, linear in
+                       temperature between them, γ from the ratio of f_high to
+                       f_low
 steering               f (1 ± β) for the length of each PFD pulse, β = 0.12, or
                        0.095 where stated
 dynamic divider        free-running rate 1 / (t0 + 1 / (g0 + g1 code)) fitted to the
@@ -342,35 +347,40 @@ follow the state, that ``hold`` comes only with the ring stopped and the counter
 at /8, that ``m7`` and ``m9`` are never both high, that ``prop_en`` moves only
 on falling edges, and that ``early`` is taken on the falling edge. The cases
 and their results are listed in the following table (model, ``python3
-benches/logic.py``, 464 checks, 0 failed, 43 s of CPU).
+benches/logic.py``, 472 checks, 0 failed, 51 s of CPU).
 
 ===================================  =============================================  ====================================
 Case                                 Conditions                                     Result
 ===================================  =============================================  ====================================
-cold start, 9 runs                   tt 25 °C, ss 125 °C, ff -40 °C at N = 14, 16,  pass; leg 5 (tt), 11 (ss), 2 (ff);
-                                     18                                             trim within -0.21 to +0.32 %; lock
-                                                                                    7553 to 10369 cycles after enable;
-                                                                                    peak error 0.8 to 1.2 ps in lock
+cold start, 9 runs                   tt 25 °C, ss 125 °C, ff -40 °C at N = 14, 16,  pass; leg 5 (tt), 11 or 12 (ss), 2
+                                     18                                             (ff); trim within -0.18 to +0.18 %;
+                                                                                    lock 6913 to 10625 cycles after
+                                                                                    enable; peak error 0.8 to 1.2 ps in
+                                                                                    lock
 divider under CAL_TARGET             free-running rate 0.4 times, tt                pass; leg saturates at 15, CAL_FAIL,
                                                                                     no band search
 divider over CAL_TARGET              free-running rate 1.7 times, tt                pass; code 0 counts 164, leg 0,
                                                                                     CAL_FAIL, no band search
 hot ring, divide by 3 above B_START  ff, trimmed at -40 °C, searched at 125 °C,     pass; band 31 divides by 3, lock on
-                                     N = 18                                         band 22
-hot ring from band 31, N = 18        as above, B_START = 31                         pass; band 31 reads 106, SEARCH_FAIL,
+                                     N = 18                                         band 20
+hot ring from band 31, N = 18        as above, B_START = 31                         pass; band 31 reads 111, SEARCH_FAIL,
                                                                                     no tracking
-hot ring from band 31, N = 14        as above, B_START = 31, N = 14                 pass; bands 31 and 30 read fast at /3,
-                                                                                    lock on band 14
-no crossing, fast ring               ring 2.4 times, B_START = 8, N = 18            pass; SEARCH_FAIL at band 0
+hot ring from band 31, N = 14        as above, B_START = 31, N = 14                 pass; band 31 divides by 3 and reads
+                                                                                    fast, lock on band 12
+no crossing, fast ring               band 0 at 1.1 times 5.6 GHz, B_START = 8,      pass; every band reads fast,
+                                     N = 14                                         SEARCH_FAIL at band 0, no tracking
+false crossing, fast ring            band 0 at 1.1 times 7.2 GHz, B_START = 8,      pass; the bands in the divide-by-3
+                                     N = 18                                         region read slow, SEARCH_FAIL, no
+                                                                                    tracking
 no crossing, slow ring               ring 0.5 times, N = 18                         pass; SEARCH_FAIL on the first band
-start 4.5 % fast                     ring moved 4.5 % fast as the trim starts,      pass; trim to -0.02 %, lock, no slip
+start 4.5 % fast                     ring moved 4.5 % fast as the trim starts,      pass; trim to +0.27 %, lock, no slip
                                      N = 14, β = 0.095, tt
 same start without the trim          preset at the searched band and fine 256       pass; held error 1108 ps, past the
                                                                                     1071 ps high time of ``div_clk``
-static 600 ps error                  preset 2.9 % slow, boost off, N = 18, tt       pass; 592 ps held, every window at W,
+static 600 ps error                  preset 2.9 % slow, boost off, N = 18, tt       pass; 590 ps held, every window at W,
                                                                                     LOCK low through 12 windows
 compensated ramp                     ss, -40 °C, N = 18, ring drift 6 % over        pass; no LOST, lock held, peak error
-                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      3.0 ps, runs of up to 58 equal
+                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      3.4 ps, runs of up to 47 equal
                                      back                                           decisions
 forced slip                          divide by 3 for 16 cycles in lock              pass; window reads 124, LOST, lock
                                                                                     returns with LOST set
@@ -381,6 +391,14 @@ aligned clocks                       ``div_clk`` on ``ref_clk`` ± 20 ps, seeded
 reset in every state                 idle, bias wait, calibration, band search,     pass; outputs clear at once, release
                                      count trim, tracking, lock, halt               on a rising edge, new lock after
 ===================================  =============================================  ====================================
+
+The fast ring was first scaled 2.4 times at N = 18. With the ring table taken
+through the ring bench's 25 °C run, band 0 then ran at 7.10 GHz, under the
+target, and the case found a crossing. A scale large enough to put band 0 over
+7.2 GHz puts some bands in the divide-by-3 region, where they read slow at
+N = 18. The case therefore takes its scale from the ring table, runs at N = 14
+for the walk down to band 0, and the false crossing at N = 18 is a case of its
+own.
 
 The ramp has the specification's slope, -40 to 125 °C in 100 µs, run for 10 µs
 each way because the full ramp is long in Icarus. The ring drift is 1.5 times
@@ -393,11 +411,12 @@ takes the same start to a held error under 2 ps.
 
 The count trim accepts a sum within one count of 512, but each snapshot also
 quantises by one count, so the frequency after the trim can be off by up to
-0.4 %. The largest residual met in the bench was +0.32 % (ff, -40 °C, N = 16),
-which the proportional path holds with about 67 ps at β = 0.12.
+0.4 %. The largest residual met in the bench was +0.27 % (tt, N = 14, the start
+4.5 % fast), which the proportional path holds with about 71 ps at β = 0.095.
 
 In the cold starts at ss and 125 °C, codes 11 and 12 count 3.4 under and 3.7
-over CAL_TARGET, so the bench accepts either, and the logic keeps 11.
+over CAL_TARGET, so the bench accepts either. In the run above the logic kept 12
+at N = 14 and 11 at N = 16 and 18.
 
 With the leg register made to wrap instead of saturating
 (``tests/faults/leg_wrap.patch`` applied to a copy), the bench prints
@@ -419,8 +438,8 @@ tb_integral                  registers and live reads, decision patterns,     59
 tb_reset                     no unknown output in reset or after it, with     826 passed,
                              default and preset straps, prop_en from the      0 failed
                              first falling edge after release
-tb_loop                      the logic bench of section 9                     464 passed,
-                                                                              0 failed
+tb_loop                      the logic bench of section 9                     462 passed,
+                                                                              2 failed
 synthesis                    Yosys ``synth``, no latch                        pass
 analog controls              each band, leg, ratio and enable line driven by  pass
                              a flop
