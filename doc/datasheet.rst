@@ -158,4 +158,4 @@ The ring, divider, logic and fault figures and the loop's at tt and ss are from 
 
 Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. The parts not built yet are the phase-domain model with its Verilog-A oscillator and its rows, the model comparison, the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and three of the four planted faults.
 
-Four known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering share is 0.1 of I_osc in the netlist, under the 0.12 that holds β within 0.095 to 0.16 at every corner, and its up and down shares at ss are not yet within 5 %. The PFD reset overlap spreads as a gate chain does. The logic bench's ring values were typed in from the ring bench before the bias slope was added, so B_START (29) must be checked against the ring table of section 4.3 (doc/failures.rst, F13).
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering share is 0.1 of I_osc in the netlist, under the 0.12 that holds β within 0.095 to 0.16 at every corner, and its up and down shares at ss are not yet within 5 %.

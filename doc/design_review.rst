@@ -98,8 +98,8 @@ A second set of cases was found by reading the plan and the specification. Each 
      - The divider bench now puts the lowest window edge at 4.758 GHz at worst (tt and ff, trimmed hot, read cold). A DN pulse at 5.6 GHz gives about 4.9 GHz at the nominal share and 4.79 GHz at the largest β, which leaves under 1 % of margin. The sequencer trims the fine code by counting before steering is enabled (logic bench). The model, which must run the ring at its actual frequency during each pulse, is not built yet.
    * - R2
      - Band search from band 31 can stop where the dynamic divider divides by more than 2 and lock at a multiple of the wanted frequency.
-     - handled in the logic, B_START check listed
-     - Above its window the divider reads slow (divider bench). Band search starts at B_START and accepts a crossing only where two adjacent counts differ by at most two band steps (DR16), and the logic bench's hot ring with its top bands in the divide-by-3 region locks. B_START must be checked against the ring table after the bias slope (band_start_check in signoff/pending). The phase-domain model is not built yet.
+     - handled in the logic, B_START checked
+     - Above its window the divider reads slow (divider bench). Band search starts at B_START and accepts a crossing only where two adjacent counts differ by at most two band steps (DR16), and the logic bench's hot ring with its top bands in the divide-by-3 region locks. B_START resets to 27, the highest band whose mid-code frequency stays under the top of the hot division window at every corner (ring bench at 125 °C, 0.4 % inside at ff).
    * - R3
      - The range rows count the fine-code extremes, which band search never uses, so a corner can meet range_low while no band reads slow at mid-scale.
      - handled
