@@ -67,7 +67,7 @@ The trim target was first set so that the free-running rate centres the division
 F13 Band search start against the ring's mid-code points
 ========================================================
 
-The logic bench's ring model takes every band from the band ends of the ring table with one γ. A ring bench run at ff with the reworked bias put band 26 at fine 256 at 8.31 GHz at 125 °C, 4.5 % above the model's 7.95 GHz. With the model's ring raised by that ratio in a copy of the hot ring cases, bands 28 and 29 lay above the hot window top of 8.639 GHz (ff, trimmed at -40 °C), band 29 divided by 3, and the search from B_START ended in SEARCH_FAIL, while band 27 stayed 1.5 % inside. B_START stays at 29, which the bench with the datasheet ring table passes, and it must be set again from the ring bench's own mid-code frequencies at 125 °C once the ring table is final.
+The logic bench's ring model takes every band from the band ends of the ring table with one γ. A ring bench run at ff with the reworked bias put band 26 at fine 256 at 8.31 GHz at 125 °C, 4.5 % above the model's 7.95 GHz. With the model's ring raised by that ratio in a copy of the hot ring cases, bands 28 and 29 lay above the hot window top of 8.639 GHz (ff, trimmed at -40 °C), band 29 divided by 3, and the search from B_START ended in SEARCH_FAIL, while band 27 stayed 1.5 % inside. The ring bench now prints every band's frequency at fine 256 at its own temperature. At ff and 125 °C band 27 runs at 8.606 GHz and band 28 at 8.787 GHz (ring bench, schematic), against the hot window top of 8.639 GHz, and with the logic bench's model retyped from these values a search from band 29 or 28 ended in SEARCH_FAIL. B_START now resets to 27, 0.4 % under the top at ff, and the model takes every band's fine-256 frequency from the ring bench at -40, 25 and 125 °C.
 
 F14 Bias slope against the ring's drift
 =======================================
@@ -118,3 +118,13 @@ F23 Output frequency read at the settled error
 ==============================================
 
 When the run from lock was first judged by the share of the error removed a cycle, the fit's settled error was stored in the name that held the crossing level VDD/2, and the output frequency of that run was then read at a level of a few picovolts. The output's flat low rail crossed that level at random, the frequency read 2 to 3 times 7.2 GHz, the lock check failed and the loop bench exited with 1 at every corner in the clean-clone CI, so lock, lock_typical, reference_spur and power gave no value. The output figures now come from one function that reads the crossing level itself, shared with the whole transistor run, and a pytest case with a synthetic run from lock checks the frequency at two settled errors of either sign.
+
+F24 Fast-ring case with a crossing
+==================================
+
+The logic bench's case of a ring with no crossing scaled the ring 2.4 times at N = 18. With the ring table taken through the ring bench's 25 °C run, band 0 ran at 7.10 GHz at mid code, under the 7.2 GHz target, so the search found a crossing, tracked, and the case failed 2 checks. A scale that puts band 0 over 7.2 GHz also puts some bands in the divide-by-3 region, where they read slow at N = 18, and the search then ended in SEARCH_FAIL at band 8. The case now takes its scale from the ring table and runs at N = 14, where the divide-by-3 region reads fast, and the false crossing at N = 18 is a case of its own.
+
+F25 PFD reset runt pulse
+========================
+
+A PFD reset made of the NOR alone, with a 4-fin stack driving the reset gates, ended the reset so early that at ss ``up`` crossed vdd/2 for only 10.6 ps and ``upb`` never crossed, so the detectors bench's measurements failed. The NOR now drives the reset gates through a 15 kΩ resistor, which sets a large part of the overlap (19.2 ps at tt, 23.7 ps at ss, 15.6 ps at ff).
