@@ -225,3 +225,25 @@ def test_chirp_edge_rejects_bad_input():
         fit.chirp_edge(inputs[::-1], outputs, 0.0)
     with pytest.raises(FitError):
         fit.chirp_edge(inputs, [math.nan] * 5, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# PFD
+# ---------------------------------------------------------------------------
+
+def test_pfd_gain_known_answer():
+    errors = [-2.0, -1.5, -0.75, 0.0, 40.0]
+    nets = [1.15 * e - 0.2 for e in errors[:-1]] + [40.0]
+    assert fit.pfd_gain(errors, nets) == pytest.approx(1.15, rel=1e-9)
+    assert fit.pfd_gain([-e for e in errors], [-n for n in nets]) == pytest.approx(1.15, rel=1e-9)
+
+
+def test_pfd_gain_rejects_bad_input():
+    with pytest.raises(FitError):
+        fit.pfd_gain([-1.0, 0.0], [-1.2, 0.0])
+    with pytest.raises(FitError):
+        fit.pfd_gain([-0.2, -0.1, 0.0, 30.0], [0.1, 0.2, 0.3, 30.0])
+    with pytest.raises(FitError):
+        fit.pfd_gain([-1.0, 0.0, 1.0], [-1.0, float("nan"), 1.0])
+    with pytest.raises(FitError):
+        fit.pfd_gain([-1.0, 0.0, 1.0], [-1.0, 1.0])

@@ -223,3 +223,21 @@ def chirp_edge(input_edges, output_edges, start):
     last = (bad[0] if len(bad) else len(counts)) - 1
     rate = 2.0 / (output_edges[last + 1] - output_edges[last])
     return float(rate), (int(counts[bad[0]]) if len(bad) else None)
+
+
+# ---------------------------------------------------------------------------
+# PFD
+# ---------------------------------------------------------------------------
+
+def pfd_gain(errors, nets, span=5.0):
+    """Slope of net pulse (up less dn) against phase error over |error| <= span, both in ps."""
+    errors = _series(errors, "errors", least=3)
+    nets = _series(nets, "net pulses", least=3)
+    if errors.shape != nets.shape:
+        raise FitError(f"{len(errors)} errors against {len(nets)} net pulses")
+    near = np.abs(errors) <= span
+    if len(np.unique(errors[near])) < 3:
+        raise FitError(f"fewer than 3 distinct errors within {span} ps of zero")
+    if np.ptp(errors[near]) < 1.0:
+        raise FitError("errors within the span cover less than 1 ps")
+    return float(np.polyfit(errors[near], nets[near], 1)[0])

@@ -1,0 +1,466 @@
+# ---------------------------------------------------------------------------
+# model_fit.py    block measurements for the phase-domain model
+# ---------------------------------------------------------------------------
+
+"""Model parameters of one corner from transistor runs of the blocks.
+
+Every run goes through the corner's header and netlist, at the corner's own
+temperature or at -40 and 125 C. What is measured, and how finely:
+
+- ring law: the ring on an ideal control current at LAW_POINTS currents,
+  geometric from 3 % under I(0, 0) to 3 % over I(31, 511), at each
+  temperature end (steps of about 25 %, read log-log between them);
+- band table: DC operating points of the bias, both DACs and the ring's
+  control diode at fine code 0 of every band, and fine_span from band 16
+  at codes 0 and 511, at each temperature end;
+- steering share: one transient of the same replica ring at I(16, 256) of
+  the corner's temperature, with an up and then a dn pulse of PULSE_WIDTH
+  through two inverters, the share read from the edge steps through the law;
+- BBPD decision point and hysteresis from the detector bench's decks,
+  bisected 5 times over -3 to 3 ps from a low previous decision (0.19 ps)
+  and 4 times over 1.5 ps each side of that from a high one (0.19 ps);
+- PFD overlap at zero skew and gain near zero error, from the same decks;
+- divider: free-running rates at codes 0, 7 and 15 at each temperature
+  end, the others filled monotone-cubic in code; the leg code by the
+  start-up trim rule at the corner's temperature, from the two codes
+  around the target, searched from the rates at the ends; the window
+  edges from swept inputs at each temperature end (4 % of frequency a
+  cycle from 5.3 down to 2.6 GHz, 2.5 % from 7.6 up to 13.5 GHz, an edge
+  not met being given as the sweep's end) and the ratio just above the
+  window;
+- div_clk duty at N = 14, 16 and 18 from the counter alone.
+"""
+
+import argparse
+import dataclasses
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import detectors
+import divider
+import ring
+import steer
+from watchlock import fit, kit, rawfile, sim
+from watchlock import measure as waveform
+
+TEMP_ENDS     = (-40.0, 125.0)
+WORKERS       = 2
+
+LAW_POINTS    = 7
+LAW_MARGIN    = 0.03
+SPAN_BAND     = 16
+MID_CODE      = ring.MID_CODE
+
+PULSE_WIDTH   = 100e-12
+UP_START      = 0.70e-9
+DN_START      = 1.50e-9
+STEER_STOP    = 2.40e-9
+FIRST_EDGE    = 0.25e-9   # ring edges before this are left out
+STEER_GUARD   = 0.15e-9   # edges left out after each pulse while ctl settles
+
+BBPD_SPAN     = (-3.0, 3.0)  # ps, its middle gives the PFD's zero-skew point
+BISECTIONS    = 5
+BBPD_NEAR     = 1.5          # ps each side of the first flip, for the second
+NEAR_BISECTIONS = 4
+
+LEG_SAMPLES   = (0, 7, 15)
+CODE_GUESS    = {0: 1.0, 7: 1.4, 15: 1.7}   # stop-time guess over the code 0 rate
+FIRST_GUESS   = {-40.0: 1.9e9, 125.0: 1.5e9}   # under code 0 at ss
+CAL_TARGET    = divider.CAL_TARGET * 8 * divider.REF_CLOCK / divider.CAL_CYCLES
+CHIRP_SETTLE  = 6         # input cycles at the start rate
+CHIRP_LOW     = (5.3e9, 2.6e9, 0.04)   # start, stop, rate change a cycle
+CHIRP_HIGH    = (7.6e9, 13.5e9, 0.025)
+
+DUTY_INPUT    = 3.6e9
+DUTY_SETTLE   = 10
+DUTY_PERIODS  = 1
+RATIOS        = {14: (1, 0), 16: (0, 0), 18: (0, 1)}
+
+KIT_CELLS     = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
+
+
+class FitRunError(RuntimeError):
+    pass
+
+
+def tag(temp):
+    return f"{temp:+.0f}"
+
+
+def folder(ctx, name):
+    path = ctx.workdir / name
+    path.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(ctx, workdir=path)
+
+
+# ---------------------------------------------------------------------------
+# Ring law and band table
+# ---------------------------------------------------------------------------
+
+def ring_end(ctx, lines, header, temp):
+    """Band currents, fine span and the replica law at one temperature."""
+    codes = [(band, 0) for band in range(ring.BANDS)] + [(SPAN_BAND, ring.FINE_TOP), MID_CODE,
+                                                         (ring.BANDS - 1, ring.FINE_TOP)]
+    levels = ring.levels_at(ctx, f"levels_{tag(temp)}", header, lines, codes)
+    low = levels[(0, 0)]["iosc"] * (1 - LAW_MARGIN)
+    high = levels[(ring.BANDS - 1, ring.FINE_TOP)]["iosc"] * (1 + LAW_MARGIN)
+    currents = list(np.geomspace(high, low, LAW_POINTS))
+    points = replica_law(ctx, lines, header, currents, f"law_{tag(temp)}")
+    return {"levels": levels, "law": points}
+
+
+def replica_law(ctx, lines, header, currents, name):
+    text = ring.replica_deck(ring.circuit_text(header, ctx.netlist, lines, "replica"), currents, ctx.corner.vdd)
+    log, deck = ring.run_deck(ctx, name, text)
+    points = sorted(ring.replica_results(log, len(currents), deck))
+    fit.law([i for i, _ in points], [f for _, f in points])
+    return points
+
+
+def ring_params(end):
+    levels, points = end["levels"], end["law"]
+    return {"law_ua": [round(i * 1e6, 4) for i, _ in points],
+            "law_ghz": [round(f / 1e9, 5) for _, f in points],
+            "band_ua": [round(levels[(band, 0)]["iosc"] * 1e6, 4) for band in range(ring.BANDS)],
+            "fine_span": round(fit.fine_span(levels[(SPAN_BAND, 0)]["iosc"],
+                                             levels[(SPAN_BAND, ring.FINE_TOP)]["iosc"]), 5)}
+
+
+def corner_law(ctx, lines):
+    """I(16, 256) and a short law around it at the corner's temperature, when that is no end."""
+    levels = ring.levels_at(ctx, "levels_corner", ctx.header, lines, [MID_CODE])
+    current = levels[MID_CODE]["iosc"]
+    points = replica_law(ctx, lines, ctx.header, [current * 1.2, current, current / 1.2], "law_corner")
+    return current, points
+
+
+# ---------------------------------------------------------------------------
+# Steering share
+# ---------------------------------------------------------------------------
+
+def pulse_points(start, width, vdd):
+    points = [(0, 0), (start, 0), (start + 5e-12, vdd), (start + width, vdd), (start + width + 5e-12, 0)]
+    return " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
+
+
+def steer_deck(ctx, lines, current):
+    vdd = ctx.corner.vdd
+    text = [line for line in ring.circuit_text(ctx.header, ctx.netlist, lines, "replica")
+            if not line.startswith(("Xsteer", ".save"))]
+    text += ["* steering inputs", "Vprop prop 0 {vdd}"]
+    for name, start in (("up", UP_START), ("dn", DN_START)):
+        source = steer.pulse_source(name, vdd)
+        source[0] = f"V{name}_l {name}_l 0 pwl({pulse_points(start, PULSE_WIDTH, vdd)})"
+        text += source
+    text += ["Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer",
+             ".save v(clk) v(up) v(dn)", "",
+             ".control", "set noaskquit",
+             f"alter iosc dc={current:.7g}",
+             f"tran 0.1p {STEER_STOP:.4g} 0 {ring.STEP_CEILING:.3g}",
+             "write steer.raw v(clk) v(up) v(dn)",
+             ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def pulse_width(plot, node, vdd):
+    rises = waveform.crossings(plot.axis, plot[f"v({node})"], vdd / 2, "rise")
+    falls = waveform.crossings(plot.axis, plot[f"v({node})"], vdd / 2, "fall")
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise FitRunError(f"steering input {node}: {len(rises)} rises and {len(falls)} falls, not one pulse")
+    return rises[0], falls[0] - rises[0]
+
+
+def steer_run(ctx, lines, current, points):
+    ctx = folder(ctx, "steer")
+    deck = ctx.workdir / "steer.sp"
+    deck.write_text(steer_deck(ctx, lines, current))
+    sim.run(deck)
+    plot = rawfile.read_plot(ctx.workdir / "steer.raw", "transient")
+    vdd = ctx.corner.vdd
+
+    edges = waveform.crossings(plot.axis, plot["v(clk)"], vdd / 2, "rise", hysteresis=0.2 * vdd)
+    edges = edges[edges > FIRST_EDGE]
+    pulses = {name: pulse_width(plot, name, vdd) for name in ("up", "dn")}
+    guards = [(start - 20e-12, start + width + STEER_GUARD) for start, width in pulses.values()]
+    steps = dict(zip(pulses, fit.edge_steps(edges, guards)))
+
+    currents = [i for i, _ in points]
+    freqs = [f for _, f in points]
+    shares = {name: fit.steer_share(steps[name], pulses[name][1], currents, freqs, current, name)
+              for name in pulses}
+    detail = {f"{name}_step_ps": steps[name] * 1e12 for name in pulses}
+    detail.update({f"{name}_width_ps": pulses[name][1] * 1e12 for name in pulses})
+    detail["gamma_mid"] = fit.law_gamma(currents, freqs, current)
+    return shares, detail
+
+
+# ---------------------------------------------------------------------------
+# Detectors
+# ---------------------------------------------------------------------------
+
+def bbpd_search(bench, preset, name, span, bisections):
+    """Skew at which the decision flips from one previous decision, and every point tried.
+
+    An end of span is tried only if the search never left it, and the
+    search fails if the flip lies outside.
+    """
+    low, high = span
+    points = []
+
+    def early(skew):
+        result = detectors.sweep_point(bench, skew, preset, name)
+        points.append(result)
+        return result["early"]
+
+    for _ in range(bisections):
+        middle = (low + high) / 2
+        if early(middle):
+            low = middle
+        else:
+            high = middle
+    if low == span[0] and not early(low):
+        raise FitRunError(f"bbpd ({name}) is not early at {low} ps of skew")
+    if high == span[1] and early(high):
+        raise FitRunError(f"bbpd ({name}) is still early at {high} ps of skew")
+    return (low + high) / 2, points
+
+
+def bbpd_both(bench):
+    """Both flips, the one from a high decision searched close to the one from a low decision."""
+    from_low = bbpd_search(bench, detectors.PRESET_SKEW, "from_low", BBPD_SPAN, BISECTIONS)
+    span = (from_low[0] - BBPD_NEAR, from_low[0] + BBPD_NEAR)
+    from_high = bbpd_search(bench, -detectors.PRESET_SKEW, "from_high", span, NEAR_BISECTIONS)
+    return from_low, from_high
+
+
+def detector_params(from_low, from_high):
+    (flip_low, points_low), (flip_high, points_high) = from_low, from_high
+    points = sorted({p["skew"]: p for p in points_high + points_low}.values(), key=lambda p: p["error"])
+    shift = float(np.mean([p["error"] - p["skew"] for p in points]))
+    centre = [p for p in points if p["skew"] == 0]
+    if not centre:
+        raise FitRunError("the detector decks hold no zero-skew point")
+    gain = fit.pfd_gain([p["error"] for p in points], [p["up"] - p["dn"] for p in points])
+    decision = (flip_low + flip_high) / 2 + shift
+    return {"pfd": {"overlap_ps": round(centre[0]["overlap"], 3), "gain_zero": round(gain, 4)},
+            "bbpd": {"offset_ps": round(-decision, 3),
+                     "hysteresis_ps": round(abs(flip_low - flip_high), 3)}}
+
+
+# ---------------------------------------------------------------------------
+# Divider
+# ---------------------------------------------------------------------------
+
+def leg_rates(bench, header, temp):
+    """Free-running rates at LEG_SAMPLES."""
+    measured = {}
+    for code in LEG_SAMPLES:
+        guess = FIRST_GUESS[temp] if code == 0 else CODE_GUESS[code] * measured[0]
+        measured[code] = bench.free_rate(header, code, guess)
+    return measured
+
+
+def trim(bench, header, estimate, measured=None):
+    """Leg code by the start-up rule, measuring the codes on each side of the target.
+
+    estimate holds a rate for every code, to start the search near the target.
+    """
+    measured = dict(measured or {})
+    rates = lambda: [measured.get(k, estimate[k]) for k in range(divider.LEG_CODES)]
+    first = next((k for k, rate in enumerate(rates()) if rate >= CAL_TARGET), divider.LEG_CODES - 1)
+    for _ in range(divider.LEG_CODES):
+        first = min(max(first, 1), divider.LEG_CODES - 1)
+        for code in (first - 1, first):
+            if code not in measured:
+                measured[code] = bench.free_rate(header, code, 0.9 * estimate[code])
+        if measured[first] < CAL_TARGET and first < divider.LEG_CODES - 1:
+            first += 1
+        elif measured[first - 1] >= CAL_TARGET and first > 1:
+            first -= 1
+        else:
+            return fit.trim_code(measured, CAL_TARGET), measured
+    raise FitRunError("trim search did not settle")
+
+
+def chirp_source(vdd, start, stop, rate, settle):
+    """A sine squared up by kit inverters, held at start for settle cycles and then swept toward stop.
+
+    The phase over the sweep is -ln(1 - c f0 t) / c, which changes the rate by
+    the share c (rate) every cycle. A sine avoids the breakpoints of a pulse source.
+    """
+    step = rate if stop > start else -rate
+    hold = settle / start
+    sweep = (1 - start / stop) / (step * start)
+    phase = (f"{start:.6e}*min(time,{hold:.6e})"
+             f" - ln(1 - {step * start:.6e}*max(time-{hold:.6e},0))/{step}")
+    lines = divider.clock_source("clk", vdd, start)
+    lines[0] = f"Bsrc   src   0 V = {vdd / 2} + {vdd / 2}*sin(2*pi*({phase}))"
+    return lines, hold, hold + sweep
+
+
+def chirp_edge(bench, header, code, start, stop, rate):
+    vdd = bench.vdd
+    source, hold, end = chirp_source(vdd, start, stop, rate, CHIRP_SETTLE)
+    body = divider.supplies(vdd, code, hold=0) + source + [
+        "Xobuf  0 vdd clk obuf INVx2_ASAP7_75t_R",
+        "Xdiv2   vdd 0 clk hold leg0 leg1 leg2 leg3 dout div2",
+        "Xdiv789 vdd 0 dout m7 m9 dclk div789",
+        f"Cdclk  dclk  0 {divider.DCLK_LOAD}"]
+    step = min(1 / max(start, stop) / divider.STEPS_A_CYCLE, divider.MAX_STEP)
+    plot = bench.simulate(header, body, end, step, ["clk", "dout"], "chirp")
+    clk = divider.rising_edges(plot, "clk", vdd)
+    dout = divider.rising_edges(plot, "dout", vdd)
+    return fit.chirp_edge(clk, dout, 0.5 * hold)
+
+
+def window_end(bench, header, code):
+    low, below = chirp_edge(bench, header, code, *CHIRP_LOW)
+    high, above = chirp_edge(bench, header, code, *CHIRP_HIGH)
+    return {"low": low, "high": high, "below": below, "above": above}
+
+
+def duty_run(bench):
+    vdd = bench.vdd
+    # The counter's own clock buffer squares the sine, so the kit drivers of
+    # the divider decks, which cost more than the counters, are left out.
+    body = [f"Vdd    vdd   0 {vdd}", f"Vdin   din   0 sin({vdd / 2} {vdd / 2} {DUTY_INPUT:.6e})"]
+    for n, (m7, m9) in RATIOS.items():
+        body += [f"Xdiv{n} vdd 0 din {'vdd' if m7 else '0'} {'vdd' if m9 else '0'} dclk{n} div789",
+                 f"Cdclk{n} dclk{n} 0 {divider.DCLK_LOAD}"]
+    stop = (DUTY_SETTLE + 9 * (DUTY_PERIODS + 1) + 1) / DUTY_INPUT
+    step = 1 / DUTY_INPUT / divider.STEPS_A_CYCLE
+    plot = bench.simulate(bench.ctx.header, body, stop, step, [f"dclk{n}" for n in RATIOS], "duty")
+
+    duty = {}
+    start = DUTY_SETTLE / DUTY_INPUT
+    for n in RATIOS:
+        inside = plot.axis >= start
+        value = waveform.duty_cycle(plot.axis[inside], plot[f"v(dclk{n})"][inside], vdd / 2)
+        rises = waveform.crossings(plot.axis[inside], plot[f"v(dclk{n})"][inside], vdd / 2, "rise")
+        ratio = round(DUTY_INPUT * float(np.mean(np.diff(rises))))
+        if ratio != n // 2:
+            raise FitRunError(f"counter at N = {n} divides by {ratio}, not {n // 2}")
+        duty[str(n)] = round(value, 4)
+    return duty
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def measure_corner(ctx):
+    """All model parameters of ctx's corner, as the model's JSON schema."""
+    cpu_start = sim.cpu_seconds()
+    lines = ring.expanded(ctx.netlist)
+    kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
+    temp = ctx.corner.temp
+    headers = {end: (ctx.header if end == temp else sim.corner_header(ctx, temp=end, name=f"header_{tag(end)}")[0])
+               for end in TEMP_ENDS}
+
+    detector_bench = detectors.Bench(folder(ctx, "detectors"), kit_path)
+    divider_benches = {end: divider.Bench(folder(ctx, f"divider_{tag(end)}"), ctx.netlist, kit_path)
+                       for end in TEMP_ENDS}
+    trim_bench = divider_benches.get(temp) or divider.Bench(folder(ctx, "divider_corner"), ctx.netlist, kit_path)
+    ring_ctx = folder(ctx, "ring")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {"detectors": pool.submit(bbpd_both, detector_bench)}
+        jobs.update({f"legs_{end}": pool.submit(leg_rates, divider_benches[end], headers[end], end) for end in TEMP_ENDS})
+        jobs.update({f"ring_{end}": pool.submit(ring_end, ring_ctx, lines, headers[end], end) for end in TEMP_ENDS})
+        if temp not in TEMP_ENDS:
+            jobs["ring_corner"] = pool.submit(corner_law, ring_ctx, lines)
+        jobs["duty"] = pool.submit(duty_run, divider_benches[TEMP_ENDS[0]])
+
+        # leg code at the corner's temperature, from the ends' rates
+        legs = {end: jobs[f"legs_{end}"].result() for end in TEMP_ENDS}
+        ends = {end: fit.code_rates(legs[end], divider.LEG_CODES) for end in TEMP_ENDS}
+        cold, hot = TEMP_ENDS
+        share = (temp - cold) / (hot - cold)
+        estimate = [a + share * (b - a) for a, b in zip(ends[cold], ends[hot])]
+        code, trimmed = pool.submit(trim, trim_bench, ctx.header, estimate, legs.get(temp)).result()
+        if temp in TEMP_ENDS:
+            legs[temp] = trimmed
+
+        # windows with that code, and the steering share
+        windows = {end: pool.submit(window_end, divider_benches[end], headers[end], code) for end in TEMP_ENDS}
+        if temp in TEMP_ENDS:
+            current = jobs[f"ring_{temp}"].result()["levels"][MID_CODE]["iosc"]
+            points = jobs[f"ring_{temp}"].result()["law"]
+        else:
+            current, points = jobs["ring_corner"].result()
+        shares = pool.submit(steer_run, ctx, lines, current, points)
+        done = {name: job.result() for name, job in jobs.items()}
+        windows = {end: job.result() for end, job in windows.items()}
+        shares, steer_detail = shares.result()
+
+    # ratio above the window, from the end whose sweep left it
+    above = [windows[end]["above"] for end in sorted(TEMP_ENDS, reverse=True) if windows[end]["above"]]
+    if not above:
+        raise FitRunError("no swept input left the divider window at its high side")
+    if any(windows[end]["below"] is None for end in TEMP_ENDS):
+        raise FitRunError("a swept input did not leave the divider window at its low side")
+
+    params = {
+        "corner": ctx.corner.name, "process": ctx.corner.process, "vdd": ctx.corner.vdd, "temp": temp,
+        "temps": [int(end) for end in TEMP_ENDS],
+        "ring": {str(int(end)): ring_params(done[f"ring_{end}"]) for end in TEMP_ENDS},
+        "steer": {"share_up": round(shares["up"], 5), "share_down": round(shares["dn"], 5)},
+        **detector_params(*done["detectors"]),
+        "divider": {"leg": code,
+                    "free_ghz": {str(int(end)): [round(r / 1e9, 4) for r in fit.code_rates(legs[end], divider.LEG_CODES)]
+                                 for end in TEMP_ENDS},
+                    "window_ghz": {str(int(end)): [round(windows[end]["low"] / 1e9, 3), round(windows[end]["high"] / 1e9, 3)]
+                                   for end in TEMP_ENDS},
+                    "ratio_above": above[0]},
+        "duty": done["duty"],
+        "source": ("schematic block runs of benches/model_fit.py: replica ring and DC points of bias, DACs and "
+                   "control diode, steering on the replica ring, detector decks, divider free-running, "
+                   "swept-input and counter decks"),
+    }
+    detail = dict(steer_detail)
+    detail["mid_current_ua"] = current * 1e6
+    detail["trim_codes_measured"] = sorted(trimmed)
+    for end in TEMP_ENDS:
+        detail[f"legs_measured_{tag(end)}"] = sorted(legs[end])
+        detail[f"window_high_bound_{tag(end)}"] = windows[end]["above"] is None
+    params["cpu_s"] = round(sim.cpu_seconds() - cpu_start, 1)
+    return params, detail
+
+
+def measure(ctx):
+    return measure_corner(ctx)[0]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model parameters from block runs at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args()
+
+    ctx = sim.context(args.corner, workdir=sim.ROOT / "build/model_fit" / args.corner)
+    params, detail = measure_corner(ctx)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(json.dumps(params, indent=1) + "\n")
+
+    for name, value in detail.items():
+        print(f"{name} = {value}")
+    for end, values in params["ring"].items():
+        print(f"law_low_ghz_{end} = {fit.law_frequency(values['law_ua'], values['law_ghz'], values['band_ua'][0]):.4g}")
+    print(f"cpu_s = {params['cpu_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimError, rawfile.RawfileError, divider.BenchError, detectors.BenchError,
+            fit.FitError, FitRunError, KeyError, ValueError) as exc:
+        print(f"model fit failed: {exc}", file=sys.stderr)
+        sys.exit(1)
