@@ -360,7 +360,7 @@ def measure_corner(ctx):
     cpu_start = sim.cpu_seconds()
     lines = ring.expanded(ctx.netlist)
     kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
-    temp = ctx.corner.temp
+    temp = float(ctx.corner.temp)
     headers = {end: (ctx.header if end == temp else sim.corner_header(ctx, temp=end, name=f"header_{tag(end)}")[0])
                for end in TEMP_ENDS}
 
@@ -408,7 +408,8 @@ def measure_corner(ctx):
         raise FitRunError("a swept input did not leave the divider window at its low side")
 
     params = {
-        "corner": ctx.corner.name, "process": ctx.corner.process, "vdd": ctx.corner.vdd, "temp": temp,
+        "corner": ctx.corner.name, "process": ctx.corner.process, "vdd": ctx.corner.vdd,
+        "temp": ctx.corner.temp,
         "temps": [int(end) for end in TEMP_ENDS],
         "ring": {str(int(end)): ring_params(done[f"ring_{end}"]) for end in TEMP_ENDS},
         "steer": {"share_up": round(shares["up"], 5), "share_down": round(shares["dn"], 5)},
