@@ -15,7 +15,9 @@ temperature or at -40 and 125 C. What is measured, and how finely:
   at codes 0 and 511, at each temperature end;
 - steering share: one transient of the same replica ring at I(16, 256) of
   the corner's temperature, with an up and then a dn pulse of PULSE_WIDTH
-  through two inverters, the share read from the edge steps through the law;
+  through two inverters, the share read from the edge steps through the
+  law, and the static share from operating points with up or dn held high
+  printed beside it;
 - BBPD decision point and hysteresis from the detector bench's decks,
   bisected 5 times over -3 to 3 ps from a low previous decision (0.19 ps)
   and 4 times over 1.5 ps each side of that from a high one (0.19 ps);
@@ -35,6 +37,7 @@ import argparse
 import dataclasses
 import json
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -59,11 +62,11 @@ SPAN_BAND     = 16
 MID_CODE      = ring.MID_CODE
 
 PULSE_WIDTH   = 100e-12
-UP_START      = 0.70e-9
-DN_START      = 1.50e-9
-STEER_STOP    = 2.40e-9
-FIRST_EDGE    = 0.25e-9   # ring edges before this are left out
-STEER_GUARD   = 0.15e-9   # edges left out after each pulse while ctl settles
+UP_START      = 1.00e-9
+DN_START      = 2.10e-9
+STEER_STOP    = 3.30e-9
+FIRST_EDGE    = 0.45e-9   # ring edges before this are left out
+STEER_GUARD   = 0.50e-9   # edges left out after each pulse while ctl settles
 
 BBPD_SPAN     = (-3.0, 3.0)  # ps, its middle gives the PFD's zero-skew point
 BISECTIONS    = 5
@@ -81,6 +84,7 @@ CHIRP_HIGH    = (7.6e9, 13.5e9, 0.025)
 DUTY_INPUT    = 3.6e9
 DUTY_SETTLE   = 10
 DUTY_PERIODS  = 1
+DUTY_STEPS    = 80        # 50 stopped ff at -40 C with a time step too small
 RATIOS        = {14: (1, 0), 16: (0, 0), 18: (0, 1)}
 
 KIT_CELLS     = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
@@ -150,23 +154,53 @@ def pulse_points(start, width, vdd):
     return " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
 
 
-def steer_deck(ctx, lines, current):
-    vdd = ctx.corner.vdd
+def steer_circuit(ctx, lines, sources):
     text = [line for line in ring.circuit_text(ctx.header, ctx.netlist, lines, "replica")
             if not line.startswith(("Xsteer", ".save"))]
     text += ["* steering inputs", "Vprop prop 0 {vdd}"]
-    for name, start in (("up", UP_START), ("dn", DN_START)):
-        source = steer.pulse_source(name, vdd)
-        source[0] = f"V{name}_l {name}_l 0 pwl({pulse_points(start, PULSE_WIDTH, vdd)})"
+    for name, value in sources.items():
+        source = steer.pulse_source(name, ctx.corner.vdd)
+        source[0] = f"V{name}_l {name}_l 0 {value}"
         text += source
-    text += ["Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer",
-             ".save v(clk) v(up) v(dn)", "",
+    return text + ["Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer", ""]
+
+
+def steer_deck(ctx, lines, current):
+    vdd = ctx.corner.vdd
+    sources = {name: f"pwl({pulse_points(start, PULSE_WIDTH, vdd)})"
+               for name, start in (("up", UP_START), ("dn", DN_START))}
+    text = steer_circuit(ctx, lines, sources)
+    text += [".save v(clk) v(up) v(dn)", "",
              ".control", "set noaskquit",
              f"alter iosc dc={current:.7g}",
              f"tran 0.1p {STEER_STOP:.4g} 0 {ring.STEP_CEILING:.3g}",
              "write steer.raw v(clk) v(up) v(dn)",
              ".endc", ".end", ""]
     return "\n".join(text)
+
+
+def static_deck(ctx, lines, current):
+    """Control diode current with up, then dn, held high, for a check of the share."""
+    vdd = ctx.corner.vdd
+    text = steer_circuit(ctx, lines, {"up": "0", "dn": "0"})
+    text += [".control", "set noaskquit", f"alter iosc dc={current:.7g}"]
+    for name, (up, dn) in {"none": (0, 0), "up": (vdd, 0), "dn": (0, vdd)}.items():
+        text += [f"alter vup_l dc={up}", f"alter vdn_l dc={dn}", "op",
+                 "let idiode = @n.xring.nctl1[ids]", f"echo static {name} $&idiode", "destroy all"]
+    return "\n".join(text + [".endc", ".end", ""])
+
+
+def static_shares(ctx, lines, current):
+    deck = ctx.workdir / "static.sp"
+    deck.write_text(static_deck(ctx, lines, current))
+    found = dict(re.findall(r"^static\s+(\w+)\s+(\S+)", sim.run(deck), re.MULTILINE))
+    try:
+        values = {name: float(found[name]) for name in ("none", "up", "dn")}
+    except (KeyError, ValueError) as error:
+        raise FitRunError(f"static steering deck: no diode current for {error}") from error
+    if not all(math.isfinite(v) and v > 0 for v in values.values()):
+        raise FitRunError(f"static steering deck: diode currents {values}")
+    return {"up": values["up"] / values["none"] - 1, "dn": 1 - values["dn"] / values["none"]}
 
 
 def pulse_width(plot, node, vdd):
@@ -198,6 +232,7 @@ def steer_run(ctx, lines, current, points):
     detail = {f"{name}_step_ps": steps[name] * 1e12 for name in pulses}
     detail.update({f"{name}_width_ps": pulses[name][1] * 1e12 for name in pulses})
     detail["gamma_mid"] = fit.law_gamma(currents, freqs, current)
+    detail.update({f"share_static_{name}": value for name, value in static_shares(ctx, lines, current).items()})
     return shares, detail
 
 
@@ -328,14 +363,12 @@ def window_end(bench, header, code):
 
 def duty_run(bench):
     vdd = bench.vdd
-    # The counter's own clock buffer squares the sine, so the kit drivers of
-    # the divider decks, which cost more than the counters, are left out.
-    body = [f"Vdd    vdd   0 {vdd}", f"Vdin   din   0 sin({vdd / 2} {vdd / 2} {DUTY_INPUT:.6e})"]
+    body = [f"Vdd    vdd   0 {vdd}"] + divider.clock_source("din", vdd, DUTY_INPUT)
     for n, (m7, m9) in RATIOS.items():
         body += [f"Xdiv{n} vdd 0 din {'vdd' if m7 else '0'} {'vdd' if m9 else '0'} dclk{n} div789",
                  f"Cdclk{n} dclk{n} 0 {divider.DCLK_LOAD}"]
     stop = (DUTY_SETTLE + 9 * (DUTY_PERIODS + 1) + 1) / DUTY_INPUT
-    step = 1 / DUTY_INPUT / divider.STEPS_A_CYCLE
+    step = 1 / DUTY_INPUT / DUTY_STEPS
     plot = bench.simulate(bench.ctx.header, body, stop, step, [f"dclk{n}" for n in RATIOS], "duty")
 
     duty = {}
