@@ -67,6 +67,7 @@ DN_START      = 2.10e-9
 STEER_STOP    = 3.30e-9
 FIRST_EDGE    = 0.45e-9   # ring edges before this are left out
 STEER_GUARD   = 0.50e-9   # edges left out after each pulse while ctl settles
+STEER_CEILINGS = (ring.STEP_CEILING, ring.STEP_CEILING / 2)
 
 BBPD_SPAN     = (-3.0, 3.0)  # ps, its middle gives the PFD's zero-skew point
 BISECTIONS    = 5
@@ -75,7 +76,7 @@ NEAR_BISECTIONS = 4
 
 LEG_SAMPLES   = (0, 7, 15)
 CODE_GUESS    = {0: 1.0, 7: 1.4, 15: 1.7}   # stop-time guess over the code 0 rate
-FIRST_GUESS   = {-40.0: 1.9e9, 125.0: 1.5e9}   # under code 0 at ss
+FIRST_GUESS   = {-40.0: (2.5e9, 1.9e9), 125.0: (1.9e9, 1.5e9)}   # code 0 at tt and ff, then at ss
 CAL_TARGET    = divider.CAL_TARGET * 8 * divider.REF_CLOCK / divider.CAL_CYCLES
 CHIRP_SETTLE  = 6         # input cycles at the start rate
 CHIRP_LOW     = (5.3e9, 2.6e9, 0.04)   # start, stop, rate change a cycle
@@ -165,7 +166,7 @@ def steer_circuit(ctx, lines, sources):
     return text + ["Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer", ""]
 
 
-def steer_deck(ctx, lines, current):
+def steer_deck(ctx, lines, current, ceiling):
     vdd = ctx.corner.vdd
     sources = {name: f"pwl({pulse_points(start, PULSE_WIDTH, vdd)})"
                for name, start in (("up", UP_START), ("dn", DN_START))}
@@ -173,7 +174,7 @@ def steer_deck(ctx, lines, current):
     text += [".save v(clk) v(up) v(dn)", "",
              ".control", "set noaskquit",
              f"alter iosc dc={current:.7g}",
-             f"tran 0.1p {STEER_STOP:.4g} 0 {ring.STEP_CEILING:.3g}",
+             f"tran 0.1p {STEER_STOP:.4g} 0 {ceiling:.3g}",
              "write steer.raw v(clk) v(up) v(dn)",
              ".endc", ".end", ""]
     return "\n".join(text)
@@ -214,8 +215,17 @@ def pulse_width(plot, node, vdd):
 def steer_run(ctx, lines, current, points):
     ctx = folder(ctx, "steer")
     deck = ctx.workdir / "steer.sp"
-    deck.write_text(steer_deck(ctx, lines, current))
-    sim.run(deck)
+
+    # A run that stops with a time step too small is repeated at half the
+    # ceiling, as the ring bench does (met at ff and -40 C).
+    for ceiling in STEER_CEILINGS:
+        deck.write_text(steer_deck(ctx, lines, current, ceiling))
+        try:
+            sim.run(deck)
+            break
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or ceiling == STEER_CEILINGS[-1]:
+                raise
     plot = rawfile.read_plot(ctx.workdir / "steer.raw", "transient")
     vdd = ctx.corner.vdd
 
@@ -232,6 +242,7 @@ def steer_run(ctx, lines, current, points):
     detail = {f"{name}_step_ps": steps[name] * 1e12 for name in pulses}
     detail.update({f"{name}_width_ps": pulses[name][1] * 1e12 for name in pulses})
     detail["gamma_mid"] = fit.law_gamma(currents, freqs, current)
+    detail["steer_ceiling_ps"] = ceiling * 1e12
     detail.update({f"share_static_{name}": value for name, value in static_shares(ctx, lines, current).items()})
     return shares, detail
 
@@ -295,10 +306,15 @@ def detector_params(from_low, from_high):
 
 def leg_rates(bench, header, temp):
     """Free-running rates at LEG_SAMPLES."""
-    measured = {}
-    for code in LEG_SAMPLES:
-        guess = FIRST_GUESS[temp] if code == 0 else CODE_GUESS[code] * measured[0]
-        measured[code] = bench.free_rate(header, code, guess)
+    # A stop time from too high a guess leaves too few edges, and that run
+    # is repeated from the lower guess.
+    fast, slow = FIRST_GUESS[temp]
+    try:
+        measured = {0: bench.free_rate(header, 0, fast)}
+    except divider.BenchError:
+        measured = {0: bench.free_rate(header, 0, slow)}
+    for code in LEG_SAMPLES[1:]:
+        measured[code] = bench.free_rate(header, code, CODE_GUESS[code] * measured[0])
     return measured
 
 
@@ -437,8 +453,6 @@ def measure_corner(ctx):
     above = [windows[end]["above"] for end in sorted(TEMP_ENDS, reverse=True) if windows[end]["above"]]
     if not above:
         raise FitRunError("no swept input left the divider window at its high side")
-    if any(windows[end]["below"] is None for end in TEMP_ENDS):
-        raise FitRunError("a swept input did not leave the divider window at its low side")
 
     params = {
         "corner": ctx.corner.name, "process": ctx.corner.process, "vdd": ctx.corner.vdd,
@@ -462,8 +476,14 @@ def measure_corner(ctx):
     detail["mid_current_ua"] = current * 1e6
     detail["trim_codes_measured"] = sorted(trimmed)
     for end in TEMP_ENDS:
+        levels, law = done[f"ring_{end}"]["levels"], done[f"ring_{end}"]["law"]
+        for band, fine in ((0, 0), MID_CODE, (ring.BANDS - 1, ring.FINE_TOP)):
+            detail[f"f_b{band}_f{fine}_{tag(end)}_ghz"] = fit.law_frequency(
+                [i for i, _ in law], [f for _, f in law], levels[(band, fine)]["iosc"]) / 1e9
+    for end in TEMP_ENDS:
         detail[f"legs_measured_{tag(end)}"] = sorted(legs[end])
         detail[f"window_high_bound_{tag(end)}"] = windows[end]["above"] is None
+        detail[f"window_low_bound_{tag(end)}"] = windows[end]["below"] is None
     params["cpu_s"] = round(sim.cpu_seconds() - cpu_start, 1)
     return params, detail
 
@@ -483,10 +503,22 @@ def main():
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(json.dumps(params, indent=1) + "\n")
 
-    for name, value in detail.items():
-        print(f"{name} = {value}")
+    figures = {"leg_code": params["divider"]["leg"], "ratio_above": params["divider"]["ratio_above"]}
+    for group in ("steer", "pfd", "bbpd"):
+        figures.update({f"{group}_{name}": value for name, value in params[group].items()})
+    for end, (low, high) in params["divider"]["window_ghz"].items():
+        figures[f"window_low_ghz_{end}"], figures[f"window_high_ghz_{end}"] = low, high
     for end, values in params["ring"].items():
-        print(f"law_low_ghz_{end} = {fit.law_frequency(values['law_ua'], values['law_ghz'], values['band_ua'][0]):.4g}")
+        figures[f"fine_span_{end}"] = values["fine_span"]
+    figures.update({f"duty_{n}": value for n, value in params["duty"].items()})
+    figures.update({name: value for name, value in detail.items() if not isinstance(value, (list, bool))})
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for name, value in detail.items():
+        if isinstance(value, list):
+            print(f"{name}: {' '.join(str(v) for v in value)}")
+        elif value is True:
+            print(f"{name}: the sweep ended inside the window, so the edge is a bound")
     print(f"cpu_s = {params['cpu_s']:.1f}")
     return 0
 
