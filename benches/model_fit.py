@@ -2,37 +2,6 @@
 # model_fit.py    block measurements for the phase-domain model
 # ---------------------------------------------------------------------------
 
-"""Model parameters of one corner from transistor runs of the blocks.
-
-Every run goes through the corner's header and netlist, at the corner's own
-temperature or at -40 and 125 C. What is measured, and how finely:
-
-- ring law: the ring on an ideal control current at LAW_POINTS currents,
-  geometric from 3 % under I(0, 0) to 3 % over I(31, 511), at each
-  temperature end (steps of about 25 %, read log-log between them);
-- band table: DC operating points of the bias, both DACs and the ring's
-  control diode at fine code 0 of every band, and fine_span from band 16
-  at codes 0 and 511, at each temperature end;
-- steering share: one transient of the same replica ring at I(16, 256) of
-  the corner's temperature, with an up and then a dn pulse of PULSE_WIDTH
-  through two inverters, the share read from the edge steps through the
-  law, and the static share from operating points with up or dn held high
-  printed beside it;
-- BBPD decision point and hysteresis from the detector bench's decks,
-  bisected 5 times over -3 to 3 ps from a low previous decision (0.19 ps)
-  and 4 times over 1.5 ps each side of that from a high one (0.19 ps);
-- PFD overlap at zero skew and gain near zero error, from the same decks;
-- divider: free-running rates at codes 0, 7 and 15 at each temperature
-  end, the others filled monotone-cubic in code; the leg code by the
-  start-up trim rule at the corner's temperature, from the two codes
-  around the target, searched from the rates at the ends; the window
-  edges from swept inputs at each temperature end (4 % of frequency a
-  cycle from 5.3 down to 2.6 GHz, 2.5 % from 7.6 up to 13.5 GHz, an edge
-  not met being given as the sweep's end) and the ratio just above the
-  window;
-- div_clk duty at N = 14, 16 and 18 from the counter alone.
-"""
-
 import argparse
 import dataclasses
 import json
@@ -53,42 +22,42 @@ import steer
 from watchlock import fit, kit, rawfile, sim
 from watchlock import measure as waveform
 
-TEMP_ENDS     = (-40.0, 125.0)
-WORKERS       = 2
+TEMP_ENDS       = (-40.0, 125.0)
+WORKERS         = 2
 
-LAW_POINTS    = 7
-LAW_MARGIN    = 0.03
-SPAN_BAND     = 16
-MID_CODE      = ring.MID_CODE
+LAW_POINTS      = 7
+LAW_MARGIN      = 0.03
+SPAN_BAND       = 16
+MID_CODE        = ring.MID_CODE
 
-PULSE_WIDTH   = 100e-12
-UP_START      = 1.00e-9
-DN_START      = 2.10e-9
-STEER_STOP    = 3.30e-9
-FIRST_EDGE    = 0.45e-9   # ring edges before this are left out
-STEER_GUARD   = 0.50e-9   # edges left out after each pulse while ctl settles
-STEER_CEILINGS = (ring.STEP_CEILING, ring.STEP_CEILING / 2)
+PULSE_WIDTH     = 100e-12
+UP_START        = 1.00e-9
+DN_START        = 2.10e-9
+STEER_STOP      = 3.30e-9
+FIRST_EDGE      = 0.45e-9   # ring edges before this are left out
+STEER_GUARD     = 0.50e-9   # edges left out after each pulse while ctl settles
+STEER_CEILINGS  = (ring.STEP_CEILING, ring.STEP_CEILING / 2)
 
-BBPD_SPAN     = (-3.0, 3.0)  # ps, its middle gives the PFD's zero-skew point
-BISECTIONS    = 5
-BBPD_NEAR     = 1.5          # ps each side of the first flip, for the second
+BBPD_SPAN       = (-3.0, 3.0)  # ps, its middle gives the PFD's zero-skew point
+BISECTIONS      = 5
+BBPD_NEAR       = 1.5          # ps each side of the first flip, for the second
 NEAR_BISECTIONS = 4
 
-LEG_SAMPLES   = (0, 7, 15)
-CODE_GUESS    = {0: 1.0, 7: 1.4, 15: 1.7}   # stop-time guess over the code 0 rate
-FIRST_GUESS   = {-40.0: (2.5e9, 1.9e9), 125.0: (1.9e9, 1.5e9)}   # code 0 at tt and ff, then at ss
-CAL_TARGET    = divider.CAL_TARGET * 8 * divider.REF_CLOCK / divider.CAL_CYCLES
-CHIRP_SETTLE  = 6         # input cycles at the start rate
-CHIRP_LOW     = (5.3e9, 2.6e9, 0.04)   # start, stop, rate change a cycle
-CHIRP_HIGH    = (7.6e9, 13.5e9, 0.025)
+LEG_SAMPLES     = (0, 7, 15)
+CODE_GUESS      = {0: 1.0, 7: 1.4, 15: 1.7}   # stop-time guess over the code 0 rate
+FIRST_GUESS     = {-40.0: (2.5e9, 1.9e9), 125.0: (1.9e9, 1.5e9)}   # code 0 at tt and ff, then at ss
+CAL_TARGET      = divider.CAL_TARGET * 8 * divider.REF_CLOCK / divider.CAL_CYCLES
+CHIRP_SETTLE    = 6         # input cycles at the start rate
+CHIRP_LOW       = (5.3e9, 2.6e9, 0.04)   # start, stop, rate change a cycle
+CHIRP_HIGH      = (7.6e9, 13.5e9, 0.025)
 
-DUTY_INPUT    = 3.6e9
-DUTY_SETTLE   = 10
-DUTY_PERIODS  = 1
-DUTY_STEPS    = 80        # 50 stopped ff at -40 C with a time step too small
-RATIOS        = {14: (1, 0), 16: (0, 0), 18: (0, 1)}
+DUTY_INPUT      = 3.6e9
+DUTY_SETTLE     = 10
+DUTY_PERIODS    = 1
+DUTY_STEPS      = (50, 80)   # steps an input cycle
+RATIOS          = {14: (1, 0), 16: (0, 0), 18: (0, 1)}
 
-KIT_CELLS     = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
+KIT_CELLS       = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
 
 
 class FitRunError(RuntimeError):
@@ -384,8 +353,17 @@ def duty_run(bench):
         body += [f"Xdiv{n} vdd 0 din {'vdd' if m7 else '0'} {'vdd' if m9 else '0'} dclk{n} div789",
                  f"Cdclk{n} dclk{n} 0 {divider.DCLK_LOAD}"]
     stop = (DUTY_SETTLE + 9 * (DUTY_PERIODS + 1) + 1) / DUTY_INPUT
-    step = 1 / DUTY_INPUT / DUTY_STEPS
-    plot = bench.simulate(bench.ctx.header, body, stop, step, [f"dclk{n}" for n in RATIOS], "duty")
+    probes = [f"dclk{n}" for n in RATIOS]
+
+    # A run that stops with a time step too small is repeated with a finer
+    # step (met at ff and -40 C with 50 steps a cycle).
+    for steps in DUTY_STEPS:
+        try:
+            plot = bench.simulate(bench.ctx.header, body, stop, 1 / DUTY_INPUT / steps, probes, "duty")
+            break
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or steps == DUTY_STEPS[-1]:
+                raise
 
     duty = {}
     start = DUTY_SETTLE / DUTY_INPUT
@@ -405,7 +383,7 @@ def duty_run(bench):
 # ---------------------------------------------------------------------------
 
 def measure_corner(ctx):
-    """All model parameters of ctx's corner, as the model's JSON schema."""
+    """Parameters as the model's JSON schema, and further figures to print."""
     cpu_start = sim.cpu_seconds()
     lines = ring.expanded(ctx.netlist)
     kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
@@ -489,6 +467,40 @@ def measure_corner(ctx):
 
 
 def measure(ctx):
+    """Model parameters of ctx's corner from transistor runs of the blocks.
+
+    Every run goes through the corner's header and netlist, at the corner's
+    own temperature or at -40 and 125 C. What is measured, and how finely:
+
+    - ring law: the ring on an ideal control current at 7 currents,
+      geometric from 3 % under I(0, 0) to 3 % over I(31, 511), at each
+      temperature end (steps of about 25 %, read log-log between them);
+    - band table: DC operating points of the bias, both DACs and the ring's
+      control diode at fine code 0 of every band, and fine_span from band
+      16 at codes 0 and 511, at each temperature end;
+    - steering share: one transient of the same replica ring at I(16, 256)
+      of the corner's temperature, with an up and then a dn pulse of 100 ps
+      through two inverters, the share read from the edge steps through the
+      law (at 25 C a law of three currents 20 % apart); the static share
+      from operating points with up or dn held high is printed beside it;
+    - BBPD decision point and hysteresis from the detector bench's decks,
+      bisected 5 times over -3 to 3 ps from a low previous decision and 4
+      times over 1.5 ps each side of that from a high one (0.19 ps each);
+    - PFD overlap at zero skew and gain near zero error, from the same decks;
+    - divider: free-running rates at codes 0, 7 and 15 at each temperature
+      end, the others filled monotone-cubic in code; the leg code by the
+      start-up trim rule at the corner's temperature, from the two codes
+      around the target, searched from the rates at the ends; the window
+      from swept inputs with that code at each end (4 % of frequency a
+      cycle from 5.3 down to 2.6 GHz, 2.5 % from 7.6 up to 13.5 GHz, an
+      edge not met given as the sweep's end) and the ratio just above it;
+    - div_clk duty at N = 14, 16 and 18 from the counter alone at 3.6 GHz.
+
+    The window is the one a running divider keeps. Started at a fixed rate
+    above about 8.6 GHz (tt, 125 C, code 4) the divider settles to /3, while
+    a swept input keeps /2 up to 9.7 GHz, so the high edge here lies above
+    the divider bench's.
+    """
     return measure_corner(ctx)[0]
 
 
