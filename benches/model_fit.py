@@ -54,7 +54,7 @@ CHIRP_HIGH      = (7.6e9, 13.5e9, 0.025)
 DUTY_INPUT      = 3.6e9
 DUTY_SETTLE     = 10
 DUTY_PERIODS    = 1
-DUTY_STEPS      = (50, 80)   # steps an input cycle
+DUTY_STEPS      = 80        # 50 stopped the kit drivers at tt and at ff with a time step too small
 RATIOS          = {14: (1, 0), 16: (0, 0), 18: (0, 1)}
 
 KIT_CELLS       = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
@@ -353,17 +353,8 @@ def duty_run(bench):
         body += [f"Xdiv{n} vdd 0 din {'vdd' if m7 else '0'} {'vdd' if m9 else '0'} dclk{n} div789",
                  f"Cdclk{n} dclk{n} 0 {divider.DCLK_LOAD}"]
     stop = (DUTY_SETTLE + 9 * (DUTY_PERIODS + 1) + 1) / DUTY_INPUT
-    probes = [f"dclk{n}" for n in RATIOS]
-
-    # A run that stops with a time step too small is repeated with a finer
-    # step (met at ff and -40 C with 50 steps a cycle).
-    for steps in DUTY_STEPS:
-        try:
-            plot = bench.simulate(bench.ctx.header, body, stop, 1 / DUTY_INPUT / steps, probes, "duty")
-            break
-        except sim.SimError as error:
-            if "Timestep too small" not in str(error) or steps == DUTY_STEPS[-1]:
-                raise
+    step = 1 / DUTY_INPUT / DUTY_STEPS
+    plot = bench.simulate(bench.ctx.header, body, stop, step, [f"dclk{n}" for n in RATIOS], "duty")
 
     duty = {}
     start = DUTY_SETTLE / DUTY_INPUT
