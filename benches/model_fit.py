@@ -465,7 +465,9 @@ def measure(ctx):
 
     - ring law: the ring on an ideal control current at 7 currents,
       geometric from 3 % under I(0, 0) to 3 % over I(31, 511), at each
-      temperature end (steps of about 25 %, read log-log between them);
+      temperature end (steps of about 25 %, read log-log between them,
+      which read 0.04 to 0.07 % under replica runs at the middles of the
+      segments up to 7.3 GHz and 0.12 % under at 9.2 GHz, tt and -40 C);
     - band table: DC operating points of the bias, both DACs and the ring's
       control diode at fine code 0 of every band, and fine_span from band
       16 at codes 0 and 511, at each temperature end;
