@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: all build tables logic loop loop-full loop-step-check test pytest signoff pending \
+.PHONY: all build tables logic model-libs model loop loop-full loop-step-check test pytest signoff pending \
         ring divider bias dac detectors steer behavioural crossings clean
 
 all: loop
@@ -16,13 +16,17 @@ all: loop
 # Build from source
 # ---------------------------------------------------------------------------
 
-build: tables logic
+build: tables logic model-libs
 
 tables:
 	$(PYTHON) scripts/tables.py --out build/tables --jobs $(JOBS)
 
 logic:
 	$(PYTHON) model/build_logic.py
+
+# The model's oscillator (OpenVAF) and its logic (Verilator, for d_cosim)
+model-libs:
+	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import model; model.build_oscillator(); model.build_logic_library()"
 
 # ---------------------------------------------------------------------------
 # Main job: the typical transistor loop run
@@ -70,6 +74,9 @@ steer:
 
 behavioural: logic
 	$(PYTHON) model/loop_behavioural.py
+
+model: model-libs
+	$(PYTHON) benches/model.py --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -65,3 +65,59 @@ Aout [d_band0 d_band1 d_band2 d_band3 d_band4
 +                           input_load=1f t_rise=15p t_fall=15p
 
 .ends logic_cosim
+
+* ---------------------------------------------------------------------------
+* The same logic compiled by Verilator, with strap inputs
+* ---------------------------------------------------------------------------
+* The library is built by vlnggen from model/model_logic.sv, which writes the
+* straps into the registers after reset, and its card straps_logic comes
+* from the deck. The straps are digital nodes, tied by d_pullup and
+* d_pulldown in the deck, because a bridge a strap would be evaluated at
+* every time point. Strap buses go MSB first: CTRL, LOCK_CFG, leg, band,
+* fine and the fraction's upper 8 bits. Outputs are active-high, the fine code
+* in binary, and rst_n is driven by the deck.
+
+.subckt logic_straps vdd vss ref_clk rst_n div_clk early
++ s_ctrl7 s_ctrl6 s_ctrl5 s_ctrl4 s_ctrl3 s_ctrl2 s_ctrl1 s_ctrl0
++ s_cfg7 s_cfg6 s_cfg5 s_cfg4 s_cfg3 s_cfg2 s_cfg1 s_cfg0
++ s_leg3 s_leg2 s_leg1 s_leg0 s_band4 s_band3 s_band2 s_band1
++ s_band0 s_fine8 s_fine7 s_fine6 s_fine5 s_fine4 s_fine3 s_fine2
++ s_fine1 s_fine0 s_frac7 s_frac6 s_frac5 s_frac4 s_frac3 s_frac2
++ s_frac1 s_frac0
++ band4 band3 band2 band1 band0 fine8 fine7 fine6
++ fine5 fine4 fine3 fine2 fine1 fine0 leg3 leg2
++ leg1 leg0 m7 m9 osc_en hold prop_en lock
++ lost cal_fail search_fail
+
+Ain [ref_clk rst_n div_clk early] [d_ref_clk d_rst_n d_div_clk d_early] straps_in
+
+Alogic [d_ref_clk d_rst_n d_div_clk d_early
++ s_ctrl7 s_ctrl6 s_ctrl5 s_ctrl4 s_ctrl3 s_ctrl2 s_ctrl1 s_ctrl0
++ s_cfg7 s_cfg6 s_cfg5 s_cfg4 s_cfg3 s_cfg2 s_cfg1 s_cfg0
++ s_leg3 s_leg2 s_leg1 s_leg0 s_band4 s_band3 s_band2 s_band1
++ s_band0 s_fine8 s_fine7 s_fine6 s_fine5 s_fine4 s_fine3 s_fine2
++ s_fine1 s_fine0 s_frac7 s_frac6 s_frac5 s_frac4 s_frac3 s_frac2
++ s_frac1 s_frac0 ]
++ [
++ d_band4 d_band3 d_band2 d_band1 d_band0 d_fine8 d_fine7 d_fine6
++ d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_leg3 d_leg2
++ d_leg1 d_leg0 d_m7 d_m9 d_osc_en d_hold d_prop_en d_lock
++ d_lost d_cal_fail d_search_fail ] straps_logic
+
+Aout [
++ d_band4 d_band3 d_band2 d_band1 d_band0 d_fine8 d_fine7 d_fine6
++ d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_leg3 d_leg2
++ d_leg1 d_leg0 d_m7 d_m9 d_osc_en d_hold d_prop_en d_lock
++ d_lost d_cal_fail d_search_fail ]
++ [
++ band4 band3 band2 band1 band0 fine8 fine7 fine6
++ fine5 fine4 fine3 fine2 fine1 fine0 leg3 leg2
++ leg1 leg0 m7 m9 osc_en hold prop_en lock
++ lost cal_fail search_fail ] straps_out
+
+* Bridge delays default to 1 ns, so both are set here.
+.model straps_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model straps_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++                            input_load=1f t_rise=2p t_fall=2p
+
+.ends logic_straps

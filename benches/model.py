@@ -1,0 +1,718 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py    phase-domain model runs: transfer, ramp and cold start
+# ---------------------------------------------------------------------------
+
+import argparse
+import importlib.util
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from watchlock import sim, transfer  # noqa: E402
+
+# This file shadows the model folder for every bench that puts benches/ on
+# the path first, so the logic builder is loaded by path and kept under its
+# usual name (loop.py imports it from here as model.build_logic).
+_spec = importlib.util.spec_from_file_location("build_logic", ROOT / "model/build_logic.py")
+build_logic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(build_logic)
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+DECK          = ROOT / "model/loop_model.sp"
+LOGIC_DECK    = ROOT / "model/logic.sp"
+VERILOG_A     = ROOT / "model/oscillator.va"
+OSDI          = ROOT / "build/model/oscillator.osdi"
+LOGIC_SOURCES = [ROOT / "model/model_logic.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+LOGIC_LIBRARY = ROOT / "build/model/model_logic.so"
+VLNGGEN       = Path("/usr/local/share/ngspice/scripts/vlnggen")
+FIT           = ROOT / "benches/model_fit.py"
+TYPED         = ROOT / "tests/cases/model_params_{corner}.json"
+
+F_REF_GHZ     = 0.4
+T_REF         = 2.5e-9
+T_REF_PS      = 2500.0
+WINDOW        = 128
+FINE_MAX      = 511
+FRAC_BITS     = 10
+LAW_POINTS    = 16
+EDGE          = 10e-12        # edge of ref_clk and of every gate
+TRACK_EDGE    = 12            # first edge with steering on, after the straps are written
+PULSE_MAX_PS  = 2000.0        # under the 2480 ps that tau reaches
+STEP_MAX      = T_REF / 10
+SAMPLE_AT     = 0.5           # share of the cycle where held values are read
+JOBS          = 3
+
+AMPLITUDE_PS  = 2.0
+SIGMAS_PS     = (1.0, 0.5)
+TONE_PERIODS  = (400, 160, 100, 80, 64, 50, 40, 32, 25, 20)   # cycles a tone period
+TONE_CYCLES   = 1600          # measured cycles a tone, rounded to whole periods
+TONE_SETTLE   = 150
+FIRST_SETTLE  = 400
+SEED          = 20261
+
+RAMP_US       = 100.0
+RAMP_HOLD     = 200           # cycles at each end of the ramp
+RAMP_CASES    = ((18, -40.0, 125.0), (18, 125.0, -40.0), (14, -40.0, 125.0), (14, 125.0, -40.0))
+
+COLD_RATIOS   = (14, 16, 18)
+COLD_CYCLES   = 24000
+BOOST_OFF     = 3             # CTRL boost step code for a step of one Ki
+RATIO_CODE    = {16: 0, 14: 1, 18: 2}
+
+COLUMNS = ("time", "v(eh)", "v(ew)", "v(early)", "v(w_up)", "v(w_dn)", "v(freq)", "v(outside)",
+           "v(band)", "v(fine)", "v(leg)", "v(lock)", "v(lost)", "v(cal_fail)", "v(search_fail)",
+           "v(ph)", "v(temp)", "v(hold)", "v(osc_en)")
+
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+
+ENDS = ("-40", "125")
+
+
+def check_params(params):
+    """Refuse a parameter set with a missing, misshapen or non-finite entry."""
+    def number(value, name):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"model parameters: {name} = {value!r} is not a number")
+        return float(value)
+
+    try:
+        for key in ("vdd", "temp"):
+            number(params[key], key)
+        for end in ENDS:
+            ring = params["ring"][end]
+            law_ua = [number(v, "law_ua") for v in ring["law_ua"]]
+            law_ghz = [number(v, "law_ghz") for v in ring["law_ghz"]]
+            if len(law_ua) != len(law_ghz) or len(law_ua) < 2:
+                raise ValueError(f"model parameters: ring {end} law lengths {len(law_ua)}, {len(law_ghz)}")
+            if min(law_ua) <= 0 or min(law_ghz) <= 0 or np.any(np.diff(law_ua) <= 0):
+                raise ValueError(f"model parameters: ring {end} law must be positive and ascending")
+            if len(ring["band_ua"]) != 32 or min(number(v, "band_ua") for v in ring["band_ua"]) <= 0:
+                raise ValueError(f"model parameters: ring {end} needs 32 positive band currents")
+            if not 0 < number(ring["fine_span"], "fine_span") < 2:
+                raise ValueError(f"model parameters: fine_span {ring['fine_span']}")
+            free = [number(v, "free_ghz") for v in params["divider"]["free_ghz"][end]]
+            if len(free) != 16 or min(free) <= 0:
+                raise ValueError(f"model parameters: free_ghz {end} needs 16 positive rates")
+            low, high = (number(v, "window_ghz") for v in params["divider"]["window_ghz"][end])
+            if not 0 < low < high:
+                raise ValueError(f"model parameters: window {end} = {low}, {high}")
+        for key in ("share_up", "share_down"):
+            if not 0 < number(params["steer"][key], key) < 1:
+                raise ValueError(f"model parameters: {key}")
+        number(params["pfd"]["overlap_ps"], "overlap_ps")
+        number(params["pfd"]["gain_zero"], "gain_zero")
+        number(params["bbpd"]["offset_ps"], "offset_ps")
+        if number(params["bbpd"]["hysteresis_ps"], "hysteresis_ps") < 0:
+            raise ValueError("model parameters: negative hysteresis")
+        leg = params["divider"]["leg"]
+        if not isinstance(leg, int) or not 0 <= leg <= 15:
+            raise ValueError(f"model parameters: leg {leg!r}")
+        if params["divider"]["ratio_above"] not in (3, 4):
+            raise ValueError(f"model parameters: ratio_above {params['divider']['ratio_above']!r}")
+        for n in ("14", "16", "18"):
+            if not 0 < number(params["duty"][n], "duty") < 1:
+                raise ValueError(f"model parameters: duty {n}")
+        if not isinstance(params["source"], str) or not params["source"]:
+            raise ValueError("model parameters: no source line")
+    except (KeyError, TypeError, IndexError) as exc:
+        raise ValueError(f"model parameters: missing or misshapen {exc}") from exc
+    return params
+
+
+def load_params(ctx, path=None):
+    """Stored file, else the fit bench at this corner, else the typed file."""
+    if path:
+        return check_params(json.loads(Path(path).read_text())), str(path)
+    if FIT.exists():
+        spec = importlib.util.spec_from_file_location("model_fit", FIT)
+        fit = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(fit)
+        return check_params(fit.measure(ctx)), "benches/model_fit.py"
+    typed = Path(str(TYPED).format(corner=ctx.corner.name))
+    return check_params(json.loads(typed.read_text())), str(typed.relative_to(ROOT))
+
+
+# ---------------------------------------------------------------------------
+# Ring law, as the oscillator evaluates it
+# ---------------------------------------------------------------------------
+
+def law_grid(ring):
+    """The law resampled on 16 points uniform in ln I."""
+    x = np.log(np.asarray(ring["law_ua"], dtype=float))
+    y = np.log(np.asarray(ring["law_ghz"], dtype=float))
+    grid = np.linspace(x[0], x[-1], LAW_POINTS)
+    return grid[0], grid[1] - grid[0], np.interp(grid, x, y)
+
+
+def law_value(grid, current):
+    x0, dx, ys = grid
+    u = (math.log(current) - x0) / dx
+    k = min(max(math.floor(u), 0), LAW_POINTS - 2)
+    return ys[k] + (ys[k + 1] - ys[k]) * (u - k)
+
+
+def control_current(params, end, band, fine):
+    ring = params["ring"][end]
+    return ring["band_ua"][band] * (1 + ring["fine_span"] * fine / FINE_MAX)
+
+
+def ring_ghz(params, temp, band, fine, scale=1.0):
+    x = (temp + 40) / 165
+    cold = law_value(law_grid(params["ring"]["-40"]), control_current(params, "-40", band, fine))
+    hot = law_value(law_grid(params["ring"]["125"]), control_current(params, "125", band, fine))
+    return scale * math.exp((1 - x) * cold + x * hot)
+
+
+def served_band(params, temp, n):
+    """The band nearest the target at mid code, which the band search settles on."""
+    target = n * F_REF_GHZ
+    return min(range(32), key=lambda b: abs(math.log(ring_ghz(params, temp, b, 256) / target)))
+
+
+def code_for(params, temp, band, target, scale=1.0):
+    """Continuous fine code that gives target, by bisection; may fall outside 0..511."""
+    low, high = -2048.0, 2559.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        if ring_ghz(params, temp, band, middle, scale) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def split_code(code):
+    fine = math.floor(code)
+    frac = int(round((code - fine) * 2 ** FRAC_BITS))
+    if frac == 2 ** FRAC_BITS:
+        fine, frac = fine + 1, 0
+    if not 0 <= fine <= FINE_MAX:
+        raise ValueError(f"fine code {code:.2f} is outside 0..{FINE_MAX}")
+    return fine, frac
+
+
+def drift(params, temp, band, fine=256):
+    return (ring_ghz(params, -40, band, fine) - ring_ghz(params, 125, band, fine)) / ring_ghz(params, temp, band, fine)
+
+
+def band_step(params, temp, band):
+    upper = min(band + 1, 31)
+    lower = upper - 1
+    return ring_ghz(params, temp, upper, 256) / ring_ghz(params, temp, lower, 256) - 1
+
+
+def span_over_drift(params, temp, band):
+    span = (ring_ghz(params, temp, band, FINE_MAX) - ring_ghz(params, temp, band, 0)) / ring_ghz(params, temp, band, 256)
+    return span / (2 * abs(drift(params, temp, band)) + band_step(params, temp, band))
+
+
+# ---------------------------------------------------------------------------
+# Run description and deck files
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    name: str
+    ratio: int
+    cycles: int
+    temp_start: float
+    temp_stop: float = None
+    ramp_from: int = 0                      # cycle where the temperature ramp starts
+    ramp_cycles: int = 0
+    scale: float = 1.0                      # ring law scale
+    preset: tuple = None                    # band, fine, frac, leg; None for a cold start
+    boost_step: int = 0                     # CTRL[6:5]
+    boost_run: int = 0                      # LOCK_CFG[2:1]
+    lateness: np.ndarray = field(default=None, repr=False)   # reference lateness (ps) at each edge
+    stop_on_status: bool = False
+    start: float = 0.02                     # cycle where the ring's phase starts to count
+
+
+def rtl_defaults():
+    """Reset values of the boost fields and B_START, read from the RTL."""
+    text = (ROOT / "rtl/watchlock_logic.sv").read_text()
+    found = {}
+    for key, pattern in (("ctrl", r"RESET_CTRL\s*=\s*8'h([0-9a-fA-F]+)"),
+                         ("band_start", r"RESET_B_START\s*=\s*5'd(\d+)"),
+                         ("boost_run", r"boost_run_reg\s*<=\s*2'd(\d)")):
+        match = re.search(pattern, text)
+        if not match:
+            raise ValueError(f"rtl/watchlock_logic.sv: no reset value for {key}")
+        found[key] = int(match.group(1), 16 if key == "ctrl" else 10)
+    return {"boost_step": (found["ctrl"] >> 5) & 3, "boost_run": found["boost_run"],
+            "band_start": found["band_start"]}
+
+
+def strap_bytes(run, defaults):
+    """CTRL and LOCK_CFG as the model's logic writes them after reset."""
+    ctrl = build_logic.ENABLE | (RATIO_CODE[run.ratio] << 3) | (run.boost_step << 5)
+    if run.preset is not None:
+        ctrl |= build_logic.PRESET
+    config = (defaults["band_start"] << 3) | (run.boost_run << 1)
+    return ctrl, config
+
+
+def strap_lines(run, defaults):
+    ctrl, config = strap_bytes(run, defaults)
+    band, fine, frac, leg = run.preset or (0, 0, 0, 0)
+    fields = (("ctrl", ctrl, 8), ("cfg", config, 8), ("leg", leg, 4), ("band", band, 5),
+              ("fine", fine, 9), ("frac", frac >> 2, 8))
+    lines = []
+    for name, value, width in fields:
+        if not 0 <= value < 2 ** width:
+            raise ValueError(f"strap {name} = {value} does not fit {width} bits")
+        for bit in range(width):
+            level = "strap_high" if (value >> bit) & 1 else "strap_low"
+            lines.append(f"As_{name}{bit} s_{name}{bit} {level}")
+    return lines + [".model strap_high d_pullup", ".model strap_low d_pulldown"]
+
+
+def pwl_lines(name, node, times, values):
+    pairs = [f"{t:.6e} {v:.6f}" for t, v in zip(times, values)]
+    lines = [f"{name} {node} 0 pwl("]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[start:start + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def table_lines(params):
+    lines = []
+    for node, end in (("i_cold", "-40"), ("i_hot", "125")):
+        ring = params["ring"][end]
+        table = ", ".join(f"{b}, {ua:.6g}" for b, ua in enumerate(ring["band_ua"]))
+        lines.append(f"B{node} {node} 0 V = pwl(v(band), {table})"
+                     f" * (1 + {ring['fine_span']:.6g}*v(fine)/{FINE_MAX})")
+    for node, end in (("free_cold", "-40"), ("free_hot", "125")):
+        rates = params["divider"]["free_ghz"][end]
+        table = ", ".join(f"{code}, {ghz:.6g}" for code, ghz in enumerate(rates))
+        lines.append(f"B{node} {node} 0 V = pwl(v(leg), {table})")
+    return "\n".join(lines) + "\n"
+
+
+def param_lines(params, run, defaults, library):
+    cold, hot = law_grid(params["ring"]["-40"]), law_grid(params["ring"]["125"])
+    window = params["divider"]["window_ghz"]
+    duty = params["duty"][str(run.ratio)]
+    stop = (run.cycles + SAMPLE_AT + 0.05) * T_REF
+    lines = [f"* {params['corner']}, {run.name}: {params['source']}",
+             f".param vdd          = {params['vdd']}",
+             f".param t_ref        = {T_REF:.6e}",
+             f".param t_ref_ps     = {T_REF_PS}",
+             f".param edge         = {EDGE:.3e}",
+             f".param edge_ps      = {EDGE * 1e12:.3f}",
+             f".param start        = {run.start * T_REF:.6e}",
+             f".param pulse_max_ps = {PULSE_MAX_PS}",
+             f".param overlap_ps   = {params['pfd']['overlap_ps']}",
+             f".param gain_zero    = {params['pfd']['gain_zero']}",
+             f".param offset_ps    = {params['bbpd']['offset_ps']}",
+             f".param hysteresis_ps = {params['bbpd']['hysteresis_ps']}",
+             f".param duty         = {duty}",
+             f".param t_stop       = {stop:.6e}",
+             f".param t_sample     = {SAMPLE_AT * T_REF:.6e}",
+             f".param t_max        = {STEP_MAX:.6e}",
+             "",
+             ".model osc watchlock_osc vdd={vdd} f_ref=" + f"{F_REF_GHZ} law_scale={run.scale:.9f}",
+             f"+ share_up={params['steer']['share_up']} share_down={params['steer']['share_down']}"
+             f" ratio_above={params['divider']['ratio_above']}",
+             f"+ low_cold={window['-40'][0]} high_cold={window['-40'][1]}"
+             f" low_hot={window['125'][0]} high_hot={window['125'][1]}"]
+    for label, (x0, dx, ys) in (("cold", cold), ("hot", hot)):
+        lines.append(f"+ {label}_x0={x0:.9f} {label}_dx={dx:.9f}")
+        for start in range(0, LAW_POINTS, 4):
+            lines.append("+ " + " ".join(f"{label}_y{k}={ys[k]:.9f}" for k in range(start, start + 4)))
+
+    lines += ["", f'.model straps_logic d_cosim simulation="{library}" delay=1p', ""]
+    lines += strap_lines(run, defaults)
+    lines.append("")
+    if run.temp_stop is None or run.ramp_cycles == 0:
+        lines.append(f"Vtemp temp 0 {run.temp_start}")
+    else:
+        t0 = run.ramp_from * T_REF
+        t1 = (run.ramp_from + run.ramp_cycles) * T_REF
+        lines.append(f"Vtemp temp 0 pwl(0 {run.temp_start} {t0:.6e} {run.temp_start}"
+                     f" {t1:.6e} {run.temp_stop})")
+    if run.lateness is None:
+        lines.append("Vdref dref 0 0")
+    elif np.all(run.lateness == run.lateness[0]):
+        lines.append(f"Vdref dref 0 {run.lateness[0]:.6f}")
+    else:
+        # Each value stands from the sample of its edge, at one edge time.
+        times = np.arange(len(run.lateness)) * T_REF + EDGE
+        lines += pwl_lines("Vdref", "dref", times, run.lateness)
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+_build_lock = threading.Lock()
+
+
+def stale(target, sources):
+    return not target.exists() or any(p.stat().st_mtime > target.stat().st_mtime for p in sources)
+
+
+def build_oscillator():
+    """Compile the oscillator when its source is newer than the library."""
+    with _build_lock:
+        if stale(OSDI, [VERILOG_A]):
+            OSDI.parent.mkdir(parents=True, exist_ok=True)
+            proc = subprocess.run(["openvaf", str(VERILOG_A), "-o", str(OSDI)],
+                                  capture_output=True, text=True)
+            if proc.returncode != 0 or not OSDI.exists():
+                raise sim.SimError(f"openvaf: {proc.stdout[-400:]} {proc.stderr[-400:]}")
+        return OSDI
+
+
+def build_logic_library():
+    """Verilate the logic for d_cosim when a source is newer than the library.
+
+    vlnggen names its library after the first .v file and there is none, so
+    it writes .so in its folder, which is renamed here.
+    """
+    with _build_lock:
+        if stale(LOGIC_LIBRARY, LOGIC_SOURCES):
+            work = LOGIC_LIBRARY.parent / "verilated"
+            shutil.rmtree(work, ignore_errors=True)
+            work.mkdir(parents=True)
+            # ngspice would take the options as its own without the "--".
+            command = ["ngspice", "--", str(VLNGGEN), "--Wno-fatal", "--top-module", "model_logic"]
+            proc = subprocess.run(command + [str(p) for p in LOGIC_SOURCES], cwd=work,
+                                  capture_output=True, text=True)
+            built = work / ".so"
+            if proc.returncode != 0 or not built.exists():
+                raise sim.SimError(f"vlnggen: {proc.stdout[-600:]} {proc.stderr[-600:]}")
+            built.replace(LOGIC_LIBRARY)
+        return LOGIC_LIBRARY
+
+
+def simulate(params, run, folder):
+    """Run one case; returns the table of values read once a cycle."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = build_oscillator()
+    library = build_logic_library()
+    (folder / "model_params.sp").write_text(param_lines(params, run, rtl_defaults(), library))
+    (folder / "model_tables.sp").write_text(table_lines(params))
+    deck_text = DECK.read_text().replace(".include logic.sp", f".include {LOGIC_DECK}")
+    if run.stop_on_status:
+        deck_text = deck_text.replace("\nrun\n", "\nstop when v(lock) > 0.5*{vdd}\n"
+                                      "stop when v(cal_fail) > 0.5*{vdd}\nstop when v(search_fail) > 0.5*{vdd}\nrun\n")
+    deck = folder / "loop_model.sp"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    edges = folder / "model_edges.txt"
+    edges.unlink(missing_ok=True)
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = proc.stdout + proc.stderr
+    log = folder / "loop_model.log"
+    log.write_text(text)
+    hits = [m.group(0) for m in sim.FATAL.finditer(text)]
+    if proc.returncode != 0 or hits or not edges.exists():
+        raise sim.SimError(f"{run.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
+    return read_edges(edges)
+
+
+def read_edges(path):
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no data")
+    names = lines[0].split()
+    missing = [c for c in COLUMNS if c not in names]
+    if missing:
+        raise ValueError(f"{path}: no column {missing}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: truncated row")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as exc:
+        raise ValueError(f"{path}: garbled value") from exc
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: not a number in the data")
+    table = {c: data[:, names.index(c)] for c in COLUMNS}
+    cycles = table["time"] / T_REF - SAMPLE_AT
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-3):
+        raise ValueError(f"{path}: rows are not one a reference cycle")
+    table["edge"] = np.round(cycles).astype(int)
+    return table
+
+
+def high(values, vdd):
+    return values > vdd / 2
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+def preset_run(params, name, ratio, temp, cycles, **extra):
+    band = served_band(params, temp, ratio)
+    code = code_for(params, temp, band, ratio * F_REF_GHZ)
+    fine, frac = split_code(code)
+    leg = params["divider"]["leg"]
+    return Run(name, ratio, cycles, temp, preset=(band, fine, frac, leg), start=TRACK_EDGE - 0.5, **extra)
+
+
+def tracked(table, vdd, preset=True):
+    """Rows of edges sampled with steering on.
+
+    A preset run's phase counts from half a cycle before its first tracked
+    edge, so that edge must be the one expected.
+    """
+    on = high(table["v(ph)"], vdd)
+    if not np.any(on):
+        raise ValueError("the loop never tracked")
+    first = table["edge"][np.argmax(on)]
+    if preset and first != TRACK_EDGE:
+        raise ValueError(f"steering started at edge {first}, not {TRACK_EDGE}")
+    return on
+
+
+def tone_plan(periods=TONE_PERIODS):
+    """Start, settling end and stop of each tone, in cycles."""
+    plan, start = [], FIRST_SETTLE
+    for period in periods:
+        measured = max(1, round(TONE_CYCLES / period)) * period
+        plan.append((period, start, start + TONE_SETTLE, start + TONE_SETTLE + measured))
+        start += TONE_SETTLE + measured
+    return plan, start
+
+
+def transfer_run(params, sigma_ps, boost_step, seed, periods=TONE_PERIODS):
+    plan, cycles = tone_plan(periods)
+    rng = np.random.default_rng(seed)
+    modulation = np.zeros(cycles + 2)
+    for period, start, _, stop in plan:
+        k = np.arange(start, stop)
+        modulation[start:stop] = AMPLITUDE_PS * np.sin(2 * math.pi * (k - start) / period)
+    jitter = rng.normal(0.0, sigma_ps, cycles + 2)
+    name = f"transfer_s{sigma_ps:g}_b{boost_step}"
+    run = preset_run(params, name, 18, params["temp"], cycles, boost_step=boost_step,
+                     lateness=modulation + jitter)
+    return run, plan, modulation
+
+
+def transfer_figures(table, plan, modulation, lateness, vdd):
+    """Gain of the divided clock's phase against the reference modulation at each tone."""
+    edge = table["edge"]
+    on = tracked(table, vdd)
+    divided = table["v(eh)"] + np.asarray(lateness)[edge]
+    frequencies, gains = [], []
+    for period, _, settled, stop in plan:
+        rows = (edge >= settled) & (edge < stop)
+        if np.sum(rows) != stop - settled or not np.all(on[rows]):
+            raise ValueError(f"tone of {period} cycles: {np.sum(rows)} tracked edges, {stop - settled} expected")
+        phase = divided[rows]
+        stimulus = np.asarray(modulation)[edge[rows]]
+        frequencies.append(F_REF_GHZ * 1e3 / period)
+        gains.append(transfer.gain_db(transfer.lock_in(phase, stimulus, period)))
+    order = np.argsort(frequencies)
+    return np.asarray(frequencies)[order], np.asarray(gains)[order]
+
+
+def ramp_run(params, ratio, temp_start, temp_stop, cycles_hold=RAMP_HOLD):
+    """Preset on the band that serves the target, the code half a band step and
+    one code from mid on the side the drift will move it."""
+    band = served_band(params, temp_start, ratio)
+    target = ratio * F_REF_GHZ
+    start = code_for(params, temp_start, band, target)
+    stop = code_for(params, temp_stop, band, target)
+    side = 1 if stop > start else -1
+    codes_a_band = band_step(params, temp_start, band) * ring_ghz(params, temp_start, band, 256) \
+        / ((ring_ghz(params, temp_start, band, FINE_MAX) - ring_ghz(params, temp_start, band, 0)) / FINE_MAX)
+    code = 256 + side * (codes_a_band / 2 + 1)
+    scale = target / ring_ghz(params, temp_start, band, code)
+    fine, frac = split_code(code)
+    ramp_cycles = int(round(RAMP_US * 1e-6 / T_REF))
+    name = f"ramp_n{ratio}_{temp_start:+.0f}_{temp_stop:+.0f}"
+    run = Run(name, ratio, ramp_cycles + 2 * cycles_hold, temp_start, temp_stop,
+              ramp_from=cycles_hold, ramp_cycles=ramp_cycles, scale=scale,
+              preset=(band, fine, frac, params["divider"]["leg"]), start=TRACK_EDGE - 0.5)
+    return run
+
+
+def ramp_figures(table, vdd):
+    on = tracked(table, vdd)
+    first = np.argmax(on)
+    rows = np.arange(len(on)) >= first
+    if not np.all(on[rows]):
+        raise ValueError("steering fell during the ramp")
+    errors = table["v(ew)"][rows]
+    exits = transfer.window_exits(np.round(table["v(outside)"][rows]))
+    wraps = transfer.phase_wraps(errors, T_REF_PS)
+    return exits + wraps, transfer.ramp_error(errors), exits, wraps
+
+
+def cold_run(params, ratio, boost_step=0):
+    return Run(f"cold_n{ratio}", ratio, COLD_CYCLES, params["temp"], boost_step=boost_step,
+               stop_on_status=True)
+
+
+def cold_figures(table, vdd):
+    lock = high(table["v(lock)"], vdd)
+    cal_fail = bool(np.any(high(table["v(cal_fail)"], vdd)))
+    search_fail = bool(np.any(high(table["v(search_fail)"], vdd)))
+    cycles = int(table["edge"][np.argmax(lock)]) if np.any(lock) else None
+    return cycles, cal_fail, search_fail
+
+
+# ---------------------------------------------------------------------------
+# Model from a preset, for the loop bench
+# ---------------------------------------------------------------------------
+
+def phase_errors(params, band, fine, frac, leg, late_ps, cycles, folder, temp=None):
+    """Time error (ps, late positive) at each tracked reference edge, N = 18, from a
+    preset with the reference late_ps late at the first tracked edge."""
+    temp = params["temp"] if temp is None else temp
+    run = Run("preset", 18, TRACK_EDGE + cycles + 2, temp, preset=(band, fine, frac, leg),
+              lateness=np.full(TRACK_EDGE + cycles + 4, float(late_ps)), start=TRACK_EDGE - 0.5)
+    table = simulate(params, run, folder)
+    on = tracked(table, params["vdd"])
+    errors = table["v(eh)"][np.argmax(on):]
+    if len(errors) < cycles:
+        raise ValueError(f"preset run: {len(errors)} tracked edges, {cycles} asked")
+    return errors[:cycles]
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Phase-domain model of the loop.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--params", help="stored parameter file (JSON) in place of the fit")
+    parser.add_argument("--workdir", type=Path)
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--only", choices=("transfer", "ramp", "cold"), action="append")
+    parser.add_argument("--boost", type=int, default=0, help="CTRL boost step code of the default")
+    args = parser.parse_args()
+    started = sim.cpu_seconds()
+
+    try:
+        ctx = sim.context(args.corner, workdir=args.workdir)
+        params, source = load_params(ctx, args.params)
+    except (OSError, ValueError, KeyError, sim.SimError) as exc:
+        print(f"model: parameters: {exc}", file=sys.stderr)
+        return 1
+    folder = Path(args.workdir or ctx.workdir) / "model"
+    vdd = params["vdd"]
+    temp = params["temp"]
+    parts = args.only or ("transfer", "ramp", "cold")
+
+    # Runs
+    runs = []
+    if "transfer" in parts:
+        for sigma in SIGMAS_PS:
+            for boost in (args.boost, BOOST_OFF):
+                run, plan, modulation = transfer_run(params, sigma, boost, SEED)
+                runs.append(("transfer", (sigma, boost, plan, modulation), run))
+    if "ramp" in parts:
+        for ratio, t0, t1 in RAMP_CASES:
+            runs.append(("ramp", (ratio, t0, t1), ramp_run(params, ratio, t0, t1)))
+    if "cold" in parts:
+        for ratio in COLD_RATIOS:
+            runs.append(("cold", ratio, replace(cold_run(params, ratio), boost_step=args.boost)))
+
+    model_before = children_cpu()
+    results = {}
+    failed = []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {run.name: pool.submit(simulate, params, run, folder / run.name) for _, _, run in runs}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (sim.SimError, ValueError, OSError, subprocess.SubprocessError) as exc:
+                failed.append(f"{name}: {exc}")
+    cpu_model = children_cpu() - model_before
+
+    print(f"# parameters: {source} ({params['source']})")
+    status = 0
+    for line in failed:
+        print(f"model: {line}", file=sys.stderr)
+        status = 1
+
+    # Fine span against drift
+    for ratio in (14, 18):
+        band = served_band(params, temp, ratio)
+        print(f"# fine span over 2 D plus a band step, band {band} serving {ratio * F_REF_GHZ:.1f} GHz,"
+              f" D = {100 * drift(params, temp, band):.2f} %, band step {100 * band_step(params, temp, band):.2f} %")
+        print(f"span_over_drift = {span_over_drift(params, temp, band):.3f}")
+
+    for kind, info, run in runs:
+        table = results.get(run.name)
+        if table is None:
+            continue
+        try:
+            if kind == "transfer":
+                sigma, boost, plan, modulation = info
+                frequencies, gains = transfer_figures(table, plan, modulation, run.lateness, vdd)
+                label = "boost disabled" if boost == BOOST_OFF else f"boost step code {boost}"
+                print(f"# jitter transfer, sigma_t = {sigma:g} ps, {label}, band {run.preset[0]},"
+                      f" gains (dB) at " + ", ".join(f"{f:.2f}" for f in frequencies) + " MHz: "
+                      + ", ".join(f"{g:+.2f}" for g in gains))
+                print(f"bandwidth_mhz = {transfer.bandwidth(frequencies, gains):.2f}")
+                print(f"peaking_db = {transfer.peaking(gains):.2f}")
+            elif kind == "ramp":
+                ratio, t0, t1 = info
+                slips, error, exits, wraps = ramp_figures(table, vdd)
+                band, fine, frac, _ = run.preset
+                print(f"# ramp {t0:+.0f} to {t1:+.0f} C in {RAMP_US:g} us, N = {ratio}, band {band},"
+                      f" preset fine {fine} + {frac}/1024, window exits {exits}, phase wraps {wraps},"
+                      f" fine code {table['v(fine)'][-1]:.0f} at the end")
+                print(f"ramp_slips = {slips}")
+                print(f"ramp_error_ps = {error:.2f}")
+            else:
+                ratio = info
+                cycles, cal_fail, search_fail = cold_figures(table, vdd)
+                print(f"# cold start from reset at N = {ratio}, {temp:g} C: band {table['v(band)'][-1]:.0f},"
+                      f" fine {table['v(fine)'][-1]:.0f}, leg {table['v(leg)'][-1]:.0f}")
+                print(f"cal_fail_n{ratio} = {int(cal_fail)}")
+                print(f"search_fail_n{ratio} = {int(search_fail)}")
+                if cycles is None:
+                    print(f"model: cold start at N = {ratio} did not reach LOCK", file=sys.stderr)
+                    status = 1
+                else:
+                    print(f"cycles_to_lock_n{ratio} = {cycles}")
+                if cal_fail or search_fail:
+                    status = 1
+        except ValueError as exc:
+            print(f"model: {run.name}: {exc}", file=sys.stderr)
+            status = 1
+
+    print(f"cpu_model_s = {cpu_model:.1f}")
+    print(f"cpu_s = {sim.cpu_seconds() - started:.1f}")
+    return status
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+watchlock phase-domain model of the loop
+* ---------------------------------------------------------------------------
+* loop_model.sp    phase-domain loop around the logic
+* ---------------------------------------------------------------------------
+* Run from a folder that holds model_params.sp (parameters, straps and the
+* logic library's card), model_tables.sp and a .spiceinit that loads
+* oscillator.osdi. benches/model.py writes all three.
+
+.include model_params.sp
+.include logic.sp
+
+* ---------------------------------------------------------------------------
+* Supplies, reset and reference clock
+* ---------------------------------------------------------------------------
+Vdd  vdd   0 {vdd}
+Vss  vss   0 0
+Vrst rst_n 0 pwl(0 0 {1.6*t_ref} 0 {1.6*t_ref + edge} {vdd})
+
+* The logic's clock is a sine with no breakpoints. It rises through vdd/2
+* 1.5 edge times before k T_ref, so that the codes move inside the group of
+* breakpoints around the edge and add none of their own. The reference's
+* own lateness is the node dref, read by the detectors at k T_ref.
+Vref ref_clk 0 sin({vdd/2} {vdd/2} {1/t_ref} 0 0 {540*edge/t_ref})
+
+* ---------------------------------------------------------------------------
+* Cycle timing
+* ---------------------------------------------------------------------------
+* All breakpoints of a cycle sit in one group around the edge, at -2, -1, 0
+* and +1 edge times. tau is the time since the last pulse started (ps). acc
+* takes over the phase of the finished pulse from its master in the two edge
+* times before k T_ref, while tau falls to zero. In the edge time after it
+* the detectors track and then hold the error, and the next pulse starts.
+* The master and the prior decision track over the rest of the cycle. No two
+* gates that feed each other are open at once.
+Vtau  tau  0 pulse(0 {t_ref_ps - 3*edge_ps} {edge} {t_ref - 3*edge} {edge} {edge} {t_ref})
+Vnear near 0 pulse(0 1 {t_ref - 2*edge} {edge} {edge} {edge} {t_ref})
+Bmove move 0 V = v(tau) > 0 ? v(near) : 0
+Bsmp  smp  0 V = v(tau) > 0 ? 0 : v(near)
+Bbody body 0 V = v(near) > 0 ? 0 : 1
+Vready ready 0 pwl(0 0 {start} 0 {start + edge} 1)
+Bsum  sum  0 V = v(acc) + v(full)
+Nmst  sum  master body hold
+Nacc  master acc  move hold
+
+* ---------------------------------------------------------------------------
+* Codes and control current
+* ---------------------------------------------------------------------------
+Bband band 0 V = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4)) / vdd
+Bfine fine 0 V = (v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4)
++              + 32*v(fine5) + 64*v(fine6) + 128*v(fine7) + 256*v(fine8)) / vdd
+Bleg  leg  0 V = (v(leg0) + 2*v(leg1) + 4*v(leg2) + 8*v(leg3)) / vdd
+
+* i_cold, i_hot (uA) and free_cold, free_hot (GHz) come with the tables.
+.include model_tables.sp
+
+* ---------------------------------------------------------------------------
+* Oscillator and dividers
+* ---------------------------------------------------------------------------
+Nosc phi div_clk freq outside full i_cold i_hot temp osc_en hold m7 m9
++    free_cold free_hot ready tau acc w_up w_dn osc
+
+* ---------------------------------------------------------------------------
+* Detectors
+* ---------------------------------------------------------------------------
+* Time error at the edge (ps, positive = divided clock late), held a cycle
+Berr  err  0 V = v(phi) - v(dref)
+Nerr  err  eh   smp hold
+Nprop prop_en ph smp hold
+Bwrap ew   0 V = v(eh) - t_ref_ps*floor(v(eh)/t_ref_ps + 0.5)
+
+* PFD: the leading output is high for the error plus the reset overlap, the
+* other for the overlap alone. Near zero the pulse gains gain_zero.
+Blead lead 0 V = abs(v(ew)) < overlap_ps ? gain_zero*v(ew)
++              : v(ew) + sgn(v(ew))*(gain_zero - 1)*overlap_ps
+Bup   w_up 0 V = v(ph) > vdd/2 ? min(overlap_ps + max(v(lead), 0), pulse_max_ps) : 0
+Bdn   w_dn 0 V = v(ph) > vdd/2 ? min(overlap_ps - min(v(lead), 0), pulse_max_ps) : 0
+
+* BBPD: the level of the divided clock, with its duty cycle, offset_ps ahead
+* of the edge. The previous decision, held around the edge, moves the
+* threshold by half the hysteresis in its own favour.
+Nprev early prev body hold
+Bsamp bbx 0 V = -(v(eh) + offset_ps + hysteresis_ps*(0.5 - v(prev)/vdd))/t_ref_ps
+Bbb   early 0 V = (v(bbx) - floor(v(bbx))) < duty ? vdd : 0
+
+* ---------------------------------------------------------------------------
+* Logic
+* ---------------------------------------------------------------------------
+Xlogic vdd vss ref_clk rst_n div_clk early
++ s_ctrl7 s_ctrl6 s_ctrl5 s_ctrl4 s_ctrl3 s_ctrl2 s_ctrl1 s_ctrl0
++ s_cfg7 s_cfg6 s_cfg5 s_cfg4 s_cfg3 s_cfg2 s_cfg1 s_cfg0
++ s_leg3 s_leg2 s_leg1 s_leg0 s_band4 s_band3 s_band2 s_band1
++ s_band0 s_fine8 s_fine7 s_fine6 s_fine5 s_fine4 s_fine3 s_fine2
++ s_fine1 s_fine0 s_frac7 s_frac6 s_frac5 s_frac4 s_frac3 s_frac2
++ s_frac1 s_frac0
++ band4 band3 band2 band1 band0 fine8 fine7 fine6
++ fine5 fine4 fine3 fine2 fine1 fine0 leg3 leg2
++ leg1 leg0 m7 m9 osc_en hold prop_en lock
++ lost cal_fail search_fail logic_straps
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+* Gear restarts at first order on every breakpoint, so a rate that changes
+* only there is integrated exactly.
+.model hold watchlock_track
+.options method=gear maxord=2 xtrtol=7
+.tran {t_ref} {t_stop} {t_sample} {t_max} uic
+
+.control
+save v(eh) v(ew) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(dref) v(hold) v(osc_en)
+run
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata model_edges.txt v(eh) v(ew) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(dref) v(hold) v(osc_en)
+.endc
+
+.end
