@@ -62,8 +62,8 @@ JOBS          = 3
 
 AMPLITUDE_PS  = 2.0
 SIGMAS_PS     = (1.0, 0.5)
-TONE_PERIODS  = (400, 160, 100, 80, 64, 50, 40, 32, 25, 20)   # cycles a tone period
-TONE_CYCLES   = 1600          # measured cycles a tone, rounded to whole periods
+TONE_PERIODS  = (400, 160, 100, 64, 50, 40, 32, 25, 20)   # cycles a tone period
+TONE_CYCLES   = 1200          # measured cycles a tone, rounded to whole periods
 TONE_SETTLE   = 150
 FIRST_SETTLE  = 400
 SEED          = 20261
@@ -77,7 +77,7 @@ COLD_CYCLES   = 24000
 BOOST_OFF     = 3             # CTRL boost step code for a step of one Ki
 RATIO_CODE    = {16: 0, 14: 1, 18: 2}
 
-COLUMNS = ("time", "v(eh)", "v(ew)", "v(early)", "v(w_up)", "v(w_dn)", "v(freq)", "v(outside)",
+COLUMNS = ("time", "v(eh)", "v(early)", "v(w_up)", "v(w_dn)", "v(freq)", "v(outside)",
            "v(band)", "v(fine)", "v(leg)", "v(lock)", "v(lost)", "v(cal_fail)", "v(search_fail)",
            "v(ph)", "v(temp)", "v(hold)", "v(osc_en)")
 
@@ -419,8 +419,11 @@ def simulate(params, run, folder):
     (folder / "model_tables.sp").write_text(table_lines(params))
     deck_text = DECK.read_text().replace(".include logic.sp", f".include {LOGIC_DECK}")
     if run.stop_on_status:
+        # linearize fills the cycles after a stop with zeros, so the time of
+        # the stop is printed and the rows after it are dropped.
         deck_text = deck_text.replace("\nrun\n", "\nstop when v(lock) > 0.5*{vdd}\n"
-                                      "stop when v(cal_fail) > 0.5*{vdd}\nstop when v(search_fail) > 0.5*{vdd}\nrun\n")
+                                      "stop when v(cal_fail) > 0.5*{vdd}\nstop when v(search_fail) > 0.5*{vdd}\n"
+                                      "run\nlet stopped = time[length(time) - 1]\nprint stopped\n")
     deck = folder / "loop_model.sp"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
@@ -430,10 +433,21 @@ def simulate(params, run, folder):
     text = proc.stdout + proc.stderr
     log = folder / "loop_model.log"
     log.write_text(text)
-    hits = [m.group(0) for m in sim.FATAL.finditer(text)]
+    # A stop on a status line ends the run with this note, which is no error.
+    hits = [m.group(0) for m in sim.FATAL.finditer(text)
+            if not (run.stop_on_status and text.startswith("doAnalyses: pause requested", m.start()))]
     if proc.returncode != 0 or hits or not edges.exists():
         raise sim.SimError(f"{run.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
-    return read_edges(edges)
+    table = read_edges(edges)
+    if run.stop_on_status:
+        stopped = sim.measures(text).get("stopped")
+        if stopped is None:
+            raise sim.SimError(f"{run.name}: no stop time in {log}")
+        keep = table["time"] <= stopped
+        table = {key: values[keep] for key, values in table.items()}
+        table["stopped"] = stopped
+        table["stop_reason"] = re.findall(r"condition met: stop\s+when v\((\w+)\)", text)
+    return table
 
 
 def read_edges(path):
@@ -561,7 +575,7 @@ def ramp_figures(table, vdd):
     rows = np.arange(len(on)) >= first
     if not np.all(on[rows]):
         raise ValueError("steering fell during the ramp")
-    errors = table["v(ew)"][rows]
+    errors = table["v(eh)"][rows]
     exits = transfer.window_exits(np.round(table["v(outside)"][rows]))
     wraps = transfer.phase_wraps(errors, T_REF_PS)
     return exits + wraps, transfer.ramp_error(errors), exits, wraps
@@ -573,10 +587,11 @@ def cold_run(params, ratio, boost_step=0):
 
 
 def cold_figures(table, vdd):
-    lock = high(table["v(lock)"], vdd)
-    cal_fail = bool(np.any(high(table["v(cal_fail)"], vdd)))
-    search_fail = bool(np.any(high(table["v(search_fail)"], vdd)))
-    cycles = int(table["edge"][np.argmax(lock)]) if np.any(lock) else None
+    """Cycles from reset to LOCK, and the failure flags; the run stops on the first."""
+    reasons = table["stop_reason"]
+    cal_fail = "cal_fail" in reasons or bool(np.any(high(table["v(cal_fail)"], vdd)))
+    search_fail = "search_fail" in reasons or bool(np.any(high(table["v(search_fail)"], vdd)))
+    cycles = math.ceil(table["stopped"] / T_REF) if reasons == ["lock"] else None
     return cycles, cal_fail, search_fail
 
 

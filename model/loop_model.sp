@@ -62,25 +62,28 @@ Nosc phi div_clk freq outside full i_cold i_hot temp osc_en hold m7 m9
 * ---------------------------------------------------------------------------
 * Detectors
 * ---------------------------------------------------------------------------
-* Time error at the edge (ps, positive = divided clock late), held a cycle
-Berr  err  0 V = v(phi) - v(dref)
+* Time error at the edge (ps, positive = divided clock late), held a cycle.
+* It is wrapped before the hold, so that the held value never sweeps across
+* many cycles in one step while the ring is far off its rate.
+Berr  err  0 V = v(phi) - v(dref) - t_ref_ps*floor((v(phi) - v(dref))/t_ref_ps + 0.5)
 Nerr  err  eh   smp hold
 Nprop prop_en ph smp hold
-Bwrap ew   0 V = v(eh) - t_ref_ps*floor(v(eh)/t_ref_ps + 0.5)
 
 * PFD: the leading output is high for the error plus the reset overlap, the
 * other for the overlap alone. Near zero the pulse gains gain_zero.
-Blead lead 0 V = abs(v(ew)) < overlap_ps ? gain_zero*v(ew)
-+              : v(ew) + sgn(v(ew))*(gain_zero - 1)*overlap_ps
+Blead lead 0 V = abs(v(eh)) < overlap_ps ? gain_zero*v(eh)
++              : v(eh) + sgn(v(eh))*(gain_zero - 1)*overlap_ps
 Bup   w_up 0 V = v(ph) > vdd/2 ? min(overlap_ps + max(v(lead), 0), pulse_max_ps) : 0
 Bdn   w_dn 0 V = v(ph) > vdd/2 ? min(overlap_ps - min(v(lead), 0), pulse_max_ps) : 0
 
 * BBPD: the level of the divided clock, with its duty cycle, offset_ps ahead
-* of the edge. The previous decision, held around the edge, moves the
-* threshold by half the hysteresis in its own favour.
+* of the edge. The previous decision, held around the edge, widens its own
+* level by half the hysteresis at each end, so the decision has a fixed
+* point at the falling edge of div_clk as well as at the rising one.
 Nprev early prev body hold
-Bsamp bbx 0 V = -(v(eh) + offset_ps + hysteresis_ps*(0.5 - v(prev)/vdd))/t_ref_ps
-Bbb   early 0 V = (v(bbx) - floor(v(bbx))) < duty ? vdd : 0
+Bside side 0 V = v(prev) > vdd/2 ? 1 : -1
+Bsamp bbx  0 V = -(v(eh) + offset_ps)/t_ref_ps + v(side)*hysteresis_ps/(2*t_ref_ps)
+Bbb   early 0 V = (v(bbx) - floor(v(bbx))) < duty + v(side)*hysteresis_ps/t_ref_ps ? vdd : 0
 
 * ---------------------------------------------------------------------------
 * Logic
@@ -107,12 +110,12 @@ Xlogic vdd vss ref_clk rst_n div_clk early
 .tran {t_ref} {t_stop} {t_sample} {t_max} uic
 
 .control
-save v(eh) v(ew) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(dref) v(hold) v(osc_en)
+save v(eh) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(dref) v(hold) v(osc_en)
 run
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata model_edges.txt v(eh) v(ew) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(dref) v(hold) v(osc_en)
+wrdata model_edges.txt v(eh) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(dref) v(hold) v(osc_en)
 .endc
 
 .end
