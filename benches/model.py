@@ -75,6 +75,8 @@ RAMP_CASES    = ((18, -40.0, 125.0), (18, 125.0, -40.0), (14, -40.0, 125.0), (14
 COLD_RATIOS   = (14, 16, 18)
 COLD_CYCLES   = 24000
 BOOST_OFF     = 3             # CTRL boost step code for a step of one Ki
+BOOST_KI      = {0: 8, 1: 4, 2: 2, 3: 1}
+BOOST_RUN     = {0: 12, 1: 16, 2: 24, 3: 32}
 RATIO_CODE    = {16: 0, 14: 1, 18: 2}
 
 COLUMNS = ("time", "v(eh)", "v(early)", "v(w_up)", "v(w_dn)", "v(freq)", "v(outside)",
@@ -624,7 +626,10 @@ def main():
     parser.add_argument("--workdir", type=Path)
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--only", choices=("transfer", "ramp", "cold"), action="append")
-    parser.add_argument("--boost", type=int, default=0, help="CTRL boost step code of the default")
+    parser.add_argument("--boost-step", type=int, choices=range(4),
+                        help="CTRL boost step code in place of the RTL's reset value")
+    parser.add_argument("--boost-run", type=int, choices=range(4),
+                        help="LOCK_CFG boost run code in place of the RTL's reset value")
     args = parser.parse_args()
     started = sim.cpu_seconds()
 
@@ -635,6 +640,13 @@ def main():
         print(f"model: parameters: {exc}", file=sys.stderr)
         return 1
     folder = Path(args.workdir or ctx.workdir) / "model"
+    try:
+        defaults = rtl_defaults()
+    except (OSError, ValueError) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        return 1
+    step = defaults["boost_step"] if args.boost_step is None else args.boost_step
+    run_code = defaults["boost_run"] if args.boost_run is None else args.boost_run
     vdd = params["vdd"]
     temp = params["temp"]
     parts = args.only or ("transfer", "ramp", "cold")
@@ -643,15 +655,16 @@ def main():
     runs = []
     if "transfer" in parts:
         for sigma in SIGMAS_PS:
-            for boost in (args.boost, BOOST_OFF):
+            for boost in (step, BOOST_OFF):
                 run, plan, modulation = transfer_run(params, sigma, boost, SEED)
-                runs.append(("transfer", (sigma, boost, plan, modulation), run))
+                runs.append(("transfer", (sigma, boost, plan, modulation), replace(run, boost_run=run_code)))
     if "ramp" in parts:
         for ratio, t0, t1 in RAMP_CASES:
-            runs.append(("ramp", (ratio, t0, t1), ramp_run(params, ratio, t0, t1)))
+            run = ramp_run(params, ratio, t0, t1)
+            runs.append(("ramp", (ratio, t0, t1), replace(run, boost_step=step, boost_run=run_code)))
     if "cold" in parts:
         for ratio in COLD_RATIOS:
-            runs.append(("cold", ratio, replace(cold_run(params, ratio), boost_step=args.boost)))
+            runs.append(("cold", ratio, replace(cold_run(params, ratio), boost_step=step, boost_run=run_code)))
 
     model_before = children_cpu()
     results = {}
@@ -666,6 +679,7 @@ def main():
     cpu_model = children_cpu() - model_before
 
     print(f"# parameters: {source} ({params['source']})")
+    print(f"# boost default: {BOOST_KI[step]} Ki after {BOOST_RUN[run_code]} equal decisions")
     status = 0
     for line in failed:
         print(f"model: {line}", file=sys.stderr)
@@ -686,7 +700,8 @@ def main():
             if kind == "transfer":
                 sigma, boost, plan, modulation = info
                 frequencies, gains = transfer_figures(table, plan, modulation, run.lateness, vdd)
-                label = "boost disabled" if boost == BOOST_OFF else f"boost step code {boost}"
+                label = ("boost disabled" if boost == BOOST_OFF
+                         else f"boost of {BOOST_KI[boost]} Ki after {BOOST_RUN[run.boost_run]} equal decisions")
                 print(f"# jitter transfer, sigma_t = {sigma:g} ps, {label}, band {run.preset[0]},"
                       f" gains (dB) at " + ", ".join(f"{f:.2f}" for f in frequencies) + " MHz: "
                       + ", ".join(f"{g:+.2f}" for g in gains))
