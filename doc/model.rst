@@ -1,0 +1,198 @@
+==============================
+watchlock phase-domain model
+==============================
+
+1 Design
+========
+
+The model is the whole loop in the phase domain, run by ngspice from the deck
+``model/loop_model.sp``. A Verilog-A oscillator (``model/oscillator.va``,
+compiled by OpenVAF) integrates the rate of the divided clock into a phase node,
+the detectors read that phase at every reference edge, and the logic is the
+same RTL as the chip's, compiled by Verilator and run through d_cosim. Every
+parameter comes from the block benches at the corner and at both temperature
+ends. The bench ``benches/model.py`` writes the parameter files beside the
+deck, runs the cases and prints the figures.
+
+1.1 Oscillator and dividers
+---------------------------
+
+The control current at each temperature end follows the band and fine codes,
+with the fine current linear in its code.
+
+.. code-block:: text
+
+   I_end(b, c) = I_band,end(b) (1 + span_end c / 511)
+
+The ring law of each end is taken log-log and resampled on 16 points uniform in
+ln I. Between the ends, ln f is linear in temperature, so a ramp from -40 to
+125 °C runs on the same parameters.
+
+.. code-block:: text
+
+   x      = (T + 40) / 165
+   f(T)   = s exp((1 - x) ln f_-40(I_-40) + x ln f_125(I_125))
+
+The scale s is 1 except in the ramp runs (section 3.3). While a steering source
+is on, the same law is taken at I (1 + share_up), I (1 - share_down), or
+I (1 + share_up - share_down) while both are on, so the ring runs at its
+actual frequency for the length of each pulse.
+
+The divide-by-2 has a window whose edges are interpolated linearly between the
+two temperature ends. Inside it the divided rate is f / (2 M), below it f / M
+and above it f / (ratio_above M), where M is 7, 8 or 9 from ``m7`` and
+``m9``. While ``hold`` is high the counter sees the free-running core instead,
+free(leg, T) / 8, interpolated log-linearly like the ring. A cycle in tracking
+in which the ring's rate, with or without a pulse, lies outside the window is
+counted as a window exit.
+
+1.2 Phase and steering pulses
+-----------------------------
+
+The phase node holds the lateness of the divided clock against the nominal
+reference grid, in ps.
+
+.. code-block:: text
+
+   dphi/dt = 1 - r_0 / f_ref          (r_0: divided rate, f_ref = 400 MHz)
+
+At edge k the reference itself is d_k late (step, modulation and seeded
+jitter, from a PWL source), and the detectors read the time error
+e_k = phi(k T_ref) - d_k, wrapped into one reference period. The PFD pulses
+follow from it, with the reset overlap t_ov and the PFD's gain g_0 near zero.
+
+.. code-block:: text
+
+   lead  = g_0 e                           for |e| < t_ov
+         = e + sgn(e) (g_0 - 1) t_ov       otherwise
+   w_up  = t_ov + max(lead, 0)
+   w_dn  = t_ov - min(lead, 0)
+
+Both sources are on for the shorter pulse and one alone for the rest, so a
+mismatch of the shares acts over the overlap. The phase that a pulse removes is
+
+.. code-block:: text
+
+   dphi = -(D_both w_both + D_up (w_up - w_both) + D_dn (w_dn - w_both)) / f_ref
+
+where each D is the divided rate at the steered current less r_0. The deck
+gives this phase as a charge that follows the pulse as it runs, so the phase
+removed is exact whatever the time step. Before the next edge the charge is
+handed to a held sum, acc, and the integrator goes on from it. The steering is
+on only from the edge at which the held ``prop_en`` is high.
+
+1.3 BBPD
+--------
+
+The BBPD reads the level of the divided clock at the edge, with its duty cycle
+at the chosen N, its offset and its hysteresis. With z = -(e + offset) / T_ref
+the phase of the divided clock past its rising edge, and sigma = +1 after an
+early decision and -1 after a late one,
+
+.. code-block:: text
+
+   early = frac(z + sigma h / (2 T_ref)) < duty_N + sigma h / T_ref
+
+so the previous decision widens its own level by half the hysteresis h at each
+end. The decision reaches the logic as a level, which the logic samples on the
+falling edge of its clock as in the chip.
+
+1.4 Logic
+---------
+
+``model/model_logic.sv`` wraps the RTL for d_cosim. It takes its preset codes,
+CTRL and LOCK_CFG as strap inputs and writes them into the registers in the
+first cycles after reset, so one compiled library serves every case. A preset
+run therefore tracks from edge 12, and its preset fraction keeps its upper 8
+bits. The fine code leaves the wrapper in binary. The divided clock that the
+logic counts runs a quarter of a reference cycle behind the phase node, so
+that the hand-over of a pulse's phase never lands on one of its edges.
+
+1.5 Time step
+-------------
+
+Every gate of a cycle moves in one group of breakpoints, two edge times
+(10 ps each) before the reference edge to one after it. The logic's clock is a
+sine with no breakpoints, which rises 15 ps before the edge, so the codes
+change inside that group. Gear integration restarts at first order on each
+breakpoint and integrates the piecewise constant rates exactly. The ceiling is
+T_ref / 10, and a cycle takes about 35 time points. A preset run from a 100 ps
+step at ceilings of 250 ps and 62.5 ps gave errors within 0.05 ps of each other
+at every edge.
+
+2 Parameters
+============
+
+The model's parameters are listed in the following table. One JSON file holds
+them for each corner, with the ring's entries at both temperature ends.
+
+================  ==========================================================
+Key               Use
+================  ==========================================================
+ring.law_ua       control current points (µA) of the ring law
+ring.law_ghz      ring frequency at each point, interpolated log-log
+ring.band_ua      I_osc of each band at fine code 0 (32 values)
+ring.fine_span    (I(b, 511) - I(b, 0)) / I(b, 0)
+steer.share_up    Ip / I_osc while ``up`` is high
+steer.share_down  Ip / I_osc while ``dn`` is high
+pfd.overlap_ps    reset overlap t_ov
+pfd.gain_zero     net pulse over error near zero, g_0
+bbpd.offset_ps    decision point, positive when div must lead
+bbpd.hysteresis   shift of the decision point with the previous decision
+divider.leg       leg code of the start-up trim
+divider.free_ghz  free-running rate of the held core at each leg code
+divider.window    divide-by-2 window with that leg code, at each end
+ratio_above       division ratio just above the window
+duty              high share of ``div_clk`` at N = 14, 16 and 18
+================  ==========================================================
+
+The bench takes the parameters from ``benches/model_fit.py`` at its corner, or
+from a stored file given by ``--params``. Without either it reads the typed
+file ``tests/cases/model_params_<corner>.json``, whose figures are taken from
+the oscillator, divider and detector sections of this datasheet.
+
+3 Cases
+=======
+
+3.1 Jitter transfer
+-------------------
+
+The loop starts from a preset on the band that serves 7.2 GHz (N = 18) at the
+corner's temperature. The reference carries seeded random jitter of sigma_t at
+every edge and, one after another, sinusoidal modulations of 2 ps peak at 1,
+2.5, 4, 6.25, 8, 10, 12.5, 16 and 20 MHz. Each tone settles for 150 cycles
+and is then read over whole periods, about 1200 cycles, by projecting the
+divided clock's phase (the held error plus the reference's lateness) and the
+modulation on the sine and cosine of the tone. The gain is the ratio of the two
+projections. The -3 dB point is interpolated in log frequency between the
+tones around it, and the peaking is the largest gain, or 0 dB where none is
+above unity. The cases are sigma_t = 1 ps and 0.5 ps, each with the boost at
+its default and disabled.
+
+3.2 Fine span
+-------------
+
+The fine span over the drift is read from the parameters, on the band that
+serves 5.6 GHz and on the one that serves 7.2 GHz. It is the fine span in
+frequency over 2 D plus one band step, where D is the ring's drift at fixed
+codes from -40 to 125 °C, all at mid code and the corner's temperature.
+
+3.3 Temperature ramp
+--------------------
+
+The temperature runs from -40 to 125 °C in 100 µs, and back in a second run,
+on the band that serves 7.2 GHz and on the one that serves 5.6 GHz at the
+start temperature. Each run starts in preset tracking with the fine code half
+a band step plus one code from mid-scale, on the side to which the drift will
+move it, which is where a band search can leave the code. The ring law is
+scaled by s so that this code gives the target at the start. The ramp error
+is the largest held error in tracking, and the slips are the window exits plus
+the cycles in which the error wraps by more than half a period.
+
+3.4 Cold start
+--------------
+
+From reset the logic waits for the bias, calibrates the leg code on the
+free-running core, searches the band, trims the count and tracks, at N = 14,
+16 and 18 at the corner's temperature. The run stops when LOCK, CAL_FAIL or
+SEARCH_FAIL rises, and the bench fails on a run that does not reach LOCK.
