@@ -584,8 +584,14 @@ def ramp_figures(table, vdd):
 
 
 def cold_run(params, ratio, boost_step=0):
+    """From reset, with the noise budget's random jitter at the reference.
+
+    The model's devices are silent, and without jitter the BBPD's hysteresis
+    alone can hold runs of equal decisions past the 32 cycles that LOCK allows.
+    """
+    rng = np.random.default_rng(SEED + ratio)
     return Run(f"cold_n{ratio}", ratio, COLD_CYCLES, params["temp"], boost_step=boost_step,
-               stop_on_status=True)
+               stop_on_status=True, lateness=rng.normal(0.0, SIGMAS_PS[0], COLD_CYCLES + 2))
 
 
 def cold_figures(table, vdd):
@@ -719,8 +725,9 @@ def main():
             else:
                 ratio = info
                 cycles, cal_fail, search_fail = cold_figures(table, vdd)
-                print(f"# cold start from reset at N = {ratio}, {temp:g} C: band {table['v(band)'][-1]:.0f},"
-                      f" fine {table['v(fine)'][-1]:.0f}, leg {table['v(leg)'][-1]:.0f}")
+                print(f"# cold start from reset at N = {ratio}, {temp:g} C, sigma_t = {SIGMAS_PS[0]:g} ps:"
+                      f" band {table['v(band)'][-1]:.0f}, fine {table['v(fine)'][-1]:.0f},"
+                      f" leg {table['v(leg)'][-1]:.0f}")
                 print(f"cal_fail_n{ratio} = {int(cal_fail)}")
                 print(f"search_fail_n{ratio} = {int(search_fail)}")
                 if cycles is None:
