@@ -196,3 +196,87 @@ From reset the logic waits for the bias, calibrates the leg code on the
 free-running core, searches the band, trims the count and tracks, at N = 14,
 16 and 18 at the corner's temperature. The run stops when LOCK, CAL_FAIL or
 SEARCH_FAIL rises, and the bench fails on a run that does not reach LOCK.
+
+4 Results
+=========
+
+4.1 Figures at each corner
+--------------------------
+
+The figures at each corner are given in the following table (model). Each
+column is one run of ``benches/model.py --corner X --params FILE`` with the
+parameter file that ``benches/model_fit.py`` wrote from its schematic block
+runs at that corner, and the boost at its reset value (8 Ki after 12 equal
+decisions). The cold starts are from a second run of the same bench with
+``--only cold``.
+
+===================================================  ========  ========  ========
+Figure                                               tt        ss        ff
+===================================================  ========  ========  ========
+span_over_drift, band serving 5.6 GHz                4.93      5.97      3.20
+span_over_drift, band serving 7.2 GHz                5.68      6.19      3.09
+bandwidth_mhz, sigma_t = 1 ps, boost default         7.86      7.93      8.41
+peaking_db, sigma_t = 1 ps, boost default            1.08      1.91      1.30
+bandwidth_mhz, sigma_t = 1 ps, boost disabled        7.92      8.07      8.64
+peaking_db, sigma_t = 1 ps, boost disabled           0.18      0.20      0.01
+bandwidth_mhz, sigma_t = 0.5 ps, boost default       7.79      7.91      8.22
+peaking_db, sigma_t = 0.5 ps, boost default          4.00      3.90      3.73
+bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      8.02      8.08      8.65
+peaking_db, sigma_t = 0.5 ps, boost disabled         0.54      0.47      0.45
+ramp_error_ps, N = 18, -40 to 125 °C                 3.25      3.86      3.14
+ramp_error_ps, N = 18, 125 to -40 °C                 3.04      4.14      2.61
+ramp_error_ps, N = 14, -40 to 125 °C                 3.39      4.13      3.05
+ramp_error_ps, N = 14, 125 to -40 °C                 3.10      3.98      2.72
+ramp_slips, each of the four ramps                   0         0         0
+cycles_to_lock_n14                                   8971      11275     8587
+cycles_to_lock_n16                                   8715      10251     8075
+cycles_to_lock_n18                                   8715      9995      7563
+cpu_model_s, whole bench without the fit             636       634       618
+===================================================  ========  ========  ========
+
+No cold start raised CAL_FAIL or SEARCH_FAIL. The peaking with the boost at its
+reset value misses the specification's 1.5 dB at sigma_t = 0.5 ps at every
+corner run, and at sigma_t = 1 ps at ss. The bandwidth is within 6 to 12 MHz
+in every case, and every ramp holds with no slip.
+
+A cold start without reference jitter at ss and N = 18 tracked from edge 8972
+but never raised LOCK in 24 000 cycles. Its BBPD decisions ran to 383 equal
+decisions, because a silent loop must move its phase across the whole 0.84 ps
+hysteresis to change a decision, and LOCK needs a change in every 32 cycles.
+The cold starts therefore carry the noise budget's 1 ps of seeded jitter.
+
+4.2 Boost default
+-----------------
+
+The settings of the boost that were tried are listed in the following table
+(model, the same cases run one setting at a time from the bench's functions,
+with the fit's parameter files). Peaking is at sigma_t = 0.5 ps, the ramp
+error is the largest of the four ramps, and a dash marks a case not run.
+
+==========================  ===========  ===========  ===========  ===========  ===========
+Setting                     tt peaking   tt ramp (ps) ss peaking   ff peaking   ff ramp (ps)
+==========================  ===========  ===========  ===========  ===========  ===========
+8 Ki after 12 (reset)       4.00         3.39         3.90         3.73         3.14
+4 Ki after 24               1.41         2.94 (3 of   --           --           --
+                                         4 ramps)
+2 Ki after 12               0.84         2.69         0.85         0.82         2.63
+disabled                    0.54         --           0.47         0.45         262
+==========================  ===========  ===========  ===========  ===========  ===========
+
+With the boost disabled the ramps at ff (D = -3.0 % at N = 18) reach errors of
+87 and 262 ps at N = 18 and 139 ps at N = 14 from 125 °C, over the 50 ps
+limit, so a boost is needed. A step of 2 Ki after 12 equal decisions
+holds both rows at tt and ff, with peaking under 0.9 dB and ramp errors under
+3 ps, and its peaking at ss is 0.85 dB. At sigma_t = 1 ps it gave 0.18 dB
+(tt), 0.31 dB (ss) and 0.10 dB (ff), with bandwidths of 7.9 to 8.6 MHz. Its
+ramps at ss were not run.
+
+5 Cost
+======
+
+The bench's model runs take about 635 s of CPU a corner on this machine:
+about 120 s for each 100 µs ramp, 35 s for each transfer case and 20 to 35 s
+for each cold start. The three tt runs of the fit's block benches add about
+215 s. The time is spent mostly in the XSPICE bridges that carry the logic's
+codes into the analog deck and in the B-source detectors, at about 35 time
+points a reference cycle.
