@@ -607,11 +607,17 @@ def cold_figures(table, vdd):
 # Model from a preset, for the loop bench
 # ---------------------------------------------------------------------------
 
-def phase_errors(params, band, fine, frac, leg, late_ps, cycles, folder, temp=None):
+def phase_errors(params, band, fine, frac, leg, late_ps, cycles, folder, temp=None, ctrl=None):
     """Time error (ps, late positive) at each tracked reference edge, N = 18, from a
-    preset with the reference late_ps late at the first tracked edge."""
+    preset with the reference late_ps late at the first tracked edge.
+
+    The boost step is taken from ctrl, by default the CTRL byte that
+    build_logic gives a transistor run's preset, so both runs use the same.
+    """
     temp = params["temp"] if temp is None else temp
+    ctrl = build_logic.preset_ctrl(18) if ctrl is None else ctrl
     run = Run("preset", 18, TRACK_EDGE + cycles + 2, temp, preset=(band, fine, frac, leg),
+              boost_step=(ctrl >> 5) & 3, boost_run=rtl_defaults()["boost_run"],
               lateness=np.full(TRACK_EDGE + cycles + 4, float(late_ps)), start=TRACK_EDGE - 0.5)
     table = simulate(params, run, folder)
     on = tracked(table, params["vdd"])

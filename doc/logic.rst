@@ -99,8 +99,9 @@ Ratio  N     m7    m9
 3      16    0     0
 =====  ====  ====  ====
 
-The boost fields are given in the following table. Both default to 0, which is
-a step of 8 Ki after a run of 12 equal decisions.
+The boost fields are given in the following table. The step resets to 2 and
+the threshold to 0, which is a step of 2 Ki after a run of 12 equal decisions,
+the setting that the model found to hold both the ramp and the peaking.
 
 =====  ==========  ===================
 Field  Boost step  Boost threshold (run)

@@ -6,7 +6,7 @@
 
 // Reset values are straps, so a deck can start the loop in preset tracking.
 module watchlock_logic #(
-    parameter logic [7:0] RESET_CTRL       = 8'h00,
+    parameter logic [7:0] RESET_CTRL       = 8'h40,
     parameter logic [4:0] RESET_BAND       = 5'd0,
     parameter logic [8:0] RESET_FINE       = 9'd0,
     parameter logic [9:0] RESET_FRAC       = 10'd0,
