@@ -275,31 +275,40 @@ threshold field of LOCK_CFG stays at 0.
 4.3 Figures with the boost at its reset value
 ---------------------------------------------
 
-The figures at tt with the boost at its present reset value, 2 Ki after 12
-equal decisions, are given in the following table (model,
-``benches/model.py --corner tt --params FILE`` with the fit's tt file, after
-the change of RESET_CTRL).
+The figures with the boost at its present reset value, 2 Ki after 12 equal
+decisions, are given in the following table (model, one run of
+``benches/model.py --corner X --params FILE`` a corner with the fit's file,
+after the change of RESET_CTRL). Peaking is given in parentheses after each
+bandwidth.
 
-============================================  =============================
-Figure                                        tt
-============================================  =============================
-span_over_drift, bands serving 5.6, 7.2 GHz   4.93, 5.68
-bandwidth_mhz, sigma_t = 1 ps, boost default  7.89 (0.18 dB peaking)
-bandwidth_mhz, sigma_t = 1 ps, boost off      7.92 (0.18 dB)
-bandwidth_mhz, sigma_t = 0.5 ps, default      7.97 (0.84 dB)
-bandwidth_mhz, sigma_t = 0.5 ps, boost off    8.02 (0.54 dB)
-ramp_error_ps, four ramps                     2.69, 2.46, 2.69, 2.46
-ramp_slips, four ramps                        0, 0, 0, 0
-cycles_to_lock_n14, n16, n18                  10251, 8843, 9355
-cpu_s, whole bench without the fit            712
-============================================  =============================
+===================================================  ==============  ==============  ==============
+Figure                                               tt              ss              ff
+===================================================  ==============  ==============  ==============
+span_over_drift, bands serving 5.6 and 7.2 GHz       4.93, 5.68      5.97, 6.19      3.20, 3.09
+bandwidth_mhz, sigma_t = 1 ps, boost default         7.89 (0.18)     8.01 (0.31)     8.60 (0.10)
+bandwidth_mhz, sigma_t = 1 ps, boost disabled        7.92 (0.18)     8.07 (0.20)     8.64 (0.01)
+bandwidth_mhz, sigma_t = 0.5 ps, boost default       7.97 (0.84)     7.96 (0.85)     8.54 (0.82)
+bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      8.02 (0.54)     8.08 (0.47)     8.65 (0.45)
+ramp_error_ps, N = 18 up, N = 18 down                2.69, 2.46      3.31, 3.57      2.46, 1.95
+ramp_error_ps, N = 14 up, N = 14 down                2.69, 2.46      3.52, 3.39      2.63, 1.96
+ramp_slips, each ramp                                0               0               0
+cycles_to_lock_n14, n16, n18                         10251, 8843,    11403, 10635,   9995, 9099,
+                                                     9355            11019           9099
+cpu_s, whole bench without the fit                   712             619             628
+===================================================  ==============  ==============  ==============
+
+Every figure meets the specification at every corner run: bandwidth 6 to
+12 MHz, peaking under 1.5 dB, no slip and a ramp error under 50 ps, and a fine
+span over drift of at least 1. The tt run includes the build of the logic's
+library (about 10 s).
 
 5 Cost
 ======
 
-The bench's model runs take about 635 s of CPU a corner on this machine:
-about 120 s for each 100 µs ramp, 35 s for each transfer case and 20 to 35 s
-for each cold start. The three tt runs of the fit's block benches add about
-215 s. The time is spent mostly in the XSPICE bridges that carry the logic's
-codes into the analog deck and in the B-source detectors, at about 35 time
-points a reference cycle.
+The bench's model runs take 616 to 626 s of CPU a corner on this machine
+(``cpu_model_s`` at ss and ff in section 4.3), which is over the 5 minutes
+aimed for and over the plan's 8 minutes once the fit's block runs, about
+215 s at tt, are added. Each 100 µs ramp takes about 120 s, each transfer case
+35 s and each cold start 20 to 35 s. A cycle takes about 35 time points, and
+most of the time is spent in the XSPICE bridges that carry the logic's codes
+into the analog deck and in the B-source detectors.
