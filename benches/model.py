@@ -42,14 +42,14 @@ VERILOG_A     = ROOT / "model/oscillator.va"
 OSDI          = ROOT / "build/model/oscillator.osdi"
 LOGIC_SOURCES = [ROOT / "model/model_logic.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
 LOGIC_LIBRARY = ROOT / "build/model/model_logic.so"
-VLNGGEN       = Path("/usr/local/share/ngspice/scripts/vlnggen")
+NGSPICE       = shutil.which("ngspice") or "/usr/local/bin/ngspice"
+VLNGGEN       = Path(NGSPICE).resolve().parent.parent / "share/ngspice/scripts/vlnggen"
 FIT           = ROOT / "benches/model_fit.py"
 TYPED         = ROOT / "tests/cases/model_params_{corner}.json"
 
 F_REF_GHZ     = 0.4
 T_REF         = 2.5e-9
 T_REF_PS      = 2500.0
-WINDOW        = 128
 FINE_MAX      = 511
 FRAC_BITS     = 10
 LAW_POINTS    = 16
@@ -401,6 +401,8 @@ def build_logic_library():
             shutil.rmtree(work, ignore_errors=True)
             work.mkdir(parents=True)
             # ngspice would take the options as its own without the "--".
+            if not VLNGGEN.exists():
+                raise sim.SimError(f"no vlnggen at {VLNGGEN}")
             command = ["ngspice", "--", str(VLNGGEN), "--Wno-fatal", "--top-module", "model_logic"]
             proc = subprocess.run(command + [str(p) for p in LOGIC_SOURCES], cwd=work,
                                   capture_output=True, text=True)
