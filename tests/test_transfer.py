@@ -198,3 +198,89 @@ def test_fit_settling_refuses_what_is_not_a_settling():
         transfer.fit_settling(t[::-1], np.exp(-t / 10.0))
     with pytest.raises(ValueError):
         transfer.fit_settling(t[:3], [1.0, 0.5, 0.2])
+
+
+# ---------------------------------------------------------------------------
+# Model against schematic
+# ---------------------------------------------------------------------------
+
+CYCLES = np.arange(40) * 2.5
+
+
+def settling(e_inf, tau, start=-100.0):
+    return e_inf + (start - e_inf) * np.exp(-CYCLES / tau)
+
+
+def test_agreement_of_equal_runs_is_zero():
+    run = settling(-3.0, 20.0)
+    result = transfer.settling_agreement(CYCLES, run, run.copy(), 100.0)
+    assert result["error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["tau_schematic"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_agreement_tau_known_answer():
+    # a model twice as slow is 100 % off, not 50 %
+    result = transfer.settling_agreement(CYCLES, settling(0.0, 10.0), settling(0.0, 20.0), 100.0)
+    assert result["tau_pct"] == pytest.approx(100.0, rel=1e-3)
+    curve = 100.0 * np.max(np.exp(-CYCLES / 20.0) - np.exp(-CYCLES / 10.0))
+    assert result["curve_pct"] == pytest.approx(curve, rel=1e-3)
+    assert result["error_pct"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_agreement_tau_in_share_of_the_schematic():
+    forward = transfer.settling_agreement(CYCLES, settling(0.0, 20.0), settling(0.0, 25.0), 100.0)
+    backward = transfer.settling_agreement(CYCLES, settling(0.0, 25.0), settling(0.0, 20.0), 100.0)
+    assert forward["tau_pct"] == pytest.approx(25.0, rel=1e-3)
+    assert backward["tau_pct"] == pytest.approx(20.0, rel=1e-3)
+    assert forward["tau_model"] == pytest.approx(25.0, rel=1e-3)
+    assert backward["tau_model"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_agreement_final_error_kept_apart():
+    # From the same start, a 12 ps higher e_inf leaves 12 ps in e - e_inf at the first edge.
+    schematic, model = settling(-8.0, 20.0), settling(4.0, 20.0)
+    result = transfer.settling_agreement(CYCLES, schematic, model, 100.0)
+    assert result["e_inf_diff"] == pytest.approx(12.0, abs=0.02)
+    assert result["tau_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["curve_pct"] == pytest.approx(12.0, abs=0.02)
+    assert result["worst_index"] == 0
+    swapped = transfer.settling_agreement(CYCLES, model, schematic, 100.0)
+    assert swapped["e_inf_diff"] == pytest.approx(-12.0, abs=0.02)
+    assert transfer.settling_agreement(CYCLES, schematic, model, -50.0)["curve_pct"] == pytest.approx(24.0, abs=0.05)
+
+
+def test_agreement_wrong_sign_of_the_step():
+    result = transfer.settling_agreement(CYCLES, settling(0.0, 20.0), settling(0.0, 20.0, start=100.0), 100.0)
+    assert result["curve_pct"] == pytest.approx(200.0, rel=1e-3)
+    assert result["error_pct"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_agreement_picks_the_larger_term_either_way():
+    tau_larger = transfer.settling_agreement(CYCLES, settling(0.0, 20.0), settling(0.0, 24.0), 100.0)
+    assert tau_larger["tau_pct"] > tau_larger["curve_pct"]
+    assert tau_larger["error_pct"] == tau_larger["tau_pct"]
+    curve_larger = transfer.settling_agreement(CYCLES, settling(0.0, 20.0), settling(15.0, 20.0), 100.0)
+    assert curve_larger["curve_pct"] > curve_larger["tau_pct"]
+    assert curve_larger["error_pct"] == curve_larger["curve_pct"]
+
+
+def test_agreement_refuses_bad_input():
+    run = settling(0.0, 20.0)
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES, run, run[:-1], 100.0)
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES[:-1], run[:-1], run, 100.0)
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES, run, np.where(CYCLES > 50, np.nan, run), 100.0)
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES, run, ["garbled"] * len(run), 100.0)
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES, run, [], 100.0)
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES, run, np.zeros(len(run)), 100.0)
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES, run, run, 0.0)
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES, run, run, float("nan"))
+    with pytest.raises(ValueError):
+        transfer.settling_agreement(CYCLES, run, run, None)

@@ -174,3 +174,42 @@ def fit_settling(time, error):
     if residual > 0.2 * abs(amplitude):
         raise ValueError(f"fit_settling: residual {residual:g} against a step of {amplitude:g}")
     return e_inf, a, tau
+
+
+# ---------------------------------------------------------------------------
+# Model against schematic
+# ---------------------------------------------------------------------------
+
+def settling_agreement(time, schematic, model, step):
+    """Agreement of two settling runs sampled at the same edges, in % of the step.
+
+    Each run is fitted as e_inf + A exp(-t / tau). The figure is the larger of
+    the tau difference in % of the schematic's tau and the largest difference
+    of e - e_inf in % of |step|. The e_inf difference, which a frequency
+    error moves, is returned apart and does not enter it.
+    """
+    time = _finite(time, "time", 4)
+    schematic = _finite(schematic, "schematic errors", 4)
+    model = _finite(model, "model errors", 4)
+    if not len(time) == len(schematic) == len(model):
+        raise ValueError(f"settling_agreement: {len(time)} times, {len(schematic)} schematic "
+                         f"and {len(model)} model errors")
+    try:
+        step = float(step)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"settling_agreement: step {step!r}") from exc
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"settling_agreement: step {step!r}")
+
+    fits = {}
+    for name, error in (("schematic", schematic), ("model", model)):
+        e_inf, amplitude, tau = fit_settling(time, error)
+        fits[name] = {"e_inf": e_inf, "amplitude": amplitude, "tau": tau, "settling": error - e_inf}
+    tau_pct = 100 * abs(fits["model"]["tau"] - fits["schematic"]["tau"]) / fits["schematic"]["tau"]
+    curve = fits["model"]["settling"] - fits["schematic"]["settling"]
+    curve_pct = 100 * float(np.max(np.abs(curve))) / abs(step)
+    return {"error_pct": max(tau_pct, curve_pct), "tau_pct": tau_pct, "curve_pct": curve_pct,
+            "tau_schematic": fits["schematic"]["tau"], "tau_model": fits["model"]["tau"],
+            "e_inf_schematic": fits["schematic"]["e_inf"], "e_inf_model": fits["model"]["e_inf"],
+            "e_inf_diff": fits["model"]["e_inf"] - fits["schematic"]["e_inf"],
+            "worst_index": int(np.argmax(np.abs(curve)))}
