@@ -7,6 +7,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -15,10 +16,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import detectors as detector_bench
 import divider as divider_bench
+import model as phase_model
+import model_fit
+import ring as ring_bench
 from model import build_logic
 from watchlock import codes as code_map
-from watchlock import kit, measure, rawfile, sim
+from watchlock import fit, kit, measure, rawfile, sim, transfer
 
 # ---------------------------------------------------------------------------
 # Run settings
@@ -44,6 +49,8 @@ EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
 FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
 FRAC_BITS      = 10
 LOAD           = "20f"
+LAW_SCALES     = (0.6, 0.8, 1.0, 1.2, 1.4)   # model law points over I0
+MODEL_CYCLES   = RUN_CYCLES - JUDGED_CYCLES  # steered edges compared with the model
 
 CODES = (code_map.band_ports() + code_map.fine_ports()
          + [f"leg{i}" for i in range(4)] + ["m7", "m9", "osc_en", "hold", "prop_en"])
@@ -466,6 +473,78 @@ def model_top(ctx, preset, folder):
 
 
 # ---------------------------------------------------------------------------
+# Model from the preset
+# ---------------------------------------------------------------------------
+
+# The ring part of the model's parameters comes from the preset's own
+# open-loop figures, identical at both temperature ends: the law
+# f = 7.2 GHz (I / I0)^gamma, and a band table and fine span that put I0 at
+# the preset code with one fine LSB worth lsb_hz. The other bands follow
+# I_unit (16 + band), which the preset search also assumes.
+#
+# The divider's window and free-running rates do not act in a preset run
+# that stays in lock, so the window is filled wide (1 to 20 GHz) and the
+# free-running rates flat. The duty cycles are the counter's nominal ones,
+# which the BBPD would only feel at errors near half a reference period.
+
+def model_params(ctx, preset):
+    """Model parameters at the preset: ring from the preset, steering and detectors measured."""
+    folder = model_fit.folder(ctx, "model")
+    lines = ring_bench.expanded(ctx.netlist)
+    kit_path = kit.write(model_fit.KIT_CELLS, folder.workdir / "kit_cells.spice")
+    law = [(preset.current * scale, F_OUT * scale ** preset.gamma) for scale in LAW_SCALES]
+    with ThreadPoolExecutor(2) as pool:
+        decisions = pool.submit(model_fit.bbpd_both,
+                                detector_bench.Bench(model_fit.folder(folder, "detectors"), kit_path))
+        steering = pool.submit(model_fit.steer_run, folder, lines, preset.current, law)
+        shares, _ = steering.result()
+        detectors = model_fit.detector_params(*decisions.result())
+
+    lsb_current = preset.lsb_hz * preset.current / (preset.gamma * F_OUT)
+    code = preset.fine + preset.frac / 2 ** FRAC_BITS
+    band_current = preset.current - lsb_current * code
+    ring = {"law_ua": [round(i * 1e6, 6) for i, _ in law],
+            "law_ghz": [round(f / 1e9, 7) for _, f in law],
+            "band_ua": [round(band_current * 1e6 * (16 + band) / (16 + preset.band), 6)
+                        for band in range(32)],
+            "fine_span": round(511 * lsb_current / band_current, 7)}
+    ends = [str(int(end)) for end in model_fit.TEMP_ENDS]
+    params = {
+        "corner": ctx.corner.name, "process": ctx.corner.process, "vdd": ctx.corner.vdd,
+        "temp": ctx.corner.temp, "temps": [int(end) for end in ends],
+        "ring": {end: dict(ring) for end in ends},
+        "steer": {"share_up": round(shares["up"], 5), "share_down": round(shares["dn"], 5)},
+        **detectors,
+        "divider": {"leg": preset.leg,
+                    "free_ghz": {end: [2.0] * 16 for end in ends},
+                    "window_ghz": {end: [1.0, 20.0] for end in ends},
+                    "ratio_above": 3},
+        "duty": {"14": round(3 / 7, 4), "16": 0.5, "18": round(4 / 9, 4)},
+        "source": ("loop bench preset: ring law, band and fine span from the open-loop runs; steering "
+                   "on the replica ring and detector decks of benches/model_fit.py; divider filled wide"),
+    }
+    return phase_model.check_params(params)
+
+
+def model_run(ctx, preset, cycles):
+    """Model errors (ps) at each steered edge, from the preset and the settling run's step."""
+    params = model_params(ctx, preset)
+    late_ps = -START_ERROR * 1e12
+    return phase_model.phase_errors(params, preset.band, preset.fine, preset.frac, preset.leg,
+                                    late_ps, cycles, ctx.workdir / "model" / "run")
+
+
+# The settling run's first tracked edge has no steered pulse, because prop_en
+# rises on the falling edge after it. Its settling part therefore starts one
+# edge later, at the first steered edge, which is the model's first tracked one.
+def model_agreement(settling_ps, model_ps):
+    schematic = np.asarray(settling_ps, dtype=float)[1:MODEL_CYCLES + 1]
+    model = np.asarray(model_ps, dtype=float)[:MODEL_CYCLES]
+    time = np.arange(len(schematic)) * T_REF
+    return transfer.settling_agreement(time, schematic, model, -START_ERROR * 1e12)
+
+
+# ---------------------------------------------------------------------------
 # Closed loop
 # ---------------------------------------------------------------------------
 
@@ -640,6 +719,8 @@ def main():
     try:
         preset = replace(preset_search(ctx, args.band, step), leg=leg_trim(ctx))
         opened = sim.cpu_seconds()
+        model_ps = model_run(ctx, preset, args.cycles)
+        modelled = sim.cpu_seconds()
         if args.full:
             plot, start = closed_loop(ctx, preset, "full", args.cycles, START_ERROR, step)
             result = judge_full(ctx, plot, start)
@@ -659,10 +740,14 @@ def main():
             locked = judge_transistors(ctx, plot, start, result["settled_error_ps"] * 1e-12)
             runs = [("settling run (behavioural oscillator and dividers)", result, JUDGED_CYCLES),
                     ("transistor run from lock", locked, SPUR_CYCLES)]
-    except (sim.SimError, rawfile.RawfileError, ValueError) as exc:
+        compared = sim.cpu_seconds()
+        agreement = model_agreement(result["error_ps"], model_ps)
+    except (sim.SimError, rawfile.RawfileError, ValueError, KeyError, fit.FitError,
+            model_fit.FitRunError, detector_bench.BenchError, divider_bench.BenchError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
     finished = sim.cpu_seconds()
+    cpu_model = modelled - opened + finished - compared
 
     plot_lock(runs, ctx.corner.name, ctx.workdir / "lock_transient.png")
     if args.plot:
@@ -696,9 +781,20 @@ def main():
             failures.append("the transistor run from lock slipped or corrected with the wrong sign")
         if not locked["output_locked"]:
             failures.append("the transistor run from lock is not at N f_ref")
+    compared_run = "whole transistor run" if args.full else "settling run"
+    print(f"# model against the {compared_run}, {MODEL_CYCLES} edges from the first steered one")
+    print(f"model_error_pct = {agreement['error_pct']:.4g}")
+    print(f"model_tau_diff_pct = {agreement['tau_pct']:.4g}")
+    print(f"model_curve_diff_pct = {agreement['curve_pct']:.4g}")
+    print(f"settling_tau_ns = {agreement['tau_schematic'] * 1e9:.4g}")
+    print(f"model_tau_ns = {agreement['tau_model'] * 1e9:.4g}")
+    print(f"settling_einf_ps = {agreement['e_inf_schematic']:.4g}")
+    print(f"model_einf_ps = {agreement['e_inf_model']:.4g}")
+    print(f"model_einf_diff_ps = {agreement['e_inf_diff']:.4g}")
     print(f"step_ps = {args.step_ps:g}")
     print(f"cpu_open_s = {opened - began:.1f}")
-    print(f"cpu_settling_s = {settled - opened:.1f}")
+    print(f"cpu_model_s = {cpu_model:.1f}")
+    print(f"cpu_settling_s = {settled - modelled:.1f}")
     print(f"cpu_locked_s = {finished - settled:.1f}")
     print(f"cpu_s = {finished - began:.1f}")
 
