@@ -48,6 +48,7 @@ The whole transistor loop takes about 34 minutes of CPU a corner on this machine
 1. Preset. Open-loop runs of the bias, both DACs, the parked steering source and the ring with its loads give the band, fine code and fraction for 7.2 GHz, first at fine codes 160 and 352 and then at the two adjacent codes around the target. The same runs give the control current at the target and γ over the wide pair. The divider's legs are trimmed at the corner by the divider bench's own calibration.
 2. Settling run. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. The reference starts 100 ps late, and the run lasts 80 reference cycles, of which the last 40 are judged. Step ceiling 2 ps, and 1 ps where ngspice stalls at 2 ps.
 3. Transistor run from lock. The whole transistor deck, from the same preset and leg code, with the reference placed at the settling run's mean error over its judged cycles plus a 5 ps step. It lasts 20 reference cycles, with a 2 ps step ceiling, or 1 ps where ngspice stalls at 2 ps. The bench fails unless every reference cycle holds exactly one divided edge and the share of the error removed a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run, is at least 0.03, so that the loop corrects with the right sign wherever it settles. Spur, power and frequency are read over the last 16 cycles.
+4. Model comparison. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction and leg code, with the reference 100 ps late at its first steered edge, for the same 80 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares, the PFD's overlap and gain near zero and the BBPD's offset and hysteresis are measured at the corner by the steering and detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
 
 The figures at each corner are listed in the following table. Those at tt and ss are from the sign-off bench ``loop`` in a clean-clone CI, and those at ff from that CI's settling run and a run from lock with the final bench on the same preset (section 5).
 
@@ -79,6 +80,24 @@ The lock transients at tt are shown in doc/plots/lock_transient.png (the settlin
 The whole transistor run is kept as ``make loop-full CORNER=tt``. From the same 100 ps step at tt, with the temperature-flat bias and the new fine DAC, it held 5.97 ps over its last 40 of 80 cycles, with a spur of -55.6 dBc and 1.77 mW, in 2024 s of CPU at a 2 ps ceiling (schematic). The 2 ps ceiling reads the ring 0.054 % slower than 1 ps at band 22, fine 160 (open-loop runs of the preset deck at tt), and the preset carries that offset because it is found at the same ceiling. No 1 ps comparison of the whole run was made with the current netlists.
 
 The behavioural loop (``python3 model/loop_behavioural.py``), with every block behavioural and the same logic through d_cosim, holds 1.82 ps over its last 40 cycles from the same 100 ps start (model).
+
+The model comparison fits the phase error of each run as e∞ + A e^(-t/τ) over 40 edges from its first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. The figure model_error_pct is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step, with a limit of 20 %. The difference of the two e∞ is printed apart (model_einf_diff_ps) and does not enter the figure. Note that both runs start from the same step, so an e∞ difference also appears in e - e∞ at the first edges, where it decays with τ.
+
+The figures at tt are listed in the following table, from the loop bench at tt, settling run (schematic with behavioural oscillator and dividers) against the model.
+
+=====================================  ==========  =================
+Figure                                 tt          Limit
+=====================================  ==========  =================
+Model error, larger of both            23.75 %     under 20 %
+τ difference                           23.75 %
+Largest e - e∞ difference              8.79 %
+τ, settling run (schematic)            28.45 ns
+τ, model                               21.69 ns
+e∞ difference, model less schematic    3.09 ps
+CPU of the model comparison            57.9 s
+=====================================  ==========  =================
+
+The CPU figure holds the steering and detector decks and the model run, with the model's oscillator and logic already compiled. The model settles faster than the settling run at tt, so the τ difference sets the figure and the row model_agreement fails. The cause has not been isolated. The comparison has not been run at ss or ff.
 
 4.2 Block figures
 -----------------
