@@ -107,12 +107,12 @@ The first behavioural oscillator integrated its frequency with the XSPICE int mo
 F21 Jitter peaking with the boost at its reset value
 ====================================================
 
-The phase-domain model (model bench, 7.2 GHz, 2 ps peak modulation) reads a peaking of 2.03 to 3.46 dB at σ_t = 1 ps and 3.79 to 5.29 dB at 0.5 ps with the boost at its reset value, a step of 8 Ki after 12 equal decisions, against 0.80 to 1.32 dB with the boost off, at every corner. The gain peaks near 3.3 MHz, where the loop follows the modulation with runs of 12 or more equal decisions, so the boost raises the integral gain of the small-signal response. The boost cannot simply be turned off: with the step at Ki the ramps at tt hold 399 to 906 ps, and with 4 Ki after 12 decisions the peaking is 2.38 dB at 0.5 ps and the ramps hold up to 129 ps (model bench with ``--boost-field 3`` and ``1``, tt). No fix is in the design yet. The remaining setting is a longer run threshold with the 8 Ki step, which the model could not run because the threshold field has no reset strap.
+The phase-domain model (model bench, 7.2 GHz, 2 ps peak modulation) reads a peaking of 2.03 to 3.46 dB at σ_t = 1 ps and 3.79 to 5.29 dB at 0.5 ps with the boost at its reset value, a step of 8 Ki after 12 equal decisions, against 0.80 to 1.32 dB with the boost off, at every corner. The gain peaks near 3.3 MHz, where the loop follows the modulation with runs of 12 or more equal decisions, so the boost raises the integral gain of the small-signal response. The boost cannot simply be turned off: with the step at Ki the ramps at tt hold 399 to 906 ps, and with 4 Ki after 12 decisions the peaking is 2.38 dB at 0.5 ps and the ramps hold up to 129 ps (model bench with ``--boost-field 3`` and ``1``, tt). The model that is now in the project read the same with the old reset value, 3.73 to 4.00 dB at σ_t = 0.5 ps and 1.91 dB at σ_t = 1 ps at ss, and 1.41 dB at tt with 4 Ki after 24 decisions. The boost now resets to a step of 2 Ki after 12 equal decisions, which gives at most 0.85 dB at every corner while the ramps hold under 4 ps. With the boost disabled the ramps at ff hold 139 to 262 ps, so a boost is still needed.
 
 F22 Bandwidth under 6 MHz at ss
 ===============================
 
-With the first steering source, at ss and 125 °C, the source added 0.066 and removed 0.073 of I_osc at the code that locks 7.2 GHz (operating points of the stopped ring with the steering source held on, model bench), so β was 0.061 up and 0.073 down against the plan's floor of 0.095, and the model read a bandwidth of 5.92 MHz with the boost off. The up source lost its headroom at the top of the control range when hot, as DR15 found. The steering source now servoes the up source's gate on a replica whose drain sits at ``ctl``, and the same bench reads shares of 0.102 and 0.088 there, β of 0.091 and 0.089, and a bandwidth of 7.23 MHz at ss.
+With the first steering source, at ss and 125 °C, the source added 0.066 and removed 0.073 of I_osc at the code that locks 7.2 GHz (operating points of the stopped ring with the steering source held on, model bench), so β was 0.061 up and 0.073 down against the plan's floor of 0.095, and the model read a bandwidth of 5.92 MHz with the boost off. The up source lost its headroom at the top of the control range when hot, as DR15 found. A source that servoed the up source's gate on a replica whose drain sat at ``ctl`` read shares of 0.102 and 0.088 there, β of 0.091 and 0.089, and a bandwidth of 7.23 MHz at ss, but it was not kept (F26). With the present source and the PFD's reset through a resistor (F25), whose gain near zero is 1.30 to 1.34, the model bench reads a bandwidth of 8 MHz at ss (doc/model.rst).
 
 F23 Output frequency read at the settled error
 ==============================================
@@ -128,3 +128,13 @@ F25 PFD reset runt pulse
 ========================
 
 A PFD reset made of the NOR alone, with a 4-fin stack driving the reset gates, ended the reset so early that at ss ``up`` crossed vdd/2 for only 10.6 ps and ``upb`` never crossed, so the detectors bench's measurements failed. The NOR now drives the reset gates through a 15 kΩ resistor, which sets a large part of the overlap (19.2 ps at tt, 23.7 ps at ss, 15.6 ps at ff).
+
+F26 Servoed up steering source with a fixed charge
+==================================================
+
+A second steering source gave the up side its own reference leg, a 2/30 copy of I_osc into a 50-fin PMOS whose drain an amplifier held at ``ctl``, and put every mirror gate on a filtered copy of ``ctl`` (50 kΩ, 50 fF). A steering bench driven by the PFD read the up and down shares within 3.9 % of each other at band 0, 16 and 31 at every corner (0.111 and 0.113 of I_osc). The loop bench passed at tt, ss and ff, but the up switch delivered 7 to 18 ps of Ip each cycle beyond its share, so the loop settled with the divided clock 5 to 7 ps early, every judged decision was early, and the held error at tt rose from 3.9 to 10.6 ps. The source also added 13 devices, and the loop bench's CPU rose by about 15 %, to 2932 s at ff. It was not kept. The present source is one tenth of the ring's control devices, and at the codes that give 7.2 GHz its shares read 0.100 and 0.094 (tt) and 0.098 and 0.100 (ss) in the model bench's fit.
+
+F27 Cold start without reference jitter at ss
+=============================================
+
+In the model, a cold start at ss and N = 18 with a noiseless reference never raised LOCK in 24 000 cycles. The phase alone had to cross the BBPD's 0.84 ps hysteresis to change a decision, and runs reached 383 equal decisions against the 32 that LOCK allows. The cold starts now carry the noise budget's 1 ps of seeded reference jitter, and the same run locks after 9995 cycles. The 32-cycle rule of LOCK is kept, because a real reference always carries jitter of that size.
