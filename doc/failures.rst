@@ -137,4 +137,4 @@ A second steering source gave the up side its own reference leg, a 2/30 copy of 
 F27 Cold start without reference jitter at ss
 =============================================
 
-In the model, a cold start at ss and N = 18 with a noiseless reference never raised LOCK in 24 000 cycles. The phase alone had to cross the BBPD's 0.84 ps hysteresis to change a decision, and runs reached 383 equal decisions against the 32 that LOCK allows. The cold starts now carry the noise budget's 1 ps of seeded reference jitter, and the same run locks after 9995 cycles. The 32-cycle rule of LOCK is kept, because a real reference always carries jitter of that size.
+In the model, a cold start at ss and N = 18 with a noiseless reference never raised LOCK in 24 000 cycles. The phase alone had to cross the BBPD's 0.84 ps hysteresis to change a decision, and runs reached 383 equal decisions against the 32 that LOCK allows. The cold starts now carry seeded jitter of σ_t = 1 ps at the reference, which stands for the jitter that the detector sees in the loop, and the same run locks after 9995 cycles. Whether the 32-cycle rule of LOCK should also hold in a loop with less jitter is still open.
