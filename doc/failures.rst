@@ -138,3 +138,13 @@ F27 Cold start without reference jitter at ss
 =============================================
 
 In the model, a cold start at ss and N = 18 with a noiseless reference never raised LOCK in 24 000 cycles. The phase alone had to cross the BBPD's 0.84 ps hysteresis to change a decision, and runs reached 383 equal decisions against the 32 that LOCK allows. The cold starts now carry seeded jitter of σ_t = 1 ps at the reference, which stands for the jitter that the detector sees in the loop, and the same run locks after 9995 cycles. Whether the 32-cycle rule of LOCK should also hold in a loop with less jitter is still open.
+
+F28 Divider window from a fixed rate and from a sweep
+=====================================================
+
+The model bench's fit sweeps the divider's input upward, and at tt, 125 °C and leg code 4 the divider kept dividing by 2 up to 9.70 GHz, while the divider bench, which starts each point at a fixed rate, read division by 3 from 9.0 GHz and a top of 8.64 GHz. The low edges agree within the sweep's resolution (4.60 against 4.76 GHz). A running divider can therefore hold division by 2 above the window that the sign-off rows judge, and a disturbance there can leave it dividing by 3 until the ring slows. The model counts a slip against the swept window, and its ramps stay at 5.6 to 7.2 GHz, far inside both. The rows keep the divider bench's fixed-rate window, which is the smaller.
+
+F29 Fit decks stalled at their first step ceiling
+=================================================
+
+Two of the model bench's fit decks stopped with "timestep too small". The duty deck starts from all-zero initial conditions, and its kit drivers stalled at 50 steps a cycle at tt and at ff, -40 °C, so it now runs at 80 steps a cycle. The steering deck on the replica ring stalled at node ``en`` at ff, -40 °C with a 1 ps ceiling, and is repeated at 0.5 ps where that happens, as the ring bench does.
