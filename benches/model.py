@@ -56,13 +56,16 @@ LAW_POINTS    = 16
 EDGE          = 10e-12        # edge of ref_clk and of every gate
 TRACK_EDGE    = 12            # first edge with steering on, after the straps are written
 PULSE_MAX_PS  = 2000.0        # under the 2480 ps that tau reaches
-STEP_MAX      = T_REF / 10
+STEP_MAX      = T_REF / 10    # cold start and transfer
+STEP_TRACK    = T_REF / 3     # ramps, which track from the start
+XTRTOL        = "xtrtol=1000"
+XTRTOL_FINE   = "xtrtol=7"    # transfer
 SAMPLE_AT     = 0.5           # share of the cycle where held values are read
 JOBS          = 3
 
 AMPLITUDE_PS  = 2.0
 SIGMAS_PS     = (1.0, 0.5)
-TONE_PERIODS  = (400, 160, 100, 64, 50, 40, 32, 25, 20)   # cycles a tone period
+TONE_PERIODS  = (400, 160, 100, 64, 50, 40)   # cycles a tone period, 1 to 10 MHz
 TONE_CYCLES   = 1200          # measured cycles a tone, rounded to whole periods
 TONE_SETTLE   = 150
 FIRST_SETTLE  = 400
@@ -249,6 +252,7 @@ class Run:
     lateness: np.ndarray = field(default=None, repr=False)   # reference lateness (ps) at each edge
     stop_on_status: bool = False
     start: float = 0.02                     # cycle where the ring's phase starts to count
+    fine_step: bool = False                 # ceiling STEP_MAX and XTRTOL_FINE in a preset run
 
 
 def rtl_defaults():
@@ -313,11 +317,15 @@ def table_lines(params):
     return "\n".join(lines) + "\n"
 
 
+def stop_time(run):
+    return (run.cycles + SAMPLE_AT + 0.05) * T_REF
+
+
 def param_lines(params, run, defaults, library):
     cold, hot = law_grid(params["ring"]["-40"]), law_grid(params["ring"]["125"])
     window = params["divider"]["window_ghz"]
     duty = params["duty"][str(run.ratio)]
-    stop = (run.cycles + SAMPLE_AT + 0.05) * T_REF
+    stop = stop_time(run)
     lines = [f"* {params['corner']}, {run.name}: {params['source']}",
              f".param vdd          = {params['vdd']}",
              f".param t_ref        = {T_REF:.6e}",
@@ -331,15 +339,17 @@ def param_lines(params, run, defaults, library):
              f".param offset_ps    = {params['bbpd']['offset_ps']}",
              f".param hysteresis_ps = {params['bbpd']['hysteresis_ps']}",
              f".param duty         = {duty}",
-             f".param t_stop       = {stop:.6e}",
+             f".param t_stop       = {stop:.9e}",
              f".param t_sample     = {SAMPLE_AT * T_REF:.6e}",
-             f".param t_max        = {STEP_MAX:.6e}",
+             f".param t_max        = {STEP_TRACK if run.preset and not run.fine_step else STEP_MAX:.6e}",
              "",
              ".model osc watchlock_osc vdd={vdd} f_ref=" + f"{F_REF_GHZ} law_scale={run.scale:.9f}",
              f"+ share_up={params['steer']['share_up']} share_down={params['steer']['share_down']}"
              f" ratio_above={params['divider']['ratio_above']}",
              f"+ low_cold={window['-40'][0]} high_cold={window['-40'][1]}"
-             f" low_hot={window['125'][0]} high_hot={window['125'][1]}"]
+             f" low_hot={window['125'][0]} high_hot={window['125'][1]}",
+             "+ t_ref_ps={t_ref_ps} overlap_ps={overlap_ps} gain_zero={gain_zero} pulse_max_ps={pulse_max_ps}",
+             "+ offset_ps={offset_ps} hysteresis_ps={hysteresis_ps} duty={duty}"]
     for label, (x0, dx, ys) in (("cold", cold), ("hot", hot)):
         lines.append(f"+ {label}_x0={x0:.9f} {label}_dx={dx:.9f}")
         for start in range(0, LAW_POINTS, 4):
@@ -382,10 +392,14 @@ def build_oscillator():
     with _build_lock:
         if stale(OSDI, [VERILOG_A]):
             OSDI.parent.mkdir(parents=True, exist_ok=True)
-            proc = subprocess.run(["openvaf", str(VERILOG_A), "-o", str(OSDI)],
+            # Compile beside the library and rename, because a bench at another
+            # corner may be loading the library at the same time.
+            built = OSDI.with_name(f"{OSDI.stem}.{os.getpid()}.osdi")
+            proc = subprocess.run(["openvaf", str(VERILOG_A), "-o", str(built)],
                                   capture_output=True, text=True)
-            if proc.returncode != 0 or not OSDI.exists():
+            if proc.returncode != 0 or not built.exists():
                 raise sim.SimError(f"openvaf: {proc.stdout[-400:]} {proc.stderr[-400:]}")
+            built.replace(OSDI)
         return OSDI
 
 
@@ -422,12 +436,18 @@ def simulate(params, run, folder):
     (folder / "model_params.sp").write_text(param_lines(params, run, rtl_defaults(), library))
     (folder / "model_tables.sp").write_text(table_lines(params))
     deck_text = DECK.read_text().replace(".include logic.sp", f".include {LOGIC_DECK}")
+    if XTRTOL not in deck_text:
+        raise sim.SimError(f"{DECK}: no {XTRTOL}")
+    if run.fine_step:
+        deck_text = deck_text.replace(XTRTOL, XTRTOL_FINE)
     if run.stop_on_status:
-        # linearize fills the cycles after a stop with zeros, so the time of
-        # the stop is printed and the rows after it are dropped.
+        # The time of the stop is the last time point, so a run that stops
+        # keeps every point and is resampled after the stop. linearize fills
+        # the cycles after it with zeros, so the rows after it are dropped.
+        deck_text = deck_text.replace(" interp\n", "\n")
         deck_text = deck_text.replace("\nrun\n", "\nstop when v(lock) > 0.5*{vdd}\n"
                                       "stop when v(cal_fail) > 0.5*{vdd}\nstop when v(search_fail) > 0.5*{vdd}\n"
-                                      "run\nlet stopped = time[length(time) - 1]\nprint stopped\n")
+                                      "run\nlet stopped = time[length(time) - 1]\nprint stopped\nlinearize\n")
     deck = folder / "loop_model.sp"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
@@ -442,7 +462,7 @@ def simulate(params, run, folder):
             if not (run.stop_on_status and text.startswith("doAnalyses: pause requested", m.start()))]
     if proc.returncode != 0 or hits or not edges.exists():
         raise sim.SimError(f"{run.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
-    table = read_edges(edges)
+    table = read_edges(edges, None if run.stop_on_status else stop_time(run))
     if run.stop_on_status:
         stopped = sim.measures(text).get("stopped")
         if stopped is None:
@@ -454,7 +474,12 @@ def simulate(params, run, folder):
     return table
 
 
-def read_edges(path):
+def read_edges(path, stop=None):
+    """Rows of the run's output, one a reference cycle.
+
+    With interp, ngspice also writes the stop time itself, which is dropped
+    when stop is given.
+    """
     lines = Path(path).read_text().splitlines()
     if len(lines) < 3:
         raise ValueError(f"{path}: no data")
@@ -471,6 +496,8 @@ def read_edges(path):
         raise ValueError(f"{path}: garbled value") from exc
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: not a number in the data")
+    if stop is not None and abs(data[-1, 0] - stop) < 1e-3 * T_REF:
+        data = data[:-1]
     table = {c: data[:, names.index(c)] for c in COLUMNS}
     cycles = table["time"] / T_REF - SAMPLE_AT
     if np.any(np.abs(cycles - np.round(cycles)) > 1e-3):
@@ -530,7 +557,7 @@ def transfer_run(params, sigma_ps, boost_step, seed, periods=TONE_PERIODS):
     jitter = rng.normal(0.0, sigma_ps, cycles + 2)
     name = f"transfer_s{sigma_ps:g}_b{boost_step}"
     run = preset_run(params, name, 18, params["temp"], cycles, boost_step=boost_step,
-                     lateness=modulation + jitter)
+                     lateness=modulation + jitter, fine_step=True)
     return run, plan, modulation
 
 
@@ -620,7 +647,8 @@ def phase_errors(params, band, fine, frac, leg, late_ps, cycles, folder, temp=No
     ctrl = build_logic.preset_ctrl(18) if ctrl is None else ctrl
     run = Run("preset", 18, TRACK_EDGE + cycles + 2, temp, preset=(band, fine, frac, leg),
               boost_step=(ctrl >> 5) & 3, boost_run=rtl_defaults()["boost_run"],
-              lateness=np.full(TRACK_EDGE + cycles + 4, float(late_ps)), start=TRACK_EDGE - 0.5)
+              lateness=np.full(TRACK_EDGE + cycles + 4, float(late_ps)), start=TRACK_EDGE - 0.5,
+              fine_step=True)
     table = simulate(params, run, folder)
     on = tracked(table, params["vdd"])
     errors = table["v(eh)"][np.argmax(on):]

@@ -89,7 +89,10 @@ Aout [d_band0 d_band1 d_band2 d_band3 d_band4
 + leg1 leg0 m7 m9 osc_en hold prop_en lock
 + lost cal_fail search_fail
 
-Ain [ref_clk rst_n div_clk early] [d_ref_clk d_rst_n d_div_clk d_early] straps_in
+Ain_ref_clk [ref_clk] [d_ref_clk] straps_in
+Ain_rst_n   [rst_n] [d_rst_n] straps_in
+Ain_div_clk [div_clk] [d_div_clk] straps_in
+Ain_early   [early] [d_early] straps_in
 
 Alogic [d_ref_clk d_rst_n d_div_clk d_early
 + s_ctrl7 s_ctrl6 s_ctrl5 s_ctrl4 s_ctrl3 s_ctrl2 s_ctrl1 s_ctrl0
@@ -104,16 +107,34 @@ Alogic [d_ref_clk d_rst_n d_div_clk d_early
 + d_leg1 d_leg0 d_m7 d_m9 d_osc_en d_hold d_prop_en d_lock
 + d_lost d_cal_fail d_search_fail ] straps_logic
 
-Aout [
-+ d_band4 d_band3 d_band2 d_band1 d_band0 d_fine8 d_fine7 d_fine6
-+ d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_leg3 d_leg2
-+ d_leg1 d_leg0 d_m7 d_m9 d_osc_en d_hold d_prop_en d_lock
-+ d_lost d_cal_fail d_search_fail ]
-+ [
-+ band4 band3 band2 band1 band0 fine8 fine7 fine6
-+ fine5 fine4 fine3 fine2 fine1 fine0 leg3 leg2
-+ leg1 leg0 m7 m9 osc_en hold prop_en lock
-+ lost cal_fail search_fail ] straps_out
+* One bridge a bit, which ran a ramp about 7 % faster than one wide bridge.
+Aout_band4       [d_band4] [band4] straps_out
+Aout_band3       [d_band3] [band3] straps_out
+Aout_band2       [d_band2] [band2] straps_out
+Aout_band1       [d_band1] [band1] straps_out
+Aout_band0       [d_band0] [band0] straps_out
+Aout_fine8       [d_fine8] [fine8] straps_out
+Aout_fine7       [d_fine7] [fine7] straps_out
+Aout_fine6       [d_fine6] [fine6] straps_out
+Aout_fine5       [d_fine5] [fine5] straps_out
+Aout_fine4       [d_fine4] [fine4] straps_out
+Aout_fine3       [d_fine3] [fine3] straps_out
+Aout_fine2       [d_fine2] [fine2] straps_out
+Aout_fine1       [d_fine1] [fine1] straps_out
+Aout_fine0       [d_fine0] [fine0] straps_out
+Aout_leg3        [d_leg3] [leg3] straps_out
+Aout_leg2        [d_leg2] [leg2] straps_out
+Aout_leg1        [d_leg1] [leg1] straps_out
+Aout_leg0        [d_leg0] [leg0] straps_out
+Aout_m7          [d_m7] [m7] straps_out
+Aout_m9          [d_m9] [m9] straps_out
+Aout_osc_en      [d_osc_en] [osc_en] straps_out
+Aout_hold        [d_hold] [hold] straps_out
+Aout_prop_en     [d_prop_en] [prop_en] straps_out
+Aout_lock        [d_lock] [lock] straps_out
+Aout_lost        [d_lost] [lost] straps_out
+Aout_cal_fail    [d_cal_fail] [cal_fail] straps_out
+Aout_search_fail [d_search_fail] [search_fail] straps_out
 
 * Bridge delays default to 1 ns, so both are set here.
 .model straps_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p

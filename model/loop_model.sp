@@ -31,14 +31,11 @@ Vref ref_clk 0 sin({vdd/2} {vdd/2} {1/t_ref} 0 0 {540*edge/t_ref})
 * times before k T_ref, while tau falls to zero. In the edge time after it
 * the detectors track and then hold the error, and the next pulse starts.
 * The master and the prior decision track over the rest of the cycle. No two
-* gates that feed each other are open at once.
+* gates that feed each other are open at once. The oscillator drives the
+* gates move, smp and body from tau and near.
 Vtau  tau  0 pulse(0 {t_ref_ps - 3*edge_ps} {edge} {t_ref - 3*edge} {edge} {edge} {t_ref})
 Vnear near 0 pulse(0 1 {t_ref - 2*edge} {edge} {edge} {edge} {t_ref})
-Bmove move 0 V = v(tau) > 0 ? v(near) : 0
-Bsmp  smp  0 V = v(tau) > 0 ? 0 : v(near)
-Bbody body 0 V = v(near) > 0 ? 0 : 1
 Vready ready 0 pwl(0 0 {start} 0 {start + edge} 1)
-Bsum  sum  0 V = v(acc) + v(full)
 Nmst  sum  master body hold
 Nacc  master acc  move hold
 
@@ -54,36 +51,21 @@ Bleg  leg  0 V = (v(leg0) + 2*v(leg1) + 4*v(leg2) + 8*v(leg3)) / vdd
 .include model_tables.sp
 
 * ---------------------------------------------------------------------------
-* Oscillator and dividers
+* Oscillator, dividers and detectors
 * ---------------------------------------------------------------------------
-Nosc phi div_clk freq outside full i_cold i_hot temp osc_en hold m7 m9
-+    free_cold free_hot ready tau acc w_up w_dn osc
+Nosc phi div_clk freq outside sum err w_up w_dn early move smp body
++    i_cold i_hot temp osc_en hold m7 m9 free_cold free_hot ready tau near
++    acc eh ph prev dref osc
 
 * ---------------------------------------------------------------------------
 * Detectors
 * ---------------------------------------------------------------------------
-* Time error at the edge (ps, positive = divided clock late), held a cycle.
-* It is wrapped before the hold, so that the held value never sweeps across
-* many cycles in one step while the ring is far off its rate.
-Berr  err  0 V = v(phi) - v(dref) - t_ref_ps*floor((v(phi) - v(dref))/t_ref_ps + 0.5)
+* The oscillator computes the wrapped time error err (ps, positive = divided
+* clock late), the PFD's pulse widths from the held error eh and the BBPD's
+* decision early from eh and the previous decision prev.
 Nerr  err  eh   smp hold
 Nprop prop_en ph smp hold
-
-* PFD: the leading output is high for the error plus the reset overlap, the
-* other for the overlap alone. Near zero the pulse gains gain_zero.
-Blead lead 0 V = abs(v(eh)) < overlap_ps ? gain_zero*v(eh)
-+              : v(eh) + sgn(v(eh))*(gain_zero - 1)*overlap_ps
-Bup   w_up 0 V = v(ph) > vdd/2 ? min(overlap_ps + max(v(lead), 0), pulse_max_ps) : 0
-Bdn   w_dn 0 V = v(ph) > vdd/2 ? min(overlap_ps - min(v(lead), 0), pulse_max_ps) : 0
-
-* BBPD: the level of the divided clock, with its duty cycle, offset_ps ahead
-* of the edge. The previous decision, held around the edge, widens its own
-* level by half the hysteresis at each end, so the decision has a fixed
-* point at the falling edge of div_clk as well as at the rising one.
 Nprev early prev body hold
-Bside side 0 V = v(prev) > vdd/2 ? 1 : -1
-Bsamp bbx  0 V = -(v(eh) + offset_ps)/t_ref_ps + v(side)*hysteresis_ps/(2*t_ref_ps)
-Bbb   early 0 V = (v(bbx) - floor(v(bbx))) < duty + v(side)*hysteresis_ps/t_ref_ps ? vdd : 0
 
 * ---------------------------------------------------------------------------
 * Logic
@@ -104,18 +86,21 @@ Xlogic vdd vss ref_clk rst_n div_clk early
 * Run
 * ---------------------------------------------------------------------------
 * Gear restarts at first order on every breakpoint, so a rate that changes
-* only there is integrated exactly.
+* only there is integrated exactly. The truncation tolerance is set loose
+* because a hold that opens settles within femtoseconds, and at the default
+* the step then took 50 to 100 points to recover in about one cycle in six.
+* The bench sets it back to 7 for the jitter transfer (benches/model.py).
+* interp writes one row a reference cycle as the run goes.
 .model hold watchlock_track
-.options method=gear maxord=2 xtrtol=7
+.options method=gear maxord=2 xtrtol=1000 interp
 .tran {t_ref} {t_stop} {t_sample} {t_max} uic
 
 .control
-save v(eh) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(dref) v(hold) v(osc_en)
+save v(eh) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(hold) v(osc_en)
 run
-linearize
 set wr_singlescale
 set wr_vecnames
-wrdata model_edges.txt v(eh) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(dref) v(hold) v(osc_en)
+wrdata model_edges.txt v(eh) v(early) v(w_up) v(w_dn) v(freq) v(outside) v(band) v(fine) v(leg) v(lock) v(lost) v(cal_fail) v(search_fail) v(ph) v(temp) v(hold) v(osc_en)
 .endc
 
 .end

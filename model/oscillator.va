@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// oscillator.va    phase-domain oscillator, dividers and track-hold
+// oscillator.va    phase-domain oscillator, detectors and track-hold
 // ---------------------------------------------------------------------------
 
 `include "disciplines.vams"
@@ -9,12 +9,15 @@
 `define LAW(x, x0, dx, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15) \
     law16(x, x0, dx, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15)
 
-module watchlock_osc(phi, div, freq, outside, full, i_cold, i_hot, temp, run, hold, m7, m9,
-                     free_cold, free_hot, ready, tau, acc, w_up, w_dn);
-    inout phi, div, freq, outside, full;
-    input i_cold, i_hot, temp, run, hold, m7, m9, free_cold, free_hot, ready, tau, acc, w_up, w_dn;
-    electrical phi, div, freq, outside, full;
-    electrical i_cold, i_hot, temp, run, hold, m7, m9, free_cold, free_hot, ready, tau, acc, w_up, w_dn;
+module watchlock_osc(phi, div, freq, outside, sum, err, w_up, w_dn, early, move, smp, body,
+                     i_cold, i_hot, temp, run, hold, m7, m9, free_cold, free_hot, ready, tau, near,
+                     acc, eh, ph, prev, dref);
+    inout phi, div, freq, outside, sum, err, w_up, w_dn, early, move, smp, body;
+    input i_cold, i_hot, temp, run, hold, m7, m9, free_cold, free_hot, ready, tau, near;
+    input acc, eh, ph, prev, dref;
+    electrical phi, div, freq, outside, sum, err, w_up, w_dn, early, move, smp, body;
+    electrical i_cold, i_hot, temp, run, hold, m7, m9, free_cold, free_hot, ready, tau, near;
+    electrical acc, eh, ph, prev, dref;
 
     // -----------------------------------------------------------------------
     // Parameters
@@ -33,6 +36,13 @@ module watchlock_osc(phi, div, freq, outside, full, i_cold, i_hot, temp, run, ho
     parameter real high_hot    = 10.0;
     parameter real ratio_above = 3.0;
     parameter real div_shift   = 0.25;     // reference cycles
+    parameter real t_ref_ps    = 2500.0;
+    parameter real overlap_ps  = 10.0;
+    parameter real gain_zero   = 1.0;
+    parameter real pulse_max_ps = 2000.0;
+    parameter real offset_ps   = 0.0;
+    parameter real hysteresis_ps = 0.0;
+    parameter real duty        = 0.5;
 
     parameter real cold_x0 = 4.0, cold_dx = 0.1;
     parameter real cold_y0 = 0, cold_y1 = 0, cold_y2 = 0, cold_y3 = 0, cold_y4 = 0, cold_y5 = 0,
@@ -77,6 +87,7 @@ module watchlock_osc(phi, div, freq, outside, full, i_cold, i_hot, temp, run, ho
     real x, f0, fu, fd, fb, r0, ru, rd, rb, ratio, low, high, counter, lnc, lnh;
     real wu, wd, wb, pu, pd, pb, t, steer, whole, running;
     real du, dd, db, out0, outu, outd, outb;
+    real e, lead, side, z;
 
     analog begin
         // -------------------------------------------------------------------
@@ -139,14 +150,50 @@ module watchlock_osc(phi, div, freq, outside, full, i_cold, i_hot, temp, run, ho
             r0 = exp((1 - x) * ln(max(V(free_cold), 1e-3)) + x * ln(max(V(free_hot), 1e-3))) / 8;
 
         // -------------------------------------------------------------------
+        // Cycle gates
+        // -------------------------------------------------------------------
+        // acc takes the finished pulse while tau falls, the detectors track
+        // while tau is zero, and the master and prior decision track the rest.
+        V(move) <+ V(tau) > 0 ? V(near) : 0;
+        V(smp)  <+ V(tau) > 0 ? 0 : V(near);
+        V(body) <+ V(near) > 0 ? 0 : 1;
+
+        // -------------------------------------------------------------------
+        // PFD
+        // -------------------------------------------------------------------
+        // Time error (ps, positive = divided clock late) at the edge, wrapped
+        // before the hold, so that the held value never sweeps across many
+        // cycles in one step while the ring is far off its rate.
+        V(err) <+ V(phi) - V(dref) - t_ref_ps * floor((V(phi) - V(dref)) / t_ref_ps + 0.5);
+
+        e = V(eh);
+        if (abs(e) < overlap_ps)
+            lead = gain_zero * e;
+        else
+            lead = e + (e > 0 ? 1 : -1) * (gain_zero - 1) * overlap_ps;
+        wu = V(ph) > vdd / 2 ? min(overlap_ps + max(lead, 0), pulse_max_ps) : 0;
+        wd = V(ph) > vdd / 2 ? min(overlap_ps - min(lead, 0), pulse_max_ps) : 0;
+        V(w_up) <+ wu;
+        V(w_dn) <+ wd;
+
+        // -------------------------------------------------------------------
+        // BBPD
+        // -------------------------------------------------------------------
+        // The held previous decision widens its own level by half the
+        // hysteresis at each end.
+        side = V(prev) > vdd / 2 ? 1 : -1;
+        z = -(e + offset_ps) / t_ref_ps + side * hysteresis_ps / (2 * t_ref_ps);
+        V(early) <+ (z - floor(z)) < duty + side * hysteresis_ps / t_ref_ps ? vdd : 0;
+
+        // -------------------------------------------------------------------
         // Steering pulses
         // -------------------------------------------------------------------
         // Both sources are on for the shorter pulse, one alone for the rest.
         // The phase of a pulse in progress is a charge, so it is exact at
         // every time point whatever the step. Before the next edge tau falls
         // to zero and the same phase is moved into the held sum acc.
-        wu = max(V(w_up), 0);
-        wd = max(V(w_dn), 0);
+        wu = max(wu, 0);
+        wd = max(wd, 0);
         wb = min(wu, wd);
         t  = V(tau);
         pu = min(max(t, 0), wu);
@@ -163,7 +210,7 @@ module watchlock_osc(phi, div, freq, outside, full, i_cold, i_hot, temp, run, ho
         // -------------------------------------------------------------------
         I(phi) <+ ddt(V(phi) - steer - V(acc));
         I(phi) <+ -1e12 * V(ready) * (1 - r0 / f_ref);
-        V(full) <+ whole;
+        V(sum) <+ V(acc) + whole;
 
         // The counter's clock runs div_shift behind the phase, so that the
         // phase moved into acc at each edge never lands on one of its edges.
