@@ -115,10 +115,36 @@ Every gate of a cycle moves in one group of breakpoints, two edge times
 (10 ps each) before the reference edge to one after it. The logic's clock is a
 sine with no breakpoints, which rises 15 ps before the edge, so the codes
 change inside that group. Gear integration restarts at first order on each
-breakpoint and integrates the piecewise constant rates exactly. The ceiling is
-T_ref / 10, and a cycle takes about 35 time points. A preset run from a 100 ps
-step at ceilings of 250 ps and 62.5 ps gave errors within 0.05 ps of each other
-at every edge.
+breakpoint and integrates the piecewise constant rates exactly. A preset run
+from a 100 ps step at ceilings of 250 ps and 62.5 ps gave errors within
+0.05 ps of each other at every edge.
+
+The time step is set for each kind of run as listed in the following table.
+
+==============  ==========  ========  =====================================
+Run             Ceiling     xtrtol    Rows written
+==============  ==========  ========  =====================================
+Ramp            T_ref / 3   1000      one a cycle (``interp``)
+Transfer        T_ref / 10  7         one a cycle (``interp``)
+Cold start      T_ref / 10  1000      every point, resampled after the stop
+==============  ==========  ========  =====================================
+
+Each hold settles within femtoseconds of its gate opening. At xtrtol = 7 the
+step then took 50 to 100 points to recover in about one cycle in six, and a
+ramp cycle cost 48 points on average (model, the ramp at tt, N = 18, from
+-40 °C). At 1000 the same ramp takes 30 points a cycle and rejects under 1 %
+of its steps. The integration is exact at either setting, but the time
+points at which the bridges see the clocks move, and the BBPD decisions near
+the threshold follow them. In runs of the bench at each corner (model) the
+ramp errors moved by up to 0.14 ps and the cold starts not at all, but with
+the ramp's step the transfer at sigma_t = 0.5 ps with the boost on moved by
+0.17 MHz (tt) and 0.12 dB (ss), so the transfer keeps the former step. A cold start keeps every point because the time of its stop is read
+from the last one, and its divided clock can run far from f_ref while the
+band is searched.
+
+The detectors, the cycle's gates and the held sum are evaluated in the
+Verilog-A module, not in B-sources, and each of the logic's outputs has a
+bridge of its own.
 
 2 Parameters
 ============
@@ -160,14 +186,17 @@ the oscillator, divider and detector sections of this datasheet.
 The loop starts from a preset on the band that serves 7.2 GHz (N = 18) at the
 corner's temperature. The reference carries seeded random jitter of sigma_t at
 every edge and, one after another, sinusoidal modulations of 2 ps peak at 1,
-2.5, 4, 6.25, 8, 10, 12.5, 16 and 20 MHz. Each tone settles for 150 cycles
+2.5, 4, 6.25, 8 and 10 MHz. Each tone settles for 150 cycles
 and is then read over whole periods, about 1200 cycles, by projecting the
 divided clock's phase (the held error plus the reference's lateness) and the
 modulation on the sine and cosine of the tone. The gain is the ratio of the two
 projections. The -3 dB point is interpolated in log frequency between the
 tones around it, and the peaking is the largest gain, or 0 dB where none is
 above unity. The cases are sigma_t = 1 ps and 0.5 ps, each with the boost at
-its default and disabled.
+its default and disabled. Every case at every corner falls through -3 dB
+between 6.25 and 10 MHz and peaks at 4 MHz or below, so the tones end at
+10 MHz. The tones are run in rising order, and the ones above 10 MHz that
+followed changed no figure.
 
 3.2 Fine span
 -------------
@@ -278,37 +307,44 @@ threshold field of LOCK_CFG stays at 0.
 The figures with the boost at its present reset value, 2 Ki after 12 equal
 decisions, are given in the following table (model, one run of
 ``benches/model.py --corner X --params FILE`` a corner with the fit's file,
-after the change of RESET_CTRL). Peaking is given in parentheses after each
-bandwidth.
+with the time steps of section 1.5). Peaking is given in parentheses after
+each bandwidth.
 
 ===================================================  ==============  ==============  ==============
 Figure                                               tt              ss              ff
 ===================================================  ==============  ==============  ==============
 span_over_drift, bands serving 5.6 and 7.2 GHz       4.93, 5.68      5.97, 6.19      3.20, 3.09
-bandwidth_mhz, sigma_t = 1 ps, boost default         7.89 (0.18)     8.01 (0.31)     8.60 (0.10)
+bandwidth_mhz, sigma_t = 1 ps, boost default         7.89 (0.18)     8.01 (0.31)     8.57 (0.12)
 bandwidth_mhz, sigma_t = 1 ps, boost disabled        7.92 (0.18)     8.07 (0.20)     8.64 (0.01)
-bandwidth_mhz, sigma_t = 0.5 ps, boost default       7.97 (0.84)     7.96 (0.85)     8.54 (0.82)
-bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      8.02 (0.54)     8.08 (0.47)     8.65 (0.45)
-ramp_error_ps, N = 18 up, N = 18 down                2.69, 2.46      3.31, 3.57      2.46, 1.95
-ramp_error_ps, N = 14 up, N = 14 down                2.69, 2.46      3.52, 3.39      2.63, 1.96
+bandwidth_mhz, sigma_t = 0.5 ps, boost default       7.98 (0.84)     7.96 (0.85)     8.55 (0.82)
+bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      7.97 (0.54)     8.08 (0.47)     8.64 (0.45)
+ramp_error_ps, N = 18 up, N = 18 down                2.79, 2.45      3.33, 3.54      2.60, 1.95
+ramp_error_ps, N = 14 up, N = 14 down                2.74, 2.46      3.54, 3.40      2.68, 2.07
 ramp_slips, each ramp                                0               0               0
-cycles_to_lock_n14, n16, n18                         10251, 8843,    11403, 10635,   9995, 9099,
-                                                     9355            11019           9099
-cpu_s, whole bench without the fit                   712             619             628
+cycles_to_lock_n14, n16, n18                         10123, 8587,    13323, 10379,   9739, 8843,
+                                                     10123           9995            7179
+cpu_model_s, whole bench without the fit             340             330             318
 ===================================================  ==============  ==============  ==============
 
 Every figure meets the specification at every corner run: bandwidth 6 to
 12 MHz, peaking under 1.5 dB, no slip and a ramp error under 50 ps, and a fine
-span over drift of at least 1. The tt run includes the build of the logic's
-library (about 10 s).
+span over drift of at least 1.
 
 5 Cost
 ======
 
-The bench's model runs take 616 to 626 s of CPU a corner on this machine
-(``cpu_model_s`` at ss and ff in section 4.3), which is over the 5 minutes
-aimed for and over the plan's 8 minutes once the fit's block runs, about
-215 s at tt, are added. Each 100 µs ramp takes about 120 s, each transfer case
-35 s and each cold start 20 to 35 s. A cycle takes about 35 time points, and
-most of the time is spent in the XSPICE bridges that carry the logic's codes
-into the analog deck and in the B-source detectors.
+The bench's model runs take 318 to 340 s of CPU a corner on this machine
+(``cpu_model_s`` in section 4.3). The former deck, with B-source detectors,
+wide bridges, every time point kept, xtrtol = 7, a ceiling of T_ref / 10 and
+nine tones, took 654 s at tt on the same parameter files and gave the same
+figures within 0.14 ps of ramp error and 0.05 MHz and 0.02 dB of transfer,
+with equal cold starts. Single runs of the bench's cases at tt took about 50 s
+for each ramp, 21 s for each transfer case and 16 s for the cold start at
+N = 18 (model, before the bridges were split). The whole bench is therefore
+still over the 250 s a corner aimed for, and over the plan's 8 minutes once
+the fit's block runs, about 165 s at tt, are added.
+
+A time point costs 40 to 50 µs. A short ramp with the logic replaced by
+fixed sources took about a quarter less a point, and a profile of a ramp run
+at tt put 4 % of the time in the oscillator's compiled model, so most of the
+rest is ngspice's own load and bookkeeping.
