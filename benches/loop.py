@@ -585,11 +585,12 @@ def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None):
 
     The settling run stalls at the first divided-clock edge with a ceiling of
     3 ps or more, and at ff, -40 C, both runs stalled at 2 ps part-way with
-    "timestep too small" (doc/failures.rst, F19).
+    "timestep too small" (doc/failures.rst, F19). Returns the ceiling used too.
     """
     for step in steps:
         try:
-            return closed_loop(ctx, preset, name, cycles, start_error, step, top)
+            plot, start = closed_loop(ctx, preset, name, cycles, start_error, step, top)
+            return plot, start, step
         except sim.SimError as exc:
             if step == steps[-1] or "imestep too small" not in str(exc):
                 raise
@@ -731,12 +732,18 @@ def main():
             folder = ctx.workdir / "settling"
             folder.mkdir(parents=True, exist_ok=True)
             top = model_top(ctx, preset, folder)
-            plot, start = stepped_run(ctx, preset, "settling", args.cycles, START_ERROR, MODEL_STEPS, top)
+            plot, start, settling_step = stepped_run(ctx, preset, "settling", args.cycles, START_ERROR,
+                                                     MODEL_STEPS, top)
             result = judge_settling(ctx, plot, start)
             settled = sim.cpu_seconds()
-            plot, start = stepped_run(ctx, preset, "locked", LOCKED_CYCLES,
-                                      result["settled_error_ps"] * 1e-12 + OFFSET,
-                                      sorted({step, 1e-12}, reverse=True))
+
+            # Where the settling run stalled at the bench's ceiling, the run
+            # from lock stalled there too in every run so far (F19), so it
+            # starts at the finer one.
+            first = min(step, settling_step)
+            plot, start, locked_step = stepped_run(ctx, preset, "locked", LOCKED_CYCLES,
+                                                   result["settled_error_ps"] * 1e-12 + OFFSET,
+                                                   sorted({first, 1e-12}, reverse=True))
             locked = judge_transistors(ctx, plot, start, result["settled_error_ps"] * 1e-12)
             runs = [("settling run (behavioural oscillator and dividers)", result, JUDGED_CYCLES),
                     ("transistor run from lock", locked, SPUR_CYCLES)]
@@ -792,6 +799,9 @@ def main():
     print(f"model_einf_ps = {agreement['e_inf_model']:.4g}")
     print(f"model_einf_diff_ps = {agreement['e_inf_diff']:.4g}")
     print(f"step_ps = {args.step_ps:g}")
+    if not args.full:
+        print(f"settling_step_ps = {settling_step * 1e12:g}")
+        print(f"locked_step_ps = {locked_step * 1e12:g}")
     print(f"cpu_open_s = {opened - began:.1f}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"cpu_settling_s = {settled - modelled:.1f}")
