@@ -301,48 +301,52 @@ holds both rows at tt and ff, with peaking under 0.9 dB and ramp errors under
 boost step field of CTRL therefore resets to 2 (RESET_CTRL = 8'h40) and the
 threshold field of LOCK_CFG stays at 0.
 
-4.3 Figures with the boost at its reset value
----------------------------------------------
+4.3 Figures of the sign-off bench
+---------------------------------
 
-The figures with the boost at its present reset value, 2 Ki after 12 equal
-decisions, are given in the following table (model, one run of
-``benches/model.py --corner X --params FILE`` a corner with the fit's file,
-with the time steps of section 1.5). Peaking is given in parentheses after
-each bandwidth.
+The figures of the sign-off bench are given in the following table (model,
+one run of ``benches/model.py --corner X`` a corner, with the parameters from
+its own fit of the schematic blocks, the boost at its reset value of 2 Ki
+after 12 equal decisions, and the PFD that resets through a resistor, whose
+gain near zero is 1.30 to 1.34). Sections 4.1 and 4.2 were run with the PFD
+before that change, whose gain near zero was 1.16 to 1.18, which is why their
+bandwidths are about 1 MHz lower. Peaking is given in parentheses after each
+bandwidth.
 
 ===================================================  ==============  ==============  ==============
 Figure                                               tt              ss              ff
 ===================================================  ==============  ==============  ==============
 span_over_drift, bands serving 5.6 and 7.2 GHz       4.93, 5.68      5.97, 6.19      3.20, 3.09
-bandwidth_mhz, sigma_t = 1 ps, boost default         7.89 (0.18)     8.01 (0.31)     8.57 (0.12)
-bandwidth_mhz, sigma_t = 1 ps, boost disabled        7.92 (0.18)     8.07 (0.20)     8.64 (0.01)
-bandwidth_mhz, sigma_t = 0.5 ps, boost default       7.98 (0.84)     7.96 (0.85)     8.55 (0.82)
-bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      7.97 (0.54)     8.08 (0.47)     8.64 (0.45)
-ramp_error_ps, N = 18 up, N = 18 down                2.79, 2.45      3.33, 3.54      2.60, 1.95
-ramp_error_ps, N = 14 up, N = 14 down                2.74, 2.46      3.54, 3.40      2.68, 2.07
+bandwidth_mhz, sigma_t = 1 ps, boost default         8.95 (0.04)     9.26 (0.06)     9.66 (0.06)
+bandwidth_mhz, sigma_t = 1 ps, boost disabled        9.00 (0.04)     9.35 (0.08)     9.76 (0.01)
+bandwidth_mhz, sigma_t = 0.5 ps, boost default       9.00 (0.64)     9.28 (0.68)     9.64 (0.58)
+bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      9.04 (0.36)     9.34 (0.35)     9.82 (0.31)
+ramp_error_ps, N = 18 up, N = 18 down                2.79, 2.42      3.33, 3.48      2.60, 1.88
+ramp_error_ps, N = 14 up, N = 14 down                2.73, 2.49      3.52, 3.38      2.68, 2.04
 ramp_slips, each ramp                                0               0               0
 cycles_to_lock_n14, n16, n18                         10123, 8587,    13323, 10379,   9739, 8843,
                                                      10123           9995            7179
-cpu_model_s, whole bench without the fit             340             330             318
+cpu_model_s, model runs                              344             346             339
+cpu_s, whole bench with the fit                      518             512             528
 ===================================================  ==============  ==============  ==============
 
-Every figure meets the specification at every corner run: bandwidth 6 to
-12 MHz, peaking under 1.5 dB, no slip and a ramp error under 50 ps, and a fine
-span over drift of at least 1.
+Every figure meets the specification at every corner: bandwidth 6 to 12 MHz,
+peaking under 1.5 dB, no slip and a ramp error under 50 ps, and a fine span
+over drift of at least 1. No cold start raised CAL_FAIL or SEARCH_FAIL.
 
 5 Cost
 ======
 
-The bench's model runs take 318 to 340 s of CPU a corner on this machine
-(``cpu_model_s`` in section 4.3). The former deck, with B-source detectors,
+The bench's model runs take 339 to 346 s of CPU a corner on this machine, and
+the whole bench with its fit 512 to 528 s (section 4.3, three corners run at
+once on 8 cores). The former deck, with B-source detectors,
 wide bridges, every time point kept, xtrtol = 7, a ceiling of T_ref / 10 and
 nine tones, took 654 s at tt on the same parameter files and gave the same
 figures within 0.14 ps of ramp error and 0.05 MHz and 0.02 dB of transfer,
 with equal cold starts. Single runs of the bench's cases at tt took about 50 s
 for each ramp, 21 s for each transfer case and 16 s for the cold start at
 N = 18 (model, before the bridges were split). The whole bench is therefore
-still over the 250 s a corner aimed for, and over the plan's 8 minutes once
-the fit's block runs, about 165 s at tt, are added.
+over the plan's 8 minutes a corner by about 10 %.
 
 A time point costs 40 to 50 µs. A short ramp with the logic replaced by
 fixed sources took about a quarter less a point, and a profile of a ramp run

@@ -59,7 +59,7 @@ Two commands do all the work on a fresh machine with the tools below:
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with the OSDI interface and XSPICE d_cosim, Icarus Verilog 13 (iverilog and vvp), Yosys with read_slang, OpenVAF, and `signoff`, the project's sign-off command (`signoff help` describes it). The ASAP7 PDK is read from $PDK_ROOT/asap7. Python 3.11 or later with numpy, scipy, matplotlib, pytest and spicelib is installed by .ci/run.
+The project needs these tools on the machine: ngspice 45 with the OSDI interface, XSPICE d_cosim and its vlnggen script, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with read_slang, OpenVAF, and `signoff`, the project's sign-off command (`signoff help` describes it). The ASAP7 PDK is read from $PDK_ROOT/asap7. Python 3.11 or later with numpy, scipy, matplotlib, pytest and spicelib is installed by .ci/run.
 
 ## Layout of the repository
 
@@ -68,7 +68,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI interface
 | circuits/ | one hand-written SPICE subcircuit per block, and watchlock.sp, the top level that connects them |
 | benches/ | block benches and the loop bench, Python scripts that write and run ngspice decks |
 | rtl/ | the SystemVerilog logic |
-| model/ | the logic's d_cosim hook, its build script and the behavioural closed loop |
+| model/ | the phase-domain model (Verilog-A oscillator, loop deck, logic wrapper), the logic's d_cosim hook, its build script and the behavioural closed loop |
 | watchlock/ | the bench package: corners, rawfile reader, measurements, kit cells |
 | scripts/ | the gm/ID and delay table generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
