@@ -157,7 +157,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - With a flat bias the ring drifts 13.2 % at ss, so the temperature ramp needs 35.6 kHz a cycle against 24.6 kHz from the 8 Ki boost, and the fine code reaches 511 near 75 °C.
      - The unit current rises about 10 % from -40 to 125 °C, so that the drift at fixed codes is at most 4 % on every band in use.
-     - Ring bench D on every band in use: -1.81 % (tt), 3.18 % (ss), -3.09 % (ff), printed by the run at -40 °C (datasheet, section 4.3). The model's ramp rows are not built yet.
+     - Ring bench D on every band in use: -1.81 % (tt), 3.18 % (ss), -3.09 % (ff), printed by the run at -40 °C (datasheet, section 4.3). The model bench's ramps from -40 to 125 °C and back hold 1.9 to 3.5 ps with no slip at every corner, and its fine span over drift is 3.09 to 6.19 (doc/model.rst, section 4.3).
    * - DR14
      - high
      - At ss ctl sits at 0.45 to 0.52 V for 200 to 300 µA, which leaves the band unit sources 79 mV out of saturation, and the DAC bench did not complete at ff.
@@ -167,7 +167,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - The up steering source is in triode at ss, so its share falls to 0.072 at 250 µA against 0.098 for down.
      - The up source gets its own headroom, and the two shares agree within 5 % over the control range.
-     - Not built yet, listed as steer_share in signoff/pending.
+     - Not met. At the codes that give 7.2 GHz the model bench's fit reads up and down shares within 6 % at tt and 2 % at ss, but not over the whole control range. A servoed up source matched them within 3.9 % at every corner and was not kept, because it added a fixed charge of 7 to 18 ps a cycle (doc/failures.rst, F26). Listed as steer_share in signoff/pending.
    * - DR16
      - high
      - Hot, the top bands run above the divider's window, where it divides by 3 and reads slow, so a search from band 31 stops at once.
@@ -187,7 +187,7 @@ The first transistor build was read as at a design review: the block netlists an
      - medium
      - With σ_t = 0.5 ps the 8 Ki boost starts in up to half the cycles and the peaking reaches 3.2 dB.
      - Boost step and threshold are register fields with a default set by the model, whose jitter transfer is run at σ_t and σ_t / 2 with the boost on and off.
-     - The register fields are in the logic (doc/logic.rst). The model's jitter transfer is not built yet.
+     - The model bench runs the jitter transfer at σ_t = 1 and 0.5 ps with the boost at its default and disabled. The boost now resets to 2 Ki after 12 equal decisions, which gives at most 0.68 dB of peaking and ramp errors under 3.6 ps at every corner (doc/model.rst, section 4).
    * - DR20
      - medium
      - ``early`` is captured on the edge that clocks the BBPD, a hold race that d_cosim hides.
@@ -202,7 +202,7 @@ The first transistor build was read as at a design review: the block netlists an
      - medium
      - A model built like the behavioural deck takes about 51 minutes for the 100 µs ramp and resolves edges only to its step.
      - Detectors on the continuous phase, and breakpoints at the reference edges.
-     - The model is not built yet.
+     - The model's detectors act on the continuous phase inside its Verilog-A oscillator, with breakpoints around each reference edge. A 100 µs ramp takes about 50 s of CPU, and the whole model bench 512 to 528 s a corner with its fit (doc/model.rst, section 5).
    * - DR23
      - medium
      - The loop bench's held error has no test, its power is a mean of unevenly spaced samples, and a divider dividing by 3 would still show a small phase error.
@@ -242,7 +242,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - At β = 0.075 the sampled loop gives 5.7 MHz at σ_t = 1 ps and 1.9 dB of peaking at 0.5 ps.
      - β held within 0.095 to 0.16, with Ip / I_osc about 0.12.
-     - Not built yet, listed as steer_share in signoff/pending. The steering bench reads β of 0.099 to 0.108 at tt with Ip / I_osc = 0.1.
+     - Ip / I_osc stays 0.1, and the PFD's gain near zero is now 1.30 to 1.34 (detectors bench), so β = γ Ip / I_osc times that gain is about 0.13 at the codes in use. The model bench reads bandwidths of 8.95 to 9.82 MHz and peaking of at most 0.68 dB at every corner (doc/model.rst, section 4.3). β over the whole control range is not shown (steer_share in signoff/pending).
    * - DR31
      - high
      - A saturating Gray counter that is never reset sticks at 511, so every calibration ends in CAL_FAIL, and it is unknown in the reset test.
@@ -257,7 +257,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - Two runs with the same dynamics but one or two LSB apart in frequency settle 11 to 36 ps apart, which an agreement figure would count as 22 to 36 % of the step.
      - Fit e∞ + A e^(-t/τ) to each run, compare τ and e - e∞, and print the e∞ difference apart.
-     - Not built yet; row model_agreement is in signoff/pending.
+     - The loop bench fits both runs and prints model_error_pct, with the e∞ difference apart. At tt it reads 23.75 %, set by τ of 21.7 ns in the model against 28.5 ns in the settling run, so the row is listed in signoff/pending (datasheet, section 4.1).
    * - DR34
      - high
      - At 840 s per 100 ns the 225 ns run alone costs 31.5 minutes, before its preset runs and the comparison.
