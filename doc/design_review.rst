@@ -22,7 +22,7 @@ The findings of the first review are listed in the following table.
      - high
      - A plain beta multiplier with ideal resistors gives a current that rises 1.7 to 2.2 times from -40 to 125 °C. The starved ring follows it, so the drift D is 60 to 106 %, the fine span covers about a third of the drift and the ramp needs 167 kHz a cycle.
      - The bias adds a V_GS/R current to the beta multiplier so that the unit current is flat over temperature. D must stay at 4 % or less at every process.
-     - Ring bench figure drift_pct at tt, ss and ff, now -1.81, 3.18 and -3.09 % on every band in use with the sloped bias of DR13 (datasheet, section 4.3). The model rows fine_span, ramp_slips and ramp_error are not built yet.
+     - Ring bench figure drift_pct at tt, ss and ff, now -1.81, 3.18 and -3.09 % on every band in use with the sloped bias of DR13 (datasheet, section 4.3). The model bench's rows fine_span, ramp_slips and ramp_error are met at every corner (doc/model.rst, section 4.3).
    * - DR2
      - high
      - With the unit current spreading 4 to 5:1 between ss at -40 °C and ff at 125 °C with R at ±20 %, the 3.8:1 control range cannot reach both 5.6 and 7.2 GHz.
@@ -52,22 +52,22 @@ The findings of the first review are listed in the following table.
      - medium
      - A 20 % fine span leaves 9.9 % downward from mid-scale. On band 0 a search residual of 2.8 % plus one count plus 8 % of drift needs 11.5 %, so the ramp slips from -40 °C.
      - The span is 30 % of I_band and at least 2 D plus a band step on band 0. The model ramp starts from band 0 with the worst residual on the side of the drift.
-     - Model rows ramp_slips and ramp_error (not built yet). The span is 30 % of I_band (DAC bench, 33.0 % on band 0 at tt).
+     - Model rows ramp_slips and ramp_error, met at every corner with ramps started from the residual on the side of the drift (doc/model.rst, section 4.3). The span is 30 % of I_band (DAC bench, 33.0 % on band 0 at tt).
    * - DR8
      - high
      - Taking ω_c = β f_ref ignored the sampled correction, the integral zero and the latency. At β = 0.188 the bandwidth is 15 to 16 MHz, and a continuous model reads 7 to 11 % low.
      - β is 0.075 to 0.145 (0.105 nominal) from the sampled loop. Ip is a share of the whole oscillator current, mirrored from the ring's control devices, and the model applies one β e correction per reference edge.
-     - steer mirrors the ring's control devices. Model rows bandwidth and peaking and the row model_agreement are not built yet.
+     - steer mirrors the ring's control devices. Model rows bandwidth and peaking are met at every corner (doc/model.rst). The row model_agreement reads 23.75 % at tt and is listed in signoff/pending.
    * - DR9
      - high
      - The bang-bang gain is √(2/π)/σ_t, twice the planned value, so no Ki met both the peaking and the ramp at low β.
      - Ki = LSB / 2^10 = 3.7 kHz, under the 5.1 kHz bound. A step of 8 Ki after 12 equal decisions carries the ramp, and the model shows that the jitter transfer is unchanged by it.
-     - Logic testbench cases of the boost (tests/rtl). Model rows peaking and ramp_error with the boost on and off are not built yet.
+     - Logic testbench cases of the boost (tests/rtl). Model rows peaking and ramp_error with the boost at its default and disabled (doc/model.rst, sections 4.2 and 4.3).
    * - DR10
      - medium
      - A run-length lock detector saw runs of 35 to 50 equal decisions during the specified ramp while the phase error stayed under 6 ps, so LOST fired on a locked loop.
      - LOCK follows four windows whose count is exactly W. LOST follows a window count other than W or a fine end code.
-     - Logic bench ramp case at the specification's slope over 10 µs each way, with no LOST. The model ramp is not built yet.
+     - Logic bench ramp case at the specification's slope over 10 µs each way, with no LOST. The model bench's ramps over the whole 100 µs show no slip at every corner.
    * - DR11
      - high
      - The integral path moves 0.8 LSB in the 100-cycle transistor run, so a preset fine code 0.5 % off the loop deck's own leaves 94 to 134 ps of held error on a loop that works.
@@ -94,8 +94,8 @@ A second set of cases was found by reading the plan and the specification. Each 
      - Fix, or the rule carried to the part not built yet
    * - R1
      - At N = 14 a DN steering pulse slows the ring by γ Ip/I_osc for most of a cycle. If that takes the ring below the divider's window, the divider divides by 1, div_clk reads fast and the loop keeps asserting DN.
-     - sequencer built, margin under 1 %, model not built yet
-     - The divider bench now puts the lowest window edge at 4.758 GHz at worst (tt and ff, trimmed hot, read cold). A DN pulse at 5.6 GHz gives about 4.9 GHz at the nominal share and 4.79 GHz at the largest β, which leaves under 1 % of margin. The sequencer trims the fine code by counting before steering is enabled (logic bench). The model, which must run the ring at its actual frequency during each pulse, is not built yet.
+     - sequencer built, margin under 1 %, model built
+     - The divider bench now puts the lowest window edge at 4.758 GHz at worst (tt and ff, trimmed hot, read cold). A DN pulse at 5.6 GHz gives about 4.9 GHz at the nominal share and 4.79 GHz at the largest β, which leaves under 1 % of margin. The sequencer trims the fine code by counting before steering is enabled (logic bench). The model runs the ring at its actual frequency during each pulse and counts a slip whenever the ring leaves the divider's window. Its ramps and cold starts show none (doc/model.rst).
    * - R2
      - Band search from band 31 can stop where the dynamic divider divides by more than 2 and lock at a multiple of the wanted frequency.
      - handled in the logic, B_START checked
@@ -106,8 +106,8 @@ A second set of cases was found by reading the plan and the specification. Each 
      - The ring covers 2.5 to 9.9 GHz over all codes at tt, so every band search crossing lies well inside the range. SEARCH_FAIL flags a search with no crossing, and the logic bench has a fast and a slow ring with none.
    * - R4
      - The BBPD samples the level of div_clk, so a phase error larger than the high time of div_clk (4 of 9 input cycles at N = 18, 3 of 7 at N = 14) reads with the wrong sign and the accumulator runs away.
-     - sequencer built, model not built yet
-     - The preset loop run starts within 100 ps, where the sign holds. The sequencer trims the fine code by counting before tracking, and the logic bench's BBPD samples div_clk's level with its duty cycle. The phase-domain model's BBPD is not built yet.
+     - sequencer built, model built
+     - The preset loop run starts within 100 ps, where the sign holds. The sequencer trims the fine code by counting before tracking, and the logic bench's BBPD samples div_clk's level with its duty cycle. The phase-domain model's BBPD reads the level of div_clk with the fitted duty cycle, offset and hysteresis (doc/model.rst, section 1.3).
    * - R5
      - LOCK can be asserted while the proportional path alone holds a static error of about 600 ps.
      - handled
