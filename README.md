@@ -33,9 +33,14 @@ The figures against the specification's rows are listed below.
 | band_overlap | 21.6 % smallest (ss, 125 °C) | at least 0.1 % | schematic, ring bench |
 | divider_low, divider_high | window 4.758 GHz (worst low) to 8.639 GHz (worst high), trimmed at the other temperature end | 5.3 to 7.6 GHz | schematic, divider bench |
 | counter_margin | at least 2.0 at every corner | at least 1.2 | schematic, divider bench |
-| logic_bench | 0 failed of 464 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
+| logic_bench | 0 failed of 472 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
-| fine_span, bandwidth, peaking, ramp_slips, ramp_error, model_agreement | not built yet | | listed in signoff/pending |
+| fine_span | fine span over drift 3.09 (ff) to 6.19 (ss) on the bands serving 5.6 and 7.2 GHz | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
+| bandwidth | 8.95 to 9.82 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
+| peaking | 0.68 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
+| ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
+| ramp_error | 3.52 ps at worst (ss, N = 14, -40 to 125 °C) | under 50 ps | model bench |
+| model_agreement | 23.75 % at tt, set by the settling time constant (21.7 ns model, 28.5 ns settling run) | under 20 % | loop bench at tt, settling run against the model; not met, listed in signoff/pending |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
 | mismatch_spur, fine_monotonic | not built yet | | listed in signoff/pending |
 | route_violations, slack_slow, slack_fast | not built yet | | listed in signoff/pending |
