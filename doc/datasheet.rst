@@ -115,10 +115,10 @@ Fine span, band 0, tt                  33.0 %            ``benches/dac.py --corn
 Fine DNL, worst of 20 seeds            -0.47 LSB         ``benches/dac.py --mismatch 20``       above -1 LSB
 Fine carry glitch, 255 to 256, tt      28 LSB            ``benches/dac.py --corner tt``
 Band source headroom, ss               -79 mV            ``benches/dac.py --corner ss``         at least 0
-PFD reset overlap, tt                  21.5 ps           ``benches/detectors.py --corner tt``   14 to 26 ps
-PFD to BBPD offset, tt                 -1.03 ps          ``benches/detectors.py --corner tt``   under 5 ps
+PFD reset overlap, tt, ss, ff          19.2, 23.7, 15.6  ``benches/detectors.py --corner X``    14 to 26 ps
+PFD to BBPD offset, tt                 -1.07 ps          ``benches/detectors.py --corner tt``   under 5 ps
 Steering β, tt, band 16                0.099 to 0.108    ``benches/steer.py --corner tt``       0.095 to 0.16
-Logic bench                            0 of 464 failed   ``benches/logic.py``                   0
+Logic bench                            0 of 472 failed   ``benches/logic.py``                   0
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
 
