@@ -11,7 +11,7 @@ A three-stage current-starved ring sets its speed from one control current at ``
 
 The feedback divider starts with the process-compensated dynamic divide-by-2 of A Power-Efficient 5.6-GHz Process-Compensated CMOS Frequency Divider, followed by a TSPC counter that divides by 7, 8 or 9. The block sections describe each block: bias (doc/bias.rst), DACs (doc/dac.rst), ring and steering source (doc/oscillator.rst), detectors and output buffer (doc/detectors.rst), divider (doc/divider.rst) and logic (doc/logic.rst).
 
-The unit current of the bias rises about 11 % from -40 to 125 °C at fixed codes, which cancels the ring's own slowing when hot, so the ring's frequency at fixed codes moves by at most 3.2 % over the temperature range on every band in use. The logic starts the loop itself: it waits for the bias, trims the divider's legs, searches the band, trims the fine code by counting and then tracks, asserting LOCK after four windows of exact count (doc/logic.rst).
+The unit current of the bias rises about 11 % from -40 to 125 °C at fixed codes, which cancels the ring's own slowing when hot, so the ring's frequency at fixed codes moves by at most 3.2 % over the temperature range on every band in use. The logic starts the loop itself: it waits for the bias, trims the divider's legs, searches the band, trims the fine code by counting and then tracks, asserting LOCK after four windows of exact count (doc/logic.rst). A phase-domain model of the whole loop, fitted to the block benches at each corner, carries the cold starts, the jitter transfer and the temperature ramp (doc/model.rst).
 
 2 Changes from the reference divider
 ====================================
@@ -154,6 +154,26 @@ ff      125 °C    2.49       10.50       28.7         1.02 to 1.19            5
 ======  ========  =========  ==========  ===========  ============  ========  =======
 
 The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 7.2 GHz and an overlap of at least 0.1 %, and the target for D is 4 %. With the temperature-flat bias that came before, the same bench read D of 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and 7.4 to 7.9 % at ff (doc/oscillator.rst, section 3.2).
+
+4.4 Model
+---------
+
+The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, sign-off bench ``model``, ``python3 benches/model.py --corner X``). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18.
+
+=====================================  ==========  ==========  ==========  =================
+Figure                                 tt          ss          ff          Limit
+=====================================  ==========  ==========  ==========  =================
+Fine span over drift, worst band       4.93        5.97        3.09        at least 1
+Bandwidth, lowest                      8.95 MHz    9.26 MHz    9.64 MHz    6 to 12 MHz
+Bandwidth, highest                     9.04 MHz    9.35 MHz    9.82 MHz    6 to 12 MHz
+Peaking, largest                       0.64 dB     0.68 dB     0.58 dB     under 1.5 dB
+Ramp error, largest                    2.79 ps     3.52 ps     2.68 ps     under 50 ps
+Slips in the ramps                     0           0           0           0
+Cycles to LOCK, N = 14, 16, 18         10123,      13323,      9739,
+                                       8587,       10379,      8843,
+                                       10123       9995        7179
+CPU, whole bench                       518 s       512 s       528 s
+=====================================  ==========  ==========  ==========  =================
 
 5 Verification cost
 ===================
