@@ -152,4 +152,4 @@ Two of the model bench's fit decks stopped with "timestep too small". The duty d
 F30 Model faster than the settling run
 ======================================
 
-The loop bench's first model comparison read model_error_pct of 23.75 % (tt), 37.4 % (ss) and 20.6 % (ff), against 20 %. The model settles from the 100 ps step with τ of 20.9 to 22.0 ns, the settling run with 27.7 to 33.4 ns, and the curves e - e∞ differ by 8.5 to 15.4 % of the step, so the τ term sets the figure. The transistor run from lock removes 0.134 to 0.238 of its error a cycle near its settled point, which is closer to the model's 0.11 to 0.12 than to the settling run's 0.075 to 0.09. On the bench's preset deck at tt, with the DACs feeding ``ctl`` and ``up`` or ``dn`` held high, the steering shares read 0.097 and 0.087, about 5 % under those that the model takes from the replica ring, which accounts for about a quarter of the gap. The rest is not isolated: the settling run leaves out the ring stages' gate load on ``ctl``, and the PFD's gain at large errors is taken from its overlap and its gain near zero. No fix is in yet, so model_agreement stays in signoff/pending.
+The loop bench's first model comparison read model_error_pct of 23.75 % (tt), 37.4 % (ss) and 20.6 % (ff), against 20 %. The model settles from the 100 ps step with τ of 20.9 to 22.0 ns, the settling run with 27.7 to 33.4 ns, and the curves e - e∞ differ by 8.5 to 15.4 % of the step, so the τ term sets the figure. The transistor run from lock removes 0.138 to 0.238 of its error a cycle near its settled point, which is closer to the model's 0.11 to 0.12 than to the settling run's 0.075 to 0.09. On the bench's preset deck at tt, with the DACs feeding ``ctl`` and ``up`` or ``dn`` held high, the steering shares read 0.097 and 0.087, about 5 % under those that the model takes from the replica ring, which accounts for about a quarter of the gap. The rest is not isolated: the settling run leaves out the ring stages' gate load on ``ctl``, and the PFD's gain at large errors is taken from its overlap and its gain near zero. No fix is in yet, so model_agreement stays in signoff/pending.
