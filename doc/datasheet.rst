@@ -195,6 +195,6 @@ The ring, divider, logic and fault figures and the loop's at tt and ss are from 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. The parts not built yet are the phase-domain model with its Verilog-A oscillator and its rows, the model comparison, the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and three of the four planted faults.
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. The row model_agreement is not met: the model settles faster than the loop bench's settling run at every corner (section 4.1 and doc/failures.rst, F30). The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and two of the four planted faults. The planted steering mirror is not built because rerunning the model bench at every corner would take CI past its CPU budget.
 
-Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering share is 0.1 of I_osc in the netlist, under the 0.12 that holds β within 0.095 to 0.16 at every corner, and its up and down shares at ss are not yet within 5 %.
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source is one tenth of the ring's control devices, and its up and down shares are not shown within 5 % of each other over the whole control range at every corner (doc/failures.rst, F26). With the PFD's gain near zero of 1.30 to 1.34 the model reads bandwidths of 8.95 to 9.82 MHz with it.
