@@ -47,57 +47,42 @@ The whole transistor loop takes about 34 minutes of CPU a corner on this machine
 
 1. Preset. Open-loop runs of the bias, both DACs, the parked steering source and the ring with its loads give the band, fine code and fraction for 7.2 GHz, first at fine codes 160 and 352 and then at the two adjacent codes around the target. The same runs give the control current at the target and γ over the wide pair. The divider's legs are trimmed at the corner by the divider bench's own calibration.
 2. Settling run. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. The reference starts 100 ps late, and the run lasts 80 reference cycles, of which the last 40 are judged. Step ceiling 2 ps, and 1 ps where ngspice stalls at 2 ps.
-3. Transistor run from lock. The whole transistor deck, from the same preset and leg code, with the reference placed at the settling run's mean error over its judged cycles plus a 5 ps step. It lasts 20 reference cycles, with a 2 ps step ceiling, or 1 ps where ngspice stalls at 2 ps. The bench fails unless every reference cycle holds exactly one divided edge and the share of the error removed a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run, is at least 0.03, so that the loop corrects with the right sign wherever it settles. Spur, power and frequency are read over the last 16 cycles.
+3. Transistor run from lock. The whole transistor deck, from the same preset and leg code, with the reference placed at the settling run's mean error over its judged cycles plus a 5 ps step. It lasts 20 reference cycles, with a 2 ps step ceiling, or 1 ps where the settling run or this run stalls at 2 ps. The bench fails unless every reference cycle holds exactly one divided edge and the share of the error removed a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run, is at least 0.03, so that the loop corrects with the right sign wherever it settles. Spur, power and frequency are read over the last 16 cycles.
 4. Model comparison. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction and leg code, with the reference 100 ps late at its first steered edge, for the same 80 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares, the PFD's overlap and gain near zero and the BBPD's offset and hysteresis are measured at the corner by the steering and detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
 
-The figures at each corner are listed in the following table. Those at tt and ss are from the sign-off bench ``loop`` in a clean-clone CI, and those at ff from that CI's settling run and a run from lock with the final bench on the same preset (section 5).
+The figures at each corner are listed in the following table, from the sign-off bench ``loop`` in the clean-clone CI of the final netlists (section 5).
 
 =====================================  ==========  ==========  ==========  =================
 Figure                                 tt          ss          ff          Limit
 =====================================  ==========  ==========  ==========  =================
-Held error, last 40 cycles (settling)  5.56 ps     8.35 ps     4.37 ps     under 20 ps
-Settled error, mean (settling)         -1.01 ps    -2.16 ps    -0.00 ps
-Early decisions, share (settling)      0.95        0.9         0.65
+Held error, last 40 cycles (settling)  3.90 ps     6.23 ps     3.07 ps     under 20 ps
+Settled error, mean (settling)         -0.07 ps    -1.01 ps    0.72 ps
+Early decisions, share (settling)      0.8         0.775       0.525
 Slipped cycles (transistors)           0           0           0           0
-Share removed a cycle (transistors)    0.157       0.121       0.194       at least 0.03
-Reference spur (transistors)           -55.8 dBc   -52.4 dBc   -41.7 dBc   under -35 dBc
+Share removed a cycle (transistors)    0.166       0.138       0.238       at least 0.03
+Reference spur (transistors)           -57.4 dBc   -54.8 dBc   -41.5 dBc   under -35 dBc
 Supply power at 7.2 GHz (transistors)  1.81 mW     1.62 mW     2.27 mW     under 20 mW at tt
-Frequency offset (transistors)         -0.014 %    -0.018 %    0.005 %     within 0.05 %
+Frequency offset (transistors)         -0.012 %    -0.015 %    0.003 %     within 0.05 %
 Preset band, fine code                 22, 274.62  22, 242.88  22, 193.17
 Fine LSB at the preset                 3.576 MHz   3.581 MHz   3.456 MHz
 γ over the wide code pair              1.019       0.972       1.033
 Leg code trimmed at the corner         5           11          2
-CPU, preset and trim                   130 s       152 s       150 s
-CPU, settling run                      710 s       686 s       1480 s
-CPU, transistor run from lock          408 s       398 s       919 s
-CPU, whole bench                       20.8 min    20.6 min    42.5 min    30 minutes
+Model error (model against settling)   23.75 %     37.42 %     20.63 %     under 20 %
+τ, settling run and model              28.5, 21.7  33.4, 20.9  27.7, 22.0
+                                       ns          ns          ns
+e∞ difference, model less settling     3.09 ps     5.25 ps     2.29 ps
+CPU, whole bench                       1269 s      1186 s      2191 s      30 minutes
 =====================================  ==========  ==========  ==========  =================
 
-The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. By the fit of its share, the transistor run from lock settles toward 2.8 ps (tt), 6.3 ps (ss) and -8.5 ps (ff), while the settling run's mean lies within 2.2 ps of zero, so the two runs settle some ps apart. The settling run makes the divided clock's edge with kit inverters instead of the counter, and the cause of the difference has not been isolated. The -8.5 ps at ff is the static offset that sets its spur of -41.7 dBc. At ff both runs stalled at a 2 ps ceiling and ran again at 1 ps, and the CPU figures there are read from the CI's run times for the preset and the settling run and from the run from lock repeated with the final bench. The settling run's decisions are mostly early over its judged cycles, because the preset does not carry the integral path's settled share (loop_alternation in signoff/pending). The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF.
+The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. At ff both closed runs stalled at a 2 ps ceiling, and the settling run and the run from lock ran at 1 ps. The -41.5 dBc spur at ff comes from the static offset toward which the run from lock settles (it ends 7.4 ps early), while the settling run settles within 1 ps of zero at every corner. The settling run makes the divided clock's edge with kit inverters instead of the counter, and the cause of the difference has not been isolated. The early decisions over the settling run's judged cycles are 0.525 to 0.8 of the whole, because the preset does not carry the integral path's settled share (loop_alternation in signoff/pending). The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF.
+
+The model comparison fits the phase error of each run as e∞ + A e^(-t/τ) over 40 edges from its first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. The figure model_error_pct is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step. The difference of the two e∞ is printed apart and does not enter the figure. Note that both runs start from the same step, so an e∞ difference also appears in e - e∞ at the first edges, where it decays with τ. The model settles faster than the settling run at every corner, so the τ difference sets the figure and the row model_agreement is not met (doc/failures.rst, F30). The comparison's CPU, the steering and detector decks and the model run, is 50 to 58 s a corner.
 
 The lock transients at tt are shown in doc/plots/lock_transient.png (the settling run, and the transistor run from lock).
 
 The whole transistor run is kept as ``make loop-full CORNER=tt``. From the same 100 ps step at tt, with the temperature-flat bias and the new fine DAC, it held 5.97 ps over its last 40 of 80 cycles, with a spur of -55.6 dBc and 1.77 mW, in 2024 s of CPU at a 2 ps ceiling (schematic). The 2 ps ceiling reads the ring 0.054 % slower than 1 ps at band 22, fine 160 (open-loop runs of the preset deck at tt), and the preset carries that offset because it is found at the same ceiling. No 1 ps comparison of the whole run was made with the current netlists.
 
 The behavioural loop (``python3 model/loop_behavioural.py``), with every block behavioural and the same logic through d_cosim, holds 1.82 ps over its last 40 cycles from the same 100 ps start (model).
-
-The model comparison fits the phase error of each run as e∞ + A e^(-t/τ) over 40 edges from its first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. The figure model_error_pct is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step, with a limit of 20 %. The difference of the two e∞ is printed apart (model_einf_diff_ps) and does not enter the figure. Note that both runs start from the same step, so an e∞ difference also appears in e - e∞ at the first edges, where it decays with τ.
-
-The figures at tt are listed in the following table, from the loop bench at tt, settling run (schematic with behavioural oscillator and dividers) against the model.
-
-=====================================  ==========  =================
-Figure                                 tt          Limit
-=====================================  ==========  =================
-Model error, larger of both            23.75 %     under 20 %
-τ difference                           23.75 %
-Largest e - e∞ difference              8.79 %
-τ, settling run (schematic)            28.45 ns
-τ, model                               21.69 ns
-e∞ difference, model less schematic    3.09 ps
-CPU of the model comparison            57.9 s
-=====================================  ==========  =================
-
-The CPU figure holds the steering and detector decks and the model run, with the model's oscillator and logic already compiled. The model settles faster than the settling run at tt, so the τ difference sets the figure and the row model_agreement fails. The cause has not been isolated. The comparison has not been run at ss or ff.
 
 4.2 Block figures
 -----------------
@@ -178,19 +163,21 @@ CPU, whole bench                       518 s       512 s       528 s
 5 Verification cost
 ===================
 
-The CPU time of each bench run on this machine is listed in the following table, from the runs named in section 4. The machine ran the whole transistor loop deck at 15.3 s of CPU for each ns at a 1 ps ceiling, against 8.4 s in the first build, so its figures are about 1.8 times those of the first build's machine.
+The CPU time of each bench run in the clean-clone CI of the final netlists is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators it waited for.
 
-======================  ===========  ===================================
-Bench                   Runs in CI   CPU a run
-======================  ===========  ===================================
-ring                    6            90 to 296 s
-divider                 6            153 to 211 s
-loop                    3            1248 s (tt), 1236 s (ss), about 42 minutes (ff)
-logic                   1            41.5 s
-leg_wrap fault          1            43 s
-======================  ===========  ===================================
+======================  ===========  =======================================  ==========
+Bench                   Runs in CI   CPU a run                                CPU in all
+======================  ===========  =======================================  ==========
+ring                    6            101 s (125 °C) to 279 s (ff, -40 °C)     1009 s
+divider                 6            157 to 195 s                             1026 s
+model                   3            495 to 525 s                             1544 s
+loop                    3            1269 s (tt), 1186 s (ss), 2191 s (ff)    4646 s
+logic                   1            46 s                                     46 s
+divider_phases fault    6            167 to 190 s                             1067 s
+leg_wrap fault          1            50 s                                     50 s
+======================  ===========  =======================================  ==========
 
-The ring, divider, logic and fault figures and the loop's at tt and ss are from the clean-clone CI of the commit before the last change to the loop bench. That CI took 2394 s of wall time (40 minutes) and 111 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for) on 8 cores, and ended in SIGNOFF FAIL, because the transistor run from lock stalled at a 2 ps ceiling at ff (doc/failures.rst, F19). The last change repeats that run at 1 ps, and the ff figures come from the settling run of that CI and a run from lock with the changed bench (``benches/loop.py`` functions on the same preset). The CI of the final commit was not run to its end before this datasheet was written. With the ff bench at about 42 minutes, CI's CPU comes to about 125 minutes, under the 160 minutes that keep it within 120 minutes on 2 cores.
+That CI took 51 minutes of wall time on 8 cores and 162 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9723 s), of which the benches and faults above are 9388 s and the tables, the compiled models and pytest the rest. This is over the 160 minutes that keep CI within 120 minutes on 2 cores, and it is listed in signoff/pending (ci_cpu). The loop bench at ff takes 36.5 minutes, over the specification's 30 minutes a run, because both of its closed runs stall at a 2 ps ceiling and run at 1 ps (doc/failures.rst, F19). The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and both planted faults caught.
 
 6 Open items
 ============
