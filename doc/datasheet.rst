@@ -78,7 +78,7 @@ The held error is the peak magnitude of the reference phase error over the judge
 
 The model comparison fits the phase error of each run as e∞ + A e^(-t/τ) over 40 edges from its first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. The figure model_error_pct is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step. The difference of the two e∞ is printed apart and does not enter the figure. Note that both runs start from the same step, so an e∞ difference also appears in e - e∞ at the first edges, where it decays with τ. The model settles faster than the settling run at every corner, so the τ difference sets the figure and the row model_agreement is not met (doc/failures.rst, F30). The comparison's CPU, the steering and detector decks and the model run, is 50 to 58 s a corner.
 
-The lock transients at tt are shown in doc/plots/lock_transient.png (the settling run, and the transistor run from lock).
+The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the loop bench at tt in the same CI (the settling run, and the transistor run from lock).
 
 The whole transistor run is kept as ``make loop-full CORNER=tt``. From the same 100 ps step at tt, with the temperature-flat bias and the new fine DAC, it held 5.97 ps over its last 40 of 80 cycles, with a spur of -55.6 dBc and 1.77 mW, in 2024 s of CPU at a 2 ps ceiling (schematic). The 2 ps ceiling reads the ring 0.054 % slower than 1 ps at band 22, fine 160 (open-loop runs of the preset deck at tt), and the preset carries that offset because it is found at the same ceiling. No 1 ps comparison of the whole run was made with the current netlists.
 
