@@ -177,7 +177,7 @@ divider_phases fault    6            167 to 190 s                             10
 leg_wrap fault          1            50 s                                     50 s
 ======================  ===========  =======================================  ==========
 
-That CI took 51 minutes of wall time on 8 cores and 162 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9723 s), of which the benches and faults above are 9388 s and the tables, the compiled models and pytest the rest. This is over the 160 minutes that keep CI within 120 minutes on 2 cores, and it is listed in signoff/pending (ci_cpu). The loop bench at ff takes 36.5 minutes, over the specification's 30 minutes a run, because both of its closed runs stall at a 2 ps ceiling and run at 1 ps (doc/failures.rst, F19). The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and both planted faults caught.
+That CI took 51 minutes of wall time on 8 cores and 162 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9723 s), of which the benches and faults above are 9388 s and the tables, the compiled models and pytest the rest, while another loop bench run shared the machine for its first 21 minutes. A second clean-clone CI of the same code, with only documents changed, ran alone on the machine and took 46 minutes of wall time and 151 minutes of CPU (9083 s), under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of only 6 %. The loop bench at ff takes 36.5 minutes, over the specification's 30 minutes a run, because both of its closed runs stall at a 2 ps ceiling and run at 1 ps (doc/failures.rst, F19). The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and both planted faults caught.
 
 6 Open items
 ============
