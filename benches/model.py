@@ -65,7 +65,7 @@ JOBS          = 3
 
 AMPLITUDE_PS  = 2.0
 SIGMAS_PS     = (1.0, 0.5)
-TONE_PERIODS  = (400, 160, 100, 64, 50, 40)   # cycles a tone period, 1 to 10 MHz
+TONE_PERIODS  = (400, 160, 100, 64, 50, 40, 32, 20)   # cycles a tone period, 1 to 20 MHz
 TONE_CYCLES   = 1200          # measured cycles a tone, rounded to whole periods
 TONE_SETTLE   = 150
 FIRST_SETTLE  = 400
@@ -665,7 +665,7 @@ def main():
     parser = argparse.ArgumentParser(description="Phase-domain model of the loop.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--params", help="stored parameter file (JSON) in place of the fit")
-    parser.add_argument("--workdir", type=Path)
+    parser.add_argument("--workdir", type=lambda text: Path(text).resolve())
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--only", choices=("transfer", "ramp", "cold"), action="append")
     parser.add_argument("--boost-step", type=int, choices=range(4),
@@ -747,7 +747,11 @@ def main():
                 print(f"# jitter transfer, sigma_t = {sigma:g} ps, {label}, band {run.preset[0]},"
                       f" gains (dB) at " + ", ".join(f"{f:.2f}" for f in frequencies) + " MHz: "
                       + ", ".join(f"{g:+.2f}" for g in gains))
-                print(f"bandwidth_mhz = {transfer.bandwidth(frequencies, gains):.2f}")
+                found, bound = transfer.bandwidth_or_bound(frequencies, gains)
+                if bound:
+                    print(f"# the gain stays above -3 dB up to the top tone, so the bandwidth is at least"
+                          f" {found:.2f} MHz and is printed as that bound")
+                print(f"bandwidth_mhz = {found:.2f}")
                 print(f"peaking_db = {transfer.peaking(gains):.2f}")
             elif kind == "ramp":
                 ratio, t0, t1 = info

@@ -33,6 +33,15 @@ def test_law_gamma_and_inverse():
         pytest.approx(150e-6, rel=1e-9)
 
 
+def test_law_current_runs_on_past_the_ends():
+    for frequency in (FREQS[0] / 1.4, FREQS[-1] * 1.4):
+        expected = 1e-3 * (frequency / 36e9) ** (1 / GAMMA)
+        assert fit.law_current(CURRENTS, FREQS, frequency) == pytest.approx(expected, rel=1e-9)
+    for frequency in (FREQS[0] / 1.6, FREQS[-1] * 1.6):
+        with pytest.raises(FitError):
+            fit.law_current(CURRENTS, FREQS, frequency)
+
+
 def test_law_gamma_follows_the_segment():
     # gamma 1 below 100 uA and 2 above it
     currents = [50e-6, 100e-6, 200e-6]

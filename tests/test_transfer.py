@@ -87,6 +87,18 @@ def test_bandwidth_refuses_what_it_cannot_read():
         transfer.bandwidth([1, 2], [0.0])
 
 
+def test_bandwidth_or_bound_gives_the_crossing_or_the_top_tone():
+    frequencies = np.geomspace(1, 100, 41)
+    found, bound = transfer.bandwidth_or_bound(frequencies, first_order(frequencies, 8.0))
+    assert found == pytest.approx(8.0, rel=0.01) and not bound
+    found, bound = transfer.bandwidth_or_bound([1, 2, 4, 8], first_order([1, 2, 4, 8], 20.0))
+    assert found == 8 and bound
+    with pytest.raises(ValueError):
+        transfer.bandwidth_or_bound([1, 2, 4], [-4.0, -5.0, -6.0])
+    with pytest.raises(ValueError):
+        transfer.bandwidth_or_bound([1, 2, 4], [0.0, float("nan"), -1.0])
+
+
 def test_peaking_is_the_largest_gain_in_either_order():
     assert transfer.peaking([0.1, 1.4, 0.7, -3.5]) == pytest.approx(1.4)
     assert transfer.peaking([-3.5, 0.7, 1.4, 0.1]) == pytest.approx(1.4)

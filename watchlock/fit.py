@@ -75,12 +75,22 @@ def law_gamma(currents, frequencies, current):
     return float((y[index + 1] - y[index]) / (x[index + 1] - x[index]))
 
 
+# A steered ring can run past the law's end codes, so the inverse runs on
+# along the end segments, as the model's oscillator does, up to this ratio.
+LAW_REACH = 1.5
+
+
 def law_current(currents, frequencies, frequency):
-    """The current at which the law gives frequency."""
+    """The current at which the law gives frequency, log-log along the end segments outside it."""
     x, y = law(currents, frequencies)
     at = math.log(_number(frequency, "frequency")) if frequency > 0 else -math.inf
-    if not y[0] - 1e-9 <= at <= y[-1] + 1e-9:
+    reach = math.log(LAW_REACH)
+    if not y[0] - reach <= at <= y[-1] + reach:
         raise FitError(f"{frequency:.6g} lies outside the law's frequencies")
+    if at > y[-1]:
+        return float(math.exp(x[-1] + (at - y[-1]) * (x[-1] - x[-2]) / (y[-1] - y[-2])))
+    if at < y[0]:
+        return float(math.exp(x[0] + (at - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
     return float(math.exp(np.interp(at, y, x)))
 
 

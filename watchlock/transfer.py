@@ -51,6 +51,17 @@ def gain_db(gain):
 
 def bandwidth(frequencies, gains_db, level=-3.0):
     """First frequency where the gain falls through level, interpolated in log frequency."""
+    found, bound = bandwidth_or_bound(frequencies, gains_db, level)
+    if bound:
+        raise ValueError(f"bandwidth: the gain never falls below {level} dB")
+    return found
+
+
+def bandwidth_or_bound(frequencies, gains_db, level=-3.0):
+    """Bandwidth and False, or the top tone and True where the gain never falls through level.
+
+    The top tone is then a lower bound of the bandwidth.
+    """
     frequencies = _finite(frequencies, "frequencies", 2)
     gains_db = _finite(gains_db, "gains", 2)
     if len(frequencies) != len(gains_db):
@@ -63,8 +74,8 @@ def bandwidth(frequencies, gains_db, level=-3.0):
         if gains_db[index] < level:
             g0, g1 = gains_db[index - 1], gains_db[index]
             x0, x1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
-            return math.exp(x0 + (level - g0) * (x1 - x0) / (g1 - g0))
-    raise ValueError(f"bandwidth: the gain never falls below {level} dB")
+            return math.exp(x0 + (level - g0) * (x1 - x0) / (g1 - g0)), False
+    return float(frequencies[-1]), True
 
 
 def peaking(gains_db):
