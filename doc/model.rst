@@ -186,7 +186,7 @@ the oscillator, divider and detector sections of this datasheet.
 The loop starts from a preset on the band that serves 7.2 GHz (N = 18) at the
 corner's temperature. The reference carries seeded random jitter of sigma_t at
 every edge and, one after another, sinusoidal modulations of 2 ps peak at 1,
-2.5, 4, 6.25, 8 and 10 MHz. Each tone settles for 150 cycles
+2.5, 4, 6.25, 8, 10, 12.5 and 20 MHz. Each tone settles for 150 cycles
 and is then read over whole periods, about 1200 cycles, by projecting the
 divided clock's phase (the held error plus the reference's lateness) and the
 modulation on the sine and cosine of the tone. The gain is the ratio of the two
@@ -194,9 +194,11 @@ projections. The -3 dB point is interpolated in log frequency between the
 tones around it, and the peaking is the largest gain, or 0 dB where none is
 above unity. The cases are sigma_t = 1 ps and 0.5 ps, each with the boost at
 its default and disabled. Every case at every corner falls through -3 dB
-between 6.25 and 10 MHz and peaks at 4 MHz or below, so the tones end at
-10 MHz. The tones are run in rising order, and the ones above 10 MHz that
-followed changed no figure.
+between 6.25 and 10 MHz and peaks at 4 MHz or below. The tones at 12.5 and
+20 MHz place one tone on each side of the row's 12 MHz ceiling, so a loop
+that is too fast is still measured. Where the gain stays above -3 dB up to
+20 MHz, the bench says so and prints 20 MHz as a lower bound of the
+bandwidth, which fails the row.
 
 3.2 Fine span
 -------------
@@ -333,6 +335,19 @@ cpu_s, whole bench with the fit                      518             512        
 Every figure meets the specification at every corner: bandwidth 6 to 12 MHz,
 peaking under 1.5 dB, no slip and a ramp error under 50 ps, and a fine span
 over drift of at least 1. No cold start raised CAL_FAIL or SEARCH_FAIL.
+
+4.4 Planted steering mirror
+---------------------------
+
+The planted fault steer_mirror (``tests/faults/steer_mirror.patch``, applied
+by ``signoff run`` to a copy) gives the steering source's up and down mirrors
+four times their fins. The bench's fit then reads steering shares of 0.406 up
+and 0.307 down at tt and 0.443 and 0.340 at ff, against 0.100 and 0.094 at tt
+without it. Every transfer case stays above -3 dB up to 20 MHz at both
+corners, so bandwidth_mhz reads 20 MHz as a lower bound and the row fails.
+At tt the N = 14 ramps also slip 925 and 1272 times, because the long pulses
+of the steered ring leave the divider's window (model, ``benches/model.py``
+with the patch, transfer cases at tt and ff and the whole bench at tt).
 
 5 Cost
 ======
