@@ -153,3 +153,8 @@ F30 Model faster than the settling run
 ======================================
 
 The loop bench's first model comparison read model_error_pct of 23.75 % (tt), 37.4 % (ss) and 20.6 % (ff), against 20 %. The model settles from the 100 ps step with τ of 20.9 to 22.0 ns, the settling run with 27.7 to 33.4 ns, and the curves e - e∞ differ by 8.5 to 15.4 % of the step, so the τ term sets the figure. The transistor run from lock removes 0.138 to 0.238 of its error a cycle near its settled point, which is closer to the model's 0.11 to 0.12 than to the settling run's 0.075 to 0.09. On the bench's preset deck at tt, with the DACs feeding ``ctl`` and ``up`` or ``dn`` held high, the steering shares read 0.097 and 0.087, about 5 % under those that the model takes from the replica ring, which accounts for about a quarter of the gap. The rest is not isolated: the settling run leaves out the ring stages' gate load on ``ctl``, and the PFD's gain at large errors is taken from its overlap and its gain near zero. No fix is in yet, so model_agreement stays in signoff/pending.
+
+F31 Settled share against the preset's own residual
+===================================================
+
+The loop bench's preset was moved by the integral path's settled share (DR32), worked out from the model's PFD and BBPD equations at the BBPD's threshold with the parameters that the bench measures at the corner: steering shares of 0.0996 up and 0.0980 down, an overlap of 19.2 ps, a gain near zero of 1.334 and a BBPD offset of 0.89 ps at tt. The share came to +35 ppm, 0.071 of a fine LSB. At tt the settling run's judged decisions then read 0.925 early with a run of 37 equal ones, against 0.8 and 32 from the open-loop preset, with a held error of 4.28 ps against 3.90 ps, and the run from lock read -53.6 dBc against -57.4 dBc (loop bench at tt). The settling run settles at e∞ = -1.6 ps, which puts the ring at the preset code about 70 ppm fast in the closed-loop deck (worked out by hand from e∞ and the measured shares), the other way and twice the size of the computed share. The preset's own residual, from open-loop frequencies read over a few nanoseconds at a 2 ps ceiling on the ring, bias and DACs alone, is therefore as large as the share that it should carry. The change was not kept. Reading the frequency at the preset code in the closed-loop deck itself, with the loop held, is the next attempt.
