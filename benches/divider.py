@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from watchlock import kit, measure, rawfile, sim
-from watchlock.divider import WindowError, walk_window
+from watchlock.divider import TrimError, WindowError, leg_search, walk_window
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/divider"
@@ -208,24 +208,19 @@ class Bench:
 # ---------------------------------------------------------------------------
 
 def trim_failed(rates, target):
-    """CAL_FAIL: already above target at code 0, or still below it at the last code tried."""
-    return rates[0] >= target or rates[-1] < target
+    """CAL_FAIL: already above target at code 0, or still below it at the highest code tried."""
+    return rates[0] >= target or rates[max(rates)] < target
 
 
 def trim(bench, header, target):
-    """Step up from code 0 and keep the nearer of the first code at target and the one below."""
-    rates = []
-    for code in range(LEG_CODES):
-        guess = rates[-1] if rates else FREE_GUESS
-        rates.append(bench.free_rate(header, code, guess))
-        if rates[-1] >= target:
-            break
-    code = len(rates) - 1
-    if code > 0 and rates[-1] >= target and target - rates[-2] < rates[-1] - target:
-        code -= 1
-    if trim_failed(rates, target):
-        print(f"calibration would flag CAL_FAIL: {len(rates)} codes tried")
-    return code, rates
+    """Leg code of the start-up rule, and the rates measured on the way by code."""
+    try:
+        found = leg_search(lambda code, guess: bench.free_rate(header, code, guess), target, LEG_CODES, FREE_GUESS)
+    except TrimError as error:
+        raise BenchError(f"leg trim: {error}") from error
+    if found.failed:
+        print(f"calibration would flag CAL_FAIL: {len(found.rates)} codes tried")
+    return found.code, found.rates
 
 
 def ratio_text(counts):
@@ -343,8 +338,8 @@ def main():
     # trim at the other end
     if args.code is None:
         code, rates = trim(bench, trim_header, target)
-        steps = " ".join(f"{r / 1e9:.2f}" for r in rates)
-        print(f"trim at {trim_temp:g} C toward {target / 1e9:.3f} GHz: {steps} GHz")
+        steps = " ".join(f"{k}:{r / 1e9:.2f}" for k, r in sorted(rates.items()))
+        print(f"trim at {trim_temp:g} C toward {target / 1e9:.3f} GHz, code:GHz {steps}")
         if trim_failed(rates, target):
             raise BenchError(f"trim at {trim_temp:g} C does not reach {target / 1e9:.3f} GHz within the leg codes")
         guess = 0.7 * rates[code]

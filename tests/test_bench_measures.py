@@ -206,11 +206,12 @@ def test_trim_keeps_nearer_code(capsys):
 def test_trim_out_of_range_is_flagged(capsys):
     rates = [2.0e9 + 0.1e9 * code for code in range(divider.LEG_CODES)]
     code, tried = divider.trim(FreeRunning(rates), None, 9e9)
-    assert code == divider.LEG_CODES - 1 and len(tried) == divider.LEG_CODES
+    assert code == divider.LEG_CODES - 1 and max(tried) == code and tried[code] < 9e9
+    assert divider.trim_failed(tried, 9e9)
     assert "CAL_FAIL" in capsys.readouterr().out
 
-    code, _ = divider.trim(FreeRunning(rates), None, 1e9)
-    assert code == 0
+    code, tried = divider.trim(FreeRunning(rates), None, 1e9)
+    assert code == 0 and list(tried) == [0] and divider.trim_failed(tried, 1e9)
     assert "CAL_FAIL" in capsys.readouterr().out
 
 

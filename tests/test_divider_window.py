@@ -182,10 +182,9 @@ def load_bench():
     return module
 
 
-@pytest.mark.parametrize("rate", [9e9, 1e9])
-def test_failed_trim_fails_the_bench(rate, tmp_path, monkeypatch, capsys):
+def run_bench_on_rates(rates, tmp_path, monkeypatch):
     bench = load_bench()
-    monkeypatch.setattr(bench.Bench, "free_rate", lambda self, header, code, guess=None: rate)
+    monkeypatch.setattr(bench.Bench, "free_rate", lambda self, header, code, guess=None: rates(code))
     monkeypatch.setattr(bench.kit, "write", lambda names, path: path)
 
     def no_window(*args, **kwargs):
@@ -194,6 +193,17 @@ def test_failed_trim_fails_the_bench(rate, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "window", no_window)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(sys, "argv", ["divider.py", "--corner", "tt", "--temp", "-40", "--runs", str(tmp_path)])
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(bench.BenchError) as failure:
         bench.main()
+    return str(failure.value)
+
+
+@pytest.mark.parametrize("base", [9e9, 1e9])
+def test_failed_trim_fails_the_bench(base, tmp_path, monkeypatch, capsys):
+    run_bench_on_rates(lambda code: base + 1e6 * code, tmp_path, monkeypatch)
     assert "CAL_FAIL" in capsys.readouterr().out
+
+
+def test_trim_rate_that_does_not_rise_fails_the_bench(tmp_path, monkeypatch):
+    message = run_bench_on_rates(lambda code: 2e9, tmp_path, monkeypatch)
+    assert "does not rise" in message

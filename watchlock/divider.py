@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# divider.py    division window walked outward from its centre
+# divider.py    leg trim search and division window walk
 # ---------------------------------------------------------------------------
 
 import math
@@ -7,6 +7,10 @@ from dataclasses import dataclass
 
 
 class WindowError(ValueError):
+    pass
+
+
+class TrimError(ValueError):
     pass
 
 
@@ -129,3 +133,73 @@ def walk_window(check, centre, step, limits, bisections, mapper=map):
     walk = lambda direction: walk_edge(check, centre, direction, step, limits, bisections, tried)
     (low, low_at_limit), (high, high_at_limit) = mapper(walk, (-1, 1))
     return Window(low, high, low_at_limit, high_at_limit)
+
+
+# ---------------------------------------------------------------------------
+# Leg trim
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Trim:
+    code: int
+    rates: dict
+    failed: bool
+
+
+def _next_code(rates, low, high, target, codes):
+    """Secant guess of the first code at target, strictly between low and high."""
+    if high is None:
+        lower = sorted(rates)[-2:]
+        if len(lower) < 2:
+            return low + 1
+        slope = (rates[lower[1]] - rates[lower[0]]) / (lower[1] - lower[0])
+        if slope <= 0:
+            return codes - 1
+        return min(low + math.ceil((target - rates[low]) / slope), codes - 1)
+    share = (target - rates[low]) / (rates[high] - rates[low])
+    return min(max(low + math.ceil(share * (high - low)), low + 1), high - 1)
+
+
+def leg_search(rate, target, codes, first_guess):
+    """Leg code of the start-up calibration, from few free-running rates.
+
+    The calibration steps up from code 0 to the first code at target and keeps
+    the nearer of it and the code below. Because the rate rises with the code,
+    secant jumps from code 0 find the same two codes. rate(code, guess) returns
+    the rate at code, where guess is the rate of the nearest lower code measured
+    (first_guess at code 0), so a run is never shorter than the stepped one.
+    A rate that does not rise with the code raises TrimError.
+    """
+    if not target > 0:
+        raise TrimError(f"target {target!r} must be a positive rate")
+    if codes < 2:
+        raise TrimError(f"a trim needs at least two codes, not {codes}")
+    rates = {}
+
+    def measure(code):
+        lower = [k for k in rates if k < code]
+        value = rate(code, rates[max(lower)] if lower else first_guess)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            raise TrimError(f"rate {value!r} at code {code} is not a finite positive rate")
+        for k, known in rates.items():
+            if (k < code and known >= value) or (k > code and known <= value):
+                raise TrimError(f"rate at code {code} ({value:.6g}) does not rise with the code "
+                                f"against code {k} ({known:.6g})")
+        rates[code] = float(value)
+        return rates[code]
+
+    if measure(0) >= target:
+        return Trim(0, rates, True)
+
+    low, high = 0, None
+    while high is None or high - low > 1:
+        if high is None and low == codes - 1:
+            return Trim(low, rates, True)
+        code = _next_code(rates, low, high, target, codes)
+        if measure(code) >= target:
+            high = code
+        else:
+            low = code
+
+    code = low if target - rates[low] < rates[high] - target else high
+    return Trim(code, rates, False)
