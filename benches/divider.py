@@ -30,9 +30,9 @@ REF_CLOCK        = 400e6
 
 FREE_PERIODS     = 6         # of the guessed rate, the first quarter dropped
 FREE_GUESS       = 1.2e9     # under code 0 at ss and 125 C (1.63 GHz)
-SETTLE_CYCLES    = 12        # input cycles dropped after power-up
+SETTLE_CYCLES    = 4         # input cycles dropped after power-up, settled within 1.5
 CHECK_CYCLES     = 20
-COUNTER_SETTLE   = 24        # the chain may need ten input cycles to self-correct
+COUNTER_SETTLE   = 12        # the chain may need ten input cycles to self-correct
 COUNTER_PERIODS  = 5
 COUNTER_CAP      = 2.0       # search stops here, so the margin reads as a floor
 STEPS_A_CYCLE    = 50
