@@ -30,6 +30,7 @@ REF_CLOCK        = 400e6
 
 FREE_PERIODS     = 6         # of the guessed rate, the first quarter dropped
 FREE_GUESS       = 1.2e9     # under code 0 at ss and 125 C (1.63 GHz)
+LEG_STEP         = 0.15      # rise of code 1 over code 0 (a 1-fin leg on the 6-fin base)
 SETTLE_CYCLES    = 4         # input cycles dropped after power-up, settled within 1.5
 CHECK_CYCLES     = 20
 COUNTER_SETTLE   = 12        # the chain may need ten input cycles to self-correct
@@ -215,7 +216,8 @@ def trim_failed(rates, target):
 def trim(bench, header, target):
     """Leg code of the start-up rule, and the rates measured on the way by code."""
     try:
-        found = leg_search(lambda code, guess: bench.free_rate(header, code, guess), target, LEG_CODES, FREE_GUESS)
+        found = leg_search(lambda code, guess: bench.free_rate(header, code, guess), target, LEG_CODES,
+                           FREE_GUESS, LEG_STEP)
     except TrimError as error:
         raise BenchError(f"leg trim: {error}") from error
     if found.failed:

@@ -31,24 +31,25 @@ def stepped(table, target):
     return code, rates[0] >= target or rates[-1] < target
 
 
-def search(table, target=TARGET):
+def search(table, target=TARGET, first_step=None):
     calls = []
 
     def rate(code, guess):
         calls.append((code, guess))
         return table[code]
 
-    return leg_search(rate, target, len(table), FIRST_GUESS), calls
+    return leg_search(rate, target, len(table), FIRST_GUESS, first_step), calls
 
 
 # ---------------------------------------------------------------------------
 # Known answers
 # ---------------------------------------------------------------------------
 
-def test_ss_hot_table():
-    found, calls = search([rate * 1e9 for rate in SS_HOT])
+@pytest.mark.parametrize("first_step, runs", [(None, 5), (0.15, 4)])
+def test_ss_hot_table(first_step, runs):
+    found, calls = search([rate * 1e9 for rate in SS_HOT], first_step=first_step)
     assert (found.code, found.failed) == (11, False)
-    assert {11, 12} <= set(found.rates) and len(calls) <= 5
+    assert {11, 12} <= set(found.rates) and len(calls) == runs
 
 
 @pytest.mark.parametrize("target, code", [(2.95e9, 4), (3.05e9, 4), (3.125e9, 5), (3.15e9, 5)])
@@ -58,8 +59,9 @@ def test_nearer_code_either_side(target, code):
     assert found.code == code and not found.failed
 
 
+@pytest.mark.parametrize("first_step", [None, 0.02, 0.15, 0.6])
 @pytest.mark.parametrize("seed", range(40))
-def test_same_code_as_stepping(seed):
+def test_same_code_as_stepping(seed, first_step):
     generator = np.random.default_rng(seed)
     steps = generator.uniform(0.02, 0.5, CODES - 1) * 1e9
     if seed % 3 == 0:
@@ -68,14 +70,15 @@ def test_same_code_as_stepping(seed):
         steps = np.sort(steps)
     table = list(np.concatenate([[generator.uniform(1.0, 3.0) * 1e9], steps]).cumsum())
     for target in np.linspace(0.9 * table[0], 1.1 * table[-1], 23):
-        found, calls = search(table, target)
+        found, calls = search(table, target, first_step)
         assert (found.code, found.failed) == stepped(table, target)
         assert len(calls) == len(set(code for code, _ in calls))
 
 
-def test_guess_is_a_lower_rate_already_measured():
+@pytest.mark.parametrize("first_step", [None, 0.15, 0.6])
+def test_guess_is_a_lower_rate_already_measured(first_step):
     table = [rate * 1e9 for rate in SS_HOT]
-    _, calls = search(table)
+    _, calls = search(table, first_step=first_step)
     assert calls[0] == (0, FIRST_GUESS)
     measured = set()
     for code, guess in calls:
@@ -134,7 +137,9 @@ def test_garbled_rate_fails(bad):
         leg_search(lambda code, guess: table[code], 2.5e9, CODES, FIRST_GUESS)
 
 
-@pytest.mark.parametrize("target, codes", [(0.0, CODES), (-1e9, CODES), (TARGET, 1)])
-def test_bad_settings_fail(target, codes):
+@pytest.mark.parametrize("target, codes, first_step", [
+    (0.0, CODES, None), (-1e9, CODES, None), (TARGET, 1, None), (TARGET, CODES, 0.0), (TARGET, CODES, -0.1),
+])
+def test_bad_settings_fail(target, codes, first_step):
     with pytest.raises(TrimError):
-        leg_search(lambda code, guess: 3e9, target, codes, FIRST_GUESS)
+        leg_search(lambda code, guess: 3e9, target, codes, FIRST_GUESS, first_step)

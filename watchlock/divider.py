@@ -146,13 +146,16 @@ class Trim:
     failed: bool
 
 
-def _next_code(rates, low, high, target, codes):
+def _next_code(rates, low, high, target, codes, first_step):
     """Secant guess of the first code at target, strictly between low and high."""
     if high is None:
         lower = sorted(rates)[-2:]
         if len(lower) < 2:
-            return low + 1
-        slope = (rates[lower[1]] - rates[lower[0]]) / (lower[1] - lower[0])
+            if first_step is None:
+                return low + 1
+            slope = first_step * rates[low]
+        else:
+            slope = (rates[lower[1]] - rates[lower[0]]) / (lower[1] - lower[0])
         if slope <= 0:
             return codes - 1
         return min(low + math.ceil((target - rates[low]) / slope), codes - 1)
@@ -160,7 +163,7 @@ def _next_code(rates, low, high, target, codes):
     return min(max(low + math.ceil(share * (high - low)), low + 1), high - 1)
 
 
-def leg_search(rate, target, codes, first_guess):
+def leg_search(rate, target, codes, first_guess, first_step=None):
     """Leg code of the start-up calibration, from few free-running rates.
 
     The calibration steps up from code 0 to the first code at target and keeps
@@ -168,12 +171,17 @@ def leg_search(rate, target, codes, first_guess):
     secant jumps from code 0 find the same two codes. rate(code, guess) returns
     the rate at code, where guess is the rate of the nearest lower code measured
     (first_guess at code 0), so a run is never shorter than the stepped one.
-    A rate that does not rise with the code raises TrimError.
+    first_step, the expected rise of one code as a share of the rate at code 0,
+    sets the first jump, and without it code 1 is measured next. It moves only
+    the codes tried, never the code found. A rate that does not rise with the
+    code raises TrimError.
     """
     if not target > 0:
         raise TrimError(f"target {target!r} must be a positive rate")
     if codes < 2:
         raise TrimError(f"a trim needs at least two codes, not {codes}")
+    if first_step is not None and not first_step > 0:
+        raise TrimError(f"first step {first_step!r} must be a positive share")
     rates = {}
 
     def measure(code):
@@ -195,7 +203,7 @@ def leg_search(rate, target, codes, first_guess):
     while high is None or high - low > 1:
         if high is None and low == codes - 1:
             return Trim(low, rates, True)
-        code = _next_code(rates, low, high, target, codes)
+        code = _next_code(rates, low, high, target, codes, first_step)
         if measure(code) >= target:
             high = code
         else:
