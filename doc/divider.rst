@@ -116,13 +116,15 @@ cell, with four devices in series in every base and leg, had 154.
 Leg calibration targets a free-running rate of 4.05 GHz. With the counter at /8
 and a window of 128 reference cycles, this is a count of 162 (CAL_TARGET). The
 code steps up from 0 and keeps the nearer of the first code at or above the
-target and the one below.
+target and the one below. The divider bench finds the same code from fewer
+runs (section 8).
 
 The target is set by the ff corner, where the rate at a fixed code falls most
 from -40 to 125 °C and where the trim step is coarsest. It balances the low
 edge at -40 °C after a trim at 125 °C against the high edge at 125 °C after a
-trim at -40 °C. The free-running rates met on the way to the target at the trim
-temperature are listed in the following table (schematic, divider bench).
+trim at -40 °C. The free-running rates of every code up to the target at the
+trim temperature are listed in the following table (schematic, divider bench
+with its former trim, which measured every code from 0 up).
 
 =======  ======  ===========================================================
 Corner   Trim    Free-running rate from code 0 up (GHz)
@@ -145,7 +147,7 @@ divider bench).
 =========
 
 Correct division means that every output period holds exactly two input
-periods over at least 20 input cycles after 12 cycles of settling. The window
+periods over at least 20 input cycles after 4 cycles of settling. The window
 is the contiguous range of correct division around 6.35 GHz, walked outward
 from there (section 8). The counter margin is the highest rate at which
 ``div789`` divides by 8, over the free-running rate of the trimmed core at the
@@ -182,6 +184,14 @@ ngspice time, against 92 to 118 s recorded for it earlier. The bench now makes
 walk tries more points, but each point costs less. The window deck at 6.35 GHz,
 timed alone, took 8.2 s of CPU against 12.5 s with the former cell.
 
+With the trim search and the 4 settling cycles of section 8, the six runs of
+``python3 benches/divider.py --corner X --temp T`` at -40 and 125 °C took 108 to
+116 s of CPU (669 s in all) for 37 to 42 thousand time points. The former bench
+took 142 to 183 s (932 s in all) for 48 to 62 thousand time points, run from the
+same netlists on the same day, and both gave the leg codes and figures of the
+table above. The machine was shared with other simulations (load average 3 to 8
+on 8 cores), which spreads these CPU times by about 10 %.
+
 7 Outside the window
 ====================
 
@@ -208,6 +218,19 @@ kit INVx2 in place of the ``outbuf`` input. ``div2`` is loaded by ``div789``,
 and ``div_clk`` by 3 fF for the PFD and bang-bang detector inputs. The counter
 is checked alone, driven by the same source.
 
+The trim does not measure every code. It measures code 0, jumps to the code
+that a rise of 15 % of the code-0 rate a code would bring to the target, and
+then moves by secants between the nearest measured codes on each side of the
+target until it holds the first code at the target and the code below. Because
+the rate rises with the code, these are the two codes that the calibration's
+one-code steps end on, so the code found is the same. Each run lasts six
+periods of the nearest lower code measured, and a measured rate that does not
+rise with the code ends the bench with an error. The search is
+``watchlock.divider.leg_search``, whose pytest cases compare it with the stepped
+rule over random rising tables and cover the two failures, a falling rate and
+garbled rates. At ss and 125 °C it measures codes 0, 10, 11 and 12 where the
+stepped trim measured codes 0 to 12.
+
 The window is walked outward from 6.35 GHz on both sides in steps of 8 % in
 frequency, and each walk stops at its first failing point, so a hole wider than
 one step ends the window there. The edge is then bisected twice between the last
@@ -218,7 +241,7 @@ following table.
 ==========================  ================================================
 Setting                     Value
 ==========================  ================================================
-settling                    12 input cycles
+settling                    4 input cycles
 check                       20 input cycles, every output period /2
 window walk                 from 6.35 GHz, steps of 1.08 in frequency
 walk limits                 4.002 and 10.077 GHz (six steps each way)
@@ -228,7 +251,18 @@ time step                   trap, 50 steps a cycle, at most 2 ps
 ==========================  ================================================
 
 A 3 ps ceiling stopped a run at 5.04 GHz (tt, -40 °C) with a time step too
-small, so the ceiling stays at 2 ps. The bench prints ``cpu_s``, the CPU time of
-the bench and its ngspice runs. The walk is ``watchlock.divider.walk_window``,
+small, so the ceiling stays at 2 ps. The bench's window decks near the edges,
+rerun with a ceiling of 50 steps a cycle and no 2 ps limit, stopped in the same
+way at seven points from 4.67 to 5.04 GHz (ff and tt, -40 °C), and at ss and
+-40 °C the point at 4.491 GHz passed where it fails at 2 ps, which would move
+the low edge.
+
+In every window run of the six corner and temperature points, the last wrong
+output period after power-up starts within 1.4 input cycles, so 4 settling
+cycles are dropped. The counter divides by 8 from its first output period in
+every counter run, and 12 cycles are dropped ahead of its check, above the ten
+that any state needs to reach the valid cycle.
+
+The bench prints ``cpu_s``, the CPU time of the bench and its ngspice runs. The walk is ``watchlock.divider.walk_window``,
 whose pytest cases cover a window with a hole, a known window, the nearest
 failure on each side in either order and garbled points.
