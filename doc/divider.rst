@@ -147,7 +147,7 @@ divider bench).
 =========
 
 Correct division means that every output period holds exactly two input
-periods over at least 20 input cycles after 4 cycles of settling. The window
+periods over at least 20 input cycles after 8 cycles of settling. The window
 is the contiguous range of correct division around 6.35 GHz, walked outward
 from there (section 8). The counter margin is the highest rate at which
 ``div789`` divides by 8, over the free-running rate of the trimmed core at the
@@ -184,13 +184,15 @@ ngspice time, against 92 to 118 s recorded for it earlier. The bench now makes
 walk tries more points, but each point costs less. The window deck at 6.35 GHz,
 timed alone, took 8.2 s of CPU against 12.5 s with the former cell.
 
-With the trim search and the 4 settling cycles of section 8, the six runs of
-``python3 benches/divider.py --corner X --temp T`` at -40 and 125 °C took 108 to
-116 s of CPU (669 s in all) for 37 to 42 thousand time points. The former bench
-took 142 to 183 s (932 s in all) for 48 to 62 thousand time points, run from the
-same netlists on the same day, and both gave the leg codes and figures of the
-table above. The machine was shared with other simulations (load average 3 to 8
-on 8 cores), which spreads these CPU times by about 10 %.
+With the trim search and the 8 settling cycles of section 8, the six runs of
+``python3 benches/divider.py --corner X --temp T`` at -40 and 125 °C (schematic)
+took 118 to 150 s of CPU (785 s in all) for 41 to 46 thousand time points. The
+former bench took 142 to 183 s (932 s in all) for 48 to 62 thousand time
+points, 323 thousand in all against 266 thousand. Both were run from the same
+netlists on the same day and gave the leg codes and figures of the table above.
+The machine was shared with other simulations, at a load average of 3 to 5 on 8
+cores for the former bench and 7 to 9 for the present one, so the time points
+compare the two better than the CPU times do.
 
 7 Outside the window
 ====================
@@ -241,7 +243,7 @@ following table.
 ==========================  ================================================
 Setting                     Value
 ==========================  ================================================
-settling                    4 input cycles
+settling                    8 input cycles
 check                       20 input cycles, every output period /2
 window walk                 from 6.35 GHz, steps of 1.08 in frequency
 walk limits                 4.002 and 10.077 GHz (six steps each way)
@@ -258,8 +260,16 @@ way at seven points from 4.67 to 5.04 GHz (ff and tt, -40 °C), and at ss and
 the low edge.
 
 In every window run of the six corner and temperature points, the last wrong
-output period after power-up starts within 1.4 input cycles, so 4 settling
-cycles are dropped. The counter divides by 8 from its first output period in
+output period after power-up starts within 1.4 input cycles. The planted fault
+divider_phases, in contrast, makes wrong periods at any cycle, and its centre
+deck at ss and -40 °C has one 7.2 cycles in. With fewer than 8 settling cycles
+that centre fails, and the bench then stops with an error, which is no catch of
+the fault. 8 settling cycles are therefore dropped, which gives the same
+decisions as 12 in every window run of the six points (checked on the former
+bench's waveforms, cut at the shorter stop). With the fault applied, the bench
+at -40 °C reads a high edge of 6.350 GHz at ss and 7.407 GHz at ff, against
+6.727 and 7.551 GHz with 12 settling cycles (sign-off fault run), so the fault
+is still caught. The counter divides by 8 from its first output period in
 every counter run, and 12 cycles are dropped ahead of its check, above the ten
 that any state needs to reach the valid cycle.
 
