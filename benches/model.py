@@ -23,7 +23,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from watchlock import sim, transfer  # noqa: E402
+from watchlock import sim, transfer, wrdata  # noqa: E402
 
 # This file shadows the model folder for every bench that puts benches/ on
 # the path first, so the logic builder is loaded by path and kept under its
@@ -480,25 +480,9 @@ def read_edges(path, stop=None):
     With interp, ngspice also writes the stop time itself, which is dropped
     when stop is given.
     """
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 3:
-        raise ValueError(f"{path}: no data")
-    names = lines[0].split()
-    missing = [c for c in COLUMNS if c not in names]
-    if missing:
-        raise ValueError(f"{path}: no column {missing}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: truncated row")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as exc:
-        raise ValueError(f"{path}: garbled value") from exc
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: not a number in the data")
-    if stop is not None and abs(data[-1, 0] - stop) < 1e-3 * T_REF:
-        data = data[:-1]
-    table = {c: data[:, names.index(c)] for c in COLUMNS}
+    table = wrdata.read_columns(path, COLUMNS)
+    if stop is not None and abs(table["time"][-1] - stop) < 1e-3 * T_REF:
+        table = {name: values[:-1] for name, values in table.items()}
     cycles = table["time"] / T_REF - SAMPLE_AT
     if np.any(np.abs(cycles - np.round(cycles)) > 1e-3):
         raise ValueError(f"{path}: rows are not one a reference cycle")

@@ -19,6 +19,7 @@ sys.path.insert(0, str(HERE))
 
 import build_logic  # noqa: E402
 from watchlock.sim import FATAL, SimError  # noqa: E402
+from watchlock.wrdata import read_columns  # noqa: E402
 
 DECK = HERE / "loop_behavioural.sp"
 RUN = ROOT / "build/logic/loop_behavioural"
@@ -55,27 +56,6 @@ def preset_codes(params):
 # ---------------------------------------------------------------------------
 # Measures
 # ---------------------------------------------------------------------------
-
-def read_waves(path, columns=COLUMNS):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    names = lines[0].split()
-    missing = [c for c in columns if c not in names]
-    if missing:
-        raise ValueError(f"{path}: no column {missing}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: truncated row")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as exc:
-        raise ValueError(f"{path}: garbled value") from exc
-    if len(data) < 2 or np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-    return {c: data[:, names.index(c)] for c in columns}
-
 
 def rising_edges(time, wave, threshold):
     """Interpolated rising crossings; a wave leaving the threshold from rest counts once."""
@@ -136,7 +116,7 @@ def main():
         build_logic.build(ctrl=build_logic.preset_ctrl(18), band=band, fine=fine, frac=frac,
                           leg=8, folder=folder)
         waves_file, cpu = simulate(folder)
-        waves = read_waves(waves_file)
+        waves = read_columns(waves_file, COLUMNS)
         threshold = params["vdd"] / 2
         reference = rising_edges(waves["time"], waves["v(ref_clk)"], threshold)
         divided = rising_edges(waves["time"], waves["v(div_clk)"], threshold)

@@ -200,17 +200,6 @@ def test_held_error_needs_enough_cycles():
         loop_behavioural.held_error(np.zeros(39), cycles=40)
 
 
-@pytest.mark.parametrize("body", ["", "time v(ref_clk) v(div_clk)\n0 0 0\n1e-12 0.1\n",
-                                  "time v(ref_clk) v(div_clk)\n0 0 0\n1e-12 0.1 x\n",
-                                  "time v(ref_clk)\n0 0\n1e-12 0.1\n",
-                                  "time v(ref_clk) v(div_clk)\n1e-12 0 0\n0 0.1 0.1\n"])
-def test_garbled_waves_fail(tmp_path, body):
-    path = tmp_path / "waves.txt"
-    path.write_text(body)
-    with pytest.raises(ValueError):
-        loop_behavioural.read_waves(path)
-
-
 def test_preset_codes_from_the_law():
     params = {"f_target": 7.2, "f_center": 7.05, "band_step": 0.2, "fine_step": 0.0038}
     band, fine, frac = loop_behavioural.preset_codes(params)
