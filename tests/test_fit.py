@@ -62,6 +62,31 @@ def test_law_rejects_a_current_outside():
         fit.law_frequency(CURRENTS, FREQS, 300e-6)
     with pytest.raises(FitError):
         fit.law_gamma(CURRENTS, FREQS, 60e-6)
+    with pytest.raises(FitError):
+        fit.law_gamma(CURRENTS, FREQS, 300e-6)
+
+
+@pytest.mark.parametrize("frequency", [0.9 * FREQS[0], 1.1 * FREQS[-1], 0.0, -1e9, float("nan")])
+def test_law_current_rejects_a_frequency_outside(frequency):
+    with pytest.raises(FitError):
+        fit.law_current(CURRENTS, FREQS, frequency)
+
+
+@pytest.mark.parametrize("call", [fit.law_frequency, fit.law_gamma])
+@pytest.mark.parametrize("current", [0.0, -100e-6, float("inf"), "100e-6", None])
+def test_law_rejects_a_current_that_is_no_positive_number(call, current):
+    with pytest.raises(FitError):
+        call(CURRENTS, FREQS, current)
+
+
+def test_law_ends_hold_within_rounding():
+    low, high = CURRENTS[0] * (1 - 1e-12), CURRENTS[-1] * (1 + 1e-12)
+    assert fit.law_frequency(CURRENTS, FREQS, low) == pytest.approx(FREQS[0], rel=1e-9)
+    assert fit.law_frequency(CURRENTS, FREQS, high) == pytest.approx(FREQS[-1], rel=1e-9)
+    assert fit.law_gamma(CURRENTS, FREQS, low) == pytest.approx(GAMMA, rel=1e-9)
+    assert fit.law_gamma(CURRENTS, FREQS, high) == pytest.approx(GAMMA, rel=1e-9)
+    assert fit.law_current(CURRENTS, FREQS, FREQS[0] * (1 - 1e-12)) == pytest.approx(CURRENTS[0], rel=1e-9)
+    assert fit.law_current(CURRENTS, FREQS, FREQS[-1] * (1 + 1e-12)) == pytest.approx(CURRENTS[-1], rel=1e-9)
 
 
 def test_fine_span():

@@ -56,31 +56,34 @@ def law(currents, frequencies):
     return np.log(currents), np.log(frequencies)
 
 
+def _log_inside(value, axis, what):
+    """ln value, which must lie on the law's log axis to within rounding."""
+    value = _number(value, what)
+    at = math.log(value) if value > 0 else -math.inf
+    if not axis[0] - 1e-9 <= at <= axis[-1] + 1e-9:
+        raise FitError(f"{what} {value:.6g} lies outside the law, {math.exp(axis[0]):.6g} to {math.exp(axis[-1]):.6g}")
+    return at
+
+
 def law_frequency(currents, frequencies, current):
     """f at a current, linear in log f and log I between the law points."""
     x, y = law(currents, frequencies)
-    at = math.log(_number(current, "current")) if current > 0 else -math.inf
-    if not x[0] - 1e-9 <= at <= x[-1] + 1e-9:
-        raise FitError(f"{current:.6g} lies outside the law, {currents[0]:.6g} to {currents[-1]:.6g}")
+    at = _log_inside(current, x, "current")
     return float(math.exp(np.interp(at, x, y)))
 
 
 def law_gamma(currents, frequencies, current):
     """d ln f / d ln I at a current, from the law segment that holds it."""
     x, y = law(currents, frequencies)
-    at = math.log(_number(current, "current")) if current > 0 else -math.inf
-    if not x[0] <= at <= x[-1]:
-        raise FitError(f"{current:.6g} lies outside the law, {currents[0]:.6g} to {currents[-1]:.6g}")
-    index = min(int(np.searchsorted(x, at, side="right")) - 1, len(x) - 2)
+    at = _log_inside(current, x, "current")
+    index = min(max(int(np.searchsorted(x, at, side="right")) - 1, 0), len(x) - 2)
     return float((y[index + 1] - y[index]) / (x[index + 1] - x[index]))
 
 
 def law_current(currents, frequencies, frequency):
     """The current at which the law gives frequency."""
     x, y = law(currents, frequencies)
-    at = math.log(_number(frequency, "frequency")) if frequency > 0 else -math.inf
-    if not y[0] - 1e-9 <= at <= y[-1] + 1e-9:
-        raise FitError(f"{frequency:.6g} lies outside the law's frequencies")
+    at = _log_inside(frequency, y, "frequency")
     return float(math.exp(np.interp(at, y, x)))
 
 
