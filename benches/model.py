@@ -58,6 +58,8 @@ TRACK_EDGE    = 12            # first edge with steering on, after the straps ar
 PULSE_MAX_PS  = 2000.0        # under the 2480 ps that tau reaches
 STEP_MAX      = T_REF / 10    # cold start and transfer
 STEP_TRACK    = T_REF / 3     # ramps, which track from the start
+LEAD          = 1.5           # edge times from the logic's clock edge to the reference edge
+LEAD_TRACK    = 2.5           # ramps, whose codes then move next to the first breakpoint of a cycle
 XTRTOL        = "xtrtol=1000"
 XTRTOL_FINE   = "xtrtol=7"    # transfer
 SAMPLE_AT     = 0.5           # share of the cycle where held values are read
@@ -82,6 +84,7 @@ BOOST_KI      = {0: 8, 1: 4, 2: 2, 3: 1}
 BOOST_RUN     = {0: 12, 1: 16, 2: 24, 3: 32}
 RATIO_CODE    = {16: 0, 14: 1, 18: 2}
 
+STATUS_FLAGS  = ("lock", "lost", "cal_fail", "search_fail")
 COLUMNS = ("time", "v(eh)", "v(early)", "v(w_up)", "v(w_dn)", "v(freq)", "v(outside)",
            "v(band)", "v(fine)", "v(leg)", "v(lock)", "v(lost)", "v(cal_fail)", "v(search_fail)",
            "v(ph)", "v(temp)", "v(hold)", "v(osc_en)")
@@ -295,26 +298,31 @@ def strap_lines(run, defaults):
 
 
 def pwl_lines(name, node, times, values):
-    pairs = [f"{t:.6e} {v:.6f}" for t, v in zip(times, values)]
-    lines = [f"{name} {node} 0 pwl("]
+    """A B-source pwl in time, held at its first value before its first point.
+
+    A voltage source's PWL is searched from its first point at every load,
+    which made up about a sixth of a transfer run, while a B-source's pwl is
+    bisected. The B-source sets no breakpoints of its own, so every point
+    must fall on one of the deck's.
+    """
+    pairs = [f"0, {values[0]:.6f}"] + [f"{t:.6e}, {v:.6f}" for t, v in zip(times, values)]
+    lines = [f"{name} {node} 0 V = pwl(time,"]
     for start in range(0, len(pairs), 8):
-        lines.append("+ " + " ".join(pairs[start:start + 8]))
-    lines.append("+ )")
+        last = start + 8 >= len(pairs)
+        lines.append("+ " + ", ".join(pairs[start:start + 8]) + (")" if last else ","))
     return lines
 
 
 def table_lines(params):
+    """Band currents (uA), fine spans and free-running rates (GHz) for the model card."""
     lines = []
-    for node, end in (("i_cold", "-40"), ("i_hot", "125")):
+    for label, end in (("cold", "-40"), ("hot", "125")):
         ring = params["ring"][end]
-        table = ", ".join(f"{b}, {ua:.6g}" for b, ua in enumerate(ring["band_ua"]))
-        lines.append(f"B{node} {node} 0 V = pwl(v(band), {table})"
-                     f" * (1 + {ring['fine_span']:.6g}*v(fine)/{FINE_MAX})")
-    for node, end in (("free_cold", "-40"), ("free_hot", "125")):
-        rates = params["divider"]["free_ghz"][end]
-        table = ", ".join(f"{code}, {ghz:.6g}" for code, ghz in enumerate(rates))
-        lines.append(f"B{node} {node} 0 V = pwl(v(leg), {table})")
-    return "\n".join(lines) + "\n"
+        lines.append(f"+ span_{label}={ring['fine_span']:.6g}")
+        for name, values in ((f"band_{label}", ring["band_ua"]), (f"free_{label}", params["divider"]["free_ghz"][end])):
+            cards = [f"{name}{code}={value:.6g}" for code, value in enumerate(values)]
+            lines += ["+ " + " ".join(cards[start:start + 8]) for start in range(0, len(cards), 8)]
+    return lines
 
 
 def stop_time(run):
@@ -342,6 +350,7 @@ def param_lines(params, run, defaults, library):
              f".param t_stop       = {stop:.9e}",
              f".param t_sample     = {SAMPLE_AT * T_REF:.6e}",
              f".param t_max        = {STEP_TRACK if run.preset and not run.fine_step else STEP_MAX:.6e}",
+             f".param clock_lead   = {LEAD_TRACK if run.preset and not run.fine_step else LEAD}",
              "",
              ".model osc watchlock_osc vdd={vdd} f_ref=" + f"{F_REF_GHZ} law_scale={run.scale:.9f}",
              f"+ share_up={params['steer']['share_up']} share_down={params['steer']['share_down']}"
@@ -354,6 +363,7 @@ def param_lines(params, run, defaults, library):
         lines.append(f"+ {label}_x0={x0:.9f} {label}_dx={dx:.9f}")
         for start in range(0, LAW_POINTS, 4):
             lines.append("+ " + " ".join(f"{label}_y{k}={ys[k]:.9f}" for k in range(start, start + 4)))
+    lines += table_lines(params)
 
     lines += ["", f'.model straps_logic d_cosim simulation="{library}" delay=1p', ""]
     lines += strap_lines(run, defaults)
@@ -370,9 +380,10 @@ def param_lines(params, run, defaults, library):
     elif np.all(run.lateness == run.lateness[0]):
         lines.append(f"Vdref dref 0 {run.lateness[0]:.6f}")
     else:
-        # Each value stands from the sample of its edge, at one edge time.
+        # Each value stands from the sample of its edge, at one edge time,
+        # where Vtau sets a breakpoint.
         times = np.arange(len(run.lateness)) * T_REF + EDGE
-        lines += pwl_lines("Vdref", "dref", times, run.lateness)
+        lines += pwl_lines("Bdref", "dref", times, run.lateness)
     return "\n".join(lines) + "\n"
 
 
@@ -427,6 +438,63 @@ def build_logic_library():
         return LOGIC_LIBRARY
 
 
+def held_levels(run):
+    """Logic outputs that stay at their preset levels in tracking (band, leg,
+    counter ratio, enable and hold), by bit, as 0 or 1."""
+    if run.preset is None:
+        return {}
+    band, _, _, leg = run.preset
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
+    levels.update({f"leg{bit}": (leg >> bit) & 1 for bit in range(4)})
+    levels.update({"m7": int(run.ratio == 14), "m9": int(run.ratio == 18), "osc_en": 1, "hold": 0})
+    return levels
+
+
+def logic_text(status, held, vdd):
+    """The logic deck with some bridges replaced by fixed levels.
+
+    Each bridge is evaluated at every time point and costs a few percent of
+    a run. The status flags are held low unless the run stops on them, and a
+    preset run holds the outputs of held_levels, which check_held then
+    compares with the logic's own.
+    """
+    text = LOGIC_DECK.read_text()
+    levels = dict(held)
+    if not status:
+        levels.update({flag: 0 for flag in STATUS_FLAGS})
+    for name, level in levels.items():
+        found = re.findall(rf"^Aout_{name}\s+\[d_{name}\] \[{name}\] straps_out$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise sim.SimError(f"{LOGIC_DECK}: no single bridge for {name}")
+        text = text.replace(found[0], f"Vheld_{name} {name} vss {vdd if level else 0}")
+    return text
+
+
+def check_held(path, held, start):
+    """The logic's own outputs from eprint must equal the held levels from start on."""
+    names = list(held)
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != len(names) + 1:
+            continue
+        try:
+            time = float(fields[0])
+        except ValueError:
+            continue
+        rows.append((time, fields[1:]))
+    if not rows or rows[0][0] != 0:
+        raise sim.SimError(f"{path}: no event table of the held outputs")
+    expected = [f"{held[name]}s" for name in names]
+    settled = [row for row in rows if row[0] <= start][-1:] + [row for row in rows if row[0] > start]
+    for time, values in settled:
+        wrong = [f"{name} = {value}" for name, value, want in zip(names, values, expected) if value != want]
+        if wrong:
+            raise sim.SimError(f"{path}: the logic drove {', '.join(wrong)} at {time:.4e} s, "
+                               f"against the level held in the run")
+    return True
+
+
 def simulate(params, run, folder):
     """Run one case; returns the table of values read once a cycle."""
     folder = Path(folder)
@@ -434,12 +502,18 @@ def simulate(params, run, folder):
     osdi = build_oscillator()
     library = build_logic_library()
     (folder / "model_params.sp").write_text(param_lines(params, run, rtl_defaults(), library))
-    (folder / "model_tables.sp").write_text(table_lines(params))
-    deck_text = DECK.read_text().replace(".include logic.sp", f".include {LOGIC_DECK}")
+    held = held_levels(run)
+    (folder / "logic.sp").write_text(logic_text(run.stop_on_status, held, params["vdd"]))
+    deck_text = DECK.read_text()
     if XTRTOL not in deck_text:
         raise sim.SimError(f"{DECK}: no {XTRTOL}")
     if run.fine_step:
         deck_text = deck_text.replace(XTRTOL, XTRTOL_FINE)
+    held_file = folder / "held_outputs.txt"
+    held_file.unlink(missing_ok=True)
+    if held:
+        nodes = " ".join(f"xlogic.d_{name}" for name in held)
+        deck_text = deck_text.replace("\nrun\n", f"\nrun\neprint {nodes} > {held_file.name}\n")
     if run.stop_on_status:
         # The time of the stop is the last time point, so a run that stops
         # keeps every point and is resampled after the stop. linearize fills
@@ -462,6 +536,8 @@ def simulate(params, run, folder):
             if not (run.stop_on_status and text.startswith("doAnalyses: pause requested", m.start()))]
     if proc.returncode != 0 or hits or not edges.exists():
         raise sim.SimError(f"{run.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
+    if held:
+        check_held(held_file, held, run.start * T_REF)
     table = read_edges(edges, None if run.stop_on_status else stop_time(run))
     if run.stop_on_status:
         stopped = sim.measures(text).get("stopped")

@@ -2,9 +2,9 @@ watchlock phase-domain model of the loop
 * ---------------------------------------------------------------------------
 * loop_model.sp    phase-domain loop around the logic
 * ---------------------------------------------------------------------------
-* Run from a folder that holds model_params.sp (parameters, straps and the
-* logic library's card), model_tables.sp and a .spiceinit that loads
-* oscillator.osdi. benches/model.py writes all three.
+* Run from a folder that holds model_params.sp (parameters, code tables,
+* straps and the logic library's card), a copy of model/logic.sp and a
+* .spiceinit that loads oscillator.osdi. benches/model.py writes all three.
 
 .include model_params.sp
 .include logic.sp
@@ -17,10 +17,10 @@ Vss  vss   0 0
 Vrst rst_n 0 pwl(0 0 {1.6*t_ref} 0 {1.6*t_ref + edge} {vdd})
 
 * The logic's clock is a sine with no breakpoints. It rises through vdd/2
-* 1.5 edge times before k T_ref, so that the codes move inside the group of
-* breakpoints around the edge and add none of their own. The reference's
-* own lateness is the node dref, read by the detectors at k T_ref.
-Vref ref_clk 0 sin({vdd/2} {vdd/2} {1/t_ref} 0 0 {540*edge/t_ref})
+* clock_lead edge times before k T_ref, so that the codes move inside the
+* group of breakpoints around the edge. The reference's own lateness is the
+* node dref, read by the detectors at k T_ref.
+Vref ref_clk 0 sin({vdd/2} {vdd/2} {1/t_ref} 0 0 {360*clock_lead*edge/t_ref})
 
 * ---------------------------------------------------------------------------
 * Cycle timing
@@ -32,40 +32,28 @@ Vref ref_clk 0 sin({vdd/2} {vdd/2} {1/t_ref} 0 0 {540*edge/t_ref})
 * the detectors track and then hold the error, and the next pulse starts.
 * The master and the prior decision track over the rest of the cycle. No two
 * gates that feed each other are open at once. The oscillator drives the
-* gates move, smp and body from tau and near.
+* gates move, smp and body from tau and near, and holds master, acc and the
+* detectors' eh, ph and prev.
 Vtau  tau  0 pulse(0 {t_ref_ps - 3*edge_ps} {edge} {t_ref - 3*edge} {edge} {edge} {t_ref})
 Vnear near 0 pulse(0 1 {t_ref - 2*edge} {edge} {edge} {edge} {t_ref})
 Vready ready 0 pwl(0 0 {start} 0 {start + edge} 1)
-Nmst  sum  master body hold
-Nacc  master acc  move hold
 
 * ---------------------------------------------------------------------------
-* Codes and control current
+* Oscillator, dividers, detectors and holds
 * ---------------------------------------------------------------------------
-Bband band 0 V = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4)) / vdd
-Bfine fine 0 V = (v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4)
-+              + 32*v(fine5) + 64*v(fine6) + 128*v(fine7) + 256*v(fine8)) / vdd
-Bleg  leg  0 V = (v(leg0) + 2*v(leg1) + 4*v(leg2) + 8*v(leg3)) / vdd
-
-* i_cold, i_hot (uA) and free_cold, free_hot (GHz) come with the tables.
-.include model_tables.sp
-
-* ---------------------------------------------------------------------------
-* Oscillator, dividers and detectors
-* ---------------------------------------------------------------------------
+* The oscillator decodes the logic's code bits into band, fine and leg and
+* reads its current and free-running tables from the model card. It computes
+* the wrapped time error err (ps, positive = divided clock late), the PFD's
+* pulse widths from the held error eh and the BBPD's decision early from eh
+* and the previous decision prev. The holds are in the same instance because
+* ngspice loads each OSDI device type inside an OpenMP region of its own,
+* which cost about as much as the devices themselves.
 Nosc phi div_clk freq outside sum err w_up w_dn early move smp body
-+    i_cold i_hot temp osc_en hold m7 m9 free_cold free_hot ready tau near
-+    acc eh ph prev dref osc
-
-* ---------------------------------------------------------------------------
-* Detectors
-* ---------------------------------------------------------------------------
-* The oscillator computes the wrapped time error err (ps, positive = divided
-* clock late), the PFD's pulse widths from the held error eh and the BBPD's
-* decision early from eh and the previous decision prev.
-Nerr  err  eh   smp hold
-Nprop prop_en ph smp hold
-Nprev early prev body hold
++    band fine leg master acc eh ph prev
++    band0 band1 band2 band3 band4
++    fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
++    leg0 leg1 leg2 leg3
++    temp osc_en hold m7 m9 prop_en ready tau near dref osc
 
 * ---------------------------------------------------------------------------
 * Logic
@@ -91,7 +79,6 @@ Xlogic vdd vss ref_clk rst_n div_clk early
 * the step then took 50 to 100 points to recover in about one cycle in six.
 * The bench sets it back to 7 for the jitter transfer (benches/model.py).
 * interp writes one row a reference cycle as the run goes.
-.model hold watchlock_track
 .options method=gear maxord=2 xtrtol=1000 interp
 .tran {t_ref} {t_stop} {t_sample} {t_max} uic
 
