@@ -108,26 +108,43 @@ bits. The fine code leaves the wrapper in binary. The divided clock that the
 logic counts runs a quarter of a reference cycle behind the phase node, so
 that the hand-over of a pulse's phase never lands on one of its edges.
 
+Each of the logic's outputs that the analog side reads has a bridge of its
+own, and each bridge is evaluated at every time point. In tracking the logic
+never changes the band, the leg code, ``m7``, ``m9``, ``osc_en`` or ``hold``,
+so a preset run (transfer, ramp and the loop bench's comparison) drives these
+nodes from fixed levels at their preset values instead. The run then prints
+the logic's own outputs with ``eprint``, and the bench fails the run if any of
+them differs from its fixed level when the phase starts to count, half a cycle
+before edge 12, or changes after it. The status flags LOCK, LOST, CAL_FAIL and SEARCH_FAIL have bridges only in
+the cold starts, which stop on them, and read low in every other run.
+
 1.5 Time step
 -------------
 
 Every gate of a cycle moves in one group of breakpoints, two edge times
 (10 ps each) before the reference edge to one after it. The logic's clock is a
-sine with no breakpoints, which rises 15 ps before the edge, so the codes
-change inside that group. Gear integration restarts at first order on each
-breakpoint and integrates the piecewise constant rates exactly. A preset run
-from a 100 ps step at ceilings of 250 ps and 62.5 ps gave errors within
-0.05 ps of each other at every edge.
+sine with no breakpoints, which rises 1.5 edge times (15 ps) before the edge,
+so the codes change inside that group. Gear integration restarts at first
+order on each breakpoint and integrates the piecewise constant rates exactly.
+A preset run from a 100 ps step at ceilings of 250 ps and 62.5 ps gave errors
+within 0.05 ps of each other at every edge.
+
+A code that changes 1 ps before the breakpoint at -1 edge time restarts the
+step twice in quick succession. In the ramps the logic's clock therefore rises
+2.5 edge times before the edge, where the code changes 2 ps after the group's
+first breakpoint, which cut the ramp's Newton iterations by 7 % (model, the
+ramp at tt, N = 18, from -40 °C, 1000 cycles). The ramp errors moved by up to
+0.05 ps (section 5).
 
 The time step is set for each kind of run as listed in the following table.
 
-==============  ==========  ========  =====================================
-Run             Ceiling     xtrtol    Rows written
-==============  ==========  ========  =====================================
-Ramp            T_ref / 3   1000      one a cycle (``interp``)
-Transfer        T_ref / 10  7         one a cycle (``interp``)
-Cold start      T_ref / 10  1000      every point, resampled after the stop
-==============  ==========  ========  =====================================
+==============  ==========  ========  ==========  =====================================
+Run             Ceiling     xtrtol    Clock lead  Rows written
+==============  ==========  ========  ==========  =====================================
+Ramp            T_ref / 3   1000      2.5 edges   one a cycle (``interp``)
+Transfer        T_ref / 10  7         1.5 edges   one a cycle (``interp``)
+Cold start      T_ref / 10  1000      1.5 edges   every point, resampled after the stop
+==============  ==========  ========  ==========  =====================================
 
 Each hold settles within femtoseconds of its gate opening. At xtrtol = 7 the
 step then took 50 to 100 points to recover in about one cycle in six, and a
@@ -142,9 +159,16 @@ the ramp's step the transfer at sigma_t = 0.5 ps with the boost on moved by
 from the last one, and its divided clock can run far from f_ref while the
 band is searched.
 
-The detectors, the cycle's gates and the held sum are evaluated in the
-Verilog-A module, not in B-sources, and each of the logic's outputs has a
-bridge of its own.
+The detectors, the cycle's gates, the five track-holds, the decoding of the
+code bits and the tables of band current and free-running rate are all
+evaluated in the one Verilog-A instance, not in B-sources or further OSDI
+devices. ngspice loads each OSDI device type inside an OpenMP region of its
+own, even with one thread. Moving the holds into the oscillator's device type
+cut a ramp's CPU time by about 14 %, and the OpenMP calls with the system
+calls under them still took about a fifth of it (perf, a ramp at tt). The
+reference's lateness in the transfer and the cold starts is a
+B-source ``pwl`` in time, which is bisected at each load, where the PWL of a
+voltage source is searched from its first point.
 
 2 Parameters
 ============
@@ -332,23 +356,48 @@ cpu_s, whole bench with the fit                      518             512        
 
 Every figure meets the specification at every corner: bandwidth 6 to 12 MHz,
 peaking under 1.5 dB, no slip and a ramp error under 50 ps, and a fine span
-over drift of at least 1. No cold start raised CAL_FAIL or SEARCH_FAIL.
+over drift of at least 1. No cold start raised CAL_FAIL or SEARCH_FAIL. The
+figures that moved with the faster deck of sections 1.4 and 1.5 are listed in
+section 5.
 
 5 Cost
 ======
 
-The bench's model runs take 339 to 346 s of CPU a corner on this machine, and
-the whole bench with its fit 512 to 528 s (section 4.3, three corners run at
-once on 8 cores). The former deck, with B-source detectors,
-wide bridges, every time point kept, xtrtol = 7, a ceiling of T_ref / 10 and
-nine tones, took 654 s at tt on the same parameter files and gave the same
-figures within 0.14 ps of ramp error and 0.05 MHz and 0.02 dB of transfer,
-with equal cold starts. Single runs of the bench's cases at tt took about 50 s
-for each ramp, 21 s for each transfer case and 16 s for the cold start at
-N = 18 (model, before the bridges were split). The whole bench is therefore
-over the plan's 8 minutes a corner by about 10 %.
+The CPU time of the bench is given in the following table (model runs, with
+the fit's schematic block runs in cpu_s), from ``benches/model.py --corner X
+--jobs 2`` before and after the deck changes of sections 1.4 and 1.5. The
+benches were run one at a time on this machine while other jobs kept its load
+at 5 to 8 on 8 cores. Two runs of the same code at tt differed by 8 % (before)
+and 11 % (after), so both are listed.
 
-A time point costs 40 to 50 µs. A short ramp with the logic replaced by
-fixed sources took about a quarter less a point, and a profile of a ramp run
-at tt put 4 % of the time in the oscillator's compiled model, so most of the
-rest is ngspice's own load and bookkeeping.
+======  ==============  ==============  ==============  ==============
+Corner  cpu_s before    cpu_s after     cpu_model_s     cpu_model_s
+                                        before          after
+======  ==============  ==============  ==============  ==============
+tt      483.0, 446.4    382.1, 341.4    324.9, 297.5    195.7, 190.9
+ff      437.9           330.9           270.0           165.9
+======  ==============  ==============  ==============  ==============
+
+The whole bench takes 22 % less CPU time at tt (means of the two runs) and
+24 % less at ff, and stays within the plan's 8 minutes a corner. Its model
+runs take 38 % less. In single runs at tt a ramp now takes about 30 s (49 s
+before), a transfer case 12 s (21 s) and a cold start 10 s (16 s). The fit, 150 to 185 s a corner, is unchanged: its nine detector
+decks take about 40 s, the ring's levels and laws about 48 s and the divider's
+decks about 65 s, and a shorter gap between the two edges of a detector deck
+(2 ns for 3 ns) flipped a BBPD decision of the bisection at tt, so the decks
+keep their timing.
+
+With the faster deck, at tt the transfer at sigma_t = 1 ps reads 8.99 MHz and
+0.00 dB with the boost at its default and 9.01 MHz and 0.00 dB with it
+disabled (8.95 MHz, 0.04 dB and 9.00 MHz, 0.04 dB in section 4.3), and the
+ramp errors moved by up to 0.05 ps. At ff the ramp errors moved by up
+to 0.16 ps (2.60, 1.88, 2.68 and 2.04 ps to 2.65, 1.88, 2.52 and 1.99 ps).
+Every other figure, and every cold start, is equal.
+
+A ramp cycle costs about 29 time points and 2.8 Newton iterations a point. A
+profile of a ramp at tt put about a fifth of the time in the OpenMP region
+around the OSDI load and the system calls under it, which one thread does not
+avoid, and most of the rest in ngspice's load of the bridges and its own
+bookkeeping. The transfer keeps xtrtol = 7, because at 20 the bandwidth at
+sigma_t = 0.5 ps with the boost disabled moved by 0.08 MHz and the peaking with
+the boost at its default by 0.04 dB (model, tt).

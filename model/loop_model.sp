@@ -46,8 +46,8 @@ Vready ready 0 pwl(0 0 {start} 0 {start + edge} 1)
 * the wrapped time error err (ps, positive = divided clock late), the PFD's
 * pulse widths from the held error eh and the BBPD's decision early from eh
 * and the previous decision prev. The holds are in the same instance because
-* ngspice loads each OSDI device type inside an OpenMP region of its own,
-* which cost about as much as the devices themselves.
+* ngspice loads each OSDI device type inside an OpenMP region of its own, and
+* a second type cost about a seventh of a ramp's CPU time.
 Nosc phi div_clk freq outside sum err w_up w_dn early move smp body
 +    band fine leg master acc eh ph prev
 +    band0 band1 band2 band3 band4
