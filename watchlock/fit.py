@@ -56,22 +56,27 @@ def law(currents, frequencies):
     return np.log(currents), np.log(frequencies)
 
 
+def _log_inside(value, axis, what, reach=1e-9):
+    """ln value, which must lie on the law's log axis to within reach (rounding by default)."""
+    value = _number(value, what)
+    at = math.log(value) if value > 0 else -math.inf
+    if not axis[0] - reach <= at <= axis[-1] + reach:
+        raise FitError(f"{what} {value:.6g} lies outside the law, {math.exp(axis[0]):.6g} to {math.exp(axis[-1]):.6g}")
+    return at
+
+
 def law_frequency(currents, frequencies, current):
     """f at a current, linear in log f and log I between the law points."""
     x, y = law(currents, frequencies)
-    at = math.log(_number(current, "current")) if current > 0 else -math.inf
-    if not x[0] - 1e-9 <= at <= x[-1] + 1e-9:
-        raise FitError(f"{current:.6g} lies outside the law, {currents[0]:.6g} to {currents[-1]:.6g}")
+    at = _log_inside(current, x, "current")
     return float(math.exp(np.interp(at, x, y)))
 
 
 def law_gamma(currents, frequencies, current):
     """d ln f / d ln I at a current, from the law segment that holds it."""
     x, y = law(currents, frequencies)
-    at = math.log(_number(current, "current")) if current > 0 else -math.inf
-    if not x[0] <= at <= x[-1]:
-        raise FitError(f"{current:.6g} lies outside the law, {currents[0]:.6g} to {currents[-1]:.6g}")
-    index = min(int(np.searchsorted(x, at, side="right")) - 1, len(x) - 2)
+    at = _log_inside(current, x, "current")
+    index = min(max(int(np.searchsorted(x, at, side="right")) - 1, 0), len(x) - 2)
     return float((y[index + 1] - y[index]) / (x[index + 1] - x[index]))
 
 
@@ -83,10 +88,7 @@ LAW_REACH = 1.5
 def law_current(currents, frequencies, frequency):
     """The current at which the law gives frequency, log-log along the end segments outside it."""
     x, y = law(currents, frequencies)
-    at = math.log(_number(frequency, "frequency")) if frequency > 0 else -math.inf
-    reach = math.log(LAW_REACH)
-    if not y[0] - reach <= at <= y[-1] + reach:
-        raise FitError(f"{frequency:.6g} lies outside the law's frequencies")
+    at = _log_inside(frequency, y, "frequency", reach=math.log(LAW_REACH))
     if at > y[-1]:
         return float(math.exp(x[-1] + (at - y[-1]) * (x[-1] - x[-2]) / (y[-1] - y[-2])))
     if at < y[0]:
