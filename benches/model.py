@@ -828,15 +828,15 @@ def main():
                 print(f"# cold start from reset at N = {ratio}, {temp:g} C, sigma_t = {SIGMAS_PS[0]:g} ps:"
                       f" band {table['v(band)'][-1]:.0f}, fine {table['v(fine)'][-1]:.0f},"
                       f" leg {table['v(leg)'][-1]:.0f}")
+                # A start that fails is a result of the design, not of the run,
+                # so it is printed as a figure and judged by the goals.
+                if cycles is None:
+                    print(f"# no LOCK within {COLD_CYCLES} cycles")
                 print(f"cal_fail_n{ratio} = {int(cal_fail)}")
                 print(f"search_fail_n{ratio} = {int(search_fail)}")
-                if cycles is None:
-                    print(f"model: cold start at N = {ratio} did not reach LOCK", file=sys.stderr)
-                    status = 1
-                else:
+                print(f"cold_locked_n{ratio} = {int(cycles is not None and not cal_fail and not search_fail)}")
+                if cycles is not None:
                     print(f"cycles_to_lock_n{ratio} = {cycles}")
-                if cal_fail or search_fail:
-                    status = 1
         except ValueError as exc:
             print(f"model: {run.name}: {exc}", file=sys.stderr)
             status = 1

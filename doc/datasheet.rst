@@ -80,7 +80,7 @@ The model comparison fits the phase error of each run as e∞ + A e^(-t/τ) over
 
 The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the loop bench at tt in the same CI (the settling run, and the transistor run from lock).
 
-The whole transistor run is kept as ``make loop-full CORNER=tt``. From the same 100 ps step at tt, with the temperature-flat bias and the new fine DAC, it held 5.97 ps over its last 40 of 80 cycles, with a spur of -55.6 dBc and 1.77 mW, in 2024 s of CPU at a 2 ps ceiling (schematic). The 2 ps ceiling reads the ring 0.054 % slower than 1 ps at band 22, fine 160 (open-loop runs of the preset deck at tt), and the preset carries that offset because it is found at the same ceiling. No 1 ps comparison of the whole run was made with the current netlists.
+The whole transistor run is kept as ``make loop-full CORNER=tt``, and ``make loop-step-check CORNER=tt`` runs it at the bench's 2 ps ceiling and at 1 ps side by side. From the same 100 ps step at tt it held 5.19 ps over its last 40 of 80 cycles at 2 ps, with a spur of -61.8 dBc and 1.81 mW, in 1527 s of CPU, and 6.23 ps at 1 ps, with -61.7 dBc and 1.81 mW, in 2432 s (schematic). The held errors are 1.04 ps apart, over the plan's 0.5 ps, while the frequencies over the judged cycles, 0.0015 % and 0.0017 % above N f_ref, agree within 0.05 %. Each run finds its own preset at its own ceiling, and the 2 ps preset lies 1.09 LSB higher, because the 2 ps ceiling reads the ring 0.054 % slow. Every judged decision of both runs is late, so their integral paths are still walking (loop_step_check and loop_alternation in signoff/pending).
 
 The behavioural loop (``python3 model/loop_behavioural.py``), with every block behavioural and the same logic through d_cosim, holds 1.82 ps over its last 40 cycles from the same 100 ps start (model).
 
