@@ -44,7 +44,7 @@ CORRECTION     = 10           # its first cycles, printed
 OFFSET         = -5e-12       # its start against the settling run's error
 LEAST_SHARE    = 0.03         # least share of the error removed a cycle
 SPUR_CYCLES    = 16
-MODEL_STEPS    = (2e-12, 1e-12)  # settling-run step ceilings, each where the one before stalls
+CHARGE_TOL     = 1e-16        # chgtol of the settling run, under the charge of one local net
 EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
 FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
 FRAC_BITS      = 10
@@ -179,7 +179,7 @@ def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
 # ---------------------------------------------------------------------------
 
 def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None, folder=None,
-         top=None, step=STEP_PS * 1e-12):
+         top=None, step=STEP_PS * 1e-12, charge_tol=None):
     """The loop deck: static codes tie the code nets to rails, else the logic drives them.
 
     With stop None it is an operating point, for the top level without its
@@ -232,8 +232,13 @@ def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None,
         lines += ["", ".control", "set filetype=binary", "op", f"write {name}.raw", ".endc", ".end"]
     else:
         saved = " ".join(f"v({net})" for net in SAVED)
+        # The default chgtol (10 fC) is above the charge of any local net, so the
+        # truncation error never shortens the step and an edge is crossed in one
+        # step at the ceiling. A Newton solve that fails there leaves NaN in the
+        # solution, which every retry of the OSDI devices starts from.
+        options = "method=trap" + (f" chgtol={charge_tol:.0e}" if charge_tol else "")
         lines += ["",
-                  ".options method=trap",
+                  f".options {options}",
                   f".tran {step:.1e} {stop:.6e} 0 {step:.1e}",
                   f".save {saved} i(vdd)",
                   ".control",
@@ -548,7 +553,7 @@ def model_agreement(settling_ps, model_ps):
 # Closed loop
 # ---------------------------------------------------------------------------
 
-def closed_loop(ctx, preset, name, cycles, start_error, step, top=None):
+def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_tol=None):
     """A run from the preset with the reference start_error after the divided clock."""
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -561,7 +566,7 @@ def closed_loop(ctx, preset, name, cycles, start_error, step, top=None):
     # lands, so that the reference can be placed start_error after it.
     first_ref = 1e-9
     plot = simulate(deck(ctx, f"{name}_align", SETTLE + 1.2 * T_REF, first_ref, state, card=card,
-                         step=step, top=top, folder=folder))
+                         step=step, top=top, folder=folder, charge_tol=charge_tol))
     t, level = plot.axis, ctx.corner.vdd / 2
     div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
     ref_edges = measure.crossings(t, plot["v(ref)"], level, "rise")
@@ -576,20 +581,19 @@ def closed_loop(ctx, preset, name, cycles, start_error, step, top=None):
     # steered pulse is that of the next reference edge.
     release = start - T_REF / 2
     plot = simulate(deck(ctx, name, start + cycles * T_REF, ref_delay, state, card=card,
-                         release=release, step=step, top=top, folder=folder))
+                         release=release, step=step, top=top, folder=folder, charge_tol=charge_tol))
     return plot, start
 
 
-def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None):
+def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None, charge_tol=None):
     """A closed-loop run, again at the next finer step ceiling where ngspice stalls.
 
-    The settling run stalls at the first divided-clock edge with a ceiling of
-    3 ps or more, and at ff, -40 C, both runs stalled at 2 ps part-way with
-    "timestep too small" (doc/failures.rst, F19). Returns the ceiling used too.
+    A stall is a Newton solve that failed across a fast edge, after which
+    ngspice cannot recover (doc/failures.rst, F19). Returns the ceiling used too.
     """
     for step in steps:
         try:
-            plot, start = closed_loop(ctx, preset, name, cycles, start_error, step, top)
+            plot, start = closed_loop(ctx, preset, name, cycles, start_error, step, top, charge_tol)
             return plot, start, step
         except sim.SimError as exc:
             if step == steps[-1] or "imestep too small" not in str(exc):
@@ -733,7 +737,8 @@ def main():
             folder.mkdir(parents=True, exist_ok=True)
             top = model_top(ctx, preset, folder)
             plot, start, settling_step = stepped_run(ctx, preset, "settling", args.cycles, START_ERROR,
-                                                     MODEL_STEPS, top)
+                                                     sorted({step, 1e-12}, reverse=True), top,
+                                                     CHARGE_TOL)
             result = judge_settling(ctx, plot, start)
             settled = sim.cpu_seconds()
 
