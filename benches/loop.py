@@ -45,6 +45,8 @@ OFFSET         = -5e-12       # its start against the settling run's error
 LEAST_SHARE    = 0.03         # least share of the error removed a cycle
 SPUR_CYCLES    = 16
 CHARGE_TOL     = 1e-16        # chgtol of the settling run, under the charge of one local net
+EDGE_WINDOW    = (-30e-12, 80e-12)  # stepped finely around each reference edge in the run from lock
+WINDOW_STEP    = 3e-12        # breakpoint spacing inside that window
 EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
 FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
 FRAC_BITS      = 10
@@ -179,7 +181,7 @@ def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
 # ---------------------------------------------------------------------------
 
 def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None, folder=None,
-         top=None, step=STEP_PS * 1e-12, charge_tol=None):
+         top=None, step=STEP_PS * 1e-12, charge_tol=None, windows=()):
     """The loop deck: static codes tie the code nets to rails, else the logic drives them.
 
     With stop None it is an operating point, for the top level without its
@@ -218,6 +220,11 @@ def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None,
               state]
     if codes is not None:
         lines += ["Vosc_en  osc_en_n 0 pwl(0 {vdd} 20p {vdd} 35p 0)"]
+    if windows:
+        corners = [f"{time:.6e} 0" for time in windows]
+        lines += ["", "* breakpoints only, on a net of its own", "Vedges   edges 0 pwl("]
+        lines += ["+ " + " ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
+        lines += ["+ )"]
     if codes is None:
         release_at = 1e-3 if release is None else release
         lines += ["",
@@ -553,7 +560,22 @@ def model_agreement(settling_ps, model_ps):
 # Closed loop
 # ---------------------------------------------------------------------------
 
-def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_tol=None):
+# The run from lock keeps the default chgtol, because at 1e-16 every divider
+# net limits the step and the run costs as much as at a 1 ps ceiling. Its
+# detector and steering edges fall within EDGE_WINDOW of a reference edge, so
+# breakpoints there restart the step at 0.2 ps instead.
+def edge_windows(ref_delay, stop):
+    """Breakpoints every WINDOW_STEP in EDGE_WINDOW around each rising reference edge."""
+    times = []
+    edge = ref_delay + T_REF / 4
+    while edge + EDGE_WINDOW[1] < stop:
+        times += list(edge + np.arange(EDGE_WINDOW[0], EDGE_WINDOW[1], WINDOW_STEP))
+        edge += T_REF
+    return [time for time in times if time > 0]
+
+
+def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_tol=None,
+                windowed=False):
     """A run from the preset with the reference start_error after the divided clock."""
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -580,12 +602,15 @@ def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_t
     # tracking. prop_en follows on the falling edge after it, so the first
     # steered pulse is that of the next reference edge.
     release = start - T_REF / 2
-    plot = simulate(deck(ctx, name, start + cycles * T_REF, ref_delay, state, card=card,
-                         release=release, step=step, top=top, folder=folder, charge_tol=charge_tol))
+    stop = start + cycles * T_REF
+    windows = edge_windows(ref_delay, stop) if windowed else ()
+    plot = simulate(deck(ctx, name, stop, ref_delay, state, card=card, release=release, step=step,
+                         top=top, folder=folder, charge_tol=charge_tol, windows=windows))
     return plot, start
 
 
-def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None, charge_tol=None):
+def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None, charge_tol=None,
+                windowed=False):
     """A closed-loop run, again at the next finer step ceiling where ngspice stalls.
 
     A stall is a Newton solve that failed across a fast edge, after which
@@ -593,7 +618,8 @@ def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None, charge_
     """
     for step in steps:
         try:
-            plot, start = closed_loop(ctx, preset, name, cycles, start_error, step, top, charge_tol)
+            plot, start = closed_loop(ctx, preset, name, cycles, start_error, step, top, charge_tol,
+                                      windowed)
             return plot, start, step
         except sim.SimError as exc:
             if step == steps[-1] or "imestep too small" not in str(exc):
@@ -748,7 +774,8 @@ def main():
             first = min(step, settling_step)
             plot, start, locked_step = stepped_run(ctx, preset, "locked", LOCKED_CYCLES,
                                                    result["settled_error_ps"] * 1e-12 + OFFSET,
-                                                   sorted({first, 1e-12}, reverse=True))
+                                                   sorted({first, 1e-12}, reverse=True),
+                                                   windowed=True)
             locked = judge_transistors(ctx, plot, start, result["settled_error_ps"] * 1e-12)
             runs = [("settling run (behavioural oscillator and dividers)", result, JUDGED_CYCLES),
                     ("transistor run from lock", locked, SPUR_CYCLES)]
