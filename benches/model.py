@@ -783,6 +783,7 @@ def main():
     print(f"# parameters: {source} ({params['source']})")
     print(f"# boost default: {BOOST_KI[step]} Ki after {BOOST_RUN[run_code]} equal decisions")
     status = 0
+    cold_failures = 0
     for line in failed:
         print(f"model: {line}", file=sys.stderr)
         status = 1
@@ -829,18 +830,21 @@ def main():
                       f" band {table['v(band)'][-1]:.0f}, fine {table['v(fine)'][-1]:.0f},"
                       f" leg {table['v(leg)'][-1]:.0f}")
                 # A start that fails is a result of the design, not of the run,
-                # so it is printed as a figure and judged by the goals.
+                # so it is counted in a figure that a row of its own judges.
                 if cycles is None:
                     print(f"# no LOCK within {COLD_CYCLES} cycles")
                 print(f"cal_fail_n{ratio} = {int(cal_fail)}")
                 print(f"search_fail_n{ratio} = {int(search_fail)}")
-                print(f"cold_locked_n{ratio} = {int(cycles is not None and not cal_fail and not search_fail)}")
+                if cycles is None or cal_fail or search_fail:
+                    cold_failures += 1
                 if cycles is not None:
                     print(f"cycles_to_lock_n{ratio} = {cycles}")
         except ValueError as exc:
             print(f"model: {run.name}: {exc}", file=sys.stderr)
             status = 1
 
+    if "cold" in parts:
+        print(f"cold_failures = {cold_failures}")
     print(f"cpu_model_s = {cpu_model:.1f}")
     print(f"cpu_s = {sim.cpu_seconds() - started:.1f}")
     return status
