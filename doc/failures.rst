@@ -99,6 +99,8 @@ F19 Settling run stalled at a coarse step
 
 The settling run has no 7.2 GHz waveform, so it was first run at a 10 ps ceiling. It stopped with "timestep too small" at the first divided-clock edge, and at 5 ps and 3 ps at the first divided or reference edge, with trap or Gear, with kit or plain inverters in the clock paths and with the logic's bridge delays at 10 ps. At 2 ps it ran at tt and ss, and at ff it stopped 58 ns into the run. In the first clean-clone CI of the two-run bench the transistor run from lock also stopped at 2 ps at ff, which failed the rows lock and reference_spur there. Each run is now repeated at a 1 ps ceiling where the 2 ps run stalls, which takes the loop bench at ff over 30 minutes of CPU.
 
+The cause was found at ff. The settling run stopped at 5.675 ns and the run from lock at 6.451 ns, each about 20 ps after the edge that gives the first steered pulse, while the PFD's ``dn`` rose and the steering sink's switch drives (``dnon``, ``dnoff``, ``nsnk``) handed its current from ``npark`` to ``ctl``. Every step before the stop sat at the 2 ps ceiling, because ngspice's default chgtol of 10 fC is above the charge of every local net, so the truncation error never shortened a step and each edge was crossed in one step. The Newton solve across that edge ended in NaN, and every retry down to 2e-23 s failed as well, because the OSDI devices are evaluated from the last iterate. The same deck with one breakpoint 8 fs after the last good point ran on, and itl4 of 4 to 100 made no difference. The settling run now sets chgtol = 1e-16, which steps its edges at 0.3 to 1 ps. The run from lock keeps the default, because at 1e-16 its divider nets hold the step as short as a 1 ps ceiling would, and it gets breakpoints every 3 ps from 30 ps before to 80 ps after each reference edge instead. Both runs then finish at 2 ps at ff, and the loop bench takes 1171 s of CPU there and 1116 s at tt. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, within the plan's 0.5 ps and 0.05 %. The run from lock read a settled error of 4.56 ps and -56.6 dBc at 2 ps against -7.14 ps and -41.5 dBc at 1 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes. The 1 ps fallback stays for both runs.
+
 F20 Operating point crash with an integrator in the oscillator
 ==============================================================
 
