@@ -496,7 +496,8 @@ def model_params(ctx, preset):
     with ThreadPoolExecutor(2) as pool:
         decisions = pool.submit(model_fit.bbpd_both,
                                 detector_bench.Bench(model_fit.folder(folder, "detectors"), kit_path))
-        steering = pool.submit(model_fit.steer_run, folder, lines, preset.current, law)
+        steering = pool.submit(model_fit.steer_run, folder, lines, preset.current, law,
+                               (preset.band, preset.fine))
         shares, _ = steering.result()
         detectors = model_fit.detector_params(*decisions.result())
 
@@ -521,7 +522,8 @@ def model_params(ctx, preset):
                     "ratio_above": 3},
         "duty": {"14": round(3 / 7, 4), "16": 0.5, "18": round(4 / 9, 4)},
         "source": ("loop bench preset: ring law, band and fine span from the open-loop runs; steering "
-                   "on the replica ring and detector decks of benches/model_fit.py; divider filled wide"),
+                   "on the ring fed by its DACs at the preset code and detector decks of "
+                   "benches/model_fit.py; divider filled wide"),
     }
     return phase_model.check_params(params)
 

@@ -19,6 +19,7 @@ import detectors
 import divider
 import ring
 import steer
+from watchlock import codes as code_map
 from watchlock import fit, kit, rawfile, sim
 from watchlock import measure as waveform
 
@@ -124,9 +125,19 @@ def pulse_points(start, width, vdd):
     return " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
 
 
-def steer_circuit(ctx, lines, sources):
-    text = [line for line in ring.circuit_text(ctx.header, ctx.netlist, lines, "replica")
-            if not line.startswith(("Xsteer", ".save"))]
+# The DACs feed ctl here, as in the loop. Their output current rises as a dn
+# pulse pulls ctl down, which takes 8 to 19 % off the share that an ideal
+# control current gives (tt to ss, 100 ps pulses at the loop's preset code).
+def steer_circuit(ctx, lines, sources, code):
+    levels = {**code_map.band_lines(code[0]), **code_map.fine_lines(code[1])}
+    text = []
+    for line in ring.circuit_text(ctx.header, ctx.netlist, lines, "chain"):
+        if line.startswith(("Xsteer", ".save")):
+            continue
+        name = line.split()[0][1:] if line.startswith("V") else None
+        if name in levels:
+            line = f"V{name} {name} 0 {ctx.corner.vdd if levels[name] else 0}"
+        text.append(line)
     text += ["* steering inputs", "Vprop prop 0 {vdd}"]
     for name, value in sources.items():
         source = steer.pulse_source(name, ctx.corner.vdd)
@@ -135,34 +146,33 @@ def steer_circuit(ctx, lines, sources):
     return text + ["Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer", ""]
 
 
-def steer_deck(ctx, lines, current, ceiling):
+def steer_deck(ctx, lines, code, ceiling):
     vdd = ctx.corner.vdd
     sources = {name: f"pwl({pulse_points(start, PULSE_WIDTH, vdd)})"
                for name, start in (("up", UP_START), ("dn", DN_START))}
-    text = steer_circuit(ctx, lines, sources)
+    text = steer_circuit(ctx, lines, sources, code)
     text += [".save v(clk) v(up) v(dn)", "",
              ".control", "set noaskquit",
-             f"alter iosc dc={current:.7g}",
              f"tran 0.1p {STEER_STOP:.4g} 0 {ceiling:.3g}",
              "write steer.raw v(clk) v(up) v(dn)",
              ".endc", ".end", ""]
     return "\n".join(text)
 
 
-def static_deck(ctx, lines, current):
+def static_deck(ctx, lines, code):
     """Control diode current with up, then dn, held high, for a check of the share."""
     vdd = ctx.corner.vdd
-    text = steer_circuit(ctx, lines, {"up": "0", "dn": "0"})
-    text += [".control", "set noaskquit", f"alter iosc dc={current:.7g}"]
+    text = steer_circuit(ctx, lines, {"up": "0", "dn": "0"}, code)
+    text += [".control", "set noaskquit"]
     for name, (up, dn) in {"none": (0, 0), "up": (vdd, 0), "dn": (0, vdd)}.items():
         text += [f"alter vup_l dc={up}", f"alter vdn_l dc={dn}", "op",
                  "let idiode = @n.xring.nctl1[ids]", f"echo static {name} $&idiode", "destroy all"]
     return "\n".join(text + [".endc", ".end", ""])
 
 
-def static_shares(ctx, lines, current):
+def static_shares(ctx, lines, code):
     deck = ctx.workdir / "static.sp"
-    deck.write_text(static_deck(ctx, lines, current))
+    deck.write_text(static_deck(ctx, lines, code))
     found = dict(re.findall(r"^static\s+(\w+)\s+(\S+)", sim.run(deck), re.MULTILINE))
     try:
         values = {name: float(found[name]) for name in ("none", "up", "dn")}
@@ -181,14 +191,15 @@ def pulse_width(plot, node, vdd):
     return rises[0], falls[0] - rises[0]
 
 
-def steer_run(ctx, lines, current, points):
+def steer_run(ctx, lines, current, points, code=MID_CODE):
+    """Shares at the band and fine code, whose control current is current."""
     ctx = folder(ctx, "steer")
     deck = ctx.workdir / "steer.sp"
 
     # A run that stops with a time step too small is repeated at half the
     # ceiling, as the ring bench does (met at ff and -40 C).
     for ceiling in STEER_CEILINGS:
-        deck.write_text(steer_deck(ctx, lines, current, ceiling))
+        deck.write_text(steer_deck(ctx, lines, code, ceiling))
         try:
             sim.run(deck)
             break
@@ -212,7 +223,7 @@ def steer_run(ctx, lines, current, points):
     detail.update({f"{name}_width_ps": pulses[name][1] * 1e12 for name in pulses})
     detail["gamma_mid"] = fit.law_gamma(currents, freqs, current)
     detail["steer_ceiling_ps"] = ceiling * 1e12
-    detail.update({f"share_static_{name}": value for name, value in static_shares(ctx, lines, current).items()})
+    detail.update({f"share_static_{name}": value for name, value in static_shares(ctx, lines, code).items()})
     return shares, detail
 
 
@@ -438,7 +449,7 @@ def measure_corner(ctx):
                     "ratio_above": above[0]},
         "duty": done["duty"],
         "source": ("schematic block runs of benches/model_fit.py: replica ring and DC points of bias, DACs and "
-                   "control diode, steering on the replica ring, detector decks, divider free-running, "
+                   "control diode, steering on the ring fed by its DACs, detector decks, divider free-running, "
                    "swept-input and counter decks"),
     }
     detail = dict(steer_detail)
@@ -471,8 +482,9 @@ def measure(ctx):
     - band table: DC operating points of the bias, both DACs and the ring's
       control diode at fine code 0 of every band, and fine_span from band
       16 at codes 0 and 511, at each temperature end;
-    - steering share: one transient of the same replica ring at I(16, 256)
-      of the corner's temperature, with an up and then a dn pulse of 100 ps
+    - steering share: one transient of the ring fed by the bias and both
+      DACs at band 16, fine 256 and the corner's temperature (control
+      current I(16, 256)), with an up and then a dn pulse of 100 ps
       through two inverters, the share read from the edge steps through the
       law (at 25 C a law of three currents 20 % apart); the static share
       from operating points with up or dn held high is printed beside it;
