@@ -424,9 +424,10 @@ def leg_trim(ctx):
 # and the steering source see the same ctl and ctlp. Their diode current sets
 # the frequency by the law fitted at this corner, f = F_OUT (I / I0)^gamma,
 # whose phase over N gives the divided clock, squared up by two kit
-# inverters as a counter's output would be. The stages' gate load on ctl is
-# left out, which changes how fast ctl follows a steering pulse but not the
-# phase that the pulse removes.
+# inverters as a counter's output would be. The stages' gate load on ctl and
+# ctlp is left out. At the preset code at tt, ss and ff a 100 ps dn pulse
+# moved the phase within 1 % of the transistor ring's shift, and an up pulse
+# 3 to 5 % more.
 #
 # The frequency deviation (GHz) charges 1 pF, so the phase node counts ring
 # cycles. It is held at zero until time zero is passed, because the control
@@ -498,8 +499,11 @@ def model_params(ctx, preset):
                                 detector_bench.Bench(model_fit.folder(folder, "detectors"), kit_path))
         steering = pool.submit(model_fit.steer_run, folder, lines, preset.current, law,
                                (preset.band, preset.fine))
+        excess = pool.submit(model_fit.pfd_excess, detector_bench.Bench(model_fit.folder(folder, "detectors"),
+                                                                         kit_path))
         shares, _ = steering.result()
         detectors = model_fit.detector_params(*decisions.result())
+        detectors["pfd"].update(excess.result())
 
     lsb_current = preset.lsb_hz * preset.current / (preset.gamma * F_OUT)
     code = preset.fine + preset.frac / 2 ** FRAC_BITS

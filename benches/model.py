@@ -127,6 +127,9 @@ def check_params(params):
                 raise ValueError(f"model parameters: {key}")
         number(params["pfd"]["overlap_ps"], "overlap_ps")
         number(params["pfd"]["gain_zero"], "gain_zero")
+        for key in ("excess_early_ps", "excess_late_ps"):
+            if key in params["pfd"] and number(params["pfd"][key], key) < 0:
+                raise ValueError(f"model parameters: negative {key}")
         number(params["bbpd"]["offset_ps"], "offset_ps")
         if number(params["bbpd"]["hysteresis_ps"], "hysteresis_ps") < 0:
             raise ValueError("model parameters: negative hysteresis")
@@ -321,6 +324,13 @@ def stop_time(run):
     return (run.cycles + SAMPLE_AT + 0.05) * T_REF
 
 
+# Parameter files without the large-error excess keep the former rule, in
+# which the gain near zero holds out to the overlap.
+def pfd_excess(pfd):
+    former = (pfd["gain_zero"] - 1) * pfd["overlap_ps"]
+    return {key: pfd.get(key, former) for key in ("excess_early_ps", "excess_late_ps")}
+
+
 def param_lines(params, run, defaults, library):
     cold, hot = law_grid(params["ring"]["-40"]), law_grid(params["ring"]["125"])
     window = params["divider"]["window_ghz"]
@@ -336,6 +346,7 @@ def param_lines(params, run, defaults, library):
              f".param pulse_max_ps = {PULSE_MAX_PS}",
              f".param overlap_ps   = {params['pfd']['overlap_ps']}",
              f".param gain_zero    = {params['pfd']['gain_zero']}",
+             *(f".param {key} = {value:.4f}" for key, value in pfd_excess(params["pfd"]).items()),
              f".param offset_ps    = {params['bbpd']['offset_ps']}",
              f".param hysteresis_ps = {params['bbpd']['hysteresis_ps']}",
              f".param duty         = {duty}",
@@ -349,6 +360,7 @@ def param_lines(params, run, defaults, library):
              f"+ low_cold={window['-40'][0]} high_cold={window['-40'][1]}"
              f" low_hot={window['125'][0]} high_hot={window['125'][1]}",
              "+ t_ref_ps={t_ref_ps} overlap_ps={overlap_ps} gain_zero={gain_zero} pulse_max_ps={pulse_max_ps}",
+             "+ excess_early_ps={excess_early_ps} excess_late_ps={excess_late_ps}",
              "+ offset_ps={offset_ps} hysteresis_ps={hysteresis_ps} duty={duty}"]
     for label, (x0, dx, ys) in (("cold", cold), ("hot", hot)):
         lines.append(f"+ {label}_x0={x0:.9f} {label}_dx={dx:.9f}")

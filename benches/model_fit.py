@@ -39,6 +39,7 @@ FIRST_EDGE      = 0.45e-9   # ring edges before this are left out
 STEER_GUARD     = 0.50e-9   # edges left out after each pulse while ctl settles
 STEER_CEILINGS  = (ring.STEP_CEILING, ring.STEP_CEILING / 2)
 
+EXCESS_PS       = 50.0         # skew each side for the PFD's large-error excess
 BBPD_SPAN       = (-3.0, 3.0)  # ps, its middle gives the PFD's zero-skew point
 BISECTIONS      = 5
 BBPD_NEAR       = 1.5          # ps each side of the first flip, for the second
@@ -266,6 +267,13 @@ def bbpd_both(bench):
     return from_low, from_high
 
 
+def pfd_excess(bench):
+    """Long pulse less the error, from one deck each side at EXCESS_PS of skew."""
+    points = [detectors.sweep_point(bench, skew, tag="excess") for skew in (-EXCESS_PS, EXCESS_PS)]
+    early, late = fit.pfd_excess([p["error"] for p in points], [p["up"] - p["dn"] for p in points])
+    return {"excess_early_ps": round(early, 3), "excess_late_ps": round(late, 3)}
+
+
 def detector_params(from_low, from_high):
     (flip_low, points_low), (flip_high, points_high) = from_low, from_high
     points = sorted({p["skew"]: p for p in points_high + points_low}.values(), key=lambda p: p["error"])
@@ -400,7 +408,8 @@ def measure_corner(ctx):
     ring_ctx = folder(ctx, "ring")
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {"detectors": pool.submit(bbpd_both, detector_bench)}
+        jobs = {"detectors": pool.submit(bbpd_both, detector_bench),
+                "excess": pool.submit(pfd_excess, detector_bench)}
         jobs.update({f"legs_{end}": pool.submit(leg_rates, divider_benches[end], headers[end], end) for end in TEMP_ENDS})
         jobs.update({f"ring_{end}": pool.submit(ring_end, ring_ctx, lines, headers[end], end) for end in TEMP_ENDS})
         if temp not in TEMP_ENDS:
@@ -452,6 +461,7 @@ def measure_corner(ctx):
                    "control diode, steering on the ring fed by its DACs, detector decks, divider free-running, "
                    "swept-input and counter decks"),
     }
+    params["pfd"].update(done["excess"])
     detail = dict(steer_detail)
     detail["mid_current_ua"] = current * 1e6
     detail["trim_codes_measured"] = sorted(trimmed)
@@ -491,7 +501,8 @@ def measure(ctx):
     - BBPD decision point and hysteresis from the detector bench's decks,
       bisected 5 times over -3 to 3 ps from a low previous decision and 4
       times over 1.5 ps each side of that from a high one (0.19 ps each);
-    - PFD overlap at zero skew and gain near zero error, from the same decks;
+    - PFD overlap at zero skew and gain near zero error, from the same decks,
+      and the long pulse less the error from one deck each side at 50 ps;
     - divider: free-running rates at codes 0, 7 and 15 at each temperature
       end, the others filled monotone-cubic in code; the leg code by the
       start-up trim rule at the corner's temperature, from the two codes

@@ -38,6 +38,12 @@ is on, the same law is taken at I (1 + share_up), I (1 - share_down), or
 I (1 + share_up - share_down) while both are on, so the ring runs at its
 actual frequency for the length of each pulse.
 
+The shares are read from 100 ps pulses on the transistor ring fed by its own
+bias and DACs, because the DACs' output current rises as a ``dn`` pulse pulls
+``ctl`` down. On an ideal control current the share of ``dn`` read 0.098
+against 0.093 at tt and 0.101 against 0.086 at ss (schematic, the loop bench's
+steering deck at its preset code).
+
 The divide-by-2 has a window whose edges are interpolated linearly between the
 two temperature ends. Inside it the divided rate is f / (2 M), below it f / M
 and above it f / (ratio_above M), where M is 7, 8 or 9 from ``m7`` and
@@ -59,14 +65,22 @@ reference grid, in ps.
 At edge k the reference itself is d_k late (step, modulation and seeded
 jitter, from a PWL source), and the detectors read the time error
 e_k = phi(k T_ref) - d_k, wrapped into one reference period. The PFD pulses
-follow from it, with the reset overlap t_ov and the PFD's gain g_0 near zero.
+follow from it, with the reset overlap t_ov, the PFD's gain g_0 near zero and
+the excess x of the long pulse over the error at large errors, which differs
+between a late (x_late) and an early (x_early) divided clock.
 
 .. code-block:: text
 
-   lead  = g_0 e                           for |e| < t_ov
-         = e + sgn(e) (g_0 - 1) t_ov       otherwise
+   lead  = min(g_0 e, e + x_late)          for e > 0
+         = max(g_0 e, e - x_early)         otherwise
    w_up  = t_ov + max(lead, 0)
    w_dn  = t_ov - min(lead, 0)
+
+The excess is read from the PFD at 50 ps of skew on each side. A parameter
+file that does not hold it, such as the typed files in ``tests/cases``, takes x = (g_0 - 1) t_ov on both sides, so that the
+gain near zero holds out to the overlap. At tt that rule gives 6.4 ps where the
+PFD gives 3.8 ps (early) and 2.2 ps (late) (schematic, the detector decks of
+``benches/model_fit.py``), and the model then settled faster than the loop.
 
 Both sources are on for the shorter pulse and one alone for the rest, so a
 mismatch of the shares acts over the overlap. The phase that a pulse removes is
@@ -152,25 +166,27 @@ bridge of its own.
 The model's parameters are listed in the following table. One JSON file holds
 them for each corner, with the ring's entries at both temperature ends.
 
-================  ==========================================================
-Key               Use
-================  ==========================================================
-ring.law_ua       control current points (µA) of the ring law
-ring.law_ghz      ring frequency at each point, interpolated log-log
-ring.band_ua      I_osc of each band at fine code 0 (32 values)
-ring.fine_span    (I(b, 511) - I(b, 0)) / I(b, 0)
-steer.share_up    Ip / I_osc while ``up`` is high
-steer.share_down  Ip / I_osc while ``dn`` is high
-pfd.overlap_ps    reset overlap t_ov
-pfd.gain_zero     net pulse over error near zero, g_0
-bbpd.offset_ps    decision point, positive when div must lead
-bbpd.hysteresis   shift of the decision point with the previous decision
-divider.leg       leg code of the start-up trim
-divider.free_ghz  free-running rate of the held core at each leg code
-divider.window    divide-by-2 window with that leg code, at each end
-ratio_above       division ratio just above the window
-duty              high share of ``div_clk`` at N = 14, 16 and 18
-================  ==========================================================
+===================  ==========================================================
+Key                  Use
+===================  ==========================================================
+ring.law_ua          control current points (µA) of the ring law
+ring.law_ghz         ring frequency at each point, interpolated log-log
+ring.band_ua         I_osc of each band at fine code 0 (32 values)
+ring.fine_span       (I(b, 511) - I(b, 0)) / I(b, 0)
+steer.share_up       Ip / I_osc while ``up`` is high, the DACs feeding ``ctl``
+steer.share_down     Ip / I_osc while ``dn`` is high, the DACs feeding ``ctl``
+pfd.overlap_ps       reset overlap t_ov
+pfd.gain_zero        net pulse over error near zero, g_0
+pfd.excess_early_ps  long pulse less the error, divided clock 50 ps early
+pfd.excess_late_ps   long pulse less the error, divided clock 50 ps late
+bbpd.offset_ps       decision point, positive when div must lead
+bbpd.hysteresis      shift of the decision point with the previous decision
+divider.leg          leg code of the start-up trim
+divider.free_ghz     free-running rate of the held core at each leg code
+divider.window       divide-by-2 window with that leg code, at each end
+ratio_above          division ratio just above the window
+duty                 high share of ``div_clk`` at N = 14, 16 and 18
+===================  ==========================================================
 
 The bench takes the parameters from ``benches/model_fit.py`` at its corner, or
 from a stored file given by ``--params``. Without either it reads the typed

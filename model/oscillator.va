@@ -39,6 +39,8 @@ module watchlock_osc(phi, div, freq, outside, sum, err, w_up, w_dn, early, move,
     parameter real t_ref_ps    = 2500.0;
     parameter real overlap_ps  = 10.0;
     parameter real gain_zero   = 1.0;
+    parameter real excess_early_ps = 0.0;   // long pulse less the error, large errors
+    parameter real excess_late_ps  = 0.0;
     parameter real pulse_max_ps = 2000.0;
     parameter real offset_ps   = 0.0;
     parameter real hysteresis_ps = 0.0;
@@ -167,10 +169,10 @@ module watchlock_osc(phi, div, freq, outside, sum, err, w_up, w_dn, early, move,
         V(err) <+ V(phi) - V(dref) - t_ref_ps * floor((V(phi) - V(dref)) / t_ref_ps + 0.5);
 
         e = V(eh);
-        if (abs(e) < overlap_ps)
-            lead = gain_zero * e;
+        if (e > 0)
+            lead = min(gain_zero * e, e + excess_late_ps);
         else
-            lead = e + (e > 0 ? 1 : -1) * (gain_zero - 1) * overlap_ps;
+            lead = max(gain_zero * e, e - excess_early_ps);
         wu = V(ph) > vdd / 2 ? min(overlap_ps + max(lead, 0), pulse_max_ps) : 0;
         wd = V(ph) > vdd / 2 ? min(overlap_ps - min(lead, 0), pulse_max_ps) : 0;
         V(w_up) <+ wu;

@@ -238,6 +238,32 @@ def test_pfd_gain_known_answer():
     assert fit.pfd_gain([-e for e in errors], [-n for n in nets]) == pytest.approx(1.15, rel=1e-9)
 
 
+def test_pfd_excess_known_answer():
+    errors = [-50.0, -5.0, 0.0, 5.0, 50.0]
+    nets = [-53.8, -6.5, -0.3, 6.4, 52.2]
+    early, late = fit.pfd_excess(errors, nets)
+    assert early == pytest.approx(3.8, abs=1e-9)
+    assert late == pytest.approx(2.2, abs=1e-9)
+
+    # sides swapped with the sign of both series
+    early, late = fit.pfd_excess([-e for e in errors], [-n for n in nets])
+    assert early == pytest.approx(2.2, abs=1e-9)
+    assert late == pytest.approx(3.8, abs=1e-9)
+
+    # a PFD that shortens the long pulse reads negative
+    early, late = fit.pfd_excess([-100.0, 100.0], [-98.0, 97.0])
+    assert (early, late) == (pytest.approx(-2.0), pytest.approx(-3.0))
+
+
+def test_pfd_excess_rejects_bad_input():
+    with pytest.raises(FitError):
+        fit.pfd_excess([-50.0, 5.0], [-53.8, 6.4])
+    with pytest.raises(FitError):
+        fit.pfd_excess([-50.0, 50.0], [-53.8, float("nan")])
+    with pytest.raises(FitError):
+        fit.pfd_excess([-50.0, 50.0], [-53.8])
+
+
 def test_pfd_gain_rejects_bad_input():
     with pytest.raises(FitError):
         fit.pfd_gain([-1.0, 0.0], [-1.2, 0.0])

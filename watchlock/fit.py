@@ -241,3 +241,20 @@ def pfd_gain(errors, nets, span=5.0):
     if np.ptp(errors[near]) < 1.0:
         raise FitError("errors within the span cover less than 1 ps")
     return float(np.polyfit(errors[near], nets[near], 1)[0])
+
+
+def pfd_excess(errors, nets, least=20.0):
+    """Net pulse beyond the error at |error| >= least (ps), as (early, late).
+
+    late is net - error where the divided clock is late (error > 0) and
+    early is error - net where it is early, so both are positive for a PFD
+    whose reset adds to the longer pulse.
+    """
+    errors = _series(errors, "errors", least=2)
+    nets = _series(nets, "net pulses", least=2)
+    if errors.shape != nets.shape:
+        raise FitError(f"{len(errors)} errors against {len(nets)} net pulses")
+    late, early = errors >= least, errors <= -least
+    if not late.any() or not early.any():
+        raise FitError(f"no error of {least} ps or more on each side")
+    return float(np.mean(errors[early] - nets[early])), float(np.mean(nets[late] - errors[late]))
