@@ -436,9 +436,10 @@ def leg_trim(ctx):
 # and the steering source see the same ctl and ctlp. Their diode current sets
 # the frequency by the law fitted at this corner, f = F_OUT (I / I0)^gamma,
 # whose phase over N gives the divided clock, squared up by two kit
-# inverters as a counter's output would be. The stages' gate load on ctl is
-# left out, which changes how fast ctl follows a steering pulse but not the
-# phase that the pulse removes.
+# inverters as a counter's output would be. The stages' gate load on ctl and
+# ctlp is left out. At the preset code at tt, ss and ff a 100 ps dn pulse
+# moved the phase within 1 % of the transistor ring's shift, and an up pulse
+# 3 to 5 % more.
 #
 # The frequency deviation (GHz) charges 1 pF, so the phase node counts ring
 # cycles. It is held at zero until time zero is passed, because the control
@@ -508,9 +509,13 @@ def model_params(ctx, preset):
     with ThreadPoolExecutor(2) as pool:
         decisions = pool.submit(model_fit.bbpd_both,
                                 detector_bench.Bench(model_fit.folder(folder, "detectors"), kit_path))
-        steering = pool.submit(model_fit.steer_run, folder, lines, preset.current, law)
+        steering = pool.submit(model_fit.steer_run, folder, lines, preset.current, law,
+                               (preset.band, preset.fine))
+        excess = pool.submit(model_fit.pfd_excess, detector_bench.Bench(model_fit.folder(folder, "detectors"),
+                                                                         kit_path))
         shares, _ = steering.result()
         detectors = model_fit.detector_params(*decisions.result())
+        detectors["pfd"].update(excess.result())
 
     lsb_current = preset.lsb_hz * preset.current / (preset.gamma * F_OUT)
     code = preset.fine + preset.frac / 2 ** FRAC_BITS
@@ -533,7 +538,8 @@ def model_params(ctx, preset):
                     "ratio_above": 3},
         "duty": {"14": round(3 / 7, 4), "16": 0.5, "18": round(4 / 9, 4)},
         "source": ("loop bench preset: ring law, band and fine span from the open-loop runs; steering "
-                   "on the replica ring and detector decks of benches/model_fit.py; divider filled wide"),
+                   "on the ring fed by its DACs at the preset code and detector decks of "
+                   "benches/model_fit.py; divider filled wide"),
     }
     return phase_model.check_params(params)
 
