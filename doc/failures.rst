@@ -160,3 +160,12 @@ F31 Settled share against the preset's own residual
 ===================================================
 
 The loop bench's preset was moved by the integral path's settled share (DR32), worked out from the model's PFD and BBPD equations at the BBPD's threshold with the parameters that the bench measures at the corner: steering shares of 0.0996 up and 0.0980 down, an overlap of 19.2 ps, a gain near zero of 1.334 and a BBPD offset of 0.89 ps at tt. The share came to +35 ppm, 0.071 of a fine LSB. At tt the settling run's judged decisions then read 0.925 early with a run of 37 equal ones, against 0.8 and 32 from the open-loop preset, with a held error of 4.28 ps against 3.90 ps, and the run from lock read -53.6 dBc against -57.4 dBc (loop bench at tt). The settling run settles at e∞ = -1.6 ps, which puts the ring at the preset code about 70 ppm fast in the closed-loop deck (worked out by hand from e∞ and the measured shares), the other way and twice the size of the computed share. The preset's own residual, from open-loop frequencies read over a few nanoseconds at a 2 ps ceiling on the ring, bias and DACs alone, is therefore as large as the share that it should carry. The change was not kept. Reading the frequency at the preset code in the closed-loop deck itself, with the loop held, is the next attempt.
+
+F32 Model steering and PFD taken from the wrong conditions
+==========================================================
+
+The gap of F30 came from two parameters that the model took from conditions other than the loop's. Edge by edge at tt, the settling run removed 0.088 of its error a cycle with an offset of -0.19 ps, and the model 0.106 with +0.32 ps, so the slope and a fixed offset a pulse both differed. The settling deck itself was ruled out first: 100 ps dn pulses on the preset deck (bias and DACs feeding ``ctl``) moved the phase by 9.21 and 9.20 ps at tt with the transistor ring and with the settling run's behavioural ring, within 1 % at every corner, so the missing gate load on ``ctl`` is not a cause.
+
+The steering shares had been measured on a ring fed by an ideal control current. In the loop the DACs feed ``ctl``, and their output current rises as a dn pulse pulls ``ctl`` down, so the dn share fell from 0.098 to 0.093 at tt and from 0.101 to 0.086 at ss once the ring was fed by its own bias and DACs at the code in use. With those shares (second attempt) model_error_pct read 19.10 % at tt, and a rerun of the model alone against the stored settling runs read 24.20 % at ss and 17.07 % at ff.
+
+The model had also assumed that the PFD's long pulse exceeds a large error by (g0 - 1) t_ov, 6.4 ps at tt, 9.0 ps at ss and 5.4 ps at ff. The detector decks at ±50 ps of skew give 3.8 and 2.2 ps (tt), 5.4 and 3.5 ps (ss) and 3.1 and 1.7 ps (ff) for the early and late sides, flat from 20 to 100 ps. The model now takes both sides from those decks (third attempt), and the loop bench read model_error_pct of 14.41 % (tt), 18.18 % (ss) and 12.43 % (ff), with τ of 24.4, 27.3 and 24.3 ns against 28.5, 33.4 and 27.7 ns in the settling runs. The remaining slope gap of about 7 % at ss is not isolated. The model bench's fit costs about 23 s more CPU a corner for the two measurements.
