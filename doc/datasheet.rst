@@ -43,40 +43,42 @@ Every figure in this section is from the schematic, that is the hand-written tra
 4.1 Loop
 --------
 
-The whole transistor loop takes about 34 minutes of CPU a corner on this machine for the 80 reference cycles that the 100 ps step needs to settle and be judged (F18 in doc/failures.rst), over the specification's 30 minutes. The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) therefore makes the specification's two runs in its place, and each figure names its run.
+The whole transistor loop, for the 80 reference cycles that the 100 ps step needs to settle and be judged, took 1527 s of CPU at tt with a 2 ps ceiling and 2432 s at 1 ps, and the held errors of the two runs are 1.04 ps apart, over the plan's 0.5 ps (end of this section). The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) therefore makes the specification's two runs in its place, and each figure names its run.
 
 1. Preset. Open-loop runs of the bias, both DACs, the parked steering source and the ring with its loads give the band, fine code and fraction for 7.2 GHz, first at fine codes 160 and 352 and then at the two adjacent codes around the target. The same runs give the control current at the target and γ over the wide pair. The divider's legs are trimmed at the corner by the divider bench's own calibration.
-2. Settling run. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. The reference starts 100 ps late, and the run lasts 80 reference cycles, of which the last 40 are judged. Step ceiling 2 ps, and 1 ps where ngspice stalls at 2 ps.
-3. Transistor run from lock. The whole transistor deck, from the same preset and leg code, with the reference placed at the settling run's mean error over its judged cycles plus a 5 ps step. It lasts 20 reference cycles, with a 2 ps step ceiling, or 1 ps where the settling run or this run stalls at 2 ps. The bench fails unless every reference cycle holds exactly one divided edge and the share of the error removed a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run, is at least 0.03, so that the loop corrects with the right sign wherever it settles. Spur, power and frequency are read over the last 16 cycles.
-4. Model comparison. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction and leg code, with the reference 100 ps late at its first steered edge, for the same 80 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares, the PFD's overlap and gain near zero and the BBPD's offset and hysteresis are measured at the corner by the steering and detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
+2. Settling run. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. The reference starts 100 ps late, and the run lasts 80 reference cycles, of which the last 40 are judged. Step ceiling 2 ps with chgtol = 1e-16, so that each edge is stepped by the truncation error (doc/failures.rst, F19), and 1 ps where ngspice stalls at 2 ps.
+3. Transistor run from lock. The whole transistor deck, from the same preset and leg code, with the reference placed at the settling run's mean error over its judged cycles plus a 5 ps step. It lasts 20 reference cycles, with a 2 ps step ceiling and breakpoints every 3 ps from 30 ps before to 80 ps after each reference edge (F19), or 1 ps where the settling run or this run stalls at 2 ps. The bench fails unless every reference cycle holds exactly one divided edge and the share of the error removed a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run, is at least 0.03, so that the loop corrects with the right sign wherever it settles. Spur, power and frequency are read over the last 16 cycles.
+4. Model comparison. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction and leg code, with the reference 100 ps late at its first steered edge, for the same 80 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares are measured at the corner from 100 ps pulses on the ring fed by its own bias and DACs at the preset code. The PFD's overlap, its gain near zero and the excess of its long pulse over the error at ±50 ps of skew, and the BBPD's offset and hysteresis, come from the detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
 
 The figures at each corner are listed in the following table, from the sign-off bench ``loop`` in the clean-clone CI of the final netlists (section 5).
 
 =====================================  ==========  ==========  ==========  =================
 Figure                                 tt          ss          ff          Limit
 =====================================  ==========  ==========  ==========  =================
-Held error, last 40 cycles (settling)  3.90 ps     6.23 ps     3.07 ps     under 20 ps
-Settled error, mean (settling)         -0.07 ps    -1.01 ps    0.72 ps
-Early decisions, share (settling)      0.8         0.775       0.525
+Held error, last 40 cycles (settling)  3.89 ps     6.18 ps     3.02 ps     under 20 ps
+Settled error, mean (settling)         -0.02 ps    -1.01 ps    0.79 ps
+Early decisions, share (settling)      0.775       0.775       0.525
 Slipped cycles (transistors)           0           0           0           0
-Share removed a cycle (transistors)    0.166       0.138       0.238       at least 0.03
-Reference spur (transistors)           -57.4 dBc   -54.8 dBc   -41.5 dBc   under -35 dBc
+Share removed a cycle (transistors)    0.168       0.138       0.130       at least 0.03
+Reference spur (transistors)           -56.6 dBc   -54.4 dBc   -56.6 dBc   under -35 dBc
 Supply power at 7.2 GHz (transistors)  1.81 mW     1.62 mW     2.27 mW     under 20 mW at tt
-Frequency offset (transistors)         -0.012 %    -0.015 %    0.003 %     within 0.05 %
+Frequency offset (transistors)         -0.012 %    -0.015 %    -0.014 %    within 0.05 %
 Preset band, fine code                 22, 274.62  22, 242.88  22, 193.17
 Fine LSB at the preset                 3.576 MHz   3.581 MHz   3.456 MHz
 γ over the wide code pair              1.019       0.972       1.033
 Leg code trimmed at the corner         5           11          2
-Model error (model against settling)   23.75 %     37.42 %     20.63 %     under 20 %
-τ, settling run and model              28.5, 21.7  33.4, 20.9  27.7, 22.0
+Model error (model against settling)   14.47 %     18.20 %     12.54 %     under 20 %
+τ, settling run and model              28.5, 24.4  33.4, 27.3  27.7, 24.3
                                        ns          ns          ns
-e∞ difference, model less settling     3.09 ps     5.25 ps     2.29 ps
-CPU, whole bench                       1269 s      1186 s      2191 s      30 minutes
+e∞ difference, model less settling     3.63 ps     7.05 ps     2.45 ps
+Steering shares up, down (model)       0.094,      0.075,      0.099,
+                                       0.093       0.086       0.094
+CPU, whole bench                       1346 s      1241 s      1429 s      30 minutes
 =====================================  ==========  ==========  ==========  =================
 
-The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. At ff both closed runs stalled at a 2 ps ceiling, and the settling run and the run from lock ran at 1 ps. The -41.5 dBc spur at ff comes from the static offset toward which the run from lock settles (it ends 7.4 ps early), while the settling run settles within 1 ps of zero at every corner. The settling run makes the divided clock's edge with kit inverters instead of the counter, and the cause of the difference has not been isolated. The early decisions over the settling run's judged cycles are 0.525 to 0.8 of the whole, because the preset does not carry the integral path's settled share (loop_alternation in signoff/pending). The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF.
+The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. Both closed runs finish at the 2 ps ceiling at every corner. Against runs of both decks at 1 ps from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (doc/failures.rst, F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two, -41.5 dBc at 1 ps, is still under the -35 dBc limit. The early decisions over the settling run's judged cycles are 0.525 to 0.775 of the whole, with runs of up to 31 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF.
 
-The model comparison fits the phase error of each run as e∞ + A e^(-t/τ) over 40 edges from its first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. The figure model_error_pct is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step. The difference of the two e∞ is printed apart and does not enter the figure. Note that both runs start from the same step, so an e∞ difference also appears in e - e∞ at the first edges, where it decays with τ. The model settles faster than the settling run at every corner, so the τ difference sets the figure and the row model_agreement is not met (doc/failures.rst, F30). The comparison's CPU, the steering and detector decks and the model run, is 50 to 58 s a corner.
+The model comparison fits the phase error of each run as e∞ + A e^(-t/τ) over 40 edges from its first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. The figure model_error_pct is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step. The difference of the two e∞ is printed apart and does not enter the figure. Note that both runs start from the same step, so an e∞ difference also appears in e - e∞ at the first edges, where it decays with τ. The model still settles faster than the settling run at every corner, so the τ difference sets the figure, and it is under 20 % at every corner since the steering shares are measured on the ring fed by its own bias and DACs and the PFD's excess at large errors is measured on each side (doc/failures.rst, F30 and F32). The steering shares of the table are those of the loop bench's measurement at the preset code, where the up share at ss is 13 % under the down share (steer_share in signoff/pending). The comparison's CPU, the steering and detector decks and the model run, is 77 to 98 s a corner.
 
 The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the loop bench at tt in the same CI (the settling run, and the transistor run from lock).
 
@@ -143,21 +145,22 @@ The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 
 4.4 Model
 ---------
 
-The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, sign-off bench ``model``, ``python3 benches/model.py --corner X``). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18.
+The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, sign-off bench ``model``, ``python3 benches/model.py --corner X``). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
 
 =====================================  ==========  ==========  ==========  =================
 Figure                                 tt          ss          ff          Limit
 =====================================  ==========  ==========  ==========  =================
 Fine span over drift, worst band       4.93        5.97        3.09        at least 1
-Bandwidth, lowest                      8.95 MHz    9.26 MHz    9.64 MHz    6 to 12 MHz
-Bandwidth, highest                     9.04 MHz    9.35 MHz    9.82 MHz    6 to 12 MHz
-Peaking, largest                       0.64 dB     0.68 dB     0.58 dB     under 1.5 dB
-Ramp error, largest                    2.79 ps     3.52 ps     2.68 ps     under 50 ps
+Bandwidth, lowest                      8.71 MHz    8.33 MHz    9.31 MHz    6 to 12 MHz
+Bandwidth, highest                     8.80 MHz    8.40 MHz    9.46 MHz    6 to 12 MHz
+Peaking, largest                       0.73 dB     0.78 dB     0.51 dB     under 1.5 dB
+Ramp error, largest                    2.81 ps     3.55 ps     2.73 ps     under 50 ps
 Slips in the ramps                     0           0           0           0
 Cycles to LOCK, N = 14, 16, 18         10123,      13323,      9739,
                                        8587,       10379,      8843,
                                        10123       9995        7179
-CPU, whole bench                       518 s       512 s       528 s
+Cold starts that fail (own row)        0           0           0           0
+CPU, whole bench                       377 s       362 s       390 s
 =====================================  ==========  ==========  ==========  =================
 
 5 Verification cost
@@ -168,20 +171,21 @@ The CPU time of each bench run in the clean-clone CI of the final netlists is li
 ======================  ===========  =======================================  ==========
 Bench                   Runs in CI   CPU a run                                CPU in all
 ======================  ===========  =======================================  ==========
-ring                    6            101 s (125 °C) to 279 s (ff, -40 °C)     1009 s
-divider                 6            157 to 195 s                             1026 s
-model                   3            495 to 525 s                             1544 s
-loop                    3            1269 s (tt), 1186 s (ss), 2191 s (ff)    4646 s
-logic                   1            46 s                                     46 s
-divider_phases fault    6            167 to 190 s                             1067 s
-leg_wrap fault          1            50 s                                     50 s
+ring                    6            72 s (125 °C) to 235 s (ff, -40 °C)      804 s
+divider                 6            118 to 129 s                             741 s
+model                   3            362 to 390 s                             1129 s
+loop                    3            1346 s (tt), 1241 s (ss), 1429 s (ff)    4016 s
+logic                   1            42 s                                     42 s
+divider_phases fault    6            115 to 147 s                             773 s
+leg_wrap fault          1            45 s                                     45 s
+steer_mirror fault      3            381 to 427 s                             1229 s
 ======================  ===========  =======================================  ==========
 
-That CI took 51 minutes of wall time on 8 cores and 162 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9723 s), of which the benches and faults above are 9388 s and the tables, the compiled models and pytest the rest, while another loop bench run shared the machine for its first 21 minutes. A second clean-clone CI of the same code, with only documents changed, ran alone on the machine and took 46 minutes of wall time and 151 minutes of CPU (9083 s), under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of only 6 %. The loop bench at ff takes 36.5 minutes, over the specification's 30 minutes a run, because both of its closed runs stall at a 2 ps ceiling and run at 1 ps (doc/failures.rst, F19). The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and both planted faults caught.
+That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9075 s), of which the benches and faults above are 8779 s and the tables, the compiled models and pytest the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 5 %. The divider bench's trim now measures 3 or 4 leg codes instead of stepping every code, the model bench's runs hold the logic outputs that a preset run never changes and use one OSDI device, and both closed runs of the loop bench finish at the 2 ps ceiling at ff (doc/failures.rst, F19), which together paid for the planted steering mirror's three model runs. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 40 minutes there. The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and all three planted faults caught.
 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. The row model_agreement is not met: the model settles faster than the loop bench's settling run at every corner (section 4.1 and doc/failures.rst, F30). The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and two of the four planted faults. The planted steering mirror is not built because rerunning the model bench at every corner would take CI past its CPU budget.
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check), and the divider bench stops with an error when its window's centre fails instead of failing its rows (divider_centre_exit).
 
-Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source is one tenth of the ring's control devices, and its up and down shares are not shown within 5 % of each other over the whole control range at every corner (doc/failures.rst, F26). With the PFD's gain near zero of 1.30 to 1.34 the model reads bandwidths of 8.95 to 9.82 MHz with it.
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source is one tenth of the ring's control devices, and its up and down shares are not shown within 5 % of each other over the whole control range at every corner (doc/failures.rst, F26). At the code that gives 7.2 GHz the loop bench measures up and down shares of 0.094 and 0.093 at tt and 0.075 and 0.086 at ss, and with the PFD's gain near zero of 1.33 to 1.38 the model reads bandwidths of 8.33 to 9.46 MHz with it.

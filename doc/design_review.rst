@@ -57,7 +57,7 @@ The findings of the first review are listed in the following table.
      - high
      - Taking ω_c = β f_ref ignored the sampled correction, the integral zero and the latency. At β = 0.188 the bandwidth is 15 to 16 MHz, and a continuous model reads 7 to 11 % low.
      - β is 0.075 to 0.145 (0.105 nominal) from the sampled loop. Ip is a share of the whole oscillator current, mirrored from the ring's control devices, and the model applies one β e correction per reference edge.
-     - steer mirrors the ring's control devices. Model rows bandwidth and peaking are met at every corner (doc/model.rst). The row model_agreement reads 23.75 % at tt and is listed in signoff/pending.
+     - steer mirrors the ring's control devices. Model rows bandwidth and peaking are met at every corner (doc/model.rst). The row model_agreement reads 12.54 to 18.20 % over the corners (loop bench, clean-clone CI).
    * - DR9
      - high
      - The bang-bang gain is √(2/π)/σ_t, twice the planned value, so no Ki met both the peaking and the ramp at low β.
@@ -167,7 +167,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - The up steering source is in triode at ss, so its share falls to 0.072 at 250 µA against 0.098 for down.
      - The up source gets its own headroom, and the two shares agree within 5 % over the control range.
-     - Not met. At the codes that give 7.2 GHz the model bench's fit reads up and down shares within 6 % at tt and 2 % at ss, but not over the whole control range. A servoed up source matched them within 3.9 % at every corner and was not kept, because it added a fixed charge of 7 to 18 ps a cycle (doc/failures.rst, F26). Listed as steer_share in signoff/pending.
+     - Not met. At the code that gives 7.2 GHz the loop bench, with the ring fed by its own bias and DACs, reads up and down shares of 0.094 and 0.093 at tt, 0.075 and 0.086 at ss and 0.099 and 0.094 at ff, so the up share at ss is 13 % low. A servoed up source matched them within 3.9 % at every corner and was not kept, because it added a fixed charge of 7 to 18 ps a cycle (doc/failures.rst, F26). Listed as steer_share in signoff/pending.
    * - DR16
      - high
      - Hot, the top bands run above the divider's window, where it divides by 3 and reads slow, so a search from band 31 stops at once.
@@ -237,12 +237,12 @@ The first transistor build was read as at a design review: the block netlists an
      - medium
      - The loop bench takes 39 to 50 minutes a corner and uses the leg code found at tt at every corner.
      - Fewer devices, preset runs on the oscillator alone, and the leg code from the divider trim at that corner.
-     - Loop bench figures cpu_s and leg_code (datasheet section 4.1).
+     - Loop bench figures cpu_s and leg_code (datasheet section 4.1): 1241 to 1429 s of CPU a corner in the clean-clone CI, with both closed runs at a 2 ps ceiling at every corner.
    * - DR30
      - high
      - At β = 0.075 the sampled loop gives 5.7 MHz at σ_t = 1 ps and 1.9 dB of peaking at 0.5 ps.
      - β held within 0.095 to 0.16, with Ip / I_osc about 0.12.
-     - Ip / I_osc stays 0.1, and the PFD's gain near zero is now 1.30 to 1.34 (detectors bench), so β = γ Ip / I_osc times that gain is about 0.13 at the codes in use. The model bench reads bandwidths of 8.95 to 9.82 MHz and peaking of at most 0.68 dB at every corner (doc/model.rst, section 4.3). β over the whole control range is not shown (steer_share in signoff/pending).
+     - Ip / I_osc stays 0.1, and the PFD's gain near zero is now 1.33 to 1.38 (model bench's fit), so β = γ Ip / I_osc times that gain is about 0.10 to 0.13 at the codes in use. The model bench reads bandwidths of 8.33 to 9.46 MHz and peaking of at most 0.78 dB at every corner (datasheet, section 4.4). The planted fault steer_mirror, the mirror at four times its ratio, reads a bandwidth of at least 20 MHz at every corner and is caught by the row bandwidth in the clean-clone CI. β over the whole control range is not shown (steer_share in signoff/pending).
    * - DR31
      - high
      - A saturating Gray counter that is never reset sticks at 511, so every calibration ends in CAL_FAIL, and it is unknown in the reset test.
@@ -252,12 +252,12 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - The transistor run ends before the integral path settles, so the spur shows the preset's residual.
      - The preset carries the settled share of the static offset, and the judged cycles must show alternating decisions.
-     - Not built yet. The loop bench prints the share of early decisions and the longest run of equal ones over the judged cycles, and is listed in signoff/pending.
+     - Not met. A preset moved by the settled share that the detectors' static offset needs (+35 ppm at tt) made the judged decisions more one-sided, 0.925 early against 0.8, because the preset's own residual is about 70 ppm the other way (doc/failures.rst, F31), and was not kept. The loop bench prints the share of early decisions and the longest run of equal ones over the judged cycles, and loop_alternation is listed in signoff/pending.
    * - DR33
      - high
      - Two runs with the same dynamics but one or two LSB apart in frequency settle 11 to 36 ps apart, which an agreement figure would count as 22 to 36 % of the step.
      - Fit e∞ + A e^(-t/τ) to each run, compare τ and e - e∞, and print the e∞ difference apart.
-     - The loop bench fits both runs and prints model_error_pct, with the e∞ difference apart. At tt it reads 23.75 %, set by τ of 21.7 ns in the model against 28.5 ns in the settling run, so the row is listed in signoff/pending (datasheet, section 4.1).
+     - The loop bench fits both runs and prints model_error_pct, with the e∞ difference apart. With the steering shares measured on the ring fed by its own bias and DACs and the PFD's excess at large errors measured on each side (doc/failures.rst, F32), it reads 14.47 % (tt), 18.20 % (ss) and 12.54 % (ff) in the clean-clone CI, and the row is met (datasheet, section 4.1).
    * - DR34
      - high
      - At 840 s per 100 ns the 225 ns run alone costs 31.5 minutes, before its preset runs and the comparison.
@@ -272,4 +272,4 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - The loop deck ran 1.7 times slower on another machine, so the ff run hit the bench's own 3600-second limit and CI ended in SIGNOFF FAIL after 94 minutes and 270 CPU minutes.
      - No wall-clock limit of the project's own, the loop bench's cost cut first, and CI's total CPU under 160 minutes.
-     - CI wall and CPU time in the datasheet (section 5). The project's runs have no time-out of their own.
+     - CI wall and CPU time in the datasheet (section 5): 36.6 minutes and 151 minutes of CPU in the last clean-clone CI. The project's runs have no time-out of their own.

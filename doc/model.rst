@@ -266,7 +266,11 @@ the cycles in which the error wraps by more than half a period.
 From reset the logic waits for the bias, calibrates the leg code on the
 free-running core, searches the band, trims the count and tracks, at N = 14,
 16 and 18 at the corner's temperature. The run stops when LOCK, CAL_FAIL or
-SEARCH_FAIL rises, and the bench fails on a run that does not reach LOCK.
+SEARCH_FAIL rises, or after 24000 cycles. The bench prints cold_failures, the
+number of starts that did not reach LOCK or raised a flag, and the project's
+own row cold_start requires it to be 0. A failed start is a result of the
+design, so it no longer stops the bench, whose other rows are then still
+judged, as the planted steering mirror needs at ss and ff (section 4.4).
 
 4 Results
 =========
@@ -347,11 +351,12 @@ threshold field of LOCK_CFG stays at 0.
 ---------------------------------
 
 The figures of the sign-off bench are given in the following table (model,
-one run of ``benches/model.py --corner X`` a corner, with the parameters from
-its own fit of the schematic blocks, the boost at its reset value of 2 Ki
-after 12 equal decisions, and the PFD that resets through a resistor, whose
-gain near zero is 1.30 to 1.34). Sections 4.1 and 4.2 were run with the PFD
-before that change, whose gain near zero was 1.16 to 1.18, which is why their
+the sign-off bench ``model`` in the last clean-clone CI, with the parameters
+from its own fit of the schematic blocks, the boost at its reset value of 2 Ki
+after 12 equal decisions, the steering shares measured on the ring fed by its
+own bias and DACs, and the PFD's excess at large errors measured on each
+side). Sections 4.1 and 4.2 were run with the PFD before it reset through a
+resistor, whose gain near zero was 1.16 to 1.18, which is why their
 bandwidths are about 1 MHz lower. Peaking is given in parentheses after each
 bandwidth.
 
@@ -359,37 +364,39 @@ bandwidth.
 Figure                                               tt              ss              ff
 ===================================================  ==============  ==============  ==============
 span_over_drift, bands serving 5.6 and 7.2 GHz       4.93, 5.68      5.97, 6.19      3.20, 3.09
-bandwidth_mhz, sigma_t = 1 ps, boost default         8.95 (0.04)     9.26 (0.06)     9.66 (0.06)
-bandwidth_mhz, sigma_t = 1 ps, boost disabled        9.00 (0.04)     9.35 (0.08)     9.76 (0.01)
-bandwidth_mhz, sigma_t = 0.5 ps, boost default       9.00 (0.64)     9.28 (0.68)     9.64 (0.58)
-bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      9.04 (0.36)     9.34 (0.35)     9.82 (0.31)
-ramp_error_ps, N = 18 up, N = 18 down                2.79, 2.42      3.33, 3.48      2.60, 1.88
-ramp_error_ps, N = 14 up, N = 14 down                2.73, 2.49      3.52, 3.38      2.68, 2.04
+bandwidth_mhz, sigma_t = 1 ps, boost default         8.71 (0.03)     8.33 (0.12)     9.43 (0.10)
+bandwidth_mhz, sigma_t = 1 ps, boost disabled        8.80 (0.10)     8.40 (0.01)     9.38 (0.10)
+bandwidth_mhz, sigma_t = 0.5 ps, boost default       8.73 (0.73)     8.33 (0.78)     9.31 (0.51)
+bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      8.75 (0.47)     8.39 (0.43)     9.46 (0.35)
+ramp_error_ps, N = 18 up, N = 18 down                2.68, 2.47      3.29, 3.42      2.73, 1.89
+ramp_error_ps, N = 14 up, N = 14 down                2.81, 2.48      3.55, 3.39      2.64, 2.07
 ramp_slips, each ramp                                0               0               0
 cycles_to_lock_n14, n16, n18                         10123, 8587,    13323, 10379,   9739, 8843,
                                                      10123           9995            7179
-cpu_model_s, model runs                              344             346             339
-cpu_s, whole bench with the fit                      518             512             528
+cold_failures                                        0               0               0
+cpu_model_s, model runs                              198             189             198
+cpu_s, whole bench with the fit                      377             362             390
 ===================================================  ==============  ==============  ==============
 
 Every figure meets the specification at every corner: bandwidth 6 to 12 MHz,
 peaking under 1.5 dB, no slip and a ramp error under 50 ps, and a fine span
-over drift of at least 1. No cold start raised CAL_FAIL or SEARCH_FAIL. The
-figures that moved with the faster deck of sections 1.4 and 1.5 are listed in
-section 5.
+over drift of at least 1. No cold start missed LOCK or raised CAL_FAIL or
+SEARCH_FAIL, which the project's own row cold_start judges from the figure
+cold_failures. The figures that moved with the faster deck of sections 1.4 and
+1.5 are listed in section 5.
 
 4.4 Planted steering mirror
 ---------------------------
 
 The planted fault steer_mirror (``tests/faults/steer_mirror.patch``, applied
 by ``signoff run`` to a copy) gives the steering source's up and down mirrors
-four times their fins. The bench's fit then reads steering shares of 0.406 up
-and 0.307 down at tt and 0.443 and 0.340 at ff, against 0.100 and 0.094 at tt
-without it. Every transfer case stays above -3 dB up to 20 MHz at both
-corners, so bandwidth_mhz reads 20 MHz as a lower bound and the row fails.
-At tt the N = 14 ramps also slip 925 and 1272 times, because the long pulses
-of the steered ring leave the divider's window (model, ``benches/model.py``
-with the patch, transfer cases at tt and ff and the whole bench at tt).
+four times their fins. The bench's fit then reads steering shares of 0.388 up
+and 0.301 down at tt, 0.304 and 0.306 at ss and 0.427 and 0.331 at ff, against
+0.096 and 0.091 at tt without it. Every transfer case at every corner stays
+above -3 dB up to 20 MHz, so bandwidth_mhz reads 20 MHz as a lower bound and
+the row fails. The N = 14 ramps also slip 376 to 2088 times, because the long
+pulses of the steered ring leave the divider's window, and one cold start at
+ff misses LOCK (model, the fault's runs in the last clean-clone CI).
 
 5 Cost
 ======

@@ -19,15 +19,15 @@ bias (beta multiplier plus V_GS/R, sloped to cancel the ring's drift) --> band D
 
 Every figure below names the run that made it and says whether it comes from the schematic (transistor netlists in ngspice) or the model. Nothing is extracted, because nothing analog is drawn on ASAP7. The datasheet, doc/datasheet.rst, carries the full tables.
 
-The whole transistor loop takes over 30 minutes of CPU a corner, so the loop bench makes the specification's two runs in its place: a settling run with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and a 20-cycle run on transistors alone started in lock (datasheet, section 4.1). The loop and model figures are from the sign-off benches `loop` (`benches/loop.py`) and `model` (`benches/model.py`) in a clean-clone CI (datasheet, section 5). The ring and divider figures are from their sign-off benches at each corner and temperature end (`signoff sim`).
+The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: a settling run with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and a 20-cycle run on transistors alone started in lock (datasheet, section 4.1). The loop and model figures are from the sign-off benches `loop` (`benches/loop.py`) and `model` (`benches/model.py`) in a clean-clone CI (datasheet, section 5). The ring and divider figures are from their sign-off benches at each corner and temperature end (`signoff sim`).
 
 The figures against the specification's rows are listed below.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| lock_typical | held error 3.90 ps over the last 40 reference cycles at tt | under 20 ps | settling run (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
-| lock | held error 3.90 ps (tt), 6.23 ps (ss), 3.07 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
-| reference_spur | -57.4 dBc (tt), -54.8 dBc (ss), -41.5 dBc (ff) | under -35 dBc | schematic, transistor run from lock, loop bench |
+| lock_typical | held error 3.89 ps over the last 40 reference cycles at tt | under 20 ps | settling run (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
+| lock | held error 3.89 ps (tt), 6.18 ps (ss), 3.02 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
+| reference_spur | -56.6 dBc (tt), -54.4 dBc (ss), -56.6 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps | under -35 dBc | schematic, transistor run from lock, loop bench |
 | power | 1.81 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock, loop bench at tt |
 | range_low, range_high | 2.47 to 2.70 GHz low, 9.29 to 10.50 GHz high over every corner and temperature end | 5.6 and 7.2 GHz reached | schematic, ring bench |
 | band_overlap | 21.6 % smallest (ss, 125 °C) | at least 0.1 % | schematic, ring bench |
@@ -36,11 +36,12 @@ The figures against the specification's rows are listed below.
 | logic_bench | 0 failed of 472 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
 | fine_span | fine span over drift 3.09 (ff) to 6.19 (ss) on the bands serving 5.6 and 7.2 GHz | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
-| bandwidth | 8.95 to 9.82 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
-| peaking | 0.68 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
+| bandwidth | 8.33 to 9.46 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
+| peaking | 0.78 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
-| ramp_error | 3.52 ps at worst (ss, N = 14, -40 to 125 °C) | under 50 ps | model bench |
-| model_agreement | 23.75 % (tt), 37.42 % (ss), 20.63 % (ff), set by the settling time constant (20.9 to 22.0 ns in the model, 27.7 to 33.4 ns in the settling run) | under 20 % | loop bench, settling run against the model; not met, listed in signoff/pending |
+| ramp_error | 3.55 ps at worst (ss, N = 14, -40 to 125 °C) | under 50 ps | model bench |
+| model_agreement | 14.47 % (tt), 18.20 % (ss), 12.54 % (ff), set by the settling time constant (24.3 to 27.3 ns in the model, 27.7 to 33.4 ns in the settling run) | under 20 % | loop bench, settling run against the model |
+| cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
 | mismatch_spur, fine_monotonic | not built yet | | listed in signoff/pending |
 | route_violations, slack_slow, slack_fast | not built yet | | listed in signoff/pending |
@@ -57,7 +58,7 @@ Two commands do all the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner, which prints its lock figures and writes doc/plots/lock_transient.png (about 21 minutes of CPU) |
+| `make` | the main job: the loop bench at the typical corner, which prints its lock figures and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
 `bash .ci/run` installs the Python packages into build/venv (and make and the venv module from Debian), then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, about 35 minutes of CPU.
