@@ -181,7 +181,7 @@ leg_wrap fault          1            45 s                                     45
 steer_mirror fault      3            381 to 427 s                             1229 s
 ======================  ===========  =======================================  ==========
 
-That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9075 s), of which the benches and faults above are 8779 s and the tables, the compiled models and pytest the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 5 %. The divider bench's trim now measures 3 or 4 leg codes instead of stepping every code, the model bench's runs hold the logic outputs that a preset run never changes and use one OSDI device, and both closed runs of the loop bench finish at the 2 ps ceiling at ff (doc/failures.rst, F19), which together paid for the planted steering mirror's three model runs. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 40 minutes there. The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and all three planted faults caught.
+That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9075 s), of which the benches and faults above are 8779 s and the tables, the compiled models and pytest the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 5 %. The divider bench's trim now measures 3 or 4 leg codes instead of stepping every code, the model bench's runs hold the logic outputs that a preset run never changes and use one OSDI device, and both closed runs of the loop bench finish at the 2 ps ceiling at ff (doc/failures.rst, F19), which together paid for the planted steering mirror's three model runs. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 40 minutes there. The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and all three planted faults caught. A second clean-clone CI of the same code, with only documents and the pending list changed, gave the same figures in 33.7 minutes of wall time and 141 minutes of CPU (8479 s), with the loop bench at 1166 s (tt), 1119 s (ss) and 1271 s (ff).
 
 6 Open items
 ============
