@@ -506,13 +506,12 @@ def model_params(ctx, preset):
     lines = ring_bench.expanded(ctx.netlist)
     kit_path = kit.write(model_fit.KIT_CELLS, folder.workdir / "kit_cells.spice")
     law = [(preset.current * scale, F_OUT * scale ** preset.gamma) for scale in LAW_SCALES]
+    detectors_at = detector_bench.Bench(model_fit.folder(folder, "detectors"), kit_path)
     with ThreadPoolExecutor(2) as pool:
-        decisions = pool.submit(model_fit.bbpd_both,
-                                detector_bench.Bench(model_fit.folder(folder, "detectors"), kit_path))
+        decisions = pool.submit(model_fit.bbpd_both, detectors_at)
         steering = pool.submit(model_fit.steer_run, folder, lines, preset.current, law,
                                (preset.band, preset.fine))
-        excess = pool.submit(model_fit.pfd_excess, detector_bench.Bench(model_fit.folder(folder, "detectors"),
-                                                                         kit_path))
+        excess = pool.submit(model_fit.pfd_excess, detectors_at)
         shares, _ = steering.result()
         detectors = model_fit.detector_params(*decisions.result())
         detectors["pfd"].update(excess.result())
