@@ -3,14 +3,29 @@
 # ---------------------------------------------------------------------------
 
 export PYTHONPATH := $(CURDIR)
-PYTHON  ?= python3
+VENV    := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON  ?= $(VENV)/bin/python3
 CORNER  ?= tt
 JOBS    ?= 4
 
-.PHONY: all build tables logic model-libs model loop loop-full loop-step-check test pytest signoff pending \
+.PHONY: all venv build tables logic model-libs model loop loop-full loop-step-check test pytest signoff pending \
         ring divider bias dac detectors steer behavioural crossings clean
 
 all: loop
+
+# ---------------------------------------------------------------------------
+# Python packages
+# ---------------------------------------------------------------------------
+
+# Every Python step runs from the venv, and signoff's bench commands find its
+# python3 first on PATH.
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/stamp
 
 # ---------------------------------------------------------------------------
 # Build from source
@@ -18,14 +33,14 @@ all: loop
 
 build: tables logic model-libs
 
-tables:
+tables: venv
 	$(PYTHON) scripts/tables.py --out build/tables --jobs $(JOBS)
 
-logic:
+logic: venv
 	$(PYTHON) model/build_logic.py
 
 # The model's oscillator (OpenVAF) and its logic (Verilator, for d_cosim)
-model-libs:
+model-libs: venv
 	$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import model; model.build_oscillator(); model.build_logic_library()"
 
 # ---------------------------------------------------------------------------
@@ -54,22 +69,22 @@ loop-step-check: logic
 # Block benches, one corner
 # ---------------------------------------------------------------------------
 
-ring:
+ring: venv
 	$(PYTHON) benches/ring.py --corner $(CORNER)
 
-divider:
+divider: venv
 	$(PYTHON) benches/divider.py --corner $(CORNER)
 
-bias:
+bias: venv
 	$(PYTHON) benches/bias.py --corner $(CORNER)
 
-dac:
+dac: venv
 	$(PYTHON) benches/dac.py --corner $(CORNER)
 
-detectors:
+detectors: venv
 	$(PYTHON) benches/detectors.py --corner $(CORNER)
 
-steer:
+steer: venv
 	$(PYTHON) benches/steer.py --corner $(CORNER)
 
 behavioural: logic
@@ -84,10 +99,10 @@ model: model-libs
 
 test: build pytest signoff pending
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	signoff run signoff/watchlock.toml
 
 pending:
