@@ -201,9 +201,14 @@ module watchlock_logic #(
     // Integral path
     // ------------------------------------------------------------------
 
-    // The two lowest fraction bits exist only as straps.
+    // The two lowest fraction bits exist only as straps. In idle the
+    // accumulator loads the registers directly, because a preset restart
+    // leaves idle on the edge that the sequencer's own copy of the fine
+    // code would take.
+    logic [8:0] load_code;
     logic [9:0] load_frac;
 
+    assign load_code = (state_code == STATE_IDLE) ? fine_reg : load_fine;
     assign load_frac = (state_code == STATE_IDLE || preset_mode) ? {frac_reg, RESET_FRAC[1:0]} : 10'd0;
 
     watchlock_integral #(
@@ -213,7 +218,7 @@ module watchlock_logic #(
         .ref_clk    (ref_clk),
         .reset_n    (reset_n),
         .track      (prop_en),
-        .load_fine  (load_fine),
+        .load_fine  (load_code),
         .load_frac  (load_frac),
         .early      (early_fall),
         .boost_step (ctrl_reg[6:5]),

@@ -93,6 +93,7 @@ module watchlock_sequencer #(
     logic        range_ok, range_ok_next;
     logic        changes_ok, changes_ok_next;
     logic        end_held, end_held_next;
+    logic [1:0]  divide;
 
     // ------------------------------------------------------------------
     // Window tests
@@ -109,6 +110,8 @@ module watchlock_sequencer #(
     logic        window_good, window_bad;
     logic [4:0]  leg_up, leg_down;
     logic [3:0]  leg_below;
+    logic [1:0]  divide_now;
+    logic        ratio_moved;
 
     // Two band steps at a band, 2 W / (16 + band) counts
     function automatic logic [8:0] two_steps(input logic [4:0] code);
@@ -138,6 +141,10 @@ module watchlock_sequencer #(
     assign end_held_now   = end_held && fine_at_end;
     assign window_good    = window_count == WINDOW && range_ok_now && changes_ok_now;
     assign window_bad     = window_count != WINDOW || end_held_now;
+
+    // Ratios 0 and 3 both divide by 8, so only a change of N counts.
+    assign divide_now  = {ratio == 2'd2, ratio == 2'd1};
+    assign ratio_moved = divide_now != divide;
 
     // ------------------------------------------------------------------
     // Next state
@@ -316,6 +323,28 @@ module watchlock_sequencer #(
             default: ;
         endcase
 
+        // A new ratio invalidates the band and fine codes, but not the bias
+        // or the leg code, which is calibrated at /8 whatever N is. The
+        // search starts again on a fresh window, and a preset loop reloads
+        // its codes through idle.
+        if (ratio_moved) begin
+            if (preset_mode && state == TRACK) begin
+                state_next = IDLE;
+                lock_next  = 1'b0;
+            end else if (state == SEARCH || state == TRIM || state == TRACK ||
+                         (state == HALT && !cal_fail)) begin
+                state_next       = SEARCH;
+                band_next        = band_start;
+                load_fine_next   = MID_FINE;
+                tally_next       = '0;
+                discard_next     = 1'b1;
+                window_restart   = 1'b1;
+                lock_next        = 1'b0;
+                lost_next        = 1'b0;
+                search_fail_next = 1'b0;
+            end
+        end
+
         if (state != IDLE && (!enable || restart || preset != preset_mode)) begin
             state_next = IDLE;
             lock_next  = 1'b0;
@@ -345,6 +374,7 @@ module watchlock_sequencer #(
             range_ok    <= 1'b1;
             changes_ok  <= 1'b1;
             end_held    <= 1'b1;
+            divide      <= {RESET_RATIO == 2'd2, RESET_RATIO == 2'd1};
         end else begin
             state       <= state_next;
             preset_mode <= preset_mode_next;
@@ -363,6 +393,7 @@ module watchlock_sequencer #(
             range_ok    <= range_ok_next;
             changes_ok  <= changes_ok_next;
             end_held    <= end_held_next;
+            divide      <= divide_now;
         end
     end
 
@@ -371,7 +402,9 @@ module watchlock_sequencer #(
     // ------------------------------------------------------------------
 
     // Decoded from the next state so that they move with it, and
-    // registered so that each reaches its block from a flop.
+    // registered so that each reaches its block from a flop. Between 14
+    // and 18 the counter passes one cycle at /8, so that m7 and m9 never
+    // overlap through the skew of their flops.
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             osc_en <= START_TRACK;
@@ -381,8 +414,8 @@ module watchlock_sequencer #(
         end else begin
             osc_en <= state_next == SEARCH || state_next == TRIM || state_next == TRACK;
             hold   <= state_next == CALIBRATE;
-            m7     <= state_next != CALIBRATE && ratio == 2'd1;
-            m9     <= state_next != CALIBRATE && ratio == 2'd2;
+            m7     <= state_next != CALIBRATE && ratio == 2'd1 && !m9;
+            m9     <= state_next != CALIBRATE && ratio == 2'd2 && !m7;
         end
     end
 

@@ -99,6 +99,8 @@ module tb_loop;
     int cycle = 0;
     int both_ratios, hold_faults, enable_faults, prop_faults, prop_edges, capture_faults;
     int release_faults;
+    int ratio_swaps;
+    logic [1:0] last_ratio_lines = 2'b00;
     int entered [7];
     int last_count = -1;
     int counts_seen;
@@ -120,6 +122,8 @@ module tb_loop;
         if (rst_n && dut.reset_n) begin
             if (m7 && m9)
                 both_ratios++;
+            if (({m7, m9} ^ last_ratio_lines) == 2'b11)
+                ratio_swaps++;
             if (hold && (osc_en || m7 || m9))
                 hold_faults++;
             if (osc_en !== (state == SEARCH || state == TRIM || state == TRACK) ||
@@ -137,6 +141,11 @@ module tb_loop;
             if (dut.early_fall !== early_at_fall)
                 capture_faults++;
         end
+    end
+
+    always @(posedge ref_clk) begin
+        #2;
+        last_ratio_lines = {m7, m9};
     end
 
     always @(prop_en)
@@ -205,6 +214,7 @@ module tb_loop;
         prop_edges     = 0;
         capture_faults = 0;
         release_faults = 0;
+        ratio_swaps    = 0;
         model.slips    = 0;
         model.both_ratios = 0;
         for (int s = 0; s < 7; s++)
@@ -228,6 +238,7 @@ module tb_loop;
 
     task automatic end_case();
         check("m7 and m9 never both high", both_ratios == 0 && model.both_ratios == 0);
+        check("m7 and m9 never swap on one edge", ratio_swaps == 0);
         check("hold only with the ring stopped and /8", hold_faults == 0);
         check("osc_en and hold follow the state", enable_faults == 0);
         check("prop_en high exactly in tracking", prop_faults == 0);
@@ -311,15 +322,19 @@ module tb_loop;
 
     // Cold start to lock through every step, with the checks of each step.
     task automatic cold_start(input int n, input bit full);
-        bit  reached;
-        int  lowest, highest;
-        int  start;
-        real target;
-
-        target = target_ghz(n);
-        expected_legs(int'(dut.cal_target_reg), lowest, highest);
+        int start;
         write(ADDR_CTRL, ENABLE | ratio_bits(n));
         start = cycle;
+        calibrate(start);
+        acquire(n, start, full);
+    endtask
+
+    // Bias wait and leg calibration, from wherever the sequence stands.
+    task automatic calibrate(input int start);
+        bit reached;
+        int lowest, highest;
+
+        expected_legs(int'(dut.cal_target_reg), lowest, highest);
         wait_for(CALIBRATE, 3400, reached);
         check("calibration starts", reached);
         check("bias wait of 3200 cycles", entered[CALIBRATE] - entered[WAIT] == 3200);
@@ -328,6 +343,14 @@ module tb_loop;
         check($sformatf("leg code %0d kept, model says %0d%s", cal_leg, highest,
                         lowest < highest ? $sformatf(" or %0d", lowest) : ""),
               cal_leg >= lowest && cal_leg <= highest);
+    endtask
+
+    // Band search to lock, with the checks of each step.
+    task automatic acquire(input int n, input int start, input bit full);
+        bit  reached;
+        real target;
+
+        target = target_ghz(n);
         wait_for(TRIM, 34 * WINDOW, reached);
         check("band search finds a crossing", reached);
         if (!reached)
@@ -351,8 +374,10 @@ module tb_loop;
         if (!reached || !full)
             return;
         model.error_peak = 0.0;
+        counts_off = 0;
         cycles(8 * WINDOW);
         check("lock holds for eight windows", lock && !lost && last_count == WINDOW);
+        check($sformatf("eight windows at exactly W (%0d off)", counts_off), counts_off == 0);
         check("no slip", model.slips == 0);
         check($sformatf("phase error %0.1f ps under 50 ps in lock", model.error_peak), model.error_peak < 50.0);
         note($sformatf("peak phase error %0.1f ps over eight locked windows", model.error_peak));
@@ -700,6 +725,140 @@ module tb_loop;
     endtask
 
     // ------------------------------------------------------------------
+    // Ratio changes
+    // ------------------------------------------------------------------
+
+    function automatic logic [1:0] ratio_lines(input int n);
+        return (n == 14) ? 2'b10 : (n == 18) ? 2'b01 : 2'b00;
+    endfunction
+
+    // The ratio is written windows after the sequence reaches a state, or
+    // after lock with target -1. From band search on, the write must start
+    // the search again from B_START with the calibrated leg code; before
+    // it, the sequence goes on unchanged.
+    task automatic ratio_change(input int from, input int to, input int target, input int windows,
+                                input string where);
+        bit reached;
+        int written, kept_leg, start;
+        bit restarts;
+
+        begin_case($sformatf("ratio %0d to %0d %s", from, to, where), TT, 25.0);
+        restarts = target < 0 || target == SEARCH || target == TRIM || target == TRACK;
+        if (target < 0) begin
+            cold_start(from, 1'b0);
+        end else begin
+            write(ADDR_CTRL, ENABLE | ratio_bits(from));
+            wait_for(target, 3200 + 34 * WINDOW, reached);
+            check("state reached", reached);
+        end
+        cycles(windows * WINDOW + 37);
+        check("still in the state before the write", target < 0 ? lock : state == target);
+        kept_leg = leg;
+        note($sformatf("write at band %0d, fine %0d, state %0d", band, fine, state));
+        write(ADDR_CTRL, ENABLE | ratio_bits(to));
+        written = cycle;
+        start = cycle;
+        cycles(2);
+        if (restarts) begin
+            check("band search again from B_START",
+                  state == SEARCH && band == dut.band_start_reg && fine == 256);
+            check("steering off, lock and LOST clear", !prop_en && !lock && !lost && osc_en);
+            cycles(WINDOW);
+            check("no new bias wait or calibration",
+                  entered[WAIT] < written && entered[CALIBRATE] < written && leg == kept_leg);
+            acquire(to, start, 1'b1);
+            check("leg code kept", leg == kept_leg);
+        end else begin
+            check("sequence goes on", state == target);
+            calibrate(start);
+            acquire(to, start, 1'b1);
+        end
+        check("ratio lines of the new N", {m7, m9} === ratio_lines(to));
+        end_case();
+    endtask
+
+    // A search that failed at one ratio is tried again at the new one, while
+    // a failed calibration stays failed.
+    task automatic ratio_after_halt();
+        bit reached;
+        int start;
+
+        begin_case("ratio 18 to 14 after SEARCH_FAIL", TT, 25.0);
+        write(ADDR_LOCK_CFG, {5'd14, 3'b000});
+        write(ADDR_CTRL, ENABLE | ratio_bits(18));
+        wait_for(HALT, 3200 + 40 * WINDOW, reached);
+        check("band 14 reads too slow at N = 18", reached && search_fail && !cal_fail);
+        cycles(2 * WINDOW);
+        write(ADDR_CTRL, ENABLE | ratio_bits(14));
+        start = cycle;
+        cycles(2);
+        check("band search again, SEARCH_FAIL clear", state == SEARCH && band == 14 && !search_fail);
+        acquire(14, start, 1'b1);
+        end_case();
+
+        begin_case("ratio 16 to 18 after CAL_FAIL", TT, 25.0);
+        model.free_scale = 0.4;
+        write(ADDR_CTRL, ENABLE | ratio_bits(16));
+        wait_for(HALT, 3200 + 34 * WINDOW, reached);
+        check("calibration fails", reached && cal_fail);
+        write(ADDR_CTRL, ENABLE | ratio_bits(18));
+        cycles(4 * WINDOW);
+        check("halt and CAL_FAIL held", state == HALT && cal_fail && !osc_en && !prop_en);
+        check("no band search", entered[SEARCH] < 0 && entered[TRACK] < 0);
+        end_case();
+    endtask
+
+    // A preset loop reloads the codes held in the registers, which were
+    // written for the new ratio while it tracked at the old one.
+    task automatic ratio_in_preset();
+        bit  reached;
+        int  code, code_new, fine_new, start;
+
+        begin_case("ratio 18 to 16 in preset tracking", TT, 25.0);
+        code = band_for(target_ghz(18));
+        preset_start(18, code, fine_for(code, target_ghz(18)), model_leg(), 8'h00);
+        wait_for(-1, 20 * WINDOW, reached);
+        check("preset lock at N = 18", reached);
+        code_new = band_for(target_ghz(16));
+        fine_new = fine_for(code_new, target_ghz(16));
+        write(ADDR_BAND, 8'(code_new));
+        write(ADDR_FINE_LO, fine_new[7:0]);
+        write(ADDR_FINE_HI, {7'd0, fine_new[8]});
+        cycles(WINDOW);
+        check("register writes alone leave the loop alone", lock && band == code);
+        write(ADDR_CTRL, ENABLE | PRESET | ratio_bits(16));
+        start = cycle;
+        cycles(3);
+        check($sformatf("band %0d and fine %0d reloaded (fine %0d)", code_new, fine_new, fine),
+              state == TRACK && band == code_new && (fine - fine_new <= 1 && fine_new - fine <= 1));
+        check("lock clear", !lock && !lost);
+        wait_for(-1, 20 * WINDOW, reached);
+        check("lock at N = 16", reached);
+        note($sformatf("band %0d, fine %0d, lock after %0d cycles", band, fine, cycle - start));
+        counts_off = 0;
+        model.slips = 0;
+        cycles(8 * WINDOW);
+        check($sformatf("eight windows at exactly W (%0d off), no slip", counts_off),
+              lock && !lost && counts_off == 0 && model.slips == 0);
+        check("ratio lines of the new N", {m7, m9} === ratio_lines(16));
+        end_case();
+    endtask
+
+    task automatic ratio_changes();
+        ratio_change(18, 14, -1, 2, "in lock");
+        ratio_change(14, 18, -1, 2, "in lock");
+        ratio_change(18, 16, -1, 2, "in lock");
+        ratio_change(18, 14, SEARCH, 4, "in band search");
+        ratio_change(14, 18, SEARCH, 9, "in band search");
+        ratio_change(18, 16, SEARCH, 4, "in band search");
+        ratio_change(18, 14, WAIT, 10, "in the bias wait");
+        ratio_change(14, 18, CALIBRATE, 3, "in calibration");
+        ratio_change(18, 16, TRIM, 2, "in count trim");
+        ratio_after_halt();
+        ratio_in_preset();
+    endtask
+
+    // ------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------
 
@@ -735,6 +894,8 @@ module tb_loop;
             aligned_edges();
         if (chosen("reset"))
             resets();
+        if (chosen("ratio"))
+            ratio_changes();
 
         foreach (misses[k])
             $display("MISS  %s", misses[k]);
