@@ -26,89 +26,99 @@ module analog_model (
     localparam real NEVER       = 1.0e30;
 
     // ------------------------------------------------------------------
-    // Corner data
+    // Corner tables
     // ------------------------------------------------------------------
 
-    // Ring, typed in from the ring bench (benches/ring.py, schematic) at
-    // tt, ss and ff at -40 and 125 C and at tt, 25 C. Mid code (fine 256)
-    // of every band in GHz, and band 0, fine 0 and band 31, fine 511 for
-    // the slope over the fine codes.
-    real ring_low  [3][2] = '{'{2.589, 2.468}, '{2.695, 2.638}, '{2.620, 2.493}};
-    real ring_high [3][2] = '{'{9.965, 9.851}, '{9.812, 9.292}, '{10.29, 10.50}};
-    real ring_mid  [3][2][32] = '{
-        '{
-            // tt, -40 C
-            '{3.040, 3.238, 3.436, 3.634, 3.831, 4.028, 4.224, 4.420,
-              4.615, 4.810, 5.004, 5.198, 5.391, 5.583, 5.775, 5.966,
-              6.156, 6.346, 6.535, 6.724, 6.911, 7.097, 7.283, 7.467,
-              7.651, 7.834, 8.015, 8.196, 8.375, 8.553, 8.730, 8.906},
-            // tt, 125 C
-            '{3.084, 3.287, 3.491, 3.694, 3.896, 4.098, 4.299, 4.499,
-              4.698, 4.896, 5.093, 5.289, 5.484, 5.677, 5.869, 6.060,
-              6.249, 6.436, 6.622, 6.805, 6.987, 7.167, 7.345, 7.521,
-              7.694, 7.865, 8.033, 8.199, 8.363, 8.524, 8.690, 8.854}
-        },
-        '{
-            // ss, -40 C
-            '{3.141, 3.342, 3.543, 3.743, 3.943, 4.141, 4.339, 4.535,
-              4.731, 4.927, 5.120, 5.313, 5.504, 5.695, 5.884, 6.072,
-              6.258, 6.443, 6.627, 6.809, 6.990, 7.169, 7.346, 7.522,
-              7.697, 7.869, 8.039, 8.208, 8.375, 8.540, 8.703, 8.864},
-            // ss, 125 C
-            '{3.225, 3.431, 3.635, 3.838, 4.039, 4.241, 4.439, 4.634,
-              4.828, 5.019, 5.208, 5.394, 5.579, 5.761, 5.939, 6.115,
-              6.288, 6.459, 6.627, 6.791, 6.952, 7.109, 7.263, 7.413,
-              7.561, 7.705, 7.846, 7.985, 8.116, 8.247, 8.383, 8.526}
-        },
-        '{
-            // ff, -40 C
-            '{3.092, 3.294, 3.496, 3.697, 3.897, 4.098, 4.298, 4.498,
-              4.698, 4.898, 5.097, 5.296, 5.493, 5.690, 5.887, 6.084,
-              6.280, 6.475, 6.670, 6.865, 7.059, 7.254, 7.448, 7.641,
-              7.835, 8.028, 8.218, 8.408, 8.597, 8.786, 8.973, 9.159},
-            // ff, 125 C
-            '{3.155, 3.366, 3.576, 3.787, 3.997, 4.207, 4.416, 4.625,
-              4.834, 5.041, 5.248, 5.455, 5.660, 5.865, 6.068, 6.271,
-              6.473, 6.674, 6.873, 7.072, 7.269, 7.464, 7.658, 7.851,
-              8.042, 8.231, 8.419, 8.606, 8.787, 8.969, 9.153, 9.325}
-        }
-    };
+    // One table a corner, each typed from the schematic runs that it cites.
+    // A ring row holds band 0 at fine 0 and band 31 at fine 511, then the
+    // mid code (fine 256) of bands 0 to 31, in GHz, as the ring bench prints
+    // them (watchlock oscillator, sections 3.1, 3.2 and 4). The DAC row holds
+    // I_band at bands 0 and 31 in uA and the fine span over I_band at bands
+    // 0 and 31 (watchlock band and fine DACs, section 4). A divider row holds
+    // the fit 1 / (t0 + 1 / (g0 + g1 code)) of the free-running rate against
+    // the leg code (t0 in ns, g in GHz, within 6 MHz of the trim rates), the
+    // free-running rate and the window's low and high edges at the trimmed
+    // code in GHz, and the reach of /3 above the top as a share of the top
+    // (watchlock divider, sections 5 to 7).
+    //
+    // The DAC bench runs at the corner's own temperature only, so its row
+    // serves both temperature ends, and the fine span between bands 0 and 31
+    // is interpolated linearly in the band code. Neither is from a run.
+    // The divider's sign-off walk stops at 4.002 and 10.077 GHz, so the cold
+    // high and hot low edges come from the same window deck walked on past
+    // those points at the same leg code.
 
+    // tt. Ring: ring bench at tt, -40 and 125 C (signoff sim, ring, --corner
+    // tt --at temp) and at 25 C (benches/ring.py --corner tt). DAC: DAC bench
+    // at tt, 25 C (benches/dac.py --corner tt). Divider: divider bench at tt,
+    // -40 and 125 C, each trimmed at the other end (signoff sim, divider).
+    real tt_ring_cold [34] = '{
+        2.589, 9.965,
+        3.040, 3.238, 3.436, 3.634, 3.831, 4.028, 4.224, 4.420,
+        4.615, 4.810, 5.004, 5.198, 5.391, 5.583, 5.775, 5.966,
+        6.156, 6.346, 6.535, 6.724, 6.911, 7.097, 7.283, 7.467,
+        7.651, 7.834, 8.015, 8.196, 8.375, 8.553, 8.730, 8.906};
+    real tt_ring_room [34] = '{
+        2.496, 9.748,
+        2.959, 3.155, 3.351, 3.546, 3.741, 3.935, 4.129, 4.323,
+        4.516, 4.709, 4.900, 5.091, 5.282, 5.471, 5.660, 5.848,
+        6.036, 6.222, 6.408, 6.593, 6.776, 6.959, 7.140, 7.320,
+        7.499, 7.677, 7.853, 8.028, 8.201, 8.373, 8.544, 8.713};
+    real tt_ring_hot [34] = '{
+        2.468, 9.851,
+        3.084, 3.287, 3.491, 3.694, 3.896, 4.098, 4.299, 4.499,
+        4.698, 4.896, 5.093, 5.289, 5.484, 5.677, 5.869, 6.060,
+        6.249, 6.436, 6.622, 6.805, 6.987, 7.167, 7.345, 7.521,
+        7.694, 7.865, 8.033, 8.199, 8.363, 8.524, 8.690, 8.854};
+    real tt_dac [4] = '{78.8, 222.0, 0.330, 0.305};
+    real tt_divider_cold [7] = '{0.04985, 3.0588, 0.5023, 4.953, 4.758, 13.710, 1.00};
+    real tt_divider_hot [7] = '{0.04765, 2.3067, 0.3919, 3.269, 3.177, 8.639, 1.06};
+
+    // ss. Ring: ring bench at ss, -40 and 125 C (signoff sim, ring, --corner
+    // ss --at temp). DAC: DAC bench at ss, 125 C (benches/dac.py --corner
+    // ss). Divider: divider bench at ss, -40 and 125 C, each trimmed at the
+    // other end (signoff sim, divider).
+    real ss_ring_cold [34] = '{
+        2.695, 9.812,
+        3.141, 3.342, 3.543, 3.743, 3.943, 4.141, 4.339, 4.535,
+        4.731, 4.927, 5.120, 5.313, 5.504, 5.695, 5.884, 6.072,
+        6.258, 6.443, 6.627, 6.809, 6.990, 7.169, 7.346, 7.522,
+        7.697, 7.869, 8.039, 8.208, 8.375, 8.540, 8.703, 8.864};
+    real ss_ring_hot [34] = '{
+        2.638, 9.292,
+        3.225, 3.431, 3.635, 3.838, 4.039, 4.241, 4.439, 4.634,
+        4.828, 5.019, 5.208, 5.394, 5.579, 5.761, 5.939, 6.115,
+        6.288, 6.459, 6.627, 6.791, 6.952, 7.109, 7.263, 7.413,
+        7.561, 7.705, 7.846, 7.985, 8.116, 8.247, 8.383, 8.526};
+    real ss_dac [4] = '{64.9, 172.0, 0.401, 0.331};
+    real ss_divider_cold [7] = '{0.06013, 2.3180, 0.3732, 4.636, 4.578, 12.941, 1.00};
+    real ss_divider_hot [7] = '{0.05980, 1.8084, 0.3081, 3.400, 3.302, 8.807, 1.06};
+
+    // ff. Ring: ring bench at ff, -40 and 125 C (signoff sim, ring, --corner
+    // ff --at temp). DAC: DAC bench at ff, -40 C (benches/dac.py --corner
+    // ff). Divider: divider bench at ff, -40 and 125 C, each trimmed at the
+    // other end (signoff sim, divider).
+    real ff_ring_cold [34] = '{
+        2.620, 10.29,
+        3.092, 3.294, 3.496, 3.697, 3.897, 4.098, 4.298, 4.498,
+        4.698, 4.898, 5.097, 5.296, 5.493, 5.690, 5.887, 6.084,
+        6.280, 6.475, 6.670, 6.865, 7.059, 7.254, 7.448, 7.641,
+        7.835, 8.028, 8.218, 8.408, 8.597, 8.786, 8.973, 9.159};
+    real ff_ring_hot [34] = '{
+        2.493, 10.50,
+        3.155, 3.366, 3.576, 3.787, 3.997, 4.207, 4.416, 4.625,
+        4.834, 5.041, 5.248, 5.455, 5.660, 5.865, 6.068, 6.271,
+        6.473, 6.674, 6.873, 7.072, 7.269, 7.464, 7.658, 7.851,
+        8.042, 8.231, 8.419, 8.606, 8.787, 8.969, 9.153, 9.325};
+    real ff_dac [4] = '{101.0, 287.0, 0.326, 0.299};
+    real ff_divider_cold [7] = '{0.04526, 3.8823, 0.6552, 5.025, 4.758, 13.976, 1.00};
+    real ff_divider_hot [7] = '{0.03839, 2.8387, 0.4764, 3.309, 3.177, 8.639, 1.08};
+
+    // Cold, the first point past the top of the window already reads /4 or
+    // /3,4. Hot, /3 holds to about 1.06 times the top (tt, ss) and 1.08 (ff).
     // At 25 C the tt ring runs 1.9 to 3.2 % below the line through its two
-    // ends, so tt is interpolated through the 25 C run.
-    localparam real ROOM_LOW  = 2.496;
-    localparam real ROOM_HIGH = 9.748;
-    real room_mid [32] = '{2.959, 3.155, 3.351, 3.546, 3.741, 3.935, 4.129, 4.323,
-                          4.516, 4.709, 4.900, 5.091, 5.282, 5.471, 5.660, 5.848,
-                          6.036, 6.222, 6.408, 6.593, 6.776, 6.959, 7.140, 7.320,
-                          7.499, 7.677, 7.853, 8.028, 8.201, 8.373, 8.544, 8.713};
-
-    // Band DAC 79 to 222 uA over bands 0 to 31 and fine span 34.3 % of
-    // I_band, from the DAC bench at tt (datasheet, section 4.2).
-    localparam real BAND_FIRST = 79.0;
-    localparam real BAND_LAST  = 222.0;
-    localparam real FINE_SPAN  = 0.343;
-
-    // Dynamic divider, typed in from the sign-off divider run at each corner
-    // and temperature end (watchlock divider, sections 5 and 6). Free-running
-    // rate against leg code c fitted as 1 / (t0 + 1 / (g0 + g1 c)), t0 in ns
-    // and g in GHz, to the trim rates and to the rate at the trimmed code,
-    // within 6 MHz. Window edges (free, low, high in GHz) are used as shares
-    // of the free-running rate. That run stops its walk at 4.002 and
-    // 10.077 GHz, so the cold high and hot low edges come from the same
-    // window deck walked on past those points at the same codes.
-    real free_t0 [3][2] = '{'{0.04985, 0.04765}, '{0.06013, 0.05980}, '{0.04526, 0.03839}};
-    real free_g0 [3][2] = '{'{3.0588, 2.3067}, '{2.3180, 1.8084}, '{3.8823, 2.8387}};
-    real free_g1 [3][2] = '{'{0.5023, 0.3919}, '{0.3732, 0.3081}, '{0.6552, 0.4764}};
-    real window_free [3][2] = '{'{4.953, 3.269}, '{4.636, 3.400}, '{5.025, 3.309}};
-    real window_low  [3][2] = '{'{4.758, 3.177}, '{4.578, 3.302}, '{4.758, 3.177}};
-    real window_high [3][2] = '{'{13.710, 8.639}, '{12.941, 8.807}, '{13.976, 8.639}};
-
-    // Above the window the core divides by 3 up to span times the top edge
-    // and by 4 beyond it, the span interpolated in temperature. Cold, the
-    // first point past the top already reads /4 or /3,4. Hot, /3 holds to
-    // about 1.06 times the top (tt, ss) and 1.08 (ff).
-    real divide_by_3_span [3][2] = '{'{1.00, 1.06}, '{1.00, 1.06}, '{1.00, 1.08}};
+    // ends, so tt is interpolated through the 25 C run. The ss and ff rings
+    // have no run at 25 C and are taken linear in temperature.
 
     // ------------------------------------------------------------------
     // Settings
@@ -149,16 +159,52 @@ module analog_model (
     // Laws
     // ------------------------------------------------------------------
 
-    function automatic real band_law(input int code, input int fine_code);
-        return (BAND_FIRST + (BAND_LAST - BAND_FIRST) * code / 31.0) / BAND_FIRST
-               * (1.0 + FINE_SPAN * fine_code / 512.0);
+    localparam int TT = 0;
+    localparam int SS = 1;
+
+    // temperature: 0 for -40 C, 1 for 25 C (tt only), 2 for 125 C
+    function automatic real ring_entry(input int k, input int temperature_end);
+        case (corner)
+            TT:      return temperature_end == 0 ? tt_ring_cold[k] :
+                            temperature_end == 1 ? tt_ring_room[k] : tt_ring_hot[k];
+            SS:      return temperature_end == 0 ? ss_ring_cold[k] : ss_ring_hot[k];
+            default: return temperature_end == 0 ? ff_ring_cold[k] : ff_ring_hot[k];
+        endcase
     endfunction
 
-    // linear in temperature, through 25 C at tt
-    function automatic real ring_law(input real cold, input real room, input real hot,
-                                     input real celsius);
-        if (corner != 0)
+    function automatic real dac_entry(input int k);
+        case (corner)
+            TT:      return tt_dac[k];
+            SS:      return ss_dac[k];
+            default: return ff_dac[k];
+        endcase
+    endfunction
+
+    function automatic real divider_entry(input int k, input bit hot);
+        case (corner)
+            TT:      return hot ? tt_divider_hot[k] : tt_divider_cold[k];
+            SS:      return hot ? ss_divider_hot[k] : ss_divider_cold[k];
+            default: return hot ? ff_divider_hot[k] : ff_divider_cold[k];
+        endcase
+    endfunction
+
+    function automatic real fine_span(input int code);
+        return dac_entry(2) + (dac_entry(3) - dac_entry(2)) * code / 31.0;
+    endfunction
+
+    function automatic real band_law(input int code, input int fine_code);
+        return (dac_entry(0) + (dac_entry(1) - dac_entry(0)) * code / 31.0) / dac_entry(0)
+               * (1.0 + fine_span(code) * fine_code / 512.0);
+    endfunction
+
+    // ring entry k, linear in temperature, through 25 C at tt
+    function automatic real ring_law(input int k, input real celsius);
+        real cold, room, hot;
+        cold = ring_entry(k, 0);
+        hot  = ring_entry(k, 2);
+        if (corner != TT)
             return share(cold, hot, celsius);
+        room = ring_entry(k, 1);
         if (celsius <= 25.0)
             return cold + (room - cold) * (celsius + 40.0) / 65.0;
         return room + (hot - room) * (celsius - 25.0) / 100.0;
@@ -166,9 +212,9 @@ module analog_model (
 
     function automatic real ring_ghz(input int code, input int fine_code, input real celsius);
         real low, high, mid, gamma;
-        low   = ring_law(ring_low[corner][0], ROOM_LOW, ring_low[corner][1], celsius);
-        high  = ring_law(ring_high[corner][0], ROOM_HIGH, ring_high[corner][1], celsius);
-        mid   = ring_law(ring_mid[corner][0][code], room_mid[code], ring_mid[corner][1][code], celsius);
+        low   = ring_law(0, celsius);
+        high  = ring_law(1, celsius);
+        mid   = ring_law(2 + code, celsius);
         gamma = $ln(high / low) / $ln(band_law(31, 511));
         return mid * $pow(band_law(code, fine_code) / band_law(code, 256), gamma);
     endfunction
@@ -177,25 +223,29 @@ module analog_model (
         return a + (b - a) * (celsius + 40.0) / 165.0;
     endfunction
 
+    function automatic real free_end(input int code, input bit hot);
+        return 1.0 / (divider_entry(0, hot) + 1.0 / (divider_entry(1, hot) + divider_entry(2, hot) * code));
+    endfunction
+
     function automatic real free_ghz(input int code, input real celsius);
-        real cold, hot;
-        cold = 1.0 / (free_t0[corner][0] + 1.0 / (free_g0[corner][0] + free_g1[corner][0] * code));
-        hot  = 1.0 / (free_t0[corner][1] + 1.0 / (free_g0[corner][1] + free_g1[corner][1] * code));
-        return free_scale * $exp(share($ln(cold), $ln(hot), celsius));
+        return free_scale * $exp(share($ln(free_end(code, 0)), $ln(free_end(code, 1)), celsius));
+    endfunction
+
+    // window edge k (4 low, 5 high) as a share of the free-running rate
+    function automatic real edge_share(input int k, input real celsius);
+        return share(divider_entry(k, 0) / divider_entry(3, 0), divider_entry(k, 1) / divider_entry(3, 1), celsius);
     endfunction
 
     function automatic int divider_ratio(input real ghz, input int code, input real celsius);
         real free, low, high;
         free = free_ghz(code, celsius);
-        low  = free * share(window_low[corner][0] / window_free[corner][0],
-                            window_low[corner][1] / window_free[corner][1], celsius);
-        high = free * share(window_high[corner][0] / window_free[corner][0],
-                            window_high[corner][1] / window_free[corner][1], celsius);
+        low  = free * edge_share(4, celsius);
+        high = free * edge_share(5, celsius);
         if (ghz < low)
             return 1;
         if (ghz <= high)
             return 2;
-        if (ghz <= high * share(divide_by_3_span[corner][0], divide_by_3_span[corner][1], celsius))
+        if (ghz <= high * share(divider_entry(6, 0), divider_entry(6, 1), celsius))
             return 3;
         return 4;
     endfunction
