@@ -169,3 +169,8 @@ The gap of F30 came from two parameters that the model took from conditions othe
 The steering shares had been measured on a ring fed by an ideal control current. In the loop the DACs feed ``ctl``, and their output current rises as a dn pulse pulls ``ctl`` down, so the dn share fell from 0.098 to 0.093 at tt and from 0.101 to 0.086 at ss once the ring was fed by its own bias and DACs at the code in use. With those shares (second attempt) model_error_pct read 19.10 % at tt, and a rerun of the model alone against the stored settling runs read 24.20 % at ss and 17.07 % at ff.
 
 The model had also assumed that the PFD's long pulse exceeds a large error by (g0 - 1) t_ov, 6.4 ps at tt, 9.0 ps at ss and 5.4 ps at ff. The detector decks at ±50 ps of skew give 3.8 and 2.2 ps (tt), 5.4 and 3.5 ps (ss) and 3.1 and 1.7 ps (ff) for the early and late sides, flat from 20 to 100 ps. The model now takes both sides from those decks (third attempt), and the loop bench read model_error_pct of 14.41 % (tt), 18.18 % (ss) and 12.43 % (ff), and 14.47 %, 18.20 % and 12.54 % in the clean-clone CI with the settling run's chgtol of F19, with τ of 24.4, 27.3 and 24.3 ns against 28.5, 33.4 and 27.7 ns in the settling runs. The remaining slope gap of about 7 % at ss is not isolated. The model bench's fit costs about 23 s more CPU a corner for the two measurements.
+
+F35 Preset restart with the former fine code
+============================================
+
+A preset loop that was restarted, by the restart bit or by a change of N, reloaded its band and leg codes from the registers but kept the fine code of its first start. The sequencer copies FINE_LO and FINE_HI into its own fine register while in idle, and the accumulator loads that register while steering is off. A restart leaves idle after one cycle, on the same edge on which the copy is taken, so the accumulator took the copy made before the registers were written. In the logic bench, a loop preset at N = 18 with band 22 and fine 271, given band 18 and fine 254 and then N = 16, tracked from band 18 and fine 271 and missed lock within 20 windows. In idle the accumulator now loads the registers directly, as the fraction bits already did.

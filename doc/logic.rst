@@ -29,7 +29,7 @@ Module                   Content
 
 Every output that reaches an analog block leaves a flop: the band and leg codes,
 the 5 binary and 15 thermometer fine lines, ``m7``, ``m9``, ``osc_en``,
-``hold`` and ``prop_en``. Yosys ``synth`` gives 218 flops and no latch.
+``hold`` and ``prop_en``. Yosys ``synth`` gives 220 flops and no latch.
 
 2 Ports
 =======
@@ -57,7 +57,7 @@ osc_en         out   1      ring enable
 hold           out   1      divider hold, the core free-runs
 prop_en        out   1      steering enable, changes on the falling edge
 lock           out   1      lock status
-lost           out   1      loss of lock, held until restart or reset
+lost           out   1      loss of lock, held until a restart, a change of N or reset
 cal_fail       out   1      leg calibration failed
 search_fail    out   1      band search or count trim failed
 =============  ====  =====  ==============================================================
@@ -99,6 +99,12 @@ Ratio  N     m7    m9
 3      16    0     0
 =====  ====  ====  ====
 
+A write that changes N restarts the sequence as described in section 4. Ratios
+0 and 3 give the same N, so a write from one to the other changes nothing.
+Between N = 14 and 18 the counter passes one reference cycle at /8: the select
+line that is high falls on the first rising edge and the other rises on the
+next, so ``m7`` and ``m9`` never overlap through the skew of their flops.
+
 The boost fields are given in the following table. The step resets to 2 and
 the threshold to 0, which is a step of 2 Ki after a run of 12 equal decisions,
 the setting that the model found to hold both the ramp and the peaking.
@@ -134,11 +140,44 @@ band search  1       0     0        a crossing: count trim; none: halt
 count trim   1       0     0        four windows sum to 512 ± 1: tracking;
                                     16 tries: halt
 tracking     1       0     1        none; lock and loss of lock are judged here
-halt         0       0     0        disable or restart
+halt         0       0     0        disable or restart; a change of N after
+                                    SEARCH_FAIL: band search
 ===========  ======  ====  =======  ================================================
 
 Clearing enable, writing restart or changing preset returns the logic to idle
 from any state. The status flags clear when the next sequence starts.
+
+A write that changes N also restarts the sequence, because the band and fine
+codes found at one N are wrong at another. The bias and the leg code do not
+depend on N, since calibration counts at /8 whatever the ratio field holds, so
+the restart begins at band search and keeps the calibrated leg code. Band
+search starts again from B_START with the fine code at 256 on a fresh window,
+and the first window is discarded as usual. LOCK, LOST and SEARCH_FAIL are
+cleared. The band code and ``m7`` and ``m9`` change on the rising edge on which
+the state leaves tracking, and steering stops on the falling edge after it, as
+on any exit from tracking. That half cycle falls in the discarded window. The
+action in each state is given in the following table.
+
+===========  ====================================================================
+State        Write that changes N
+===========  ====================================================================
+idle         stored; the sequence has not started
+bias wait    stored; the wait and calibration go on, and band search runs at the
+             new N
+calibration  as for bias wait
+band search  band search again from B_START at the new N
+count trim   as for band search
+tracking     as for band search; with preset, the logic passes one cycle in idle
+             and reloads band, leg, fine and fraction from the registers
+halt         after SEARCH_FAIL, band search again at the new N; after CAL_FAIL,
+             no change, since the leg code does not depend on N
+===========  ====================================================================
+
+In preset mode the registers must therefore hold the codes for the new N
+before the ratio is written. Writing them alone leaves a tracking loop
+undisturbed, because only a restart loads them. In idle the accumulator loads
+FINE_LO and FINE_HI directly, so a preset restart takes the fine code written
+last.
 
 During calibration the ring is stopped and ``hold`` lets the dynamic divider
 free-run into the counter, which is forced to divide by 8 whatever the ratio
@@ -184,7 +223,7 @@ LOCK is asserted after four consecutive windows that each read exactly W with
 the fine code at least 8 codes from either end and with a change of the BBPD
 decision within every 32 cycles. Once LOCK is set, only loss of lock clears it:
 a window whose count is not W, or a window through which the fine code held
-0 or 511. LOST is then set and stays set until restart or reset, and LOCK may
+0 or 511. LOST is then set and stays set until a restart, a change of N or reset, and LOCK may
 return after four further good windows. Runs of equal decisions never set LOST,
 because the temperature ramp makes long runs.
 
@@ -289,18 +328,17 @@ test. It prints the failed checks of the loop bench as ``failures`` and the
 unknown outputs of the reset test as ``reset_unknowns``, and exits non-zero when
 a simulation did not run or printed no summary.
 
-The model's values were typed in from the schematic runs of the block benches,
-and are listed in the following table.
+The model's laws are listed in the following table.
 
 =====================  ==============================================================
 Part                   Model
 =====================  ==============================================================
-ring                   f = f_mid (I / I_mid)^γ within a band, with I_band from 79 to
-                       222 µA over the bands and a fine span of 34.3 % of I_band;
-                       f_mid of every band, f_low and f_high from the ring bench's
-                       runs at -40 and 125 °C and at tt, 25 °C, linear in
-                       temperature between them, γ from the ratio of f_high to
-                       f_low
+ring                   f = f_mid (I / I_mid)^γ within a band, with I_band linear in
+                       the band code and the fine span linear in the band code
+                       between its values at bands 0 and 31; f_mid of every band,
+                       f_low (band 0, fine 0) and f_high (band 31, fine 511) linear
+                       in temperature between the runs, γ from the ratio of f_high
+                       to f_low over the ratio of their currents
 steering               f (1 ± β) for the length of each PFD pulse, β = 0.12, or
                        0.095 where stated
 dynamic divider        free-running rate 1 / (t0 + 1 / (g0 + g1 code)) fitted to the
@@ -313,6 +351,33 @@ BBPD                   level of ``div_clk`` at the reference edge with 1 ps rms 
                        seeded jitter, output 30 ps after the edge
 codes                  read 20 ps after each reference edge
 =====================  ==============================================================
+
+The model holds one table a corner in ``tests/rtl/analog_model.sv``, typed from
+the schematic runs that each table cites. The ring rows are the ring bench's
+mid-code line of every band and its band 0 and band 31 end codes (watchlock
+oscillator, sections 3.1, 3.2 and 4), from runs at -40 and 125 °C at every
+corner and at 25 °C at tt. The ss and ff rings have no run at 25 °C and are
+taken linear in temperature. The band and fine values are those of the DAC
+bench at each corner (watchlock band and fine DACs, section 4) and are given
+in the following table.
+
+======  ===========  ============  ==============  ===============  =========================
+Corner  Band 0 (µA)  Band 31 (µA)  Span at band 0  Span at band 31  Run
+======  ===========  ============  ==============  ===============  =========================
+tt      78.8         222           33.0 %          30.5 %           ``benches/dac.py``, tt,
+                                                                    25 °C
+ss      64.9         172           40.1 %          33.1 %           ``benches/dac.py``, ss,
+                                                                    125 °C
+ff      101          287           32.6 %          29.9 %           ``benches/dac.py``, ff,
+                                                                    -40 °C
+======  ===========  ============  ==============  ===============  =========================
+
+The DAC bench runs at each corner's own temperature only, so these values serve
+both temperature ends, and the span between bands 0 and 31 is interpolated
+linearly in the band code. Neither of the two is from a run. The model
+formerly took the tt band currents and a span of 34.3 %, measured on the fine
+DAC before its rework, at every corner. With the tables above every cold start
+kept its band and leg code, and the trim residuals moved by up to 0.24 %.
 
 The divider values are listed in the following table. They come from the
 sign-off bench ``divider`` (``signoff sim signoff/watchlock.toml divider`` at
@@ -345,19 +410,21 @@ free-running deck reads 4.00 GHz (watchlock divider, section 5).
 
 The bench also checks on every cycle that ``osc_en``, ``hold`` and ``prop_en``
 follow the state, that ``hold`` comes only with the ring stopped and the counter
-at /8, that ``m7`` and ``m9`` are never both high, that ``prop_en`` moves only
-on falling edges, and that ``early`` is taken on the falling edge. The cases
-and their results are listed in the following table (model, ``python3
-benches/logic.py``, 472 checks, 0 failed, 51 s of CPU).
+at /8, that ``m7`` and ``m9`` are never both high and never swap on one edge,
+that ``prop_en`` moves only on falling edges, and that ``early`` is taken on the
+falling edge. Every case that reaches lock then counts eight windows, each of
+which must read exactly W. The cases and their results are listed in the
+following table (model, ``python3 benches/logic.py``, 787 checks, 0 failed,
+216 s of CPU on a shared machine).
 
 ===================================  =============================================  ====================================
 Case                                 Conditions                                     Result
 ===================================  =============================================  ====================================
 cold start, 9 runs                   tt 25 °C, ss 125 °C, ff -40 °C at N = 14, 16,  pass; leg 5 (tt), 11 or 12 (ss), 2
-                                     18                                             (ff); trim within -0.18 to +0.18 %;
-                                                                                    lock 6913 to 10625 cycles after
-                                                                                    enable; peak error 0.8 to 1.2 ps in
-                                                                                    lock
+                                     18                                             (ff); trim within -0.18 to +0.22 %;
+                                                                                    lock 7041 to 10625 cycles after
+                                                                                    enable; every window at W and peak
+                                                                                    error 0.8 to 1.0 ps in lock
 divider under CAL_TARGET             free-running rate 0.4 times, tt                pass; leg saturates at 15, CAL_FAIL,
                                                                                     no band search
 divider over CAL_TARGET              free-running rate 1.7 times, tt                pass; code 0 counts 164, leg 0,
@@ -374,15 +441,16 @@ false crossing, fast ring            band 0 at 1.1 times 7.2 GHz, B_START = 8,  
                                      N = 18                                         region read slow, SEARCH_FAIL, no
                                                                                     tracking
 no crossing, slow ring               ring 0.5 times, N = 18                         pass; SEARCH_FAIL on the first band
-start 4.5 % fast                     ring moved 4.5 % fast as the trim starts,      pass; trim to +0.27 %, lock, no slip
+start 4.5 % fast                     ring moved 4.5 % fast as the trim starts,      pass; trim to +0.10 %, lock, no slip
                                      N = 14, β = 0.095, tt
-same start without the trim          preset at the searched band and fine 256       pass; held error 1108 ps, past the
+same start without the trim          preset at the searched band and fine 256       pass; held error 1109 ps, past the
                                                                                     1071 ps high time of ``div_clk``
-static 600 ps error                  preset 2.9 % slow, boost off, N = 18, tt       pass; 590 ps held, every window at W,
-                                                                                    LOCK low through 12 windows
+static 600 ps error                  preset 2.9 % slow, boost off, N = 18, tt       pass; 589 ps held, every window at
+                                                                                    W, LOCK low through 12 windows
 compensated ramp                     ss, -40 °C, N = 18, ring drift 6 % over        pass; no LOST, lock held, peak error
-                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      3.4 ps, runs of up to 47 equal
-                                     back                                           decisions
+                                     165 °C, 1.65 °C/µs for 10 µs up and 10 µs      2.9 ps, runs of up to 49 equal
+                                     back
+                                                                                    decisions
 forced slip                          divide by 3 for 16 cycles in lock              pass; window reads 124, LOST, lock
                                                                                     returns with LOST set
 fine end code                        lock at fine 480 to 500, ring then 1 % slow    pass; LOST with fine at 511, every
@@ -391,6 +459,31 @@ aligned clocks                       ``div_clk`` on ``ref_clk`` ± 20 ps, seeded
                                      preset N = 16
 reset in every state                 idle, bias wait, calibration, band search,     pass; outputs clear at once, release
                                      count trim, tracking, lock, halt               on a rising edge, new lock after
+ratio change in lock, 3 runs         tt, locked at N = 18, 14 and 18, then written  pass; band search again from B_START
+                                     to 14, 18 and 16                               with leg 5 kept and no new bias wait
+                                                                                    or calibration; lock on band 14, 22
+                                                                                    and 18 after 3841, 3073 and 3073
+                                                                                    cycles; every window at W, peak
+                                                                                    error 0.9 to 1.0 ps
+ratio change in band search, 3 runs  the same ratios written at band 24 (from       pass; band search again from
+                                     N = 18) or band 19 (from N = 14)               B_START; lock on band 14, 22 and 18
+                                                                                    after 3969, 3073 and 3073 cycles
+ratio change in bias wait            18 to 14, 10 windows into the wait             pass; wait of 3200 cycles and
+                                                                                    calibration go on; lock on band 14
+ratio change in calibration          14 to 18, 3 windows into calibration           pass; calibration goes on, leg 5;
+                                                                                    lock on band 22
+ratio change in count trim           18 to 16, 2 windows into the trim              pass; band search again from
+                                                                                    B_START; lock on band 18
+ratio change after SEARCH_FAIL       B_START = 14, N = 18, then 18 to 14            pass; band 14 reads slow,
+                                                                                    SEARCH_FAIL; after the write
+                                                                                    SEARCH_FAIL clears and the search
+                                                                                    locks on band 14
+ratio change after CAL_FAIL          free-running rate 0.4 times, 16 to 18          pass; halt and CAL_FAIL held, no
+                                                                                    band search
+ratio change in preset tracking      preset lock at N = 18, band and fine for       pass; the writes alone leave the
+                                     N = 16 written, then 18 to 16                  loop locked; band 18 and fine 254
+                                                                                    reloaded, lock after 642 cycles,
+                                                                                    every window at W
 ===================================  =============================================  ====================================
 
 The fast ring was first scaled 2.4 times at N = 18. With the ring table taken
@@ -412,8 +505,8 @@ takes the same start to a held error under 2 ps.
 
 The count trim accepts a sum within one count of 512, but each snapshot also
 quantises by one count, so the frequency after the trim can be off by up to
-0.4 %. The largest residual met in the bench was +0.27 % (tt, N = 14, the start
-4.5 % fast), which the proportional path holds with about 71 ps at β = 0.095.
+0.4 %. The largest residual met in the bench was +0.22 % (tt, N = 14, cold
+start), which the proportional path holds with about 46 ps at β = 0.12.
 
 In the cold starts at ss and 125 °C, codes 11 and 12 count 3.4 under and 3.7
 over CAL_TARGET, so the bench accepts either. In the run above the logic kept 12
@@ -421,7 +514,15 @@ at N = 14 and 11 at N = 16 and 18.
 
 With the leg register made to wrap instead of saturating
 (``tests/faults/leg_wrap.patch`` applied to a copy), the bench prints
-``failures = 2``, both in the case of the divider under CAL_TARGET.
+``failures = 2`` of 787 checks, both in the case of the divider under
+CAL_TARGET.
+
+On the logic before the ratio restart, the cases of the ratio change failed 28
+of 239 checks. Locked at N = 18, a write of N = 14 left the loop tracking on
+band 22, and a change from 14 to 18 during band search walked on from band 19
+to band 3 and never locked. On the logic before the accumulator loaded the
+registers in idle, the preset case reloaded the former fine code (271 against
+254) and missed lock at N = 16.
 
 10 Verification
 ===============
@@ -432,15 +533,16 @@ The Icarus testbenches are in ``tests/rtl/`` and run under pytest with
 ===========================  ===============================================  ==============
 Check                        Content                                          Result
 ===========================  ===============================================  ==============
-tb_integral                  registers and live reads, decision patterns,     59 passed,
+tb_integral                  registers and live reads, decision patterns,     60 passed,
                              boost fields, modulator average, saturation,     0 failed
-                             preset load, prop_en through restart, fine DAC
-                             lines after every edge
+                             preset load, prop_en through restart, a cycle
+                             at /8 between N = 18 and 14, fine DAC lines
+                             after every edge
 tb_reset                     no unknown output in reset or after it, with     826 passed,
                              default and preset straps, prop_en from the      0 failed
                              first falling edge after release
-tb_loop                      the logic bench of section 9                     462 passed,
-                                                                              2 failed
+tb_loop                      the logic bench of section 9                     787 passed,
+                                                                              0 failed
 synthesis                    Yosys ``synth``, no latch                        pass
 analog controls              each band, leg, ratio and enable line driven by  pass
                              a flop
