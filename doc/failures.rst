@@ -173,4 +173,4 @@ The model had also assumed that the PFD's long pulse exceeds a large error by (g
 F35 Preset restart with the former fine code
 ============================================
 
-A preset loop that was restarted, by the restart bit or by a change of N, reloaded its band and leg codes from the registers but kept the fine code of its first start. The sequencer copies FINE_LO and FINE_HI into its own fine register while in idle, and the accumulator loads that register while steering is off. A restart leaves idle after one cycle, on the same edge on which the copy is taken, so the accumulator took the copy made before the registers were written. In the logic bench, a loop preset at N = 18 with band 22 and fine 271, given band 18 and fine 254 and then N = 16, tracked from band 18 and fine 271 and missed lock within 20 windows. In idle the accumulator now loads the registers directly, as the fraction bits already did.
+A preset loop that was restarted, by the restart bit or by a change of N, reloaded its band and leg codes from the registers but kept the fine code of its first start. The sequencer copies FINE_LO and FINE_HI into its own fine register while in idle, and the accumulator loads that register while steering is off. A restart leaves idle after one cycle, on the same edge on which the copy is taken, so the accumulator took the copy made before the registers were written. In the logic bench, a loop preset at N = 18 on band 22, given band 18 and fine 254 and then N = 16, tracked from band 18 with its former fine code (272 against 254) and missed lock within 20 windows. In idle the accumulator now loads the registers directly, as the fraction bits already did.

@@ -521,7 +521,7 @@ On the logic before the ratio restart, the cases of the ratio change failed 28
 of 239 checks. Locked at N = 18, a write of N = 14 left the loop tracking on
 band 22, and a change from 14 to 18 during band search walked on from band 19
 to band 3 and never locked. On the logic before the accumulator loaded the
-registers in idle, the preset case reloaded the former fine code (271 against
+registers in idle, the preset case reloaded the former fine code (272 against
 254) and missed lock at N = 16.
 
 10 Verification
