@@ -32,25 +32,25 @@ module analog_model (
     // One table a corner, each typed from the schematic runs that it cites.
     // A ring row holds band 0 at fine 0 and band 31 at fine 511, then the
     // mid code (fine 256) of bands 0 to 31, in GHz, as the ring bench prints
-    // them (watchlock oscillator, sections 3.1, 3.2 and 4). The DAC row holds
+    // them (watchlock oscillator, sections 3.1, 3.2 and 4). A DAC row holds
     // I_band at bands 0 and 31 in uA and the fine span over I_band at bands
-    // 0 and 31 (watchlock band and fine DACs, section 4). A divider row holds
+    // 0 and 31, as the DAC bench prints them (band_min_ua, band_max_ua,
+    // fine_span_pct, fine_span_top_pct). A divider row holds
     // the fit 1 / (t0 + 1 / (g0 + g1 code)) of the free-running rate against
     // the leg code (t0 in ns, g in GHz, within 6 MHz of the trim rates), the
     // free-running rate and the window's low and high edges at the trimmed
     // code in GHz, and the reach of /3 above the top as a share of the top
     // (watchlock divider, sections 5 to 7).
     //
-    // The DAC bench runs at the corner's own temperature only, so its row
-    // serves both temperature ends, and the fine span between bands 0 and 31
-    // is interpolated linearly in the band code. Neither is from a run.
+    // The fine span between bands 0 and 31 is interpolated linearly in the
+    // band code, which is not from a run.
     // The divider's sign-off walk stops at 4.002 and 10.077 GHz, so the cold
     // high and hot low edges come from the same window deck walked on past
     // those points at the same leg code.
 
     // tt. Ring: ring bench at tt, -40 and 125 C (signoff sim, ring, --corner
     // tt --at temp) and at 25 C (benches/ring.py --corner tt). DAC: DAC bench
-    // at tt, 25 C (benches/dac.py --corner tt). Divider: divider bench at tt,
+    // at tt, -40, 25 and 125 C (benches/dac.py --corner tt --temp). Divider: divider bench at tt,
     // -40 and 125 C, each trimmed at the other end (signoff sim, divider).
     real tt_ring_cold [34] = '{
         2.589, 9.965,
@@ -70,13 +70,15 @@ module analog_model (
         4.698, 4.896, 5.093, 5.289, 5.484, 5.677, 5.869, 6.060,
         6.249, 6.436, 6.622, 6.805, 6.987, 7.167, 7.345, 7.521,
         7.694, 7.865, 8.033, 8.199, 8.363, 8.524, 8.690, 8.854};
-    real tt_dac [4] = '{78.8, 222.0, 0.330, 0.305};
+    real tt_dac_cold [4] = '{72.63, 207.3, 0.3193, 0.2973};
+    real tt_dac_room [4] = '{74.33, 210.3, 0.3323, 0.3060};
+    real tt_dac_hot [4] = '{82.70, 225.9, 0.4165, 0.3308};
     real tt_divider_cold [7] = '{0.04985, 3.0588, 0.5023, 4.953, 4.758, 13.710, 1.00};
     real tt_divider_hot [7] = '{0.04765, 2.3067, 0.3919, 3.269, 3.177, 8.639, 1.06};
 
     // ss. Ring: ring bench at ss, -40 and 125 C (signoff sim, ring, --corner
-    // ss --at temp). DAC: DAC bench at ss, 125 C (benches/dac.py --corner
-    // ss). Divider: divider bench at ss, -40 and 125 C, each trimmed at the
+    // ss --at temp). DAC: DAC bench at ss, -40 and 125 C (benches/dac.py
+    // --corner ss --temp). Divider: divider bench at ss, -40 and 125 C, each trimmed at the
     // other end (signoff sim, divider).
     real ss_ring_cold [34] = '{
         2.695, 9.812,
@@ -90,13 +92,14 @@ module analog_model (
         4.828, 5.019, 5.208, 5.394, 5.579, 5.761, 5.939, 6.115,
         6.288, 6.459, 6.627, 6.791, 6.952, 7.109, 7.263, 7.413,
         7.561, 7.705, 7.846, 7.985, 8.116, 8.247, 8.383, 8.526};
-    real ss_dac [4] = '{64.9, 172.0, 0.401, 0.331};
+    real ss_dac_cold [4] = '{60.74, 171.9, 0.3108, 0.2940};
+    real ss_dac_hot [4] = '{70.77, 183.1, 0.3915, 0.3311};
     real ss_divider_cold [7] = '{0.06013, 2.3180, 0.3732, 4.636, 4.578, 12.941, 1.00};
     real ss_divider_hot [7] = '{0.05980, 1.8084, 0.3081, 3.400, 3.302, 8.807, 1.06};
 
     // ff. Ring: ring bench at ff, -40 and 125 C (signoff sim, ring, --corner
-    // ff --at temp). DAC: DAC bench at ff, -40 C (benches/dac.py --corner
-    // ff). Divider: divider bench at ff, -40 and 125 C, each trimmed at the
+    // ff --at temp). DAC: DAC bench at ff, -40 and 125 C (benches/dac.py
+    // --corner ff --temp). Divider: divider bench at ff, -40 and 125 C, each trimmed at the
     // other end (signoff sim, divider).
     real ff_ring_cold [34] = '{
         2.620, 10.29,
@@ -110,14 +113,15 @@ module analog_model (
         4.834, 5.041, 5.248, 5.455, 5.660, 5.865, 6.068, 6.271,
         6.473, 6.674, 6.873, 7.072, 7.269, 7.464, 7.658, 7.851,
         8.042, 8.231, 8.419, 8.606, 8.787, 8.969, 9.153, 9.325};
-    real ff_dac [4] = '{101.0, 287.0, 0.326, 0.299};
+    real ff_dac_cold [4] = '{92.36, 263.8, 0.3282, 0.3015};
+    real ff_dac_hot [4] = '{103.9, 288.3, 0.4330, 0.3341};
     real ff_divider_cold [7] = '{0.04526, 3.8823, 0.6552, 5.025, 4.758, 13.976, 1.00};
     real ff_divider_hot [7] = '{0.03839, 2.8387, 0.4764, 3.309, 3.177, 8.639, 1.08};
 
     // Cold, the first point past the top of the window already reads /4 or
     // /3,4. Hot, /3 holds to about 1.06 times the top (tt, ss) and 1.08 (ff).
     // At 25 C the tt ring runs 1.9 to 3.2 % below the line through its two
-    // ends, so tt is interpolated through the 25 C run. The ss and ff rings
+    // ends, so tt is interpolated through the 25 C run. The ss and ff rows
     // have no run at 25 C and are taken linear in temperature.
 
     // ------------------------------------------------------------------
@@ -172,12 +176,17 @@ module analog_model (
         endcase
     endfunction
 
-    function automatic real dac_entry(input int k);
+    function automatic real dac_entry(input int k, input int temperature_end);
         case (corner)
-            TT:      return tt_dac[k];
-            SS:      return ss_dac[k];
-            default: return ff_dac[k];
+            TT:      return temperature_end == 0 ? tt_dac_cold[k] :
+                            temperature_end == 1 ? tt_dac_room[k] : tt_dac_hot[k];
+            SS:      return temperature_end == 0 ? ss_dac_cold[k] : ss_dac_hot[k];
+            default: return temperature_end == 0 ? ff_dac_cold[k] : ff_dac_hot[k];
         endcase
+    endfunction
+
+    function automatic real table_entry(input bit dac, input int k, input int temperature_end);
+        return dac ? dac_entry(k, temperature_end) : ring_entry(k, temperature_end);
     endfunction
 
     function automatic real divider_entry(input int k, input bit hot);
@@ -188,35 +197,51 @@ module analog_model (
         endcase
     endfunction
 
-    function automatic real fine_span(input int code);
-        return dac_entry(2) + (dac_entry(3) - dac_entry(2)) * code / 31.0;
-    endfunction
-
-    function automatic real band_law(input int code, input int fine_code);
-        return (dac_entry(0) + (dac_entry(1) - dac_entry(0)) * code / 31.0) / dac_entry(0)
-               * (1.0 + fine_span(code) * fine_code / 512.0);
-    endfunction
-
-    // ring entry k, linear in temperature, through 25 C at tt
-    function automatic real ring_law(input int k, input real celsius);
+    // ring or DAC entry k, linear in temperature, through 25 C at tt
+    function automatic real table_law(input bit dac, input int k, input real celsius);
         real cold, room, hot;
-        cold = ring_entry(k, 0);
-        hot  = ring_entry(k, 2);
+        cold = table_entry(dac, k, 0);
+        hot  = table_entry(dac, k, 2);
         if (corner != TT)
             return share(cold, hot, celsius);
-        room = ring_entry(k, 1);
+        room = table_entry(dac, k, 1);
         if (celsius <= 25.0)
             return cold + (room - cold) * (celsius + 40.0) / 65.0;
         return room + (hot - room) * (celsius - 25.0) / 100.0;
     endfunction
 
+    function automatic real band_law(input int code, input int fine_code, input real celsius);
+        real first, last, span;
+        first = table_law(1, 0, celsius);
+        last  = table_law(1, 1, celsius);
+        span  = table_law(1, 2, celsius) + (table_law(1, 3, celsius) - table_law(1, 2, celsius)) * code / 31.0;
+        return (first + (last - first) * code / 31.0) / first * (1.0 + span * fine_code / 512.0);
+    endfunction
+
+    // The last rate worked out, kept with its inputs: the loop asks again at
+    // every detector edge with the same codes, and the law costs some
+    // twenty table reads, logarithms and powers.
+    int  kept_corner  = -1;
+    int  kept_code    = -1;
+    int  kept_fine    = -1;
+    real kept_celsius = 0.0;
+    real kept_ghz     = 0.0;
+
     function automatic real ring_ghz(input int code, input int fine_code, input real celsius);
         real low, high, mid, gamma;
-        low   = ring_law(0, celsius);
-        high  = ring_law(1, celsius);
-        mid   = ring_law(2 + code, celsius);
-        gamma = $ln(high / low) / $ln(band_law(31, 511));
-        return mid * $pow(band_law(code, fine_code) / band_law(code, 256), gamma);
+        if (corner == kept_corner && code == kept_code && fine_code == kept_fine
+            && celsius == kept_celsius)
+            return kept_ghz;
+        low   = table_law(0, 0, celsius);
+        high  = table_law(0, 1, celsius);
+        mid   = table_law(0, 2 + code, celsius);
+        gamma = $ln(high / low) / $ln(band_law(31, 511, celsius));
+        kept_ghz     = mid * $pow(band_law(code, fine_code, celsius) / band_law(code, 256, celsius), gamma);
+        kept_corner  = corner;
+        kept_code    = code;
+        kept_fine    = fine_code;
+        kept_celsius = celsius;
+        return kept_ghz;
     endfunction
 
     function automatic real share(input real a, input real b, input real celsius);
