@@ -157,7 +157,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - With a flat bias the ring drifts 13.2 % at ss, so the temperature ramp needs 35.6 kHz a cycle against 24.6 kHz from the 8 Ki boost, and the fine code reaches 511 near 75 °C.
      - The unit current rises about 10 % from -40 to 125 °C, so that the drift at fixed codes is at most 4 % on every band in use.
-     - Ring bench D on every band in use: -1.81 % (tt), 3.18 % (ss), -3.09 % (ff), printed by the run at -40 °C (datasheet, section 4.3). The model bench's ramps from -40 to 125 °C and back hold 1.9 to 3.5 ps with no slip at every corner, and its fine span over drift is 3.09 to 6.19 (doc/model.rst, section 4.3).
+     - Ring bench D on every band in use: -1.81 % (tt), 3.18 % (ss), -3.09 % (ff), printed by the run at -40 °C (datasheet, section 4.3). The model bench's ramps from -40 to 125 °C and back hold 1.9 to 3.5 ps with no slip at every corner, and its fine span over drift on the worse of the bands in use is 4.93 (tt), 5.97 (ss) and 3.09 (ff) (doc/model.rst, section 4.3).
    * - DR14
      - high
      - At ss ctl sits at 0.45 to 0.52 V for 200 to 300 µA, which leaves the band unit sources 79 mV out of saturation, and the DAC bench did not complete at ff.

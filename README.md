@@ -35,7 +35,7 @@ The figures against the specification's rows are listed below.
 | counter_margin | at least 2.0 at every corner | at least 1.2 | schematic, divider bench |
 | logic_bench | 0 failed of 472 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
-| fine_span | fine span over drift 3.09 (ff) to 6.19 (ss) on the bands serving 5.6 and 7.2 GHz | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
+| fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.09 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
 | bandwidth | 8.33 to 9.46 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
 | peaking | 0.78 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
