@@ -61,11 +61,11 @@ Two commands do all the work on a fresh machine with the tools below:
 | `make` | the main job: the loop bench at the typical corner, which prints its lock figures and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
-`bash .ci/run` installs the Python packages into build/venv (and make and the venv module from Debian), then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, about 35 minutes of CPU.
+Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, about 35 minutes of CPU.
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with the OSDI interface, XSPICE d_cosim and its vlnggen script, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with read_slang, OpenVAF, and `signoff`, the project's sign-off command (`signoff help` describes it). The ASAP7 PDK is read from $PDK_ROOT/asap7. Python 3.11 or later with numpy, scipy, matplotlib, pytest and spicelib is installed by .ci/run.
+The project needs these tools on the machine: ngspice 45 with the OSDI interface, XSPICE d_cosim and its vlnggen script, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with read_slang, OpenVAF, and `signoff`, the project's sign-off command (`signoff help` describes it). The ASAP7 PDK is read from $PDK_ROOT/asap7. Python 3.11 or later with its venv module is needed, and `make` installs numpy, scipy, matplotlib, pytest and spicelib into build/venv.
 
 ## Layout of the repository
 
