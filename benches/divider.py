@@ -6,6 +6,7 @@ import argparse
 import itertools
 import math
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,10 +32,10 @@ REF_CLOCK        = 400e6
 FREE_PERIODS     = 6         # of the guessed rate, the first quarter dropped
 FREE_GUESS       = 1.2e9     # under code 0 at ss and 125 C (1.63 GHz)
 LEG_STEP         = 0.15      # rise of code 1 over code 0 (a 1-fin leg on the 6-fin base)
-# The core settles within 2 input cycles, but the planted phase fault has a
-# wrong period 7.2 cycles into its centre deck (ss, -40 C), and a failed centre
-# stops the bench, which is no catch.
-SETTLE_CYCLES    = 8         # input cycles dropped after power-up
+# The last wrong period after power-up starts within 1.4 input cycles at every
+# corner and temperature end. One more cycle is kept for loads and mismatch
+# that those runs do not cover.
+SETTLE_CYCLES    = 3         # input cycles dropped after power-up
 CHECK_CYCLES     = 20
 COUNTER_SETTLE   = 12        # the chain may need ten input cycles to self-correct
 COUNTER_PERIODS  = 5
@@ -273,8 +274,28 @@ def edge_search(check, inside, guess, label):
     return good
 
 
-def window(bench, header, code):
-    """Contiguous window of division by 2, walked outward from the centre rate."""
+def row_limits(path=sim.LIMITS):
+    """The rates that the window must hold, from the rows divider_low and divider_high."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+        low, high = rows["divider_low"]["max"], rows["divider_high"]["min"]
+        units = {row["unit"] for row in (rows["divider_low"], rows["divider_high"])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise BenchError(f"no window limits in {path}: {error!r}") from error
+    if units != {"GHz"}:
+        raise BenchError(f"window limits in {path} are in {sorted(units)}, not GHz")
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (low, high)):
+        raise BenchError(f"window limits in {path} are not numbers: {low!r}, {high!r}")
+    return low * 1e9, high * 1e9
+
+
+def window(bench, header, code, required):
+    """Contiguous window of division by 2, walked outward from the centre rate.
+
+    The rates in required are checked themselves. A failing point gives a
+    narrower window, never an error, so only a run that can't be simulated
+    stops the bench.
+    """
     def check(frequency):
         ok, counts = bench.divide_check(header, code, frequency)
         print(f"window point {frequency / 1e9:.3f} GHz: {ratio_text(counts)}")
@@ -283,9 +304,11 @@ def window(bench, header, code):
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
             found = walk_window(check, WINDOW_CENTRE * 1e9, WINDOW_STEP, WALK_LIMITS, EDGE_BISECTIONS,
-                                mapper=pool.map)
+                                mapper=pool.map, required=required)
     except WindowError as error:
         raise BenchError(f"window with leg code {code}: {error}") from error
+    if found.centre_failed:
+        print(f"no division by 2 at the centre, {found.low / 1e9:.3f} GHz, so both edges read as the centre")
     if found.low_at_limit:
         print(f"window walk stopped at {found.low / 1e9:.3f} GHz, so low_ghz is an upper bound")
     if found.high_at_limit:
@@ -305,7 +328,8 @@ def counter_limit(bench, header, free):
     ok, counts = check(free)
     print(f"counter point {free / 1e9:.3f} GHz: {ratio_text(counts)}")
     if not ok:
-        raise BenchError(f"counter fails at the free-running rate, {free / 1e9:.2f} GHz")
+        print("counter fails at the free-running rate, so counter_margin reads 1 as an upper bound")
+        return free
     return edge_search(check, free, cap / COARSE_STEP, "counter")
 
 
@@ -324,6 +348,7 @@ def main():
     parser.add_argument("--code", type=int, help="skip the trim and use this leg code")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder for the run folders outside sign-off")
     args = parser.parse_args()
+    required = row_limits()
 
     workdir = args.runs.resolve() / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}")
     ctx = sim.context(args.corner, workdir=workdir, temp=args.temp)
@@ -353,7 +378,7 @@ def main():
 
     # window at the bench temperature
     free = bench.free_rate(ctx.header, code, guess)
-    low, high = window(bench, ctx.header, code)
+    low, high = window(bench, ctx.header, code, required)
     counter = counter_limit(bench, ctx.header, free)
 
     print(f"leg_code = {code}")

@@ -7,9 +7,10 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from watchlock.divider import WindowError, walk_edge, walk_window, window_edges
+from watchlock.divider import WindowError, walk_edge, walk_points, walk_window, window_edges
 
 CENTRE     = 6.35e9
 STEP       = 1.12
@@ -137,10 +138,18 @@ def test_window_edges_rejects_bad_points(points):
         window_edges(points, CENTRE)
 
 
-def test_walk_fails_when_centre_fails():
+def test_failed_centre_gives_empty_window():
+    check, tried = passes_inside((4.0e9, 6.2e9), (6.5e9, 9.0e9))
+    found = walk_window(check, CENTRE, STEP, LIMITS, BISECTIONS)
+    assert (found.low, found.high, found.centre_failed) == (CENTRE, CENTRE, True)
+    assert not (found.low_at_limit or found.high_at_limit)
+    assert tried == [CENTRE]
+
+
+def test_edge_walk_fails_when_centre_fails():
     check, _ = passes_inside((7.0e9, 9.0e9))
     with pytest.raises(WindowError):
-        walk(check)
+        walk_edge(check, CENTRE, 1, STEP, LIMITS, BISECTIONS)
 
 
 def test_walk_stops_at_limits():
@@ -158,6 +167,53 @@ def test_walk_limit_does_not_hide_an_edge():
     assert 9.0e9 / RESOLUTION <= found.high <= 9.0e9 and not found.high_at_limit
 
 
+# ---------------------------------------------------------------------------
+# Required rates, checked themselves
+# ---------------------------------------------------------------------------
+
+REQUIRED = (5.3e9, 7.6e9)
+
+
+def test_walk_points_hold_the_required_rate_in_order():
+    above = walk_points(CENTRE, 1, STEP, (4.0e9, 10.1e9), 7.6e9)
+    assert above == pytest.approx([CENTRE * STEP, 7.6e9] + [CENTRE * STEP ** k for k in (2, 3, 4)], rel=1e-12)
+    below = walk_points(CENTRE, -1, STEP, (4.0e9, 10.1e9), 5.3e9)
+    assert below == pytest.approx([CENTRE / STEP, 5.3e9] + [CENTRE / STEP ** k for k in (2, 3, 4)], rel=1e-12)
+
+
+def test_required_rate_on_a_step_is_checked_once():
+    points = walk_points(CENTRE, 1, STEP, LIMITS, CENTRE * STEP ** 2)
+    assert points[:3] == pytest.approx([CENTRE * STEP, CENTRE * STEP ** 2, CENTRE * STEP ** 3], rel=1e-12)
+    assert len(points) == len(walk_points(CENTRE, 1, STEP, LIMITS))
+
+
+def test_walk_checks_both_required_rates():
+    check, tried = passes_inside((4.0e9, 9.0e9))
+    walk_window(check, CENTRE, STEP, LIMITS, BISECTIONS, required=REQUIRED)
+    assert 5.3e9 in tried and 7.6e9 in tried
+
+
+@pytest.mark.parametrize("spans, side", [
+    (((3.0e9, 5.2e9), (5.35e9, 12.0e9)), "low"),
+    (((3.0e9, 7.55e9), (7.7e9, 12.0e9)), "high"),
+])
+def test_hole_at_a_required_rate_ends_window_short_of_it(spans, side):
+    check, _ = passes_inside(*spans)
+    found = walk_window(check, CENTRE, STEP, LIMITS, BISECTIONS, required=REQUIRED)
+    if side == "low":
+        assert 5.35e9 <= found.low <= CENTRE / STEP and found.high > 7.6e9
+    else:
+        assert CENTRE * STEP <= found.high <= 7.55e9 and found.low < 5.3e9
+
+
+@pytest.mark.parametrize("required", [(6.5e9, 7.6e9), (5.3e9, 6.0e9), (1.0e9, 7.6e9), (5.3e9, 40e9),
+                                      (5.3e9, float("nan")), (5.3e9, True)])
+def test_walk_rejects_bad_required_rates(required):
+    check, _ = passes_inside((4.0e9, 9.0e9))
+    with pytest.raises(WindowError):
+        walk_window(check, CENTRE, STEP, LIMITS, BISECTIONS, required=required)
+
+
 @pytest.mark.parametrize("direction, step, limits, bisections", [
     (0, STEP, LIMITS, BISECTIONS),
     (1, 1.0, LIMITS, BISECTIONS),
@@ -171,7 +227,7 @@ def test_walk_rejects_bad_settings(direction, step, limits, bisections):
 
 
 # ---------------------------------------------------------------------------
-# Trim failure in the bench
+# Bench figures
 # ---------------------------------------------------------------------------
 
 def load_bench():
@@ -207,3 +263,98 @@ def test_failed_trim_fails_the_bench(base, tmp_path, monkeypatch, capsys):
 def test_trim_rate_that_does_not_rise_fails_the_bench(tmp_path, monkeypatch):
     message = run_bench_on_rates(lambda code: 2e9, tmp_path, monkeypatch)
     assert "does not rise" in message
+
+
+def printed_figures(out):
+    """Every 'name = value' line the bench printed, each value a float or the line fails."""
+    found = {}
+    for line in out.splitlines():
+        if "=" in line:
+            name, value = (part.strip() for part in line.split("=", 1))
+            found[name] = float(value)
+    return found
+
+
+def run_bench_on_window(divides, tmp_path, monkeypatch, capsys, counter_divides=lambda f: True):
+    """Bench figures where div2 divides by 2 wherever divides(f) holds, leg code 5 given."""
+    bench = load_bench()
+    monkeypatch.setattr(bench.Bench, "free_rate", lambda self, header, code, guess=None: 4.0e9)
+    monkeypatch.setattr(bench.Bench, "divide_check",
+                        lambda self, header, code, f: (divides(f), np.full(10, 2 if divides(f) else 3)))
+    monkeypatch.setattr(bench.Bench, "counter_check",
+                        lambda self, header, f: (counter_divides(f), np.full(5, 8 if counter_divides(f) else 7)))
+    monkeypatch.setattr(bench.kit, "write", lambda names, path: path)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(sys, "argv", ["divider.py", "--corner", "tt", "--temp", "-40", "--code", "5",
+                                      "--runs", str(tmp_path)])
+    bench.main()
+    return printed_figures(capsys.readouterr().out)
+
+
+def inside(*spans):
+    return lambda f: any(low <= f <= high for low, high in spans)
+
+
+def test_bench_plain_window_passes_the_rows(tmp_path, monkeypatch, capsys):
+    figures = run_bench_on_window(inside((4.6e9, 8.8e9)), tmp_path, monkeypatch, capsys)
+    assert 4.6 <= figures["low_ghz"] <= 4.6 * 1.08 ** 0.25 and 8.8 / 1.08 ** 0.25 <= figures["high_ghz"] <= 8.8
+
+
+def test_bench_hole_just_inside_low_limit_fails_divider_low(tmp_path, monkeypatch, capsys):
+    figures = run_bench_on_window(inside((4.2e9, 5.25e9), (5.35e9, 9.0e9)), tmp_path, monkeypatch, capsys)
+    assert 5.35 <= figures["low_ghz"] < 5.45
+    assert figures["high_ghz"] > 8.5
+
+
+def test_bench_hole_just_inside_high_limit_fails_divider_high(tmp_path, monkeypatch, capsys):
+    figures = run_bench_on_window(inside((4.2e9, 7.55e9), (7.65e9, 9.0e9)), tmp_path, monkeypatch, capsys)
+    assert 7.4 < figures["high_ghz"] <= 7.55
+    assert figures["low_ghz"] < 4.5
+
+
+def test_bench_failed_centre_gives_failing_figures(tmp_path, monkeypatch, capsys):
+    figures = run_bench_on_window(inside((4.2e9, 6.3e9), (6.4e9, 9.0e9)), tmp_path, monkeypatch, capsys)
+    assert figures["low_ghz"] == pytest.approx(6.35) and figures["high_ghz"] == pytest.approx(6.35)
+    assert figures["counter_margin"] == pytest.approx(2.0)
+
+
+def test_bench_dead_divider_gives_failing_figures(tmp_path, monkeypatch, capsys):
+    figures = run_bench_on_window(lambda f: False, tmp_path, monkeypatch, capsys)
+    assert figures["low_ghz"] > 5.3 and figures["high_ghz"] < 7.6
+
+
+def test_bench_counter_failing_at_free_rate_gives_failing_margin(tmp_path, monkeypatch, capsys):
+    figures = run_bench_on_window(inside((4.2e9, 9.0e9)), tmp_path, monkeypatch, capsys,
+                                  counter_divides=lambda f: f < 3.0e9)
+    assert figures["counter_margin"] == pytest.approx(1.0)
+
+
+def test_bench_point_that_cannot_be_simulated_stops_the_bench(tmp_path, monkeypatch, capsys):
+    bench = load_bench()
+
+    def broken(f):
+        if f > 7.0e9:
+            raise bench.sim.SimError("ngspice: timestep too small")
+        return True
+
+    with pytest.raises(bench.sim.SimError):
+        run_bench_on_window(broken, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("text", [None, "", "[[spec]]\nname = \"divider_low\"\nmax = 5.3\nunit = \"GHz\"\n",
+                                  "[[spec]]\nname = \"divider_low\"\nmax = 5.3\nunit = \"GHz\"\n"
+                                  "[[spec]]\nname = \"divider_high\"\nmin = 7.6\nunit = \"MHz\"\n",
+                                  "[[spec]]\nname = \"divider_low\"\nmax = \"5.3\"\nunit = \"GHz\"\n"
+                                  "[[spec]]\nname = \"divider_high\"\nmin = 7.6\nunit = \"GHz\"\n",
+                                  "[[spec]\nname ="])
+def test_row_limits_missing_or_garbled_fail(text, tmp_path):
+    bench = load_bench()
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.row_limits(path)
+
+
+def test_row_limits_of_the_project():
+    assert load_bench().row_limits() == (pytest.approx(5.3e9), pytest.approx(7.6e9))

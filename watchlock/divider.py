@@ -75,20 +75,10 @@ class Window:
     high: float
     low_at_limit: bool
     high_at_limit: bool
+    centre_failed: bool = False
 
 
-def walk_edge(check, centre, direction, step, limits, bisections, tried=None):
-    """One edge of the window, walked from centre in frequency ratios of step.
-
-    check(frequency) returns True where the division is correct. The walk
-    stops at the first failing point, so a hole ends the window there, and the
-    edge is then bisected between the last passing and that failing point.
-    A walk whose next point would leave limits stops there and returns its
-    last point, flagged, as a bound on the edge. tried may carry points already
-    checked, the centre among them. Returns (edge, at_limit).
-    """
-    if direction not in (1, -1):
-        raise WindowError(f"direction must be 1 or -1, not {direction!r}")
+def _check_settings(centre, step, limits, bisections):
     if not step > 1:
         raise WindowError(f"step ratio {step!r} must be above 1")
     if bisections < 0:
@@ -97,6 +87,46 @@ def walk_edge(check, centre, direction, step, limits, bisections, tried=None):
     if not floor <= centre <= ceiling:
         raise WindowError(f"centre {centre:.6g} Hz is outside the limits {floor:.6g} to {ceiling:.6g} Hz")
 
+
+def walk_points(centre, direction, step, limits, required=None):
+    """Rates of one walk in order, the steps from centre and required among them."""
+    floor, ceiling = limits
+    points = []
+    frequency = centre * step ** direction
+    while floor <= frequency <= ceiling:
+        points.append(frequency)
+        frequency = frequency * step ** direction
+    if required is None:
+        return points
+
+    if isinstance(required, bool) or not isinstance(required, (int, float)) or not math.isfinite(required):
+        raise WindowError(f"required rate {required!r} is not a finite number")
+    if not (required - centre) * direction > 0:
+        raise WindowError(f"required rate {required:.6g} Hz is not on the walk's side of {centre:.6g} Hz")
+    if not floor <= required <= ceiling:
+        raise WindowError(f"required rate {required:.6g} Hz is outside the limits {floor:.6g} to {ceiling:.6g} Hz")
+    points = [point for point in points if not math.isclose(point, required, rel_tol=1e-9)]
+    return sorted(points + [float(required)], key=lambda point: (point - centre) * direction)
+
+
+def walk_edge(check, centre, direction, step, limits, bisections, tried=None, required=None):
+    """One edge of the window, walked from centre in frequency ratios of step.
+
+    check(frequency) returns True where the division is correct. The walk
+    stops at the first failing point, so a hole ends the window there, and the
+    edge is then bisected between the last passing and that failing point.
+    required, a rate that the window must hold on this side, is checked itself
+    in its place among the steps, so a window that fails there or in a hole
+    between the last step inside and it ends short of it. A walk that passes
+    its last point inside limits stops there and returns that point, flagged,
+    as a bound on the edge. tried may carry points already checked, the centre
+    among them. Returns (edge, at_limit).
+    """
+    if direction not in (1, -1):
+        raise WindowError(f"direction must be 1 or -1, not {direction!r}")
+    _check_settings(centre, step, limits, bisections)
+    points = walk_points(centre, direction, step, limits, required)
+
     tried = dict(tried or {})
     if centre not in tried:
         tried[centre] = bool(check(centre))
@@ -104,14 +134,14 @@ def walk_edge(check, centre, direction, step, limits, bisections, tried=None):
         raise WindowError(f"no correct division at the centre, {centre:.6g} Hz")
 
     # walk out
-    frequency = centre
-    while True:
-        last, frequency = frequency, frequency * step ** direction
-        if not floor <= frequency <= ceiling:
-            return last, True
+    last = centre
+    for frequency in points:
         tried[frequency] = bool(check(frequency))
         if not tried[frequency]:
             break
+        last = frequency
+    else:
+        return last, True
 
     # bisection
     for _ in range(bisections):
@@ -124,13 +154,25 @@ def walk_edge(check, centre, direction, step, limits, bisections, tried=None):
     return (high if direction > 0 else low), False
 
 
-def walk_window(check, centre, step, limits, bisections, mapper=map):
+def walk_window(check, centre, step, limits, bisections, mapper=map, required=(None, None)):
     """Window that holds centre, both edges walked out from it.
 
-    mapper runs the two walks, for example the map of a thread pool.
+    required holds the lowest and the highest rate that the window must hold,
+    either None, and each is checked itself. A failing centre gives an empty
+    window, both edges at the centre and centre_failed set, so it reads as
+    failing both. mapper runs the two walks, for example the map of a thread
+    pool.
     """
+    _check_settings(centre, step, limits, bisections)
+    below, above = required
+    for direction, rate in ((-1, below), (1, above)):
+        walk_points(centre, direction, step, limits, rate)
+
     tried = {centre: bool(check(centre))}
-    walk = lambda direction: walk_edge(check, centre, direction, step, limits, bisections, tried)
+    if not tried[centre]:
+        return Window(centre, centre, False, False, centre_failed=True)
+    walk = lambda direction: walk_edge(check, centre, direction, step, limits, bisections, tried,
+                                       below if direction < 0 else above)
     (low, low_at_limit), (high, high_at_limit) = mapper(walk, (-1, 1))
     return Window(low, high, low_at_limit, high_at_limit)
 
