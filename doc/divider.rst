@@ -147,14 +147,14 @@ divider bench).
 =========
 
 Correct division means that every output period holds exactly two input
-periods over at least 20 input cycles after 8 cycles of settling. The window
+periods over at least 20 input cycles after 3 cycles of settling. The window
 is the contiguous range of correct division around 6.35 GHz, walked outward
-from there (section 8). The counter margin is the highest rate at which
+from there through 5.3 and 7.6 GHz (section 8). The counter margin is the highest rate at which
 ``div789`` divides by 8, over the free-running rate of the trimmed core at the
 bench temperature. Its search stops at 2.0, so 2.000 reads as a floor. The
-results are listed in the following table (schematic, sign-off bench
-``divider`` run by ``signoff sim`` at each corner and temperature end, trimmed
-at the other end). A low edge given as at most 4.002 GHz, or a high edge as at
+results are listed in the following table (schematic, ``python3
+benches/divider.py --corner X --temp T`` at each corner and temperature end,
+trimmed at the other end). A low edge given as at most 4.002 GHz, or a high edge as at
 least 10.077 GHz, is where the walk stopped. The limits are the
 specification's: the low edge at most 5.3 GHz, the high edge at least 7.6 GHz,
 and the counter margin at least 1.2.
@@ -162,37 +162,30 @@ and the counter margin at least 1.2.
 =======  ======  ========  ========  =========  ==========  ==============  =====
 Corner   Temp    leg_code  free_ghz  low_ghz    high_ghz    counter_margin  cpu_s
 =======  ======  ========  ========  =========  ==========  ==============  =====
-tt       -40 °C  7         4.953     4.758      ≥ 10.077    ≥ 2.000         166
-tt       125 °C  4         3.269     ≤ 4.002    8.639       ≥ 2.000         170
-ss       -40 °C  11        4.636     4.578      ≥ 10.077    ≥ 2.000         249
-ss       125 °C  8         3.400     ≤ 4.002    8.807       ≥ 2.000         176
-ff       -40 °C  4         5.025     4.758      ≥ 10.077    ≥ 2.000         182
-ff       125 °C  2         3.309     ≤ 4.002    8.639       ≥ 2.000         175
+tt       -40 °C  7         4.953     4.758      ≥ 10.077    ≥ 2.000         215
+tt       125 °C  4         3.269     ≤ 4.002    8.639       ≥ 2.000         251
+ss       -40 °C  11        4.636     4.578      ≥ 10.077    ≥ 2.000         217
+ss       125 °C  8         3.400     ≤ 4.002    8.807       ≥ 2.000         203
+ff       -40 °C  4         5.025     4.758      ≥ 10.077    ≥ 2.000         230
+ff       125 °C  2         3.309     ≤ 4.002    8.639       ≥ 2.000         237
 =======  ======  ========  ========  =========  ==========  ==============  =====
 
 The smallest margins are at the cold low edge (4.758 GHz at tt and ff, 10 %
 below 5.3) and at the hot high edge (8.639 GHz at tt and ff, 14 % above 7.6).
-The former cell's worst edges were 4.803 GHz (tt, -40 °C) and 8.539 GHz (ss,
-125 °C), from the former bench, which jumped from 6.35 GHz to guessed edges.
+Every run passed its points at 5.3 and 7.6 GHz.
 
-The budget for the bench is 3 minutes of CPU a run, and ``cpu_s`` reached 166 to
-249 s, so the runs at ss and -40 °C and at ff and -40 °C are over it. These runs
-shared the machine with other simulations (load average about 6.6 on 8 cores).
-On the same machine the former bench with the former cell took 159 to 213 s of
-ngspice time, against 92 to 118 s recorded for it earlier. The bench now makes
-48 to 62 thousand time points a run, against 43 to 57 thousand, because the
-walk tries more points, but each point costs less. The window deck at 6.35 GHz,
-timed alone, took 8.2 s of CPU against 12.5 s with the former cell.
-
-With the trim search and the 8 settling cycles of section 8, the six runs of
-``python3 benches/divider.py --corner X --temp T`` at -40 and 125 °C (schematic)
-took 118 to 150 s of CPU (785 s in all) for 41 to 46 thousand time points. The
-former bench took 142 to 183 s (932 s in all) for 48 to 62 thousand time
-points, 323 thousand in all against 266 thousand. Both were run from the same
-netlists on the same day and gave the leg codes and figures of the table above.
-The machine was shared with other simulations, at a load average of 3 to 5 on 8
-cores for the former bench and 7 to 9 for the present one, so the time points
-compare the two better than the CPU times do.
+The budget for the bench is 3 minutes of CPU a run. The six runs of the table
+took 203 to 251 s (1353 s in all) for 40 to 45 thousand time points, 258
+thousand in all. In the same session and from the same netlists, the bench
+without the two limit points and with 8 settling cycles gave the same leg codes
+and figures in 204 to 248 s (1337 s in all) for 266 thousand time points. The
+two limit points thus cost a little less than the 5 settling cycles that every
+window run no longer simulates. The machine was shared with other simulations
+at a load average of 2.5 to 9.5 on 8 cores, and the same bench took 118 to
+129 s a run in the clean-clone CI, so the time points compare the two better
+than the CPU times do. The window deck at 6.35 GHz, timed alone, took 8.2 s of
+CPU against 12.5 s with the former cell, whose worst edges were 4.803 GHz (tt,
+-40 °C) and 8.539 GHz (ss, 125 °C).
 
 7 Outside the window
 ====================
@@ -237,15 +230,29 @@ The window is walked outward from 6.35 GHz on both sides in steps of 8 % in
 frequency, and each walk stops at its first failing point, so a hole wider than
 one step ends the window there. The edge is then bisected twice between the last
 passing and the first failing point, and the last passing point is reported.
-Each walk takes at most six steps. The settings of the bench are listed in the
-following table.
+Each walk takes at most six steps. The steps alone never reach 5.3 or 7.6 GHz
+(the nearest are 5.444 and 5.041 GHz, and 7.407 and 7.999 GHz), so a hole
+between 7.407 and 7.999 GHz that holds 7.6 GHz would pass. Each walk therefore
+also checks its own limit, taken from the rows divider_low and divider_high, in
+its place among the steps. A divider that fails at a limit, or in a hole that
+reaches it, gives an edge short of the limit and fails the row. A hole that
+lies wholly between two checked points is not seen, and near the limits these
+points are 2.7 % apart.
+
+A failing point never stops the bench. When the centre fails, no walk is made
+and both edges read as the centre, 6.350 GHz, which fails both rows. A counter
+that does not divide by 8 at the free-running rate gives a counter margin of
+1.000. Only a run that cannot be completed (an ngspice error, or a waveform that
+is missing or garbled) ends the bench with an error. The settings of the bench
+are listed in the following table.
 
 ==========================  ================================================
 Setting                     Value
 ==========================  ================================================
-settling                    8 input cycles
+settling                    3 input cycles
 check                       20 input cycles, every output period /2
 window walk                 from 6.35 GHz, steps of 1.08 in frequency
+points checked themselves   5.3 and 7.6 GHz (rows divider_low, divider_high)
 walk limits                 4.002 and 10.077 GHz (six steps each way)
 edge bisection              two halvings, so an edge is within 2 %
 free-running run            6 expected periods, first quarter dropped
@@ -257,22 +264,33 @@ small, so the ceiling stays at 2 ps. The bench's window decks near the edges,
 rerun with a ceiling of 50 steps a cycle and no 2 ps limit, stopped in the same
 way at seven points from 4.67 to 5.04 GHz (ff and tt, -40 °C), and at ss and
 -40 °C the point at 4.491 GHz passed where it fails at 2 ps, which would move
-the low edge.
+the low edge. The decks at 5.3 and 7.6 GHz of the six runs of section 6, rerun
+at a 1 ps ceiling, divide by 2 as they do at 2 ps. The edges themselves have
+not been compared at 1 ps.
 
-In every window run of the six corner and temperature points, the last wrong
-output period after power-up starts within 1.4 input cycles. The planted fault
-divider_phases, in contrast, makes wrong periods at any cycle, and its centre
-deck at ss and -40 °C has one 7.2 cycles in. With fewer than 8 settling cycles
-that centre fails, and the bench then stops with an error, which is no catch of
-the fault. 8 settling cycles are therefore dropped, which gives the same
-decisions as 12 in every window run of the six points (checked on the former
-bench's waveforms, cut at the shorter stop). With the fault applied, the bench
-at -40 °C reads a high edge of 6.350 GHz at ss and 7.407 GHz at ff, against
-6.727 and 7.551 GHz with 12 settling cycles (sign-off fault run), so the fault
-is still caught. The counter divides by 8 from its first output period in
-every counter run, and 12 cycles are dropped ahead of its check, above the ten
-that any state needs to reach the valid cycle.
+The settling was read on the 82 window decks of the six runs of the former
+bench, which dropped 8 cycles from runs of 31 input cycles. In every deck that
+divides correctly, the last wrong output period after power-up starts within
+1.38 input cycles (tt, -40 °C, 6.35 GHz). Any settling from 2 to 7 cycles, with
+each deck cut at the stop of the shorter run, gives the same decision as 8 in
+all 82 decks, because the decks that fail keep failing through the run. The
+bench drops 3 cycles, one more than these runs need, for loads and mismatch
+that they do not cover. The planted fault divider_phases makes wrong periods at
+any cycle, and its centre deck at ss and -40 °C has one 7.17 cycles in, so that
+centre fails and both edges read 6.350 GHz. At ss and 125 °C the fault fails
+at both limit points and reads edges of 5.372 and 7.407 GHz. The settling was
+once raised to 8 cycles only so that the faulty centre passed, because a failed
+centre then stopped the bench (design failures, F36). The counter divides by 8
+from its first output period in every counter run, and 12 cycles are dropped
+ahead of its check, above the ten that any state needs to reach the valid
+cycle.
 
-The bench prints ``cpu_s``, the CPU time of the bench and its ngspice runs. The walk is ``watchlock.divider.walk_window``,
-whose pytest cases cover a window with a hole, a known window, the nearest
-failure on each side in either order and garbled points.
+The bench prints ``cpu_s``, the CPU time of the bench and its ngspice runs.
+The walk is ``watchlock.divider.walk_window``, whose pytest cases cover a window
+with a hole, a known window, the nearest failure on each side in either order,
+garbled points, the limit points in their places among the steps, a hole at
+each limit and a failing centre. Further cases run the bench on stand-in
+results and read its printed figures: a hole just inside 5.3 GHz and one just
+inside 7.6 GHz each fail their row, a failing centre and a dead divider give
+failing edges, a counter that fails at the free-running rate gives a margin of
+1, and a run that ngspice cannot complete still stops the bench.
