@@ -109,7 +109,7 @@ Logic bench                            0 of 472 failed   ``benches/logic.py``   
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
 
-The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider``, ``signoff sim signoff/watchlock.toml divider``). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window.
+The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider``, ``signoff sim signoff/watchlock.toml divider``). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each walk also simulates its own limit, 5.3 or 7.6 GHz, among its steps. Each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window. A centre that fails to divide reads as 6.350 GHz for both edges, which fails both rows.
 
 ======  ========  ========  ===========  ============  ==============
 Corner  Read at   Leg code  Low (GHz)    High (GHz)    Counter margin
@@ -186,6 +186,6 @@ That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user a
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check), and the divider bench stops with an error when its window's centre fails instead of failing its rows (divider_centre_exit).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check).
 
 Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source is one tenth of the ring's control devices, and its up and down shares are not shown within 5 % of each other over the whole control range at every corner (doc/failures.rst, F26). At the code that gives 7.2 GHz the loop bench measures up and down shares of 0.094 and 0.093 at tt and 0.075 and 0.086 at ss, and with the PFD's gain near zero of 1.33 to 1.38 the model reads bandwidths of 8.33 to 9.46 MHz with it.
