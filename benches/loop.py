@@ -23,7 +23,7 @@ import model_fit
 import ring as ring_bench
 from model import build_logic
 from watchlock import codes as code_map
-from watchlock import fit, kit, measure, rawfile, sim, transfer
+from watchlock import fit, kit, measure, rawfile, settling, sim
 
 # ---------------------------------------------------------------------------
 # Run settings
@@ -551,14 +551,8 @@ def model_run(ctx, preset, cycles):
                                     late_ps, cycles, ctx.workdir / "model" / "run")
 
 
-# The settling run's first tracked edge has no steered pulse, because prop_en
-# rises on the falling edge after it. Its settling part therefore starts one
-# edge later, at the first steered edge, which is the model's first tracked one.
 def model_agreement(settling_ps, model_ps):
-    schematic = np.asarray(settling_ps, dtype=float)[1:MODEL_CYCLES + 1]
-    model = np.asarray(model_ps, dtype=float)[:MODEL_CYCLES]
-    time = np.arange(len(schematic)) * T_REF
-    return transfer.settling_agreement(time, schematic, model, -START_ERROR * 1e12)
+    return settling.model_agreement(settling_ps, model_ps, MODEL_CYCLES, T_REF, -START_ERROR * 1e12)
 
 
 # ---------------------------------------------------------------------------
@@ -633,33 +627,14 @@ def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None, charge_
 
 
 def tracked_errors(ctx, plot, start, least):
-    t = plot.axis
-    level = ctx.corner.vdd / 2
-    ref_edges, error = measure.phase_error(t, plot["v(ref)"], plot["v(div_clk)"], level)
-    tracking = ref_edges >= start - T_REF / 4
-    ref_edges, error = ref_edges[tracking], error[tracking]
-    if len(error) < least:
-        raise sim.SimError(f"only {len(error)} reference cycles were tracked, {least} needed")
-    return ref_edges, error
+    return settling.tracked_errors(plot.axis, plot["v(ref)"], plot["v(div_clk)"], ctx.corner.vdd / 2,
+                                   start, T_REF, least)
 
 
 def judge_settling(ctx, plot, start):
     """Held error, lock and decisions over the judged cycles."""
-    t, level = plot.axis, ctx.corner.vdd / 2
-    ref_edges, error = tracked_errors(ctx, plot, start, JUDGED_CYCLES + 10)
-    first = ref_edges[-JUDGED_CYCLES]
-    judged = t >= first
-    frequency = N * measure.frequency(t[judged], plot["v(div_clk)"][judged], level)
-    offset, locked = measure.lock_offset(frequency, F_OUT)
-
-    # early is captured half a cycle after the detector resolves
-    captures = ref_edges[-JUDGED_CYCLES:] + T_REF / 2
-    bits = measure.decisions(t, plot["v(early)"], captures[captures < t[-1]], level)
-    return {"held_error_ps": measure.held_error(error, JUDGED_CYCLES) * 1e12,
-            "settled_error_ps": float(np.mean(error[-JUDGED_CYCLES:])) * 1e12,
-            "start_error_ps": error[0] * 1e12, "locked_offset_pct": offset * 100, "locked": locked,
-            "early_share": float(np.mean(bits)), "early_longest_run": measure.longest_run(bits),
-            "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
+    return settling.judge_settling(plot.axis, plot["v(ref)"], plot["v(div_clk)"], plot["v(early)"],
+                                   ctx.corner.vdd / 2, start, N, F_REF, JUDGED_CYCLES)
 
 
 def output_figures(ctx, plot, first):
@@ -698,8 +673,7 @@ def judge_transistors(ctx, plot, start, settled):
 def judge_full(ctx, plot, start):
     """The whole transistor run judged as the settling run, with its spur and power."""
     result = judge_settling(ctx, plot, start)
-    ref_edges, _ = tracked_errors(ctx, plot, start, JUDGED_CYCLES + 10)
-    result.update(output_figures(ctx, plot, ref_edges[-JUDGED_CYCLES]))
+    result.update(output_figures(ctx, plot, result["judged_from"]))
     return result
 
 
@@ -728,6 +702,11 @@ def plot_lock(runs, corner, path):
 # Main
 # ---------------------------------------------------------------------------
 
+# Stage lines are comments without an equals sign, so no figure is read from them.
+def stage(name):
+    print(f"# stage: {name}", flush=True)
+
+
 def print_figures(result, names, run):
     print(f"# {run}")
     for name in names:
@@ -753,17 +732,21 @@ def main():
     step = args.step_ps * 1e-12
     began = sim.cpu_seconds()
     try:
+        stage("preset")
         preset = replace(preset_search(ctx, args.band, step), leg=leg_trim(ctx))
         opened = sim.cpu_seconds()
+        stage("model run")
         model_ps = model_run(ctx, preset, args.cycles)
         modelled = sim.cpu_seconds()
         if args.full:
+            stage("whole transistor run")
             plot, start = closed_loop(ctx, preset, "full", args.cycles, START_ERROR, step)
             result = judge_full(ctx, plot, start)
             settled = sim.cpu_seconds()
             runs = [(f"whole transistor run (schematic), {args.step_ps:g} ps steps", result,
                      JUDGED_CYCLES)]
         else:
+            stage("settling run")
             folder = ctx.workdir / "settling"
             folder.mkdir(parents=True, exist_ok=True)
             top = model_top(ctx, preset, folder)
@@ -777,6 +760,7 @@ def main():
             # from lock stalled there too in every run so far (F19), so it
             # starts at the finer one.
             first = min(step, settling_step)
+            stage("run from lock")
             plot, start, locked_step = stepped_run(ctx, preset, "locked", LOCKED_CYCLES,
                                                    result["settled_error_ps"] * 1e-12 + OFFSET,
                                                    sorted({first, 1e-12}, reverse=True),
@@ -785,6 +769,7 @@ def main():
             runs = [("settling run (behavioural oscillator and dividers)", result, JUDGED_CYCLES),
                     ("transistor run from lock", locked, SPUR_CYCLES)]
         compared = sim.cpu_seconds()
+        stage("model comparison")
         agreement = model_agreement(result["error_ps"], model_ps)
     except (sim.SimError, rawfile.RawfileError, ValueError, KeyError, fit.FitError,
             model_fit.FitRunError, detector_bench.BenchError, divider_bench.BenchError) as exc:

@@ -7,6 +7,8 @@ from collections.abc import Mapping
 
 import numpy as np
 
+from watchlock import transfer
+
 SPUR_LOBE       = 4     # Blackman-Harris main lobe half width, bins
 SPUR_MIN_CYCLES = 16    # keeps the spur bins clear of the carrier lobe
 SPUR_OVERSAMPLE = 64    # resampled points per carrier cycle
@@ -296,19 +298,14 @@ def longest_run(bits):
 
 
 def cycle_slips(ref_edges, div_edges):
-    """Divided edges missing or extra within the span of the reference edges.
+    """Reference cycles that hold no divided edge or more than one.
 
     Each reference edge owns the window from half a period before it to half
-    a period after it, and a locked loop has one divided edge in each.
+    a period after it (transfer.cycle_counts), so one missing and one extra
+    edge count as two slips, not as none.
     """
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
-    _need(ref_edges, 2, "cycle_slips (ref)")
-    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(div_edges))):
-        raise ValueError("cycle_slips: an edge is NaN or inf")
-    half = np.mean(np.diff(ref_edges)) / 2
-    inside = (div_edges >= ref_edges[0] - half) & (div_edges < ref_edges[-1] + half)
-    return int(abs(np.count_nonzero(inside) - len(ref_edges)))
+    counts, _ = transfer.cycle_counts(ref_edges, div_edges)
+    return int(np.count_nonzero(counts != 1))
 
 
 def loop_share(errors):

@@ -88,22 +88,35 @@ def peaking(gains_db):
 # Ramp
 # ---------------------------------------------------------------------------
 
-def edge_errors(reference, divided):
-    """Time error of the divided clock at each reference edge, and the slips.
+def cycle_counts(reference, divided):
+    """Divided edges in each reference cycle, and the time each cycle's window opens.
 
-    Each reference cycle must hold exactly one divided edge; a cycle with
-    none or two is a slip. The error is that edge less the reference edge
-    (late is positive), paired in order, so a missing edge is never read as
-    a small error.
+    Each reference edge owns the window from half a period before it to half
+    a period after it (the periods on either side of the first and last edge
+    are taken as their neighbours'). A locked loop has exactly one divided
+    edge in each window.
     """
     reference = _finite(reference, "reference edges", 2)
     divided = _finite(divided, "divided edges", 1)
     if np.any(np.diff(reference) <= 0) or np.any(np.diff(divided) <= 0):
-        raise ValueError("edge_errors: edges must rise in time")
+        raise ValueError("cycle_counts: edges must rise in time")
     half = 0.5 * np.diff(reference)
     low = np.r_[reference[0] - half[0], reference[1:] - half]
     high = np.r_[reference[:-1] + half, reference[-1] + half[-1]]
     counts = np.searchsorted(divided, high) - np.searchsorted(divided, low)
+    return counts, low
+
+
+def edge_errors(reference, divided):
+    """Time error of the divided clock at each reference edge, and the slips.
+
+    A cycle with no divided edge or more than one (cycle_counts) is a slip.
+    The error is that edge less the reference edge (late is positive), so a
+    missing edge is never read as a small error.
+    """
+    counts, low = cycle_counts(reference, divided)
+    reference = np.asarray(reference, dtype=float)
+    divided = np.asarray(divided, dtype=float)
     slips = int(np.sum(counts != 1))
     index = np.clip(np.searchsorted(divided, low), 0, len(divided) - 1)
     errors = np.where(counts == 1, divided[index] - reference, np.nan)
