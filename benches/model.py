@@ -23,7 +23,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from watchlock import model_figures as figures  # noqa: E402
 from watchlock import sim, transfer, wrdata  # noqa: E402
+from watchlock.ring_law import (FINE_MAX, LAW_POINTS, band_step, drift, law_grid,  # noqa: E402
+                                ring_ghz, span_over_drift)
 
 # This file shadows the model folder for every bench that puts benches/ on
 # the path first, so the logic builder is loaded by path and kept under its
@@ -50,9 +53,7 @@ TYPED         = ROOT / "tests/cases/model_params_{corner}.json"
 F_REF_GHZ     = 0.4
 T_REF         = 2.5e-9
 T_REF_PS      = 2500.0
-FINE_MAX      = 511
 FRAC_BITS     = 10
-LAW_POINTS    = 16
 EDGE          = 10e-12        # edge of ref_clk and of every gate
 TRACK_EDGE    = 12            # first edge with steering on, after the straps are written
 PULSE_MAX_PS  = 2000.0        # under the 2480 ps that tau reaches
@@ -165,35 +166,8 @@ def load_params(ctx, path=None):
 
 
 # ---------------------------------------------------------------------------
-# Ring law, as the oscillator evaluates it
+# Codes from the ring law
 # ---------------------------------------------------------------------------
-
-def law_grid(ring):
-    """The law resampled on 16 points uniform in ln I."""
-    x = np.log(np.asarray(ring["law_ua"], dtype=float))
-    y = np.log(np.asarray(ring["law_ghz"], dtype=float))
-    grid = np.linspace(x[0], x[-1], LAW_POINTS)
-    return grid[0], grid[1] - grid[0], np.interp(grid, x, y)
-
-
-def law_value(grid, current):
-    x0, dx, ys = grid
-    u = (math.log(current) - x0) / dx
-    k = min(max(math.floor(u), 0), LAW_POINTS - 2)
-    return ys[k] + (ys[k + 1] - ys[k]) * (u - k)
-
-
-def control_current(params, end, band, fine):
-    ring = params["ring"][end]
-    return ring["band_ua"][band] * (1 + ring["fine_span"] * fine / FINE_MAX)
-
-
-def ring_ghz(params, temp, band, fine, scale=1.0):
-    x = (temp + 40) / 165
-    cold = law_value(law_grid(params["ring"]["-40"]), control_current(params, "-40", band, fine))
-    hot = law_value(law_grid(params["ring"]["125"]), control_current(params, "125", band, fine))
-    return scale * math.exp((1 - x) * cold + x * hot)
-
 
 def served_band(params, temp, n):
     """The band nearest the target at mid code, which the band search settles on."""
@@ -221,21 +195,6 @@ def split_code(code):
     if not 0 <= fine <= FINE_MAX:
         raise ValueError(f"fine code {code:.2f} is outside 0..{FINE_MAX}")
     return fine, frac
-
-
-def drift(params, temp, band, fine=256):
-    return (ring_ghz(params, -40, band, fine) - ring_ghz(params, 125, band, fine)) / ring_ghz(params, temp, band, fine)
-
-
-def band_step(params, temp, band):
-    upper = min(band + 1, 31)
-    lower = upper - 1
-    return ring_ghz(params, temp, upper, 256) / ring_ghz(params, temp, lower, 256) - 1
-
-
-def span_over_drift(params, temp, band):
-    span = (ring_ghz(params, temp, band, FINE_MAX) - ring_ghz(params, temp, band, 0)) / ring_ghz(params, temp, band, 256)
-    return span / (2 * abs(drift(params, temp, band)) + band_step(params, temp, band))
 
 
 # ---------------------------------------------------------------------------
@@ -578,10 +537,6 @@ def read_edges(path, stop=None):
     return table
 
 
-def high(values, vdd):
-    return values > vdd / 2
-
-
 # ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
@@ -592,21 +547,6 @@ def preset_run(params, name, ratio, temp, cycles, **extra):
     fine, frac = split_code(code)
     leg = params["divider"]["leg"]
     return Run(name, ratio, cycles, temp, preset=(band, fine, frac, leg), start=TRACK_EDGE - 0.5, **extra)
-
-
-def tracked(table, vdd, preset=True):
-    """Rows of edges sampled with steering on.
-
-    A preset run's phase counts from half a cycle before its first tracked
-    edge, so that edge must be the one expected.
-    """
-    on = high(table["v(ph)"], vdd)
-    if not np.any(on):
-        raise ValueError("the loop never tracked")
-    first = table["edge"][np.argmax(on)]
-    if preset and first != TRACK_EDGE:
-        raise ValueError(f"steering started at edge {first}, not {TRACK_EDGE}")
-    return on
 
 
 def tone_plan(periods=TONE_PERIODS):
@@ -633,24 +573,6 @@ def transfer_run(params, sigma_ps, boost_step, seed, periods=TONE_PERIODS):
     return run, plan, modulation
 
 
-def transfer_figures(table, plan, modulation, lateness, vdd):
-    """Gain of the divided clock's phase against the reference modulation at each tone."""
-    edge = table["edge"]
-    on = tracked(table, vdd)
-    divided = table["v(eh)"] + np.asarray(lateness)[edge]
-    frequencies, gains = [], []
-    for period, _, settled, stop in plan:
-        rows = (edge >= settled) & (edge < stop)
-        if np.sum(rows) != stop - settled or not np.all(on[rows]):
-            raise ValueError(f"tone of {period} cycles: {np.sum(rows)} tracked edges, {stop - settled} expected")
-        phase = divided[rows]
-        stimulus = np.asarray(modulation)[edge[rows]]
-        frequencies.append(F_REF_GHZ * 1e3 / period)
-        gains.append(transfer.gain_db(transfer.lock_in(phase, stimulus, period)))
-    order = np.argsort(frequencies)
-    return np.asarray(frequencies)[order], np.asarray(gains)[order]
-
-
 def ramp_run(params, ratio, temp_start, temp_stop, cycles_hold=RAMP_HOLD):
     """Preset on the band that serves the target, the code half a band step and
     one code from mid on the side the drift will move it."""
@@ -672,18 +594,6 @@ def ramp_run(params, ratio, temp_start, temp_stop, cycles_hold=RAMP_HOLD):
     return run
 
 
-def ramp_figures(table, vdd):
-    on = tracked(table, vdd)
-    first = np.argmax(on)
-    rows = np.arange(len(on)) >= first
-    if not np.all(on[rows]):
-        raise ValueError("steering fell during the ramp")
-    errors = table["v(eh)"][rows]
-    exits = transfer.window_exits(np.round(table["v(outside)"][rows]))
-    wraps = transfer.phase_wraps(errors, T_REF_PS)
-    return exits + wraps, transfer.ramp_error(errors), exits, wraps
-
-
 def cold_run(params, ratio, boost_step=0):
     """From reset, with the noise budget's random jitter at the reference.
 
@@ -693,15 +603,6 @@ def cold_run(params, ratio, boost_step=0):
     rng = np.random.default_rng(SEED + ratio)
     return Run(f"cold_n{ratio}", ratio, COLD_CYCLES, params["temp"], boost_step=boost_step,
                stop_on_status=True, lateness=rng.normal(0.0, SIGMAS_PS[0], COLD_CYCLES + 2))
-
-
-def cold_figures(table, vdd):
-    """Cycles from reset to LOCK, and the failure flags; the run stops on the first."""
-    reasons = table["stop_reason"]
-    cal_fail = "cal_fail" in reasons or bool(np.any(high(table["v(cal_fail)"], vdd)))
-    search_fail = "search_fail" in reasons or bool(np.any(high(table["v(search_fail)"], vdd)))
-    cycles = math.ceil(table["stopped"] / T_REF) if reasons == ["lock"] else None
-    return cycles, cal_fail, search_fail
 
 
 # ---------------------------------------------------------------------------
@@ -722,7 +623,7 @@ def phase_errors(params, band, fine, frac, leg, late_ps, cycles, folder, temp=No
               lateness=np.full(TRACK_EDGE + cycles + 4, float(late_ps)), start=TRACK_EDGE - 0.5,
               fine_step=True)
     table = simulate(params, run, folder)
-    on = tracked(table, params["vdd"])
+    on = figures.tracked(table, params["vdd"], TRACK_EDGE)
     errors = table["v(eh)"][np.argmax(on):]
     if len(errors) < cycles:
         raise ValueError(f"preset run: {len(errors)} tracked edges, {cycles} asked")
@@ -814,7 +715,8 @@ def main():
         try:
             if kind == "transfer":
                 sigma, boost, plan, modulation = info
-                frequencies, gains = transfer_figures(table, plan, modulation, run.lateness, vdd)
+                frequencies, gains = figures.transfer_figures(table, plan, modulation, run.lateness, vdd,
+                                                             F_REF_GHZ, TRACK_EDGE)
                 label = ("boost disabled" if boost == BOOST_OFF
                          else f"boost of {BOOST_KI[boost]} Ki after {BOOST_RUN[run.boost_run]} equal decisions")
                 print(f"# jitter transfer, sigma_t = {sigma:g} ps, {label}, band {run.preset[0]},"
@@ -828,7 +730,7 @@ def main():
                 print(f"peaking_db = {transfer.peaking(gains):.2f}")
             elif kind == "ramp":
                 ratio, t0, t1 = info
-                slips, error, exits, wraps = ramp_figures(table, vdd)
+                slips, error, exits, wraps = figures.ramp_figures(table, vdd, T_REF_PS, TRACK_EDGE)
                 band, fine, frac, _ = run.preset
                 print(f"# ramp {t0:+.0f} to {t1:+.0f} C in {RAMP_US:g} us, N = {ratio}, band {band},"
                       f" preset fine {fine} + {frac}/1024, window exits {exits}, phase wraps {wraps},"
@@ -837,7 +739,7 @@ def main():
                 print(f"ramp_error_ps = {error:.2f}")
             else:
                 ratio = info
-                cycles, cal_fail, search_fail = cold_figures(table, vdd)
+                cycles, cal_fail, search_fail = figures.cold_figures(table, vdd, T_REF)
                 print(f"# cold start from reset at N = {ratio}, {temp:g} C, sigma_t = {SIGMAS_PS[0]:g} ps:"
                       f" band {table['v(band)'][-1]:.0f}, fine {table['v(fine)'][-1]:.0f},"
                       f" leg {table['v(leg)'][-1]:.0f}")

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy.special import jv
 
-from watchlock import measure
+from watchlock import measure, transfer
 
 VDD    = 0.7
 LEVEL  = VDD / 2
@@ -388,6 +388,22 @@ def test_cycle_slips_counts_missing_and_extra_edges():
     assert measure.cycle_slips(ref, np.sort(np.append(ref, ref[3] + T_REF / 3))) == 1
     # a divider dividing by 3 for a while drops a third of the edges there
     assert measure.cycle_slips(ref, ref[::2]) == 10
+
+
+def test_cycle_slips_counts_a_missing_and_an_extra_edge_apart():
+    # the net edge count is right, but two cycles hold none and two edges
+    ref = 1e-9 + T_REF * np.arange(20)
+    div = np.sort(np.append(np.delete(ref, 7), ref[12] + T_REF / 3) + 5e-12)
+    assert measure.cycle_slips(ref, div) == 2
+    div = np.sort(np.append(np.delete(ref, 12), ref[7] - T_REF / 3) + 5e-12)
+    assert measure.cycle_slips(ref, div) == 2
+
+
+def test_cycle_slips_agrees_with_the_ramp_count():
+    ref = 1e-9 + T_REF * np.arange(20)
+    div = np.sort(np.r_[np.delete(ref, [3, 4]), ref[9] + T_REF / 4, ref[15] - T_REF / 4] + 5e-12)
+    _, slips = transfer.edge_errors(ref, div)
+    assert measure.cycle_slips(ref, div) == slips == 4
 
 
 def test_cycle_slips_refuses_bad_input():

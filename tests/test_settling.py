@@ -1,0 +1,234 @@
+# ---------------------------------------------------------------------------
+# test_settling.py    settling-run judge and model agreement
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from watchlock import settling
+
+VDD     = 0.7
+LEVEL   = VDD / 2
+F_REF   = 400e6
+T_REF   = 1 / F_REF
+RATIO   = 18
+JUDGED  = 40
+CYCLES  = 60
+FIRST   = 1e-9          # first reference edge
+START   = 5             # reference edge that starts tracking
+STEP    = 10e-12        # time step of the synthetic waves
+EDGE    = 40e-12        # rise and fall time, so two samples always lie on a ramp
+
+
+# ---------------------------------------------------------------------------
+# Synthetic loop waves
+# ---------------------------------------------------------------------------
+
+def clock(t, rises, duty, period=T_REF):
+    corners_t, corners_v = [], []
+    for rise in rises:
+        fall = rise + duty * period
+        corners_t += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(t, corners_t, corners_v)
+
+
+def loop_waves(error, bits=None, period=T_REF):
+    """ref, div and early for phase errors (s) at each reference edge.
+
+    early carries bits[k] from a quarter to three quarters of cycle k after
+    its reference edge, and the opposite level elsewhere, so a capture at the
+    wrong edge reads the inverse.
+    """
+    error = np.asarray(error, dtype=float)
+    ref_edges = FIRST + T_REF * np.arange(len(error))
+
+    # one more divided edge, so that an early last edge still has a pair
+    div_edges = FIRST + period * np.arange(len(error) + 1) + np.r_[error, 0.0]
+    t = np.arange(0.0, ref_edges[-1] + 1.75 * T_REF, STEP)
+    ref = clock(t, ref_edges, 0.5)
+    div = clock(t, div_edges, 4 / 9, period)
+    bits = np.zeros(len(error), dtype=int) if bits is None else np.asarray(bits)
+    early = np.full(len(t), 0.0)
+    for edge, bit in zip(ref_edges, bits):
+        inside = (t >= edge + T_REF / 4) & (t < edge + 3 * T_REF / 4)
+        outside = (t >= edge - T_REF / 4) & (t < edge + T_REF / 4)
+        early[inside] = VDD * bit
+        early[outside] = VDD * (1 - bit)
+    return t, ref, div, early, ref_edges
+
+
+def judge(error, bits=None, period=T_REF, start_edge=START):
+    t, ref, div, early, ref_edges = loop_waves(error, bits, period)
+    return settling.judge_settling(t, ref, div, early, LEVEL, ref_edges[start_edge], RATIO, F_REF,
+                                   JUDGED)
+
+
+def settled_errors(tail=3e-12, wiggle=1.5e-12):
+    """Errors that start 100 ps early and settle to tail, alternating by wiggle."""
+    k = np.arange(CYCLES)
+    return -100e-12 * np.exp(-k / 4) + tail + wiggle * (-1.0) ** k
+
+
+# ---------------------------------------------------------------------------
+# Settling judge
+# ---------------------------------------------------------------------------
+
+def test_settling_judge_known_answer():
+    error = settled_errors()
+    bits = np.tile([1, 0, 1, 1, 0, 0, 0], 9)[:CYCLES]
+    result = judge(error, bits)
+    judged = error[-JUDGED:]
+    assert result["held_error_ps"] == pytest.approx(np.max(np.abs(judged)) * 1e12, abs=0.01)
+    assert result["settled_error_ps"] == pytest.approx(np.mean(judged) * 1e12, abs=0.01)
+    assert result["start_error_ps"] == pytest.approx(error[START] * 1e12, abs=0.01)
+    assert result["locked"]
+    assert abs(result["locked_offset_pct"]) < 0.005
+    assert result["early_share"] == pytest.approx(np.mean(bits[-JUDGED:]))
+    assert result["early_longest_run"] == 3
+    assert len(result["error_ps"]) == CYCLES - START
+    assert result["cycles"][0] == pytest.approx(0.0, abs=1e-6)
+    assert result["judged_from"] == pytest.approx(FIRST + (CYCLES - JUDGED) * T_REF, abs=1e-13)
+
+
+def test_settling_judge_takes_the_last_cycles_only():
+    # a 60 ps error just before the judged window must not be held
+    error = settled_errors()
+    error[CYCLES - JUDGED - 1] = 60e-12
+    result = judge(error)
+    assert result["held_error_ps"] < 5.0
+    error[CYCLES - JUDGED] = 60e-12
+    assert judge(error)["held_error_ps"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_settling_judge_starts_at_the_tracking_edge():
+    error = settled_errors()
+    assert judge(error, start_edge=8)["start_error_ps"] == pytest.approx(error[8] * 1e12, abs=0.01)
+    assert len(judge(error, start_edge=8)["error_ps"]) == CYCLES - 8
+
+
+@pytest.mark.parametrize("tail", [4e-12, -4e-12])
+def test_settling_judge_sign_of_the_settled_error(tail):
+    error = settled_errors(tail=tail, wiggle=0.5e-12)
+    result = judge(error)
+    # a late divided clock is a positive error
+    assert result["settled_error_ps"] == pytest.approx(np.mean(error[-JUDGED:]) * 1e12, abs=0.01)
+    assert np.sign(result["settled_error_ps"]) == np.sign(tail)
+    assert result["held_error_ps"] == pytest.approx(np.max(np.abs(error[-JUDGED:])) * 1e12, abs=0.01)
+
+
+def test_settling_judge_held_error_is_the_worst_in_either_order():
+    error = settled_errors(wiggle=0.0)
+    error[-JUDGED] = -9e-12
+    error[-1] = 6e-12
+    assert judge(error)["held_error_ps"] == pytest.approx(9.0, abs=0.01)
+    error[-JUDGED], error[-1] = 6e-12, -9e-12
+    assert judge(error)["held_error_ps"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_settling_judge_reads_decisions_half_a_cycle_after_the_edge():
+    bits = np.zeros(CYCLES, dtype=int)
+    bits[-JUDGED:][:10] = 1
+    result = judge(settled_errors(), bits)
+    assert result["early_share"] == pytest.approx(10 / JUDGED)
+    assert result["early_longest_run"] == JUDGED - 10
+
+
+@pytest.mark.parametrize("share, sign", [(1e-3, -1), (-1e-3, 1)])
+def test_settling_judge_sees_a_frequency_offset(share, sign):
+    # a divided period 0.1 % short is a loop running 0.1 % fast
+    period = T_REF * (1 + share)
+    error = np.zeros(CYCLES)
+    result = judge(error, period=period)
+    assert not result["locked"]
+    assert result["locked_offset_pct"] == pytest.approx(sign * 0.1, rel=0.01)
+
+
+def test_settling_judge_refuses_missing_or_garbled_waves():
+    error = settled_errors()
+    t, ref, div, early, ref_edges = loop_waves(error)
+    with pytest.raises(ValueError):
+        settling.judge_settling(t, ref, div, early, LEVEL, ref_edges[20], RATIO, F_REF, JUDGED)
+    with pytest.raises(ValueError):
+        settling.judge_settling(t, ref, div, early[:-5], LEVEL, ref_edges[START], RATIO, F_REF,
+                                JUDGED)
+    broken = div.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        settling.judge_settling(t, ref, broken, early, LEVEL, ref_edges[START], RATIO, F_REF,
+                                JUDGED)
+    with pytest.raises(ValueError):
+        settling.judge_settling(t, ref, div, early, LEVEL, ref_edges[START], RATIO, 0.0, JUDGED)
+    with pytest.raises(ValueError):
+        settling.judge_settling(t, ref, np.zeros_like(div), early, LEVEL, ref_edges[START], RATIO,
+                                F_REF, JUDGED)
+
+
+# ---------------------------------------------------------------------------
+# Model agreement
+# ---------------------------------------------------------------------------
+
+STEERED = 40
+STEP_PS = 100.0
+
+
+def settling_curve(tau_cycles, tail_ps=3.0, count=STEERED + 1):
+    k = np.arange(count)
+    return tail_ps - (STEP_PS + tail_ps) * np.exp(-k / tau_cycles)
+
+
+def with_unsteered_edge(model):
+    """The settling run's errors: one unsteered edge at the start error, then the model's."""
+    return np.r_[-STEP_PS, model]
+
+
+def test_agreement_known_answer():
+    model = settling_curve(8.0)
+    result = settling.model_agreement(with_unsteered_edge(model), model, STEERED, T_REF, STEP_PS)
+    assert result["error_pct"] < 0.01
+    assert result["tau_schematic"] == pytest.approx(8 * T_REF, rel=1e-4)
+    assert result["e_inf_diff"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_agreement_drops_the_unsteered_edge():
+    # compared from the unsteered edge, the same runs sit one edge apart
+    model = settling_curve(8.0)
+    result = settling.model_agreement(np.r_[-STEP_PS, -STEP_PS, model[:-1]], model, STEERED, T_REF,
+                                      STEP_PS)
+    assert result["curve_pct"] > 5.0
+
+
+@pytest.mark.parametrize("offset", [2.0, -2.0])
+def test_agreement_sign_of_the_final_error(offset):
+    model = settling_curve(8.0, tail_ps=3.0 + offset)
+    result = settling.model_agreement(with_unsteered_edge(settling_curve(8.0)), model, STEERED, T_REF,
+                                      STEP_PS)
+    assert result["e_inf_diff"] == pytest.approx(offset, abs=0.05)
+    assert result["e_inf_model"] - result["e_inf_schematic"] == pytest.approx(offset, abs=0.05)
+
+
+def test_agreement_tau_twice_as_long():
+    run = with_unsteered_edge(settling_curve(6.0))
+    result = settling.model_agreement(run, settling_curve(12.0), STEERED, T_REF, STEP_PS)
+    assert result["tau_pct"] == pytest.approx(100.0, rel=0.01)
+    assert result["tau_model"] == pytest.approx(2 * result["tau_schematic"], rel=0.01)
+    result = settling.model_agreement(with_unsteered_edge(settling_curve(12.0)), settling_curve(6.0),
+                                      STEERED, T_REF, STEP_PS)
+    assert result["tau_pct"] == pytest.approx(50.0, rel=0.01)
+
+
+def test_agreement_refuses_short_or_garbled_runs():
+    model = settling_curve(8.0)
+    run = with_unsteered_edge(model)
+    with pytest.raises(ValueError):
+        settling.model_agreement(run[:STEERED], model, STEERED, T_REF, STEP_PS)
+    with pytest.raises(ValueError):
+        settling.model_agreement(run, model[:STEERED - 1], STEERED, T_REF, STEP_PS)
+    broken = run.copy()
+    broken[5] = np.nan
+    with pytest.raises(ValueError):
+        settling.model_agreement(broken, model, STEERED, T_REF, STEP_PS)
+    with pytest.raises(ValueError):
+        settling.model_agreement(run, model, STEERED, 0.0, STEP_PS)
+    with pytest.raises(ValueError):
+        settling.model_agreement(run, model, STEERED, T_REF, 0.0)
