@@ -651,22 +651,9 @@ def output_figures(ctx, plot, first):
 
 def judge_transistors(ctx, plot, start, settled):
     """Count, correction sign, spur and power of the run started in lock."""
-    t, level = plot.axis, ctx.corner.vdd / 2
-    ref_edges, error = tracked_errors(ctx, plot, start, LOCKED_CYCLES - 1)
-    div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
-    slipped = measure.cycle_slips(ref_edges, div_edges)
-    # The transistor loop settles some ps from the settling run's error, on
-    # either side of the start, so the sign of the correction is judged by the
-    # share of the error that each cycle removes toward wherever it settles.
-    before, after = error[0] - settled, error[CORRECTION] - settled
-    moved = error[CORRECTION] - error[0]
-    share, settles_at = measure.loop_share(error)
-    result = {"slipped_cycles": slipped, "correction_right": int(share >= LEAST_SHARE),
-              "offset_before_ps": before * 1e12, "offset_after_ps": after * 1e12,
-              "correction_ps": moved * 1e12, "loop_share": share,
-              "locked_error_ps": settles_at * 1e12,
-              "cycles": (ref_edges - start) / T_REF, "error_ps": error * 1e12}
-    result.update(output_figures(ctx, plot, ref_edges[-SPUR_CYCLES - 1]))
+    result = settling.judge_from_lock(plot.axis, plot["v(ref)"], plot["v(div_clk)"], ctx.corner.vdd / 2,
+                                      start, F_REF, settled, CORRECTION, LEAST_SHARE, LOCKED_CYCLES - 1)
+    result.update(output_figures(ctx, plot, result["ref_edges"][-SPUR_CYCLES - 1]))
     return result
 
 

@@ -232,3 +232,82 @@ def test_agreement_refuses_short_or_garbled_runs():
         settling.model_agreement(run, model, STEERED, 0.0, STEP_PS)
     with pytest.raises(ValueError):
         settling.model_agreement(run, model, STEERED, T_REF, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Run from lock
+# ---------------------------------------------------------------------------
+
+LOCKED      = 20
+CORRECTION  = 10
+LEAST_SHARE = 0.03
+
+
+def from_lock_errors(beta, start=-8e-12, settles_at=-3e-12):
+    k = np.arange(LOCKED)
+    return settles_at + (start - settles_at) * (1 - beta) ** k
+
+
+def judge_lock(error, div_edges=None, settled=-3e-12, correction=CORRECTION):
+    error = np.asarray(error, dtype=float)
+    ref_edges = FIRST + T_REF * np.arange(len(error))
+    if div_edges is None:
+        div_edges = np.r_[ref_edges + error, ref_edges[-1] + T_REF]
+    t = np.arange(0.0, ref_edges[-1] + 1.75 * T_REF, STEP)
+    ref = clock(t, ref_edges, 0.5)
+    div = clock(t, div_edges, 4 / 9)
+    return settling.judge_from_lock(t, ref, div, LEVEL, ref_edges[0], F_REF, settled, correction,
+                                    LEAST_SHARE, LOCKED - 1)
+
+
+def test_from_lock_known_answer():
+    error = from_lock_errors(0.2)
+    result = judge_lock(error)
+    assert result["slipped_cycles"] == 0
+    assert result["correction_right"] == 1
+    assert result["loop_share"] == pytest.approx(0.2, abs=0.002)
+    assert result["locked_error_ps"] == pytest.approx(-3.0, abs=0.02)
+    assert result["offset_before_ps"] == pytest.approx(-5.0, abs=0.01)
+    assert result["offset_after_ps"] == pytest.approx(-5.0 * 0.8 ** CORRECTION, abs=0.01)
+    assert result["correction_ps"] == pytest.approx(5.0 * (1 - 0.8 ** CORRECTION), abs=0.01)
+    assert len(result["ref_edges"]) == LOCKED
+
+
+def test_from_lock_offsets_at_the_correction_edge():
+    error = from_lock_errors(0.2)
+    result = judge_lock(error, correction=5)
+    assert result["offset_after_ps"] == pytest.approx(-5.0 * 0.8 ** 5, abs=0.01)
+
+
+@pytest.mark.parametrize("beta", [0.1, 0.2])
+def test_from_lock_share_follows_the_loop(beta):
+    assert judge_lock(from_lock_errors(beta))["loop_share"] == pytest.approx(beta, abs=0.002)
+
+
+def test_from_lock_wrong_sign_is_caught():
+    # a loop that pushes the error away from where it would settle
+    result = judge_lock(from_lock_errors(-0.05))
+    assert result["loop_share"] < 0
+    assert result["correction_right"] == 0
+    # the same loop from the other side still corrects
+    assert judge_lock(from_lock_errors(0.2, start=2e-12))["correction_right"] == 1
+
+
+def test_from_lock_counts_a_missing_and_an_extra_edge():
+    error = from_lock_errors(0.2)
+    ref_edges = FIRST + T_REF * np.arange(LOCKED)
+    div_edges = np.r_[ref_edges + error, ref_edges[-1] + T_REF]
+    div_edges = np.sort(np.r_[np.delete(div_edges, 6), ref_edges[13] + T_REF / 3])
+    assert judge_lock(error, div_edges)["slipped_cycles"] == 2
+
+
+def test_from_lock_refuses_short_or_garbled_runs():
+    with pytest.raises(ValueError):
+        judge_lock(from_lock_errors(0.2)[:LOCKED - 3])
+    with pytest.raises(ValueError):
+        judge_lock(from_lock_errors(0.2), correction=0)
+    t, ref, div, _, ref_edges = loop_waves(from_lock_errors(0.2))
+    div[200] = np.nan
+    with pytest.raises(ValueError):
+        settling.judge_from_lock(t, ref, div, LEVEL, ref_edges[0], F_REF, -3e-12, CORRECTION,
+                                 LEAST_SHARE, LOCKED - 1)

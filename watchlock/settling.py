@@ -84,3 +84,31 @@ def model_agreement(settling_ps, model_ps, cycles, period, step_ps):
         raise ValueError(f"model_agreement: period {period!r}")
     time = np.arange(cycles) * period
     return transfer.settling_agreement(time, settling[1:cycles + 1], model[:cycles], step_ps)
+
+
+# ---------------------------------------------------------------------------
+# Run from lock
+# ---------------------------------------------------------------------------
+
+def judge_from_lock(t, ref, div, level, start, f_ref, settled, correction, least_share, least):
+    """Slips and the sign of the correction in a run started near lock.
+
+    The run settles some ps from settled (s) on either side of its start, so
+    the correction is judged by the share of the error that each cycle
+    removes toward wherever it settles (measure.loop_share), which must be
+    at least least_share. The offsets before and after are taken at the
+    first tracked edge and correction edges later.
+    """
+    if not f_ref > 0 or not 0 < correction:
+        raise ValueError(f"judge_from_lock: f_ref {f_ref!r}, correction {correction!r}")
+    period = 1 / f_ref
+    ref_edges, error = tracked_errors(t, ref, div, level, start, period, max(least, correction + 1))
+    div_edges = measure.crossings(t, div, level, "rise")
+    share, settles_at = measure.loop_share(error)
+    return {"slipped_cycles": measure.cycle_slips(ref_edges, div_edges),
+            "correction_right": int(share >= least_share),
+            "offset_before_ps": (error[0] - settled) * 1e12,
+            "offset_after_ps": (error[correction] - settled) * 1e12,
+            "correction_ps": (error[correction] - error[0]) * 1e12, "loop_share": share,
+            "locked_error_ps": settles_at * 1e12, "ref_edges": ref_edges,
+            "cycles": (ref_edges - start) / period, "error_ps": error * 1e12}
