@@ -9,7 +9,6 @@ import numpy as np
 LAW_POINTS = 16      # law samples uniform in ln I, as the oscillator reads them
 FINE_MAX   = 511
 MID_CODE   = 256
-ENDS       = ("-40", "125")
 
 
 # ---------------------------------------------------------------------------
