@@ -539,15 +539,13 @@ def simulate(params, run, folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     edges = folder / "model_edges.txt"
     edges.unlink(missing_ok=True)
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    text = proc.stdout + proc.stderr
+    code, text = sim.ngspice(deck.name, folder)
     log = folder / "loop_model.log"
     log.write_text(text)
     # A stop on a status line ends the run with this note, which is no error.
-    hits = [m.group(0) for m in sim.FATAL.finditer(text)
-            if not (run.stop_on_status and text.startswith("doAnalyses: pause requested", m.start()))]
-    if proc.returncode != 0 or hits or not edges.exists():
-        raise sim.SimError(f"{run.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
+    hits = sim.log_errors(text, skipped=("doAnalyses: pause requested",) if run.stop_on_status else ())
+    if code != 0 or hits or not edges.exists():
+        raise sim.SimError(f"{run.name}: ngspice exit {code}, {hits[:3]}; see {log}")
     if held:
         check_held(held_file, held, run.start * T_REF)
     table = read_edges(edges, None if run.stop_on_status else stop_time(run))

@@ -36,6 +36,12 @@ PERIODS      = 3         # periods measured after the settle
 FIRST_GHZ_MA = 24        # GHz/mA, below f / I_osc of the top codes at every corner
 STEP_CEILING = 1e-12     # s
 
+# Transients that fail to start, stop early or run short are retried inside
+# the deck, and every code must still end with a measured point. A failed op
+# is never excused (sim.OP_FAILED), since the current read after it is the
+# last Newton iterate.
+RETRIED = ("out of interval", "imestep too small", "simulation(s) aborted", "could not be simulated")
+
 POINT   = re.compile(r"^point\s+(\d+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
 LEVEL   = re.compile(r"^level\s+(\d+)\s+(\d+)\s+(\S+)", re.MULTILINE)
 REPLICA = re.compile(r"^replica\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
@@ -255,11 +261,7 @@ def run_deck(ctx, name, text):
     folder.mkdir(exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    # Failed operating points, short runs and aborted steps are retried
-    # inside the deck, and every code must still end with a measured point.
-    allowed = ("out of interval", "imestep too small", "simulation(s) aborted",
-               "could not be simulated")
-    return sim.run(deck, allowed=allowed), deck.name
+    return sim.run(deck, allowed=RETRIED), deck.name
 
 
 def log_results(log, codes, name):

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 import build_logic  # noqa: E402
-from watchlock.sim import FATAL, SimError  # noqa: E402
+from watchlock.sim import SimError, log_errors, ngspice  # noqa: E402
 from watchlock.wrdata import read_columns  # noqa: E402
 
 DECK = HERE / "loop_behavioural.sp"
@@ -93,13 +93,12 @@ def simulate(folder):
     waves = folder / WAVES
     waves.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
+    code, text = ngspice(DECK, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = proc.stdout + proc.stderr
     (folder / "loop_behavioural.log").write_text(text)
-    hits = [m.group(0) for m in FATAL.finditer(text)]
-    if proc.returncode != 0 or hits or not waves.exists():
-        raise SimError(f"ngspice exit {proc.returncode}, {hits[:3]}; see {folder / 'loop_behavioural.log'}")
+    hits = log_errors(text)
+    if code != 0 or hits or not waves.exists():
+        raise SimError(f"ngspice exit {code}, {hits[:3]}; see {folder / 'loop_behavioural.log'}")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return waves, cpu
 

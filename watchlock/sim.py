@@ -115,6 +115,30 @@ FATAL = re.compile(r"(^\s*Error|error:|aborted|Timestep too small|"
                    r"simulation\(s\) aborted|no such vector|doAnalyses:|"
                    r"could not find a valid modelname|unknown subckt)", re.IGNORECASE | re.MULTILINE)
 
+# ngspice reports these, carries on and exits 0. After a failed operating
+# point every value read still holds the last Newton iterate, and a d_cosim
+# instance that did not load its logic holds its outputs low, so no bench may
+# excuse them.
+OP_FAILED = re.compile(r"^(DC solution failed|(?:op|dc|ac|noise|tf|sens|pz|disto) simulation\(s\) aborted)",
+                       re.MULTILINE)
+COSIM_FAILED = re.compile(r"Unable to open input file|Cannot open shared library|d_cosim failed to load"
+                          r"|mismatched XSPICE/co-simulator|no entry function in")
+
+
+def log_errors(text, allowed=(), skipped=()):
+    """Errors in an ngspice log.
+
+    A FATAL match is excused by a string of allowed within 200 characters of
+    it, or by a string of skipped that the log holds at the match itself. A
+    failed operating point or a co-simulator that did not load is never
+    excused.
+    """
+    never = [m.group(0) for pattern in (OP_FAILED, COSIM_FAILED) for m in pattern.finditer(text)]
+    hits = [m.group(0) for m in FATAL.finditer(text)
+            if not any(a in text[max(0, m.start() - 200):m.end() + 200] for a in allowed)
+            and not any(text.startswith(s, m.start()) for s in skipped)]
+    return never + hits
+
 
 def run(deck: Path, allowed=()):
     """Run one deck in its folder; any error in the log raises.
@@ -131,15 +155,37 @@ def run(deck: Path, allowed=()):
         staged.write_text(SPICEINIT)
         staged.replace(init)
     log = deck.with_suffix(".log")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                          text=True)
-    text = proc.stdout + proc.stderr
+    code, text = ngspice(deck.name, deck.parent)
     log.write_text(text)
-    hits = [m.group(0) for m in FATAL.finditer(text)
-            if not any(a in text[max(0, m.start() - 200):m.end() + 200] for a in allowed)]
-    if proc.returncode != 0 or hits:
-        raise SimError(f"{deck.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
+    hits = log_errors(text, allowed)
+    if code != 0 or hits:
+        raise SimError(f"{deck.name}: ngspice exit {code}, {hits[:3]}; see {log}")
     return text
+
+
+def ngspice(deck, folder):
+    """Exit code and log, stdout then stderr, of one batch run of deck in folder.
+
+    ngspice often hangs at the end of a run whose co-simulator did not load,
+    so the run is killed at the first line that reports it. stdout is line
+    buffered for this, since its lines would otherwise arrive at the end.
+    """
+    proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    out, err = [], []
+
+    def read(stream, lines):
+        for line in stream:
+            lines.append(line)
+            if COSIM_FAILED.search(line):
+                proc.kill()
+
+    readers = [threading.Thread(target=read, args=pair) for pair in ((proc.stdout, out), (proc.stderr, err))]
+    for reader in readers:
+        reader.start()
+    for reader in readers:
+        reader.join()
+    return proc.wait(), "".join(out) + "".join(err)
 
 
 def cpu_seconds():
