@@ -377,7 +377,7 @@ def param_lines(params, run, defaults, library):
             lines.append("+ " + " ".join(f"{label}_y{k}={ys[k]:.9f}" for k in range(start, start + 4)))
     lines += table_lines(params)
 
-    lines += ["", f'.model straps_logic d_cosim simulation="{library}" delay=1p', ""]
+    lines += ["", sim.cosim_card("straps_logic", library, delay="1p")]
     lines += strap_lines(run, defaults)
     lines.append("")
     if run.temp_stop is None or run.ramp_cycles == 0:

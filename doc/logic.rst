@@ -262,7 +262,9 @@ all analog, where ``bin`` k is ``fine_bin[k]`` and ``unit`` k is
 ``fine_unit[k]``. The register port is tied idle inside, and the status outputs
 are not bridged. ``model/build_logic.py`` compiles the RTL with the reset straps
 into ``logic.vvp`` and writes the model card ``logic_vvp.sp`` beside it with the
-absolute path of the ``.vvp``. A deck includes both files.
+absolute path of the ``.vvp``. A deck includes both files. The path stands alone
+on the card's ``.model`` line, because ngspice lowercases a code model's card
+whose line holds more than one quoted string (doc/failures.rst, F33).
 
 The bridge settings are given in the following table.
 

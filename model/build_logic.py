@@ -10,6 +10,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from watchlock import sim  # noqa: E402
+
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build/logic"
 TOP = "watchlock_logic"
@@ -48,8 +51,7 @@ def build(name="idle", ctrl=0, band=0, fine=0, frac=0, leg=0, folder=None):
 
     # The card carries the absolute path so that decks run from any folder.
     card = folder / "logic_vvp.sp"
-    card.write_text(f'.model logic_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"]\n'
-                    f"+ delay={OUTPUT_DELAY}\n")
+    card.write_text(sim.cosim_card("logic_vvp", "ivlng", [vvp], delay=OUTPUT_DELAY))
     return card
 
 

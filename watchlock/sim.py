@@ -188,6 +188,35 @@ def ngspice(deck, folder):
     return proc.wait(), "".join(out) + "".join(err)
 
 
+# ---------------------------------------------------------------------------
+# d_cosim
+# ---------------------------------------------------------------------------
+
+def cosim_card(name, simulation, sim_args=(), **params):
+    """A d_cosim model card whose file paths keep their case.
+
+    ngspice lowercases every deck line. On a code model's .model line it keeps
+    the case of quoted text only when the line holds exactly one pair of
+    quotes, and a continuation line is lowercased whole. The one string that
+    may hold capital letters therefore stands alone on the .model line.
+    """
+    simulation, sim_args = str(simulation), [str(arg) for arg in sim_args]
+    strings = [simulation] + sim_args
+    if any('"' in s or "\n" in s for s in strings):
+        raise SimError(f"d_cosim {name}: a quote or line break in {strings}")
+    cased = [s for s in strings if s != s.lower()]
+    if len(cased) > 1 or (cased and cased[0] in sim_args and len(sim_args) > 1):
+        raise SimError(f"d_cosim {name}: {cased} would lose their case")
+
+    quoted = {"simulation": f'"{simulation}"'}
+    if sim_args:
+        quoted["sim_args"] = "[" + " ".join(f'"{arg}"' for arg in sim_args) + "]"
+    first = "sim_args" if cased and cased[0] in sim_args else "simulation"
+    lines = [f".model {name} d_cosim {first}={quoted.pop(first)}"]
+    lines += [f"+ {key}={value}" for key, value in {**quoted, **params}.items()]
+    return "\n".join(lines) + "\n"
+
+
 def cpu_seconds():
     """CPU time of this process and of the simulators it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
