@@ -131,11 +131,9 @@ meas tran prop_late  find v(prop) at=11.9n
 """
 
 
-def test_cosim_starts_from_straps():
+def straps_values(card, folder):
+    """Measures of the straps deck run in folder, and its log."""
     tool("ngspice")
-    folder = BUILD / "cosim"
-    card = build_logic.build("tests_cosim", ctrl=build_logic.preset_ctrl(18), band=17, fine=300,
-                             frac=1000, leg=9)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "straps.sp"
     deck.write_text(DECK.format(card=card, logic=ROOT / "model/logic.sp"))
@@ -145,6 +143,10 @@ def test_cosim_starts_from_straps():
     text = proc.stdout + proc.stderr
     assert proc.returncode == 0, text
     found = {m[0]: float(m[1]) for m in re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)", text, re.MULTILINE)}
+    return found, text
+
+
+def check_straps(found, text):
     assert found.get("band_start") == pytest.approx(17, abs=0.01), text
     assert found.get("fine_start") == pytest.approx(300, abs=0.01), text
     # 300 is 12 on the binary lines and the first nine unit lines
@@ -157,6 +159,22 @@ def test_cosim_starts_from_straps():
     assert found.get("m9_start") == pytest.approx(0.7, abs=0.01), text
     # a fraction of 1000/1024 carries into 301 on every cycle after the first
     assert found.get("fine_late") == pytest.approx(301, abs=0.01), text
+
+
+def test_cosim_starts_from_straps():
+    card = build_logic.build("tests_cosim", ctrl=build_logic.preset_ctrl(18), band=17, fine=300,
+                             frac=1000, leg=9)
+    check_straps(*straps_values(card, BUILD / "cosim"))
+
+
+def test_cosim_runs_in_a_folder_with_capitals(tmp_path):
+    # ngspice would lowercase the vvp path of a card with two quoted strings on one line
+    folder = tmp_path / "LoopRun"
+    card = build_logic.build(ctrl=build_logic.preset_ctrl(18), band=17, fine=300, frac=1000, leg=9,
+                             folder=folder / "Logic")
+    found, text = straps_values(card, folder)
+    assert "Unable to open input file" not in text
+    check_straps(found, text)
 
 
 # ---------------------------------------------------------------------------
