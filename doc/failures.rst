@@ -169,3 +169,10 @@ The gap of F30 came from two parameters that the model took from conditions othe
 The steering shares had been measured on a ring fed by an ideal control current. In the loop the DACs feed ``ctl``, and their output current rises as a dn pulse pulls ``ctl`` down, so the dn share fell from 0.098 to 0.093 at tt and from 0.101 to 0.086 at ss once the ring was fed by its own bias and DACs at the code in use. With those shares (second attempt) model_error_pct read 19.10 % at tt, and a rerun of the model alone against the stored settling runs read 24.20 % at ss and 17.07 % at ff.
 
 The model had also assumed that the PFD's long pulse exceeds a large error by (g0 - 1) t_ov, 6.4 ps at tt, 9.0 ps at ss and 5.4 ps at ff. The detector decks at ±50 ps of skew give 3.8 and 2.2 ps (tt), 5.4 and 3.5 ps (ss) and 3.1 and 1.7 ps (ff) for the early and late sides, flat from 20 to 100 ps. The model now takes both sides from those decks (third attempt), and the loop bench read model_error_pct of 14.41 % (tt), 18.18 % (ss) and 12.43 % (ff), and 14.47 %, 18.20 % and 12.54 % in the clean-clone CI with the settling run's chgtol of F19, with τ of 24.4, 27.3 and 24.3 ns against 28.5, 33.4 and 27.7 ns in the settling runs. The remaining slope gap of about 7 % at ss is not isolated. The model bench's fit costs about 23 s more CPU a corner for the two measurements.
+
+F33 Values read after a failed operating point, and logic that did not load
+===========================================================================
+
+ngspice carries on after an ``op`` that fails, and a device parameter read after it still holds the last Newton iterate. A small deck whose node has no DC solution echoed 1.168 A there (tests/cases/op_no_solution.sp). The ring bench reads the control current this way after each ``op`` of its level decks and before each transient, and it excused the failure through the errors that its retried transients give ("simulation(s) aborted", "timestep too small"). Such a current would have chosen the timed band pairs and entered the model's band table. No failed ``op`` was found in the logs of the ring bench at tt, whose figures are unchanged. A failed operating point ("DC solution failed" from ``op``, or an ``op``, ``dc``, ``ac`` or ``noise`` analysis reported as aborted) now fails every ngspice run, whatever the bench allows. A transient that fails to start stays excusable, because the ring bench retries it and measures only a run that reached its stop time.
+
+The loop bench's logic card named the compiled logic by ``simulation="ivlng" sim_args=["<path>"]`` on one line. On a code model's ``.model`` line ngspice keeps the case of quoted text only when the line holds exactly one pair of quotes. Otherwise, and on every continuation line, it lowercases the whole line, so a run folder with a capital letter lost the path. Icarus then reported "Unable to open input file", d_cosim reported 0 ports ("mismatched XSPICE/co-simulator input counts: 16/0") and held every output low, and ngspice exited 0 (the loop bench's alignment deck at tt, run in a folder with capitals) or hung at the end of the run (15 of 20 tries of a small deck). The model bench's Verilator card holds one string and kept its case. Each d_cosim card is now written with the one string that may hold capitals alone on its ``.model`` line and every other string on a continuation line, and a card with two such strings is refused. A co-simulator that does not load, or whose port counts differ from the instance, fails the run, which is killed at the first line that reports it. ngspice's stdout is line-buffered (``stdbuf -oL``) so that such a line arrives as it is written.
