@@ -5,6 +5,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import threading
 import tomllib
@@ -170,6 +171,9 @@ def ngspice(deck, folder):
     so the run is killed at the first line that reports it. stdout is line
     buffered for this, since its lines would otherwise arrive at the end.
     """
+    for tool in ("stdbuf", "ngspice"):
+        if shutil.which(tool) is None:
+            raise SimError(f"{tool} is not on PATH")
     proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     out, err = [], []
