@@ -170,11 +170,6 @@ The steering shares had been measured on a ring fed by an ideal control current.
 
 The model had also assumed that the PFD's long pulse exceeds a large error by (g0 - 1) t_ov, 6.4 ps at tt, 9.0 ps at ss and 5.4 ps at ff. The detector decks at ±50 ps of skew give 3.8 and 2.2 ps (tt), 5.4 and 3.5 ps (ss) and 3.1 and 1.7 ps (ff) for the early and late sides, flat from 20 to 100 ps. The model now takes both sides from those decks (third attempt), and the loop bench read model_error_pct of 14.41 % (tt), 18.18 % (ss) and 12.43 % (ff), and 14.47 %, 18.20 % and 12.54 % in the clean-clone CI with the settling run's chgtol of F19, with τ of 24.4, 27.3 and 24.3 ns against 28.5, 33.4 and 27.7 ns in the settling runs. The remaining slope gap of about 7 % at ss is not isolated. The model bench's fit costs about 23 s more CPU a corner for the two measurements.
 
-
-The divider bench dropped 8 input cycles of settling before its check of division by 2, where the healthy divider needs 2. With 4 cycles, the planted fault divider_phases made a wrong output period 7.17 cycles into its centre deck at ss and -40 °C, and a failed centre point stopped the bench with an error instead of giving a figure, so the fault gave no figure at all. The settling was raised to 8 cycles so that this centre passed and the fault was caught at the high edge instead. A bench whose settling is chosen to let a fault through hides every fault that shows only at the centre, and it paid for 5 cycles in every window run. The same walk never checked 5.3 or 7.6 GHz themselves, so a hole holding 7.6 GHz between its steps at 7.407 and 7.999 GHz would have passed.
-
-A failing point now gives a failing figure. When the centre fails, both edges read as the centre, 6.350 GHz, which fails divider_low and divider_high, and only a run that cannot be completed stops the bench. Each walk also checks its own limit in its place among the steps. The settling was then read on the 82 window decks of the six runs at tt, ss and ff at both temperature ends. The last wrong period after power-up starts within 1.38 input cycles in every deck that divides correctly, and 2 to 7 settling cycles give the same decisions as 8 in all of them. The bench now drops 3 cycles. With the fault applied it reads 6.350 GHz for both edges at ss and -40 °C, and 5.372 and 7.407 GHz at ss and 125 °C, where both limit points fail, so the fault fails divider_low and divider_high at both ends without an error.
-=======
 F33 Values read after a failed operating point, and logic that did not load
 ===========================================================================
 
@@ -183,4 +178,8 @@ ngspice carries on after an ``op`` that fails, and a device parameter read after
 The loop bench's logic card named the compiled logic by ``simulation="ivlng" sim_args=["<path>"]`` on one line. On a code model's ``.model`` line ngspice keeps the case of quoted text only when the line holds exactly one pair of quotes. Otherwise, and on every continuation line, it lowercases the whole line, so a run folder with a capital letter lost the path. Icarus then reported "Unable to open input file", d_cosim reported 0 ports ("mismatched XSPICE/co-simulator input counts: 16/0") and held every output low, and ngspice exited 0 (the loop bench's alignment deck at tt, run in a folder with capitals) or hung at the end of the run (15 of 20 tries of a small deck). The model bench's Verilator card holds one string and kept its case. Each d_cosim card is now written with the one string that may hold capitals alone on its ``.model`` line and every other string on a continuation line, and a card with two such strings is refused. A co-simulator that does not load, or whose port counts differ from the instance, fails the run, which is killed at the first line that reports it. ngspice's stdout is line-buffered (``stdbuf -oL``) so that such a line arrives as it is written.
 
 F36 Divider settling set by a faulty centre
-====================================
+===========================================
+
+The divider bench dropped 8 input cycles of settling before its check of division by 2, where the healthy divider needs 2. With 4 cycles, the planted fault divider_phases made a wrong output period 7.17 cycles into its centre deck at ss and -40 °C, and a failed centre point stopped the bench with an error instead of giving a figure, so the fault gave no figure at all. The settling was raised to 8 cycles so that this centre passed and the fault was caught at the high edge instead. A bench whose settling is chosen to let a fault through hides every fault that shows only at the centre, and it paid for 5 cycles in every window run. The same walk never checked 5.3 or 7.6 GHz themselves, so a hole holding 7.6 GHz between its steps at 7.407 and 7.999 GHz would have passed.
+
+A failing point now gives a failing figure. When the centre fails, both edges read as the centre, 6.350 GHz, which fails divider_low and divider_high, and only a run that cannot be completed stops the bench. Each walk also checks its own limit in its place among the steps. The settling was then read on the 82 window decks of the six runs at tt, ss and ff at both temperature ends. The last wrong period after power-up starts within 1.38 input cycles in every deck that divides correctly, and 2 to 7 settling cycles give the same decisions as 8 in all of them. The bench now drops 3 cycles. With the fault applied it reads 6.350 GHz for both edges at ss and -40 °C, and 5.372 and 7.407 GHz at ss and 125 °C, where both limit points fail, so the fault fails divider_low and divider_high at both ends without an error.
