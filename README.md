@@ -58,7 +58,7 @@ Two commands do all the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner, which prints its lock figures and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
+| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, run from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
 Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, about 35 minutes of CPU.
@@ -75,7 +75,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI interface
 | benches/ | block benches and the loop bench, Python scripts that write and run ngspice decks |
 | rtl/ | the SystemVerilog logic |
 | model/ | the phase-domain model (Verilog-A oscillator, loop deck, logic wrapper), the logic's d_cosim hook, its build script and the behavioural closed loop |
-| watchlock/ | the bench package: corners, rawfile reader, measurements, kit cells |
+| watchlock/ | the bench package: corners, ngspice runs and their log checks, rawfile reader, measurements, kit cells, and the figures that the loop and model benches judge |
 | scripts/ | the gm/ID and delay table generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases and the Icarus testbenches; tests/cases holds inputs written by the project |
