@@ -5,6 +5,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import threading
 import tomllib
@@ -115,6 +116,30 @@ FATAL = re.compile(r"(^\s*Error|error:|aborted|Timestep too small|"
                    r"simulation\(s\) aborted|no such vector|doAnalyses:|"
                    r"could not find a valid modelname|unknown subckt)", re.IGNORECASE | re.MULTILINE)
 
+# ngspice reports these, carries on and exits 0. After a failed operating
+# point every value read still holds the last Newton iterate, and a d_cosim
+# instance that did not load its logic holds its outputs low, so no bench may
+# excuse them.
+OP_FAILED = re.compile(r"^(DC solution failed|(?:op|dc|ac|noise|tf|sens|pz|disto) simulation\(s\) aborted)",
+                       re.MULTILINE)
+COSIM_FAILED = re.compile(r"Unable to open input file|Cannot open shared library|d_cosim failed to load"
+                          r"|mismatched XSPICE/co-simulator|no entry function in")
+
+
+def log_errors(text, allowed=(), skipped=()):
+    """Errors in an ngspice log.
+
+    A FATAL match is excused by a string of allowed within 200 characters of
+    it, or by a string of skipped that the log holds at the match itself. A
+    failed operating point or a co-simulator that did not load is never
+    excused.
+    """
+    never = [m.group(0) for pattern in (OP_FAILED, COSIM_FAILED) for m in pattern.finditer(text)]
+    hits = [m.group(0) for m in FATAL.finditer(text)
+            if not any(a in text[max(0, m.start() - 200):m.end() + 200] for a in allowed)
+            and not any(text.startswith(s, m.start()) for s in skipped)]
+    return never + hits
+
 
 def run(deck: Path, allowed=()):
     """Run one deck in its folder; any error in the log raises.
@@ -131,15 +156,69 @@ def run(deck: Path, allowed=()):
         staged.write_text(SPICEINIT)
         staged.replace(init)
     log = deck.with_suffix(".log")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                          text=True)
-    text = proc.stdout + proc.stderr
+    code, text = ngspice(deck.name, deck.parent)
     log.write_text(text)
-    hits = [m.group(0) for m in FATAL.finditer(text)
-            if not any(a in text[max(0, m.start() - 200):m.end() + 200] for a in allowed)]
-    if proc.returncode != 0 or hits:
-        raise SimError(f"{deck.name}: ngspice exit {proc.returncode}, {hits[:3]}; see {log}")
+    hits = log_errors(text, allowed)
+    if code != 0 or hits:
+        raise SimError(f"{deck.name}: ngspice exit {code}, {hits[:3]}; see {log}")
     return text
+
+
+def ngspice(deck, folder):
+    """Exit code and log, stdout then stderr, of one batch run of deck in folder.
+
+    ngspice often hangs at the end of a run whose co-simulator did not load,
+    so the run is killed at the first line that reports it. stdout is line
+    buffered for this, since its lines would otherwise arrive at the end.
+    """
+    for tool in ("stdbuf", "ngspice"):
+        if shutil.which(tool) is None:
+            raise SimError(f"{tool} is not on PATH")
+    proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    out, err = [], []
+
+    def read(stream, lines):
+        for line in stream:
+            lines.append(line)
+            if COSIM_FAILED.search(line):
+                proc.kill()
+
+    readers = [threading.Thread(target=read, args=pair) for pair in ((proc.stdout, out), (proc.stderr, err))]
+    for reader in readers:
+        reader.start()
+    for reader in readers:
+        reader.join()
+    return proc.wait(), "".join(out) + "".join(err)
+
+
+# ---------------------------------------------------------------------------
+# d_cosim
+# ---------------------------------------------------------------------------
+
+def cosim_card(name, simulation, sim_args=(), **params):
+    """A d_cosim model card whose file paths keep their case.
+
+    ngspice lowercases every deck line. On a code model's .model line it keeps
+    the case of quoted text only when the line holds exactly one pair of
+    quotes, and a continuation line is lowercased whole. The one string that
+    may hold capital letters therefore stands alone on the .model line.
+    """
+    simulation, sim_args = str(simulation), [str(arg) for arg in sim_args]
+    strings = [simulation] + sim_args
+    if any('"' in s or "\n" in s for s in strings):
+        raise SimError(f"d_cosim {name}: a quote or line break in {strings}")
+    cased = [s for s in strings if s != s.lower()]
+    if len(cased) > 1 or (cased and cased[0] in sim_args and len(sim_args) > 1):
+        raise SimError(f"d_cosim {name}: {cased} would lose their case")
+
+    quoted = {"simulation": f'"{simulation}"'}
+    if sim_args:
+        quoted["sim_args"] = "[" + " ".join(f'"{arg}"' for arg in sim_args) + "]"
+    first = "sim_args" if cased and cased[0] in sim_args else "simulation"
+    lines = [f".model {name} d_cosim {first}={quoted.pop(first)}"]
+    lines += [f"+ {key}={value}" for key, value in {**quoted, **params}.items()]
+    return "\n".join(lines) + "\n"
 
 
 def cpu_seconds():

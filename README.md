@@ -35,7 +35,7 @@ The figures against the specification's rows are listed below.
 | counter_margin | at least 2.0 at every corner | at least 1.2 | schematic, divider bench |
 | logic_bench | 0 failed of 472 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
-| fine_span | fine span over drift 3.09 (ff) to 6.19 (ss) on the bands serving 5.6 and 7.2 GHz | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
+| fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.09 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
 | bandwidth | 8.33 to 9.46 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
 | peaking | 0.78 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
@@ -58,14 +58,14 @@ Two commands do all the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner, which prints its lock figures and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
+| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, run from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
-`bash .ci/run` installs the Python packages into build/venv (and make and the venv module from Debian), then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, about 35 minutes of CPU.
+Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, about 35 minutes of CPU.
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with the OSDI interface, XSPICE d_cosim and its vlnggen script, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with read_slang, OpenVAF, and `signoff`, the project's sign-off command (`signoff help` describes it). The ASAP7 PDK is read from $PDK_ROOT/asap7. Python 3.11 or later with numpy, scipy, matplotlib, pytest and spicelib is installed by .ci/run.
+The project needs these tools on the machine: ngspice 45 with the OSDI interface, XSPICE d_cosim and its vlnggen script, Icarus Verilog 13 (iverilog and vvp), Verilator, Yosys with read_slang, OpenVAF, and `signoff`, the project's sign-off command (`signoff help` describes it). The ASAP7 PDK is read from $PDK_ROOT/asap7. Python 3.11 or later with its venv module is needed, and `make` installs numpy, scipy, matplotlib, pytest and spicelib into build/venv.
 
 ## Layout of the repository
 
@@ -75,7 +75,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI interface
 | benches/ | block benches and the loop bench, Python scripts that write and run ngspice decks |
 | rtl/ | the SystemVerilog logic |
 | model/ | the phase-domain model (Verilog-A oscillator, loop deck, logic wrapper), the logic's d_cosim hook, its build script and the behavioural closed loop |
-| watchlock/ | the bench package: corners, rawfile reader, measurements, kit cells |
+| watchlock/ | the bench package: corners, ngspice runs and their log checks, rawfile reader, measurements, kit cells, and the figures that the loop and model benches judge |
 | scripts/ | the gm/ID and delay table generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases and the Icarus testbenches; tests/cases holds inputs written by the project |
