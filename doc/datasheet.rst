@@ -11,7 +11,7 @@ A three-stage current-starved ring sets its speed from one control current at ``
 
 The feedback divider starts with the process-compensated dynamic divide-by-2 of A Power-Efficient 5.6-GHz Process-Compensated CMOS Frequency Divider, followed by a TSPC counter that divides by 7, 8 or 9. The block sections describe each block: bias (doc/bias.rst), DACs (doc/dac.rst), ring and steering source (doc/oscillator.rst), detectors and output buffer (doc/detectors.rst), divider (doc/divider.rst) and logic (doc/logic.rst).
 
-The unit current of the bias rises about 11 % from -40 to 125 °C at fixed codes, which cancels the ring's own slowing when hot, so the ring's frequency at fixed codes moves by at most 3.2 % over the temperature range on every band in use. The logic starts the loop itself: it waits for the bias, trims the divider's legs, searches the band, trims the fine code by counting and then tracks, asserting LOCK after four windows of exact count (doc/logic.rst). A phase-domain model of the whole loop, fitted to the block benches at each corner, carries the cold starts, the jitter transfer and the temperature ramp (doc/model.rst).
+The unit current of the bias rises about 11 % from -40 to 125 °C at fixed codes, which cancels the ring's own slowing when hot, so the ring's frequency at fixed codes moves by at most 3.2 % over the temperature range on every band in use. The logic starts the loop itself: it waits for the bias, trims the divider's legs, searches the band, trims the fine code by counting and then tracks, asserting LOCK after four windows of exact count (doc/logic.rst). A write that changes N while the sequence runs starts band search again with the calibrated leg code, or, with preset, reloads the preset codes, and the logic bench's cases from 18 to 14, 14 to 18 and 18 to 16, in lock and during band search, each end in LOCK at the new N. A phase-domain model of the whole loop, fitted to the block benches at each corner, carries the cold starts, the jitter transfer and the temperature ramp (doc/model.rst).
 
 2 Changes from the reference divider
 ====================================
@@ -105,7 +105,7 @@ Band source headroom, ss               -79 mV            ``benches/dac.py --corn
 PFD reset overlap, tt, ss, ff          19.2, 23.7, 15.6  ``benches/detectors.py --corner X``    14 to 26 ps
 PFD to BBPD offset, tt                 -1.07 ps          ``benches/detectors.py --corner tt``   under 5 ps
 Steering β, tt, band 16                0.099 to 0.108    ``benches/steer.py --corner tt``       0.095 to 0.16
-Logic bench                            0 of 472 failed   ``benches/logic.py``                   0
+Logic bench                            0 of 787 failed   ``benches/logic.py``                   0
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
 

@@ -273,3 +273,63 @@ The first transistor build was read as at a design review: the block netlists an
      - The loop deck ran 1.7 times slower on another machine, so the ff run hit the bench's own 3600-second limit and CI ended in SIGNOFF FAIL after 94 minutes and 270 CPU minutes.
      - No wall-clock limit of the project's own, the loop bench's cost cut first, and CI's total CPU under 160 minutes.
      - CI wall and CPU time in the datasheet (section 5): 36.6 minutes and 151 minutes of CPU in the last clean-clone CI. The project's runs have no time-out of their own.
+
+5 Review after the logic and model build
+========================================
+
+The second build was read as at a design review: the changed netlists, the logic, the phase-domain model, the loop and model benches, the measurement package and its tests, the datasheet and the pending list, with short steering decks at ss, a clean-clone CI, the whole transistor run at ss and ff and loop-bench runs stepped -20 and +20 ps from the same state. The findings and their covers are listed in the following table. A cover that is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 40 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR37
+     - high
+     - model_agreement is judged against the settling run, whose ring and dividers follow the same fitted law as the model, not against the transistors. Near lock, transistor runs stepped -20 and +20 ps from the same state remove 0.065 to 0.079 of a positive error a cycle and 0.097 to 0.104 of a negative one, where the model removes 0.086 to 0.111 and 0.106 to 0.113, so the model overstates the up path by 32 to 54 %. The bench's single-run fit counts the pull toward the runs' common point as correction.
+     - Compare the model with the transistor run from lock stepped both ways by at least 20 ps from the same state, take model_error_pct as the larger of that and the settling run's figure, and find why the transistor up path is weaker than the steering bench says.
+     - Not built yet. model_agreement is still judged against the settling run (14.47 % at tt, 18.20 % at ss, 12.54 % at ff in the last clean-clone CI).
+   * - DR38
+     - high
+     - β leaves 0.095 to 0.16. At ss, 125 °C, band 22, the up source takes 0.075 of I_osc against 0.083 down, and the loop's own runs stepped ±20 ps give β up of 0.079, 0.065 and 0.072 at tt, ss and ff against 0.102, 0.104 and 0.097 down.
+     - Headroom and speed for the up source and a PFD gain near zero nearer 1, so that β up and down lie in 0.095 to 0.16 at small and large errors at every corner, read from transistor runs stepped both ways.
+     - Not built yet. steer_share and band_headroom_ss stay in signoff/pending.
+   * - DR39
+     - high
+     - A check that cannot run passes. A device current read after an ``op`` that failed holds the last Newton iterate and passed the ring bench's list of allowed errors, and ngspice exits 0 when d_cosim cannot open its logic because a run folder's capital letters were lowercased.
+     - A failed operating point and a co-simulator that does not load or whose port counts differ are fatal, and the path's case is kept at its cause.
+     - pytest, tests/test_sim_checks.py: a deck with no DC solution fails past the ring bench's retries and with nothing allowed, a solved ``op`` gives its value, a missing logic file, a missing library and a port-count mismatch each fail, a logged lowercased path fails, the logic runs from run folders with and without capitals, and a d_cosim card with two case-bearing strings is refused. Of these 18 cases, 15 fail on the package before the change. Ring bench at tt with the same figures as before (doc/failures.rst, F33).
+   * - DR40
+     - medium
+     - The settling run's judge, the model agreement's one-edge shift, the transfer, ramp and cold-start figures and span_over_drift were outside the tested package, and one missing and one extra divided edge read 0 slips.
+     - Move them into the package with cases for a swapped window, a sign and a factor of 2, and count slips per reference cycle.
+     - pytest, tests/test_settling.py, tests/test_model_figures.py and tests/test_ring_law.py (known answers, swapped windows, signs and factors of 2), and tests/test_measure.py, where one missing and one extra edge count two slips. Model bench and loop bench at tt with the same figures as before.
+   * - DR41
+     - medium
+     - A write of N while locked changed ``m7`` and ``m9`` at once without a restart: from 18 to 14 at tt the fine code railed at 0 with LOST set, and from 18 to 16 the loop re-locked only after about 10^5 slipping cycles.
+     - A change of N restarts the sequence.
+     - Logic bench cases 18 to 14, 14 to 18 and 18 to 16 in lock and during band search, and changes in the bias wait, calibration and count trim, each ending in LOCK at the new N (doc/logic.rst, section 4). The restart keeps the calibrated leg code, and ``m7`` and ``m9`` pass one cycle at /8 between 14 and 18. A preset restart first kept its former fine code (doc/failures.rst, F34).
+   * - DR42
+     - medium
+     - The logic bench's model carried a superseded fine span and the tt band currents at every corner.
+     - One table a corner from the current runs, each citing its run.
+     - tests/rtl/analog_model.sv holds the ring, band DAC, fine span and divider values per corner and temperature end, each table citing the ring, DAC or divider bench run that printed it, and the logic bench runs on them with 0 of 787 checks failed. No test compares the typed values with a fresh run of those benches.
+   * - DR43
+     - low
+     - The divider's 8 % walk never simulated 5.3 or 7.6 GHz, a failed centre stopped the bench with an error, and the planted phase fault was caught only because the settling cycles had been raised to 8.
+     - Simulate both limits in the walk, and let a failed point anywhere give a failing figure.
+     - Divider bench at every corner and temperature end, and pytest, tests/test_divider_window.py: a window with a hole just inside 5.3 and just inside 7.6 GHz fails divider_low and divider_high, and a failed centre gives 6.350 GHz for both edges. The settling is 3 cycles, read from the 82 window decks of the healthy divider (doc/failures.rst, F36), and the fault divider_phases is caught at ss at both temperature ends.
+   * - DR44
+     - medium
+     - CI took 141 to 151 CPU minutes, 120 to 128 minutes on a machine of the same kind 1.7 times slower with 2 cores, before the noise, mismatch and flow benches.
+     - Each new bench states its CPU budget and pays for itself, with the steering-mirror fault and the loop bench the first places to save.
+     - CI_ROW
+   * - DR45
+     - low
+     - ``make loop-full CORNER=ff`` stops at 8.96 ns with "Timestep too small" at the 2 ps ceiling, because the whole run lacks the run from lock's breakpoints around each reference edge.
+     - The whole run uses those breakpoints at every corner, and its figures at tt, ss and ff are in the datasheet.
+     - Not built yet.

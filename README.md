@@ -33,7 +33,7 @@ The figures against the specification's rows are listed below.
 | band_overlap | 21.6 % smallest (ss, 125 °C) | at least 0.1 % | schematic, ring bench |
 | divider_low, divider_high | window 4.758 GHz (worst low) to 8.639 GHz (worst high), trimmed at the other temperature end | 5.3 to 7.6 GHz | schematic, divider bench |
 | counter_margin | at least 2.0 at every corner | at least 1.2 | schematic, divider bench |
-| logic_bench | 0 failed of 472 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
+| logic_bench | 0 failed of 787 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
 | fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.09 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
 | bandwidth | 8.33 to 9.46 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
