@@ -302,12 +302,12 @@ The second build was read as at a design review: the changed netlists, the logic
      - high
      - A check that cannot run passes. A device current read after an ``op`` that failed holds the last Newton iterate and passed the ring bench's list of allowed errors, and ngspice exits 0 when d_cosim cannot open its logic because a run folder's capital letters were lowercased.
      - A failed operating point and a co-simulator that does not load or whose port counts differ are fatal, and the path's case is kept at its cause.
-     - pytest, tests/test_sim_checks.py: a deck with no DC solution fails past the ring bench's retries and with nothing allowed, a solved ``op`` gives its value, a missing logic file, a missing library and a port-count mismatch each fail, a logged lowercased path fails, the logic runs from run folders with and without capitals, and a d_cosim card with two case-bearing strings is refused. Of these 18 cases, 15 fail on the package before the change. Ring bench at tt with the same figures as before (doc/failures.rst, F33).
+     - pytest, tests/test_sim_checks.py: a deck with no DC solution fails past the ring bench's retries and with nothing allowed, a solved ``op`` gives its value, a missing logic file, a missing library and a port-count mismatch each fail, a logged lowercased path fails, the logic runs from run folders with and without capitals, and a d_cosim card with two case-bearing strings is refused. Of these 17 cases, 15 fail on the package before the change. Ring bench at tt with the same figures as before (doc/failures.rst, F33).
    * - DR40
      - medium
      - The settling run's judge, the model agreement's one-edge shift, the transfer, ramp and cold-start figures and span_over_drift were outside the tested package, and one missing and one extra divided edge read 0 slips.
      - Move them into the package with cases for a swapped window, a sign and a factor of 2, and count slips per reference cycle.
-     - pytest, tests/test_settling.py, tests/test_model_figures.py and tests/test_ring_law.py (known answers, swapped windows, signs and factors of 2), and tests/test_measure.py, where one missing and one extra edge count two slips. Model bench and loop bench at tt with the same figures as before.
+     - pytest, tests/test_settling.py, tests/test_model_figures.py and tests/test_ring_law.py (known answers, swapped windows, signs and factors of 2), and tests/test_measure.py, where one missing and one extra edge count two slips, a case that fails on the package before the change. Model bench and loop bench at tt with the same figures as before.
    * - DR41
      - medium
      - A write of N while locked changed ``m7`` and ``m9`` at once without a restart: from 18 to 14 at tt the fine code railed at 0 with LOST set, and from 18 to 16 the loop re-locked only after about 10^5 slipping cycles.
