@@ -292,12 +292,12 @@ The second build was read as at a design review: the changed netlists, the logic
      - high
      - model_agreement is judged against the settling run, whose ring and dividers follow the same fitted law as the model, not against the transistors. Near lock, transistor runs stepped -20 and +20 ps from the same state remove 0.065 to 0.079 of a positive error a cycle and 0.097 to 0.104 of a negative one, where the model removes 0.086 to 0.111 and 0.106 to 0.113, so the model overstates the up path by 32 to 54 %. The bench's single-run fit counts the pull toward the runs' common point as correction.
      - Compare the model with the transistor run from lock stepped both ways by at least 20 ps from the same state, take model_error_pct as the larger of that and the settling run's figure, and find why the transistor up path is weaker than the steering bench says.
-     - Not built yet. model_agreement is still judged against the settling run (14.47 % at tt, 18.20 % at ss, 12.54 % at ff in the last clean-clone CI).
+     - Not built yet, listed as model_against_transistors in signoff/pending. model_agreement is still judged against the settling run.
    * - DR38
      - high
      - β leaves 0.095 to 0.16. At ss, 125 °C, band 22, the up source takes 0.075 of I_osc against 0.083 down, and the loop's own runs stepped ±20 ps give β up of 0.079, 0.065 and 0.072 at tt, ss and ff against 0.102, 0.104 and 0.097 down.
      - Headroom and speed for the up source and a PFD gain near zero nearer 1, so that β up and down lie in 0.095 to 0.16 at small and large errors at every corner, read from transistor runs stepped both ways.
-     - Not built yet. steer_share and band_headroom_ss stay in signoff/pending.
+     - Not built yet. beta_up_corners, steer_share and band_headroom_ss stay in signoff/pending.
    * - DR39
      - high
      - A check that cannot run passes. A device current read after an ``op`` that failed holds the last Newton iterate and passed the ring bench's list of allowed errors, and ngspice exits 0 when d_cosim cannot open its logic because a run folder's capital letters were lowercased.
@@ -332,4 +332,4 @@ The second build was read as at a design review: the changed netlists, the logic
      - low
      - ``make loop-full CORNER=ff`` stops at 8.96 ns with "Timestep too small" at the 2 ps ceiling, because the whole run lacks the run from lock's breakpoints around each reference edge.
      - The whole run uses those breakpoints at every corner, and its figures at tt, ss and ff are in the datasheet.
-     - Not built yet.
+     - Not built yet, listed as loop_full_corners in signoff/pending.
