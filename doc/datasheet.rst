@@ -171,17 +171,17 @@ The CPU time of each bench run in the clean-clone CI of the final netlists is li
 ======================  ===========  =======================================  ==========
 Bench                   Runs in CI   CPU a run                                CPU in all
 ======================  ===========  =======================================  ==========
-ring                    6            72 s (125 °C) to 235 s (ff, -40 °C)      804 s
-divider                 6            118 to 129 s                             741 s
-model                   3            362 to 390 s                             1129 s
-loop                    3            1346 s (tt), 1241 s (ss), 1429 s (ff)    4016 s
-logic                   1            42 s                                     42 s
-divider_phases fault    6            115 to 147 s                             773 s
-leg_wrap fault          1            45 s                                     45 s
-steer_mirror fault      3            381 to 427 s                             1229 s
+ring                    6            77 s (ff, 125 °C) to 255 s (ff, -40 °C)  868 s
+divider                 6            128 to 144 s                             809 s
+model                   3            402 to 443 s                             1261 s
+loop                    3            1348 s (tt), 1287 s (ss), 1446 s (ff)    4081 s
+logic                   1            80 s                                     80 s
+divider_phases fault    6            29 to 105 s                              444 s
+leg_wrap fault          1            76 s                                     76 s
+steer_mirror fault      3            377 to 409 s                             1164 s
 ======================  ===========  =======================================  ==========
 
-That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9075 s), of which the benches and faults above are 8779 s and the tables, the compiled models and pytest the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 5 %. The divider bench's trim now measures 3 or 4 leg codes instead of stepping every code, the model bench's runs hold the logic outputs that a preset run never changes and use one OSDI device, and both closed runs of the loop bench finish at the 2 ps ceiling at ff (doc/failures.rst, F19), which together paid for the planted steering mirror's three model runs. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 40 minutes there. The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and all three planted faults caught. A second clean-clone CI of the same code, with only documents and the pending list changed, gave the same figures in 33.7 minutes of wall time and 141 minutes of CPU (8479 s), with the loop bench at 1166 s (tt), 1119 s (ss) and 1271 s (ff).
+That CI took 38.3 minutes of wall time on 8 cores and 153 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9174 s), of which the benches and faults above are 8783 s and the compiled models and pytest the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 4 %. Against the previous clean-clone CI, the logic bench costs 80 s instead of 42 s, for its ratio-change cases and its tables per temperature end, and the divider_phases fault 444 s instead of 773 s, because a walk whose centre fails now ends early. The model bench costs 402 to 443 s a corner instead of 362 to 390 s, and the cause was not measured. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 41 minutes there. The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and all three planted faults caught.
 
 6 Open items
 ============
