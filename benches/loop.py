@@ -7,6 +7,7 @@ import argparse
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -34,6 +35,7 @@ F_REF          = 400e6
 T_REF          = 1 / F_REF
 F_OUT          = N * F_REF
 STEP_PS        = 2.0          # time-step ceiling of the transistor runs
+SETTLING_PS    = 10.0         # and of the settling run, which has no ring waveform
 SETTLE         = 2e-9         # open-loop settling before a frequency is read
 OPEN_STOP      = 6e-9
 RUN_CYCLES     = 80           # closed-loop reference cycles after tracking starts
@@ -42,6 +44,8 @@ JUDGED_CYCLES  = 40
 LOCKED_CYCLES  = 20           # transistor run started in lock
 CORRECTION     = 10           # its first cycles, printed
 OFFSET         = -5e-12       # its start against the settling run's error
+STEP_FROM_LOCK = 20e-12       # runs stepped each way from the settling run's error
+STEPPED_CYCLES = 14           # 12 steered edges, where the joint fit holds
 LEAST_SHARE    = 0.03         # least share of the error removed a cycle
 SPUR_CYCLES    = 16
 CHARGE_TOL     = 1e-16        # chgtol of the settling run, under the charge of one local net
@@ -56,7 +60,7 @@ MODEL_CYCLES   = RUN_CYCLES - JUDGED_CYCLES  # steered edges compared with the m
 
 CODES = (code_map.band_ports() + code_map.fine_ports()
          + [f"leg{i}" for i in range(4)] + ["m7", "m9", "osc_en", "hold", "prop_en"])
-SAVED = ["ref", "div_clk", "clk_out", "early", "xtop.ctl", "xtop.prop_en"]
+SAVED = ["ref", "div_clk", "clk_out", "early", "xtop.ctl", "xtop.prop_en", "xtop.up", "xtop.dn"]
 
 
 @dataclass
@@ -159,11 +163,16 @@ def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
     # At -40 C the bias and DACs together may need a 10 Gohm shunt on every
     # node to converge. It moves I_osc by about 0.04 %, which the bias filter
     # then carries into the run, so it is used only where the plain point fails.
-    try:
-        solved = simulate(core, "operating point")
-    except sim.SimError:
-        text = core.read_text().replace(".control\n", ".options rshunt=1e10 noopiter\n.control\n", 1)
-        core.write_text(text)
+    # The settling run's core has failed its plain point at tt, ss and ff in
+    # every run, after 45 to 48 s of CPU, so it goes to the shunt at once.
+    solved = None
+    if top is None:
+        try:
+            solved = simulate(core, "operating point")
+        except sim.SimError:
+            pass
+    if solved is None:
+        core.write_text(core.read_text().replace(".control\n", ".options rshunt=1e10 noopiter\n.control\n", 1))
         solved = simulate(core, "operating point")
         print(f"# band {band}, fine {fine}: operating point solved with a 10 Gohm shunt")
     values.update(node_values(solved))
@@ -334,7 +343,18 @@ def tuning_deck(ctx, band, fine, step, state=""):
     return path
 
 
+_open_runs = {}
+
+
 def open_frequency(ctx, band, fine, step):
+    """Ring output frequency and control current at fixed codes, run once a code in a bench run."""
+    key = (str(ctx.workdir), ctx.corner.name, band, fine, step)
+    if key not in _open_runs:
+        _open_runs[key] = open_run(ctx, band, fine, step)
+    return _open_runs[key]
+
+
+def open_run(ctx, band, fine, step):
     """Ring output frequency and control current at fixed codes, after the start-up settles.
 
     At -40 C the bias and DACs may find no operating point. The point is then
@@ -507,14 +527,14 @@ def model_params(ctx, preset):
     kit_path = kit.write(model_fit.KIT_CELLS, folder.workdir / "kit_cells.spice")
     law = [(preset.current * scale, F_OUT * scale ** preset.gamma) for scale in LAW_SCALES]
     detectors_at = detector_bench.Bench(model_fit.folder(folder, "detectors"), kit_path)
+    # The short pulses take the PFD's overlap from its decks at 50 ps of skew.
     with ThreadPoolExecutor(2) as pool:
         decisions = pool.submit(model_fit.bbpd_both, detectors_at)
-        steering = pool.submit(model_fit.steer_run, folder, lines, preset.current, law,
-                               (preset.band, preset.fine))
-        excess = pool.submit(model_fit.pfd_excess, detectors_at)
-        shares, _ = steering.result()
+        excess, overlap = model_fit.pfd_excess(detectors_at, overlap=True)
+        shares, detail = model_fit.steer_short_run(folder, lines, preset.current, law,
+                                                   (preset.band, preset.fine), overlap)
         detectors = model_fit.detector_params(*decisions.result())
-        detectors["pfd"].update(excess.result())
+        detectors["pfd"].update(excess)
 
     lsb_current = preset.lsb_hz * preset.current / (preset.gamma * F_OUT)
     code = preset.fine + preset.frac / 2 ** FRAC_BITS
@@ -537,18 +557,18 @@ def model_params(ctx, preset):
                     "ratio_above": 3},
         "duty": {"14": round(3 / 7, 4), "16": 0.5, "18": round(4 / 9, 4)},
         "source": ("loop bench preset: ring law, band and fine span from the open-loop runs; steering "
-                   "on the ring fed by its DACs at the preset code and detector decks of "
-                   "benches/model_fit.py; divider filled wide"),
+                   "from pulses of the overlap plus 2 to 10 ps on the ring fed by its DACs at the "
+                   "preset code, and detector decks, of benches/model_fit.py; divider filled wide"),
     }
-    return phase_model.check_params(params)
+    detail["pfd_overlap_50ps"] = overlap * 1e12
+    return phase_model.check_params(params), detail
 
 
-def model_run(ctx, preset, cycles):
-    """Model errors (ps) at each steered edge, from the preset and the settling run's step."""
-    params = model_params(ctx, preset)
-    late_ps = -START_ERROR * 1e12
+def model_run(params, preset, cycles, start_error, folder):
+    """Model errors (ps) at each steered edge, from the preset with the reference start_error
+    before the divided clock at the first of them."""
     return phase_model.phase_errors(params, preset.band, preset.fine, preset.frac, preset.leg,
-                                    late_ps, cycles, ctx.workdir / "model" / "run")
+                                    -start_error * 1e12, cycles, folder)
 
 
 def model_agreement(settling_ps, model_ps):
@@ -573,29 +593,56 @@ def edge_windows(ref_delay, stop):
     return [time for time in times if time > 0]
 
 
-def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_tol=None,
-                windowed=False):
-    """A run from the preset with the reference start_error after the divided clock."""
+@dataclass
+class Aligned:
+    state: str          # .ic lines
+    div_edge: float     # first divided edge after SETTLE, logic held in reset
+    ref_edge: float     # reference edge nearest to it, with the first reference edge at 1 ns
+    step: float
+
+
+FIRST_REF = 1e-9
+
+
+def alignment(ctx, preset, name, step, top=None, charge_tol=None):
+    """Initial state, and where the divided clock lands in the same deck held in reset."""
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     dynamic = tuple(DYNAMIC) if top is None else ("Xpfd", "Xbbpd")
     state = initial_state(ctx, preset, top, dynamic)
     card = build_logic.build(f"loop_{ctx.corner.name}_{name}", build_logic.preset_ctrl(N),
                              preset.band, preset.fine, preset.frac, preset.leg, folder=folder / "logic")
-
-    # Alignment: the same deck held in reset, to find where the divided clock
-    # lands, so that the reference can be placed start_error after it.
-    first_ref = 1e-9
-    plot = simulate(deck(ctx, f"{name}_align", SETTLE + 1.2 * T_REF, first_ref, state, card=card,
+    plot = simulate(deck(ctx, f"{name}_align", SETTLE + 1.2 * T_REF, FIRST_REF, state, card=card,
                          step=step, top=top, folder=folder, charge_tol=charge_tol))
     t, level = plot.axis, ctx.corner.vdd / 2
     div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
     ref_edges = measure.crossings(t, plot["v(ref)"], level, "rise")
     div_edge = div_edges[div_edges >= SETTLE][0]
     ref_edge = ref_edges[np.argmin(np.abs(ref_edges - div_edge))]
-    shift = (div_edge - start_error) - ref_edge
-    ref_delay = first_ref + shift % T_REF
-    start = div_edge - start_error
+    return Aligned(state, float(div_edge), float(ref_edge), step)
+
+
+def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_tol=None,
+                windowed=False, aligned=None):
+    """A run from the preset with the reference start_error after the divided clock.
+
+    aligned, from alignment() at the same step, deck and preset, saves the
+    run its own alignment.
+    """
+    folder = ctx.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    if aligned is None:
+        aligned = alignment(ctx, preset, name, step, top, charge_tol)
+    if aligned.step != step:
+        raise sim.SimError(f"{name}: aligned at a {aligned.step * 1e12:g} ps ceiling, run at {step * 1e12:g} ps")
+    card = build_logic.build(f"loop_{ctx.corner.name}_{name}", build_logic.preset_ctrl(N),
+                             preset.band, preset.fine, preset.frac, preset.leg, folder=folder / "logic")
+
+    # The reference is placed start_error after the divided edge that the
+    # alignment found.
+    shift = (aligned.div_edge - start_error) - aligned.ref_edge
+    ref_delay = FIRST_REF + shift % T_REF
+    start = aligned.div_edge - start_error
 
     # Reset is released half a cycle before the reference edge that starts
     # tracking. prop_en follows on the falling edge after it, so the first
@@ -603,27 +650,67 @@ def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_t
     release = start - T_REF / 2
     stop = start + cycles * T_REF
     windows = edge_windows(ref_delay, stop) if windowed else ()
-    plot = simulate(deck(ctx, name, stop, ref_delay, state, card=card, release=release, step=step,
+    plot = simulate(deck(ctx, name, stop, ref_delay, aligned.state, card=card, release=release, step=step,
                          top=top, folder=folder, charge_tol=charge_tol, windows=windows))
     return plot, start
 
 
 def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None, charge_tol=None,
-                windowed=False):
+                windowed=False, alignments=None):
     """A closed-loop run, again at the next finer step ceiling where ngspice stalls.
 
     A stall is a Newton solve that failed across a fast edge, after which
-    ngspice cannot recover (doc/failures.rst, F19). Returns the ceiling used too.
+    ngspice cannot recover (doc/failures.rst, F19). alignments, a callable
+    from the step ceiling to an Aligned, shares one alignment among runs.
+    Returns the ceiling used too.
     """
     for step in steps:
         try:
+            aligned = alignments(step) if alignments else None
             plot, start = closed_loop(ctx, preset, name, cycles, start_error, step, top, charge_tol,
-                                      windowed)
+                                      windowed, aligned)
             return plot, start, step
         except sim.SimError as exc:
             if step == steps[-1] or "imestep too small" not in str(exc):
                 raise
             print(f"# {name} run stalled at a {step * 1e12:g} ps ceiling, run again finer")
+
+
+class Alignments:
+    """One alignment of the whole deck a step ceiling, shared by runs in parallel threads."""
+
+    def __init__(self, ctx, preset):
+        self.ctx, self.preset = ctx, preset
+        self.lock = threading.Lock()
+        self.found = {}
+
+    def __call__(self, step):
+        with self.lock:
+            if step not in self.found:
+                self.found[step] = alignment(self.ctx, self.preset, f"align_{step * 1e12:g}ps", step)
+            return self.found[step]
+
+
+def runs_from_lock(ctx, preset, settled, steps, jobs=3):
+    """The whole deck from lock: the run at OFFSET and the runs stepped each way, in parallel.
+
+    Returns {name: (plot, start, start_error, step, cpu)}.
+    """
+    errors = {"locked": settled + OFFSET, "above": settled + STEP_FROM_LOCK,
+              "below": settled - STEP_FROM_LOCK}
+    cycles = {"locked": LOCKED_CYCLES, "above": STEPPED_CYCLES, "below": STEPPED_CYCLES}
+    alignments = Alignments(ctx, preset)
+    alignments(steps[0])
+
+    def one(name):
+        began = sim.thread_cpu()
+        plot, start, step = stepped_run(ctx, preset, name, cycles[name], errors[name], steps,
+                                        windowed=True, alignments=alignments)
+        return plot, start, errors[name], step, sim.thread_cpu() - began
+
+    with ThreadPoolExecutor(jobs) as pool:
+        jobs = {name: pool.submit(one, name) for name in errors}
+        return {name: job.result() for name, job in jobs.items()}
 
 
 def tracked_errors(ctx, plot, start, least):
@@ -655,6 +742,68 @@ def judge_transistors(ctx, plot, start, settled):
                                       start, F_REF, settled, CORRECTION, LEAST_SHARE, LOCKED_CYCLES - 1)
     result.update(output_figures(ctx, plot, result["ref_edges"][-SPUR_CYCLES - 1]))
     return result
+
+
+STEERED_EDGES = STEPPED_CYCLES - 2   # the last tracked edge may fall past the stop
+
+
+def stepped_errors(ctx, plot, start):
+    """Phase errors (ps) from the first tracked edge, the cycles slipped, and the edges in cycles."""
+    ref_edges, error = tracked_errors(ctx, plot, start, STEERED_EDGES + 1)
+    div_edges = measure.crossings(plot.axis, plot["v(div_clk)"], ctx.corner.vdd / 2, "rise")
+    return error * 1e12, measure.cycle_slips(ref_edges, div_edges), (ref_edges - start) / T_REF
+
+
+def in_loop_steering(ctx, preset, from_lock):
+    """Share and PFD lead read from the pulses of the runs stepped from lock.
+
+    Over their steered edges, the change of error a cycle against the lead of
+    the longer pulse gives each side's shift per ps of lead, as the short
+    pulses of the model's fit do, and the lead at the first steered edge
+    over its error gives the PFD's gain there.
+    """
+    up_widths, dn_widths, changes, gains = [], [], [], {}
+    for side in ("above", "below"):
+        plot, start = from_lock[side][:2]
+        ref_edges, error = tracked_errors(ctx, plot, start, STEERED_EDGES + 1)
+        up, dn = settling.cycle_pulses(plot.axis, plot["v(xtop.up)"], plot["v(xtop.dn)"],
+                                       ctx.corner.vdd / 2, ref_edges, T_REF)
+        steered = slice(1, STEERED_EDGES)
+        up_widths += list(up[steered])
+        dn_widths += list(dn[steered])
+        changes += list(np.diff(error)[steered])
+        gains[side] = (up[1] - dn[1]) / error[1]
+    both, slopes = fit.pulse_slopes(up_widths, dn_widths, changes)
+    law = [(preset.current * scale, F_OUT * scale ** preset.gamma) for scale in LAW_SCALES]
+    shares = {side: fit.steer_share(slopes[side], 1.0, [i for i, _ in law], [f for _, f in law],
+                                    preset.current, side) for side in ("up", "dn")}
+    return {"in_loop_share_up": shares["up"], "in_loop_share_down": shares["dn"],
+            "in_loop_pfd_gain_above": gains["above"], "in_loop_pfd_gain_below": gains["below"],
+            "in_loop_drift_ps": both * 1e12}
+
+
+def stepped_comparison(transistor, model):
+    """Joint fits of both pairs of stepped runs, and the model's agreement on them.
+
+    transistor and model map "above" and "below" to errors in ps. The
+    transistor runs' first tracked edge is not steered, as in the settling
+    run, so their fit starts one edge later than the model's.
+    """
+    fits = {"transistor": settling.stepped_shares(transistor["above"], transistor["below"], 1,
+                                                  STEERED_EDGES),
+            "model": settling.stepped_shares(model["above"], model["below"], 0, STEERED_EDGES)}
+    shares = settling.share_agreement(fits["transistor"], fits["model"])
+
+    # Each run's exponential fit, printed apart: a free end point reads a
+    # pull toward the common point as correction (DR37).
+    curves = {}
+    for side in ("above", "below"):
+        try:
+            curves[side] = settling.model_agreement(transistor[side], model[side], STEERED_EDGES,
+                                                    T_REF, STEP_FROM_LOCK * 1e12)
+        except ValueError as exc:
+            curves[side] = str(exc)
+    return fits, shares, curves
 
 
 def judge_full(ctx, plot, start):
@@ -711,7 +860,10 @@ def main():
                         help="reference cycles of the settling run, or of the whole run")
     parser.add_argument("--step-ps", type=float, default=STEP_PS,
                         help="time-step ceiling of the transistor runs")
+    parser.add_argument("--settling-step-ps", type=float, default=SETTLING_PS,
+                        help="time-step ceiling of the settling run")
     parser.add_argument("--workdir", help="run folder, default build/loop/CORNER")
+    parser.add_argument("--jobs", type=int, default=3, help="transistor runs from lock at once")
     args = parser.parse_args()
 
     workdir = Path(args.workdir).resolve() if args.workdir else sim.ROOT / "build/loop" / args.corner
@@ -723,11 +875,12 @@ def main():
         preset = replace(preset_search(ctx, args.band, step), leg=leg_trim(ctx))
         opened = sim.cpu_seconds()
         stage("model run")
-        model_ps = model_run(ctx, preset, args.cycles)
+        params, steering = model_params(ctx, preset)
+        model_ps = model_run(params, preset, args.cycles, START_ERROR, ctx.workdir / "model" / "run")
         modelled = sim.cpu_seconds()
         if args.full:
             stage("whole transistor run")
-            plot, start = closed_loop(ctx, preset, "full", args.cycles, START_ERROR, step)
+            plot, start = closed_loop(ctx, preset, "full", args.cycles, START_ERROR, step, windowed=True)
             result = judge_full(ctx, plot, start)
             settled = sim.cpu_seconds()
             runs = [(f"whole transistor run (schematic), {args.step_ps:g} ps steps", result,
@@ -737,33 +890,51 @@ def main():
             folder = ctx.workdir / "settling"
             folder.mkdir(parents=True, exist_ok=True)
             top = model_top(ctx, preset, folder)
+            ceiling = args.settling_step_ps * 1e-12
+            ceilings = sorted({value for value in (ceiling, ceiling / 2, step, 1e-12) if value <= ceiling},
+                              reverse=True)
             plot, start, settling_step = stepped_run(ctx, preset, "settling", args.cycles, START_ERROR,
-                                                     sorted({step, 1e-12}, reverse=True), top,
-                                                     CHARGE_TOL)
+                                                     ceilings, top, CHARGE_TOL)
             result = judge_settling(ctx, plot, start)
             settled = sim.cpu_seconds()
+            settled_error = result["settled_error_ps"] * 1e-12
 
-            # Where the settling run stalled at the bench's ceiling, the run
-            # from lock stalled there too in every run so far (F19), so it
-            # starts at the finer one.
+            stage("model runs stepped from lock")
+            stepped_model = {side: model_run(params, preset, STEERED_EDGES,
+                                             settled_error + sign * STEP_FROM_LOCK,
+                                             ctx.workdir / "model" / side)
+                             for side, sign in (("above", 1), ("below", -1))}
+            stepped_modelled = sim.cpu_seconds()
+
+            # Where the settling run stalled at the bench's ceiling, the runs
+            # from lock stalled there too in every run so far (F19), so they
+            # start at the finer one.
             first = min(step, settling_step)
-            stage("run from lock")
-            plot, start, locked_step = stepped_run(ctx, preset, "locked", LOCKED_CYCLES,
-                                                   result["settled_error_ps"] * 1e-12 + OFFSET,
-                                                   sorted({first, 1e-12}, reverse=True),
-                                                   windowed=True)
-            locked = judge_transistors(ctx, plot, start, result["settled_error_ps"] * 1e-12)
+            stage("runs from lock")
+            from_lock = runs_from_lock(ctx, preset, settled_error, sorted({first, 1e-12}, reverse=True),
+                                       args.jobs)
+            plot, start, _, locked_step, _ = from_lock["locked"]
+            locked = judge_transistors(ctx, plot, start, settled_error)
+            stepped = {side: stepped_errors(ctx, from_lock[side][0], from_lock[side][1])
+                       for side in ("above", "below")}
             runs = [("settling run (behavioural oscillator and dividers)", result, JUDGED_CYCLES),
                     ("transistor run from lock", locked, SPUR_CYCLES)]
+            runs += [(f"transistor run stepped {sign}{STEP_FROM_LOCK * 1e12:g} ps",
+                      {"cycles": stepped[side][2], "error_ps": stepped[side][0]}, STEERED_EDGES)
+                     for side, sign in (("above", "+"), ("below", "-"))]
         compared = sim.cpu_seconds()
         stage("model comparison")
         agreement = model_agreement(result["error_ps"], model_ps)
+        if not args.full:
+            fits, shares, curves = stepped_comparison({side: run[0] for side, run in stepped.items()},
+                                                      stepped_model)
+            worst_name, worst_pct = settling.worst_agreement({"settling": agreement["error_pct"],
+                                                              "stepped": shares["error_pct"]})
     except (sim.SimError, rawfile.RawfileError, ValueError, KeyError, fit.FitError,
             model_fit.FitRunError, detector_bench.BenchError, divider_bench.BenchError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         return 1
     finished = sim.cpu_seconds()
-    cpu_model = modelled - opened + finished - compared
 
     plot_lock(runs, ctx.corner.name, ctx.workdir / "lock_transient.png")
     if args.plot:
@@ -779,6 +950,12 @@ def main():
     print(f"control_ua = {preset.current * 1e6:.4g}")
     print(f"gamma = {preset.gamma:.4g}")
     print(f"leg_code = {preset.leg}")
+    print("# model steering, pulses of the overlap plus 2 to 10 ps")
+    print(f"share_up = {params['steer']['share_up']:.4g}")
+    print(f"share_down = {params['steer']['share_down']:.4g}")
+    for name in ("short_overlap_ps", "pfd_overlap_50ps", "short_overlap_shift_ps", "share_static_up",
+                 "share_static_dn"):
+        print(f"{name} = {steering[name]:.4g}")
     failures = []
     if args.full:
         print_figures(result, ("held_error_ps", "start_error_ps", "settled_error_ps", "power_mw",
@@ -797,9 +974,57 @@ def main():
             failures.append("the transistor run from lock slipped or corrected with the wrong sign")
         if not locked["output_locked"]:
             failures.append("the transistor run from lock is not at N f_ref")
+
+        transistor, model = fits["transistor"], fits["model"]
+        print(f"# transistor runs from lock stepped {STEP_FROM_LOCK * 1e12:g} ps each way, joint fit "
+              f"over {STEERED_EDGES} steered edges")
+        print(f"stepped_slipped_cycles = {stepped['above'][1] + stepped['below'][1]}")
+        print(f"beta_up = {transistor['beta_up']:.4g}")
+        print(f"beta_down = {transistor['beta_down']:.4g}")
+        print(f"common_offset_ps = {transistor['common'] - result['settled_error_ps']:.4g}")
+        print(f"stepped_fit_residual_ps = {transistor['residual']:.4g}")
+        print("# model from the same state and steps, same fit")
+        print(f"model_beta_up = {model['beta_up']:.4g}")
+        print(f"model_beta_down = {model['beta_down']:.4g}")
+        print(f"model_common_offset_ps = {model['common'] - result['settled_error_ps']:.4g}")
+        print(f"model_stepped_residual_ps = {model['residual']:.4g}")
+        print(f"stepped_up_diff_pct = {shares['up_pct']:.4g}")
+        print(f"stepped_down_diff_pct = {shares['down_pct']:.4g}")
+        print(f"stepped_error_pct = {shares['error_pct']:.4g}")
+        print("# each stepped run fitted alone as e_inf + A exp(-t / tau), apart from the figure")
+        for side, curve in curves.items():
+            if isinstance(curve, str):
+                print(f"# {side}: no exponential fit, {curve}")
+                continue
+            print(f"stepped_{side}_tau_diff_pct = {curve['tau_pct']:.4g}")
+            print(f"stepped_{side}_curve_diff_pct = {curve['curve_pct']:.4g}")
+            print(f"stepped_{side}_tau_ns = {curve['tau_schematic'] * 1e9:.4g}")
+            print(f"model_stepped_{side}_tau_ns = {curve['tau_model'] * 1e9:.4g}")
+        print("# output of the stepped runs over their last cycles, apart from the rows")
+        for side in ("above", "below"):
+            plot, start = from_lock[side][:2]
+            ref_edges, _ = tracked_errors(ctx, plot, start, STEERED_EDGES + 1)
+            figures = output_figures(ctx, plot, ref_edges[-SPUR_CYCLES - 1])
+            for name in ("spur_dbc", "output_offset_pct", "power_mw"):
+                print(f"stepped_{side}_{name} = {figures[name]:.4g}")
+        try:
+            print("# steering read from the pulses of the stepped runs, apart from the figure")
+            for name, value in in_loop_steering(ctx, preset, from_lock).items():
+                print(f"{name} = {value:.4g}")
+        except ValueError as exc:
+            print(f"# no steering read from the stepped runs: {exc}")
+        if stepped["above"][1] or stepped["below"][1]:
+            failures.append("a transistor run stepped from lock slipped")
+        if min(transistor["beta_up"], transistor["beta_down"]) < LEAST_SHARE:
+            failures.append(f"the transistor runs stepped from lock remove under {LEAST_SHARE} of the "
+                            "error a cycle on one side")
+
     compared_run = "whole transistor run" if args.full else "settling run"
     print(f"# model against the {compared_run}, {MODEL_CYCLES} edges from the first steered one")
-    print(f"model_error_pct = {agreement['error_pct']:.4g}")
+    if args.full:
+        print(f"model_error_pct = {agreement['error_pct']:.4g}")
+    else:
+        print(f"settling_error_pct = {agreement['error_pct']:.4g}")
     print(f"model_tau_diff_pct = {agreement['tau_pct']:.4g}")
     print(f"model_curve_diff_pct = {agreement['curve_pct']:.4g}")
     print(f"settling_tau_ns = {agreement['tau_schematic'] * 1e9:.4g}")
@@ -807,14 +1032,26 @@ def main():
     print(f"settling_einf_ps = {agreement['e_inf_schematic']:.4g}")
     print(f"model_einf_ps = {agreement['e_inf_model']:.4g}")
     print(f"model_einf_diff_ps = {agreement['e_inf_diff']:.4g}")
-    print(f"step_ps = {args.step_ps:g}")
     if not args.full:
+        print(f"# larger of the settling and stepped comparisons: {worst_name}")
+        print(f"model_error_pct = {worst_pct:.4g}")
+    print(f"step_ps = {args.step_ps:g}")
+    if args.full:
+        print(f"cpu_open_s = {opened - began:.1f}")
+        print(f"cpu_model_s = {modelled - opened + finished - compared:.1f}")
+        print(f"cpu_full_s = {settled - modelled:.1f}")
+    else:
         print(f"settling_step_ps = {settling_step * 1e12:g}")
         print(f"locked_step_ps = {locked_step * 1e12:g}")
-    print(f"cpu_open_s = {opened - began:.1f}")
-    print(f"cpu_model_s = {cpu_model:.1f}")
-    print(f"cpu_settling_s = {settled - modelled:.1f}")
-    print(f"cpu_locked_s = {finished - settled:.1f}")
+        print(f"above_step_ps = {from_lock['above'][3] * 1e12:g}")
+        print(f"below_step_ps = {from_lock['below'][3] * 1e12:g}")
+        print(f"cpu_open_s = {opened - began:.1f}")
+        print(f"cpu_model_s = {modelled - opened + finished - compared:.1f}")
+        print(f"cpu_model_stepped_s = {stepped_modelled - settled:.1f}")
+        print(f"cpu_settling_s = {settled - modelled:.1f}")
+        for name in ("locked", "above", "below"):
+            print(f"cpu_{name}_run_s = {from_lock[name][4]:.1f}")
+        print(f"cpu_locked_s = {compared - stepped_modelled:.1f}")
     print(f"cpu_s = {finished - began:.1f}")
 
     # A held error means nothing unless the loop runs at N f_ref.

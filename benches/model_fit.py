@@ -38,6 +38,9 @@ STEER_STOP      = 3.30e-9
 FIRST_EDGE      = 0.45e-9   # ring edges before this are left out
 STEER_GUARD     = 0.50e-9   # edges left out after each pulse while ctl settles
 STEER_CEILINGS  = (ring.STEP_CEILING, ring.STEP_CEILING / 2)
+SHORT_EXTRAS    = (2e-12, 6e-12, 10e-12)   # longer pulse past the overlap, as near lock
+SHORT_START     = 1.00e-9
+SHORT_SPACING   = 1.25e-9
 
 EXCESS_PS       = 50.0         # skew each side for the PFD's large-error excess
 BBPD_SPAN       = (-3.0, 3.0)  # ps, its middle gives the PFD's zero-skew point
@@ -160,6 +163,100 @@ def steer_deck(ctx, lines, code, ceiling):
     return "\n".join(text)
 
 
+def short_pulses():
+    """(side, extra) of each PFD-like pulse pair: both sources for the overlap,
+    the side's own one longer by extra and rising first, and both falling together."""
+    pairs = [(side, extra) for extra in SHORT_EXTRAS for side in ("up", "dn")]
+    return [("up", 0.0)] + pairs
+
+
+def short_sources(overlap, vdd):
+    """PWL inputs of the up and dn drivers for short_pulses, and the time of each pair."""
+    points = {"up": [(0, 0)], "dn": [(0, 0)]}
+    starts = []
+    for index, (side, extra) in enumerate(short_pulses()):
+        start = SHORT_START + index * SHORT_SPACING
+        stop = start + overlap + extra
+        for name in ("up", "dn"):
+            rise = start if name == side else start + extra
+            points[name] += [(rise, 0), (rise + 5e-12, vdd), (stop, vdd), (stop + 5e-12, 0)]
+        starts.append(start)
+    sources = {name: "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in corners) + ")"
+               for name, corners in points.items()}
+    return sources, starts
+
+
+def short_deck(ctx, lines, code, overlap, ceiling):
+    vdd = ctx.corner.vdd
+    sources, starts = short_sources(overlap, vdd)
+    stop = starts[-1] + SHORT_SPACING
+    text = steer_circuit(ctx, lines, sources, code)
+    text += [".save v(clk) v(up) v(dn)", "",
+             ".control", "set noaskquit",
+             f"tran 0.1p {stop:.4g} 0 {ceiling:.3g}",
+             "write steer_short.raw v(clk) v(up) v(dn)",
+             ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def pulse_pairs(plot, vdd, count):
+    """(start, stop) of every up and dn pulse, count of each."""
+    found = {}
+    for node in ("up", "dn"):
+        rises = waveform.crossings(plot.axis, plot[f"v({node})"], vdd / 2, "rise")
+        falls = waveform.crossings(plot.axis, plot[f"v({node})"], vdd / 2, "fall")
+        if len(rises) != count or len(falls) != count or np.any(falls <= rises):
+            raise FitRunError(f"steering input {node}: {len(rises)} rises and {len(falls)} falls, "
+                              f"not {count} pulses")
+        found[node] = list(zip(rises, falls))
+    return found
+
+
+def steer_short_run(ctx, lines, current, points, code, overlap):
+    """Shares from pulse pairs of the overlap plus SHORT_EXTRAS, as the PFD makes them near lock.
+
+    The slope of the edge shift against the extra width gives each side's
+    share, and the common intercept the shift of the overlap alone.
+    """
+    ctx = folder(ctx, "steer_short")
+    deck = ctx.workdir / "steer_short.sp"
+    for ceiling in STEER_CEILINGS:
+        deck.write_text(short_deck(ctx, lines, code, overlap, ceiling))
+        try:
+            sim.run(deck)
+            break
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or ceiling == STEER_CEILINGS[-1]:
+                raise
+    plot = rawfile.read_plot(ctx.workdir / "steer_short.raw", "transient")
+    vdd = ctx.corner.vdd
+
+    pulses = short_pulses()
+    pairs = pulse_pairs(plot, vdd, len(pulses))
+    edges = waveform.crossings(plot.axis, plot["v(clk)"], vdd / 2, "rise", hysteresis=0.2 * vdd)
+    edges = edges[edges > FIRST_EDGE]
+    guards = [(min(up[0], dn[0]) - 20e-12, max(up[1], dn[1]) + STEER_GUARD)
+              for up, dn in zip(pairs["up"], pairs["dn"])]
+    steps = fit.edge_steps(edges, guards)
+    up_widths = [stop - start for start, stop in pairs["up"]]
+    dn_widths = [stop - start for start, stop in pairs["dn"]]
+    overlaps = [min(up[1], dn[1]) - max(up[0], dn[0]) for up, dn in zip(pairs["up"], pairs["dn"])]
+    both, slopes = fit.pulse_slopes(up_widths, dn_widths, steps)
+
+    currents = [i for i, _ in points]
+    freqs = [f for _, f in points]
+    shares = {side: fit.steer_share(slopes[side], 1.0, currents, freqs, current, side)
+              for side in ("up", "dn")}
+    detail = {"short_overlap_ps": float(np.mean(overlaps)) * 1e12,
+              "short_overlap_shift_ps": both * 1e12,
+              "short_up_slope": slopes["up"], "short_dn_slope": slopes["dn"],
+              "steer_short_ceiling_ps": ceiling * 1e12}
+    detail.update({f"short_lead_{k}_ps": (up - dn) * 1e12 for k, (up, dn) in enumerate(zip(up_widths, dn_widths))})
+    detail.update({f"short_step_{k}_ps": step * 1e12 for k, step in enumerate(steps)})
+    detail.update({f"share_static_{name}": value for name, value in static_shares(ctx, lines, code).items()})
+    return shares, detail
+
+
 def static_deck(ctx, lines, code):
     """Control diode current with up, then dn, held high, for a check of the share."""
     vdd = ctx.corner.vdd
@@ -267,11 +364,17 @@ def bbpd_both(bench):
     return from_low, from_high
 
 
-def pfd_excess(bench):
-    """Long pulse less the error, from one deck each side at EXCESS_PS of skew."""
+def pfd_excess(bench, overlap=False):
+    """Long pulse less the error, from one deck each side at EXCESS_PS of skew.
+
+    With overlap, the mean overlap of both decks (s) is returned as well.
+    """
     points = [detectors.sweep_point(bench, skew, tag="excess") for skew in (-EXCESS_PS, EXCESS_PS)]
     early, late = fit.pfd_excess([p["error"] for p in points], [p["up"] - p["dn"] for p in points])
-    return {"excess_early_ps": round(early, 3), "excess_late_ps": round(late, 3)}
+    excess = {"excess_early_ps": round(early, 3), "excess_late_ps": round(late, 3)}
+    if not overlap:
+        return excess
+    return excess, float(np.mean([p["overlap"] for p in points])) * 1e-12
 
 
 def detector_params(from_low, from_high):

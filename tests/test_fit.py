@@ -166,6 +166,65 @@ def test_steer_share_rejects_the_wrong_sign():
         fit.steer_share(float("nan"), 100e-12, CURRENTS, FREQS, 170e-6, "up")
 
 
+OVERLAP = 19e-12
+
+
+def pulse_pairs(both=0.2e-12, up=-0.094, dn=0.093, leads=(0.0, 2e-12, 6e-12, 10e-12)):
+    """Widths and edge shifts of pulse pairs on a line: up leads, then dn leads."""
+    up_widths, dn_widths, shifts = [], [], []
+    for side in ("up", "dn"):
+        for lead in leads:
+            up_widths.append(OVERLAP + (lead if side == "up" else 0.0))
+            dn_widths.append(OVERLAP + (lead if side == "dn" else 0.0))
+            shifts.append(both + (up * lead if side == "up" else dn * lead))
+    return up_widths, dn_widths, shifts
+
+
+def test_pulse_slopes_known_answer():
+    both, slopes = fit.pulse_slopes(*pulse_pairs())
+    assert both == pytest.approx(0.2e-12, abs=1e-18)
+    assert slopes["up"] == pytest.approx(-0.094, rel=1e-9)
+    assert slopes["dn"] == pytest.approx(0.093, rel=1e-9)
+
+
+def test_pulse_slopes_keep_the_sides_apart():
+    # a weak up side must not borrow from the dn side, in either order
+    _, slopes = fit.pulse_slopes(*pulse_pairs(up=-0.047))
+    assert slopes["up"] == pytest.approx(-0.047, rel=1e-9)
+    assert slopes["dn"] == pytest.approx(0.093, rel=1e-9)
+    _, slopes = fit.pulse_slopes(*pulse_pairs(dn=0.186))
+    assert slopes["up"] == pytest.approx(-0.094, rel=1e-9)
+    assert slopes["dn"] == pytest.approx(0.186, rel=1e-9)
+
+
+def test_pulse_slopes_give_the_share_through_the_law():
+    current, share = 170e-6, 0.08
+    slope = -((1 + share) ** GAMMA - 1)
+    _, slopes = fit.pulse_slopes(*pulse_pairs(up=slope))
+    assert fit.steer_share(slopes["up"], 1.0, CURRENTS, FREQS, current, "up") == pytest.approx(share, rel=1e-6)
+    with pytest.raises(FitError):
+        fit.steer_share(slopes["dn"], 1.0, CURRENTS, FREQS, current, "up")
+
+
+@pytest.mark.parametrize("both", [0.3e-12, -0.3e-12])
+def test_pulse_slopes_sign_of_the_overlap_shift(both):
+    assert fit.pulse_slopes(*pulse_pairs(both=both))[0] == pytest.approx(both, abs=1e-18)
+
+
+def test_pulse_slopes_refuse_too_little_or_garbled_input():
+    up_widths, dn_widths, shifts = pulse_pairs()
+    with pytest.raises(FitError):
+        fit.pulse_slopes(*pulse_pairs(leads=(0.0, 0.0, 0.0, 0.0)))
+    with pytest.raises(FitError):
+        fit.pulse_slopes(up_widths[:4] * 2, dn_widths[:4] * 2, shifts)
+    with pytest.raises(FitError):
+        fit.pulse_slopes(up_widths, dn_widths, shifts[:-1])
+    with pytest.raises(FitError):
+        fit.pulse_slopes(up_widths, dn_widths, shifts[:-1] + [float("nan")])
+    with pytest.raises(FitError):
+        fit.pulse_slopes(up_widths, [-w for w in dn_widths], shifts)
+
+
 # ---------------------------------------------------------------------------
 # Divider
 # ---------------------------------------------------------------------------

@@ -311,3 +311,203 @@ def test_from_lock_refuses_short_or_garbled_runs():
     with pytest.raises(ValueError):
         settling.judge_from_lock(t, ref, div, LEVEL, ref_edges[0], F_REF, -3e-12, CORRECTION,
                                  LEAST_SHARE, LOCKED - 1)
+
+
+# ---------------------------------------------------------------------------
+# Runs stepped both ways
+# ---------------------------------------------------------------------------
+
+STEPPED  = 18
+COMMON   = 4.0        # ps, where both runs settle
+BETA_UP  = 0.079
+BETA_DN  = 0.102
+
+
+def stepped_run(start, beta_up=BETA_UP, beta_dn=BETA_DN, common=COMMON, count=STEPPED + 1,
+                unsteered=True, wiggle=0.0):
+    """Errors (ps) of a run from start, the first edge unsteered when unsteered is set."""
+    errors = [start]
+    for k in range(count - 1):
+        e = errors[-1]
+        if unsteered and k == 0:
+            errors.append(e + 0.3)
+            continue
+        beta = beta_up if e > common else beta_dn
+        errors.append(e - beta * (e - common) + wiggle * (-1) ** k)
+    return np.array(errors)
+
+
+def test_stepped_shares_known_answer():
+    result = settling.stepped_shares(stepped_run(20.0), stepped_run(-20.0), 1, STEPPED)
+    assert result["beta_up"] == pytest.approx(BETA_UP, abs=1e-4)
+    assert result["beta_down"] == pytest.approx(BETA_DN, abs=1e-4)
+    assert result["common"] == pytest.approx(COMMON, abs=0.05)
+    assert result["residual"] < 1e-3
+    assert result["pairs_up"] == result["pairs_down"] == STEPPED - 1
+
+
+def test_stepped_shares_with_a_wiggle():
+    result = settling.stepped_shares(stepped_run(20.0, wiggle=0.3), stepped_run(-20.0, wiggle=0.3),
+                                     1, STEPPED)
+    assert result["beta_up"] == pytest.approx(BETA_UP, abs=0.01)
+    assert result["beta_down"] == pytest.approx(BETA_DN, abs=0.01)
+
+
+def test_stepped_shares_skip_the_unsteered_edge():
+    # a large jump before the first steered edge, and garbage after the window
+    above, below = stepped_run(20.0), stepped_run(-20.0)
+    above[0], below[0] = 35.0, -35.0
+    above, below = np.r_[above, 400.0, -400.0], np.r_[below, 400.0, -400.0]
+    result = settling.stepped_shares(above, below, 1, STEPPED)
+    assert result["beta_up"] == pytest.approx(BETA_UP, abs=1e-4)
+    assert result["beta_down"] == pytest.approx(BETA_DN, abs=1e-4)
+    # taken from the unsteered edge, the answer moves
+    moved = settling.stepped_shares(above, below, 0, STEPPED)
+    assert abs(moved["beta_up"] - BETA_UP) > 0.01
+
+
+def test_stepped_shares_swapped_runs_are_refused():
+    with pytest.raises(ValueError):
+        settling.stepped_shares(stepped_run(-20.0), stepped_run(20.0), 1, STEPPED)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_stepped_shares_follow_a_factor_of_two(factor):
+    result = settling.stepped_shares(stepped_run(20.0, beta_up=factor * BETA_UP),
+                                     stepped_run(-20.0, beta_dn=factor * BETA_DN), 1, STEPPED)
+    assert result["beta_up"] == pytest.approx(factor * BETA_UP, rel=1e-3)
+    assert result["beta_down"] == pytest.approx(factor * BETA_DN, rel=1e-3)
+
+
+def test_stepped_shares_sign_of_a_wrong_correction():
+    # the up path pushes the error away from the common point
+    above = stepped_run(6.0, beta_up=-0.05)
+    result = settling.stepped_shares(above, stepped_run(-20.0), 1, STEPPED)
+    assert result["beta_up"] < 0
+    assert result["beta_down"] == pytest.approx(BETA_DN, abs=0.01)
+
+
+@pytest.mark.parametrize("common", [-6.0, 6.0])
+def test_stepped_shares_sign_of_the_common_point(common):
+    result = settling.stepped_shares(stepped_run(common + 20.0, common=common),
+                                     stepped_run(common - 20.0, common=common), 1, STEPPED)
+    assert result["common"] == pytest.approx(common, abs=0.05)
+
+
+def test_stepped_shares_refuse_short_or_garbled_runs():
+    above, below = stepped_run(20.0), stepped_run(-20.0)
+    with pytest.raises(ValueError):
+        settling.stepped_shares(above[:STEPPED], below, 1, STEPPED)
+    broken = above.copy()
+    broken[4] = np.nan
+    with pytest.raises(ValueError):
+        settling.stepped_shares(broken, below, 1, STEPPED)
+    with pytest.raises(ValueError):
+        settling.stepped_shares(above, below, 1, 3)
+    with pytest.raises(ValueError):
+        settling.stepped_shares(above, below, 1.0, STEPPED)
+    with pytest.raises(ValueError):
+        settling.stepped_shares(above.reshape(1, -1), below, 1, STEPPED)
+    with pytest.raises(ValueError):
+        settling.stepped_shares(np.full(STEPPED + 1, 5.0), np.full(STEPPED + 1, 4.0), 1, STEPPED)
+
+
+# ---------------------------------------------------------------------------
+# Model against the stepped runs
+# ---------------------------------------------------------------------------
+
+def test_share_agreement_known_answer():
+    result = settling.share_agreement({"beta_up": 0.079, "beta_down": 0.102},
+                                      {"beta_up": 0.107, "beta_down": 0.113})
+    assert result["up_pct"] == pytest.approx(100 * 0.028 / 0.079)
+    assert result["down_pct"] == pytest.approx(100 * 0.011 / 0.102)
+    assert result["error_pct"] == pytest.approx(result["up_pct"])
+    assert result["worst"] == "beta_up"
+
+
+def test_share_agreement_is_relative_to_the_schematic():
+    # a model at twice the schematic reads 100 %, at half 50 %
+    assert settling.share_agreement({"beta_up": 0.05, "beta_down": 0.1},
+                                    {"beta_up": 0.1, "beta_down": 0.1})["error_pct"] == pytest.approx(100.0)
+    assert settling.share_agreement({"beta_up": 0.1, "beta_down": 0.1},
+                                    {"beta_up": 0.05, "beta_down": 0.1})["error_pct"] == pytest.approx(50.0)
+
+
+def test_share_agreement_worst_side_in_either_order():
+    schematic = {"beta_up": 0.1, "beta_down": 0.1}
+    assert settling.share_agreement(schematic, {"beta_up": 0.1, "beta_down": 0.13})["worst"] == "beta_down"
+    assert settling.share_agreement(schematic, {"beta_up": 0.13, "beta_down": 0.1})["worst"] == "beta_up"
+    assert settling.share_agreement(schematic, {"beta_up": 0.07, "beta_down": 0.1})["error_pct"] == \
+        pytest.approx(30.0)
+
+
+def test_share_agreement_refuses_a_wrong_sign_or_garbage():
+    with pytest.raises(ValueError):
+        settling.share_agreement({"beta_up": -0.02, "beta_down": 0.1}, {"beta_up": 0.1, "beta_down": 0.1})
+    with pytest.raises(ValueError):
+        settling.share_agreement({"beta_up": 0.1, "beta_down": 0.1}, {"beta_up": float("nan"), "beta_down": 0.1})
+    with pytest.raises(KeyError):
+        settling.share_agreement({"beta_up": 0.1}, {"beta_up": 0.1, "beta_down": 0.1})
+
+
+def test_worst_agreement_in_both_orders():
+    assert settling.worst_agreement({"settling": 14.5, "stepped": 35.4}) == ("stepped", 35.4)
+    assert settling.worst_agreement({"stepped": 35.4, "settling": 14.5}) == ("stepped", 35.4)
+    assert settling.worst_agreement({"stepped": 4.0, "settling": 14.5}) == ("settling", 14.5)
+    assert settling.worst_agreement({"settling": 14.5, "stepped": 4.0}) == ("settling", 14.5)
+
+
+def test_worst_agreement_refuses_garbage():
+    for figures in ({}, {"settling": float("nan")}, {"settling": -1.0}, {"settling": "14"},
+                    {"settling": True}, [14.5]):
+        with pytest.raises(ValueError):
+            settling.worst_agreement(figures)
+
+
+# ---------------------------------------------------------------------------
+# Steering pulses in the loop
+# ---------------------------------------------------------------------------
+
+def pulse_wave(t, starts, widths):
+    corners_t, corners_v = [], []
+    for start, width in zip(starts, widths):
+        corners_t += [start - 2e-12, start + 2e-12, start + width - 2e-12, start + width + 2e-12]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(t, corners_t, corners_v, left=0.0, right=0.0)
+
+
+def test_cycle_pulses_known_answer():
+    t = np.arange(0.0, 12 * T_REF, 0.5e-12)
+    ref_edges = FIRST + T_REF * np.arange(10)
+    up = pulse_wave(t, ref_edges - 30e-12, [50e-12] * 10)
+    dn = pulse_wave(t, ref_edges, [20e-12] * 10)
+    up_widths, dn_widths = settling.cycle_pulses(t, up, dn, LEVEL, ref_edges, T_REF)
+    assert up_widths == pytest.approx([50e-12] * 10, abs=0.1e-12)
+    assert dn_widths == pytest.approx([20e-12] * 10, abs=0.1e-12)
+
+
+def test_cycle_pulses_keep_each_to_its_cycle():
+    # no up pulse in cycle 3, and dn pulses swapped in width between cycles
+    t = np.arange(0.0, 12 * T_REF, 0.5e-12)
+    ref_edges = FIRST + T_REF * np.arange(10)
+    starts = np.delete(ref_edges, 3)
+    up = pulse_wave(t, starts, [40e-12] * 9)
+    dn_widths_in = [20e-12, 30e-12] * 5
+    dn = pulse_wave(t, ref_edges + 10e-12, dn_widths_in)
+    up_widths, dn_widths = settling.cycle_pulses(t, up, dn, LEVEL, ref_edges, T_REF)
+    assert np.isnan(up_widths[3])
+    assert np.count_nonzero(np.isnan(up_widths)) == 1
+    assert dn_widths == pytest.approx(dn_widths_in, abs=0.1e-12)
+
+
+def test_cycle_pulses_refuse_two_pulses_in_a_cycle():
+    t = np.arange(0.0, 12 * T_REF, 0.5e-12)
+    ref_edges = FIRST + T_REF * np.arange(10)
+    up = pulse_wave(t, np.sort(np.r_[ref_edges, ref_edges[4] + 0.3 * T_REF]), [20e-12] * 11)
+    dn = pulse_wave(t, ref_edges, [20e-12] * 10)
+    with pytest.raises(ValueError):
+        settling.cycle_pulses(t, up, dn, LEVEL, ref_edges, T_REF)
+    with pytest.raises(ValueError):
+        settling.cycle_pulses(t, up, dn, LEVEL, ref_edges, 0.0)
+    with pytest.raises(ValueError):
+        settling.cycle_pulses(t, up, dn[:-4], LEVEL, ref_edges, T_REF)

@@ -169,6 +169,31 @@ def steer_share(shift, width, currents, frequencies, current, direction):
     return sign * (steered / current - 1)
 
 
+def pulse_slopes(up_widths, dn_widths, shifts):
+    """Edge shift of overlapping up and dn pulses against the lead of the longer one.
+
+    Each pair of pulses moved the clock edges by shifts[i]. The longer pulse
+    leads the shorter by max(up - dn, 0) on the up side or max(dn - up, 0) on
+    the dn side, and a line a + b_up lead_up + b_dn lead_dn is fitted to every
+    pair, so a is the shift of the overlap alone. Returns (a, {"up": b_up,
+    "dn": b_dn}), each b a shift per unit of lead. Each side needs two leads
+    that differ by 1 ps or more.
+    """
+    up = _series(up_widths, "up widths", least=4, positive=True)
+    dn = _series(dn_widths, "dn widths", least=4, positive=True)
+    shifts = _series(shifts, "shifts", least=4)
+    if not len(up) == len(dn) == len(shifts):
+        raise FitError(f"{len(up)} up and {len(dn)} dn widths against {len(shifts)} shifts")
+    lead_up = np.maximum(up - dn, 0.0)
+    lead_dn = np.maximum(dn - up, 0.0)
+    for side, lead in (("up", lead_up), ("dn", lead_dn)):
+        if np.ptp(lead) < 1e-12 or np.count_nonzero(lead > 0.5e-12) < 2:
+            raise FitError(f"the {side} leads span {np.ptp(lead) * 1e12:.3g} ps, too little for a slope")
+    matrix = np.column_stack([np.ones(len(shifts)), lead_up, lead_dn])
+    (both, slope_up, slope_dn), *_ = np.linalg.lstsq(matrix, shifts, rcond=None)
+    return float(both), {"up": float(slope_up), "dn": float(slope_dn)}
+
+
 # ---------------------------------------------------------------------------
 # Divider
 # ---------------------------------------------------------------------------

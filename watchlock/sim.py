@@ -189,7 +189,13 @@ def ngspice(deck, folder):
         reader.start()
     for reader in readers:
         reader.join()
-    return proc.wait(), "".join(out) + "".join(err)
+    # The kill above polls first and may already have reaped the run, whose
+    # time then goes uncounted here.
+    if proc.returncode is None:
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        _usage.seconds = thread_cpu() + usage.ru_utime + usage.ru_stime
+    return proc.returncode, "".join(out) + "".join(err)
 
 
 # ---------------------------------------------------------------------------
@@ -219,6 +225,14 @@ def cosim_card(name, simulation, sim_args=(), **params):
     lines = [f".model {name} d_cosim {first}={quoted.pop(first)}"]
     lines += [f"+ {key}={value}" for key, value in {**quoted, **params}.items()]
     return "\n".join(lines) + "\n"
+
+
+_usage = threading.local()
+
+
+def thread_cpu():
+    """CPU time of the simulators that this thread has waited for."""
+    return getattr(_usage, "seconds", 0.0)
 
 
 def cpu_seconds():
