@@ -126,6 +126,7 @@ DRIVEN = {"Xdiv2": {"half": "xtop.half"}, "Xdiv789": {"div_clk": "div_clk"},
 def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
     """.ic lines for every node of the deck on top, whose dynamic blocks are listed."""
     band, fine = preset.band, preset.fine
+    behavioural = top is not None
     folder = ctx.workdir / f"state_b{band}_f{fine}_{len(dynamic)}"
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -166,7 +167,7 @@ def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
     # The settling run's core has failed its plain point at tt, ss and ff in
     # every run, after 45 to 48 s of CPU, so it goes to the shunt at once.
     solved = None
-    if top is None:
+    if not behavioural:
         try:
             solved = simulate(core, "operating point")
         except sim.SimError:
