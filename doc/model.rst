@@ -38,11 +38,19 @@ is on, the same law is taken at I (1 + share_up), I (1 - share_down), or
 I (1 + share_up - share_down) while both are on, so the ring runs at its
 actual frequency for the length of each pulse.
 
-The shares are read from 100 ps pulses on the transistor ring fed by its own
-bias and DACs, because the DACs' output current rises as a ``dn`` pulse pulls
-``ctl`` down. On an ideal control current the share of ``dn`` read 0.098
-against 0.093 at tt and 0.101 against 0.086 at ss (schematic, the loop bench's
-steering deck at its preset code).
+The shares are read on the transistor ring fed by its own bias and DACs,
+because the DACs' output current rises as a ``dn`` pulse pulls ``ctl`` down.
+On an ideal control current the share of ``dn`` read 0.098 against 0.093 at tt
+and 0.101 against 0.086 at ss (schematic, the loop bench's steering deck at its
+preset code, 100 ps pulses). The model bench takes them from one 100 ps pulse
+of each source. The loop bench fits them from pulse pairs as the PFD makes
+them near lock: both sources on for the PFD's overlap, one of them rising 2, 6
+or 10 ps before the other, and both falling together. The slope of the edge
+shift against the lead gives each share, and the intercept the shift of the
+overlap alone. At the code that gives 7.2 GHz these read 0.082 up and 0.098
+down at tt and 0.064 and 0.086 at ss (schematic, loop bench), against 0.094
+and 0.093 at tt from 100 ps pulses, so the model bench's shares, and with them
+its bandwidth, are those of long pulses (doc/failures.rst, F37).
 
 The divide-by-2 has a window whose edges are interpolated linearly between the
 two temperature ends. Inside it the divided rate is f / (2 M), below it f / M
