@@ -1001,13 +1001,6 @@ def main():
             print(f"stepped_{side}_curve_diff_pct = {curve['curve_pct']:.4g}")
             print(f"stepped_{side}_tau_ns = {curve['tau_schematic'] * 1e9:.4g}")
             print(f"model_stepped_{side}_tau_ns = {curve['tau_model'] * 1e9:.4g}")
-        print("# output of the stepped runs over their steered cycles, apart from the rows")
-        for side in ("above", "below"):
-            plot, start = from_lock[side][:2]
-            ref_edges, _ = tracked_errors(ctx, plot, start, STEERED_EDGES + 1)
-            figures = output_figures(ctx, plot, ref_edges[1])
-            for name in ("spur_dbc", "output_offset_pct", "power_mw"):
-                print(f"stepped_{side}_{name} = {figures[name]:.4g}")
         try:
             print("# steering read from the pulses of the stepped runs, apart from the figure")
             for name, value in in_loop_steering(ctx, preset, from_lock).items():

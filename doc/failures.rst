@@ -188,3 +188,33 @@ F36 Divider settling set by a faulty centre
 The divider bench dropped 8 input cycles of settling before its check of division by 2, where the healthy divider needs 2. With 4 cycles, the planted fault divider_phases made a wrong output period 7.17 cycles into its centre deck at ss and -40 °C, and a failed centre point stopped the bench with an error instead of giving a figure, so the fault gave no figure at all. The settling was raised to 8 cycles so that this centre passed and the fault was caught at the high edge instead. A bench whose settling is chosen to let a fault through hides every fault that shows only at the centre, and it paid for 5 cycles in every window run. The same walk never checked 5.3 or 7.6 GHz themselves, so a hole holding 7.6 GHz between its steps at 7.407 and 7.999 GHz would have passed.
 
 A failing point now gives a failing figure. When the centre fails, both edges read as the centre, 6.350 GHz, which fails divider_low and divider_high, and only a run that cannot be completed stops the bench. Each walk also checks its own limit in its place among the steps. The settling was then read on the 82 window decks of the six runs at tt, ss and ff at both temperature ends. The last wrong period after power-up starts within 1.38 input cycles in every deck that divides correctly, and 2 to 7 settling cycles give the same decisions as 8 in all of them. The bench now drops 3 cycles. With the fault applied it reads 6.350 GHz for both edges at ss and -40 °C, and 5.372 and 7.407 GHz at ss and 125 °C, where both limit points fail, so the fault fails divider_low and divider_high at both ends without an error.
+
+F37 Model steering shares from long pulses
+==========================================
+
+The model took its steering shares from one 100 ps pulse of each source. Near lock the PFD makes pairs of pulses, both sources on for its overlap and one of them longer by a few ps, and the ring answers such a lead differently. Pairs with leads of 2, 6 and 10 ps on the ring fed by its own bias and DACs at the preset code read shares of 0.082 up and 0.098 down at tt, 0.064 and 0.086 at ss and 0.086 and 0.106 at ff (schematic, loop bench), against 0.094 and 0.093, 0.075 and 0.086 and 0.099 and 0.094 from 100 ps pulses (the loop bench in the clean-clone CI). The up path is therefore weaker near lock than the steering bench's static shares (0.097 and 0.087 at tt) say.
+
+The loop bench now fits the model's shares from such pairs (first attempt at the model against the transistors, DR37). Against the transistor runs stepped 20 ps each way from lock, the model then reads β_up 0.082 and β_down 0.137 at tt against 0.090 and 0.125 on transistors, a stepped comparison of 9.5 %. {F37_CORNERS} On the 100 ps step the model with the short-pulse shares settles faster than before: against the whole transistor run it reads 8.68 % (tt), 7.39 % (ss) and 13.13 % (ff) (make loop-full), against 5.0 % at ss and 4.4 % at ff with the 100 ps shares in the design review's runs, and against the settling run {F37_SETTLING}. The large step is steered by long pulses and the settling part by short ones, so no single pair of shares serves both. The model bench still takes its shares from 100 ps pulses, so its bandwidth is that of long pulses.
+
+F38 Loop bench over its CPU share with the stepped runs
+=======================================================
+
+The first loop bench run with two runs stepped 20 ps from lock, each 20 reference cycles long beside the run from lock at -5 ps, took 2016 s of CPU at tt, of which 358 and 360 s the two stepped runs, against 1348 s in the clean-clone CI, whose 152.9 minutes of CPU (9174 s) leave about 7 minutes under the 160-minute bound for all three corners. The stepped runs cannot give the spur, the power or the frequency check in place of the run from lock, because their error still decays by 10 to 15 ps over their last 16 cycles: they read +0.032 % and -0.039 % and -46.7 and -45.1 dBc there, against -0.012 % and -56.6 dBc in the run from lock, so the run from lock stays. Four changes pay for the stepped runs:
+
+- The stepped runs last 14 cycles. The joint fit of the same tt runs cut to their first 12 steered edges read β_up 0.091 and β_down 0.122 against 0.095 and 0.122 over 18 edges, and 0.086 and 0.125 over 10, 0.073 and 0.150 over 8, so 12 edges is the shortest window at which the fit holds.
+- The settling run steps at a 10 ps ceiling with its chgtol of 1e-16, which steps every edge by the truncation error (F19). At tt it held 3.905 ps against 3.894 ps at 2 ps, with a settled error of -0.023 against -0.024 ps, in 277 s of CPU against 690 s, and at ss 6.187 ps against 6.184 ps in 269 s against 677 s. At ff its alignment stopped at 10 ps with a time step too small, and at 5 ps it held 3.027 ps against 3.020 ps in 404 s against 769 s. The run therefore falls back from 10 ps to 5, 2 and 1 ps.
+- The settling run's core, whose plain operating point failed at tt, ss and ff in every run after 45 to 48 s of CPU, goes to the 10 GΩ shunt at once. Its figures do not change, because the failed point gave nothing to the run.
+- The three runs from lock share one alignment of the whole deck and one initial state.
+
+{F38_RESULT}
+
+F39 Ring phase and PFD in the loop
+==================================
+
+Block decks at tt were run to find where the model still misses the stepped runs (second attempt, no change to the model yet).
+
+The ring answers a pulse according to the phase of its cycle at which the pulse arrives. Pairs with a 10 ps lead on the ring fed by its own bias and DACs (0.5 ps ceiling, since 1 ps stopped with a time step too small), started at twelve phases of the ring's cycle, moved the edges by 0.069 to 0.081 ps per ps of up lead and by 0.084 to 0.140 ps per ps of dn lead. In the run from lock at tt, ``dn`` rises 0.805 of a ``clk_out`` cycle after its rising edge, where the decks read about 0.081 up and 0.100 down, within 4 % of the slopes that the bench's pairs give at tt (0.084 and 0.100). The ring's phase is therefore not the missing part at tt, but it can move the dn share by ±25 % at another corner or code.
+
+The PFD in the loop is not the PFD of the detector decks. In the transistor runs from lock at tt, the lead of the longer pulse over the shorter is 19.3 ps at an error of +20.4 ps and 25.7 ps at -19.2 ps, and it is zero near an error of +3 ps measured at the vdd/2 crossings of ``ref`` and ``div_clk``, so the PFD's zero lies about 3 ps from the loop's and its lead rises about 1.1 ps a ps from -20 to +20 ps. The detector decks, which drive both inputs through kit inverters, give a gain of 1.33 near zero and an excess of 2.2 (late) and 3.8 ps (early) at large errors, and the model puts the zero at 0. In the loop the divided clock comes from the TSPC counter, with its own edge and load. The model's β_down, 10 % over the transistors' at tt, follows from its gain near zero, where the down-stepped run spends most of its cycles. A detector deck whose divided clock comes from the counter, and the gain and zero that it gives in the model, are the next attempt.
+
+Both the transistor and the model runs carry the fine code's dither from the modulator, which moves the error by about ±0.6 ps from cycle to cycle. The joint fit's residual is 0.50 ps on transistors and 0.60 ps in the model at tt, and it limits how finely 12 steered edges can read β.
