@@ -991,7 +991,7 @@ def main():
         print(f"model_stepped_residual_ps = {model['residual']:.4g}")
         print(f"stepped_up_diff_pct = {shares['up_pct']:.4g}")
         print(f"stepped_down_diff_pct = {shares['down_pct']:.4g}")
-        print(f"stepped_error_pct = {shares['error_pct']:.4g}")
+        print(f"stepped_error_pct = {shares['error_pct']:.5g}")
         print("# each stepped run fitted alone as e_inf + A exp(-t / tau), apart from the figure")
         for side, curve in curves.items():
             if isinstance(curve, str):
@@ -1016,9 +1016,9 @@ def main():
     compared_run = "whole transistor run" if args.full else "settling run"
     print(f"# model against the {compared_run}, {MODEL_CYCLES} edges from the first steered one")
     if args.full:
-        print(f"model_error_pct = {agreement['error_pct']:.4g}")
+        print(f"model_error_pct = {agreement['error_pct']:.5g}")
     else:
-        print(f"settling_error_pct = {agreement['error_pct']:.4g}")
+        print(f"settling_error_pct = {agreement['error_pct']:.5g}")
     print(f"model_tau_diff_pct = {agreement['tau_pct']:.4g}")
     print(f"model_curve_diff_pct = {agreement['curve_pct']:.4g}")
     print(f"settling_tau_ns = {agreement['tau_schematic'] * 1e9:.4g}")
@@ -1028,7 +1028,7 @@ def main():
     print(f"model_einf_diff_ps = {agreement['e_inf_diff']:.4g}")
     if not args.full:
         print(f"# larger of the settling and stepped comparisons: {worst_name}")
-        print(f"model_error_pct = {worst_pct:.4g}")
+        print(f"model_error_pct = {worst_pct:.5g}")
     print(f"step_ps = {args.step_ps:g}")
     if args.full:
         print(f"cpu_open_s = {opened - began:.1f}")

@@ -19,7 +19,7 @@ bias (beta multiplier plus V_GS/R, sloped to cancel the ring's drift) --> band D
 
 Every figure below names the run that made it and says whether it comes from the schematic (transistor netlists in ngspice) or the model. Nothing is extracted, because nothing analog is drawn on ASAP7. The datasheet, doc/datasheet.rst, carries the full tables.
 
-The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: a settling run with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and a 20-cycle run on transistors alone started in lock (datasheet, section 4.1). The loop and model figures are from the sign-off benches `loop` (`benches/loop.py`) and `model` (`benches/model.py`) in a clean-clone CI (datasheet, section 5). The ring and divider figures are from their sign-off benches at each corner and temperature end (`signoff sim`).
+The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: a settling run with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and short runs on transistors alone started in lock, one 5 ps off the settling run's error for the spur and the power and two stepped 20 ps each way for the model's agreement (datasheet, section 4.1). The loop figures are from one run of the loop bench (`benches/loop.py`, the sign-off bench `loop`) at each corner on the development machine, and the model figures from the sign-off bench `model` (`benches/model.py`) in a clean-clone CI (datasheet, section 5). The ring and divider figures are from their sign-off benches at each corner and temperature end (`signoff sim`).
 
 The figures against the specification's rows are listed below.
 
@@ -58,10 +58,10 @@ Two commands do all the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, run from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
+| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about «ttcpu» minutes of CPU) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
-Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, about 35 minutes of CPU.
+Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, 24 to 30 minutes of CPU.
 
 ## Tools
 
