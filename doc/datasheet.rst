@@ -43,48 +43,122 @@ Every figure in this section is from the schematic, that is the hand-written tra
 4.1 Loop
 --------
 
-The whole transistor loop, for the 80 reference cycles that the 100 ps step needs to settle and be judged, took 1527 s of CPU at tt with a 2 ps ceiling and 2432 s at 1 ps, and the held errors of the two runs are 1.04 ps apart, over the plan's 0.5 ps (end of this section). The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) therefore makes the specification's two runs in its place, and each figure names its run.
+The whole transistor loop, for the 80 reference cycles that the 100 ps step needs to settle and be judged, took 1527 s of CPU at tt with a 2 ps ceiling and 2432 s at 1 ps, and the held errors of the two runs are 1.04 ps apart, over the plan's 0.5 ps (section 4.1.4). The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) therefore makes the specification's two runs in its place, a settling run and short runs on transistors alone started in lock, and each figure names its run.
 
 1. Preset. Open-loop runs of the bias, both DACs, the parked steering source and the ring with its loads give the band, fine code and fraction for 7.2 GHz, first at fine codes 160 and 352 and then at the two adjacent codes around the target. The same runs give the control current at the target and γ over the wide pair. The divider's legs are trimmed at the corner by the divider bench's own calibration.
-2. Settling run. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. The reference starts 100 ps late, and the run lasts 80 reference cycles, of which the last 40 are judged. Step ceiling 2 ps with chgtol = 1e-16, so that each edge is stepped by the truncation error (doc/failures.rst, F19), and 1 ps where ngspice stalls at 2 ps.
-3. Transistor run from lock. The whole transistor deck, from the same preset and leg code, with the reference placed at the settling run's mean error over its judged cycles plus a 5 ps step. It lasts 20 reference cycles, with a 2 ps step ceiling and breakpoints every 3 ps from 30 ps before to 80 ps after each reference edge (F19), or 1 ps where the settling run or this run stalls at 2 ps. The bench fails unless every reference cycle holds exactly one divided edge and the share of the error removed a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run, is at least 0.03, so that the loop corrects with the right sign wherever it settles. Spur, power and frequency are read over the last 16 cycles.
-4. Model comparison. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction and leg code, with the reference 100 ps late at its first steered edge, for the same 80 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares are measured at the corner from 100 ps pulses on the ring fed by its own bias and DACs at the preset code. The PFD's overlap, its gain near zero and the excess of its long pulse over the error at ±50 ps of skew, and the BBPD's offset and hysteresis, come from the detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
+2. Settling run. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. The reference starts 100 ps late, and the run lasts 80 reference cycles, of which the last 40 are judged. The step ceiling is 10 ps with chgtol = 1e-16, so that each edge is stepped by the truncation error (doc/failures.rst, F19), and 5, 2 and then 1 ps where ngspice stalls (F38).
+3. Transistor runs from lock. The whole transistor deck, from the same preset, leg code and initial state, with the reference placed at the settling run's mean error over its judged cycles plus an offset. Three runs share one alignment: the run from lock, offset by -5 ps and 20 reference cycles long, and two runs stepped +20 and -20 ps, 14 cycles long. Each has a 2 ps step ceiling and breakpoints every 3 ps from 30 ps before to 80 ps after each reference edge (F19), or 1 ps where the settling run or the run itself stalls at 2 ps. The bench fails unless every reference cycle of all three runs holds exactly one divided edge.
+4. Model runs. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction and leg code three times: with the reference 100 ps late at its first steered edge for 80 cycles, and from each of the two stepped errors for 12 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares are fitted at the corner from pulse pairs such as the PFD makes near lock, on the ring fed by its own bias and DACs at the preset code: both sources on for the PFD's overlap, one of them rising 2, 6 or 10 ps earlier, and both falling together (F37). The PFD's overlap, its gain near zero and the excess of its long pulse over the error at ±50 ps of skew, and the BBPD's offset and hysteresis, come from the detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
 
-The figures at each corner are listed in the following table, from the sign-off bench ``loop`` in the clean-clone CI of the final netlists (section 5).
+4.1.1 Rows and their runs
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=====================================  ==========  ==========  ==========  =================
-Figure                                 tt          ss          ff          Limit
-=====================================  ==========  ==========  ==========  =================
-Held error, last 40 cycles (settling)  3.89 ps     6.18 ps     3.02 ps     under 20 ps
-Settled error, mean (settling)         -0.02 ps    -1.01 ps    0.79 ps
-Early decisions, share (settling)      0.775       0.775       0.525
-Slipped cycles (transistors)           0           0           0           0
-Share removed a cycle (transistors)    0.168       0.138       0.130       at least 0.03
-Reference spur (transistors)           -56.6 dBc   -54.4 dBc   -56.6 dBc   under -35 dBc
-Supply power at 7.2 GHz (transistors)  1.81 mW     1.62 mW     2.27 mW     under 20 mW at tt
-Frequency offset (transistors)         -0.012 %    -0.015 %    -0.014 %    within 0.05 %
-Preset band, fine code                 22, 274.62  22, 242.88  22, 193.17
-Fine LSB at the preset                 3.576 MHz   3.581 MHz   3.456 MHz
-γ over the wide code pair              1.019       0.972       1.033
-Leg code trimmed at the corner         5           11          2
-Model error (model against settling)   14.47 %     18.20 %     12.54 %     under 20 %
-τ, settling run and model              28.5, 24.4  33.4, 27.3  27.7, 24.3
-                                       ns          ns          ns
-e∞ difference, model less settling     3.63 ps     7.05 ps     2.45 ps
-Steering shares up, down (model)       0.094,      0.075,      0.099,
-                                       0.093       0.086       0.094
-CPU, whole bench                       1346 s      1241 s      1429 s      30 minutes
-=====================================  ==========  ==========  ==========  =================
+Each row of the specification is read from one run, as listed in the following table.
 
-The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. Both closed runs finish at the 2 ps ceiling at every corner. Against runs of both decks at 1 ps from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (doc/failures.rst, F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two, -41.5 dBc at 1 ps, is still under the -35 dBc limit. The early decisions over the settling run's judged cycles are 0.525 to 0.775 of the whole, with runs of up to 31 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF.
+===================  ==============================================  ===================================
+Row                  Figure                                          Run
+===================  ==============================================  ===================================
+lock_typical, lock   held error over the last 40 cycles              settling run (schematic, with a
+                                                                     behavioural ring and dividers)
+reference_spur       spur over the last 16 cycles                    transistor run from lock at -5 ps
+power                supply power over the last 16 cycles            transistor run from lock at -5 ps
+model_agreement      larger of the settling and stepped comparisons  model against the settling run, and
+                                                                     model against the stepped runs
+===================  ==============================================  ===================================
 
-The model comparison fits the phase error of each run as e∞ + A e^(-t/τ) over 40 edges from its first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. The figure model_error_pct is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step. The difference of the two e∞ is printed apart and does not enter the figure. Note that both runs start from the same step, so an e∞ difference also appears in e - e∞ at the first edges, where it decays with τ. The model still settles faster than the settling run at every corner, so the τ difference sets the figure, and it is under 20 % at every corner since the steering shares are measured on the ring fed by its own bias and DACs and the PFD's excess at large errors is measured on each side (doc/failures.rst, F30 and F32). The steering shares of the table are those of the loop bench's measurement at the preset code, where the up share at ss is 13 % under the down share (steer_share in signoff/pending). The comparison's CPU, the steering and detector decks and the model run, is 77 to 98 s a corner.
+The run from lock at -5 ps also gives the bench's check that the loop is at N f_ref within 0.05 % and removes at least 0.03 of its error a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run. The stepped runs do not serve the spur, the power or the frequency check, because their error still decays by 10 to 15 ps over their last cycles. In the first bench run at tt, with stepped runs of 20 cycles, their last 16 cycles read a frequency offset of +0.032 % and -0.039 % and spurs of -46.7 and -45.1 dBc, against -0.012 % and -56.6 dBc in the run from lock.
 
-The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the loop bench at tt in the same CI (the settling run, and the transistor run from lock).
+4.1.2 Model comparisons
+~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole transistor run is kept as ``make loop-full CORNER=tt``, and ``make loop-step-check CORNER=tt`` runs it at the bench's 2 ps ceiling and at 1 ps side by side. From the same 100 ps step at tt it held 5.19 ps over its last 40 of 80 cycles at 2 ps, with a spur of -61.8 dBc and 1.81 mW, in 1527 s of CPU, and 6.23 ps at 1 ps, with -61.7 dBc and 1.81 mW, in 2432 s (schematic). The held errors are 1.04 ps apart, over the plan's 0.5 ps, while the frequencies over the judged cycles, 0.0015 % and 0.0017 % above N f_ref, agree within 0.05 %. Each run finds its own preset at its own ceiling, and the 2 ps preset lies 1.09 LSB higher, because the 2 ps ceiling reads the ring 0.054 % slow. Every judged decision of both runs is late, so their integral paths are still walking (loop_step_check and loop_alternation in signoff/pending).
+The model is compared twice. Against the settling run, both runs from the 100 ps step are fitted as e∞ + A e^(-t/τ) over 40 edges from their first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. This comparison's figure is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step. The difference of the two e∞ is printed apart and does not enter it.
+
+Against the transistors, the two stepped runs are fitted together over their 12 steered edges as
+
+.. code-block:: text
+
+   e[k+1] - e[k] = -β_up (e[k] - e_c)      where e[k] > e_c
+                 = -β_down (e[k] - e_c)    elsewhere
+
+with one common point e_c for both runs, which a grid and a golden-section search find. Both runs settle toward e_c, a few ps from the settling run's error, so a fit of one run alone with a free end point counts the pull toward e_c as correction (DR37). The model's two runs from the same state and steps are fitted the same way from their first steered edge. The stepped comparison's figure is the larger of |β_up,model - β_up| / β_up and |β_down,model - β_down| / β_down in %, with the transistors' β as reference. Each β of the transistors must also be at least 0.03, and the bench fails otherwise. Each stepped run and its model run are also fitted alone as e∞ + A e^(-t/τ), and the τ difference and the e - e∞ difference in % of the 20 ps step are printed apart, since such a fit reads the pull as correction.
+
+model_error_pct, the figure of the row model_agreement, is the larger of the two comparisons.
+
+4.1.3 Figures
+~~~~~~~~~~~~~
+
+The figures at each corner are listed in the following table, from one run of the loop bench at each corner on this machine (``python3 benches/loop.py --corner X``), not from a clean-clone CI.
+
+=====================================  ===============  ===============  ===============  ===============
+Figure                                 tt               ss               ff               Limit
+=====================================  ===============  ===============  ===============  ===============
+Held error, last 40 cycles (settling)  3.90 ps          6.19 ps          3.03 ps          under 20 ps
+Settled error, mean (settling)         -0.02 ps         -0.99 ps         0.77 ps
+Early decisions, share (settling)      0.775            0.775            0.525
+Slipped cycles, three transistor runs  0                0                0                0
+Share removed a cycle, run from lock   0.164            0.138            0.134            at least 0.03
+β up, stepped runs (transistors)       0.090            0.072            0.086            at least 0.03
+β down, stepped runs (transistors)     0.125            0.129            0.115            at least 0.03
+Common point less settled error        2.48 ps          5.35 ps          4.86 ps
+β up, stepped runs (model)             0.082            0.048            0.091
+β down, stepped runs (model)           0.137            0.130            0.132
+Stepped comparison                     9.52 %           32.92 %          14.44 %
+Settling comparison                    20.0 %            19.23 %          25.74 %
+τ, settling run and model              28.5, 22.8 ns    33.4, 27.0 ns    27.7, 20.6 ns
+e∞ difference, model less settling     5.86 ps          9.48 ps          4.63 ps
+Model error (model_error_pct)          20.0 %            32.92 %          25.74 %          under 20 %
+Reference spur (run from lock)         -56.6 dBc        -54.4 dBc        -56.6 dBc        under -35 dBc
+Supply power (run from lock)           1.81 mW          1.62 mW          2.27 mW          under 20 mW at tt
+Frequency offset (run from lock)       -0.012 %         -0.015 %         -0.014 %         within 0.05 %
+Preset band, fine code                 22, 274.62       22, 242.88       22, 193.17
+Fine LSB at the preset                 3.576 MHz        3.581 MHz        3.456 MHz
+γ over the wide code pair              1.019            0.972            1.033
+Leg code trimmed at the corner         5                11               2
+Steering shares up, down (model)       0.082, 0.098     0.064, 0.086     0.086, 0.106
+Settling run ceiling                   10 ps            10 ps            5 ps
+CPU: preset, model, settling run       94, 85,          97, 84,          75, 135,
+                                       242 s            228 s            390 s
+CPU: runs from lock, -5, +20, -20 ps   344, 244,        309, 262,        442, 316,
+                                       280 s            272 s            304 s
+CPU: state, alignment, judging         50 s             44 s             49 s
+CPU, whole bench                       1339 s           1297 s           1710 s           30 minutes
+=====================================  ===============  ===============  ===============  ===============
+
+The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. The early decisions over the settling run's judged cycles are one-sided, with runs of up to 31 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit.
+
+On transistors the stepped runs remove 0.090 (tt), 0.072 (ss) and 0.086 (ff) of a positive error a cycle (up path) and 0.125, 0.129 and 0.115 of a negative one, about a common point 2.5 to 5.3 ps above the settling run's error. The model removes 0.082, 0.048 and 0.092 up and 0.137, 0.130 and 0.132 down, so the stepped comparison reads 9.5 % (tt), 32.9 % (ss) and 14.4 % (ff). At ss the model's up path removes a third less than the transistors' although its up share from short pulses, 0.064, lies above the 0.057 that the stepped runs' own pulses give, so the missing part there lies in the PFD and the overlap rather than in the share (doc/failures.rst, F39). The settling comparison reads 20.0 % (tt, printed as 20 at four digits, where the printed τ of 28.49 and 22.79 ns give 20.01 %), 19.23 % (ss) and 25.74 % (ff), because the model's shares from short pulses make it settle faster than the settling run on the 100 ps step (F37). model_error_pct is therefore 20.0 % (tt), 32.92 % (ss) and 25.74 % (ff), set by the settling comparison at tt and ff and by the stepped comparison at ss, and the row model_agreement is not met at ss and ff and sits at its limit at tt (model_against_transistors in signoff/pending).
+
+The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the same loop bench run at tt (the settling run, the run from lock and both stepped runs).
+
+4.1.4 Whole transistor run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling run is, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). Its figures at each corner are listed in the following table, from one run of the target at each corner on this machine. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run, with the model's shares from short pulses.
+
+=====================================  ===============  ===============  ===============
+Figure                                 tt               ss               ff
+=====================================  ===============  ===============  ===============
+Held error, last 40 cycles             4.98 ps          6.73 ps          5.91 ps
+Settled error, mean                    3.98 ps          5.78 ps          4.73 ps
+Early decisions, share                 0                0                0
+Reference spur                         -61.0 dBc        -62.0 dBc        -50.1 dBc
+Supply power                           1.81 mW          1.62 mW          2.27 mW
+Frequency offset, output               0.001 %          0.001 %          0.000 %
+Model error, 100 ps step               8.68 %           7.39 %           13.13 %
+τ, whole run and model                 25.0, 22.8 ns    29.1, 27.0 ns    23.7, 20.6 ns
+e∞ difference, model less whole run    -1.25 ps         -1.92 ps         -2.68 ps
+CPU, whole run                         1348 s           1263 s           1602 s
+CPU, target with preset and model      1530 s           1442 s           1813 s
+=====================================  ===============  ===============  ===============
+
+Every judged decision of the whole run is late at every corner, so its integral path is still walking at the end (loop_alternation in signoff/pending). With the model's former shares from 100 ps pulses the same comparison read 5.0 % at ss and 4.4 % at ff in the design review's runs, so the short-pulse shares that match the stepped runs better make the model settle faster than the transistors on the large step. ``make loop-step-check CORNER=tt`` runs the whole run at 2 ps and at 1 ps side by side. From the same 100 ps step at tt, before the breakpoints, it held 5.19 ps at 2 ps, with a spur of -61.8 dBc and 1.81 mW, in 1527 s of CPU, and 6.23 ps at 1 ps, with -61.7 dBc and 1.81 mW, in 2432 s (schematic). The held errors are 1.04 ps apart, over the plan's 0.5 ps, while the frequencies over the judged cycles, 0.0015 % and 0.0017 % above N f_ref, agree within 0.05 %. Each run finds its own preset at its own ceiling, and the 2 ps preset lies 1.09 LSB higher, because the 2 ps ceiling reads the ring 0.054 % slow (loop_step_check in signoff/pending).
 
 The behavioural loop (``python3 model/loop_behavioural.py``), with every block behavioural and the same logic through d_cosim, holds 1.82 ps over its last 40 cycles from the same 100 ps start (model).
+
+4.1.5 Cost
+~~~~~~~~~~
+
+The bench's CPU at each corner is listed in the table of section 4.1.3. The three runs from lock take 888 to 1111 s together, against 431 to 505 s for the one run from lock in the last clean-clone CI, where the whole bench took 1348 s (tt), 1287 s (ss) and 1446 s (ff). Four changes pay for the stepped runs (doc/failures.rst, F38): the stepped runs last 14 cycles, the shortest at which the joint fit holds, the settling run steps at a 10 ps ceiling, 5 ps where 10 ps stalls (ff), the settling run's core goes to its 10 GΩ shunt at once, and the three runs share one alignment. The whole bench now takes 1339 (tt), 1297 (ss) and 1710 (ff) s, 265 s more over the three corners than in that CI. With the rest of that CI unchanged (9174 s of CPU), CI would take about 157.3 minutes of CPU, under the 160 minutes of section 5. This is an estimate from runs on this machine, not a CI run. The runs from lock run in parallel threads (``--jobs``, 3 by default), which shortens the wall time and leaves the CPU as it is.
 
 4.2 Block figures
 -----------------
@@ -181,11 +255,11 @@ leg_wrap fault          1            45 s                                     45
 steer_mirror fault      3            381 to 427 s                             1229 s
 ======================  ===========  =======================================  ==========
 
-That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9075 s), of which the benches and faults above are 8779 s and the tables, the compiled models and pytest the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 5 %. The divider bench's trim now measures 3 or 4 leg codes instead of stepping every code, the model bench's runs hold the logic outputs that a preset run never changes and use one OSDI device, and both closed runs of the loop bench finish at the 2 ps ceiling at ff (doc/failures.rst, F19), which together paid for the planted steering mirror's three model runs. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 40 minutes there. The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and all three planted faults caught. A second clean-clone CI of the same code, with only documents and the pending list changed, gave the same figures in 33.7 minutes of wall time and 141 minutes of CPU (8479 s), with the loop bench at 1166 s (tt), 1119 s (ss) and 1271 s (ff).
+That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9075 s), of which the benches and faults above are 8779 s and the tables, the compiled models and pytest the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 5 %. The divider bench's trim now measures 3 or 4 leg codes instead of stepping every code, the model bench's runs hold the logic outputs that a preset run never changes and use one OSDI device, and both closed runs of the loop bench finish at the 2 ps ceiling at ff (doc/failures.rst, F19), which together paid for the planted steering mirror's three model runs. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 40 minutes there. The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and all three planted faults caught. A second clean-clone CI of the same code, with only documents and the pending list changed, gave the same figures in 33.7 minutes of wall time and 141 minutes of CPU (8479 s), with the loop bench at 1166 s (tt), 1119 s (ss) and 1271 s (ff). A third clean-clone CI of the code before the runs stepped from lock took 152.9 minutes of CPU (9174 s), with the loop bench at 1348 s (tt), 1287 s (ss) and 1446 s (ff). The loop bench has changed since (section 4.1.5), and its own runs put CI at about 157.3 minutes, an estimate not yet measured by a clean-clone CI.
 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check), and the model misses the transistor runs stepped from lock by 32.9 % at ss and the settling run by 25.7 % at ff, so model_agreement is not met there (model_against_transistors).
 
 Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source is one tenth of the ring's control devices, and its up and down shares are not shown within 5 % of each other over the whole control range at every corner (doc/failures.rst, F26). At the code that gives 7.2 GHz the loop bench measures up and down shares of 0.094 and 0.093 at tt and 0.075 and 0.086 at ss, and with the PFD's gain near zero of 1.33 to 1.38 the model reads bandwidths of 8.33 to 9.46 MHz with it.

@@ -292,7 +292,7 @@ The second build was read as at a design review: the changed netlists, the logic
      - high
      - model_agreement is judged against the settling run, whose ring and dividers follow the same fitted law as the model, not against the transistors. Near lock, transistor runs stepped -20 and +20 ps from the same state remove 0.065 to 0.079 of a positive error a cycle and 0.097 to 0.104 of a negative one, where the model removes 0.086 to 0.111 and 0.106 to 0.113, so the model overstates the up path by 32 to 54 %. The bench's single-run fit counts the pull toward the runs' common point as correction.
      - Compare the model with the transistor run from lock stepped both ways by at least 20 ps from the same state, take model_error_pct as the larger of that and the settling run's figure, and find why the transistor up path is weaker than the steering bench says.
-     - Loop bench at tt, ss and ff (datasheet, section 4.1): two transistor runs stepped +20 and -20 ps from the same state, fitted together for β_up, β_down and a common point, against the model from the same state and steps, with the model's steering shares fitted from pulse pairs of the PFD's overlap plus 2 to 10 ps; model_error_pct is the larger of that comparison and the settling run's. pytest, tests/test_settling.py and tests/test_fit.py: known answers, a window that skips the unsteered edge, swapped runs, signs, factors of 2, both orders for the worst pick and garbled inputs, 25 cases that all fail on the package before the change. The up path is weaker for short pulses than for 100 ps ones (doc/failures.rst, F37), and the PFD in the loop differs from the detector decks' (F39). «dr37_state»
+     - Loop bench at tt, ss and ff (datasheet, section 4.1): two transistor runs stepped +20 and -20 ps from the same state, fitted together for β_up, β_down and a common point, against the model from the same state and steps, with the model's steering shares fitted from pulse pairs of the PFD's overlap plus 2 to 10 ps; model_error_pct is the larger of that comparison and the settling run's. pytest, tests/test_settling.py and tests/test_fit.py: known answers, a window that skips the unsteered edge, swapped runs, signs, factors of 2, both orders for the worst pick and garbled inputs, 25 cases that all fail on the package before the change. The up path is weaker for short pulses than for 100 ps ones (doc/failures.rst, F37), and the PFD in the loop differs from the detector decks' (F39). model_error_pct reads 20.0 % (tt), 32.9 % (ss) and 25.7 % (ff), so model_against_transistors stays in signoff/pending.
    * - DR38
      - high
      - β leaves 0.095 to 0.16. At ss, 125 °C, band 22, the up source takes 0.075 of I_osc against 0.083 down, and the loop's own runs stepped ±20 ps give β up of 0.079, 0.065 and 0.072 at tt, ss and ff against 0.102, 0.104 and 0.097 down.

@@ -194,7 +194,7 @@ F37 Model steering shares from long pulses
 
 The model took its steering shares from one 100 ps pulse of each source. Near lock the PFD makes pairs of pulses, both sources on for its overlap and one of them longer by a few ps, and the ring answers such a lead differently. Pairs with leads of 2, 6 and 10 ps on the ring fed by its own bias and DACs at the preset code read shares of 0.082 up and 0.098 down at tt, 0.064 and 0.086 at ss and 0.086 and 0.106 at ff (schematic, loop bench), against 0.094 and 0.093, 0.075 and 0.086 and 0.099 and 0.094 from 100 ps pulses (the loop bench in the clean-clone CI). The up path is therefore weaker near lock than the steering bench's static shares (0.097 and 0.087 at tt) say.
 
-The loop bench now fits the model's shares from such pairs (first attempt at the model against the transistors, DR37). Against the transistor runs stepped 20 ps each way from lock, the model then reads β_up 0.082 and β_down 0.137 at tt against 0.090 and 0.125 on transistors, a stepped comparison of 9.5 %. {F37_CORNERS} On the 100 ps step the model with the short-pulse shares settles faster than before: against the whole transistor run it reads 8.68 % (tt), 7.39 % (ss) and 13.13 % (ff) (make loop-full), against 5.0 % at ss and 4.4 % at ff with the 100 ps shares in the design review's runs, and against the settling run {F37_SETTLING}. The large step is steered by long pulses and the settling part by short ones, so no single pair of shares serves both. The model bench still takes its shares from 100 ps pulses, so its bandwidth is that of long pulses.
+The loop bench now fits the model's shares from such pairs (first attempt at the model against the transistors, DR37). Against the transistor runs stepped 20 ps each way from lock, the model then reads β_up 0.082 and β_down 0.137 at tt against 0.090 and 0.125 on transistors, a stepped comparison of 9.5 %. At ss it reads 0.048 and 0.130 against 0.072 and 0.129 (32.9 %), and at ff 0.092 and 0.132 against 0.086 and 0.115 (14.4 %) (loop bench at each corner). On the 100 ps step the model with the short-pulse shares settles faster than before: against the whole transistor run it reads 8.68 % (tt), 7.39 % (ss) and 13.13 % (ff) (make loop-full), against 5.0 % at ss and 4.4 % at ff with the 100 ps shares in the design review's runs, and against the settling run 20.0 % (tt), 19.23 % (ss) and 25.74 % (ff), against 14.47 %, 18.20 % and 12.54 % with the 100 ps shares in the clean-clone CI. The large step is steered by long pulses and the settling part by short ones, so no single pair of shares serves both. The model bench still takes its shares from 100 ps pulses, so its bandwidth is that of long pulses.
 
 F38 Loop bench over its CPU share with the stepped runs
 =======================================================
@@ -206,7 +206,7 @@ The first loop bench run with two runs stepped 20 ps from lock, each 20 referenc
 - The settling run's core, whose plain operating point failed at tt, ss and ff in every run after 45 to 48 s of CPU, goes to the 10 GΩ shunt at once. Its figures do not change, because the failed point gave nothing to the run.
 - The three runs from lock share one alignment of the whole deck and one initial state.
 
-{F38_RESULT}
+With these changes the whole bench took 1339 s (tt), 1297 s (ss) and 1710 s (ff) of CPU, of which 888 to 1111 s the three runs from lock, against 1348, 1287 and 1446 s in the clean-clone CI, 265 s more over the three corners. The settling run at ff stalled at 10 ps and ran at 5 ps. With the rest of that CI unchanged, CI would take about 157.3 minutes of CPU.
 
 F39 Ring phase and PFD in the loop
 ==================================

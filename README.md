@@ -25,10 +25,10 @@ The figures against the specification's rows are listed below.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| lock_typical | held error 3.89 ps over the last 40 reference cycles at tt | under 20 ps | settling run (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
-| lock | held error 3.89 ps (tt), 6.18 ps (ss), 3.02 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
-| reference_spur | -56.6 dBc (tt), -54.4 dBc (ss), -56.6 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps | under -35 dBc | schematic, transistor run from lock, loop bench |
-| power | 1.81 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock, loop bench at tt |
+| lock_typical | held error 3.90 ps over the last 40 reference cycles at tt | under 20 ps | settling run (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
+| lock | held error 3.90 ps (tt), 6.19 ps (ss), 3.03 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
+| reference_spur | -56.6 dBc (tt), -54.4 dBc (ss), -56.6 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
+| power | 1.81 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock at -5 ps, loop bench at tt |
 | range_low, range_high | 2.47 to 2.70 GHz low, 9.29 to 10.50 GHz high over every corner and temperature end | 5.6 and 7.2 GHz reached | schematic, ring bench |
 | band_overlap | 21.6 % smallest (ss, 125 °C) | at least 0.1 % | schematic, ring bench |
 | divider_low, divider_high | window 4.758 GHz (worst low) to 8.639 GHz (worst high), trimmed at the other temperature end | 5.3 to 7.6 GHz | schematic, divider bench |
@@ -40,7 +40,7 @@ The figures against the specification's rows are listed below.
 | peaking | 0.78 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
 | ramp_error | 3.55 ps at worst (ss, N = 14, -40 to 125 °C) | under 50 ps | model bench |
-| model_agreement | 14.47 % (tt), 18.20 % (ss), 12.54 % (ff), set by the settling time constant (24.3 to 27.3 ns in the model, 27.7 to 33.4 ns in the settling run) | under 20 % | loop bench, settling run against the model |
+| model_agreement | 20.0 % (tt), 32.9 % (ss), 25.7 % (ff), not met at ss and ff: the larger of the model against the transistor runs stepped 20 ps each way from lock (9.5, 32.9 and 14.4 %, from β up and down) and against the settling run (20.0, 19.2 and 25.7 %) | under 20 % | loop bench at each corner, model against schematic runs |
 | cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
 | mismatch_spur, fine_monotonic | not built yet | | listed in signoff/pending |
@@ -58,7 +58,7 @@ Two commands do all the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about «ttcpu» minutes of CPU) |
+| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
 Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, 24 to 30 minutes of CPU.
