@@ -5,111 +5,294 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ring
 from watchlock import codes as code_map
-from watchlock import sim
-
-PULSE_START = 1.0e-9     # s, after the ring has settled
-PULSES      = (50e-12, 100e-12)
-OVERLAP     = 20e-12     # s, reset overlap with up and dn both high
-EDGE        = 40         # clk rise timed after the pulse
-CODE        = ring.MID_CODE
-
-RESULT = re.compile(r"^edge\s+(\w+)\s+(\S+)", re.MULTILINE)
-
+from watchlock import kit, rawfile, sim, steering
+from watchlock import measure as waveform
 
 # ---------------------------------------------------------------------------
-# Deck
+# Settings
 # ---------------------------------------------------------------------------
+
+# Codes at the ends of the control range, 5.6 and 7.2 GHz at the corner's own
+# temperature. The 7.2 GHz codes are the loop bench's presets. The 5.6 GHz
+# codes come from the ring bench's mid-code frequencies (tt from the drift
+# points of the run at -40 C, ss from the run at 125 C, ff from the run at
+# -40 C) with the fine span of 0.30 I_band.
+CODES = {"tt": {"low": (14, 234), "high": (22, 274)},
+         "ss": {"low": (12, 263), "high": (22, 243)},
+         "ff": {"low": (13, 225), "high": (22, 193)}}
+
+SETUP_EDGE   = 0.40e-9     # zero-error cycle that puts the PFD in a known state
+MEASURED     = 1.40e-9     # reference edge of the measured cycle
+HIGH_TIME    = 0.40e-9
+EDGE         = 20e-12      # source edges ahead of the kit drivers
+STOP         = 4.90e-9
+CEILINGS     = (ring.STEP_CEILING, ring.STEP_CEILING / 2)
+SHIFT_FROM   = 2.40e-9     # ring edges averaged from here, ctl settled
+CHARGE_SPAN  = (-0.2e-9, 0.8e-9)   # steered charge integrated around the measured edge
+ERRORS_PS    = (20, 50)
+ROUTE        = "0.5f"      # route from pfd to steer
+DRIFT_LIMIT  = 0.05e-12    # s, shift change over the averaged edges
+WORKERS      = 2
+
+KIT_CELLS    = ["INVx2_ASAP7_75t_R"]
+QUIET        = "quiet"     # no edge in the measured cycle
+
 
 def pulse_source(name, vdd):
-    """A pulse behind two inverters, giving name and its complement."""
-    return [f"V{name}_l {name}_l 0 pwl({pwl(vdd, 0)})",
+    """A pulse behind two inverters, giving name and its complement.
+
+    The model bench drives its steering decks with this pair.
+    """
+    return [f"V{name}_l {name}_l 0 0",
             f"N{name}bn {name}b {name}_l 0   0   nmos_slvt l=20n nfin=4",
             f"N{name}bp {name}b {name}_l vdd vdd pmos_slvt l=20n nfin=4",
             f"N{name}n  {name}  {name}b  0   0   nmos_slvt l=20n nfin=4",
             f"N{name}p  {name}  {name}b  vdd vdd pmos_slvt l=20n nfin=4"]
 
 
-def pwl(vdd, width):
-    """Points of an input pulse of the given width, zero for none.
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
 
-    Every case keeps five points, since alter replaces the list in place.
-    """
-    high = 0 if width == 0 else vdd
-    start, stop = PULSE_START, PULSE_START + max(width, 10e-12)
-    points = [(0, 0), (start, 0), (start + 5e-12, high), (stop, high), (stop + 5e-12, 0)]
-    return " ".join(f"{t:.4g} {v:.4g}" for t, v in points)
+def chain(ctx, lines, kit_path, code):
+    """Bias, DACs at code and the ring, with the steering source left out."""
+    levels = {**code_map.band_lines(code[0]), **code_map.fine_lines(code[1])}
+    text = []
+    for line in ring.circuit_text(ctx.header, ctx.netlist, lines, "chain"):
+        if line.startswith(("Xsteer", ".save")):
+            continue
+        name = line.split()[0][1:] if line.startswith("V") else None
+        if name in levels:
+            line = f"V{name} {name} 0 {ctx.corner.vdd if levels[name] else 0}"
+        text.append(line)
+    return [text[0], f".include {kit_path}"] + text[1:]
 
 
-def deck_text(ctx, lines, vdd):
-    text = ring.circuit_text(ctx.header, ctx.netlist, lines)
-    text = [line for line in text if not line.startswith("Xsteer")]
-    text = [line for line in text if not line.startswith(".save")]
-    text += ["* steering inputs", "Vprop prop 0 {vdd}"]
-    text += pulse_source("up", vdd) + pulse_source("dn", vdd)
-    text += ["Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer", ".save v(clk)", ""]
+def clock_pwl(vdd, edges):
+    """Inverted source for a kit driver, high for HIGH_TIME after each edge."""
+    points = [(0.0, vdd)]
+    for edge in edges:
+        start = edge - EDGE / 2
+        points += [(start, vdd), (start + EDGE, 0.0),
+                   (start + HIGH_TIME, 0.0), (start + HIGH_TIME + EDGE, vdd)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
-    cases = {"none": (0, 0, vdd)}
-    for width in PULSES:
-        tag = f"{width * 1e12:.0f}"
-        cases[f"up{tag}"] = (width, 0, vdd)
-        cases[f"dn{tag}"] = (0, width, vdd)
-    cases["both"] = (OVERLAP, OVERLAP, vdd)
-    cases["parked"] = (PULSES[-1], 0, 0)
 
-    band, fine = CODE
-    text += [".control", "set noaskquit"]
-    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine)}
-    text += [f"alter v{name} dc={vdd if level else 0}" for name, level in levels.items()]
-    for name, (up, dn, prop) in cases.items():
-        text += [f"alter @vup_l[pwl] = [ {pwl(vdd, up)} ]",
-                 f"alter @vdn_l[pwl] = [ {pwl(vdd, dn)} ]",
-                 f"alter vprop dc={prop}",
-                 f"tran 0.1p 7n 0 {ring.STEP_CEILING}",
-                 "let tedge = 0",
-                 f"meas tran tedge when v(clk)={vdd / 2} rise={EDGE}",
-                 f"echo edge {name} $&tedge",
-                 "destroy all"]
-    text += [".endc", ".end", ""]
-    return "\n".join(text), cases
+def pulse_deck(ctx, lines, kit_path, code, error, ceiling):
+    """The PFD fed by ref and div, driving the steering source into the ring's ctl."""
+    vdd = ctx.corner.vdd
+    ref = [SETUP_EDGE] + ([] if error == QUIET else [MEASURED])
+    div = [SETUP_EDGE] + ([] if error == QUIET else [MEASURED + error])
+    text = chain(ctx, lines, kit_path, code)
+    text += ["* reference and divided clock behind kit inverters",
+             f"Vref_src ref_src 0 pwl({clock_pwl(vdd, ref)})",
+             f"Vdiv_src div_src 0 pwl({clock_pwl(vdd, div)})",
+             "Xref_drv 0 vdd ref_src ref INVx2_ASAP7_75t_R",
+             "Xdiv_drv 0 vdd div_src div INVx2_ASAP7_75t_R",
+             "Xpfd     vdd 0 ref div up upb dn dnb pfd",
+             *[f"Croute_{net} {net} 0 {ROUTE}" for net in ("up", "upb", "dn", "dnb")],
+             "",
+             "* steering source, its current into ctl through an ammeter",
+             "Vsteer_i ctl_steer ctl 0",
+             "Xsteer   vdd 0 ctl_steer ctlp vdd up upb dn dnb steer",
+             ".save v(clk) v(ref) v(div) v(up) v(dn) i(vsteer_i)",
+             "",
+             ".control", "set noaskquit",
+             f"tran 0.1p {STOP:.4g} 0 {ceiling:.3g}",
+             "write pulse.raw v(clk) v(ref) v(div) v(up) v(dn) i(vsteer_i)",
+             ".endc", ".end", ""]
+    return "\n".join(text)
+
+
+def static_deck(ctx, lines, kit_path, code):
+    """Control diode current and ctl with up, then dn, held on."""
+    vdd = ctx.corner.vdd
+    text = chain(ctx, lines, kit_path, code)
+    text += ["* steering inputs held",
+             "Vup  up  0 0", f"Vupb upb 0 {vdd}", "Vdn  dn  0 0", f"Vdnb dnb 0 {vdd}",
+             "Vsteer_i ctl_steer ctl 0",
+             "Xsteer vdd 0 ctl_steer ctlp vdd up upb dn dnb steer",
+             ".control", "set noaskquit"]
+    for name, (up, dn) in {"none": (0, 0), "up": (1, 0), "dn": (0, 1)}.items():
+        text += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
+                 f"alter vdn dc={vdd * dn}", f"alter vdnb dc={vdd * (1 - dn)}", "op",
+                 "let idiode = @n.xring.nctl1[ids]", "let vctl = v(ctl)", "let vctlp = v(ctlp)",
+                 "let isteer = i(vsteer_i)",
+                 f"echo static {name} $&idiode $&vctl $&vctlp $&isteer", "destroy all"]
+    return "\n".join(text + [".endc", ".end", ""])
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+STATIC = re.compile(r"^static\s+(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
+
+
+def case_label(error):
+    if error == QUIET:
+        return QUIET
+    return f"{'p' if error >= 0 else 'm'}{abs(error) * 1e12:03.0f}"
+
+
+def run_deck(ctx, name, text):
+    folder = ctx.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return sim.run(deck), folder
+
+
+def static_run(ctx, lines, kit_path, end, code):
+    log, _ = run_deck(ctx, f"{end}_static", static_deck(ctx, lines, kit_path, code))
+    found = {m.group(1): [float(m.group(k)) for k in (2, 3, 4, 5)] for m in STATIC.finditer(log)}
+    missing = [name for name in ("none", "up", "dn") if name not in found]
+    if missing:
+        raise sim.SimError(f"{end} static deck: no operating point for {missing}")
+    shares = steering.static_shares(found["none"][0], found["up"][0], found["dn"][0])
+    # the steered current over the diode current of the same point, the mirror ratio itself
+    source = {f"source_{way}": steering.mirror_ratio(found[way][3], found[way][0]) for way in steering.DIRECTIONS}
+    return {"iosc": found["none"][0], "ctl": found["none"][1], "ctlp": found["none"][2], **shares, **source}
+
+
+def pulse_run(ctx, lines, kit_path, end, code, error, ceiling):
+    """Clock edges, the measured error and the charge steered into ctl, for one case."""
+    name = f"{end}_{case_label(error)}_{ceiling * 1e12:.1f}ps".replace(".", "p")
+    _, folder = run_deck(ctx, name, pulse_deck(ctx, lines, kit_path, code, error, ceiling))
+    plot = rawfile.read_plot(folder / "pulse.raw", "transient")
+    half = ctx.corner.vdd / 2
+    t = plot.axis
+    edges = waveform.crossings(t, plot["v(clk)"], half, "rise", hysteresis=0.2 * ctx.corner.vdd)
+
+    window = (t >= MEASURED + CHARGE_SPAN[0]) & (t <= MEASURED + CHARGE_SPAN[1])
+    current = plot["i(vsteer_i)"]
+    charge = float(np.trapezoid(current[window], t[window]))
+    result = {"edges": edges, "charge": charge}
+    if error != QUIET:
+        after = MEASURED - 0.2e-9
+        ref = waveform.crossings(t[t > after], plot["v(ref)"][t > after], half, "rise")
+        div = waveform.crossings(t[t > after], plot["v(div)"][t > after], half, "rise")
+        if len(ref) != 1 or len(div) != 1:
+            raise sim.SimError(f"{end} {case_label(error)}: {len(ref)} ref and {len(div)} div edges in the measured cycle")
+        result["error"] = float(div[0] - ref[0])
+    return result
+
+
+def end_figures(end, static, runs):
+    """Beta, charge share and settling of every case at one end of the range."""
+    base = runs[0.0]
+    figures = {f"ctl_{end}_v": static["ctl"], f"iosc_{end}_ua": static["iosc"] * 1e6,
+               f"share_up_static_{end}": static["up"], f"share_dn_static_{end}": static["dn"],
+               f"source_up_{end}": static["source_up"], f"source_dn_{end}": static["source_dn"],
+               f"f_{end}_ghz": 1e-9 / float(np.median(np.diff(base["edges"][base["edges"] > SHIFT_FROM])))}
+    betas, drifts = {}, []
+    for error, run in runs.items():
+        if error in (0.0, QUIET):
+            continue
+        shift, drift = steering.edge_shift(base["edges"], run["edges"], SHIFT_FROM)
+        way = steering.direction(run["error"])
+        size = f"{abs(error) * 1e12:.0f}"
+        value = steering.beta(shift, run["error"])
+        betas[(end, size, way)] = value
+        drifts.append(abs(drift))
+        figures[f"beta_{way}_{size}ps_{end}"] = value
+        figures[f"share_{way}_{size}ps_{end}"] = steering.charge_share(
+            run["charge"], base["charge"], run["error"], static["iosc"])
+        figures[f"error_{way}_{size}ps_{end}"] = run["error"] * 1e12
+
+    # edge advance and net charge of one zero-error cycle, against none
+    quiet = runs[QUIET]
+    shift, drift = steering.edge_shift(quiet["edges"], base["edges"], SHIFT_FROM)
+    drifts.append(abs(drift))
+    ip = static["iosc"] * (static["up"] + static["dn"]) / 2
+    figures[f"zero_cycle_shift_{end}_ps"] = shift * 1e12
+    figures[f"zero_cycle_ip_{end}_ps"] = (base["charge"] - quiet["charge"]) / ip * 1e12
+    figures[f"drift_{end}_ps"] = max(drifts) * 1e12
+    return figures, betas
 
 
 def main():
-    parser = argparse.ArgumentParser(description="steering source bench")
+    parser = argparse.ArgumentParser(description="steering source driven by the PFD at both ends of the control range")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at a time")
+    parser.add_argument("--steer", type=Path, help="a candidate steering netlist in place of circuits/steer.sp")
+    parser.add_argument("--workdir", type=Path, help="run folder, default build/steer/<corner>")
     args = parser.parse_args()
 
-    ctx = sim.context(args.corner, workdir=sim.ROOT / "build/steer" / args.corner)
+    ctx = sim.context(args.corner, workdir=(args.workdir or sim.ROOT / "build/steer" / args.corner).resolve())
+    if args.steer is not None:
+        if ctx.under_signoff:
+            raise sim.SimError("a candidate steering netlist can't replace the signed-off one")
+        cells = ctx.netlist.read_text().replace(str(sim.CIRCUITS / "steer.sp"), str(args.steer.resolve()))
+        if str(args.steer.resolve()) not in cells:
+            raise sim.SimError(f"no steering cell to replace in {ctx.netlist}")
+        ctx.netlist.write_text(cells)
+    if ctx.corner.name not in CODES:
+        raise sim.SimError(f"no control-range codes for corner {ctx.corner.name}")
     lines = ring.expanded(ctx.netlist)
-    text, cases = deck_text(ctx, lines, ctx.corner.vdd)
-    deck = ctx.workdir / "steer.sp"
-    deck.write_text(text)
-    log = sim.run(deck)
+    kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
+    errors = [0.0, QUIET] + [sign * size * 1e-12 for size in ERRORS_PS for sign in (1, -1)]
 
-    edges = {match.group(1): float(match.group(2)) for match in RESULT.finditer(log)}
-    missing = [name for name in cases if edges.get(name, 0) <= PULSE_START]
-    if missing:
-        raise sim.SimError(f"no clk edge measured for {missing}")
+    # Every case of an end runs at one step ceiling, since edges compared
+    # across ceilings would carry the ceiling's own frequency error. An end
+    # with a run stopped by a time step too small (met at ff, -40 C) is run
+    # again whole at half the ceiling.
+    ends = CODES[ctx.corner.name]
+    ceilings = {end: 0 for end in ends}
+    pulses = {}
+    with ThreadPoolExecutor(args.jobs) as pool:
+        statics = {end: pool.submit(static_run, ctx, lines, kit_path, end, code) for end, code in ends.items()}
+        while len(pulses) < len(ends):
+            jobs = {end: {error: pool.submit(pulse_run, ctx, lines, kit_path, end, ends[end], error,
+                                             CEILINGS[ceilings[end]]) for error in errors}
+                    for end in ends if end not in pulses}
+            for end, cases in jobs.items():
+                try:
+                    pulses[end] = {error: job.result() for error, job in cases.items()}
+                except sim.SimError as failure:
+                    if "Timestep too small" not in str(failure) or ceilings[end] + 1 == len(CEILINGS):
+                        raise
+                    ceilings[end] += 1
+        statics = {end: job.result() for end, job in statics.items()}
 
-    # edge advance over pulse width is the proportional share beta
-    base = edges["none"]
-    for width in PULSES:
-        tag = f"{width * 1e12:.0f}"
-        print(f"beta_up_{tag}ps = {(base - edges[f'up{tag}']) / width:.4g}")
-        print(f"beta_dn_{tag}ps = {(edges[f'dn{tag}'] - base) / width:.4g}")
-    print(f"overlap_shift_ps = {(base - edges['both']) * 1e12:.4g}")
-    print(f"parked_shift_ps = {(base - edges['parked']) * 1e12:.4g}")
+    figures, betas = {}, {}
+    for end in ends:
+        end_values, end_betas = end_figures(end, statics[end], pulses[end])
+        end_values[f"ceiling_{end}_ps"] = CEILINGS[ceilings[end]] * 1e12
+        figures.update(end_values)
+        betas.update(end_betas)
+    worst = steering.summary(betas)
+
+    print(f"corner {ctx.corner.name}: {ctx.corner.process} {ctx.corner.vdd} V {ctx.corner.temp} C")
+    for end, code in CODES[ctx.corner.name].items():
+        print(f"# {end} end: band {code[0]}, fine {code[1]}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"beta_min = {worst['beta_min']:.4g}")
+    print(f"beta_max = {worst['beta_max']:.4g}")
+    print(f"beta_mismatch_pct = {100 * worst['mismatch']:.4g}")
+    print(f"# smallest {worst['beta_min_case']}, largest {worst['beta_max_case']}, "
+          f"widest up and dn gap {worst['mismatch_case']}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+    drift = max(value for name, value in figures.items() if name.startswith("drift_"))
+    if drift > DRIFT_LIMIT * 1e12:
+        print(f"edge shift still moving by {drift:.3g} ps over the averaged edges", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimError, KeyError, ValueError) as exc:
+    except (sim.SimError, steering.SteeringError, rawfile.RawfileError, KeyError, ValueError) as exc:
         print(f"steer bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
