@@ -56,9 +56,14 @@ Ndn12   dn_keep_n dn_int    vss       vss  nmos_lvt l=20n nfin=1
 * The NOR of the two active-low nodes is up AND dn, and it drives the reset
 * gates through Rrs. A large part of the overlap is Rrs into those ten gate
 * fins, whose capacitance falls at ss and rises at ff, so the overlap spreads
-* less over the corners than a chain of inverters would.
-Nrs1    reset_mid up_low    vdd       vdd  pmos_lvt l=20n nfin=4   $ stacked, wide enough that Rrs sets the edge
-Nrs2    reset_nor dn_low    reset_mid vdd  pmos_lvt l=20n nfin=4
+* less over the corners than a chain of inverters would. The pull-up is two
+* stacks in opposite order, so the reset comes as fast whichever clock is
+* first. With one stack a long dn pulse exceeded its error by 1.4 to 1.9 ps
+* more than a long up pulse did.
+Nrs1    reset_ma  up_low    vdd       vdd  pmos_lvt l=20n nfin=2   $ half of the former 4-fin stack, Rrs sets the edge
+Nrs2    reset_nor dn_low    reset_ma  vdd  pmos_lvt l=20n nfin=2   $ as Nrs1
+Nrs5    reset_mb  dn_low    vdd       vdd  pmos_lvt l=20n nfin=2   $ mirror of Nrs1, same load on each input
+Nrs6    reset_nor up_low    reset_mb  vdd  pmos_lvt l=20n nfin=2   $ as Nrs5
 Nrs3    reset_nor up_low    vss       vss  nmos_lvt l=20n nfin=2   $ release, also slowed by Rrs
 Nrs4    reset_nor dn_low    vss       vss  nmos_lvt l=20n nfin=2
 Rrs     reset_nor reset     {15k*rscale}                            $ 10 fins of 0.040 fF and the wire, RC 8 ps at tt
@@ -109,7 +114,8 @@ Cwdn_keep_p dn_keep_p vss {0.15f*wscale}
 Cwdn_keep_n dn_keep_n vss {0.15f*wscale}
 Cwdn_mid    dn_mid    vss {0.15f*wscale}
 Cwdn_pass   dn_pass   vss {0.15f*wscale}
-Cwreset_mid reset_mid vss {0.15f*wscale}
+Cwreset_ma  reset_ma  vss {0.15f*wscale}
+Cwreset_mb  reset_mb  vss {0.15f*wscale}
 Cwreset_nor reset_nor vss {0.15f*wscale}
 Cwreset     reset     vss {0.15f*wscale}
 

@@ -27,8 +27,12 @@ by only +9 % at ss and -7 % at ff. The rest of the overlap is the NOR and the
 reset devices, which spread as gate delays do. The inverter-pair reset used
 before gave 28.8 ps at ss against 16.7 ps at ff (schematic, detectors bench of
 the first build), a spread of 1.7:1. The overlap now spreads 1.5:1 and stays
-within 14 to 26 ps at every corner (section 4). The NOR's stacked PMOS devices
-are four fins wide, so the resistor and not the NOR sets the reset edge. The
+within 14 to 26 ps at every corner (section 4). The NOR's pull-up is two
+stacks of 2-fin PMOS devices in opposite order, so the resistor and not the NOR
+sets the reset edge, and the reset comes as fast whichever clock is first. With
+a single stack the middle node was charged ahead of the second clock only when
+``ref`` came first, and a long ``dn`` pulse exceeded its error by 1.4 to 1.9 ps
+more than a long ``up`` pulse. The
 resistor also slows the release of the reset, which is harmless because the
 precharge nodes stay low until their clock falls. The resistor multiplies the
 reset node's wire load, so doubled wire loads add more to the overlap than they
@@ -115,22 +119,23 @@ is late. Pulse widths are taken at vdd/2. The figures are defined as follows:
 =========
 
 The results are listed in the following table (schematic, detectors bench
-``benches/detectors.py --corner tt``, ``ss`` and ``ff``).
+``benches/detectors.py --corner tt``, ``ss`` and ``ff``, run on the PFD with the
+two reset stacks and the steering source of 5 over 3 fins).
 
 =======================  =======================================  =======  =======  =======
 Figure                   Meaning                                  tt       ss       ff
 =======================  =======================================  =======  =======  =======
-pfd_overlap_ps           reset overlap                            19.2     23.7     15.6
-pfd_offset_ps            PFD static offset                        0.21     0.25     0.20
-pfd_gain                 net pulse over error, ±200 ps fit        1.021    1.032    1.017
-pfd_gain_zero            net pulse over error, ±5 ps fit          1.304    1.344    1.296
-pfd_nonlinearity_ps      largest deviation from the ±200 ps fit   2.33     3.38     1.91
+pfd_overlap_ps           reset overlap                            19.2     23.8     15.7
+pfd_offset_ps            PFD static offset                        0.01     0.01     -0.01
+pfd_gain                 net pulse over error, ±200 ps fit        1.019    1.028    1.016
+pfd_gain_zero            net pulse over error, ±5 ps fit          1.300    1.336    1.293
+pfd_nonlinearity_ps      largest deviation from the ±200 ps fit   2.17     3.13     1.77
 pfd_deadzone_ps          span near zero with gain under half      0        0        0
-pfd_delay_ps             ``ref`` to ``up``                        31.1     40.4     24.8
-pfd_complement_skew_ps   largest crossing skew of a pair          0.89     1.75     0.87
+pfd_delay_ps             ``ref`` to ``up``                        31.0     40.3     24.7
+pfd_complement_skew_ps   largest crossing skew of a pair          0.86     1.33     0.86
 bbpd_offset_ps           BBPD decision point                      -0.86    -1.70    -0.40
 bbpd_hysteresis_ps       shift with the previous decision         0.74     0.86     0.74
-pd_offset_ps             BBPD decision less PFD zero              -1.07    -1.95    -0.59
+pd_offset_ps             BBPD decision less PFD zero              -0.87    -1.71    -0.39
 bbpd_resolve_ps          ``ref`` to ``early``, 1 ps from the flip 49.5     67.7     37.4
 bbpd_tau_ps              regeneration time constant               3.00     3.83     2.08
 outbuf_rise_ps           20 to 80 %                               6.69     10.03    4.71
@@ -140,14 +145,18 @@ outbuf_mw                supply power at 7.2 GHz into 20 fF       0.119    0.105
 =======================  =======================================  =======  =======  =======
 
 The net pulse follows the error with a gain of 1.02 to 1.03 from -200 to
-+200 ps. Near zero the gain rises to 1.30 to 1.34, because the output that
-starts later also ends a little earlier, and no dead zone is seen. The fast NOR
++200 ps. Near zero the gain rises to 1.29 to 1.34, because the output that
+starts later also ends a little earlier (up to 2.8 ps within 10 ps of zero
+error at tt), and no dead zone is seen. The PFD is symmetric: at ±20 ps the net
+pulse reads 22.55 and -22.56 ps at tt, 23.68 and -23.72 ps at ss and 22.08 and
+-22.07 ps at ff, and at ±50 ps it exceeds the error by 2.73 to 2.75 ps (tt),
+3.98 to 4.03 ps (ss) and 2.19 ps (ff) on both sides. With one reset stack the
+early side exceeded the late side by 1.4 to 1.9 ps. The fast NOR
 that lets the resistor set the reset edge makes this rise larger than with the
 inverter-pair reset (1.15), which raises the proportional gain for errors of a
 few ps by about 13 % at the same steering share. The reset overlap is within
-the 14 to 26 ps window at every corner. Pairs cross furthest apart at ss for
-the short ``dn`` pulse of a ``div`` edge 50 ps or more late, where ``dnb`` rises
-1.75 ps before ``dn`` falls. The largest PD offset, 2.0 ps at ss, is under the
+the 14 to 26 ps window at every corner. Pairs cross furthest apart at ss, by
+1.33 ps. The largest PD offset, 1.7 ps at ss, is under the
 5 ps design target of the spur budget (watchlock architecture, section 5),
 where it gives about -54 dBc at β = 0.145.
 
@@ -164,7 +173,7 @@ two internal nodes (drain and thermal) to the matrix.
 =======  =======  =============  ==================
 Block    Devices  Internal nets  Matrix nodes added
 =======  =======  =============  ==================
-pfd      44       21             109
+pfd      46       22             114
 bbpd     38       17             93
 outbuf   8        3              19
 =======  =======  =============  ==================
