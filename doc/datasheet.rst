@@ -7,7 +7,7 @@ watchlock datasheet
 
 watchlock is an integer-N hybrid PLL that multiplies a 400 MHz reference by N = 14, 16 or 18 to give 5.6, 6.4 or 7.2 GHz for the PHY of a wide stacked-memory interface. It is a pre-layout design on the ASAP7 predictive FinFET models, at 0.7 V ±5 % and -40 to 125 °C.
 
-A three-stage current-starved ring sets its speed from one control current at ``ctl``. The band DAC (5 bits) and the fine DAC (9 bits) source that current, and a steering source adds or removes Ip = 0.1 I_osc for exactly the length of each PFD pulse. Ip is mirrored from the ring's own control devices, so the proportional gain holds over bands, codes and corners. The integral path is digital. A StrongARM bang-bang detector gives one decision per reference cycle to an accumulator with 9 integer and 10 fractional bits, and a first-order error-feedback modulator rounds it to the fine code.
+A three-stage current-starved ring sets its speed from one control current at ``ctl``. The band DAC (5 bits) and the fine DAC (9 bits) source that current, and a steering source adds or removes Ip, about 0.125 I_osc, for exactly the length of each PFD pulse. Ip is mirrored from the ring's own control diode, so the proportional gain holds over bands, codes and corners. The integral path is digital. A StrongARM bang-bang detector gives one decision per reference cycle to an accumulator with 9 integer and 10 fractional bits, and a first-order error-feedback modulator rounds it to the fine code.
 
 The feedback divider starts with the process-compensated dynamic divide-by-2 of A Power-Efficient 5.6-GHz Process-Compensated CMOS Frequency Divider, followed by a TSPC counter that divides by 7, 8 or 9. The block sections describe each block: bias (doc/bias.rst), DACs (doc/dac.rst), ring and steering source (doc/oscillator.rst), detectors and output buffer (doc/detectors.rst), divider (doc/divider.rst) and logic (doc/logic.rst).
 
@@ -102,9 +102,10 @@ Fine span, band 0, tt                  33.0 %            ``benches/dac.py --corn
 Fine DNL, worst of 20 seeds            -0.47 LSB         ``benches/dac.py --mismatch 20``       above -1 LSB
 Fine carry glitch, 255 to 256, tt      28 LSB            ``benches/dac.py --corner tt``
 Band source headroom, ss               -79 mV            ``benches/dac.py --corner ss``         at least 0
-PFD reset overlap, tt, ss, ff          19.2, 23.7, 15.6  ``benches/detectors.py --corner X``    14 to 26 ps
-PFD to BBPD offset, tt                 -1.07 ps          ``benches/detectors.py --corner tt``   under 5 ps
-Steering β, tt, band 16                0.099 to 0.108    ``benches/steer.py --corner tt``       0.095 to 0.16
+PFD reset overlap, tt, ss, ff          19.2, 23.8, 15.7  ``benches/detectors.py --corner X``    14 to 26 ps
+PFD to BBPD offset, tt                 -0.87 ps          ``benches/detectors.py --corner tt``   under 5 ps
+Steering β, tt, ss, ff, 5.6, 7.2 GHz   0.102 to 0.145    ``benches/steer.py --corner X``        0.095 to 0.16
+Steering up against dn, worst          11.7 %            ``benches/steer.py --corner X``        within 10 %
 Logic bench                            0 of 787 failed   ``benches/logic.py``                   0
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
@@ -188,4 +189,4 @@ That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user a
 
 Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check).
 
-Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source is one tenth of the ring's control devices, and its up and down shares are not shown within 5 % of each other over the whole control range at every corner (doc/failures.rst, F26). At the code that gives 7.2 GHz the loop bench measures up and down shares of 0.094 and 0.093 at tt and 0.075 and 0.086 at ss, and with the PFD's gain near zero of 1.33 to 1.38 the model reads bandwidths of 8.33 to 9.46 MHz with it.
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.102 to 0.145 of the error a cycle at 5.6 and 7.2 GHz at every corner, but they are 11.7 % apart at tt and ff at 7.2 GHz and 50 ps of error (doc/oscillator.rst, section 3.3). The model's bandwidths of 8.33 to 9.46 MHz were read with the former share of 0.1 and are not rerun.

@@ -188,3 +188,30 @@ F36 Divider settling set by a faulty centre
 The divider bench dropped 8 input cycles of settling before its check of division by 2, where the healthy divider needs 2. With 4 cycles, the planted fault divider_phases made a wrong output period 7.17 cycles into its centre deck at ss and -40 °C, and a failed centre point stopped the bench with an error instead of giving a figure, so the fault gave no figure at all. The settling was raised to 8 cycles so that this centre passed and the fault was caught at the high edge instead. A bench whose settling is chosen to let a fault through hides every fault that shows only at the centre, and it paid for 5 cycles in every window run. The same walk never checked 5.3 or 7.6 GHz themselves, so a hole holding 7.6 GHz between its steps at 7.407 and 7.999 GHz would have passed.
 
 A failing point now gives a failing figure. When the centre fails, both edges read as the centre, 6.350 GHz, which fails divider_low and divider_high, and only a run that cannot be completed stops the bench. Each walk also checks its own limit in its place among the steps. The settling was then read on the 82 window decks of the six runs at tt, ss and ff at both temperature ends. The last wrong period after power-up starts within 1.38 input cycles in every deck that divides correctly, and 2 to 7 settling cycles give the same decisions as 8 in all of them. The bench now drops 3 cycles. With the fault applied it reads 6.350 GHz for both edges at ss and -40 °C, and 5.372 and 7.407 GHz at ss and 125 °C, where both limit points fail, so the fault fails divider_low and divider_high at both ends without an error.
+
+F40 Up path short at ss, read with the PFD driving the steering source
+======================================================================
+
+The steering bench now drives the steering source from the PFD itself, fed by a reference and a divided-clock edge at a set skew, at both ends of the control range (5.6 and 7.2 GHz) and at every corner (watchlock oscillator, section 4). On the source of the first build it read β from 0.080 (up, 50 ps, ss at 7.2 GHz) to 0.119 (dn, 20 ps, ff at 5.6 GHz), and up and dn up to 12.2 % apart (ff). At ss and 7.2 GHz the up source delivered 0.076 of I_osc held on against 0.078 for dn, because its 8-fin stack on ``ctlp`` and its switch share the 0.223 V between ``vdd`` and ``ctl``, and the stack copies the ring's PMOS diode, which carries 4 to 9 % less than the control diode at ss (DR14). β at 50 ps was 0.080 up and 0.082 dn there, both under 0.095.
+
+At tt the same bench read β_up 0.104 to 0.107 and β_dn 0.098 to 0.108 at 20 ps, so the up path is not short there, while the design review's loop runs from lock read 0.079 up against 0.102 dn. The difference is not isolated. The PFD's net pulse rises 1.30 times the error within about 5 ps of its zero and about once beyond, so a run that settles a few picoseconds to one side of the PFD's zero sees the steep part on one side only. The loop bench's β at about 20 ps is read there later.
+
+F41 Up source from its own diode, first sizes
+=============================================
+
+The up source was given its own reference: a copy of the control diode (the dn sink's stack, gate ``ctl``) sinks its share of I_osc from a wide PMOS diode, 40 fins in series with 40, and the up source is an equal copy of that diode. At 0.3 to 0.8 µA a fin the diode's V_SG (0.24 V at ss, 0.27 to 0.28 V at tt, 0.30 to 0.31 V at ff from the gm/ID tables) is close to ``vdd`` - ``ctl``, so the copy works at about its diode's own V_SD and stays saturated at ss with ``ctl`` at its top. All figures below are from the steering bench on the schematic.
+
+- With the up switch widened to 16 fins the up source held on rose from 0.076 to 0.089 of I_osc at ss and 7.2 GHz, but a zero-error cycle then left 7.4 ps of Ip (ss, 5.6 GHz) against 1.1 ps before, from the switch's channel charge. The switch stays at 8 fins (2.8 ps).
+- PMOS dn switches driven like the up switch cut β_up at 20 ps to 0.080 to 0.085 at ss, 21 % under dn, with 12.2 ps of Ip a zero-error cycle. Not kept.
+- Reference and dn sink of 4 over 4 fins (0.133 of I_osc) put every β at ss within 0.111 to 0.143, but read 0.157 at tt and 0.160 at ff (dn, 20 ps, 5.6 GHz, with the PFD of the first build), at the upper limit, and up and dn 9.1 to 11.6 % apart. Not kept.
+- 4 over 3 fins read 0.0955 at ss (dn, 50 ps, 7.2 GHz), and 0.0938 with the PFD of F42. 5 over 3 fins was kept.
+
+F42 PFD reset stack order
+=========================
+
+The PFD's reset NOR had one PMOS stack with ``up_low`` at the top. When ``ref`` came first the stack's middle node was already charged when ``div`` arrived, and when ``div`` came first it had been pulled down to the reset node, so the reset came later. A long dn pulse then exceeded its error by 1.4 to 1.9 ps more than a long up pulse (F32), which made β_dn larger than β_up at the same error. The pull-up is now two 2-fin stacks in opposite order, with the same load on each input. At tt the net pulse reads 22.53 and 52.72 ps at +20 and +50 ps against -22.56 and -52.74 ps at -20 and -50 ps (detectors bench), and the overlap and the gain near zero are unchanged (watchlock phase detectors and output buffer, section 4). The gain near zero stays at about 1.3, because the later output still ends up to 2.8 ps earlier within 10 ps of zero error. No change that lowered it was found in the time spent.
+
+F43 Steering sources gated by filtered ctl
+==========================================
+
+With the sources of F41 gated by ``ctl`` itself, each pulse moves ``ctl`` and with it its own current, up and dn in opposite ways, and up came out 9 to 12 % stronger than dn at 7.2 GHz and 50 ps (9.1 % at ss, 11.7 % at tt, 11.6 % at ff, steering bench). The reference and the dn sink were put on a copy of ``ctl`` filtered by 10 kΩ and 100 fF. At ss the gap fell to 3 % at 7.2 GHz, but at tt and 5.6 GHz dn then exceeded up by 11.6 % at 20 ps, so the gap moved and did not close. The 100 fF also stores part of every pulse's charge and returns it over about 1 ns, and the edge shift still moved by 0.09 to 0.12 ps over the averaged edges, more than the bench allows. Not kept. Part of the gap lies past the steering source and is not isolated: with the sources of F41 at tt and 5.6 GHz, the charge steered into ``ctl`` at 50 ps of error was 0.132 of I_osc times the error up and 0.128 dn, yet β read 0.125 up and 0.132 dn.

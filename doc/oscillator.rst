@@ -55,7 +55,7 @@ Port     Dir   Use
 vdd      in    supply
 vss      in    ground
 ctl      in    control current I_osc, 75 to 275 µA at tt, sourced by the DACs
-ctlp     out   gate of the PMOS diode, for the steering source
+ctlp     out   gate of the PMOS diode
 en       in    high runs the ring, low stops it with clk high
 clk      out   buffered ring output to outbuf and div2
 =======  ====  ==============================================================
@@ -64,18 +64,46 @@ clk      out   buffered ring output to outbuf and div2
 =================
 
 The steering source adds or removes a proportional current Ip for the length of
-each PFD pulse. A PMOS stack with gate ``ctlp`` (8 fins against the ring's 80)
-sources Ip into ``ctl`` while ``up`` is high, and an NMOS stack with gate
-``ctl`` (3 fins against 30) sinks Ip while ``dn`` is high. Otherwise each
-current flows into its own park node, so the sources never switch off. The
-PMOS current parks in a diode replica of the control device, which holds its
-drain near ``ctl``. The NMOS current parks in a follower from ``vdd``.
+each PFD pulse. An NMOS stack with gate ``ctl``, 5 fins under 3 against the
+control diode's 30 over 30, sinks Ip while ``dn`` is high. A copy of the same
+stack sinks a reference current from a wide PMOS diode (pmos_lvt, 40 fins in
+series with 40), and an equal copy of that diode sources Ip into ``ctl`` while
+``up`` is high. Otherwise each current flows into its own park node, so the
+sources never switch off. The PMOS current parks in a diode replica of the
+reference stack, which holds its drain at ``ctl``. The NMOS current parks in a
+follower from ``vdd``.
+
+Both currents are copies of the control diode, so Ip follows I_osc, and they
+meet the same NMOS stack. The up current does not pass through the ring's NMOS
+to PMOS mirror, which carries 4 to 9 % less than the control diode at ss. The
+PMOS diode runs at 0.3 to 0.8 µA a fin, where its V_SG (0.24 V at ss, 0.27 to
+0.28 V at tt, 0.30 to 0.31 V at ff in the gm/ID tables) is close to ``vdd`` -
+``ctl``, so the up source works at about its diode's own V_SD and stays
+saturated with ``ctl`` at its top at ss, where 0.223 V is left. ``ctlp`` is no
+longer used inside the block. The port stays for the top level's wiring.
 
 Each switch gate is one NAND or NOR from its input. ``up`` and ``dn`` switch
 into ``ctl``, ``upb`` and ``dnb`` switch into the park nodes, and ``en`` low
-moves both currents into the park nodes. Ip follows I_osc, so the share
-Ip/I_osc is fixed at 0.1 by the fin ratios. Over the γ range of the ring bench
-(0.91 to 1.19) this gives β of about 0.09 to 0.12.
+moves both currents into the park nodes. The up switches are 8-fin pmos_slvt,
+because a 16-fin switch left 7.4 ps of Ip a cycle from its channel charge. The
+dn switches are 16-fin nmos_slvt, since their gate drive is only ``vdd`` -
+``ctl``. Each current is about 0.125 I_osc on its own, and the DACs take part
+of it back as ``ctl`` moves (section 3.3).
+
+The device sizes are given in the following table.
+
+=====================  ======================  =====  ===================================
+Group                  Devices                 Fins   Note
+=====================  ======================  =====  ===================================
+dn sink                nmos_lvt, 2 in series   5, 3   gate ``ctl``, about 0.125 I_osc
+up reference           nmos_lvt, 2 in series   5, 3   as the dn sink, into the PMOS diode
+PMOS diode             pmos_lvt, 2 in series   40     0.3 to 0.8 µA a fin
+up source              pmos_lvt, 2 in series   40     1:1 copy of the PMOS diode
+up switches            pmos_slvt               8      into ``ctl`` or the park node
+dn switches            nmos_slvt               16     from ``ctl`` or the park node
+up park load           nmos_lvt diode          3, 5   replica of the reference stack
+dn park load           nmos_lvt follower       5      from ``vdd``
+=====================  ======================  =====  ===================================
 
 The ports are listed in the following table.
 
@@ -85,7 +113,7 @@ Port     Dir   Use
 vdd      in    supply
 vss      in    ground
 ctl      i/o   control node of the ring
-ctlp     in    PMOS mirror gate from the ring
+ctlp     in    not used inside the block
 en       in    prop_en, low parks both currents
 up, upb  in    PFD up and its complement
 dn, dnb  in    PFD dn and its complement
@@ -182,25 +210,43 @@ before it, the same bench read 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and
 3.3 Steering
 ------------
 
-The steering bench drives ``ctl`` from the bias and DACs at band 16 and fine
-code 256, feeds ``up`` and ``dn`` through two inverters each, and times the
-40th ``clk`` edge after a pulse against a run without one. The edge shift over
-the pulse width is the proportional share β. The results at tt and 25 °C are
-given in the following table (schematic, steering bench).
+The steering bench drives the steering source from the PFD at both ends of the
+control range of each corner (section 4). The results are given in the
+following table (schematic, steering bench ``benches/steer.py --corner tt``,
+``ss`` and ``ff``). ``up 20`` to ``dn 50`` give β at errors of about ±20 and
+±50 ps. ``src`` is each current over the control diode's current with it held
+on, ``held`` the change of the diode's current when it is held on, ``q`` the
+charge steered into ``ctl`` per error and I_osc at 50 ps, and ``zero`` the
+charge of one zero-error cycle in ps of Ip.
 
-==============================================  ============
-Case                                            Result
-==============================================  ============
-β, up pulse of 50 ps                            0.102
-β, up pulse of 100 ps                           0.099
-β, dn pulse of 50 ps                            0.108
-β, dn pulse of 100 ps                           0.100
-edge shift, up and dn both high for 20 ps       -0.06 ps
-edge shift, 100 ps up pulse with ``en`` low     0.01 ps
-==============================================  ============
+======  =====  =====  =====  ======  ======  ======  ======  ======  ======  =======  =======  ======  ======  =====
+Corner  GHz    ctl    I_osc  up 20   dn 20   up 50   dn 50   src up  src dn  held up  held dn  q up    q dn    zero
+======  =====  =====  =====  ======  ======  ======  ======  ======  ======  =======  =======  ======  ======  =====
+tt      5.6    0.401  157    0.129   0.140   0.125   0.132   0.125   0.126   0.138    0.108    0.132   0.128   0.9
+tt      7.2    0.428  201    0.131   0.124   0.131   0.117   0.122   0.126   0.131    0.107    0.132   0.127   -0.5
+ss      5.6    0.409  141    0.125   0.129   0.122   0.124   0.124   0.125   0.126    0.102    0.134   0.130   1.9
+ss      7.2    0.442  181    0.114   0.121   0.112   0.102   0.118   0.124   0.109    0.096    0.133   0.129   -0.2
+ff      5.6    0.396  189    0.135   0.145   0.128   0.131   0.127   0.127   0.141    0.109    0.136   0.125   0.6
+ff      7.2    0.420  241    0.130   0.119   0.134   0.120   0.124   0.126   0.135    0.108    0.131   0.124   0.2
+======  =====  =====  =====  ======  ======  ======  ======  ======  ======  =======  =======  ======  ======  =====
 
-β does not change between 50 and 100 ps pulses, so the ring follows the
-steered current well within one pulse.
+Every β lies within 0.102 to 0.145, inside the 0.095 to 0.16 of the loop
+budget. On the source of the first build the same bench read 0.080 to 0.119,
+with 0.080 up and 0.082 dn at ss, 7.2 GHz and 50 ps (watchlock design failures, F40).
+The two currents agree within 4.8 % as mirror ratios, and their charge within
+3.1 to 8.8 % at 50 ps, where up pulses raise their own current through
+``ctl``. Up and dn are 9.1 % apart at ss and 11.7 % at tt and ff, at 7.2 GHz
+and 50 ps, which is over the 10 % aimed at (watchlock design failures, F43). A
+zero-error cycle steers at most 1.9 ps of Ip, against 7 to 18 ps for the
+servoed source of F26. ``held`` reads larger for up than for dn because a
+current held on moves I_osc by more than 10 %, and each source follows
+I_osc.
+
+The larger share slows the ring further during a dn pulse. With dn held on at
+5.6 GHz the control diode carries 10.2 to 10.9 % less, about 5.0 GHz, against
+5.1 GHz with the source of the first build. The divider's lowest window edge
+is 4.758 GHz (watchlock design review, R1), so the margin there is about 4 %
+and is not yet checked in the model.
 
 4 Testbench
 ===========
@@ -254,6 +300,33 @@ measured and is repeated at a 0.5 ps ceiling, and a run that is too short is
 repeated at twice its stop time. Every code must end with a measured frequency
 or the bench fails. ``cpu_s`` is the CPU time of the bench and of the ngspice
 runs it has waited for.
+
+The steering bench drives ``ctl`` from the bias, band DAC and fine DAC at
+the two ends of the control range of its corner: the codes that give 5.6 GHz
+and 7.2 GHz at the corner's own temperature (tt band 14, fine 234 and band 22,
+fine 274, ss band 12, fine 263 and band 22, fine 243, ff band 13, fine 225 and
+band 22, fine 193). The 7.2 GHz codes are the loop bench's presets, and the
+5.6 GHz codes come from the ring bench's mid-code frequencies and the fine span.
+The PFD drives the steering source as in the loop. Its ``ref`` and ``div``
+come from sources with 20 ps edges behind kit inverters (INVx2), and each
+output carries 0.5 fF of route. An ammeter between the steering source and
+``ctl`` gives the steered charge. Each case is one transient of 4.9 ns with a
+zero-error cycle at 0.4 ns, which sets the PFD's state, and a measured cycle at
+1.4 ns with the divided clock 0, ±20 or ±50 ps from the reference, or with no
+edge at all. β is the mean shift of the ``clk`` rising edges from 2.4 ns to
+the end against the zero-error run, over the error measured at the PFD's
+inputs: an advance for a late divided clock (up) and a delay for an early one
+(dn). The bench fails if that shift still moves by more than 0.05 ps between
+the first and last third of the averaged edges. The shares held on come from
+operating points with ``up`` or ``dn`` held high. The charge share is the
+charge steered into ``ctl`` over the measured cycle beyond that of the
+zero-error run, over the error and I_osc, and the run without an edge gives the
+charge of one zero-error cycle, in ps of Ip. Every case of an end runs at a 1 ps
+step ceiling, or at 0.5 ps for the whole end when a run stops with a time step
+too small (met at ff, -40 °C), since edges compared across ceilings would
+carry the ceilings' own frequency difference. The figures are computed in the
+package (``watchlock.steering``). The bench takes 5 minutes of CPU at tt and
+ss and about 12 at ff.
 
 5 Limits
 ========

@@ -5,7 +5,7 @@ watchlock is a 5.6 to 7.2 GHz integer-N hybrid PLL for the PHY of a wide stacked
 The oscillator is a three-stage current-starved ring whose speed is set by one control current. A 5-bit band DAC sets the coarse range, a 9-bit fine DAC holds the frequency, and a steering source adds or removes a fixed share of the oscillator current for the length of each PFD pulse. The proportional path is therefore analog, with no loop filter capacitor, and the integral path is digital: a bang-bang detector gives one early or late decision per reference cycle to an accumulator clocked at 400 MHz, and a first-order modulator rounds it to the fine code. The feedback divider starts with a process-compensated dynamic divide-by-2 whose starving legs are trimmed at start-up, followed by a TSPC counter dividing by 7, 8 or 9.
 
 ```
-ref_clk --+-------------> PFD --up/dn--> steer (en) --+ Ip = 0.1 I_osc
+ref_clk --+-------------> PFD --up/dn--> steer (en) --+ Ip = 0.125 I_osc
           |                                           v
           +----> BBPD --early--> logic --bin[4:0], unit[14:0]--> fine DAC --+--ctl--> ring --+--> outbuf --> clk_out (20 fF)
                   ^              |     --band[4:0]-------------> band DAC --+                 |
