@@ -31,7 +31,9 @@ CODES = {"tt": {"low": (14, 234), "high": (22, 274)},
          "ff": {"low": (13, 225), "high": (22, 193)}}
 
 SETUP_EDGE   = 0.40e-9     # zero-error cycle that puts the PFD in a known state
-MEASURED     = 1.40e-9     # reference edge of the measured cycle
+MEASURED     = 1.40e-9     # reference edge of the measured cycle, first phase
+PHASES       = 4           # measured cycle placed at quarters of a ring period
+END_GHZ      = {"low": 5.6, "high": 7.2}
 HIGH_TIME    = 0.40e-9
 EDGE         = 20e-12      # source edges ahead of the kit drivers
 STOP         = 4.90e-9
@@ -87,11 +89,11 @@ def clock_pwl(vdd, edges):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def pulse_deck(ctx, lines, kit_path, code, error, ceiling):
+def pulse_deck(ctx, lines, kit_path, code, error, ceiling, measured):
     """The PFD fed by ref and div, driving the steering source into the ring's ctl."""
     vdd = ctx.corner.vdd
-    ref = [SETUP_EDGE] + ([] if error == QUIET else [MEASURED])
-    div = [SETUP_EDGE] + ([] if error == QUIET else [MEASURED + error])
+    ref = [SETUP_EDGE] + ([] if error == QUIET else [measured])
+    div = [SETUP_EDGE] + ([] if error == QUIET else [measured + error])
     text = chain(ctx, lines, kit_path, code)
     text += ["* reference and divided clock behind kit inverters",
              f"Vref_src ref_src 0 pwl({clock_pwl(vdd, ref)})",
@@ -164,21 +166,22 @@ def static_run(ctx, lines, kit_path, end, code):
     return {"iosc": found["none"][0], "ctl": found["none"][1], "ctlp": found["none"][2], **shares, **source}
 
 
-def pulse_run(ctx, lines, kit_path, end, code, error, ceiling):
+def pulse_run(ctx, lines, kit_path, end, code, error, ceiling, phase):
     """Clock edges, the measured error and the charge steered into ctl, for one case."""
-    name = f"{end}_{case_label(error)}_{ceiling * 1e12:.1f}ps".replace(".", "p")
-    _, folder = run_deck(ctx, name, pulse_deck(ctx, lines, kit_path, code, error, ceiling))
+    measured = MEASURED + phase / (PHASES * END_GHZ[end] * 1e9)
+    name = f"{end}_{case_label(error)}_q{phase}_{ceiling * 1e12:.1f}ps".replace(".", "p")
+    _, folder = run_deck(ctx, name, pulse_deck(ctx, lines, kit_path, code, error, ceiling, measured))
     plot = rawfile.read_plot(folder / "pulse.raw", "transient")
     half = ctx.corner.vdd / 2
     t = plot.axis
     edges = waveform.crossings(t, plot["v(clk)"], half, "rise", hysteresis=0.2 * ctx.corner.vdd)
 
-    window = (t >= MEASURED + CHARGE_SPAN[0]) & (t <= MEASURED + CHARGE_SPAN[1])
+    window = (t >= measured + CHARGE_SPAN[0]) & (t <= measured + CHARGE_SPAN[1])
     current = plot["i(vsteer_i)"]
     charge = float(np.trapezoid(current[window], t[window]))
     result = {"edges": edges, "charge": charge}
     if error != QUIET:
-        after = MEASURED - 0.2e-9
+        after = measured - 0.2e-9
         ref = waveform.crossings(t[t > after], plot["v(ref)"][t > after], half, "rise")
         div = waveform.crossings(t[t > after], plot["v(div)"][t > after], half, "rise")
         if len(ref) != 1 or len(div) != 1:
@@ -188,29 +191,37 @@ def pulse_run(ctx, lines, kit_path, end, code, error, ceiling):
 
 
 def end_figures(end, static, runs):
-    """Beta, charge share and settling of every case at one end of the range."""
-    base = runs[0.0]
+    """Beta, charge share and settling of every case at one end of the range.
+
+    runs maps (error, phase) to a run. Each phase's cases are taken against
+    that phase's zero-error run, and beta is the mean over the phases.
+    """
+    phases = sorted({phase for _, phase in runs})
+    base = runs[(0.0, 0)]
     figures = {f"ctl_{end}_v": static["ctl"], f"iosc_{end}_ua": static["iosc"] * 1e6,
                f"share_up_static_{end}": static["up"], f"share_dn_static_{end}": static["dn"],
                f"source_up_{end}": static["source_up"], f"source_dn_{end}": static["source_dn"],
                f"f_{end}_ghz": 1e-9 / float(np.median(np.diff(base["edges"][base["edges"] > SHIFT_FROM])))}
     betas, drifts = {}, []
-    for error, run in runs.items():
-        if error in (0.0, QUIET):
-            continue
-        shift, drift = steering.edge_shift(base["edges"], run["edges"], SHIFT_FROM)
-        way = steering.direction(run["error"])
+    for error in sorted({error for error, _ in runs if error not in (0.0, QUIET)}):
+        values, shares = [], []
+        for phase in phases:
+            run, zero = runs[(error, phase)], runs[(0.0, phase)]
+            shift, drift = steering.edge_shift(zero["edges"], run["edges"], SHIFT_FROM)
+            values.append(steering.beta(shift, run["error"]))
+            shares.append(steering.charge_share(run["charge"], zero["charge"], run["error"], static["iosc"]))
+            drifts.append(abs(drift))
+        way = steering.direction(error)
         size = f"{abs(error) * 1e12:.0f}"
-        value = steering.beta(shift, run["error"])
-        betas[(end, size, way)] = value
-        drifts.append(abs(drift))
-        figures[f"beta_{way}_{size}ps_{end}"] = value
-        figures[f"share_{way}_{size}ps_{end}"] = steering.charge_share(
-            run["charge"], base["charge"], run["error"], static["iosc"])
-        figures[f"error_{way}_{size}ps_{end}"] = run["error"] * 1e12
+        mean, spread = steering.over_phases(values)
+        betas[(end, size, way)] = mean
+        figures[f"beta_{way}_{size}ps_{end}"] = mean
+        figures[f"beta_{way}_{size}ps_{end}_spread_pct"] = 100 * spread
+        figures[f"share_{way}_{size}ps_{end}"] = steering.over_phases(shares)[0]
+        figures[f"error_{way}_{size}ps_{end}"] = runs[(error, 0)]["error"] * 1e12
 
     # edge advance and net charge of one zero-error cycle, against none
-    quiet = runs[QUIET]
+    quiet = runs[(QUIET, 0)]
     shift, drift = steering.edge_shift(quiet["edges"], base["edges"], SHIFT_FROM)
     drifts.append(abs(drift))
     ip = static["iosc"] * (static["up"] + static["dn"]) / 2
@@ -226,6 +237,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at a time")
     parser.add_argument("--steer", type=Path, help="a candidate steering netlist in place of circuits/steer.sp")
     parser.add_argument("--workdir", type=Path, help="run folder, default build/steer/<corner>")
+    parser.add_argument("--half-ceiling", action="store_true",
+                        help="start every end at half the step ceiling, where the full one is known to stop")
     args = parser.parse_args()
 
     ctx = sim.context(args.corner, workdir=(args.workdir or sim.ROOT / "build/steer" / args.corner).resolve())
@@ -240,24 +253,25 @@ def main():
         raise sim.SimError(f"no control-range codes for corner {ctx.corner.name}")
     lines = ring.expanded(ctx.netlist)
     kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
-    errors = [0.0, QUIET] + [sign * size * 1e-12 for size in ERRORS_PS for sign in (1, -1)]
+    errors = [0.0] + [sign * size * 1e-12 for size in ERRORS_PS for sign in (1, -1)]
+    cases = [(QUIET, 0)] + [(error, phase) for phase in range(PHASES) for error in errors]
 
     # Every case of an end runs at one step ceiling, since edges compared
     # across ceilings would carry the ceiling's own frequency error. An end
     # with a run stopped by a time step too small (met at ff, -40 C) is run
     # again whole at half the ceiling.
     ends = CODES[ctx.corner.name]
-    ceilings = {end: 0 for end in ends}
+    ceilings = {end: int(args.half_ceiling) for end in ends}
     pulses = {}
     with ThreadPoolExecutor(args.jobs) as pool:
         statics = {end: pool.submit(static_run, ctx, lines, kit_path, end, code) for end, code in ends.items()}
         while len(pulses) < len(ends):
-            jobs = {end: {error: pool.submit(pulse_run, ctx, lines, kit_path, end, ends[end], error,
-                                             CEILINGS[ceilings[end]]) for error in errors}
+            jobs = {end: {case: pool.submit(pulse_run, ctx, lines, kit_path, end, ends[end], case[0],
+                                            CEILINGS[ceilings[end]], case[1]) for case in cases}
                     for end in ends if end not in pulses}
-            for end, cases in jobs.items():
+            for end, end_jobs in jobs.items():
                 try:
-                    pulses[end] = {error: job.result() for error, job in cases.items()}
+                    pulses[end] = {case: job.result() for case, job in end_jobs.items()}
                 except sim.SimError as failure:
                     if "Timestep too small" not in str(failure) or ceilings[end] + 1 == len(CEILINGS):
                         raise

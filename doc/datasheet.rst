@@ -104,8 +104,8 @@ Fine carry glitch, 255 to 256, tt      28 LSB            ``benches/dac.py --corn
 Band source headroom, ss               -79 mV            ``benches/dac.py --corner ss``         at least 0
 PFD reset overlap, tt, ss, ff          19.2, 23.8, 15.7  ``benches/detectors.py --corner X``    14 to 26 ps
 PFD to BBPD offset, tt                 -0.87 ps          ``benches/detectors.py --corner tt``   under 5 ps
-Steering β, tt, ss, ff, 5.6, 7.2 GHz   0.102 to 0.145    ``benches/steer.py --corner X``        0.095 to 0.16
-Steering up against dn, worst          11.7 %            ``benches/steer.py --corner X``        within 10 %
+Steering β, tt, ss, ff, 5.6, 7.2 GHz   0.107 to 0.144    ``benches/steer.py --corner X``        0.095 to 0.16
+Steering up against dn, worst          9.0 %             ``benches/steer.py --corner X``        within 10 %
 Logic bench                            0 of 787 failed   ``benches/logic.py``                   0
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
@@ -189,4 +189,4 @@ That CI took 36.6 minutes of wall time on 8 cores and 151 minutes of CPU (user a
 
 Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check).
 
-Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.102 to 0.145 of the error a cycle at 5.6 and 7.2 GHz at every corner, but they are 11.7 % apart at tt and ff at 7.2 GHz and 50 ps of error (doc/oscillator.rst, section 3.3). The model's bandwidths of 8.33 to 9.46 MHz were read with the former share of 0.1 and are not rerun.
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.107 to 0.144 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 9.0 %. Their charge into ``ctl`` differs by up to 9.0 %, and the loop's own runs stepped from lock are not rerun (doc/oscillator.rst, section 3.3). The model's bandwidths of 8.33 to 9.46 MHz were read with the former share of 0.1 and are not rerun.

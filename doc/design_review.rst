@@ -167,7 +167,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - The up steering source is in triode at ss, so its share falls to 0.072 at 250 µA against 0.098 for down.
      - The up source gets its own headroom, and the two shares agree within 5 % over the control range.
-     - Partly met. The up source is now a copy of its own wide PMOS diode, fed by a copy of the control diode, and keeps its headroom at ss. The steering bench, driven by the PFD at 5.6 and 7.2 GHz at tt, ss and ff, reads the up and down currents within 4.8 % of each other as mirror ratios (0.118 to 0.127 of I_osc), and their charge into ``ctl`` within 3.1 to 8.8 % at 50 ps, where each pulse moves ``ctl`` and with it its own current (doc/oscillator.rst, section 3.3; doc/failures.rst, F40 to F43). Listed as steer_share in signoff/pending.
+     - Partly met. The up source is now a copy of its own wide PMOS diode, fed by a copy of the control diode, and keeps its headroom at ss. The steering bench, driven by the PFD at 5.6 and 7.2 GHz at tt, ss and ff, reads the up and down currents within 5.1 % of each other as mirror ratios (0.118 to 0.127 of I_osc), and their charge into ``ctl`` within 1.8 to 9.0 % at 50 ps, where each pulse moves ``ctl`` and with it its own current (doc/oscillator.rst, section 3.3; doc/failures.rst, F40 to F44). Listed as steer_share in signoff/pending.
    * - DR16
      - high
      - Hot, the top bands run above the divider's window, where it divides by 3 and reads slow, so a search from band 31 stops at once.
@@ -242,7 +242,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - At β = 0.075 the sampled loop gives 5.7 MHz at σ_t = 1 ps and 1.9 dB of peaking at 0.5 ps.
      - β held within 0.095 to 0.16, with Ip / I_osc about 0.12.
-     - Ip / I_osc is now about 0.125 (5 over 3 fins against the control diode's 30 over 30), and the steering bench reads β of 0.102 to 0.145 at 5.6 and 7.2 GHz at every corner (doc/oscillator.rst, section 3.3). The model figures that follow were read with the former share of 0.1 and are not rerun. The model bench reads bandwidths of 8.33 to 9.46 MHz and peaking of at most 0.78 dB at every corner (datasheet, section 4.4). The planted fault steer_mirror, the mirror at four times its ratio, reads a bandwidth of at least 20 MHz at every corner and is caught by the row bandwidth in the clean-clone CI. β over the whole control range is not shown (steer_share in signoff/pending).
+     - Ip / I_osc is now about 0.125 (5 over 3 fins against the control diode's 30 over 30), and the steering bench reads β of 0.107 to 0.144 at 5.6 and 7.2 GHz at every corner (doc/oscillator.rst, section 3.3). The model figures that follow were read with the former share of 0.1 and are not rerun. The model bench reads bandwidths of 8.33 to 9.46 MHz and peaking of at most 0.78 dB at every corner (datasheet, section 4.4). The planted fault steer_mirror, the mirror at four times its ratio, reads a bandwidth of at least 20 MHz at every corner and is caught by the row bandwidth in the clean-clone CI. β over the whole control range is not shown (steer_share in signoff/pending).
    * - DR31
      - high
      - A saturating Gray counter that is never reset sticks at 511, so every calibration ends in CAL_FAIL, and it is unknown in the reset test.
@@ -297,7 +297,7 @@ The second build was read as at a design review: the changed netlists, the logic
      - high
      - β leaves 0.095 to 0.16. At ss, 125 °C, band 22, the up source takes 0.075 of I_osc against 0.083 down, and the loop's own runs stepped ±20 ps give β up of 0.079, 0.065 and 0.072 at tt, ss and ff against 0.102, 0.104 and 0.097 down.
      - Headroom and speed for the up source and a PFD gain near zero nearer 1, so that β up and down lie in 0.095 to 0.16 at small and large errors at every corner, read from transistor runs stepped both ways.
-     - Partly met. The steering bench, driven by the PFD at 5.6 and 7.2 GHz at every corner, reads β from 0.102 to 0.145 up and down at about 20 and 50 ps, inside 0.095 to 0.16, with the two reset stacks of the PFD and the up source of DR15. Up and dn are 9.1 % apart at ss and 11.7 % at tt and ff at 7.2 GHz and 50 ps. The PFD's gain near zero stays at 1.29 to 1.34. The loop bench's runs stepped from lock are not rerun. beta_up_corners and steer_share stay in signoff/pending, and band_headroom_ss is not moved, since ``ctl`` is unchanged.
+     - Partly met. The steering bench, driven by the PFD at 5.6 and 7.2 GHz at every corner, reads β from 0.107 to 0.144 up and down at about 20 and 50 ps, inside 0.095 to 0.16, with the two reset stacks of the PFD and the up source of DR15, each β the mean over four phases of the ring. Up and dn agree within 6.4 % (tt), 4.3 % (ss) and 9.0 % (ff). β moves by 8 to 24 % with the ring's phase at the pulse. The PFD's gain near zero stays at 1.29 to 1.34. The loop bench's runs stepped from lock are not rerun. beta_up_corners and steer_share stay in signoff/pending, and band_headroom_ss is not moved, since ``ctl`` is unchanged.
    * - DR39
      - high
      - A check that cannot run passes. A device current read after an ``op`` that failed holds the last Newton iterate and passed the ring bench's list of allowed errors, and ngspice exits 0 when d_cosim cannot open its logic because a run folder's capital letters were lowercased.

@@ -73,13 +73,14 @@ sources never switch off. The PMOS current parks in a diode replica of the
 reference stack, which holds its drain at ``ctl``. The NMOS current parks in a
 follower from ``vdd``.
 
-Both currents are copies of the control diode, so Ip follows I_osc, and they
-meet the same NMOS stack. The up current does not pass through the ring's NMOS
+Both currents are copies of the control diode, set by the same NMOS stack, so
+Ip follows I_osc. The up current does not pass through the ring's NMOS
 to PMOS mirror, which carries 4 to 9 % less than the control diode at ss. The
 PMOS diode runs at 0.3 to 0.8 µA a fin, where its V_SG (0.24 V at ss, 0.27 to
 0.28 V at tt, 0.30 to 0.31 V at ff in the gm/ID tables) is close to ``vdd`` -
-``ctl``, so the up source works at about its diode's own V_SD and stays
-saturated with ``ctl`` at its top at ss, where 0.223 V is left. ``ctlp`` is no
+``ctl``, so the up source works at about its diode's own V_SD. With ``ctl``
+at its top at ss, where 0.223 V is left, its mirror ratio is 0.118 against
+0.124 at 5.6 GHz (section 3.3). ``ctlp`` is no
 longer used inside the block. The port stays for the top level's wiring.
 
 Each switch gate is one NAND or NOR from its input. ``up`` and ``dn`` switch
@@ -213,34 +214,38 @@ before it, the same bench read 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and
 The steering bench drives the steering source from the PFD at both ends of the
 control range of each corner (section 4). The results are given in the
 following table (schematic, steering bench ``benches/steer.py --corner tt``,
-``ss`` and ``ff``). ``up 20`` to ``dn 50`` give β at errors of about ±20 and
-±50 ps. ``src`` is each current over the control diode's current with it held
-on, ``held`` the change of the diode's current when it is held on, ``q`` the
-charge steered into ``ctl`` per error and I_osc at 50 ps, and ``zero`` the
-charge of one zero-error cycle in ps of Ip.
+``ss`` and ``ff --half-ceiling``). ``up 20`` to ``dn 50`` give β at errors of
+about ±20 and ±50 ps, each the mean over four phases of the ring, and
+``spread`` the largest spread of the four over their mean, in %. ``src`` is
+each current over the control diode's current with it held on, ``held`` the
+change of the diode's current when it is held on, ``q`` the charge steered
+into ``ctl`` per error and I_osc at 50 ps, and ``zero`` the charge of one
+zero-error cycle in ps of Ip.
 
-======  =====  =====  =====  ======  ======  ======  ======  ======  ======  =======  =======  ======  ======  =====
-Corner  GHz    ctl    I_osc  up 20   dn 20   up 50   dn 50   src up  src dn  held up  held dn  q up    q dn    zero
-======  =====  =====  =====  ======  ======  ======  ======  ======  ======  =======  =======  ======  ======  =====
-tt      5.6    0.401  157    0.129   0.140   0.125   0.132   0.125   0.126   0.138    0.108    0.132   0.128   0.9
-tt      7.2    0.428  201    0.131   0.124   0.131   0.117   0.122   0.126   0.131    0.107    0.132   0.127   -0.5
-ss      5.6    0.409  141    0.125   0.129   0.122   0.124   0.124   0.125   0.126    0.102    0.134   0.130   1.9
-ss      7.2    0.442  181    0.114   0.121   0.112   0.102   0.118   0.124   0.109    0.096    0.133   0.129   -0.2
-ff      5.6    0.396  189    0.135   0.145   0.128   0.131   0.127   0.127   0.141    0.109    0.136   0.125   0.6
-ff      7.2    0.420  241    0.130   0.119   0.134   0.120   0.124   0.126   0.135    0.108    0.131   0.124   0.2
-======  =====  =====  =====  ======  ======  ======  ======  ======  ======  =======  =======  ======  ======  =====
+======  ===  =====  =====  =====  =====  =====  =====  ======  ======  ======  =======  =======  =====  =====  ====
+Corner  GHz  ctl    I_osc  up 20  dn 20  up 50  dn 50  spread  src up  src dn  held up  held dn  q up   q dn   zero
+======  ===  =====  =====  =====  =====  =====  =====  ======  ======  ======  =======  =======  =====  =====  ====
+tt      5.6  0.401  157    0.143  0.138  0.136  0.128  21      0.125   0.126   0.138    0.108    0.136  0.128  0.9
+tt      7.2  0.428  201    0.133  0.133  0.128  0.123  19      0.122   0.126   0.131    0.107    0.132  0.128  -0.5
+ss      5.6  0.409  141    0.140  0.139  0.129  0.124  19      0.124   0.125   0.126    0.102    0.138  0.130  1.9
+ss      7.2  0.442  181    0.118  0.120  0.107  0.108  21      0.118   0.124   0.109    0.096    0.132  0.130  -0.2
+ff      5.6  0.396  189    0.144  0.135  0.139  0.128  24      0.127   0.127   0.141    0.109    0.137  0.126  0.6
+ff      7.2  0.420  241    0.137  0.133  0.133  0.125  18      0.124   0.126   0.135    0.108    0.134  0.125  0.2
+======  ===  =====  =====  =====  =====  =====  =====  ======  ======  ======  =======  =======  =====  =====  ====
 
-Every β lies within 0.102 to 0.145, inside the 0.095 to 0.16 of the loop
-budget. On the source of the first build the same bench read 0.080 to 0.119,
-with 0.080 up and 0.082 dn at ss, 7.2 GHz and 50 ps (watchlock design failures, F40).
-The two currents agree within 4.8 % as mirror ratios, and their charge within
-3.1 to 8.8 % at 50 ps, where up pulses raise their own current through
-``ctl``. Up and dn are 9.1 % apart at ss and 11.7 % at tt and ff, at 7.2 GHz
-and 50 ps, which is over the 10 % aimed at (watchlock design failures, F43). A
-zero-error cycle steers at most 1.9 ps of Ip, against 7 to 18 ps for the
-servoed source of F26. ``held`` reads larger for up than for dn because a
-current held on moves I_osc by more than 10 %, and each source follows
-I_osc.
+Every β lies within 0.107 to 0.144, inside the 0.095 to 0.16 of the loop
+budget, and up and dn agree within 6.4 % at tt, 4.3 % at ss and 9.0 % at ff.
+On the source of the first build the same bench, with the measured cycle at
+one phase, read 0.080 to 0.119, with 0.080 up and 0.082 dn at ss, 7.2 GHz and
+50 ps (watchlock design failures, F40). The two currents agree within 5.1 % as
+mirror ratios. Their charge into ``ctl`` at 50 ps is 1.8 to 9.0 % larger for
+up, because an up pulse raises ``ctl`` and with it its own current, and a dn
+pulse lowers its own. β moves by 8 to 24 % with the phase of the ring at
+which a pulse falls (F44), and in the loop every pulse falls at one phase set
+by the divider's delay. A zero-error cycle steers at most 1.9 ps of Ip, against
+7 to 18 ps for the servoed source of F26. ``held`` reads larger for up than
+for dn because a current held on moves I_osc by more than 10 %, and each
+source follows I_osc.
 
 The larger share slows the ring further during a dn pulse. With dn held on at
 5.6 GHz the control diode carries 10.2 to 10.9 % less, about 5.0 GHz, against
@@ -311,12 +316,16 @@ The PFD drives the steering source as in the loop. Its ``ref`` and ``div``
 come from sources with 20 ps edges behind kit inverters (INVx2), and each
 output carries 0.5 fF of route. An ammeter between the steering source and
 ``ctl`` gives the steered charge. Each case is one transient of 4.9 ns with a
-zero-error cycle at 0.4 ns, which sets the PFD's state, and a measured cycle at
-1.4 ns with the divided clock 0, ±20 or ±50 ps from the reference, or with no
-edge at all. β is the mean shift of the ``clk`` rising edges from 2.4 ns to
-the end against the zero-error run, over the error measured at the PFD's
-inputs: an advance for a late divided clock (up) and a delay for an early one
-(dn). The bench fails if that shift still moves by more than 0.05 ps between
+zero-error cycle at 0.4 ns, which sets the PFD's state, and a measured cycle
+with the divided clock 0, ±20 or ±50 ps from the reference, or with no edge at
+all. The shift that a pulse leaves depends on where in the ring's cycle it
+falls, since ``ctl`` settles within a ring period, so the measured cycle is
+placed at four phases, at 1.4 ns and a quarter, a half and three quarters of a
+period (at 5.6 or 7.2 GHz) later. β at each phase is the mean shift of the
+``clk`` rising edges from 2.4 ns to the end against the zero-error run of the
+same phase, over the error measured at the PFD's inputs: an advance for a late
+divided clock (up) and a delay for an early one (dn). The figure is the mean
+over the four phases, and the spread over them is printed beside it. The bench fails if that shift still moves by more than 0.05 ps between
 the first and last third of the averaged edges. The shares held on come from
 operating points with ``up`` or ``dn`` held high. The charge share is the
 charge steered into ``ctl`` over the measured cycle beyond that of the
@@ -324,9 +333,9 @@ zero-error run, over the error and I_osc, and the run without an edge gives the
 charge of one zero-error cycle, in ps of Ip. Every case of an end runs at a 1 ps
 step ceiling, or at 0.5 ps for the whole end when a run stops with a time step
 too small (met at ff, -40 °C), since edges compared across ceilings would
-carry the ceilings' own frequency difference. The figures are computed in the
-package (``watchlock.steering``). The bench takes 5 minutes of CPU at tt and
-ss and about 12 at ff.
+carry the ceilings' own frequency difference. ``--half-ceiling`` starts every
+end at 0.5 ps, which the ff run of section 3.3 uses. The figures are computed in the
+package (``watchlock.steering``). The bench runs 44 decks a corner.
 
 5 Limits
 ========

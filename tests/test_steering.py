@@ -68,6 +68,23 @@ def test_static_shares():
     assert shares["dn"] == pytest.approx(0.095)
 
 
+def test_over_phases_gives_mean_and_spread():
+    mean, spread = steering.over_phases([0.10, 0.12, 0.14, 0.12])
+    assert mean == pytest.approx(0.12)
+    assert spread == pytest.approx(0.04 / 0.12)
+
+
+@pytest.mark.parametrize("values", [[0.12, 0.10, 0.14, 0.12], [0.14, 0.12, 0.12, 0.10]])
+def test_over_phases_does_not_depend_on_order(values):
+    assert steering.over_phases(values) == pytest.approx((0.12, 0.04 / 0.12))
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")], [[0.1, 0.2]], [0.1, -0.1]])
+def test_over_phases_refuses_garbled_values(values):
+    with pytest.raises(SteeringError):
+        steering.over_phases(values)
+
+
 def test_mirror_ratio_takes_either_sign():
     assert steering.mirror_ratio(25e-6, 200e-6) == pytest.approx(0.125)
     assert steering.mirror_ratio(-25e-6, 200e-6) == pytest.approx(0.125)

@@ -114,6 +114,23 @@ def static_shares(none, up, dn):
     return {"up": values["up"] / values["none"] - 1, "dn": 1 - values["dn"] / values["none"]}
 
 
+def over_phases(values):
+    """Mean of a figure taken at several ring phases, and its spread (max - min) over the mean.
+
+    A pulse moves the ring's edges by an amount that depends on where in the
+    ring's cycle it falls, so each case is run at several phases.
+    """
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or len(array) < 1:
+        raise SteeringError(f"phases need one series of 1 or more values, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise SteeringError("a phase value is NaN or inf")
+    mean = float(np.mean(array))
+    if mean == 0:
+        raise SteeringError("the mean over the phases is zero")
+    return mean, float(np.ptp(array) / abs(mean))
+
+
 def mirror_ratio(steered, diode):
     """The steered current over the control diode's current at the same operating point."""
     steered, diode = _number(steered, "steered current"), _number(diode, "diode current")
