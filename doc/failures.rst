@@ -192,14 +192,14 @@ A failing point now gives a failing figure. When the centre fails, both edges re
 F40 Up path short at ss, read with the PFD driving the steering source
 ======================================================================
 
-The steering bench now drives the steering source from the PFD itself, fed by a reference and a divided-clock edge at a set skew, at both ends of the control range (5.6 and 7.2 GHz) and at every corner (watchlock oscillator, section 4). On the source of the first build it read β from 0.080 (up, 50 ps, ss at 7.2 GHz) to 0.119 (dn, 20 ps, ff at 5.6 GHz), and up and dn up to 12.2 % apart (ff). At ss and 7.2 GHz the up source delivered 0.076 of I_osc held on against 0.078 for dn, because its 8-fin stack on ``ctlp`` and its switch share the 0.223 V between ``vdd`` and ``ctl``, and the stack copies the ring's PMOS diode, which carries 4 to 9 % less than the control diode at ss (DR14). β at 50 ps was 0.080 up and 0.082 dn there, both under 0.095. These figures were read with the measured cycle at one phase of the ring (F44).
+The steering bench now drives the steering source from the PFD itself, fed by a reference and a divided-clock edge at a set skew, at both ends of the control range (5.6 and 7.2 GHz) and at every corner (watchlock oscillator, section 4). On the source of the first build it read β from 0.080 (up, 50 ps, ss at 7.2 GHz) to 0.119 (dn, 20 ps, ff at 5.6 GHz), and up and dn up to 12.2 % apart (ff). At ss and 7.2 GHz the up source held on raised the control diode's current by 0.076 and dn held on lowered it by 0.078, because its 8-fin stack on ``ctlp`` and its switch share the 0.223 V between ``vdd`` and ``ctl``, and the stack copies the ring's PMOS diode, which carries 4 to 9 % less than the control diode at ss (DR14). β at 50 ps was 0.080 up and 0.082 dn there, both under 0.095. These figures were read with the measured cycle at one phase of the ring (F44). Over four phases the same source and PFD read β from 0.078 to 0.112 at ss, with 0.078 up against 0.086 dn at 7.2 GHz and 50 ps, as the design review found, and the up and dn mirror ratios there were 0.085 and 0.099. At tt they read 0.095 to 0.112, with up and dn within 4.8 %.
 
 At tt the same bench read β_up 0.104 to 0.107 and β_dn 0.098 to 0.108 at 20 ps, so the up path is not short there, while the design review's loop runs from lock read 0.079 up against 0.102 dn. The difference is not isolated. The PFD's net pulse rises 1.30 times the error within about 5 ps of its zero and about once beyond, so a run that settles a few picoseconds to one side of the PFD's zero sees the steep part on one side only. The loop bench's β at about 20 ps is read there later.
 
 F41 Up source from its own diode, first sizes
 =============================================
 
-The up source was given its own reference: a copy of the control diode (the dn sink's stack, gate ``ctl``) sinks its share of I_osc from a wide PMOS diode, 40 fins in series with 40, and the up source is an equal copy of that diode. At 0.3 to 0.8 µA a fin the diode's V_SG (0.24 V at ss, 0.27 to 0.28 V at tt, 0.30 to 0.31 V at ff from the gm/ID tables) is close to ``vdd`` - ``ctl``, so the copy works at about its diode's own V_SD and stays saturated at ss with ``ctl`` at its top. All figures below are from the steering bench on the schematic, with the measured cycle at one phase of the ring (F44).
+The up source was given its own reference: a copy of the control diode (the dn sink's stack, gate ``ctl``) sinks its share of I_osc from a wide PMOS diode, 40 fins in series with 40, and the up source is an equal copy of that diode. At 0.3 to 0.8 µA a fin the diode's V_SG (0.24 V at ss, 0.27 to 0.28 V at tt, 0.30 to 0.31 V at ff from the gm/ID tables) is close to ``vdd`` - ``ctl``, so the copy works at about its diode's own V_SD. At ss its mirror ratio is 0.118 with ``ctl`` at its top against 0.124 at 5.6 GHz. All figures below are from the steering bench on the schematic, with the measured cycle at one phase of the ring (F44).
 
 - With the up switch widened to 16 fins the up source held on rose from 0.076 to 0.089 of I_osc at ss and 7.2 GHz, but a zero-error cycle then left 7.4 ps of Ip (ss, 5.6 GHz) against 1.1 ps before, from the switch's channel charge. The switch stays at 8 fins (2.8 ps).
 - PMOS dn switches driven like the up switch cut β_up at 20 ps to 0.080 to 0.085 at ss, 21 % under dn, with 12.2 ps of Ip a zero-error cycle. Not kept.
@@ -219,4 +219,4 @@ With the sources of F41 gated by ``ctl`` itself, each pulse moves ``ctl`` and wi
 F44 Steering β read at one phase of the ring
 ============================================
 
-The steering bench first placed every measured cycle at 1.4 ns, so each pulse fell at one phase of the ring's cycle, and that phase differed from end to end and corner to corner. ``ctl`` settles in about 25 ps, well within a ring period of 139 to 179 ps, so the edge shift that a pulse leaves depends on where in the cycle it falls. At tt and 5.6 GHz, with the measured cycle moved by 45 and 90 ps, β_up at 50 ps read 0.125, 0.137 and 0.143 and β_dn 0.132, 0.117 and 0.127, so up over dn ran from 0.95 to 1.17 with the steering source unchanged. The 9.1 to 11.7 % gaps of F43 were read at one phase each. The bench now places the measured cycle at four phases a quarter of a ring period apart, gives β as their mean, and prints the spread over the phases. In the loop each pulse falls at one phase, set by the divider's delay, so the loop's β can lie anywhere within that spread. Over four phases the kept source of F41 reads β from 0.107 to 0.144 and up and dn within 6.4 % (tt), 4.3 % (ss) and 9.0 % (ff), with a spread over the phases of 8 to 24 % (watchlock oscillator, section 3.3).
+The steering bench first placed every measured cycle at 1.4 ns, so each pulse fell at one phase of the ring's cycle, and that phase differed from end to end and corner to corner. ``ctl`` settles in a fraction of a ring period of 139 to 179 ps (about 25 ps, estimated from its load and the control diode's gm), so the edge shift that a pulse leaves depends on where in the cycle it falls. At tt and 5.6 GHz, with the measured cycle moved by 45 and 90 ps, β_up at 50 ps read 0.125, 0.137 and 0.143 and β_dn 0.132, 0.117 and 0.127, so up over dn ran from 0.95 to 1.17 with the steering source unchanged. The 9.1 to 11.7 % gaps of F43 were read at one phase each. The bench now places the measured cycle at four phases a quarter of a ring period apart, gives β as their mean, and prints the spread over the phases. In the loop each pulse falls at one phase, set by the divider's delay, so the loop's β can lie anywhere within that spread. Over four phases the kept source of F41 reads β from 0.107 to 0.144 and up and dn within 6.4 % (tt), 4.3 % (ss) and 9.0 % (ff), with a spread over the phases of 8 to 24 % (watchlock oscillator, section 3.3).

@@ -235,9 +235,10 @@ ff      7.2  0.420  241    0.137  0.133  0.133  0.125  18      0.124   0.126   0
 
 Every β lies within 0.107 to 0.144, inside the 0.095 to 0.16 of the loop
 budget, and up and dn agree within 6.4 % at tt, 4.3 % at ss and 9.0 % at ff.
-On the source of the first build the same bench, with the measured cycle at
-one phase, read 0.080 to 0.119, with 0.080 up and 0.082 dn at ss, 7.2 GHz and
-50 ps (watchlock design failures, F40). The two currents agree within 5.1 % as
+On the source and PFD of the first build the same bench read 0.078 to 0.112
+at ss, with 0.078 up against 0.086 dn at 7.2 GHz and 50 ps and mirror ratios
+of 0.085 up and 0.099 dn there, and 0.095 to 0.112 at tt (watchlock design
+failures, F40). The two currents agree within 5.1 % as
 mirror ratios. Their charge into ``ctl`` at 50 ps is 1.8 to 9.0 % larger for
 up, because an up pulse raises ``ctl`` and with it its own current, and a dn
 pulse lowers its own. β moves by 8 to 24 % with the phase of the ring at
