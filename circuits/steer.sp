@@ -11,7 +11,7 @@
 * ---------------------------------------------------------------------------
 
 * up reference, a copy of the control diode into a wide PMOS diode
-Nnref1    nrefmid  ctl      vss      vss  nmos_lvt   l=20n  nfin=5    $ 5 over 3 against 30 over 30, Ip about 0.125 I_osc
+Nnref1    nrefmid  ctl      vss      vss  nmos_lvt   l=20n  nfin=4    $ 4 over 3 against 30 over 30; 5 over 3 put the model at 12.8 MHz at ff
 Nnref2    pgate    ctl      nrefmid  vss  nmos_lvt   l=20n  nfin=3    $ top of the same stack as the dn sink
 Nprefd1   prefmid  pgate    vdd      vdd  pmos_lvt   l=20n  nfin=40   $ 0.3 to 0.8 uA a fin, V_SG 0.24 to 0.31 V, near vdd - ctl
 Nprefd2   pgate    pgate    prefmid  vdd  pmos_lvt   l=20n  nfin=40   $ stacked for output resistance
@@ -21,7 +21,7 @@ Npsrc1    psrcmid  pgate    vdd      vdd  pmos_lvt   l=20n  nfin=40   $ 1:1, gm/
 Npsrc2    psrc     pgate    psrcmid  vdd  pmos_lvt   l=20n  nfin=40   $ 1:1
 
 * dn sink, the same stack as the up reference
-Nnsnk1    nsnkmid  ctl      vss      vss  nmos_lvt   l=20n  nfin=5    $ as Nnref1
+Nnsnk1    nsnkmid  ctl      vss      vss  nmos_lvt   l=20n  nfin=4    $ as Nnref1
 Nnsnk2    nsnk     ctl      nsnkmid  vss  nmos_lvt   l=20n  nfin=3    $ as Nnref2
 
 * ---------------------------------------------------------------------------
@@ -74,7 +74,7 @@ Nnsw2     npark    dnoff    nsnk     vss  nmos_slvt  l=20n  nfin=16   $ as Nnsw1
 
 * replica of the control diode holds ppark near ctl
 Nppark1   ppark    ppark    pparkmid vss  nmos_lvt   l=20n  nfin=3    $ the up reference's stack, V_GS = ctl at Ip
-Nppark2   pparkmid ppark    vss      vss  nmos_lvt   l=20n  nfin=5    $ as Nnref1
+Nppark2   pparkmid ppark    vss      vss  nmos_lvt   l=20n  nfin=4    $ as Nnref1
 
 * follower from vdd holds npark a little below ctl
 Nnpark    vdd      vdd      npark    vss  nmos_lvt   l=20n  nfin=5    $ V_GS about vdd - ctl at Ip
