@@ -7,7 +7,7 @@ watchlock datasheet
 
 watchlock is an integer-N hybrid PLL that multiplies a 400 MHz reference by N = 14, 16 or 18 to give 5.6, 6.4 or 7.2 GHz for the PHY of a wide stacked-memory interface. It is a pre-layout design on the ASAP7 predictive FinFET models, at 0.7 V ±5 % and -40 to 125 °C.
 
-A three-stage current-starved ring sets its speed from one control current at ``ctl``. The band DAC (5 bits) and the fine DAC (9 bits) source that current, and a steering source adds or removes Ip, about 0.125 I_osc, for exactly the length of each PFD pulse. Ip is mirrored from the ring's own control diode, so the proportional gain holds over bands, codes and corners. The integral path is digital. A StrongARM bang-bang detector gives one decision per reference cycle to an accumulator with 9 integer and 10 fractional bits, and a first-order error-feedback modulator rounds it to the fine code.
+A three-stage current-starved ring sets its speed from one control current at ``ctl``. The band DAC (5 bits) and the fine DAC (9 bits) source that current, and a steering source adds or removes Ip, about 0.115 I_osc, for exactly the length of each PFD pulse. Ip is mirrored from the ring's own control diode, so the proportional gain holds over bands, codes and corners. The integral path is digital. A StrongARM bang-bang detector gives one decision per reference cycle to an accumulator with 9 integer and 10 fractional bits, and a first-order error-feedback modulator rounds it to the fine code.
 
 The feedback divider starts with the process-compensated dynamic divide-by-2 of A Power-Efficient 5.6-GHz Process-Compensated CMOS Frequency Divider, followed by a TSPC counter that divides by 7, 8 or 9. The block sections describe each block: bias (doc/bias.rst), DACs (doc/dac.rst), ring and steering source (doc/oscillator.rst), detectors and output buffer (doc/detectors.rst), divider (doc/divider.rst) and logic (doc/logic.rst).
 
@@ -87,53 +87,53 @@ model_error_pct, the figure of the row model_agreement, is the larger of the two
 4.1.3 Figures
 ~~~~~~~~~~~~~
 
-The figures at each corner are listed in the following table, from one run of the loop bench at each corner on this machine (``python3 benches/loop.py --corner X``), not from a clean-clone CI.
+The figures at each corner are listed in the following table, from one run of the loop bench at each corner on this machine with the steering sinks of 4 over 3 fins (``python3 benches/loop.py --corner X``). The clean-clone CI of the same code printed the same figures, CPU times aside (1385, 1291 and 1552 s there, section 5).
 
 =====================================  ===============  ===============  ===============  ===============
 Figure                                 tt               ss               ff               Limit
 =====================================  ===============  ===============  ===============  ===============
-Held error, last 40 cycles (settling)  3.90 ps          6.19 ps          3.03 ps          under 20 ps
-Settled error, mean (settling)         -0.02 ps         -0.99 ps         0.77 ps
-Early decisions, share (settling)      0.775            0.775            0.525
+Held error, last 40 cycles (settling)  2.29 ps          5.46 ps          2.64 ps          under 20 ps
+Settled error, mean (settling)         0.42 ps          -1.43 ps         0.86 ps
+Early decisions, share (settling)      0.725            0.950            0.425
 Slipped cycles, three transistor runs  0                0                0                0
-Share removed a cycle, run from lock   0.164            0.138            0.134            at least 0.03
-β up, stepped runs (transistors)       0.090            0.072            0.086            at least 0.03
-β down, stepped runs (transistors)     0.125            0.129            0.115            at least 0.03
-Common point less settled error        2.48 ps          5.35 ps          4.86 ps
-β up, stepped runs (model)             0.082            0.048            0.091
-β down, stepped runs (model)           0.137            0.130            0.132
-Stepped comparison                     9.52 %           32.92 %          14.44 %
-Settling comparison                    20.0 %            19.23 %          25.74 %
-τ, settling run and model              28.5, 22.8 ns    33.4, 27.0 ns    27.7, 20.6 ns
-e∞ difference, model less settling     5.86 ps          9.48 ps          4.63 ps
-Model error (model_error_pct)          20.0 %            32.92 %          25.74 %          under 20 %
-Reference spur (run from lock)         -56.6 dBc        -54.4 dBc        -56.6 dBc        under -35 dBc
-Supply power (run from lock)           1.81 mW          1.62 mW          2.27 mW          under 20 mW at tt
-Frequency offset (run from lock)       -0.012 %         -0.015 %         -0.014 %         within 0.05 %
-Preset band, fine code                 22, 274.62       22, 242.88       22, 193.17
-Fine LSB at the preset                 3.576 MHz        3.581 MHz        3.456 MHz
-γ over the wide code pair              1.019            0.972            1.033
+Share removed a cycle, run from lock   0.178            0.172            0.143            at least 0.03
+β up, stepped runs (transistors)       0.109            0.092            0.110            at least 0.03
+β down, stepped runs (transistors)     0.142            0.155            0.133            at least 0.03
+Common point less settled error        2.35 ps          3.15 ps          4.49 ps
+β up, stepped runs (model)             0.109            0.086            0.118
+β down, stepped runs (model)           0.161            0.147            0.146
+Stepped comparison                     13.38 %          6.72 %           9.46 %
+Settling comparison                    19.40 %          21.80 %          21.55 %
+τ, settling run and model              24.4, 19.6 ns    28.6, 22.4 ns    23.8, 18.6 ns
+e∞ difference, model less settling     4.56 ps          8.20 ps          3.71 ps
+Model error (model_error_pct)          19.40 %          21.80 %          21.55 %          under 20 %
+Reference spur (run from lock)         -57.9 dBc        -54.9 dBc        -55.6 dBc        under -35 dBc
+Supply power (run from lock)           1.83 mW          1.64 mW          2.29 mW          under 20 mW at tt
+Frequency offset (run from lock)       -0.010 %         -0.012 %         -0.013 %         within 0.05 %
+Preset band, fine code                 22, 274.64       22, 242.91       22, 193.18
+Fine LSB at the preset                 3.552 MHz        3.585 MHz        3.462 MHz
+γ over the wide code pair              1.019            0.972            1.032
 Leg code trimmed at the corner         5                11               2
-Steering shares up, down (model)       0.082, 0.098     0.064, 0.086     0.086, 0.106
-Settling run ceiling                   10 ps            10 ps            5 ps
-CPU: preset, model, settling run       94, 85,          97, 84,          75, 135,
-                                       242 s            228 s            390 s
-CPU: runs from lock, -5, +20, -20 ps   344, 244,        309, 262,        442, 316,
-                                       280 s            272 s            304 s
-CPU: state, alignment, judging         50 s             44 s             49 s
-CPU, whole bench                       1339 s           1297 s           1710 s           30 minutes
+Steering shares up, down (model)       0.101, 0.114     0.086, 0.103     0.103, 0.118
+Settling run ceiling                   10 ps            10 ps            10 ps
+CPU: preset, model, settling run       88, 90,          100, 84,         74, 135,
+                                       262 s            244 s            286 s
+CPU: runs from lock, -5, +20, -20 ps   351, 257,        331, 236,        396, 286,
+                                       254 s            232 s            287 s
+CPU: state, alignment, judging         46 s             42 s             51 s
+CPU, whole bench                       1348 s           1269 s           1516 s           30 minutes
 =====================================  ===============  ===============  ===============  ===============
 
-The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. The early decisions over the settling run's judged cycles are one-sided, with runs of up to 31 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit.
+The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. The early decisions over the settling run's judged cycles are one-sided, with runs of up to 38 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit.
 
-On transistors the stepped runs remove 0.090 (tt), 0.072 (ss) and 0.086 (ff) of a positive error a cycle (up path) and 0.125, 0.129 and 0.115 of a negative one, about a common point 2.5 to 5.3 ps above the settling run's error. The model removes 0.082, 0.048 and 0.092 up and 0.137, 0.130 and 0.132 down, so the stepped comparison reads 9.5 % (tt), 32.9 % (ss) and 14.4 % (ff). At ss the model's up path removes a third less than the transistors' although its up share from short pulses, 0.064, lies above the 0.057 that the stepped runs' own pulses give, so the missing part there lies in the PFD and the overlap rather than in the share (doc/failures.rst, F39). The settling comparison reads 20.0 % (tt, printed as 20 at four digits, where the printed τ of 28.49 and 22.79 ns give 20.01 %), 19.23 % (ss) and 25.74 % (ff), because the model's shares from short pulses make it settle faster than the settling run on the 100 ps step (F37). model_error_pct is therefore 20.0 % (tt), 32.92 % (ss) and 25.74 % (ff), set by the settling comparison at tt and ff and by the stepped comparison at ss, and the row model_agreement is not met at ss and ff and sits at its limit at tt (model_against_transistors in signoff/pending).
+On transistors the stepped runs remove 0.109 (tt), 0.092 (ss) and 0.110 (ff) of a positive error a cycle (up path) and 0.142, 0.155 and 0.133 of a negative one, about a common point 2.4 to 4.5 ps above the settling run's error. The model removes 0.109, 0.086 and 0.118 up and 0.161, 0.147 and 0.146 down, so the stepped comparison reads 13.38 % (tt), 6.72 % (ss) and 9.46 % (ff). The up and down paths of the transistor loop differ by 17 to 41 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.95 to 0.99 above its zero and 1.23 to 1.35 below it, against about 1.3 on both sides in the detector decks, so the gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison reads 19.40 % (tt), 21.80 % (ss) and 21.55 % (ff), because the model's shares from short pulses make it settle faster than the settling run on the 100 ps step (F37). model_error_pct is therefore 19.40 %, 21.80 % and 21.55 %, set by the settling comparison at every corner, and the row model_agreement is met at tt only (model_against_transistors in signoff/pending). The first steering source, one tenth of the ring's control devices, read β up of 0.090, 0.072 and 0.086 and model_error_pct of 20.0 %, 32.92 % and 25.74 % in the same bench (F37).
 
 The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the same loop bench run at tt (the settling run, the run from lock and both stepped runs).
 
 4.1.4 Whole transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling run is, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). Its figures at each corner are listed in the following table, from one run of the target at each corner on this machine. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run, with the model's shares from short pulses.
+The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling run is, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). Its figures at each corner are listed in the following table, from one run of the target at each corner on this machine with the first steering source, one tenth of the ring's control devices, before the sinks of 4 over 3 fins. The target was not run again with those sinks. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run, with the model's shares from short pulses.
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss               ff
@@ -158,7 +158,7 @@ The behavioural loop (``python3 model/loop_behavioural.py``), with every block b
 4.1.5 Cost
 ~~~~~~~~~~
 
-The bench's CPU at each corner is listed in the table of section 4.1.3. The three runs from lock take 888 to 1111 s together, against 431 to 505 s for the one run from lock in the last clean-clone CI, where the whole bench took 1348 s (tt), 1287 s (ss) and 1446 s (ff). Four changes pay for the stepped runs (doc/failures.rst, F38): the stepped runs last 14 cycles, the shortest at which the joint fit holds, the settling run steps at a 10 ps ceiling, 5 ps where 10 ps stalls (ff), the settling run's core goes to its 10 GΩ shunt at once, and the three runs share one alignment. The whole bench now takes 1339 (tt), 1297 (ss) and 1710 (ff) s, 265 s more over the three corners than in that CI. With the rest of that CI unchanged (9174 s of CPU), CI would take about 157.3 minutes of CPU, under the 160 minutes of section 5. This is an estimate from runs on this machine, not a CI run. The runs from lock run in parallel threads (``--jobs``, 3 by default), which shortens the wall time and leaves the CPU as it is.
+The bench's CPU at each corner is listed in the table of section 4.1.3. The three runs from lock take 842 to 1021 s together, against 431 to 505 s for the one run from lock in the previous clean-clone CI, where the whole bench took 1348 s (tt), 1287 s (ss) and 1446 s (ff). Four changes pay for the stepped runs (doc/failures.rst, F38): the stepped runs last 14 cycles, the shortest at which the joint fit holds, the settling run steps at a 10 ps ceiling, with 5, 2 and 1 ps where it stalls, the settling run's core goes to its 10 GΩ shunt at once, and the three runs share one alignment. The whole bench now takes 1348 s (tt), 1269 s (ss) and 1516 s (ff). The runs from lock run in parallel threads (``--jobs``, 3 by default), which shortens the wall time and leaves the CPU as it is.
 
 4.2 Block figures
 -----------------
@@ -178,8 +178,8 @@ Fine carry glitch, 255 to 256, tt      28 LSB            ``benches/dac.py --corn
 Band source headroom, ss               -79 mV            ``benches/dac.py --corner ss``         at least 0
 PFD reset overlap, tt, ss, ff          19.2, 23.8, 15.7  ``benches/detectors.py --corner X``    14 to 26 ps
 PFD to BBPD offset, tt                 -0.87 ps          ``benches/detectors.py --corner tt``   under 5 ps
-Steering β, tt, ss, ff, 5.6, 7.2 GHz   0.107 to 0.144    ``benches/steer.py --corner X``        0.095 to 0.16
-Steering up against dn, worst          9.0 %             ``benches/steer.py --corner X``        within 10 %
+Steering β, tt, ss, ff, 5.6, 7.2 GHz   0.099 to 0.131    ``benches/steer.py --corner X``        0.095 to 0.16
+Steering up against dn, worst          8.7 %             ``benches/steer.py --corner X``        within 10 %
 Logic bench                            0 of 787 failed   ``benches/logic.py``                   0
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
@@ -226,41 +226,43 @@ The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator
 Figure                                 tt          ss          ff          Limit
 =====================================  ==========  ==========  ==========  =================
 Fine span over drift, worst band       4.93        5.97        3.09        at least 1
-Bandwidth, lowest                      8.71 MHz    8.33 MHz    9.31 MHz    6 to 12 MHz
-Bandwidth, highest                     8.80 MHz    8.40 MHz    9.46 MHz    6 to 12 MHz
-Peaking, largest                       0.73 dB     0.78 dB     0.51 dB     under 1.5 dB
-Ramp error, largest                    2.81 ps     3.55 ps     2.73 ps     under 50 ps
+Bandwidth, lowest                      10.06 MHz   9.46 MHz    11.12 MHz   6 to 12 MHz
+Bandwidth, highest                     10.18 MHz   9.59 MHz    11.41 MHz   6 to 12 MHz
+Peaking, largest                       0.46 dB     0.61 dB     0.42 dB     under 1.5 dB
+Ramp error, largest                    2.75 ps     3.55 ps     2.59 ps     under 50 ps
 Slips in the ramps                     0           0           0           0
-Cycles to LOCK, N = 14, 16, 18         10123,      13323,      9739,
-                                       8587,       10379,      8843,
-                                       10123       9995        7179
+Cycles to LOCK, N = 14, 16, 18         9995,       11147,      9739,
+                                       8459,       10379,      7947,
+                                       10123       9867        7179
 Cold starts that fail (own row)        0           0           0           0
-CPU, whole bench                       377 s       362 s       390 s
+CPU, whole bench                       402 s       390 s       408 s
 =====================================  ==========  ==========  ==========  =================
+
+With the steering sinks of 4 over 3 fins the bandwidth lies within 15 % of the 12 MHz limit at tt and ff (10.18 and 11.41 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). The model bench takes its steering shares from 100 ps pulses, so its bandwidth is that of long pulses, while the loop bench's model takes its shares from short pulse pairs (section 4.1).
 
 5 Verification cost
 ===================
 
-The CPU time of each bench run in the clean-clone CI of the final netlists is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators it waited for.
+The CPU time of each bench run in the clean-clone CI of 944a910 (steering sinks of 4 over 3 fins, the loop bench with its runs stepped from lock) is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators it waited for. Later commits changed only documents and signoff/pending.
 
 ======================  ===========  =======================================  ==========
 Bench                   Runs in CI   CPU a run                                CPU in all
 ======================  ===========  =======================================  ==========
-ring                    6            77 s (ff, 125 °C) to 255 s (ff, -40 °C)  868 s
-divider                 6            128 to 144 s                             809 s
-model                   3            402 to 443 s                             1261 s
-loop                    3            1348 s (tt), 1287 s (ss), 1446 s (ff)    4081 s
-logic                   1            80 s                                     80 s
-divider_phases fault    6            29 to 105 s                              444 s
-leg_wrap fault          1            76 s                                     76 s
-steer_mirror fault      3            377 to 409 s                             1164 s
+ring                    6            76 s (ss, 125 °C) to 232 s (ff, -40 °C)  838 s
+divider                 6            116 to 129 s                             741 s
+model                   3            387 to 403 s                             1192 s
+loop                    3            1385 s (tt), 1291 s (ss), 1552 s (ff)    4228 s
+logic                   1            73 s                                     73 s
+divider_phases fault    6            25 to 103 s                              423 s
+leg_wrap fault          1            74 s                                     74 s
+steer_mirror fault      3            373 to 390 s                             1153 s
 ======================  ===========  =======================================  ==========
 
-That CI took 38.3 minutes of wall time on 8 cores and 153 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9174 s), of which the benches and faults above are 8783 s and the compiled models and pytest the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 4 %. Against the previous clean-clone CI, the logic bench costs 80 s instead of 42 s, for its ratio-change cases and its tables per temperature end, and the divider_phases fault 444 s instead of 773 s, because a walk whose centre fails now ends early. The model bench costs 402 to 443 s a corner instead of 362 to 390 s, and the cause was not measured. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 41 minutes there. The whole run ended in SIGNOFF OPEN, with every failed row on the pending list and all three planted faults caught.
+That CI took 29.2 minutes of wall time on 8 cores and 150.5 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9030 s), of which the benches and faults above are 8721 s and the compiled models and pytest (715 cases) the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 6 %. Against the clean-clone CI of ba75d49 (38.3 minutes, 9174 s), the loop bench costs 4228 s instead of 4081 s for its two runs stepped from lock, paid for by the 10 ps settling ceiling and the shared alignment (doc/failures.rst, F38), and the model bench 1192 s instead of 1261 s. The loop bench at ff takes 26 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 44 minutes there (loop_cpu_margin). The whole run ended in SIGNOFF OPEN, spec 18 of 25, with every failed row on the pending list (model_agreement among them) and all three planted faults caught; the locked limits compared equal.
 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check), and the model misses the transistor runs stepped from lock by 32.9 % at ss and the settling run by 25.7 % at ff, so model_agreement is not met there (model_against_transistors).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met except model_agreement. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The model settles the 100 ps step faster than the settling run by 19.40 % (tt), 21.80 % (ss) and 21.55 % (ff) against a limit of 20 %, while it matches the transistor runs stepped 20 ps each way from lock within 13.4, 6.7 and 9.5 % (model_agreement, model_against_transistors). The loop bench's judged decisions do not alternate yet (loop_alternation), the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check), and the whole run has not been repeated with the steering sinks of 4 over 3 fins (loop_full_rerun).
 
-Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.107 to 0.144 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 9.0 %. Their charge into ``ctl`` differs by up to 9.0 %, and the loop's own runs stepped from lock are not rerun (doc/oscillator.rst, section 3.3). The model's bandwidths of 8.33 to 9.46 MHz were read with the former share of 0.1 and are not rerun.
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.092 to 0.110 up and 0.133 to 0.155 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).

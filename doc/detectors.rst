@@ -120,7 +120,8 @@ is late. Pulse widths are taken at vdd/2. The figures are defined as follows:
 
 The results are listed in the following table (schematic, detectors bench
 ``benches/detectors.py --corner tt``, ``ss`` and ``ff``, run on the PFD with the
-two reset stacks and the steering source of 5 over 3 fins).
+two reset stacks and the steering source of 5 over 3 fins, whose switch
+drive, the PFD's load, is the same with the sinks of 4 over 3 fins kept).
 
 =======================  =======================================  =======  =======  =======
 Figure                   Meaning                                  tt       ss       ff

@@ -196,6 +196,8 @@ The model took its steering shares from one 100 ps pulse of each source. Near lo
 
 The loop bench now fits the model's shares from such pairs (first attempt at the model against the transistors, DR37). Against the transistor runs stepped 20 ps each way from lock, the model then reads β_up 0.082 and β_down 0.137 at tt against 0.090 and 0.125 on transistors, a stepped comparison of 9.5 %. At ss it reads 0.048 and 0.130 against 0.072 and 0.129 (32.9 %), and at ff 0.092 and 0.132 against 0.086 and 0.115 (14.4 %) (loop bench at each corner). On the 100 ps step the model with the short-pulse shares settles faster than before: against the whole transistor run it reads 8.68 % (tt), 7.39 % (ss) and 13.13 % (ff) (make loop-full), against 5.0 % at ss and 4.4 % at ff with the 100 ps shares in the design review's runs, and against the settling run 20.0 % (tt), 19.23 % (ss) and 25.74 % (ff), against 14.47 %, 18.20 % and 12.54 % with the 100 ps shares in the clean-clone CI. The large step is steered by long pulses and the settling part by short ones, so no single pair of shares serves both. The model bench still takes its shares from 100 ps pulses, so its bandwidth is that of long pulses.
 
+With the steering sinks of 4 over 3 fins (F41) the loop bench reads β_up 0.109 and β_down 0.142 on transistors against 0.109 and 0.161 in the model at tt, 0.092 and 0.155 against 0.086 and 0.147 at ss, and 0.110 and 0.133 against 0.118 and 0.146 at ff, stepped comparisons of 13.4 %, 6.7 % and 9.5 %. The settling comparison reads 19.40 %, 21.80 % and 21.55 %, so model_error_pct is 19.40 % (tt), 21.80 % (ss) and 21.55 % (ff), and the row model_agreement is met at tt only (loop bench at each corner).
+
 F38 Loop bench over its CPU share with the stepped runs
 =======================================================
 
@@ -206,7 +208,7 @@ The first loop bench run with two runs stepped 20 ps from lock, each 20 referenc
 - The settling run's core, whose plain operating point failed at tt, ss and ff in every run after 45 to 48 s of CPU, goes to the 10 GΩ shunt at once. Its figures do not change, because the failed point gave nothing to the run.
 - The three runs from lock share one alignment of the whole deck and one initial state.
 
-With these changes the whole bench took 1339 s (tt), 1297 s (ss) and 1710 s (ff) of CPU, of which 888 to 1111 s the three runs from lock, against 1348, 1287 and 1446 s in the clean-clone CI, 265 s more over the three corners. The settling run at ff stalled at 10 ps and ran at 5 ps. With the rest of that CI unchanged, CI would take about 157.3 minutes of CPU.
+With these changes the whole bench took 1339 s (tt), 1297 s (ss) and 1710 s (ff) of CPU, of which 888 to 1111 s the three runs from lock, against 1348, 1287 and 1446 s in the clean-clone CI, 265 s more over the three corners. The settling run at ff stalled at 10 ps and ran at 5 ps. With the rest of that CI unchanged, CI would take about 157.3 minutes of CPU. With the steering sinks of F41 the bench took 1347 s (tt), 1269 s (ss) and 1516 s (ff), and the settling run at ff ran at 10 ps.
 
 F39 Ring phase and PFD in the loop
 ==================================
@@ -234,7 +236,10 @@ The up source was given its own reference: a copy of the control diode (the dn s
 - With the up switch widened to 16 fins the up source held on rose from 0.076 to 0.089 of I_osc at ss and 7.2 GHz, but a zero-error cycle then left 7.4 ps of Ip (ss, 5.6 GHz) against 1.1 ps before, from the switch's channel charge. The switch stays at 8 fins (2.8 ps).
 - PMOS dn switches driven like the up switch cut β_up at 20 ps to 0.080 to 0.085 at ss, 21 % under dn, with 12.2 ps of Ip a zero-error cycle. Not kept.
 - Reference and dn sink of 4 over 4 fins (0.133 of I_osc) put every β at ss within 0.111 to 0.143, but read 0.157 at tt and 0.160 at ff (dn, 20 ps, 5.6 GHz, with the PFD of the first build), at the upper limit, and up and dn 9.1 to 11.6 % apart. Not kept.
-- 4 over 3 fins read 0.0955 at ss (dn, 50 ps, 7.2 GHz), and 0.0938 with the PFD of F42. 5 over 3 fins was kept.
+- 4 over 3 fins read 0.0955 at ss (dn, 50 ps, 7.2 GHz), and 0.0938 with the PFD of F42, at one phase of the ring.
+- 5 over 3 fins put every β within 0.107 to 0.144 over four phases of the ring, but the model bench, which fits its shares at each corner, then read bandwidths of 11.13 to 11.40 MHz at tt, 10.33 to 10.50 MHz at ss and 12.57 to 12.84 MHz at ff, over the row's 12 MHz at ff (model bench on that netlist). Not kept.
+
+Sinks of 4 over 3 fins, with the up park replica to match, were kept. Over four phases of the ring they read β from 0.099 to 0.131, with up and dn within 6.3 % (tt), 4.4 % (ss) and 8.7 % (ff) (steering bench), and the model bench reads bandwidths of 10.06 to 10.18 MHz (tt), 9.46 to 9.59 MHz (ss) and 11.12 to 11.41 MHz (ff). Both the floor of β at ss and the bandwidth at ff are now within 5 % of their limits, because β still moves by 1.3 times between the corners and ends.
 
 F42 PFD reset stack order
 =========================

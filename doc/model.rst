@@ -359,7 +359,8 @@ threshold field of LOCK_CFG stays at 0.
 ---------------------------------
 
 The figures of the sign-off bench are given in the following table (model,
-the sign-off bench ``model`` in the last clean-clone CI, with the parameters
+the sign-off bench ``model`` at each corner with the steering sinks of 4 over
+3 fins, whose clean-clone CI of 944a910 printed the same figures, with the parameters
 from its own fit of the schematic blocks, the boost at its reset value of 2 Ki
 after 12 equal decisions, the steering shares measured on the ring fed by its
 own bias and DACs, and the PFD's excess at large errors measured on each
@@ -371,19 +372,19 @@ bandwidth.
 ===================================================  ==============  ==============  ==============
 Figure                                               tt              ss              ff
 ===================================================  ==============  ==============  ==============
-span_over_drift, bands serving 5.6 and 7.2 GHz       4.93, 5.68      5.97, 6.19      3.20, 3.09
-bandwidth_mhz, sigma_t = 1 ps, boost default         8.71 (0.03)     8.33 (0.12)     9.43 (0.10)
-bandwidth_mhz, sigma_t = 1 ps, boost disabled        8.80 (0.10)     8.40 (0.01)     9.38 (0.10)
-bandwidth_mhz, sigma_t = 0.5 ps, boost default       8.73 (0.73)     8.33 (0.78)     9.31 (0.51)
-bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      8.75 (0.47)     8.39 (0.43)     9.46 (0.35)
-ramp_error_ps, N = 18 up, N = 18 down                2.68, 2.47      3.29, 3.42      2.73, 1.89
-ramp_error_ps, N = 14 up, N = 14 down                2.81, 2.48      3.55, 3.39      2.64, 2.07
+span_over_drift, bands serving 5.6 and 7.2 GHz       4.933, 5.684    5.972, 6.186    3.205, 3.095
+bandwidth_mhz, sigma_t = 1 ps, boost default         10.06 (0.05)    9.46 (0.08)     11.31 (0.17)
+bandwidth_mhz, sigma_t = 1 ps, boost disabled        10.11 (0.05)    9.50 (0.00)     11.41 (0.12)
+bandwidth_mhz, sigma_t = 0.5 ps, boost default       10.12 (0.46)    9.52 (0.61)     11.12 (0.42)
+bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      10.18 (0.30)    9.59 (0.29)     11.34 (0.28)
+ramp_error_ps, N = 18 up, N = 18 down                2.66, 2.43      3.33, 3.49      2.59, 2.11
+ramp_error_ps, N = 14 up, N = 14 down                2.75, 2.54      3.55, 3.38      2.56, 2.09
 ramp_slips, each ramp                                0               0               0
-cycles_to_lock_n14, n16, n18                         10123, 8587,    13323, 10379,   9739, 8843,
-                                                     10123           9995            7179
+cycles_to_lock_n14, n16, n18                         9995, 8459,     11147, 10379,   9739, 7947,
+                                                     10123           9867            7179
 cold_failures                                        0               0               0
-cpu_model_s, model runs                              198             189             198
-cpu_s, whole bench with the fit                      377             362             390
+cpu_model_s, model runs                              219             211             199
+cpu_s, whole bench with the fit                      402             390             408
 ===================================================  ==============  ==============  ==============
 
 Every figure meets the specification at every corner: bandwidth 6 to 12 MHz,

@@ -64,7 +64,7 @@ clk      out   buffered ring output to outbuf and div2
 =================
 
 The steering source adds or removes a proportional current Ip for the length of
-each PFD pulse. An NMOS stack with gate ``ctl``, 5 fins under 3 against the
+each PFD pulse. An NMOS stack with gate ``ctl``, 4 fins under 3 against the
 control diode's 30 over 30, sinks Ip while ``dn`` is high. A copy of the same
 stack sinks a reference current from a wide PMOS diode (pmos_lvt, 40 fins in
 series with 40), and an equal copy of that diode sources Ip into ``ctl`` while
@@ -79,8 +79,8 @@ to PMOS mirror, which carries 4 to 9 % less than the control diode at ss. The
 PMOS diode runs at 0.3 to 0.8 µA a fin, where its V_SG (0.24 V at ss, 0.27 to
 0.28 V at tt, 0.30 to 0.31 V at ff in the gm/ID tables) is close to ``vdd`` -
 ``ctl``, so the up source works at about its diode's own V_SD. With ``ctl``
-at its top at ss, where 0.223 V is left, its mirror ratio is 0.118 against
-0.124 at 5.6 GHz (section 3.3). ``ctlp`` is no
+at its top at ss, where 0.223 V is left, its mirror ratio is 0.109 against
+0.114 at 5.6 GHz (section 3.3). ``ctlp`` is no
 longer used inside the block. The port stays for the top level's wiring.
 
 Each switch gate is one NAND or NOR from its input. ``up`` and ``dn`` switch
@@ -88,21 +88,23 @@ into ``ctl``, ``upb`` and ``dnb`` switch into the park nodes, and ``en`` low
 moves both currents into the park nodes. The up switches are 8-fin pmos_slvt,
 because a 16-fin switch left 7.4 ps of Ip a cycle from its channel charge. The
 dn switches are 16-fin nmos_slvt, since their gate drive is only ``vdd`` -
-``ctl``. Each current is about 0.125 I_osc on its own, and the DACs take part
-of it back as ``ctl`` moves (section 3.3).
+``ctl``. Each current is about 0.115 I_osc on its own, and the DACs take part
+of it back as ``ctl`` moves (section 3.3). Sinks of 5 over 3 fins, about
+0.125 I_osc, put the model's bandwidth at 12.8 MHz at ff (watchlock design
+failures, F41).
 
 The device sizes are given in the following table.
 
 =====================  ======================  =====  ===================================
 Group                  Devices                 Fins   Note
 =====================  ======================  =====  ===================================
-dn sink                nmos_lvt, 2 in series   5, 3   gate ``ctl``, about 0.125 I_osc
-up reference           nmos_lvt, 2 in series   5, 3   as the dn sink, into the PMOS diode
+dn sink                nmos_lvt, 2 in series   4, 3   gate ``ctl``, about 0.115 I_osc
+up reference           nmos_lvt, 2 in series   4, 3   as the dn sink, into the PMOS diode
 PMOS diode             pmos_lvt, 2 in series   40     0.3 to 0.8 µA a fin
 up source              pmos_lvt, 2 in series   40     1:1 copy of the PMOS diode
 up switches            pmos_slvt               8      into ``ctl`` or the park node
 dn switches            nmos_slvt               16     from ``ctl`` or the park node
-up park load           nmos_lvt diode          3, 5   replica of the reference stack
+up park load           nmos_lvt diode          3, 4   replica of the reference stack
 dn park load           nmos_lvt follower       5      from ``vdd``
 =====================  ======================  =====  ===================================
 
@@ -225,31 +227,31 @@ zero-error cycle in ps of Ip.
 ======  ===  =====  =====  =====  =====  =====  =====  ======  ======  ======  =======  =======  =====  =====  ====
 Corner  GHz  ctl    I_osc  up 20  dn 20  up 50  dn 50  spread  src up  src dn  held up  held dn  q up   q dn   zero
 ======  ===  =====  =====  =====  =====  =====  =====  ======  ======  ======  =======  =======  =====  =====  ====
-tt      5.6  0.401  157    0.143  0.138  0.136  0.128  21      0.125   0.126   0.138    0.108    0.136  0.128  0.9
-tt      7.2  0.428  201    0.133  0.133  0.128  0.123  19      0.122   0.126   0.131    0.107    0.132  0.128  -0.5
-ss      5.6  0.409  141    0.140  0.139  0.129  0.124  19      0.124   0.125   0.126    0.102    0.138  0.130  1.9
-ss      7.2  0.442  181    0.118  0.120  0.107  0.108  21      0.118   0.124   0.109    0.096    0.132  0.130  -0.2
-ff      5.6  0.396  189    0.144  0.135  0.139  0.128  24      0.127   0.127   0.141    0.109    0.137  0.126  0.6
-ff      7.2  0.420  241    0.137  0.133  0.133  0.125  18      0.124   0.126   0.135    0.108    0.134  0.125  0.2
+tt      5.6  0.401  158    0.131  0.126  0.124  0.117  21      0.115   0.115   0.124    0.100    0.124  0.117  1.1
+tt      7.2  0.428  201    0.122  0.121  0.117  0.112  19      0.112   0.115   0.119    0.098    0.121  0.117  -0.5
+ss      5.6  0.409  141    0.129  0.127  0.118  0.113  18      0.114   0.114   0.115    0.094    0.126  0.119  2.2
+ss      7.2  0.442  181    0.109  0.110  0.099  0.099  21      0.109   0.114   0.101    0.088    0.122  0.119  -0.1
+ff      5.6  0.396  189    0.131  0.123  0.127  0.116  25      0.116   0.115   0.127    0.101    0.125  0.115  0.9
+ff      7.2  0.420  241    0.125  0.121  0.121  0.114  19      0.113   0.115   0.122    0.100    0.122  0.114  0.4
 ======  ===  =====  =====  =====  =====  =====  =====  ======  ======  ======  =======  =======  =====  =====  ====
 
-Every β lies within 0.107 to 0.144, inside the 0.095 to 0.16 of the loop
-budget, and up and dn agree within 6.4 % at tt, 4.3 % at ss and 9.0 % at ff.
+Every β lies within 0.099 to 0.131, inside the 0.095 to 0.16 of the loop
+budget, and up and dn agree within 6.3 % at tt, 4.4 % at ss and 8.7 % at ff.
 On the source and PFD of the first build the same bench read 0.078 to 0.112
 at ss, with 0.078 up against 0.086 dn at 7.2 GHz and 50 ps and mirror ratios
 of 0.085 up and 0.099 dn there, and 0.095 to 0.112 at tt (watchlock design
-failures, F40). The two currents agree within 5.1 % as
-mirror ratios. Their charge into ``ctl`` at 50 ps is 1.8 to 9.0 % larger for
+failures, F40). The two currents agree within 4.4 % as
+mirror ratios. Their charge into ``ctl`` at 50 ps is 2.5 to 8.7 % larger for
 up, because an up pulse raises ``ctl`` and with it its own current, and a dn
 pulse lowers its own. β moves by 8 to 24 % with the phase of the ring at
 which a pulse falls (F44), and in the loop every pulse falls at one phase set
-by the divider's delay. A zero-error cycle steers at most 1.9 ps of Ip, against
+by the divider's delay. A zero-error cycle steers at most 2.2 ps of Ip, against
 7 to 18 ps for the servoed source of F26. ``held`` reads larger for up than
 for dn because a current held on moves I_osc by more than 10 %, and each
 source follows I_osc.
 
 The larger share slows the ring further during a dn pulse. With dn held on at
-5.6 GHz the control diode carries 10.2 to 10.9 % less, about 5.0 GHz, against
+5.6 GHz the control diode carries 9.4 to 10.1 % less, about 5.05 GHz, against
 5.1 GHz with the source of the first build. The divider's lowest window edge
 is 4.758 GHz (watchlock design review, R1), so the margin there is about 4 %
 and is not yet checked in the model.

@@ -5,7 +5,7 @@ watchlock is a 5.6 to 7.2 GHz integer-N hybrid PLL for the PHY of a wide stacked
 The oscillator is a three-stage current-starved ring whose speed is set by one control current. A 5-bit band DAC sets the coarse range, a 9-bit fine DAC holds the frequency, and a steering source adds or removes a fixed share of the oscillator current for the length of each PFD pulse. The proportional path is therefore analog, with no loop filter capacitor, and the integral path is digital: a bang-bang detector gives one early or late decision per reference cycle to an accumulator clocked at 400 MHz, and a first-order modulator rounds it to the fine code. The feedback divider starts with a process-compensated dynamic divide-by-2 whose starving legs are trimmed at start-up, followed by a TSPC counter dividing by 7, 8 or 9.
 
 ```
-ref_clk --+-------------> PFD --up/dn--> steer (en) --+ Ip = 0.125 I_osc
+ref_clk --+-------------> PFD --up/dn--> steer (en) --+ Ip = 0.115 I_osc
           |                                           v
           +----> BBPD --early--> logic --bin[4:0], unit[14:0]--> fine DAC --+--ctl--> ring --+--> outbuf --> clk_out (20 fF)
                   ^              |     --band[4:0]-------------> band DAC --+                 |
@@ -25,10 +25,10 @@ The figures against the specification's rows are listed below.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| lock_typical | held error 3.90 ps over the last 40 reference cycles at tt | under 20 ps | settling run (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
-| lock | held error 3.90 ps (tt), 6.19 ps (ss), 3.03 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
-| reference_spur | -56.6 dBc (tt), -54.4 dBc (ss), -56.6 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
-| power | 1.81 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock at -5 ps, loop bench at tt |
+| lock_typical | held error 2.29 ps over the last 40 reference cycles at tt | under 20 ps | settling run (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
+| lock | held error 2.29 ps (tt), 5.46 ps (ss), 2.64 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
+| reference_spur | -57.9 dBc (tt), -54.9 dBc (ss), -55.6 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps with the first steering source | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
+| power | 1.83 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock at -5 ps, loop bench at tt |
 | range_low, range_high | 2.47 to 2.70 GHz low, 9.29 to 10.50 GHz high over every corner and temperature end | 5.6 and 7.2 GHz reached | schematic, ring bench |
 | band_overlap | 21.6 % smallest (ss, 125 °C) | at least 0.1 % | schematic, ring bench |
 | divider_low, divider_high | window 4.758 GHz (worst low) to 8.639 GHz (worst high), trimmed at the other temperature end | 5.3 to 7.6 GHz | schematic, divider bench |
@@ -36,11 +36,11 @@ The figures against the specification's rows are listed below.
 | logic_bench | 0 failed of 787 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
 | fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.09 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
-| bandwidth | 8.33 to 9.46 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
-| peaking | 0.78 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
+| bandwidth | 9.46 to 11.41 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
+| peaking | 0.61 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
 | ramp_error | 3.55 ps at worst (ss, N = 14, -40 to 125 °C) | under 50 ps | model bench |
-| model_agreement | 20.0 % (tt), 32.9 % (ss), 25.7 % (ff), not met at ss and ff: the larger of the model against the transistor runs stepped 20 ps each way from lock (9.5, 32.9 and 14.4 %, from β up and down) and against the settling run (20.0, 19.2 and 25.7 %) | under 20 % | loop bench at each corner, model against schematic runs |
+| model_agreement | 19.40 % (tt), 21.80 % (ss), 21.55 % (ff), not met at ss and ff: the larger of the model against the transistor runs stepped 20 ps each way from lock (13.38, 6.72 and 9.46 %, from β up and down) and against the settling run (19.40, 21.80 and 21.55 %) | under 20 % | loop bench at each corner, model against schematic runs |
 | cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
 | mismatch_spur, fine_monotonic | not built yet | | listed in signoff/pending |
