@@ -19,7 +19,6 @@ import detectors
 import divider
 import ring
 import steer
-from watchlock import codes as code_map
 from watchlock import fit, kit, rawfile, sim
 from watchlock import measure as waveform
 
@@ -133,15 +132,7 @@ def pulse_points(start, width, vdd):
 # pulse pulls ctl down, which takes 8 to 19 % off the share that an ideal
 # control current gives (tt to ss, 100 ps pulses at the loop's preset code).
 def steer_circuit(ctx, lines, sources, code):
-    levels = {**code_map.band_lines(code[0]), **code_map.fine_lines(code[1])}
-    text = []
-    for line in ring.circuit_text(ctx.header, ctx.netlist, lines, "chain"):
-        if line.startswith(("Xsteer", ".save")):
-            continue
-        name = line.split()[0][1:] if line.startswith("V") else None
-        if name in levels:
-            line = f"V{name} {name} 0 {ctx.corner.vdd if levels[name] else 0}"
-        text.append(line)
+    text = steer.chain_text(ctx, lines, code)
     text += ["* steering inputs", "Vprop prop 0 {vdd}"]
     for name, value in sources.items():
         source = steer.pulse_source(name, ctx.corner.vdd)
@@ -212,6 +203,23 @@ def pulse_pairs(plot, vdd, count):
     return found
 
 
+def run_at_ceilings(deck, make_deck):
+    """Run the deck made at each of STEER_CEILINGS until one ends; return that ceiling.
+
+    A run that stops with a time step too small is repeated at half the
+    ceiling, as the ring bench does (met at ff and -40 C).
+    """
+    for ceiling in STEER_CEILINGS:
+        deck.write_text(make_deck(ceiling))
+        try:
+            sim.run(deck)
+            return ceiling
+        except sim.SimError as error:
+            if "Timestep too small" not in str(error) or ceiling == STEER_CEILINGS[-1]:
+                raise
+    raise AssertionError("STEER_CEILINGS is empty")
+
+
 def steer_short_run(ctx, lines, current, points, code, overlap):
     """Shares from pulse pairs of the overlap plus SHORT_EXTRAS, as the PFD makes them near lock.
 
@@ -220,14 +228,7 @@ def steer_short_run(ctx, lines, current, points, code, overlap):
     """
     ctx = folder(ctx, "steer_short")
     deck = ctx.workdir / "steer_short.sp"
-    for ceiling in STEER_CEILINGS:
-        deck.write_text(short_deck(ctx, lines, code, overlap, ceiling))
-        try:
-            sim.run(deck)
-            break
-        except sim.SimError as error:
-            if "Timestep too small" not in str(error) or ceiling == STEER_CEILINGS[-1]:
-                raise
+    ceiling = run_at_ceilings(deck, lambda ceiling: short_deck(ctx, lines, code, overlap, ceiling))
     plot = rawfile.read_plot(ctx.workdir / "steer_short.raw", "transient")
     vdd = ctx.corner.vdd
 
@@ -294,16 +295,7 @@ def steer_run(ctx, lines, current, points, code=MID_CODE):
     ctx = folder(ctx, "steer")
     deck = ctx.workdir / "steer.sp"
 
-    # A run that stops with a time step too small is repeated at half the
-    # ceiling, as the ring bench does (met at ff and -40 C).
-    for ceiling in STEER_CEILINGS:
-        deck.write_text(steer_deck(ctx, lines, code, ceiling))
-        try:
-            sim.run(deck)
-            break
-        except sim.SimError as error:
-            if "Timestep too small" not in str(error) or ceiling == STEER_CEILINGS[-1]:
-                raise
+    ceiling = run_at_ceilings(deck, lambda ceiling: steer_deck(ctx, lines, code, ceiling))
     plot = rawfile.read_plot(ctx.workdir / "steer.raw", "transient")
     vdd = ctx.corner.vdd
 

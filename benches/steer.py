@@ -65,8 +65,11 @@ def pulse_source(name, vdd):
 # Decks
 # ---------------------------------------------------------------------------
 
-def chain(ctx, lines, kit_path, code):
-    """Bias, DACs at code and the ring, with the steering source left out."""
+def chain_text(ctx, lines, code):
+    """Bias, DACs at code and the ring, with the steering source left out.
+
+    The model bench's steering decks start from the same lines.
+    """
     levels = {**code_map.band_lines(code[0]), **code_map.fine_lines(code[1])}
     text = []
     for line in ring.circuit_text(ctx.header, ctx.netlist, lines, "chain"):
@@ -76,6 +79,12 @@ def chain(ctx, lines, kit_path, code):
         if name in levels:
             line = f"V{name} {name} 0 {ctx.corner.vdd if levels[name] else 0}"
         text.append(line)
+    return text
+
+
+def chain(ctx, lines, kit_path, code):
+    """chain_text with the kit's cells included after the title line."""
+    text = chain_text(ctx, lines, code)
     return [text[0], f".include {kit_path}"] + text[1:]
 
 
