@@ -223,8 +223,9 @@ def run_at_ceilings(deck, make_deck):
 def steer_short_run(ctx, lines, current, points, code, overlap):
     """Shares from pulse pairs of the overlap plus SHORT_EXTRAS, as the PFD makes them near lock.
 
-    The slope of the edge shift against the extra width gives each side's
-    share, and the common intercept the shift of the overlap alone.
+    The slope of the edge shift against the extra width, each side on a line
+    of its own, gives that side's share, and the pair with no extra width the
+    shift of the overlap alone.
     """
     ctx = folder(ctx, "steer_short")
     deck = ctx.workdir / "steer_short.sp"
@@ -242,14 +243,21 @@ def steer_short_run(ctx, lines, current, points, code, overlap):
     up_widths = [stop - start for start, stop in pairs["up"]]
     dn_widths = [stop - start for start, stop in pairs["dn"]]
     overlaps = [min(up[1], dn[1]) - max(up[0], dn[0]) for up, dn in zip(pairs["up"], pairs["dn"])]
-    both, slopes = fit.pulse_slopes(up_widths, dn_widths, steps)
+    # Each side on its own line: a shared intercept tilted the dn slope by 7 %
+    # at tt, because a lone pulse's first picoseconds move the edge more than
+    # its slope says (doc/failures.rst, F45).
+    starts, slopes = fit.lead_slopes(up_widths, dn_widths, steps)
 
     currents = [i for i, _ in points]
     freqs = [f for _, f in points]
     shares = {side: fit.steer_share(slopes[side], 1.0, currents, freqs, current, side)
               for side in ("up", "dn")}
+    alone = [step for up, dn, step in zip(up_widths, dn_widths, steps) if abs(up - dn) <= 0.5e-12]
+    if len(alone) != 1:
+        raise FitRunError(f"steering pairs: {len(alone)} pairs with no lead, not one")
     detail = {"short_overlap_ps": float(np.mean(overlaps)) * 1e12,
-              "short_overlap_shift_ps": both * 1e12,
+              "short_overlap_shift_ps": alone[0] * 1e12,
+              "short_up_start_ps": starts["up"] * 1e12, "short_dn_start_ps": starts["dn"] * 1e12,
               "short_up_slope": slopes["up"], "short_dn_slope": slopes["dn"],
               "steer_short_ceiling_ps": ceiling * 1e12}
     detail.update({f"short_lead_{k}_ps": (up - dn) * 1e12 for k, (up, dn) in enumerate(zip(up_widths, dn_widths))})

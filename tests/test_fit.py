@@ -225,6 +225,66 @@ def test_pulse_slopes_refuse_too_little_or_garbled_input():
         fit.pulse_slopes(up_widths, [-w for w in dn_widths], shifts)
 
 
+def side_pairs(starts=(-0.09e-12, 0.08e-12), up=-0.095, dn=0.106, leads=(2e-12, 6e-12, 10e-12),
+               order=("up", "dn")):
+    """Pulse pairs whose sides lie on lines of their own, after one pair with no lead."""
+    start = dict(zip(("up", "dn"), starts))
+    slope = {"up": up, "dn": dn}
+    up_widths, dn_widths, shifts = [OVERLAP], [OVERLAP], [0.135e-12]
+    for side in order:
+        for lead in leads:
+            up_widths.append(OVERLAP + (lead if side == "up" else 0.0))
+            dn_widths.append(OVERLAP + (lead if side == "dn" else 0.0))
+            shifts.append(0.135e-12 + start[side] + slope[side] * lead)
+    return up_widths, dn_widths, shifts
+
+
+def test_lead_slopes_known_answer():
+    starts, slopes = fit.lead_slopes(*side_pairs())
+    assert slopes["up"] == pytest.approx(-0.095, rel=1e-9)
+    assert slopes["dn"] == pytest.approx(0.106, rel=1e-9)
+    assert starts["up"] == pytest.approx(0.045e-12, abs=1e-18)
+    assert starts["dn"] == pytest.approx(0.215e-12, abs=1e-18)
+
+
+def test_lead_slopes_where_a_shared_intercept_tilts_the_slopes():
+    # the pairs of the loop bench's fit at tt: a shared intercept reads the dn
+    # slope about 7 % steep and the up slope steep the other way
+    pairs = side_pairs()
+    _, shared = fit.pulse_slopes(*pairs)
+    _, own = fit.lead_slopes(*pairs)
+    assert abs(shared["dn"] / 0.106 - 1) > 0.03
+    assert own["dn"] == pytest.approx(0.106, rel=1e-9)
+    assert own["up"] == pytest.approx(-0.095, rel=1e-9)
+
+
+def test_lead_slopes_in_either_order():
+    forward = fit.lead_slopes(*side_pairs(order=("up", "dn")))
+    backward = fit.lead_slopes(*side_pairs(order=("dn", "up")))
+    for a, b in zip(forward, backward):
+        assert a == pytest.approx(b, rel=1e-9)
+
+
+def test_lead_slopes_sign_and_factor_of_two():
+    _, slopes = fit.lead_slopes(*side_pairs(up=0.05, dn=-0.212))
+    assert slopes["up"] == pytest.approx(0.05, rel=1e-9)
+    assert slopes["dn"] == pytest.approx(-0.212, rel=1e-9)
+
+
+def test_lead_slopes_refuse_too_little_or_garbled_input():
+    up_widths, dn_widths, shifts = side_pairs()
+    with pytest.raises(FitError):
+        fit.lead_slopes(*side_pairs(leads=(2e-12,)))
+    with pytest.raises(FitError):
+        fit.lead_slopes(*side_pairs(leads=(2e-12, 2e-12)))
+    with pytest.raises(FitError):
+        fit.lead_slopes(up_widths, dn_widths, shifts[:-1])
+    with pytest.raises(FitError):
+        fit.lead_slopes(up_widths, dn_widths, shifts[:-1] + [float("nan")])
+    with pytest.raises(FitError):
+        fit.lead_slopes(up_widths, [-w for w in dn_widths], shifts)
+
+
 # ---------------------------------------------------------------------------
 # Divider
 # ---------------------------------------------------------------------------

@@ -194,6 +194,33 @@ def pulse_slopes(up_widths, dn_widths, shifts):
     return float(both), {"up": float(slope_up), "dn": float(slope_dn)}
 
 
+def lead_slopes(up_widths, dn_widths, shifts):
+    """Edge shift per unit of lead on each side, each side on a line of its own.
+
+    As pulse_slopes, but the pairs that the up pulse leads and those that the
+    dn pulse leads are fitted apart, as a_side + b_side lead, so a side whose
+    first picoseconds alone move the edge more or less than its slope says
+    does not tilt the other side's slope through a shared intercept. Pairs
+    with no lead (both leads under 0.5 ps) enter neither line. Returns
+    ({"up": a_up, "dn": a_dn}, {"up": b_up, "dn": b_dn}). Each side needs two
+    leads that differ by 1 ps or more.
+    """
+    up = _series(up_widths, "up widths", least=4, positive=True)
+    dn = _series(dn_widths, "dn widths", least=4, positive=True)
+    shifts = _series(shifts, "shifts", least=4)
+    if not len(up) == len(dn) == len(shifts):
+        raise FitError(f"{len(up)} up and {len(dn)} dn widths against {len(shifts)} shifts")
+    starts, slopes = {}, {}
+    for side, lead in (("up", up - dn), ("dn", dn - up)):
+        leading = lead > 0.5e-12
+        if np.count_nonzero(leading) < 2 or np.ptp(lead[leading]) < 1e-12:
+            raise FitError(f"the {side} side has {np.count_nonzero(leading)} leading pairs, "
+                           "too few or too close for a slope")
+        slope, start = np.polyfit(lead[leading], shifts[leading], 1)
+        starts[side], slopes[side] = float(start), float(slope)
+    return starts, slopes
+
+
 # ---------------------------------------------------------------------------
 # Divider
 # ---------------------------------------------------------------------------
