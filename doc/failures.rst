@@ -255,3 +255,12 @@ F44 Steering β read at one phase of the ring
 ============================================
 
 The steering bench first placed every measured cycle at 1.4 ns, so each pulse fell at one phase of the ring's cycle, and that phase differed from end to end and corner to corner. ``ctl`` settles in a fraction of a ring period of 139 to 179 ps (about 25 ps, estimated from its load and the control diode's gm), so the edge shift that a pulse leaves depends on where in the cycle it falls. At tt and 5.6 GHz, with the measured cycle moved by 45 and 90 ps, β_up at 50 ps read 0.125, 0.137 and 0.143 and β_dn 0.132, 0.117 and 0.127, so up over dn ran from 0.95 to 1.17 with the steering source unchanged. The 9.1 to 11.7 % gaps of F43 were read at one phase each. The bench now places the measured cycle at four phases a quarter of a ring period apart, gives β as their mean, and prints the spread over the phases. In the loop each pulse falls at one phase, set by the divider's delay, so the loop's β can lie anywhere within that spread. Over four phases the kept source of F41 reads β from 0.107 to 0.144 and up and dn within 6.4 % (tt), 4.3 % (ss) and 9.0 % (ff), with a spread over the phases of 8 to 24 % (watchlock oscillator, section 3.3).
+
+F45 Model shares tilted by a shared intercept
+=============================================
+
+The loop bench fitted the model's steering shares with one line through every pulse pair, shift = a + b_up lead_up + b_dn lead_dn, so both sides shared the intercept a (F37). The loop bench's steering deck at tt was run once more outside the bench with leads of 20, 40 and 80 ps added to 2, 6 and 10 ps (the ring, bias and DACs at the preset code, schematic). The pair with no lead moved the edges by 0.135 ps. Fitted on lines of their own over the leads of 2 to 10 ps, the up pairs read 0.094 ps plus 0.0968 ps per ps of lead (edges earlier) and the dn pairs 0.207 ps plus 0.1073 ps per ps, because the first picoseconds of a lone pulse move the edge more than its slope says, and by different amounts on the two sides. The shared intercept, 0.145 ps, tilted the slopes to 0.1033 and 0.1153, that is shares of 0.1013 and 0.1133 against 0.0950 and 0.1054 from lines of their own. Over leads of 20 to 80 ps the dn pairs read 0.1076 ps per ps, so the steeper figure came from the fit and not from the source.
+
+In the settling run at tt, the change of error a cycle against the dn pulse's lead fits 0.100 to 0.103 ps per ps over the first 14 to 30 steered cycles (a line with a constant and the modulator's alternation), against 0.116 to 0.118 in the model with the shared intercept. The same deck with the settling run's behavioural ring in place of the transistor ring read 0.102 ps per ps at dn leads of 20 to 80 ps, about 6 % under the transistor ring's 0.108, so that part of the gap lies in the settling run's own oscillator and not in the model.
+
+Each side is now fitted on a line of its own, and the pair with no lead gives the overlap's shift (third attempt at the model against the transistors). The loop bench at tt then read model shares of 0.0943 up and 0.1050 down, model β of 0.101 up and 0.150 down against 0.109 and 0.142 on transistors, a stepped comparison of 7.28 % (13.38 % before) and a settling comparison of 11.74 % (19.40 % before), so model_error_pct 11.74 %, while held error, spur and power did not move (2.285 ps, -57.86 dBc, 1.829 mW). The model's change of error a cycle against the dn lead is now 0.107 to 0.109 ps per ps in the settling comparison at tt.
