@@ -30,10 +30,6 @@ LAW_MARGIN      = 0.03
 SPAN_BAND       = 16
 MID_CODE        = ring.MID_CODE
 
-PULSE_WIDTH     = 100e-12
-UP_START        = 1.00e-9
-DN_START        = 2.10e-9
-STEER_STOP      = 3.30e-9
 FIRST_EDGE      = 0.45e-9   # ring edges before this are left out
 STEER_GUARD     = 0.50e-9   # edges left out after each pulse while ctl settles
 STEER_CEILINGS  = (ring.STEP_CEILING, ring.STEP_CEILING / 2)
@@ -123,11 +119,6 @@ def corner_law(ctx, lines):
 # Steering share
 # ---------------------------------------------------------------------------
 
-def pulse_points(start, width, vdd):
-    points = [(0, 0), (start, 0), (start + 5e-12, vdd), (start + width, vdd), (start + width + 5e-12, 0)]
-    return " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
-
-
 # The DACs feed ctl here, as in the loop. Their output current rises as a dn
 # pulse pulls ctl down, which takes 8 to 19 % off the share that an ideal
 # control current gives (tt to ss, 100 ps pulses at the loop's preset code).
@@ -139,19 +130,6 @@ def steer_circuit(ctx, lines, sources, code):
         source[0] = f"V{name}_l {name}_l 0 {value}"
         text += source
     return text + ["Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer", ""]
-
-
-def steer_deck(ctx, lines, code, ceiling):
-    vdd = ctx.corner.vdd
-    sources = {name: f"pwl({pulse_points(start, PULSE_WIDTH, vdd)})"
-               for name, start in (("up", UP_START), ("dn", DN_START))}
-    text = steer_circuit(ctx, lines, sources, code)
-    text += [".save v(clk) v(up) v(dn)", "",
-             ".control", "set noaskquit",
-             f"tran 0.1p {STEER_STOP:.4g} 0 {ceiling:.3g}",
-             "write steer.raw v(clk) v(up) v(dn)",
-             ".endc", ".end", ""]
-    return "\n".join(text)
 
 
 def short_pulses():
@@ -288,41 +266,6 @@ def static_shares(ctx, lines, code):
     if not all(math.isfinite(v) and v > 0 for v in values.values()):
         raise FitRunError(f"static steering deck: diode currents {values}")
     return {"up": values["up"] / values["none"] - 1, "dn": 1 - values["dn"] / values["none"]}
-
-
-def pulse_width(plot, node, vdd):
-    rises = waveform.crossings(plot.axis, plot[f"v({node})"], vdd / 2, "rise")
-    falls = waveform.crossings(plot.axis, plot[f"v({node})"], vdd / 2, "fall")
-    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
-        raise FitRunError(f"steering input {node}: {len(rises)} rises and {len(falls)} falls, not one pulse")
-    return rises[0], falls[0] - rises[0]
-
-
-def steer_run(ctx, lines, current, points, code=MID_CODE):
-    """Shares at the band and fine code, whose control current is current."""
-    ctx = folder(ctx, "steer")
-    deck = ctx.workdir / "steer.sp"
-
-    ceiling = run_at_ceilings(deck, lambda ceiling: steer_deck(ctx, lines, code, ceiling))
-    plot = rawfile.read_plot(ctx.workdir / "steer.raw", "transient")
-    vdd = ctx.corner.vdd
-
-    edges = waveform.crossings(plot.axis, plot["v(clk)"], vdd / 2, "rise", hysteresis=0.2 * vdd)
-    edges = edges[edges > FIRST_EDGE]
-    pulses = {name: pulse_width(plot, name, vdd) for name in ("up", "dn")}
-    guards = [(start - 20e-12, start + width + STEER_GUARD) for start, width in pulses.values()]
-    steps = dict(zip(pulses, fit.edge_steps(edges, guards)))
-
-    currents = [i for i, _ in points]
-    freqs = [f for _, f in points]
-    shares = {name: fit.steer_share(steps[name], pulses[name][1], currents, freqs, current, name)
-              for name in pulses}
-    detail = {f"{name}_step_ps": steps[name] * 1e12 for name in pulses}
-    detail.update({f"{name}_width_ps": pulses[name][1] * 1e12 for name in pulses})
-    detail["gamma_mid"] = fit.law_gamma(currents, freqs, current)
-    detail["steer_ceiling_ps"] = ceiling * 1e12
-    detail.update({f"share_static_{name}": value for name, value in static_shares(ctx, lines, code).items()})
-    return shares, detail
 
 
 # ---------------------------------------------------------------------------
@@ -512,7 +455,7 @@ def measure_corner(ctx):
 
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = {"detectors": pool.submit(bbpd_both, detector_bench),
-                "excess": pool.submit(pfd_excess, detector_bench)}
+                "excess": pool.submit(pfd_excess, detector_bench, True)}
         jobs.update({f"legs_{end}": pool.submit(leg_rates, divider_benches[end], headers[end], end) for end in TEMP_ENDS})
         jobs.update({f"ring_{end}": pool.submit(ring_end, ring_ctx, lines, headers[end], end) for end in TEMP_ENDS})
         if temp not in TEMP_ENDS:
@@ -536,7 +479,10 @@ def measure_corner(ctx):
             points = jobs[f"ring_{temp}"].result()["law"]
         else:
             current, points = jobs["ring_corner"].result()
-        shares = pool.submit(steer_run, ctx, lines, current, points)
+        # The pulse pairs take the PFD's overlap from its decks at 50 ps of
+        # skew, as in the loop bench's model (doc/failures.rst, F37 and F45).
+        excess, overlap = jobs["excess"].result()
+        shares = pool.submit(steer_short_run, ctx, lines, current, points, MID_CODE, overlap)
         done = {name: job.result() for name, job in jobs.items()}
         windows = {end: job.result() for end, job in windows.items()}
         shares, steer_detail = shares.result()
@@ -564,7 +510,7 @@ def measure_corner(ctx):
                    "control diode, steering on the ring fed by its DACs, detector decks, divider free-running, "
                    "swept-input and counter decks"),
     }
-    params["pfd"].update(done["excess"])
+    params["pfd"].update(excess)
     detail = dict(steer_detail)
     detail["mid_current_ua"] = current * 1e6
     detail["trim_codes_measured"] = sorted(trimmed)
@@ -597,10 +543,12 @@ def measure(ctx):
       16 at codes 0 and 511, at each temperature end;
     - steering share: one transient of the ring fed by the bias and both
       DACs at band 16, fine 256 and the corner's temperature (control
-      current I(16, 256)), with an up and then a dn pulse of 100 ps
-      through two inverters, the share read from the edge steps through the
-      law (at 25 C a law of three currents 20 % apart); the static share
-      from operating points with up or dn held high is printed beside it;
+      current I(16, 256)), with pulse pairs as the PFD makes them near
+      lock (both sources on for the PFD's overlap at 50 ps of skew, one of
+      them rising 2, 6 or 10 ps earlier), each side's edge shift fitted on a
+      line of its own against the lead and read through the law (at 25 C a
+      law of three currents 20 % apart); the static share from operating
+      points with up or dn held high is printed beside it;
     - BBPD decision point and hysteresis from the detector bench's decks,
       bisected 5 times over -3 to 3 ps from a low previous decision and 4
       times over 1.5 ps each side of that from a high one (0.19 ps each);

@@ -133,25 +133,25 @@ The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by th
 4.1.4 Whole transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling run is, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). Its figures at each corner are listed in the following table, from one run of the target at each corner on this machine with the first steering source, one tenth of the ring's control devices, before the sinks of 4 over 3 fins. The target was not run again with those sinks. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run, with the model's shares from short pulses.
+The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling run is, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). Its figures at each corner are listed in the following table, from one run of the target at each corner on this machine with the steering sinks of 4 over 3 fins and the model's shares fitted side by side (F45), the code of the clean-clone CI of section 5. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run.
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss               ff
 =====================================  ===============  ===============  ===============
-Held error, last 40 cycles             4.98 ps          6.73 ps          5.91 ps
-Settled error, mean                    3.98 ps          5.78 ps          4.73 ps
+Held error, last 40 cycles             4.90 ps          5.04 ps          5.67 ps
+Settled error, mean                    3.79 ps          4.11 ps          4.54 ps
 Early decisions, share                 0                0                0
-Reference spur                         -61.0 dBc        -62.0 dBc        -50.1 dBc
-Supply power                           1.81 mW          1.62 mW          2.27 mW
-Frequency offset, output               0.001 %          0.001 %          0.000 %
-Model error, 100 ps step               8.68 %           7.39 %           13.13 %
-τ, whole run and model                 25.0, 22.8 ns    29.1, 27.0 ns    23.7, 20.6 ns
-e∞ difference, model less whole run    -1.25 ps         -1.92 ps         -2.68 ps
-CPU, whole run                         1348 s           1263 s           1602 s
-CPU, target with preset and model      1530 s           1442 s           1813 s
+Reference spur                         -62.0 dBc        -61.0 dBc        -51.4 dBc
+Supply power                           1.83 mW          1.64 mW          2.29 mW
+Frequency offset, output               0.002 %          0.002 %          0.001 %
+Model error, 100 ps step               1.66 %           1.85 %           2.62 %
+τ, whole run and model                 21.6, 21.5 ns    25.0, 25.2 ns    20.6, 20.3 ns
+e∞ difference, model less whole run    -2.20 ps         -2.30 ps         -2.87 ps
+CPU, whole run                         1469 s           1378 s           1656 s
+CPU, target with preset and model      1711 s           1624 s           1921 s
 =====================================  ===============  ===============  ===============
 
-Every judged decision of the whole run is late at every corner, so its integral path is still walking at the end (loop_alternation in signoff/pending). With the model's former shares from 100 ps pulses the same comparison read 5.0 % at ss and 4.4 % at ff in the design review's runs, so the short-pulse shares that match the stepped runs better make the model settle faster than the transistors on the large step. ``make loop-step-check CORNER=tt`` runs the whole run at 2 ps and at 1 ps side by side. From the same 100 ps step at tt, before the breakpoints, it held 5.19 ps at 2 ps, with a spur of -61.8 dBc and 1.81 mW, in 1527 s of CPU, and 6.23 ps at 1 ps, with -61.7 dBc and 1.81 mW, in 2432 s (schematic). The held errors are 1.04 ps apart, over the plan's 0.5 ps, while the frequencies over the judged cycles, 0.0015 % and 0.0017 % above N f_ref, agree within 0.05 %. Each run finds its own preset at its own ceiling, and the 2 ps preset lies 1.09 LSB higher, because the 2 ps ceiling reads the ring 0.054 % slow (loop_step_check in signoff/pending).
+Every judged decision of the whole run is late at every corner, so its integral path is still walking at the end (loop_alternation in signoff/pending). The model settles from the 100 ps step within 1.3 % of the whole transistor run's τ at every corner. With the first steering source and the shares of F37, fitted through one shared intercept, the same target read 8.68 % (tt), 7.39 % (ss) and 13.13 % (ff), with held errors of 4.98, 6.73 and 5.91 ps and spurs of -61.0, -62.0 and -50.1 dBc. The whole run settles a few picoseconds above the settling run (3.8 to 4.5 ps against -1.4 to 0.9 ps), because its divided clock comes from the TSPC counter, whose edge the PFD and BBPD see differently from the settling run's kit inverters (F39); the model's e∞ lies 2.2 to 2.9 ps below the whole run's, and that difference is printed apart from the figure. ``make loop-step-check CORNER=tt`` runs the whole run at 2 ps and at 1 ps side by side. From the same 100 ps step at tt, before the breakpoints, it held 5.19 ps at 2 ps, with a spur of -61.8 dBc and 1.81 mW, in 1527 s of CPU, and 6.23 ps at 1 ps, with -61.7 dBc and 1.81 mW, in 2432 s (schematic). The held errors are 1.04 ps apart, over the plan's 0.5 ps, while the frequencies over the judged cycles, 0.0015 % and 0.0017 % above N f_ref, agree within 0.05 %. Each run finds its own preset at its own ceiling, and the 2 ps preset lies 1.09 LSB higher, because the 2 ps ceiling reads the ring 0.054 % slow (loop_step_check in signoff/pending).
 
 The behavioural loop (``python3 model/loop_behavioural.py``), with every block behavioural and the same logic through d_cosim, holds 1.82 ps over its last 40 cycles from the same 100 ps start (model).
 
