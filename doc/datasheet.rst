@@ -87,7 +87,7 @@ model_error_pct, the figure of the row model_agreement, is the larger of the two
 4.1.3 Figures
 ~~~~~~~~~~~~~
 
-The figures at each corner are listed in the following table, from one run of the loop bench at each corner on this machine with the steering sinks of 4 over 3 fins (``python3 benches/loop.py --corner X``). The clean-clone CI of the same code printed the same figures, CPU times aside (1385, 1291 and 1552 s there, section 5).
+The figures at each corner are listed in the following table, from the loop bench's run at each corner in the clean-clone CI of af27c2e (steering sinks of 4 over 3 fins, model shares fitted side by side, section 5; ``python3 benches/loop.py --corner X``).
 
 =====================================  ===============  ===============  ===============  ===============
 Figure                                 tt               ss               ff               Limit
@@ -99,14 +99,14 @@ Slipped cycles, three transistor runs  0                0                0      
 Share removed a cycle, run from lock   0.178            0.172            0.143            at least 0.03
 β up, stepped runs (transistors)       0.109            0.092            0.110            at least 0.03
 β down, stepped runs (transistors)     0.142            0.155            0.133            at least 0.03
-Common point less settled error        2.35 ps          3.15 ps          4.49 ps
-β up, stepped runs (model)             0.109            0.086            0.118
-β down, stepped runs (model)           0.161            0.147            0.146
-Stepped comparison                     13.38 %          6.72 %           9.46 %
-Settling comparison                    19.40 %          21.80 %          21.55 %
-τ, settling run and model              24.4, 19.6 ns    28.6, 22.4 ns    23.8, 18.6 ns
-e∞ difference, model less settling     4.56 ps          8.20 ps          3.71 ps
-Model error (model_error_pct)          19.40 %          21.80 %          21.55 %          under 20 %
+Common point less settled error        2.36 ps          3.15 ps          4.49 ps
+β up, stepped runs (model)             0.101            0.087            0.109
+β down, stepped runs (model)           0.150            0.139            0.134
+Stepped comparison                     7.28 %           10.46 %          0.96 %
+Settling comparison                    11.74 %          11.95 %          14.40 %
+τ, settling run and model              24.4, 21.5 ns    28.6, 25.2 ns    23.8, 20.3 ns
+e∞ difference, model less settling     4.75 ps          7.56 ps          4.04 ps
+Model error (model_error_pct)          11.74 %          11.95 %          14.40 %          under 20 %
 Reference spur (run from lock)         -57.9 dBc        -54.9 dBc        -55.6 dBc        under -35 dBc
 Supply power (run from lock)           1.83 mW          1.64 mW          2.29 mW          under 20 mW at tt
 Frequency offset (run from lock)       -0.010 %         -0.012 %         -0.013 %         within 0.05 %
@@ -114,21 +114,21 @@ Preset band, fine code                 22, 274.64       22, 242.91       22, 193
 Fine LSB at the preset                 3.552 MHz        3.585 MHz        3.462 MHz
 γ over the wide code pair              1.019            0.972            1.032
 Leg code trimmed at the corner         5                11               2
-Steering shares up, down (model)       0.101, 0.114     0.086, 0.103     0.103, 0.118
+Steering shares up, down (model)       0.094, 0.105     0.084, 0.094     0.095, 0.110
 Settling run ceiling                   10 ps            10 ps            10 ps
-CPU: preset, model, settling run       88, 90,          100, 84,         74, 135,
-                                       262 s            244 s            286 s
-CPU: runs from lock, -5, +20, -20 ps   351, 257,        331, 236,        396, 286,
-                                       254 s            232 s            287 s
-CPU: state, alignment, judging         46 s             42 s             51 s
-CPU, whole bench                       1348 s           1269 s           1516 s           30 minutes
+CPU: preset, model, settling run       82, 85,          92, 81,          68, 123,
+                                       219 s            206 s            248 s
+CPU: runs from lock, -5, +20, -20 ps   323, 235,        308, 219,        385, 286,
+                                       240 s            221 s            282 s
+CPU: state, alignment, judging         45 s             43 s             49 s
+CPU, whole bench                       1230 s           1171 s           1440 s           30 minutes
 =====================================  ===============  ===============  ===============  ===============
 
 The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. The early decisions over the settling run's judged cycles are one-sided, with runs of up to 38 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit.
 
-On transistors the stepped runs remove 0.109 (tt), 0.092 (ss) and 0.110 (ff) of a positive error a cycle (up path) and 0.142, 0.155 and 0.133 of a negative one, about a common point 2.4 to 4.5 ps above the settling run's error. The model removes 0.109, 0.086 and 0.118 up and 0.161, 0.147 and 0.146 down, so the stepped comparison reads 13.38 % (tt), 6.72 % (ss) and 9.46 % (ff). The up and down paths of the transistor loop differ by 17 to 41 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.95 to 0.99 above its zero and 1.23 to 1.35 below it, against about 1.3 on both sides in the detector decks, so the gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison reads 19.40 % (tt), 21.80 % (ss) and 21.55 % (ff), because the model's shares from short pulses make it settle faster than the settling run on the 100 ps step (F37). model_error_pct is therefore 19.40 %, 21.80 % and 21.55 %, set by the settling comparison at every corner, and the row model_agreement is met at tt only (model_against_transistors in signoff/pending). The first steering source, one tenth of the ring's control devices, read β up of 0.090, 0.072 and 0.086 and model_error_pct of 20.0 %, 32.92 % and 25.74 % in the same bench (F37).
+On transistors the stepped runs remove 0.109 (tt), 0.092 (ss) and 0.110 (ff) of a positive error a cycle (up path) and 0.142, 0.155 and 0.133 of a negative one, about a common point 2.4 to 4.5 ps above the settling run's error. The model removes 0.101, 0.087 and 0.109 up and 0.150, 0.139 and 0.134 down, so the stepped comparison reads 7.28 % (tt), 10.46 % (ss) and 0.96 % (ff). The up and down paths of the transistor loop differ by 17 to 41 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.95 to 0.99 above its zero and 1.23 to 1.35 below it, against about 1.3 on both sides in the detector decks, so that gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison reads 11.74 % (tt), 11.95 % (ss) and 14.40 % (ff), and model_error_pct, the larger of the two, is 11.74 %, 11.95 % and 14.40 %, so the row model_agreement is met at every corner. The model still settles faster than the settling run, whose behavioural ring answers a steering pulse about 6 % less than the transistor ring (F45); against the whole transistor run on the same 100 ps step it agrees within 2.6 % (section 4.1.4). With the shares fitted through one intercept shared by both sides, the same bench read model_error_pct of 19.40 %, 21.80 % and 21.55 % in the clean-clone CI of 944a910, and with the first steering source 20.0 %, 32.92 % and 25.74 % (F37).
 
-The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the same loop bench run at tt (the settling run, the run from lock and both stepped runs).
+The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by a run of the loop bench at tt on the code of af27c2e (``make loop``), whose figures equal the CI's above (the settling run, the run from lock and both stepped runs).
 
 4.1.4 Whole transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -158,7 +158,7 @@ The behavioural loop (``python3 model/loop_behavioural.py``), with every block b
 4.1.5 Cost
 ~~~~~~~~~~
 
-The bench's CPU at each corner is listed in the table of section 4.1.3. The three runs from lock take 842 to 1021 s together, against 431 to 505 s for the one run from lock in the previous clean-clone CI, where the whole bench took 1348 s (tt), 1287 s (ss) and 1446 s (ff). Four changes pay for the stepped runs (doc/failures.rst, F38): the stepped runs last 14 cycles, the shortest at which the joint fit holds, the settling run steps at a 10 ps ceiling, with 5, 2 and 1 ps where it stalls, the settling run's core goes to its 10 GΩ shunt at once, and the three runs share one alignment. The whole bench now takes 1348 s (tt), 1269 s (ss) and 1516 s (ff). The runs from lock run in parallel threads (``--jobs``, 3 by default), which shortens the wall time and leaves the CPU as it is.
+The bench's CPU at each corner is listed in the table of section 4.1.3. The three runs from lock take 792 to 1001 s together in the clean-clone CI of af27c2e, against 431 to 505 s for the one run from lock in the clean-clone CI of ba75d49, where the whole bench took 1348 s (tt), 1287 s (ss) and 1446 s (ff). Four changes pay for the stepped runs (doc/failures.rst, F38): the stepped runs last 14 cycles, the shortest at which the joint fit holds, the settling run steps at a 10 ps ceiling, with 5, 2 and 1 ps where it stalls, the settling run's core goes to its 10 GΩ shunt at once, and the three runs share one alignment. The whole bench took 1230 s (tt), 1171 s (ss) and 1440 s (ff) in that CI, and 1348 s, 1269 s and 1516 s in single runs on a machine also running other benches, so the figure moves by up to 10 % with the machine's load. The runs from lock run in parallel threads (``--jobs``, 3 by default), which shortens the wall time and leaves the CPU as it is.
 
 4.2 Block figures
 -----------------
@@ -220,49 +220,49 @@ The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 
 4.4 Model
 ---------
 
-The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, sign-off bench ``model``, ``python3 benches/model.py --corner X``). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
+The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, the sign-off bench ``model`` at each corner in the clean-clone CI of af27c2e, ``python3 benches/model.py --corner X``). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
 
 =====================================  ==========  ==========  ==========  =================
 Figure                                 tt          ss          ff          Limit
 =====================================  ==========  ==========  ==========  =================
 Fine span over drift, worst band       4.93        5.97        3.09        at least 1
-Bandwidth, lowest                      10.06 MHz   9.46 MHz    11.12 MHz   6 to 12 MHz
-Bandwidth, highest                     10.18 MHz   9.59 MHz    11.41 MHz   6 to 12 MHz
-Peaking, largest                       0.46 dB     0.61 dB     0.42 dB     under 1.5 dB
-Ramp error, largest                    2.75 ps     3.55 ps     2.59 ps     under 50 ps
+Bandwidth, lowest                      10.03 MHz   8.93 MHz    11.20 MHz   6 to 12 MHz
+Bandwidth, highest                     10.29 MHz   9.05 MHz    11.41 MHz   6 to 12 MHz
+Peaking, largest                       0.35 dB     0.68 dB     0.45 dB     under 1.5 dB
+Ramp error, largest                    2.76 ps     3.51 ps     2.63 ps     under 50 ps
 Slips in the ramps                     0           0           0           0
-Cycles to LOCK, N = 14, 16, 18         9995,       11147,      9739,
-                                       8459,       10379,      7947,
+Cycles to LOCK, N = 14, 16, 18         10251,      11147,      9739,
+                                       8459,       10251,      7947,
                                        10123       9867        7179
 Cold starts that fail (own row)        0           0           0           0
-CPU, whole bench                       402 s       390 s       408 s
+CPU, whole bench                       394 s       381 s       414 s
 =====================================  ==========  ==========  ==========  =================
 
-With the steering sinks of 4 over 3 fins the bandwidth lies within 15 % of the 12 MHz limit at tt and ff (10.18 and 11.41 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). The model bench takes its steering shares from 100 ps pulses, so its bandwidth is that of long pulses, while the loop bench's model takes its shares from short pulse pairs (section 4.1).
+The bandwidth lies within 15 % of the 12 MHz limit at ff (11.41 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, the transistor loop's β up at ss is 0.092 (section 4.1.3), and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). Both the model bench and the loop bench's model take their steering shares from pulse pairs of the PFD's overlap plus 2 to 10 ps, each side on a line of its own (section 4.1, doc/failures.rst, F45); from one 100 ps pulse of each source, as before, the model bench read bandwidths of 10.06 to 10.18 MHz (tt), 9.46 to 9.59 MHz (ss) and 11.12 to 11.41 MHz (ff) in the clean-clone CI of 944a910.
 
 5 Verification cost
 ===================
 
-The CPU time of each bench run in the clean-clone CI of 944a910 (steering sinks of 4 over 3 fins, the loop bench with its runs stepped from lock) is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators it waited for. Later commits changed only documents and signoff/pending.
+The CPU time of each bench run in the clean-clone CI of af27c2e (steering sinks of 4 over 3 fins, the loop bench with its runs stepped from lock, the model's shares fitted side by side) is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators it waited for. Later commits changed only documents and signoff/pending.
 
 ======================  ===========  =======================================  ==========
 Bench                   Runs in CI   CPU a run                                CPU in all
 ======================  ===========  =======================================  ==========
-ring                    6            76 s (ss, 125 °C) to 232 s (ff, -40 °C)  838 s
-divider                 6            116 to 129 s                             741 s
-model                   3            387 to 403 s                             1192 s
-loop                    3            1385 s (tt), 1291 s (ss), 1552 s (ff)    4228 s
-logic                   1            73 s                                     73 s
-divider_phases fault    6            25 to 103 s                              423 s
-leg_wrap fault          1            74 s                                     74 s
-steer_mirror fault      3            373 to 390 s                             1153 s
+ring                    6            79 s (ss, 125 °C) to 222 s (ff, -40 °C)  826 s
+divider                 6            103 to 115 s                             657 s
+model                   3            381 to 414 s                             1188 s
+loop                    3            1230 s (tt), 1171 s (ss), 1440 s (ff)    3841 s
+logic                   1            68 s                                     68 s
+divider_phases fault    6            27 to 100 s                              414 s
+leg_wrap fault          1            70 s                                     70 s
+steer_mirror fault      3            392 to 461 s                             1272 s
 ======================  ===========  =======================================  ==========
 
-That CI took 29.2 minutes of wall time on 8 cores and 150.5 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 9030 s), of which the benches and faults above are 8721 s and the compiled models and pytest (715 cases) the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 6 %. Against the clean-clone CI of ba75d49 (38.3 minutes, 9174 s), the loop bench costs 4228 s instead of 4081 s for its two runs stepped from lock, paid for by the 10 ps settling ceiling and the shared alignment (doc/failures.rst, F38), and the model bench 1192 s instead of 1261 s. The loop bench at ff takes 26 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 44 minutes there (loop_cpu_margin). The whole run ended in SIGNOFF OPEN, spec 18 of 25, with every failed row on the pending list (model_agreement among them) and all three planted faults caught; the locked limits compared equal.
+That CI took 29.2 minutes of wall time on 8 cores and 143.8 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 8629 s), of which the benches and faults above are 8336 s and the compiled models and pytest (720 cases) the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 10 %. Against the clean-clone CI of 944a910 (29.2 minutes, 9030 s), the loop bench took 3841 s instead of 4228 s and the steering-mirror fault 1272 s instead of 1153 s; the benches' code for the loop's transistor runs did not change, so the loop bench's figure moves by about 10 % from one CI to the next. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 41 minutes there (loop_cpu_margin). That CI ended in SIGNOFF FAIL for one reason only: the row model_agreement, now met at every corner, still stood in signoff/pending, and signoff asks for such a row to be removed. With the row removed, the clean-clone CI of the following commit is given in the closing figures of doc/design_review.rst (DR44).
 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met except model_agreement. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The model settles the 100 ps step faster than the settling run by 19.40 % (tt), 21.80 % (ss) and 21.55 % (ff) against a limit of 20 %, while it matches the transistor runs stepped 20 ps each way from lock within 13.4, 6.7 and 9.5 % (model_agreement, model_against_transistors). The loop bench's judged decisions do not alternate yet (loop_alternation), the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check), and the whole run has not been repeated with the steering sinks of 4 over 3 fins (loop_full_rerun).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's β up at ss is 0.092, under the plan's 0.095, and its up and down paths differ by 17 to 41 % (beta_up_corners).
 
 Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.092 to 0.110 up and 0.133 to 0.155 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).

@@ -292,12 +292,12 @@ The second build was read as at a design review: the changed netlists, the logic
      - high
      - model_agreement is judged against the settling run, whose ring and dividers follow the same fitted law as the model, not against the transistors. Near lock, transistor runs stepped -20 and +20 ps from the same state remove 0.065 to 0.079 of a positive error a cycle and 0.097 to 0.104 of a negative one, where the model removes 0.086 to 0.111 and 0.106 to 0.113, so the model overstates the up path by 32 to 54 %. The bench's single-run fit counts the pull toward the runs' common point as correction.
      - Compare the model with the transistor run from lock stepped both ways by at least 20 ps from the same state, take model_error_pct as the larger of that and the settling run's figure, and find why the transistor up path is weaker than the steering bench says.
-     - Loop bench at tt, ss and ff (datasheet, section 4.1): two transistor runs stepped +20 and -20 ps from the same state, fitted together for β_up, β_down and a common point, against the model from the same state and steps, with the model's steering shares fitted from pulse pairs of the PFD's overlap plus 2 to 10 ps; model_error_pct is the larger of that comparison and the settling run's. pytest, tests/test_settling.py and tests/test_fit.py: known answers, a window that skips the unsteered edge, swapped runs, signs, factors of 2, both orders for the worst pick and garbled inputs, 25 cases that all fail on the package before the change. The up path is weaker for short pulses than for 100 ps ones (doc/failures.rst, F37), and the PFD in the loop differs from the detector decks' (F39). With the steering sinks of 4 over 3 fins model_error_pct reads 19.40 % (tt), 21.80 % (ss) and 21.55 % (ff), so the row is met at tt only and model_against_transistors stays in signoff/pending.
+     - Loop bench at tt, ss and ff (datasheet, section 4.1): two transistor runs stepped +20 and -20 ps from the same state, fitted together for β_up, β_down and a common point, against the model from the same state and steps, with the model's steering shares fitted from pulse pairs of the PFD's overlap plus 2 to 10 ps, each side on a line of its own (doc/failures.rst, F37 and F45); model_error_pct is the larger of that comparison and the settling run's. pytest, tests/test_settling.py and tests/test_fit.py: known answers, a window that skips the unsteered edge, swapped runs, signs, factors of 2, both orders for the worst pick and garbled inputs, 25 cases that all fail on the package before the change, and 5 cases of the side-by-side fit (a known answer, a shared intercept that tilts the slopes, both orders, sign and factor of 2, garbled input). In the clean-clone CI of af27c2e model_error_pct reads 11.74 % (tt), 11.95 % (ss) and 14.40 % (ff), stepped comparisons 7.28, 10.46 and 0.96 %, so the row is met at every corner; ``make loop-full`` agrees with the model on the 100 ps step within 1.66, 1.85 and 2.62 %. The transistor loop's up path stays weaker than its down path, because the PFD as the loop drives it is steeper below its zero than above (F39).
    * - DR38
      - high
      - β leaves 0.095 to 0.16. At ss, 125 °C, band 22, the up source takes 0.075 of I_osc against 0.083 down, and the loop's own runs stepped ±20 ps give β up of 0.079, 0.065 and 0.072 at tt, ss and ff against 0.102, 0.104 and 0.097 down.
      - Headroom and speed for the up source and a PFD gain near zero nearer 1, so that β up and down lie in 0.095 to 0.16 at small and large errors at every corner, read from transistor runs stepped both ways.
-     - Partly met. The steering bench, driven by the PFD at 5.6 and 7.2 GHz at every corner, reads β from 0.099 to 0.131 up and down at about 20 and 50 ps, inside 0.095 to 0.16, with the two reset stacks of the PFD and the up source of DR15, each β the mean over four phases of the ring. Up and dn agree within 6.3 % (tt), 4.4 % (ss) and 8.7 % (ff). β moves by 8 to 25 % with the ring's phase at the pulse. The PFD's gain near zero stays at 1.29 to 1.34. In the loop bench's transistor runs stepped 20 ps from lock β up reads 0.109, 0.092 and 0.110 against 0.142, 0.155 and 0.133 down at tt, ss and ff, so up is under 0.095 at ss and the two differ by 17 to 41 %, because the PFD as the loop drives it has a gain of 0.95 to 0.99 above its zero and 1.23 to 1.35 below (doc/failures.rst, F39). beta_up_corners and steer_share stay in signoff/pending, and band_headroom_ss is not moved, since ``ctl`` is unchanged.
+     - Partly met. The steering bench, driven by the PFD at 5.6 and 7.2 GHz at every corner, reads β from 0.099 to 0.131 up and down at about 20 and 50 ps, inside 0.095 to 0.16, with the two reset stacks of the PFD and the up source of DR15, each β the mean over four phases of the ring. Up and dn agree within 6.3 % (tt), 4.4 % (ss) and 8.7 % (ff). β moves by 8 to 25 % with the ring's phase at the pulse. The PFD's gain near zero stays at 1.29 to 1.34. In the loop bench's transistor runs stepped 20 ps from lock β up reads 0.109, 0.092 and 0.110 against 0.142, 0.155 and 0.133 down at tt, ss and ff, so up is under 0.095 at ss and the two differ by 17 to 41 %, because the PFD as the loop drives it has a gain of 0.95 to 0.99 above its zero and 1.23 to 1.35 below (doc/failures.rst, F39). On the whole transistor run's 100 ps step (dn pulses), 1 - exp(-T_ref / τ) from its τ of 21.6, 25.0 and 20.6 ns gives 0.109, 0.095 and 0.114 (worked out by hand from the printed τ). Three attempts on the steering source are recorded (F40, F41, F44); beta_up_corners stays in signoff/pending with its best figure, β up 0.092 at ss, and steer_share stays there too; band_headroom_ss is not moved, since ``ctl`` is unchanged.
    * - DR39
      - high
      - A check that cannot run passes. A device current read after an ``op`` that failed holds the last Newton iterate and passed the ring bench's list of allowed errors, and ngspice exits 0 when d_cosim cannot open its logic because a run folder's capital letters were lowercased.
@@ -327,9 +327,9 @@ The second build was read as at a design review: the changed netlists, the logic
      - medium
      - CI took 141 to 151 CPU minutes, 120 to 128 minutes on a machine of the same kind 1.7 times slower with 2 cores, before the noise, mismatch and flow benches.
      - Each new bench states its CPU budget and pays for itself, with the steering-mirror fault and the loop bench the first places to save.
-     - CI wall and CPU time in the datasheet (section 5), with each bench's CPU. The last clean-clone CI, of 944a910, took 29.2 minutes of wall time and 150.5 minutes of CPU (9030 s), of which the steering-mirror fault took 1153 s and the loop bench 4228 s. The noise, mismatch and flow benches are not built yet, so their budgets are not stated yet.
+     - CI wall and CPU time in the datasheet (section 5), with each bench's CPU. The clean-clone CI of af27c2e took 29.2 minutes of wall time and 143.8 minutes of CPU (8629 s), of which the steering-mirror fault took 1272 s and the loop bench 3841 s. The noise, mismatch and flow benches are not built yet, so their budgets are not stated yet.
    * - DR45
      - low
      - ``make loop-full CORNER=ff`` stops at 8.96 ns with "Timestep too small" at the 2 ps ceiling, because the whole run lacks the run from lock's breakpoints around each reference edge.
      - The whole run uses those breakpoints at every corner, and its figures at tt, ss and ff are in the datasheet.
-     - ``make loop-full`` at tt, ss and ff with the run from lock's breakpoints, each run to its end, with held error, settled error, spur, power, CPU and the model's agreement on the 100 ps step in the datasheet (section 4.1.4). These runs were made with the first steering source and were not repeated with the sinks of 4 over 3 fins.
+     - ``make loop-full`` at tt, ss and ff with the run from lock's breakpoints, each run to its end, with held error, settled error, spur, power, CPU and the model's agreement on the 100 ps step in the datasheet (section 4.1.4): with the steering sinks of 4 over 3 fins and the side-by-side shares, held 4.90, 5.04 and 5.67 ps, spur -62.0, -61.0 and -51.4 dBc, model agreement 1.66, 1.85 and 2.62 %, 1711, 1624 and 1921 s of CPU for the target.

@@ -194,7 +194,7 @@ F37 Model steering shares from long pulses
 
 The model took its steering shares from one 100 ps pulse of each source. Near lock the PFD makes pairs of pulses, both sources on for its overlap and one of them longer by a few ps, and the ring answers such a lead differently. Pairs with leads of 2, 6 and 10 ps on the ring fed by its own bias and DACs at the preset code read shares of 0.082 up and 0.098 down at tt, 0.064 and 0.086 at ss and 0.086 and 0.106 at ff (schematic, loop bench), against 0.094 and 0.093, 0.075 and 0.086 and 0.099 and 0.094 from 100 ps pulses (the loop bench in the clean-clone CI). The up path is therefore weaker near lock than the steering bench's static shares (0.097 and 0.087 at tt) say.
 
-The loop bench now fits the model's shares from such pairs (first attempt at the model against the transistors, DR37). Against the transistor runs stepped 20 ps each way from lock, the model then reads β_up 0.082 and β_down 0.137 at tt against 0.090 and 0.125 on transistors, a stepped comparison of 9.5 %. At ss it reads 0.048 and 0.130 against 0.072 and 0.129 (32.9 %), and at ff 0.092 and 0.132 against 0.086 and 0.115 (14.4 %) (loop bench at each corner). On the 100 ps step the model with the short-pulse shares settles faster than before: against the whole transistor run it reads 8.68 % (tt), 7.39 % (ss) and 13.13 % (ff) (make loop-full), against 5.0 % at ss and 4.4 % at ff with the 100 ps shares in the design review's runs, and against the settling run 20.0 % (tt), 19.23 % (ss) and 25.74 % (ff), against 14.47 %, 18.20 % and 12.54 % with the 100 ps shares in the clean-clone CI. The large step is steered by long pulses and the settling part by short ones, so no single pair of shares serves both. The model bench still takes its shares from 100 ps pulses, so its bandwidth is that of long pulses.
+The loop bench now fits the model's shares from such pairs (first attempt at the model against the transistors, DR37). Against the transistor runs stepped 20 ps each way from lock, the model then reads β_up 0.082 and β_down 0.137 at tt against 0.090 and 0.125 on transistors, a stepped comparison of 9.5 %. At ss it reads 0.048 and 0.130 against 0.072 and 0.129 (32.9 %), and at ff 0.092 and 0.132 against 0.086 and 0.115 (14.4 %) (loop bench at each corner). On the 100 ps step the model with the short-pulse shares settles faster than before: against the whole transistor run it reads 8.68 % (tt), 7.39 % (ss) and 13.13 % (ff) (make loop-full), against 5.0 % at ss and 4.4 % at ff with the 100 ps shares in the design review's runs, and against the settling run 20.0 % (tt), 19.23 % (ss) and 25.74 % (ff), against 14.47 %, 18.20 % and 12.54 % with the 100 ps shares in the clean-clone CI. The large step is steered by long pulses and the settling part by short ones, so no single pair of shares serves both. The model bench then still took its shares from 100 ps pulses, so its bandwidth was that of long pulses, until F45.
 
 With the steering sinks of 4 over 3 fins (F41) the loop bench reads β_up 0.109 and β_down 0.142 on transistors against 0.109 and 0.161 in the model at tt, 0.092 and 0.155 against 0.086 and 0.147 at ss, and 0.110 and 0.133 against 0.118 and 0.146 at ff, stepped comparisons of 13.4 %, 6.7 % and 9.5 %. The settling comparison reads 19.40 %, 21.80 % and 21.55 %, so model_error_pct is 19.40 % (tt), 21.80 % (ss) and 21.55 % (ff), and the row model_agreement is met at tt only (loop bench at each corner).
 
@@ -264,3 +264,5 @@ The loop bench fitted the model's steering shares with one line through every pu
 In the settling run at tt, the change of error a cycle against the dn pulse's lead fits 0.100 to 0.103 ps per ps over the first 14 to 30 steered cycles (a line with a constant and the modulator's alternation), against 0.116 to 0.118 in the model with the shared intercept. The same deck with the settling run's behavioural ring in place of the transistor ring read 0.102 ps per ps at dn leads of 20 to 80 ps, about 6 % under the transistor ring's 0.108, so that part of the gap lies in the settling run's own oscillator and not in the model.
 
 Each side is now fitted on a line of its own, and the pair with no lead gives the overlap's shift (third attempt at the model against the transistors). The loop bench at tt then read model shares of 0.0943 up and 0.1050 down, model β of 0.101 up and 0.150 down against 0.109 and 0.142 on transistors, a stepped comparison of 7.28 % (13.38 % before) and a settling comparison of 11.74 % (19.40 % before), so model_error_pct 11.74 %, while held error, spur and power did not move (2.285 ps, -57.86 dBc, 1.829 mW). The model's change of error a cycle against the dn lead is now 0.107 to 0.109 ps per ps in the settling comparison at tt.
+
+The model bench now takes its shares from the same pulse pairs at band 16, fine 256, in place of one 100 ps pulse of each source (F37), so that the bandwidth and peaking rows stand on the model that the loop bench compares with the transistors. In the clean-clone CI of af27c2e the loop bench read model_error_pct of 11.74 % (tt), 11.95 % (ss) and 14.40 % (ff), with stepped comparisons of 7.28, 10.46 and 0.96 % and settling comparisons of 11.74, 11.95 and 14.40 %, so the row model_agreement is met at every corner. The model bench read bandwidths of 10.03 to 10.29 MHz (tt), 8.93 to 9.05 MHz (ss) and 11.20 to 11.41 MHz (ff) with peaking of at most 0.68 dB, against 9.46 to 11.41 MHz and at most 0.61 dB from the 100 ps pulses in the clean-clone CI of 944a910. ``make loop-full`` at tt, ss and ff agreed with the model on the 100 ps step within 1.66, 1.85 and 2.62 %, against 8.68, 7.39 and 13.13 % with the shared intercept and the first steering source.

@@ -42,15 +42,18 @@ The shares are read on the transistor ring fed by its own bias and DACs,
 because the DACs' output current rises as a ``dn`` pulse pulls ``ctl`` down.
 On an ideal control current the share of ``dn`` read 0.098 against 0.093 at tt
 and 0.101 against 0.086 at ss (schematic, the loop bench's steering deck at its
-preset code, 100 ps pulses). The model bench takes them from one 100 ps pulse
-of each source. The loop bench fits them from pulse pairs as the PFD makes
-them near lock: both sources on for the PFD's overlap, one of them rising 2, 6
-or 10 ps before the other, and both falling together. The slope of the edge
-shift against the lead gives each share, and the intercept the shift of the
-overlap alone. At the code that gives 7.2 GHz these read 0.082 up and 0.098
-down at tt and 0.064 and 0.086 at ss (schematic, loop bench), against 0.094
-and 0.093 at tt from 100 ps pulses, so the model bench's shares, and with them
-its bandwidth, are those of long pulses (doc/failures.rst, F37).
+preset code, 100 ps pulses, first steering source). Both the loop bench and
+the model bench fit them from pulse pairs as the PFD makes them near lock:
+both sources on for the PFD's overlap, one of them rising 2, 6 or 10 ps
+before the other, and both falling together. Each side's edge shift is fitted
+on a line of its own against the lead, whose slope gives that side's share,
+and the pair with no lead gives the shift of the overlap alone. One line with
+a single intercept for both sides tilted the shares by 6 to 7 % at tt
+(doc/failures.rst, F45). The loop bench reads them at its preset code for
+7.2 GHz and the model bench at band 16 and fine code 256. At tt they read
+0.094 up and 0.105 down at the preset code (loop bench) and 0.103 and 0.111 at
+band 16, fine 256 (model bench), against 0.117 and 0.106 from one 100 ps pulse
+of each source, which the model bench took before (F37).
 
 The divide-by-2 has a window whose edges are interpolated linearly between the
 two temperature ends. Inside it the divided rate is f / (2 M), below it f / M
@@ -359,32 +362,33 @@ threshold field of LOCK_CFG stays at 0.
 ---------------------------------
 
 The figures of the sign-off bench are given in the following table (model,
-the sign-off bench ``model`` at each corner with the steering sinks of 4 over
-3 fins, whose clean-clone CI of 944a910 printed the same figures, with the parameters
-from its own fit of the schematic blocks, the boost at its reset value of 2 Ki
-after 12 equal decisions, the steering shares measured on the ring fed by its
-own bias and DACs, and the PFD's excess at large errors measured on each
-side). Sections 4.1 and 4.2 were run with the PFD before it reset through a
-resistor, whose gain near zero was 1.16 to 1.18, which is why their
-bandwidths are about 1 MHz lower. Peaking is given in parentheses after each
-bandwidth.
+the sign-off bench ``model`` at each corner in the clean-clone CI of af27c2e,
+with the steering sinks of 4 over 3 fins and the parameters from its own fit
+of the schematic blocks, the boost at its reset value of 2 Ki after 12 equal
+decisions, the steering shares fitted from pulse pairs on the ring fed by its
+own bias and DACs, each side on a line of its own, and the PFD's excess at
+large errors measured on each side). The shares read 0.103 up and 0.111 down
+at tt, 0.100 and 0.098 at ss and 0.124 and 0.111 at ff. Sections 4.1 and 4.2
+were run with the PFD before it reset through a resistor, whose gain near zero
+was 1.16 to 1.18, which is why their bandwidths are about 1 MHz lower. Peaking
+is given in parentheses after each bandwidth.
 
 ===================================================  ==============  ==============  ==============
 Figure                                               tt              ss              ff
 ===================================================  ==============  ==============  ==============
 span_over_drift, bands serving 5.6 and 7.2 GHz       4.933, 5.684    5.972, 6.186    3.205, 3.095
-bandwidth_mhz, sigma_t = 1 ps, boost default         10.06 (0.05)    9.46 (0.08)     11.31 (0.17)
-bandwidth_mhz, sigma_t = 1 ps, boost disabled        10.11 (0.05)    9.50 (0.00)     11.41 (0.12)
-bandwidth_mhz, sigma_t = 0.5 ps, boost default       10.12 (0.46)    9.52 (0.61)     11.12 (0.42)
-bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      10.18 (0.30)    9.59 (0.29)     11.34 (0.28)
-ramp_error_ps, N = 18 up, N = 18 down                2.66, 2.43      3.33, 3.49      2.59, 2.11
-ramp_error_ps, N = 14 up, N = 14 down                2.75, 2.54      3.55, 3.38      2.56, 2.09
+bandwidth_mhz, sigma_t = 1 ps, boost default         10.03 (0.04)    8.94 (0.02)     11.28 (0.14)
+bandwidth_mhz, sigma_t = 1 ps, boost disabled        10.22 (0.10)    9.05 (0.00)     11.41 (0.13)
+bandwidth_mhz, sigma_t = 0.5 ps, boost default       10.12 (0.35)    8.93 (0.68)     11.20 (0.45)
+bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      10.29 (0.28)    9.04 (0.44)     11.23 (0.39)
+ramp_error_ps, N = 18 up, N = 18 down                2.75, 2.45      3.32, 3.51      2.57, 1.91
+ramp_error_ps, N = 14 up, N = 14 down                2.76, 2.54      3.51, 3.39      2.63, 2.06
 ramp_slips, each ramp                                0               0               0
-cycles_to_lock_n14, n16, n18                         9995, 8459,     11147, 10379,   9739, 7947,
+cycles_to_lock_n14, n16, n18                         10251, 8459,    11147, 10251,   9739, 7947,
                                                      10123           9867            7179
 cold_failures                                        0               0               0
-cpu_model_s, model runs                              219             211             199
-cpu_s, whole bench with the fit                      402             390             408
+cpu_model_s, model runs                              183             183             176
+cpu_s, whole bench with the fit                      394             381             414
 ===================================================  ==============  ==============  ==============
 
 Every figure meets the specification at every corner: bandwidth 6 to 12 MHz,
@@ -399,13 +403,14 @@ cold_failures. The figures that moved with the faster deck of sections 1.4 and
 
 The planted fault steer_mirror (``tests/faults/steer_mirror.patch``, applied
 by ``signoff run`` to a copy) gives the steering source's up and down mirrors
-four times their fins. The bench's fit then reads steering shares of 0.388 up
-and 0.301 down at tt, 0.304 and 0.306 at ss and 0.427 and 0.331 at ff, against
-0.096 and 0.091 at tt without it. Every transfer case at every corner stays
+four times their fins. The bench's fit then reads steering shares of 0.346 up
+and 0.410 down at tt, 0.266 and 0.339 at ss and 0.512 and 0.396 at ff, against
+0.103 and 0.111 at tt without it. Every transfer case at every corner stays
 above -3 dB up to 20 MHz, so bandwidth_mhz reads 20 MHz as a lower bound and
-the row fails. The N = 14 ramps also slip 376 to 2088 times, because the long
-pulses of the steered ring leave the divider's window, and one cold start at
-ff misses LOCK (model, the fault's runs in the last clean-clone CI).
+the row fails. The N = 14 ramps also slip 2147 to 6020 times (and the N = 18
+ramps 303 and 1288 times at ff), because the long pulses of the steered ring
+leave the divider's window, and cold_failures reads 2 at tt and 1 at ss
+(model, the fault's runs in the clean-clone CI of af27c2e).
 
 5 Cost
 ======

@@ -36,11 +36,11 @@ The figures against the specification's rows are listed below.
 | logic_bench | 0 failed of 787 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
 | fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.09 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
-| bandwidth | 9.46 to 11.41 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
-| peaking | 0.61 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
+| bandwidth | 8.93 to 11.41 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
+| peaking | 0.68 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
-| ramp_error | 3.55 ps at worst (ss, N = 14, -40 to 125 °C) | under 50 ps | model bench |
-| model_agreement | 19.40 % (tt), 21.80 % (ss), 21.55 % (ff), not met at ss and ff: the larger of the model against the transistor runs stepped 20 ps each way from lock (13.38, 6.72 and 9.46 %, from β up and down) and against the settling run (19.40, 21.80 and 21.55 %) | under 20 % | loop bench at each corner, model against schematic runs |
+| ramp_error | 3.51 ps at worst (ss) | under 50 ps | model bench |
+| model_agreement | 11.74 % (tt), 11.95 % (ss), 14.40 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (7.28, 10.46 and 0.96 %, from β up and down) and against the settling run (11.74, 11.95 and 14.40 %); against the whole transistor run on the 100 ps step 1.66, 1.85 and 2.62 % (make loop-full) | under 20 % | loop bench at each corner, model against schematic runs |
 | cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
 | mismatch_spur, fine_monotonic | not built yet | | listed in signoff/pending |
