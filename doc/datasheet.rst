@@ -243,22 +243,22 @@ The bandwidth lies within 15 % of the 12 MHz limit at ff (11.41 MHz). β was not
 5 Verification cost
 ===================
 
-The CPU time of each bench run in the clean-clone CI of af27c2e (steering sinks of 4 over 3 fins, the loop bench with its runs stepped from lock, the model's shares fitted side by side) is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators it waited for. Later commits changed only documents and signoff/pending.
+The CPU time of each bench run in the clean-clone CI of 5ffc8cb (steering sinks of 4 over 3 fins, the loop bench with its runs stepped from lock, the model's shares fitted side by side) is listed in the following table, beside the clean-clone CI of af27c2e, whose benches ran the same code. Each figure is the bench's own printed cpu_s, which counts the simulators it waited for. Later commits changed only documents and signoff/pending.
 
-======================  ===========  =======================================  ==========
-Bench                   Runs in CI   CPU a run                                CPU in all
-======================  ===========  =======================================  ==========
-ring                    6            79 s (ss, 125 °C) to 222 s (ff, -40 °C)  826 s
-divider                 6            103 to 115 s                             657 s
-model                   3            381 to 414 s                             1188 s
-loop                    3            1230 s (tt), 1171 s (ss), 1440 s (ff)    3841 s
-logic                   1            68 s                                     68 s
-divider_phases fault    6            27 to 100 s                              414 s
-leg_wrap fault          1            70 s                                     70 s
-steer_mirror fault      3            392 to 461 s                             1272 s
-======================  ===========  =======================================  ==========
+======================  ===========  =======================================  ============  ============
+Bench                   Runs in CI   CPU a run, CI of 5ffc8cb                 All, 5ffc8cb  All, af27c2e
+======================  ===========  =======================================  ============  ============
+ring                    6            72 s (ss, 125 °C) to 226 s (ff, -40 °C)  787 s         826 s
+divider                 6            124 to 146 s                             804 s         657 s
+model                   3            418 to 492 s                             1343 s        1188 s
+loop                    3            1722 s (tt), 1626 s (ss), 2001 s (ff)    5350 s        3841 s
+logic                   1            84 s                                     84 s          68 s
+divider_phases fault    6            32 to 136 s                              542 s         414 s
+leg_wrap fault          1            91 s                                     91 s          70 s
+steer_mirror fault      3            512 to 569 s                             1625 s        1272 s
+======================  ===========  =======================================  ============  ============
 
-That CI took 29.2 minutes of wall time on 8 cores and 143.8 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 8629 s), of which the benches and faults above are 8336 s and the compiled models and pytest (720 cases) the rest. It is under the 160 minutes that keep CI within 120 minutes on 2 cores, with a margin of 10 %. Against the clean-clone CI of 944a910 (29.2 minutes, 9030 s), the loop bench took 3841 s instead of 4228 s and the steering-mirror fault 1272 s instead of 1153 s; the benches' code for the loop's transistor runs did not change, so the loop bench's figure moves by about 10 % from one CI to the next. The loop bench at ff takes 24 minutes, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 41 minutes there (loop_cpu_margin). That CI ended in SIGNOFF FAIL for one reason only: the row model_agreement, now met at every corner, still stood in signoff/pending, and signoff asks for such a row to be removed. With the row removed, the clean-clone CI of the following commit is given in the closing figures of doc/design_review.rst (DR44).
+The CI of 5ffc8cb took 37.3 minutes of wall time on 8 cores and 182.8 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 10969 s), of which the benches and faults above are 10625 s and the compiled models and pytest (720 cases) the rest. The CI of af27c2e, with the same bench code a commit earlier, took 29.2 minutes and 143.8 minutes of CPU (8629 s). The same benches therefore cost 27 % more CPU from one clean-clone CI to the next on this machine, most of it in the loop bench (39 % more), whose three runs from lock run in parallel threads at every corner at once. At the higher figure CI's CPU is over the 160 minutes that keep CI within 120 minutes on 2 cores by 14 %, and the loop bench at ff takes 33 minutes, over the specification's 30 minutes a run; at the lower figure both are met (143.8 minutes, 24 minutes). Neither is met with the margin for a machine 1.7 times slower (loop_cpu_margin and ci_cpu_margin in signoff/pending). The CI of 5ffc8cb ended in SIGNOFF OPEN, spec 19 of 25, with every failed row on the pending list and all three planted faults caught; the locked limits compared equal. The CI of af27c2e ended in SIGNOFF FAIL for one reason only: the row model_agreement, met there at every corner, still stood in signoff/pending, and signoff asks for such a row to be removed, which 5ffc8cb did.
 
 6 Open items
 ============

@@ -327,7 +327,7 @@ The second build was read as at a design review: the changed netlists, the logic
      - medium
      - CI took 141 to 151 CPU minutes, 120 to 128 minutes on a machine of the same kind 1.7 times slower with 2 cores, before the noise, mismatch and flow benches.
      - Each new bench states its CPU budget and pays for itself, with the steering-mirror fault and the loop bench the first places to save.
-     - CI wall and CPU time in the datasheet (section 5), with each bench's CPU. The clean-clone CI of af27c2e took 29.2 minutes of wall time and 143.8 minutes of CPU (8629 s), of which the steering-mirror fault took 1272 s and the loop bench 3841 s. The noise, mismatch and flow benches are not built yet, so their budgets are not stated yet.
+     - CI wall and CPU time in the datasheet (section 5), with each bench's CPU. The clean-clone CI of af27c2e took 29.2 minutes of wall time and 143.8 minutes of CPU (8629 s), of which the steering-mirror fault took 1272 s and the loop bench 3841 s; that of 5ffc8cb, with the same bench code, took 37.3 minutes and 182.8 minutes of CPU (10969 s), the loop bench 5350 s, so the bound is not held from one CI to the next (ci_cpu_margin in signoff/pending). The noise, mismatch and flow benches are not built yet, so their budgets are not stated yet.
    * - DR45
      - low
      - ``make loop-full CORNER=ff`` stops at 8.96 ns with "Timestep too small" at the 2 ps ceiling, because the whole run lacks the run from lock's breakpoints around each reference edge.
