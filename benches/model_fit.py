@@ -230,7 +230,7 @@ def steer_short_run(ctx, lines, current, points, code, overlap):
     freqs = [f for _, f in points]
     shares = {side: fit.steer_share(slopes[side], 1.0, currents, freqs, current, side)
               for side in ("up", "dn")}
-    alone = [step for up, dn, step in zip(up_widths, dn_widths, steps) if abs(up - dn) <= 0.5e-12]
+    alone = [step for up, dn, step in zip(up_widths, dn_widths, steps) if abs(up - dn) <= fit.LEAD_FLOOR]
     if len(alone) != 1:
         raise FitRunError(f"steering pairs: {len(alone)} pairs with no lead, not one")
     detail = {"short_overlap_ps": float(np.mean(overlaps)) * 1e12,

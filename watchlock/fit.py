@@ -169,6 +169,19 @@ def steer_share(shift, width, currents, frequencies, current, direction):
     return sign * (steered / current - 1)
 
 
+LEAD_FLOOR = 0.5e-12   # a pair whose pulses differ by less has no lead (s)
+
+
+def _pulse_pairs(up_widths, dn_widths, shifts):
+    """Checked arrays of the up and dn widths of pulse pairs and their edge shifts."""
+    up = _series(up_widths, "up widths", least=4, positive=True)
+    dn = _series(dn_widths, "dn widths", least=4, positive=True)
+    shifts = _series(shifts, "shifts", least=4)
+    if not len(up) == len(dn) == len(shifts):
+        raise FitError(f"{len(up)} up and {len(dn)} dn widths against {len(shifts)} shifts")
+    return up, dn, shifts
+
+
 def pulse_slopes(up_widths, dn_widths, shifts):
     """Edge shift of overlapping up and dn pulses against the lead of the longer one.
 
@@ -179,15 +192,11 @@ def pulse_slopes(up_widths, dn_widths, shifts):
     "dn": b_dn}), each b a shift per unit of lead. Each side needs two leads
     that differ by 1 ps or more.
     """
-    up = _series(up_widths, "up widths", least=4, positive=True)
-    dn = _series(dn_widths, "dn widths", least=4, positive=True)
-    shifts = _series(shifts, "shifts", least=4)
-    if not len(up) == len(dn) == len(shifts):
-        raise FitError(f"{len(up)} up and {len(dn)} dn widths against {len(shifts)} shifts")
+    up, dn, shifts = _pulse_pairs(up_widths, dn_widths, shifts)
     lead_up = np.maximum(up - dn, 0.0)
     lead_dn = np.maximum(dn - up, 0.0)
     for side, lead in (("up", lead_up), ("dn", lead_dn)):
-        if np.ptp(lead) < 1e-12 or np.count_nonzero(lead > 0.5e-12) < 2:
+        if np.ptp(lead) < 1e-12 or np.count_nonzero(lead > LEAD_FLOOR) < 2:
             raise FitError(f"the {side} leads span {np.ptp(lead) * 1e12:.3g} ps, too little for a slope")
     matrix = np.column_stack([np.ones(len(shifts)), lead_up, lead_dn])
     (both, slope_up, slope_dn), *_ = np.linalg.lstsq(matrix, shifts, rcond=None)
@@ -201,18 +210,14 @@ def lead_slopes(up_widths, dn_widths, shifts):
     dn pulse leads are fitted apart, as a_side + b_side lead, so a side whose
     first picoseconds alone move the edge more or less than its slope says
     does not tilt the other side's slope through a shared intercept. Pairs
-    with no lead (both leads under 0.5 ps) enter neither line. Returns
+    with no lead (both leads under LEAD_FLOOR) enter neither line. Returns
     ({"up": a_up, "dn": a_dn}, {"up": b_up, "dn": b_dn}). Each side needs two
     leads that differ by 1 ps or more.
     """
-    up = _series(up_widths, "up widths", least=4, positive=True)
-    dn = _series(dn_widths, "dn widths", least=4, positive=True)
-    shifts = _series(shifts, "shifts", least=4)
-    if not len(up) == len(dn) == len(shifts):
-        raise FitError(f"{len(up)} up and {len(dn)} dn widths against {len(shifts)} shifts")
+    up, dn, shifts = _pulse_pairs(up_widths, dn_widths, shifts)
     starts, slopes = {}, {}
     for side, lead in (("up", up - dn), ("dn", dn - up)):
-        leading = lead > 0.5e-12
+        leading = lead > LEAD_FLOOR
         if np.count_nonzero(leading) < 2 or np.ptp(lead[leading]) < 1e-12:
             raise FitError(f"the {side} side has {np.count_nonzero(leading)} leading pairs, "
                            "too few or too close for a slope")
