@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 4
 
 .PHONY: all venv build tables logic model-libs model loop loop-full loop-step-check test pytest signoff pending \
-        ring divider bias dac detectors steer behavioural crossings clean
+        ring divider bias dac detectors steer behavioural wireload crossings tb clean
 
 all: loop
 
@@ -89,6 +89,23 @@ steer: venv
 
 behavioural: logic
 	$(PYTHON) model/loop_behavioural.py
+
+# One testbench file alone with its own defaults, for example make tb TB=ring
+TB ?= ring
+tb: venv
+	$(PYTHON) scripts/run_tb.py $(TB) --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Runs outside CI, recorded in the datasheet
+# ---------------------------------------------------------------------------
+
+# Every bench at tt, ss and ff with the wire load on every local net doubled
+wireload: logic model-libs
+	$(PYTHON) scripts/corner_runs.py wireload --jobs $(JOBS)
+
+# Each block's shortest bench once at the crossings of the ranges
+crossings: venv
+	$(PYTHON) scripts/corner_runs.py crossings --jobs $(JOBS)
 
 model: model-libs
 	$(PYTHON) benches/model.py --corner $(CORNER)

@@ -242,9 +242,8 @@ def netlist_for(ctx):
     return path
 
 
-def corner_bench(corner_name):
-    workdir = RUNS / corner_name
-    ctx = sim.context(corner_name, workdir=workdir)
+def corner_bench(args):
+    ctx = sim.bench_context(args, "bias", workdir=args.workdir)
     netlist = netlist_for(ctx)
     supply = ctx.corner.vdd
 
@@ -345,11 +344,12 @@ def spread_bench():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
+    sim.corner_arguments(parser)
     parser.add_argument("--spread", action="store_true")
+    parser.add_argument("--workdir", type=Path, help="run folder, build/bias/CORNER by default")
     args = parser.parse_args()
     try:
-        return spread_bench() if args.spread else corner_bench(args.corner)
+        return spread_bench() if args.spread else corner_bench(args)
     except sim.SimError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

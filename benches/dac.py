@@ -536,16 +536,13 @@ def mismatch_figures(results):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, help="temperature in C, the corner's own by default")
+    sim.corner_arguments(parser)
     parser.add_argument("--mismatch", type=int, default=0, metavar="N")
     parser.add_argument("--workdir", type=Path, help="run folder, build/dac/CORNER by default")
     args = parser.parse_args()
 
     blocks = [cell for cell in ("bias",) + DAC_CELLS + ("ring",) if (sim.CIRCUITS / f"{cell}.sp").exists()]
-    folder = args.corner if args.temp is None else f"{args.corner}_{args.temp:g}"
-    workdir = args.workdir or sim.ROOT / "build/dac" / folder
-    ctx = sim.context(args.corner, workdir=workdir.resolve(), temp=args.temp, blocks=blocks)
+    ctx = sim.bench_context(args, "dac", blocks=blocks, workdir=args.workdir)
     lines = expanded_netlist(ctx.netlist)
     for cell in DAC_CELLS:
         if not has_subckt(lines, cell):

@@ -12,9 +12,6 @@ import numpy as np
 
 from watchlock import kit, sim
 
-ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/detectors"
-
 # ---------------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------------
@@ -293,10 +290,11 @@ def bbpd_flip(bench, preset):
 
 def main():
     parser = argparse.ArgumentParser(description="PFD, BBPD and output buffer figures at one corner")
-    parser.add_argument("--corner", default="tt")
+    sim.corner_arguments(parser)
+    parser.add_argument("--workdir", type=Path, help="run folder, build/detectors/CORNER by default")
     args = parser.parse_args()
 
-    ctx = sim.context(args.corner, workdir=RUNS / args.corner, blocks=["pfd", "bbpd", "outbuf", "steer"])
+    ctx = sim.bench_context(args, "detectors", blocks=["pfd", "bbpd", "outbuf", "steer"], workdir=args.workdir)
     kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
     bench = Bench(ctx, kit_path)
     figures = {}

@@ -242,7 +242,7 @@ def end_figures(end, static, runs):
 
 def main():
     parser = argparse.ArgumentParser(description="steering source driven by the PFD at both ends of the control range")
-    parser.add_argument("--corner", default="tt")
+    sim.corner_arguments(parser)
     parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at a time")
     parser.add_argument("--steer", type=Path, help="a candidate steering netlist in place of circuits/steer.sp")
     parser.add_argument("--workdir", type=Path, help="run folder, default build/steer/<corner>")
@@ -250,7 +250,7 @@ def main():
                         help="start every end at half the step ceiling, where the full one is known to stop")
     args = parser.parse_args()
 
-    ctx = sim.context(args.corner, workdir=(args.workdir or sim.ROOT / "build/steer" / args.corner).resolve())
+    ctx = sim.bench_context(args, "steer", workdir=args.workdir)
     if args.steer is not None:
         if ctx.under_signoff:
             raise sim.SimError("a candidate steering netlist can't replace the signed-off one")

@@ -99,12 +99,89 @@ def context(corner_name="tt", workdir=None, temp=None, vdd=None, blocks=None, **
     return Context(corner, workdir, header, netlist, False)
 
 
+def corner_arguments(parser):
+    """--corner, --temp, --vdd and --at NAME=VALUE for a bench run outside sign-off."""
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="temperature in C, the corner's own by default")
+    parser.add_argument("--vdd", type=float, help="supply in V, the corner's own by default")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="a corner parameter such as wscale=2, repeatable")
+
+
+def at_params(items):
+    """Corner parameters from NAME=VALUE strings; an unknown name or a garbled value raises."""
+    params = {}
+    for item in items:
+        name, sep, value = item.partition("=")
+        if not sep or name not in ("rscale", "cscale", "wscale"):
+            raise SimError(f"--at {item}: expected rscale, cscale or wscale = number")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise SimError(f"--at {item}: {value!r} is not a number") from None
+    return params
+
+
+def run_folder(args):
+    """Run folder name of a corner with its settings, tt_wscale_2 and the like."""
+    parts = [args.corner]
+    if args.temp is not None:
+        parts.append(f"temp_{args.temp:g}")
+    if args.vdd is not None:
+        parts.append(f"vdd_{args.vdd:g}")
+    parts += [f"{name}_{value:g}" for name, value in sorted(at_params(args.at).items())]
+    return "_".join(parts)
+
+
+def bench_context(args, bench, blocks=None, workdir=None):
+    """Context of a bench run outside sign-off from corner_arguments."""
+    folder = workdir or ROOT / "build" / bench / run_folder(args)
+    return context(args.corner, workdir=Path(folder).resolve(), temp=args.temp, vdd=args.vdd,
+                   blocks=blocks, **at_params(args.at))
+
+
 def corner_header(ctx: Context, temp=None, vdd=None, name="header", **params):
     """A header for the same corner at another temperature, supply or parameter."""
     corner = ctx.corner.at(temp=temp, vdd=vdd, **params)
     path = ctx.workdir / f"{name}.spice"
     path.write_text(header_text(corner))
     return path, corner
+
+
+# ---------------------------------------------------------------------------
+# Testbench files
+# ---------------------------------------------------------------------------
+
+BENCHES = ROOT / "benches"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def testbench(name, folder, includes, params=None, deck=None):
+    """Deck of benches/tb_<name>.sp written into folder.
+
+    A testbench includes header.spice, cells.spice and the like by bare file
+    name, so that it runs alone from a folder that holds them. Each key of
+    includes names such a line and must appear exactly once; its value is the
+    file put there. Each key of params must name exactly one .param line of
+    the file, whose value is replaced.
+    """
+    source = BENCHES / f"tb_{name}.sp"
+    if not source.exists():
+        raise SimError(f"no testbench {source}")
+    text = source.read_text()
+    for bare, path in includes.items():
+        pattern = re.compile(rf"^\.include\s+{re.escape(bare)}\s*$", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(lambda _: f".include {Path(path).resolve()}", text)
+        if count != 1:
+            raise SimError(f"{source.name}: {count} lines include {bare}, expected one")
+    for key, value in (params or {}).items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(key)}\s*=\s*)(\S+)", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(lambda m: f"{m.group(1)}{value}", text)
+        if count != 1:
+            raise SimError(f"{source.name}: {count} .param lines set {key}, expected one")
+    path = Path(folder) / (deck or f"tb_{name}.sp")
+    path.write_text(text)
+    return path
 
 
 # ---------------------------------------------------------------------------

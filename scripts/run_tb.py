@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# run_tb.py    one testbench file run alone at a corner
+# ---------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from watchlock import kit, sim  # noqa: E402
+
+
+def kit_names(text):
+    """Kit cells that the testbench or the blocks call."""
+    library = set(kit._subcircuits(kit.LIBRARY.read_text()))
+    sources = [text] + [path.read_text() for path in sorted(sim.CIRCUITS.glob("*.sp"))]
+    called = {word for source in sources for word in re.findall(r"\b\w+_ASAP7_\w+\b", source)}
+    return sorted(called & library)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run benches/tb_NAME.sp with its own defaults")
+    parser.add_argument("name")
+    sim.corner_arguments(parser)
+    args = parser.parse_args()
+
+    source = sim.BENCHES / f"tb_{args.name}.sp"
+    if not source.exists():
+        raise sim.SimError(f"no testbench {source}")
+    ctx = sim.bench_context(args, "tb", workdir=sim.ROOT / "build/tb" / args.name / sim.run_folder(args))
+    kit.write(kit_names(source.read_text()), ctx.workdir / "kit_cells.spice")
+    deck = ctx.workdir / source.name
+    deck.write_text(source.read_text())
+    text = sim.run(deck)
+    print(text)
+    print(f"# {deck}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except sim.SimError as error:
+        print(f"testbench failed: {error}", file=sys.stderr)
+        sys.exit(1)
