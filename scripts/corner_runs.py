@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -72,7 +73,8 @@ def run_one(bench, corner, settings, folder):
     out.mkdir(parents=True, exist_ok=True)
     line = command(bench, corner, settings, out)
     start = time.time()
-    done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    done = subprocess.run(line, cwd=ROOT, env=env, capture_output=True, text=True)
     (out / "stdout.txt").write_text(done.stdout)
     (out / "stderr.txt").write_text(done.stderr)
     found = figures(bench, done.stdout)
