@@ -25,6 +25,9 @@ WIRELOAD = [(bench, corner, {"wscale": 2}) for bench in ("loop", "model") for co
 WIRELOAD += [(bench, corner, {"wscale": 2}) for bench in ("ring", "divider") + BLOCK_BENCHES
              for corner in ("tt", "ss", "ff")]
 
+# CI runs the sign-off benches at wscale 1; the block benches are run here
+WIRELOAD += [(bench, corner, {"wscale": 1}) for bench in BLOCK_BENCHES for corner in ("tt", "ss", "ff")]
+
 # slow and cold, fast and hot at low supply, passives against the transistors
 CROSSINGS = {
     "ss_cold":        ("ss", {"temp": -40}),
@@ -34,7 +37,6 @@ CROSSINGS = {
 }
 CROSSING_BENCHES = ("ring", "divider") + BLOCK_BENCHES
 
-FIGURE_LINE = re.compile(r"^(\w+) (\S+): (\w+=\S+(?:, \w+=\S+)*)\s*$", re.MULTILINE)
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf|-inf)\s*$", re.MULTILINE)
 
 
@@ -52,20 +54,32 @@ def command(bench, corner, settings, out):
     return line
 
 
-def figures(bench, text):
-    """Figures of one run, from signoff's figure lines or the bench's own name = value lines."""
-    if bench in SIGNOFF_BENCHES:
-        found = {}
-        for match in FIGURE_LINE.finditer(text):
-            if match.group(1) != bench:
-                continue
-            run = {}
-            for pair in match.group(3).split(", "):
-                key, value = pair.split("=", 1)
-                run[key] = float(value)
-            found[match.group(2)] = run
-        return found
-    return {"run": {m.group(1): float(m.group(2)) for m in PRINTED.finditer(text)}}
+def printed(text):
+    return {m.group(1): float(m.group(2)) for m in PRINTED.finditer(text)}
+
+
+def figures(bench, out, text):
+    """Figures of each run, from the bench's own name = value lines.
+
+    signoff sim keeps each run's output in its run folder as command.log,
+    one folder a temperature where the rows ask for both ends.
+    """
+    if bench not in SIGNOFF_BENCHES:
+        return {"run": printed(text)} if printed(text) else {}
+    found = {}
+    for log in sorted((out / "signoff/spec" / bench).glob("*/command.log")):
+        found[log.parent.name] = printed(log.read_text())
+    return {label: values for label, values in found.items() if values}
+
+
+def record_of(bench, corner, settings, out, line, code, stdout, stderr, wall):
+    found = figures(bench, out, stdout)
+    record = {"bench": bench, "corner": corner, "settings": settings, "exit": code,
+              "wall_s": wall, "command": " ".join(line), "figures": found,
+              "rows": re.findall(r"^row .*$", stdout, re.MULTILINE)}
+    if code != 0 or not found:
+        record["error"] = (stderr.strip().splitlines() or ["no figures printed"])[-1]
+    return record
 
 
 def run_one(bench, corner, settings, folder):
@@ -77,16 +91,21 @@ def run_one(bench, corner, settings, folder):
     done = subprocess.run(line, cwd=ROOT, env=env, capture_output=True, text=True)
     (out / "stdout.txt").write_text(done.stdout)
     (out / "stderr.txt").write_text(done.stderr)
-    found = figures(bench, done.stdout)
-    record = {"bench": bench, "corner": corner, "settings": settings, "exit": done.returncode,
-              "wall_s": round(time.time() - start, 1), "command": " ".join(line), "figures": found,
-              "rows": re.findall(r"^row .*$", done.stdout, re.MULTILINE)}
-    if done.returncode != 0 or not found:
-        record["error"] = (done.stderr.strip().splitlines() or ["no figures printed"])[-1]
+    record = record_of(bench, corner, settings, out, line, done.returncode, done.stdout, done.stderr,
+                       round(time.time() - start, 1))
     (out / "record.json").write_text(json.dumps(record, indent=1))
     print(f"{bench:9s} {corner} {tag(settings):24s} exit {done.returncode} {record['wall_s']:7.0f} s"
           + (f"  {record['error']}" if "error" in record else ""), flush=True)
     return record
+
+
+def collected(bench, corner, settings, folder):
+    """The record of a run already made, read again from its folder."""
+    out = folder / f"{bench}_{corner}_{tag(settings)}"
+    kept = json.loads((out / "record.json").read_text())
+    stdout, stderr = (out / "stdout.txt").read_text(), (out / "stderr.txt").read_text()
+    return record_of(bench, corner, settings, out, kept["command"].split(), kept["exit"], stdout, stderr,
+                     kept["wall_s"])
 
 
 def main():
@@ -94,6 +113,7 @@ def main():
     parser.add_argument("set", choices=("wireload", "crossings"))
     parser.add_argument("--jobs", type=int, default=4, help="benches at a time")
     parser.add_argument("--only", action="append", help="these benches only")
+    parser.add_argument("--collect", action="store_true", help="read the run folders again, run nothing")
     args = parser.parse_args()
 
     if args.set == "wireload":
@@ -104,8 +124,11 @@ def main():
     if args.only:
         runs = [run for run in runs if run[0] in args.only]
     folder = ROOT / "build" / args.set
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        records = list(pool.map(lambda run: run_one(*run, folder), runs))
+    if args.collect:
+        records = [collected(*run, folder) for run in runs]
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            records = list(pool.map(lambda run: run_one(*run, folder), runs))
     (folder / "records.json").write_text(json.dumps(records, indent=1))
     failed = [r for r in records if "error" in r]
     print(f"{len(records)} runs, {len(failed)} failed; records in {folder / 'records.json'}")
