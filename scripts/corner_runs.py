@@ -55,7 +55,11 @@ def command(bench, corner, settings, out):
 
 
 def printed(text):
-    return {m.group(1): float(m.group(2)) for m in PRINTED.finditer(text)}
+    """Every value printed under each name, in order; the model prints some names once a run."""
+    found = {}
+    for match in PRINTED.finditer(text):
+        found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
 
 
 def figures(bench, out, text):
