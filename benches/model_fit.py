@@ -42,6 +42,7 @@ BBPD_SPAN       = (-3.0, 3.0)  # ps, its middle gives the PFD's zero-skew point
 BISECTIONS      = 5
 BBPD_NEAR       = 1.5          # ps each side of the first flip, for the second
 NEAR_BISECTIONS = 4
+BBPD_WIDEN      = 3            # spans tried beyond the first each way
 
 LEG_SAMPLES     = (0, 7, 15)
 CODE_GUESS      = {0: 1.0, 7: 1.4, 15: 1.7}   # stop-time guess over the code 0 rate
@@ -275,10 +276,11 @@ def static_shares(ctx, lines, code):
 def bbpd_search(bench, preset, name, span, bisections):
     """Skew at which the decision flips from one previous decision, and every point tried.
 
-    An end of span is tried only if the search never left it, and the
-    search fails if the flip lies outside.
+    An end of span is tried only if the search never left it. A flip
+    outside the span is searched again in the span's width beyond that end,
+    at most BBPD_WIDEN times, since doubled wire loads move it past 3 ps
+    at ss; the search then fails.
     """
-    low, high = span
     points = []
 
     def early(skew):
@@ -286,17 +288,23 @@ def bbpd_search(bench, preset, name, span, bisections):
         points.append(result)
         return result["early"]
 
-    for _ in range(bisections):
-        middle = (low + high) / 2
-        if early(middle):
-            low = middle
+    width = span[1] - span[0]
+    for _ in range(BBPD_WIDEN + 1):
+        low, high = span
+        for _ in range(bisections):
+            middle = (low + high) / 2
+            if early(middle):
+                low = middle
+            else:
+                high = middle
+        if low == span[0] and not early(low):
+            span = (span[0] - width, span[0])
+        elif high == span[1] and early(high):
+            span = (span[1], span[1] + width)
         else:
-            high = middle
-    if low == span[0] and not early(low):
-        raise FitRunError(f"bbpd ({name}) is not early at {low} ps of skew")
-    if high == span[1] and early(high):
-        raise FitRunError(f"bbpd ({name}) is still early at {high} ps of skew")
-    return (low + high) / 2, points
+            return (low + high) / 2, points
+    raise FitRunError(f"bbpd ({name}) does not flip within {BBPD_WIDEN} spans of {width:g} ps beyond"
+                      f" the first, last span {span[0]:g} to {span[1]:g} ps")
 
 
 def bbpd_both(bench):
