@@ -6,10 +6,10 @@ import argparse
 import math
 import re
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from watchlock import codes as code_map
 from watchlock import measure, sim
 
 BAND_BITS    = 5
@@ -31,10 +31,7 @@ SEARCH_WIDEN = 3         # bands added at an edge that a served band reaches
 GRID_STEP    = 0.20      # largest current step of the replica grid
 REPLICA_LIMIT = 0.3      # %, replica against the whole chain at the run's temperature
 POWER_GHZ    = 7.2
-SETTLE       = 2         # clk rises skipped after the ring starts
-PERIODS      = 3         # periods measured after the settle
-FIRST_GHZ_MA = 24        # GHz/mA, below f / I_osc of the top codes at every corner
-STEP_CEILING = 1e-12     # s
+STEP_CEILING = 1e-12     # s, of the transients in tb_ring.sp and tb_ring_replica.sp
 
 # Transients that fail to start, stop early or run short are retried inside
 # the deck, and every code must still end with a measured point. A failed op
@@ -51,26 +48,14 @@ REPLICA = re.compile(r"^replica\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
 # Decks
 # ---------------------------------------------------------------------------
 
+# Each circuit and its analysis stand in a testbench file; the decks here
+# only fill in the corner's files and the codes or currents to run.
+TESTBENCHES = {"chain": "ring", "dc": "ring_levels", "replica": "ring_replica"}
+SUBCKT_DC   = re.compile(r"^\.subckt\s+ring_dc\s.*?^\.ends\b[^\n]*", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
 def has_subckt(lines, name):
     return any(re.match(rf"\s*\.subckt\s+{name}\s", line, re.IGNORECASE) for line in lines)
-
-
-def clk_loads(lines):
-    text = ["* clk loads"]
-    if has_subckt(lines, "outbuf"):
-        text += ["Xoutbuf vdd 0 clk clkout outbuf", "Cout clkout 0 {20f*cscale}"]
-    else:
-        # inverter of kit INVx2 size in place of outbuf until that cell exists
-        text += ["Nloadon clkout clk 0   0   nmos_rvt l=20n nfin=6",
-                 "Nloadop clkout clk vdd vdd pmos_rvt l=20n nfin=6"]
-    # div2 has no DC operating point on its own in ngspice 45, so its clock
-    # driver input (one lvt inverter of 2 fins each, driving a second) is
-    # copied here as the load.
-    text += ["Nloadn  ca clk 0   0   nmos_lvt l=20n nfin=2",
-             "Nloadp  ca clk vdd vdd pmos_lvt l=20n nfin=2",
-             "Nloadbn cb ca  0   0   nmos_lvt l=20n nfin=2",
-             "Nloadbp cb ca  vdd vdd pmos_lvt l=20n nfin=2"]
-    return text
 
 
 def ring_dc(lines):
@@ -106,153 +91,66 @@ def ring_dc(lines):
             + ["  ".join(device) for device in kept] + [".ends ring_dc"])
 
 
+def testbench_text(kind, header, netlist):
+    """Text of the testbench of kind with its header and netlist filled in."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = sim.testbench(TESTBENCHES[kind], folder, {"header.spice": header, "cells.spice": netlist})
+        return path.read_text()
+
+
+def checked_dc_path(text, lines):
+    """The levels testbench's ring_dc must hold exactly the ring's devices that carry current from ctl."""
+    found = SUBCKT_DC.findall(text)
+    if len(found) != 1:
+        raise sim.SimError(f"tb_ring_levels.sp: {len(found)} ring_dc subcircuits, expected one")
+    written = [line.lower().split() for line in found[0].splitlines() if line.strip() and line[0] != "*"]
+    derived = [line.lower().split() for line in ring_dc(lines)]
+    if written != derived:
+        raise sim.SimError("tb_ring_levels.sp: ring_dc differs from the ring's devices at ctl: "
+                           f"{[' '.join(line) for line in derived]}")
+
+
 def circuit_text(header, netlist, lines, kind="chain"):
     """The bench circuit: the whole chain, its DC path at ctl, or the ring on an ideal current."""
-    text = ["* ring bench", f".include {header}", f".include {netlist}", ""]
-
-    text += ["* supplies",
-             "Vcore core 0 {vdd}",
-             "Vdd   vdd  0 {vdd}", ""]
-
-    # Code bits sit on rail levels and the enable edge comes through a plain
-    # inverter. The extracted kit cells, with their sub-ohm resistors, stall
-    # the operating point or the transient at some temperatures in ngspice 45.
-    if kind != "replica":
-        text.append("* code levels")
-        text += [f"V{name} {name} 0 0" for name in code_map.band_ports() + code_map.fine_ports()]
-        text.append("")
-    if kind != "dc":
-        text += ["* ring enable",
-                 "Ven en_l 0 pwl(0 {vdd} 20p {vdd} 30p 0)",
-                 "Nenn en en_l 0   0   nmos_slvt l=20n nfin=4",
-                 "Nenp en en_l vdd vdd pmos_slvt l=20n nfin=4", ""]
-
-    bands = " ".join(code_map.band_ports())
-    fines = " ".join(code_map.fine_ports())
-    text.append("* oscillator and its tuning")
-    if kind == "replica":
-        text.append("Iosc   core ctl 0")
-    else:
-        text += ["Xbias  core 0 nbias pbias bias",
-                 f"Xband  core 0 pbias {bands} ctl bandref band_dac",
-                 f"Xfine  core 0 bandref {fines} ctl fine_dac"]
+    text = testbench_text(kind, header, netlist)
     if kind == "dc":
-        text += ["Xring  core 0 ctl ring_dc", *ring_dc(lines), ""]
-    else:
-        text += ["Xring  core 0 ctl ctlp en clk ring",
-                 "Xsteer vdd  0 ctl ctlp 0 0 vdd 0 vdd steer", ""]
-        text += clk_loads(lines)
-
-    # Gear rather than trap, no plain Newton start and a 10 Gohm shunt on every
-    # node: without them the whole chain stalls at femtosecond steps or finds
-    # no operating point at -40 C. Gear at 1 ps reads 0.06 % below trap at
-    # 0.5 ps. The shunts load the bias core and raise I_osc by about 0.04 %
-    # (0.3 % at 1 Gohm), and at 1 Tohm some codes still give NaN.
-    text += ["", ".options method=gear noopiter rshunt=1e10"]
-    if kind != "dc":
-        text.append(".save v(clk) i(vcore)")
-    return text + [""]
+        checked_dc_path(text, lines)
+    circuit = text[:re.search(r"^\.control\s*$", text, re.MULTILINE).start()]
+    return circuit.splitlines() + [""]
 
 
-def code_lines(state, band, fine, vdd):
-    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine)}
-    text = [f"alter v{name} dc={vdd if level else 0}"
-            for name, level in levels.items() if state.get(name) != level]
-    state.clear()
-    state.update(levels)
+def control_text(kind, tables):
+    """The testbench's .control block with its tables set, one compose line each."""
+    text = (sim.BENCHES / f"tb_{TESTBENCHES[kind]}.sp").read_text()
+    text = text[re.search(r"^\.control\s*$", text, re.MULTILINE).start():]
+    for name, values in tables.items():
+        if not values:
+            raise sim.SimError(f"tb_{TESTBENCHES[kind]}.sp: table {name} is empty")
+        pattern = re.compile(rf"^compose\s+{name}\s+values\b.*$", re.MULTILINE)
+        line = f"compose {name} values " + " ".join(values)
+        text, count = pattern.subn(lambda _: line, text)
+        if count != 1:
+            raise sim.SimError(f"tb_{TESTBENCHES[kind]}.sp: {count} lines compose {name}, expected one")
     return text
+
+
+def code_tables(codes):
+    return {"bands": [str(band) for band, _ in codes], "fines": [str(fine) for _, fine in codes]}
 
 
 def levels_deck(circuit, codes, vdd):
     """Operating point at every code, ring stopped, for the control current."""
-    text = circuit + [".control", "set noaskquit"]
-    state = {}
-    for band, fine in codes:
-        text += code_lines(state, band, fine, vdd)
-        text += ["op", "let iosc = @n.xring.nctl1[ids]", f"echo level {band} {fine} $&iosc", "destroy all"]
-    return "\n".join(text + [".endc", ".end", ""])
-
-
-def stop_time():
-    """Stop time from the last measured f / I_osc, or from FIRST_GHZ_MA at the first run."""
-    window = SETTLE + PERIODS + 1.0
-    return ["op",
-            "let iosc = @n.xring.nctl1[ids]",
-            "set iosc = \"$&iosc\"",
-            f"set ceiling = {STEP_CEILING:.3g}",
-            "if $fref gt 0",
-            f"  let next = {window}*$iref/($fref*iosc) + 60p",
-            "else",
-            f"  let next = {window}/({FIRST_GHZ_MA}e12*iosc) + 60p",
-            "end",
-            "set tstop = \"$&next\""]
+    return "\n".join(circuit) + control_text("dc", code_tables(codes))
 
 
 def timing_deck(circuit, codes, vdd):
     """A transient at each code of the whole chain."""
-    text = circuit + [".control", "set noaskquit", "set fref = 0"]
-    state = {}
-    for band, fine in codes:
-        text += code_lines(state, band, fine, vdd)
-        text += stop_time()
-        text += attempt(f"point {band} {fine}", vdd / 2, vdd, tries=3)
-    return "\n".join(text + [".endc", ".end", ""])
+    return "\n".join(circuit) + control_text("chain", code_tables(codes))
 
 
 def replica_deck(circuit, currents, vdd):
     """A transient of the ring at each ideal control current."""
-    text = circuit + [".control", "set noaskquit", "set fref = 0"]
-    for index, current in enumerate(currents):
-        text.append(f"alter iosc dc={current:.7g}")
-        text += stop_time()
-        text += attempt(f"replica {index}", vdd / 2, vdd, tries=3)
-    return "\n".join(text + [".endc", ".end", ""])
-
-
-def attempt(label, half, vdd, tries):
-    """One transient, run again while it fails.
-
-    A transient whose operating point fails is repeated with source stepping
-    in place of gmin stepping, since some codes of the whole chain converge
-    by one path and not the other. A run that ends early has hit a NaN in a
-    device, and its last points can cross the threshold, so it is never
-    measured and is repeated at half the step ceiling. A run that was too
-    short is repeated at twice the stop time.
-    """
-    retry = ["  " + line for line in attempt(label, half, vdd, tries - 1)] if tries > 1 else \
-        [f"  echo {label} failed 0 0"]
-    deeper = ["  " + line for line in retry]
-    body = ["tran 0.1p $tstop 0 $ceiling",
-            "if length(time) gt 2",
-            "  if time[length(time) - 1] lt 0.99*$tstop",
-            f"    set ceiling = {STEP_CEILING / 2:.3g}",
-            *deeper,
-            "  else",
-            "    let t1 = 0",
-            "    let t2 = 0",
-            f"    meas tran t1 when v(clk)={half} rise={SETTLE}",
-            f"    meas tran t2 when v(clk)={half} rise={SETTLE + PERIODS}",
-            "    if t2 gt t1",
-            f"      let f = {PERIODS}/(t2 - t1)",
-            "      let iavg = 0",
-            "      meas tran iavg avg i(vcore) from=$&t1 to=$&t2",
-            f"      let pcore = -iavg*{vdd}",
-            "      set fref = \"$&f\"",
-            "      set iref = \"$iosc\"",
-            f"      echo {label} $&f $iosc $&pcore",
-            "    else",
-            "      let next = 2*$tstop",
-            "      set tstop = \"$&next\"",
-            *["  " + line for line in deeper],
-            "    end",
-            "  end",
-            "else",
-            "  option gminsteps=0",
-            *retry,
-            "  option gminsteps=1",
-            "end",
-            "destroy all"]
-    return body
+    return "\n".join(circuit) + control_text("replica", {"currents": [f"{current:.7g}" for current in currents]})
 
 
 def run_deck(ctx, name, text):
