@@ -62,6 +62,10 @@ class BenchError(RuntimeError):
 # Deck text
 # ---------------------------------------------------------------------------
 
+# The bench's own circuits are the testbench files tb_divider, tb_divider_free
+# and tb_divider_counter. The model bench builds its chirp and duty decks on
+# the lines below, which match those files.
+
 def supplies(vdd, code, hold, m7=0, m9=0):
     """Rails and static controls. The codes are static, so they are tied to the rails."""
     level = lambda bit: f"{vdd}" if bit else "0"
@@ -164,45 +168,42 @@ class Bench:
         sim.run(deck)
         return rawfile.read_plot(self.ctx.workdir / raw, "transient")
 
-    # free-running core, hold high and the ring stopped
+    def testbench(self, name, header, params, tag):
+        """Plot of benches/tb_<name>.sp run at params, in a folder of its own."""
+        number = next(self.numbers)
+        self.count = max(self.count, number)
+        folder = self.ctx.workdir / f"{tag}_{number:03d}"
+        folder.mkdir(exist_ok=True)
+        includes = {"header.spice": header, "cells.spice": self.netlist, "kit_cells.spice": self.kit_path}
+        deck = sim.testbench(name, folder, includes, params)
+        sim.run(deck)
+        return rawfile.read_plot(folder / f"tb_{name}.raw", "transient")
+
     def free_rate(self, header, code, guess=FREE_GUESS):
         stop = FREE_PERIODS / guess
-        body = supplies(self.vdd, code, hold=1) + [
-            "Vclk   clk   0 0",
-            "Xdiv2   vdd 0 clk hold leg0 leg1 leg2 leg3 dout div2",
-            "Xdiv789 vdd 0 dout m7 m9 dclk div789",
-            f"Cdclk  dclk  0 {DCLK_LOAD}"]
-        plot = self.simulate(header, body, stop, MAX_STEP, ["dout"], "free")
+        params = {"leg_code": code, "tstep": f"{MAX_STEP:.4e}", "tstop": f"{stop:.4e}"}
+        plot = self.testbench("divider_free", header, params, "free")
         try:
             return edge_rate(rising_edges(plot, "dout", self.vdd), 0.25 * stop)
         except BenchError as error:
             raise BenchError(f"free-running core at code {code}: {error}") from error
 
-    # div2 driven as in the loop, loaded by div789
     def divide_check(self, header, code, frequency):
         period = 1.0 / frequency
         stop = (SETTLE_CYCLES + CHECK_CYCLES + 3) * period
-        body = supplies(self.vdd, code, hold=0) + clock_source("clk", self.vdd, frequency) + [
-            "* an INVx2 stands in for the outbuf input that shares clk",
-            "Xobuf  0 vdd clk obuf INVx2_ASAP7_75t_R",
-            "Xdiv2   vdd 0 clk hold leg0 leg1 leg2 leg3 dout div2",
-            "Xdiv789 vdd 0 dout m7 m9 dclk div789",
-            f"Cdclk  dclk  0 {DCLK_LOAD}"]
         step = min(period / STEPS_A_CYCLE, MAX_STEP)
-        plot = self.simulate(header, body, stop, step, ["clk", "dout"], "window")
+        params = {"leg_code": code, "frequency": f"{frequency:.6e}", "tstep": f"{step:.4e}", "tstop": f"{stop:.4e}"}
+        plot = self.testbench("divider", header, params, "window")
         clk = rising_edges(plot, "clk", self.vdd)
         counts = division_ratios(clk, rising_edges(plot, "dout", self.vdd), SETTLE_CYCLES * period)
         return divides_by(counts, 2, CHECK_CYCLES // 2), counts
 
-    # div789 alone at /8, driven by kit inverters
     def counter_check(self, header, frequency):
         period = 1.0 / frequency
         stop = (COUNTER_SETTLE + 8 * (COUNTER_PERIODS + 1)) * period
-        body = supplies(self.vdd, 0, hold=0) + clock_source("din", self.vdd, frequency) + [
-            "Xdiv789 vdd 0 din m7 m9 dclk div789",
-            f"Cdclk  dclk  0 {DCLK_LOAD}"]
         step = min(period / STEPS_A_CYCLE, MAX_STEP)
-        plot = self.simulate(header, body, stop, step, ["din", "dclk"], "counter")
+        params = {"frequency": f"{frequency:.6e}", "tstep": f"{step:.4e}", "tstop": f"{stop:.4e}"}
+        plot = self.testbench("divider_counter", header, params, "counter")
         counts = division_ratios(rising_edges(plot, "din", self.vdd), rising_edges(plot, "dclk", self.vdd),
                                  COUNTER_SETTLE * period)
         return divides_by(counts, 8, COUNTER_PERIODS), counts
