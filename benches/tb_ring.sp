@@ -150,7 +150,7 @@ while $index lt length(bands)
   destroy all
 
   * A transient whose operating point fails is repeated with source
-  * stepping in place of gmin stepping, since some codes converge by one
+  * stepping in place of gmin stepping, since some runs converge by one
   * path and not the other. A run that ends early has hit a NaN in a device,
   * and its last points can cross the threshold, so it is never measured
   * and is repeated at half the step ceiling. A run that was too short is
