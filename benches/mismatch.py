@@ -1,0 +1,402 @@
+# ---------------------------------------------------------------------------
+# mismatch.py    seeded threshold mismatch: spur and fine DNL
+# ---------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import random
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dac
+import detectors
+import model
+import model_fit
+from watchlock import measure, sim, wrdata
+from watchlock import mismatch as draws
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+
+SIGMA_ONE_FIN  = 0.020        # V, threshold sigma of one fin
+SEEDS          = 20
+SEED_BASE      = dac.MISMATCH_SEED
+WORKERS        = 2
+
+# One set-up cycle and one measured edge, 1 ns apart, in place of the
+# detector bench's 2.5 ns, which halves each deck.
+SET_EDGE       = 0.30e-9
+MEASURED_EDGE  = 1.30e-9
+HIGH_TIME      = 0.50e-9
+TAIL           = detectors.TAIL
+CHARGE_FROM    = 0.10e-9      # before the measured edge
+QUIET_SPAN     = 0.20e-9      # ahead of that, for the standing current
+CHARGE_SKEWS   = (-20.0, 20.0)
+FLIP_SPAN      = (-6.0, 6.0)  # ps
+FLIP_BISECTIONS = 5
+NEAR_SPAN      = 1.5
+NEAR_BISECTIONS = 4
+KIT_CELLS      = detectors.KIT_CELLS
+
+RATIO          = 18
+SETTLE_CYCLES  = 400          # coarse run from the preset, integral path walks to its share
+SETTLE_MEAN    = 100          # last cycles averaged for the settled code and error
+TRACK_CYCLES   = 20           # fine run, settling from the settled state
+JUDGED_CYCLES  = 40
+SPUR_STEP      = 5e-12        # under 1/20 of a 7.2 GHz cycle
+
+
+# ---------------------------------------------------------------------------
+# Detector decks
+# ---------------------------------------------------------------------------
+
+def clock_pwl(vdd, edges):
+    points = [(0.0, vdd)]
+    for edge in edges:
+        start = edge - detectors.EDGE / 2
+        points += [(start, vdd), (start + detectors.EDGE, 0.0),
+                   (start + HIGH_TIME, 0.0), (start + HIGH_TIME + detectors.EDGE, vdd)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def deck_lines(files, vdd, skew, preset):
+    """The detector bench's circuit, with one short set-up cycle and the steered charge."""
+    half = vdd / 2
+    window = MEASURED_EDGE - 0.45e-9
+    stop = MEASURED_EDGE + TAIL
+    lines = detectors.header(files, "mismatch bench, pfd, bbpd and steer")
+    lines += [f"Vdd       vdd      0  {vdd}",
+              f"Vref_src  ref_src  0  pwl({clock_pwl(vdd, [SET_EDGE, MEASURED_EDGE])})",
+              f"Vdiv_src  div_src  0  pwl({clock_pwl(vdd, [SET_EDGE + preset, MEASURED_EDGE + skew])})",
+              "Xref_drv  0 vdd ref_src ref INVx2_ASAP7_75t_R",
+              "Xdiv_drv  0 vdd div_src div INVx2_ASAP7_75t_R",
+              "Xpfd      vdd 0 ref div up upb dn dnb pfd",
+              "Xbbpd     vdd 0 ref div early bbpd",
+              f"Vctl      ctl_src  0  {detectors.CTL_VOLTS}",
+              f"Vctlp     ctlp_src 0  {vdd - detectors.CTLP_DROP:.4g}",
+              f"Rctl      ctl_src  ctl  {detectors.BIAS_R}",
+              f"Rctlp     ctlp_src ctlp {detectors.BIAS_R}",
+              f"Cctl      ctl      0  {detectors.BIAS_C}",
+              f"Cctlp     ctlp     0  {detectors.BIAS_C}",
+              "Xsteer    vdd 0 ctl ctlp vdd up upb dn dnb steer",
+              *(f"Croute_{node} {node} 0 {detectors.ROUTE}" for node in ("up", "upb", "dn", "dnb", "early")),
+              "Xearly    0 vdd early early_in INVx1_ASAP7_75t_R",
+              # The PFD starts idle. Under some draws its operating point
+              # holds dn asserted with up unable to rise, which the set-up
+              # cycle does not clear (seed 11).
+              f".ic v(xpfd.up_low)={vdd} v(xpfd.dn_low)={vdd} v(xpfd.up_charge)={vdd} v(xpfd.dn_charge)={vdd}"
+              " v(xpfd.reset)=0",
+              ".options method=trap",
+              f".tran {detectors.MAX_STEP / 5:.3e} {stop:.4e} 0 {detectors.MAX_STEP:.3e}"]
+    crossings = [("t_ref", "ref", "rise"), ("t_div", "div", "rise"),
+                 ("up_on", "up", "rise"), ("up_off", "up", "fall"),
+                 ("dn_on", "dn", "rise"), ("dn_off", "dn", "fall"),
+                 ("upb_off", "upb", "fall"), ("upb_on", "upb", "rise"),
+                 ("dnb_off", "dnb", "fall"), ("dnb_on", "dnb", "rise")]
+    lines += [f".meas tran {name} when v({node})={half:.5g} {edge}=1 td={window:.4e}"
+              for name, node, edge in crossings]
+    start = MEASURED_EDGE - CHARGE_FROM
+    lines += [f".meas tran early_end find v(early) at={stop - 0.02e-9:.4e}",
+              f".meas tran i_quiet avg i(vctl) from={start - QUIET_SPAN:.4e} to={start:.4e}",
+              f".meas tran q_ctl integ i(vctl) from={start:.4e} to={stop:.4e}",
+              ".end"]
+    return lines
+
+
+def detector_deck(files, vdd, skew, preset):
+    lines, _ = draws.instance_copies(deck_lines(files, vdd, skew, preset), KIT_CELLS)
+    return "\n".join(lines) + "\n"
+
+
+DECK_KEYS = detectors.DETECTOR_KEYS + ["i_quiet", "q_ctl"]
+
+
+def point(bench, skew_ps, preset, tag):
+    m = bench.run(detectors.deck_name(tag, skew_ps),
+                  detector_deck(bench.files, bench.vdd, skew_ps * 1e-12, preset), DECK_KEYS)
+    window = TAIL + CHARGE_FROM
+    ps = lambda seconds: seconds * 1e12
+    return {"skew": skew_ps,
+            "error": ps(m["t_div"] - m["t_ref"]),
+            "up": ps(m["up_off"] - m["up_on"]),
+            "dn": ps(m["dn_off"] - m["dn_on"]),
+            "overlap": ps(min(m["up_off"], m["dn_off"]) - max(m["up_on"], m["dn_on"])),
+            "charge": m["q_ctl"] - m["i_quiet"] * window,
+            "early": m["early_end"] > bench.vdd / 2}
+
+
+def flip(bench, preset, tag, span, bisections, points):
+    """Source skew at which early flips from the previous decision that preset leaves."""
+    low, high = span
+
+    def early(skew):
+        result = point(bench, skew, preset, tag)
+        points.append(result)
+        return result["early"]
+
+    for _ in range(bisections):
+        middle = (low + high) / 2
+        if early(middle):
+            low = middle
+        else:
+            high = middle
+    if low == span[0] and not early(low):
+        raise draws.MismatchError(f"bbpd ({tag}) is not early at {low} ps of skew")
+    if high == span[1] and early(high):
+        raise draws.MismatchError(f"bbpd ({tag}) is still early at {high} ps of skew")
+    return (low + high) / 2
+
+
+def detector_figures(bench, both=False):
+    """Decision, PFD zeros and steering currents of one netlist.
+
+    The seeds search the flip from a low previous decision only, and the
+    half hysteresis of the nominal netlist (both=True) moves it to the
+    middle of the two flips.
+    """
+    points = []
+    from_low = flip(bench, detectors.PRESET_SKEW, "from_low", FLIP_SPAN, FLIP_BISECTIONS, points)
+    found = {"flip_low_ps": from_low}
+    if both:
+        span = (from_low - NEAR_SPAN, from_low + NEAR_SPAN)
+        found["flip_high_ps"] = flip(bench, -detectors.PRESET_SKEW, "from_high", span, NEAR_BISECTIONS, points)
+    points += [point(bench, skew, detectors.PRESET_SKEW, "charge") for skew in CHARGE_SKEWS]
+
+    points = sorted({p["skew"]: p for p in points}.values(), key=lambda p: p["error"])
+    errors = [p["error"] for p in points]
+    found["decision_low_ps"] = draws.decision_point(from_low, points)
+    found["width_zero_ps"] = detectors.zero_crossing(errors, [p["up"] - p["dn"] for p in points])
+    found["charge_zero_ps"] = detectors.zero_crossing(errors, [p["charge"] for p in points])
+    i_up, i_dn, fixed = draws.steering_currents([p["up"] * 1e-12 for p in points],
+                                                [p["dn"] * 1e-12 for p in points],
+                                                [p["charge"] for p in points])
+    centre = min(points, key=lambda p: abs(p["skew"]))
+    found.update({"i_up": i_up, "i_dn": i_dn, "fixed_charge": fixed, "overlap_ps": centre["overlap"],
+                  "decks": len(points)})
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Model from lock
+# ---------------------------------------------------------------------------
+
+def seed_params(params, nominal, seed):
+    """The fitted parameters moved by the seed's detector and steering shifts."""
+    moved = dataclasses_copy(params)
+    shift = (seed["decision_ps"] - seed["width_zero_ps"]) - (nominal["decision_ps"] - nominal["width_zero_ps"])
+    moved["bbpd"]["offset_ps"] = round(params["bbpd"]["offset_ps"] - shift, 4)
+    moved["steer"]["share_up"] = round(params["steer"]["share_up"] * seed["i_up"] / nominal["i_up"], 6)
+    moved["steer"]["share_down"] = round(params["steer"]["share_down"] * seed["i_dn"] / nominal["i_dn"], 6)
+    return model.check_params(moved)
+
+
+def dataclasses_copy(params):
+    return {key: (dict(value) if isinstance(value, dict) else value) for key, value in params.items()}
+
+
+def settle_run(params, folder):
+    """Settled fine code (fraction included) and phase error of a coarse run from the preset."""
+    defaults = model.rtl_defaults()
+    run = replace(model.preset_run(params, "settle", RATIO, params["temp"], SETTLE_CYCLES),
+                  boost_step=defaults["boost_step"], boost_run=defaults["boost_run"])
+    table = model.simulate(params, run, folder)
+    tail = slice(-SETTLE_MEAN, None)
+    decisions = (table["v(early)"][tail] > params["vdd"] / 2).astype(int)
+    if decisions.min() == decisions.max():
+        raise draws.MismatchError(f"{folder}: the decisions of the last {SETTLE_MEAN} cycles never change")
+    return run.preset, float(np.mean(table["v(fine)"][tail])), float(np.mean(table["v(eh)"][tail]))
+
+
+SPUR_COLUMNS = ("time", "v(out)", "v(eh)", "v(early)", "v(fine)")
+
+
+def spur_run(params, preset, code, error_ps, folder):
+    """Reference spur of the model's output, preset at the settled state.
+
+    The run steps at SPUR_STEP throughout and writes every point of its
+    last JUDGED_CYCLES cycles, where out is the oscillator's sine.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    band, _, _, leg = preset
+    fine, frac = model.split_code(code)
+    defaults = model.rtl_defaults()
+    cycles = model.TRACK_EDGE + TRACK_CYCLES + JUDGED_CYCLES
+    run = model.Run("spur", RATIO, cycles, params["temp"], preset=(band, fine, frac, leg),
+                    boost_step=defaults["boost_step"], boost_run=defaults["boost_run"],
+                    lateness=np.full(cycles + 2, -error_ps), start=model.TRACK_EDGE - 0.5, fine_step=True)
+
+    text = model.param_lines(params, run, defaults, model.build_logic_library())
+    text, count = re.subn(r"^\.param t_max\s*=.*$", f".param t_max        = {SPUR_STEP:.3e}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise sim.SimError("model parameters: no single t_max line")
+    (folder / "model_params.sp").write_text(text)
+    held = model.held_levels(run)
+    (folder / "logic.sp").write_text(model.logic_text(False, held, params["vdd"]))
+
+    record = (cycles - JUDGED_CYCLES) * model.T_REF
+    f_ref = model.F_REF_GHZ * 1e9
+    deck = model.DECK.read_text()
+    edits = [(" interp\n", "\n"),
+             (".tran {t_ref} {t_stop} {t_sample} {t_max} uic",
+              f"Bout out 0 V = sin(2*pi*{RATIO}*({f_ref:.6e}*time - v(phi)*1e-12*{f_ref:.6e}))\n"
+              f".tran {{t_ref}} {{t_stop}} {record:.6e} {{t_max}} uic"),
+             ("\nsave v(eh)", "\nsave v(out) v(eh)"),
+             ("\nrun\n", "\nrun\neprint " + " ".join(f"xlogic.d_{name}" for name in held) + " > held_outputs.txt\n")]
+    for old, new in edits:
+        if deck.count(old) != 1:
+            raise sim.SimError(f"{model.DECK}: {old.strip()!r} is not found once")
+        deck = deck.replace(old, new)
+    deck, count = re.subn(r"^wrdata model_edges\.txt .*$", "wrdata model_edges.txt " + " ".join(SPUR_COLUMNS[1:]),
+                          deck, flags=re.MULTILINE)
+    if count != 1:
+        raise sim.SimError(f"{model.DECK}: no single wrdata line")
+    (folder / "loop_model.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {model.build_oscillator()}\n")
+
+    table_file = folder / "model_edges.txt"
+    table_file.unlink(missing_ok=True)
+    code_exit, log = sim.ngspice("loop_model.sp", folder)
+    (folder / "loop_model.log").write_text(log)
+    hits = sim.log_errors(log)
+    if code_exit != 0 or hits or not table_file.exists():
+        raise sim.SimError(f"spur run: ngspice exit {code_exit}, {hits[:3]}; see {folder / 'loop_model.log'}")
+    model.check_held(folder / "held_outputs.txt", held, run.start * model.T_REF)
+    table = wrdata.read_columns(table_file, SPUR_COLUMNS)
+    spur = measure.spur_dbc(table["time"], table["v(out)"], RATIO * f_ref, f_ref)
+    return spur, table
+
+
+# ---------------------------------------------------------------------------
+# Seeds
+# ---------------------------------------------------------------------------
+
+class Seeded:
+    """Header, netlist and kit cells of one seed, drawn once for all its decks."""
+
+    def __init__(self, ctx, lines, seed):
+        self.seed = seed
+        self.folder = ctx.workdir / ("nominal" if seed is None else f"seed{seed:03d}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        _, copies = draws.instance_copies(deck_lines([], 0.7, 0.0, 0.0), KIT_CELLS)
+        kit_lines = draws.kit_text(copies).splitlines()
+        self.devices = 0
+        if seed is not None:
+            rng = random.Random(SEED_BASE + seed)
+            lines, cell_draws = draws.with_mismatch(lines, rng, SIGMA_ONE_FIN)
+            kit_lines, kit_draws = draws.with_mismatch(kit_lines, rng, SIGMA_ONE_FIN)
+            self.devices = len(cell_draws) + len(kit_draws)
+        self.netlist = self.folder / "cells_mismatch.spice"
+        self.netlist.write_text("\n".join(lines) + "\n")
+        kit_path = self.folder / "kit_cells.spice"
+        kit_path.write_text("\n".join(kit_lines) + "\n")
+        self.ctx = dataclasses.replace(ctx, workdir=self.folder, netlist=self.netlist)
+        self.bench = detectors.Bench(self.ctx, kit_path)
+        self.lines = lines
+
+
+def fine_dnl(seeded):
+    """Worst DNL of the fine DAC from its leg currents at one all-on point.
+
+    A walk of 512 codes for each seed costs far more than the 5 minutes
+    the bench may take, and the legs add in the mirror's input, so the
+    transfer is summed from the leg currents as the DAC bench does.
+    """
+    ops = [(dac.LOW_BAND, dac.FINE_CODES - 1, dac.leg_probes())]
+    _, found = dac.run_deck(seeded.folder / "dac_seed.sp",
+                            dac.deck_text(seeded.ctx, seeded.netlist, seeded.lines, ops=ops), ops=ops)
+    dnl, inl = dac.linearity(dac.summed_transfer(found[0]))
+    return dnl, inl
+
+
+def one_seed(ctx, lines, params, nominal, seed):
+    seeded = Seeded(ctx, lines, seed)
+    found = detector_figures(seeded.bench)
+    found["decision_ps"] = found["decision_low_ps"] + nominal["half_hysteresis_ps"]
+    found["static_offset_ps"] = draws.static_offset_ps(found["decision_ps"], found["charge_zero_ps"])
+    found["steer_mismatch_pct"] = 200 * (found["i_up"] - found["i_dn"]) / (found["i_up"] + found["i_dn"])
+    found["overlap_mismatch_ps"] = draws.overlap_mismatch_ps(found["i_up"], found["i_dn"], found["overlap_ps"])
+    found["fine_dnl_lsb"], found["fine_inl_lsb"] = fine_dnl(seeded)
+
+    moved = seed_params(params, nominal, found)
+    found["model_offset_ps"] = moved["bbpd"]["offset_ps"]
+    found["share_up"], found["share_down"] = moved["steer"]["share_up"], moved["steer"]["share_down"]
+    preset, code, error = settle_run(moved, seeded.folder / "model_settle")
+    found["settled_code"], found["settled_error_ps"] = code, error
+    found["spur_dbc"], _ = spur_run(moved, preset, code, error, seeded.folder / "model_spur")
+    found["devices"] = seeded.devices
+    return seed, found
+
+
+def nominal_figures(ctx, lines):
+    found = detector_figures(Seeded(ctx, lines, None).bench, both=True)
+    found["half_hysteresis_ps"] = (found["flip_high_ps"] - found["flip_low_ps"]) / 2
+    found["decision_ps"] = found["decision_low_ps"] + found["half_hysteresis_ps"]
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+SEED_COLUMNS = (("static_offset_ps", "offset (ps)", "+.2f"), ("steer_mismatch_pct", "up-dn (%)", "+.2f"),
+                ("overlap_mismatch_ps", "over ovl (ps)", "+.3f"), ("fine_dnl_lsb", "DNL (LSB)", "+.3f"),
+                ("fine_inl_lsb", "INL (LSB)", ".3f"), ("model_offset_ps", "model off (ps)", "+.2f"),
+                ("settled_error_ps", "settled (ps)", "+.2f"), ("spur_dbc", "spur (dBc)", ".1f"))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="seeded threshold mismatch at one corner")
+    sim.corner_arguments(parser)
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--workdir", type=Path, help="run folder, build/mismatch/CORNER by default")
+    args = parser.parse_args()
+
+    ctx = sim.bench_context(args, "mismatch", blocks=sim.cells(), workdir=args.workdir)
+    lines = dac.expanded_netlist(ctx.netlist)
+    for cell in ("bias", "band_dac", "fine_dac", "steer", "pfd", "bbpd", "ring"):
+        if not dac.has_subckt(lines, cell):
+            raise sim.SimError(f"netlist has no {cell}")
+
+    # corner parameters, once
+    params = model.check_params(model_fit.measure(model_fit.folder(ctx, "fit")))
+    cpu_fit = sim.cpu_seconds()
+    nominal = nominal_figures(ctx, lines)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(pool.map(lambda seed: one_seed(ctx, lines, params, nominal, seed), range(args.seeds)))
+
+    print(f"# corner {ctx.corner.name}, {args.seeds} seeds from {SEED_BASE}, sigma {1e3 * SIGMA_ONE_FIN:g} mV"
+          f" for one fin over the root of nfin, {results[0]['devices']} devices drawn a seed")
+    print(f"# nominal: decision {nominal['decision_ps']:+.2f} ps, PFD width zero {nominal['width_zero_ps']:+.2f} ps,"
+          f" charge zero {nominal['charge_zero_ps']:+.2f} ps, hysteresis {2 * nominal['half_hysteresis_ps']:.2f} ps,"
+          f" up {1e6 * nominal['i_up']:.2f} uA, dn {1e6 * nominal['i_dn']:.2f} uA, overlap {nominal['overlap_ps']:.1f} ps")
+    print(f"# fit: bbpd offset {params['bbpd']['offset_ps']:+.3f} ps, shares {params['steer']['share_up']:.4f} up,"
+          f" {params['steer']['share_down']:.4f} down, overlap {params['pfd']['overlap_ps']:.2f} ps")
+    print("# seed  " + "  ".join(f"{label:>14}" for _, label, _ in SEED_COLUMNS))
+    for seed, found in sorted(results.items()):
+        print(f"# {seed:4d}  " + "  ".join(f"{found[key]:>14{form}}" for key, _, form in SEED_COLUMNS))
+
+    worst = draws.worst_seeds(results)
+    print(f"# worst spur at seed {worst['spur_dbc'][0]}, worst DNL at seed {worst['fine_dnl_lsb'][0]}")
+    print(f"spur_dbc = {worst['spur_dbc'][1]:.2f}")
+    print(f"fine_dnl_lsb = {worst['fine_dnl_lsb'][1]:.4f}")
+    print(f"cpu_fit_s = {cpu_fit:.1f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, detectors.BenchError, draws.MismatchError, model_fit.FitRunError,
+            wrdata.WrdataError, ValueError, KeyError) as exc:
+        print(f"mismatch bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
