@@ -190,7 +190,7 @@ def detector_figures(bench, both=False):
 
 def seed_params(params, nominal, seed):
     """The fitted parameters moved by the seed's detector and steering shifts."""
-    moved = dataclasses_copy(params)
+    moved = copied(params)
     shift = (seed["decision_ps"] - seed["width_zero_ps"]) - (nominal["decision_ps"] - nominal["width_zero_ps"])
     moved["bbpd"]["offset_ps"] = round(params["bbpd"]["offset_ps"] - shift, 4)
     moved["steer"]["share_up"] = round(params["steer"]["share_up"] * seed["i_up"] / nominal["i_up"], 6)
@@ -198,7 +198,7 @@ def seed_params(params, nominal, seed):
     return model.check_params(moved)
 
 
-def dataclasses_copy(params):
+def copied(params):
     return {key: (dict(value) if isinstance(value, dict) else value) for key, value in params.items()}
 
 
@@ -383,7 +383,7 @@ def main():
           f" {params['steer']['share_down']:.4f} down, overlap {params['pfd']['overlap_ps']:.2f} ps")
     print("# seed  " + "  ".join(f"{label:>14}" for _, label, _ in SEED_COLUMNS))
     for seed, found in sorted(results.items()):
-        print(f"# {seed:4d}  " + "  ".join(f"{found[key]:>14{form}}" for key, _, form in SEED_COLUMNS))
+        print(f"# {seed:4d}  " + "  ".join(format(found[key], form).rjust(14) for key, _, form in SEED_COLUMNS))
 
     worst = draws.worst_seeds(results)
     print(f"# worst spur at seed {worst['spur_dbc'][0]}, worst DNL at seed {worst['fine_dnl_lsb'][0]}")
