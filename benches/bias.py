@@ -15,8 +15,6 @@ from watchlock import sim
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/bias"
 
-LOAD_STACKS = 47
-CTL_UNITS = 36          # I_osc / I_unit at band 16 and the mid fine code
 TEMPS = (-40.0, 125.0)
 SPREAD_PROCESSES = ("tt", "ss", "ff")
 SPREAD_RSCALES = (0.8, 1.2)
@@ -34,86 +32,26 @@ RECOVERED = ("Starting dynamic gmin stepping",)
 
 
 # ---------------------------------------------------------------------------
-# Deck text
-# ---------------------------------------------------------------------------
-
-def testbench(header, netlist, supply, ramp=False, into_ctl=True):
-    """Bias, its band DAC gate load and one measured unit leg of each kind.
-
-    The measured unit source is a band DAC leg, two source devices and the
-    always-on switch. Into ctl, its drain is the stopped ring's own ctl,
-    which carries CTL_UNITS times the measured current, so it sits where
-    band 16 at the mid fine code holds it over process and temperature.
-    Otherwise the leg and the gate load drain into vdd/2.
-    """
-    def level(value):
-        return f"PWL(0 0 {RAMP} {value})" if ramp else f"{value}"
-
-    drain = "ctl" if into_ctl else "mid"
-    lines = [f".include {header}",
-             f".include {netlist}",
-             "",
-             "* supplies",
-             f"Vbias     vdd          0   {level(supply)}",
-             f"Vload     vload        0   {level(supply)}",
-             f"Vmid      mid          0   {level(supply / 2)}",
-             "",
-             "Xbias vdd 0 nbias pbias bias",
-             "",
-             f"* measured unit source into {drain}",
-             "Nsrc1     source_stack pbias vload        vload pmos_lvt l=20n nfin=2",
-             "Nsrc2     source_lo    pbias source_stack vload pmos_lvt l=20n nfin=2",
-             "Nsrcsw    source_drain 0     source_lo    vload pmos_lvt l=20n nfin=2",
-             f"Vsense_p  source_drain {drain}   0"]
-    if into_ctl:
-        lines += [f"Fctl      vload        ctl   Vsense_p {CTL_UNITS - 1}",
-                  "Xring     vload 0 ctl ctlp 0 clk ring",
-                  "Eload     load_drain   0     ctl 0 1"]
-    lines += ["",
-              "* measured unit sink",
-              "Vsense_n  mid          sink_drain 0",
-              "Nsnk1     sink_drain   nbias sink_stack   0     nmos_lvt l=20n nfin=2",
-              "Nsnk2     sink_stack   nbias 0            0     nmos_lvt l=20n nfin=2",
-              "",
-              f"* band DAC gate load, {LOAD_STACKS} more stacks"]
-    load = "load_drain" if into_ctl else "mid"
-    for index in range(LOAD_STACKS):
-        lines.append(f"Nload{index}a  load_stack{index} pbias vload             vload pmos_lvt l=20n nfin=2")
-        lines.append(f"Nload{index}b  {load:<12} pbias load_stack{index} vload pmos_lvt l=20n nfin=2")
-    return "\n".join(lines) + "\n"
-
-
-# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
+def testbench(name, folder, header, netlist, supply, params=None):
+    """benches/tb_NAME.sp at supply, written into folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    return sim.testbench(name, folder, {"header.spice": header, "cells.spice": netlist},
+                         {"supply": supply, **(params or {})})
+
+
 def temperature_sweep(folder, header, netlist, supply, name="sweep"):
     """Unit currents, supply current and smallest device margin from -40 to 125 C."""
-    folder.mkdir(parents=True, exist_ok=True)
-    table = folder / f"{name}.txt"
-    deck = folder / f"{name}.spice"
-    deck.write_text(f"* bias temperature sweep\n"
-                    + testbench(header, netlist, supply)
-                    + ".options reltol=1e-5\n"
-                    + ".control\n"
-                    + "dc temp -40 125 5\n"
-                    + "let source = i(Vsense_p)\n"
-                    + "let sink = i(Vsense_n)\n"
-                    + "let supply = -i(Vbias)\n"
-                    + "let ctat_load = v(vdd) - v(xbias.ctat_drain)\n"
-                    + "let follower = v(xbias.ctat_pgate) - v(xbias.ctat_gate)\n"
-                    + "let ptat_pair = v(xbias.ptat_pgate) - v(xbias.ptat_source)\n"
-                    + "let summing = v(vdd) - v(xbias.nbias_diode)\n"
-                    + "let cascode = v(xbias.pbias_drain) - v(xbias.pbias_diode)\n"
-                    + "let copies = (summing + cascode - abs(summing - cascode))/2\n"
-                    + f"wrdata {table.name} source sink supply ctat_load follower ptat_pair copies\n"
-                    + ".endc\n.end\n")
-    if table.exists():
-        table.unlink()
+    folder = folder / name
+    deck = testbench("bias", folder, header, netlist, supply)
+    table = folder / "sweep.txt"
+    table.unlink(missing_ok=True)
     sim.run(deck, allowed=RECOVERED)
     if not table.exists():
         raise sim.SimError(f"{deck.name}: no sweep table written")
-    return sweep_table(np.loadtxt(table), deck.name)
+    return sweep_table(np.loadtxt(table), f"{name}/{deck.name}")
 
 
 def sweep_table(data, name):
@@ -144,34 +82,22 @@ def startup(folder, header, netlist, supply):
     point of the same circuit. A run that stops that way is repeated at the
     next smaller largest step.
     """
-    final = folder / "startup_op.spice"
-    final.write_text("* bias start-up, settled value\n"
-                     + testbench(header, netlist, supply, into_ctl=False)
-                     + ".control\nop\nlet settled = i(Vsense_p)\necho settled $&settled\n.endc\n.end\n")
-    match = re.search(r"^settled\s+(\S+)", sim.run(final, allowed=RECOVERED), re.MULTILINE)
-    if not match:
-        raise sim.SimError(f"{final.name}: no settled current")
-    final_ua = 1e6 * float(match.group(1))
-
-    deck = folder / "startup.spice"
+    folder = folder / "startup"
     table = folder / "startup.txt"
     for step in STEPS:
-        deck.write_text("* bias start-up\n"
-                        + testbench(header, netlist, supply, ramp=True, into_ctl=False)
-                        + ".options method=trap\n"
-                        + ".control\n"
-                        + f"tran {step} {STOP} 0 {step} uic\n"
-                        + "let source = i(Vsense_p)\n"
-                        + f"wrdata {table.name} source\n"
-                        + ".endc\n.end\n")
-        if table.exists():
-            table.unlink()
+        deck = testbench("bias_startup", folder, header, netlist, supply,
+                         {"ramp": RAMP, "step": step, "stop": STOP})
+        table.unlink(missing_ok=True)
         try:
-            sim.run(deck)
+            log = sim.run(deck, allowed=RECOVERED)
             break
         except sim.SimError as error:
             if "imestep too small" not in str(error) or step == STEPS[-1]:
                 raise
+    match = re.search(r"^settled\s+(\S+)", log, re.MULTILINE)
+    if not match:
+        raise sim.SimError(f"{deck.name}: no settled current")
+    final_ua = 1e6 * float(match.group(1))
     if not table.exists():
         raise sim.SimError(f"{deck.name}: no start-up table written")
     data = np.loadtxt(table)
