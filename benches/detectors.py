@@ -16,13 +16,7 @@ from watchlock import kit, sim
 # Settings
 # ---------------------------------------------------------------------------
 
-REF_PERIOD   = 2.5e-9       # 400 MHz
-EDGE         = 20e-12       # source edges ahead of the kit drivers
-FIRST_EDGE   = 0.5e-9       # set-up cycle, after the power-up state has settled
-SECOND_EDGE  = 3.0e-9       # measured cycle
-TAIL         = 0.35e-9      # run time after the measured edge
 PRESET_SKEW  = 60e-12       # set-up cycle skew, drives early to a known level
-MAX_STEP     = 1e-12
 
 SWEEP_PS     = [-200, -150, -100, -50, -20, -10, -5, -2, -1, 0,
                 1, 2, 5, 10, 20, 50, 100, 150, 200]
@@ -33,125 +27,12 @@ SEARCH_PS    = (-10.0, 10.0)
 BISECTIONS   = 9
 RESOLVE_PS   = (1.0, 0.1)   # skews from the BBPD zero for resolution time
 
-OUT_FREQ     = 7.2e9
-OUT_LOAD     = "20f"
-OUT_SETTLE   = 4            # cycles dropped
-OUT_CYCLES   = 10
-
 KIT_CELLS    = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 WORKERS      = 2
 
 
 class BenchError(RuntimeError):
     pass
-
-
-# ---------------------------------------------------------------------------
-# Deck text
-# ---------------------------------------------------------------------------
-
-# steer is the next stage. Its control nodes sit near the ring's bias behind
-# 1 kOhm and 50 fF, about the ring's diode, because an ideal source right on
-# ctlp stopped a run with a time step too small. 0.5 fF stands for each route
-# from pfd to steer.
-CTL_VOLTS    = 0.40
-CTLP_DROP    = 0.40
-BIAS_R       = "1k"
-BIAS_C       = "50f"
-ROUTE        = "0.5f"
-
-
-def header(files, title):
-    return [f"* {title}"] + [f".include {path}" for path in files] + [""]
-
-
-def clock_pwl(vdd, edges):
-    """Inverted source for a kit driver: one high pulse of half a period after each edge."""
-    points = [(0.0, vdd)]
-    for edge in edges:
-        start = edge - EDGE / 2
-        points += [(start, vdd), (start + EDGE, 0.0),
-                   (start + REF_PERIOD / 2, 0.0), (start + REF_PERIOD / 2 + EDGE, vdd)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-
-
-def detector_deck(files, vdd, skew, preset):
-    """ref and div into pfd and bbpd, a set-up cycle at preset skew, then one at skew."""
-    half = vdd / 2
-    window = SECOND_EDGE - 0.45e-9
-    stop = SECOND_EDGE + TAIL
-    lines = header(files, "detectors bench, pfd and bbpd")
-    lines += [f"Vdd       vdd      0  {vdd}",
-              f"Vref_src  ref_src  0  pwl({clock_pwl(vdd, [FIRST_EDGE, SECOND_EDGE])})",
-              f"Vdiv_src  div_src  0  pwl({clock_pwl(vdd, [FIRST_EDGE + preset, SECOND_EDGE + skew])})",
-              "",
-              "* sources behind kit inverters",
-              "Xref_drv  0 vdd ref_src ref INVx2_ASAP7_75t_R",
-              "Xdiv_drv  0 vdd div_src div INVx2_ASAP7_75t_R",
-              "",
-              "Xpfd      vdd 0 ref div up upb dn dnb pfd",
-              "Xbbpd     vdd 0 ref div early bbpd",
-              "",
-              "* steer and the logic input",
-              f"Vctl      ctl_src  0  {CTL_VOLTS}",
-              f"Vctlp     ctlp_src 0  {vdd - CTLP_DROP:.4g}",
-              f"Rctl      ctl_src  ctl  {BIAS_R}",
-              f"Rctlp     ctlp_src ctlp {BIAS_R}",
-              f"Cctl      ctl      0  {BIAS_C}",
-              f"Cctlp     ctlp     0  {BIAS_C}",
-              "Xsteer    vdd 0 ctl ctlp vdd up upb dn dnb steer",
-              f"Croute_up  up  0 {ROUTE}",
-              f"Croute_upb upb 0 {ROUTE}",
-              f"Croute_dn  dn  0 {ROUTE}",
-              f"Croute_dnb dnb 0 {ROUTE}",
-              "Xearly    0 vdd early early_in INVx1_ASAP7_75t_R",
-              f"Croute_early early 0 {ROUTE}",
-              "",
-              ".options method=trap",
-              f".tran {MAX_STEP / 5:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-              ""]
-    crossings = [("t_ref", "ref", "rise"), ("t_div", "div", "rise"),
-                 ("up_on", "up", "rise"), ("up_off", "up", "fall"),
-                 ("dn_on", "dn", "rise"), ("dn_off", "dn", "fall"),
-                 ("upb_off", "upb", "fall"), ("upb_on", "upb", "rise"),
-                 ("dnb_off", "dnb", "fall"), ("dnb_on", "dnb", "rise")]
-    lines += [f".meas tran {name} when v({node})={half:.5g} {edge}=1 td={window:.4e}"
-              for name, node, edge in crossings]
-    lines += [f".meas tran early_end find v(early) at={stop - 0.02e-9:.4e}", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def resolve_deck(files, vdd, skew, preset):
-    """As detector_deck, with the time at which early changes in the measured cycle."""
-    text = detector_deck(files, vdd, skew, preset)
-    line = f".meas tran t_early when v(early)={vdd / 2:.5g} cross=1 td={SECOND_EDGE - 0.1e-9:.4e}\n"
-    return text.replace(".end\n", line + ".end\n")
-
-
-def outbuf_deck(files, vdd):
-    period = 1 / OUT_FREQ
-    start = (OUT_SETTLE + 0.25) * period
-    stop = start + OUT_CYCLES * period
-    low, high = 0.2 * vdd, 0.8 * vdd
-    lines = header(files, "detectors bench, outbuf")
-    lines += [f"Vdd       vdd      0  {vdd}",
-              f"Vbuf      vdd_buf  0  {vdd}",
-              f"Vsrc      src      0  pulse({vdd} 0 {period / 4:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})",
-              "",
-              "* ring clock stand-in, a kit inverter",
-              "Xdrv      0 vdd src in INVx2_ASAP7_75t_R",
-              "Xoutbuf   vdd_buf 0 in out outbuf",
-              f"Cload     out 0 {OUT_LOAD}",
-              "",
-              ".options method=trap",
-              f".tran {MAX_STEP / 5:.3e} {stop + 0.05e-9:.4e} 0 {MAX_STEP:.3e}",
-              "",
-              f".meas tran rise  trig v(out) val={low:.5g} rise=1 td={start:.4e} targ v(out) val={high:.5g} rise=1 td={start:.4e}",
-              f".meas tran fall  trig v(out) val={high:.5g} fall=1 td={start:.4e} targ v(out) val={low:.5g} fall=1 td={start:.4e}",
-              f".meas tran delay trig v(in) val={vdd / 2:.5g} rise=1 td={start:.4e} targ v(out) val={vdd / 2:.5g} rise=1 td={start:.4e}",
-              f".meas tran supply avg i(Vbuf) from={start:.4e} to={stop:.4e}",
-              ".end"]
-    return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -165,17 +46,33 @@ class Bench:
         self.files = [Path(path).resolve() for path in (ctx.header, ctx.netlist, kit_path)]
 
     def run(self, name, text, wanted):
+        """Values of wanted from the deck text, run in a folder of its own."""
         # One folder a deck, because sim.run rewrites .spiceinit in the deck's
         # folder and a parallel run could start on a half-written one.
         folder = self.ctx.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.sp"
         deck.write_text(text)
+        return self.values(deck, wanted)
+
+    def testbench(self, name, testbench, params, wanted):
+        """Values of wanted from benches/tb_TESTBENCH.sp at params."""
+        folder = self.ctx.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        includes = dict(zip(("header.spice", "cells.spice", "kit_cells.spice"), self.files))
+        deck = sim.testbench(testbench, folder, includes, params, deck=f"{name}.sp")
+        return self.values(deck, wanted)
+
+    def values(self, deck, wanted):
         values = sim.measures(sim.run(deck))
         missing = [key for key in wanted if key not in values]
         if missing:
             raise BenchError(f"{deck.name}: no value for {', '.join(missing)}")
         return {key: values[key] for key in wanted}
+
+
+def skew_params(skew_ps, preset, resolve=False):
+    return {"skew": repr(skew_ps * 1e-12), "preset": repr(preset), "resolve": int(resolve)}
 
 
 DETECTOR_KEYS = ["t_ref", "t_div", "up_on", "up_off", "dn_on", "dn_off",
@@ -189,8 +86,7 @@ def deck_name(tag, skew_ps):
 
 def sweep_point(bench, skew_ps, preset=PRESET_SKEW, tag="sweep"):
     name = deck_name(tag, skew_ps)
-    text = detector_deck(bench.files, bench.vdd, skew_ps * 1e-12, preset)
-    m = bench.run(name, text, DETECTOR_KEYS)
+    m = bench.testbench(name, "detectors", skew_params(skew_ps, preset), DETECTOR_KEYS)
     ps = lambda seconds: seconds * 1e12
     return {"skew": skew_ps,
             "error": ps(m["t_div"] - m["t_ref"]),
@@ -205,8 +101,8 @@ def sweep_point(bench, skew_ps, preset=PRESET_SKEW, tag="sweep"):
 
 def resolve_point(bench, skew_ps, preset):
     name = deck_name("resolve_from_low" if preset > 0 else "resolve_from_high", skew_ps)
-    text = resolve_deck(bench.files, bench.vdd, skew_ps * 1e-12, preset)
-    m = bench.run(name, text, ["t_ref", "t_div", "t_early"])
+    m = bench.testbench(name, "detectors", skew_params(skew_ps, preset, resolve=True),
+                        ["t_ref", "t_div", "t_early"])
     return (m["t_early"] - m["t_ref"]) * 1e12
 
 
@@ -326,7 +222,7 @@ def main():
         figures["bbpd_tau_ps"] = ((to_early[1] - to_early[0]) + (to_late[1] - to_late[0])) / (2 * ratio)
 
         # output buffer
-        m = bench.run("outbuf", outbuf_deck(bench.files, bench.vdd), ["rise", "fall", "delay", "supply"])
+        m = bench.testbench("outbuf", "outbuf", {}, ["rise", "fall", "delay", "supply"])
         figures["outbuf_rise_ps"] = m["rise"] * 1e12
         figures["outbuf_fall_ps"] = m["fall"] * 1e12
         figures["outbuf_delay_ps"] = m["delay"] * 1e12
