@@ -39,7 +39,6 @@ STEP_CODES    = (255, 256, 255)    # the major carry, up and back
 STEP_LEAD     = 1e-9
 STEP_CYCLE    = 2.5e-9             # one reference cycle
 STEP_EDGE     = 15e-12             # logic bridge edge, ahead of the kit inverters
-STEP_CEILING  = 1e-12
 SETTLED_LSB   = 0.5
 
 
@@ -86,7 +85,7 @@ def with_mismatch(lines, rng):
 
 
 # ---------------------------------------------------------------------------
-# Decks
+# Testbench runs
 # ---------------------------------------------------------------------------
 
 def schedule(segments):
@@ -105,14 +104,9 @@ def code_lines(band, fine):
     return {**codes.band_lines(band), **codes.fine_lines(fine)}
 
 
-def pwl_sources(walk, vdd, edge, active_low=False):
-    """One PWL source a DAC line; every line of a code step moves on the same edge.
-
-    With active_low the sources drive the complement on NAME_n, as the logic does.
-    """
+def pwl_sources(walk, vdd, edge):
+    """One PWL source a DAC line; every line of a code step moves on the same edge."""
     levels = [code_lines(band, fine) for band, fine, _, _ in walk]
-    if active_low:
-        levels = [{f"{name}_n": 1 - level for name, level in step.items()} for step in levels]
     sources = []
     for name in levels[0]:
         level = levels[0][name]
@@ -126,104 +120,53 @@ def pwl_sources(walk, vdd, edge, active_low=False):
     return sources
 
 
-def kit_drive(cells):
-    """Kit inverters from the NAME_n sources to the DAC lines, as at the top level."""
-    text = [f".include {cells}"]
-    for name in code_lines(0, 0):
-        text.append(f"Xinv_{name} 0 vdd {name}_n {name} INVx1_ASAP7_75t_R")
-        text.append(f"Cw_{name} {name} 0 {{0.15f*wscale}}")
-    return text
-
-
-def deck_text(ctx, netlist, lines, walk=None, ops=(), pbias=None, ctl_force=None, tight=False,
-              edge=EDGE_TRIES[0], table="codes.txt", drive=None, step_max=STEP_MAX, method="trap"):
-    vdd = ctx.corner.vdd
-    text = ["* dac transfer", f".include {ctx.header}", f".include {netlist}", ""]
-
-    text += ["* supply and code lines", "Vdd vdd 0 {vdd}"]
-    if walk and drive:
-        text += pwl_sources(walk, vdd, edge, active_low=True) + kit_drive(drive)
-    elif walk:
-        text += pwl_sources(walk, vdd, edge)
-    else:
-        text += [f"V{name} {name} 0 0" for name in code_lines(0, 0)]
-    text.append("")
-
-    # The code walks hold pbias at the voltage that the bias cell gives in its
-    # own operating point, because the bias core loses convergence in a long
-    # transient. The node is filtered and draws only gate leakage.
-    text.append("* unit bias")
-    if pbias is not None:
-        text.append(f"Vpbias pbias 0 {pbias:.6f}")
-    elif has_subckt(lines, "bias"):
-        text.append("Xbias vdd 0 nbias pbias bias")
-    else:
-        text += ["Ibias pbias 0 5u",
-                 "Nbtop pbmid pbias vdd vdd pmos_lvt l=20n nfin=2",
-                 "Nbbot pbias pbias pbmid vdd pmos_lvt l=20n nfin=2"]
-    text.append("")
-
-    text += ["* DACs",
-             f"Xband vdd 0 pbias {' '.join(codes.band_ports())} ctlband bandref band_dac",
-             f"Xfine vdd 0 bandref {' '.join(codes.fine_ports())} ctlfine fine_dac",
-             "Vmband ctlband ctl 0",
-             "Vmfine ctlfine ctl 0",
-             ""]
-
-    # A stand-in diode of 24 fins keeps ctl in its 0.3 to 0.45 V range until
-    # the ring cell exists.
-    text.append("* ctl load")
-    if ctl_force is not None:
-        text.append(f"Vforce ctl 0 {ctl_force}")
-    elif has_subckt(lines, "ring"):
-        text += ["Xring vdd 0 ctl ctlp en clk ring", "Ven en 0 0"]
-    else:
-        text.append("Nctl ctl ctl 0 0 nmos_lvt l=20n nfin=24")
-    text.append("")
-
-    # chgtol is lowered because the default stalls the time step at some code
-    # edges. rshunt gives every node a 3 GOhm path to ground, without which
-    # the operating point at ff does not converge. Its leakage moves a carry by
-    # under 0.02 LSB. A swept DC analysis falls back to gmin stepping at nearly
-    # every code, so the codes are walked in a transient instead.
-    options = f".options noopiter method={method} chgtol=1e-18 rshunt=3e9"
-    if tight:
-        options += " reltol=2e-4"
-    text += [options, ".control", "set noaskquit", "set wr_singlescale"]
+def testbench(ctx, name, folder, netlist=None, params=None, walk=None, edge=EDGE_TRIES[0]):
+    """benches/tb_NAME.sp in folder, with the walk's code table beside it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    includes = {"header.spice": ctx.header, "cells.spice": netlist or ctx.netlist}
+    if name == "dac_step":
+        includes["kit_cells.spice"] = kit.write(["INVx1_ASAP7_75t_R"], folder / "kit_cells.spice")
     if walk:
-        text.append(f"tran {step_max / 20:.3e} {walk[-1][3]:.6e} 0 {step_max:.3e}")
-        text.append(f"wrdata {table} i(vmband) i(vmfine) v(ctl)")
-    for index, (band, fine, probes) in enumerate(ops):
-        text += [f"alter v{name} dc={vdd if level else 0}" for name, level in code_lines(band, fine).items()]
-        text.append("op")
-        for name, expr in [("iband", "i(vmband)"), ("ifine", "i(vmfine)"), ("ctl", "v(ctl)")] + list(probes):
-            text.append(f"let {name} = {expr}")
-            text.append(f"echo probe {index} {name} $&{name}")
-    text += [".endc", ".end", ""]
-    return "\n".join(text)
+        table = folder / "dac_walk.spice"
+        table.write_text("\n".join(pwl_sources(walk, ctx.corner.vdd, edge)) + "\n")
+        includes["dac_walk.spice"] = table
+    return sim.testbench(name, folder, includes, params)
 
 
-def run_deck(path, text, walk=None, ops=()):
-    """Probes of the operating points and, for a walk, its sampled rows.
+def held(pbias, tight):
+    params = {"pbias_volts": f"{pbias:.6f}"}
+    if tight:
+        params["reltol"] = 2e-4
+    return params
 
-    A walk deck writes its table beside itself as DECK.txt, because the
-    chunks of one walk run in the same folder at the same time.
-    """
-    path.write_text(text)
-    table = path.with_suffix(".txt")
+
+PROBE = re.compile(r"^probe (\S+) (\S+)", re.MULTILINE)
+
+
+def point(ctx, folder, band, fine, pbias=None, ctl_force=None, netlist=None, tight=False):
+    """Probes of tb_dac at one code, the bias cell on pbias unless pbias is given."""
+    params = {"band": band, "fine": fine}
+    if pbias is not None:
+        params.update(held(pbias, tight))
+    if ctl_force is not None:
+        params["ctl_force"] = ctl_force
+    deck = testbench(ctx, "dac", folder, netlist, params)
+    found = {match.group(1): float(match.group(2)) for match in PROBE.finditer(sim.run(deck))}
+    missing = {"iband", "ifine", "ctl", "pbias_v", *(f"leg_{tag}" for tag in FINE_LEGS),
+               *(name for tag in BAND_LEGS + ["fine"] for name in (f"vsd_{tag}", f"sat_{tag}"))} - set(found)
+    if missing:
+        raise sim.SimError(f"{folder.name}/{deck.name}: no probe {sorted(missing)}")
+    return found
+
+
+def walk_rows(ctx, folder, walk, pbias, tight=False, edge=EDGE_TRIES[0]):
+    """Rows of tb_dac_walk over walk, sampled just before each code change."""
+    params = {**held(pbias, tight), "stop": f"{walk[-1][3]:.6e}", "step_max": STEP_MAX}
+    deck = testbench(ctx, "dac_walk", folder, params=params, walk=walk, edge=edge)
+    table = folder / "walk.txt"
     table.unlink(missing_ok=True)
-    log = sim.run(path)
-
-    found = [{} for _ in ops]
-    for match in re.finditer(r"^probe (\d+) (\S+) (\S+)", log, re.MULTILINE):
-        found[int(match.group(1))][match.group(2)] = float(match.group(3))
-    for index, (_, _, probes) in enumerate(ops):
-        missing = {"iband", "ifine", "ctl", *(name for name, _ in probes)} - set(found[index])
-        if missing:
-            raise sim.SimError(f"{path.name}: op {index} lacks {sorted(missing)}")
-    if not walk:
-        return [], found
-    return sample(read_table(table, walk[-1][3]), walk), found
+    sim.run(deck)
+    return sample(read_table(table, walk[-1][3]), walk)
 
 
 def read_table(table, stop):
@@ -319,10 +262,6 @@ def code_step_figures(data, edges, lsb):
     return glitch, settle
 
 
-def leg_probes():
-    return [(f"leg_{tag}", f"@n.xfine.nl{tag}[ids]") for tag in FINE_LEGS]
-
-
 def summed_transfer(found):
     """Fine transfer rebuilt from the leg currents of one all-on point."""
     legs = {tag: abs(found[f"leg_{tag}"]) for tag in FINE_LEGS}
@@ -333,16 +272,6 @@ def summed_transfer(found):
         total += sum(legs[f"u{k}"] for k in range(codes.UNIT_LEGS) if lines[f"unit{k}"])
         currents.append(total)
     return currents
-
-
-def headroom_probes():
-    probes = []
-    for tag in BAND_LEGS:
-        probes.append((f"vsd_{tag}", f"v(xband.up{tag})-v(xband.lo{tag})"))
-        probes.append((f"sat_{tag}", f"@n.xband.nlo{tag}[vdssat]"))
-    probes.append(("vsd_fine", "v(xfine.om)-v(ctl)"))
-    probes.append(("sat_fine", "@n.xfine.nmok[vdssat]"))
-    return probes
 
 
 def margins_mv(found):
@@ -362,13 +291,9 @@ def margin_mv(found):
 # Modes
 # ---------------------------------------------------------------------------
 
-def bias_point(ctx, workdir, lines):
-    """pbias from the bias cell at mid codes, or None when the cell is absent."""
-    if not has_subckt(lines, "bias"):
-        return None
-    ops = [(16, FINE_CODES // 2, [("pbias_v", "v(pbias)")])]
-    _, found = run_deck(workdir / "dac_bias.sp", deck_text(ctx, ctx.netlist, lines, ops=ops), ops=ops)
-    return found[0]["pbias_v"]
+def bias_point(ctx, workdir):
+    """pbias from the bias cell at mid codes."""
+    return point(ctx, workdir / "bias_point", 16, FINE_CODES // 2)["pbias_v"]
 
 
 def fine_hold(band, fine):
@@ -376,21 +301,18 @@ def fine_hold(band, fine):
     return FINE_HOLD_LOW if fine < UNIT_LSB else FINE_HOLD
 
 
-def code_steps(ctx, workdir, lines, pbias):
+def code_steps(ctx, workdir, pbias):
     """Fine current around the major carry, driven through kit inverters."""
     starts = [0.0] + [STEP_LEAD + k * STEP_CYCLE for k in range(len(STEP_CODES) - 1)]
     ends = starts[1:] + [starts[-1] + STEP_CYCLE]
     walk = [(LOW_BAND, fine, start, end) for fine, start, end in zip(STEP_CODES, starts, ends)]
-    cells = kit.write(["INVx1_ASAP7_75t_R"], workdir / "kit.spice")
-    deck = workdir / "dac_step.sp"
-
-    # Gear, because trap rings in the ammeter current at a 1 ps step by about
-    # half an LSB from one point to the next.
-    run_deck(deck, deck_text(ctx, ctx.netlist, lines, walk=walk, pbias=pbias, edge=STEP_EDGE,
-                             table=deck.with_suffix(".txt").name, drive=cells, step_max=STEP_CEILING,
-                             method="gear"),
-             walk=walk)
-    data = read_table(deck.with_suffix(".txt"), walk[-1][3])
+    folder = workdir / "code_step"
+    params = {**held(pbias, False), "first": STEP_LEAD, "cycle": STEP_CYCLE, "edge": STEP_EDGE}
+    deck = testbench(ctx, "dac_step", folder, params=params)
+    table = folder / "step.txt"
+    table.unlink(missing_ok=True)
+    sim.run(deck)
+    data = read_table(table, walk[-1][3])
     return [(row[0], row[2]) for row in data], [(start, end) for _, _, start, end in walk[1:]]
 
 
@@ -398,12 +320,11 @@ def chunks(walk):
     return [walk[first:first + CHUNK_CODES] for first in range(0, len(walk), CHUNK_CODES)]
 
 
-def walk_chunk(ctx, folder, lines, chunk, pbias, tight=False):
+def walk_chunk(ctx, folder, chunk, pbias, tight=False):
     """Rows of one piece of a code walk, started from its own operating point."""
-    folder.mkdir(exist_ok=True)
     offset = chunk[0][2]
     chunk = [(band, fine, start - offset, end - offset) for band, fine, start, end in chunk]
-    deck = folder / f"walk{chunk[0][0]:02d}_{chunk[0][1]:03d}.sp"
+    folder = folder / f"walk{chunk[0][0]:02d}_{chunk[0][1]:03d}"
 
     # ngspice stalls the time step at some code edges with these models. A
     # chunk that stalls is rerun with the next edge time and, failing that,
@@ -411,49 +332,37 @@ def walk_chunk(ctx, folder, lines, chunk, pbias, tight=False):
     # so neither choice enters the result.
     for edge in EDGE_TRIES:
         try:
-            rows, _ = run_deck(deck, deck_text(ctx, ctx.netlist, lines, walk=chunk, pbias=pbias,
-                                               tight=tight, edge=edge, table=deck.with_suffix(".txt").name),
-                               walk=chunk)
-            return rows
+            return walk_rows(ctx, folder, chunk, pbias, tight, edge)
         except sim.SimError:
-            print(f"{folder.name}/{deck.name}: stalled with {edge * 1e12:.0f} ps edges", file=sys.stderr)
-    ops = [(band, fine, []) for band, fine, _, _ in chunk]
-    _, found = run_deck(deck.with_name("points_" + deck.name),
-                        deck_text(ctx, ctx.netlist, lines, ops=ops, pbias=pbias, tight=tight), ops=ops)
-    return [(band, fine, point["iband"], point["ifine"], point["ctl"])
-            for (band, fine, _), point in zip(ops, found)]
+            print(f"{folder.parent.name}/{folder.name}: stalled with {edge * 1e12:.0f} ps edges", file=sys.stderr)
+    rows = []
+    for band, fine, _, _ in chunk:
+        found = point(ctx, folder / f"point{band:02d}_{fine:03d}", band, fine, pbias, tight=tight)
+        rows.append((band, fine, found["iband"], found["ifine"], found["ctl"]))
+    return rows
 
 
-def band_and_points(ctx, workdir, lines, pbias):
+def band_and_points(ctx, workdir, pbias):
     walk = schedule([(range(BAND_CODES), [FINE_CODES // 2], lambda band, fine: BAND_HOLD)])
     rows = []
     for chunk in chunks(walk):
-        rows += walk_chunk(ctx, workdir / "band_walk", lines, chunk, pbias)
+        rows += walk_chunk(ctx, workdir / "band_walk", chunk, pbias)
 
-    ops = [(TOP_BAND, 0, []),
-           (TOP_BAND, FINE_CODES - 1, headroom_probes()),
-           (LOW_BAND, FINE_CODES - 1, leg_probes())]
-    _, points = run_deck(workdir / "dac_points.sp",
-                         deck_text(ctx, ctx.netlist, lines, ops=ops, pbias=pbias), ops=ops)
-
-    forced = []
-    for level in (CTL_HIGH, CTL_TOP):
-        forced_ops = [(TOP_BAND, FINE_CODES - 1, headroom_probes())]
-        _, found = run_deck(workdir / f"dac_forced_{1e3 * level:.0f}mv.sp",
-                            deck_text(ctx, ctx.netlist, lines, ops=forced_ops, pbias=pbias,
-                                      ctl_force=level), ops=forced_ops)
-        forced.append(found[0])
+    codes_at = [(TOP_BAND, 0), (TOP_BAND, FINE_CODES - 1), (LOW_BAND, FINE_CODES - 1)]
+    points = [point(ctx, workdir / f"point{band:02d}_{fine:03d}", band, fine, pbias) for band, fine in codes_at]
+    forced = [point(ctx, workdir / f"forced_{1e3 * level:.0f}mv", TOP_BAND, FINE_CODES - 1, pbias, ctl_force=level)
+              for level in (CTL_HIGH, CTL_TOP)]
     return rows, points, forced
 
 
-def nominal(ctx, workdir, lines):
-    pbias = bias_point(ctx, workdir, lines)
+def nominal(ctx, workdir):
+    pbias = bias_point(ctx, workdir)
     fine = schedule([([LOW_BAND], range(FINE_CODES), fine_hold)])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fine_jobs = [pool.submit(walk_chunk, ctx, workdir / "fine_walk", lines, chunk, pbias, True)
+        fine_jobs = [pool.submit(walk_chunk, ctx, workdir / "fine_walk", chunk, pbias, True)
                      for chunk in chunks(fine)]
-        band_job = pool.submit(band_and_points, ctx, workdir, lines, pbias)
-        step_job = pool.submit(code_steps, ctx, workdir, lines, pbias)
+        band_job = pool.submit(band_and_points, ctx, workdir, pbias)
+        step_job = pool.submit(code_steps, ctx, workdir, pbias)
         fine_rows = [row for job in fine_jobs for row in job.result()]
         band_rows, points, forced = band_job.result()
         step_data, step_edges = step_job.result()
@@ -505,15 +414,13 @@ def one_seed(ctx, workdir, lines, pbias, seed):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells_mismatch.spice"
     netlist.write_text("\n".join(with_mismatch(lines, rng)) + "\n")
-    ops = [(LOW_BAND, FINE_CODES - 1, leg_probes())]
-    _, found = run_deck(folder / "dac_seed.sp",
-                        deck_text(ctx, netlist, lines, ops=ops, pbias=pbias), ops=ops)
-    dnl, inl = linearity(summed_transfer(found[0]))
+    found = point(ctx, folder, LOW_BAND, FINE_CODES - 1, pbias, netlist=netlist)
+    dnl, inl = linearity(summed_transfer(found))
     return seed, dnl, inl
 
 
 def mismatch(ctx, workdir, lines, count):
-    pbias = bias_point(ctx, workdir, lines)
+    pbias = bias_point(ctx, workdir)
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda seed: one_seed(ctx, workdir, lines, pbias, seed), range(count)))
     for seed, dnl, inl in results:
@@ -544,17 +451,14 @@ def main():
     blocks = [cell for cell in ("bias",) + DAC_CELLS + ("ring",) if (sim.CIRCUITS / f"{cell}.sp").exists()]
     ctx = sim.bench_context(args, "dac", blocks=blocks, workdir=args.workdir)
     lines = expanded_netlist(ctx.netlist)
-    for cell in DAC_CELLS:
+    for cell in ("bias",) + DAC_CELLS + ("ring",):
         if not has_subckt(lines, cell):
             raise sim.SimError(f"netlist has no {cell}")
-    for cell, role in (("bias", "unit bias"), ("ring", "ctl load")):
-        if not has_subckt(lines, cell):
-            print(f"{role}: stand-in, no {cell} cell in the netlist", file=sys.stderr)
 
     if args.mismatch:
         figures = mismatch(ctx, ctx.workdir, lines, args.mismatch)
     else:
-        figures = nominal(ctx, ctx.workdir, lines)
+        figures = nominal(ctx, ctx.workdir)
     figures["cpu_s"] = sim.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
