@@ -30,18 +30,13 @@ CODES = {"tt": {"low": (14, 234), "high": (22, 274)},
          "ss": {"low": (12, 263), "high": (22, 243)},
          "ff": {"low": (13, 225), "high": (22, 193)}}
 
-SETUP_EDGE   = 0.40e-9     # zero-error cycle that puts the PFD in a known state
 MEASURED     = 1.40e-9     # reference edge of the measured cycle, first phase
 PHASES       = 4           # measured cycle placed at quarters of a ring period
 END_GHZ      = {"low": 5.6, "high": 7.2}
-HIGH_TIME    = 0.40e-9
-EDGE         = 20e-12      # source edges ahead of the kit drivers
-STOP         = 4.90e-9
 CEILINGS     = (ring.STEP_CEILING, ring.STEP_CEILING / 2)
 SHIFT_FROM   = 2.40e-9     # ring edges averaged from here, ctl settled
 CHARGE_SPAN  = (-0.2e-9, 0.8e-9)   # steered charge integrated around the measured edge
 ERRORS_PS    = (20, 50)
-ROUTE        = "0.5f"      # route from pfd to steer
 DRIFT_LIMIT  = 0.05e-12    # s, shift change over the averaged edges
 WORKERS      = 2
 
@@ -62,13 +57,14 @@ def pulse_source(name, vdd):
 
 
 # ---------------------------------------------------------------------------
-# Decks
+# Chain for the model bench
 # ---------------------------------------------------------------------------
 
 def chain_text(ctx, lines, code):
     """Bias, DACs at code and the ring, with the steering source left out.
 
-    The model bench's steering decks start from the same lines.
+    The model bench's steering decks start from these lines, the chain that
+    benches/tb_steer_pulse.sp and tb_steer_static.sp hold.
     """
     levels = {**code_map.band_lines(code[0]), **code_map.fine_lines(code[1])}
     text = []
@@ -80,66 +76,6 @@ def chain_text(ctx, lines, code):
             line = f"V{name} {name} 0 {ctx.corner.vdd if levels[name] else 0}"
         text.append(line)
     return text
-
-
-def chain(ctx, lines, kit_path, code):
-    """chain_text with the kit's cells included after the title line."""
-    text = chain_text(ctx, lines, code)
-    return [text[0], f".include {kit_path}"] + text[1:]
-
-
-def clock_pwl(vdd, edges):
-    """Inverted source for a kit driver, high for HIGH_TIME after each edge."""
-    points = [(0.0, vdd)]
-    for edge in edges:
-        start = edge - EDGE / 2
-        points += [(start, vdd), (start + EDGE, 0.0),
-                   (start + HIGH_TIME, 0.0), (start + HIGH_TIME + EDGE, vdd)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-
-
-def pulse_deck(ctx, lines, kit_path, code, error, ceiling, measured):
-    """The PFD fed by ref and div, driving the steering source into the ring's ctl."""
-    vdd = ctx.corner.vdd
-    ref = [SETUP_EDGE] + ([] if error == QUIET else [measured])
-    div = [SETUP_EDGE] + ([] if error == QUIET else [measured + error])
-    text = chain(ctx, lines, kit_path, code)
-    text += ["* reference and divided clock behind kit inverters",
-             f"Vref_src ref_src 0 pwl({clock_pwl(vdd, ref)})",
-             f"Vdiv_src div_src 0 pwl({clock_pwl(vdd, div)})",
-             "Xref_drv 0 vdd ref_src ref INVx2_ASAP7_75t_R",
-             "Xdiv_drv 0 vdd div_src div INVx2_ASAP7_75t_R",
-             "Xpfd     vdd 0 ref div up upb dn dnb pfd",
-             *[f"Croute_{net} {net} 0 {ROUTE}" for net in ("up", "upb", "dn", "dnb")],
-             "",
-             "* steering source, its current into ctl through an ammeter",
-             "Vsteer_i ctl_steer ctl 0",
-             "Xsteer   vdd 0 ctl_steer ctlp vdd up upb dn dnb steer",
-             ".save v(clk) v(ref) v(div) v(up) v(dn) i(vsteer_i)",
-             "",
-             ".control", "set noaskquit",
-             f"tran 0.1p {STOP:.4g} 0 {ceiling:.3g}",
-             "write pulse.raw v(clk) v(ref) v(div) v(up) v(dn) i(vsteer_i)",
-             ".endc", ".end", ""]
-    return "\n".join(text)
-
-
-def static_deck(ctx, lines, kit_path, code):
-    """Control diode current and ctl with up, then dn, held on."""
-    vdd = ctx.corner.vdd
-    text = chain(ctx, lines, kit_path, code)
-    text += ["* steering inputs held",
-             "Vup  up  0 0", f"Vupb upb 0 {vdd}", "Vdn  dn  0 0", f"Vdnb dnb 0 {vdd}",
-             "Vsteer_i ctl_steer ctl 0",
-             "Xsteer vdd 0 ctl_steer ctlp vdd up upb dn dnb steer",
-             ".control", "set noaskquit"]
-    for name, (up, dn) in {"none": (0, 0), "up": (1, 0), "dn": (0, 1)}.items():
-        text += [f"alter vup dc={vdd * up}", f"alter vupb dc={vdd * (1 - up)}",
-                 f"alter vdn dc={vdd * dn}", f"alter vdnb dc={vdd * (1 - dn)}", "op",
-                 "let idiode = @n.xring.nctl1[ids]", "let vctl = v(ctl)", "let vctlp = v(ctlp)",
-                 "let isteer = i(vsteer_i)",
-                 f"echo static {name} $&idiode $&vctl $&vctlp $&isteer", "destroy all"]
-    return "\n".join(text + [".endc", ".end", ""])
 
 
 # ---------------------------------------------------------------------------
@@ -155,16 +91,18 @@ def case_label(error):
     return f"{'p' if error >= 0 else 'm'}{abs(error) * 1e12:03.0f}"
 
 
-def run_deck(ctx, name, text):
+def run_testbench(ctx, name, testbench, params, kit_path=None):
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    includes = {"header.spice": ctx.header, "cells.spice": ctx.netlist}
+    if kit_path:
+        includes["kit_cells.spice"] = kit_path
+    deck = sim.testbench(testbench, folder, includes, params, deck=f"{name}.sp")
     return sim.run(deck), folder
 
 
-def static_run(ctx, lines, kit_path, end, code):
-    log, _ = run_deck(ctx, f"{end}_static", static_deck(ctx, lines, kit_path, code))
+def static_run(ctx, end, code):
+    log, _ = run_testbench(ctx, f"{end}_static", "steer_static", {"band": code[0], "fine": code[1]})
     found = {m.group(1): [float(m.group(k)) for k in (2, 3, 4, 5)] for m in STATIC.finditer(log)}
     missing = [name for name in ("none", "up", "dn") if name not in found]
     if missing:
@@ -175,11 +113,13 @@ def static_run(ctx, lines, kit_path, end, code):
     return {"iosc": found["none"][0], "ctl": found["none"][1], "ctlp": found["none"][2], **shares, **source}
 
 
-def pulse_run(ctx, lines, kit_path, end, code, error, ceiling, phase):
+def pulse_run(ctx, kit_path, end, code, error, ceiling, phase):
     """Clock edges, the measured error and the charge steered into ctl, for one case."""
     measured = MEASURED + phase / (PHASES * END_GHZ[end] * 1e9)
     name = f"{end}_{case_label(error)}_q{phase}_{ceiling * 1e12:.1f}ps".replace(".", "p")
-    _, folder = run_deck(ctx, name, pulse_deck(ctx, lines, kit_path, code, error, ceiling, measured))
+    params = {"band": code[0], "fine": code[1], "measured": repr(measured), "ceiling": repr(ceiling),
+              "error": repr(0.0 if error == QUIET else error), "quiet": int(error == QUIET)}
+    _, folder = run_testbench(ctx, name, "steer_pulse", params, kit_path)
     plot = rawfile.read_plot(folder / "pulse.raw", "transient")
     half = ctx.corner.vdd / 2
     t = plot.axis
@@ -260,7 +200,6 @@ def main():
         ctx.netlist.write_text(cells)
     if ctx.corner.name not in CODES:
         raise sim.SimError(f"no control-range codes for corner {ctx.corner.name}")
-    lines = ring.expanded(ctx.netlist)
     kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
     errors = [0.0] + [sign * size * 1e-12 for size in ERRORS_PS for sign in (1, -1)]
     cases = [(QUIET, 0)] + [(error, phase) for phase in range(PHASES) for error in errors]
@@ -273,9 +212,9 @@ def main():
     ceilings = {end: int(args.half_ceiling) for end in ends}
     pulses = {}
     with ThreadPoolExecutor(args.jobs) as pool:
-        statics = {end: pool.submit(static_run, ctx, lines, kit_path, end, code) for end, code in ends.items()}
+        statics = {end: pool.submit(static_run, ctx, end, code) for end, code in ends.items()}
         while len(pulses) < len(ends):
-            jobs = {end: {case: pool.submit(pulse_run, ctx, lines, kit_path, end, ends[end], case[0],
+            jobs = {end: {case: pool.submit(pulse_run, ctx, kit_path, end, ends[end], case[0],
                                             CEILINGS[ceilings[end]], case[1]) for case in cases}
                     for end in ends if end not in pulses}
             for end, end_jobs in jobs.items():
