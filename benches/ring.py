@@ -292,14 +292,21 @@ def search_bands(levels, timed):
 def served_bands(searched, temps):
     """Bands whose fine range covers part of the served span at one or more temperatures.
 
-    temps maps each temperature to (levels, grid).
+    temps maps each temperature to (levels, grid, low_point). Band 0's bottom
+    code lies below the grid and is read from its own timed point, since
+    with R at 0.8 at ss the bands in use reach down to band 0.
     """
     low, high = SERVED_GHZ
+
+    def ghz(levels, grid, low_point, code):
+        if code == LOW_CODE:
+            return low_point[1] / 1e9
+        return grid_frequency(grid, levels[code]["iosc"]) / 1e9
+
     served = []
     for band in searched:
-        for levels, grid in temps.values():
-            bottom = grid_frequency(grid, levels[(band, 0)]["iosc"]) / 1e9
-            top = grid_frequency(grid, levels[(band, FINE_TOP)]["iosc"]) / 1e9
+        for result in temps.values():
+            bottom, top = ghz(*result, (band, 0)), ghz(*result, (band, FINE_TOP))
             if top >= low and bottom <= high:
                 served.append(band)
                 break
@@ -423,7 +430,7 @@ def drift_search(pool, ctx, lines, levels, timed):
         futures = {temp: pool.submit(drift_at, ctx, lines, temp, searched, known[temp])
                    for temp in DRIFT_TEMPS}
         temps = {temp: future.result() for temp, future in futures.items()}
-        served = served_bands(searched, {temp: result[:2] for temp, result in temps.items()})
+        served = served_bands(searched, temps)
         wider = widened(searched, served)
         if wider == searched:
             return temps, served

@@ -167,3 +167,28 @@ def test_divider_testbench_params(name, params, tmp_path):
     assert all(f".include {path.resolve()}" in deck for path in files.values())
     with pytest.raises(sim.SimError):
         sim.testbench(name, tmp_path, files, {**params, "leg_cod": 1})
+
+
+# ---------------------------------------------------------------------------
+# Bands in use
+# ---------------------------------------------------------------------------
+
+def _law_point(current):
+    return current, 4.0e9 * (current / 100e-6)
+
+
+@pytest.mark.parametrize("low_ghz, expected", [(5.7, [0, 1]), (7.5, [1])])
+def test_served_bands_reads_band_zero_bottom_from_its_own_point(low_ghz, expected):
+    levels = {(0, 0): {"iosc": 80e-6}, (0, ring.FINE_TOP): {"iosc": 150e-6},
+              (1, 0): {"iosc": 140e-6}, (1, ring.FINE_TOP): {"iosc": 190e-6}}
+    grid = [_law_point(i) for i in (100e-6, 120e-6, 150e-6, 170e-6, 200e-6)]
+    low_point = (80e-6, low_ghz * 1e9)
+    # band 0 spans low_ghz to 6.0 GHz, band 1 5.6 to 7.6 GHz
+    assert ring.served_bands([0, 1], {25.0: (levels, grid, low_point)}) == expected
+
+
+def test_served_bands_none_fails():
+    levels = {(0, 0): {"iosc": 80e-6}, (0, ring.FINE_TOP): {"iosc": 100e-6}}
+    grid = [_law_point(i) for i in (100e-6, 120e-6, 150e-6)]
+    with pytest.raises(ring.sim.SimError):
+        ring.served_bands([0], {25.0: (levels, grid, (80e-6, 3.0e9))})
