@@ -106,6 +106,10 @@ def run_one(bench, corner, settings, folder):
 def collected(bench, corner, settings, folder):
     """The record of a run already made, read again from its folder."""
     out = folder / f"{bench}_{corner}_{tag(settings)}"
+    if not (out / "record.json").exists():
+        return {"bench": bench, "corner": corner, "settings": settings, "exit": None, "wall_s": None,
+                "command": " ".join(command(bench, corner, settings, out)), "figures": {}, "rows": [],
+                "error": "not run"}
     kept = json.loads((out / "record.json").read_text())
     stdout, stderr = (out / "stdout.txt").read_text(), (out / "stderr.txt").read_text()
     return record_of(bench, corner, settings, out, kept["command"].split(), kept["exit"], stdout, stderr,
