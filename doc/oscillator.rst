@@ -327,7 +327,10 @@ placed at four phases, at 1.4 ns and a quarter, a half and three quarters of a
 period (at 5.6 or 7.2 GHz) later. β at each phase is the mean shift of the
 ``clk`` rising edges from 2.4 ns to the end against the zero-error run of the
 same phase, over the error measured at the PFD's inputs: an advance for a late
-divided clock (up) and a delay for an early one (dn). The figure is the mean
+divided clock (up) and a delay for an early one (dn). The edges of the run are
+taken from the first one later than half a period before the zero-error run's
+first edge after 2.4 ns, so an edge that the pulse moves across 2.4 ns stays
+paired with its own. The figure is the mean
 over the four phases, and the spread over them is printed beside it. The bench fails if that shift still moves by more than 0.05 ps between
 the first and last third of the averaged edges. The shares held on come from
 operating points with ``up`` or ``dn`` held high. The charge share is the

@@ -56,6 +56,30 @@ def test_a_last_edge_past_the_stop_is_left_out():
     assert shift == pytest.approx(-1e-12, rel=1e-9)
 
 
+def test_an_edge_moved_past_start_stays_with_its_base_edge():
+    # the base edge 4 ps before start comes 5.5 ps late, after start
+    start = BASE[18] + 4e-12
+    shift, drift = steering.edge_shift(BASE, shifted(5.5e-12), start)
+    assert shift == pytest.approx(5.5e-12, rel=1e-9)
+    assert drift == pytest.approx(0.0, abs=1e-18)
+
+
+def test_an_edge_moved_before_start_stays_with_its_base_edge():
+    # the base edge 3 ps after start comes 5.5 ps early, before start
+    start = BASE[18] - 3e-12
+    shift, _ = steering.edge_shift(BASE, shifted(-5.5e-12), start)
+    assert shift == pytest.approx(-5.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("shift", [5.5e-12, -5.5e-12])
+def test_the_base_is_compared_in_both_orders(shift):
+    start = BASE[18] + math.copysign(4e-12, shift)
+    forward, _ = steering.edge_shift(BASE, shifted(shift), start)
+    backward, _ = steering.edge_shift(shifted(shift), BASE, start)
+    assert forward == pytest.approx(shift, rel=1e-9)
+    assert backward == pytest.approx(-shift, rel=1e-9)
+
+
 def test_charge_share():
     # 10 uA more for 20 ps over 100 uA and 20 ps is 0.1; dn removes charge
     assert steering.charge_share(3e-16, 1e-16, 20e-12, 100e-6) == pytest.approx(0.1)
@@ -140,6 +164,9 @@ def test_summary_counts_a_wrong_way_case_as_the_widest_gap():
     (BASE, 0.002e-9 + BASE * 1.02),
     (BASE[:12], shifted(0.0)[:12]),
     (BASE.reshape(4, 10), BASE.reshape(4, 10)),
+    (BASE, np.delete(shifted(0.0), 30)),
+    (BASE, BASE[BASE < 1.9e-9]),
+    (BASE[BASE < 2.01e-9], BASE),
 ])
 def test_edge_shift_refuses_garbled_edges(base, edges):
     with pytest.raises(SteeringError):

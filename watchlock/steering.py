@@ -45,16 +45,24 @@ def _edges(values, what):
 def edge_shift(base, edges, start, least=6):
     """Mean shift of a clock's edges after start against a run without the error.
 
-    Edges are paired in order from the first one after start, and the runs
-    must hold the same count there within one (the last edge of either may
-    fall past the other's stop). Returns (shift, drift), drift being the mean
-    of the last third of the pairs less that of the first third, which is
-    near zero once the steered current has settled. A positive shift means
-    the edges come late.
+    The base edges after start are paired in order with the run's edges from
+    the first one later than half a base period before the first of them, and
+    the runs must hold the same count there within one (the last edge of
+    either may fall past the other's stop). Returns (shift, drift), drift
+    being the mean of the last third of the pairs less that of the first
+    third, which is near zero once the steered current has settled. A
+    positive shift means the edges come late.
     """
     base, edges = _edges(base, "base edges"), _edges(edges, "edges")
     start = _number(start, "start")
-    base, edges = base[base > start], edges[edges > start]
+    base = base[base > start]
+    if len(base) < 2:
+        raise SteeringError(f"{len(base)} base edges after {start:.4g} s, {least} or more needed")
+
+    # A base edge just before start can be moved past it by the error, so the
+    # run's edges are cut by the base's own first edge and not by start.
+    period = float(np.median(np.diff(base)))
+    edges = edges[edges > base[0] - period / 2]
     if abs(len(base) - len(edges)) > 1:
         raise SteeringError(f"{len(base)} base edges against {len(edges)} after {start:.4g} s")
     count = min(len(base), len(edges))
