@@ -19,7 +19,8 @@ import dac
 import detectors
 import model
 import model_fit
-from watchlock import measure, sim, wrdata
+import ring
+from watchlock import kit, measure, sim, wrdata
 from watchlock import mismatch as draws
 
 # ---------------------------------------------------------------------------
@@ -40,8 +41,11 @@ TAIL           = detectors.TAIL
 CHARGE_FROM    = 0.10e-9      # before the measured edge
 QUIET_SPAN     = 0.20e-9      # ahead of that, for the standing current
 CHARGE_SKEWS   = (-20.0, 20.0)
-FLIP_SPAN      = (-6.0, 6.0)  # ps
+FLIP_SPAN      = (-6.0, 6.0)  # ps, nominal netlist
 FLIP_BISECTIONS = 5
+SEED_SPAN      = 3.0          # ps round the nominal flip, on the same 0.375 ps grid
+SEED_BISECTIONS = 3
+SEED_MOVES     = 3
 NEAR_SPAN      = 1.5
 NEAR_BISECTIONS = 4
 KIT_CELLS      = detectors.KIT_CELLS
@@ -133,39 +137,35 @@ def point(bench, skew_ps, preset, tag):
             "early": m["early_end"] > bench.vdd / 2}
 
 
-def flip(bench, preset, tag, span, bisections, points):
+def flip(bench, preset, tag, span, bisections, points, moves=0):
     """Source skew at which early flips from the previous decision that preset leaves."""
-    low, high = span
-
     def early(skew):
         result = point(bench, skew, preset, tag)
         points.append(result)
         return result["early"]
 
-    for _ in range(bisections):
-        middle = (low + high) / 2
-        if early(middle):
-            low = middle
-        else:
-            high = middle
-    if low == span[0] and not early(low):
-        raise draws.MismatchError(f"bbpd ({tag}) is not early at {low} ps of skew")
-    if high == span[1] and early(high):
-        raise draws.MismatchError(f"bbpd ({tag}) is still early at {high} ps of skew")
-    return (low + high) / 2
+    try:
+        return draws.flip_search(early, span, bisections, moves)[0]
+    except draws.MismatchError as exc:
+        raise draws.MismatchError(f"bbpd ({tag}): {exc}") from exc
 
 
-def detector_figures(bench, both=False):
+def detector_figures(bench, nominal_flip=None):
     """Decision, PFD zeros and steering currents of one netlist.
 
-    The seeds search the flip from a low previous decision only, and the
-    half hysteresis of the nominal netlist (both=True) moves it to the
-    middle of the two flips.
+    The seeds search the flip from a low previous decision only, over a
+    short span round the nominal flip (nominal_flip) with the nominal
+    search's resolution, and the half hysteresis of the nominal netlist
+    (nominal_flip None) moves it to the middle of the two flips.
     """
     points = []
-    from_low = flip(bench, detectors.PRESET_SKEW, "from_low", FLIP_SPAN, FLIP_BISECTIONS, points)
+    if nominal_flip is None:
+        from_low = flip(bench, detectors.PRESET_SKEW, "from_low", FLIP_SPAN, FLIP_BISECTIONS, points)
+    else:
+        span = draws.grid_span(nominal_flip, SEED_SPAN, SEED_SPAN / 2 ** SEED_BISECTIONS)
+        from_low = flip(bench, detectors.PRESET_SKEW, "from_low", span, SEED_BISECTIONS, points, SEED_MOVES)
     found = {"flip_low_ps": from_low}
-    if both:
+    if nominal_flip is None:
         span = (from_low - NEAR_SPAN, from_low + NEAR_SPAN)
         found["flip_high_ps"] = flip(bench, -detectors.PRESET_SKEW, "from_high", span, NEAR_BISECTIONS, points)
     points += [point(bench, skew, detectors.PRESET_SKEW, "charge") for skew in CHARGE_SKEWS]
@@ -187,6 +187,56 @@ def detector_figures(bench, both=False):
 # ---------------------------------------------------------------------------
 # Model from lock
 # ---------------------------------------------------------------------------
+
+# The divider never acts while the loop stays in lock, so its fields are
+# filled wide (window 1 to 20 GHz, flat free-running rates, ideal duty) as
+# in the loop bench's model, and its leg code is only a held level.
+LOCK_LEG       = 8
+
+
+def lock_params(ctx, beside):
+    """Model parameters for runs from lock at the corner's own temperature, and what beside returns.
+
+    The ring law, band table and fine span are measured at the corner's
+    temperature and serve both temperature ends. Detector parameters,
+    the PFD excess and the steering shares come from the model fit's own
+    decks. beside runs in the second thread after the flip searches.
+    """
+    lines = ring.expanded(ctx.netlist)
+    kit_path = kit.write(model_fit.KIT_CELLS, ctx.workdir / "kit_cells.spice")
+    detector_bench = detectors.Bench(model_fit.folder(ctx, "detectors"), kit_path)
+    temp = float(ctx.corner.temp)
+
+    # flip searches, then beside, in a second thread
+    with ThreadPoolExecutor(1) as pool:
+        decisions = pool.submit(model_fit.bbpd_both, detector_bench)
+        other = pool.submit(beside)
+        excess, overlap = model_fit.pfd_excess(detector_bench, overlap=True)
+        measured = model_fit.ring_end(model_fit.folder(ctx, "ring"), lines, ctx.header, temp)
+        current = measured["levels"][model_fit.MID_CODE]["iosc"]
+        shares, _ = model_fit.steer_short_run(ctx, lines, current, measured["law"], model_fit.MID_CODE, overlap)
+        detector = model_fit.detector_params(*decisions.result())
+        other = other.result()
+    detector["pfd"].update(excess)
+
+    ends = [str(int(end)) for end in model_fit.TEMP_ENDS]
+    corner_ring = model_fit.ring_params(measured)
+    params = {
+        "corner": ctx.corner.name, "process": ctx.corner.process, "vdd": ctx.corner.vdd,
+        "temp": ctx.corner.temp, "temps": [int(end) for end in ends],
+        "ring": {end: dict(corner_ring) for end in ends},
+        "steer": {"share_up": round(shares["up"], 5), "share_down": round(shares["dn"], 5)},
+        **detector,
+        "divider": {"leg": LOCK_LEG,
+                    "free_ghz": {end: [2.0] * 16 for end in ends},
+                    "window_ghz": {end: [1.0, 20.0] for end in ends},
+                    "ratio_above": 3},
+        "duty": {"14": round(3 / 7, 4), "16": 0.5, "18": round(4 / 9, 4)},
+        "source": ("mismatch bench, runs from lock: ring law, band table and fine span at the corner's "
+                   "temperature, steering pulses and detector decks of benches/model_fit.py; divider filled wide"),
+    }
+    return model.check_params(params), other
+
 
 def seed_params(params, nominal, seed):
     """The fitted parameters moved by the seed's detector and steering shifts."""
@@ -319,7 +369,7 @@ def fine_dnl(seeded):
 
 def one_seed(ctx, lines, params, nominal, seed):
     seeded = Seeded(ctx, lines, seed)
-    found = detector_figures(seeded.bench)
+    found = detector_figures(seeded.bench, nominal["flip_low_ps"])
     found["decision_ps"] = found["decision_low_ps"] + nominal["half_hysteresis_ps"]
     found["static_offset_ps"] = draws.static_offset_ps(found["decision_ps"], found["charge_zero_ps"])
     found["steer_mismatch_pct"] = 200 * (found["i_up"] - found["i_dn"]) / (found["i_up"] + found["i_dn"])
@@ -337,7 +387,7 @@ def one_seed(ctx, lines, params, nominal, seed):
 
 
 def nominal_figures(ctx, lines):
-    found = detector_figures(Seeded(ctx, lines, None).bench, both=True)
+    found = detector_figures(Seeded(ctx, lines, None).bench)
     found["half_hysteresis_ps"] = (found["flip_high_ps"] - found["flip_low_ps"]) / 2
     found["decision_ps"] = found["decision_low_ps"] + found["half_hysteresis_ps"]
     return found
@@ -366,10 +416,9 @@ def main():
         if not dac.has_subckt(lines, cell):
             raise sim.SimError(f"netlist has no {cell}")
 
-    # corner parameters, once
-    params = model.check_params(model_fit.measure(model_fit.folder(ctx, "fit")))
+    # corner parameters and nominal detector figures, once
+    params, nominal = lock_params(model_fit.folder(ctx, "fit"), lambda: nominal_figures(ctx, lines))
     cpu_fit = sim.cpu_seconds()
-    nominal = nominal_figures(ctx, lines)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(lambda seed: one_seed(ctx, lines, params, nominal, seed), range(args.seeds)))

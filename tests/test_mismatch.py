@@ -173,6 +173,57 @@ def test_static_offset_is_decision_less_charge_zero():
         mismatch.static_offset_ps(math.nan, 0.0)
 
 
+def threshold(flip, calls):
+    def early(skew):
+        calls.append(skew)
+        return skew < flip
+    return early
+
+
+def test_flip_search_of_a_known_flip():
+    calls = []
+    found, tried = mismatch.flip_search(threshold(-1.3, calls), (-3.0, 0.0), 3)
+    assert found == pytest.approx(-1.3125)
+    assert tried == calls == [-1.5, -0.75, -1.125]
+
+
+@pytest.mark.parametrize("flip, expected", [(0.2, 0.1875), (-4.0, -3.9375), (7.9, 8.0625)])
+def test_flip_search_follows_a_flip_outside_the_span(flip, expected):
+    calls = []
+    found, _ = mismatch.flip_search(threshold(flip, calls), (-3.0, 0.0), 3, moves=3)
+    assert found == pytest.approx(expected)
+    assert len(calls) == len(set(calls))
+
+
+def test_flip_search_resolution_is_that_of_the_span():
+    wide, _ = mismatch.flip_search(threshold(0.2, []), (-6.0, 6.0), 5)
+    narrow, _ = mismatch.flip_search(threshold(0.2, []), mismatch.grid_span(-1.3, 3.0, 0.375), 3)
+    assert wide == narrow == pytest.approx(0.1875)
+
+
+@pytest.mark.parametrize("span, bisections", [((0.0, 0.0), 3), ((1.0, -1.0), 3), ((math.nan, 1.0), 3),
+                                              ((-1.0, 1.0), 0), ((-1.0, 1.0), 2.0)])
+def test_flip_search_of_a_bad_span_fails(span, bisections):
+    with pytest.raises(MismatchError):
+        mismatch.flip_search(threshold(0.0, []), span, bisections)
+
+
+def test_flip_search_beyond_its_moves_or_with_no_answer_fails():
+    with pytest.raises(MismatchError):
+        mismatch.flip_search(threshold(9.0, []), (-3.0, 0.0), 3, moves=2)
+    with pytest.raises(MismatchError):
+        mismatch.flip_search(threshold(-9.0, []), (-3.0, 0.0), 3)
+    with pytest.raises(MismatchError):
+        mismatch.flip_search(lambda skew: None, (-3.0, 0.0), 3)
+
+
+def test_grid_span_is_centred_on_the_grid():
+    assert mismatch.grid_span(-1.3125, 3.0, 0.375) == pytest.approx((-2.625, 0.375))
+    assert mismatch.grid_span(1.3125, 3.0, 0.375) == pytest.approx((-0.0, 3.0))
+    with pytest.raises(MismatchError):
+        mismatch.grid_span(math.inf, 3.0, 0.375)
+
+
 # ---------------------------------------------------------------------------
 # Worst seeds
 # ---------------------------------------------------------------------------

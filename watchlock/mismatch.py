@@ -154,6 +154,56 @@ def decision_point(flip_skew_ps, points):
     return float(flip_skew_ps + np.mean(shift))
 
 
+def flip_search(early, span, bisections, moves=0):
+    """Skew at which early(skew) turns from true to false, and every skew tried.
+
+    span is bisected the given number of times. When the search never left
+    one end and that end lies on the flip's wrong side, the span is moved by
+    its own width that way and searched again, at most moves times, so a
+    flip outside the first span is followed, never clipped. Each skew is
+    tried once.
+    """
+    low, high = (float(end) for end in span)
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise MismatchError(f"flip search over {span!r}")
+    if isinstance(bisections, bool) or not isinstance(bisections, int) or bisections < 1:
+        raise MismatchError(f"flip search with {bisections!r} bisections")
+    tried = {}
+
+    def test(skew):
+        if skew not in tried:
+            answer = early(skew)
+            if not isinstance(answer, (bool, np.bool_)):
+                raise MismatchError(f"flip search: early({skew}) gave {answer!r}")
+            tried[skew] = bool(answer)
+        return tried[skew]
+
+    width = high - low
+    for _ in range(moves + 1):
+        bottom, top = low, high
+        for _ in range(bisections):
+            middle = (bottom + top) / 2
+            if test(middle):
+                bottom = middle
+            else:
+                top = middle
+        if bottom == low and not test(low):
+            low, high = low - width, low
+        elif top == high and test(high):
+            low, high = high, high + width
+        else:
+            return (bottom + top) / 2, list(tried)
+    raise MismatchError(f"no flip within {moves} moves of the span {span!r}")
+
+
+def grid_span(centre, width, step):
+    """Span of the given width on a grid of step, its middle nearest centre."""
+    if not (math.isfinite(centre) and width > 0 and step > 0):
+        raise MismatchError(f"span of {width} round {centre} on a grid of {step}")
+    middle = math.floor(centre / step + 0.5) * step
+    return middle - width / 2, middle + width / 2
+
+
 def static_offset_ps(decision_ps, charge_zero_ps):
     """BBPD decision less the error where the PFD's net steered charge crosses zero."""
     for value in (decision_ps, charge_zero_ps):
