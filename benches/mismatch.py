@@ -48,6 +48,7 @@ SEED_BISECTIONS = 3
 SEED_MOVES     = 3
 NEAR_SPAN      = 1.5
 NEAR_BISECTIONS = 4
+RESUME_AT      = 0.95e-9      # after the set-up cycle, ahead of every measured edge
 KIT_CELLS      = detectors.KIT_CELLS
 
 RATIO          = 18
@@ -123,9 +124,49 @@ def detector_deck(files, vdd, skew, preset):
 DECK_KEYS = detectors.DETECTOR_KEYS + ["i_quiet", "q_ctl"]
 
 
+# Every deck of one netlist and preset is the same circuit up to the
+# measured edge, so the set-up cycle runs once to RESUME_AT and is saved with
+# snsave, and each deck resumes from that snapshot with its own measured edge.
+_snapshots = {}
+
+
+def snapshot(bench, preset):
+    key = (bench.ctx.workdir, preset)
+    if key not in _snapshots:
+        name = detectors.deck_name("setup", preset * 1e12)
+        folder = bench.ctx.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        saved = (folder / "setup.snapshot").resolve()
+        saved.unlink(missing_ok=True)
+        lines = [line for line in detector_deck(bench.files, bench.vdd, 0.0, preset).splitlines()
+                 if not line.startswith((".meas", ".end"))]
+        lines += [".control", f"stop when time > {RESUME_AT:.4e}", "run", f"snsave {saved}", "quit", ".endc", ".end"]
+        deck = folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        # ngspice reports the pause at the stop as doAnalyses failing to converge.
+        log = sim.run(deck, allowed=("condition met: stop",))
+        if "condition met" not in log or not saved.exists():
+            raise sim.SimError(f"{deck}: the set-up run did not stop at {RESUME_AT:.3e} s and save its state")
+        _snapshots[key] = saved
+    return _snapshots[key]
+
+
+def resumed_deck(bench, skew, preset, name):
+    if MEASURED_EDGE + skew - detectors.EDGE <= RESUME_AT:
+        raise draws.MismatchError(f"a skew of {skew:.3e} s moves the measured edge ahead of the snapshot")
+    text = detector_deck(bench.files, bench.vdd, skew, preset)
+    circuit = (bench.ctx.workdir / name / f"{name}_circuit.sp").resolve()
+    circuit.parent.mkdir(parents=True, exist_ok=True)
+    circuit.write_text(text)
+    lines = [line for line in text.splitlines() if line != ".end"]
+    lines += [".control", "remcirc", f"snload {circuit} {snapshot(bench, preset)}", "resume",
+              *(line[1:] for line in text.splitlines() if line.startswith(".meas")), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def point(bench, skew_ps, preset, tag):
-    m = bench.run(detectors.deck_name(tag, skew_ps),
-                  detector_deck(bench.files, bench.vdd, skew_ps * 1e-12, preset), DECK_KEYS)
+    name = detectors.deck_name(tag, skew_ps)
+    m = bench.run(name, resumed_deck(bench, skew_ps * 1e-12, preset, name), DECK_KEYS)
     window = TAIL + CHARGE_FROM
     ps = lambda seconds: seconds * 1e12
     return {"skew": skew_ps,
