@@ -10,7 +10,7 @@ CORNER  ?= tt
 JOBS    ?= 4
 
 .PHONY: all venv build tables logic model-libs model loop loop-full loop-step-check test pytest signoff pending \
-        ring divider bias dac detectors steer behavioural wireload crossings tb clean
+        ring divider bias dac detectors steer mismatch behavioural wireload crossings tb clean
 
 all: loop
 
@@ -86,6 +86,10 @@ detectors: venv
 
 steer: venv
 	$(PYTHON) benches/steer.py --corner $(CORNER)
+
+# 20 seeded threshold draws at tt, each run through the model from lock
+mismatch: model-libs
+	signoff sim signoff/watchlock.toml mismatch --corner tt --out build/mismatch
 
 behavioural: logic
 	$(PYTHON) model/loop_behavioural.py

@@ -333,3 +333,53 @@ The second build was read as at a design review: the changed netlists, the logic
      - ``make loop-full CORNER=ff`` stops at 8.96 ns with "Timestep too small" at the 2 ps ceiling, because the whole run lacks the run from lock's breakpoints around each reference edge.
      - The whole run uses those breakpoints at every corner, and its figures at tt, ss and ff are in the datasheet.
      - ``make loop-full`` at tt, ss and ff with the run from lock's breakpoints, each run to its end, with held error, settled error, spur, power, CPU and the model's agreement on the 100 ps step in the datasheet (section 4.1.4): with the steering sinks of 4 over 3 fins and the side-by-side shares, held 4.90, 5.04 and 5.67 ps, spur -62.0, -61.0 and -51.4 dBc, model agreement 1.66, 1.85 and 2.62 %, 1711, 1624 and 1921 s of CPU for the target.
+
+6 Review of the doubled wire loads, the crossings and the mismatch bench
+=========================================================================
+
+The report on doubled wire loads, the runs at the crossings of the ranges and the seeded mismatch bench were read as at a design review, with the run records of ``make wireload`` and ``make crossings`` (datasheet, sections 4.5 and 4.6), the mismatch bench at tt and the testbench files. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 40 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR46
+     - high
+     - With every local net's wire load doubled, the divider at ff, -40 °C, trimmed at 125 °C to leg code 4, divides by 1 and 2 in turn at 5.3 GHz, and its window starts at 5.372 GHz. At tt and ss, 125 °C, the high edge falls to 7.999 GHz, which loses more than half its margin over 7.6 GHz (doc/failures.rst, F49).
+     - Not fixed yet. The window must hold 5.3 to 7.6 GHz with doubled loads at every corner and temperature end, with the code trimmed at the other end.
+     - Divider bench at tt, ss and ff with wscale = 2 (``make wireload``, datasheet section 4.5); signoff/pending, wireload_divider.
+   * - DR47
+     - medium
+     - With doubled loads at ss the BBPD's decision lies 4.07 ps from the PFD's zero (1.71 ps at wscale = 1), the PFD's reset overlap is 31.5 ps against the plan's 14 to 26 ps, and the model fit's bisection of the BBPD's flip over -3 to +3 ps stopped the loop bench (F46).
+     - The fit searches beyond its span where the flip lies outside it, with the search inside unchanged. The detectors are not changed, because the loop's spur and lock rows keep their margins there.
+     - Detectors bench at ss with wscale = 2; loop bench at ss with wscale = 2 run to its end; tests/test_bbpd_search.py; signoff/pending, wireload_detectors.
+   * - DR48
+     - high
+     - At ff with R and C at 1.2 the unit current is 3.78 µA against 5.69 µA at the ff corner's R at 0.8, and the ring's highest frequency is 6.857 GHz at -40 °C and 6.922 GHz at 125 °C, under range_high's 7.2 GHz (F50).
+     - Not fixed yet. The top band must reach 7.2 GHz at ff with R at 1.2, or the unit current must depend less on R.
+     - Ring bench at the crossing (``make crossings``, datasheet section 4.6); signoff/pending, crossing_ff_passive_high.
+   * - DR49
+     - medium
+     - At ss with R and C at 0.8 the bands in use reach band 0, and the ring bench's search for them read band 0's bottom code off a grid that leaves it out, so the bench stopped (F47). There the drift at fixed codes on band 0 is -4.57 %, over the 4 % target.
+     - The search reads that code from its own timed point.
+     - Ring bench at the crossing; tests/test_testbenches.py.
+   * - DR50
+     - medium
+     - The steering bench stopped at ss, -40 °C and at ff, 125 °C, 0.665 V, because a case whose pulse moved an edge across the start time held one edge more than the run without error (F48). Its codes are those of the corner's own temperature, so at those crossings it measures β at 5.52 to 7.30 GHz and at 6.43 to 8.09 GHz.
+     - Each case's edges are cut at half a period before the zero-error run's first edge after the start.
+     - tests/test_steering.py; the stored runs of both crossings read again, β 0.1057 to 0.1353, up and dn within 7.7 %.
+   * - DR51
+     - medium
+     - The mismatch bench took 1262 s of CPU at tt in its first form, and under seed 11 the PFD's operating point held ``dn`` asserted with ``up`` unable to rise (F51).
+     - The model fit from lock at the corner's temperature, the seeds' flips searched round the nominal flip, and the detector decks resumed from one saved set-up run; an .ic starts the PFD idle.
+     - Mismatch bench at tt (datasheet section 4.7), 685 s of CPU; tests/test_mismatch.py; signoff/pending, mismatch_cpu.
+   * - DR52
+     - low
+     - A block testbench written as a file takes the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and ten figures that sit at the femtosecond or 0.01 LSB level moved by more than 0.1 % (datasheet section 5.1). The loop and model benches' own decks and the model fit's decks are still composed in Python, and the DAC walk needs a code table that the bench writes.
+     - Not fixed yet for the loop and model decks.
+     - Each block bench at tt before and after its testbench file; ``make tb`` for each file; signoff/pending, testbench_files.

@@ -266,3 +266,33 @@ In the settling run at tt, the change of error a cycle against the dn pulse's le
 Each side is now fitted on a line of its own, and the pair with no lead gives the overlap's shift (third attempt at the model against the transistors). The loop bench at tt then read model shares of 0.0943 up and 0.1050 down, model β of 0.101 up and 0.150 down against 0.109 and 0.142 on transistors, a stepped comparison of 7.28 % (13.38 % before) and a settling comparison of 11.74 % (19.40 % before), so model_error_pct 11.74 %, while held error, spur and power did not move (2.285 ps, -57.86 dBc, 1.829 mW). The model's change of error a cycle against the dn lead is now 0.107 to 0.109 ps per ps in the settling comparison at tt.
 
 The model bench now takes its shares from the same pulse pairs at band 16, fine 256, in place of one 100 ps pulse of each source (F37), so that the bandwidth and peaking rows stand on the model that the loop bench compares with the transistors. In the clean-clone CI of af27c2e the loop bench read model_error_pct of 11.74 % (tt), 11.95 % (ss) and 14.40 % (ff), with stepped comparisons of 7.28, 10.46 and 0.96 % and settling comparisons of 11.74, 11.95 and 14.40 %, so the row model_agreement is met at every corner. The model bench read bandwidths of 10.03 to 10.29 MHz (tt), 8.93 to 9.05 MHz (ss) and 11.20 to 11.41 MHz (ff) with peaking of at most 0.68 dB, against 9.46 to 11.41 MHz and at most 0.61 dB from the 100 ps pulses in the clean-clone CI of 944a910. ``make loop-full`` at tt, ss and ff agreed with the model on the 100 ps step within 1.66, 1.85 and 2.62 %, against 8.68, 7.39 and 13.13 % with the shared intercept and the first steering source.
+
+F46 BBPD flip outside the model fit's span
+==========================================
+
+With every local net's wire load doubled (``make wireload``, wscale = 2), the loop bench at ss stopped in its model fit with "bbpd (from_low) is not early at -3.0 ps of skew". The fit bisects the BBPD's flip over -3 to +3 ps, and the detectors bench at ss and wscale = 2 read the BBPD decision at -4.04 ps against -1.70 ps at wscale = 1, with the PFD's reset overlap at 31.5 ps against 23.8 ps. A flip outside the span is now searched again in the span's width beyond that end, up to three times, with the same resolution, so the search inside the span is unchanged (tests/test_bbpd_search.py). The loop bench at ss and wscale = 2 then ran to its end.
+
+F47 Band 0 read off the replica grid
+====================================
+
+At ss with R and C at 0.8 (a crossing of the passives against the transistors), the ring bench at -40 °C stopped with "0.0001047 A lies outside the replica grid". The unit current rises as 1/R, so the bands in use reach down to band 0, and the search for them read band 0's bottom code off the replica grid, which leaves that code out and times it on its own current. The search now reads that code from its own timed point. The bench then read 4.751 to 13.33 GHz at -40 °C and 4.878 to 11.4 GHz at 125 °C. At the three corners the bands in use start at band 9 or higher, so their figures do not move.
+
+F48 Steering edges paired across the start time
+===============================================
+
+The steering bench paired the ``clk`` edges of each case with those of the zero-error run from the first edge after 2.4 ns, cut in each run by itself. At ss and -40 °C (every phase) and at ff, 125 °C and 0.665 V (one phase), the zero-error run at the 7.2 GHz code had an edge 4.2 or 5.5 ps before 2.4 ns, and the -50 ps case delayed it past 2.4 ns. The case then held one edge more, every pair was one edge apart, and the bench stopped because an edge moved by more than half a period. The run's edges are now taken from the first one later than half a period before the zero-error run's first edge after 2.4 ns. Read again from the stored runs, the two crossings give β from 0.1057 to 0.1225 with up and dn within 5.8 % (ss, -40 °C) and from 0.1063 to 0.1353 within 7.7 % (ff, 125 °C, 0.665 V). Every case that paired before gives the same figures.
+
+F49 Divider window under doubled wire loads
+===========================================
+
+With wscale = 2 the divider bench at ff, -40 °C, with leg code 4 trimmed at 125 °C, divides by 1 and 2 in turn at 5.3 GHz, and its window starts at 5.372 GHz, over the specification's 5.3 GHz (4.758 GHz at wscale = 1, same code). At tt and ss, 125 °C, the high edge falls from 8.639 and 8.807 GHz to 7.999 GHz, which leaves 0.40 GHz of the margin over 7.6 GHz. The trimmed code is the same as at wscale = 1, so the window moved against the core's free-running rate at that code. The circuit has not been mended yet (signoff/pending, wireload_divider).
+
+F50 Ring range at ff with R at 1.2
+==================================
+
+At ff with R and C at 1.2, the bias gives a unit current of 3.78 µA against 5.69 µA at the ff corner's R at 0.8, because the current scales as 1/R. The ring bench then stopped with "7.2 lies outside 1.669 to 6.857" at -40 °C (1.44 to 6.922 GHz at 125 °C): its highest timed frequency, at band 31 and fine code 511, is under the 7.2 GHz of range_high. The ring at ss reaches 9.29 GHz with the same R, because it runs at 0.665 V and 125 °C. The circuit has not been mended yet (signoff/pending, crossing_ff_passive_high).
+
+F51 PFD held in reset under mismatch
+====================================
+
+Under the threshold draws of seed 11 the mismatch bench's detector decks found the PFD's operating point with ``dn`` asserted and ``up`` unable to rise, and the set-up cycle did not clear it. An .ic on the PFD's nodes now starts it idle in those decks. The detectors bench's own decks would meet the same hazard under mismatch; they run without draws and were not changed.
