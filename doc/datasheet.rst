@@ -260,6 +260,34 @@ steer_mirror fault      3            512 to 569 s                             16
 
 The CI of 5ffc8cb took 37.3 minutes of wall time on 8 cores and 182.8 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 10969 s), of which the benches and faults above are 10625 s and the compiled models and pytest (720 cases) the rest. The CI of af27c2e, with the same bench code a commit earlier, took 29.2 minutes and 143.8 minutes of CPU (8629 s). The same benches therefore cost 27 % more CPU from one clean-clone CI to the next on this machine, most of it in the loop bench (39 % more), whose three runs from lock run in parallel threads at every corner at once. At the higher figure CI's CPU is over the 160 minutes that keep CI within 120 minutes on 2 cores by 14 %, and the loop bench at ff takes 33 minutes, over the specification's 30 minutes a run; at the lower figure both are met (143.8 minutes, 24 minutes). Neither is met with the margin for a machine 1.7 times slower (loop_cpu_margin and ci_cpu_margin in signoff/pending). The CI of 5ffc8cb ended in SIGNOFF OPEN, spec 19 of 25, with every failed row on the pending list and all three planted faults caught; the locked limits compared equal. The CI of af27c2e ended in SIGNOFF FAIL for one reason only: the row model_agreement, met there at every corner, still stood in signoff/pending, and signoff asks for such a row to be removed, which 5ffc8cb did.
 
+5.1 Testbench files
+-------------------
+
+The circuit of each block bench is a plain ngspice testbench in benches/, listed in the following table. Each file includes ``header.spice``, ``cells.spice`` and, where it uses kit cells, ``kit_cells.spice`` by bare name, and holds the block instances with their drivers and loads, the sources, the analysis and the saved nodes, with ``.param`` defaults that make a tt case. ``make tb TB=ring`` runs one file alone at tt from build/tb/. The Python benches set the ``.param`` lines and the code tables of the files, and keep the sweeps, the fits and the measurements.
+
+=====================  ==========  ======================================================================  ==========
+File                   Bench       Circuit and analysis                                                    Runs alone
+=====================  ==========  ======================================================================  ==========
+tb_ring.sp             ring        bias, DACs, steering source, ring, outbuf and div2 load, op and         yes
+                                   transient at each band and fine code
+tb_ring_levels.sp      ring        control current at each code with the ring stopped                      yes
+tb_ring_replica.sp     ring        ring timed on ideal control currents                                    yes
+tb_divider.sp          divider     div2 driven as in the loop and loaded by div789, one window point       yes
+tb_divider_free.sp     divider     div2 core free-running with hold high                                   yes
+tb_divider_counter.sp  divider     div789 alone at /8                                                      yes
+tb_bias.sp             bias        unit current over temperature into the ring's ctl                       yes
+tb_bias_startup.sp     bias        start-up from a supply ramp                                             yes
+tb_dac.sp              dac         band and fine DACs at one code into the stopped ring's ctl              yes
+tb_dac_walk.sp         dac         the same, walked through a code table that the bench writes             no
+tb_dac_step.sp         dac         fine code step across the major carry                                   yes
+tb_detectors.sp        detectors   PFD and BBPD from ref and div, a set-up cycle and a measured cycle      yes
+tb_outbuf.sp           detectors   output buffer into its load                                             yes
+tb_steer_pulse.sp      steer       PFD driving the steering source into the ring's ctl                     yes
+tb_steer_static.sp     steer       control diode current and ctl with the steering inputs held             yes
+=====================  ==========  ======================================================================  ==========
+
+Each bench was run at tt before and after its files, from the same netlists. The ring and divider benches printed the same figures at both temperature ends (every echoed point of the ring identical, the divider's window edges within 0.075 fs). The bias bench's 8 figures and the detectors bench's 17 figures and PFD sweep table are the same, except ``bbpd_tau_ps`` (3.003 to 2.997 ps, 0.20 %) and ``bbpd_resolve_ps`` (0.06 %). The DAC bench's figures are the same except ``fine_dnl_lsb`` (-0.238 to -0.2407 LSB, 1.13 %) and ``fine_inl_lsb`` (0.07 %), and 53 of the steering bench's 61 figures are the same, the other eight moving by 0.15 to 2.5 % at the femtosecond level (``drift_high_ps`` 0.009504 to 0.009739 ps) or by 0.25 to 0.28 % in two spreads. The files take the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and the two differ in the last bit. A deck with every value written as a number gave the former BBPD edge exactly. The loop and model benches' own decks are still composed in Python, and so are the model fit's divider, steering and detector decks (signoff/pending, testbench_files).
+
 6 Open items
 ============
 
