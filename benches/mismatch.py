@@ -37,7 +37,16 @@ WORKERS        = 2
 SET_EDGE       = 0.30e-9
 MEASURED_EDGE  = 1.30e-9
 HIGH_TIME      = 0.50e-9
-TAIL           = detectors.TAIL
+TAIL           = 0.35e-9      # run time after the measured edge
+EDGE           = 20e-12       # source edges ahead of the kit drivers
+MAX_STEP       = 1e-12
+
+# the detector bench's loads on ctl, ctlp and the PFD and BBPD outputs
+CTL_VOLTS      = 0.40
+CTLP_DROP      = 0.40
+BIAS_R         = "1k"
+BIAS_C         = "50f"
+ROUTE          = "0.5f"
 CHARGE_FROM    = 0.10e-9      # before the measured edge
 QUIET_SPAN     = 0.20e-9      # ahead of that, for the standing current
 CHARGE_SKEWS   = (-20.0, 20.0)
@@ -66,9 +75,9 @@ SPUR_STEP      = 5e-12        # under 1/20 of a 7.2 GHz cycle
 def clock_pwl(vdd, edges):
     points = [(0.0, vdd)]
     for edge in edges:
-        start = edge - detectors.EDGE / 2
-        points += [(start, vdd), (start + detectors.EDGE, 0.0),
-                   (start + HIGH_TIME, 0.0), (start + HIGH_TIME + detectors.EDGE, vdd)]
+        start = edge - EDGE / 2
+        points += [(start, vdd), (start + EDGE, 0.0),
+                   (start + HIGH_TIME, 0.0), (start + HIGH_TIME + EDGE, vdd)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
@@ -77,7 +86,7 @@ def deck_lines(files, vdd, skew, preset):
     half = vdd / 2
     window = MEASURED_EDGE - 0.45e-9
     stop = MEASURED_EDGE + TAIL
-    lines = detectors.header(files, "mismatch bench, pfd, bbpd and steer")
+    lines = ["* mismatch bench, pfd, bbpd and steer"] + [f".include {path}" for path in files] + [""]
     lines += [f"Vdd       vdd      0  {vdd}",
               f"Vref_src  ref_src  0  pwl({clock_pwl(vdd, [SET_EDGE, MEASURED_EDGE])})",
               f"Vdiv_src  div_src  0  pwl({clock_pwl(vdd, [SET_EDGE + preset, MEASURED_EDGE + skew])})",
@@ -85,14 +94,14 @@ def deck_lines(files, vdd, skew, preset):
               "Xdiv_drv  0 vdd div_src div INVx2_ASAP7_75t_R",
               "Xpfd      vdd 0 ref div up upb dn dnb pfd",
               "Xbbpd     vdd 0 ref div early bbpd",
-              f"Vctl      ctl_src  0  {detectors.CTL_VOLTS}",
-              f"Vctlp     ctlp_src 0  {vdd - detectors.CTLP_DROP:.4g}",
-              f"Rctl      ctl_src  ctl  {detectors.BIAS_R}",
-              f"Rctlp     ctlp_src ctlp {detectors.BIAS_R}",
-              f"Cctl      ctl      0  {detectors.BIAS_C}",
-              f"Cctlp     ctlp     0  {detectors.BIAS_C}",
+              f"Vctl      ctl_src  0  {CTL_VOLTS}",
+              f"Vctlp     ctlp_src 0  {vdd - CTLP_DROP:.4g}",
+              f"Rctl      ctl_src  ctl  {BIAS_R}",
+              f"Rctlp     ctlp_src ctlp {BIAS_R}",
+              f"Cctl      ctl      0  {BIAS_C}",
+              f"Cctlp     ctlp     0  {BIAS_C}",
               "Xsteer    vdd 0 ctl ctlp vdd up upb dn dnb steer",
-              *(f"Croute_{node} {node} 0 {detectors.ROUTE}" for node in ("up", "upb", "dn", "dnb", "early")),
+              *(f"Croute_{node} {node} 0 {ROUTE}" for node in ("up", "upb", "dn", "dnb", "early")),
               "Xearly    0 vdd early early_in INVx1_ASAP7_75t_R",
               # The PFD starts idle. Under some draws its operating point
               # holds dn asserted with up unable to rise, which the set-up
@@ -100,7 +109,7 @@ def deck_lines(files, vdd, skew, preset):
               f".ic v(xpfd.up_low)={vdd} v(xpfd.dn_low)={vdd} v(xpfd.up_charge)={vdd} v(xpfd.dn_charge)={vdd}"
               " v(xpfd.reset)=0",
               ".options method=trap",
-              f".tran {detectors.MAX_STEP / 5:.3e} {stop:.4e} 0 {detectors.MAX_STEP:.3e}"]
+              f".tran {MAX_STEP / 5:.3e} {stop:.4e} 0 {MAX_STEP:.3e}"]
     crossings = [("t_ref", "ref", "rise"), ("t_div", "div", "rise"),
                  ("up_on", "up", "rise"), ("up_off", "up", "fall"),
                  ("dn_on", "dn", "rise"), ("dn_off", "dn", "fall"),
@@ -152,7 +161,7 @@ def snapshot(bench, preset):
 
 
 def resumed_deck(bench, skew, preset, name):
-    if MEASURED_EDGE + skew - detectors.EDGE <= RESUME_AT:
+    if MEASURED_EDGE + skew - EDGE <= RESUME_AT:
         raise draws.MismatchError(f"a skew of {skew:.3e} s moves the measured edge ahead of the snapshot")
     text = detector_deck(bench.files, bench.vdd, skew, preset)
     circuit = (bench.ctx.workdir / name / f"{name}_circuit.sp").resolve()
