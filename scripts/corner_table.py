@@ -144,19 +144,37 @@ def blocks(single, doubled):
     return table(["Bench", "Figure", "Corner", "Target", "wscale 1", "wscale 2"], lines)
 
 
+CROSSING_FIGURES = {
+    "ring":      [("low_ghz", "low {} GHz"), ("high_ghz", "high {} GHz"), ("overlap_pct", "overlap {} %"),
+                  ("drift_pct", "D {} %")],
+    "divider":   [("low_ghz", "low {} GHz"), ("high_ghz", "high {} GHz"), ("counter_margin", "counter {}")],
+    "steer":     [("beta_min", "β {}"), ("beta_max", "to {}"), ("beta_mismatch_pct", "up/dn {} %"),
+                  ("f_low_ghz", "at {}"), ("f_high_ghz", "and {} GHz")],
+    "detectors": [("pfd_overlap_ps", "overlap {} ps"), ("pd_offset_ps", "PD offset {} ps"),
+                  ("bbpd_hysteresis_ps", "hysteresis {} ps")],
+    "dac":       [("headroom_mv", "band headroom {} mV"), ("fine_dnl_lsb", "DNL {} LSB")],
+    "bias":      [("unit_ua", "unit {} µA"), ("startup_ns", "start-up {} ns")],
+}
+
+
 def crossings(records, single):
+    """Each crossing run's state and its main figures, worst over the runs of a bench."""
     lines = []
     for record in records:
         settings = ", ".join(f"{k} {v:g}" for k, v in sorted(record["settings"].items()))
-        state = "ran" if "error" not in record else f"failed: {record['error'][:60]}"
-        judged = [row for row in record.get("rows", []) if not row.startswith("row ") or ", met" not in row]
-        missed = [row.split(",")[0][4:] for row in record.get("rows", []) if ", missed" in row or "failed" in row]
         figures = {}
         for values in record["figures"].values():
-            figures.update(values)
-        lines.append([record["bench"], record["corner"], settings, state,
-                      " ".join(missed) or ("--" if judged == [] else ""), record["wall_s"]])
-    return table(["Bench", "Corner", "Settings", "Run", "Rows missed", "Wall (s)"], lines)
+            for name, numbers in values.items():
+                figures.setdefault(name, []).extend(numbers)
+        shown = []
+        for name, text in CROSSING_FIGURES[record["bench"]]:
+            if figures.get(name):
+                pick = min if name in ("high_ghz", "overlap_pct", "beta_min", "headroom_mv", "fine_dnl_lsb",
+                                       "counter_margin", "f_low_ghz") else max
+                shown.append(text.format(cell(pick(figures[name]), 4)))
+        state = "ran" if "error" not in record else record["error"]
+        lines.append([record["bench"], record["corner"], settings, "; ".join(shown) or "--", state[:70]])
+    return table(["Bench", "Corner", "Settings", "Figures", "Run"], lines)
 
 
 def main():
