@@ -410,10 +410,8 @@ def fine_dnl(seeded):
     the bench may take, and the legs add in the mirror's input, so the
     transfer is summed from the leg currents as the DAC bench does.
     """
-    ops = [(dac.LOW_BAND, dac.FINE_CODES - 1, dac.leg_probes())]
-    _, found = dac.run_deck(seeded.folder / "dac_seed.sp",
-                            dac.deck_text(seeded.ctx, seeded.netlist, seeded.lines, ops=ops), ops=ops)
-    dnl, inl = dac.linearity(dac.summed_transfer(found[0]))
+    found = dac.point(seeded.ctx, seeded.folder, dac.LOW_BAND, dac.FINE_CODES - 1, netlist=seeded.netlist)
+    dnl, inl = dac.linearity(dac.summed_transfer(found))
     return dnl, inl
 
 
