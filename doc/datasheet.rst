@@ -215,6 +215,8 @@ ff      -40 °C    2.62       10.29       26.7         1.01 to 1.08  -3.09     2
 ff      125 °C    2.49       10.50       28.7         1.02 to 1.19            57
 ======  ========  =========  ==========  ===========  ============  ========  =======
 
+The tuning curves of the same runs, frequency against band at fine code 256 and against fine code on bands 0, 16 and 31, are plotted in doc/plots/tuning_curves.png (schematic, ring bench in the clean-clone CI of a474f95, drawn by ``scripts/plot_tuning.py``).
+
 The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 7.2 GHz and an overlap of at least 0.1 %, and the target for D is 4 %. With the temperature-flat bias that came before, the same bench read D of 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and 7.4 to 7.9 % at ff (doc/oscillator.rst, section 3.2).
 
 4.4 Model
@@ -240,6 +242,156 @@ CPU, whole bench                       394 s       381 s       414 s
 
 The bandwidth lies within 15 % of the 12 MHz limit at ff (11.41 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, the transistor loop's β up at ss is 0.092 (section 4.1.3), and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). Both the model bench and the loop bench's model take their steering shares from pulse pairs of the PFD's overlap plus 2 to 10 ps, each side on a line of its own (section 4.1, doc/failures.rst, F45); from one 100 ps pulse of each source, as before, the model bench read bandwidths of 10.06 to 10.18 MHz (tt), 9.46 to 9.59 MHz (ss) and 11.12 to 11.41 MHz (ff) in the clean-clone CI of 944a910.
 
+4.5 Doubled wire loads
+----------------------
+
+Nothing analog is drawn, so the wire loads are studied in place of a layout. ``make wireload`` runs the ring, divider, model and loop benches through ``signoff sim ... --at wscale=2`` and the steering, detectors, DAC and bias benches with ``--at wscale=2``, at tt, ss and ff, so that every local net carries 0.3 fF in place of 0.15 fF. The runs were made on the netlists of a04c800, which simulate the same circuits as the testbench files (section 5.1). The loop and model benches at ss used the BBPD search of F46, and the model bench at ff the former one, whose search stayed inside its span there. The model bench fits the ring's gain, the steering shares and the detectors at doubled loads, so its rows and the loop's β are judged with the ring's gain measured there.
+
+The rows' figures and margins at both wire loads are listed in the following table (printed by ``scripts/corner_table.py``).
+
+===============  ======  ========  ======  ========  ======  ======  =========
+Row              Corner  wscale 1  Margin  wscale 2  Margin  Move
+===============  ======  ========  ======  ========  ======  ======  =========
+range_low        tt      2.59      3.01    2.59      3.01    0.003
+range_low        ss      2.69      2.9     2.69      2.91    0.003
+range_low        ff      2.62      2.98    2.62      2.98    0.004
+range_high       tt      9.85      2.65    9.85      2.65    -0.005
+range_high       ss      9.29      2.09    9.29      2.09    -0.004
+range_high       ff      10.3      3.09    10.3      3.1     0.01
+band_overlap     tt      25.7      25.6    25.8      25.6    0.02
+band_overlap     ss      21.6      21.5    21.6      21.5    0.02
+band_overlap     ff      26.7      26.6    26.7      26.6    0.02
+fine_span        tt      4.93      3.93    5         4       0.071
+fine_span        ss      5.97      4.97    6         5       0.03
+fine_span        ff      3.1       2.1     3.15      2.15    0.058
+divider_low      tt      4.76      0.542   4.67      0.633   0.091
+divider_low      ss      4.58      0.722   4.95      0.355   -0.367  half lost
+divider_low      ff      4.76      0.542   5.37      -0.072  -0.614  missed
+divider_high     tt      8.64      1.04    8         0.399   -0.64   half lost
+divider_high     ss      8.81      1.21    8         0.399   -0.808  half lost
+divider_high     ff      8.64      1.04    8.31      0.713   -0.326
+counter_margin   tt      2         0.8     2         0.8     0
+counter_margin   ss      2         0.8     2         0.8     0
+counter_margin   ff      2         0.8     2         0.8     0
+lock_typical     tt      2.29      17.7    2.27      17.7    0.01
+lock             tt      2.29      17.7    2.27      17.7    0.01
+lock             ss      5.46      14.5    4.5       15.5    0.953
+lock             ff      --        --      1.85      18.1    --
+reference_spur   tt      -57.9     22.9    -55.5     20.5    -2.32
+reference_spur   ss      -54.9     19.9    -52.4     17.4    -2.46
+reference_spur   ff      --        --      -56       21      --
+power            tt      1.83      18.2    1.84      18.2    -0.014
+model_agreement  tt      11.7      8.26    10.2      9.85    1.59
+model_agreement  ss      12        8.05    7.55      12.4    4.4
+model_agreement  ff      --        --      15.1      4.94    --
+bandwidth        tt      10.3      1.74    10.8      1.24    -0.5
+bandwidth        ss      8.93      2.93    8.06      2.06    -0.87
+bandwidth        ff      11.4      0.58    10        1.98    1.4
+peaking          tt      0.41      1.09    0.39      1.11    0.02
+peaking          ss      0.68      0.82    0.74      0.76    -0.06
+peaking          ff      0.44      1.06    0.54      0.96    -0.1
+ramp_slips       tt      0         0       0         0       0
+ramp_slips       ss      0         0       0         0       0
+ramp_slips       ff      0         0       0         0       0
+ramp_error       tt      2.76      47.2    4.28      45.7    -1.52
+ramp_error       ss      3.51      46.5    5.85      44.1    -2.34
+ramp_error       ff      2.52      47.5    3.51      46.5    -0.99
+cold_start       tt      0         0       0         0       0
+cold_start       ss      0         0       0         0       0
+cold_start       ff      0         0       0         0       0
+===============  ======  ========  ======  ========  ======  ======  =========
+
+The margin is the distance to the nearer limit in the row's unit, and the move is the margin at wscale 2 less that at wscale 1. The figures at wscale 1 are from the clean-clone CI of a474f95 (the loop at ff from that of af27c2e: held 2.64 ps, spur -55.6 dBc, model_error_pct 14.40 %, because that CI was stopped before the loop at ff ended). Two rows of the divider lose more than half their margin and one is missed. At ff, -40 °C the window starts at 5.372 GHz, over 5.3 GHz, with the leg code 4 trimmed at 125 °C as at wscale 1, and at tt and ss, 125 °C the high edge falls to 7.999 GHz (doc/failures.rst, F49). The divider is not mended yet (signoff/pending, wireload_divider). The loop holds its rows at every corner with doubled loads: its held error, spur, power and model agreement move by less than half their margins. The model's bandwidth at ff falls from 11.20 to 11.41 MHz to 9.77 to 10.02 MHz, because the ring's gain falls with the heavier nets.
+
+The block figures without a row are listed against the plan's targets in the following table. The figures at wscale 1 are from ``make wireload`` at the same netlists, apart from the steering bench at tt (the bench at tt before its testbench files, section 5.1) and at ff (doc/oscillator.rst, section 3.3).
+
+=========  ==================  ======  ==============  ========  ========
+Bench      Figure              Corner  Target          wscale 1  wscale 2
+=========  ==================  ======  ==============  ========  ========
+steer      beta_min            tt      at least 0.095  0.112     0.111
+steer      beta_min            ss      at least 0.095  0.0988    0.0971
+steer      beta_min            ff      at least 0.095  0.114     0.113
+steer      beta_max            tt      at most 0.16    --        0.127
+steer      beta_max            ss      at most 0.16    0.129     0.124
+steer      beta_max            ff      at most 0.16    --        0.129
+steer      beta_mismatch_pct   tt      at most 5       --        6
+steer      beta_mismatch_pct   ss      at most 5       4.41      4.06
+steer      beta_mismatch_pct   ff      at most 5       --        8.36
+detectors  pfd_overlap_ps      tt      at least 14     19.2      24.8
+detectors  pfd_overlap_ps      ss      at least 14     23.8      31.5
+detectors  pfd_overlap_ps      ff      at least 14     15.7      19.8
+detectors  pfd_overlap_ps      tt      at most 26      19.2      24.8
+detectors  pfd_overlap_ps      ss      at most 26      23.8      31.5
+detectors  pfd_overlap_ps      ff      at most 26      15.7      19.8
+detectors  bbpd_hysteresis_ps  tt      at most 0.3     0.742     0.625
+detectors  bbpd_hysteresis_ps  ss      at most 0.3     0.859     0.703
+detectors  bbpd_hysteresis_ps  ff      at most 0.3     0.742     0.625
+detectors  pd_offset_ps        tt      within ± 5      -0.867    -2.49
+detectors  pd_offset_ps        ss      within ± 5      -1.71     -4.07
+detectors  pd_offset_ps        ff      within ± 5      -0.391    -1.5
+dac        fine_dnl_lsb        tt      at least -1     -0.238    -0.253
+dac        fine_dnl_lsb        ss      at least -1     -0.218    -0.227
+dac        fine_dnl_lsb        ff      at least -1     -0.125    -0.132
+bias       startup_ns          tt      at most 4000    2.37e+03  2.37e+03
+bias       startup_ns          ss      at most 4000    3.21e+03  3.21e+03
+bias       startup_ns          ff      at most 4000    1.71e+03  1.72e+03
+=========  ==================  ======  ==============  ========  ========
+
+With doubled loads the PFD's reset overlap at ss reaches 31.5 ps, over the plan's 26 ps, and the BBPD decides 4.07 ps from the PFD's zero, against 1.71 ps at wscale 1 and the spur budget's 5 ps (signoff/pending, wireload_detectors). The BBPD's hysteresis is 0.63 to 0.86 ps at both wire loads, over the plan's 0.3 ps. The loop bench at ss with doubled loads, which sees both, reads a spur of -52.4 dBc.
+
+4.6 Crossings of the ranges
+---------------------------
+
+``make crossings`` runs each block's shortest bench once at the crossings that the specification's ranges allow: ss at -40 °C, ff at 125 °C and 0.665 V, ss with R and C at 0.8 and ff with R and C at 1.2. The figures are listed in the following table, the worse of the two temperature ends where the bench runs both.
+
+======  =======================  =========  ==================================================================  ======================
+Corner  Settings                 Bench      Figures                                                             Result
+======  =======================  =========  ==================================================================  ======================
+ss      -40 °C                   ring       low 2.695 GHz, high 9.811 GHz, overlap 24.39 %, D 3.18 %            met
+ss      -40 °C                   divider    window 4.578 to ≥ 10.077 GHz, code 11 trimmed at 125 °C             met
+ss      -40 °C                   steer      β 0.1057 to 0.1225, up and dn within 5.8 %, at 5.52 and 7.30 GHz    met after F48
+ss      -40 °C                   detectors  overlap 22.8 ps, PD offset -1.29 ps, hysteresis 0.82 ps             met
+ss      -40 °C                   dac        band source headroom 14 mV, fine DNL -0.217 LSB                     met
+ss      -40 °C                   bias       unit 3.73 µA, start-up 3.40 µs                                      met
+ff      125 °C, 0.665 V          ring       low 2.897 GHz, high 11.0 GHz, overlap 24.21 %                       met
+ff      125 °C, 0.665 V          divider    window ≤ 4.002 to 9.152 GHz, code 4 trimmed at -40 °C               met
+ff      125 °C, 0.665 V          steer      β 0.1063 to 0.1353, up and dn within 7.7 %, at 6.43 and 8.09 GHz    met after F48
+ff      125 °C, 0.665 V          detectors  overlap 17.5 ps, PD offset -0.90 ps, hysteresis 0.86 ps             met
+ff      125 °C, 0.665 V          dac        band source headroom -57 mV, fine DNL -0.131 LSB                    headroom missed
+ff      125 °C, 0.665 V          bias       unit 6.10 µA, start-up 1.57 µs                                      met
+ss      R and C at 0.8           ring       low 4.751 to 4.878 GHz, high 11.4 GHz, overlap 12.46 %, D -4.57 %   met after F47, D over
+ss      R and C at 0.8           divider    window 4.578 to 8.807 GHz                                           met
+ss      R and C at 0.8           steer      β 0.052 to 0.090 at 8.58 and 9.97 GHz, up and dn within 6.6 %       outside the range
+ss      R and C at 0.8           detectors  overlap 21.0 ps, PD offset -1.71 ps, hysteresis 0.86 ps             met
+ss      R and C at 0.8           dac        band source headroom -221 mV, fine DNL -0.119 LSB                   headroom missed
+ss      R and C at 0.8           bias       unit 6.28 µA, start-up 1.77 µs                                      met
+ff      R and C at 1.2           ring       highest timed frequency 6.857 GHz (-40 °C), 6.922 GHz (125 °C)       range_high missed
+ff      R and C at 1.2           divider    window 4.758 to 8.639 GHz                                           met
+ff      R and C at 1.2           steer      stopped before its end                                              not run
+ff      R and C at 1.2           detectors  overlap 18.8 ps, PD offset -0.41 ps, hysteresis 0.74 ps             met
+ff      R and C at 1.2           dac        band source headroom 173 mV, fine DNL -0.296 LSB                    met
+ff      R and C at 1.2           bias       unit 3.78 µA, start-up 3.34 µs                                      met
+======  =======================  =========  ==================================================================  ======================
+
+The ring misses range_high at ff with R and C at 1.2: the unit current follows 1/R, so it is 3.78 µA against 5.69 µA with the ff corner's R at 0.8, and band 31 at fine code 511 reaches 6.857 GHz at -40 °C (F50, signoff/pending, crossing_ff_passive_high). With R at 0.8 at ss the bands in use reach band 0, where the drift at fixed codes is -4.57 %, over the 4 % target (F47). The band DAC's unit sources leave saturation with ``ctl`` at its top at ff, 125 °C, 0.665 V (-57 mV) and at ss with R at 0.8 (-221 mV), as they do at the ss corner (signoff/pending, band_headroom_ss). The steering bench sets the codes of the corner's own temperature and R, so at ss with R at 0.8 it measured β at 8.58 and 9.97 GHz with ``ctl`` at 0.47 to 0.50 V, outside the loop's range, where the loop's band search would choose lower bands (signoff/pending, crossing_steer_codes). The steering runs at ss, -40 °C and at ff, 125 °C, 0.665 V stopped on the pairing fault of F48, and their figures are the stored runs read again with the mended pairing. The steering bench at ff with R and C at 1.2 was stopped after 62 minutes, before its end, so that CI could run alone. No case was kept as a row of the project's configuration, because every miss above is still open.
+
+4.7 Mismatch
+------------
+
+The mismatch bench (sign-off bench ``mismatch``, ``make mismatch``) draws a threshold offset for every device of the blocks and of the kit cells, with σ = 20 mV for one fin over the root of the fin count, for 20 fixed seeds at tt. For each seed it measures the PFD-to-BBPD offset and the up and down steering currents across the reset overlap from transistor runs of the detectors and the steering source, and the fine DAC's DNL from the summed leg currents at one operating point. It then runs the phase-domain model from lock with that seed's BBPD offset and steering shares, and reads the reference spur from the model's output spectrum. The figures are listed in the following table.
+
+==================================  =================  ========================
+Figure                              Value              Limit
+==================================  =================  ========================
+Reference spur, worst of 20 seeds   -43.84 dBc (19)    under -35 dBc
+Fine DNL, worst of 20 seeds         -0.4926 LSB (0)    above -1 LSB
+PFD-to-BBPD offset, seeds           -5.03 to +6.61 ps
+Up against dn current, seeds        -20.7 to +33.4 %
+CPU                                 685 s              5 minutes (plan)
+==================================  =================  ========================
+
+The figures are from the bench at tt on the development machine, before its DAC point was moved to the DAC bench's testbench file and its deck constants into the bench; the seed of each worst figure is in parentheses. The offsets and the up-to-dn currents are from the bench's first form, and the later form read the five worst seeds' spurs within 0.2 to 1.1 dB of it. The worst spur leaves 8.8 dB of margin, and every seed's DNL stays above -0.5 LSB. The bench costs more than the plan's 5 minutes, mostly in its model fit and its detector decks (signoff/pending, mismatch_cpu).
+
 5 Verification cost
 ===================
 
@@ -259,6 +411,8 @@ steer_mirror fault      3            512 to 569 s                             16
 ======================  ===========  =======================================  ============  ============
 
 The CI of 5ffc8cb took 37.3 minutes of wall time on 8 cores and 182.8 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 10969 s), of which the benches and faults above are 10625 s and the compiled models and pytest (720 cases) the rest. The CI of af27c2e, with the same bench code a commit earlier, took 29.2 minutes and 143.8 minutes of CPU (8629 s). The same benches therefore cost 27 % more CPU from one clean-clone CI to the next on this machine, most of it in the loop bench (39 % more), whose three runs from lock run in parallel threads at every corner at once. At the higher figure CI's CPU is over the 160 minutes that keep CI within 120 minutes on 2 cores by 14 %, and the loop bench at ff takes 33 minutes, over the specification's 30 minutes a run; at the lower figure both are met (143.8 minutes, 24 minutes). Neither is met with the margin for a machine 1.7 times slower (loop_cpu_margin and ci_cpu_margin in signoff/pending). The CI of 5ffc8cb ended in SIGNOFF OPEN, spec 19 of 25, with every failed row on the pending list and all three planted faults caught; the locked limits compared equal. The CI of af27c2e ended in SIGNOFF FAIL for one reason only: the row model_agreement, met there at every corner, still stood in signoff/pending, and signoff asks for such a row to be removed, which 5ffc8cb did.
+
+The clean-clone CI of a474f95, with the testbench files, the wire-load fixes and the mismatch bench, was stopped after 44 minutes: its mismatch bench failed at import, because it read deck constants that the detectors bench had moved into its testbench file, and it also called DAC deck functions that the DAC bench no longer has. Both were mended (e766bf5), and a pytest case now imports every bench and checks every name that a bench reads from another. The benches that ended in that CI printed these CPU times a run: ring 137 to 383 s (1440 s for six runs), divider 198 to 251 s (1353 s), model 706 to 856 s (2271 s), loop 2955 s (tt) and 2781 s (ss), logic 195 s. Against the clean-clone CI of af27c2e the model bench took about 1.8 times as long and the loop bench 2.4 times, on the same netlists, with a second CI started 40 minutes after it on the same machine for its last 4 minutes; the cause is not separated from the machine's load. The clean-clone CI of e766bf5 was started at the end of this work, and its result is not recorded here. CI's total CPU is therefore not shown under 160 minutes (signoff/pending, ci_cpu_margin).
 
 5.1 Testbench files
 -------------------
@@ -291,6 +445,8 @@ Each bench was run at tt before and after its files, from the same netlists. The
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the seeded mismatch bench, the stock flow of the logic, the report on doubled wire loads, the runs at the crossings of the ranges, and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's β up at ss is 0.092, under the plan's 0.095, and its up and down paths differ by 17 to 41 % (beta_up_corners).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's β up at ss is 0.092, under the plan's 0.095, and its up and down paths differ by 17 to 41 % (beta_up_corners).
+
+With every local net's wire load doubled, the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, and at tt and ss, 125 °C its high edge loses more than half its margin (section 4.5). At the crossing of ff with R and C at 1.2 the ring tops out at 6.857 GHz, under 7.2 GHz (section 4.6). The loop and model benches' own decks are not yet testbench files (section 5.1).
 
 Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.092 to 0.110 up and 0.133 to 0.155 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).

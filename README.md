@@ -43,12 +43,15 @@ The figures against the specification's rows are listed below.
 | model_agreement | 11.74 % (tt), 11.95 % (ss), 14.40 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (7.28, 10.46 and 0.96 %, from β up and down) and against the settling run (11.74, 11.95 and 14.40 %); against the whole transistor run on the 100 ps step 1.66, 1.85 and 2.62 % (make loop-full) | under 20 % | loop bench at each corner, model against schematic runs |
 | cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
-| mismatch_spur, fine_monotonic | not built yet | | listed in signoff/pending |
+| mismatch_spur | -43.84 dBc, worst of 20 seeded threshold draws at tt | under -35 dBc | mismatch bench, model run from lock with each seed's offsets measured on schematic blocks |
+| fine_monotonic | -0.4926 LSB, worst DNL of 20 seeds | above -1 LSB | mismatch bench, schematic DAC point |
 | route_violations, slack_slow, slack_fast | not built yet | | listed in signoff/pending |
 
 The bias gives the unit current a slope of 10.9 to 12.3 % from -40 to 125 °C, so the ring's frequency at fixed codes moves by at most 1.81 % (tt), 3.18 % (ss) and 3.09 % (ff) over that range on every band that serves 5.6 to 7.2 GHz, against a target of 4 % (schematic, ring bench at -40 °C).
 
-The lock transients at tt are plotted in doc/plots/lock_transient.png (loop bench at tt).
+The lock transients at tt are plotted in doc/plots/lock_transient.png (loop bench at tt). The tuning curves at every corner and temperature end are in doc/plots/tuning_curves.png (ring bench).
+
+With the wire load of every local net doubled (`make wireload`, datasheet section 4.5) the loop holds lock, spur and power at every corner, but the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, and at the crossing of ff with R and C at 1.2 the ring reaches only 6.857 GHz (`make crossings`, section 4.6). Both are open in signoff/pending.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The rows that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
