@@ -383,3 +383,43 @@ The report on doubled wire loads, the runs at the crossings of the ranges and th
      - A block testbench written as a file takes the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and ten figures that sit at the femtosecond or 0.01 LSB level moved by more than 0.1 % (datasheet section 5.1). The loop and model benches' own decks and the model fit's decks are still composed in Python, and the DAC walk needs a code table that the bench writes.
      - Not fixed yet for the loop and model decks.
      - Each block bench at tt before and after its testbench file; ``make tb`` for each file; signoff/pending, testbench_files.
+
+7 Review after the wire-load build
+==================================
+
+The third build was read as at a design review: the changed netlists, the loop, model and mismatch benches, the wire-load, crossing and mismatch tables and the pending list. The review ran a clean-clone CI of 1296e17, the divider bench at ff with doubled loads, the mismatch bench's detector deck for three seeds, and the whole transistor run with the reference 100 ps early at ss and ff. DR46 and DR48 of section 6 were reproduced as written. The seeds' detector decks cleared the PFD at the first reference edge and gave normal pulses after it, so the .ic of F51 answers the bench's short set-up cycle, not a hang. The findings are listed in the following table. A cover that is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 40 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR53
+     - high
+     - The model bench fits its steering shares at band 16, fine 256, with every pulse pair 1.25 ns apart, nine periods at 7.2 GHz, so all pairs land at one ring phase, and it runs the jitter transfer at N = 18 only. At ff it reads shares of 0.124 up and 0.111 down where the loop bench reads 0.095 and 0.110 at its preset and the transistor runs stepped from lock remove 0.110 and 0.133 a cycle. With doubled loads its bandwidth moved by -12 % (ff), -10 % (ss) and +5 % (tt) while the ring's top moved by 0.1 %.
+     - Fit the shares at the preset codes for 5.6 and 7.2 GHz with each pulse timed from the ring's own divided edge, or at four phases with the worse end used, and run the transfer at N = 14 and 18, the rows taking the worst.
+     - Not built yet (signoff/pending, model_share_phase). The cover will be the model bench at tt, ss and ff and a pytest case that fails a fit whose pulse pairs all share one phase.
+   * - DR54
+     - high
+     - The steering copies have 4 and 3 fins against the ring's 30-fin control diode, so each share has a σ of about 10 %. Over the mismatch bench's 20 seeds up against dn reads -21 to +33 %, and no seed's bandwidth is run, while ff sits 5 % under 12 MHz and β up at ss is 0.092.
+     - Run the model's transfer for the extreme seeds and print the bandwidth and peaking over them, judged in the project's configuration. Enlarge the copies and the control diode in the same ratio and re-centre β until the corners' spread and three σ of the share fit.
+     - Not built yet (signoff/pending, mismatch_bandwidth). The cover will be the mismatch bench at tt in CI and at ss and ff as a make target.
+   * - DR55
+     - medium
+     - reference_spur is read from the run from lock while the integral path still walks (0.725, 0.950 and 0.425 of the judged decisions early at tt, ss and ff, runs of up to 38). At ff the spur moved by 15 dB between the 2 ps and 1 ps ceilings, so the figure shows the preset's residual, not the settled loop.
+     - Attempts 2 and 3 of loop_alternation with the integral path's settled state carried into the preset. Until the decisions alternate, the datasheet says that the spur is read before the integral path settles, beside the mismatch bench's settled spur.
+     - Not built yet (signoff/pending, loop_alternation). The cover will be the loop bench at tt, ss and ff.
+   * - DR56
+     - high
+     - With the reference 100 ps early, the whole transistor run at ss does not take the short way. The divided clock runs before the reference starts, so the PFD holds ``dn`` from an earlier divided edge, the first reference edge only clears it, and the next divided edge starts a ``dn`` pulse that lasts to the following reference edge. The loop slips one reference cycle (error +100, +208, ... +1304 ps, then -1196 ps) and is still 58 ps off at cycle 40; at ff it slips after cycle 6. The same can happen on the chip whenever ``prop_en`` rises, while the model's PFD always takes the short way.
+     - Hold the PFD in reset while the proportional path is off and release it half a reference period before a reference edge, so that its first pairing is the short one for any error under half a period.
+     - Not built yet (signoff/pending, pfd_start). The cover will be a detectors-bench case that enables the path at eight phases across the reference period with the divided clock 100 ps early and late, the loop bench's settling run from the reference 100 ps early at one corner, and logic bench checks of the order of ``prop_en`` and the PFD's release.
+   * - DR57
+     - high
+     - The clean-clone CI of 1296e17 took 36.6 minutes and 181.6 minutes of CPU (10 898 s) before the noise and flow benches: loop bench 5142 s, model 1327 s, ring 870 s, divider 734 s, mismatch 352 s, logic 87 s and the three faults about 2000 s. On a 2-core machine that is over 90 minutes before the two benches still to come.
+     - Bring CI under 130 minutes of CPU before the noise and flow benches and under 160 with them, every met row still met with its judge unchanged.
+     - Partly built. The logic bench is no longer run a second time by pytest, and the benches start longest first (datasheet, section 5). CI's CPU by bench is recorded in the datasheet, section 5; signoff/pending, ci_cpu_margin.
