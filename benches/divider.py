@@ -49,7 +49,7 @@ WALK_LIMITS      = (4.0e9, 10.1e9)   # six steps each way, then the edge reads a
 COARSE_STEP      = 1.12      # frequency ratio of the counter search
 BISECTIONS       = 3
 SWEEP_LIMIT      = (1.5e9, 30e9)
-DCLK_LOAD        = "3f"      # pfd.div and bbpd.div inputs with their wiring
+DCLK_LOAD        = "3f"      # lumped div789 load where the counter is not judged
 
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
 
@@ -357,7 +357,7 @@ def main():
         netlist = ctx.netlist
     else:
         netlist = ctx.workdir / "blocks.spice"
-        netlist.write_text(sim.netlist_text(["div2", "div789"]))
+        netlist.write_text(sim.netlist_text(["div2", "div789", "pfd", "bbpd"]))
     kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
     bench = Bench(ctx, netlist, kit_path)
 

@@ -31,7 +31,9 @@ Xdrv2  0 vdd src1 clk  INVx3_ASAP7_75t_R
 * an INVx2 stands in for the outbuf input that shares clk
 Xobuf  0 vdd clk obuf INVx2_ASAP7_75t_R
 
-* divider, and the pfd.div and bbpd.div inputs with their wiring
+* divider. The counter's output load does not reach div2 (its edges moved
+* by under 0.01 fs from 3 fF to 0.3 fF), so a lumped 3 fF stands in for
+* the detectors here and tb_divider_counter carries the real ones.
 Xdiv2   vdd 0 clk hold leg0 leg1 leg2 leg3 dout div2
 Xdiv789 vdd 0 dout m7 m9 dclk div789
 Cdclk  dclk  0 3f

@@ -22,9 +22,19 @@ Vsrc   src   0 sin({vdd/2} {vdd/2} {frequency})
 Xdrv1  0 vdd src  src1 INVx2_ASAP7_75t_R
 Xdrv2  0 vdd src1 din  INVx3_ASAP7_75t_R
 
-* counter, and the pfd.div and bbpd.div inputs with their wiring
+* counter into its next stages, the PFD and the bang-bang detector, with
+* the reference held low
 Xdiv789 vdd 0 din m7 m9 dclk div789
-Cdclk  dclk  0 3f
+Xpfd    vdd 0 0 dclk up upb dn dnb pfd
+Xbbpd   vdd 0 0 dclk early bbpd
+
+* local wiring
+Cwdclk  dclk  0 {0.15f*wscale}
+Cwup    up    0 {0.15f*wscale}
+Cwupb   upb   0 {0.15f*wscale}
+Cwdn    dn    0 {0.15f*wscale}
+Cwdnb   dnb   0 {0.15f*wscale}
+Cwearly early 0 {0.15f*wscale}
 
 .options method=trap
 .tran {tstep} {tstop} uic
