@@ -38,6 +38,8 @@ Vdiv_src  div_src  0  pwl(0 {vdd}
 Vdd       vdd      0  {vdd}
 Xref_drv  0 vdd ref_src ref INVx2_ASAP7_75t_R
 Xdiv_drv  0 vdd div_src div INVx2_ASAP7_75t_R
+Cw_ref    ref  0 {0.15f*wscale}
+Cw_div    div  0 {0.15f*wscale}
 
 * ---------------------------------------------------------------------------
 * Detectors and their loads
@@ -58,12 +60,12 @@ Cctlp     ctlp     0  50f
 Xsteer    vdd 0 ctl ctlp vdd up upb dn dnb steer
 
 * routes from pfd to steer, and the logic input on early
-Croute_up  up  0 0.5f
-Croute_upb upb 0 0.5f
-Croute_dn  dn  0 0.5f
-Croute_dnb dnb 0 0.5f
+Croute_up  up  0 {0.5f*wscale}
+Croute_upb upb 0 {0.5f*wscale}
+Croute_dn  dn  0 {0.5f*wscale}
+Croute_dnb dnb 0 {0.5f*wscale}
 Xearly    0 vdd early early_in INVx1_ASAP7_75t_R
-Croute_early early 0 0.5f
+Croute_early early 0 {0.5f*wscale}
 
 .options method=trap
 .tran 0.2p {stop} 0 1p

@@ -75,6 +75,9 @@ Xbbpd      vdd vss ref div_clk early bbpd
 * Wire loads
 * ---------------------------------------------------------------------------
 
+Cw_ref      ref      vss {0.15f*wscale}
+Cw_div_clk  div_clk  vss {0.15f*wscale}
+Cw_early    early    vss {0.15f*wscale}
 Cw_nbias    nbias    vss {0.15f*wscale}
 Cw_pbias    pbias    vss {0.15f*wscale}
 Cw_bandref  bandref  vss {0.15f*wscale}
