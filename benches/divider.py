@@ -49,57 +49,12 @@ WALK_LIMITS      = (4.0e9, 10.1e9)   # six steps each way, then the edge reads a
 COARSE_STEP      = 1.12      # frequency ratio of the counter search
 BISECTIONS       = 3
 SWEEP_LIMIT      = (1.5e9, 30e9)
-DCLK_LOAD        = "3f"      # pfd.div and bbpd.div inputs with their wiring
 
 KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
 
 
 class BenchError(RuntimeError):
     pass
-
-
-# ---------------------------------------------------------------------------
-# Deck text
-# ---------------------------------------------------------------------------
-
-# The bench's own circuits are the testbench files tb_divider, tb_divider_free
-# and tb_divider_counter. The model bench builds its chirp and duty decks on
-# the lines below, which match those files.
-
-def supplies(vdd, code, hold, m7=0, m9=0):
-    """Rails and static controls. The codes are static, so they are tied to the rails."""
-    level = lambda bit: f"{vdd}" if bit else "0"
-    lines = [f"Vdd    vdd   0 {vdd}",
-             f"Vhold  hold  0 {level(hold)}",
-             f"Vm7    m7    0 {level(m7)}",
-             f"Vm9    m9    0 {level(m9)}"]
-    lines += [f"Vleg{k}  leg{k}  0 {level((code >> k) & 1)}" for k in range(4)]
-    return lines
-
-
-def clock_source(node, vdd, frequency):
-    """Full-swing sine squared up by two kit inverters.
-
-    A pulse source is avoided because its breakpoints stopped some long runs
-    with a time step too small.
-    """
-    return [f"Vsrc   src   0 sin({vdd / 2} {vdd / 2} {frequency:.6e})",
-            "Xdrv1  0 vdd src  src1 INVx2_ASAP7_75t_R",
-            f"Xdrv2  0 vdd src1 {node} INVx3_ASAP7_75t_R"]
-
-
-def deck_text(files, body, stop, step, probes, raw):
-    lines = ["* divider bench"]
-    lines += [f".include {path}" for path in files]
-    lines += [""] + body + ["",
-              ".options method=trap",
-              f".tran {step:.4e} {stop:.4e} uic",
-              ".control",
-              "run",
-              f"write {raw} {' '.join(f'v({p})' for p in probes)}",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -157,16 +112,6 @@ class Bench:
         self.vdd = ctx.corner.vdd
         self.numbers = itertools.count(1)
         self.count = 0
-
-    def simulate(self, header, body, stop, step, probes, tag):
-        number = next(self.numbers)
-        self.count = max(self.count, number)
-        name = f"{tag}_{number:03d}"
-        deck = self.ctx.workdir / f"{name}.sp"
-        raw = f"{name}.raw"
-        deck.write_text(deck_text([header, self.netlist, self.kit_path], body, stop, step, probes, raw))
-        sim.run(deck)
-        return rawfile.read_plot(self.ctx.workdir / raw, "transient")
 
     def testbench(self, name, header, params, tag):
         """Plot of benches/tb_<name>.sp run at params, in a folder of its own."""

@@ -334,23 +334,16 @@ def spur_run(params, preset, code, error_ps, folder):
                     boost_step=defaults["boost_step"], boost_run=defaults["boost_run"],
                     lateness=np.full(cycles + 2, -error_ps), start=model.TRACK_EDGE - 0.5, fine_step=True)
 
-    text = model.param_lines(params, run, defaults, model.build_logic_library())
-    text, count = re.subn(r"^\.param t_max\s*=.*$", f".param t_max        = {SPUR_STEP:.3e}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise sim.SimError("model parameters: no single t_max line")
-    (folder / "model_params.sp").write_text(text)
-    held = model.held_levels(run)
-    (folder / "logic.sp").write_text(model.logic_text(False, held, params["vdd"]))
-
     record = (cycles - JUDGED_CYCLES) * model.T_REF
     f_ref = model.F_REF_GHZ * 1e9
-    deck = model.DECK.read_text()
-    edits = [(" interp\n", "\n"),
-             (".tran {t_ref} {t_stop} {t_sample} {t_max} uic",
+    held = model.held_levels(run)
+    deck_path = model.write_deck(params, run, folder, t_max=f"{SPUR_STEP:.3e}", t_sample=f"{record:.6e}",
+                                 interpolate=0)
+    deck = deck_path.read_text()
+    edits = [(".tran {t_ref} {t_stop} {t_sample} {t_max} uic",
               f"Bout out 0 V = sin(2*pi*{RATIO}*({f_ref:.6e}*time - v(phi)*1e-12*{f_ref:.6e}))\n"
-              f".tran {{t_ref}} {{t_stop}} {record:.6e} {{t_max}} uic"),
-             ("\nsave v(eh)", "\nsave v(out) v(eh)"),
-             ("\nrun\n", "\nrun\neprint " + " ".join(f"xlogic.d_{name}" for name in held) + " > held_outputs.txt\n")]
+              ".tran {t_ref} {t_stop} {t_sample} {t_max} uic"),
+             ("\nsave v(eh)", "\nsave v(out) v(eh)")]
     for old, new in edits:
         if deck.count(old) != 1:
             raise sim.SimError(f"{model.DECK}: {old.strip()!r} is not found once")
@@ -359,8 +352,7 @@ def spur_run(params, preset, code, error_ps, folder):
                           deck, flags=re.MULTILINE)
     if count != 1:
         raise sim.SimError(f"{model.DECK}: no single wrdata line")
-    (folder / "loop_model.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {model.build_oscillator()}\n")
+    deck_path.write_text(deck)
 
     table_file = folder / "model_edges.txt"
     table_file.unlink(missing_ok=True)

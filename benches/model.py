@@ -39,7 +39,7 @@ _spec.loader.exec_module(build_logic)
 # Settings
 # ---------------------------------------------------------------------------
 
-DECK          = ROOT / "model/loop_model.sp"
+DECK          = ROOT / "benches/tb_model.sp"
 LOGIC_DECK    = ROOT / "model/logic.sp"
 VERILOG_A     = ROOT / "model/oscillator.va"
 OSDI          = ROOT / "build/model/oscillator.osdi"
@@ -61,8 +61,8 @@ STEP_MAX      = T_REF / 10    # cold start and transfer
 STEP_TRACK    = T_REF / 3     # ramps, which track from the start
 LEAD          = 1.5           # edge times from the logic's clock edge to the reference edge
 LEAD_TRACK    = 2.5           # ramps, whose codes then move next to the first breakpoint of a cycle
-XTRTOL        = "xtrtol=1000"
-XTRTOL_FINE   = "xtrtol=7"    # transfer
+XTRTOL        = 1000
+XTRTOL_FINE   = 7             # transfer
 SAMPLE_AT     = 0.5           # share of the cycle where held values are read
 JOBS          = 3
 
@@ -244,21 +244,6 @@ def strap_bytes(run, defaults):
     return ctrl, config
 
 
-def strap_lines(run, defaults):
-    ctrl, config = strap_bytes(run, defaults)
-    band, fine, frac, leg = run.preset or (0, 0, 0, 0)
-    fields = (("ctrl", ctrl, 8), ("cfg", config, 8), ("leg", leg, 4), ("band", band, 5),
-              ("fine", fine, 9), ("frac", frac >> 2, 8))
-    lines = []
-    for name, value, width in fields:
-        if not 0 <= value < 2 ** width:
-            raise ValueError(f"strap {name} = {value} does not fit {width} bits")
-        for bit in range(width):
-            level = "strap_high" if (value >> bit) & 1 else "strap_low"
-            lines.append(f"As_{name}{bit} s_{name}{bit} {level}")
-    return lines + [".model strap_high d_pullup", ".model strap_low d_pulldown"]
-
-
 def pwl_lines(name, node, times, values):
     """A B-source pwl in time, held at its first value before its first point.
 
@@ -275,18 +260,6 @@ def pwl_lines(name, node, times, values):
     return lines
 
 
-def table_lines(params):
-    """Band currents (uA), fine spans and free-running rates (GHz) for the model card."""
-    lines = []
-    for label, end in (("cold", "-40"), ("hot", "125")):
-        ring = params["ring"][end]
-        lines.append(f"+ span_{label}={ring['fine_span']:.6g}")
-        for name, values in ((f"band_{label}", ring["band_ua"]), (f"free_{label}", params["divider"]["free_ghz"][end])):
-            cards = [f"{name}{code}={value:.6g}" for code, value in enumerate(values)]
-            lines += ["+ " + " ".join(cards[start:start + 8]) for start in range(0, len(cards), 8)]
-    return lines
-
-
 def stop_time(run):
     return (run.cycles + SAMPLE_AT + 0.05) * T_REF
 
@@ -298,64 +271,95 @@ def pfd_excess(pfd):
     return {key: pfd.get(key, former) for key in ("excess_early_ps", "excess_late_ps")}
 
 
-def param_lines(params, run, defaults, library):
+def run_params(params, run, defaults):
+    """Values of the .param lines of benches/tb_model.sp for one run, with the digits they always had."""
     cold, hot = law_grid(params["ring"]["-40"]), law_grid(params["ring"]["125"])
     window = params["divider"]["window_ghz"]
-    duty = params["duty"][str(run.ratio)]
-    stop = stop_time(run)
-    lines = [f"* {params['corner']}, {run.name}: {params['source']}",
-             f".param vdd          = {params['vdd']}",
-             f".param t_ref        = {T_REF:.6e}",
-             f".param t_ref_ps     = {T_REF_PS}",
-             f".param edge         = {EDGE:.3e}",
-             f".param edge_ps      = {EDGE * 1e12:.3f}",
-             f".param start        = {run.start * T_REF:.6e}",
-             f".param pulse_max_ps = {PULSE_MAX_PS}",
-             f".param overlap_ps   = {params['pfd']['overlap_ps']}",
-             f".param gain_zero    = {params['pfd']['gain_zero']}",
-             *(f".param {key} = {value:.4f}" for key, value in pfd_excess(params["pfd"]).items()),
-             f".param offset_ps    = {params['bbpd']['offset_ps']}",
-             f".param hysteresis_ps = {params['bbpd']['hysteresis_ps']}",
-             f".param duty         = {duty}",
-             f".param t_stop       = {stop:.9e}",
-             f".param t_sample     = {SAMPLE_AT * T_REF:.6e}",
-             f".param t_max        = {STEP_TRACK if run.preset and not run.fine_step else STEP_MAX:.6e}",
-             f".param clock_lead   = {LEAD_TRACK if run.preset and not run.fine_step else LEAD}",
-             "",
-             ".model osc watchlock_osc vdd={vdd} f_ref=" + f"{F_REF_GHZ} law_scale={run.scale:.9f}",
-             f"+ share_up={params['steer']['share_up']} share_down={params['steer']['share_down']}"
-             f" ratio_above={params['divider']['ratio_above']}",
-             f"+ low_cold={window['-40'][0]} high_cold={window['-40'][1]}"
-             f" low_hot={window['125'][0]} high_hot={window['125'][1]}",
-             "+ t_ref_ps={t_ref_ps} overlap_ps={overlap_ps} gain_zero={gain_zero} pulse_max_ps={pulse_max_ps}",
-             "+ excess_early_ps={excess_early_ps} excess_late_ps={excess_late_ps}",
-             "+ offset_ps={offset_ps} hysteresis_ps={hysteresis_ps} duty={duty}"]
+    tracking = run.preset and not run.fine_step
+    values = {"vdd": params["vdd"], "f_ref": F_REF_GHZ,
+              "overlap_ps": params["pfd"]["overlap_ps"], "gain_zero": params["pfd"]["gain_zero"],
+              **{key: f"{value:.4f}" for key, value in pfd_excess(params["pfd"]).items()},
+              "offset_ps": params["bbpd"]["offset_ps"], "hysteresis_ps": params["bbpd"]["hysteresis_ps"],
+              "share_up": params["steer"]["share_up"], "share_down": params["steer"]["share_down"],
+              "ratio_above": params["divider"]["ratio_above"],
+              "low_cold": window["-40"][0], "high_cold": window["-40"][1],
+              "low_hot": window["125"][0], "high_hot": window["125"][1]}
     for label, (x0, dx, ys) in (("cold", cold), ("hot", hot)):
-        lines.append(f"+ {label}_x0={x0:.9f} {label}_dx={dx:.9f}")
-        for start in range(0, LAW_POINTS, 4):
-            lines.append("+ " + " ".join(f"{label}_y{k}={ys[k]:.9f}" for k in range(start, start + 4)))
-    lines += table_lines(params)
+        values[f"{label}_x0"], values[f"{label}_dx"] = f"{x0:.9f}", f"{dx:.9f}"
+        values.update({f"{label}_y{k}": f"{ys[k]:.9f}" for k in range(LAW_POINTS)})
+    for label, end in (("cold", "-40"), ("hot", "125")):
+        ring = params["ring"][end]
+        values[f"span_{label}"] = f"{ring['fine_span']:.6g}"
+        values.update({f"band_{label}{code}": f"{value:.6g}" for code, value in enumerate(ring["band_ua"])})
+        values.update({f"free_{label}{code}": f"{value:.6g}"
+                       for code, value in enumerate(params["divider"]["free_ghz"][end])})
 
-    lines += ["", sim.cosim_card("straps_logic", library, delay="1p")]
-    lines += strap_lines(run, defaults)
-    lines.append("")
-    if run.temp_stop is None or run.ramp_cycles == 0:
-        lines.append(f"Vtemp temp 0 {run.temp_start}")
-    else:
-        t0 = run.ramp_from * T_REF
-        t1 = (run.ramp_from + run.ramp_cycles) * T_REF
-        lines.append(f"Vtemp temp 0 pwl(0 {run.temp_start} {t0:.6e} {run.temp_start}"
-                     f" {t1:.6e} {run.temp_stop})")
+    values.update({"t_ref": f"{T_REF:.6e}", "t_ref_ps": T_REF_PS, "edge": f"{EDGE:.3e}",
+                   "edge_ps": f"{EDGE * 1e12:.3f}", "start": f"{run.start * T_REF:.6e}",
+                   "pulse_max_ps": PULSE_MAX_PS, "t_stop": f"{stop_time(run):.9e}",
+                   "t_sample": f"{SAMPLE_AT * T_REF:.6e}",
+                   "t_max": f"{STEP_TRACK if tracking else STEP_MAX:.6e}",
+                   "clock_lead": LEAD_TRACK if tracking else LEAD,
+                   "law_scale": f"{run.scale:.9f}", "ratio": run.ratio, "duty": params["duty"][str(run.ratio)]})
+
+    ramp = run.temp_stop is not None and run.ramp_cycles != 0
+    values.update({"temp_ramp": int(ramp), "temp_start": run.temp_start,
+                   "temp_stop": run.temp_stop if ramp else run.temp_start,
+                   "ramp_start": f"{run.ramp_from * T_REF:.6e}",
+                   "ramp_stop": f"{(run.ramp_from + run.ramp_cycles) * T_REF:.6e}"})
+
+    ctrl, config = strap_bytes(run, defaults)
+    band, fine, frac, leg = run.preset or (0, 0, 0, 0)
+    straps = {"ctrl": (ctrl, 8), "cfg": (config, 8), "leg": (leg, 4), "band": (band, 5),
+              "fine": (fine, 9), "frac": (frac >> 2, 8)}
+    for name, (value, width) in straps.items():
+        if not 0 <= value < 2 ** width:
+            raise ValueError(f"strap {name} = {value} does not fit {width} bits")
+        values[f"strap_{name}"] = value
+
+    values.update({"hold_codes": int(run.preset is not None), "preset_band": band, "preset_leg": leg,
+                   "stop_on_status": int(run.stop_on_status), "interpolate": int(not run.stop_on_status),
+                   "truncation": XTRTOL_FINE if run.fine_step else XTRTOL})
+    return values
+
+
+def reference_text(run):
+    """The reference's lateness on dref: none, one level, or a pwl of one value a cycle."""
     if run.lateness is None:
-        lines.append("Vdref dref 0 0")
-    elif np.all(run.lateness == run.lateness[0]):
-        lines.append(f"Vdref dref 0 {run.lateness[0]:.6f}")
-    else:
-        # Each value stands from the sample of its edge, at one edge time,
-        # where Vtau sets a breakpoint.
-        times = np.arange(len(run.lateness)) * T_REF + EDGE
-        lines += pwl_lines("Bdref", "dref", times, run.lateness)
-    return "\n".join(lines) + "\n"
+        return "Vdref dref 0 0\n"
+    if np.all(run.lateness == run.lateness[0]):
+        return f"Vdref dref 0 {run.lateness[0]:.6f}\n"
+    # Each value stands from the sample of its edge, at one edge time,
+    # where Vtau sets a breakpoint.
+    times = np.arange(len(run.lateness)) * T_REF + EDGE
+    return "\n".join(pwl_lines("Bdref", "dref", times, run.lateness)) + "\n"
+
+
+def link(folder, name, target):
+    path = Path(folder) / name
+    if path.is_symlink() or path.exists():
+        path.unlink()
+    path.symlink_to(target)
+
+
+def support_files(folder, run=None):
+    """The compiled oscillator and logic and the reference file that tb_model.sp finds in its folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link(folder, "oscillator.osdi", build_oscillator())
+    link(folder, "model_logic.so", build_logic_library())
+    reference = folder / "reference.spice"
+    reference.write_text(reference_text(run) if run is not None else "Vdref dref 0 0\n")
+    return {"logic.sp": LOGIC_DECK, "reference.spice": reference}
+
+
+def write_deck(params, run, folder, **overrides):
+    """benches/tb_model.sp for one run, with its support files, in folder."""
+    includes = support_files(folder, run)
+    values = {**run_params(params, run, rtl_defaults()), **overrides}
+    # one thread a run, and the oscillator comes in through the deck's pre_osdi
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    return sim.testbench("model", folder, includes, values, deck="loop_model.sp")
 
 
 # ---------------------------------------------------------------------------
@@ -421,26 +425,6 @@ def held_levels(run):
     return levels
 
 
-def logic_text(status, held, vdd):
-    """The logic deck with some bridges replaced by fixed levels.
-
-    Each bridge is evaluated at every time point and costs a few percent of
-    a run. The status flags are held low unless the run stops on them, and a
-    preset run holds the outputs of held_levels, which check_held then
-    compares with the logic's own.
-    """
-    text = LOGIC_DECK.read_text()
-    levels = dict(held)
-    if not status:
-        levels.update({flag: 0 for flag in STATUS_FLAGS})
-    for name, level in levels.items():
-        found = re.findall(rf"^Aout_{name}\s+\[d_{name}\] \[{name}\] straps_out$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise sim.SimError(f"{LOGIC_DECK}: no single bridge for {name}")
-        text = text.replace(found[0], f"Vheld_{name} {name} vss {vdd if level else 0}")
-    return text
-
-
 def check_held(path, held, start):
     """The logic's own outputs from eprint must equal the held levels from start on."""
     names = list(held)
@@ -469,33 +453,10 @@ def check_held(path, held, start):
 def simulate(params, run, folder):
     """Run one case; returns the table of values read once a cycle."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = build_oscillator()
-    library = build_logic_library()
-    (folder / "model_params.sp").write_text(param_lines(params, run, rtl_defaults(), library))
+    deck = write_deck(params, run, folder)
     held = held_levels(run)
-    (folder / "logic.sp").write_text(logic_text(run.stop_on_status, held, params["vdd"]))
-    deck_text = DECK.read_text()
-    if XTRTOL not in deck_text:
-        raise sim.SimError(f"{DECK}: no {XTRTOL}")
-    if run.fine_step:
-        deck_text = deck_text.replace(XTRTOL, XTRTOL_FINE)
     held_file = folder / "held_outputs.txt"
     held_file.unlink(missing_ok=True)
-    if held:
-        nodes = " ".join(f"xlogic.d_{name}" for name in held)
-        deck_text = deck_text.replace("\nrun\n", f"\nrun\neprint {nodes} > {held_file.name}\n")
-    if run.stop_on_status:
-        # The time of the stop is the last time point, so a run that stops
-        # keeps every point and is resampled after the stop. linearize fills
-        # the cycles after it with zeros, so the rows after it are dropped.
-        deck_text = deck_text.replace(" interp\n", "\n")
-        deck_text = deck_text.replace("\nrun\n", "\nstop when v(lock) > 0.5*{vdd}\n"
-                                      "stop when v(cal_fail) > 0.5*{vdd}\nstop when v(search_fail) > 0.5*{vdd}\n"
-                                      "run\nlet stopped = time[length(time) - 1]\nprint stopped\nlinearize\n")
-    deck = folder / "loop_model.sp"
-    deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     edges = folder / "model_edges.txt"
     edges.unlink(missing_ok=True)
     code, text = sim.ngspice(deck.name, folder)

@@ -18,7 +18,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import detectors
 import divider
 import ring
-import steer
 from watchlock import fit, kit, rawfile, sim
 from watchlock import measure as waveform
 
@@ -120,19 +119,10 @@ def corner_law(ctx, lines):
 # Steering share
 # ---------------------------------------------------------------------------
 
-# The DACs feed ctl here, as in the loop. Their output current rises as a dn
-# pulse pulls ctl down, which takes 8 to 19 % off the share that an ideal
-# control current gives (tt to ss, 100 ps pulses at the loop's preset code).
-def steer_circuit(ctx, lines, sources, code):
-    text = steer.chain_text(ctx, lines, code)
-    text += ["* steering inputs", "Vprop prop 0 {vdd}"]
-    for name, value in sources.items():
-        source = steer.pulse_source(name, ctx.corner.vdd)
-        source[0] = f"V{name}_l {name}_l 0 {value}"
-        text += source
-    return text + ["Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer", ""]
-
-
+# The DACs feed ctl in the steering testbenches, as in the loop. Their output
+# current rises as a dn pulse pulls ctl down, which takes 8 to 19 % off the
+# share that an ideal control current gives (tt to ss, 100 ps pulses at the
+# loop's preset code).
 def short_pulses():
     """(side, extra) of each PFD-like pulse pair: both sources for the overlap,
     the side's own one longer by extra and rising first, and both falling together."""
@@ -140,33 +130,25 @@ def short_pulses():
     return [("up", 0.0)] + pairs
 
 
-def short_sources(overlap, vdd):
-    """PWL inputs of the up and dn drivers for short_pulses, and the time of each pair."""
-    points = {"up": [(0, 0)], "dn": [(0, 0)]}
-    starts = []
+def short_params(overlap):
+    """Rise times of up and dn and the common fall of each pair in short_pulses, and each pair's start.
+
+    The times keep six digits, as the pulse sources always have.
+    """
+    params, starts = {}, []
     for index, (side, extra) in enumerate(short_pulses()):
         start = SHORT_START + index * SHORT_SPACING
-        stop = start + overlap + extra
         for name in ("up", "dn"):
-            rise = start if name == side else start + extra
-            points[name] += [(rise, 0), (rise + 5e-12, vdd), (stop, vdd), (stop + 5e-12, 0)]
+            params[f"{name}_on{index}"] = f"{start if name == side else start + extra:.6g}"
+        params[f"off{index}"] = f"{start + overlap + extra:.6g}"
         starts.append(start)
-    sources = {name: "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in corners) + ")"
-               for name, corners in points.items()}
-    return sources, starts
+    params["stop"] = f"{starts[-1] + SHORT_SPACING:.4g}"
+    return params, starts
 
 
-def short_deck(ctx, lines, code, overlap, ceiling):
-    vdd = ctx.corner.vdd
-    sources, starts = short_sources(overlap, vdd)
-    stop = starts[-1] + SHORT_SPACING
-    text = steer_circuit(ctx, lines, sources, code)
-    text += [".save v(clk) v(up) v(dn)", "",
-             ".control", "set noaskquit",
-             f"tran 0.1p {stop:.4g} 0 {ceiling:.3g}",
-             "write steer_short.raw v(clk) v(up) v(dn)",
-             ".endc", ".end", ""]
-    return "\n".join(text)
+def steer_testbench(ctx, name, code, params):
+    includes = {"header.spice": ctx.header, "cells.spice": ctx.netlist}
+    return sim.testbench(name, ctx.workdir, includes, {"band": code[0], "fine": code[1], **params})
 
 
 def pulse_pairs(plot, vdd, count):
@@ -182,16 +164,15 @@ def pulse_pairs(plot, vdd, count):
     return found
 
 
-def run_at_ceilings(deck, make_deck):
-    """Run the deck made at each of STEER_CEILINGS until one ends; return that ceiling.
+def run_at_ceilings(make_deck):
+    """Run the deck that make_deck writes at each of STEER_CEILINGS until one ends; return that ceiling.
 
     A run that stops with a time step too small is repeated at half the
     ceiling, as the ring bench does (met at ff and -40 C).
     """
     for ceiling in STEER_CEILINGS:
-        deck.write_text(make_deck(ceiling))
         try:
-            sim.run(deck)
+            sim.run(make_deck(ceiling))
             return ceiling
         except sim.SimError as error:
             if "Timestep too small" not in str(error) or ceiling == STEER_CEILINGS[-1]:
@@ -199,7 +180,7 @@ def run_at_ceilings(deck, make_deck):
     raise AssertionError("STEER_CEILINGS is empty")
 
 
-def steer_short_run(ctx, lines, current, points, code, overlap):
+def steer_short_run(ctx, current, points, code, overlap):
     """Shares from pulse pairs of the overlap plus SHORT_EXTRAS, as the PFD makes them near lock.
 
     The slope of the edge shift against the extra width, each side on a line
@@ -207,9 +188,10 @@ def steer_short_run(ctx, lines, current, points, code, overlap):
     shift of the overlap alone.
     """
     ctx = folder(ctx, "steer_short")
-    deck = ctx.workdir / "steer_short.sp"
-    ceiling = run_at_ceilings(deck, lambda ceiling: short_deck(ctx, lines, code, overlap, ceiling))
-    plot = rawfile.read_plot(ctx.workdir / "steer_short.raw", "transient")
+    params, _ = short_params(overlap)
+    ceiling = run_at_ceilings(lambda ceiling: steer_testbench(ctx, "steer_pairs", code,
+                                                              {**params, "ceiling": f"{ceiling:.3g}"}))
+    plot = rawfile.read_plot(ctx.workdir / "steer_pairs.raw", "transient")
     vdd = ctx.corner.vdd
 
     pulses = short_pulses()
@@ -241,24 +223,13 @@ def steer_short_run(ctx, lines, current, points, code, overlap):
               "steer_short_ceiling_ps": ceiling * 1e12}
     detail.update({f"short_lead_{k}_ps": (up - dn) * 1e12 for k, (up, dn) in enumerate(zip(up_widths, dn_widths))})
     detail.update({f"short_step_{k}_ps": step * 1e12 for k, step in enumerate(steps)})
-    detail.update({f"share_static_{name}": value for name, value in static_shares(ctx, lines, code).items()})
+    detail.update({f"share_static_{name}": value for name, value in static_shares(ctx, code).items()})
     return shares, detail
 
 
-def static_deck(ctx, lines, code):
+def static_shares(ctx, code):
     """Control diode current with up, then dn, held high, for a check of the share."""
-    vdd = ctx.corner.vdd
-    text = steer_circuit(ctx, lines, {"up": "0", "dn": "0"}, code)
-    text += [".control", "set noaskquit"]
-    for name, (up, dn) in {"none": (0, 0), "up": (vdd, 0), "dn": (0, vdd)}.items():
-        text += [f"alter vup_l dc={up}", f"alter vdn_l dc={dn}", "op",
-                 "let idiode = @n.xring.nctl1[ids]", f"echo static {name} $&idiode", "destroy all"]
-    return "\n".join(text + [".endc", ".end", ""])
-
-
-def static_shares(ctx, lines, code):
-    deck = ctx.workdir / "static.sp"
-    deck.write_text(static_deck(ctx, lines, code))
+    deck = steer_testbench(ctx, "steer_pairs_static", code, {})
     found = dict(re.findall(r"^static\s+(\w+)\s+(\S+)", sim.run(deck), re.MULTILINE))
     try:
         values = {name: float(found[name]) for name in ("none", "up", "dn")}
@@ -382,32 +353,20 @@ def trim(bench, header, estimate, measured=None):
     raise FitRunError("trim search did not settle")
 
 
-def chirp_source(vdd, start, stop, rate, settle):
-    """A sine squared up by kit inverters, held at start for settle cycles and then swept toward stop.
+def chirp_edge(bench, header, code, start, stop, rate):
+    """Edge of the window met by a sine held at start for CHIRP_SETTLE cycles and then swept toward stop.
 
     The phase over the sweep is -ln(1 - c f0 t) / c, which changes the rate by
-    the share c (rate) every cycle. A sine avoids the breakpoints of a pulse source.
+    the share c (rate) every cycle.
     """
-    step = rate if stop > start else -rate
-    hold = settle / start
-    sweep = (1 - start / stop) / (step * start)
-    phase = (f"{start:.6e}*min(time,{hold:.6e})"
-             f" - ln(1 - {step * start:.6e}*max(time-{hold:.6e},0))/{step}")
-    lines = divider.clock_source("clk", vdd, start)
-    lines[0] = f"Bsrc   src   0 V = {vdd / 2} + {vdd / 2}*sin(2*pi*({phase}))"
-    return lines, hold, hold + sweep
-
-
-def chirp_edge(bench, header, code, start, stop, rate):
     vdd = bench.vdd
-    source, hold, end = chirp_source(vdd, start, stop, rate, CHIRP_SETTLE)
-    body = divider.supplies(vdd, code, hold=0) + source + [
-        "Xobuf  0 vdd clk obuf INVx2_ASAP7_75t_R",
-        "Xdiv2   vdd 0 clk hold leg0 leg1 leg2 leg3 dout div2",
-        "Xdiv789 vdd 0 dout m7 m9 dclk div789",
-        f"Cdclk  dclk  0 {divider.DCLK_LOAD}"]
-    step = min(1 / max(start, stop) / divider.STEPS_A_CYCLE, divider.MAX_STEP)
-    plot = bench.simulate(header, body, end, step, ["clk", "dout"], "chirp")
+    step = rate if stop > start else -rate
+    hold = CHIRP_SETTLE / start
+    end = hold + (1 - start / stop) / (step * start)
+    tstep = min(1 / max(start, stop) / divider.STEPS_A_CYCLE, divider.MAX_STEP)
+    params = {"leg_code": code, "start": f"{start:.6e}", "step": step, "slope": f"{step * start:.6e}",
+              "hold": f"{hold:.6e}", "tstep": f"{tstep:.4e}", "tstop": f"{end:.4e}"}
+    plot = bench.testbench("divider_chirp", header, params, "chirp")
     clk = divider.rising_edges(plot, "clk", vdd)
     dout = divider.rising_edges(plot, "dout", vdd)
     return fit.chirp_edge(clk, dout, 0.5 * hold)
@@ -421,13 +380,10 @@ def window_end(bench, header, code):
 
 def duty_run(bench):
     vdd = bench.vdd
-    body = [f"Vdd    vdd   0 {vdd}"] + divider.clock_source("din", vdd, DUTY_INPUT)
-    for n, (m7, m9) in RATIOS.items():
-        body += [f"Xdiv{n} vdd 0 din {'vdd' if m7 else '0'} {'vdd' if m9 else '0'} dclk{n} div789",
-                 f"Cdclk{n} dclk{n} 0 {divider.DCLK_LOAD}"]
     stop = (DUTY_SETTLE + 9 * (DUTY_PERIODS + 1) + 1) / DUTY_INPUT
     step = 1 / DUTY_INPUT / DUTY_STEPS
-    plot = bench.simulate(bench.ctx.header, body, stop, step, [f"dclk{n}" for n in RATIOS], "duty")
+    params = {"frequency": f"{DUTY_INPUT:.6e}", "tstep": f"{step:.4e}", "tstop": f"{stop:.4e}"}
+    plot = bench.testbench("divider_duty", bench.ctx.header, params, "duty")
 
     duty = {}
     start = DUTY_SETTLE / DUTY_INPUT
@@ -490,7 +446,7 @@ def measure_corner(ctx):
         # The pulse pairs take the PFD's overlap from its decks at 50 ps of
         # skew, as in the loop bench's model (doc/failures.rst, F37 and F45).
         excess, overlap = jobs["excess"].result()
-        shares = pool.submit(steer_short_run, ctx, lines, current, points, MID_CODE, overlap)
+        shares = pool.submit(steer_short_run, ctx, current, points, MID_CODE, overlap)
         done = {name: job.result() for name, job in jobs.items()}
         windows = {end: job.result() for end, job in windows.items()}
         shares, steer_detail = shares.result()

@@ -13,7 +13,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ring
-from watchlock import codes as code_map
 from watchlock import kit, rawfile, sim, steering
 from watchlock import measure as waveform
 
@@ -42,40 +41,6 @@ WORKERS      = 2
 
 KIT_CELLS    = ["INVx2_ASAP7_75t_R"]
 QUIET        = "quiet"     # no edge in the measured cycle
-
-
-def pulse_source(name, vdd):
-    """A pulse behind two inverters, giving name and its complement.
-
-    The model bench drives its steering decks with this pair.
-    """
-    return [f"V{name}_l {name}_l 0 0",
-            f"N{name}bn {name}b {name}_l 0   0   nmos_slvt l=20n nfin=4",
-            f"N{name}bp {name}b {name}_l vdd vdd pmos_slvt l=20n nfin=4",
-            f"N{name}n  {name}  {name}b  0   0   nmos_slvt l=20n nfin=4",
-            f"N{name}p  {name}  {name}b  vdd vdd pmos_slvt l=20n nfin=4"]
-
-
-# ---------------------------------------------------------------------------
-# Chain for the model bench
-# ---------------------------------------------------------------------------
-
-def chain_text(ctx, lines, code):
-    """Bias, DACs at code and the ring, with the steering source left out.
-
-    The model bench's steering decks start from these lines, the chain that
-    benches/tb_steer_pulse.sp and tb_steer_static.sp hold.
-    """
-    levels = {**code_map.band_lines(code[0]), **code_map.fine_lines(code[1])}
-    text = []
-    for line in ring.circuit_text(ctx.header, ctx.netlist, lines, "chain"):
-        if line.startswith(("Xsteer", ".save")):
-            continue
-        name = line.split()[0][1:] if line.startswith("V") else None
-        if name in levels:
-            line = f"V{name} {name} 0 {ctx.corner.vdd if levels[name] else 0}"
-        text.append(line)
-    return text
 
 
 # ---------------------------------------------------------------------------

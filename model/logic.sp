@@ -88,6 +88,7 @@ Aout [d_band0 d_band1 d_band2 d_band3 d_band4
 + fine5 fine4 fine3 fine2 fine1 fine0 leg3 leg2
 + leg1 leg0 m7 m9 osc_en hold prop_en lock
 + lost cal_fail search_fail
++ params: held=0 flags=1 band=0 leg=0 ratio=16
 
 Ain_ref_clk [ref_clk] [d_ref_clk] straps_in
 Ain_rst_n   [rst_n] [d_rst_n] straps_in
@@ -108,11 +109,24 @@ Alogic [d_ref_clk d_rst_n d_div_clk d_early
 + d_lost d_cal_fail d_search_fail ] straps_logic
 
 * One bridge a bit, which ran a ramp about 7 % faster than one wide bridge.
+* Each bridge is also evaluated at every time point and costs a few percent
+* of a run, so a preset run (held = 1) drives the band, leg, ratio, enable
+* and hold outputs from sources at their preset levels, and the bench
+* compares them with the logic's own. The status flags are held low unless
+* the run stops on them (flags = 1).
+.if (held == 1)
+Vheld_band4       band4 vss {vdd*(floor(band/16) % 2)}
+Vheld_band3       band3 vss {vdd*(floor(band/8) % 2)}
+Vheld_band2       band2 vss {vdd*(floor(band/4) % 2)}
+Vheld_band1       band1 vss {vdd*(floor(band/2) % 2)}
+Vheld_band0       band0 vss {vdd*(floor(band/1) % 2)}
+.else
 Aout_band4       [d_band4] [band4] straps_out
 Aout_band3       [d_band3] [band3] straps_out
 Aout_band2       [d_band2] [band2] straps_out
 Aout_band1       [d_band1] [band1] straps_out
 Aout_band0       [d_band0] [band0] straps_out
+.endif
 Aout_fine8       [d_fine8] [fine8] straps_out
 Aout_fine7       [d_fine7] [fine7] straps_out
 Aout_fine6       [d_fine6] [fine6] straps_out
@@ -122,6 +136,16 @@ Aout_fine3       [d_fine3] [fine3] straps_out
 Aout_fine2       [d_fine2] [fine2] straps_out
 Aout_fine1       [d_fine1] [fine1] straps_out
 Aout_fine0       [d_fine0] [fine0] straps_out
+.if (held == 1)
+Vheld_leg3        leg3 vss {vdd*(floor(leg/8) % 2)}
+Vheld_leg2        leg2 vss {vdd*(floor(leg/4) % 2)}
+Vheld_leg1        leg1 vss {vdd*(floor(leg/2) % 2)}
+Vheld_leg0        leg0 vss {vdd*(floor(leg/1) % 2)}
+Vheld_m7          m7 vss {vdd*(ratio == 14)}
+Vheld_m9          m9 vss {vdd*(ratio == 18)}
+Vheld_osc_en      osc_en vss {vdd}
+Vheld_hold        hold vss 0
+.else
 Aout_leg3        [d_leg3] [leg3] straps_out
 Aout_leg2        [d_leg2] [leg2] straps_out
 Aout_leg1        [d_leg1] [leg1] straps_out
@@ -130,11 +154,19 @@ Aout_m7          [d_m7] [m7] straps_out
 Aout_m9          [d_m9] [m9] straps_out
 Aout_osc_en      [d_osc_en] [osc_en] straps_out
 Aout_hold        [d_hold] [hold] straps_out
+.endif
 Aout_prop_en     [d_prop_en] [prop_en] straps_out
+.if (flags == 0)
+Vheld_lock        lock vss 0
+Vheld_lost        lost vss 0
+Vheld_cal_fail    cal_fail vss 0
+Vheld_search_fail search_fail vss 0
+.else
 Aout_lock        [d_lock] [lock] straps_out
 Aout_lost        [d_lost] [lost] straps_out
 Aout_cal_fail    [d_cal_fail] [cal_fail] straps_out
 Aout_search_fail [d_search_fail] [search_fail] straps_out
+.endif
 
 * Bridge delays default to 1 ns, so both are set here.
 .model straps_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p

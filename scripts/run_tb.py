@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import importlib.util
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -19,6 +21,19 @@ def kit_names(text):
     return sorted(called & library)
 
 
+def model_files(folder):
+    """The logic, the compiled oscillator and logic library and a quiet reference for tb_model.sp."""
+    spec = importlib.util.spec_from_file_location("bench_model", sim.BENCHES / "model.py")
+    model = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model)
+    includes = model.support_files(folder)
+    shutil.copy(includes["logic.sp"], folder / "logic.sp")
+
+
+# files that a testbench includes besides the corner's own and the kit cells
+SUPPORT = {"model": model_files}
+
+
 def main():
     parser = argparse.ArgumentParser(description="run benches/tb_NAME.sp with its own defaults")
     parser.add_argument("name")
@@ -30,6 +45,8 @@ def main():
         raise sim.SimError(f"no testbench {source}")
     ctx = sim.bench_context(args, "tb", workdir=sim.ROOT / "build/tb" / args.name / sim.run_folder(args))
     kit.write(kit_names(source.read_text()), ctx.workdir / "kit_cells.spice")
+    if args.name in SUPPORT:
+        SUPPORT[args.name](ctx.workdir)
     deck = ctx.workdir / source.name
     deck.write_text(source.read_text())
     text = sim.run(deck)

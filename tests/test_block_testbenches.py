@@ -5,7 +5,6 @@
 import math
 import re
 import sys
-from types import SimpleNamespace
 
 import pytest
 
@@ -14,9 +13,10 @@ from watchlock import codes, sim
 sys.path.insert(0, str(sim.BENCHES))
 import dac  # noqa: E402
 import detectors  # noqa: E402
-import steer  # noqa: E402
+import model_fit  # noqa: E402
+import ring  # noqa: E402
 
-CODED = ["dac", "steer_pulse", "steer_static"]
+CODED = ["dac", "steer_pulse", "steer_static", "steer_pairs", "steer_pairs_static"]
 SOURCE = re.compile(r"^V(\w+)\s+(\w+)\s+0\s+\{vdd\*\((.*)\)\}\s*$", re.MULTILINE)
 
 
@@ -122,12 +122,50 @@ def elements(lines):
     return kept
 
 
-def test_steer_testbenches_hold_the_model_chain(tmp_path):
+STEERING = ["steer_pulse", "steer_static", "steer_pairs", "steer_pairs_static"]
+
+
+@pytest.mark.parametrize("name", STEERING)
+def test_steer_testbenches_hold_the_ring_chain(tmp_path, name):
+    """Bias, DACs, ring and loads as the ring bench's chain, the steering source left out."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(sim.netlist_text())
-    ctx = SimpleNamespace(header=tmp_path / "header.spice", netlist=netlist, corner=SimpleNamespace(vdd=0.7))
-    chain = elements(steer.chain_text(ctx, dac.expanded_netlist(netlist), (22, 274)))
+    lines = ring.circuit_text(tmp_path / "header.spice", netlist, dac.expanded_netlist(netlist), "chain")
+    chain = elements(line for line in lines if not line.startswith("Xsteer"))
     assert len(chain) > 10
-    for name in ("steer_pulse", "steer_static"):
-        held = elements((sim.BENCHES / f"tb_{name}.sp").read_text().splitlines())
-        assert chain <= held, sorted(chain - held)
+    held = elements((sim.BENCHES / f"tb_{name}.sp").read_text().splitlines())
+    assert chain <= held, sorted(chain - held)
+
+
+@pytest.mark.parametrize("name", ["steer_pairs", "steer_pairs_static"])
+def test_pulse_pair_drivers(name):
+    lines = elements((sim.BENCHES / f"tb_{name}.sp").read_text().splitlines())
+    for side in ("up", "dn"):
+        for stage in (f"N{side}bn {side}b {side}_l 0 0 nmos_slvt l=20n nfin=4",
+                      f"N{side}bp {side}b {side}_l vdd vdd pmos_slvt l=20n nfin=4",
+                      f"N{side}n {side} {side}b 0 0 nmos_slvt l=20n nfin=4",
+                      f"N{side}p {side} {side}b vdd vdd pmos_slvt l=20n nfin=4"):
+            assert stage in lines
+    assert "Xsteer vdd 0 ctl ctlp prop up upb dn dnb steer" in lines
+    assert "Vprop prop 0 {vdd}" in lines
+
+
+def test_pulse_pairs_set_every_pair(tmp_path):
+    params, starts = model_fit.short_params(16.7735e-12)
+    text = written(tmp_path, "steer_pairs", {"band": 16, "fine": 256, **params, "ceiling": "1e-12"})
+    pairs = len(model_fit.short_pulses())
+    assert len(starts) == pairs
+    assert sorted(params) == sorted([f"{name}{k}" for k in range(pairs) for name in ("up_on", "dn_on", "off")]
+                                    + ["stop"])
+    assert ".param up_on1  = 2.25e-09\n" in text and ".param dn_on1  = 2.252e-09\n" in text
+    assert ".param off1    = 2.26877e-09\n" in text and ".param stop    = 9.75e-09\n" in text
+    for side in ("up", "dn"):
+        for k in range(pairs):
+            assert f"{{{side}_on{k}}} 0 {{{side}_on{k} + edge}} {{vdd}} {{off{k}}} {{vdd}} {{off{k} + edge}} 0" in text
+
+
+def test_pulse_pair_defaults_are_the_tt_pairs():
+    params, _ = model_fit.short_params(16.7735e-12)
+    text = (sim.BENCHES / "tb_steer_pairs.sp").read_text()
+    defaults = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.MULTILINE))
+    assert {name: defaults[name] for name in params} == params

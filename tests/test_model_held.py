@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -88,9 +90,49 @@ def test_a_missing_file_fails(tmp_path):
         model.check_held(tmp_path / "none.txt", HELD, START)
 
 
+def straps_blocks():
+    """Lines of logic_straps in model/logic.sp by the .if condition around them, None outside any."""
+    text = model.LOGIC_DECK.read_text()
+    body = text[text.index(".subckt logic_straps"):text.index(".ends logic_straps")]
+    blocks, condition = {}, None
+    for line in body.splitlines():
+        match = re.match(r"^\.if \((.+)\)$", line)
+        if match:
+            condition = match.group(1)
+        elif line == ".else":
+            condition = f"not {condition}"
+        elif line == ".endif":
+            condition = None
+        elif line.startswith(("Aout_", "Vheld_")):
+            blocks.setdefault(condition, []).append(line.split()[0])
+    return blocks
+
+
 def test_held_bridges_become_fixed_levels():
-    text = model.logic_text(False, {"m9": 1, "hold": 0}, 0.7)
-    assert "Vheld_m9 m9 vss 0.7" in text and "Vheld_hold hold vss 0" in text
-    assert "Vheld_lock lock vss 0" in text and "Aout_lock" not in text
-    assert "Aout_fine0" in text and "Aout_m7" in text
-    assert "Aout_lock" in model.logic_text(True, {}, 0.7)
+    blocks = straps_blocks()
+    held = model.held_levels(model.Run("ramp", 18, 100, 25.0, preset=(21, 250, 0, 5)))
+    flags = ["lock", "lost", "cal_fail", "search_fail"]
+    assert sorted(blocks["held == 1"]) == sorted(f"Vheld_{name}" for name in held)
+    assert sorted(blocks["not held == 1"]) == sorted(f"Aout_{name}" for name in held)
+    assert blocks["flags == 0"] == [f"Vheld_{name}" for name in flags]
+    assert blocks["not flags == 0"] == [f"Aout_{name}" for name in flags]
+    assert "Aout_fine0" in blocks[None] and "Aout_prop_en" in blocks[None]
+    assert not any(name.startswith("Vheld_") for name in blocks[None])
+
+
+def test_model_held_sources_match_the_held_levels():
+    """The held logic outputs of logic.sp at every preset band, leg and ratio."""
+    text = model.LOGIC_DECK.read_text()
+    sources = dict(re.findall(r"^Vheld_(\w+)\s+\w+ vss (.+)$", text, re.MULTILINE))
+    for ratio in (14, 16, 18):
+        for band in range(32):
+            for leg in range(16):
+                held = model.held_levels(model.Run("ramp", ratio, 100, 25.0, preset=(band, 256, 0, leg)))
+                levels = {}
+                for name in held:
+                    expression = sources[name].strip("{}").replace("vdd", "1")
+                    levels[name] = int(eval(expression, {"floor": math.floor},
+                                            {"band": band, "leg": leg, "ratio": ratio}))
+                assert levels == held, (ratio, band, leg)
+    assert [name for name in sources if name not in held] == ["lock", "lost", "cal_fail", "search_fail"]
+    assert all(sources[name] == "0" for name in ("lock", "lost", "cal_fail", "search_fail"))

@@ -1,13 +1,15 @@
 # ---------------------------------------------------------------------------
-# test_testbenches.py    ring and divider testbench files against their benches
+# test_testbenches.py    ring, divider and model testbench files against their benches
 # ---------------------------------------------------------------------------
 
+import json
 import math
 import re
 import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from watchlock import codes as code_map
@@ -15,6 +17,8 @@ from watchlock import sim
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+import model_fit  # noqa: E402
 import ring  # noqa: E402
 
 ALTER = re.compile(r"^\s*alter\s+v(\w+)\s+dc\s*=\s*supply\*\((.+)\)\s*$", re.MULTILINE)
@@ -146,7 +150,7 @@ def test_ring_step_ceiling(name):
 # Divider
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["divider", "divider_free"])
+@pytest.mark.parametrize("name", ["divider", "divider_free", "divider_chirp"])
 def test_divider_leg_levels(name):
     found = dict(LEG.findall((sim.BENCHES / f"tb_{name}.sp").read_text()))
     assert sorted(found) == ["0", "1", "2", "3"]
@@ -158,6 +162,9 @@ def test_divider_leg_levels(name):
     ("divider", {"leg_code": 5, "frequency": "5.300000e+09", "tstep": "2.0000e-12", "tstop": "4.9057e-09"}),
     ("divider_free", {"leg_code": 11, "tstep": "2.0000e-12", "tstop": "3.7500e-09"}),
     ("divider_counter", {"frequency": "8.000000e+09", "tstep": "2.0000e-12", "tstop": "7.5000e-09"}),
+    ("divider_chirp", {"leg_code": 4, "start": "7.600000e+09", "step": 0.025, "slope": "1.900000e+08",
+                       "hold": "7.894737e-10", "tstep": "1.4815e-12", "tstop": "4.1209e-09"}),
+    ("divider_duty", {"frequency": "3.600000e+09", "tstep": "3.4722e-12", "tstop": "8.0556e-09"}),
 ])
 def test_divider_testbench_params(name, params, tmp_path):
     files = {bare: tmp_path / bare for bare in ("header.spice", "cells.spice", "kit_cells.spice")}
@@ -167,6 +174,102 @@ def test_divider_testbench_params(name, params, tmp_path):
     assert all(f".include {path.resolve()}" in deck for path in files.values())
     with pytest.raises(sim.SimError):
         sim.testbench(name, tmp_path, files, {**params, "leg_cod": 1})
+
+
+def test_duty_counters_match_the_ratios():
+    text = (sim.BENCHES / "tb_divider_duty.sp").read_text()
+    found = re.findall(r"^Xdiv(\d+)\s+vdd 0 din (\w+) (\w+) dclk(\d+) div789$", text, re.MULTILINE)
+    assert {int(n): (int(m7 == "vdd"), int(m9 == "vdd")) for n, m7, m9, _ in found} == model_fit.RATIOS
+    assert all(n == out for n, _, _, out in found)
+
+
+def test_chirp_writes_the_former_source_digits(tmp_path, monkeypatch):
+    """The sweep's numbers reach the file with the digits of the former deck."""
+    decks = []
+
+    class Bench:
+        vdd = 0.7
+
+        def testbench(self, name, header, params, tag):
+            files = {bare: tmp_path / bare for bare in ("header.spice", "cells.spice", "kit_cells.spice")}
+            decks.append(sim.testbench(name, tmp_path, files, params).read_text())
+            raise RuntimeError("stop")
+
+    with pytest.raises(RuntimeError):
+        model_fit.chirp_edge(Bench(), "header.spice", 5, *model_fit.CHIRP_LOW)
+    for line in (".param leg_code  = 5", ".param start     = 5.300000e+09", ".param step      = -0.04",
+                 ".param slope     = -2.120000e+08", ".param hold      = 1.132075e-09",
+                 ".param tstep     = 2.0000e-12", ".param tstop     = 6.0305e-09"):
+        assert line + "\n" in decks[0]
+
+
+# ---------------------------------------------------------------------------
+# Model loop
+# ---------------------------------------------------------------------------
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def model_runs(params):
+    return [model.transfer_run(params, 1.0, 2, model.SEED)[0],
+            model.ramp_run(params, 14, 125.0, -40.0),
+            model.cold_run(params, 16),
+            model.preset_run(params, "preset", 18, 25.0, 40, fine_step=True)]
+
+
+def test_model_params_set_every_param_line(tmp_path):
+    params = model.check_params(json.loads((ROOT / "tests/cases/model_params_tt.json").read_text()))
+    names = set(PARAM.findall((sim.BENCHES / "tb_model.sp").read_text()))
+    names = {name for name, _ in names}
+    for run in model_runs(params):
+        values = model.run_params(params, run, model.rtl_defaults())
+        assert set(values) == names, sorted(set(values) ^ names)
+        files = {"logic.sp": model.LOGIC_DECK, "reference.spice": tmp_path / "reference.spice"}
+        deck = sim.testbench("model", tmp_path, files, values).read_text()
+        assert deck.count(f".include {model.LOGIC_DECK.resolve()}\n") == 1
+        assert deck.count(f".include {(tmp_path / 'reference.spice').resolve()}\n") == 1
+        written = dict(PARAM.findall(deck))
+        assert all(written[name] == str(value) for name, value in values.items())
+
+
+def test_model_straps_decode_as_the_bytes():
+    text = (sim.BENCHES / "tb_model.sp").read_text()
+    found = re.findall(r"^Xs_(\w+?)(\d+)\s+s_(\w+?)(\d+)\s+strap level=\{(.+)\}$", text, re.MULTILINE)
+    widths = {"ctrl": 8, "cfg": 8, "leg": 4, "band": 5, "fine": 9, "frac": 8}
+    assert sorted((name, int(bit)) for name, bit, _, _, _ in found) == \
+        sorted((name, bit) for name, width in widths.items() for bit in range(width))
+    assert all((name, bit) == (node, node_bit) for name, bit, node, node_bit, _ in found)
+    for value in (0, 1, 85, 216, 255, 300, 511):
+        for name, bit, _, _, expression in found:
+            if value < 2 ** widths[name]:
+                level = eval(expression, {"floor": math.floor}, {f"strap_{name}": value})
+                assert level == (value >> int(bit)) & 1, (name, bit, value)
+
+
+def test_model_eprint_lists_the_held_outputs():
+    text = (sim.BENCHES / "tb_model.sp").read_text()
+    nodes = re.findall(r"^\s*eprint (.+) > held_outputs\.txt$", text, re.MULTILINE)
+    held = model.held_levels(model.Run("ramp", 18, 100, 25.0, preset=(21, 250, 0, 5)))
+    assert nodes == [" ".join(f"xlogic.d_{name}" for name in held)]
+
+
+def test_model_run_switches():
+    params = model.check_params(json.loads((ROOT / "tests/cases/model_params_tt.json").read_text()))
+    transfer, ramp, cold, preset = (model.run_params(params, run, model.rtl_defaults()) for run in model_runs(params))
+    assert (transfer["truncation"], ramp["truncation"], preset["truncation"]) == (7, 1000, 7)
+    assert (cold["stop_on_status"], cold["interpolate"], cold["hold_codes"]) == (1, 0, 0)
+    assert (ramp["stop_on_status"], ramp["interpolate"], ramp["hold_codes"]) == (0, 1, 1)
+    assert (ramp["temp_ramp"], ramp["temp_start"], ramp["temp_stop"]) == (1, 125.0, -40.0)
+    assert (cold["temp_ramp"], cold["temp_start"], cold["temp_stop"]) == (0, 25.0, 25.0)
+
+
+def test_model_reference_source():
+    params = model.check_params(json.loads((ROOT / "tests/cases/model_params_tt.json").read_text()))
+    transfer, ramp, _, preset = model_runs(params)
+    assert model.reference_text(ramp) == "Vdref dref 0 0\n"
+    late = model.Run("preset", 18, 40, 25.0, preset=preset.preset, lateness=np.full(44, -1.5))
+    assert model.reference_text(late) == "Vdref dref 0 -1.500000\n"
+    assert model.reference_text(transfer).startswith("Bdref dref 0 V = pwl(time,")
 
 
 # ---------------------------------------------------------------------------
