@@ -417,30 +417,57 @@ The clean-clone CI of a474f95, with the testbench files, the wire-load fixes and
 5.1 Testbench files
 -------------------
 
-The circuit of each block bench is a plain ngspice testbench in benches/, listed in the following table. Each file includes ``header.spice``, ``cells.spice`` and, where it uses kit cells, ``kit_cells.spice`` by bare name, and holds the block instances with their drivers and loads, the sources, the analysis and the saved nodes, with ``.param`` defaults that make a tt case. ``make tb TB=ring`` runs one file alone at tt from build/tb/. The Python benches set the ``.param`` lines and the code tables of the files, and keep the sweeps, the fits and the measurements.
+The circuit of each block bench is a plain ngspice testbench in benches/, listed in the following table. Each file includes ``header.spice``, ``cells.spice`` and, where it uses kit cells, ``kit_cells.spice`` by bare name, and holds the block instances with their drivers and loads, the sources, the analysis and the saved nodes, with ``.param`` defaults that make a tt case. ``make tb TB=ring`` runs one file alone at tt from build/tb/. The Python benches set the ``.param`` lines and the code tables of the files, and keep the sweeps, the fits and the measurements. The model bench's files are listed last. Its fit runs the ring and detector files through the functions of those benches, and tb_model.sp includes ``logic.sp`` (model/logic.sp) and ``reference.spice``, in which the bench writes the reference's lateness as a level or as a pwl of one value a cycle. That file loads the compiled oscillator and logic from its run folder, where ``make tb TB=model`` places them with a quiet reference.
 
-=====================  ==========  ======================================================================  ==========
-File                   Bench       Circuit and analysis                                                    Runs alone
-=====================  ==========  ======================================================================  ==========
-tb_ring.sp             ring        bias, DACs, steering source, ring, outbuf and div2 load, op and         yes
-                                   transient at each band and fine code
-tb_ring_levels.sp      ring        control current at each code with the ring stopped                      yes
-tb_ring_replica.sp     ring        ring timed on ideal control currents                                    yes
-tb_divider.sp          divider     div2 driven as in the loop and loaded by div789, one window point       yes
-tb_divider_free.sp     divider     div2 core free-running with hold high                                   yes
-tb_divider_counter.sp  divider     div789 alone at /8                                                      yes
-tb_bias.sp             bias        unit current over temperature into the ring's ctl                       yes
-tb_bias_startup.sp     bias        start-up from a supply ramp                                             yes
-tb_dac.sp              dac         band and fine DACs at one code into the stopped ring's ctl              yes
-tb_dac_walk.sp         dac         the same, walked through a code table that the bench writes             no
-tb_dac_step.sp         dac         fine code step across the major carry                                   yes
-tb_detectors.sp        detectors   PFD and BBPD from ref and div, a set-up cycle and a measured cycle      yes
-tb_outbuf.sp           detectors   output buffer into its load                                             yes
-tb_steer_pulse.sp      steer       PFD driving the steering source into the ring's ctl                     yes
-tb_steer_static.sp     steer       control diode current and ctl with the steering inputs held             yes
-=====================  ==========  ======================================================================  ==========
+========================  ==========  ======================================================================  ==========
+File                      Bench       Circuit and analysis                                                    Runs alone
+========================  ==========  ======================================================================  ==========
+tb_ring.sp                ring        bias, DACs, steering source, ring, outbuf and div2 load, op and         yes
+                                      transient at each band and fine code
+tb_ring_levels.sp         ring        control current at each code with the ring stopped                      yes
+tb_ring_replica.sp        ring        ring timed on ideal control currents                                    yes
+tb_divider.sp             divider     div2 driven as in the loop and loaded by div789, one window point       yes
+tb_divider_free.sp        divider     div2 core free-running with hold high                                   yes
+tb_divider_counter.sp     divider     div789 alone at /8                                                      yes
+tb_bias.sp                bias        unit current over temperature into the ring's ctl                       yes
+tb_bias_startup.sp        bias        start-up from a supply ramp                                             yes
+tb_dac.sp                 dac         band and fine DACs at one code into the stopped ring's ctl              yes
+tb_dac_walk.sp            dac         the same, walked through a code table that the bench writes             no
+tb_dac_step.sp            dac         fine code step across the major carry                                   yes
+tb_detectors.sp           detectors   PFD and BBPD from ref and div, a set-up cycle and a measured cycle      yes
+tb_outbuf.sp              detectors   output buffer into its load                                             yes
+tb_steer_pulse.sp         steer       PFD driving the steering source into the ring's ctl                     yes
+tb_steer_static.sp        steer       control diode current and ctl with the steering inputs held             yes
+tb_divider_chirp.sp       model       div2 and div789 on an input held at one rate and then swept, one        yes
+                                      window edge
+tb_divider_duty.sp        model       div789 at N = 14, 16 and 18 on one 3.6 GHz clock                        yes
+tb_steer_pairs.sp         model       ring fed by its DACs, PFD-like pulse pairs into the steering source     yes
+                                      through slvt drivers
+tb_steer_pairs_static.sp  model       the same chain, control diode current with up, then dn, held            yes
+tb_model.sp               model       phase-domain oscillator and logic with their straps, temperature and    yes
+                                      reference lateness, one transfer, ramp or cold-start run
+========================  ==========  ======================================================================  ==========
 
-Each bench was run at tt before and after its files, from the same netlists. The ring and divider benches printed the same figures at both temperature ends (every echoed point of the ring identical, the divider's window edges within 0.075 fs). The bias bench's 8 figures and the detectors bench's 17 figures and PFD sweep table are the same, except ``bbpd_tau_ps`` (3.003 to 2.997 ps, 0.20 %) and ``bbpd_resolve_ps`` (0.06 %). The DAC bench's figures are the same except ``fine_dnl_lsb`` (-0.238 to -0.2407 LSB, 1.13 %) and ``fine_inl_lsb`` (0.07 %), and 53 of the steering bench's 61 figures are the same, the other eight moving by 0.15 to 2.5 % at the femtosecond level (``drift_high_ps`` 0.009504 to 0.009739 ps) or by 0.25 to 0.28 % in two spreads. The files take the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and the two differ in the last bit. A deck with every value written as a number gave the former BBPD edge exactly. The loop and model benches' own decks are still composed in Python, and so are the model fit's divider, steering and detector decks (signoff/pending, testbench_files).
+Each bench was run at tt before and after its files, from the same netlists. The ring and divider benches printed the same figures at both temperature ends (every echoed point of the ring identical, the divider's window edges within 0.075 fs). The bias bench's 8 figures and the detectors bench's 17 figures and PFD sweep table are the same, except ``bbpd_tau_ps`` (3.003 to 2.997 ps, 0.20 %) and ``bbpd_resolve_ps`` (0.06 %). The DAC bench's figures are the same except ``fine_dnl_lsb`` (-0.238 to -0.2407 LSB, 1.13 %) and ``fine_inl_lsb`` (0.07 %), and 53 of the steering bench's 61 figures are the same, the other eight moving by 0.15 to 2.5 % at the femtosecond level (``drift_high_ps`` 0.009504 to 0.009739 ps) or by 0.25 to 0.28 % in two spreads. The files take the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and the two differ in the last bit. A deck with every value written as a number gave the former BBPD edge exactly. The loop bench's own decks are still composed in Python (signoff/pending, testbench_files).
+
+The model bench at tt (``signoff sim signoff/watchlock.toml model``, schematic fit and model) was run before and after its files, from the same netlists. Every fitted parameter is the same except ``share_down`` (0.1105 to 0.11049, 0.009 %), because the pulse-pair file also takes its code and pulse levels from ``vdd``, which moved the clock edges by about 2 fs. Written with numbers, that file gives the former waveform bit for bit. The step changes the sequence of BBPD decisions in the jitter transfer and ramp runs, and every printed figure that moved is listed in the following table. The fine spans, the ramp slips and the cold starts are unchanged, and with the former ``share_down`` the new files print every figure of the earlier run exactly.
+
+======================================  ========  ========  =========
+Figure                                  Before    After     Change
+======================================  ========  ========  =========
+bandwidth_mhz, σ_t = 1 ps, boost        10.17     10.03     -1.4 %
+bandwidth_mhz, σ_t = 1 ps, no boost     10.25     10.20     -0.5 %
+bandwidth_mhz, σ_t = 0.5 ps, boost      10.24     10.16     -0.8 %
+bandwidth_mhz, σ_t = 0.5 ps, no boost   10.26     10.41     +1.5 %
+peaking_db, σ_t = 1 ps, boost           0.04      0.07      +0.03 dB
+peaking_db, σ_t = 1 ps, no boost        0.05      0.09      +0.04 dB
+peaking_db, σ_t = 0.5 ps, boost         0.34      0.42      +0.08 dB
+peaking_db, σ_t = 0.5 ps, no boost      0.41      0.33      -0.08 dB
+ramp_error_ps, N = 18, -40 to +125 °C   2.76      2.74      -0.7 %
+ramp_error_ps, N = 14, -40 to +125 °C   2.71      2.74      +1.1 %
+cpu_model_s                             216.1     218.8     +1.2 %
+cpu_s                                   454.3     444.7     -2.1 %
+======================================  ========  ========  =========
 
 6 Open items
 ============
