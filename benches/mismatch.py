@@ -46,7 +46,8 @@ CTL_VOLTS      = 0.40
 CTLP_DROP      = 0.40
 BIAS_R         = "1k"
 BIAS_C         = "50f"
-ROUTE          = "0.5f"
+ROUTE          = "{0.5f*wscale}"
+WIRE           = "{0.15f*wscale}"
 CHARGE_FROM    = 0.10e-9      # before the measured edge
 QUIET_SPAN     = 0.20e-9      # ahead of that, for the standing current
 CHARGE_SKEWS   = (-20.0, 20.0)
@@ -92,6 +93,8 @@ def deck_lines(files, vdd, skew, preset):
               f"Vdiv_src  div_src  0  pwl({clock_pwl(vdd, [SET_EDGE + preset, MEASURED_EDGE + skew])})",
               "Xref_drv  0 vdd ref_src ref INVx2_ASAP7_75t_R",
               "Xdiv_drv  0 vdd div_src div INVx2_ASAP7_75t_R",
+              f"Cw_ref    ref  0 {WIRE}",
+              f"Cw_div    div  0 {WIRE}",
               "Xpfd      vdd 0 ref div up upb dn dnb pfd",
               "Xbbpd     vdd 0 ref div early bbpd",
               f"Vctl      ctl_src  0  {CTL_VOLTS}",

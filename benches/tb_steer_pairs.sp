@@ -133,6 +133,12 @@ Ndnn    dn   dnb  0   0   nmos_slvt l=20n nfin=4
 Ndnp    dn   dnb  vdd vdd pmos_slvt l=20n nfin=4
 Xsteer  vdd 0 ctl ctlp prop up upb dn dnb steer
 
+* local wiring of the pulse nets, as in the top level
+Cwup    up   0 {0.15f*wscale}
+Cwupb   upb  0 {0.15f*wscale}
+Cwdn    dn   0 {0.15f*wscale}
+Cwdnb   dnb  0 {0.15f*wscale}
+
 .save v(clk) v(up) v(dn)
 
 .control

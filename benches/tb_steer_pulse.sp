@@ -102,13 +102,15 @@ Vdiv_src div_src 0 pwl(0 {vdd}
 .endif
 Xref_drv 0 vdd ref_src ref INVx2_ASAP7_75t_R
 Xdiv_drv 0 vdd div_src div INVx2_ASAP7_75t_R
+Cw_ref   ref 0 {0.15f*wscale}
+Cw_div   div 0 {0.15f*wscale}
 Xpfd     vdd 0 ref div up upb dn dnb pfd
 
 * routes from pfd to steer
-Croute_up  up  0 0.5f
-Croute_upb upb 0 0.5f
-Croute_dn  dn  0 0.5f
-Croute_dnb dnb 0 0.5f
+Croute_up  up  0 {0.5f*wscale}
+Croute_upb upb 0 {0.5f*wscale}
+Croute_dn  dn  0 {0.5f*wscale}
+Croute_dnb dnb 0 {0.5f*wscale}
 
 * steering source, its current into ctl through an ammeter
 Vsteer_i ctl_steer ctl 0
