@@ -5,8 +5,8 @@ watchlock phase-domain model
 1 Design
 ========
 
-The model is the whole loop in the phase domain, run by ngspice from the deck
-``model/loop_model.sp``. A Verilog-A oscillator (``model/oscillator.va``,
+The model is the whole loop in the phase domain, run by ngspice from the testbench
+``benches/tb_model.sp``. A Verilog-A oscillator (``model/oscillator.va``,
 compiled by OpenVAF) integrates the rate of the divided clock into a phase node,
 the detectors read that phase at every reference edge, and the logic is the
 same RTL as the chip's, compiled by Verilator and run through d_cosim. Every
