@@ -37,7 +37,6 @@ F_OUT          = N * F_REF
 STEP_PS        = 2.0          # time-step ceiling of the transistor runs
 SETTLING_PS    = 10.0         # and of the settling run, which has no ring waveform
 SETTLE         = 2e-9         # open-loop settling before a frequency is read
-OPEN_STOP      = 6e-9
 RUN_CYCLES     = 80           # closed-loop reference cycles after tracking starts
 START_ERROR    = -100e-12     # divided clock 100 ps early: the reference is late
 JUDGED_CYCLES  = 40
@@ -48,19 +47,16 @@ STEP_FROM_LOCK = 20e-12       # runs stepped each way from the settling run's er
 STEPPED_CYCLES = 14           # 12 steered edges, where the joint fit holds
 LEAST_SHARE    = 0.03         # least share of the error removed a cycle
 SPUR_CYCLES    = 16
-CHARGE_TOL     = 1e-16        # chgtol of the settling run, under the charge of one local net
 EDGE_WINDOW    = (-30e-12, 80e-12)  # stepped finely around each reference edge in the run from lock
 WINDOW_STEP    = 3e-12        # breakpoint spacing inside that window
-EDGE_SHARPNESS = 60           # tanh gain of the behavioural divided clock
 FINE_CODES     = (160, 352)   # open-loop fine codes around mid-scale
 FRAC_BITS      = 10
-LOAD           = "20f"
 LAW_SCALES     = (0.6, 0.8, 1.0, 1.2, 1.4)   # model law points over I0
 MODEL_CYCLES   = RUN_CYCLES - JUDGED_CYCLES  # steered edges compared with the model
 
 CODES = (code_map.band_ports() + code_map.fine_ports()
          + [f"leg{i}" for i in range(4)] + ["m7", "m9", "osc_en", "hold", "prop_en"])
-SAVED = ["ref", "div_clk", "clk_out", "early", "xtop.ctl", "xtop.prop_en", "xtop.up", "xtop.dn"]
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 
 
 @dataclass
@@ -73,17 +69,6 @@ class Preset:
     current: float      # control current that gives F_OUT
     gamma: float        # d ln f / d ln I over the wide code pair
     leg: int = 0        # divider leg code trimmed at this corner
-
-
-def bits(name, value, width):
-    return {f"{name}{i}": (value >> i) & 1 for i in range(width)}
-
-
-def static_codes(band, fine, leg):
-    """Active-low rails for the codes; osc_en falls after the operating point to start the ring."""
-    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine), **bits("leg", leg, 4),
-              "m7": 0, "m9": 1, "hold": 0, "prop_en": 0}
-    return [("osc_en_n" if code == "osc_en" else "0" if levels[code] else "vdd") for code in CODES]
 
 
 # ---------------------------------------------------------------------------
@@ -99,10 +84,6 @@ def static_codes(band, fine, leg):
 # point of the whole deck is then solved with these nodes held, and the
 # transient starts from it with nothing out of balance.
 
-def rails(value, width):
-    return " ".join("vdd" if (value >> i) & 1 else "0" for i in range(width))
-
-
 def node_values(plot, prefix=""):
     values = {}
     for name, trace in plot.vectors.items():
@@ -112,54 +93,43 @@ def node_values(plot, prefix=""):
     return values
 
 
-# Dynamic blocks: instance in the top level, as run alone with the ring
-# stopped, and the nets they drive, as named in the deck or inside it
-DYNAMIC = {"Xdiv2":   "Xdiv2   vdd 0 vdd 0 {legs} half div2",
-           "Xdiv789": "Xdiv789 vdd 0 half 0 vdd div_clk div789",
-           "Xpfd":    "Xpfd    vdd 0 0 div_clk up upb dn dnb pfd",
-           "Xbbpd":   "Xbbpd   vdd 0 0 div_clk early bbpd"}
+# Nets that the dynamic blocks drive, as named in tb_loop_dynamic.sp and in
+# the whole loop
 DRIVEN = {"Xdiv2": {"half": "xtop.half"}, "Xdiv789": {"div_clk": "div_clk"},
           "Xpfd": {"up": "xtop.up", "upb": "xtop.upb", "dn": "xtop.dn", "dnb": "xtop.dnb"},
           "Xbbpd": {"early": "early"}}
 
 
-def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
-    """.ic lines for every node of the deck on top, whose dynamic blocks are listed."""
+def initial_state(ctx, preset, top=None):
+    """.ic lines for every node of the whole loop, or of the settling run's loop on the top level text top."""
     band, fine = preset.band, preset.fine
     behavioural = top is not None
+    dynamic = ("Xpfd", "Xbbpd") if behavioural else tuple(DRIVEN)
     folder = ctx.workdir / f"state_b{band}_f{fine}_{len(dynamic)}"
     folder.mkdir(parents=True, exist_ok=True)
+    files = {"header.spice": ctx.header, "cells.spice": ctx.netlist}
 
-    # A divided clock with no counter in the deck starts low.
-    dynamic_lines = [DYNAMIC[instance].format(legs=rails(preset.leg, 4)) for instance in dynamic]
-    if "Xdiv789" not in dynamic:
-        dynamic_lines.append("Vdiv_clk div_clk 0 0")
-    blocks = sorted({line.split()[-1] for line in dynamic_lines if line.startswith("X")})
-    dynamic_deck = folder / "dynamic.sp"
-    dynamic_deck.write_text("\n".join(
-        ["* dynamic blocks with the ring stopped and the reference low",
-         f".include {ctx.header}",
-         *(f".include {sim.CIRCUITS / block}.sp" for block in blocks),
-         "Vdd vdd 0 {vdd}",
-         *dynamic_lines,
-         *(f"Cload_{net} {net} 0 1f" for net in ("up", "upb", "dn", "dnb", "early")),
-         ".options method=trap",
-         ".tran 1p 1n uic",
-         ".control", "set filetype=binary", "run", "write dynamic.raw", ".endc", ".end"]) + "\n")
+    # dynamic blocks, the divided clock held low where the model stands in for the dividers
+    dynamic_deck = sim.testbench("loop_dynamic", folder, files,
+                                 {"leg": preset.leg, "dividers": 0 if behavioural else 1}, deck="dynamic.sp")
     settled = node_values(simulate(dynamic_deck))
     values = {f"xtop.{node}": value for node, value in settled.items() if "." in node}
     driven = {net: name for instance in dynamic for net, name in DRIVEN[instance].items()}
     held = {net: settled[net] for net in driven}
 
     # The top level without its dynamic blocks, their outputs held
-    top = Path(top or sim.CIRCUITS / "watchlock.sp").read_text()
+    top = top or (sim.CIRCUITS / "watchlock.sp").read_text()
     for instance in dynamic:
-        top = re.sub(rf"^{instance}\b.*$", f"* {instance} left out", top, flags=re.MULTILINE)
+        top, count = re.subn(rf"^{instance}\b.*$", f"* {instance} left out", top, flags=re.MULTILINE)
+        if count != 1:
+            raise sim.SimError(f"the top level has {count} lines for {instance}")
     holds = "\n".join(f"Vheld_{net} {net} vss {level:.6f}" for net, level in held.items())
     top = top.replace(".ends watchlock", holds + "\n.ends watchlock")
-    (folder / "watchlock_core.sp").write_text(top)
-    core = deck(ctx, "core", None, 0, "", static_codes(band, fine, preset.leg), folder=folder,
-                top=folder / "watchlock_core.sp")
+    core_top = folder / "watchlock_core.spice"
+    core_top.write_text(top)
+    files.update({"watchlock_core.spice": core_top,
+                  "kit_cells.spice": kit.write(KIT_CELLS, folder / "kit_cells.spice")})
+    params = {"band": band, "fine": fine, "leg": preset.leg}
 
     # At -40 C the bias and DACs together may need a 10 Gohm shunt on every
     # node to converge. It moves I_osc by about 0.04 %, which the bias filter
@@ -169,17 +139,21 @@ def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
     solved = None
     if not behavioural:
         try:
-            solved = simulate(core, "operating point")
+            solved = simulate(sim.testbench("loop_core", folder, files, params, deck="core.sp"), "operating point")
         except sim.SimError:
             pass
     if solved is None:
+        core = sim.testbench("loop_core", folder, files, params, deck="core.sp")
         core.write_text(core.read_text().replace(".control\n", ".options rshunt=1e10 noopiter\n.control\n", 1))
         solved = simulate(core, "operating point")
         print(f"# band {band}, fine {fine}: operating point solved with a 10 Gohm shunt")
     values.update(node_values(solved))
     values.update({driven[net]: level for net, level in held.items()})
-    for supply in ("vdd", "vbench"):
-        values.pop(supply, None)
+
+    # Supplies and the code lines that the logic drives in the loop carry no .ic.
+    tied = [f"{code}_n" for code in CODES if code not in ("m7", "m9", "osc_en", "hold", "prop_en")]
+    for net in ("vdd", "vbench", *tied):
+        values.pop(net, None)
 
     # The behavioural oscillator's nodes are left to the operating point.
     values = {node: value for node, value in values.items() if not node.startswith("xtop.xosc.")}
@@ -190,98 +164,54 @@ def initial_state(ctx, preset, top=None, dynamic=tuple(DYNAMIC)):
 # Deck
 # ---------------------------------------------------------------------------
 
-def deck(ctx, name, stop, ref_delay, state, codes=None, card=None, release=None, folder=None,
-         top=None, step=STEP_PS * 1e-12, charge_tol=None, windows=()):
-    """The loop deck: static codes tie the code nets to rails, else the logic drives them.
-
-    With stop None it is an operating point, for the top level without its
-    dividers.
-    """
+def deck(ctx, name, stop, ref_delay, state, card, release=None, folder=None, law=None,
+         step=STEP_PS * 1e-12, windows=()):
+    """The whole loop from tb_loop.sp or, given the preset law, the settling run's loop from
+    tb_loop_settling.sp on its ring law. Reset is released at release, else after the run."""
     folder = folder or ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    kit_cells = kit.write(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"], folder / "kit.spice")
-    lines = [f"* watchlock loop {name}",
-             f".include {ctx.header}",
-             f".include {ctx.netlist}",
-             f".include {top or sim.CIRCUITS / 'watchlock.sp'}",
-             f".include {kit_cells}"]
-    if codes is None:
-        lines += [f".include {sim.ROOT / 'model/logic.sp'}", f".include {card}"]
-        code_nets = [f"{code}_n" for code in CODES]
-    else:
-        code_nets = codes
-
-    # The sine starts at its minimum and is held there until ref_delay, so
-    # the reference is low at the operating point and has no breakpoint.
-    lines += ["",
-              "* supplies: the IP on vdd, the reference driver on its own rail",
-              "Vdd      vdd    0 {vdd}",
-              "Vbench   vbench 0 {vdd}",
-              "",
-              "* reference: a sine squared up by two kit inverters, since pulse",
-              "* breakpoints can stop a long run with a time step too small",
-              f"Vref     ref_sine 0 sin({{vdd/2}} {{vdd/2}} {F_REF:.6e} {ref_delay:.6e} 0 -90)",
-              "Xrefinv1 0 vbench ref_sine ref_bar INVx2_ASAP7_75t_R",
-              "Xrefinv2 0 vbench ref_bar ref INVx2_ASAP7_75t_R",
-              "",
-              "Xtop vdd 0 ref div_clk early clk_out " + " ".join(code_nets) + " watchlock",
-              f"Cload    clk_out 0 {LOAD}",
-              "",
-              state]
-    if codes is not None:
-        lines += ["Vosc_en  osc_en_n 0 pwl(0 {vdd} 20p {vdd} 35p 0)"]
+    state_path = folder / f"{name}_state.spice"
+    state_path.write_text(state + "\n")
+    edges = []
     if windows:
         corners = [f"{time:.6e} 0" for time in windows]
-        lines += ["", "* breakpoints only, on a net of its own", "Vedges   edges 0 pwl("]
-        lines += ["+ " + " ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
-        lines += ["+ )"]
-    if codes is None:
-        release_at = 1e-3 if release is None else release
-        lines += ["",
-                  "* logic: rst_n starts high so that the power-on pulse loads the straps,",
-                  "* then holds the logic in reset until tracking must start",
-                  f"Vrst     rst_n 0 pwl(0 {{vdd}} 40p {{vdd}} 50p 0 {release_at:.6e} 0 "
-                  f"{release_at + 10e-12:.6e} {{vdd}})",
-                  "Xlogic   vdd 0 ref rst_n div_clk early " + " ".join(code_nets)
-                  + " logic_cosim high=0 low={vdd}"]
+        edges += ["* breakpoints only, on a net of its own", "Vedges   edges 0 pwl("]
+        edges += ["+ " + " ".join(corners[i:i + 8]) for i in range(0, len(corners), 8)]
+        edges += ["+ )"]
+    edges_path = folder / f"{name}_edges.spice"
+    edges_path.write_text("".join(f"{line}\n" for line in edges))
 
-    if stop is None:
-        lines += ["", ".control", "set filetype=binary", "op", f"write {name}.raw", ".endc", ".end"]
-    else:
-        saved = " ".join(f"v({net})" for net in SAVED)
-        # The default chgtol (10 fC) is above the charge of any local net, so the
-        # truncation error never shortens the step and an edge is crossed in one
-        # step at the ceiling. A Newton solve that fails there leaves NaN in the
-        # solution, which every retry of the OSDI devices starts from.
-        options = "method=trap" + (f" chgtol={charge_tol:.0e}" if charge_tol else "")
-        lines += ["",
-                  f".options {options}",
-                  f".tran {step:.1e} {stop:.6e} 0 {step:.1e}",
-                  f".save {saved} i(vdd)",
-                  ".control",
-                  "set filetype=binary",
-                  "run",
-                  f"write {name}.raw",
-                  ".endc",
-                  ".end"]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    files = {"header.spice": ctx.header, "cells.spice": ctx.netlist,
+             "kit_cells.spice": kit.write(KIT_CELLS, folder / "kit_cells.spice"),
+             "logic.sp": sim.ROOT / "model/logic.sp", "logic_card.spice": card,
+             "state.spice": state_path, "edges.spice": edges_path}
+    params = {"ref_delay": f"{ref_delay:.6e}", "release": f"{1e-3 if release is None else release:.6e}",
+              "tstep": f"{step:.1e}", "tstop": f"{stop:.6e}"}
+    if law is None:
+        files["watchlock.sp"] = sim.CIRCUITS / "watchlock.sp"
+        return sim.testbench("loop", folder, files, params, deck=f"{name}.sp")
+    params.update({"law_current": f"{law.current:.9e}", "law_gamma": f"{law.gamma:.6f}"})
+    return sim.testbench("loop_settling", folder, files, params, deck=f"{name}.sp")
 
 
 def simulate(path, kind="transient"):
+    """Run a deck written from a testbench file; its rawfile is renamed after the deck."""
     sim.run(path)
-    return rawfile.read_plot(path.with_suffix(".raw"), kind)
+    written = re.search(r"^write\s+(\S+\.raw)", path.read_text(), re.MULTILINE)
+    if written is None:
+        raise sim.SimError(f"{path.name} writes no rawfile")
+    raw = path.with_suffix(".raw")
+    (path.parent / written.group(1)).replace(raw)
+    return rawfile.read_plot(raw, kind)
 
 
 # ---------------------------------------------------------------------------
 # Preset from open-loop runs
 # ---------------------------------------------------------------------------
 
-# The preset runs need only the oscillator and its tuning: bias, DACs, the
-# parked steering source, the ring and its loads. The divide-by-2 loads the
-# ring's clock through its clock driver alone, which is copied from the cell,
-# so the ring runs as it does in the whole deck at a third of the devices.
+# The preset runs need only the oscillator and its tuning (tb_loop_open.sp):
+# bias, DACs, the parked steering source, the ring and its loads. Its copies
+# of block lines are checked against the blocks at each run.
 def section(cell, title):
     """Device lines of one ruled section of a block netlist."""
     text = (sim.CIRCUITS / f"{cell}.sp").read_text()
@@ -300,47 +230,50 @@ def local_loads(devices, ports):
     return [f"Cw_{net} {net} vss {{0.15f*wscale}}" for net in nets]
 
 
+def elements(text):
+    """Element lines of a netlist, continuation lines joined, comments and spacing dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    return [" ".join(line.split()) for line in joined]
+
+
+def subcircuit(text, name, source):
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\s+{name}\s*$", text, re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise sim.SimError(f"{source} has no subcircuit {name}")
+    return match.group(0)
+
+
+def check_copy(testbench, name, expected):
+    """Raise unless subcircuit name of testbench holds exactly the lines expected."""
+    source = f"tb_{testbench}.sp"
+    found = elements(subcircuit((sim.BENCHES / source).read_text(), name, source))
+    if found != elements("\n".join(expected)):
+        raise sim.SimError(f"{name} in {source} no longer matches the blocks it copies")
+
+
 def clock_load():
     """The divide-by-2's clock driver as a subcircuit on clk and hold."""
     devices = section("div2", "Clock driver")
-    return "\n".join([".subckt div2_clock vdd vss clk hold", *devices,
-                      *local_loads(devices, ("clk", "hold")), ".ends div2_clock"])
+    return [".subckt div2_clock vdd vss clk hold", *devices,
+            *local_loads(devices, ("clk", "hold")), ".ends div2_clock"]
 
 
 def tuning_deck(ctx, band, fine, step, state=""):
     folder = ctx.workdir / f"open_b{band}_f{fine}"
     folder.mkdir(parents=True, exist_ok=True)
-    kit_cells = kit.write(["INVx1_ASAP7_75t_R"], folder / "kit.spice")
-    levels = {**code_map.band_lines(band), **code_map.fine_lines(fine)}
-    lines = [f"* watchlock oscillator, band {band}, fine {fine}",
-             f".include {ctx.header}",
-             f".include {ctx.netlist}",
-             f".include {kit_cells}",
-             clock_load(),
-             "",
-             "Vdd      vdd    0 {vdd}",
-             *(f"V{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items()),
-             "Vosc_en  osc_en_n 0 pwl(0 {vdd} 20p {vdd} 35p 0)",
-             "Xinv_osc 0 vdd osc_en_n osc_en INVx1_ASAP7_75t_R",
-             "",
-             "Xbias    vdd 0 nbias pbias bias",
-             f"Xband    vdd 0 pbias {' '.join(code_map.band_ports())} ctl_dac bandref band_dac",
-             f"Xfine    vdd 0 bandref {' '.join(code_map.fine_ports())} ctl_dac fine_dac",
-             "Vsense   ctl_dac ctl 0",
-             "Xsteer   vdd 0 ctl ctlp 0 0 vdd 0 vdd steer",
-             "Xring    vdd 0 ctl ctlp osc_en clk ring",
-             "Xoutbuf  vdd 0 clk clk_out outbuf",
-             "Xclock   vdd 0 clk 0 div2_clock",
-             f"Cload    clk_out 0 {LOAD}",
-             *(f"Cw_{net} {net} 0 {{0.15f*wscale}}" for net in ("nbias", "pbias", "bandref", "ctl", "ctlp", "clk")),
-             "",
-             state,
-             ".options method=trap",
-             f".tran {step:.1e} {OPEN_STOP:.6e} 0 {step:.1e}",
-             ".save v(clk_out) i(vsense)",
-             ".control", "set filetype=binary", "run", "write open.raw", ".endc", ".end"]
-    path = folder / "open.sp"
-    path.write_text("\n".join(lines) + "\n")
+    check_copy("loop_open", "div2_clock", clock_load())
+    files = {"header.spice": ctx.header, "cells.spice": ctx.netlist,
+             "kit_cells.spice": kit.write(["INVx1_ASAP7_75t_R"], folder / "kit_cells.spice")}
+    path = sim.testbench("loop_open", folder, files, {"band": band, "fine": fine, "tstep": f"{step:.1e}"},
+                         deck="open.sp")
+    if state:
+        path.write_text(path.read_text().replace(".options method=trap", f"{state}\n.options method=trap", 1))
     return path
 
 
@@ -452,23 +385,14 @@ def leg_trim(ctx):
 # Settling-run oscillator
 # ---------------------------------------------------------------------------
 
-# The settling run keeps every block as transistors except the ring's three
-# stages and the dividers. The ring's own control devices stay, so the DACs
-# and the steering source see the same ctl and ctlp. Their diode current sets
-# the frequency by the law fitted at this corner, f = F_OUT (I / I0)^gamma,
-# whose phase over N gives the divided clock, squared up by two kit
-# inverters as a counter's output would be. The stages' gate load on ctl and
-# ctlp is left out. At the preset code at tt, ss and ff a 100 ps dn pulse
-# moved the phase within 1 % of the transistor ring's shift, and an up pulse
-# 3 to 5 % more.
-#
-# The frequency deviation (GHz) charges 1 pF, so the phase node counts ring
-# cycles. It is held at zero until time zero is passed, because the control
-# current in a Newton step would otherwise swing the phase, and so the
-# divided clock, at the operating point. The 1 Tohm leak holds the node's
-# DC level and has a time constant of 1 s.
+# The settling run (tb_loop_settling.sp) keeps every block as transistors
+# except the ring's three stages and the dividers, which ring_model stands in
+# for. At the preset code at tt, ss and ff a 100 ps dn pulse moved the phase
+# within 1 % of the transistor ring's shift, and an up pulse 3 to 5 % more.
 
-def model_top(ctx, preset, folder):
+def model_top(preset):
+    """ring_model and the top level of tb_loop_settling.sp at the preset's law, checked against
+    the blocks they copy."""
     devices = section("ring", "Control devices")
     sensed = []
     for line in devices:
@@ -478,32 +402,27 @@ def model_top(ctx, preset, folder):
         sensed.append(" ".join(fields))
     if sensed == devices:
         raise sim.SimError("ring.sp has no diode-connected control device at ctl")
-    oscillator = [
-        ".subckt ring_model vdd vss ctl ctlp clk div",
-        "Vsense  ctl ctl_sense 0",
-        *sensed,
-        f"Bfreq   freq vss V = time > 0 ? {F_OUT / 1e9:.9g} * (pow(max(i(Vsense), 1e-9) / "
-        f"{preset.current:.9e}, {preset.gamma:.6f}) - 1) : 0",
-        "Bphase  vss deviation I = 1m * v(freq)",
-        "Cphase  deviation vss 1p",
-        "Rphase  deviation vss 1T",
-        f"Bdiv    div_raw vss V = {{vdd}}/2 * (1 + tanh({EDGE_SHARPNESS} * sin(2*pi*(({F_OUT:.9e}*time"
-        f" + v(deviation)) / {N} - 0.25))))",
-        "Xdrv1   vss vdd div_raw div_bar INVx2_ASAP7_75t_R",
-        "Xdrv2   vss vdd div_bar div INVx2_ASAP7_75t_R",
-        "Bclk    clk vss V = 0",
-        *local_loads(sensed, ("ctl", "ctlp")),
-        ".ends ring_model"]
+    text = (sim.BENCHES / "tb_loop_settling.sp").read_text()
+    oscillator = subcircuit(text, "ring_model", "tb_loop_settling.sp")
+    lines = elements(oscillator)
+    if ([line for line in lines if line.startswith("N")] != elements("\n".join(sensed))
+            or [line for line in lines if line.startswith("Cw_")] != local_loads(sensed, ("ctl", "ctlp"))):
+        raise sim.SimError("ring_model in tb_loop_settling.sp no longer matches the ring's control devices")
 
     top = (sim.CIRCUITS / "watchlock.sp").read_text()
     for instance in ("Xring", "Xdiv2", "Xdiv789"):
-        top, count = re.subn(rf"^{instance}\b.*$", f"* {instance} in ring_model", top, flags=re.MULTILINE)
+        top, count = re.subn(rf"^{instance}\b.*$", "", top, flags=re.MULTILINE)
         if count != 1:
             raise sim.SimError(f"watchlock.sp has {count} lines for {instance}")
     top = top.replace(".ends watchlock", "Xosc vdd vss ctl ctlp clk div_clk ring_model\n.ends watchlock")
-    path = folder / "watchlock_model.sp"
-    path.write_text("\n".join(oscillator) + "\n\n" + top)
-    return path
+    check_copy("loop_settling", "watchlock", [top])
+
+    law = {"{law_current}": f"{preset.current:.9e}", "{law_gamma}": f"{preset.gamma:.6f}"}
+    for name, value in law.items():
+        if oscillator.count(name) != 1:
+            raise sim.SimError(f"ring_model in tb_loop_settling.sp uses {name} {oscillator.count(name)} times")
+        oscillator = oscillator.replace(name, value)
+    return oscillator + "\n\n" + subcircuit(text, "watchlock", "tb_loop_settling.sp") + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -605,16 +524,16 @@ class Aligned:
 FIRST_REF = 1e-9
 
 
-def alignment(ctx, preset, name, step, top=None, charge_tol=None):
+def alignment(ctx, preset, name, step, behavioural=False):
     """Initial state, and where the divided clock lands in the same deck held in reset."""
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
-    dynamic = tuple(DYNAMIC) if top is None else ("Xpfd", "Xbbpd")
-    state = initial_state(ctx, preset, top, dynamic)
+    law = preset if behavioural else None
+    state = initial_state(ctx, preset, model_top(preset) if behavioural else None)
     card = build_logic.build(f"loop_{ctx.corner.name}_{name}", build_logic.preset_ctrl(N),
                              preset.band, preset.fine, preset.frac, preset.leg, folder=folder / "logic")
-    plot = simulate(deck(ctx, f"{name}_align", SETTLE + 1.2 * T_REF, FIRST_REF, state, card=card,
-                         step=step, top=top, folder=folder, charge_tol=charge_tol))
+    plot = simulate(deck(ctx, f"{name}_align", SETTLE + 1.2 * T_REF, FIRST_REF, state, card, folder=folder,
+                         law=law, step=step))
     t, level = plot.axis, ctx.corner.vdd / 2
     div_edges = measure.crossings(t, plot["v(div_clk)"], level, "rise")
     ref_edges = measure.crossings(t, plot["v(ref)"], level, "rise")
@@ -623,9 +542,10 @@ def alignment(ctx, preset, name, step, top=None, charge_tol=None):
     return Aligned(state, float(div_edge), float(ref_edge), step)
 
 
-def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_tol=None,
-                windowed=False, aligned=None):
-    """A run from the preset with the reference start_error after the divided clock.
+def closed_loop(ctx, preset, name, cycles, start_error, step, behavioural=False, windowed=False,
+                aligned=None):
+    """A run from the preset with the reference start_error after the divided clock, on the
+    settling run's behavioural ring and dividers where behavioural.
 
     aligned, from alignment() at the same step, deck and preset, saves the
     run its own alignment.
@@ -633,7 +553,7 @@ def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_t
     folder = ctx.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     if aligned is None:
-        aligned = alignment(ctx, preset, name, step, top, charge_tol)
+        aligned = alignment(ctx, preset, name, step, behavioural)
     if aligned.step != step:
         raise sim.SimError(f"{name}: aligned at a {aligned.step * 1e12:g} ps ceiling, run at {step * 1e12:g} ps")
     card = build_logic.build(f"loop_{ctx.corner.name}_{name}", build_logic.preset_ctrl(N),
@@ -651,13 +571,13 @@ def closed_loop(ctx, preset, name, cycles, start_error, step, top=None, charge_t
     release = start - T_REF / 2
     stop = start + cycles * T_REF
     windows = edge_windows(ref_delay, stop) if windowed else ()
-    plot = simulate(deck(ctx, name, stop, ref_delay, aligned.state, card=card, release=release, step=step,
-                         top=top, folder=folder, charge_tol=charge_tol, windows=windows))
+    plot = simulate(deck(ctx, name, stop, ref_delay, aligned.state, card, release, folder,
+                         preset if behavioural else None, step, windows))
     return plot, start
 
 
-def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None, charge_tol=None,
-                windowed=False, alignments=None):
+def stepped_run(ctx, preset, name, cycles, start_error, steps, behavioural=False, windowed=False,
+                alignments=None):
     """A closed-loop run, again at the next finer step ceiling where ngspice stalls.
 
     A stall is a Newton solve that failed across a fast edge, after which
@@ -668,8 +588,8 @@ def stepped_run(ctx, preset, name, cycles, start_error, steps, top=None, charge_
     for step in steps:
         try:
             aligned = alignments(step) if alignments else None
-            plot, start = closed_loop(ctx, preset, name, cycles, start_error, step, top, charge_tol,
-                                      windowed, aligned)
+            plot, start = closed_loop(ctx, preset, name, cycles, start_error, step, behavioural, windowed,
+                                      aligned)
             return plot, start, step
         except sim.SimError as exc:
             if step == steps[-1] or "imestep too small" not in str(exc):
@@ -888,14 +808,11 @@ def main():
                      JUDGED_CYCLES)]
         else:
             stage("settling run")
-            folder = ctx.workdir / "settling"
-            folder.mkdir(parents=True, exist_ok=True)
-            top = model_top(ctx, preset, folder)
             ceiling = args.settling_step_ps * 1e-12
             ceilings = sorted({value for value in (ceiling, ceiling / 2, step, 1e-12) if value <= ceiling},
                               reverse=True)
             plot, start, settling_step = stepped_run(ctx, preset, "settling", args.cycles, START_ERROR,
-                                                     ceilings, top, CHARGE_TOL)
+                                                     ceilings, behavioural=True)
             result = judge_settling(ctx, plot, start)
             settled = sim.cpu_seconds()
             settled_error = result["settled_error_ps"] * 1e-12

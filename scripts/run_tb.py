@@ -28,6 +28,13 @@ def main():
     source = sim.BENCHES / f"tb_{args.name}.sp"
     if not source.exists():
         raise sim.SimError(f"no testbench {source}")
+    # A file that includes a piece its bench writes per run (a code table, a
+    # state or a logic card) cannot run alone.
+    written = {"header.spice", "cells.spice", "kit_cells.spice"}
+    missing = sorted(set(sim.INCLUDE.findall(source.read_text())) - written)
+    if missing:
+        raise sim.SimError(f"{source.name} includes {', '.join(missing)} from its bench, "
+                           "so it does not run alone")
     ctx = sim.bench_context(args, "tb", workdir=sim.ROOT / "build/tb" / args.name / sim.run_folder(args))
     kit.write(kit_names(source.read_text()), ctx.workdir / "kit_cells.spice")
     deck = ctx.workdir / source.name
