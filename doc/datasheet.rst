@@ -417,7 +417,7 @@ The clean-clone CI of a474f95, with the testbench files, the wire-load fixes and
 5.1 Testbench files
 -------------------
 
-The circuit of each block bench is a plain ngspice testbench in benches/, listed in the following table. Each file includes ``header.spice``, ``cells.spice`` and, where it uses kit cells, ``kit_cells.spice`` by bare name, and holds the block instances with their drivers and loads, the sources, the analysis and the saved nodes, with ``.param`` defaults that make a tt case. ``make tb TB=ring`` runs one file alone at tt from build/tb/. The Python benches set the ``.param`` lines and the code tables of the files, and keep the sweeps, the fits and the measurements.
+The circuit of each block bench and of the loop bench is a plain ngspice testbench in benches/, listed in the following table. Each file includes ``header.spice``, ``cells.spice`` and, where it uses kit cells, ``kit_cells.spice`` by bare name, and holds the block instances with their drivers and loads, the sources, the analysis and the saved nodes, with ``.param`` defaults that make a tt case. ``make tb TB=ring`` runs one file alone at tt from build/tb/. The Python benches set the ``.param`` lines and the code tables of the files, and keep the sweeps, the fits and the measurements. The loop bench's files also include by bare name the pieces that the bench writes at each run: the ``.ic`` state, the breakpoints around the reference edges, the logic's model card and, for the operating point, the top level with its dividers and detectors replaced by their settled outputs. A file that needs one of them does not run alone, and ``make tb`` says so.
 
 =====================  ==========  ======================================================================  ==========
 File                   Bench       Circuit and analysis                                                    Runs alone
@@ -438,9 +438,17 @@ tb_detectors.sp        detectors   PFD and BBPD from ref and div, a set-up cycle
 tb_outbuf.sp           detectors   output buffer into its load                                             yes
 tb_steer_pulse.sp      steer       PFD driving the steering source into the ring's ctl                     yes
 tb_steer_static.sp     steer       control diode current and ctl with the steering inputs held             yes
+tb_loop.sp             loop        whole loop on transistors from a held state, logic through d_cosim,     no
+                                   reference sine squared up by kit inverters, reset release
+tb_loop_settling.sp    loop        the same with the ring and dividers behavioural, settling run           no
+tb_loop_core.sp        loop        operating point of the loop without its dividers and detectors          no
+tb_loop_dynamic.sp     loop        dividers and detectors settled with the ring stopped                    yes
+tb_loop_open.sp        loop        oscillator and its tuning open loop at one code, preset runs            yes
 =====================  ==========  ======================================================================  ==========
 
-Each bench was run at tt before and after its files, from the same netlists. The ring and divider benches printed the same figures at both temperature ends (every echoed point of the ring identical, the divider's window edges within 0.075 fs). The bias bench's 8 figures and the detectors bench's 17 figures and PFD sweep table are the same, except ``bbpd_tau_ps`` (3.003 to 2.997 ps, 0.20 %) and ``bbpd_resolve_ps`` (0.06 %). The DAC bench's figures are the same except ``fine_dnl_lsb`` (-0.238 to -0.2407 LSB, 1.13 %) and ``fine_inl_lsb`` (0.07 %), and 53 of the steering bench's 61 figures are the same, the other eight moving by 0.15 to 2.5 % at the femtosecond level (``drift_high_ps`` 0.009504 to 0.009739 ps) or by 0.25 to 0.28 % in two spreads. The files take the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and the two differ in the last bit. A deck with every value written as a number gave the former BBPD edge exactly. The loop and model benches' own decks are still composed in Python, and so are the model fit's divider, steering and detector decks (signoff/pending, testbench_files).
+Each bench was run at tt before and after its files, from the same netlists. The ring and divider benches printed the same figures at both temperature ends (every echoed point of the ring identical, the divider's window edges within 0.075 fs). The bias bench's 8 figures and the detectors bench's 17 figures and PFD sweep table are the same, except ``bbpd_tau_ps`` (3.003 to 2.997 ps, 0.20 %) and ``bbpd_resolve_ps`` (0.06 %). The DAC bench's figures are the same except ``fine_dnl_lsb`` (-0.238 to -0.2407 LSB, 1.13 %) and ``fine_inl_lsb`` (0.07 %), and 53 of the steering bench's 61 figures are the same, the other eight moving by 0.15 to 2.5 % at the femtosecond level (``drift_high_ps`` 0.009504 to 0.009739 ps) or by 0.25 to 0.28 % in two spreads. The files take the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and the two differ in the last bit. A deck with every value written as a number gave the former BBPD edge exactly. The model bench's own decks are still composed in Python, and so are the model fit's divider, steering and detector decks (signoff/pending, testbench_files).
+
+The loop bench was run at tt before and after its files, from the same netlists (``signoff sim signoff/watchlock.toml loop --corner tt``, schematic). Its 14 preset and model steering figures are the same, but 41 of the other 55 moved, 36 of them by more than 0.1 %. The settling run's early share went from 0.725 to 0.625 and its held error from 2.285 to 2.111 ps, the run from lock held 3.401 ps against 3.412 ps, β up went from 0.1092 to 0.1105, and the model agreement from 11.74 to 11.81 %. The files hold the former circuits, but their sources drive the dividers' leg code and the operating point's codes where the former decks tied those ports to the rails, which moves floating divider nodes of the held state by up to 2.7 mV and one node of the settling run's state by 1 µV, and their run values reach ngspice through ``.param``, which can change the last bit. The BBPD's decisions carry such changes through the closed-loop runs, so that the settling run from the former state, with only the ``.param`` values of its file, read a settled error of 0.4184 ps against 0.4172 ps. With every value written as a number and the code ports tied to the rails, every deck reproduced the former waveforms exactly, and the whole bench its 69 figures other than CPU time.
 
 6 Open items
 ============
