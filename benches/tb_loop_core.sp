@@ -13,7 +13,7 @@
 
 .param band = 22
 .param fine = 274
-.param leg  = 0
+.param leg  = 5
 
 * supplies: the IP on vdd, the reference driver on its own rail
 Vdd      vdd    0 {vdd}

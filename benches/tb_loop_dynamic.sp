@@ -10,7 +10,7 @@
 .include header.spice
 .include cells.spice
 
-.param leg      = 0
+.param leg      = 5
 .param dividers = 1
 
 Vdd vdd 0 {vdd}

@@ -154,7 +154,8 @@ def test_files_hold_the_bench_settings():
 def test_tt_preset_defaults():
     assert {key: defaults("loop_open")[key] for key in ("band", "fine")} == {"band": "22", "fine": "274"}
     assert {key: defaults("loop_core")[key] for key in ("band", "fine", "leg")} == \
-           {"band": "22", "fine": "274", "leg": "0"}
+           {"band": "22", "fine": "274", "leg": "5"}
+    assert defaults("loop_dynamic")["leg"] == "5"
 
 
 @pytest.mark.parametrize("name", ["loop", "loop_settling"])
