@@ -417,7 +417,7 @@ The clean-clone CI of a474f95, with the testbench files, the wire-load fixes and
 5.1 Testbench files
 -------------------
 
-The circuit of each block bench is a plain ngspice testbench in benches/, listed in the following table. Each file includes ``header.spice``, ``cells.spice`` and, where it uses kit cells, ``kit_cells.spice`` by bare name, and holds the block instances with their drivers and loads, the sources, the analysis and the saved nodes, with ``.param`` defaults that make a tt case. ``make tb TB=ring`` runs one file alone at tt from build/tb/. The Python benches set the ``.param`` lines and the code tables of the files, and keep the sweeps, the fits and the measurements. The model bench's files are listed last. Its fit runs the ring and detector files through the functions of those benches, and tb_model.sp includes ``logic.sp`` (model/logic.sp) and ``reference.spice``, in which the bench writes the reference's lateness as a level or as a pwl of one value a cycle. That file loads the compiled oscillator and logic from its run folder, where ``make tb TB=model`` places them with a quiet reference.
+The circuit of each block bench, of the model bench and of the loop bench is a plain ngspice testbench in benches/, listed in the following table. Each file includes ``header.spice``, ``cells.spice`` and, where it uses kit cells, ``kit_cells.spice`` by bare name, and holds the block instances with their drivers and loads, the sources, the analysis and the saved nodes, with ``.param`` defaults that make a tt case. ``make tb TB=ring`` runs one file alone at tt from build/tb/. The Python benches set the ``.param`` lines and the code tables of the files, and keep the sweeps, the fits and the measurements. The model bench's and the loop bench's files are listed last. Its fit runs the ring and detector files through the functions of those benches, and tb_model.sp includes ``logic.sp`` (model/logic.sp) and ``reference.spice``, in which the bench writes the reference's lateness as a level or as a pwl of one value a cycle. That file loads the compiled oscillator and logic from its run folder, where ``make tb TB=model`` places them with a quiet reference. The loop bench's files also include by bare name the pieces that the bench writes at each run: the ``.ic`` state, the breakpoints around the reference edges, the logic's model card and, for the operating point, the top level with its dividers and detectors replaced by their settled outputs. A file that needs one of them does not run alone, and ``make tb`` says so.
 
 ========================  ==========  ======================================================================  ==========
 File                      Bench       Circuit and analysis                                                    Runs alone
@@ -428,7 +428,7 @@ tb_ring_levels.sp         ring        control current at each code with the ring
 tb_ring_replica.sp        ring        ring timed on ideal control currents                                    yes
 tb_divider.sp             divider     div2 driven as in the loop and loaded by div789, one window point       yes
 tb_divider_free.sp        divider     div2 core free-running with hold high                                   yes
-tb_divider_counter.sp     divider     div789 alone at /8                                                      yes
+tb_divider_counter.sp     divider     div789 at /8 into the PFD and the bang-bang detector                    yes
 tb_bias.sp                bias        unit current over temperature into the ring's ctl                       yes
 tb_bias_startup.sp        bias        start-up from a supply ramp                                             yes
 tb_dac.sp                 dac         band and fine DACs at one code into the stopped ring's ctl              yes
@@ -446,9 +446,15 @@ tb_steer_pairs.sp         model       ring fed by its DACs, PFD-like pulse pairs
 tb_steer_pairs_static.sp  model       the same chain, control diode current with up, then dn, held            yes
 tb_model.sp               model       phase-domain oscillator and logic with their straps, temperature and    yes
                                       reference lateness, one transfer, ramp or cold-start run
+tb_loop.sp                loop        whole loop on transistors from a held state, logic through d_cosim,     no
+                                      reference sine squared up by kit inverters, reset release
+tb_loop_settling.sp       loop        the same with the ring and dividers behavioural, settling run           no
+tb_loop_core.sp           loop        operating point of the loop without its dividers and detectors          no
+tb_loop_dynamic.sp        loop        dividers and detectors settled with the ring stopped                    yes
+tb_loop_open.sp           loop        oscillator and its tuning open loop at one code, preset runs            yes
 ========================  ==========  ======================================================================  ==========
 
-Each bench was run at tt before and after its files, from the same netlists. The ring and divider benches printed the same figures at both temperature ends (every echoed point of the ring identical, the divider's window edges within 0.075 fs). The bias bench's 8 figures and the detectors bench's 17 figures and PFD sweep table are the same, except ``bbpd_tau_ps`` (3.003 to 2.997 ps, 0.20 %) and ``bbpd_resolve_ps`` (0.06 %). The DAC bench's figures are the same except ``fine_dnl_lsb`` (-0.238 to -0.2407 LSB, 1.13 %) and ``fine_inl_lsb`` (0.07 %), and 53 of the steering bench's 61 figures are the same, the other eight moving by 0.15 to 2.5 % at the femtosecond level (``drift_high_ps`` 0.009504 to 0.009739 ps) or by 0.25 to 0.28 % in two spreads. The files take the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and the two differ in the last bit. A deck with every value written as a number gave the former BBPD edge exactly. The loop bench's own decks are still composed in Python (signoff/pending, testbench_files).
+Each bench was run at tt before and after its files, from the same netlists. The ring and divider benches printed the same figures at both temperature ends (every echoed point of the ring identical, the divider's window edges within 0.075 fs). The bias bench's 8 figures and the detectors bench's 17 figures and PFD sweep table are the same, except ``bbpd_tau_ps`` (3.003 to 2.997 ps, 0.20 %) and ``bbpd_resolve_ps`` (0.06 %). The DAC bench's figures are the same except ``fine_dnl_lsb`` (-0.238 to -0.2407 LSB, 1.13 %) and ``fine_inl_lsb`` (0.07 %), and 53 of the steering bench's 61 figures are the same, the other eight moving by 0.15 to 2.5 % at the femtosecond level (``drift_high_ps`` 0.009504 to 0.009739 ps) or by 0.25 to 0.28 % in two spreads. The files take the supply and clock levels from the corner's parameters, where the former decks wrote them as numbers, and the two differ in the last bit. A deck with every value written as a number gave the former BBPD edge exactly.
 
 The model bench at tt (``signoff sim signoff/watchlock.toml model``, schematic fit and model) was run before and after its files, from the same netlists. Every fitted parameter is the same except ``share_down`` (0.1105 to 0.11049, 0.009 %), because the pulse-pair file also takes its code and pulse levels from ``vdd``, which moved the clock edges by about 2 fs. Written with numbers, that file gives the former waveform bit for bit. The step changes the sequence of BBPD decisions in the jitter transfer and ramp runs, and every printed figure that moved is listed in the following table. The fine spans, the ramp slips and the cold starts are unchanged, and with the former ``share_down`` the new files print every figure of the earlier run exactly.
 
@@ -468,6 +474,8 @@ ramp_error_ps, N = 14, -40 to +125 °C   2.71      2.74      +1.1 %
 cpu_model_s                             216.1     218.8     +1.2 %
 cpu_s                                   454.3     444.7     -2.1 %
 ======================================  ========  ========  =========
+
+The loop bench was run at tt before and after its files, from the same netlists (``signoff sim signoff/watchlock.toml loop --corner tt``, schematic). Its 14 preset and model steering figures are the same, but 41 of the other 55 moved, 36 of them by more than 0.1 %. The settling run's early share went from 0.725 to 0.625 and its held error from 2.285 to 2.111 ps, the run from lock held 3.401 ps against 3.412 ps, β up went from 0.1092 to 0.1105, and the model agreement from 11.74 to 11.81 %. The files hold the former circuits, but their sources drive the dividers' leg code and the operating point's codes where the former decks tied those ports to the rails, which moves floating divider nodes of the held state by up to 2.7 mV and one node of the settling run's state by 1 µV, and their run values reach ngspice through ``.param``, which can change the last bit. The BBPD's decisions carry such changes through the closed-loop runs, so that the settling run from the former state, with only the ``.param`` values of its file, read a settled error of 0.4184 ps against 0.4172 ps. With every value written as a number and the code ports tied to the rails, every deck reproduced the former waveforms exactly, and the whole bench its 69 figures other than CPU time.
 
 6 Open items
 ============
