@@ -64,7 +64,7 @@ Two commands do all the work on a fresh machine with the tools below:
 | `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
-Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, 24 to 30 minutes of CPU. `make wireload` runs every bench at tt, ss and ff with the wire load on every local net doubled, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make mismatch` runs the seeded mismatch bench at tt; the first two record their figures in build/wireload and build/crossings, and `python3 scripts/corner_table.py` prints the datasheet's tables from them. `make tb TB=ring` runs one testbench file of benches/ alone at tt.
+Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, 24 to 30 minutes of CPU. `make wireload` runs every bench at tt, ss and ff with the wire load on every local net doubled, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make mismatch` runs the seeded mismatch bench at tt; the first two record their figures in build/wireload and build/crossings, and `python3 scripts/corner_table.py` prints the datasheet's tables from them. `make tb TB=ring` runs one testbench file of benches/ alone at tt, and refuses a file that includes a piece that its bench writes at each run, such as tb_loop.sp.
 
 ## Tools
 
@@ -75,7 +75,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI interface
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit per block, and watchlock.sp, the top level that connects them |
-| benches/ | the block testbench files (tb_*.sp), and the Python benches that set them, sweep, fit and measure; the loop, model and mismatch benches |
+| benches/ | the testbench files of every bench (tb_*.sp), and the Python benches that set them, sweep, fit and measure; the loop, model and mismatch benches |
 | rtl/ | the SystemVerilog logic |
 | model/ | the phase-domain model (Verilog-A oscillator, loop deck, logic wrapper), the logic's d_cosim hook, its build script and the behavioural closed loop |
 | watchlock/ | the bench package: corners, ngspice runs and their log checks, rawfile reader, measurements, kit cells, and the figures that the loop and model benches judge |
