@@ -451,7 +451,7 @@ def model_params(ctx, preset):
     with ThreadPoolExecutor(2) as pool:
         decisions = pool.submit(model_fit.bbpd_both, detectors_at)
         excess, overlap = model_fit.pfd_excess(detectors_at, overlap=True)
-        shares, detail = model_fit.steer_short_run(folder, lines, preset.current, law,
+        shares, detail = model_fit.steer_short_run(folder, preset.current, law,
                                                    (preset.band, preset.fine), overlap)
         detectors = model_fit.detector_params(*decisions.result())
         detectors["pfd"].update(excess)

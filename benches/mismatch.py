@@ -267,7 +267,7 @@ def lock_params(ctx, beside):
         excess, overlap = model_fit.pfd_excess(detector_bench, overlap=True)
         measured = model_fit.ring_end(model_fit.folder(ctx, "ring"), lines, ctx.header, temp)
         current = measured["levels"][model_fit.MID_CODE]["iosc"]
-        shares, _ = model_fit.steer_short_run(ctx, lines, current, measured["law"], model_fit.MID_CODE, overlap)
+        shares, _ = model_fit.steer_short_run(ctx, current, measured["law"], model_fit.MID_CODE, overlap)
         detector = model_fit.detector_params(*decisions.result())
         other = other.result()
     detector["pfd"].update(excess)
