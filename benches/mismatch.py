@@ -340,8 +340,10 @@ def spur_run(params, preset, code, error_ps, folder):
     record = (cycles - JUDGED_CYCLES) * model.T_REF
     f_ref = model.F_REF_GHZ * 1e9
     held = model.held_levels(run)
+    # The preset run's fine ceiling is replaced by SPUR_STEP, and the
+    # truncation tolerance stays the coarse one that the spur was read at.
     deck_path = model.write_deck(params, run, folder, t_max=f"{SPUR_STEP:.3e}", t_sample=f"{record:.6e}",
-                                 interpolate=0)
+                                 interpolate=0, truncation=model.XTRTOL)
     deck = deck_path.read_text()
     edits = [(".tran {t_ref} {t_stop} {t_sample} {t_max} uic",
               f"Bout out 0 V = sin(2*pi*{RATIO}*({f_ref:.6e}*time - v(phi)*1e-12*{f_ref:.6e}))\n"
