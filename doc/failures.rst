@@ -296,3 +296,28 @@ F51 PFD held in reset under mismatch
 ====================================
 
 Under the threshold draws of seed 11 the mismatch bench's detector decks found the PFD's operating point with ``dn`` asserted and ``up`` unable to rise, and the set-up cycle did not clear it. An .ic on the PFD's nodes now starts it idle in those decks. The detectors bench's own decks would meet the same hazard under mismatch; they run without draws and were not changed.
+
+F52 Divider window under doubled wire loads, not mended
+=======================================================
+
+The misses of F49 are mostly start-up failures. The points read at wscale = 2 at 5.3 GHz (ff, -40 °C) and at 8.313 GHz (tt and ss, 125 °C) divide by 2 once they have settled, and their wrong output periods lie within their first 10 input cycles, some of them past the bench's 3 cycles of settling. At ff, -40 °C with leg code 4 the settled window at wscale = 2 reaches down to 4.69 GHz, but the decks at 5.30, 5.32 and 5.36 GHz each hold a /1 period that starts after the settling (3.3 input cycles in at 5.30 GHz, 4.2 at 5.36 GHz). The core then still carries the extra edges of its power-up, and an edge that returns to ``a`` while the gate is open toggles ``b`` twice in one phase. At 8.313 GHz and 125 °C the core divides by 3 in two of its first four output periods (tt and ss) and by 2 from then on, because the delay elements' source nodes start empty and the first cycles are slow.
+
+The wire load was doubled on single groups of nets at wscale = 1, in a scratch copy of the cell. At ff, -40 °C (code 4, 12 points from 4.90 to 5.77 GHz) the last wrong period of every deck starts within 0.49 input cycles at wscale = 1, and 2 points fail at wscale = 2. Doubling ``b``, ``c1`` or ``c2`` alone fails 1 or 2 points, and ``a`` alone delays one deck's last wrong period to 2.31 cycles. The clock driver nets, the source nodes, the stack nodes, the leg decode and ``o1`` change nothing. At tt, 125 °C (code 4, 8 points from 8.00 to 8.88 GHz) the first failure is at 8.748 GHz at wscale = 1 and at 8.091 GHz at wscale = 2. Doubling ``a``, ``b`` or ``c2`` alone moves it to 8.120 to 8.242 GHz, with passing points above it, and ``c1``, the clock driver nets and the stack nodes do not move it. The start-up is thus moved by the loads of the ring's own nets around the transmission gate, and irregularly in frequency. The settled window also narrows at 125 °C: at tt with code 4 the core divides by 3 once settled from 8.336 GHz at wscale = 2, against 8.748 GHz at wscale = 1.
+
+The attempts are listed in the following table. Each was judged at the points that the bench must pass to hold its present edges at wscale = 1 and half its margin at wscale = 2, with the trim of the bench (scratch cells, divider bench decks), and two by the bench itself.
+
+==========================================  ====================================================================
+Change                                      Result
+==========================================  ====================================================================
+gate 4 fins each                            ff, -40 °C: code 4 lands at 4.22 GHz (125 °C), free 5.361 GHz, low 5.041 GHz (bench)
+gate 4 fins, turn-on slow, turn-off fast    ff, -40 °C: low 4.667 and 4.406 GHz (wscale 1, 2), tt and ss, 125 °C at wscale 2: code 3 and 7, high 7.797 and 7.600 GHz (bench)
+gate 3 fins each                            ff, -40 °C: code 4 at 4.15 GHz, fails 4.851 GHz (wscale 1), ss, 125 °C fails 7.999 GHz (wscale 2)
+gate 4 fins, inverters 104 fins             ff, -40 °C and ss, 125 °C hold, tt, 125 °C fails 8.313 GHz at both wire loads
+as above, series pairs 2 fins               tt, 125 °C still fails 8.313 GHz (wscale 1)
+NMOS gate 4 fins, inverters 104 fins        ff, -40 °C: holes at 4.945 GHz and below (wscale 1)
+turn-off fast (6-fin series pairs)          ff, -40 °C holds, ss, 125 °C fails 8.639 GHz (wscale 1) and 7.600 GHz (wscale 2)
+as above, PMOS base 8 fins                  tt and ss, 125 °C fail 8.313 and 7.407 GHz (wscale 1, 2)
+series pairs 5 fins                         see below
+==========================================  ====================================================================
+
+With series pairs of 5 fins in the phase drivers the divider bench was run at every corner and wire load (``signoff sim ... divider``, and at ss with wscale = 1 the same bench on the scratch cell). At wscale = 2 every row holds, with low edges of 4.851, 4.758 and 4.667 GHz (tt, ss, ff, -40 °C) and high edges of 8.155, 7.897 and 8.313 GHz (tt, ss, ff, 125 °C), so the high edge at ss keeps less than half its margin (7.999 GHz with the cell as it is). At wscale = 1 the figures at tt and ff do not move and the high edge at ss rises to 8.978 GHz, but at ss, -40 °C the point at 5.3 GHz divides by 1 and 2 in turn and the low edge reads 5.336 GHz, a miss. The shorter window also lowers the reach of /3 above the hot top from 1.06, 1.06 and 1.08 to 1.02, 1.02 and 1.04 times the top (tt, ss, ff, points 2 % apart), and with those spans in the model the logic bench reads 6 failures, the first in its case "hot ring, /3 above B_START, N = 18", where band 31 at mid code no longer divides by 3 (pytest, tests/test_logic.py). The cell was therefore left as it is, and the divider remains open (signoff/pending, wireload_divider).
