@@ -352,7 +352,7 @@ The report on doubled wire loads, the runs at the crossings of the ranges and th
      - high
      - With every local net's wire load doubled, the divider at ff, -40 °C, trimmed at 125 °C to leg code 4, divides by 1 and 2 in turn at 5.3 GHz, and its window starts at 5.372 GHz. At tt and ss, 125 °C, the high edge falls to 7.999 GHz, which loses more than half its margin over 7.6 GHz (doc/failures.rst, F49).
      - Not fixed yet. The window must hold 5.3 to 7.6 GHz with doubled loads at every corner and temperature end, with the code trimmed at the other end.
-     - Divider bench at tt, ss and ff with wscale = 2 (``make wireload``, datasheet section 4.5); signoff/pending, wireload_divider.
+     - Divider bench at tt, ss and ff with wscale = 2 (``make wireload``, datasheet section 4.5). The misses are start-up transients that last past the bench's 3 settling cycles, moved by the loads on ``a``, ``b`` and ``c2``, and nine sizings of the gate, its drivers, the inverters and the base did not hold every row at both wire loads (doc/failures.rst, F52); signoff/pending, wireload_divider.
    * - DR47
      - medium
      - With doubled loads at ss the BBPD's decision lies 4.07 ps from the PFD's zero (1.71 ps at wscale = 1), the PFD's reset overlap is 31.5 ps against the plan's 14 to 26 ps, and the model fit's bisection of the BBPD's flip over -3 to +3 ps stopped the loop bench (F46).

@@ -321,3 +321,8 @@ series pairs 5 fins                         see below
 ==========================================  ====================================================================
 
 With series pairs of 5 fins in the phase drivers the divider bench was run at every corner and wire load (``signoff sim ... divider``, and at ss with wscale = 1 the same bench on the scratch cell). At wscale = 2 every row holds, with low edges of 4.851, 4.758 and 4.667 GHz (tt, ss, ff, -40 °C) and high edges of 8.155, 7.897 and 8.313 GHz (tt, ss, ff, 125 °C), so the high edge at ss keeps less than half its margin (7.999 GHz with the cell as it is). At wscale = 1 the figures at tt and ff do not move and the high edge at ss rises to 8.978 GHz, but at ss, -40 °C the point at 5.3 GHz divides by 1 and 2 in turn and the low edge reads 5.336 GHz, a miss. The shorter window also lowers the reach of /3 above the hot top from 1.06, 1.06 and 1.08 to 1.02, 1.02 and 1.04 times the top (tt, ss, ff, points 2 % apart), and with those spans in the model the logic bench reads 6 failures, the first in its case "hot ring, /3 above B_START, N = 18", where band 31 at mid code no longer divides by 3 (pytest, tests/test_logic.py). The cell was therefore left as it is, and the divider remains open (signoff/pending, wireload_divider).
+
+F53 Wire loads missing on the detector inputs
+=============================================
+
+The top level carried a wire load on every net inside it except its ports ``ref``, ``div_clk`` and ``early``, which run from the reference input and the counter to the PFD, the bang-bang detector and the logic. The detectors, steering and mismatch decks drove ``ref`` and ``div`` through kit inverters with no wire load either, and their route loads on the PFD and BBPD outputs were fixed at 0.5 fF, so the doubled wire loads of section 4.5 of the datasheet left all of these unchanged. The counter deck of the divider bench loaded ``div_clk`` with a fixed 3 fF in place of the PFD and the bang-bang detector. Each of these nets now carries 0.15 fF times wscale, the route loads are 0.5 fF times wscale, and the counter deck drives the PFD and the bang-bang detector themselves. In the counter deck at tt the divided edge then comes 32.8 ps after its input edge against 39.8 ps with 3 fF, so the real inputs load it less. The detectors bench at tt moved by at most 0.9 % (``pd_offset_ps`` -0.8665 to -0.8741 ps, ``pfd_overlap_ps`` 19.22 to 19.20 ps).
