@@ -301,7 +301,7 @@ cold_start       ss      0         0       0         0       0
 cold_start       ff      0         0       0         0       0
 ===============  ======  ========  ======  ========  ======  ======  =========
 
-The margin is the distance to the nearer limit in the row's unit, and the move is the margin at wscale 2 less that at wscale 1. The figures at wscale 1 are from the clean-clone CI of a474f95 (the loop at ff from that of af27c2e: held 2.64 ps, spur -55.6 dBc, model_error_pct 14.40 %, because that CI was stopped before the loop at ff ended). Two rows of the divider lose more than half their margin and one is missed. At ff, -40 °C the window starts at 5.372 GHz, over 5.3 GHz, with the leg code 4 trimmed at 125 °C as at wscale 1, and at tt and ss, 125 °C the high edge falls to 7.999 GHz (doc/failures.rst, F49). The divider is not mended yet (signoff/pending, wireload_divider). The loop holds its rows at every corner with doubled loads: its held error, spur, power and model agreement move by less than half their margins. The model's bandwidth at ff falls from 11.20 to 11.41 MHz to 9.77 to 10.02 MHz, because the ring's gain falls with the heavier nets.
+The margin is the distance to the nearer limit in the row's unit, and the move is the margin at wscale 2 less that at wscale 1. The figures at wscale 1 are from the clean-clone CI of a474f95 (the loop at ff from that of af27c2e: held 2.64 ps, spur -55.6 dBc, model_error_pct 14.40 %, because that CI was stopped before the loop at ff ended). Two rows of the divider lose more than half their margin and one is missed. At ff, -40 °C the window starts at 5.372 GHz, over 5.3 GHz, with the leg code 4 trimmed at 125 °C as at wscale 1, and at tt and ss, 125 °C the high edge falls to 7.999 GHz (doc/failures.rst, F49). The misses are start-up transients that last past the bench's 3 settling cycles, moved by the wire loads on the core's nodes ``a``, ``b`` and ``c2``. Settled, the window at ff, -40 °C starts at 4.69 GHz, and at tt, 125 °C the settled top falls from 8.748 to 8.336 GHz. Nine sizings of the gate, its phase drivers, the inverters and the base were tried, and none held every row at both wire loads (doc/failures.rst, F52), so the divider is not mended yet (signoff/pending, wireload_divider). The loop holds its rows at every corner with doubled loads: its held error, spur, power and model agreement move by less than half their margins. The model's bandwidth at ff falls from 11.20 to 11.41 MHz to 9.77 to 10.02 MHz, because the ring's gain falls with the heavier nets.
 
 The block figures without a row are listed against the plan's targets in the following table. The figures at wscale 1 are from ``make wireload`` at the same netlists, apart from the steering bench at tt (the bench at tt before its testbench files, section 5.1) and at ff (doc/oscillator.rst, section 3.3).
 
