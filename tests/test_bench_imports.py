@@ -28,13 +28,19 @@ def test_every_bench_listed():
     assert {"loop", "mismatch", "model", "model_fit", "ring", "steer"} <= set(BENCHES)
 
 
-def _references(name):
-    """Names that a bench reads from the other benches it imports, as (module, name)."""
-    text = (ROOT / "benches" / f"{name}.py").read_text()
+def _aliases(text):
+    """Names under which a bench imports the other benches, to the bench's name."""
     aliases = {}
     for match in re.finditer(r"^import (\w+)(?: as (\w+))?", text, re.MULTILINE):
         if match.group(1) in BENCHES:
             aliases[match.group(2) or match.group(1)] = match.group(1)
+    return aliases
+
+
+def _references(name):
+    """Names that a bench reads from the other benches it imports, as (module, name)."""
+    text = (ROOT / "benches" / f"{name}.py").read_text()
+    aliases = _aliases(text)
     # a file name such as "model_fit.py" in a string is not a reference
     return sorted({(module, attr) for alias, module in aliases.items()
                    for attr in re.findall(rf"\b{alias}\.(\w+)", text) if attr != "py"})
@@ -50,10 +56,7 @@ def test_bench_reads_only_names_its_neighbours_define(name):
 def _calls(name):
     """Calls of a neighbour bench's functions, as (module, function, positional count, keywords, line)."""
     text = (ROOT / "benches" / f"{name}.py").read_text()
-    aliases = {}
-    for match in re.finditer(r"^import (\w+)(?: as (\w+))?", text, re.MULTILINE):
-        if match.group(1) in BENCHES:
-            aliases[match.group(2) or match.group(1)] = match.group(1)
+    aliases = _aliases(text)
     found = []
     for node in ast.walk(ast.parse(text)):
         # pool.submit(module.function, args...) passes the arguments on
