@@ -87,46 +87,42 @@ model_error_pct, the figure of the row model_agreement, is the larger of the two
 4.1.3 Figures
 ~~~~~~~~~~~~~
 
-The figures at each corner are listed in the following table, from the loop bench's run at each corner in the clean-clone CI of af27c2e (steering sinks of 4 over 3 fins, model shares fitted side by side, section 5; ``python3 benches/loop.py --corner X``).
+The figures at each corner are listed in the following table, from the loop bench's run at each corner in the clean-clone CI of f9f16ae (section 5; ``signoff run``, the sign-off bench ``loop``; ``python3 benches/loop.py --corner X`` runs one corner alone). The settling run is schematic with a behavioural ring and dividers, and every other run is schematic.
 
-=====================================  ===============  ===============  ===============  ===============
-Figure                                 tt               ss               ff               Limit
-=====================================  ===============  ===============  ===============  ===============
-Held error, last 40 cycles (settling)  2.29 ps          5.46 ps          2.64 ps          under 20 ps
-Settled error, mean (settling)         0.42 ps          -1.43 ps         0.86 ps
-Early decisions, share (settling)      0.725            0.950            0.425
-Slipped cycles, three transistor runs  0                0                0                0
-Share removed a cycle, run from lock   0.178            0.172            0.143            at least 0.03
-β up, stepped runs (transistors)       0.109            0.092            0.110            at least 0.03
-β down, stepped runs (transistors)     0.142            0.155            0.133            at least 0.03
-Common point less settled error        2.36 ps          3.15 ps          4.49 ps
-β up, stepped runs (model)             0.101            0.087            0.109
-β down, stepped runs (model)           0.150            0.139            0.134
-Stepped comparison                     7.28 %           10.46 %          0.96 %
-Settling comparison                    11.74 %          11.95 %          14.40 %
-τ, settling run and model              24.4, 21.5 ns    28.6, 25.2 ns    23.8, 20.3 ns
-e∞ difference, model less settling     4.75 ps          7.56 ps          4.04 ps
-Model error (model_error_pct)          11.74 %          11.95 %          14.40 %          under 20 %
-Reference spur (run from lock)         -57.9 dBc        -54.9 dBc        -55.6 dBc        under -35 dBc
-Supply power (run from lock)           1.83 mW          1.64 mW          2.29 mW          under 20 mW at tt
-Frequency offset (run from lock)       -0.010 %         -0.012 %         -0.013 %         within 0.05 %
-Preset band, fine code                 22, 274.64       22, 242.91       22, 193.18
-Fine LSB at the preset                 3.552 MHz        3.585 MHz        3.462 MHz
-γ over the wide code pair              1.019            0.972            1.032
-Leg code trimmed at the corner         5                11               2
-Steering shares up, down (model)       0.094, 0.105     0.084, 0.094     0.095, 0.110
-Settling run ceiling                   10 ps            10 ps            10 ps
-CPU: preset, model, settling run       82, 85,          92, 81,          68, 123,
-                                       219 s            206 s            248 s
-CPU: runs from lock, -5, +20, -20 ps   323, 235,        308, 219,        385, 286,
-                                       240 s            221 s            282 s
-CPU: state, alignment, judging         45 s             43 s             49 s
-CPU, whole bench                       1230 s           1171 s           1440 s           30 minutes
-=====================================  ===============  ===============  ===============  ===============
+=====================================  =================  =================  =================  =================
+Figure                                 tt                 ss                 ff                 Limit
+=====================================  =================  =================  =================  =================
+Held error, last 40 cycles (settling)  2.29 ps            5.68 ps            2.55 ps            under 20 ps
+Settled error, mean (settling)         0.29 ps            -1.67 ps           0.77 ps
+Early decisions, share (settling)      0.725              1.000              0.425
+Share removed a cycle, run from lock   0.185              0.171              0.044              at least 0.03
+β up, stepped runs (transistors)       0.105              0.094              0.113              at least 0.03
+β down, stepped runs (transistors)     0.146              0.152              0.135              at least 0.03
+Common point less settled error        1.99 ps            3.32 ps            -2.53 ps
+β up, stepped runs (model)             0.100              0.088              0.108
+β down, stepped runs (model)           0.150              0.138              0.134
+Stepped comparison                     4.56 %             9.23 %             4.40 %
+Settling comparison                    11.65 %            12.04 %            13.96 %
+τ, settling run and model              24.4, 21.6 ns      28.6, 25.2 ns      23.7, 20.4 ns
+e∞ difference, model less settling     4.92 ps            7.66 ps            4.27 ps
+Model error (model_error_pct)          11.65 %            12.04 %            13.96 %            under 20 %
+Reference spur (run from lock)         -57.5 dBc          -55.0 dBc          -47.5 dBc          under -35 dBc
+Supply power (run from lock)           1.83 mW            1.64 mW            2.29 mW            under 20 mW at tt
+Frequency offset (run from lock)       -0.010 %           -0.012 %           -0.007 %           within 0.05 %
+Preset band, fine code                 22, 274.64         22, 242.91         22, 193.18
+Fine LSB at the preset                 3.552 MHz          3.585 MHz          3.462 MHz
+γ over the wide code pair              1.019              0.972              1.032
+Leg code trimmed at the corner         5                  11                 2
+Steering shares up, down (model)       0.094, 0.105       0.085, 0.094       0.094, 0.109
+Settling run ceiling                   10 ps              10 ps              10 ps
+CPU: preset, model, settling run       117, 120, 316 s    135, 114, 284 s    91, 160, 321 s
+CPU: runs from lock, -5, +20, -20 ps   355, 247, 252 s    326, 234, 229 s    391, 297, 286 s
+CPU, whole bench                       1464 s             1366 s             1647 s             30 minutes
+=====================================  =================  =================  =================  =================
 
-The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. The early decisions over the settling run's judged cycles are one-sided, with runs of up to 38 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit.
+The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. The early decisions over the settling run's judged cycles are one-sided (every one early at ss), with runs of up to 40 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit. In the clean-clone CI of f9f16ae the run from lock at ff settles about 2.5 ps below the settling run's error, where the stepped runs' common point also lies, so it removes only 0.044 of its error a cycle about that error (0.143 in the clean-clone CI of af27c2e) and reads a spur of -47.5 dBc (-55.6 dBc there). Between the two CIs the circuits changed only by the wire loads on ``ref``, ``div_clk`` and ``early`` (doc/failures.rst, F53), and the benches by the testbench files (section 5.1), and the move was not separated between the two.
 
-On transistors the stepped runs remove 0.109 (tt), 0.092 (ss) and 0.110 (ff) of a positive error a cycle (up path) and 0.142, 0.155 and 0.133 of a negative one, about a common point 2.4 to 4.5 ps above the settling run's error. The model removes 0.101, 0.087 and 0.109 up and 0.150, 0.139 and 0.134 down, so the stepped comparison reads 7.28 % (tt), 10.46 % (ss) and 0.96 % (ff). The up and down paths of the transistor loop differ by 17 to 41 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.95 to 0.99 above its zero and 1.23 to 1.35 below it, against about 1.3 on both sides in the detector decks, so that gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison reads 11.74 % (tt), 11.95 % (ss) and 14.40 % (ff), and model_error_pct, the larger of the two, is 11.74 %, 11.95 % and 14.40 %, so the row model_agreement is met at every corner. The model still settles faster than the settling run, whose behavioural ring answers a steering pulse about 6 % less than the transistor ring (F45); against the whole transistor run on the same 100 ps step it agrees within 2.6 % (section 4.1.4). With the shares fitted through one intercept shared by both sides, the same bench read model_error_pct of 19.40 %, 21.80 % and 21.55 % in the clean-clone CI of 944a910, and with the first steering source 20.0 %, 32.92 % and 25.74 % (F37).
+On transistors the stepped runs remove 0.105 (tt), 0.094 (ss) and 0.113 (ff) of a positive error a cycle (up path) and 0.146, 0.152 and 0.135 of a negative one, about a common point 2.0 and 3.3 ps above the settling run's error at tt and ss and 2.5 ps below it at ff. The model removes 0.100, 0.088 and 0.108 up and 0.150, 0.138 and 0.134 down, so the stepped comparison reads 4.56 % (tt), 9.23 % (ss) and 4.40 % (ff). The up and down paths of the transistor loop differ by 16 to 38 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.97 to 1.00 above its zero and 1.21 to 1.33 below it, against about 1.3 on both sides in the detector decks, so that gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison reads 11.65 % (tt), 12.04 % (ss) and 13.96 % (ff), and model_error_pct, the larger of the two, is 11.65 %, 12.04 % and 13.96 %, so the row model_agreement is met at every corner. The model still settles faster than the settling run, whose behavioural ring answers a steering pulse about 6 % less than the transistor ring (F45); against the whole transistor run on the same 100 ps step it agrees within 2.6 % (section 4.1.4). With the shares fitted through one intercept shared by both sides, the same bench read model_error_pct of 19.40 %, 21.80 % and 21.55 % in the clean-clone CI of 944a910, and with the first steering source 20.0 %, 32.92 % and 25.74 % (F37).
 
 The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by a run of the loop bench at tt on the code of af27c2e (``make loop``), whose figures equal the CI's above (the settling run, the run from lock and both stepped runs).
 
@@ -184,7 +180,7 @@ Logic bench                            0 of 787 failed   ``benches/logic.py``   
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
 
-The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider``, ``signoff sim signoff/watchlock.toml divider``). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each walk also simulates its own limit, 5.3 or 7.6 GHz, among its steps. Each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window. A centre that fails to divide reads as 6.350 GHz for both edges, which fails both rows.
+The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider`` in the clean-clone CI of f9f16ae, ``signoff sim signoff/watchlock.toml divider`` for one run). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each walk also simulates its own limit, 5.3 or 7.6 GHz, among its steps. Each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window. A centre that fails to divide reads as 6.350 GHz for both edges, which fails both rows.
 
 ======  ========  ========  ===========  ============  ==============
 Corner  Read at   Leg code  Low (GHz)    High (GHz)    Counter margin
@@ -202,17 +198,17 @@ The limits are a window from at most 5.3 GHz to at least 7.6 GHz, and a counter 
 4.3 Ring
 --------
 
-The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring``, ``signoff sim signoff/watchlock.toml ring``). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, the worst over the bands that serve 5.6 to 7.2 GHz at that corner, and is printed by the run at -40 °C. The figures are listed in the following table.
+The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring`` in the clean-clone CI of f9f16ae, ``signoff sim signoff/watchlock.toml ring`` for one run). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, the worst over the bands that serve 5.6 to 7.2 GHz at that corner, and is printed by the run at -40 °C. The figures are listed in the following table.
 
 ======  ========  =========  ==========  ===========  ============  ========  =======
 Corner  Temp      Low (GHz)  High (GHz)  Overlap (%)  γ             D (%)     CPU (s)
 ======  ========  =========  ==========  ===========  ============  ========  =======
-tt      -40 °C    2.59       9.97        25.7         0.98 to 1.07  -1.81     187
-tt      125 °C    2.47       9.85        26.2         0.98 to 1.17            76
-ss      -40 °C    2.70       9.81        24.4         0.92 to 1.06  3.18      171
-ss      125 °C    2.64       9.29        21.6         0.91 to 1.14            68
-ff      -40 °C    2.62       10.29       26.7         1.01 to 1.08  -3.09     224
-ff      125 °C    2.49       10.50       28.7         1.02 to 1.19            57
+tt      -40 °C    2.59       9.97        25.7         0.98 to 1.07  -1.81     231
+tt      125 °C    2.47       9.85        26.2         0.98 to 1.17            99
+ss      -40 °C    2.70       9.81        24.4         0.92 to 1.06  3.18      221
+ss      125 °C    2.64       9.29        21.6         0.91 to 1.14            91
+ff      -40 °C    2.62       10.29       26.7         1.01 to 1.08  -3.09     278
+ff      125 °C    2.49       10.50       28.7         1.02 to 1.19            97
 ======  ========  =========  ==========  ===========  ============  ========  =======
 
 The tuning curves of the same runs, frequency against band at fine code 256 and against fine code on bands 0, 16 and 31, are plotted in doc/plots/tuning_curves.png (schematic, ring bench in the clean-clone CI of a474f95, drawn by ``scripts/plot_tuning.py``).
@@ -222,25 +218,25 @@ The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 
 4.4 Model
 ---------
 
-The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, the sign-off bench ``model`` at each corner in the clean-clone CI of af27c2e, ``python3 benches/model.py --corner X``). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
+The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, the sign-off bench ``model`` at each corner in the clean-clone CI of f9f16ae, ``python3 benches/model.py --corner X`` for one corner). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
 
 =====================================  ==========  ==========  ==========  =================
 Figure                                 tt          ss          ff          Limit
 =====================================  ==========  ==========  ==========  =================
-Fine span over drift, worst band       4.93        5.97        3.09        at least 1
-Bandwidth, lowest                      10.03 MHz   8.93 MHz    11.20 MHz   6 to 12 MHz
-Bandwidth, highest                     10.29 MHz   9.05 MHz    11.41 MHz   6 to 12 MHz
-Peaking, largest                       0.35 dB     0.68 dB     0.45 dB     under 1.5 dB
-Ramp error, largest                    2.76 ps     3.51 ps     2.63 ps     under 50 ps
+Fine span over drift, worst band       4.93        5.97        3.10        at least 1
+Bandwidth, lowest                      9.82 MHz    9.33 MHz    11.09 MHz   6 to 12 MHz
+Bandwidth, highest                     9.92 MHz    9.53 MHz    11.36 MHz   6 to 12 MHz
+Peaking, largest                       0.47 dB     0.54 dB     0.37 dB     under 1.5 dB
+Ramp error, largest                    2.82 ps     3.54 ps     2.63 ps     under 50 ps
 Slips in the ramps                     0           0           0           0
 Cycles to LOCK, N = 14, 16, 18         10251,      11147,      9739,
                                        8459,       10251,      7947,
                                        10123       9867        7179
 Cold starts that fail (own row)        0           0           0           0
-CPU, whole bench                       394 s       381 s       414 s
+CPU, whole bench                       532 s       501 s       562 s
 =====================================  ==========  ==========  ==========  =================
 
-The bandwidth lies within 15 % of the 12 MHz limit at ff (11.41 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, the transistor loop's β up at ss is 0.092 (section 4.1.3), and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). Both the model bench and the loop bench's model take their steering shares from pulse pairs of the PFD's overlap plus 2 to 10 ps, each side on a line of its own (section 4.1, doc/failures.rst, F45); from one 100 ps pulse of each source, as before, the model bench read bandwidths of 10.06 to 10.18 MHz (tt), 9.46 to 9.59 MHz (ss) and 11.12 to 11.41 MHz (ff) in the clean-clone CI of 944a910.
+The bandwidth lies within 15 % of the 12 MHz limit at ff (11.36 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, the transistor loop's β up at ss is 0.094 (section 4.1.3), and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). Both the model bench and the loop bench's model take their steering shares from pulse pairs of the PFD's overlap plus 2 to 10 ps, each side on a line of its own (section 4.1, doc/failures.rst, F45); from one 100 ps pulse of each source, as before, the model bench read bandwidths of 10.06 to 10.18 MHz (tt), 9.46 to 9.59 MHz (ss) and 11.12 to 11.41 MHz (ff) in the clean-clone CI of 944a910.
 
 4.5 Doubled wire loads
 ----------------------
@@ -383,36 +379,37 @@ The mismatch bench (sign-off bench ``mismatch``, ``make mismatch``) draws a thre
 ==================================  =================  ========================
 Figure                              Value              Limit
 ==================================  =================  ========================
-Reference spur, worst of 20 seeds   -43.84 dBc (19)    under -35 dBc
+Reference spur, worst of 20 seeds   -44.48 dBc (15)    under -35 dBc
 Fine DNL, worst of 20 seeds         -0.4926 LSB (0)    above -1 LSB
-PFD-to-BBPD offset, seeds           -5.03 to +6.61 ps
-Up against dn current, seeds        -20.7 to +33.4 %
-CPU                                 685 s              5 minutes (plan)
+PFD-to-BBPD offset, seeds           -5.13 to +7.24 ps
+Up against dn current, seeds        -21.2 to +33.1 %
+CPU                                 393 s              5 minutes (plan)
 ==================================  =================  ========================
 
-The figures are from the bench at tt on the development machine, before its DAC point was moved to the DAC bench's testbench file and its deck constants into the bench; the seed of each worst figure is in parentheses. The offsets and the up-to-dn currents are from the bench's first form, and the later form read the five worst seeds' spurs within 0.2 to 1.1 dB of it. The worst spur leaves 8.8 dB of margin, and every seed's DNL stays above -0.5 LSB. The bench costs more than the plan's 5 minutes, mostly in its model fit and its detector decks (signoff/pending, mismatch_cpu).
+The figures are from the bench at tt in the clean-clone CI of f9f16ae, with the wire loads of F53 on the detector decks' inputs; the seed of each worst figure is in parentheses. The worst spur leaves 9.5 dB of margin, and every seed's DNL stays above -0.5 LSB. The bench took 393 s of CPU there, 164 s of it in its model fit from lock and the nominal detector decks, against the plan's 5 minutes (signoff/pending, mismatch_cpu).
 
 5 Verification cost
 ===================
 
-The CPU time of each bench run in the clean-clone CI of 5ffc8cb (steering sinks of 4 over 3 fins, the loop bench with its runs stepped from lock, the model's shares fitted side by side) is listed in the following table, beside the clean-clone CI of af27c2e, whose benches ran the same code. Each figure is the bench's own printed cpu_s, which counts the simulators it waited for. Later commits changed only documents and signoff/pending.
+The CPU time of each bench run in the clean-clone CI of f9f16ae is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators that it waited for. The faults run after every bench has ended, each on a copy of the project.
 
-======================  ===========  =======================================  ============  ============
-Bench                   Runs in CI   CPU a run, CI of 5ffc8cb                 All, 5ffc8cb  All, af27c2e
-======================  ===========  =======================================  ============  ============
-ring                    6            72 s (ss, 125 °C) to 226 s (ff, -40 °C)  787 s         826 s
-divider                 6            124 to 146 s                             804 s         657 s
-model                   3            418 to 492 s                             1343 s        1188 s
-loop                    3            1722 s (tt), 1626 s (ss), 2001 s (ff)    5350 s        3841 s
-logic                   1            84 s                                     84 s          68 s
-divider_phases fault    6            32 to 136 s                              542 s         414 s
-leg_wrap fault          1            91 s                                     91 s          70 s
-steer_mirror fault      3            512 to 569 s                             1625 s        1272 s
-======================  ===========  =======================================  ============  ============
+======================  ===========  =======================================  ============
+Bench                   Runs in CI   CPU a run                                All
+======================  ===========  =======================================  ============
+loop                    3            1464 s (tt), 1366 s (ss), 1647 s (ff)    4477 s
+model                   3            532 s (tt), 501 s (ss), 562 s (ff)       1594 s
+mismatch                1            393 s (tt)                               393 s
+ring                    6            91 s (ss, 125 °C) to 278 s (ff, -40 °C)  1017 s
+divider                 6            144 to 167 s                             951 s
+logic                   1            95 s                                     95 s
+steer_mirror fault      3            421 to 453 s                             1319 s
+divider_phases fault    6            33 to 109 s                              467 s
+leg_wrap fault          1            75 s                                     75 s
+======================  ===========  =======================================  ============
 
-The CI of 5ffc8cb took 37.3 minutes of wall time on 8 cores and 182.8 minutes of CPU (user and system time of ``.ci/run`` and everything it waited for, 10969 s), of which the benches and faults above are 10625 s and the compiled models and pytest (720 cases) the rest. The CI of af27c2e, with the same bench code a commit earlier, took 29.2 minutes and 143.8 minutes of CPU (8629 s). The same benches therefore cost 27 % more CPU from one clean-clone CI to the next on this machine, most of it in the loop bench (39 % more), whose three runs from lock run in parallel threads at every corner at once. At the higher figure CI's CPU is over the 160 minutes that keep CI within 120 minutes on 2 cores by 14 %, and the loop bench at ff takes 33 minutes, over the specification's 30 minutes a run; at the lower figure both are met (143.8 minutes, 24 minutes). Neither is met with the margin for a machine 1.7 times slower (loop_cpu_margin and ci_cpu_margin in signoff/pending). The CI of 5ffc8cb ended in SIGNOFF OPEN, spec 19 of 25, with every failed row on the pending list and all three planted faults caught; the locked limits compared equal. The CI of af27c2e ended in SIGNOFF FAIL for one reason only: the row model_agreement, met there at every corner, still stood in signoff/pending, and signoff asks for such a row to be removed, which 5ffc8cb did.
+The CI took 33.6 minutes of wall time on 8 cores and 178.3 minutes of CPU (user and system time of ``.ci/run`` and everything that it waited for, 10 698 s), of which the benches and faults above are 10 388 s, and the Debian packages, the venv, the tables, the compiled logic and models and pytest (903 cases) the rest. The benches took 24.4 minutes of wall time and the faults 7.3 minutes. It ended in SIGNOFF OPEN, spec 21 of 25, with the four rows of the benches not built yet on the pending list, the three planted faults caught and the locked limits compared equal. The loop bench at ff took 27 minutes of CPU, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 47 minutes (loop_cpu_margin), and CI's CPU is over the 160 minutes that keep it within 120 minutes on 2 cores (ci_cpu_margin).
 
-The clean-clone CI of a474f95, with the testbench files, the wire-load fixes and the mismatch bench, was stopped after 44 minutes: its mismatch bench failed at import, because it read deck constants that the detectors bench had moved into its testbench file, and it also called DAC deck functions that the DAC bench no longer has. Both were mended (e766bf5), and a pytest case now imports every bench and checks every name that a bench reads from another. The benches that ended in that CI printed these CPU times a run: ring 137 to 383 s (1440 s for six runs), divider 198 to 251 s (1353 s), model 706 to 856 s (2271 s), loop 2955 s (tt) and 2781 s (ss), logic 195 s. Against the clean-clone CI of af27c2e the model bench took about 1.8 times as long and the loop bench 2.4 times, on the same netlists, with a second CI started 40 minutes after it on the same machine for its last 4 minutes; the cause is not separated from the machine's load. The clean-clone CI of e766bf5 was started at the end of this work, and its result is not recorded here. CI's total CPU is therefore not shown under 160 minutes (signoff/pending, ci_cpu_margin).
+Against the clean-clone CI of 1296e17 (36.6 minutes, 181.6 minutes of CPU) two changes were made for CI's cost. The logic bench was also run by a pytest case, which checked the same figures that sign-off judges, and that case is gone (85 s). The benches are listed longest first, because signoff starts them in the order of the configuration and the faults only after all of them, so the three loop runs start at once. The counter deck of the divider bench now drives the PFD and the bang-bang detector (F53), which adds about 6 s a run. The loop bench's three runs, of the same length as before, took 4477 s against 5142 s, and the model bench 1594 s against 1327 s, and the CPU of the same work has moved by up to 40 % from one CI to the next on this machine (the loop bench at tt took 1230 s in the clean-clone CI of af27c2e and 1733 s in a single run of the same code in this work), so these figures do not separate the changes from the machine's load. The saving that brings CI under 160 minutes is not made yet (signoff/pending, ci_cpu_margin).
 
 5.1 Testbench files
 -------------------
@@ -480,8 +477,8 @@ The loop bench was run at tt before and after its files, from the same netlists 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's β up at ss is 0.092, under the plan's 0.095, and its up and down paths differ by 17 to 41 % (beta_up_corners).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's β up at ss is 0.094, under the plan's 0.095, and its up and down paths differ by 16 to 38 % (beta_up_corners). The review findings DR53 to DR57 are not built yet (model_share_phase, mismatch_bandwidth, loop_alternation, pfd_start, ci_cpu_margin), and CI took 178 minutes of CPU, over the 160 that keep it within 120 minutes on 2 cores (section 5).
 
 With every local net's wire load doubled, the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, and at tt and ss, 125 °C its high edge loses more than half its margin (section 4.5). At the crossing of ff with R and C at 1.2 the ring tops out at 6.857 GHz, under 7.2 GHz (section 4.6). Every bench's circuit is a testbench file, but four of the files need pieces that their benches write at each run, and the conversion moved some closed-loop figures by more than 0.1 % through last-bit changes (section 5.1).
 
-Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.092 to 0.110 up and 0.133 to 0.155 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.094 to 0.113 up and 0.135 to 0.152 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).

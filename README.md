@@ -19,15 +19,15 @@ bias (beta multiplier plus V_GS/R, sloped to cancel the ring's drift) --> band D
 
 Every figure below names the run that made it and says whether it comes from the schematic (transistor netlists in ngspice) or the model. Nothing is extracted, because nothing analog is drawn on ASAP7. The datasheet, doc/datasheet.rst, carries the full tables.
 
-The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: a settling run with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and short runs on transistors alone started in lock, one 5 ps off the settling run's error for the spur and the power and two stepped 20 ps each way for the model's agreement (datasheet, section 4.1). The loop figures are from one run of the loop bench (`benches/loop.py`, the sign-off bench `loop`) at each corner on the development machine, and the model figures from the sign-off bench `model` (`benches/model.py`) in a clean-clone CI (datasheet, section 5). The ring and divider figures are from their sign-off benches at each corner and temperature end (`signoff sim`).
+The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: a settling run with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and short runs on transistors alone started in lock, one 5 ps off the settling run's error for the spur and the power and two stepped 20 ps each way for the model's agreement (datasheet, section 4.1). Every figure in the table is from the sign-off benches (`benches/loop.py`, `benches/model.py`, `benches/ring.py`, `benches/divider.py`, `benches/mismatch.py`, `benches/logic.py`) at each corner and temperature end in the clean-clone CI of f9f16ae, except where a row names another run (datasheet, section 5).
 
 The figures against the specification's rows are listed below.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
 | lock_typical | held error 2.29 ps over the last 40 reference cycles at tt | under 20 ps | settling run (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
-| lock | held error 2.29 ps (tt), 5.46 ps (ss), 2.64 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
-| reference_spur | -57.9 dBc (tt), -54.9 dBc (ss), -55.6 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps with the first steering source | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
+| lock | held error 2.29 ps (tt), 5.68 ps (ss), 2.55 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
+| reference_spur | -57.5 dBc (tt), -55.0 dBc (ss), -47.5 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps with the first steering source (development machine) | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
 | power | 1.83 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock at -5 ps, loop bench at tt |
 | range_low, range_high | 2.47 to 2.70 GHz low, 9.29 to 10.50 GHz high over every corner and temperature end | 5.6 and 7.2 GHz reached | schematic, ring bench |
 | band_overlap | 21.6 % smallest (ss, 125 °C) | at least 0.1 % | schematic, ring bench |
@@ -35,15 +35,15 @@ The figures against the specification's rows are listed below.
 | counter_margin | at least 2.0 at every corner | at least 1.2 | schematic, divider bench |
 | logic_bench | 0 failed of 787 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
-| fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.09 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
-| bandwidth | 8.93 to 11.41 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
-| peaking | 0.68 dB at worst (ss, σ_t = 0.5 ps, boost at its default) | under 1.5 dB | model bench |
+| fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.10 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
+| bandwidth | 9.33 to 11.36 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
+| peaking | 0.54 dB at worst (ss) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
-| ramp_error | 3.51 ps at worst (ss) | under 50 ps | model bench |
-| model_agreement | 11.74 % (tt), 11.95 % (ss), 14.40 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (7.28, 10.46 and 0.96 %, from β up and down) and against the settling run (11.74, 11.95 and 14.40 %); against the whole transistor run on the 100 ps step 1.66, 1.85 and 2.62 % (make loop-full) | under 20 % | loop bench at each corner, model against schematic runs |
+| ramp_error | 3.54 ps at worst (ss) | under 50 ps | model bench |
+| model_agreement | 11.65 % (tt), 12.04 % (ss), 13.96 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (4.56, 9.23 and 4.40 %, from β up and down) and against the settling run (11.65, 12.04 and 13.96 %); against the whole transistor run on the 100 ps step 1.66, 1.85 and 2.62 % (make loop-full on an earlier netlist, datasheet section 4.1.4) | under 20 % | loop bench at each corner, model against schematic runs |
 | cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
-| mismatch_spur | -43.84 dBc, worst of 20 seeded threshold draws at tt | under -35 dBc | mismatch bench, model run from lock with each seed's offsets measured on schematic blocks |
+| mismatch_spur | -44.48 dBc, worst of 20 seeded threshold draws at tt | under -35 dBc | mismatch bench, model run from lock with each seed's offsets measured on schematic blocks |
 | fine_monotonic | -0.4926 LSB, worst DNL of 20 seeds | above -1 LSB | mismatch bench, schematic DAC point |
 | route_violations, slack_slow, slack_fast | not built yet | | listed in signoff/pending |
 
@@ -51,7 +51,9 @@ The bias gives the unit current a slope of 10.9 to 12.3 % from -40 to 125 °C, s
 
 The lock transients at tt are plotted in doc/plots/lock_transient.png (loop bench at tt). The tuning curves at every corner and temperature end are in doc/plots/tuning_curves.png (ring bench).
 
-With the wire load of every local net doubled (`make wireload`, datasheet section 4.5) the loop holds lock, spur and power at every corner, but the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, and at the crossing of ff with R and C at 1.2 the ring reaches only 6.857 GHz (`make crossings`, section 4.6). Both are open in signoff/pending.
+With the wire load of every local net doubled (`make wireload`, datasheet section 4.5) the loop holds lock, spur and power at every corner, but the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, because start-up transients outlast the bench's settling (doc/failures.rst, F52), and at the crossing of ff with R and C at 1.2 the ring reaches only 6.857 GHz (`make crossings`, section 4.6). Both are open in signoff/pending.
+
+The clean-clone CI of f9f16ae took 33.6 minutes on 8 cores and 178.3 minutes of CPU, over the 160 minutes that keep it within 120 minutes on 2 cores (datasheet, section 5; signoff/pending, ci_cpu_margin).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The rows that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
@@ -61,7 +63,7 @@ Two commands do all the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 22 minutes of CPU) |
+| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 24 minutes of CPU in the clean-clone CI of f9f16ae) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
 Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, 24 to 30 minutes of CPU. `make wireload` runs every bench at tt, ss and ff with the wire load on every local net doubled, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make mismatch` runs the seeded mismatch bench at tt; the first two record their figures in build/wireload and build/crossings, and `python3 scripts/corner_table.py` prints the datasheet's tables from them. `make tb TB=ring` runs one testbench file of benches/ alone at tt, and refuses a file that includes a piece that its bench writes at each run, such as tb_loop.sp.
