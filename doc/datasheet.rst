@@ -391,7 +391,7 @@ The figures are from the bench at tt in the clean-clone CI of f9f16ae, with the 
 5 Verification cost
 ===================
 
-The CPU time of each bench run in the clean-clone CI of f9f16ae is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators that it waited for. The faults run after every bench has ended, each on a copy of the project.
+The CPU time of each bench run in the clean-clone CI of f9f16ae is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators that it waited for. The faults run after every bench has ended, each on a copy of the project. This table and those of sections 4.1.3, 4.3 and 4.4 were printed from that CI's run folder by ``python3 scripts/ci_tables.py build/signoff/watchlock``, the fault rows from the faults' own run folders.
 
 ======================  ===========  =======================================  ============
 Bench                   Runs in CI   CPU a run                                All

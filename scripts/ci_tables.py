@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PRINTED = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+|nan|inf|-inf)\s*$", re.MULTILINE)
+sys.path.insert(0, str(ROOT / "scripts"))
+from corner_runs import printed  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
 TEMPS = ("-40", "125")
 
@@ -42,13 +44,6 @@ LOOP_ROWS = [
      "{:.0f}, {:.0f}, {:.0f} s", ""),
     ("CPU, whole bench", ["cpu_s"], "{:.0f} s", "30 minutes"),
 ]
-
-
-def printed(text):
-    found = {}
-    for match in PRINTED.finditer(text):
-        found.setdefault(match.group(1), []).append(float(match.group(2)))
-    return found
 
 
 def runs(out, bench):
