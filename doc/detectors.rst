@@ -89,11 +89,11 @@ outbuf   out        out   output clock into 20 fF
 ===========
 
 The detectors bench drives ``ref`` and ``div`` from sources with 20 ps edges
-behind kit inverters (INVx2), and loads them with ``pfd`` and ``bbpd`` together
-as in the loop. The PFD outputs drive ``steer`` with its enable high, its
+behind kit inverters (INVx2) with 0.15 fF of wiring times wscale on each, and
+loads them with ``pfd`` and ``bbpd`` together as in the loop. The PFD outputs drive ``steer`` with its enable high, its
 control nodes held at 0.40 V (``ctl``) and vdd - 0.40 V (``ctlp``) behind
-1 kΩ and 50 fF, and 0.5 fF of routing on each output. ``early`` drives a kit
-inverter (INVx1) and 0.5 fF. Each point is a short transient with one set-up
+1 kΩ and 50 fF, and 0.5 fF of routing times wscale on each output. ``early``
+drives a kit inverter (INVx1) and the same routing. Each point is a short transient with one set-up
 cycle and one measured cycle at 400 MHz, with trap integration and a 1 ps step
 ceiling.
 

@@ -210,8 +210,10 @@ stopped. A trim that would flag CAL_FAIL (already above the target at code 0, or
 still below it at code 15) ends the bench with an error. The input is a
 full-swing sine squared up by a kit INVx2 and INVx3, and ``clk`` also drives a
 kit INVx2 in place of the ``outbuf`` input. ``div2`` is loaded by ``div789``,
-and ``div_clk`` by 3 fF for the PFD and bang-bang detector inputs. The counter
-is checked alone, driven by the same source.
+and ``div_clk`` by a lumped 3 fF, which does not reach ``div2`` (its edges
+moved by under 0.01 fs from 3 fF to 0.3 fF). The counter is checked alone,
+driven by the same source, into the PFD and the bang-bang detector themselves
+with 0.15 fF of wiring times wscale on each net (design failures, F53).
 
 The trim does not measure every code. It measures code 0, jumps to the code
 that a rise of 15 % of the code-0 rate a code would bring to the target, and

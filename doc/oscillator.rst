@@ -316,8 +316,8 @@ fine 274, ss band 12, fine 263 and band 22, fine 243, ff band 13, fine 225 and
 band 22, fine 193). The 7.2 GHz codes are the loop bench's presets, and the
 5.6 GHz codes come from the ring bench's mid-code frequencies and the fine span.
 The PFD drives the steering source as in the loop. Its ``ref`` and ``div``
-come from sources with 20 ps edges behind kit inverters (INVx2), and each
-output carries 0.5 fF of route. An ammeter between the steering source and
+come from sources with 20 ps edges behind kit inverters (INVx2) with 0.15 fF of
+wiring times wscale, and each output carries 0.5 fF of route times wscale. An ammeter between the steering source and
 ``ctl`` gives the steered charge. Each case is one transient of 4.9 ns with a
 zero-error cycle at 0.4 ns, which sets the PFD's state, and a measured cycle
 with the divided clock 0, ±20 or ±50 ps from the reference, or with no edge at
