@@ -241,7 +241,7 @@ The bandwidth lies within 15 % of the 12 MHz limit at ff (11.36 MHz). β was not
 4.5 Doubled wire loads
 ----------------------
 
-Nothing analog is drawn, so the wire loads are studied in place of a layout. ``make wireload`` runs the ring, divider, model and loop benches through ``signoff sim ... --at wscale=2`` and the steering, detectors, DAC and bias benches with ``--at wscale=2``, at tt, ss and ff, so that every local net carries 0.3 fF in place of 0.15 fF. The runs were made on the netlists of a04c800, which simulate the same circuits as the testbench files (section 5.1). The loop and model benches at ss used the BBPD search of F46, and the model bench at ff the former one, whose search stayed inside its span there. The model bench fits the ring's gain, the steering shares and the detectors at doubled loads, so its rows and the loop's β are judged with the ring's gain measured there.
+Nothing analog is drawn, so the wire loads are studied in place of a layout. ``make wireload`` runs the ring, divider, model and loop benches through ``signoff sim ... --at wscale=2`` and the steering, detectors, DAC and bias benches with ``--at wscale=2``, at tt, ss and ff, so that every local net carries 0.3 fF in place of 0.15 fF. The runs were made on the netlists of a04c800, which simulate the same circuits as the testbench files (section 5.1). The wire loads that were added later on ``ref``, ``div_clk`` and ``early``, on the detector decks' inputs and on their routes (doc/failures.rst, F53) are not in these runs, so those nets were not doubled there. The loop and model benches at ss used the BBPD search of F46, and the model bench at ff the former one, whose search stayed inside its span there. The model bench fits the ring's gain, the steering shares and the detectors at doubled loads, so its rows and the loop's β are judged with the ring's gain measured there.
 
 The rows' figures and margins at both wire loads are listed in the following table (printed by ``scripts/corner_table.py``).
 
