@@ -409,7 +409,7 @@ leg_wrap fault          1            75 s                                     75
 
 The CI took 33.6 minutes of wall time on 8 cores and 178.3 minutes of CPU (user and system time of ``.ci/run`` and everything that it waited for, 10 698 s), of which the benches and faults above are 10 388 s, and the Debian packages, the venv, the tables, the compiled logic and models and pytest (903 cases) the rest. The benches took 24.4 minutes of wall time and the faults 7.3 minutes. It ended in SIGNOFF OPEN, spec 21 of 25, with the four rows of the benches not built yet on the pending list, the three planted faults caught and the locked limits compared equal. The loop bench at ff took 27 minutes of CPU, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 47 minutes (loop_cpu_margin), and CI's CPU is over the 160 minutes that keep it within 120 minutes on 2 cores (ci_cpu_margin).
 
-Against the clean-clone CI of 1296e17 (36.6 minutes, 181.6 minutes of CPU) two changes were made for CI's cost. The logic bench was also run by a pytest case, which checked the same figures that sign-off judges, and that case is gone (85 s). The benches are listed longest first, because signoff starts them in the order of the configuration and the faults only after all of them, so the three loop runs start at once. The counter deck of the divider bench now drives the PFD and the bang-bang detector (F53), which adds about 6 s a run. The loop bench's three runs, of the same length as before, took 4477 s against 5142 s, and the model bench 1594 s against 1327 s, and the CPU of the same work has moved by up to 40 % from one CI to the next on this machine (the loop bench at tt took 1230 s in the clean-clone CI of af27c2e and 1733 s in a single run of the same code in this work), so these figures do not separate the changes from the machine's load. The saving that brings CI under 160 minutes is not made yet (signoff/pending, ci_cpu_margin).
+Against the clean-clone CI of 1296e17 (36.6 minutes, 181.6 minutes of CPU) two changes were made for CI's cost. The logic bench was also run by a pytest case, which checked the same figures that sign-off judges, and that case is gone (85 s). The benches are listed longest first, because signoff starts them in the order of the configuration and the faults only after all of them, so the three loop runs start at once. The counter deck of the divider bench now drives the PFD and the bang-bang detector (F53), which adds about 6 s a run. The loop bench's three runs, of the same length as before, took 4477 s against 5142 s, and the model bench 1594 s against 1327 s, and the CPU of the same work has moved by up to 40 % from one CI to the next on this machine (the loop bench at tt took 1230 s in the clean-clone CI of af27c2e and 1733 s in a single run of the same code in this work), so these figures do not separate the changes from the machine's load. ``make`` on a fresh clone of 58b6fc2 with an empty HOME, on the same machine with nothing else running, ran the loop bench at tt to the same figures (held 2.286 ps, -57.51 dBc, 1.829 mW, model_error_pct 11.652 %) in 1232 s of CPU and 12.5 minutes, against 1464 s in the CI, where every core was busy. The saving that brings CI under 160 minutes is not made yet (signoff/pending, ci_cpu_margin).
 
 5.1 Testbench files
 -------------------
