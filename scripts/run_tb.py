@@ -28,9 +28,11 @@ def model_files(folder):
     spec.loader.exec_module(model)
     includes = model.support_files(folder)
     shutil.copy(includes["logic.sp"], folder / "logic.sp")
+    return set(includes)
 
 
-# files that a testbench includes besides the corner's own and the kit cells
+# Files that a testbench includes besides the corner's own and the kit cells,
+# placed by a function that returns their names
 SUPPORT = {"model": model_files}
 
 
@@ -43,17 +45,18 @@ def main():
     source = sim.BENCHES / f"tb_{args.name}.sp"
     if not source.exists():
         raise sim.SimError(f"no testbench {source}")
+    ctx = sim.bench_context(args, "tb", workdir=sim.ROOT / "build/tb" / args.name / sim.run_folder(args))
+    written = {"header.spice", "cells.spice", "kit_cells.spice"}
+    if args.name in SUPPORT:
+        written |= SUPPORT[args.name](ctx.workdir)
+
     # A file that includes a piece its bench writes per run (a code table, a
     # state or a logic card) cannot run alone.
-    written = {"header.spice", "cells.spice", "kit_cells.spice"}
     missing = sorted(set(sim.INCLUDE.findall(source.read_text())) - written)
     if missing:
         raise sim.SimError(f"{source.name} includes {', '.join(missing)} from its bench, "
                            "so it does not run alone")
-    ctx = sim.bench_context(args, "tb", workdir=sim.ROOT / "build/tb" / args.name / sim.run_folder(args))
     kit.write(kit_names(source.read_text()), ctx.workdir / "kit_cells.spice")
-    if args.name in SUPPORT:
-        SUPPORT[args.name](ctx.workdir)
     deck = ctx.workdir / source.name
     deck.write_text(source.read_text())
     text = sim.run(deck)
