@@ -95,7 +95,7 @@ def deck_lines(files, vdd, skew, preset):
               "Xdiv_drv  0 vdd div_src div INVx2_ASAP7_75t_R",
               f"Cw_ref    ref  0 {WIRE}",
               f"Cw_div    div  0 {WIRE}",
-              "Xpfd      vdd 0 ref div up upb dn dnb pfd",
+              "Xpfd      vdd 0 ref div vdd up upb dn dnb pfd",
               "Xbbpd     vdd 0 ref div early bbpd",
               f"Vctl      ctl_src  0  {CTL_VOLTS}",
               f"Vctlp     ctlp_src 0  {vdd - CTLP_DROP:.4g}",
@@ -110,7 +110,7 @@ def deck_lines(files, vdd, skew, preset):
               # holds dn asserted with up unable to rise, which the set-up
               # cycle does not clear (seed 11).
               f".ic v(xpfd.up_low)={vdd} v(xpfd.dn_low)={vdd} v(xpfd.up_charge)={vdd} v(xpfd.dn_charge)={vdd}"
-              " v(xpfd.reset)=0",
+              f" v(xpfd.reset)=0 v(xpfd.released)={vdd} v(xpfd.hold)=0",
               ".options method=trap",
               f".tran {MAX_STEP / 5:.3e} {stop:.4e} 0 {MAX_STEP:.3e}"]
     crossings = [("t_ref", "ref", "rise"), ("t_div", "div", "rise"),

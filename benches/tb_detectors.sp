@@ -45,7 +45,7 @@ Cw_div    div  0 {0.15f*wscale}
 * Detectors and their loads
 * ---------------------------------------------------------------------------
 
-Xpfd      vdd 0 ref div up upb dn dnb pfd
+Xpfd      vdd 0 ref div vdd up upb dn dnb pfd
 Xbbpd     vdd 0 ref div early bbpd
 
 * The steering source's control nodes sit near the ring's bias behind 1 kOhm

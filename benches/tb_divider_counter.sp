@@ -25,7 +25,7 @@ Xdrv2  0 vdd src1 din  INVx3_ASAP7_75t_R
 * counter into its next stages, the PFD and the bang-bang detector, with
 * the reference held low
 Xdiv789 vdd 0 din m7 m9 dclk div789
-Xpfd    vdd 0 0 dclk up upb dn dnb pfd
+Xpfd    vdd 0 0 dclk vdd up upb dn dnb pfd
 Xbbpd   vdd 0 0 dclk early bbpd
 
 * local wiring

@@ -23,7 +23,7 @@ Vleg3   leg3 0 {vdd*(floor(leg/8) - 2*floor(leg/16))}
 Xdiv2   vdd 0 vdd 0 leg0 leg1 leg2 leg3 half div2
 Xdiv789 vdd 0 half 0 vdd div_clk div789
 .endif
-Xpfd    vdd 0 0 div_clk up upb dn dnb pfd
+Xpfd    vdd 0 0 div_clk 0 up upb dn dnb pfd
 Xbbpd   vdd 0 0 div_clk early bbpd
 .if (dividers == 0)
 Vdiv_clk div_clk 0 0

@@ -117,7 +117,7 @@ Xoutbuf    vdd vss clk clk_out outbuf
 * Feedback divider and detectors
 * ---------------------------------------------------------------------------
 
-Xpfd       vdd vss ref div_clk up upb dn dnb pfd
+Xpfd       vdd vss ref div_clk prop_en up upb dn dnb pfd
 Xbbpd      vdd vss ref div_clk early bbpd
 
 * ---------------------------------------------------------------------------

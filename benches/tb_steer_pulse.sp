@@ -104,7 +104,7 @@ Xref_drv 0 vdd ref_src ref INVx2_ASAP7_75t_R
 Xdiv_drv 0 vdd div_src div INVx2_ASAP7_75t_R
 Cw_ref   ref 0 {0.15f*wscale}
 Cw_div   div 0 {0.15f*wscale}
-Xpfd     vdd 0 ref div up upb dn dnb pfd
+Xpfd     vdd 0 ref div vdd up upb dn dnb pfd
 
 * routes from pfd to steer
 Croute_up  up  0 {0.5f*wscale}

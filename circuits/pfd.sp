@@ -2,16 +2,18 @@
 * pfd.sp    tri-state TSPC phase-frequency detector
 * ---------------------------------------------------------------------------
 
-.subckt pfd vdd vss ref div up upb dn dnb
+.subckt pfd vdd vss ref div en up upb dn dnb
 
 * ---------------------------------------------------------------------------
 * Reference half
 * ---------------------------------------------------------------------------
 
 * precharge node, held low after reset until ref falls
-Nup1    up_stack  reset     vdd       vdd  pmos_lvt l=20n nfin=2   $ off in reset, so Nup3 does not fight
+Nup0    up_top    hold      vdd       vdd  pmos_lvt l=20n nfin=4   $ cuts the precharge while held, wide for its drop
+Nup1    up_stack  reset     up_top    vdd  pmos_lvt l=20n nfin=2   $ off in reset, so Nup3 does not fight
 Nup2    up_charge ref       up_stack  vdd  pmos_lvt l=20n nfin=2
 Nup3    up_charge reset     vss       vss  nmos_lvt l=20n nfin=3   $ discharges within the reset ramp
+Nup13   up_charge hold      vss       vss  nmos_lvt l=20n nfin=1   $ static, keeps up low while held
 
 * evaluate node, low while up is asserted
 Nup4    up_low    up_charge vdd       vdd  pmos_lvt l=20n nfin=4   $ overrides the keeper in reset
@@ -33,9 +35,11 @@ Nup12   up_keep_n up_int    vss       vss  nmos_lvt l=20n nfin=1
 * Divider half, a copy of the reference half
 * ---------------------------------------------------------------------------
 
-Ndn1    dn_stack  reset     vdd       vdd  pmos_lvt l=20n nfin=2
+Ndn0    dn_top    hold      vdd       vdd  pmos_lvt l=20n nfin=4
+Ndn1    dn_stack  reset     dn_top    vdd  pmos_lvt l=20n nfin=2
 Ndn2    dn_charge div       dn_stack  vdd  pmos_lvt l=20n nfin=2
 Ndn3    dn_charge reset     vss       vss  nmos_lvt l=20n nfin=3
+Ndn13   dn_charge hold      vss       vss  nmos_lvt l=20n nfin=1
 
 Ndn4    dn_low    dn_charge vdd       vdd  pmos_lvt l=20n nfin=4
 Ndn5    dn_low    dn_charge dn_foot   vss  nmos_lvt l=20n nfin=2
@@ -69,6 +73,33 @@ Nrs4    reset_nor dn_low    vss       vss  nmos_lvt l=20n nfin=2
 Rrs     reset_nor reset     {15k*rscale}                            $ 10 fins of 0.040 fF and the wire, RC 8 ps at tt
 
 * ---------------------------------------------------------------------------
+* Start hold
+* ---------------------------------------------------------------------------
+
+* While en is low both halves are held as in reset, so up and dn stay low.
+* The hold ends only at a moment when ref and div are both low, never at en's
+* own edge. The first pair is then the next reference edge and the divided
+* edge nearer to it, for any error under the high phase of either clock
+* (1.07 ns at N = 14), so the proportional path starts the short way.
+Nen1    enb       en        vdd       vdd  pmos_lvt l=20n nfin=1
+Nen2    enb       en        vss       vss  nmos_lvt l=20n nfin=1
+
+* released is set by en with ref and div low, and cleared by en low
+Nset1   set_a     enb       vdd       vdd  pmos_lvt l=20n nfin=2
+Nset2   set_b     ref       set_a     vdd  pmos_lvt l=20n nfin=2   $ one gate on ref, as Nset3 on div
+Nset3   released  div       set_b     vdd  pmos_lvt l=20n nfin=2   $ the stack overrides the 3-high keeper pull-down
+Nclr    released  enb       vss       vss  nmos_lvt l=20n nfin=2   $ clears at once when en falls
+
+* hold, and a weak keeper on released between the set and clear
+Nhd1    hold      released  vdd       vdd  pmos_lvt l=20n nfin=2   $ static load, the hold gates and keeper
+Nhd2    hold      released  vss       vss  nmos_lvt l=20n nfin=2
+Nkp1    keep_p    hold      vdd       vdd  pmos_lvt l=20n nfin=1
+Nkp2    released  hold      keep_p    vdd  pmos_lvt l=20n nfin=1
+Nkn1    released  hold      keep_n1   vss  nmos_lvt l=20n nfin=1   $ weak, three in series
+Nkn2    keep_n1   hold      keep_n2   vss  nmos_lvt l=20n nfin=1
+Nkn3    keep_n2   hold      vss       vss  nmos_lvt l=20n nfin=1
+
+* ---------------------------------------------------------------------------
 * Output drivers
 * ---------------------------------------------------------------------------
 
@@ -96,6 +127,7 @@ Ndo8    dnb       dn_pass   vss       vss  nmos_lvt l=20n nfin=4
 * Wire loads
 * ---------------------------------------------------------------------------
 
+Cwup_top    up_top    vss {0.15f*wscale}
 Cwup_stack  up_stack  vss {0.15f*wscale}
 Cwup_charge up_charge vss {0.15f*wscale}
 Cwup_low    up_low    vss {0.15f*wscale}
@@ -105,6 +137,7 @@ Cwup_keep_p up_keep_p vss {0.15f*wscale}
 Cwup_keep_n up_keep_n vss {0.15f*wscale}
 Cwup_mid    up_mid    vss {0.15f*wscale}
 Cwup_pass   up_pass   vss {0.15f*wscale}
+Cwdn_top    dn_top    vss {0.15f*wscale}
 Cwdn_stack  dn_stack  vss {0.15f*wscale}
 Cwdn_charge dn_charge vss {0.15f*wscale}
 Cwdn_low    dn_low    vss {0.15f*wscale}
@@ -118,5 +151,13 @@ Cwreset_ma  reset_ma  vss {0.15f*wscale}
 Cwreset_mb  reset_mb  vss {0.15f*wscale}
 Cwreset_nor reset_nor vss {0.15f*wscale}
 Cwreset     reset     vss {0.15f*wscale}
+Cwenb       enb       vss {0.15f*wscale}
+Cwset_a     set_a     vss {0.15f*wscale}
+Cwset_b     set_b     vss {0.15f*wscale}
+Cwreleased  released  vss {0.15f*wscale}
+Cwhold      hold      vss {0.15f*wscale}
+Cwkeep_p    keep_p    vss {0.15f*wscale}
+Cwkeep_n1   keep_n1   vss {0.15f*wscale}
+Cwkeep_n2   keep_n2   vss {0.15f*wscale}
 
 .ends pfd

@@ -68,7 +68,7 @@ Xoutbuf    vdd vss clk clk_out outbuf
 
 Xdiv2      vdd vss clk hold leg0 leg1 leg2 leg3 half div2
 Xdiv789    vdd vss half m7 m9 div_clk div789
-Xpfd       vdd vss ref div_clk up upb dn dnb pfd
+Xpfd       vdd vss ref div_clk prop_en up upb dn dnb pfd
 Xbbpd      vdd vss ref div_clk early bbpd
 
 * ---------------------------------------------------------------------------

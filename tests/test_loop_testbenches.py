@@ -110,8 +110,8 @@ def test_changed_clock_driver_fails_the_open_deck(circuits, cell, old, new):
     ("ring", "Nmir2     mirmid  ctl     vss      vss  nmos_lvt   l=20n  nfin=30",
      "Nmir2 mirmid ctl vss vss nmos_lvt l=20n nfin=32"),
     ("watchlock", "Cw_half     half     vss {0.15f*wscale}\n", ""),
-    ("watchlock", "Xpfd       vdd vss ref div_clk up upb dn dnb pfd",
-     "Xpfd       vdd vss div_clk ref up upb dn dnb pfd"),
+    ("watchlock", "Xpfd       vdd vss ref div_clk prop_en up upb dn dnb pfd",
+     "Xpfd       vdd vss div_clk ref prop_en up upb dn dnb pfd"),
 ])
 def test_changed_block_fails_the_settling_top(circuits, cell, old, new):
     path = circuits / f"{cell}.sp"
