@@ -79,8 +79,9 @@ Rrs     reset_nor reset     {15k*rscale}                            $ 10 fins of
 * While en is low both halves are held as in reset, so up and dn stay low.
 * The hold ends only at a moment when ref and div are both low, never at en's
 * own edge. The first pair is then the next reference edge and the divided
-* edge nearer to it, for any error under the high phase of either clock
-* (1.07 ns at N = 14), so the proportional path starts the short way.
+* edge nearer to it, for any error shorter than the leading clock's high
+* phase (1.07 ns at least, div at N = 14), so the proportional path starts
+* the short way.
 Nen1    enb       en        vdd       vdd  pmos_lvt l=20n nfin=1
 Nen2    enb       en        vss       vss  nmos_lvt l=20n nfin=1
 
