@@ -38,6 +38,22 @@ precharge nodes stay low until their clock falls. The resistor multiplies the
 reset node's wire load, so doubled wire loads add more to the overlap than they
 would to an inverter chain.
 
+The PFD is held as in reset while its enable ``en`` (the logic's ``prop_en``)
+is low, so ``up`` and ``dn`` stay low and no earlier edge is remembered. A PMOS
+device in each precharge stack cuts the precharge and an NMOS device discharges
+the precharge node while ``hold`` is high. The hold is cleared by a small latch
+that sets only when ``en`` is high and ``ref`` and ``div`` are both low, and that
+``en`` low clears at once. The first edges that the PFD pairs after the hold
+are therefore the next ``ref`` edge and the ``div`` edge nearer to it, for any
+error shorter than the high phase of the leading clock (1.07 ns at least, the
+divided clock at N = 14). Released at ``en``'s own edge, the detector would pair
+the wrong edges whenever ``en`` rose between the two (doc/failures.rst, F54). In
+the loop ``prop_en`` rises just after a falling edge of ``ref``. The divided
+clock is low by then at N = 14 and 18 and falls within the phase error of it at
+N = 16, so the hold ends at once or within that error, and the steering starts
+on the next reference edge as it did before. The latch is kept by a weak stacked
+inverter, against which the three-device set stack wins by about two to one.
+
 Each output pair is complementary and matched. The true output goes through two
 inverters and the complement through a one-fin pass gate and one inverter, so
 ``up`` and ``upb`` (and ``dn`` and ``dnb``) cross within 1.8 ps of each other at
@@ -74,6 +90,7 @@ Block    Port       Dir   Use
 pfd      vdd, vss   in    supply and ground
 pfd      ref        in    reference clock, rising edge active
 pfd      div        in    divided clock, rising edge active
+pfd      en         in    proportional path enable, holds the PFD while low
 pfd      up, upb    out   asserted high (``upb`` low) from a ``ref`` edge
 pfd      dn, dnb    out   asserted high (``dnb`` low) from a ``div`` edge
 bbpd     vdd, vss   in    supply and ground

@@ -55,7 +55,7 @@ leg            out   4      divider leg code
 m7, m9         out   1      counter ratio select, never both high
 osc_en         out   1      ring enable
 hold           out   1      divider hold, the core free-runs
-prop_en        out   1      steering enable, changes on the falling edge
+prop_en        out   1      steering enable and PFD release, changes on the falling edge
 lock           out   1      lock status
 lost           out   1      loss of lock, held until a restart, a change of N or reset
 cal_fail       out   1      leg calibration failed
