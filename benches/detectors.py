@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from watchlock import kit, sim
+from watchlock import enable, kit, rawfile, sim
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -26,6 +26,12 @@ DEAD_RATIO   = 0.5          # incremental gain below this share counts as dead
 SEARCH_PS    = (-10.0, 10.0)
 BISECTIONS   = 9
 RESOLVE_PS   = (1.0, 0.1)   # skews from the BBPD zero for resolution time
+
+ENABLE_SKEWS_PS = [100, -100]   # div after ref, so +100 ps is the reference early
+ENABLE_PHASES   = 8             # enable times a reference period
+ENABLE_PERIOD   = 2.5e-9        # 400 MHz, N = 18 at 7.2 GHz
+ENABLE_FIRST    = 2.75e-9       # first reference edge
+ENABLE_CYCLE    = 1             # reference edge whose cycle holds the enable times
 
 KIT_CELLS    = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 WORKERS      = 2
@@ -55,13 +61,22 @@ class Bench:
         deck.write_text(text)
         return self.values(deck, wanted)
 
-    def testbench(self, name, testbench, params, wanted):
-        """Values of wanted from benches/tb_TESTBENCH.sp at params."""
+    def deck(self, name, testbench, params):
+        """benches/tb_TESTBENCH.sp at params, written into a folder of its own."""
         folder = self.ctx.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         includes = dict(zip(("header.spice", "cells.spice", "kit_cells.spice"), self.files))
-        deck = sim.testbench(testbench, folder, includes, params, deck=f"{name}.sp")
-        return self.values(deck, wanted)
+        return sim.testbench(testbench, folder, includes, params, deck=f"{name}.sp")
+
+    def testbench(self, name, testbench, params, wanted):
+        """Values of wanted from benches/tb_TESTBENCH.sp at params."""
+        return self.values(self.deck(name, testbench, params), wanted)
+
+    def waveforms(self, name, testbench, params):
+        """Transient plot of benches/tb_TESTBENCH.sp at params."""
+        deck = self.deck(name, testbench, params)
+        sim.run(deck)
+        return rawfile.read_plot(deck.parent / f"tb_{testbench}.raw", "transient")
 
     def values(self, deck, wanted):
         values = sim.measures(sim.run(deck))
@@ -104,6 +119,57 @@ def resolve_point(bench, skew_ps, preset):
     m = bench.testbench(name, "detectors", skew_params(skew_ps, preset, resolve=True),
                         ["t_ref", "t_div", "t_early"])
     return (m["t_early"] - m["t_ref"]) * 1e12
+
+
+# ---------------------------------------------------------------------------
+# First steered pulse after the enable
+# ---------------------------------------------------------------------------
+
+def enable_at(skew_ps, phase):
+    """Enable source time, the midpoint of a cycle's two edges plus phase eighths of a period."""
+    middle = ENABLE_FIRST + ENABLE_CYCLE * ENABLE_PERIOD + skew_ps * 1e-12 / 2
+    return middle + phase * ENABLE_PERIOD / ENABLE_PHASES
+
+
+def enable_params(skew_ps, phase):
+    return {"skew": repr(skew_ps * 1e-12), "enable": f"{enable_at(skew_ps, phase):.6e}",
+            "period": repr(ENABLE_PERIOD), "first": repr(ENABLE_FIRST)}
+
+
+def enable_name(skew_ps, phase):
+    sign = "m" if skew_ps < 0 else "p"
+    return f"enable_{sign}{abs(skew_ps)}_k{phase}"
+
+
+def enable_point(bench, skew_ps, phase):
+    plot = bench.waveforms(enable_name(skew_ps, phase), "pfd_enable", enable_params(skew_ps, phase))
+    level = bench.vdd / 2
+    t = plot.axis
+    rise = enable.enable_time(t, plot["v(en)"], level)
+    pulses = enable.first_pulses(t, plot["v(xsteer.upon)"], plot["v(xsteer.dnon)"], level, rise)
+    tail = None if pulses.tail is None else pulses.tail * 1e12
+    return {"skew": skew_ps, "phase": phase, "enable": rise * 1e12,
+            "up": pulses.up * 1e12, "dn": pulses.dn * 1e12, "net": pulses.net * 1e12, "tail": tail}
+
+
+def enable_case(pool, bench):
+    cases = [(skew, phase) for skew in ENABLE_SKEWS_PS for phase in range(ENABLE_PHASES)]
+    points = list(pool.map(lambda case: enable_point(bench, *case), cases))
+    found = enable.summary({enable_name(p["skew"], p["phase"]): (p["skew"], p["net"]) for p in points})
+    figures = {"enable_misses": found["misses"],
+               "enable_net_low_ratio": found["low_ratio"],
+               "enable_net_high_ratio": found["high_ratio"]}
+    return points, found, figures
+
+
+def print_enable(points, found):
+    print("# first steered pulse pair after the enable, ps, and a lone pulse at the enable (tail, up positive)")
+    print("#   skew  k        up        dn       net      tail")
+    for p in points:
+        verdict = "pass" if enable.passes(p["net"], p["skew"]) else "miss"
+        tail = "-" if p["tail"] is None else f"{p['tail']:.2f}"
+        print(f"#   {p['skew']:+4d} {p['phase']:2d} {p['up']:9.2f} {p['dn']:9.2f} {p['net']:9.2f} {tail:>9}  {verdict}")
+    print(f"# worst {found['worst']}, net over lead {found['worst_ratio']:.3f}")
 
 
 # ---------------------------------------------------------------------------
@@ -184,56 +250,72 @@ def bbpd_flip(bench, preset):
     return flip, sweep_point(bench, flip, preset, tag)["error"] - flip
 
 
+def detector_figures(pool, bench, workdir):
+    """PFD sweep points, and the PFD, BBPD and output buffer figures."""
+    figures = {}
+
+    # PFD transfer
+    points = list(pool.map(lambda s: sweep_point(bench, s), SWEEP_PS))
+    figures.update(pfd_figures(points))
+    with open(workdir / "pfd_sweep.csv", "w") as table:
+        table.write("skew_ps,error_ps,up_ps,dn_ps,net_ps\n")
+        for p in points:
+            table.write(f"{p['skew']},{p['error']:.3f},{p['up']:.3f},{p['dn']:.3f},{p['up'] - p['dn']:.3f}\n")
+
+    # BBPD zero, from early low and from early high
+    (from_low, shift), (from_high, _) = pool.map(lambda preset: bbpd_flip(bench, preset),
+                                             [PRESET_SKEW, -PRESET_SKEW])
+    figures["bbpd_offset_ps"] = (from_low + from_high) / 2 + shift
+    figures["bbpd_hysteresis_ps"] = abs(from_low - from_high)
+    figures["pd_offset_ps"] = figures["bbpd_offset_ps"] - figures["pfd_offset_ps"]
+
+    # BBPD resolution, each case leaving early at the other level
+    cases = ([(from_low - d, PRESET_SKEW) for d in RESOLVE_PS]
+             + [(from_high + d, -PRESET_SKEW) for d in RESOLVE_PS])
+    times = list(pool.map(lambda case: resolve_point(bench, *case), cases))
+    half = len(RESOLVE_PS)
+    to_early, to_late = times[:half], times[half:]
+    figures["bbpd_resolve_ps"] = max(to_early[0], to_late[0])
+    ratio = math.log(RESOLVE_PS[0] / RESOLVE_PS[1])
+    figures["bbpd_tau_ps"] = ((to_early[1] - to_early[0]) + (to_late[1] - to_late[0])) / (2 * ratio)
+
+    # output buffer
+    m = bench.testbench("outbuf", "outbuf", {}, ["rise", "fall", "delay", "supply"])
+    figures["outbuf_rise_ps"] = m["rise"] * 1e12
+    figures["outbuf_fall_ps"] = m["fall"] * 1e12
+    figures["outbuf_delay_ps"] = m["delay"] * 1e12
+    figures["outbuf_mw"] = -m["supply"] * bench.vdd * 1e3
+    return points, figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="PFD, BBPD and output buffer figures at one corner")
     sim.corner_arguments(parser)
     parser.add_argument("--workdir", type=Path, help="run folder, build/detectors/CORNER by default")
+    parser.add_argument("--enable-only", action="store_true",
+                        help="run only the first steered pulse after the enable")
     args = parser.parse_args()
 
     ctx = sim.bench_context(args, "detectors", blocks=["pfd", "bbpd", "outbuf", "steer"], workdir=args.workdir)
     kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
     bench = Bench(ctx, kit_path)
-    figures = {}
+    points, figures = [], {}
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        # PFD transfer
-        points = list(pool.map(lambda s: sweep_point(bench, s), SWEEP_PS))
-        figures.update(pfd_figures(points))
-        with open(ctx.workdir / "pfd_sweep.csv", "w") as table:
-            table.write("skew_ps,error_ps,up_ps,dn_ps,net_ps\n")
-            for p in points:
-                table.write(f"{p['skew']},{p['error']:.3f},{p['up']:.3f},{p['dn']:.3f},{p['up'] - p['dn']:.3f}\n")
-
-        # BBPD zero, from early low and from early high
-        (from_low, shift), (from_high, _) = pool.map(lambda preset: bbpd_flip(bench, preset),
-                                                 [PRESET_SKEW, -PRESET_SKEW])
-        figures["bbpd_offset_ps"] = (from_low + from_high) / 2 + shift
-        figures["bbpd_hysteresis_ps"] = abs(from_low - from_high)
-        figures["pd_offset_ps"] = figures["bbpd_offset_ps"] - figures["pfd_offset_ps"]
-
-        # BBPD resolution, each case leaving early at the other level
-        cases = ([(from_low - d, PRESET_SKEW) for d in RESOLVE_PS]
-                 + [(from_high + d, -PRESET_SKEW) for d in RESOLVE_PS])
-        times = list(pool.map(lambda case: resolve_point(bench, *case), cases))
-        half = len(RESOLVE_PS)
-        to_early, to_late = times[:half], times[half:]
-        figures["bbpd_resolve_ps"] = max(to_early[0], to_late[0])
-        ratio = math.log(RESOLVE_PS[0] / RESOLVE_PS[1])
-        figures["bbpd_tau_ps"] = ((to_early[1] - to_early[0]) + (to_late[1] - to_late[0])) / (2 * ratio)
-
-        # output buffer
-        m = bench.testbench("outbuf", "outbuf", {}, ["rise", "fall", "delay", "supply"])
-        figures["outbuf_rise_ps"] = m["rise"] * 1e12
-        figures["outbuf_fall_ps"] = m["fall"] * 1e12
-        figures["outbuf_delay_ps"] = m["delay"] * 1e12
-        figures["outbuf_mw"] = -m["supply"] * bench.vdd * 1e3
+        if not args.enable_only:
+            points, figures = detector_figures(pool, bench, ctx.workdir)
+        enabled, found, enable_figures = enable_case(pool, bench)
+        figures.update(enable_figures)
 
     print(f"corner {ctx.corner.name}: {ctx.corner.process} {ctx.corner.vdd} V {ctx.corner.temp} C")
-    print("PFD sweep (error, up width, dn width, net), ps")
-    for p in sorted(points, key=lambda p: p["error"]):
-        print(f"  {p['error']:9.3f} {p['up']:9.3f} {p['dn']:9.3f} {p['up'] - p['dn']:9.3f}")
+    if points:
+        print("PFD sweep (error, up width, dn width, net), ps")
+        for p in sorted(points, key=lambda p: p["error"]):
+            print(f"  {p['error']:9.3f} {p['up']:9.3f} {p['dn']:9.3f} {p['up'] - p['dn']:9.3f}")
+    print_enable(enabled, found)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

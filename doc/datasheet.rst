@@ -432,6 +432,8 @@ tb_dac.sp                 dac         band and fine DACs at one code into the st
 tb_dac_walk.sp            dac         the same, walked through a code table that the bench writes             no
 tb_dac_step.sp            dac         fine code step across the major carry                                   yes
 tb_detectors.sp           detectors   PFD and BBPD from ref and div, a set-up cycle and a measured cycle      yes
+tb_pfd_enable.sp          detectors   PFD, BBPD and steering source on free-running ref and div, the          yes
+                                      steering enable rising at one phase
 tb_outbuf.sp              detectors   output buffer into its load                                             yes
 tb_steer_pulse.sp         steer       PFD driving the steering source into the ring's ctl                     yes
 tb_steer_static.sp        steer       control diode current and ctl with the steering inputs held             yes

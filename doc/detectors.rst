@@ -165,6 +165,46 @@ The mismatch of the input pair of ``bbpd`` (10 mV sigma for each four-fin
 device) and of the two PFD halves is not in these figures. It is left to the
 seeded mismatch run of the loop.
 
+The PFD is not reset while the steering enable is low, so its first pairing
+after ``prop_en`` rises is whatever the earlier edges left. The enable case
+(``tb_pfd_enable.sp``, ``benches/detectors.py --enable-only``) runs ``ref`` and
+``div`` at 400 MHz with ``div`` high for 4 of 9 periods, as the counter gives
+at N = 18, and starts ``div`` one period ahead of ``ref``, as in the loop. The
+PFD starts idle by ``.ic``, because its operating point with both clocks low is
+undefined and at ss it left ``up`` set. The enable comes from an active-low
+source through a kit inverter (INVx1) onto ``en`` with its wire load, and rises
+at eight times, the midpoint of the ``ref`` and ``div`` edges of the second
+reference cycle plus k/8 of a period (k = 0 to 7), with ``div`` 100 ps after
+``ref`` and 100 ps before it. The first steered pulse pair is read at the
+switch gates of ``steer`` at vdd/2 (``upon`` low, ``dnon`` high), from the rise
+of ``en``. A run passes when the net width has the sign of the phase error and
+lies within 50 to 150 ps. The results are listed in the following table
+(schematic, at each corner).
+
+======  =======  ====  =======  ===============  =================  ========
+Corner  Skew     k     up (ps)  dn (ps)          net (ps)           Runs
+======  =======  ====  =======  ===============  =================  ========
+tt      +100 ps  0..7  20.7     306 to 2428      -285 to -2408      8 missed
+tt      -100 ps  0     20.3     88.7             -68.4              passed
+tt      -100 ps  1..7  20.3     122.6 to 122.7   -102.3             7 passed
+ss      +100 ps  0..7  25.7     319 to 2436      -293 to -2411      8 missed
+ss      -100 ps  0     25.3     100.4            -75.1              passed
+ss      -100 ps  1..7  25.3     128.2            -103.0             7 passed
+ff      +100 ps  0..7  16.6     298 to 2423      -281 to -2407      8 missed
+ff      -100 ps  0     16.4     81.0             -64.6              passed
+ff      -100 ps  1..7  16.4     118.7 to 118.8   -102.4             7 passed
+======  =======  ====  =======  ===============  =================  ========
+
+With the reference early, the unpaired divided edge leaves ``dn`` set, the
+first reference edge only clears it, and every later divided edge starts a
+``dn`` pulse that lasts to the next reference edge, so ``enable_misses`` is 8
+at every corner and the row pfd_first_pulse fails (signoff/pending). At ss
+with k = 0 the enable also catches the last 6.5 ps of the previous cycle's
+``up`` pulse, whose partner had already ended. That lone pulse is printed as a
+tail and left out of the pair. With the reference late the pairing is right,
+and at k = 0, which falls inside the ``dn`` pulse, that pulse counts from the
+enable.
+
 5 Simulation cost
 =================
 
@@ -180,4 +220,8 @@ outbuf   8        3              19
 =======  =======  =============  ==================
 
 The detectors bench runs 48 decks at a corner and takes about 2 minutes of CPU
-on one core, with two decks at a time.
+on one core, with two decks at a time. The enable case adds 16 decks of
+9.0 to 11.2 ns, each with the PFD, the BBPD and ``steer`` (33 devices) at a 1 ps
+ceiling, about 13 s of CPU each, and took 206 s (tt), 244 s (ss) and 205 s
+(ff) of CPU alone. The whole bench with the enable case took 567 s of CPU at
+tt.

@@ -6,6 +6,7 @@ import math
 import re
 import sys
 
+import numpy as np
 import pytest
 
 from watchlock import codes, sim
@@ -169,3 +170,92 @@ def test_pulse_pair_defaults_are_the_tt_pairs():
     text = (sim.BENCHES / "tb_steer_pairs.sp").read_text()
     defaults = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.MULTILINE))
     assert {name: defaults[name] for name in params} == params
+
+
+# ---------------------------------------------------------------------------
+# First steered pulse after the enable
+# ---------------------------------------------------------------------------
+
+def test_enable_params_set(tmp_path):
+    text = written(tmp_path, "pfd_enable", detectors.enable_params(-100, 3), ["kit_cells.spice"])
+    assert ".param skew     = -1e-10\n" in text
+    assert ".param enable   = 6.137500e-09\n" in text
+    assert ".param period   = 2.5e-09\n" in text and ".param first    = 2.75e-09\n" in text
+
+
+def test_enable_defaults_are_the_first_bench_run():
+    text = (sim.BENCHES / "tb_pfd_enable.sp").read_text()
+    defaults = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.MULTILINE))
+    assert float(defaults["skew"].replace("p", "e-12")) == detectors.ENABLE_SKEWS_PS[0] * 1e-12
+    assert float(defaults["enable"].replace("n", "e-9")) == pytest.approx(detectors.enable_at(100, 0), abs=1e-15)
+    assert float(defaults["period"].replace("n", "e-9")) == detectors.ENABLE_PERIOD
+    assert float(defaults["first"].replace("n", "e-9")) == detectors.ENABLE_FIRST
+    assert defaults["div_high"] == "{period*4/9}"
+
+
+@pytest.mark.parametrize("skew", [100, -100])
+def test_enable_times_span_one_period_from_between_the_edges(skew):
+    period = detectors.ENABLE_PERIOD
+    times = [detectors.enable_at(skew, k) for k in range(detectors.ENABLE_PHASES)]
+    ref = detectors.ENABLE_FIRST + detectors.ENABLE_CYCLE * period
+    div = ref + skew * 1e-12
+    assert min(ref, div) < times[0] < max(ref, div)
+    assert times[0] - ref == pytest.approx(skew * 0.5e-12, abs=1e-16)
+    assert all(later - earlier == pytest.approx(period / 8, abs=1e-16) for earlier, later in zip(times, times[1:]))
+    # en stays low for two reference periods, and div starts a period ahead of ref
+    assert min(times) >= 2 * period
+    assert detectors.ENABLE_FIRST - period + skew * 1e-12 > 0
+
+
+def test_enable_testbench_wiring():
+    text = (sim.BENCHES / "tb_pfd_enable.sp").read_text()
+    assert re.search(r"^Xpfd\s+vdd 0 ref div up upb dn dnb pfd\s*$", text, re.MULTILINE)
+    lines = elements(text.splitlines())
+    assert "Xen_drv 0 vdd en_n en INVx1_ASAP7_75t_R" in lines
+    assert "Cw_en en 0 {0.15f*wscale}" in lines
+    assert "Xsteer vdd 0 ctl ctlp en up upb dn dnb steer" in lines
+
+
+def test_enable_testbench_holds_the_detector_loads():
+    loads = elements((sim.BENCHES / "tb_detectors.sp").read_text().splitlines())
+    loads = {line for line in loads if line.split()[0] not in ("Vref_src", "Vdiv_src", "Xsteer")}
+    held = elements((sim.BENCHES / "tb_pfd_enable.sp").read_text().splitlines())
+    assert loads <= held, sorted(loads - held)
+
+
+class EnablePlot(dict):
+    axis = None
+
+
+def enable_plot(up_pulses, dn_pulses, rise):
+    vdd, edge = 0.7, 10e-12
+    t = np.arange(0, 9e-9, 0.5e-12)
+
+    def gate(pulses, idle, on):
+        times, values = [0.0], [idle]
+        for start, end in pulses:
+            times += [start - edge / 2, start + edge / 2, end - edge / 2, end + edge / 2]
+            values += [idle, on, on, idle]
+        return np.interp(t, times + [t[-1]], values + [idle])
+
+    plot = EnablePlot({"v(en)": np.interp(t, [0, rise - edge / 2, rise + edge / 2, t[-1]], [0, 0, vdd, vdd]),
+                       "v(xsteer.upon)": gate(up_pulses, vdd, 0.0),
+                       "v(xsteer.dnon)": gate(dn_pulses, 0.0, vdd)})
+    plot.axis = t
+    return plot
+
+
+def test_enable_point_reads_the_gates_in_ps():
+    class Bench:
+        vdd = 0.7
+
+        def waveforms(self, name, testbench, params):
+            assert (name, testbench) == ("enable_p100_k2", "pfd_enable")
+            return enable_plot([(5.6e-9, 5.72e-9)], [(5.7e-9, 5.725e-9)], 5.5e-9)
+
+    point = detectors.enable_point(Bench(), 100, 2)
+    assert point["up"] == pytest.approx(120.0, abs=0.05)
+    assert point["dn"] == pytest.approx(25.0, abs=0.05)
+    assert point["net"] == pytest.approx(95.0, abs=0.05)
+    assert point["enable"] == pytest.approx(5500.0, abs=0.05)
+    assert point["tail"] is None

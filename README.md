@@ -42,6 +42,7 @@ The figures against the specification's rows are listed below.
 | ramp_error | 3.54 ps at worst (ss) | under 50 ps | model bench |
 | model_agreement | 11.65 % (tt), 12.04 % (ss), 13.96 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (4.56, 9.23 and 4.40 %, from β up and down) and against the settling run (11.65, 12.04 and 13.96 %); against the whole transistor run on the 100 ps step 1.66, 1.85 and 2.62 % (make loop-full on an earlier netlist, datasheet section 4.1.4) | under 20 % | loop bench at each corner, model against schematic runs |
 | cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
+| pfd_first_pulse (own row) | 8 of 16 enable phases miss at tt, ss and ff: with the reference 100 ps early the first steered pair after the enable is a dn pulse of 0.30 to 2.44 ns; listed in signoff/pending | 0 | schematic, detectors bench (`--enable-only`) |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
 | mismatch_spur | -44.48 dBc, worst of 20 seeded threshold draws at tt | under -35 dBc | mismatch bench, model run from lock with each seed's offsets measured on schematic blocks |
 | fine_monotonic | -0.4926 LSB, worst DNL of 20 seeds | above -1 LSB | mismatch bench, schematic DAC point |
