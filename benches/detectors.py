@@ -31,7 +31,7 @@ ENABLE_SKEWS_PS = [100, -100]   # div after ref, so +100 ps is the reference ear
 ENABLE_PHASES   = 8             # enable times a reference period
 ENABLE_PERIOD   = 2.5e-9        # 400 MHz, N = 18 at 7.2 GHz
 ENABLE_FIRST    = 2.75e-9       # first reference edge
-ENABLE_CYCLE    = 1             # reference edge whose cycle holds the enable times
+ENABLE_CYCLE    = 0             # reference edge whose cycle holds the enable times
 
 KIT_CELLS    = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 WORKERS      = 2

@@ -9,7 +9,7 @@
 
 * div after ref by skew, and the rise of the active-low enable source
 .param skew     = 100p
-.param enable   = 5.3n
+.param enable   = 2.8n
 
 * div high for 4 of 9 periods, the counter's duty at N = 18
 .param period   = 2.5n
@@ -50,13 +50,8 @@ Cw_en     en   0 {0.15f*wscale}
 * Detectors and their loads
 * ---------------------------------------------------------------------------
 
-Xpfd      vdd 0 ref div up upb dn dnb pfd
+Xpfd      vdd 0 ref div en up upb dn dnb pfd
 Xbbpd     vdd 0 ref div early bbpd
-
-* The PFD has no defined state with both clocks low, and the operating point
-* left it half in reset, up set after the first divided edge at ss. It starts
-* idle, so the unpaired divided edge sets dn as in the loop.
-.ic v(xpfd.up_low)={vdd} v(xpfd.dn_low)={vdd} v(xpfd.reset)=0
 
 * control nodes near the ring's bias, as in tb_detectors.sp
 Vctl      ctl_src  0  0.4
@@ -75,8 +70,10 @@ Croute_dnb dnb 0 {0.5f*wscale}
 Xearly    0 vdd early early_in INVx1_ASAP7_75t_R
 Croute_early early 0 {0.5f*wscale}
 
+* A 2 ps ceiling read the widths within 0.2 ps of a 1 ps run at tt, in 0.7 of
+* its CPU time.
 .options method=trap
-.tran 0.2p {stop} 0 1p
+.tran 0.5p {stop} 0 2p
 .save v(ref) v(div) v(en) v(up) v(dn) v(xsteer.upon) v(xsteer.dnon)
 
 .control

@@ -179,7 +179,7 @@ def test_pulse_pair_defaults_are_the_tt_pairs():
 def test_enable_params_set(tmp_path):
     text = written(tmp_path, "pfd_enable", detectors.enable_params(-100, 3), ["kit_cells.spice"])
     assert ".param skew     = -1e-10\n" in text
-    assert ".param enable   = 6.137500e-09\n" in text
+    assert ".param enable   = 3.637500e-09\n" in text
     assert ".param period   = 2.5e-09\n" in text and ".param first    = 2.75e-09\n" in text
 
 
@@ -202,14 +202,14 @@ def test_enable_times_span_one_period_from_between_the_edges(skew):
     assert min(ref, div) < times[0] < max(ref, div)
     assert times[0] - ref == pytest.approx(skew * 0.5e-12, abs=1e-16)
     assert all(later - earlier == pytest.approx(period / 8, abs=1e-16) for earlier, later in zip(times, times[1:]))
-    # en stays low for two reference periods, and div starts a period ahead of ref
-    assert min(times) >= 2 * period
+    # en rises well after div's unpaired first edge, which starts a period ahead of ref
+    assert min(times) - (detectors.ENABLE_FIRST - period + skew * 1e-12) > period / 2
     assert detectors.ENABLE_FIRST - period + skew * 1e-12 > 0
 
 
 def test_enable_testbench_wiring():
     text = (sim.BENCHES / "tb_pfd_enable.sp").read_text()
-    assert re.search(r"^Xpfd\s+vdd 0 ref div up upb dn dnb pfd\s*$", text, re.MULTILINE)
+    assert re.search(r"^Xpfd\s+vdd 0 ref div en up upb dn dnb pfd\s*$", text, re.MULTILINE)
     lines = elements(text.splitlines())
     assert "Xen_drv 0 vdd en_n en INVx1_ASAP7_75t_R" in lines
     assert "Cw_en en 0 {0.15f*wscale}" in lines
@@ -218,7 +218,8 @@ def test_enable_testbench_wiring():
 
 def test_enable_testbench_holds_the_detector_loads():
     loads = elements((sim.BENCHES / "tb_detectors.sp").read_text().splitlines())
-    loads = {line for line in loads if line.split()[0] not in ("Vref_src", "Vdiv_src", "Xsteer")}
+    # the PFD's and the steering source's en differ, and test_enable_testbench_wiring checks them
+    loads = {line for line in loads if line.split()[0] not in ("Vref_src", "Vdiv_src", "Xpfd", "Xsteer")}
     held = elements((sim.BENCHES / "tb_pfd_enable.sp").read_text().splitlines())
     assert loads <= held, sorted(loads - held)
 
