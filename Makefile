@@ -50,7 +50,8 @@ model-libs: venv
 loop: logic
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
 
-# The whole loop on transistors from the 100 ps step, about 35 minutes a corner
+# The whole loop on transistors from the 100 ps step of each sign, two runs in
+# parallel threads of about 35 minutes each
 loop-full: logic
 	$(PYTHON) benches/loop.py --corner $(CORNER) --full --workdir build/loop/$(CORNER)_full
 

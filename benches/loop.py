@@ -598,18 +598,52 @@ def stepped_run(ctx, preset, name, cycles, start_error, steps, behavioural=False
 
 
 class Alignments:
-    """One alignment of the whole deck a step ceiling, shared by runs in parallel threads."""
+    """One alignment a step ceiling, of the whole deck or of the settling run's deck where
+    behavioural, shared by runs in parallel threads."""
 
-    def __init__(self, ctx, preset):
-        self.ctx, self.preset = ctx, preset
+    def __init__(self, ctx, preset, behavioural=False, name="align"):
+        self.ctx, self.preset, self.behavioural, self.name = ctx, preset, behavioural, name
         self.lock = threading.Lock()
         self.found = {}
 
     def __call__(self, step):
         with self.lock:
             if step not in self.found:
-                self.found[step] = alignment(self.ctx, self.preset, f"align_{step * 1e12:g}ps", step)
+                self.found[step] = alignment(self.ctx, self.preset, f"{self.name}_{step * 1e12:g}ps", step,
+                                             self.behavioural)
             return self.found[step]
+
+
+# ---------------------------------------------------------------------------
+# Both signs of the step
+# ---------------------------------------------------------------------------
+
+# The settling run and the whole run start from the 100 ps step with either
+# sign, since the reference may come first or last. The reference-late run
+# (START_ERROR) alone feeds the model comparison and the runs from lock.
+SIGNS       = {"ref_late": START_ERROR, "ref_early": -START_ERROR}
+FOLDERS     = {"ref_late": "", "ref_early": "_early"}
+SIGN_TITLES = {"ref_late": f"{-START_ERROR * 1e12:g} ps late", "ref_early": f"{-START_ERROR * 1e12:g} ps early"}
+
+
+def both_signs(ctx, preset, name, cycles, steps, behavioural=False, windowed=False):
+    """The run from each sign of the step in two threads, on one alignment a ceiling.
+
+    Returns {sign: (plot, start, step, cpu)}; the reference-late run keeps
+    the folder name, the other adds _early to it.
+    """
+    alignments = Alignments(ctx, preset, behavioural, f"{name}_align")
+    alignments(steps[0])
+
+    def one(sign):
+        began = sim.thread_cpu()
+        plot, start, step = stepped_run(ctx, preset, name + FOLDERS[sign], cycles, SIGNS[sign], steps,
+                                        behavioural, windowed, alignments)
+        return plot, start, step, sim.thread_cpu() - began
+
+    with ThreadPoolExecutor(len(SIGNS)) as pool:
+        jobs = {sign: pool.submit(one, sign) for sign in SIGNS}
+        return {sign: job.result() for sign, job in jobs.items()}
 
 
 def runs_from_lock(ctx, preset, settled, steps, jobs=3):
@@ -734,14 +768,16 @@ def judge_full(ctx, plot, start):
     return result
 
 
-def plot_lock(runs, corner, path):
-    """Phase error of each run against its reference cycles, one panel a run."""
+def plot_lock(runs, wide, corner, path):
+    """Phase error of each run against its reference cycles, one panel a run, the first wide
+    of them three times as wide as the rest."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, panels = plt.subplots(1, len(runs), figsize=(6 + 2 * (len(runs) - 1), 3.2), dpi=100,
-                                  squeeze=False, gridspec_kw={"width_ratios": [3] + [1] * (len(runs) - 1)})
+    ratios = [3] * wide + [1] * (len(runs) - wide)
+    figure, panels = plt.subplots(1, len(runs), figsize=(2 * sum(ratios), 3.2), dpi=100,
+                                  squeeze=False, gridspec_kw={"width_ratios": ratios})
     for axes, (title, result, judged) in zip(panels[0], runs):
         axes.plot(result["cycles"], result["error_ps"], marker=".", linewidth=0.8)
         axes.axvspan(result["cycles"][-judged], result["cycles"][-1], color="0.9")
@@ -770,19 +806,32 @@ def print_figures(result, names, run):
         print(f"{name} = {result[name]:.4g}")
 
 
+def signed(name, sign):
+    """A figure's name with the sign of the step before its unit (held_error_ref_late_ps)."""
+    stem, unit = re.fullmatch(r"(.+?)(_ps|_pct|_mw|_dbc)?", name).groups()
+    return f"{stem}_{sign}{unit or ''}"
+
+
+def print_signed(results, names, run):
+    for sign in SIGNS:
+        print(f"# {run}, reference {SIGN_TITLES[sign]}")
+        for name in names:
+            print(f"{signed(name, sign)} = {results[sign][name]:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Loop locked from a preset code.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--band", type=int, default=22, help="first band tried")
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--full", action="store_true",
-                        help="one whole transistor run in place of the settling and locked runs")
+                        help="whole transistor runs, one of each sign, in place of the settling and locked runs")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES,
-                        help="reference cycles of the settling run, or of the whole run")
+                        help="reference cycles of the settling runs, or of the whole runs")
     parser.add_argument("--step-ps", type=float, default=STEP_PS,
                         help="time-step ceiling of the transistor runs")
     parser.add_argument("--settling-step-ps", type=float, default=SETTLING_PS,
-                        help="time-step ceiling of the settling run")
+                        help="time-step ceiling of the settling runs")
     parser.add_argument("--workdir", help="run folder, default build/loop/CORNER")
     parser.add_argument("--jobs", type=int, default=3, help="transistor runs from lock at once")
     args = parser.parse_args()
@@ -800,21 +849,27 @@ def main():
         model_ps = model_run(params, preset, args.cycles, START_ERROR, ctx.workdir / "model" / "run")
         modelled = sim.cpu_seconds()
         if args.full:
-            stage("whole transistor run")
-            plot, start = closed_loop(ctx, preset, "full", args.cycles, START_ERROR, step, windowed=True)
-            result = judge_full(ctx, plot, start)
-            settled = sim.cpu_seconds()
-            runs = [(f"whole transistor run (schematic), {args.step_ps:g} ps steps", result,
-                     JUDGED_CYCLES)]
+            stage("whole transistor runs")
+            judge, steps = judge_full, [step]
         else:
-            stage("settling run")
+            stage("settling runs")
             ceiling = args.settling_step_ps * 1e-12
-            ceilings = sorted({value for value in (ceiling, ceiling / 2, step, 1e-12) if value <= ceiling},
-                              reverse=True)
-            plot, start, settling_step = stepped_run(ctx, preset, "settling", args.cycles, START_ERROR,
-                                                     ceilings, behavioural=True)
-            result = judge_settling(ctx, plot, start)
-            settled = sim.cpu_seconds()
+            judge = judge_settling
+            steps = sorted({value for value in (ceiling, ceiling / 2, step, 1e-12) if value <= ceiling},
+                           reverse=True)
+        signed_runs = both_signs(ctx, preset, "full" if args.full else "settling", args.cycles, steps,
+                                 behavioural=not args.full, windowed=args.full)
+        results = {sign: judge(ctx, plot, start) for sign, (plot, start, _, _) in signed_runs.items()}
+        sign_steps = {sign: run[2] for sign, run in signed_runs.items()}
+        sign_cpu = {sign: run[3] for sign, run in signed_runs.items()}
+        result = results["ref_late"]
+        worse_sign, held_error = settling.worse_held({sign: results[sign]["held_error_ps"] for sign in SIGNS})
+        settled = sim.cpu_seconds()
+        if args.full:
+            runs = [(f"whole transistor run (schematic), reference {SIGN_TITLES[sign]}, "
+                     f"{args.step_ps:g} ps steps", results[sign], JUDGED_CYCLES) for sign in SIGNS]
+        else:
+            settling_step = sign_steps["ref_late"]
             settled_error = result["settled_error_ps"] * 1e-12
 
             stage("model runs stepped from lock")
@@ -824,7 +879,7 @@ def main():
                              for side, sign in (("above", 1), ("below", -1))}
             stepped_modelled = sim.cpu_seconds()
 
-            # Where the settling run stalled at the bench's ceiling, the runs
+            # Where the reference-late settling run stalled at the bench's ceiling, the runs
             # from lock stalled there too in every run so far (F19), so they
             # start at the finer one.
             first = min(step, settling_step)
@@ -835,8 +890,9 @@ def main():
             locked = judge_transistors(ctx, plot, start, settled_error)
             stepped = {side: stepped_errors(ctx, from_lock[side][0], from_lock[side][1])
                        for side in ("above", "below")}
-            runs = [("settling run (behavioural oscillator and dividers)", result, JUDGED_CYCLES),
-                    ("transistor run from lock", locked, SPUR_CYCLES)]
+            runs = [(f"settling run (behavioural ring and dividers), reference {SIGN_TITLES[sign]}",
+                     results[sign], JUDGED_CYCLES) for sign in SIGNS]
+            runs += [("transistor run from lock", locked, SPUR_CYCLES)]
             runs += [(f"transistor run stepped {sign}{STEP_FROM_LOCK * 1e12:g} ps",
                       {"cycles": stepped[side][2], "error_ps": stepped[side][0]}, STEERED_EDGES)
                      for side, sign in (("above", "+"), ("below", "-"))]
@@ -854,9 +910,9 @@ def main():
         return 1
     finished = sim.cpu_seconds()
 
-    plot_lock(runs, ctx.corner.name, ctx.workdir / "lock_transient.png")
+    plot_lock(runs, len(SIGNS), ctx.corner.name, ctx.workdir / "lock_transient.png")
     if args.plot:
-        plot_lock(runs, ctx.corner.name, args.plot)
+        plot_lock(runs, len(SIGNS), ctx.corner.name, args.plot)
 
     # The preset lies between two adjacent codes measured in the same deck, so
     # its residual is under one LSB; the wide pair alone missed by this much.
@@ -875,15 +931,18 @@ def main():
                  "share_static_dn"):
         print(f"{name} = {steering[name]:.4g}")
     failures = []
+    names = ["held_error_ps", "start_error_ps", "settled_error_ps", "locked_offset_pct", "early_share",
+             "early_longest_run", "slipped_cycles"]
     if args.full:
-        print_figures(result, ("held_error_ps", "start_error_ps", "settled_error_ps", "power_mw",
-                               "spur_dbc", "locked_offset_pct", "output_offset_pct", "early_share",
-                               "early_longest_run"),
-                      "whole transistor run")
+        print_signed(results, names + ["power_mw", "spur_dbc", "output_offset_pct"], "whole transistor run")
     else:
-        print_figures(result, ("held_error_ps", "start_error_ps", "settled_error_ps",
-                               "locked_offset_pct", "early_share", "early_longest_run"),
-                      "settling run, behavioural oscillator and dividers")
+        print_signed(results, names, "settling run, behavioural ring and dividers")
+    print(f"# larger held error of the two: reference {SIGN_TITLES[worse_sign]}")
+    print(f"held_error_ps = {held_error:.4g}")
+    if args.full:
+        print_figures(result, ("power_mw", "spur_dbc", "output_offset_pct"),
+                      f"whole transistor run, reference {SIGN_TITLES['ref_late']}")
+    else:
         print_figures(locked, ("slipped_cycles", "correction_right", "offset_before_ps",
                                "offset_after_ps", "correction_ps", "loop_share", "locked_error_ps",
                                "power_mw", "spur_dbc", "output_offset_pct"),
@@ -947,12 +1006,16 @@ def main():
         print(f"# larger of the settling and stepped comparisons: {worst_name}")
         print(f"model_error_pct = {worst_pct:.5g}")
     print(f"step_ps = {args.step_ps:g}")
+    run = "full" if args.full else "settling"
+    for sign in SIGNS:
+        print(f"{run}_step_{sign}_ps = {sign_steps[sign] * 1e12:g}")
+    for sign in SIGNS:
+        print(f"cpu_{run}_{sign}_s = {sign_cpu[sign]:.1f}")
     if args.full:
         print(f"cpu_open_s = {opened - began:.1f}")
         print(f"cpu_model_s = {modelled - opened + finished - compared:.1f}")
         print(f"cpu_full_s = {settled - modelled:.1f}")
     else:
-        print(f"settling_step_ps = {settling_step * 1e12:g}")
         print(f"locked_step_ps = {locked_step * 1e12:g}")
         print(f"above_step_ps = {from_lock['above'][3] * 1e12:g}")
         print(f"below_step_ps = {from_lock['below'][3] * 1e12:g}")
@@ -966,9 +1029,10 @@ def main():
     print(f"cpu_s = {finished - began:.1f}")
 
     # A held error means nothing unless the loop runs at N f_ref.
-    if not result["locked"]:
-        failures.append("the settling run is not at N f_ref within "
-                        f"{measure.LOCK_TOLERANCE:.2%}")
+    for sign in SIGNS:
+        if not results[sign]["locked"]:
+            failures.append(f"the {compared_run} with the reference {SIGN_TITLES[sign]} is not at N f_ref "
+                            f"within {measure.LOCK_TOLERANCE:.2%}")
     for failure in failures:
         print(f"loop: {failure}", file=sys.stderr)
     return 1 if failures else 0

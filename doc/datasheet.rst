@@ -46,27 +46,29 @@ Every figure in this section is from the schematic, that is the hand-written tra
 The whole transistor loop, for the 80 reference cycles that the 100 ps step needs to settle and be judged, took 1527 s of CPU at tt with a 2 ps ceiling and 2432 s at 1 ps, and the held errors of the two runs are 1.04 ps apart, over the plan's 0.5 ps (section 4.1.4). The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) therefore makes the specification's two runs in its place, a settling run and short runs on transistors alone started in lock, and each figure names its run.
 
 1. Preset. Open-loop runs of the bias, both DACs, the parked steering source and the ring with its loads give the band, fine code and fraction for 7.2 GHz, first at fine codes 160 and 352 and then at the two adjacent codes around the target. The same runs give the control current at the target and γ over the wide pair. The divider's legs are trimmed at the corner by the divider bench's own calibration.
-2. Settling run. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. The reference starts 100 ps late, and the run lasts 80 reference cycles, of which the last 40 are judged. The step ceiling is 10 ps with chgtol = 1e-16, so that each edge is stepped by the truncation error (doc/failures.rst, F19), and 5, 2 and then 1 ps where ngspice stalls (F38).
-3. Transistor runs from lock. The whole transistor deck, from the same preset, leg code and initial state, with the reference placed at the settling run's mean error over its judged cycles plus an offset. Three runs share one alignment: the run from lock, offset by -5 ps and 20 reference cycles long, and two runs stepped +20 and -20 ps, 14 cycles long. Each has a 2 ps step ceiling and breakpoints every 3 ps from 30 ps before to 80 ps after each reference edge (F19), or 1 ps where the settling run or the run itself stalls at 2 ps. The bench fails unless every reference cycle of all three runs holds exactly one divided edge.
+2. Settling runs. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. Two runs are made from one initial state and one alignment, in two threads: one with the reference 100 ps late and one with it 100 ps early, since the specification allows a start error of either sign. Each lasts 80 reference cycles, of which the last 40 are judged. The step ceiling is 10 ps with chgtol = 1e-16, so that each edge is stepped by the truncation error (doc/failures.rst, F19), and 5, 2 and then 1 ps where ngspice stalls in that run (F38). The run with the reference late feeds steps 3 and 4, and its figures carry ref_late in their names, those of the other run ref_early.
+3. Transistor runs from lock. The whole transistor deck, from the same preset, leg code and initial state, with the reference placed at the reference-late settling run's mean error over its judged cycles plus an offset. Three runs share one alignment: the run from lock, offset by -5 ps and 20 reference cycles long, and two runs stepped +20 and -20 ps, 14 cycles long. Each has a 2 ps step ceiling and breakpoints every 3 ps from 30 ps before to 80 ps after each reference edge (F19), or 1 ps where the reference-late settling run or the run itself stalls at 2 ps. The bench fails unless every reference cycle of all three runs holds exactly one divided edge.
 4. Model runs. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction and leg code three times: with the reference 100 ps late at its first steered edge for 80 cycles, and from each of the two stepped errors for 12 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares are fitted at the corner from pulse pairs such as the PFD makes near lock, on the ring fed by its own bias and DACs at the preset code: both sources on for the PFD's overlap, one of them rising 2, 6 or 10 ps earlier, and both falling together (F37), with the edge shift of each side's pairs fitted on a line of its own against the lead (F45). The PFD's overlap, its gain near zero and the excess of its long pulse over the error at ±50 ps of skew, and the BBPD's offset and hysteresis, come from the detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
 
 4.1.1 Rows and their runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each row of the specification is read from one run, as listed in the following table.
+Each row of the specification is read from the runs listed in the following table.
 
 ===================  ==============================================  ===================================
 Row                  Figure                                          Run
 ===================  ==============================================  ===================================
-lock_typical, lock   held error over the last 40 cycles              settling run (schematic, with a
+lock_typical, lock   held error over the last 40 cycles, the larger  settling runs with the reference
+                     of the two settling runs                        late and early (schematic, with a
                                                                      behavioural ring and dividers)
 reference_spur       spur over the last 16 cycles                    transistor run from lock at -5 ps
 power                supply power over the last 16 cycles            transistor run from lock at -5 ps
-model_agreement      larger of the settling and stepped comparisons  model against the settling run, and
-                                                                     model against the stepped runs
+model_agreement      larger of the settling and stepped comparisons  model against the reference-late
+                                                                     settling run, and model against the
+                                                                     stepped runs
 ===================  ==============================================  ===================================
 
-The run from lock at -5 ps also gives the bench's check that the loop is at N f_ref within 0.05 % and removes at least 0.03 of its error a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run. The stepped runs do not serve the spur, the power or the frequency check, because their error still decays by 10 to 15 ps over their last cycles. In the first bench run at tt, with stepped runs of 20 cycles, their last 16 cycles read a frequency offset of +0.032 % and -0.039 % and spurs of -46.7 and -45.1 dBc, against -0.012 % and -56.6 dBc in the run from lock.
+Each settling run must be at N f_ref within 0.05 % over its judged cycles, or the bench fails, and the reference cycles that hold no divided edge or more than one are printed for each. The run from lock at -5 ps also gives the bench's check that the loop is at N f_ref within 0.05 % and removes at least 0.03 of its error a cycle, fitted as e[k+1] - e[k] = -β (e[k] - e_settled) over the run. The stepped runs do not serve the spur, the power or the frequency check, because their error still decays by 10 to 15 ps over their last cycles. In the first bench run at tt, with stepped runs of 20 cycles, their last 16 cycles read a frequency offset of +0.032 % and -0.039 % and spurs of -46.7 and -45.1 dBc, against -0.012 % and -56.6 dBc in the run from lock.
 
 4.1.2 Model comparisons
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -124,12 +126,30 @@ The held error is the peak magnitude of the reference phase error over the judge
 
 On transistors the stepped runs remove 0.105 (tt), 0.094 (ss) and 0.113 (ff) of a positive error a cycle (up path) and 0.146, 0.152 and 0.135 of a negative one, about a common point 2.0 and 3.3 ps above the settling run's error at tt and ss and 2.5 ps below it at ff. The model removes 0.100, 0.088 and 0.108 up and 0.150, 0.138 and 0.134 down, so the stepped comparison reads 4.56 % (tt), 9.23 % (ss) and 4.40 % (ff). The up and down paths of the transistor loop differ by 16 to 38 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.97 to 1.00 above its zero and 1.21 to 1.33 below it, against about 1.3 on both sides in the detector decks, so that gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison reads 11.65 % (tt), 12.04 % (ss) and 13.96 % (ff), and model_error_pct, the larger of the two, is 11.65 %, 12.04 % and 13.96 %, so the row model_agreement is met at every corner. The model still settles faster than the settling run, whose behavioural ring answers a steering pulse about 6 % less than the transistor ring (F45); against the whole transistor run on the same 100 ps step it agrees within 2.6 % (section 4.1.4). With the shares fitted through one intercept shared by both sides, the same bench read model_error_pct of 19.40 %, 21.80 % and 21.55 % in the clean-clone CI of 944a910, and with the first steering source 20.0 %, 32.92 % and 25.74 % (F37).
 
-The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by a run of the loop bench at tt on the code of af27c2e (``make loop``), whose figures equal the CI's above (the settling run, the run from lock and both stepped runs).
+The table above predates the settling run from the reference 100 ps early. With both settling runs the bench was run at tt, ss and ff at once on this machine (``python3 benches/loop.py --corner X --jobs 1``, schematic with a behavioural ring and dividers in the settling runs). Every figure of the reference-late path, from the preset to the model comparison, equals the table above at its printed precision, and only the CPU moved. The figures of both settling runs are listed in the following table.
+
+=====================================  =================  =================  =================
+Figure                                 tt                 ss                 ff
+=====================================  =================  =================  =================
+Held error, reference late, early      2.29, 40.71 ps     5.68, 76.95 ps     2.55, 35.97 ps
+Settled error, reference late, early   0.29, -8.41 ps     -1.67, -20.69 ps   0.77, -6.54 ps
+Slips, reference late, early           0, 1               0, 1               0, 1
+Frequency offset, reference early      -0.039 %           -0.071 %           -0.037 %
+Early decisions, reference early       0.900              1.000              0.700
+Held error (held_error_ps)             40.71 ps           76.95 ps           35.97 ps
+CPU: settling run, late, early         302, 317 s         290, 301 s         312, 332 s
+CPU: settling runs with alignment      645 s              614 s              676 s
+CPU, whole bench                       2023 s             1903 s             2300 s
+=====================================  =================  =================  =================
+
+With the reference early the loop slips one reference cycle at every corner (DR56). The divided clock runs before the reference starts, so the PFD holds ``dn`` from a divided edge that no reference edge pairs (0.68 ns at tt, against the first reference edge at 3.05 ns), and the first reference edge only clears it. The next divided edge, 100 ps after the reference edge that starts tracking, starts a ``dn`` pulse that lasts 2.43 ns to the following reference edge, and each later divided edge pairs with the reference edge after it in the same way. At tt the error grows from 100 ps to 1292 ps over eight cycles and wraps to -1208 ps, and the loop then settles from there, still 36 to 77 ps off at the first judged cycle. held_error_ps is therefore over 20 ps at every corner, so the rows lock and lock_typical are missed (pfd_start in signoff/pending), and at ss the reference-early run is also 0.071 % slow over its judged cycles, which fails the bench there.
+
+The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the run of the loop bench at tt with both settling runs listed above. It has a panel for each settling run, the run from lock and both stepped runs.
 
 4.1.4 Whole transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling run is, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). Its figures at each corner are listed in the following table, from one run of the target at each corner on this machine with the steering sinks of 4 over 3 fins and the model's shares fitted side by side (F45), the code of the clean-clone CI of section 5. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run.
+The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling run is, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). As the settling runs do, it runs from the reference 100 ps late and 100 ps early in two threads on one alignment, prints the figures of each under names that carry the sign, and prints the larger held error as held_error_ps. The model is compared with the reference-late run. Its figures at each corner are listed in the following table, from one run of the target at each corner on this machine with the steering sinks of 4 over 3 fins and the model's shares fitted side by side (F45), the code of the clean-clone CI of section 5, which ran the reference-late run alone. The whole run from the reference early has not been made since. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run.
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss               ff
@@ -155,6 +175,8 @@ The behavioural loop (``python3 model/loop_behavioural.py``), with every block b
 ~~~~~~~~~~
 
 The bench's CPU at each corner is listed in the table of section 4.1.3. The three runs from lock take 792 to 1001 s together in the clean-clone CI of af27c2e, against 431 to 505 s for the one run from lock in the clean-clone CI of ba75d49, where the whole bench took 1348 s (tt), 1287 s (ss) and 1446 s (ff). Four changes pay for the stepped runs (doc/failures.rst, F38): the stepped runs last 14 cycles, the shortest at which the joint fit holds, the settling run steps at a 10 ps ceiling, with 5, 2 and 1 ps where it stalls, the settling run's core goes to its 10 GΩ shunt at once, and the three runs share one alignment. The whole bench took 1230 s (tt), 1171 s (ss) and 1440 s (ff) in that CI, and 1348 s, 1269 s and 1516 s in single runs on a machine also running other benches, so the figure moves by up to 10 % with the machine's load. The runs from lock run in parallel threads (``--jobs``, 3 by default), which shortens the wall time and leaves the CPU as it is.
+
+The settling run from the reference early runs beside the reference-late one in a second thread, on the same initial state and alignment, so it adds its own run alone. In the runs of section 4.1.3 with both settling runs, the three corners at once beside other benches, the settling stage took 645 s (tt), 614 s (ss) and 676 s (ff) against 316, 284 and 321 s in the clean-clone CI of f9f16ae, and the whole bench 2023, 1903 and 2300 s, over 30 minutes at every corner. The runs from lock, which did not change, took 1066 to 1359 s there against 789 to 974 s in that CI, so part of the rise is the machine's load (loop_cpu_margin in signoff/pending).
 
 4.2 Block figures
 -----------------
@@ -477,7 +499,7 @@ The loop bench was run at tt before and after its files, from the same netlists 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met. The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's β up at ss is 0.094, under the plan's 0.095, and its up and down paths differ by 16 to 38 % (beta_up_corners). The review findings DR53 to DR57 are not built yet (model_share_phase, mismatch_bandwidth, loop_alternation, pfd_start, ci_cpu_margin), and CI took 178 minutes of CPU, over the 160 that keep it within 120 minutes on 2 cores (section 5).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met except lock and lock_typical, which the settling run from the reference 100 ps early misses at every corner, because the loop slips a reference cycle there (pfd_start, section 4.1.3). The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's β up at ss is 0.094, under the plan's 0.095, and its up and down paths differ by 16 to 38 % (beta_up_corners). The review findings DR53 to DR57 are not built yet (model_share_phase, mismatch_bandwidth, loop_alternation, pfd_start, ci_cpu_margin), and CI took 178 minutes of CPU, over the 160 that keep it within 120 minutes on 2 cores (section 5).
 
 With every local net's wire load doubled, the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, and at tt and ss, 125 °C its high edge loses more than half its margin (section 4.5). At the crossing of ff with R and C at 1.2 the ring tops out at 6.857 GHz, under 7.2 GHz (section 4.6). Every bench's circuit is a testbench file, but four of the files need pieces that their benches write at each run, and the conversion moved some closed-loop figures by more than 0.1 % through last-bit changes (section 5.1).
 

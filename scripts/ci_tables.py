@@ -16,9 +16,15 @@ TEMPS = ("-40", "125")
 
 # Loop figures: label, figures, unit, limit
 LOOP_ROWS = [
-    ("Held error, last 40 cycles (settling)", ["held_error_ps"], "{:.2f} ps", "under 20 ps"),
-    ("Settled error, mean (settling)", ["settled_error_ps"], "{:.2f} ps", ""),
-    ("Early decisions, share (settling)", ["early_share"], "{:.3f}", ""),
+    ("Held error, worse sign (settling)", ["held_error_ps"], "{:.2f} ps", "under 20 ps"),
+    ("Held error, reference late, early", ["held_error_ref_late_ps", "held_error_ref_early_ps"],
+     "{:.2f}, {:.2f} ps", ""),
+    ("Settled error, reference late, early", ["settled_error_ref_late_ps", "settled_error_ref_early_ps"],
+     "{:.2f}, {:.2f} ps", ""),
+    ("Slips, reference late, early", ["slipped_cycles_ref_late", "slipped_cycles_ref_early"], "{:.0f}, {:.0f}",
+     ""),
+    ("Early decisions, reference late, early", ["early_share_ref_late", "early_share_ref_early"],
+     "{:.3f}, {:.3f}", ""),
     ("Share removed a cycle, run from lock", ["loop_share"], "{:.3f}", "at least 0.03"),
     ("β up, stepped runs (transistors)", ["beta_up"], "{:.3f}", "at least 0.03"),
     ("β down, stepped runs (transistors)", ["beta_down"], "{:.3f}", "at least 0.03"),
@@ -38,8 +44,11 @@ LOOP_ROWS = [
     ("γ over the wide code pair", ["gamma"], "{:.3f}", ""),
     ("Leg code trimmed at the corner", ["leg_code"], "{:.0f}", ""),
     ("Steering shares up, down (model)", ["share_up", "share_down"], "{:.3f}, {:.3f}", ""),
-    ("Settling run ceiling", ["settling_step_ps"], "{:.0f} ps", ""),
-    ("CPU: preset, model, settling run", ["cpu_open_s", "cpu_model_s", "cpu_settling_s"], "{:.0f}, {:.0f}, {:.0f} s", ""),
+    ("Settling run ceilings, late, early", ["settling_step_ref_late_ps", "settling_step_ref_early_ps"],
+     "{:.0f}, {:.0f} ps", ""),
+    ("CPU: preset, model, settling runs", ["cpu_open_s", "cpu_model_s", "cpu_settling_s"], "{:.0f}, {:.0f}, {:.0f} s", ""),
+    ("CPU: settling run, late, early", ["cpu_settling_ref_late_s", "cpu_settling_ref_early_s"],
+     "{:.0f}, {:.0f} s", ""),
     ("CPU: runs from lock, -5, +20, -20 ps", ["cpu_locked_run_s", "cpu_above_run_s", "cpu_below_run_s"],
      "{:.0f}, {:.0f}, {:.0f} s", ""),
     ("CPU, whole bench", ["cpu_s"], "{:.0f} s", "30 minutes"),
@@ -85,7 +94,7 @@ def loop_table(out):
     for label, names, form, limit in LOOP_ROWS:
         cells = [form.format(*(one(corner_run(found, corner), name) for name in names)) for corner in CORNERS]
         rows.append([label, *cells, limit])
-    return table(["Figure", *CORNERS, "Limit"], rows, [37, 17, 17, 17, 17])
+    return table(["Figure", *CORNERS, "Limit"], rows, [38, 19, 19, 19, 17])
 
 
 def model_table(out):

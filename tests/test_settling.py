@@ -164,6 +164,66 @@ def test_settling_judge_refuses_missing_or_garbled_waves():
                                 F_REF, JUDGED)
 
 
+def dropped_edges(error, dropped):
+    """ref, div and early as loop_waves gives them, with the divided edges of cycles dropped left out."""
+    t, ref, _, early, ref_edges = loop_waves(error)
+    div_edges = FIRST + T_REF * np.arange(len(error) + 1) + np.r_[error, 0.0]
+    div = clock(t, np.delete(div_edges, dropped), 4 / 9)
+    return t, ref, div, early, ref_edges
+
+
+@pytest.mark.parametrize("dropped, slips", [((), 0), ((10,), 1), ((8, 14), 2)])
+def test_settling_judge_counts_slips(dropped, slips):
+    t, ref, div, early, ref_edges = dropped_edges(settled_errors(), list(dropped))
+    result = settling.judge_settling(t, ref, div, early, LEVEL, ref_edges[START], RATIO, F_REF, JUDGED)
+    assert result["slipped_cycles"] == slips
+    assert result["held_error_ps"] < 5.0
+    assert result["locked"]
+
+
+def test_settling_judge_counts_no_slip_before_tracking():
+    t, ref, div, early, ref_edges = dropped_edges(settled_errors(), [2])
+    result = settling.judge_settling(t, ref, div, early, LEVEL, ref_edges[START], RATIO, F_REF, JUDGED)
+    assert result["slipped_cycles"] == 0
+
+
+def test_settling_judge_step_with_the_reference_early():
+    # the divided clock 100 ps late is a positive start error
+    error = -settled_errors(tail=-3e-12)
+    result = judge(error)
+    assert result["start_error_ps"] == pytest.approx(error[START] * 1e12, abs=0.01)
+    assert result["start_error_ps"] > 0
+    assert result["settled_error_ps"] == pytest.approx(np.mean(error[-JUDGED:]) * 1e12, abs=0.01)
+    assert result["slipped_cycles"] == 0
+
+
+# ---------------------------------------------------------------------------
+# Worse of the two settling runs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("late, early, expected", [(4.2, 37.5, ("ref_early", 37.5)),
+                                                   (37.5, 4.2, ("ref_late", 37.5))])
+def test_worse_held_takes_the_larger_in_either_order(late, early, expected):
+    assert settling.worse_held({"ref_late": late, "ref_early": early}) == expected
+    assert settling.worse_held({"ref_early": early, "ref_late": late}) == expected
+
+
+def test_worse_held_takes_numpy_values():
+    assert settling.worse_held({"ref_late": np.float64(2.5), "ref_early": 1}) == ("ref_late", 2.5)
+
+
+@pytest.mark.parametrize("held", [{}, {"ref_late": 4.2}, [("ref_late", 4.2), ("ref_early", 37.5)], None,
+                                  {"ref_late": 4.2, "ref_early": float("nan")},
+                                  {"ref_late": 4.2, "ref_early": float("inf")},
+                                  {"ref_late": -4.2, "ref_early": 1.0},
+                                  {"ref_late": 4.2, "ref_early": "37.5"},
+                                  {"ref_late": 4.2, "ref_early": None},
+                                  {"ref_late": True, "ref_early": 1.0}])
+def test_worse_held_refuses_garbled_input(held):
+    with pytest.raises(ValueError):
+        settling.worse_held(held)
+
+
 # ---------------------------------------------------------------------------
 # Model agreement
 # ---------------------------------------------------------------------------

@@ -39,7 +39,7 @@ def judge_settling(t, ref, div, early, level, start, ratio, f_ref, judged, least
     The locked frequency is that of div over the judged cycles times ratio,
     against ratio f_ref. early is read at each judged reference edge plus half
     a period, after the detector has resolved. least is the tracked cycles
-    needed, by default judged + 10.
+    needed, by default judged + 10. Slips are counted over every tracked cycle.
     """
     if not (f_ref > 0 and ratio > 0 and judged > 0):
         raise ValueError(f"judge_settling: ratio {ratio!r}, f_ref {f_ref!r}, judged {judged!r}")
@@ -55,12 +55,24 @@ def judge_settling(t, ref, div, early, level, start, ratio, f_ref, judged, least
     # early is captured on the falling reference edge
     captures = ref_edges[-judged:] + period / 2
     bits = measure.decisions(t, early, captures[captures < t[-1]], level)
+    div_edges = measure.crossings(t, div, level, "rise")
     return {"held_error_ps": measure.held_error(error, judged) * 1e12,
             "settled_error_ps": float(np.mean(error[-judged:])) * 1e12,
             "start_error_ps": error[0] * 1e12, "locked_offset_pct": offset * 100, "locked": locked,
             "early_share": float(np.mean(bits)), "early_longest_run": measure.longest_run(bits),
-            "judged_from": float(first),
+            "slipped_cycles": measure.cycle_slips(ref_edges, div_edges), "judged_from": float(first),
             "cycles": (ref_edges - start) / period, "error_ps": error * 1e12}
+
+
+def worse_held(held):
+    """Name and value of the larger held error (ps) of two or more settling runs, by name."""
+    if not isinstance(held, dict) or len(held) < 2:
+        raise ValueError(f"worse_held: {held!r} is not two or more runs by name")
+    for name, value in held.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value) or value < 0:
+            raise ValueError(f"worse_held: {name} = {value!r}")
+    return measure.worst(held)
 
 
 # ---------------------------------------------------------------------------

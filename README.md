@@ -19,14 +19,14 @@ bias (beta multiplier plus V_GS/R, sloped to cancel the ring's drift) --> band D
 
 Every figure below names the run that made it and says whether it comes from the schematic (transistor netlists in ngspice) or the model. Nothing is extracted, because nothing analog is drawn on ASAP7. The datasheet, doc/datasheet.rst, carries the full tables.
 
-The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: a settling run with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and short runs on transistors alone started in lock, one 5 ps off the settling run's error for the spur and the power and two stepped 20 ps each way for the model's agreement (datasheet, section 4.1). Every figure in the table is from the sign-off benches (`benches/loop.py`, `benches/model.py`, `benches/ring.py`, `benches/divider.py`, `benches/mismatch.py`, `benches/logic.py`) at each corner and temperature end in the clean-clone CI of f9f16ae, except where a row names another run (datasheet, section 5).
+The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: settling runs from the 100 ps step of either sign with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and short runs on transistors alone started in lock, one 5 ps off the reference-late settling run's error for the spur and the power and two stepped 20 ps each way for the model's agreement (datasheet, section 4.1). Every figure in the table is from the sign-off benches (`benches/loop.py`, `benches/model.py`, `benches/ring.py`, `benches/divider.py`, `benches/mismatch.py`, `benches/logic.py`) at each corner and temperature end in the clean-clone CI of f9f16ae, except where a row names another run (datasheet, section 5).
 
 The figures against the specification's rows are listed below.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| lock_typical | held error 2.29 ps over the last 40 reference cycles at tt | under 20 ps | settling run (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
-| lock | held error 2.29 ps (tt), 5.68 ps (ss), 2.55 ps (ff) | under 20 ps at every corner | settling run, loop bench at each corner |
+| lock_typical | held error 40.71 ps over the last 40 reference cycles at tt, from the reference 100 ps early (2.29 ps from the reference 100 ps late); not met, the loop slips a cycle (pfd_start in signoff/pending) | under 20 ps | settling runs from both signs of the step (behavioural oscillator and dividers, other blocks schematic), loop bench at tt on this machine |
+| lock | held error 40.71 ps (tt), 76.95 ps (ss), 35.97 ps (ff) from the reference early, 2.29, 5.68 and 2.55 ps from the reference late; not met | under 20 ps at every corner | settling runs from both signs, loop bench at each corner on this machine |
 | reference_spur | -57.5 dBc (tt), -55.0 dBc (ss), -47.5 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps with the first steering source (development machine) | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
 | power | 1.83 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock at -5 ps, loop bench at tt |
 | range_low, range_high | 2.47 to 2.70 GHz low, 9.29 to 10.50 GHz high over every corner and temperature end | 5.6 and 7.2 GHz reached | schematic, ring bench |
@@ -63,10 +63,10 @@ Two commands do all the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling run, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 24 minutes of CPU in the clean-clone CI of f9f16ae) |
+| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling runs, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 24 minutes of CPU in the clean-clone CI of f9f16ae) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
-Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step, 24 to 30 minutes of CPU. `make wireload` runs every bench at tt, ss and ff with the wire load on every local net doubled, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make mismatch` runs the seeded mismatch bench at tt; the first two record their figures in build/wireload and build/crossings, and `python3 scripts/corner_table.py` prints the datasheet's tables from them. `make tb TB=ring` runs one testbench file of benches/ alone at tt, and refuses a file that includes a piece that its bench writes at each run, such as tb_loop.sp.
+Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step of each sign in two threads, 24 to 30 minutes of CPU a sign. `make wireload` runs every bench at tt, ss and ff with the wire load on every local net doubled, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make mismatch` runs the seeded mismatch bench at tt; the first two record their figures in build/wireload and build/crossings, and `python3 scripts/corner_table.py` prints the datasheet's tables from them. `make tb TB=ring` runs one testbench file of benches/ alone at tt, and refuses a file that includes a piece that its bench writes at each run, such as tb_loop.sp.
 
 ## Tools
 
