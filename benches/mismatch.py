@@ -63,6 +63,7 @@ KIT_CELLS      = detectors.KIT_CELLS
 
 RATIO          = 18
 SETTLE_CYCLES  = 400          # coarse run from the preset, integral path walks to its share
+SETTLE_TRIES   = 3            # doubled each time the decisions have not turned yet
 SETTLE_MEAN    = 100          # last cycles averaged for the settled code and error
 TRACK_CYCLES   = 20           # fine run, settling from the settled state
 JUDGED_CYCLES  = 40
@@ -306,16 +307,23 @@ def copied(params):
 
 
 def settle_run(params, folder):
-    """Settled fine code (fraction included) and phase error of a coarse run from the preset."""
+    """Settled fine code (fraction included) and phase error of a coarse run from the preset.
+
+    A seed whose offset lies far from the preset needs longer to walk there
+    (seed 9 at tt, 800 cycles), so a run whose last decisions have not turned
+    is made again twice as long, SETTLE_TRIES times at most.
+    """
     defaults = model.rtl_defaults()
-    run = replace(model.preset_run(params, "settle", RATIO, params["temp"], SETTLE_CYCLES),
-                  boost_step=defaults["boost_step"], boost_run=defaults["boost_run"])
-    table = model.simulate(params, run, folder)
     tail = slice(-SETTLE_MEAN, None)
-    decisions = (table["v(early)"][tail] > params["vdd"] / 2).astype(int)
-    if decisions.min() == decisions.max():
-        raise draws.MismatchError(f"{folder}: the decisions of the last {SETTLE_MEAN} cycles never change")
-    return run.preset, float(np.mean(table["v(fine)"][tail])), float(np.mean(table["v(eh)"][tail]))
+    for attempt in range(SETTLE_TRIES):
+        cycles = SETTLE_CYCLES * 2 ** attempt
+        run = replace(model.preset_run(params, "settle", RATIO, params["temp"], cycles),
+                      boost_step=defaults["boost_step"], boost_run=defaults["boost_run"])
+        table = model.simulate(params, run, Path(folder) if attempt == 0 else Path(f"{folder}_{cycles}"))
+        decisions = (table["v(early)"][tail] > params["vdd"] / 2).astype(int)
+        if decisions.min() != decisions.max():
+            return run.preset, float(np.mean(table["v(fine)"][tail])), float(np.mean(table["v(eh)"][tail]))
+    raise draws.MismatchError(f"{folder}: the decisions of the last {SETTLE_MEAN} of {cycles} cycles never change")
 
 
 SPUR_COLUMNS = ("time", "v(out)", "v(eh)", "v(early)", "v(fine)")
