@@ -415,9 +415,9 @@ The third build was read as at a design review: the changed netlists, the loop, 
      - Not built yet (signoff/pending, loop_alternation). The cover will be the loop bench at tt, ss and ff.
    * - DR56
      - high
-     - With the reference 100 ps early, the whole transistor run at ss does not take the short way. The divided clock runs before the reference starts, so the PFD holds ``dn`` from an earlier divided edge, the first reference edge only clears it, and the next divided edge starts a ``dn`` pulse that lasts to the following reference edge. The loop slips one reference cycle (error +100, +208, ... +1304 ps, then -1196 ps) and is still 58 ps off at cycle 40; at ff it slips after cycle 6. The same can happen on the chip whenever ``prop_en`` rises, while the model's PFD always takes the short way.
-     - Hold the PFD in reset while the proportional path is off and release it half a reference period before a reference edge, so that its first pairing is the short one for any error under half a period.
-     - Not built yet (signoff/pending, pfd_start). The loop bench's settling run now starts from the reference 100 ps early as well as late at every corner, and it slips one cycle at tt, ss and ff (datasheet, section 4.1.3). The rest of the cover will be a detectors-bench case that enables the path at eight phases across the reference period with the divided clock 100 ps early and late, and logic bench checks of the order of ``prop_en`` and the PFD's release.
+     - Reference 100 ps early: the PFD's first pair after ``prop_en`` rises is the long one, so the loop slips (F54).
+     - PFD held until ``en`` is high with ``ref`` and ``div`` low.
+     - Detectors bench pfd_first_pulse; loop bench lock from both signs.
    * - DR57
      - high
      - The clean-clone CI of 1296e17 took 36.6 minutes and 181.6 minutes of CPU (10 898 s) before the noise and flow benches: loop bench 5142 s, model 1327 s, ring 870 s, divider 734 s, mismatch 352 s, logic 87 s and the three faults about 2000 s. On a 2-core machine that is over 90 minutes before the two benches still to come.

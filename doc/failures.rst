@@ -326,3 +326,12 @@ F53 Wire loads missing on the detector inputs
 =============================================
 
 The top level carried a wire load on every net inside it except its ports ``ref``, ``div_clk`` and ``early``, which run from the reference input and the counter to the PFD, the bang-bang detector and the logic. The detectors, steering and mismatch decks drove ``ref`` and ``div`` through kit inverters with no wire load either, and their route loads on the PFD and BBPD outputs were fixed at 0.5 fF, so the doubled wire loads of section 4.5 of the datasheet left all of these unchanged. The counter deck of the divider bench loaded ``div_clk`` with a fixed 3 fF in place of the PFD and the bang-bang detector. Each of these nets now carries 0.15 fF times wscale, the route loads are 0.5 fF times wscale, and the counter deck drives the PFD and the bang-bang detector themselves. In the counter deck at tt the divided edge then comes 32.8 ps after its input edge against 39.8 ps with 3 fF, so the real inputs load it less. The detectors bench at tt moved by at most 0.9 % (``pd_offset_ps`` -0.8665 to -0.8741 ps, ``pfd_overlap_ps`` 19.22 to 19.20 ps).
+
+F54 Loop started the long way with the reference early
+======================================================
+
+With the reference 100 ps early the loop slipped a reference cycle at every corner. The PFD was not reset when ``prop_en`` rose, so its first pairing was whatever the earlier edges had left. In the loop deck, as on the chip after band search and trim, the divided clock runs before the reference arrives, and the PFD held ``dn`` from a divided edge that no reference edge paired (0.68 ns at tt, against the first reference edge at 3.05 ns). The first reference edge only cleared it, and the next divided edge, 100 ps later, started a ``dn`` pulse lasting to the following reference edge, about 2.4 ns. Each later divided edge paired with the reference edge after it in the same way, so once ``prop_en`` rose the loop was driven the long way round. With the reference late the leftover ``dn`` pulled the right way, and the loop bench and the whole transistor run started only from that sign, while the model's PFD always takes the short way, so no run showed it.
+
+Before the mend the loop bench's settling run from the reference early held 40.71 ps (tt), 76.95 ps (ss) and 35.97 ps (ff) over its last 40 cycles, after one slip at each corner (at tt the error grew from 100 to 1292 ps over eight cycles and wrapped to -1208 ps), and at ss it was still 0.071 % slow over those cycles. From the reference late it held 2.29, 5.68 and 2.55 ps. The detectors bench's enable case read a first steered ``dn`` pulse of 0.28 to 2.44 ns at all eight enable phases with the reference early, and correct pairs with the reference late.
+
+The PFD is now held as in reset while ``en`` is low, and the hold ends only when ``ref`` and ``div`` are both low, by a latch that ``en`` sets in that state and clears at once when it falls (doc/detectors.rst, section 1). Its first pair is then the next reference edge and the divided edge nearer to it whenever ``en`` rises. A release at ``en``'s own edge would pair the wrong edges whenever ``en`` rose between the two edges, which the enable case's first phase tests. A flop that released on the reference's falling edge would release a whole cycle late in the loop, because ``prop_en`` is registered on that edge and arrives just after it, which would move the first steered edge that the model comparison counts. Both were judged from the timing alone and not simulated. The hold adds 17 devices to the PFD, and the detectors bench moved by at most 0.3 ps at ss (``pfd_overlap_ps`` 23.73 to 24.00 ps, ``bbpd_offset_ps`` -1.68 to -1.64 ps).
