@@ -67,6 +67,12 @@ Croute_dnb dnb 0 {0.5f*wscale}
 Xearly    0 vdd early early_in INVx1_ASAP7_75t_R
 Croute_early early 0 {0.5f*wscale}
 
+* The PFD starts idle. Its evaluate nodes are held by keepers, so with both
+* clocks low the operating point has more than one solution, and at ff the
+* solver found none.
+.ic v(xpfd.up_low)={vdd} v(xpfd.dn_low)={vdd} v(xpfd.up_charge)={vdd} v(xpfd.dn_charge)={vdd}
++ v(xpfd.reset)=0 v(xpfd.released)={vdd} v(xpfd.hold)=0
+
 .options method=trap
 .tran 0.2p {stop} 0 1p
 
