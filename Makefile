@@ -51,7 +51,7 @@ loop: logic
 	$(PYTHON) benches/loop.py --corner $(CORNER) --plot doc/plots/lock_transient.png
 
 # The whole loop on transistors from the 100 ps step of each sign, two runs in
-# parallel threads of about 35 minutes each
+# parallel threads of about 30 minutes of CPU each
 loop-full: logic
 	$(PYTHON) benches/loop.py --corner $(CORNER) --full --workdir build/loop/$(CORNER)_full
 

@@ -73,7 +73,7 @@ Each settling run must be at N f_ref within 0.05 % over its judged cycles, or th
 4.1.2 Model comparisons
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The model is compared twice. Against the settling run, both runs from the 100 ps step are fitted as e∞ + A e^(-t/τ) over 40 edges from their first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. This comparison's figure is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step. The difference of the two e∞ is printed apart and does not enter it.
+The model is compared twice. Against the reference-late settling run, both runs from the 100 ps step are fitted as e∞ + A e^(-t/τ) over 40 edges from their first steered one. The settling run's first tracked edge carries no steered pulse, because ``prop_en`` rises on the falling edge after it, so its 40 edges start one edge later than the model's. This comparison's figure is the larger of the τ difference in % of the settling run's τ and the largest difference of e - e∞ in % of the 100 ps step. The difference of the two e∞ is printed apart and does not enter it.
 
 Against the transistors, the two stepped runs are fitted together over their 12 steered edges as
 
@@ -89,67 +89,54 @@ model_error_pct, the figure of the row model_agreement, is the larger of the two
 4.1.3 Figures
 ~~~~~~~~~~~~~
 
-The figures at each corner are listed in the following table, from the loop bench's run at each corner in the clean-clone CI of f9f16ae (section 5; ``signoff run``, the sign-off bench ``loop``; ``python3 benches/loop.py --corner X`` runs one corner alone). The settling run is schematic with a behavioural ring and dividers, and every other run is schematic.
+The figures at each corner are listed in the following table, from the loop bench's run at each corner in the clean-clone CI of 55f0bef (section 5; ``signoff run``, the sign-off bench ``loop``; ``python3 benches/loop.py --corner X`` runs one corner alone). The settling runs are schematic with a behavioural ring and dividers, and every other run is schematic. Figures of the settling runs name the sign of their 100 ps step, and the rows lock and lock_typical judge the worse of the two.
 
-=====================================  =================  =================  =================  =================
-Figure                                 tt                 ss                 ff                 Limit
-=====================================  =================  =================  =================  =================
-Held error, last 40 cycles (settling)  2.29 ps            5.68 ps            2.55 ps            under 20 ps
-Settled error, mean (settling)         0.29 ps            -1.67 ps           0.77 ps
-Early decisions, share (settling)      0.725              1.000              0.425
-Share removed a cycle, run from lock   0.185              0.171              0.044              at least 0.03
-β up, stepped runs (transistors)       0.105              0.094              0.113              at least 0.03
-β down, stepped runs (transistors)     0.146              0.152              0.135              at least 0.03
-Common point less settled error        1.99 ps            3.32 ps            -2.53 ps
-β up, stepped runs (model)             0.100              0.088              0.108
-β down, stepped runs (model)           0.150              0.138              0.134
-Stepped comparison                     4.56 %             9.23 %             4.40 %
-Settling comparison                    11.65 %            12.04 %            13.96 %
-τ, settling run and model              24.4, 21.6 ns      28.6, 25.2 ns      23.7, 20.4 ns
-e∞ difference, model less settling     4.92 ps            7.66 ps            4.27 ps
-Model error (model_error_pct)          11.65 %            12.04 %            13.96 %            under 20 %
-Reference spur (run from lock)         -57.5 dBc          -55.0 dBc          -47.5 dBc          under -35 dBc
-Supply power (run from lock)           1.83 mW            1.64 mW            2.29 mW            under 20 mW at tt
-Frequency offset (run from lock)       -0.010 %           -0.012 %           -0.007 %           within 0.05 %
-Preset band, fine code                 22, 274.64         22, 242.91         22, 193.18
-Fine LSB at the preset                 3.552 MHz          3.585 MHz          3.462 MHz
-γ over the wide code pair              1.019              0.972              1.032
-Leg code trimmed at the corner         5                  11                 2
-Steering shares up, down (model)       0.094, 0.105       0.085, 0.094       0.094, 0.109
-Settling run ceiling                   10 ps              10 ps              10 ps
-CPU: preset, model, settling run       117, 120, 316 s    135, 114, 284 s    91, 160, 321 s
-CPU: runs from lock, -5, +20, -20 ps   355, 247, 252 s    326, 234, 229 s    391, 297, 286 s
-CPU, whole bench                       1464 s             1366 s             1647 s             30 minutes
-=====================================  =================  =================  =================  =================
+======================================  ===================  ===================  ===================  =================
+Figure                                  tt                   ss                   ff                   Limit
+======================================  ===================  ===================  ===================  =================
+Held error, worse sign (settling)       4.62 ps              6.30 ps              3.14 ps              under 20 ps
+Held error, reference late, early       2.48, 4.62 ps        5.99, 6.30 ps        2.34, 3.14 ps
+Settled error, reference late, early    0.06, -2.27 ps       -1.89, -4.72 ps      0.49, -1.34 ps
+Slips, reference late, early            0, 0                 0, 0                 0, 0
+Early decisions, reference late, early  0.825, 1.000         1.000, 1.000         0.450, 0.975
+Share removed a cycle, run from lock    0.162                0.154                0.134                at least 0.03
+β up, stepped runs (transistors)        0.107                0.096                0.105                at least 0.03
+β down, stepped runs (transistors)      0.143                0.147                0.134                at least 0.03
+Common point less settled error         2.07 ps              3.57 ps              4.09 ps
+β up, stepped runs (model)              0.101                0.090                0.108
+β down, stepped runs (model)            0.149                0.137                0.132
+Stepped comparison                      6.23 %               6.82 %               3.26 %
+Settling comparison                     11.97 %              12.24 %              13.98 %
+τ, settling run and model               24.4, 21.5 ns        28.6, 25.1 ns        23.8, 20.4 ns
+e∞ difference, model less settling      5.23 ps              7.90 ps              4.60 ps
+Model error (model_error_pct)           11.97 %              12.24 %              13.98 %              under 20 %
+Reference spur (run from lock)          -56.7 dBc            -54.6 dBc            -54.4 dBc            under -35 dBc
+Supply power (run from lock)            1.83 mW              1.64 mW              2.29 mW              under 20 mW at tt
+Frequency offset (run from lock)        -0.011 %             -0.012 %             -0.014 %             within 0.05 %
+Preset band, fine code                  22, 274.64           22, 242.91           22, 193.18
+Fine LSB at the preset                  3.552 MHz            3.585 MHz            3.462 MHz
+γ over the wide code pair               1.019                0.972                1.032
+Leg code trimmed at the corner          5                    11                   2
+Steering shares up, down (model)        0.094, 0.105         0.086, 0.094         0.095, 0.109
+Settling run ceilings, late, early      10, 10 ps            10, 10 ps            10, 10 ps
+CPU: preset, model, settling runs       118, 118, 822 s      131, 140, 724 s      96, 218, 847 s
+CPU: settling run, late, early          402, 395 s           327, 370 s           408, 404 s
+CPU: runs from lock, -5, +20, -20 ps    492, 364, 378 s      461, 356, 338 s      515, 385, 380 s
+CPU, whole bench                        2372 s               2222 s               2525 s               30 minutes
+======================================  ===================  ===================  ===================  =================
 
-The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks. The early decisions over the settling run's judged cycles are one-sided (every one early at ss), with runs of up to 40 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit. In the clean-clone CI of f9f16ae the run from lock at ff settles about 2.5 ps below the settling run's error, where the stepped runs' common point also lies, so it removes only 0.044 of its error a cycle about that error (0.143 in the clean-clone CI of af27c2e) and reads a spur of -47.5 dBc (-55.6 dBc there). Between the two CIs the circuits changed only by the wire loads on ``ref``, ``div_clk`` and ``early`` (doc/failures.rst, F53), and the benches by the testbench files (section 5.1), and the move was not separated between the two.
+The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks for each settling run. From the reference early the loop settles a few picoseconds below its error from the reference late (-2.27 against 0.06 ps at tt), so its held error is the larger at every corner. The early decisions over the settling runs' judged cycles are one-sided (every one early at ss from both signs), with runs of up to 40 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit. In the clean-clone CI of 55f0bef the run from lock at ff removes 0.134 of its error a cycle and reads -54.4 dBc, against 0.044 and -47.5 dBc in the clean-clone CI of f9f16ae, where it settled about 2.5 ps below the settling run's error. The PFD's start hold does not act once the path is enabled, and the move was not separated from the PFD's other loads and the machine.
 
-On transistors the stepped runs remove 0.105 (tt), 0.094 (ss) and 0.113 (ff) of a positive error a cycle (up path) and 0.146, 0.152 and 0.135 of a negative one, about a common point 2.0 and 3.3 ps above the settling run's error at tt and ss and 2.5 ps below it at ff. The model removes 0.100, 0.088 and 0.108 up and 0.150, 0.138 and 0.134 down, so the stepped comparison reads 4.56 % (tt), 9.23 % (ss) and 4.40 % (ff). The up and down paths of the transistor loop differ by 16 to 38 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.97 to 1.00 above its zero and 1.21 to 1.33 below it, against about 1.3 on both sides in the detector decks, so that gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison reads 11.65 % (tt), 12.04 % (ss) and 13.96 % (ff), and model_error_pct, the larger of the two, is 11.65 %, 12.04 % and 13.96 %, so the row model_agreement is met at every corner. The model still settles faster than the settling run, whose behavioural ring answers a steering pulse about 6 % less than the transistor ring (F45); against the whole transistor run on the same 100 ps step it agrees within 2.6 % (section 4.1.4). With the shares fitted through one intercept shared by both sides, the same bench read model_error_pct of 19.40 %, 21.80 % and 21.55 % in the clean-clone CI of 944a910, and with the first steering source 20.0 %, 32.92 % and 25.74 % (F37).
+On transistors the stepped runs remove 0.107 (tt), 0.096 (ss) and 0.105 (ff) of a positive error a cycle (up path) and 0.143, 0.147 and 0.134 of a negative one, about a common point 2.1, 3.6 and 4.1 ps above the reference-late settling run's error. The model removes 0.101, 0.090 and 0.108 up and 0.149, 0.137 and 0.132 down, so the stepped comparison reads 6.23 % (tt), 6.82 % (ss) and 3.26 % (ff). The up and down paths of the transistor loop differ by 22 to 35 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.96 to 1.01 above its zero and 1.22 to 1.31 below it, against about 1.3 on both sides in the detector decks, so that gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison, against the reference-late settling run, reads 11.97 % (tt), 12.24 % (ss) and 13.98 % (ff), and model_error_pct, the larger of the two, is 11.97 %, 12.24 % and 13.98 %, so the row model_agreement is met at every corner. The model still settles faster than the settling run, whose behavioural ring answers a steering pulse about 6 % less than the transistor ring (F45); against the whole transistor run on the same 100 ps step it agrees within 2.24 % at ss, and within 2.6 % at every corner before the start hold (section 4.1.4). With the shares fitted through one intercept shared by both sides, the same bench read model_error_pct of 19.40 %, 21.80 % and 21.55 % in the clean-clone CI of 944a910, and with the first steering source 20.0 %, 32.92 % and 25.74 % (F37).
 
-The table above predates the settling run from the reference 100 ps early. With both settling runs the bench was run at tt, ss and ff at once on this machine (``python3 benches/loop.py --corner X --jobs 1``, schematic with a behavioural ring and dividers in the settling runs). Every figure of the reference-late path, from the preset to the model comparison, equals the table above at its printed precision, and only the CPU moved. The figures of both settling runs are listed in the following table.
-
-=====================================  =================  =================  =================
-Figure                                 tt                 ss                 ff
-=====================================  =================  =================  =================
-Held error, reference late, early      2.29, 40.71 ps     5.68, 76.95 ps     2.55, 35.97 ps
-Settled error, reference late, early   0.29, -8.41 ps     -1.67, -20.69 ps   0.77, -6.54 ps
-Slips, reference late, early           0, 1               0, 1               0, 1
-Frequency offset, reference early      -0.039 %           -0.071 %           -0.037 %
-Early decisions, reference early       0.900              1.000              0.700
-Held error (held_error_ps)             40.71 ps           76.95 ps           35.97 ps
-CPU: settling run, late, early         302, 317 s         290, 301 s         312, 332 s
-CPU: settling runs with alignment      645 s              614 s              676 s
-CPU, whole bench                       2023 s             1903 s             2300 s
-=====================================  =================  =================  =================
-
-With the reference early the loop slips one reference cycle at every corner (DR56). The divided clock runs before the reference starts, so the PFD holds ``dn`` from a divided edge that no reference edge pairs (0.68 ns at tt, against the first reference edge at 3.05 ns), and the first reference edge only clears it. The next divided edge, 100 ps after the reference edge that starts tracking, starts a ``dn`` pulse that lasts 2.43 ns to the following reference edge, and each later divided edge pairs with the reference edge after it in the same way. At tt the error grows from 100 ps to 1292 ps over eight cycles and wraps to -1208 ps, and the loop then settles from there, still 36 to 77 ps off at the first judged cycle. held_error_ps is therefore over 20 ps at every corner, so the rows lock and lock_typical are missed (pfd_start in signoff/pending), and at ss the reference-early run is also 0.071 % slow over its judged cycles, which fails the bench there.
-
-The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the run of the loop bench at tt with both settling runs listed above. It has a panel for each settling run, the run from lock and both stepped runs.
+The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the loop bench's run at tt in the clean-clone CI of 55f0bef (the table above). It has a panel for each settling run, the run from lock and both stepped runs.
 
 4.1.4 Whole transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling run is, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). As the settling runs do, it runs from the reference 100 ps late and 100 ps early in two threads on one alignment, prints the figures of each under names that carry the sign, and prints the larger held error as held_error_ps. The model is compared with the reference-late run. Its figures at each corner are listed in the following table, from one run of the target at each corner on this machine with the steering sinks of 4 over 3 fins and the model's shares fitted side by side (F45), the code of the clean-clone CI of section 5, which ran the reference-late run alone. The whole run from the reference early has not been made since. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run.
+The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling runs are, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). As the settling runs do, it runs from the reference 100 ps late and 100 ps early in two threads on one alignment, prints the figures of each under names that carry the sign, and prints the larger held error as held_error_ps. The model is compared with the reference-late run.
+
+At ss, with the PFD's start hold, the target held 4.61 ps from the reference late and 2.77 ps from the reference early, with no slip, the divided clock 0.0016 % and 0.0017 % off N f_ref over the judged cycles, spurs of -61.3 and -50.9 dBc and 1.64 mW, and the model agreed within 2.24 % of the reference-late run (one run of ``make loop-full CORNER=ss`` on this machine, 1728 and 1680 s of CPU for the two runs, 3741 s for the target). Before the hold, the same run from the reference early at ss slipped a reference cycle (doc/failures.rst, F54). The figures at each corner from the reference late are listed in the following table, from one run of the target at each corner on this machine before the hold, with the steering sinks of 4 over 3 fins and the model's shares fitted side by side (F45), the code of the clean-clone CI of f9f16ae, which ran the reference-late run alone. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run.
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss               ff
@@ -176,7 +163,7 @@ The behavioural loop (``python3 model/loop_behavioural.py``), with every block b
 
 The bench's CPU at each corner is listed in the table of section 4.1.3. The three runs from lock take 792 to 1001 s together in the clean-clone CI of af27c2e, against 431 to 505 s for the one run from lock in the clean-clone CI of ba75d49, where the whole bench took 1348 s (tt), 1287 s (ss) and 1446 s (ff). Four changes pay for the stepped runs (doc/failures.rst, F38): the stepped runs last 14 cycles, the shortest at which the joint fit holds, the settling run steps at a 10 ps ceiling, with 5, 2 and 1 ps where it stalls, the settling run's core goes to its 10 GΩ shunt at once, and the three runs share one alignment. The whole bench took 1230 s (tt), 1171 s (ss) and 1440 s (ff) in that CI, and 1348 s, 1269 s and 1516 s in single runs on a machine also running other benches, so the figure moves by up to 10 % with the machine's load. The runs from lock run in parallel threads (``--jobs``, 3 by default), which shortens the wall time and leaves the CPU as it is.
 
-The settling run from the reference early runs beside the reference-late one in a second thread, on the same initial state and alignment, so it adds its own run alone. In the runs of section 4.1.3 with both settling runs, the three corners at once beside other benches, the settling stage took 645 s (tt), 614 s (ss) and 676 s (ff) against 316, 284 and 321 s in the clean-clone CI of f9f16ae, and the whole bench 2023, 1903 and 2300 s, over 30 minutes at every corner. The runs from lock, which did not change, took 1066 to 1359 s there against 789 to 974 s in that CI, so part of the rise is the machine's load (loop_cpu_margin in signoff/pending).
+The settling run from the reference early runs beside the reference-late one in a second thread, on the same initial state and alignment, so it adds its own run alone. In the clean-clone CI of 55f0bef the settling stage took 822 s (tt), 724 s (ss) and 847 s (ff), the two runs 327 to 408 s each, against 284 to 321 s for the one run in the clean-clone CI of f9f16ae, and the whole bench took 2372, 2222 and 2525 s, over 30 minutes at every corner. The runs from lock, whose circuit changed only by the PFD's 17 devices of the start hold, took 1155 to 1280 s against 789 to 974 s in that CI, and the CI's benches ran beside other runs on the machine, so part of the rise is the machine's load (loop_cpu_margin in signoff/pending).
 
 4.2 Block figures
 -----------------
@@ -194,15 +181,16 @@ Fine span, band 0, tt                  33.0 %            ``benches/dac.py --corn
 Fine DNL, worst of 20 seeds            -0.47 LSB         ``benches/dac.py --mismatch 20``       above -1 LSB
 Fine carry glitch, 255 to 256, tt      28 LSB            ``benches/dac.py --corner tt``
 Band source headroom, ss               -79 mV            ``benches/dac.py --corner ss``         at least 0
-PFD reset overlap, tt, ss, ff          19.2, 23.8, 15.7  ``benches/detectors.py --corner X``    14 to 26 ps
-PFD to BBPD offset, tt                 -0.87 ps          ``benches/detectors.py --corner tt``   under 5 ps
+PFD reset overlap, tt, ss, ff          19.4, 24.0, 15.8  ``benches/detectors.py --corner X``    14 to 26 ps
+PFD to BBPD offset, tt                 -0.84 ps          ``benches/detectors.py --corner tt``   under 5 ps
+PFD first pair wrong, tt, ss, ff       0, 0, 0 of 16     sign-off bench ``detectors``           0 (pfd_first_pulse)
 Steering β, tt, ss, ff, 5.6, 7.2 GHz   0.099 to 0.131    ``benches/steer.py --corner X``        0.095 to 0.16
 Steering up against dn, worst          8.7 %             ``benches/steer.py --corner X``        within 10 %
 Logic bench                            0 of 787 failed   ``benches/logic.py``                   0
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
 
-The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider`` in the clean-clone CI of f9f16ae, ``signoff sim signoff/watchlock.toml divider`` for one run). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each walk also simulates its own limit, 5.3 or 7.6 GHz, among its steps. Each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window. A centre that fails to divide reads as 6.350 GHz for both edges, which fails both rows.
+The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider`` in the clean-clone CI of 55f0bef, ``signoff sim signoff/watchlock.toml divider`` for one run). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each walk also simulates its own limit, 5.3 or 7.6 GHz, among its steps. Each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window. A centre that fails to divide reads as 6.350 GHz for both edges, which fails both rows.
 
 ======  ========  ========  ===========  ============  ==============
 Corner  Read at   Leg code  Low (GHz)    High (GHz)    Counter margin
@@ -220,17 +208,17 @@ The limits are a window from at most 5.3 GHz to at least 7.6 GHz, and a counter 
 4.3 Ring
 --------
 
-The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring`` in the clean-clone CI of f9f16ae, ``signoff sim signoff/watchlock.toml ring`` for one run). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, the worst over the bands that serve 5.6 to 7.2 GHz at that corner, and is printed by the run at -40 °C. The figures are listed in the following table.
+The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring`` in the clean-clone CI of 55f0bef, ``signoff sim signoff/watchlock.toml ring`` for one run). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, the worst over the bands that serve 5.6 to 7.2 GHz at that corner, and is printed by the run at -40 °C. The figures are listed in the following table.
 
 ======  ========  =========  ==========  ===========  ============  ========  =======
 Corner  Temp      Low (GHz)  High (GHz)  Overlap (%)  γ             D (%)     CPU (s)
 ======  ========  =========  ==========  ===========  ============  ========  =======
-tt      -40 °C    2.59       9.97        25.7         0.98 to 1.07  -1.81     231
-tt      125 °C    2.47       9.85        26.2         0.98 to 1.17            99
-ss      -40 °C    2.70       9.81        24.4         0.92 to 1.06  3.18      221
-ss      125 °C    2.64       9.29        21.6         0.91 to 1.14            91
-ff      -40 °C    2.62       10.29       26.7         1.01 to 1.08  -3.09     278
-ff      125 °C    2.49       10.50       28.7         1.02 to 1.19            97
+tt      -40 °C    2.59       9.97        25.7         0.98 to 1.07  -1.81     240
+tt      125 °C    2.47       9.85        26.2         0.98 to 1.17            106
+ss      -40 °C    2.70       9.81        24.4         0.92 to 1.06  3.18      219
+ss      125 °C    2.64       9.29        21.6         0.91 to 1.14            97
+ff      -40 °C    2.62       10.29       26.7         1.01 to 1.08  -3.09     286
+ff      125 °C    2.49       10.50       28.7         1.02 to 1.19            101
 ======  ========  =========  ==========  ===========  ============  ========  =======
 
 The tuning curves of the same runs, frequency against band at fine code 256 and against fine code on bands 0, 16 and 31, are plotted in doc/plots/tuning_curves.png (schematic, ring bench in the clean-clone CI of a474f95, drawn by ``scripts/plot_tuning.py``).
@@ -240,25 +228,25 @@ The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 
 4.4 Model
 ---------
 
-The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, the sign-off bench ``model`` at each corner in the clean-clone CI of f9f16ae, ``python3 benches/model.py --corner X`` for one corner). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
+The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, the sign-off bench ``model`` at each corner in the clean-clone CI of 55f0bef, ``python3 benches/model.py --corner X`` for one corner). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
 
 =====================================  ==========  ==========  ==========  =================
 Figure                                 tt          ss          ff          Limit
 =====================================  ==========  ==========  ==========  =================
 Fine span over drift, worst band       4.93        5.97        3.10        at least 1
-Bandwidth, lowest                      9.82 MHz    9.33 MHz    11.09 MHz   6 to 12 MHz
-Bandwidth, highest                     9.92 MHz    9.53 MHz    11.36 MHz   6 to 12 MHz
-Peaking, largest                       0.47 dB     0.54 dB     0.37 dB     under 1.5 dB
-Ramp error, largest                    2.82 ps     3.54 ps     2.63 ps     under 50 ps
+Bandwidth, lowest                      9.86 MHz    9.55 MHz    11.24 MHz   6 to 12 MHz
+Bandwidth, highest                     10.01 MHz   9.68 MHz    11.50 MHz   6 to 12 MHz
+Peaking, largest                       0.47 dB     0.69 dB     0.41 dB     under 1.5 dB
+Ramp error, largest                    2.84 ps     3.57 ps     2.63 ps     under 50 ps
 Slips in the ramps                     0           0           0           0
 Cycles to LOCK, N = 14, 16, 18         10251,      11147,      9739,
                                        8459,       10251,      7947,
                                        10123       9867        7179
 Cold starts that fail (own row)        0           0           0           0
-CPU, whole bench                       532 s       501 s       562 s
+CPU, whole bench                       508 s       502 s       575 s
 =====================================  ==========  ==========  ==========  =================
 
-The bandwidth lies within 15 % of the 12 MHz limit at ff (11.36 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, the transistor loop's β up at ss is 0.094 (section 4.1.3), and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). Both the model bench and the loop bench's model take their steering shares from pulse pairs of the PFD's overlap plus 2 to 10 ps, each side on a line of its own (section 4.1, doc/failures.rst, F45); from one 100 ps pulse of each source, as before, the model bench read bandwidths of 10.06 to 10.18 MHz (tt), 9.46 to 9.59 MHz (ss) and 11.12 to 11.41 MHz (ff) in the clean-clone CI of 944a910.
+The bandwidth lies within 5 % of the 12 MHz limit at ff (11.50 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, the transistor loop's β up at ss is 0.096 (section 4.1.3), and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). Both the model bench and the loop bench's model take their steering shares from pulse pairs of the PFD's overlap plus 2 to 10 ps, each side on a line of its own (section 4.1, doc/failures.rst, F45); from one 100 ps pulse of each source, as before, the model bench read bandwidths of 10.06 to 10.18 MHz (tt), 9.46 to 9.59 MHz (ss) and 11.12 to 11.41 MHz (ff) in the clean-clone CI of 944a910.
 
 4.5 Doubled wire loads
 ----------------------
@@ -401,37 +389,38 @@ The mismatch bench (sign-off bench ``mismatch``, ``make mismatch``) draws a thre
 ==================================  =================  ========================
 Figure                              Value              Limit
 ==================================  =================  ========================
-Reference spur, worst of 20 seeds   -44.48 dBc (15)    under -35 dBc
+Reference spur, worst of 20 seeds   -41.63 dBc (9)     under -35 dBc
 Fine DNL, worst of 20 seeds         -0.4926 LSB (0)    above -1 LSB
-PFD-to-BBPD offset, seeds           -5.13 to +7.24 ps
-Up against dn current, seeds        -21.2 to +33.1 %
-CPU                                 393 s              5 minutes (plan)
+PFD-to-BBPD offset, seeds           -6.14 to +7.29 ps
+Up against dn current, seeds        -19.3 to +37.3 %
+CPU                                 448 s              5 minutes (plan)
 ==================================  =================  ========================
 
-The figures are from the bench at tt in the clean-clone CI of f9f16ae, with the wire loads of F53 on the detector decks' inputs; the seed of each worst figure is in parentheses. The worst spur leaves 9.5 dB of margin, and every seed's DNL stays above -0.5 LSB. The bench took 393 s of CPU there, 164 s of it in its model fit from lock and the nominal detector decks, against the plan's 5 minutes (signoff/pending, mismatch_cpu).
+The figures are from the bench at tt in the clean-clone CI of 55f0bef, with the wire loads of F53 on the detector decks' inputs and 586 devices drawn a seed; the seed of each worst figure is in parentheses. The PFD's start hold added 17 devices, which gave every device after the PFD in the netlist new draws, so the seeds' detector figures and spurs differ from earlier runs while the DAC's draws, and with them the DNL, are the same (doc/failures.rst, F55). Seed 9 needs 800 cycles to settle from the preset, where the other seeds settle within 400. The worst spur leaves 6.6 dB of margin, and every seed's DNL stays above -0.5 LSB. The bench took 448 s of CPU there, 163 s of it in its model fit from lock and the nominal detector decks, against the plan's 5 minutes (signoff/pending, mismatch_cpu).
 
 5 Verification cost
 ===================
 
-The CPU time of each bench run in the clean-clone CI of f9f16ae is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators that it waited for. The faults run after every bench has ended, each on a copy of the project. This table and those of sections 4.1.3, 4.3 and 4.4 were printed from that CI's run folder by ``python3 scripts/ci_tables.py build/signoff/watchlock``, the fault rows from the faults' own run folders.
+The CPU time of each bench run in the clean-clone CI of 55f0bef is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators that it waited for. The faults run after every bench has ended, each on a copy of the project. This table and those of sections 4.1.3, 4.3 and 4.4 were printed from that CI's run folder by ``python3 scripts/ci_tables.py build/signoff/watchlock``, the fault rows from the faults' own run folders.
 
 ======================  ===========  =======================================  ============
 Bench                   Runs in CI   CPU a run                                All
 ======================  ===========  =======================================  ============
-loop                    3            1464 s (tt), 1366 s (ss), 1647 s (ff)    4477 s
-model                   3            532 s (tt), 501 s (ss), 562 s (ff)       1594 s
-mismatch                1            393 s (tt)                               393 s
-ring                    6            91 s (ss, 125 °C) to 278 s (ff, -40 °C)  1017 s
-divider                 6            144 to 167 s                             951 s
-logic                   1            95 s                                     95 s
-steer_mirror fault      3            421 to 453 s                             1319 s
-divider_phases fault    6            33 to 109 s                              467 s
+loop                    3            2372 s (tt), 2222 s (ss), 2525 s (ff)    7118 s
+model                   3            508 s (tt), 502 s (ss), 575 s (ff)       1585 s
+mismatch                1            448 s (tt)                               448 s
+ring                    6            97 s (ss, 125 °C) to 286 s (ff, -40 °C)  1049 s
+divider                 6            145 to 161 s                             936 s
+detectors               3            108 to 116 s                             338 s
+logic                   1            87 s                                     87 s
+steer_mirror fault      3            476 to 571 s                             1557 s
+divider_phases fault    6            33 to 139 s                              544 s
 leg_wrap fault          1            75 s                                     75 s
 ======================  ===========  =======================================  ============
 
-The CI took 33.6 minutes of wall time on 8 cores and 178.3 minutes of CPU (user and system time of ``.ci/run`` and everything that it waited for, 10 698 s), of which the benches and faults above are 10 388 s, and the Debian packages, the venv, the tables, the compiled logic and models and pytest (903 cases) the rest. The benches took 24.4 minutes of wall time and the faults 7.3 minutes. It ended in SIGNOFF OPEN, spec 21 of 25, with the four rows of the benches not built yet on the pending list, the three planted faults caught and the locked limits compared equal. The loop bench at ff took 27 minutes of CPU, under the specification's 30 minutes a run, but a machine 1.7 times slower would take 47 minutes (loop_cpu_margin), and CI's CPU is over the 160 minutes that keep it within 120 minutes on 2 cores (ci_cpu_margin).
+The CI took 41.1 minutes of wall time on 8 cores and 234.4 minutes of CPU (user and system time of ``.ci/run`` and everything that it waited for, 14 066 s), of which the benches and faults above are 13 737 s, and the Debian packages, the venv, the tables, the compiled logic and models and pytest (965 cases) the rest. The benches took 30.3 minutes of wall time and the faults 8.9 minutes. It ended in SIGNOFF OPEN, spec 22 of 26, with the four rows of the benches not built yet on the pending list, the three planted faults caught and the locked limits compared equal. Other runs shared the machine for part of this CI, which raises every bench's CPU (section 4.1.5).
 
-Against the clean-clone CI of 1296e17 (36.6 minutes, 181.6 minutes of CPU) two changes were made for CI's cost. The logic bench was also run by a pytest case, which checked the same figures that sign-off judges, and that case is gone (85 s). The benches are listed longest first, because signoff starts them in the order of the configuration and the faults only after all of them, so the three loop runs start at once. The counter deck of the divider bench now drives the PFD and the bang-bang detector (F53), which adds about 6 s a run. The loop bench's three runs, of the same length as before, took 4477 s against 5142 s, and the model bench 1594 s against 1327 s, and the CPU of the same work has moved by up to 40 % from one CI to the next on this machine (the loop bench at tt took 1230 s in the clean-clone CI of af27c2e and 1733 s in a single run of the same code in this work), so these figures do not separate the changes from the machine's load. ``make`` on a fresh clone of 58b6fc2 with an empty HOME, on the same machine with nothing else running, ran the loop bench at tt to the same figures (held 2.286 ps, -57.51 dBc, 1.829 mW, model_error_pct 11.652 %) in 1232 s of CPU and 12.5 minutes, against 1464 s in the CI, where every core was busy. The saving that brings CI under 160 minutes is not made yet (signoff/pending, ci_cpu_margin).
+Against the clean-clone CI of f9f16ae (33.6 minutes, 178.3 minutes of CPU) three parts were added. The loop bench makes its settling run from both signs of the step, which added 440 to 530 s a corner to the settling stage. The detectors bench runs its enable case at each corner as the sign-off bench ``detectors`` (338 s). The PFD's start hold added 17 devices to every deck that holds the PFD. The runs of the loop bench that did not change (the runs from lock) took 1155 to 1280 s against 789 to 974 s, and the CPU of the same work has moved by up to 40 % from one CI to the next on this machine (the loop bench at tt took 1230 s in the clean-clone CI of af27c2e and 1733 s in a single run of the same code), so these figures do not separate the additions from the machine's load. The loop bench took over 30 minutes of CPU at every corner (loop_cpu_margin), and CI's CPU is over the 160 minutes that keep it within 120 minutes on 2 cores (ci_cpu_margin). The saving that brings CI under 160 minutes is not made yet.
 
 5.1 Testbench files
 -------------------
@@ -501,8 +490,8 @@ The loop bench was run at tt before and after its files, from the same netlists 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met except lock and lock_typical, which the settling run from the reference 100 ps early misses at every corner, because the loop slips a reference cycle there (pfd_start, section 4.1.3). The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's β up at ss is 0.094, under the plan's 0.095, and its up and down paths differ by 16 to 38 % (beta_up_corners). The review findings DR53 to DR57 are not built yet (model_share_phase, mismatch_bandwidth, loop_alternation, pfd_start, ci_cpu_margin), and CI took 178 minutes of CPU, over the 160 that keep it within 120 minutes on 2 cores (section 5).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met, lock and lock_typical from both signs of the 100 ps step (section 4.1.3). The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's up and down paths differ by 22 to 35 % (beta_up_corners). DR56 is covered (doc/design_review.rst), and the review findings DR53, DR54, DR55 and DR57 are not built yet (model_share_phase, mismatch_bandwidth, loop_alternation, ci_cpu_margin), and CI took 234 minutes of CPU, over the 160 that keep it within 120 minutes on 2 cores (section 5).
 
 With every local net's wire load doubled, the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, and at tt and ss, 125 °C its high edge loses more than half its margin (section 4.5). At the crossing of ff with R and C at 1.2 the ring tops out at 6.857 GHz, under 7.2 GHz (section 4.6). Every bench's circuit is a testbench file, but four of the files need pieces that their benches write at each run, and the conversion moved some closed-loop figures by more than 0.1 % through last-bit changes (section 5.1).
 
-Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.094 to 0.113 up and 0.135 to 0.152 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.096 to 0.107 up and 0.134 to 0.147 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).

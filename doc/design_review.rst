@@ -422,4 +422,4 @@ The third build was read as at a design review: the changed netlists, the loop, 
      - high
      - The clean-clone CI of 1296e17 took 36.6 minutes and 181.6 minutes of CPU (10 898 s) before the noise and flow benches: loop bench 5142 s, model 1327 s, ring 870 s, divider 734 s, mismatch 352 s, logic 87 s and the three faults about 2000 s. On a 2-core machine that is over 90 minutes before the two benches still to come.
      - Bring CI under 130 minutes of CPU before the noise and flow benches and under 160 with them, every met row still met with its judge unchanged.
-     - Partly built. The logic bench is no longer run a second time by pytest, and the benches start longest first. The clean-clone CI of f9f16ae took 33.6 minutes and 178.3 minutes of CPU, with each bench's CPU in the datasheet, section 5, so the bound is not met yet (signoff/pending, ci_cpu_margin).
+     - Partly built. The logic bench is no longer run a second time by pytest, and the benches start longest first. The clean-clone CI of 55f0bef, with the settling runs from both signs and the detectors bench's enable case added, took 41.1 minutes and 234.4 minutes of CPU, with each bench's CPU in the datasheet, section 5, so the bound is not met yet (signoff/pending, ci_cpu_margin).

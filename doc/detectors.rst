@@ -132,49 +132,65 @@ is late. Pulse widths are taken at vdd/2. The figures are defined as follows:
 - the buffer power is the mean supply power of ``outbuf`` at 7.2 GHz into 20 fF,
   driven by a kit inverter (INVx2).
 
+The enable case (``tb_pfd_enable.sp``, ``benches/detectors.py --enable-only``,
+the sign-off bench ``detectors``) checks the start of the proportional path. It
+runs ``ref`` and ``div`` at 400 MHz with ``div`` high for 4 of 9 periods, as the
+counter gives at N = 18, and starts ``div`` one period ahead of ``ref``, as in
+the loop, so that one divided edge has no reference edge to pair with. The
+enable comes from an active-low source through a kit inverter (INVx1) onto
+``en`` with its wire load, feeding both ``pfd`` and ``steer``, and rises at eight
+times, the midpoint of the first ``ref`` edge and its ``div`` edge plus k/8 of a
+period (k = 0 to 7), with ``div`` 100 ps after ``ref`` and 100 ps before it. The
+first time, k = 0, lies between the two edges. The first steered pulse pair is
+read at the switch gates of ``steer`` at vdd/2 (``upon`` low, ``dnon`` high), from
+the rise of ``en``. A run passes when its net width has the sign of the phase
+error and lies within 50 to 150 ps, and the project's row pfd_first_pulse
+requires every run of a corner to pass. The runs use trap integration with a
+2 ps step ceiling, which read the widths within 0.2 ps of a 1 ps run at tt.
+
 4 Results
 =========
 
 The results are listed in the following table (schematic, detectors bench
-``benches/detectors.py --corner tt``, ``ss`` and ``ff``, run on the PFD with the
-two reset stacks and the steering source of 5 over 3 fins, whose switch
-drive, the PFD's load, is the same with the sinks of 4 over 3 fins kept).
+``benches/detectors.py --corner tt``, ``ss`` and ``ff``, run on the PFD with its
+start hold).
 
 =======================  =======================================  =======  =======  =======
 Figure                   Meaning                                  tt       ss       ff
 =======================  =======================================  =======  =======  =======
-pfd_overlap_ps           reset overlap                            19.2     23.8     15.7
-pfd_offset_ps            PFD static offset                        0.01     0.01     -0.01
-pfd_gain                 net pulse over error, ±200 ps fit        1.019    1.028    1.016
-pfd_gain_zero            net pulse over error, ±5 ps fit          1.300    1.336    1.293
-pfd_nonlinearity_ps      largest deviation from the ±200 ps fit   2.17     3.13     1.77
+pfd_overlap_ps           reset overlap                            19.4     24.0     15.8
+pfd_offset_ps            PFD static offset                        0.01     0.00     0.00
+pfd_gain                 net pulse over error, ±200 ps fit        1.019    1.028    1.015
+pfd_gain_zero            net pulse over error, ±5 ps fit          1.305    1.344    1.297
+pfd_nonlinearity_ps      largest deviation from the ±200 ps fit   2.11     3.06     1.75
 pfd_deadzone_ps          span near zero with gain under half      0        0        0
 pfd_delay_ps             ``ref`` to ``up``                        31.0     40.3     24.7
-pfd_complement_skew_ps   largest crossing skew of a pair          0.86     1.33     0.86
-bbpd_offset_ps           BBPD decision point                      -0.86    -1.70    -0.40
-bbpd_hysteresis_ps       shift with the previous decision         0.74     0.86     0.74
-pd_offset_ps             BBPD decision less PFD zero              -0.87    -1.71    -0.39
-bbpd_resolve_ps          ``ref`` to ``early``, 1 ps from the flip 49.5     67.7     37.4
-bbpd_tau_ps              regeneration time constant               3.00     3.83     2.08
+pfd_complement_skew_ps   largest crossing skew of a pair          0.86     1.22     0.86
+bbpd_offset_ps           BBPD decision point                      -0.84    -1.64    -0.40
+bbpd_hysteresis_ps       shift with the previous decision         0.78     0.86     0.74
+pd_offset_ps             BBPD decision less PFD zero              -0.84    -1.65    -0.40
+bbpd_resolve_ps          ``ref`` to ``early``, 1 ps from flip     49.6     68.0     37.5
+bbpd_tau_ps              regeneration time constant               2.79     3.83     2.12
 outbuf_rise_ps           20 to 80 %                               6.69     10.03    4.71
 outbuf_fall_ps           80 to 20 %                               5.76     8.14     4.27
 outbuf_delay_ps          ``in`` to ``out``                        23.2     30.6     18.3
 outbuf_mw                supply power at 7.2 GHz into 20 fF       0.119    0.105    0.139
+enable_misses            enable runs whose first pair is wrong    0        0        0
 =======================  =======================================  =======  =======  =======
 
 The net pulse follows the error with a gain of 1.02 to 1.03 from -200 to
 +200 ps. Near zero the gain rises to 1.29 to 1.34, because the output that
 starts later also ends a little earlier (up to 2.8 ps within 10 ps of zero
 error at tt), and no dead zone is seen. The PFD is symmetric: at ±20 ps the net
-pulse reads 22.55 and -22.56 ps at tt, 23.68 and -23.72 ps at ss and 22.08 and
--22.07 ps at ff, and at ±50 ps it exceeds the error by 2.73 to 2.75 ps (tt),
-3.98 to 4.03 ps (ss) and 2.19 ps (ff) on both sides. With one reset stack the
+pulse reads 22.46 and -22.50 ps at tt, 23.57 and -23.62 ps at ss and 22.00 and
+-22.04 ps at ff, and at ±50 ps it exceeds the error by 2.67 to 2.69 ps (tt),
+3.89 to 3.94 ps (ss) and 2.15 to 2.16 ps (ff) on both sides. With one reset stack the
 early side exceeded the late side by 1.4 to 1.9 ps. The fast NOR
 that lets the resistor set the reset edge makes this rise larger than with the
 inverter-pair reset (1.15), which raises the proportional gain for errors of a
 few ps by about 13 % at the same steering share. The reset overlap is within
 the 14 to 26 ps window at every corner. Pairs cross furthest apart at ss, by
-1.33 ps. The largest PD offset, 1.7 ps at ss, is under the
+1.22 ps. The largest PD offset, 1.65 ps at ss, is under the
 5 ps design target of the spur budget (watchlock architecture, section 5),
 where it gives about -54 dBc at β = 0.145.
 
@@ -182,45 +198,26 @@ The mismatch of the input pair of ``bbpd`` (10 mV sigma for each four-fin
 device) and of the two PFD halves is not in these figures. It is left to the
 seeded mismatch run of the loop.
 
-The PFD is not reset while the steering enable is low, so its first pairing
-after ``prop_en`` rises is whatever the earlier edges left. The enable case
-(``tb_pfd_enable.sp``, ``benches/detectors.py --enable-only``) runs ``ref`` and
-``div`` at 400 MHz with ``div`` high for 4 of 9 periods, as the counter gives
-at N = 18, and starts ``div`` one period ahead of ``ref``, as in the loop. The
-PFD starts idle by ``.ic``, because its operating point with both clocks low is
-undefined and at ss it left ``up`` set. The enable comes from an active-low
-source through a kit inverter (INVx1) onto ``en`` with its wire load, and rises
-at eight times, the midpoint of the ``ref`` and ``div`` edges of the second
-reference cycle plus k/8 of a period (k = 0 to 7), with ``div`` 100 ps after
-``ref`` and 100 ps before it. The first steered pulse pair is read at the
-switch gates of ``steer`` at vdd/2 (``upon`` low, ``dnon`` high), from the rise
-of ``en``. A run passes when the net width has the sign of the phase error and
-lies within 50 to 150 ps. The results are listed in the following table
-(schematic, at each corner).
+The enable case's first steered pairs are listed in the following table
+(schematic, ``benches/detectors.py --corner X --enable-only``). Each row gives
+the range over the eight enable times.
 
-======  =======  ====  =======  ===============  =================  ========
-Corner  Skew     k     up (ps)  dn (ps)          net (ps)           Runs
-======  =======  ====  =======  ===============  =================  ========
-tt      +100 ps  0..7  20.7     306 to 2428      -285 to -2408      8 missed
-tt      -100 ps  0     20.3     88.7             -68.4              passed
-tt      -100 ps  1..7  20.3     122.6 to 122.7   -102.3             7 passed
-ss      +100 ps  0..7  25.7     319 to 2436      -293 to -2411      8 missed
-ss      -100 ps  0     25.3     100.4            -75.1              passed
-ss      -100 ps  1..7  25.3     128.2            -103.0             7 passed
-ff      +100 ps  0..7  16.6     298 to 2423      -281 to -2407      8 missed
-ff      -100 ps  0     16.4     81.0             -64.6              passed
-ff      -100 ps  1..7  16.4     118.7 to 118.8   -102.4             7 passed
-======  =======  ====  =======  ===============  =================  ========
+======  =======  ================  ================  ==================  ========
+Corner  Skew     up (ps)           dn (ps)           net (ps)            Runs
+======  =======  ================  ================  ==================  ========
+tt      +100 ps  123.30 to 123.40  19.38 to 19.52    103.88 to 103.92    8 passed
+tt      -100 ps  20.76 to 20.77    122.82 to 122.91  -102.06 to -102.14  8 passed
+ss      +100 ps  129.69 to 129.81  22.89 to 23.00    106.77 to 106.81    8 passed
+ss      -100 ps  25.68 to 25.81    128.49 to 128.65  -102.80 to -102.84  8 passed
+ff      +100 ps  118.69 to 118.71  16.38 to 16.45    102.24 to 102.33    8 passed
+ff      -100 ps  17.01             118.79 to 118.86  -101.78 to -101.85  8 passed
+======  =======  ================  ================  ==================  ========
 
-With the reference early, the unpaired divided edge leaves ``dn`` set, the
-first reference edge only clears it, and every later divided edge starts a
-``dn`` pulse that lasts to the next reference edge, so ``enable_misses`` is 8
-at every corner and the row pfd_first_pulse fails (signoff/pending). At ss
-with k = 0 the enable also catches the last 6.5 ps of the previous cycle's
-``up`` pulse, whose partner had already ended. That lone pulse is printed as a
-tail and left out of the pair. With the reference late the pairing is right,
-and at k = 0, which falls inside the ``dn`` pulse, that pulse counts from the
-enable.
+Every enable time gives the same first pair within 0.15 ps, the pair of the
+next reference edge, and its net width follows the error with the gain of the
+sweep at ±100 ps. Before the hold was added, every enable time missed with the
+reference early at every corner, with a first ``dn`` pulse of 0.30 to 2.44 ns
+(doc/failures.rst, F54).
 
 5 Simulation cost
 =================
@@ -231,14 +228,13 @@ two internal nodes (drain and thermal) to the matrix.
 =======  =======  =============  ==================
 Block    Devices  Internal nets  Matrix nodes added
 =======  =======  =============  ==================
-pfd      46       22             114
+pfd      63       32             158
 bbpd     38       17             93
 outbuf   8        3              19
 =======  =======  =============  ==================
 
-The detectors bench runs 48 decks at a corner and takes about 2 minutes of CPU
-on one core, with two decks at a time. The enable case adds 16 decks of
-9.0 to 11.2 ns, each with the PFD, the BBPD and ``steer`` (33 devices) at a 1 ps
-ceiling, about 13 s of CPU each, and took 206 s (tt), 244 s (ss) and 205 s
-(ff) of CPU alone. The whole bench with the enable case took 567 s of CPU at
-tt.
+The detectors bench runs 48 decks of the sweep, the BBPD searches and the
+buffer, and the 16 decks of the enable case, two at a time. At tt, ss and ff
+it took 412, 421 and 451 s of CPU, of which the enable case alone, run as the
+sign-off bench does, took 98, 101 and 99 s. Each enable deck runs 6.5 to 8.7 ns
+of the PFD, the BBPD and ``steer`` at a 2 ps ceiling.

@@ -332,6 +332,13 @@ F54 Loop started the long way with the reference early
 
 With the reference 100 ps early the loop slipped a reference cycle at every corner. The PFD was not reset when ``prop_en`` rose, so its first pairing was whatever the earlier edges had left. In the loop deck, as on the chip after band search and trim, the divided clock runs before the reference arrives, and the PFD held ``dn`` from a divided edge that no reference edge paired (0.68 ns at tt, against the first reference edge at 3.05 ns). The first reference edge only cleared it, and the next divided edge, 100 ps later, started a ``dn`` pulse lasting to the following reference edge, about 2.4 ns. Each later divided edge paired with the reference edge after it in the same way, so once ``prop_en`` rose the loop was driven the long way round. With the reference late the leftover ``dn`` pulled the right way, and the loop bench and the whole transistor run started only from that sign, while the model's PFD always takes the short way, so no run showed it.
 
-Before the mend the loop bench's settling run from the reference early held 40.71 ps (tt), 76.95 ps (ss) and 35.97 ps (ff) over its last 40 cycles, after one slip at each corner (at tt the error grew from 100 to 1292 ps over eight cycles and wrapped to -1208 ps), and at ss it was still 0.071 % slow over those cycles. From the reference late it held 2.29, 5.68 and 2.55 ps. The detectors bench's enable case read a first steered ``dn`` pulse of 0.28 to 2.44 ns at all eight enable phases with the reference early, and correct pairs with the reference late.
+Before the mend the loop bench's settling run from the reference early held 40.71 ps (tt), 76.95 ps (ss) and 35.97 ps (ff) over its last 40 cycles, after one slip at each corner (at tt the error grew from 100 to 1292 ps over eight cycles and wrapped to -1208 ps), and at ss it was still 0.071 % slow over those cycles. From the reference late it held 2.29, 5.68 and 2.55 ps. The detectors bench's enable case read a first steered ``dn`` pulse of 0.30 to 2.44 ns at all eight enable phases with the reference early, and correct pairs with the reference late.
 
 The PFD is now held as in reset while ``en`` is low, and the hold ends only when ``ref`` and ``div`` are both low, by a latch that ``en`` sets in that state and clears at once when it falls (doc/detectors.rst, section 1). Its first pair is then the next reference edge and the divided edge nearer to it whenever ``en`` rises. A release at ``en``'s own edge would pair the wrong edges whenever ``en`` rose between the two edges, which the enable case's first phase tests. A flop that released on the reference's falling edge would release a whole cycle late in the loop, because ``prop_en`` is registered on that edge and arrives just after it, which would move the first steered edge that the model comparison counts. Both were judged from the timing alone and not simulated. The hold adds 17 devices to the PFD, and the detectors bench moved by at most 0.3 ps at ss (``pfd_overlap_ps`` 23.73 to 24.00 ps, ``bbpd_offset_ps`` -1.68 to -1.64 ps).
+
+With the hold, in the clean-clone CI of 55f0bef, the settling runs hold 4.62 ps (tt), 6.30 ps (ss) and 3.14 ps (ff) from the reference early and 2.48, 5.99 and 2.34 ps from the reference late, with no slip, and the whole transistor run at ss holds 2.77 ps from the reference early and 4.61 ps from the reference late (``make loop-full CORNER=ss``). The enable case gives the right first pair at all 16 enable times at every corner. The other rows moved with the PFD's added loads: the model's bandwidth at ff from 11.36 to 11.50 MHz and its peaking at ss from 0.54 to 0.69 dB, model_error_pct from 11.65, 12.04 and 13.96 % to 11.97, 12.24 and 13.98 %, and the spur of the run from lock from -57.5, -55.0 and -47.5 dBc to -56.7, -54.6 and -54.4 dBc. At ff, -40 °C the detectors bench's decks then found no operating point, because the PFD's keeper-held evaluate nodes give it more than one solution with both clocks low and the added devices moved the solver's path. The detectors testbench now starts the PFD idle by .ic, as the mismatch deck already did, and its figures at tt are unchanged by it.
+
+F55 Mismatch seed that settled past the bench's run
+===================================================
+
+The start hold adds 17 devices to the PFD, and the mismatch bench draws its threshold offsets in the order of the netlist, so every device after the PFD took a new draw for each seed. Under the new draws seed 9 reads a static offset of -6.14 ps, from a BBPD decision point of -0.44 ps (-0.89 ps without mismatch) and a zero of the steered charge at +5.70 ps, with the up and dn currents 19.3 % apart, and its model run from the preset still gave only late decisions over the last 100 of its 400 cycles, so the bench stopped. The same seed run for 800 cycles settled, with decisions that turn, and read a spur of -41.63 dBc. The settle run is now made again twice as long, up to 1600 cycles, while its last decisions do not turn, and only seed 9 needs the second run at tt. The DAC's devices come before the PFD in the netlist, so the DNL figures kept their draws.

@@ -130,7 +130,7 @@ def block_table(out, bench, names, forms):
 
 def cost_table(out):
     rows = []
-    for bench in ("loop", "model", "mismatch", "ring", "divider", "logic"):
+    for bench in ("loop", "model", "mismatch", "ring", "divider", "detectors", "logic"):
         found = runs(out, bench)
         cpu = {name: one(figures, "cpu_s") for name, figures in found.items()}
         rows.append([bench, len(cpu), f"{min(cpu.values()):.0f} to {max(cpu.values()):.0f} s",

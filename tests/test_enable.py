@@ -44,22 +44,14 @@ def test_up_first():
     assert found.net == pytest.approx(95e-12, abs=0.05e-12)
 
 
-def test_dn_first():
-    up = [(2.09e-9, 2.125e-9)]
-    dn = [(2.0e-9, 2.128e-9)]
-    found = widths(up, dn, 1.5e-9)
-    assert found.up == pytest.approx(35e-12, abs=0.05e-12)
-    assert found.dn == pytest.approx(128e-12, abs=0.05e-12)
-    assert found.net == pytest.approx(-93e-12, abs=0.05e-12)
-
-
-def test_a_pulse_on_at_the_enable_counts_from_it():
-    up = [(3.1e-9, 3.128e-9)]
-    dn = [(0.7e-9, 3.13e-9)]
-    found = widths(up, dn, 2.9e-9)
-    assert found.dn == pytest.approx(230e-12, abs=0.05e-12)
-    assert found.up == pytest.approx(28e-12, abs=0.05e-12)
-    assert found.net == pytest.approx(-202e-12, abs=0.05e-12)
+# dn first, and a dn pulse already on at the enable, which counts from it
+@pytest.mark.parametrize("up, dn, at, widths_ps", [
+    ([(2.09e-9, 2.125e-9)], [(2.0e-9, 2.128e-9)], 1.5e-9, (35, 128, -93)),
+    ([(3.1e-9, 3.128e-9)], [(0.7e-9, 3.13e-9)], 2.9e-9, (28, 230, -202)),
+])
+def test_dn_led_pairs(up, dn, at, widths_ps):
+    found = widths(up, dn, at)
+    assert (found.up, found.dn, found.net) == pytest.approx([w * 1e-12 for w in widths_ps], abs=0.05e-12)
 
 
 def test_a_long_wrong_pulse_reads_its_whole_width():

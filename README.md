@@ -19,15 +19,15 @@ bias (beta multiplier plus V_GS/R, sloped to cancel the ring's drift) --> band D
 
 Every figure below names the run that made it and says whether it comes from the schematic (transistor netlists in ngspice) or the model. Nothing is extracted, because nothing analog is drawn on ASAP7. The datasheet, doc/datasheet.rst, carries the full tables.
 
-The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: settling runs from the 100 ps step of either sign with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and short runs on transistors alone started in lock, one 5 ps off the reference-late settling run's error for the spur and the power and two stepped 20 ps each way for the model's agreement (datasheet, section 4.1). Every figure in the table is from the sign-off benches (`benches/loop.py`, `benches/model.py`, `benches/ring.py`, `benches/divider.py`, `benches/mismatch.py`, `benches/logic.py`) at each corner and temperature end in the clean-clone CI of f9f16ae, except where a row names another run (datasheet, section 5).
+The whole transistor loop's held error moves by 1.04 ps between a 2 ps and a 1 ps step ceiling at tt, over the plan's 0.5 ps, and the 1 ps run takes 41 minutes of CPU, so the loop bench makes the specification's two runs in its place: settling runs from the 100 ps step of either sign with a behavioural oscillator and dividers fitted at the corner, every other block transistors, and short runs on transistors alone started in lock, one 5 ps off the reference-late settling run's error for the spur and the power and two stepped 20 ps each way for the model's agreement (datasheet, section 4.1). Every figure in the table is from the sign-off benches (`benches/loop.py`, `benches/model.py`, `benches/ring.py`, `benches/divider.py`, `benches/mismatch.py`, `benches/detectors.py`, `benches/logic.py`) at each corner and temperature end in the clean-clone CI of 55f0bef, except where a row names another run (datasheet, section 5).
 
 The figures against the specification's rows are listed below.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| lock_typical | held error 40.71 ps over the last 40 reference cycles at tt, from the reference 100 ps early (2.29 ps from the reference 100 ps late); not met, the loop slips a cycle (pfd_start in signoff/pending) | under 20 ps | settling runs from both signs of the step (behavioural oscillator and dividers, other blocks schematic), loop bench at tt on this machine |
-| lock | held error 40.71 ps (tt), 76.95 ps (ss), 35.97 ps (ff) from the reference early, 2.29, 5.68 and 2.55 ps from the reference late; not met | under 20 ps at every corner | settling runs from both signs, loop bench at each corner on this machine |
-| reference_spur | -57.5 dBc (tt), -55.0 dBc (ss), -47.5 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps with the first steering source (development machine) | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
+| lock_typical | held error 4.62 ps over the last 40 reference cycles at tt, from the reference 100 ps early (2.48 ps from the reference 100 ps late) | under 20 ps | settling runs from both signs of the step (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
+| lock | held error 4.62 ps (tt), 6.30 ps (ss), 3.14 ps (ff), each from the reference 100 ps early, the worse sign at every corner; 2.48, 5.99 and 2.34 ps from the reference 100 ps late; no slip from either sign; the whole transistor run at ss holds 4.61 ps from the reference late and 2.77 ps from the reference early (make loop-full, datasheet section 4.1.4) | under 20 ps at every corner | settling runs from both signs, loop bench at each corner |
+| reference_spur | -56.7 dBc (tt), -54.6 dBc (ss), -54.4 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps with the first steering source (development machine) | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
 | power | 1.83 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock at -5 ps, loop bench at tt |
 | range_low, range_high | 2.47 to 2.70 GHz low, 9.29 to 10.50 GHz high over every corner and temperature end | 5.6 and 7.2 GHz reached | schematic, ring bench |
 | band_overlap | 21.6 % smallest (ss, 125 °C) | at least 0.1 % | schematic, ring bench |
@@ -36,25 +36,27 @@ The figures against the specification's rows are listed below.
 | logic_bench | 0 failed of 787 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
 | fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.10 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
-| bandwidth | 9.33 to 11.36 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
-| peaking | 0.54 dB at worst (ss) | under 1.5 dB | model bench |
+| bandwidth | 9.55 to 11.50 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
+| peaking | 0.69 dB at worst (ss) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
-| ramp_error | 3.54 ps at worst (ss) | under 50 ps | model bench |
-| model_agreement | 11.65 % (tt), 12.04 % (ss), 13.96 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (4.56, 9.23 and 4.40 %, from β up and down) and against the settling run (11.65, 12.04 and 13.96 %); against the whole transistor run on the 100 ps step 1.66, 1.85 and 2.62 % (make loop-full on an earlier netlist, datasheet section 4.1.4) | under 20 % | loop bench at each corner, model against schematic runs |
+| ramp_error | 3.57 ps at worst (ss) | under 50 ps | model bench |
+| model_agreement | 11.97 % (tt), 12.24 % (ss), 13.98 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (6.23, 6.82 and 3.26 %, from β up and down) and against the reference-late settling run (11.97, 12.24 and 13.98 %); against the whole transistor run on the 100 ps step from the reference late 2.24 % at ss (make loop-full), and 1.66 and 2.62 % at tt and ff on the netlist before the PFD's start hold (datasheet section 4.1.4) | under 20 % | loop bench at each corner, model against schematic runs |
 | cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
-| pfd_first_pulse (own row) | 8 of 16 enable phases miss at tt, ss and ff: with the reference 100 ps early the first steered pair after the enable is a dn pulse of 0.30 to 2.44 ns; listed in signoff/pending | 0 | schematic, detectors bench (`--enable-only`) |
+| pfd_first_pulse (own row) | 0 of 16 enable times give a wrong first steered pair at tt, ss and ff: net 102 to 107 ps with the reference 100 ps early and -102 to -103 ps with it 100 ps late | 0 | schematic, detectors bench (`--enable-only`) |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
-| mismatch_spur | -44.48 dBc, worst of 20 seeded threshold draws at tt | under -35 dBc | mismatch bench, model run from lock with each seed's offsets measured on schematic blocks |
+| mismatch_spur | -41.63 dBc, worst of 20 seeded threshold draws at tt (seed 9) | under -35 dBc | mismatch bench, model run from lock with each seed's offsets measured on schematic blocks |
 | fine_monotonic | -0.4926 LSB, worst DNL of 20 seeds | above -1 LSB | mismatch bench, schematic DAC point |
 | route_violations, slack_slow, slack_fast | not built yet | | listed in signoff/pending |
 
 The bias gives the unit current a slope of 10.9 to 12.3 % from -40 to 125 °C, so the ring's frequency at fixed codes moves by at most 1.81 % (tt), 3.18 % (ss) and 3.09 % (ff) over that range on every band that serves 5.6 to 7.2 GHz, against a target of 4 % (schematic, ring bench at -40 °C).
 
-The lock transients at tt are plotted in doc/plots/lock_transient.png (loop bench at tt). The tuning curves at every corner and temperature end are in doc/plots/tuning_curves.png (ring bench).
+The lock transients at tt, from both signs of the step, are plotted in doc/plots/lock_transient.png (loop bench at tt). The tuning curves at every corner and temperature end are in doc/plots/tuning_curves.png (ring bench).
 
 With the wire load of every local net doubled (`make wireload`, datasheet section 4.5) the loop holds lock, spur and power at every corner, but the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, because start-up transients outlast the bench's settling (doc/failures.rst, F52), and at the crossing of ff with R and C at 1.2 the ring reaches only 6.857 GHz (`make crossings`, section 4.6). Both are open in signoff/pending.
 
-The clean-clone CI of f9f16ae took 33.6 minutes on 8 cores and 178.3 minutes of CPU, over the 160 minutes that keep it within 120 minutes on 2 cores (datasheet, section 5; signoff/pending, ci_cpu_margin).
+The PFD is held as in reset while the proportional path is off and released only with both clocks low, so that the loop starts the short way from either sign of the step (doc/detectors.rst, section 1). Before that hold, the loop slipped a reference cycle from the reference 100 ps early at every corner (doc/failures.rst, F54).
+
+The clean-clone CI of 55f0bef took 41.1 minutes on 8 cores and 234.4 minutes of CPU, over the 160 minutes that keep it within 120 minutes on 2 cores (datasheet, section 5; signoff/pending, ci_cpu_margin).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The rows that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
@@ -64,7 +66,7 @@ Two commands do all the work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling runs, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 24 minutes of CPU in the clean-clone CI of f9f16ae) |
+| `make` | the main job: the loop bench at the typical corner, which prints a line as each stage starts (preset, model run, settling runs, model runs stepped from lock, runs from lock, model comparison), then its lock figures, and writes doc/plots/lock_transient.png (about 40 minutes of CPU in the clean-clone CI of 55f0bef) |
 | `make test` | builds the tables and the logic, runs every pytest case and `signoff run signoff/watchlock.toml` |
 
 Both create build/venv from requirements.txt the first time and run every Python step from it. `bash .ci/run` installs make, pip and the venv module from Debian, then calls `make test` and prints signoff/pending. Block benches run one corner at a time, for example `make ring CORNER=ss` or `make divider`. `make loop-full CORNER=tt` runs the whole loop on transistors from the 100 ps step of each sign in two threads, 24 to 30 minutes of CPU a sign. `make wireload` runs every bench at tt, ss and ff with the wire load on every local net doubled, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make mismatch` runs the seeded mismatch bench at tt; the first two record their figures in build/wireload and build/crossings, and `python3 scripts/corner_table.py` prints the datasheet's tables from them. `make tb TB=ring` runs one testbench file of benches/ alone at tt, and refuses a file that includes a piece that its bench writes at each run, such as tb_loop.sp.
