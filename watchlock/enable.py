@@ -138,7 +138,7 @@ def summary(runs):
         raise EnableError("no run to summarise")
     ratios = {name: net_ratio(net, lead) for name, (lead, net) in runs.items()}
     worst = measure.worst(ratios, key=lambda ratio: abs(ratio - 1), sense="max")[0]
-    return {"misses": sum(abs(ratio - 1) > TOLERANCE for ratio in ratios.values()),
+    return {"misses": sum(not passes(net, lead) for lead, net in runs.values()),
             "low_ratio": min(ratios.values()),
             "high_ratio": max(ratios.values()),
             "worst": worst,
