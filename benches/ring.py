@@ -10,7 +10,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from watchlock import measure, sim
+from watchlock import measure, sim, slew
 
 BAND_BITS    = 5
 FINE_BITS    = 9
@@ -22,9 +22,12 @@ HIGH_CODE    = (BANDS - 1, FINE_TOP)
 MID_CODE     = (16, FINE_MID)
 GAMMA_BANDS  = (0, 16, BANDS - 1)
 WORST_PAIRS  = 2         # band pairs with the least current overlap, timed in full
-DRIFT_TEMPS  = (-40.0, 25.0, 125.0)
+DRIFT_TEMPS  = (-40.0, -10.0, 25.0, 60.0, 95.0, 125.0)
 DRIFT_CODES  = (LOW_CODE, MID_CODE)   # drift printed at every corner
+COLD_END     = -40.0     # C
+ROOM         = 25.0      # C
 HOT_END      = 125.0     # C, runs here leave the drift to the run at -40 C
+RTL          = sim.ROOT / "rtl"
 SERVED_GHZ   = (5.6, 7.2)
 SEARCH_SHARE = 0.12      # frequency margin of the bands searched for use
 SEARCH_WIDEN = 3         # bands added at an edge that a served band reaches
@@ -325,11 +328,13 @@ def widened(searched, served):
     return list(range(first, last + 1))
 
 
-def figures(timed, pairs, levels, drift=None, served=None):
+def figures(timed, pairs, levels, drift=None, served=None, ends=None, step=None):
     """Bench figures; drift maps each drift temperature to points by code.
 
     Every band whose mid code is in the drift gets its own figure, and
     drift_pct is the worst of the served bands, all of them if served is None.
+    The slope and slew figures take the same bands, with ends holding their
+    fine 0 and top codes at 25 C and step the integral path's fastest step.
     """
     checked_points(timed, "timed codes")
     f = {code: value["f"] for code, value in timed.items()}
@@ -355,9 +360,8 @@ def figures(timed, pairs, levels, drift=None, served=None):
         checked_points(drift[temp], f"drift at {temp:g} C")
 
     # D = (f(-40 C) - f(125 C)) / f(25 C) at fixed codes
-    cold, room, hot = DRIFT_TEMPS
-    shares = {code: 100 * (drift[cold][code]["f"] - drift[hot][code]["f"]) / drift[room][code]["f"]
-              for code in drift[cold]}
+    shares = {code: 100 * (drift[COLD_END][code]["f"] - drift[HOT_END][code]["f"]) / drift[ROOM][code]["f"]
+              for code in drift[COLD_END]}
     out["drift_band0_pct"] = shares[LOW_CODE]
     bands = {band: share for (band, fine), share in sorted(shares.items()) if fine == FINE_MID}
     counted = {band: bands[band] for band in (bands if served is None else served)}
@@ -365,6 +369,14 @@ def figures(timed, pairs, levels, drift=None, served=None):
     out["drift_pct"] = counted[worst_band]
     out["drift_band"] = worst_band
     out.update({f"drift_b{band}_pct": share for band, share in bands.items()})
+
+    # slope over temperature and the slews
+    if ends is None or step is None:
+        raise sim.SimError("slew figures need the fine end codes at 25 C and the integral step")
+    curves = {band: {temp: drift[temp][(band, FINE_MID)]["f"] for temp in DRIFT_TEMPS} for band in counted}
+    checked_points(ends, "fine end codes at 25 C")
+    fine_ends = {band: (ends[(band, 0)]["f"], ends[(band, FINE_TOP)]["f"]) for band in counted}
+    out.update(slew.figures(curves, fine_ends, step))
     return out
 
 
@@ -423,7 +435,7 @@ def drift_at(ctx, lines, temp, searched, known):
 
 
 def drift_search(pool, ctx, lines, levels, timed):
-    """Drift runs at the three temperatures, widened until the served bands lie inside the search."""
+    """Drift runs at every drift temperature, widened until the served bands lie inside the search."""
     searched = search_bands(levels, timed)
     known = {temp: dict(levels) if temp == ctx.corner.temp else {} for temp in DRIFT_TEMPS}
     while True:
@@ -481,9 +493,10 @@ def main():
     lines = expanded(ctx.netlist)
 
     # The two runs of a corner share nothing, so the run at the cold end
-    # solves and times all three drift temperatures itself and the run at
-    # the hot end prints no drift.
+    # solves and times every drift temperature itself and the run at the
+    # hot end prints no drift.
     with_drift = ctx.corner.temp != HOT_END
+    step = slew.fastest_step(RTL) if with_drift else None
 
     codes = all_ends() + [MID_CODE] + [code for code in band_mids() if code != MID_CODE]
     temps = served = drift = None
@@ -505,13 +518,16 @@ def main():
         if with_drift:
             temps, served = drift_search(pool, ctx, lines, levels, timed)
 
+    ends = None
     if with_drift:
         drift = {temp: drift_points(*result) for temp, result in temps.items()}
+        ends = {code: point for code, point in drift[ROOM].items()
+                if code[0] in served and code[1] in (0, FINE_TOP)}
         drift = {temp: {code: point for code, point in points.items()
                         if code in DRIFT_CODES or (code[1] == FINE_MID and code[0] in served)}
                  for temp, points in drift.items()}
 
-    results = figures(timed, pairs, levels, drift, served)
+    results = figures(timed, pairs, levels, drift, served, ends, step)
     if with_drift:
         own = temps.get(ctx.corner.temp)
         if own is not None:

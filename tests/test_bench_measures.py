@@ -479,17 +479,30 @@ def ring_timed(overlaps):
     return timed
 
 
-def ring_drift(timed, cold, hot):
-    drift = {25.0: timed}
-    drift[-40.0] = {code: ring_point(timed[code]["f"] * cold, timed[code]["iosc"]) for code in ring.DRIFT_CODES}
-    drift[125.0] = {code: ring_point(timed[code]["f"] * hot, timed[code]["iosc"]) for code in ring.DRIFT_CODES}
+def ring_drift(timed, cold=1.0, hot=1.0, scales=None):
+    """The drift codes scaled by cold at -40 C and hot at 125 C, straight in temperature from 25 C."""
+    if scales is None:
+        scales = {temp: 1 + (cold - 1) * (25 - temp) / 65 if temp < 25 else 1 + (hot - 1) * (temp - 25) / 100
+                  for temp in ring.DRIFT_TEMPS}
+    drift = {25.0: dict(timed)}
+    for temp in ring.DRIFT_TEMPS:
+        if temp != 25.0:
+            drift[temp] = {code: ring_point(timed[code]["f"] * scales[temp], timed[code]["iosc"])
+                           for code in ring.DRIFT_CODES}
     return drift
+
+
+def ring_ends():
+    """Fine 0 and top codes at 25 C of band 16, around the mid code's 6.2 GHz, and of band 20."""
+    return {(16, 0): ring_point(5.8e9, 1.6e-5), (16, FINE_TOP): ring_point(6.8e9, 2.1e-5),
+            (20, 0): ring_point(6.5e9, 2.0e-5), (20, FINE_TOP): ring_point(7.5e9, 2.6e-5)}
 
 
 def test_ring_figures():
     overlaps = {3: 5.0, 7: -2.0}
     timed = ring_timed(overlaps)
-    figures = ring.figures(timed, list(overlaps), ring_levels(), ring_drift(timed, 1.03, 0.98))
+    figures = ring.figures(timed, list(overlaps), ring_levels(), ring_drift(timed, 1.03, 0.98),
+                           ends=ring_ends(), step=2)
 
     assert figures["low_ghz"] == pytest.approx(5.0)
     assert figures["high_ghz"] == pytest.approx((5.0 + 3.1) * 1.3)
@@ -501,34 +514,93 @@ def test_ring_figures():
     assert figures["power_mw"] == pytest.approx(3.6)
     assert figures["drift_band0_pct"] == pytest.approx(5.0)
     assert figures["drift_pct"] == pytest.approx(5.0)
+    assert figures["drift_slope_pct_per_c"] == pytest.approx(-3.0 / 65, rel=1e-9)
+    assert figures["drift_slope_band"] == 16
+    assert figures["excursion_pct"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["ring_slew_pct_per_us"] == pytest.approx(1.65 * 3.0 / 65, rel=1e-9)
+
+
+# tt, band 22, fine 256, schematic, over f(25 C)
+CURVE = {-40.0: 7.282, -10.0: 7.205, 25.0: 7.136, 60.0: 7.115, 95.0: 7.177, 125.0: 7.334}
+
+
+def test_ring_figures_slew():
+    timed = ring_timed({3: 5.0})
+    drift = ring_drift(timed, scales={temp: f / CURVE[25.0] for temp, f in CURVE.items()})
+    # band 20 is steeper and counts only when every band is served
+    for temp in ring.DRIFT_TEMPS:
+        drift[temp][(20, ring.FINE_MID)] = ring_point(7.0e9 * (1 + 0.002 * (temp - 25)), 2.3e-5)
+
+    figures = ring.figures(timed, [3], ring_levels(), drift, served=[16], ends=ring_ends(), step=2)
+    slope = 100 * (7.334 - 7.177) / 7.136 / 30
+    integral = 2 / 1024 * 400 * 100 * (6.8 - 5.8) / 511 / 6.2
+    assert figures["drift_pct"] == pytest.approx(100 * (7.282 - 7.334) / 7.136, rel=1e-9)
+    assert figures["drift_slope_pct_per_c"] == pytest.approx(slope, rel=1e-9)
+    assert figures["drift_slope_band"] == 16
+    assert (figures["drift_slope_from_c"], figures["drift_slope_to_c"]) == (95.0, 125.0)
+    assert figures["excursion_pct"] == pytest.approx(100 * (7.334 - 7.115) / 7.136, rel=1e-9)
+    assert figures["ring_slew_pct_per_us"] == pytest.approx(1.65 * slope, rel=1e-9)
+    assert figures["integral_slew_pct_per_us"] == pytest.approx(integral, rel=1e-9)
+    assert figures["slew_margin"] == pytest.approx(integral / (1.65 * slope), rel=1e-9)
+
+    figures = ring.figures(timed, [3], ring_levels(), drift, ends=ring_ends(), step=8)
+    integral = 8 / 1024 * 400 * 100 * (7.5 - 6.5) / 511 / 7.0
+    assert figures["drift_slope_band"] == 20
+    assert figures["drift_slope_pct_per_c"] == pytest.approx(0.2, rel=1e-9)
+    assert figures["excursion_pct"] == pytest.approx(100 * 0.002 * 165, rel=1e-9)
+    assert figures["integral_slew_pct_per_us"] == pytest.approx(integral, rel=1e-9)
+    assert figures["slew_margin"] == pytest.approx(integral / (1.65 * 0.2), rel=1e-9)
+
+
+def test_ring_figures_slew_needs_its_inputs():
+    timed = ring_timed({3: 5.0})
+    drift = ring_drift(timed, 1.03, 0.98)
+    with pytest.raises(sim.SimError):
+        ring.figures(timed, [3], ring_levels(), drift, ends=ring_ends())
+    with pytest.raises(sim.SimError):
+        ring.figures(timed, [3], ring_levels(), drift, step=2)
+    ends = ring_ends()
+    del ends[(16, 0)]
+    with pytest.raises(KeyError):
+        ring.figures(timed, [3], ring_levels(), drift, ends=ends, step=2)
+    ends = ring_ends()
+    ends[(16, FINE_TOP)]["f"] = float("nan")
+    with pytest.raises(sim.SimError):
+        ring.figures(timed, [3], ring_levels(), drift, ends=ends, step=2)
+    del drift[60.0]
+    with pytest.raises(KeyError):
+        ring.figures(timed, [3], ring_levels(), drift, ends=ring_ends(), step=2)
 
 
 @pytest.mark.parametrize("pairs", [[3, 7], [7, 3]])
 def test_ring_figures_worst_overlap_either_order(pairs):
     for overlaps in ({3: 5.0, 7: 1.0}, {3: 1.0, 7: 5.0}):
         timed = ring_timed(overlaps)
-        figures = ring.figures(timed, pairs, ring_levels(), ring_drift(timed, 1.0, 1.0))
+        figures = ring.figures(timed, pairs, ring_levels(), ring_drift(timed, 1.03, 0.98),
+                               ends=ring_ends(), step=2)
         assert figures["overlap_pct"] == pytest.approx(1.0)
         assert figures["overlap_band"] == min(overlaps, key=overlaps.get)
 
 
 def test_ring_figures_drift_sign():
     timed = ring_timed({3: 5.0})
-    figures = ring.figures(timed, [3], ring_levels(), ring_drift(timed, 0.97, 1.02))
+    figures = ring.figures(timed, [3], ring_levels(), ring_drift(timed, 0.97, 1.02), ends=ring_ends(), step=2)
     assert figures["drift_pct"] == pytest.approx(-5.0)
+    assert figures["drift_slope_pct_per_c"] == pytest.approx(3.0 / 65, rel=1e-9)
 
 
 def test_ring_figures_bad_points():
     timed = ring_timed({3: 5.0})
     timed[(16, FINE_TOP)]["f"] = float("nan")
     with pytest.raises(sim.SimError):
-        ring.figures(timed, [3], ring_levels(), ring_drift(ring_timed({3: 5.0}), 1.0, 1.0))
+        ring.figures(timed, [3], ring_levels(), ring_drift(ring_timed({3: 5.0}), 1.03, 0.98),
+                     ends=ring_ends(), step=2)
 
     timed = ring_timed({3: 5.0})
-    drift = ring_drift(timed, 1.0, 1.0)
+    drift = ring_drift(timed, 1.03, 0.98)
     del drift[125.0][ring.MID_CODE]
     with pytest.raises(KeyError):
-        ring.figures(timed, [3], ring_levels(), drift)
+        ring.figures(timed, [3], ring_levels(), drift, ends=ring_ends(), step=2)
 
 
 def mid_levels():
