@@ -25,8 +25,8 @@ sys.path.insert(0, str(ROOT))
 
 from watchlock import model_figures as figures  # noqa: E402
 from watchlock import sim, transfer, wrdata  # noqa: E402
-from watchlock.ring_law import (FINE_MAX, LAW_POINTS, band_step, drift, law_grid,  # noqa: E402
-                                ring_ghz, span_over_drift)
+from watchlock.ring_law import (FINE_MAX, LAW_POINTS, band_step, curve_nodes, drift,  # noqa: E402
+                                excursion, law_grid, node_bends, ring_ghz, span_over_drift)
 
 # This file shadows the model folder for every bench that puts benches/ on
 # the path first, so the logic builder is loaded by path and kept under its
@@ -77,6 +77,7 @@ SEED          = 20261
 RAMP_US       = 100.0
 RAMP_HOLD     = 200           # cycles at each end of the ramp
 RAMP_CASES    = ((18, -40.0, 125.0), (18, 125.0, -40.0), (14, -40.0, 125.0), (14, 125.0, -40.0))
+CURVE_TEMPS   = (-10.0, 25.0, 60.0, 95.0)   # the oscillator's four bend nodes between the ends
 
 COLD_RATIOS   = (14, 16, 18)
 COLD_CYCLES   = 24000
@@ -147,6 +148,9 @@ def check_params(params):
                 raise ValueError(f"model parameters: duty {n}")
         if not isinstance(params["source"], str) or not params["source"]:
             raise ValueError("model parameters: no source line")
+        if "ring_curve" in params and curve_nodes(params)[0][1:-1] != list(CURVE_TEMPS):
+            raise ValueError(f"model parameters: ring_curve temperatures {params['ring_curve']['temps']},"
+                             f" not {list(CURVE_TEMPS)}")
     except (KeyError, TypeError, IndexError) as exc:
         raise ValueError(f"model parameters: missing or misshapen {exc}") from exc
     return params
@@ -307,6 +311,12 @@ def run_params(params, run, defaults):
                    "temp_stop": run.temp_stop if ramp else run.temp_start,
                    "ramp_start": f"{run.ramp_from * T_REF:.6e}",
                    "ramp_stop": f"{(run.ramp_from + run.ramp_cycles) * T_REF:.6e}"})
+
+    # bend of ln f at each node between the ends, by band; none without a curve
+    values.update({f"bend_t{k}": temp for k, temp in enumerate(CURVE_TEMPS, 1)})
+    for band in range(32):
+        bends = node_bends(params, band)[1][1:-1] if "ring_curve" in params else [0.0] * len(CURVE_TEMPS)
+        values.update({f"bend{k}_{band}": f"{bend:.7f}" for k, bend in enumerate(bends, 1)})
 
     ctrl, config = strap_bytes(run, defaults)
     band, fine, frac, leg = run.preset or (0, 0, 0, 0)
@@ -534,12 +544,14 @@ def transfer_run(params, sigma_ps, boost_step, seed, periods=TONE_PERIODS):
 
 def ramp_run(params, ratio, temp_start, temp_stop, cycles_hold=RAMP_HOLD):
     """Preset on the band that serves the target, the code half a band step and
-    one code from mid on the side the drift will move it."""
+    one code from mid on the side to which the drift moves it furthest."""
     band = served_band(params, temp_start, ratio)
     target = ratio * F_REF_GHZ
     start = code_for(params, temp_start, band, target)
-    stop = code_for(params, temp_stop, band, target)
-    side = 1 if stop > start else -1
+    # The curve can move the code one way and then the other, and its
+    # extremes lie on the curve's nodes.
+    codes = [code_for(params, temp, band, target) for temp in curve_nodes(params)[0]]
+    side = 1 if max(codes) - start >= start - min(codes) else -1
     codes_a_band = band_step(params, temp_start, band) * ring_ghz(params, temp_start, band, 256) \
         / ((ring_ghz(params, temp_start, band, FINE_MAX) - ring_ghz(params, temp_start, band, 0)) / FINE_MAX)
     code = 256 + side * (codes_a_band / 2 + 1)
@@ -632,6 +644,10 @@ def main():
             for boost in (step, BOOST_OFF):
                 run, plan, modulation = transfer_run(params, sigma, boost, SEED)
                 runs.append(("transfer", (sigma, boost, plan, modulation), replace(run, boost_run=run_code)))
+    if "ramp" in parts and "ring_curve" not in params:
+        print(f"model: {source} holds the ring at the two ends only, and the ramp needs its curve",
+              file=sys.stderr)
+        return 1
     if "ramp" in parts:
         for ratio, t0, t1 in RAMP_CASES:
             run = ramp_run(params, ratio, t0, t1)
@@ -663,8 +679,9 @@ def main():
     # Fine span against drift
     for ratio in (14, 18):
         band = served_band(params, temp, ratio)
-        print(f"# fine span over 2 D plus a band step, band {band} serving {ratio * F_REF_GHZ:.1f} GHz,"
-              f" D = {100 * drift(params, temp, band):.2f} %, band step {100 * band_step(params, temp, band):.2f} %")
+        print(f"# fine span over 2 E plus a band step, band {band} serving {ratio * F_REF_GHZ:.1f} GHz,"
+              f" E = {100 * excursion(params, temp, band):.2f} %, D = {100 * drift(params, temp, band):.2f} %,"
+              f" band step {100 * band_step(params, temp, band):.2f} %")
         print(f"span_over_drift = {span_over_drift(params, temp, band):.3f}")
 
     for kind, info, run in runs:

@@ -22,6 +22,7 @@ from watchlock import fit, kit, rawfile, sim
 from watchlock import measure as waveform
 
 TEMP_ENDS       = (-40.0, 125.0)
+CURVE_TEMPS     = (-10.0, 25.0, 60.0, 95.0)   # the ring's mid codes between the ends
 WORKERS         = 2
 
 LAW_POINTS      = 7
@@ -96,6 +97,17 @@ def replica_law(ctx, lines, header, currents, name):
     points = sorted(ring.replica_results(log, len(currents), deck))
     fit.law([i for i, _ in points], [f for _, f in points])
     return points
+
+
+def ring_mids(ctx, lines, header, temp):
+    """Ring frequency (Hz) at the mid code of every band, from the control currents and a law around them."""
+    codes = [(band, ring.FINE_MID) for band in range(ring.BANDS)]
+    levels = ring.levels_at(ctx, f"mids_{tag(temp)}", header, lines, codes)
+    currents = [levels[code]["iosc"] for code in codes]
+    span = list(np.geomspace(max(currents) * (1 + LAW_MARGIN), min(currents) * (1 - LAW_MARGIN), LAW_POINTS))
+    points = replica_law(ctx, lines, header, span, f"law_mids_{tag(temp)}")
+    law_i, law_f = [i for i, _ in points], [f for _, f in points]
+    return [fit.law_frequency(law_i, law_f, current) for current in currents]
 
 
 def ring_params(end):
@@ -409,7 +421,7 @@ def measure_corner(ctx):
     kit_path = kit.write(KIT_CELLS, ctx.workdir / "kit_cells.spice")
     temp = float(ctx.corner.temp)
     headers = {end: (ctx.header if end == temp else sim.corner_header(ctx, temp=end, name=f"header_{tag(end)}")[0])
-               for end in TEMP_ENDS}
+               for end in TEMP_ENDS + CURVE_TEMPS}
 
     detector_bench = detectors.Bench(folder(ctx, "detectors"), kit_path)
     divider_benches = {end: divider.Bench(folder(ctx, f"divider_{tag(end)}"), ctx.netlist, kit_path)
@@ -422,6 +434,7 @@ def measure_corner(ctx):
                 "excess": pool.submit(pfd_excess, detector_bench, True)}
         jobs.update({f"legs_{end}": pool.submit(leg_rates, divider_benches[end], headers[end], end) for end in TEMP_ENDS})
         jobs.update({f"ring_{end}": pool.submit(ring_end, ring_ctx, lines, headers[end], end) for end in TEMP_ENDS})
+        jobs.update({f"mids_{t}": pool.submit(ring_mids, ring_ctx, lines, headers[t], t) for t in CURVE_TEMPS})
         if temp not in TEMP_ENDS:
             jobs["ring_corner"] = pool.submit(corner_law, ring_ctx, lines)
         jobs["duty"] = pool.submit(duty_run, divider_benches[TEMP_ENDS[0]])
@@ -461,6 +474,8 @@ def measure_corner(ctx):
         "temp": ctx.corner.temp,
         "temps": [int(end) for end in TEMP_ENDS],
         "ring": {str(int(end)): ring_params(done[f"ring_{end}"]) for end in TEMP_ENDS},
+        "ring_curve": {"temps": [int(t) for t in CURVE_TEMPS],
+                       "mid_ghz": [[round(f / 1e9, 5) for f in done[f"mids_{t}"]] for t in CURVE_TEMPS]},
         "steer": {"share_up": round(shares["up"], 5), "share_down": round(shares["dn"], 5)},
         **detector_params(*done["detectors"]),
         "divider": {"leg": code,
@@ -471,7 +486,7 @@ def measure_corner(ctx):
                     "ratio_above": above[0]},
         "duty": done["duty"],
         "source": ("schematic block runs of benches/model_fit.py: replica ring and DC points of bias, DACs and "
-                   "control diode, steering on the ring fed by its DACs, detector decks, divider free-running, "
+                   "control diode at -40, -10, 25, 60, 95 and 125 C, steering on the ring fed by its DACs, detector decks, divider free-running, "
                    "swept-input and counter decks"),
     }
     params["pfd"].update(excess)
@@ -502,6 +517,9 @@ def measure(ctx):
       temperature end (steps of about 25 %, read log-log between them,
       which read 0.04 to 0.07 % under replica runs at the middles of the
       segments up to 7.3 GHz and 0.12 % under at 9.2 GHz, tt and -40 C);
+    - ring curve: the ring's frequency at the mid code of every band at
+      -10, 25, 60 and 95 C, from the control currents of operating points
+      and a law of 7 replica currents around them at each temperature;
     - band table: DC operating points of the bias, both DACs and the ring's
       control diode at fine code 0 of every band, and fine_span from band
       16 at codes 0 and 511, at each temperature end;

@@ -166,6 +166,141 @@
 .param free_hot14      = 5.6931
 .param free_hot15      = 5.8951
 
+* bend of ln f at mid code from the line between the ends, at four
+* temperatures between them, by band
+.param bend_t1         = -10.0
+.param bend_t2         = 25.0
+.param bend_t3         = 60.0
+.param bend_t4         = 95.0
+.param bend1_0         = -0.0008416
+.param bend1_1         = -0.0020325
+.param bend1_2         = -0.0028995
+.param bend1_3         = -0.0035819
+.param bend1_4         = -0.0046839
+.param bend1_5         = -0.0057292
+.param bend1_6         = -0.0061075
+.param bend1_7         = -0.0065062
+.param bend1_8         = -0.0071943
+.param bend1_9         = -0.0078480
+.param bend1_10        = -0.0083248
+.param bend1_11        = -0.0085805
+.param bend1_12        = -0.0091397
+.param bend1_13        = -0.0095715
+.param bend1_14        = -0.0099343
+.param bend1_15        = -0.0102913
+.param bend1_16        = -0.0106401
+.param bend1_17        = -0.0109924
+.param bend1_18        = -0.0116868
+.param bend1_19        = -0.0117913
+.param bend1_20        = -0.0118956
+.param bend1_21        = -0.0120060
+.param bend1_22        = -0.0121176
+.param bend1_23        = -0.0122326
+.param bend1_24        = -0.0123757
+.param bend1_25        = -0.0130216
+.param bend1_26        = -0.0132607
+.param bend1_27        = -0.0134959
+.param bend1_28        = -0.0137365
+.param bend1_29        = -0.0139242
+.param bend1_30        = -0.0137537
+.param bend1_31        = -0.0135758
+.param bend2_0         = -0.0093002
+.param bend2_1         = -0.0110145
+.param bend2_2         = -0.0122972
+.param bend2_3         = -0.0133677
+.param bend2_4         = -0.0148856
+.param bend2_5         = -0.0163054
+.param bend2_6         = -0.0167991
+.param bend2_7         = -0.0173952
+.param bend2_8         = -0.0182867
+.param bend2_9         = -0.0191364
+.param bend2_10        = -0.0196998
+.param bend2_11        = -0.0200492
+.param bend2_12        = -0.0207115
+.param bend2_13        = -0.0212075
+.param bend2_14        = -0.0216402
+.param bend2_15        = -0.0220572
+.param bend2_16        = -0.0224646
+.param bend2_17        = -0.0228780
+.param bend2_18        = -0.0235319
+.param bend2_19        = -0.0235927
+.param bend2_20        = -0.0236541
+.param bend2_21        = -0.0237210
+.param bend2_22        = -0.0237883
+.param bend2_23        = -0.0238533
+.param bend2_24        = -0.0239633
+.param bend2_25        = -0.0245321
+.param bend2_26        = -0.0246860
+.param bend2_27        = -0.0248410
+.param bend2_28        = -0.0250002
+.param bend2_29        = -0.0250508
+.param bend2_30        = -0.0247166
+.param bend2_31        = -0.0243819
+.param bend3_0         = -0.0075897
+.param bend3_1         = -0.0101279
+.param bend3_2         = -0.0120842
+.param bend3_3         = -0.0137656
+.param bend3_4         = -0.0158983
+.param bend3_5         = -0.0178696
+.param bend3_6         = -0.0186517
+.param bend3_7         = -0.0195987
+.param bend3_8         = -0.0208534
+.param bend3_9         = -0.0220545
+.param bend3_10        = -0.0228536
+.param bend3_11        = -0.0234226
+.param bend3_12        = -0.0243324
+.param bend3_13        = -0.0250019
+.param bend3_14        = -0.0256117
+.param bend3_15        = -0.0262056
+.param bend3_16        = -0.0267777
+.param bend3_17        = -0.0273644
+.param bend3_18        = -0.0281128
+.param bend3_19        = -0.0282628
+.param bend3_20        = -0.0284129
+.param bend3_21        = -0.0285591
+.param bend3_22        = -0.0287041
+.param bend3_23        = -0.0288483
+.param bend3_24        = -0.0290598
+.param bend3_25        = -0.0297128
+.param bend3_26        = -0.0299444
+.param bend3_27        = -0.0301798
+.param bend3_28        = -0.0304150
+.param bend3_29        = -0.0304923
+.param bend3_30        = -0.0301539
+.param bend3_31        = -0.0298235
+.param bend4_0         = 0.0103236
+.param bend4_1         = 0.0066192
+.param bend4_2         = 0.0037101
+.param bend4_3         = 0.0011595
+.param bend4_4         = -0.0018651
+.param bend4_5         = -0.0046289
+.param bend4_6         = -0.0058923
+.param bend4_7         = -0.0073843
+.param bend4_8         = -0.0092206
+.param bend4_9         = -0.0109457
+.param bend4_10        = -0.0121418
+.param bend4_11        = -0.0130970
+.param bend4_12        = -0.0144312
+.param bend4_13        = -0.0154905
+.param bend4_14        = -0.0164807
+.param bend4_15        = -0.0174406
+.param bend4_16        = -0.0183559
+.param bend4_17        = -0.0192949
+.param bend4_18        = -0.0203250
+.param bend4_19        = -0.0207539
+.param bend4_20        = -0.0211680
+.param bend4_21        = -0.0215805
+.param bend4_22        = -0.0219824
+.param bend4_23        = -0.0223765
+.param bend4_24        = -0.0228717
+.param bend4_25        = -0.0238100
+.param bend4_26        = -0.0243297
+.param bend4_27        = -0.0248424
+.param bend4_28        = -0.0253621
+.param bend4_29        = -0.0256609
+.param bend4_30        = -0.0255232
+.param bend4_31        = -0.0253994
+
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
@@ -182,7 +317,7 @@
 .param t_sample        = 1.250000e-09
 .param t_max           = 8.333333e-10
 .param clock_lead      = 2.5
-.param law_scale       = 1.002126000
+.param law_scale       = 0.975602003
 .param ratio           = 18
 .param duty            = 0.4422
 
@@ -199,8 +334,8 @@
 .param strap_cfg       = 216
 .param strap_leg       = 5
 .param strap_band      = 22
-.param strap_fine      = 229
-.param strap_frac      = 207
+.param strap_fine      = 282
+.param strap_frac      = 48
 
 * A preset run holds the logic's band, leg, ratio, enable and hold outputs
 * at the preset (hold_codes = 1), and a cold start stops on LOCK, CAL_FAIL
@@ -307,6 +442,23 @@ Nosc phi div_clk freq outside sum err w_up w_dn early move smp body
 + band_hot24={band_hot24} band_hot25={band_hot25} band_hot26={band_hot26} band_hot27={band_hot27} band_hot28={band_hot28} band_hot29={band_hot29} band_hot30={band_hot30} band_hot31={band_hot31}
 + free_hot0={free_hot0} free_hot1={free_hot1} free_hot2={free_hot2} free_hot3={free_hot3} free_hot4={free_hot4} free_hot5={free_hot5} free_hot6={free_hot6} free_hot7={free_hot7}
 + free_hot8={free_hot8} free_hot9={free_hot9} free_hot10={free_hot10} free_hot11={free_hot11} free_hot12={free_hot12} free_hot13={free_hot13} free_hot14={free_hot14} free_hot15={free_hot15}
++ bend_t1={bend_t1} bend_t2={bend_t2} bend_t3={bend_t3} bend_t4={bend_t4}
++ bend1_0={bend1_0} bend1_1={bend1_1} bend1_2={bend1_2} bend1_3={bend1_3} bend1_4={bend1_4} bend1_5={bend1_5} bend1_6={bend1_6} bend1_7={bend1_7}
++ bend1_8={bend1_8} bend1_9={bend1_9} bend1_10={bend1_10} bend1_11={bend1_11} bend1_12={bend1_12} bend1_13={bend1_13} bend1_14={bend1_14} bend1_15={bend1_15}
++ bend1_16={bend1_16} bend1_17={bend1_17} bend1_18={bend1_18} bend1_19={bend1_19} bend1_20={bend1_20} bend1_21={bend1_21} bend1_22={bend1_22} bend1_23={bend1_23}
++ bend1_24={bend1_24} bend1_25={bend1_25} bend1_26={bend1_26} bend1_27={bend1_27} bend1_28={bend1_28} bend1_29={bend1_29} bend1_30={bend1_30} bend1_31={bend1_31}
++ bend2_0={bend2_0} bend2_1={bend2_1} bend2_2={bend2_2} bend2_3={bend2_3} bend2_4={bend2_4} bend2_5={bend2_5} bend2_6={bend2_6} bend2_7={bend2_7}
++ bend2_8={bend2_8} bend2_9={bend2_9} bend2_10={bend2_10} bend2_11={bend2_11} bend2_12={bend2_12} bend2_13={bend2_13} bend2_14={bend2_14} bend2_15={bend2_15}
++ bend2_16={bend2_16} bend2_17={bend2_17} bend2_18={bend2_18} bend2_19={bend2_19} bend2_20={bend2_20} bend2_21={bend2_21} bend2_22={bend2_22} bend2_23={bend2_23}
++ bend2_24={bend2_24} bend2_25={bend2_25} bend2_26={bend2_26} bend2_27={bend2_27} bend2_28={bend2_28} bend2_29={bend2_29} bend2_30={bend2_30} bend2_31={bend2_31}
++ bend3_0={bend3_0} bend3_1={bend3_1} bend3_2={bend3_2} bend3_3={bend3_3} bend3_4={bend3_4} bend3_5={bend3_5} bend3_6={bend3_6} bend3_7={bend3_7}
++ bend3_8={bend3_8} bend3_9={bend3_9} bend3_10={bend3_10} bend3_11={bend3_11} bend3_12={bend3_12} bend3_13={bend3_13} bend3_14={bend3_14} bend3_15={bend3_15}
++ bend3_16={bend3_16} bend3_17={bend3_17} bend3_18={bend3_18} bend3_19={bend3_19} bend3_20={bend3_20} bend3_21={bend3_21} bend3_22={bend3_22} bend3_23={bend3_23}
++ bend3_24={bend3_24} bend3_25={bend3_25} bend3_26={bend3_26} bend3_27={bend3_27} bend3_28={bend3_28} bend3_29={bend3_29} bend3_30={bend3_30} bend3_31={bend3_31}
++ bend4_0={bend4_0} bend4_1={bend4_1} bend4_2={bend4_2} bend4_3={bend4_3} bend4_4={bend4_4} bend4_5={bend4_5} bend4_6={bend4_6} bend4_7={bend4_7}
++ bend4_8={bend4_8} bend4_9={bend4_9} bend4_10={bend4_10} bend4_11={bend4_11} bend4_12={bend4_12} bend4_13={bend4_13} bend4_14={bend4_14} bend4_15={bend4_15}
++ bend4_16={bend4_16} bend4_17={bend4_17} bend4_18={bend4_18} bend4_19={bend4_19} bend4_20={bend4_20} bend4_21={bend4_21} bend4_22={bend4_22} bend4_23={bend4_23}
++ bend4_24={bend4_24} bend4_25={bend4_25} bend4_26={bend4_26} bend4_27={bend4_27} bend4_28={bend4_28} bend4_29={bend4_29} bend4_30={bend4_30} bend4_31={bend4_31}
 
 * ---------------------------------------------------------------------------
 * Logic

@@ -94,6 +94,26 @@ module watchlock_osc(phi, div, freq, outside, sum, err, w_up, w_dn, early, move,
                    hot_y6 = 0, hot_y7 = 0, hot_y8 = 0, hot_y9 = 0, hot_y10 = 0, hot_y11 = 0,
                    hot_y12 = 0, hot_y13 = 0, hot_y14 = 0, hot_y15 = 0;
 
+    // Bend of ln f at mid code from the line between the ends, at four
+    // temperatures between them, by band
+    parameter real bend_t1 = -10.0, bend_t2 = 25.0, bend_t3 = 60.0, bend_t4 = 95.0;
+    parameter real bend1_0 = 0, bend1_1 = 0, bend1_2 = 0, bend1_3 = 0, bend1_4 = 0, bend1_5 = 0, bend1_6 = 0, bend1_7 = 0,
+                   bend1_8 = 0, bend1_9 = 0, bend1_10 = 0, bend1_11 = 0, bend1_12 = 0, bend1_13 = 0, bend1_14 = 0, bend1_15 = 0,
+                   bend1_16 = 0, bend1_17 = 0, bend1_18 = 0, bend1_19 = 0, bend1_20 = 0, bend1_21 = 0, bend1_22 = 0, bend1_23 = 0,
+                   bend1_24 = 0, bend1_25 = 0, bend1_26 = 0, bend1_27 = 0, bend1_28 = 0, bend1_29 = 0, bend1_30 = 0, bend1_31 = 0;
+    parameter real bend2_0 = 0, bend2_1 = 0, bend2_2 = 0, bend2_3 = 0, bend2_4 = 0, bend2_5 = 0, bend2_6 = 0, bend2_7 = 0,
+                   bend2_8 = 0, bend2_9 = 0, bend2_10 = 0, bend2_11 = 0, bend2_12 = 0, bend2_13 = 0, bend2_14 = 0, bend2_15 = 0,
+                   bend2_16 = 0, bend2_17 = 0, bend2_18 = 0, bend2_19 = 0, bend2_20 = 0, bend2_21 = 0, bend2_22 = 0, bend2_23 = 0,
+                   bend2_24 = 0, bend2_25 = 0, bend2_26 = 0, bend2_27 = 0, bend2_28 = 0, bend2_29 = 0, bend2_30 = 0, bend2_31 = 0;
+    parameter real bend3_0 = 0, bend3_1 = 0, bend3_2 = 0, bend3_3 = 0, bend3_4 = 0, bend3_5 = 0, bend3_6 = 0, bend3_7 = 0,
+                   bend3_8 = 0, bend3_9 = 0, bend3_10 = 0, bend3_11 = 0, bend3_12 = 0, bend3_13 = 0, bend3_14 = 0, bend3_15 = 0,
+                   bend3_16 = 0, bend3_17 = 0, bend3_18 = 0, bend3_19 = 0, bend3_20 = 0, bend3_21 = 0, bend3_22 = 0, bend3_23 = 0,
+                   bend3_24 = 0, bend3_25 = 0, bend3_26 = 0, bend3_27 = 0, bend3_28 = 0, bend3_29 = 0, bend3_30 = 0, bend3_31 = 0;
+    parameter real bend4_0 = 0, bend4_1 = 0, bend4_2 = 0, bend4_3 = 0, bend4_4 = 0, bend4_5 = 0, bend4_6 = 0, bend4_7 = 0,
+                   bend4_8 = 0, bend4_9 = 0, bend4_10 = 0, bend4_11 = 0, bend4_12 = 0, bend4_13 = 0, bend4_14 = 0, bend4_15 = 0,
+                   bend4_16 = 0, bend4_17 = 0, bend4_18 = 0, bend4_19 = 0, bend4_20 = 0, bend4_21 = 0, bend4_22 = 0, bend4_23 = 0,
+                   bend4_24 = 0, bend4_25 = 0, bend4_26 = 0, bend4_27 = 0, bend4_28 = 0, bend4_29 = 0, bend4_30 = 0, bend4_31 = 0;
+
     analog function real law16;
         input x, x0, dx, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15;
         real x, x0, dx, y0, y1, y2, y3, y4, y5, y6, y7, y8, y9, y10, y11, y12, y13, y14, y15;
@@ -209,6 +229,7 @@ module watchlock_osc(phi, div, freq, outside, sum, err, w_up, w_dn, early, move,
     real du, dd, db, out0, outu, outd, outb;
     real e, lead, side, z;
     real band_code, fine_code, leg_code, i_cold, i_hot, free_cold, free_hot;
+    real tc, b1, b2, b3, b4, curve, lift;
 
     analog begin
         // -------------------------------------------------------------------
@@ -241,34 +262,66 @@ module watchlock_osc(phi, div, freq, outside, sum, err, w_up, w_dn, early, move,
                             free_hot12, free_hot13, free_hot14, free_hot15);
 
         // -------------------------------------------------------------------
+        // Curve between the ends, at mid code
+        // -------------------------------------------------------------------
+        b1 = table32(band_code, bend1_0, bend1_1, bend1_2, bend1_3, bend1_4, bend1_5, bend1_6, bend1_7,
+                     bend1_8, bend1_9, bend1_10, bend1_11, bend1_12, bend1_13, bend1_14, bend1_15,
+                     bend1_16, bend1_17, bend1_18, bend1_19, bend1_20, bend1_21, bend1_22, bend1_23,
+                     bend1_24, bend1_25, bend1_26, bend1_27, bend1_28, bend1_29, bend1_30, bend1_31);
+        b2 = table32(band_code, bend2_0, bend2_1, bend2_2, bend2_3, bend2_4, bend2_5, bend2_6, bend2_7,
+                     bend2_8, bend2_9, bend2_10, bend2_11, bend2_12, bend2_13, bend2_14, bend2_15,
+                     bend2_16, bend2_17, bend2_18, bend2_19, bend2_20, bend2_21, bend2_22, bend2_23,
+                     bend2_24, bend2_25, bend2_26, bend2_27, bend2_28, bend2_29, bend2_30, bend2_31);
+        b3 = table32(band_code, bend3_0, bend3_1, bend3_2, bend3_3, bend3_4, bend3_5, bend3_6, bend3_7,
+                     bend3_8, bend3_9, bend3_10, bend3_11, bend3_12, bend3_13, bend3_14, bend3_15,
+                     bend3_16, bend3_17, bend3_18, bend3_19, bend3_20, bend3_21, bend3_22, bend3_23,
+                     bend3_24, bend3_25, bend3_26, bend3_27, bend3_28, bend3_29, bend3_30, bend3_31);
+        b4 = table32(band_code, bend4_0, bend4_1, bend4_2, bend4_3, bend4_4, bend4_5, bend4_6, bend4_7,
+                     bend4_8, bend4_9, bend4_10, bend4_11, bend4_12, bend4_13, bend4_14, bend4_15,
+                     bend4_16, bend4_17, bend4_18, bend4_19, bend4_20, bend4_21, bend4_22, bend4_23,
+                     bend4_24, bend4_25, bend4_26, bend4_27, bend4_28, bend4_29, bend4_30, bend4_31);
+        tc = V(temp);
+        if (tc <= bend_t1)
+            curve = b1 * max(tc - t_cold, 0) / (bend_t1 - t_cold);
+        else if (tc <= bend_t2)
+            curve = b1 + (b2 - b1) * (tc - bend_t1) / (bend_t2 - bend_t1);
+        else if (tc <= bend_t3)
+            curve = b2 + (b3 - b2) * (tc - bend_t2) / (bend_t3 - bend_t2);
+        else if (tc <= bend_t4)
+            curve = b3 + (b4 - b3) * (tc - bend_t3) / (bend_t4 - bend_t3);
+        else
+            curve = b4 * max(t_hot - tc, 0) / (t_hot - bend_t4);
+        lift = law_scale * exp(curve);
+
+        // -------------------------------------------------------------------
         // Ring at each control current
         // -------------------------------------------------------------------
         x = (V(temp) - t_cold) / (t_hot - t_cold);
 
         lnc = ln(max(i_cold, 1e-3));
         lnh = ln(max(i_hot, 1e-3));
-        f0 = law_scale * exp((1 - x) * `LAW(lnc, cold_x0, cold_dx, cold_y0, cold_y1, cold_y2, cold_y3,
+        f0 = lift * exp((1 - x) * `LAW(lnc, cold_x0, cold_dx, cold_y0, cold_y1, cold_y2, cold_y3,
                  cold_y4, cold_y5, cold_y6, cold_y7, cold_y8, cold_y9, cold_y10, cold_y11, cold_y12,
                  cold_y13, cold_y14, cold_y15)
                + x * `LAW(lnh, hot_x0, hot_dx, hot_y0, hot_y1, hot_y2, hot_y3, hot_y4, hot_y5, hot_y6,
                  hot_y7, hot_y8, hot_y9, hot_y10, hot_y11, hot_y12, hot_y13, hot_y14, hot_y15));
         lnc = ln(max(i_cold * (1 + share_up), 1e-3));
         lnh = ln(max(i_hot * (1 + share_up), 1e-3));
-        fu = law_scale * exp((1 - x) * `LAW(lnc, cold_x0, cold_dx, cold_y0, cold_y1, cold_y2, cold_y3,
+        fu = lift * exp((1 - x) * `LAW(lnc, cold_x0, cold_dx, cold_y0, cold_y1, cold_y2, cold_y3,
                  cold_y4, cold_y5, cold_y6, cold_y7, cold_y8, cold_y9, cold_y10, cold_y11, cold_y12,
                  cold_y13, cold_y14, cold_y15)
                + x * `LAW(lnh, hot_x0, hot_dx, hot_y0, hot_y1, hot_y2, hot_y3, hot_y4, hot_y5, hot_y6,
                  hot_y7, hot_y8, hot_y9, hot_y10, hot_y11, hot_y12, hot_y13, hot_y14, hot_y15));
         lnc = ln(max(i_cold * (1 - share_down), 1e-3));
         lnh = ln(max(i_hot * (1 - share_down), 1e-3));
-        fd = law_scale * exp((1 - x) * `LAW(lnc, cold_x0, cold_dx, cold_y0, cold_y1, cold_y2, cold_y3,
+        fd = lift * exp((1 - x) * `LAW(lnc, cold_x0, cold_dx, cold_y0, cold_y1, cold_y2, cold_y3,
                  cold_y4, cold_y5, cold_y6, cold_y7, cold_y8, cold_y9, cold_y10, cold_y11, cold_y12,
                  cold_y13, cold_y14, cold_y15)
                + x * `LAW(lnh, hot_x0, hot_dx, hot_y0, hot_y1, hot_y2, hot_y3, hot_y4, hot_y5, hot_y6,
                  hot_y7, hot_y8, hot_y9, hot_y10, hot_y11, hot_y12, hot_y13, hot_y14, hot_y15));
         lnc = ln(max(i_cold * (1 + share_up - share_down), 1e-3));
         lnh = ln(max(i_hot * (1 + share_up - share_down), 1e-3));
-        fb = law_scale * exp((1 - x) * `LAW(lnc, cold_x0, cold_dx, cold_y0, cold_y1, cold_y2, cold_y3,
+        fb = lift * exp((1 - x) * `LAW(lnc, cold_x0, cold_dx, cold_y0, cold_y1, cold_y2, cold_y3,
                  cold_y4, cold_y5, cold_y6, cold_y7, cold_y8, cold_y9, cold_y10, cold_y11, cold_y12,
                  cold_y13, cold_y14, cold_y15)
                + x * `LAW(lnh, hot_x0, hot_dx, hot_y0, hot_y1, hot_y2, hot_y3, hot_y4, hot_y5, hot_y6,

@@ -121,3 +121,79 @@ def test_span_over_drift_refuses_missing_ends():
     p["ring"]["-40"]["law_ua"][1] = float("nan")
     with pytest.raises(ValueError):
         ring_law.span_over_drift(p, 27, 22)
+
+
+# ---------------------------------------------------------------------------
+# Curve between the ends
+# ---------------------------------------------------------------------------
+
+NODES = [-10.0, 25.0, 60.0, 95.0]
+LIFTS = [-0.010, -0.020, -0.025, -0.005]   # ln f at mid code less the straight law's
+
+
+def straight_ln(cold, hot, temp, band, fine):
+    x = (temp + 40) / 165
+    return (1 - x) * math.log(expected_ghz(cold, band, fine)) + x * math.log(expected_ghz(hot, band, fine))
+
+
+def curved(cold=COLD, hot=HOT, lifts=LIFTS):
+    p = params(cold, hot)
+    p["ring_curve"] = {"temps": NODES, "mid_ghz": [
+        [math.exp(straight_ln(cold, hot, temp, band, 256) + lift) for band in range(32)]
+        for temp, lift in zip(NODES, lifts)]}
+    return p
+
+
+def test_curve_passes_through_its_nodes_and_the_ends():
+    p = curved()
+    for band, fine in ((13, 256), (22, 256), (22, 0), (31, 511)):
+        for temp, lift in zip(NODES, LIFTS):
+            assert math.log(ring_law.ring_ghz(p, temp, band, fine)) == pytest.approx(
+                straight_ln(COLD, HOT, temp, band, fine) + lift, abs=1e-12)
+        for temp, scale in ((-40, COLD), (125, HOT)):
+            assert ring_law.ring_ghz(p, temp, band, fine) == pytest.approx(expected_ghz(scale, band, fine), rel=1e-12)
+
+
+def test_curve_is_linear_in_temperature_between_nodes():
+    p = curved()
+    # halfway from 60 to 95 C, and a third of the way from 95 to 125 C
+    assert math.log(ring_law.ring_ghz(p, 77.5, 22, 256)) == pytest.approx(
+        straight_ln(COLD, HOT, 77.5, 22, 256) + (LIFTS[2] + LIFTS[3]) / 2, abs=1e-12)
+    assert math.log(ring_law.ring_ghz(p, 105, 22, 256)) == pytest.approx(
+        straight_ln(COLD, HOT, 105, 22, 256) + LIFTS[3] * 2 / 3, abs=1e-12)
+    assert ring_law.bend(p, -25, 22) == pytest.approx(LIFTS[0] / 2, abs=1e-12)
+
+
+def test_excursion_sees_the_dip_that_the_drift_misses():
+    # ends equal, so D is 0, and the dip at 60 C is 2.5 % in ln f
+    p = curved(1.0, 1.0)
+    assert ring_law.drift(p, 25, 22) == pytest.approx(0.0, abs=1e-12)
+    expected = (1 - math.exp(-0.025)) / math.exp(-0.020)
+    assert ring_law.excursion(p, 25, 22) == pytest.approx(expected, rel=1e-9)
+    # and the fine span is judged on it
+    span = ((1 + SPAN) ** GAMMA - 1) / (1 + SPAN * 256 / 511) ** GAMMA
+    step = (39 / 38) ** GAMMA - 1
+    assert ring_law.span_over_drift(p, 25, 22) == pytest.approx(span / (2 * expected + step), rel=1e-9)
+
+
+def test_excursion_without_a_curve_is_the_drift():
+    p = params(1.03, 0.98)
+    assert ring_law.excursion(p, 25, 22) == pytest.approx(abs(ring_law.drift(p, 25, 22)), rel=1e-12)
+
+
+def test_curve_refuses_garbled_tables():
+    for damage in ("short row", "falling temps", "negative", "missing"):
+        p = curved()
+        curve = p["ring_curve"]
+        if damage == "short row":
+            curve["mid_ghz"][1] = curve["mid_ghz"][1][:31]
+        elif damage == "falling temps":
+            curve["temps"] = [-10.0, 60.0, 25.0, 95.0]
+        elif damage == "negative":
+            curve["mid_ghz"][2][22] = -7.2
+        else:
+            del curve["mid_ghz"]
+        with pytest.raises(ValueError):
+            ring_law.ring_ghz(p, 40, 22, 256)
+    with pytest.raises(ValueError):
+        ring_law.bend(curved(), 130, 22)

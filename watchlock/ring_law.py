@@ -9,6 +9,8 @@ import numpy as np
 LAW_POINTS = 16      # law samples uniform in ln I, as the oscillator reads them
 FINE_MAX   = 511
 MID_CODE   = 256
+COLD       = -40.0
+HOT        = 125.0
 
 
 # ---------------------------------------------------------------------------
@@ -44,12 +46,68 @@ def control_current(params, end, band, fine):
     return ring["band_ua"][band] * (1 + ring["fine_span"] * fine / FINE_MAX)
 
 
-def ring_ghz(params, temp, band, fine, scale=1.0):
-    """Ring frequency (GHz), interpolated in ln f between the two temperature ends."""
-    x = (temp + 40) / 165
+def straight_ghz(params, temp, band, fine):
+    """Ring frequency (GHz) with ln f linear in temperature between the two ends."""
+    x = (temp - COLD) / (HOT - COLD)
     cold = law_value(law_grid(params["ring"]["-40"]), control_current(params, "-40", band, fine))
     hot = law_value(law_grid(params["ring"]["125"]), control_current(params, "125", band, fine))
-    return scale * math.exp((1 - x) * cold + x * hot)
+    return math.exp((1 - x) * cold + x * hot)
+
+
+def ring_ghz(params, temp, band, fine, scale=1.0):
+    """Ring frequency (GHz): the straight law between the ends, bent by the curve at mid code."""
+    return scale * straight_ghz(params, temp, band, fine) * math.exp(bend(params, temp, band))
+
+
+# ---------------------------------------------------------------------------
+# Curve between the ends
+# ---------------------------------------------------------------------------
+
+# params["ring_curve"] holds the ring's frequency at the mid code of every
+# band at temperatures between the ends. A parameter file without it, such as
+# one made at a single temperature, keeps the straight law.
+def curve_nodes(params):
+    """Temperatures of the curve, ends included, and the mid-code GHz of every band at each between."""
+    curve = params.get("ring_curve")
+    if curve is None:
+        return [COLD, HOT], []
+    try:
+        temps = [float(t) for t in curve["temps"]]
+        rows = [[float(f) for f in row] for row in curve["mid_ghz"]]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise ValueError(f"ring_curve: missing or misshapen {exc}") from exc
+    nodes = [COLD] + temps + [HOT]
+    if len(rows) != len(temps) or any(len(row) != 32 for row in rows):
+        raise ValueError(f"ring_curve: {len(rows)} rows for {len(temps)} temperatures, 32 bands each")
+    if np.any(np.diff(nodes) <= 0):
+        raise ValueError(f"ring_curve: temperatures {temps} must rise strictly inside {COLD:g} to {HOT:g} C")
+    values = np.asarray(rows)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("ring_curve: frequencies must be positive and finite")
+    return nodes, rows
+
+
+def node_bends(params, band):
+    """ln f at each curve node less the straight law's, at band and mid code; 0 at both ends."""
+    nodes, rows = curve_nodes(params)
+    inner = [math.log(row[band] / straight_ghz(params, temp, band, MID_CODE))
+             for temp, row in zip(nodes[1:-1], rows)]
+    return nodes, [0.0] + inner + [0.0]
+
+
+def bend(params, temp, band):
+    """Bend of ln f at temp, linear in temperature between the nodes and in band between bands."""
+    if not 0 <= band <= 31:
+        raise ValueError(f"bend: band {band!r}")
+    if not COLD <= temp <= HOT:
+        raise ValueError(f"bend: {temp!r} C lies outside {COLD:g} to {HOT:g} C")
+    lower = min(int(math.floor(band)), 30)
+    share = band - lower
+    values = []
+    for whole in (lower, lower + 1):
+        nodes, bends = node_bends(params, whole)
+        values.append(float(np.interp(temp, nodes, bends)))
+    return values[0] + share * (values[1] - values[0])
 
 
 # ---------------------------------------------------------------------------
@@ -62,6 +120,17 @@ def drift(params, temp, band, fine=MID_CODE):
             / ring_ghz(params, temp, band, fine))
 
 
+def excursion(params, temp, band, fine=MID_CODE):
+    """Largest less smallest frequency from -40 to 125 C at fixed codes, over the frequency at temp.
+
+    ln f is linear in temperature between the curve's nodes, so its
+    extremes lie on them.
+    """
+    nodes, _ = curve_nodes(params)
+    values = [ring_ghz(params, node, band, fine) for node in nodes]
+    return (max(values) - min(values)) / ring_ghz(params, temp, band, fine)
+
+
 def band_step(params, temp, band):
     """Relative step at mid code from band to band + 1; band 31 takes the step below it."""
     if not 0 <= band <= 31:
@@ -72,7 +141,7 @@ def band_step(params, temp, band):
 
 
 def span_over_drift(params, temp, band):
-    """Fine span over 2 |D| plus a band step, all relative to the mid-code frequency."""
+    """Fine span over twice the excursion plus a band step, all relative to the mid-code frequency."""
     middle = ring_ghz(params, temp, band, MID_CODE)
     span = (ring_ghz(params, temp, band, FINE_MAX) - ring_ghz(params, temp, band, 0)) / middle
-    return span / (2 * abs(drift(params, temp, band)) + band_step(params, temp, band))
+    return span / (2 * excursion(params, temp, band) + band_step(params, temp, band))
