@@ -30,6 +30,12 @@ module watchlock_integral #(
     localparam logic [18:0] KI        = 19'd1;
     localparam logic [5:0]  RUN_MAX   = 6'd63;
 
+    // The ring's frequency at fixed codes climbs by up to 0.15 % a us near
+    // 125 C in the temperature ramp, which 2 Ki a cycle cannot follow. A run
+    // past RAMP_RUN therefore steps KI_RAMP while the boost is on.
+    localparam logic [18:0] KI_RAMP   = 19'd16;
+    localparam logic [5:0]  RAMP_RUN  = 6'd48;
+
     logic [ACC_BITS-1:0]  accumulator;
     logic [FRAC_BITS-1:0] residue;
     logic                 last_early;
@@ -68,7 +74,12 @@ module watchlock_integral #(
             next_run = (run_length == RUN_MAX) ? RUN_MAX : run_length + 6'd1;
         else
             next_run = 6'd1;
-        step = (next_run > threshold) ? ki_boost : KI;
+        if (next_run > RAMP_RUN && ki_boost != KI)
+            step = KI_RAMP;
+        else if (next_run > threshold)
+            step = ki_boost;
+        else
+            step = KI;
     end
 
     // ------------------------------------------------------------------

@@ -146,6 +146,7 @@ endmodule
 
 INTEGRAL = """
     localparam logic [18:0] KI        = 19'd1;
+    localparam logic [18:0] KI_RAMP   = 19'd16;
     always_comb begin
         case (boost_step)
             2'd0:    ki_boost = 19'd8;
@@ -168,17 +169,23 @@ def rtl_folder(tmp_path, ctrl="40", logic=LOGIC, integral=INTEGRAL):
 
 
 def test_fastest_step_of_the_rtl():
-    assert slew.fastest_step(RTL) == 2
+    assert slew.fastest_step(RTL) == 16
 
 
-@pytest.mark.parametrize("ctrl, step", [("40", 2), ("00", 8), ("20", 4), ("60", 1), ("1f", 8), ("c5", 2)])
-def test_fastest_step_by_reset_value(tmp_path, ctrl, step):
-    assert slew.fastest_step(rtl_folder(tmp_path, ctrl)) == step
+# the ramp step rules wherever the boost is on, and the boost step where it is larger
+@pytest.mark.parametrize("ctrl, ramp, step", [("40", "16", 16), ("00", "16", 16), ("20", "16", 16),
+                                              ("60", "16", 1), ("1f", "4", 8), ("c5", "4", 4),
+                                              ("40", "1", 2)])
+def test_fastest_step_by_reset_value(tmp_path, ctrl, ramp, step):
+    integral = INTEGRAL.replace("KI_RAMP   = 19'd16", f"KI_RAMP   = 19'd{ramp}")
+    assert slew.fastest_step(rtl_folder(tmp_path, ctrl, integral=integral)) == step
 
 
 def test_fastest_step_scales_by_ki(tmp_path):
-    integral = INTEGRAL.replace("19'd1;", "19'd2;")
+    integral = INTEGRAL.replace("KI        = 19'd1;", "KI        = 19'd2;")
     integral = integral.replace("19'd2;\n            default", "19'd6;\n            default")
+    assert slew.fastest_step(rtl_folder(tmp_path, "40", integral=integral)) == 8
+    integral = integral.replace("KI_RAMP   = 19'd16", "KI_RAMP   = 19'd4")
     assert slew.fastest_step(rtl_folder(tmp_path, "40", integral=integral)) == 3
     assert slew.fastest_step(rtl_folder(tmp_path, "60", integral=integral)) == 1
 
@@ -194,6 +201,9 @@ def test_fastest_step_scales_by_ki(tmp_path):
     (LOGIC, INTEGRAL.replace("case (boost_step)", "case (step_select)")),
     (LOGIC, INTEGRAL.replace("localparam logic [18:0] KI", "localparam logic [18:0] K_I")),
     (LOGIC, INTEGRAL.replace("2'd1:    ki_boost = 19'd4;", "2'd2:    ki_boost = 19'd4;")),
+    (LOGIC, INTEGRAL.replace("KI_RAMP   = 19'd16", "KI_FAST   = 19'd16")),
+    (LOGIC, INTEGRAL.replace("KI        = 19'd1;", "KI        = 19'd3;").replace(
+        "19'd8;", "19'd12;").replace("19'd4;", "19'd9;").replace("19'd2;", "19'd6;")),
 ])
 def test_fastest_step_garbled_rtl_fails(tmp_path, logic, integral):
     with pytest.raises(ValueError):

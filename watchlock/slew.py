@@ -115,6 +115,7 @@ STEP_FIELD = re.compile(r"\.boost_step\s*\(\s*ctrl_reg\[(\d+):(\d+)\]\s*\)")
 STEP_CASE  = re.compile(r"\bcase\s*\(\s*boost_step\s*\)(.*?)\bendcase\b", re.DOTALL)
 STEP_ENTRY = re.compile(r"(?:(\d+)'d(\d+)|(default))\s*:\s*ki_boost\s*=\s*(?:(\d+)'d(\d+)|(KI))")
 KI_VALUE   = re.compile(r"\blocalparam\s+logic\s*\[[^\]]*\]\s*KI\s*=\s*\d+'d(\d+)\s*;")
+RAMP_VALUE = re.compile(r"\blocalparam\s+logic\s*\[[^\]]*\]\s*KI_RAMP\s*=\s*\d+'d(\d+)\s*;")
 RADIX      = {"h": 16, "d": 10, "b": 2}
 
 
@@ -173,11 +174,22 @@ def step_table(integral_text, name=INTEGRAL_FILE):
 
 
 def fastest_step(rtl_folder):
-    """The integral path's boost step, in units of KI, at the logic's reset settings."""
+    """The integral path's largest step, in units of KI, at the logic's reset settings.
+
+    While the boost is on, a run past RAMP_RUN steps KI_RAMP.
+    """
     folder = Path(rtl_folder)
     field = reset_field((folder / LOGIC_FILE).read_text(), LOGIC_FILE)
-    table, default = step_table((folder / INTEGRAL_FILE).read_text(), INTEGRAL_FILE)
-    return table.get(field, default)
+    integral = (folder / INTEGRAL_FILE).read_text()
+    table, default = step_table(integral, INTEGRAL_FILE)
+    boost = table.get(field, default)
+    if boost == 1:
+        return boost
+    ki = int(_found(KI_VALUE, integral, INTEGRAL_FILE).group(1))
+    ramp = int(_found(RAMP_VALUE, integral, INTEGRAL_FILE).group(1))
+    if ramp % ki:
+        raise ValueError(f"{INTEGRAL_FILE}: KI_RAMP = {ramp} is not a whole multiple of KI = {ki}")
+    return max(boost, ramp // ki)
 
 
 # ---------------------------------------------------------------------------

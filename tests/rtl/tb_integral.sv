@@ -23,6 +23,7 @@ module tb_integral;
     localparam logic [7:0] N14     = 8'h08;
     localparam logic [7:0] N18     = 8'h10;
     localparam logic [7:0] STEP_4  = 8'h20;
+    localparam logic [7:0] STEP_2  = 8'h40;
     localparam logic [7:0] STEP_1  = 8'h60;
 
     localparam logic [2:0] IDLE  = 3'd0;
@@ -245,6 +246,18 @@ module tb_integral;
         preset(200, 0, STEP_1);
         decide(1'b0, 40, change);
         check("boost step field 3 holds Ki", change == 40);
+
+        // ramp step past a run of 48, the preset's own cycle deciding early
+        early = 1'b1;
+        preset(200, 0, STEP_2);
+        decide(1'b0, 60, change);
+        check("a run of 60 adds 12 Ki, 36 x 2 Ki and 12 x 16 Ki", change == 12 + 36 * 2 + 12 * 16);
+        decide(1'b1, 1, change);
+        check("a change of sign ends the ramp step", change == -1);
+        early = 1'b0;
+        preset(200, 0, STEP_1);
+        decide(1'b1, 60, change);
+        check("boost step field 3 holds Ki past a run of 48", change == -60);
 
         // modulator average
         preset(100, 333);
