@@ -309,9 +309,9 @@ def copied(params):
 def settle_run(params, folder):
     """Settled fine code (fraction included) and phase error of a coarse run from the preset.
 
-    A seed whose offset lies far from the preset needs longer to walk there
-    (seed 9 at tt, 800 cycles), so a run whose last decisions have not turned
-    is made again twice as long, SETTLE_TRIES times at most.
+    A seed whose offset lies far from the preset can need longer to walk
+    there, so a run whose last decisions have not turned is made again twice
+    as long, SETTLE_TRIES times at most.
     """
     defaults = model.rtl_defaults()
     tail = slice(-SETTLE_MEAN, None)

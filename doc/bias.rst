@@ -8,8 +8,8 @@ watchlock bias
 The bias block sets the unit current from which every tuning current of the
 loop is scaled. The current-starved ring runs slower when hot at a fixed
 control current, so the unit current is made to rise with temperature by
-about the amount that cancels the ring's drift at fixed codes, as seen by the
-band DAC legs with their drains at ``ctl``.
+about the amount that cancels the ring's drift at fixed codes between the two
+temperature ends, as seen by the band DAC legs with their drains at ``ctl``.
 
 Two currents that both scale as 1/R are summed. A beta multiplier with its
 pair in weak inversion gives a current proportional to absolute temperature
@@ -143,9 +143,11 @@ line_pct             3.58        2.62        4.54
 startup_ns           2374        3210        1713
 ===================  ==========  ==========  ==========
 
-The slope at the three corners holds the ring's drift at fixed codes within
-3.2 % on every band that serves 5.6 to 7.2 GHz (see the oscillator section,
-3.2).
+The slope at the three corners holds D, the difference of the ring's
+frequency at fixed codes between -40 and 125 °C, within 3.2 % on every band
+that serves 5.6 to 7.2 GHz. It cancels the drift at the two ends only. Between
+them the frequency at fixed codes falls and climbs again by up to 4.34 %, and
+the integral path carries that curve (see the oscillator section, 3.2).
 
 5 Start-up
 ==========

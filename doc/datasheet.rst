@@ -11,7 +11,7 @@ A three-stage current-starved ring sets its speed from one control current at ``
 
 The feedback divider starts with the process-compensated dynamic divide-by-2 of A Power-Efficient 5.6-GHz Process-Compensated CMOS Frequency Divider, followed by a TSPC counter that divides by 7, 8 or 9. The block sections describe each block: bias (doc/bias.rst), DACs (doc/dac.rst), ring and steering source (doc/oscillator.rst), detectors and output buffer (doc/detectors.rst), divider (doc/divider.rst) and logic (doc/logic.rst).
 
-The unit current of the bias rises about 11 % from -40 to 125 °C at fixed codes, which cancels the ring's own slowing when hot, so the ring's frequency at fixed codes moves by at most 3.2 % over the temperature range on every band in use. The logic starts the loop itself: it waits for the bias, trims the divider's legs, searches the band, trims the fine code by counting and then tracks, asserting LOCK after four windows of exact count (doc/logic.rst). A write that changes N while the sequence runs starts band search again with the calibrated leg code, or, with preset, reloads the preset codes, and the logic bench's cases from 18 to 14, 14 to 18 and 18 to 16, in lock and during band search, each end in LOCK at the new N. A phase-domain model of the whole loop, fitted to the block benches at each corner, carries the cold starts, the jitter transfer and the temperature ramp (doc/model.rst).
+The unit current of the bias rises about 11 % from -40 to 125 °C at fixed codes, which cancels the ring's own slowing when hot at the two ends, so D, the difference of the ring's frequency at fixed codes between -40 and 125 °C, is at most 3.2 % on every band in use. Between the ends that frequency falls and climbs again, by up to 4.3 % of its value at 25 °C and by up to 0.155 % a microsecond on the specified 100 µs ramp, and the integral path follows its steepest part with a ramp step of 16 Ki (doc/oscillator.rst, section 3.2, and doc/logic.rst, section 6). The logic starts the loop itself: it waits for the bias, trims the divider's legs, searches the band, trims the fine code by counting and then tracks, asserting LOCK after four windows of exact count (doc/logic.rst). A write that changes N while the sequence runs starts band search again with the calibrated leg code, or, with preset, reloads the preset codes, and the logic bench's cases from 18 to 14, 14 to 18 and 18 to 16, in lock and during band search, each end in LOCK at the new N. A phase-domain model of the whole loop, fitted to the block benches at each corner, carries the cold starts, the jitter transfer and the temperature ramp (doc/model.rst).
 
 2 Changes from the reference divider
 ====================================
@@ -89,47 +89,47 @@ model_error_pct, the figure of the row model_agreement, is the larger of the two
 4.1.3 Figures
 ~~~~~~~~~~~~~
 
-The figures at each corner are listed in the following table, from the loop bench's run at each corner in the clean-clone CI of 55f0bef (section 5; ``signoff run``, the sign-off bench ``loop``; ``python3 benches/loop.py --corner X`` runs one corner alone). The settling runs are schematic with a behavioural ring and dividers, and every other run is schematic. Figures of the settling runs name the sign of their 100 ps step, and the rows lock and lock_typical judge the worse of the two.
+The figures at each corner are listed in the following table, from the loop bench's run at each corner in the clean-clone CI of 6d1d0d8 (section 5; ``signoff run``, the sign-off bench ``loop``; ``python3 benches/loop.py --corner X`` runs one corner alone). The settling runs are schematic with a behavioural ring and dividers, and every other run is schematic. Figures of the settling runs name the sign of their 100 ps step, and the rows lock and lock_typical judge the worse of the two.
 
 ======================================  ===================  ===================  ===================  =================
 Figure                                  tt                   ss                   ff                   Limit
 ======================================  ===================  ===================  ===================  =================
 Held error, worse sign (settling)       4.62 ps              6.30 ps              3.14 ps              under 20 ps
-Held error, reference late, early       2.48, 4.62 ps        5.99, 6.30 ps        2.34, 3.14 ps
-Settled error, reference late, early    0.06, -2.27 ps       -1.89, -4.72 ps      0.49, -1.34 ps
+Held error, reference late, early       2.48, 4.62 ps        5.99, 6.30 ps        2.91, 3.14 ps
+Settled error, reference late, early    0.32, -2.27 ps       -1.44, -4.70 ps      0.81, -1.31 ps
 Slips, reference late, early            0, 0                 0, 0                 0, 0
-Early decisions, reference late, early  0.825, 1.000         1.000, 1.000         0.450, 0.975
-Share removed a cycle, run from lock    0.162                0.154                0.134                at least 0.03
-β up, stepped runs (transistors)        0.107                0.096                0.105                at least 0.03
-β down, stepped runs (transistors)      0.143                0.147                0.134                at least 0.03
-Common point less settled error         2.07 ps              3.57 ps              4.09 ps
-β up, stepped runs (model)              0.101                0.090                0.108
-β down, stepped runs (model)            0.149                0.137                0.132
-Stepped comparison                      6.23 %               6.82 %               3.26 %
+Early decisions, reference late, early  0.600, 1.000         0.825, 1.000         0.425, 0.975
+Share removed a cycle, run from lock    0.167                0.161                0.137                at least 0.03
+β up, stepped runs (transistors)        0.105                0.095                0.104                at least 0.03
+β down, stepped runs (transistors)      0.146                0.151                0.137                at least 0.03
+Common point less settled error         1.72 ps              2.89 ps              3.76 ps
+β up, stepped runs (model)              0.101                0.089                0.108
+β down, stepped runs (model)            0.149                0.139                0.133
+Stepped comparison                      4.36 %               8.06 %               3.22 %
 Settling comparison                     11.97 %              12.24 %              13.98 %
 τ, settling run and model               24.4, 21.5 ns        28.6, 25.1 ns        23.8, 20.4 ns
 e∞ difference, model less settling      5.23 ps              7.90 ps              4.60 ps
 Model error (model_error_pct)           11.97 %              12.24 %              13.98 %              under 20 %
-Reference spur (run from lock)          -56.7 dBc            -54.6 dBc            -54.4 dBc            under -35 dBc
+Reference spur (run from lock)          -57.6 dBc            -54.9 dBc            -54.4 dBc            under -35 dBc
 Supply power (run from lock)            1.83 mW              1.64 mW              2.29 mW              under 20 mW at tt
-Frequency offset (run from lock)        -0.011 %             -0.012 %             -0.014 %             within 0.05 %
+Frequency offset (run from lock)        -0.010 %             -0.012 %             -0.013 %             within 0.05 %
 Preset band, fine code                  22, 274.64           22, 242.91           22, 193.18
 Fine LSB at the preset                  3.552 MHz            3.585 MHz            3.462 MHz
 γ over the wide code pair               1.019                0.972                1.032
 Leg code trimmed at the corner          5                    11                   2
 Steering shares up, down (model)        0.094, 0.105         0.086, 0.094         0.095, 0.109
 Settling run ceilings, late, early      10, 10 ps            10, 10 ps            10, 10 ps
-CPU: preset, model, settling runs       118, 118, 822 s      131, 140, 724 s      96, 218, 847 s
-CPU: settling run, late, early          402, 395 s           327, 370 s           408, 404 s
-CPU: runs from lock, -5, +20, -20 ps    492, 364, 378 s      461, 356, 338 s      515, 385, 380 s
-CPU, whole bench                        2372 s               2222 s               2525 s               30 minutes
+CPU: preset, model, settling runs       121, 131, 622 s      131, 144, 578 s      99, 215, 714 s
+CPU: settling run, late, early          305, 290 s           294, 258 s           343, 338 s
+CPU: runs from lock, -5, +20, -20 ps    451, 305, 331 s      404, 286, 291 s      461, 361, 345 s
+CPU, whole bench                        2023 s               1898 s               2268 s               30 minutes
 ======================================  ===================  ===================  ===================  =================
 
-The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks for each settling run. From the reference early the loop settles a few picoseconds below its error from the reference late (-2.27 against 0.06 ps at tt), so its held error is the larger at every corner. The early decisions over the settling runs' judged cycles are one-sided (every one early at ss from both signs), with runs of up to 40 equal ones, because the preset does not carry the integral path's settled share. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit. In the clean-clone CI of 55f0bef the run from lock at ff removes 0.134 of its error a cycle and reads -54.4 dBc, against 0.044 and -47.5 dBc in the clean-clone CI of f9f16ae, where it settled about 2.5 ps below the settling run's error. The PFD's start hold does not act once the path is enabled, and the move was not separated from the PFD's other loads and the machine.
+The held error is the peak magnitude of the reference phase error over the judged cycles. It counts only if the divided clock's frequency over those cycles is 400 MHz within 0.05 %, which the bench checks for each settling run. From the reference early the loop settles a few picoseconds below its error from the reference late (-2.27 against 0.32 ps at tt), so its held error is the larger at every corner. The early decisions over the settling runs' judged cycles are one-sided (every one early from the reference early at tt and ss), with runs of up to 40 equal ones, because the preset does not carry the integral path's settled share. Over the whole settling run the runs reach 63 (reference late) and 57 (reference early) equal decisions at tt, so the integral path's ramp step of 16 Ki acts in their last cycles. Against the clean-clone CI of 55f0bef, before that step, the held errors are unchanged except from the reference late at ff (2.34 to 2.91 ps), and the share of early decisions from the reference late fell from 0.825, 1.000 and 0.450 to 0.600, 0.825 and 0.425. A preset moved by the share that the detectors' static offset needs made them more one-sided at tt (F31), so loop_alternation stays in signoff/pending. The power is the time average over the judged cycles of every block on vdd, with the code inverters and the output buffer into 20 fF. Against 1 ps runs of both decks from the same preset at ff, the held error moved by 0.021 ps and the output frequency by 0.017 %, but the run from lock settled at -7.14 ps with a spur of -41.5 dBc at 1 ps against 4.56 ps and -56.6 dBc at 2 ps, because the 1 ps ring runs about 0.04 % faster than the 2 ps preset assumes (F19). The spur of the run from lock therefore depends on the ceiling by up to 15 dB at ff, and the worse of the two is still under the -35 dBc limit. In the clean-clone CI of 6d1d0d8 the run from lock at ff removes 0.137 of its error a cycle and reads -54.4 dBc, against 0.044 and -47.5 dBc in the clean-clone CI of f9f16ae, where it settled about 2.5 ps below the settling run's error.
 
-On transistors the stepped runs remove 0.107 (tt), 0.096 (ss) and 0.105 (ff) of a positive error a cycle (up path) and 0.143, 0.147 and 0.134 of a negative one, about a common point 2.1, 3.6 and 4.1 ps above the reference-late settling run's error. The model removes 0.101, 0.090 and 0.108 up and 0.149, 0.137 and 0.132 down, so the stepped comparison reads 6.23 % (tt), 6.82 % (ss) and 3.26 % (ff). The up and down paths of the transistor loop differ by 22 to 35 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.96 to 1.01 above its zero and 1.22 to 1.31 below it, against about 1.3 on both sides in the detector decks, so that gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison, against the reference-late settling run, reads 11.97 % (tt), 12.24 % (ss) and 13.98 % (ff), and model_error_pct, the larger of the two, is 11.97 %, 12.24 % and 13.98 %, so the row model_agreement is met at every corner. The model still settles faster than the settling run, whose behavioural ring answers a steering pulse about 6 % less than the transistor ring (F45); against the whole transistor run on the same 100 ps step it agrees within 2.24 % at ss, and within 2.6 % at every corner before the start hold (section 4.1.4). With the shares fitted through one intercept shared by both sides, the same bench read model_error_pct of 19.40 %, 21.80 % and 21.55 % in the clean-clone CI of 944a910, and with the first steering source 20.0 %, 32.92 % and 25.74 % (F37).
+On transistors the stepped runs remove 0.105 (tt), 0.095 (ss) and 0.104 (ff) of a positive error a cycle (up path) and 0.146, 0.151 and 0.137 of a negative one, about a common point 1.7, 2.9 and 3.8 ps above the reference-late settling run's error. The model removes 0.101, 0.089 and 0.108 up and 0.149, 0.139 and 0.133 down, so the stepped comparison reads 4.36 % (tt), 8.06 % (ss) and 3.22 % (ff). The up and down paths of the transistor loop differ by 24 to 37 %, although the steering bench, driven by the PFD outside the loop, reads them within 8.7 % (doc/oscillator.rst, section 3.3). The pulses of the stepped runs themselves give the PFD a gain of 0.96 to 1.01 above its zero and 1.22 to 1.31 below it, against about 1.3 on both sides in the detector decks, so that gap lies in the PFD as the loop drives it (doc/failures.rst, F39). The settling comparison, against the reference-late settling run, reads 11.97 % (tt), 12.24 % (ss) and 13.98 % (ff), and model_error_pct, the larger of the two, is 11.97 %, 12.24 % and 13.98 %, so the row model_agreement is met at every corner. The model still settles faster than the settling run, whose behavioural ring answers a steering pulse about 6 % less than the transistor ring (F45); against the whole transistor run on the same 100 ps step it agrees within 2.24 % at ss, and within 2.6 % at every corner before the start hold (section 4.1.4). With the shares fitted through one intercept shared by both sides, the same bench read model_error_pct of 19.40 %, 21.80 % and 21.55 % in the clean-clone CI of 944a910, and with the first steering source 20.0 %, 32.92 % and 25.74 % (F37).
 
-The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the loop bench's run at tt in the clean-clone CI of 55f0bef (the table above). It has a panel for each settling run, the run from lock and both stepped runs.
+The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by the loop bench's run at tt in the clean-clone CI of 6d1d0d8 (the table above). It has a panel for each settling run, the run from lock and both stepped runs.
 
 4.1.4 Whole transistor run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -163,7 +163,7 @@ The behavioural loop (``python3 model/loop_behavioural.py``), with every block b
 
 The bench's CPU at each corner is listed in the table of section 4.1.3. The three runs from lock take 792 to 1001 s together in the clean-clone CI of af27c2e, against 431 to 505 s for the one run from lock in the clean-clone CI of ba75d49, where the whole bench took 1348 s (tt), 1287 s (ss) and 1446 s (ff). Four changes pay for the stepped runs (doc/failures.rst, F38): the stepped runs last 14 cycles, the shortest at which the joint fit holds, the settling run steps at a 10 ps ceiling, with 5, 2 and 1 ps where it stalls, the settling run's core goes to its 10 GΩ shunt at once, and the three runs share one alignment. The whole bench took 1230 s (tt), 1171 s (ss) and 1440 s (ff) in that CI, and 1348 s, 1269 s and 1516 s in single runs on a machine also running other benches, so the figure moves by up to 10 % with the machine's load. The runs from lock run in parallel threads (``--jobs``, 3 by default), which shortens the wall time and leaves the CPU as it is.
 
-The settling run from the reference early runs beside the reference-late one in a second thread, on the same initial state and alignment, so it adds its own run alone. In the clean-clone CI of 55f0bef the settling stage took 822 s (tt), 724 s (ss) and 847 s (ff), the two runs 327 to 408 s each, against 284 to 321 s for the one run in the clean-clone CI of f9f16ae, and the whole bench took 2372, 2222 and 2525 s, over 30 minutes at every corner. The runs from lock, whose circuit changed only by the PFD's 17 devices of the start hold, took 1155 to 1280 s against 789 to 974 s in that CI, and the CI's benches ran beside other runs on the machine, so part of the rise is the machine's load (loop_cpu_margin in signoff/pending).
+The settling run from the reference early runs beside the reference-late one in a second thread, on the same initial state and alignment, so it adds its own run alone. In the clean-clone CI of 6d1d0d8 the settling stage took 622 s (tt), 578 s (ss) and 714 s (ff), the two runs 258 to 343 s each, against 284 to 321 s for the one run in the clean-clone CI of f9f16ae, and the whole bench took 2023, 1898 and 2268 s, over 30 minutes at every corner. The runs from lock took 981 to 1167 s against 789 to 974 s in that CI, and 1155 to 1280 s in the clean-clone CI of 55f0bef, which shared the machine with other runs, so the CPU of the same work moves with the machine's load (loop_cpu_margin in signoff/pending).
 
 4.2 Block figures
 -----------------
@@ -190,7 +190,7 @@ Logic bench                            0 of 787 failed   ``benches/logic.py``   
 Reset test                             0 unknown         ``benches/logic.py``                   0
 =====================================  ================  =====================================  ======================
 
-The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider`` in the clean-clone CI of 55f0bef, ``signoff sim signoff/watchlock.toml divider`` for one run). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each walk also simulates its own limit, 5.3 or 7.6 GHz, among its steps. Each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window. A centre that fails to divide reads as 6.350 GHz for both edges, which fails both rows.
+The divider bench trims the leg code at one temperature end and reads the window at the other. Its figures at every corner are listed in the following table (sign-off bench ``divider`` in the clean-clone CI of 6d1d0d8, ``signoff sim signoff/watchlock.toml divider`` for one run). The window is walked outward from 6.35 GHz in 8 % steps and bisected twice, and each walk also simulates its own limit, 5.3 or 7.6 GHz, among its steps. Each side stops after six steps, so ≥ and ≤ mark a bound where the walk ended inside the window. A centre that fails to divide reads as 6.350 GHz for both edges, which fails both rows.
 
 ======  ========  ========  ===========  ============  ==============
 Corner  Read at   Leg code  Low (GHz)    High (GHz)    Counter margin
@@ -208,43 +208,55 @@ The limits are a window from at most 5.3 GHz to at least 7.6 GHz, and a counter 
 4.3 Ring
 --------
 
-The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring`` in the clean-clone CI of 55f0bef, ``signoff sim signoff/watchlock.toml ring`` for one run). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, the worst over the bands that serve 5.6 to 7.2 GHz at that corner, and is printed by the run at -40 °C. The figures are listed in the following table.
+The ring bench runs the bias, both DACs, the ring and its loads at each corner and at both temperature ends (sign-off bench ``ring`` in the clean-clone CI of 6d1d0d8, ``signoff sim signoff/watchlock.toml ring`` for one run). Low and high are the frequencies at band 0, fine 0 and at band 31, fine 511. The overlap is the smallest overlap of the fine ranges of two adjacent bands, as a share of f. The figures are listed in the following table.
 
-======  ========  =========  ==========  ===========  ============  ========  =======
-Corner  Temp      Low (GHz)  High (GHz)  Overlap (%)  γ             D (%)     CPU (s)
-======  ========  =========  ==========  ===========  ============  ========  =======
-tt      -40 °C    2.59       9.97        25.7         0.98 to 1.07  -1.81     240
-tt      125 °C    2.47       9.85        26.2         0.98 to 1.17            106
-ss      -40 °C    2.70       9.81        24.4         0.92 to 1.06  3.18      219
-ss      125 °C    2.64       9.29        21.6         0.91 to 1.14            97
-ff      -40 °C    2.62       10.29       26.7         1.01 to 1.08  -3.09     286
-ff      125 °C    2.49       10.50       28.7         1.02 to 1.19            101
-======  ========  =========  ==========  ===========  ============  ========  =======
+======  ========  =========  ==========  ===========  ============  =======
+Corner  Temp      Low (GHz)  High (GHz)  Overlap (%)  γ             CPU (s)
+======  ========  =========  ==========  ===========  ============  =======
+tt      -40 °C    2.59       9.96        25.7         0.98 to 1.07  375
+tt      125 °C    2.47       9.85        26.1         0.98 to 1.17  109
+ss      -40 °C    2.69       9.81        24.4         0.92 to 1.05  362
+ss      125 °C    2.64       9.29        21.6         0.91 to 1.14  103
+ff      -40 °C    2.62       10.29       26.7         1.01 to 1.07  418
+ff      125 °C    2.49       10.50       28.7         1.02 to 1.19  109
+======  ========  =========  ==========  ===========  ============  =======
+
+The run at -40 °C of each corner solves the mid codes of the bands that serve 5.6 to 7.2 GHz at -40, -10, 25, 60, 95 and 125 °C. D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes and E the highest less the lowest of the six frequencies over f(25 °C), each the worst over those bands. The steepest slope between adjacent temperatures gives the ring's slew on the 100 µs ramp from -40 to 125 °C, which is printed beside the integral path's fastest slew at its reset settings, the ramp step of 16 Ki a cycle, at that band. Their figures are listed in the following table (same runs).
+
+======  =======  =======  ==================================  ===========  ===============  ======
+Corner  D (%)    E (%)    Steepest slope (%/°C)               Ring (%/µs)  Integral (%/µs)  Margin
+======  =======  =======  ==================================  ===========  ===============  ======
+tt      -1.81    4.10     +0.0938 (band 9, 95 to 125 °C)      0.155        0.349            2.26
+ss      3.18     3.85     +0.0866 (band 9, 95 to 125 °C)      0.143        0.333            2.33
+ff      -3.09    4.34     +0.0923 (band 10, 95 to 125 °C)     0.152        0.356            2.34
+======  =======  =======  ==================================  ===========  ===============  ======
 
 The tuning curves of the same runs, frequency against band at fine code 256 and against fine code on bands 0, 16 and 31, are plotted in doc/plots/tuning_curves.png (schematic, ring bench in the clean-clone CI of a474f95, drawn by ``scripts/plot_tuning.py``).
 
-The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 7.2 GHz and an overlap of at least 0.1 %, and the target for D is 4 %. With the temperature-flat bias that came before, the same bench read D of 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and 7.4 to 7.9 % at ff (doc/oscillator.rst, section 3.2).
+The limits are a low frequency of at most 5.6 GHz, a high frequency of at least 7.2 GHz and an overlap of at least 0.1 %, and the target for D is 4 %. With the boost step alone, 2 Ki a cycle, the integral path slewed 0.044 %/µs at tt, a margin of 0.28 (schematic, ring bench at tt before the ramp step), and the model's ramps on the ring's curve held up to 428 ps (model, doc/failures.rst, F56). With the temperature-flat bias that came before, the same bench read D of 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and 7.4 to 7.9 % at ff (doc/oscillator.rst, section 3.2).
 
 4.4 Model
 ---------
 
-The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. Its figures against the specification's rows are listed in the following table (model, the sign-off bench ``model`` at each corner in the clean-clone CI of 55f0bef, ``python3 benches/model.py --corner X`` for one corner). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
+The phase-domain model (doc/model.rst) runs the loop with a Verilog-A oscillator and the same logic through d_cosim, with every parameter fitted to schematic block runs at the corner and at both temperature ends. The ring follows its measured frequency at fixed codes through -40, -10, 25, 60, 95 and 125 °C (doc/model.rst, section 1.1). Its figures against the specification's rows are listed in the following table (model, the sign-off bench ``model`` at each corner in the clean-clone CI of 6d1d0d8, ``python3 benches/model.py --corner X`` for one corner). Each bandwidth and peaking is the worst over σ_t of 1 and 0.5 ps with the boost at its default (2 Ki after 12 equal decisions, and the ramp step of 16 Ki past 48) and disabled, and each ramp figure the worst of the ramps from -40 to 125 °C and back at N = 14 and 18. The fine span is taken over twice the excursion E of the ring at fixed codes plus a band step. The project's own row cold_start counts the cold starts that miss LOCK within 24000 cycles or raise CAL_FAIL or SEARCH_FAIL, because the specification has no row for them. With the steering mirror at four times its ratio (the planted fault steer_mirror), every corner reads a bandwidth of at least 20 MHz and the row bandwidth fails (doc/model.rst, section 4.4).
 
 =====================================  ==========  ==========  ==========  =================
 Figure                                 tt          ss          ff          Limit
 =====================================  ==========  ==========  ==========  =================
-Fine span over drift, worst band       4.93        5.97        3.10        at least 1
-Bandwidth, lowest                      9.86 MHz    9.55 MHz    11.24 MHz   6 to 12 MHz
-Bandwidth, highest                     10.01 MHz   9.68 MHz    11.50 MHz   6 to 12 MHz
-Peaking, largest                       0.47 dB     0.69 dB     0.41 dB     under 1.5 dB
-Ramp error, largest                    2.84 ps     3.57 ps     2.63 ps     under 50 ps
+Fine span over drift, worst band       2.96        3.31        2.50        at least 1
+Bandwidth, lowest                      9.85 MHz    9.48 MHz    11.24 MHz   6 to 12 MHz
+Bandwidth, highest                     10.05 MHz   9.68 MHz    11.50 MHz   6 to 12 MHz
+Peaking, largest                       0.53 dB     0.59 dB     0.41 dB     under 1.5 dB
+Ramp error, largest                    4.17 ps     4.75 ps     3.96 ps     under 50 ps
 Slips in the ramps                     0           0           0           0
-Cycles to LOCK, N = 14, 16, 18         10251,      11147,      9739,
-                                       8459,       10251,      7947,
-                                       10123       9867        7179
+Cycles to LOCK, N = 14, 16, 18         8971,       11019,      8203,
+                                       7947,       9995,       7947,
+                                       7947        9867        6923
 Cold starts that fail (own row)        0           0           0           0
-CPU, whole bench                       508 s       502 s       575 s
+CPU, whole bench                       639 s       637 s       730 s
 =====================================  ==========  ==========  ==========  =================
+
+With the ring's curve and the boost step alone, before the ramp step, the ramps held 184 to 428 ps with no slip (model, each corner's fit, doc/failures.rst, F56).
 
 The bandwidth lies within 5 % of the 12 MHz limit at ff (11.50 MHz). β was not centred lower, because the steering bench's lowest β, 0.099 at ss and 7.2 GHz, is already within 5 % of the plan's 0.095, the transistor loop's β up at ss is 0.096 (section 4.1.3), and β moves by 1.3 times over the corners and both ends of the range (doc/failures.rst, F41). Both the model bench and the loop bench's model take their steering shares from pulse pairs of the PFD's overlap plus 2 to 10 ps, each side on a line of its own (section 4.1, doc/failures.rst, F45); from one 100 ps pulse of each source, as before, the model bench read bandwidths of 10.06 to 10.18 MHz (tt), 9.46 to 9.59 MHz (ss) and 11.12 to 11.41 MHz (ff) in the clean-clone CI of 944a910.
 
@@ -393,34 +405,34 @@ Reference spur, worst of 20 seeds   -41.63 dBc (9)     under -35 dBc
 Fine DNL, worst of 20 seeds         -0.4926 LSB (0)    above -1 LSB
 PFD-to-BBPD offset, seeds           -6.14 to +7.29 ps
 Up against dn current, seeds        -19.3 to +37.3 %
-CPU                                 448 s              5 minutes (plan)
+CPU                                 431 s              5 minutes (plan)
 ==================================  =================  ========================
 
-The figures are from the bench at tt in the clean-clone CI of 55f0bef, with the wire loads of F53 on the detector decks' inputs and 586 devices drawn a seed; the seed of each worst figure is in parentheses. The PFD's start hold added 17 devices, which gave every device after the PFD in the netlist new draws, so the seeds' detector figures and spurs differ from earlier runs while the DAC's draws, and with them the DNL, are the same (doc/failures.rst, F55). Seed 9 needs 800 cycles to settle from the preset, where the other seeds settle within 400. The worst spur leaves 6.6 dB of margin, and every seed's DNL stays above -0.5 LSB. The bench took 448 s of CPU there, 163 s of it in its model fit from lock and the nominal detector decks, against the plan's 5 minutes (signoff/pending, mismatch_cpu).
+The figures are from the bench at tt in the clean-clone CI of 6d1d0d8, with the wire loads of F53 on the detector decks' inputs and 586 devices drawn a seed; the seed of each worst figure is in parentheses. The PFD's start hold added 17 devices, which gave every device after the PFD in the netlist new draws, so the seeds' detector figures and spurs differ from runs before it while the DAC's draws, and with them the DNL, are the same (doc/failures.rst, F55). Every seed settles within 400 cycles from the preset. Seed 9 needed 800 before the integral path's ramp step (clean-clone CI of 55f0bef), and its spur is the same. The worst spur leaves 6.6 dB of margin, and every seed's DNL stays above -0.5 LSB. The bench took 431 s of CPU there, 168 s of it in its model fit from lock and the nominal detector decks, against the plan's 5 minutes (signoff/pending, mismatch_cpu).
 
 5 Verification cost
 ===================
 
-The CPU time of each bench run in the clean-clone CI of 55f0bef is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators that it waited for. The faults run after every bench has ended, each on a copy of the project. This table and those of sections 4.1.3, 4.3 and 4.4 were printed from that CI's run folder by ``python3 scripts/ci_tables.py build/signoff/watchlock``, the fault rows from the faults' own run folders.
+The CPU time of each bench run in the clean-clone CI of 6d1d0d8 is listed in the following table. Each figure is the bench's own printed cpu_s, which counts the simulators that it waited for. The faults run after every bench has ended, each on a copy of the project. This table and those of sections 4.1.3, 4.2, 4.3 and 4.4 were printed from that CI's run folder by ``python3 scripts/ci_tables.py build/signoff/watchlock``, the fault rows from the faults' own run folders.
 
 ======================  ===========  =======================================  ============
 Bench                   Runs in CI   CPU a run                                All
 ======================  ===========  =======================================  ============
-loop                    3            2372 s (tt), 2222 s (ss), 2525 s (ff)    7118 s
-model                   3            508 s (tt), 502 s (ss), 575 s (ff)       1585 s
-mismatch                1            448 s (tt)                               448 s
-ring                    6            97 s (ss, 125 °C) to 286 s (ff, -40 °C)  1049 s
-divider                 6            145 to 161 s                             936 s
-detectors               3            108 to 116 s                             338 s
-logic                   1            87 s                                     87 s
-steer_mirror fault      3            476 to 571 s                             1557 s
-divider_phases fault    6            33 to 139 s                              544 s
-leg_wrap fault          1            75 s                                     75 s
+loop                    3            2023 s (tt), 1898 s (ss), 2268 s (ff)    6189 s
+model                   3            639 s (tt), 637 s (ss), 730 s (ff)       2006 s
+mismatch                1            431 s (tt)                               431 s
+ring                    6            103 s (ss, 125 °C) to 418 s (ff, -40 °C) 1476 s
+divider                 6            158 to 180 s                             1031 s
+detectors               3            103 to 128 s                             340 s
+logic                   1            89 s                                     89 s
+steer_mirror fault      3            642 to 700 s                             1985 s
+divider_phases fault    6            44 to 143 s                              596 s
+leg_wrap fault          1            84 s                                     84 s
 ======================  ===========  =======================================  ============
 
-The CI took 41.1 minutes of wall time on 8 cores and 234.4 minutes of CPU (user and system time of ``.ci/run`` and everything that it waited for, 14 066 s), of which the benches and faults above are 13 737 s, and the Debian packages, the venv, the tables, the compiled logic and models and pytest (965 cases) the rest. The benches took 30.3 minutes of wall time and the faults 8.9 minutes. It ended in SIGNOFF OPEN, spec 22 of 26, with the four rows of the benches not built yet on the pending list, the three planted faults caught and the locked limits compared equal. Other runs shared the machine for part of this CI, which raises every bench's CPU (section 4.1.5).
+The CI took 42.9 minutes of wall time on 8 cores. The benches and faults above took 14 227 s of CPU (237.1 minutes), and the Debian packages, the venv, the tables, the compiled logic and models and pytest (1034 cases) were not timed in this CI (329 s in the clean-clone CI of 55f0bef). It ended in SIGNOFF OPEN, spec 22 of 26, with the four rows of the benches not built yet on the pending list, the three planted faults caught and the locked limits compared equal. Apart from three short Icarus runs of the logic testbenches, no other simulation shared the machine during this CI.
 
-Against the clean-clone CI of f9f16ae (33.6 minutes, 178.3 minutes of CPU) three parts were added. The loop bench makes its settling run from both signs of the step, which added 440 to 530 s a corner to the settling stage. The detectors bench runs its enable case at each corner as the sign-off bench ``detectors`` (338 s). The PFD's start hold added 17 devices to every deck that holds the PFD. The runs of the loop bench that did not change (the runs from lock) took 1155 to 1280 s against 789 to 974 s, and the CPU of the same work has moved by up to 40 % from one CI to the next on this machine (the loop bench at tt took 1230 s in the clean-clone CI of af27c2e and 1733 s in a single run of the same code), so these figures do not separate the additions from the machine's load. The loop bench took over 30 minutes of CPU at every corner (loop_cpu_margin), and CI's CPU is over the 160 minutes that keep it within 120 minutes on 2 cores (ci_cpu_margin). The saving that brings CI under 160 minutes is not made yet.
+Against the clean-clone CI of 55f0bef (234.4 minutes of CPU in all, 13 737 s of it the benches and faults), the ring's runs at -40 °C solve the drift codes at six temperatures where they solved three (362 to 418 s against 219 to 286 s, 427 s more in all), and the model bench, whose fit now reads the ring at four temperatures between the ends as well, took 421 s more, and the steering mirror fault, which runs it, 428 s more. The loop bench took 929 s less, and the CPU of the same work has moved by up to 40 % from one CI to the next on this machine (the loop bench at tt took 1230 s in the clean-clone CI of af27c2e and 1733 s in a single run of the same code). The loop bench took over 30 minutes of CPU at every corner (loop_cpu_margin), and CI's CPU is over the 160 minutes that keep it within 120 minutes on 2 cores (ci_cpu_margin). The saving that brings CI under 160 minutes is not made yet.
 
 5.1 Testbench files
 -------------------
@@ -490,8 +502,8 @@ The loop bench was run at tt before and after its files, from the same netlists 
 6 Open items
 ============
 
-Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met, lock and lock_typical from both signs of the 100 ps step (section 4.1.3). The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's up and down paths differ by 22 to 35 % (beta_up_corners). DR56 is covered (doc/design_review.rst), and the review findings DR53, DR54, DR55 and DR57 are not built yet (model_share_phase, mismatch_bandwidth, loop_alternation, ci_cpu_margin), and CI took 234 minutes of CPU, over the 160 that keep it within 120 minutes on 2 cores (section 5).
+Every row of the specification that is not met, and every part that is not built yet, is listed in signoff/pending with its reason, and CI prints that list. Every row that has a bench is met, lock and lock_typical from both signs of the 100 ps step (section 4.1.3). The parts not built yet are the noise budget, the stock flow of the logic and the planted flow fault. The loop bench's judged decisions do not alternate yet (loop_alternation), and the whole transistor run's held error moves by 1.04 ps between the 2 ps and 1 ps ceilings (loop_step_check). The transistor loop's up and down paths differ by 24 to 37 % (beta_up_corners). DR56 and DR58 are covered (doc/design_review.rst), and the review findings DR53, DR54, DR55 and DR57 are not built yet (model_share_phase, mismatch_bandwidth, loop_alternation, ci_cpu_margin). The benches and faults of CI took 237 minutes of CPU, over the 160 that keep it within 120 minutes on 2 cores (section 5), and the ring's runs at -40 °C and the model bench run over their budgets of 4 and 8 minutes (ring_cpu, model_cpu).
 
 With every local net's wire load doubled, the divider's window at ff, -40 °C starts at 5.372 GHz, over 5.3 GHz, and at tt and ss, 125 °C its high edge loses more than half its margin (section 4.5). At the crossing of ff with R and C at 1.2 the ring tops out at 6.857 GHz, under 7.2 GHz (section 4.6). Every bench's circuit is a testbench file, but four of the files need pieces that their benches write at each run, and the conversion moved some closed-loop figures by more than 0.1 % through last-bit changes (section 5.1).
 
-Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.096 to 0.107 up and 0.134 to 0.147 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).
+Two known limits of the blocks stand beside the list. The band DAC's unit sources leave saturation at ss with ``ctl`` at its top (-79 mV), which tilts D at ss by 5 % from band 9 to band 28 and makes the bias slope depend on R (doc/bias.rst, section 7). The steering source's up and down paths, driven by the PFD, remove 0.099 to 0.131 of the error a cycle at 5.6 and 7.2 GHz at every corner, as means over four phases of the ring, and agree within 8.7 % (doc/oscillator.rst, section 3.3). In the loop's transistor runs stepped from lock they remove 0.095 to 0.105 up and 0.137 to 0.151 down, because the PFD as the loop drives it is steeper below its zero than above (section 4.1.3).

@@ -157,7 +157,7 @@ The first transistor build was read as at a design review: the block netlists an
      - high
      - With a flat bias the ring drifts 13.2 % at ss, so the temperature ramp needs 35.6 kHz a cycle against 24.6 kHz from the 8 Ki boost, and the fine code reaches 511 near 75 °C.
      - The unit current rises about 10 % from -40 to 125 °C, so that the drift at fixed codes is at most 4 % on every band in use.
-     - Ring bench D on every band in use: -1.81 % (tt), 3.18 % (ss), -3.09 % (ff), printed by the run at -40 °C (datasheet, section 4.3). The model bench's ramps from -40 to 125 °C and back hold 1.9 to 3.5 ps with no slip at every corner, and its fine span over drift on the worse of the bands in use is 4.93 (tt), 5.97 (ss) and 3.09 (ff) (doc/model.rst, section 4.3).
+     - Ring bench D on every band in use: -1.81 % (tt), 3.18 % (ss), -3.09 % (ff), printed by the run at -40 °C (datasheet, section 4.3). D holds at the two ends only, and the curve between them is carried by the integral path (DR58). The model bench's ramps from -40 to 125 °C and back on that curve hold 3.1 to 4.8 ps with no slip at every corner, and its fine span over twice the excursion plus a band step is 2.96 (tt), 3.31 (ss) and 2.50 (ff) on the worse of the bands in use (doc/model.rst, section 4.3).
    * - DR14
      - high
      - At ss ctl sits at 0.45 to 0.52 V for 200 to 300 µA, which leaves the band unit sources 79 mV out of saturation, and the DAC bench did not complete at ff.
@@ -187,7 +187,7 @@ The first transistor build was read as at a design review: the block netlists an
      - medium
      - With σ_t = 0.5 ps the 8 Ki boost starts in up to half the cycles and the peaking reaches 3.2 dB.
      - Boost step and threshold are register fields with a default set by the model, whose jitter transfer is run at σ_t and σ_t / 2 with the boost on and off.
-     - The model bench runs the jitter transfer at σ_t = 1 and 0.5 ps with the boost at its default and disabled. The boost now resets to 2 Ki after 12 equal decisions, which gives at most 0.68 dB of peaking and ramp errors under 3.6 ps at every corner (doc/model.rst, section 4).
+     - The model bench runs the jitter transfer at σ_t = 1 and 0.5 ps with the boost at its default and disabled. The boost now resets to 2 Ki after 12 equal decisions, with a ramp step of 16 Ki past 48 (DR58), which gives at most 0.59 dB of peaking and ramp errors under 4.8 ps at every corner (doc/model.rst, section 4).
    * - DR20
      - medium
      - ``early`` is captured on the edge that clocks the BBPD, a hold race that d_cosim hides.
@@ -422,4 +422,9 @@ The third build was read as at a design review: the changed netlists, the loop, 
      - high
      - The clean-clone CI of 1296e17 took 36.6 minutes and 181.6 minutes of CPU (10 898 s) before the noise and flow benches: loop bench 5142 s, model 1327 s, ring 870 s, divider 734 s, mismatch 352 s, logic 87 s and the three faults about 2000 s. On a 2-core machine that is over 90 minutes before the two benches still to come.
      - Bring CI under 130 minutes of CPU before the noise and flow benches and under 160 with them, every met row still met with its judge unchanged.
-     - Partly built. The logic bench is no longer run a second time by pytest, and the benches start longest first. The clean-clone CI of 55f0bef, with the settling runs from both signs and the detectors bench's enable case added, took 41.1 minutes and 234.4 minutes of CPU, with each bench's CPU in the datasheet, section 5, so the bound is not met yet (signoff/pending, ci_cpu_margin).
+     - Partly built. The logic bench is no longer run a second time by pytest, and the benches start longest first. The clean-clone CI of 6d1d0d8, with the settling runs from both signs, the detectors bench's enable case and the ring at six temperatures added, took 42.9 minutes, and its benches and faults 237.1 minutes of CPU, with each bench's CPU in the datasheet, section 5, so the bound is not met yet (signoff/pending, ci_cpu_margin).
+   * - DR58
+     - high
+     - Ring drift at fixed codes curves, climbing 0.155 %/µs near 125 °C, beyond the integral path's 0.044 %/µs (F56).
+     - Model ring at six temperatures; 16 Ki step past 48 equal decisions.
+     - Model ramp rows; ring bench slew_margin.

@@ -342,3 +342,14 @@ F55 Mismatch seed that settled past the bench's run
 ===================================================
 
 The start hold adds 17 devices to the PFD, and the mismatch bench draws its threshold offsets in the order of the netlist, so every device after the PFD took a new draw for each seed. Under the new draws seed 9 reads a static offset of -6.14 ps, from a BBPD decision point of -0.44 ps (-0.89 ps without mismatch) and a zero of the steered charge at +5.70 ps, with the up and dn currents 19.3 % apart, and its model run from the preset still gave only late decisions over the last 100 of its 400 cycles, so the bench stopped. The same seed run for 800 cycles settled, with decisions that turn, and read a spur of -41.63 dBc. The settle run is now made again twice as long, up to 1600 cycles, while its last decisions do not turn, and only seed 9 needs the second run at tt. The DAC's devices come before the PFD in the netlist, so the DNL figures kept their draws.
+
+F56 Temperature ramp on the ring's curve
+========================================
+
+The bias slope cancels the ring's drift at fixed codes between the two temperature ends only. Between them the frequency falls and then climbs steeply towards 125 °C: at tt on band 22, mid code, 7.282, 7.208, 7.140, 7.121, 7.185 and 7.358 GHz at -40, -10, 25, 60, 95 and 125 °C (schematic, the model fit). The model took ln f linear in temperature between the two ends, and the ring bench and the model fit ran at the ends and at 25 °C only, so the model's ramp saw only the end-to-end drift D and read 2.5 to 3.6 ps, and no bench showed the curve.
+
+The fit now reads the ring at the mid code of every band at -10, 25, 60 and 95 °C as well, and the model's ring passes through those points (doc/model.rst, section 1.1). On that model, with the boost at its reset value of 2 Ki after 12 equal decisions, the ramps read 380, 410, 283 and 305 ps at tt, 212, 209, 186 and 184 ps at ss and 410, 428, 217 and 247 ps at ff (N = 18 up and down, N = 14 up and down), against 50 ps, with no slip. The ring bench, now run at the same six temperatures, reads a steepest slope of 0.094 %/°C between 95 and 125 °C at tt (band 9), 0.155 %/µs on the ramp, against 0.044 %/µs for the integral path at 2 Ki a cycle, a margin of 0.28.
+
+A larger reset boost was not taken, because the former 8 Ki after 12 read 3.7 to 4.0 dB of peaking at sigma_t = 0.5 ps (doc/model.rst, section 4.2). The ring's curve was not flattened in the bias, which would move every row of the bias, DAC, ring, divider and loop benches. The integral path instead steps 16 Ki once a run of equal decisions passes 48 while the boost is on. With it the ramps hold 3.6 to 4.2 ps (tt), 4.3 to 4.8 ps (ss) and 3.1 to 4.0 ps (ff) with no slip, and the transfer reads 9.48 to 11.50 MHz with peaking of at most 0.59 dB (model, the sign-off bench in the clean-clone CI of 6d1d0d8, and the same figures from ``benches/model.py --only ramp --only transfer`` with each corner's fit). In the transfer with the boost at its default, no run of equal decisions passes 48 at tt and ff and two of about 1600 do at ss at sigma_t = 0.5 ps, against 240 to 408 in each ramp. The ring bench reads a slew margin of 2.26 to 2.34 over the corners.
+
+The step also acts in the loop bench's settling runs, whose preset leaves runs of 63 and 57 equal decisions at tt. Their held errors are unchanged except from the reference late at ff (2.34 to 2.91 ps), and the mismatch bench's seed 9 now settles within 400 cycles, where it needed 800 (F55), with the same spur.

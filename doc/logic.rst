@@ -106,8 +106,9 @@ line that is high falls on the first rising edge and the other rises on the
 next, so ``m7`` and ``m9`` never overlap through the skew of their flops.
 
 The boost fields are given in the following table. The step resets to 2 and
-the threshold to 0, which is a step of 2 Ki after a run of 12 equal decisions,
-the setting that the model found to hold both the ramp and the peaking.
+the threshold to 0, which is a step of 2 Ki after a run of 12 equal decisions.
+With the ramp step of section 6 this is the setting that the model found to
+hold both the ramp and the peaking.
 
 =====  ==========  ===================
 Field  Boost step  Boost threshold (run)
@@ -249,8 +250,11 @@ The accumulator has 9 integer and 10 fractional bits, so Ki is 1/1024 of a fine
 LSB (about 3.7 kHz at 7.2 GHz). Each reference cycle in tracking it steps down
 by Ki when ``early`` is 1 and up by Ki otherwise, and after a run of equal
 decisions longer than the boost threshold it steps by the boost step instead.
-The first opposite decision returns the step to Ki. The accumulator saturates at
-0 and at 511 + 1023/1024.
+While the boost step is larger than Ki, a run longer than 48 steps by 16 Ki,
+the ramp step, which carries the steepest part of the ring's drift in a
+temperature ramp (doc/model.rst, section 4.2). The first opposite decision
+returns the step to Ki. The run counter saturates at 63, and the accumulator
+at 0 and at 511 + 1023/1024.
 
 ``early`` is captured on the falling edge of ``ref_clk``, half a cycle after the
 BBPD resolves, because capturing it on the edge that clocks the detector is a
@@ -535,11 +539,11 @@ The Icarus testbenches are in ``tests/rtl/`` and run under pytest with
 ===========================  ===============================================  ==============
 Check                        Content                                          Result
 ===========================  ===============================================  ==============
-tb_integral                  registers and live reads, decision patterns,     60 passed,
-                             boost fields, modulator average, saturation,     0 failed
-                             preset load, prop_en through restart, a cycle
-                             at /8 between N = 18 and 14, fine DAC lines
-                             after every edge
+tb_integral                  registers and live reads, decision patterns,     63 passed,
+                             boost fields, ramp step, modulator average,      0 failed
+                             saturation, preset load, prop_en through
+                             restart, a cycle at /8 between N = 18 and 14,
+                             fine DAC lines after every edge
 tb_reset                     no unknown output in reset or after it, with     826 passed,
                              default and preset straps, prop_en from the      0 failed
                              first falling edge after release

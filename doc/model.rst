@@ -11,8 +11,9 @@ compiled by OpenVAF) integrates the rate of the divided clock into a phase node,
 the detectors read that phase at every reference edge, and the logic is the
 same RTL as the chip's, compiled by Verilator and run through d_cosim. Every
 parameter comes from the block benches at the corner and at both temperature
-ends. The bench ``benches/model.py`` writes the parameter files beside the
-deck, runs the cases and prints the figures.
+ends, and the ring's frequency also at four temperatures between them. The
+bench ``benches/model.py`` writes the parameter files beside the deck, runs
+the cases and prints the figures.
 
 1.1 Oscillator and dividers
 ---------------------------
@@ -25,14 +26,21 @@ with the fine current linear in its code.
    I_end(b, c) = I_band,end(b) (1 + span_end c / 511)
 
 The ring law of each end is taken log-log and resampled on 16 points uniform in
-ln I. Between the ends, ln f is linear in temperature, so a ramp from -40 to
-125 °C runs on the same parameters.
+ln I. Between the ends ln f follows the line between the two end laws, bent by
+c(T, b). At -10, 25, 60 and 95 °C, c is the measured ln f at the mid code of
+band b less the line's, and it is zero at both ends, linear in temperature
+between these nodes and linear in band between whole bands.
 
 .. code-block:: text
 
    x      = (T + 40) / 165
-   f(T)   = s exp((1 - x) ln f_-40(I_-40) + x ln f_125(I_125))
+   f(T)   = s exp((1 - x) ln f_-40(I_-40) + x ln f_125(I_125) + c(T, b))
 
+The bend is read at the mid code and serves every fine code of the band. It
+is needed because the ring's frequency at fixed codes is curved in
+temperature. At tt on band 22, mid code, the fit reads 7.282, 7.208, 7.140,
+7.121, 7.185 and 7.358 GHz at -40, -10, 25, 60, 95 and 125 °C, where the line
+gives 7.328 GHz at 60 °C (schematic, ``benches/model_fit.py --corner tt``).
 The scale s is 1 except in the ramp runs (section 3.3). While a steering source
 is on, the same law is taken at I (1 + share_up), I (1 - share_down), or
 I (1 + share_up - share_down) while both are on, so the ring runs at its
@@ -199,7 +207,10 @@ voltage source is searched from its first point.
 ============
 
 The model's parameters are listed in the following table. One JSON file holds
-them for each corner, with the ring's entries at both temperature ends.
+them for each corner, with the ring's entries at both temperature ends. A file
+without ``ring_curve``, such as the loop and mismatch benches make at the
+corner's own temperature, keeps the straight line, and the model bench refuses
+to run a ramp from it.
 
 ===================  ==========================================================
 Key                  Use
@@ -208,6 +219,8 @@ ring.law_ua          control current points (µA) of the ring law
 ring.law_ghz         ring frequency at each point, interpolated log-log
 ring.band_ua         I_osc of each band at fine code 0 (32 values)
 ring.fine_span       (I(b, 511) - I(b, 0)) / I(b, 0)
+ring_curve.temps     the four temperatures between the ends (°C)
+ring_curve.mid_ghz   ring frequency at the mid code of every band at each of them
 steer.share_up       Ip / I_osc while ``up`` is high, the DACs feeding ``ctl``
 steer.share_down     Ip / I_osc while ``dn`` is high, the DACs feeding ``ctl``
 pfd.overlap_ps       reset overlap t_ov
@@ -256,8 +269,11 @@ bandwidth, which fails the row.
 
 The fine span over the drift is read from the parameters, on the band that
 serves 5.6 GHz and on the one that serves 7.2 GHz. It is the fine span in
-frequency over 2 D plus one band step, where D is the ring's drift at fixed
-codes from -40 to 125 °C, all at mid code and the corner's temperature.
+frequency over 2 E plus one band step, where E is the excursion of the ring at
+fixed codes from -40 to 125 °C (its highest less its lowest frequency over the
+six temperatures), all at mid code and over the frequency at the corner's
+temperature. The bench prints D, the difference between -40 and 125 °C,
+beside it.
 
 3.3 Temperature ramp
 --------------------
@@ -265,8 +281,8 @@ codes from -40 to 125 °C, all at mid code and the corner's temperature.
 The temperature runs from -40 to 125 °C in 100 µs, and back in a second run,
 on the band that serves 7.2 GHz and on the one that serves 5.6 GHz at the
 start temperature. Each run starts in preset tracking with the fine code half
-a band step plus one code from mid-scale, on the side to which the drift will
-move it, which is where a band search can leave the code. The ring law is
+a band step plus one code from mid-scale, on the side to which the drift moves
+it furthest over the ramp, which is where a band search can leave the code. The ring law is
 scaled by s so that this code gives the target at the start. The ramp error
 is the largest held error in tracking, and the slips are the window exits plus
 the cycles in which the error wraps by more than half a period.
@@ -293,8 +309,9 @@ The figures at each corner are given in the following table (model). Each
 column is one run of ``benches/model.py --corner X --params FILE`` with the
 parameter file that ``benches/model_fit.py`` wrote from its schematic block
 runs at that corner, with the boost at 8 Ki after 12 equal decisions, the
-reset value of the logic before section 4.2 changed it. The cold starts are
-from a second run of the same bench with ``--only cold``.
+reset value of the logic before section 4.2 changed it, and the ring law
+straight between the two ends. The cold starts are from a second run of the
+same bench with ``--only cold``.
 
 ===================================================  ========  ========  ========
 Figure                                               tt        ss        ff
@@ -334,10 +351,15 @@ The cold starts therefore carry the noise budget's 1 ps of seeded jitter.
 4.2 Boost default
 -----------------
 
-The settings of the boost that were tried are listed in the following table
-(model, the same cases run one setting at a time from the bench's functions,
-with the fit's parameter files). Peaking is at sigma_t = 0.5 ps, the ramp
-error is the largest of the four ramps, and a dash marks a case not run.
+The boost fields reset to a step of 2 Ki after a run of 12 equal decisions,
+and while the boost is on a run longer than 48 steps 16 Ki, the ramp step
+(doc/logic.rst, section 6). The settings of the boost that were tried are
+listed in the following table (model, the same cases run one setting at a
+time from the bench's functions, with the fit's parameter files). Peaking is
+at sigma_t = 0.5 ps, the ramp error is the largest of the four ramps, and a
+dash marks a case not run. The first four rows ran on the straight ring law
+of section 1.1 without its bend and with the PFD of section 4.1, and the last
+two on the bent law with the PFD of section 4.3.
 
 ==========================  ===========  ===========  ===========  ===========  ===========
 Setting                     tt peaking   tt ramp (ps) ss peaking   ff peaking   ff ramp (ps)
@@ -345,58 +367,76 @@ Setting                     tt peaking   tt ramp (ps) ss peaking   ff peaking   
 8 Ki after 12 (former)      4.00         3.39         3.90         3.73         3.14
 4 Ki after 24               1.41         2.94 (3 of   --           --           --
                                          4 ramps)
-2 Ki after 12 (reset)       0.84         2.69         0.85         0.82         2.63
+2 Ki after 12               0.84         2.69         0.85         0.82         2.63
 disabled                    0.54         --           0.47         0.45         262
+2 Ki after 12, bent law     --           410          --           --           428
+2 Ki after 12 and 16 Ki     0.53         4.17         0.59         0.41         3.96
+past 48 (reset), bent law
 ==========================  ===========  ===========  ===========  ===========  ===========
 
 With the boost disabled the ramps at ff (D = -3.0 % at N = 18) reach errors of
 87 and 262 ps at N = 18 and 139 ps at N = 14 from 125 °C, over the 50 ps
-limit, so a boost is needed. A step of 2 Ki after 12 equal decisions
-holds both rows at tt and ff, with peaking under 0.9 dB and ramp errors under
-3 ps, and its peaking at ss is 0.85 dB. At sigma_t = 1 ps it gave 0.18 dB
-(tt), 0.31 dB (ss) and 0.10 dB (ff), with bandwidths of 7.9 to 8.6 MHz. The
-boost step field of CTRL therefore resets to 2 (RESET_CTRL = 8'h40) and the
-threshold field of LOCK_CFG stays at 0.
+limit, so a boost is needed. On the straight law a step of 2 Ki after 12
+equal decisions held both rows at tt and ff, with peaking under 0.9 dB and
+ramp errors under 3 ps, and its peaking at ss was 0.85 dB. At sigma_t = 1 ps
+it gave 0.18 dB (tt), 0.31 dB (ss) and 0.10 dB (ff), with bandwidths of 7.9 to
+8.6 MHz. The boost step field of CTRL therefore resets to 2 (RESET_CTRL =
+8'h40) and the threshold field of LOCK_CFG stays at 0.
+
+On the bent law the same boost held 184 to 428 ps in the ramps (410 ps at tt
+and 428 ps at ff at N = 18, 212 ps at ss), with no slip, because between 95
+and 125 °C the ring climbs by up to 0.155 % of its frequency a microsecond
+(ring bench, tt, band 9) and 2 Ki a cycle slews 0.044 %/µs there. The ramp
+step of 16 Ki slews 0.35 %/µs. In the transfer with the boost at its default
+none of about 1600 runs of equal decisions at sigma_t = 0.5 ps passes 48 at
+tt and ff and two do at ss, against 240 to 408 in each ramp, so the step acts
+in the ramps and leaves the small-signal gain alone (model, the runs of the
+last row at each corner).
 
 4.3 Figures of the sign-off bench
 ---------------------------------
 
 The figures of the sign-off bench are given in the following table (model,
-the sign-off bench ``model`` at each corner in the clean-clone CI of af27c2e,
-with the steering sinks of 4 over 3 fins and the parameters from its own fit
-of the schematic blocks, the boost at its reset value of 2 Ki after 12 equal
-decisions, the steering shares fitted from pulse pairs on the ring fed by its
-own bias and DACs, each side on a line of its own, and the PFD's excess at
-large errors measured on each side). The shares read 0.103 up and 0.111 down
-at tt, 0.100 and 0.098 at ss and 0.124 and 0.111 at ff. Sections 4.1 and 4.2
-were run with the PFD before it reset through a resistor, whose gain near zero
-was 1.16 to 1.18, which is why their bandwidths are about 1 MHz lower. Peaking
-is given in parentheses after each bandwidth.
+the sign-off bench ``model`` at each corner in the clean-clone CI of 6d1d0d8,
+with the parameters from its own fit of the schematic blocks, the ring bent
+through six temperatures as in section 1.1, and the boost at its reset value
+of 2 Ki after 12 equal decisions with the ramp step of 16 Ki past 48). The
+steering shares, fitted from pulse pairs on the ring fed by its own bias and
+DACs with each side on a line of its own, read 0.102 up and 0.109 down at tt,
+0.102 and 0.103 at ss and 0.123 and 0.112 at ff. Sections 4.1 and 4.2 were
+run with the PFD before it reset through a resistor, whose gain near zero was
+1.16 to 1.18, which is why their bandwidths are about 1 MHz lower. Peaking is
+given in parentheses after each bandwidth.
 
 ===================================================  ==============  ==============  ==============
 Figure                                               tt              ss              ff
 ===================================================  ==============  ==============  ==============
-span_over_drift, bands serving 5.6 and 7.2 GHz       4.933, 5.684    5.972, 6.186    3.205, 3.095
-bandwidth_mhz, sigma_t = 1 ps, boost default         10.03 (0.04)    8.94 (0.02)     11.28 (0.14)
-bandwidth_mhz, sigma_t = 1 ps, boost disabled        10.22 (0.10)    9.05 (0.00)     11.41 (0.13)
-bandwidth_mhz, sigma_t = 0.5 ps, boost default       10.12 (0.35)    8.93 (0.68)     11.20 (0.45)
-bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      10.29 (0.28)    9.04 (0.44)     11.23 (0.39)
-ramp_error_ps, N = 18 up, N = 18 down                2.75, 2.45      3.32, 3.51      2.57, 1.91
-ramp_error_ps, N = 14 up, N = 14 down                2.76, 2.54      3.51, 3.39      2.63, 2.06
+span_over_drift, bands serving 5.6 and 7.2 GHz       2.981, 2.965    3.495, 3.310    2.705, 2.501
+bandwidth_mhz, sigma_t = 1 ps, boost default         9.86 (0.06)     9.55 (0.08)     11.41 (0.11)
+bandwidth_mhz, sigma_t = 1 ps, boost disabled        9.85 (0.05)     9.58 (0.05)     11.50 (0.10)
+bandwidth_mhz, sigma_t = 0.5 ps, boost default       9.95 (0.53)     9.48 (0.59)     11.24 (0.41)
+bandwidth_mhz, sigma_t = 0.5 ps, boost disabled      10.05 (0.38)    9.68 (0.38)     11.35 (0.31)
+ramp_error_ps, N = 18 up, N = 18 down                4.17, 3.78      4.31, 4.64      3.96, 3.17
+ramp_error_ps, N = 14 up, N = 14 down                4.15, 3.64      4.75, 4.55      3.24, 3.11
 ramp_slips, each ramp                                0               0               0
-cycles_to_lock_n14, n16, n18                         10251, 8459,    11147, 10251,   9739, 7947,
-                                                     10123           9867            7179
+cycles_to_lock_n14, n16, n18                         8971, 7947,     11019, 9995,    8203, 7947,
+                                                     7947            9867            6923
 cold_failures                                        0               0               0
-cpu_model_s, model runs                              183             183             176
-cpu_s, whole bench with the fit                      394             381             414
+cpu_model_s, model runs                              242             242             265
+cpu_s, whole bench with the fit                      639             637             730
 ===================================================  ==============  ==============  ==============
 
 Every figure meets the specification at every corner: bandwidth 6 to 12 MHz,
 peaking under 1.5 dB, no slip and a ramp error under 50 ps, and a fine span
 over drift of at least 1. No cold start missed LOCK or raised CAL_FAIL or
 SEARCH_FAIL, which the project's own row cold_start judges from the figure
-cold_failures. The figures that moved with the faster deck of sections 1.4 and
-1.5 are listed in section 5.
+cold_failures. The fine span is judged on the excursion E, which is 3.07 and
+3.32 % at tt on the bands serving 5.6 and 7.2 GHz, where D is -1.20 and
+-1.06 %. The whole bench takes 637 to 730 s a corner, over the plan's 8
+minutes (signoff/pending, model_cpu). The fit alone took 354 s (tt), 344 s
+(ss) and 438 s (ff) in runs of ``benches/model_fit.py`` on this machine, the
+three corners at once, against 150 to 185 s when it read the ring at the two
+ends only (section 5).
 
 4.4 Planted steering mirror
 ---------------------------
@@ -407,10 +447,11 @@ four times their fins. The bench's fit then reads steering shares of 0.346 up
 and 0.410 down at tt, 0.266 and 0.339 at ss and 0.512 and 0.396 at ff, against
 0.103 and 0.111 at tt without it. Every transfer case at every corner stays
 above -3 dB up to 20 MHz, so bandwidth_mhz reads 20 MHz as a lower bound and
-the row fails. The N = 14 ramps also slip 2147 to 6020 times (and the N = 18
-ramps 303 and 1288 times at ff), because the long pulses of the steered ring
-leave the divider's window, and cold_failures reads 2 at tt and 1 at ss
-(model, the fault's runs in the clean-clone CI of af27c2e).
+the row fails (model, the fault's runs in the clean-clone CI of af27c2e for
+the shares, and of 6d1d0d8 for the rest). The N = 14 ramps also slip 2429 to
+3293 times (and the N = 18 ramps 293 and 173 times at ff), because the long
+pulses of the steered ring leave the divider's window, and cold_failures reads
+2 at tt and 1 at ss.
 
 5 Cost
 ======
@@ -431,7 +472,8 @@ ff      437.9           330.9           270.0           165.9
 ======  ==============  ==============  ==============  ==============
 
 The whole bench takes 22 % less CPU time at tt (means of the two runs) and
-24 % less at ff, and stays within the plan's 8 minutes a corner. Its model
+24 % less at ff, and then stayed within the plan's 8 minutes a corner
+(section 4.3 gives its cost with the ring's curve). Its model
 runs take 38 % less. In single runs at tt a ramp now takes about 30 s (49 s
 before), a transfer case 12 s (21 s) and a cold start 10 s (16 s). The fit, 150 to 185 s a corner, is unchanged: its nine detector
 decks take about 40 s, the ring's levels and laws about 48 s and the divider's

@@ -152,31 +152,33 @@ Band   Fine   I_osc (µA)  f (GHz)     Power (mW)
 ----------------------------------
 
 The ring bench figures at each corner and temperature are given in the
-following table (schematic, ring bench run by ``signoff sim`` at each point).
-The overlap is the smallest of (f(b, 511) - f(b + 1, 0)) / f(b + 1, 0) over
-the timed band pairs. γ is taken over the fine span of bands 0, 16 and 31. The
-power is that of the ring, the bias and both DACs at 7.2 GHz, read between the
-timed codes. The CPU time is that of one run on this machine, against a budget
-of 4 minutes.
+following table (schematic, the sign-off bench ``ring`` in the clean-clone CI
+of 6d1d0d8). The overlap is the smallest of (f(b, 511) - f(b + 1, 0)) /
+f(b + 1, 0) over the timed band pairs. γ is taken over the fine span of bands
+0, 16 and 31. The power is that of the ring, the bias and both DACs at
+7.2 GHz, read between the timed codes. The CPU time is that of one run on
+this machine, against a budget of 4 minutes. The runs at -40 °C take 6 to 7
+minutes, because they solve the drift codes at six temperatures, and miss it.
 
 =======  =========  =========  ==========  ===========  =======  =======  ==========  =======
 Corner   Temp (°C)  Low (GHz)  High (GHz)  Overlap (%)  γ min    γ max    Power (mW)  CPU (s)
 =======  =========  =========  ==========  ===========  =======  =======  ==========  =======
-tt       -40        2.59       9.97        25.7         0.98     1.07     1.45        187
-tt       125        2.47       9.85        26.2         0.98     1.17     1.83        76
-ss       -40        2.70       9.81        24.4         0.92     1.06     1.08        171
-ss       125        2.64       9.29        21.6         0.91     1.14     1.38        68
-ff       -40        2.62       10.29       26.7         1.01     1.08     1.95        224
-ff       125        2.49       10.50       28.7         1.02     1.19     2.45        57
+tt       -40        2.59       9.96        25.7         0.98     1.07     1.45        375
+tt       125        2.47       9.85        26.1         0.98     1.17     1.83        109
+ss       -40        2.69       9.81        24.4         0.92     1.05     1.08        362
+ss       125        2.64       9.29        21.6         0.91     1.14     1.38        103
+ff       -40        2.62       10.29       26.7         1.01     1.07     1.95        418
+ff       125        2.49       10.50       28.7         1.02     1.19     2.45        109
 =======  =========  =========  ==========  ===========  =======  =======  ==========  =======
 
 The drift D is (f(-40 °C) - f(125 °C)) / f(25 °C) at fixed codes, at the mid
 fine code (256) of every band that serves 5.6 to 7.2 GHz at that corner and
-at band 0 with fine code 0. A band serves the span if its fine range covers
-part of 5.6 to 7.2 GHz at -40, 25 or 125 °C. The run at -40 °C of each corner
-prints D (``drift_pct`` is the worst band, ``drift_bN_pct`` each band), and the
-run at 125 °C prints none. D at each band is given in the following table
-(same runs). A dash marks a band that does not serve the span at that corner.
+at band 0 with fine code 0. The run at -40 °C of each corner solves these
+codes at -40, -10, 25, 60, 95 and 125 °C, and a band serves the span if its
+fine range covers part of 5.6 to 7.2 GHz at one of them. It prints D
+(``drift_pct`` is the worst band, ``drift_bN_pct`` each band), and the run at
+125 °C prints none. D at each band is given in the following table (same
+runs). A dash marks a band that does not serve the span at that corner.
 
 ======  ========  ========  ========
 Band    tt (%)    ss (%)    ff (%)
@@ -209,6 +211,42 @@ The worst D is -1.81 % at tt (band 9), 3.18 % at ss (band 28) and -3.09 % at ff
 (band 13), against the target of 4 %. With the temperature-flat bias that came
 before it, the same bench read 10.6 to 11.3 % at tt, 13.4 to 15.4 % at ss and
 7.4 to 7.9 % at ff over the bands then in use.
+
+The bias cancels the drift between the two ends only. Between them the
+frequency at fixed codes falls to a minimum near 60 °C and climbs most
+steeply from 95 to 125 °C, as the following table of band 22 at its mid code
+shows in GHz (schematic, the ring bench's runs at -40 °C in the clean-clone CI
+of 6d1d0d8, from their table ``drift_points.txt``).
+
+======  ======  ======  ======  ======  ======  ======
+Corner  -40 °C  -10 °C  25 °C   60 °C   95 °C   125 °C
+======  ======  ======  ======  ======  ======  ======
+tt      7.287   7.211   7.144   7.124   7.189   7.348
+ss      7.351   7.272   7.199   7.150   7.172   7.265
+ff      7.450   7.403   7.367   7.378   7.471   7.660
+======  ======  ======  ======  ======  ======  ======
+
+The run at -40 °C also prints the excursion E, the highest less the lowest of
+the six frequencies over f(25 °C) (``excursion_pct``, the worst band), and the
+steepest slope between adjacent temperatures (``drift_slope_pct_per_c``, with
+its band and temperatures). On the 100 µs ramp from -40 to 125 °C that slope
+moves the ring by ``ring_slew_pct_per_us``, which is printed beside the
+integral path's fastest slew at its reset settings, the ramp step of 16 Ki a
+cycle of one fine LSB of that band (``integral_slew_pct_per_us``), and their
+ratio ``slew_margin``. The figures are given in the following table
+(schematic, the ring bench's runs at -40 °C in the clean-clone CI of 6d1d0d8).
+
+======  =======  =======  ===========================  ===========  ===============  ======
+Corner  D (%)    E (%)    Steepest slope (%/°C)        Ring (%/µs)  Integral (%/µs)  Margin
+======  =======  =======  ===========================  ===========  ===============  ======
+tt      -1.81    4.10     +0.0938 (band 9, 95-125 °C)  0.155        0.349            2.26
+ss      3.18     3.85     +0.0866 (band 9, 95-125 °C)  0.143        0.333            2.33
+ff      -3.09    4.34     +0.0923 (band 10, 95-125 °C) 0.152        0.356            2.34
+======  =======  =======  ===========================  ===========  ===============  ======
+
+With the boost step alone, 2 Ki a cycle, the integral path slews 0.044 %/µs
+at tt, a margin of 0.28 (ring bench at tt before the ramp step). The model's
+ramps on that curve are given in doc/model.rst, section 4.2.
 
 3.3 Steering
 ------------

@@ -128,6 +128,25 @@ def block_table(out, bench, names, forms):
     return table(["Corner", "Temp", *names], rows, [6, 8] + [max(10, len(name)) for name in names])
 
 
+def drift_table(out):
+    """Drift, excursion and slews of the ring at fixed codes, from the run at -40 C of each corner."""
+    found = runs(out, "ring")
+    rows = []
+    for corner in CORNERS:
+        figures = corner_run(found, corner, "-40")
+        values = {name: one(figures, name) for name in
+                  ("drift_pct", "excursion_pct", "drift_slope_pct_per_c", "drift_slope_band",
+                   "drift_slope_from_c", "drift_slope_to_c", "ring_slew_pct_per_us",
+                   "integral_slew_pct_per_us", "slew_margin")}
+        rows.append([corner, f"{values['drift_pct']:.2f}", f"{values['excursion_pct']:.2f}",
+                     f"{values['drift_slope_pct_per_c']:+.4f} (band {values['drift_slope_band']:.0f}, "
+                     f"{values['drift_slope_from_c']:.0f} to {values['drift_slope_to_c']:.0f} °C)",
+                     f"{values['ring_slew_pct_per_us']:.3f}", f"{values['integral_slew_pct_per_us']:.3f}",
+                     f"{values['slew_margin']:.2f}"])
+    return table(["Corner", "D (%)", "E (%)", "Steepest slope (%/°C)", "Ring (%/µs)", "Integral (%/µs)",
+                  "Margin"], rows, [6, 7, 7, 34, 11, 15, 6])
+
+
 def cost_table(out):
     rows = []
     for bench in ("loop", "model", "mismatch", "ring", "divider", "detectors", "logic"):
@@ -150,6 +169,8 @@ def main():
     print("\nRing (section 4.3)\n")
     print(block_table(args.out, "ring", ["low_ghz", "high_ghz", "overlap_pct", "cpu_s"],
                       ["{:.2f}", "{:.2f}", "{:.1f}", "{:.0f}"]))
+    print("\nRing drift (section 4.3)\n")
+    print(drift_table(args.out))
     print("\nModel (section 4.4)\n")
     print(model_table(args.out))
     print("\nCost (section 5)\n")

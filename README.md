@@ -26,8 +26,8 @@ The figures against the specification's rows are listed below.
 | Row | Figure | Limit | Source |
 |---|---|---|---|
 | lock_typical | held error 4.62 ps over the last 40 reference cycles at tt, from the reference 100 ps early (2.48 ps from the reference 100 ps late) | under 20 ps | settling runs from both signs of the step (behavioural oscillator and dividers, other blocks schematic), loop bench at tt |
-| lock | held error 4.62 ps (tt), 6.30 ps (ss), 3.14 ps (ff), each from the reference 100 ps early, the worse sign at every corner; 2.48, 5.99 and 2.34 ps from the reference 100 ps late; no slip from either sign; the whole transistor run at ss holds 4.61 ps from the reference late and 2.77 ps from the reference early (make loop-full, datasheet section 4.1.4) | under 20 ps at every corner | settling runs from both signs, loop bench at each corner |
-| reference_spur | -56.7 dBc (tt), -54.6 dBc (ss), -54.4 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps with the first steering source (development machine) | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
+| lock | held error 4.62 ps (tt), 6.30 ps (ss), 3.14 ps (ff), each from the reference 100 ps early, the worse sign at every corner; 2.48, 5.99 and 2.91 ps from the reference 100 ps late; no slip from either sign; the whole transistor run at ss holds 4.61 ps from the reference late and 2.77 ps from the reference early (make loop-full, datasheet section 4.1.4) | under 20 ps at every corner | settling runs from both signs, loop bench at each corner |
+| reference_spur | -57.6 dBc (tt), -54.9 dBc (ss), -54.4 dBc (ff) at a 2 ps ceiling; -41.5 dBc at ff at 1 ps with the first steering source (development machine) | under -35 dBc | schematic, transistor run from lock at -5 ps, loop bench |
 | power | 1.83 mW at 7.2 GHz, tt | under 20 mW | schematic, transistor run from lock at -5 ps, loop bench at tt |
 | range_low, range_high | 2.47 to 2.70 GHz low, 9.29 to 10.50 GHz high over every corner and temperature end | 5.6 and 7.2 GHz reached | schematic, ring bench |
 | band_overlap | 21.6 % smallest (ss, 125 °C) | at least 0.1 % | schematic, ring bench |
@@ -35,12 +35,12 @@ The figures against the specification's rows are listed below.
 | counter_margin | at least 2.0 at every corner | at least 1.2 | schematic, divider bench |
 | logic_bench | 0 failed of 787 checks | 0 | logic bench closed around a real-valued loop model in Icarus |
 | logic_reset | 0 unknown outputs after reset | 0 | Icarus reset test |
-| fine_span | fine span over drift on the worse of the bands serving 5.6 and 7.2 GHz: 4.93 (tt), 5.97 (ss), 3.10 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner and both temperature ends |
-| bandwidth | 9.55 to 11.50 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
-| peaking | 0.69 dB at worst (ss) | under 1.5 dB | model bench |
+| fine_span | fine span over twice the excursion at fixed codes plus a band step, on the worse of the bands serving 5.6 and 7.2 GHz: 2.96 (tt), 3.31 (ss), 2.50 (ff) | at least 1 | model bench, fitted to schematic block runs at each corner, the ring at six temperatures from -40 to 125 °C |
+| bandwidth | 9.48 to 11.50 MHz over every corner, σ_t of 1 and 0.5 ps, boost at its default and disabled | 6 to 12 MHz | model bench |
+| peaking | 0.59 dB at worst (ss) | under 1.5 dB | model bench |
 | ramp_slips | 0 in every ramp, -40 to 125 °C and back in 100 µs at N = 14 and 18 | 0 | model bench |
-| ramp_error | 3.57 ps at worst (ss) | under 50 ps | model bench |
-| model_agreement | 11.97 % (tt), 12.24 % (ss), 13.98 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (6.23, 6.82 and 3.26 %, from β up and down) and against the reference-late settling run (11.97, 12.24 and 13.98 %); against the whole transistor run on the 100 ps step from the reference late 2.24 % at ss (make loop-full), and 1.66 and 2.62 % at tt and ff on the netlist before the PFD's start hold (datasheet section 4.1.4) | under 20 % | loop bench at each corner, model against schematic runs |
+| ramp_error | 4.75 ps at worst (ss), on the ring's curve through six temperatures | under 50 ps | model bench |
+| model_agreement | 11.97 % (tt), 12.24 % (ss), 13.98 % (ff): the larger of the model against the transistor runs stepped 20 ps each way from lock (4.36, 8.06 and 3.22 %, from β up and down) and against the reference-late settling run (11.97, 12.24 and 13.98 %); against the whole transistor run on the 100 ps step from the reference late 2.24 % at ss (make loop-full), and 1.66 and 2.62 % at tt and ff on the netlist before the PFD's start hold (datasheet section 4.1.4) | under 20 % | loop bench at each corner, model against schematic runs |
 | cold_start (own row) | no cold start at N = 14, 16 or 18 misses LOCK or raises CAL_FAIL or SEARCH_FAIL, at any corner | 0 | model bench |
 | pfd_first_pulse (own row) | 0 of 16 enable times give a wrong first steered pair at tt, ss and ff: net 102 to 107 ps with the reference 100 ps early and -102 to -103 ps with it 100 ps late | 0 | schematic, detectors bench (`--enable-only`) |
 | jitter, jitter_stretch, supply_jitter | not built yet | | listed in signoff/pending |
@@ -48,7 +48,7 @@ The figures against the specification's rows are listed below.
 | fine_monotonic | -0.4926 LSB, worst DNL of 20 seeds | above -1 LSB | mismatch bench, schematic DAC point |
 | route_violations, slack_slow, slack_fast | not built yet | | listed in signoff/pending |
 
-The bias gives the unit current a slope of 10.9 to 12.3 % from -40 to 125 °C, so the ring's frequency at fixed codes moves by at most 1.81 % (tt), 3.18 % (ss) and 3.09 % (ff) over that range on every band that serves 5.6 to 7.2 GHz, against a target of 4 % (schematic, ring bench at -40 °C).
+The bias gives the unit current a slope of 10.9 to 12.3 % from -40 to 125 °C, so D, the difference of the ring's frequency at fixed codes between -40 and 125 °C, is at most 1.81 % (tt), 3.18 % (ss) and 3.09 % (ff) on every band that serves 5.6 to 7.2 GHz, against a target of 4 % (schematic, ring bench at -40 °C). Between the ends that frequency falls to a minimum near 60 °C and climbs again, by 4.10 % (tt), 3.85 % (ss) and 4.34 % (ff) from its lowest to its highest, and by up to 0.155 % a microsecond on the specified ramp between 95 and 125 °C. The integral path steps 16 Ki a cycle once a run of equal decisions passes 48, which slews 2.26 to 2.34 times as fast as that (same runs, doc/logic.rst, section 6). Before that step the model, whose ring now follows the curve at six temperatures, read ramp errors of up to 428 ps (doc/failures.rst, F56).
 
 The lock transients at tt, from both signs of the step, are plotted in doc/plots/lock_transient.png (loop bench at tt). The tuning curves at every corner and temperature end are in doc/plots/tuning_curves.png (ring bench).
 
@@ -56,7 +56,7 @@ With the wire load of every local net doubled (`make wireload`, datasheet sectio
 
 The PFD is held as in reset while the proportional path is off and released only with both clocks low, so that the loop starts the short way from either sign of the step (doc/detectors.rst, section 1). Before that hold, the loop slipped a reference cycle from the reference 100 ps early at every corner (doc/failures.rst, F54).
 
-The clean-clone CI of 55f0bef took 41.1 minutes on 8 cores and 234.4 minutes of CPU, over the 160 minutes that keep it within 120 minutes on 2 cores (datasheet, section 5; signoff/pending, ci_cpu_margin).
+The clean-clone CI of 6d1d0d8 took 42.9 minutes on 8 cores, and its benches and faults 237.1 minutes of CPU, over the 160 minutes that keep it within 120 minutes on 2 cores (datasheet, section 5; signoff/pending, ci_cpu_margin).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The rows that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
