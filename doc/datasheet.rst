@@ -136,7 +136,7 @@ The lock transients at tt are shown in doc/plots/lock_transient.png, drawn by th
 
 The whole transistor run is kept as ``make loop-full CORNER=X`` (schematic): the whole deck from the same preset and the 100 ps step for 80 cycles, judged over its last 40 as the settling runs are, at a 2 ps ceiling with the run from lock's breakpoints around each reference edge. Without them the run at ff stopped at 8.96 ns with a time step too small (F19). As the settling runs do, it runs from the reference 100 ps late and 100 ps early in two threads on one alignment, prints the figures of each under names that carry the sign, and prints the larger held error as held_error_ps. The model is compared with the reference-late run.
 
-At ss, with the PFD's start hold, the target held 4.61 ps from the reference late and 2.77 ps from the reference early, with no slip, the divided clock 0.0016 % and 0.0017 % off N f_ref over the judged cycles, spurs of -61.3 and -50.9 dBc and 1.64 mW, and the model agreed within 2.24 % of the reference-late run (one run of ``make loop-full CORNER=ss`` on this machine, 1728 and 1680 s of CPU for the two runs, 3741 s for the target). Before the hold, the same run from the reference early at ss slipped a reference cycle (doc/failures.rst, F54). The figures at each corner from the reference late are listed in the following table, from one run of the target at each corner on this machine before the hold, with the steering sinks of 4 over 3 fins and the model's shares fitted side by side (F45), the code of the clean-clone CI of f9f16ae, which ran the reference-late run alone. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run.
+At ss, with the PFD's start hold and the integral path's ramp step, the target held 4.61 ps from the reference late and 2.77 ps from the reference early, with no slip, the divided clock 0.0016 % off N f_ref over the judged cycles from both signs, spurs of -61.3 and -49.2 dBc and 1.64 mW, and the model agreed within 2.24 % of the reference-late run (one run of ``make loop-full CORNER=ss`` on this machine at 6d1d0d8, 1591 and 1582 s of CPU for the two runs, 3468 s for the target). Before the ramp step the same target read the same held errors and agreement, with a spur of -50.9 dBc from the reference early. Before the hold, the same run from the reference early at ss slipped a reference cycle (doc/failures.rst, F54). The figures at each corner from the reference late are listed in the following table, from one run of the target at each corner on this machine before the hold, with the steering sinks of 4 over 3 fins and the model's shares fitted side by side (F45), the code of the clean-clone CI of f9f16ae, which ran the reference-late run alone. The model agreement is the settling comparison of section 4.1.2 with the whole run in place of the settling run.
 
 =====================================  ===============  ===============  ===============
 Figure                                 tt               ss               ff
