@@ -46,9 +46,9 @@ Every figure in this section is from the schematic, that is the hand-written tra
 The whole transistor loop, for the 80 reference cycles that the 100 ps step needs to settle and be judged, took 1527 s of CPU at tt with a 2 ps ceiling and 2432 s at 1 ps, and the held errors of the two runs are 1.04 ps apart, over the plan's 0.5 ps (section 4.1.4). The loop bench (``python3 benches/loop.py --corner tt``, the sign-off bench ``loop``) therefore makes the specification's two runs in its place, a settling run and short runs on transistors alone started in lock, and each figure names its run.
 
 1. Preset. Open-loop runs of the bias, both DACs, the parked steering source and the ring with its loads give the band, fine code and fraction for 7.2 GHz, first at fine codes 160 and 352 and then at the two adjacent codes around the target. The same runs give the control current at the target and γ over the wide pair. The divider's legs are trimmed at the corner by the divider bench's own calibration.
-2. Settling runs. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps. Two runs are made from one initial state and one alignment, in two threads: one with the reference 100 ps late and one with it 100 ps early, since the specification allows a start error of either sign. Each lasts 80 reference cycles, of which the last 40 are judged. The step ceiling is 10 ps with chgtol = 1e-16, so that each edge is stepped by the truncation error (doc/failures.rst, F19), and 5, 2 and then 1 ps where ngspice stalls in that run (F38). The run with the reference late feeds steps 3 and 4, and its figures carry ref_late in their names, those of the other run ref_early.
+2. Settling runs. Every block is transistors except the ring's three stages and the two dividers. The ring's control devices stay, and their diode current sets the frequency by f = 7.2 GHz (I / I0)^γ with I0 and γ from step 1. The phase over 18 gives the divided clock, squared up by two kit inverters. The logic runs in Icarus through d_cosim with the preset straps, CTRL = 0x15, which is preset tracking at N = 18 with the boost step field at 0, a step of 8 Ki after 12 equal decisions and the ramp step of 16 Ki past 48, where the logic's reset value is 2 Ki (doc/logic.rst, section 7). Two runs are made from one initial state and one alignment, in two threads: one with the reference 100 ps late and one with it 100 ps early, since the specification allows a start error of either sign. Each lasts 80 reference cycles, of which the last 40 are judged. The step ceiling is 10 ps with chgtol = 1e-16, so that each edge is stepped by the truncation error (doc/failures.rst, F19), and 5, 2 and then 1 ps where ngspice stalls in that run (F38). The run with the reference late feeds steps 3 and 4, and its figures carry ref_late in their names, those of the other run ref_early.
 3. Transistor runs from lock. The whole transistor deck, from the same preset, leg code and initial state, with the reference placed at the reference-late settling run's mean error over its judged cycles plus an offset. Three runs share one alignment: the run from lock, offset by -5 ps and 20 reference cycles long, and two runs stepped +20 and -20 ps, 14 cycles long. Each has a 2 ps step ceiling and breakpoints every 3 ps from 30 ps before to 80 ps after each reference edge (F19), or 1 ps where the reference-late settling run or the run itself stalls at 2 ps. The bench fails unless every reference cycle of all three runs holds exactly one divided edge.
-4. Model runs. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction and leg code three times: with the reference 100 ps late at its first steered edge for 80 cycles, and from each of the two stepped errors for 12 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares are fitted at the corner from pulse pairs such as the PFD makes near lock, on the ring fed by its own bias and DACs at the preset code: both sources on for the PFD's overlap, one of them rising 2, 6 or 10 ps earlier, and both falling together (F37), with the edge shift of each side's pairs fitted on a line of its own against the lead (F45). The PFD's overlap, its gain near zero and the excess of its long pulse over the error at ±50 ps of skew, and the BBPD's offset and hysteresis, come from the detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
+4. Model runs. The phase-domain model (doc/model.rst) runs from the same band, fine code, fraction, leg code and CTRL three times: with the reference 100 ps late at its first steered edge for 80 cycles, and from each of the two stepped errors for 12 cycles. Its ring law is f = 7.2 GHz (I / I0)^γ from step 1 at both temperature ends, with a band current and fine span that give I0 at the preset code and one fine LSB of the size found in step 1. The steering shares are fitted at the corner from pulse pairs such as the PFD makes near lock, on the ring fed by its own bias and DACs at the preset code: both sources on for the PFD's overlap, one of them rising 2, 6 or 10 ps earlier, and both falling together (F37), with the edge shift of each side's pairs fitted on a line of its own against the lead (F45). The PFD's overlap, its gain near zero and the excess of its long pulse over the error at ±50 ps of skew, and the BBPD's offset and hysteresis, come from the detector decks of the model's fit. The divider's window is set wide (1 to 20 GHz), because it does not act while the loop stays in lock.
 
 4.1.1 Rows and their runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~

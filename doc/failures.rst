@@ -353,3 +353,8 @@ The fit now reads the ring at the mid code of every band at -10, 25, 60 and 95 Â
 A larger reset boost was not taken, because the former 8 Ki after 12 read 3.7 to 4.0 dB of peaking at sigma_t = 0.5 ps (doc/model.rst, section 4.2). The ring's curve was not flattened in the bias, which would move every row of the bias, DAC, ring, divider and loop benches. The integral path instead steps 16 Ki once a run of equal decisions passes 48 while the boost is on. With it the ramps hold 3.6 to 4.2 ps (tt), 4.3 to 4.8 ps (ss) and 3.1 to 4.0 ps (ff) with no slip, and the transfer reads 9.48 to 11.50 MHz with peaking of at most 0.59 dB (model, the sign-off bench in the clean-clone CI of 6d1d0d8, and the same figures from ``benches/model.py --only ramp --only transfer`` with each corner's fit). In the transfer with the boost at its default, no run of equal decisions passes 48 at tt and ff and two of about 1600 do at ss at sigma_t = 0.5 ps, against 240 to 408 in each ramp. The ring bench reads a slew margin of 2.26 to 2.34 over the corners.
 
 The step also acts in the loop bench's settling runs, whose preset leaves runs of 63 and 57 equal decisions at tt. Their held errors are unchanged except from the reference late at ff (2.34 to 2.91 ps), and the mismatch bench's seed 9 now settles within 400 cycles, where it needed 800 (F55), with the same spur.
+
+F57 Preset CTRL value in the logic section
+==========================================
+
+The logic section's table of straps gave RESET_CTRL a default of 0 and 0x15 as the value for preset tracking at N = 18. The RTL's default is 0x40, whose boost step field of 2 is the reset boost of 2 Ki after 12 equal decisions, and 0x15 clears that field, which gives 8 Ki, the setting that read 3.7 to 4.0 dB of peaking at sigma_t = 0.5 ps in the model (doc/model.rst, section 4.2). The loop bench compiles 0x15 into its settling runs, its runs from lock and its model runs, so those runs step 8 Ki, which the datasheet's loop section did not say. The table now gives 0x40 and 0x55, the value for preset tracking with the reset boost, and the loop section names the boost of its runs. The loop bench's straps were not changed, and no run was made for this note.

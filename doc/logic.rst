@@ -282,17 +282,22 @@ The reset values of the registers are module parameters, listed in the
 following table. A deck compiles them in so that the loop starts from its preset
 codes (for example ``-Pwatchlock_logic.RESET_BAND=17``).
 
-=================  =====  =======  ================================================
+=================  =====  =======  ==============================================================
 Parameter          Width  Default  Register
-=================  =====  =======  ================================================
-RESET_CTRL         8      0        CTRL (0x15 is preset tracking at N = 18)
+=================  =====  =======  ==============================================================
+RESET_CTRL         8      0x40     CTRL (0x55 is preset tracking at N = 18 with the reset boost)
 RESET_BAND         5      0        BAND
 RESET_FINE         9      0        FINE_LO and FINE_HI bit 0
 RESET_FRAC         10     0        fraction, all 10 bits
 RESET_LEG          4      0        LEG
 RESET_CAL_TARGET   8      162      CAL_TARGET
 RESET_B_START      5      27       LOCK_CFG bits 7:3
-=================  =====  =======  ================================================
+=================  =====  =======  ==============================================================
+
+The default CTRL holds the boost step field at 2 (2 Ki after 12 equal
+decisions) with the logic disabled. A strap of 0x15, which the loop bench and
+its model runs compile, is preset tracking at N = 18 with that field at 0, a
+boost step of 8 Ki (datasheet, section 4.1).
 
 8 Co-simulation
 ===============
