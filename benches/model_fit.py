@@ -486,8 +486,8 @@ def measure_corner(ctx):
                     "ratio_above": above[0]},
         "duty": done["duty"],
         "source": ("schematic block runs of benches/model_fit.py: replica ring and DC points of bias, DACs and "
-                   "control diode at -40, -10, 25, 60, 95 and 125 C, steering on the ring fed by its DACs, detector decks, divider free-running, "
-                   "swept-input and counter decks"),
+                   "control diode at -40, -10, 25, 60, 95 and 125 C, steering on the ring fed by its DACs, "
+                   "detector decks, divider free-running, swept-input and counter decks"),
     }
     params["pfd"].update(excess)
     detail = dict(steer_detail)
