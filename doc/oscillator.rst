@@ -236,13 +236,13 @@ cycle of one fine LSB of that band (``integral_slew_pct_per_us``), and their
 ratio ``slew_margin``. The figures are given in the following table
 (schematic, the ring bench's runs at -40 °C in the clean-clone CI of 6d1d0d8).
 
-======  =======  =======  ===========================  ===========  ===============  ======
-Corner  D (%)    E (%)    Steepest slope (%/°C)        Ring (%/µs)  Integral (%/µs)  Margin
-======  =======  =======  ===========================  ===========  ===============  ======
-tt      -1.81    4.10     +0.0938 (band 9, 95-125 °C)  0.155        0.349            2.26
-ss      3.18     3.85     +0.0866 (band 9, 95-125 °C)  0.143        0.333            2.33
-ff      -3.09    4.34     +0.0923 (band 10, 95-125 °C) 0.152        0.356            2.34
-======  =======  =======  ===========================  ===========  ===============  ======
+======  =======  =======  ==================================  ===========  ===============  ======
+Corner  D (%)    E (%)    Steepest slope (%/°C)               Ring (%/µs)  Integral (%/µs)  Margin
+======  =======  =======  ==================================  ===========  ===============  ======
+tt      -1.81    4.10     +0.0938 (band 9, 95 to 125 °C)      0.155        0.349            2.26
+ss      3.18     3.85     +0.0866 (band 9, 95 to 125 °C)      0.143        0.333            2.33
+ff      -3.09    4.34     +0.0923 (band 10, 95 to 125 °C)     0.152        0.356            2.34
+======  =======  =======  ==================================  ===========  ===============  ======
 
 With the boost step alone, 2 Ki a cycle, the integral path slews 0.044 %/µs
 at tt, a margin of 0.28 (ring bench at tt before the ramp step). The model's
