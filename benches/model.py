@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from watchlock import model_figures as figures  # noqa: E402
-from watchlock import sim, transfer, wrdata  # noqa: E402
+from watchlock import sim, slew, transfer, wrdata  # noqa: E402
 from watchlock.ring_law import (FINE_MAX, LAW_POINTS, band_step, curve_nodes, drift,  # noqa: E402
                                 excursion, law_grid, node_bends, ring_ghz, span_over_drift)
 
@@ -228,14 +228,13 @@ def rtl_defaults():
     """Reset values of the boost fields and B_START, read from the RTL."""
     text = (ROOT / "rtl/watchlock_logic.sv").read_text()
     found = {}
-    for key, pattern in (("ctrl", r"RESET_CTRL\s*=\s*8'h([0-9a-fA-F]+)"),
-                         ("band_start", r"RESET_B_START\s*=\s*5'd(\d+)"),
+    for key, pattern in (("band_start", r"RESET_B_START\s*=\s*5'd(\d+)"),
                          ("boost_run", r"boost_run_reg\s*<=\s*2'd(\d)")):
         match = re.search(pattern, text)
         if not match:
             raise ValueError(f"rtl/watchlock_logic.sv: no reset value for {key}")
-        found[key] = int(match.group(1), 16 if key == "ctrl" else 10)
-    return {"boost_step": (found["ctrl"] >> 5) & 3, "boost_run": found["boost_run"],
+        found[key] = int(match.group(1))
+    return {"boost_step": slew.reset_field(text), "boost_run": found["boost_run"],
             "band_start": found["band_start"]}
 
 
